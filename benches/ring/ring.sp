@@ -1,0 +1,142 @@
+* Ledam ring: tuning curves of the 16 bands
+*
+* Stand-ins for the bias block and for the next stages, which the bench does not instantiate:
+*   bias     diode-connected nfet_01v8 W=2 L=1 and pfet_01v8 W=4 L=1, each fed 10 uA
+*   ck       selcnt's counter, outgate's flip-flops and latch and a controller flop: four kit
+*            inverters, nfet W=2 L=0.15 and pfet W=4 L=0.15, about 40 fF in all
+*   p1, p2   selcnt's select gate inputs: on p1 nfet_01v8_lvt W=3 and pfet_01v8 W=0.6, on p2
+*            nfet_01v8_lvt W=2 and pfet_01v8 W=8, all L=0.15
+*   fb       the detector's replica of the mux fb input: a copy of the four mux transistors on fb
+*            wired as an inverter, and of the fb sense inverter
+*   won, late  controller synchronisers: one kit inverter each, nfet W=0.42, pfet W=0.84, L=0.15
+
+.include $ROOT/spice/ring.spice
+
+* supplies and bias stand-in
+vdd vdd 0 {vdd}
+vss vss 0 0
+ibn vdd vbn 10u
+xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+ibp vbp vss 10u
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+
+* controls through 1 kohm, reference through 50 ohm, all held low but ring_en
+vvc vc 0 0.85
+rvc vc vctrl 1k
+vb3 b3 0 0
+rb3 b3 band3 1k
+vb2 b2 0 0
+rb2 b2 band2 1k
+vb1 b1 0 0
+rb1 b1 band1 1k
+vb0 b0 0 0
+rb0 b0 band0 1k
+ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
+ren en ring_en 1k
+vsl sl 0 0
+rsl sl sel 1k
+vrf rf 0 0
+rrf rf ref 50
+
+xring ref sel vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss ring
+
+* ck stand-in load
+xlk1n k1 ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=4 m=4
+xlk1p k1 ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=4 m=4
+
+* p1 and p2 stand-in loads
+xlp1n q1 p1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
+xlp1p q1 p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
++ nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 mult=1 m=1
+xlp2n q2 p2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xlp2p q2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+
+* detector replica of the mux fb input
+xlf1 qf fb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
++ nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 mult=1 m=1
+xlf2 qf fb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
+xlf3 qf fb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xlf4 qf fb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+
+xlf5 qs fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xlf6 qs fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
++ nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 mult=1 m=1
+
+* won and late stand-in loads
+xlwn qw won vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+xlwp qw won vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+xlln ql late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+xllp ql late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+set num_threads=1
+option method=trap
+set wr_singlescale
+set wr_vecnames
+op
+let vdd_now = v(vdd)
+set vddtext = $&vdd_now
+setplot const
+let vdd_v = $vddtext
+let tbase = 30e-9
+let tmax0 = 12e-12
+echo file code vctrl > tune_index.txt
+let points = vector(5)
+let points = 0.45 + 0.2*points
+
+* Run each band at each vctrl point, ring free with ref and sel low
+* Slow bands get a longer run and a coarser step, so that every run holds at least 12 periods
+* at ss_hot and 40 to 50 steps a period at ff_cold. ring_post reads the files listed in
+* tune_index.txt.
+let code = 0
+while code < 16
+  let stretch = 1 + 1.3*code/15
+  let tstop = tbase*stretch
+  let tmax = tmax0*stretch
+  let bit3 = floor(code/8)
+  let bit2 = floor(code/4) - 2*bit3
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit0 = code - 2*floor(code/2)
+  let v3 = bit3*vdd_v
+  let v2 = bit2*vdd_v
+  let v1 = bit1*vdd_v
+  let v0 = bit0*vdd_v
+  alter vb3 dc = $&v3
+  alter vb2 dc = $&v2
+  alter vb1 dc = $&v1
+  alter vb0 dc = $&v0
+  let k = 0
+  while k < 5
+    let vnow = points[k]
+    alter vvc dc = $&vnow
+    tran $&tmax $&tstop 0 $&tmax
+    set codetext = $&code
+    set pointtext = $&k
+    set fname = tune_{$codetext}_{$pointtext}.txt
+    wrdata $fname v(fb) v(p1) v(ck) i(vdd)
+    echo $fname $&code $&vnow >> tune_index.txt
+    set lastplot = $curplot
+    setplot const
+    destroy $lastplot
+    let k = k + 1
+  end
+  let code = code + 1
+end
+.endc
+
+.end

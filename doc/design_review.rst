@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was broken on purpose before any circuit existed: concrete cases were worked through it at the worst corner, and its budgets were computed again. Each fault below came with a failing case. The plan was changed for each, and the last column names the test or run that must show the fix. Where that test is not built yet, the row says so, and the item stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The detector balanced ``ref`` against ``fb`` at its own flip-flops, but the mux races ``inj``, which is ``ref`` delayed by the capture flip-flop's clock-to-Q (0.1 to 0.6 ns over corners). At the detector's zero the ring's edge beat ``inj``, nothing was injected, and the pure-capacitor loop never damped. The trim could not reach.
+     - Blocks the design
+     - The detector compares the edges that race at the mux, through a copy of the capture flip-flop and copies of the mux inputs. The trim covers only mismatch and the intended lag.
+     - Loop testbench at every corner, which prints how many of the last 16 windows ``won`` (all 16 are required). Rows lock_typical and lock_corners.
+   * - 2
+     - Trim and loss of lock read the detector's own output, which the loop drives to the pump's balance whatever the trim. With one sign of pump offset the trim walked the lag through zero and froze with injection lost; with the other, lock was lost every window.
+     - Blocks the design
+     - ``won`` and ``late`` samplers in ``ring_mux`` read the race at the mux. TRIM lowers the lag until ``fb`` wins 1 window in 16, then backs off 2 codes. Loss of lock uses ``won``, ``late`` and the count.
+     - Samplers built in ``ring_mux``. The controller and its bench with both signs of pump offset are not built yet.
+   * - 3
+     - Frequency calibration ended with a 64-cycle count within 1, which allows 3.1% error where capture needs less than 1%, and the phase step began with the counter at a random phase to ``ref``. A fast ring is never captured, and most starts had not settled after 64 cycles.
+     - Blocks the design
+     - Counts gain ring-cycle resolution from the counter's Gray state. Frequency calibration ends 0.1% to 0.5% slow. PHASE stops ring and counter and restarts both on a ``ref`` edge.
+     - Behavioural loop runs that lock at N = 6, 7 and 8 from an aligned start and fail to settle when started 3% early (doc/model-lock.md). The lock_time row and the controller's bench are not built yet.
+   * - 4
+     - A binary band search returns the band on one side of the target. At ss_hot and N = 8 it chose a band that needed -10.6% of fine range while its neighbour needed +1.9%.
+     - Blocks the design
+     - The band search counts the neighbour and keeps the nearer band. Band step at most 12%, design overlap 40% of a span.
+     - Ring testbench rows range_low, range_high and band_overlap, which also prints the band step. The controller's case with the target between two bands is not built yet.
+   * - 5
+     - Gain calibration from a few forced windows and coarse counts gave g from 0.65 to 1.46 of its target, outside the 3 to 5 MHz row, and the plan's own numbers did not agree with each other.
+     - Misses a row
+     - Gain calibration runs after frequency calibration, pumps symmetrically around the lock point, counts with ring-cycle resolution, and sets a 5-bit ``cp_gain`` in steps of 6% at most. Target g = 0.215.
+     - The pump's current per code is built and measured. The bandwidth row on the model is not built yet.
+   * - 6
+     - A reset while locked at ff_cold and N = 6 switched band, ``vctrl`` and bias at once while the gate still needed 2 or 3 ``ck`` cycles to park, so pulses of about 34% of the period reached ``out``.
+     - Misses a row
+     - Every change while the ring runs first drops ``gate_en`` and waits for ``parked``, reset included.
+     - Gate testbench (gate_pulse row). The sequence_pulse row on the model with a reset while locked is not built yet.
+   * - 7
+     - A ``sel`` lead of 10% of T leaves 40% only at 50% duty. A ring drifting slow, or a dying reference, cut every pulse to about 37% while lock stayed set.
+     - Misses a row
+     - ``sel`` lead 2% to 5% of T at every corner, a ``late`` sampler that ends lock, and a bias that holds a locked band within ±5% over temperature.
+     - Ring testbench prints the ``sel`` lead at every corner. The drift and dying-reference cases of the sequence_pulse row are not built yet.
+   * - 8
+     - The reference stopped during band search, and on its return the sequencer went on with a half-finished search and reported a calibration failure.
+     - Blocks recovery
+     - Each calibration stage keeps a valid bit, and on the reference's return the count in progress is discarded.
+     - Not built yet (controller and its bench).
+   * - 9
+     - The duty-cycle shares summed to ±3.5%, past the 47% to 53% row.
+     - Misses a row
+     - Ring ±0.75%, gate and buffer ±0.75%, mismatch ±1%.
+     - Not built yet (duty testbench, rows duty and duty_mismatch).
+   * - 10
+     - The time of continuous integration came to 35 minutes against its 30-minute aim.
+     - Degrades margin
+     - Transistor loop at most 15 minutes a corner.
+     - The loop testbench prints its CPU time at each corner.
+
+Second review
+-------------
+
+A second reading of the plan found six more cases. Each was run, where a block existed to run it, with the shortest simulation that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The output gate's flip-flops had no reset and stored only charge, so at power-up they could wake high with the latch open, and the first ``ck`` pulses of a starting ring reached ``out`` as runts.
+     - Misses a row
+     - Static flip-flops and latch, all held cleared while ``ring_en`` is low.
+     - Gate testbench case that starts the ring with the gate's nodes initially high.
+   * - 2
+     - A ring left 0.4% slow by frequency calibration is 40 ps late one reference period after an aligned restart, beyond a 25 ps ``sel`` lead, so nothing is injected and the error grows into the undamped charge-pump loop.
+     - Blocks the design
+     - While the gate is parked, ``acq`` opens ``sel`` a sixth of a period early. The controller returns to the narrow lead before the gate opens.
+     - ``acq`` built in ``selcnt``. The controller's use of it is not built yet.
+   * - 3
+     - One forced pump window moved the frequency by 1.3% to 3.6%, more than the whole 0.4% target of frequency calibration, which could then never finish.
+     - Blocks the design
+     - A ``trickle`` input runs the pump on one unit current, so that one window moves the frequency by 0.2% at most.
+     - Pump testbench of one forced window, full current and trickle.
+   * - 4
+     - Band selection error (up to 6%) plus the temperature drift of a locked band (5%) exceeded the ±10% fine range.
+     - Misses a row
+     - Fine range of at least ±17% about ``vmid``.
+     - Ring testbench prints the fine range. The model run that locks at one temperature extreme and drifts to the other is not built yet.
+   * - 5
+     - A reference-loss detector that samples a toggle flipping every reference cycle with ``div`` sees the same value for many cycles when ``div`` runs near 50 MHz during band search, and can read a good reference as lost when locked at a fixed phase.
+     - Blocks recovery
+     - Flip the toggle every 4 reference cycles and time out after 16 ``div`` cycles.
+     - Not built yet (controller).
+   * - 6
+     - A frequency count that joins the ``div`` count and ``state``, sampled separately, is wrong by N when a sample falls between the two updates.
+     - Misses a row
+     - Keep a second ``div`` count that updates half a ``div`` cycle later and let ``state`` choose the stable one. Test with a swept ``div`` clock delay.
+     - Not built yet (controller).

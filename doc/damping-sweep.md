@@ -1,0 +1,46 @@
+# Ring source damping sweep
+
+Every delay stage of the ring, the mux stage included, has a poly resistor (res_generic_po, 1 µm wide) in series with each source of its main and tuning halves. Each side's transconductance becomes 1/(1/gm + Rs), which lowers the flicker current that the input devices put into the node and evens the pull-up and pull-down current swings, while too much Rs slows the stage and shrinks its swing (RF CMOS Differential Oscillator with Source Damping Resistors, sections II to IV). This sweep sets Rs.
+
+## Method
+
+The sweep runs the whole ring (spice/ring.spice with its cells, stand-in loads and bias stand-in as in the ring bench) at tt, band 8 and vctrl 0.85 V, for Rs of 0 (a short), 50, 100, 200, 400, 800 and 1600 Ω. Every damping resistor in ring_stage, ring_mux and the p1 replica is set to that value (the replica's wider resistor stays 1.4 times lower), and the first ring stage is copied with 0 V sources in its drains, so that its pull-up and pull-down currents can be read. Each run is 50 ns at a 5 ps step, and the figures are taken over the periods after the eighth rising edge of fb.
+
+| Column | Meaning |
+|---|---|
+| f | ring frequency |
+| n1 swing | lowest and highest level of n1 |
+| fb duty, ck duty | high time over the period at half supply |
+| power | mean supply power, stand-in loads included |
+| peak up, peak down | peak pull-up and pull-down current of the first ring stage |
+| asymmetry | (peak up - peak down) / (peak up + peak down) |
+| gm Rs | peak gm of the main half's input nfet times Rs |
+| flicker | 20 log10(1 + gm Rs) averaged over the four input devices, negated: the first estimate of how much the input devices' flicker current falls. It leaves out the starving devices and the resistors' own noise, and is no phase-noise figure |
+
+To repeat the sweep, run
+
+    make damping-sweep
+
+which builds the three netlists and runs `.venv/bin/python benches/ring/damping_sweep.py --plot doc/damping-sweep.png`. It prints the table below and saves doc/damping-sweep.png. It takes about 3 minutes.
+
+## Results
+
+| Rs (Ω) | f (MHz) | n1 swing (V) | fb duty (%) | ck duty (%) | power (mW) | peak up (mA) | peak down (mA) | asymmetry (%) | gm Rs | flicker (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 593 | 0.08 to 1.70 | 49.2 | 51.2 | 1.83 | 0.59 | 0.60 | -0.8 | 0.00 | 0.0 |
+| 50 | 578 | 0.08 to 1.70 | 49.3 | 51.0 | 1.79 | 0.58 | 0.59 | -1.1 | 0.04 | -0.3 |
+| 100 | 564 | 0.08 to 1.70 | 49.4 | 50.8 | 1.76 | 0.56 | 0.57 | -1.3 | 0.07 | -0.6 |
+| 200 | 540 | 0.08 to 1.70 | 49.7 | 50.6 | 1.69 | 0.53 | 0.55 | -1.6 | 0.14 | -1.2 |
+| 400 | 498 | 0.09 to 1.70 | 50.1 | 50.1 | 1.58 | 0.48 | 0.51 | -2.3 | 0.27 | -2.3 |
+| 800 | 436 | 0.10 to 1.70 | 50.6 | 49.3 | 1.42 | 0.41 | 0.44 | -3.4 | 0.53 | -3.9 |
+| 1600 | 357 | 0.12 to 1.70 | 51.2 | 48.5 | 1.20 | 0.33 | 0.37 | -4.6 | 0.98 | -6.3 |
+
+![Frequency, power, peak currents, swing and flicker estimate against Rs](damping-sweep.png)
+
+The input devices of this ring carry a few hundred µA at their peak, so 1/gm is 1 to 1.4 kΩ, and Rs must be several hundred ohms before it damps much. The frequency falls by 4% for each 100 Ω up to 200 Ω and faster beyond, the swing hardly moves up to 800 Ω, and at 1600 Ω the stage is 40% slower and the low level of n1 rises to 0.12 V. The pull-up and pull-down peaks are within 1% of each other without damping, since the pfets are sized for it, and damping moves them apart slightly, to 1.6% at 200 Ω and 4.6% at 1600 Ω, so in this ring the damping buys flicker and not symmetry.
+
+## Choice
+
+Rs is 200 Ω (L 3.9 µm at W 1 µm, 199 Ω at tt). It is the largest value that keeps the fastest band at ss_hot at least 10% above 800 MHz (880 MHz in the ring bench), which leaves room for the wiring of a drawn ring. It costs 9% of frequency against a short and gives the first estimate of 1.2 dB less input-device flicker. 400 Ω would have given about 2.3 dB and the best duty of fb and ck, but would have left the fastest band at ss_hot near 810 MHz. The noise bench gives the phase-noise figure with and without damping.
+
+The ring stages, the mux stage and the p1 replica all use this value.

@@ -1,0 +1,108 @@
+# Behavioural model runs
+
+The behavioural blocks are in model/behav/, the loop deck comes from `ledam.loopdeck` and the model cases from `python -m ledam.model` (see Behavioural loop model). This page records every simulation made while the model was built, in order, with what each showed. Decks named build/run/model/... stay in that folder with their log. The first runs used small decks in a scratch folder outside the repository, which were not kept.
+
+## Record
+
+### Bridge and table checks
+
+`ngspice -b lut.sp` in the scratch folder, a `d_lut` fed by two pulse sources and a `d_dff`. The first input of `d_lut` is the least significant bit of the table index, and a flip-flop's output follows its clock by `clk_delay` plus `rise_delay`.
+
+`ngspice -b sr.sp` in the scratch folder, a `d_dff` with its clock and data tied to a `d_pulldown` and pulses on set and reset. The output stays high after set is released and falls with reset, so an asynchronous set can serve as the capture stage's arming flop.
+
+`ngspice -b dup.sp` in the scratch folder, two subcircuits of one name. ngspice used the first definition without a warning, which fixed the include order of the loop deck.
+
+### Ring alone, first calibration
+
+`ngspice -b tfree.sp` in the scratch folder, the ring alone at band 6 and 0.85 V with a 2 ps step and the stages' input width at 50 mV.
+
+| kshape | plead | Frequency (MHz) | p1 lead (% of T) | Duty (%) |
+|---|---|---|---|---|
+| 1.0 | 0.266 | 899.6 | 3.89 | not printed |
+| 1.1245 | 0.233 | 1011.6 | 3.503 | 50.0 |
+| 0.8893 | 0.233 | 800.05 | 3.503 | 50.0 |
+
+The first run also printed a failed measure of `v(n0)`, whose name inside the ring is `xr.n0`. The second moved kshape the wrong way.
+
+### Pump alone
+
+`ngspice -b tcp.sp` in the scratch folder, the pump with the behavioural bias and loop capacitor, a 1 ns up pulse and a 2 ns down pulse, `cp_gain` = 10.
+
+| Run | Result |
+|---|---|
+| 1 | no operating point, singular node `xcp.x` (see the note on B-source traps) |
+| 2 | parse error, two sources named `Bup` |
+| 3 | 504.6 µA up, 443.7 µA down |
+| 4 | as 3, with the scale node printed at 3.6e9 |
+| 5 | 26.26 µA up, 26.13 µA down |
+
+### Counter alone
+
+`ngspice -b tsc.sp` in the scratch folder, `selcnt` at N = 8 from an 800 MHz `ck` source. The first run listed `nwin` among the analog nodes, which showed the clash in the note on node names. After the fix the state stepped 0 to 7 and wrapped, `win` was high from the seventh `ck` edge (8.54 ns) to the eighth (9.79 ns), and `div` rose at 4.79 ns and fell at 9.79 ns.
+
+### Free loop
+
+`ngspice -b loop.sp` in build/run/model/try_free8, a loop deck at N = 8 with `inj_en` and `cp_en` low, `vctrl` at 0.85 V, 3 reference cycles.
+
+| Run | Change | Result |
+|---|---|---|
+| 1 | 200 steps a cycle | 1250.5 ps period, out edges ±3 ps from period to period |
+| 2 | 500 steps a cycle, AND of the gate and capture edge moved to analog signals | out edges clean, "singular matrix" at `xdut.p1` and `xdut.xpd.ri`, gmin and source stepping failed before the transient found its start |
+| 3 | one signed current a node | "singular matrix" at `xdut.xring.ld` |
+| 4 | supply scale floored at 0.5 V | as 3 |
+| 5 | `.nodeset` of `speed` | no warning, 1249.97 ps period |
+| 6 | ring input width 5 mV | 1388.7 ps period, ±0.3 ps from period to period |
+
+### Ring alone, second calibration
+
+`ngspice -b ring_cal.sp` in build/run/model/ring_cal, the ring alone at band 6 and 0.85 V with the 5 mV input width.
+
+| Step | kshape | plead | klate | Frequency (MHz) | p1 lead (% of T) | Duty (%) | ck and p2 delay (ps) |
+|---|---|---|---|---|---|---|---|
+| 2.5 ps | 0.98794 | 0.233 | 5 | 800.000 | 3.186 | 50.0 | 50.2, 50.6 |
+| 2.5 ps | 0.98794 | 0.262 | 5 | 800.000 | 3.501 | 50.0 | 50.2, 50.6 |
+| 1 ps | 0.98794 | 0.262 | 4.3 | 799.969 | 3.501 | 50.0 | 50.3, 50.3 |
+
+kshape was then set to 0.98798 for 800.0 MHz at a 1 ps step. That value was not run on the ring alone.
+
+### Loop cases while building
+
+`.venv/bin/python -m ledam.model --case CASE --no-plot` (an option since removed), or `.venv/bin/python -m ledam.model` for all cases, each making its free runs and lock run in build/run/model/CASE_free and CASE_lock.
+
+| Run | Blocks and step | Case | Result |
+|---|---|---|---|
+| 1 | input width 50 mV, 500 steps a cycle | n8_late | static error stayed at 39.7 ps, `won` 0 of 16. `win` and `sel` at 0.9 V (see the note on the node clash) |
+| 2 | node clash fixed | n8_late | `lock_error_ps` 5.45, `won` 10 of 16, static error ringing between −5.8 and +6.1 ps (see the note on the mux stage) |
+| 3 | input width 5 mV, refitted ring | n8_late | `lock_error_ps` 6.97, `spur_dbc` −47.1, `won` 16 of 16, static error about 5 ps with ±1 ps of noise |
+| 4 | klate 4.3 | all four cases | n6_late 5.59 ps, −51.1 dBc, 16 of 16. n8_late 5.85 ps, −46.9 dBc, 16 of 16. n7_late and n8_early stopped after three free runs missed their error by 1.28 and 3.77 ps |
+| 5 | free-run period from a line fit | n7_late, n8_early | both stopped again after three free runs (41.12 and −39.86 ps) |
+| 6 | 1 ps step | all four cases | n6_late 5.09 ps, n7_late 5.45 ps, n8_late 5.50 ps, all 16 of 16. n8_early settled (5.91 ps, 16 of 16), a miss of its expectation |
+| 7 | case n8_early_narrow added | n8_early_narrow | rang between −43.2 and +44.0 ps, `won` 2 of 16 |
+| 8 | `won` by window printed, g fitted | all five cases | as 6 and 7, `won` sampled once before the first window |
+| 9 | first window sample moved after the start | all five cases | the figures of Behavioural loop model. The script exited with status 1 for n8_early |
+| 10 | legend of the figure moved below the plots | all five cases | identical printout, figure redrawn |
+
+Runs 8, 9 and 10 took 11, 12 and 12 minutes.
+
+### Debug decks
+
+`ngspice -b loop.sp` in build/run/model/dbg, the lock deck of n8_late cut short, with `sel`, `win`, `inj`, `up`, `dn`, `p1`, `p2`, `ck`, `n0`, the detector's replica edge and the late delay node written as well.
+
+| Run | Deck | Result |
+|---|---|---|
+| 1 | loop case 1, 60 ns | `win` and `sel` at 0.9 V, `inj` never rose |
+| 2 | loop case 2, 120 ns | `inj` 31.5 ps ahead of `fb` advanced `n0` by 7 ps only |
+| 3 | loop case 3, 420 ns | lag at the mux 8.6 ps, late sample 32.4 ps after `inj` (2.6% of T), `sel` 35 ps ahead of the natural edge |
+| 4 | loop case 6, 200 ns, 1 ps step | late sample 39.4 ps after `inj` (3.2% of T), `p1` lead 43.8 ps (3.5%), `sel` lead 35 ps (2.8%), with `acq` about 150 ps (12%), detector lag 8.5 ps |
+
+### Time step of the free ring
+
+`ngspice -b f_VCTRL_STEP.sp` in build/run/model/step_check, the free run of n8_early at three values of `vctrl` and two largest steps, 4 reference cycles each.
+
+| `vctrl` (V) | Static error, 2.5 ps step (ps) | Static error, 1 ps step (ps) | Spread of single periods, 2.5 / 1 ps step (ps) |
+|---|---|---|---|
+| 0.85896 | −39.92 | −37.11 | 1.90 / 0.03 |
+| 0.85838 | −39.79 | −34.68 | 1.95 / 0.04 |
+| 0.85781 | −39.86 | −32.30 | 1.57 / 0.05 |
+
+At 1 ps the error follows `vctrl` by 2.4 ps a step, as K_rel predicts. At 2.5 ps it does not (see the note on bridges and the time step).
