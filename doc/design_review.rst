@@ -110,3 +110,93 @@ A second reading of the plan found six more cases. Each was run, where a block e
      - Misses a row
      - Keep a second ``div`` count that updates half a ``div`` cycle later and let ``state`` choose the stable one. Test with a swept ``div`` clock delay.
      - Not built yet (controller).
+
+Review of the first blocks
+--------------------------
+
+The first transistor blocks were read and their benches run, with the ring and loop testbenches at tt and a whole sign-off run. Fifteen faults came out of that reading and of two further passes over the revised injection path. Each changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The capture flip-flop in ``ring_mux`` needed ``sel`` 223 to 314 ps before the ring's own edge, while ``sel`` opened between 1.3% of T after and 0.5% of T before it. No reference edge could be injected at any corner.
+     - Blocks the design
+     - The flip-flop is gone. ``ref`` sits in the mux's pull-down in series with a window device next to ``n0``. The window is measured at the mux.
+     - Window testbench rows window_narrow, window_acq at three corners.
+   * - R2
+     - The ring's gain K_rel is 1.1 to 1.7 /V at ``vmid``, not 0.25 /V, so the pump's smallest current of 16 µA gave g = 0.45 (9.5 MHz) and no code could bring it down to the 3 to 5 MHz row.
+     - Misses a row
+     - A smaller pump unit, so that codes 0 to 31 reach g = 0.215 for K_rel from 0.9 to 1.9 /V over the loop capacitor's spread.
+     - Pump testbenches cp_current and cp_window at three corners. The loop testbench prints the g of its presets. The bandwidth row waits for the model.
+   * - R3
+     - The loop testbench altered sources that its pump deck did not define, so it stopped at its first deck at every corner.
+     - Blocks the work
+     - The deck names the sources it defines.
+     - A unit test that every ``alter`` of a generated deck names a source of that deck. Loop testbench at tt.
+   * - R4
+     - The behavioural loop captured the reference in an ideal 10 ps, so its lock said nothing about the transistors.
+     - Degrades verification
+     - The model takes the window and branch delays from the block testbenches at the corner.
+     - Not built yet (model, row model_agreement).
+   * - R5
+     - The duty cycle of ``ck`` at ss_hot is 51.9% to 54.1% over the bands, past 53% before the gate and mismatch add theirs.
+     - Misses a row
+     - Judge the duty cycle at the locked operating points and re-centre ring and ``ck`` buffer by sizing at each corner.
+     - Not built yet (duty testbench, rows duty and duty_mismatch).
+   * - R6
+     - The schematic's fastest band reaches only 880 MHz at ss_hot, and extraction costs a SKY130 ring 20% to 55% of its speed.
+     - Misses a row after layout
+     - The layout step regains the margin and the loop is designed again from the extracted ring's gain.
+     - Not built yet (drawn ring and its own configuration).
+   * - R7
+     - The open-items list named rows that passed everywhere, and called an erroring testbench missing.
+     - Misleads the reader
+     - Remove a row once nothing fails under it, and give each row its true reason and figure.
+     - The open-items list as CI prints it.
+   * - R8
+     - With the select gate behind the ``p1`` replica, W ran from -2.0% to +2.3% of T over corners and ratios, because a gate delay is absolute while the window is a share of T.
+     - Blocks the design
+     - The window device is driven by the ``p1`` replica's own output, enabled at the replica by ``en``, and likewise for ``acq``.
+     - Window testbench rows window_narrow and window_acq.
+   * - R9
+     - A pull-up of ``fb`` in series with parallel ``ref`` and window devices is weaker while ``ref`` is high, so every natural edge moved at the reference rate.
+     - Misses a row (spur)
+     - The pull-up depends on no reference device.
+     - Window testbench row ref_kick.
+   * - R10
+     - A detector that fired on a reference already high when ``win`` opened pumped UP from every window while a stuck-high reference waited to be declared lost, driving the ring about 13% fast.
+     - Harms the user
+     - The reference replica gives no UP to a reference that has not been low since the last window.
+     - pd_func case with ``ref`` high before ``win`` opens.
+   * - R11
+     - A pull-up cut by ``sel`` through a gate stayed on while the reference pulled down, and the fight pushed the real window back to about zero.
+     - Blocks the design
+     - The pull-up's series device is cut by the wide window, a sixth of a period before the ring's edge, before any reference can pull down.
+     - Window testbench rows.
+   * - R12
+     - A detector armed only while ``ref`` is low inside ``win`` gave a ring 350 ps late a DN pulse and no UP, so the slip grew every cycle. The ring's start delay makes such starts likely.
+     - Blocks lock
+     - An arming latch set whenever ``ref`` has been low since the last window and cleared at the window's end.
+     - pd_func case with the ring 350 ps late. The lock_time row waits for the model.
+   * - R13
+     - ``won`` flipped 15 ps from the tie at ``n0`` at ss_hot, so with the trim's coarse steps the lag reached 30 to 46 ps, a spur of -32 to -29 dBc.
+     - Misses a row
+     - ``won`` flips within 3 ps of the tie, trim steps of 3 ps at most, TRIM backs off one code, ``late`` at least 15 ps beyond the trimmed lag.
+     - Window testbench row won_tie. Trim steps in pd_gain. The spur row at every corner.
+   * - R14
+     - The detector's own gain of 1.34 at ss_hot multiplies g, and a pump unit that follows a constant-gm bias rises by half over temperature, so the bandwidth left its row hot.
+     - Misses a row
+     - Pulses end with the detector's reset, the gain target includes what remains, and the pump unit comes from a current flat over temperature.
+     - pd_gain at three corners, bias_temp for the unit current. The bandwidth row and the drift run wait for the model.
+   * - R15
+     - A pull-up device on the narrow window's own node would still be half on at ``n0``'s next rising edge, because that node falls slowly, and would delay it in every window cycle.
+     - Misses a row (spur)
+     - The pull-up device takes the wide window, which ends with a sharp edge a sixth of a period before ``fb`` falls.
+     - Window testbench row natural_shift.

@@ -1,6 +1,6 @@
 * Behavioural ring
 
-.subckt ring ref sel vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss
+.subckt ring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss
 .param fnom=800e6 kvco=0.42 vmid=0.85 bandstep=1.04 cnode=10f vw=0.005 vs=0.05
 .param kshape=0.98798 plead=0.262 kbuf=4 klate=4.3 icapture=0.9m
 .param inom={3*cnode*1.8*fnom*kshape}
@@ -18,13 +18,13 @@ Bspeed speed vss V = pow({bandstep}, 6 - (8*u(v(band3,vss) - 0.5*v(vdd,vss))
 
 * Seed the operating point with speed at 1, since at 0 no stage node has a conductance.
 .nodeset v(speed)=1
-Ben en vss V = 0.5*(1 + tanh((v(ring_en,vss) - 0.5*v(vdd,vss))/{vw}))
+Bon on vss V = 0.5*(1 + tanh((v(ring_en,vss) - 0.5*v(vdd,vss))/{vw}))
 
 * mux stage, driven by the first rising edge of fb or inj
 * Each node is charged from vss by a signed current, and the charging share is drawn from
 * vdd by a second source, so that the supply current stays right and the node keeps its
 * conductance at the operating point.
-Bt0 t0 vss V = v(en)*v(vdd,vss)*0.5*(1 - tanh((max(v(fb,vss), v(inj,vss)) - 0.5*v(vdd,vss))/{vw}))
+Bt0 t0 vss V = v(on)*v(vdd,vss)*0.5*(1 - tanh((max(v(fb,vss), v(inj,vss)) - 0.5*v(vdd,vss))/{vw}))
 Bs0 s0 vss V = tanh((v(t0) - v(n0,vss))/{vs})
 Bi0 vss n0 I = {inom}*v(speed)*v(s0)
 Bq0 vdd vss I = {inom}*v(speed)*max(v(s0), 0)
@@ -64,11 +64,19 @@ Cb p2 vss {cnode}
 
 * bridge the digital inputs
 Bnref nref vss V = v(ref,vss)/v(vdd,vss)
-Bnsel nsel vss V = v(sel,vss)/v(vdd,vss)
+Bnen nen vss V = v(en,vss)/v(vdd,vss)
+Bnacq nacq vss V = v(acq,vss)/v(vdd,vss)
+Bnp1 np1 vss V = v(p1,vss)/v(vdd,vss)
+Bnp2 np2 vss V = v(p2,vss)/v(vdd,vss)
 Bnfb nfb vss V = v(fb,vss)/v(vdd,vss)
 Bninj ninj vss V = v(inj,vss)/v(vdd,vss)
 Bnld nld vss V = v(ld,vss)/v(vdd,vss)
-abridge [nref nsel nfb ninj nld] [dref dsel dfb dinj dld] ring_adc
+abridge [nref nen nacq np1 np2 nfb ninj nld] [dref den dacq dp1 dp2 dfb dinj dld] ring_adc
+
+* narrow window: en and not p2, from p1 or, with acq, from p2's fall
+ap2b dp2 dp2b ring_inv
+aopen [dp1 dacq] dopen ring_or
+asel [den dp2b dopen] dsel ring_and
 aselb dsel dselb ring_inv
 arefb dref drefb ring_inv
 afbb dfb dfbb ring_inv
@@ -103,14 +111,16 @@ aout [dwon dlate] [nwon nlate] ring_dac
 Bwon won vss V = v(nwon)*v(vdd,vss)
 Blate late vss V = v(nlate)*v(vdd,vss)
 
-* bias inputs, unused by the model
+* bias inputs and the wide window, unused by the model
 Rvbn vbn vss 1G
 Rvbp vbp vss 1G
+Rsel sel vss 1G
 
 .model ring_adc adc_bridge (in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 .model ring_dac dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=10e-12 t_fall=10e-12)
 .model ring_inv d_inverter (rise_delay=1e-12 fall_delay=1e-12)
 .model ring_and d_and (rise_delay=1e-12 fall_delay=1e-12)
+.model ring_or d_or (rise_delay=1e-12 fall_delay=1e-12)
 .model ring_low d_pulldown (load=0)
 .model ring_clear d_buffer (rise_delay=20e-12 fall_delay=1e-12)
 .model ring_ff d_dff (clk_delay=2e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12

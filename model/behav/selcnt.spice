@@ -1,6 +1,6 @@
 * Behavioural counter and select window
 
-.subckt selcnt ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq sel win div state3 state2 state1
+.subckt selcnt ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1
 + state0 vdd vss
 
 * normalise and bridge the inputs
@@ -37,13 +37,15 @@ afs2 nexts2 dck NULL drst ds2 NULL sc_ff
 afs1 nexts1 dck NULL drst ds1 NULL sc_ff
 afs0 nexts0 dck NULL drst ds0 NULL sc_ff
 
-* select window
+* window enable and wide window
+* The ring makes its own narrow window from en, p1 and acq, so p1 and acq are not used here.
 ap2b dp2 dp2b sc_inv
-aopen [dp1 dacq] dopen sc_or
-asel [dwin dinj_en dp2b dopen] dsel sc_and
+aen [dwin dinj_en] den sc_and
+asel [den dp2b] dsel sc_and
 
 * outputs
-aout [dsel dwin ddiv ds3 ds2 ds1 ds0] [nsel nwin ndivo ns3o ns2o ns1o ns0o] sc_dac
+aout [den dsel dwin ddiv ds3 ds2 ds1 ds0] [nen nsel nwin ndivo ns3o ns2o ns1o ns0o] sc_dac
+Ben en vss V = v(nen)*v(vdd,vss)
 Bsel sel vss V = v(nsel)*v(vdd,vss)
 Bwin win vss V = v(nwin)*v(vdd,vss)
 Bdiv div vss V = v(ndivo)*v(vdd,vss)

@@ -106,3 +106,7 @@ Runs 8, 9 and 10 took 11, 12 and 12 minutes.
 | 0.85781 | −39.86 | −32.30 | 1.57 / 0.05 |
 
 At 1 ps the error follows `vctrl` by 2.4 ps a step, as K_rel predicts. At 2.5 ps it does not (see the note on bridges and the time step).
+
+### Ports of the window enable
+
+`.venv/bin/python -m ledam.model`, after the behavioural `selcnt` gained its `en` output and `sel` became the wide window (`en` and not `p2`), and the behavioural `ring` took `en` and `acq` and made its own narrow window from `en`, `p1`, `p2` and `acq`, as `sel` was made before. The figures are those of the earlier record to within 0.2 ps: n6_late, n7_late and n8_late settle to 5.09, 5.44 and 5.74 ps with `won` in 16 of 16 windows, n8_early settles after one swing (its listed miss stands), and n8_early_narrow rings (39.11 ps). The run took 9 min 23 s.
