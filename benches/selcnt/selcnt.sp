@@ -46,12 +46,14 @@ rinj injsrc inj_en 1k
 vacq acqsrc 0 {acq*vdd}
 racq acqsrc acq 1k
 
-xdut ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq sel win div state3 state2 state1 state0 vdd vss selcnt
+xdut ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1 state0 vdd vss selcnt
 
-* Next stages: sel into the ring's capture flop data input with its route,
-* win into the detector's replica flop and window gating, and div and each
-* state bit into one controller flop and the route to the logic block.
-csel sel 0 4f
+* Next stages: en into the enables of the p1 replica and its acq
+* counterpart, sel into the mux's series pull-ups (12 um of pMOS gate) and
+* the samplers, win into the detector's replica flop and window gating, and
+* div and each state bit into one controller flop and the route to the logic.
+cen en 0 10f
+csel sel 0 25f
 cwin win 0 8f
 cdiv div 0 20f
 cs3 state3 0 20f
@@ -70,14 +72,14 @@ foreach rest high low
   op
   let vh = v(vdd) / 2
   let worst = 0
-  foreach node f0x f0y f0qb q0 f1x f1y f1qb q1 f2x f2y f2qb q2 f3x f3y f3qb q3 d0 d1 d3 en u
+  foreach node f0x f0y f0qb q0 f1x f1y f1qb q1 f2x f2y f2qb q2 f3x f3y f3qb q3 d0 d1 d3 q3w en_b
     let vn = v(xdut.$node)
     let deviation = (vn lt vh) * vn + (vn ge vh) * (2 * vh - vn)
     if deviation gt worst
       let worst = deviation
     end
   end
-  foreach node sel win div state3 state2 state1 state0
+  foreach node en sel win div state3 state2 state1 state0
     let vn = v($node)
     let deviation = (vn lt vh) * vn + (vn ge vh) * (2 * vh - vn)
     if deviation gt worst
@@ -88,6 +90,8 @@ foreach rest high low
   let resting = v(ck) gt vh
   if (resting and (vneg eq 0)) or ((resting eq 0) and (vneg lt 0))
     echo "reset_hold_mv_ck$rest = $&worst_mv"
+  else
+    echo "error: ck did not rest $rest in the reset check"
   end
   let vneg = -2 * vh
 end
@@ -110,6 +114,7 @@ let counterrors = 0
 let windowerrors = 0
 let fmax = 0
 let failed = 0
+let missing = 0
 let c = 0
 while c lt length(casen)
   setplot const
@@ -122,7 +127,7 @@ while c lt length(casen)
   let switch = caseswitch[c]
   let cycles = 3 * n + switch * (32 - 3 * n)
   let tend = 3e-9 + cycles / fhz
-  let tstep = 1 / fhz / 50
+  let tstep = 1 / fhz / (50 + 150 * (fc eq 800))
   alterparam f = $&fhz
   alterparam r1 = $&setr1
   alterparam r0 = $&setr0
@@ -130,7 +135,12 @@ while c lt length(casen)
   alterparam sw = $&switch
   reset
   tran $&tstep $&tend
-  let vh = v(vdd)[0] / 2
+  let vfull = v(vdd)[0]
+  let vh = vfull / 2
+  let vlo = 0.2 * vfull
+  let vhi = 0.8 * vfull
+  let vsettled = 0.9 * vfull
+  let vcleared = 0.1 * vfull
   let per = 1 / fhz
   let d = per / 6
   let t0 = 3e-9
@@ -138,7 +148,7 @@ while c lt length(casen)
   let r11 = (setr1 eq 1) and (setr0 eq 1)
   let plain = (acqon eq 0) and (switch eq 0) and (r11 eq 0)
 
-  * sample win at each fb rise, and state and div at the end of each state
+  * sample win, en and sel at each fb rise, and state and div at the end of each state
   let winerrors = 0
   let stateerrors = 0
   let k = 1
@@ -146,15 +156,16 @@ while c lt length(casen)
     let tw = t0 + 2 * d + (k - 1) * per
     let ts = t0 + 4.5 * d + (k - 1) * per
     meas tran wk find v(win) at=$&tw > /dev/null
+    meas tran ek find v(en) at=$&tw > /dev/null
+    meas tran sk find v(sel) at=$&tw > /dev/null
     meas tran b3 find v(state3) at=$&ts > /dev/null
     meas tran b2 find v(state2) at=$&ts > /dev/null
     meas tran b1 find v(state1) at=$&ts > /dev/null
     meas tran b0 find v(state0) at=$&ts > /dev/null
     meas tran dk find v(div) at=$&ts > /dev/null
     let winexpected = (k - n * floor(k / n)) eq 0
-    if (wk gt vh) ne winexpected
-      let winerrors = winerrors + 1
-    end
+    let wrong = ((wk gt vh) ne winexpected) + ((ek gt vh) ne winexpected) + ((sk gt vh) ne winexpected)
+    let winerrors = winerrors + wrong
     let code = 8 * (b3 gt vh) + 4 * (b2 gt vh) + 2 * (b1 gt vh) + (b0 gt vh)
     let j = k - 1 - n * floor((k - 1) / n)
     if n eq 6
@@ -177,23 +188,39 @@ while c lt length(casen)
   let windowedges = 0
   let winrises = 0
   let index = 0
-  foreach signal sel win div state3 state2 state1 state0
+  foreach signal en sel win div state3 state2 state1 state0
     let high = v($signal) gt vh
     let len = length(high)
     let rises = floor(mean((high[1,len-1] - high[0,len-2]) gt 0.5) * (len - 1) + 0.5)
-    let expected = 3 - 3 * ((n eq 6) and (index eq 6))
-    if index lt 2
+    let expected = 3 - 3 * ((n eq 6) and (index eq 7))
+    if index lt 3
       let windowedges = windowedges + abs(rises - expected)
     else
       let countedges = countedges + abs(rises - expected)
     end
-    if index eq 1
+    if index eq 2
       let winrises = rises
     end
     let index = index + 1
   end
   let edgeerrors = countedges + windowedges
-  let outside = vecmax(v(sel) * (v(win) lt vh)) * 1000
+
+  * glitches: en and sel must cross 20% and 80% of vdd once each way in every window,
+  * but the run ends before en falls after the third
+  let glitches = 0
+  let closings = 2
+  foreach signal en sel
+    foreach level vlo vhi
+      let high = v($signal) gt $level
+      let len = length(high)
+      let steps = high[1,len-1] - high[0,len-2]
+      let rises = floor(mean(steps gt 0.5) * (len - 1) + 0.5)
+      let falls = floor(mean(steps lt -0.5) * (len - 1) + 0.5)
+      let glitches = glitches + abs(rises - 3) + abs(falls - closings)
+    end
+    let closings = 3
+  end
+  let outside = vecmax(v(sel) * (v(en) lt vh)) * 1000
 
   * recovery from an unused state after a switch from N = 6 to 8
   if switch
@@ -205,11 +232,16 @@ while c lt length(casen)
       echo "win_errors_n$&n = $&winerrors"
       echo "state_errors_n$&n = $&stateerrors"
       echo "edge_errors_n$&n = $&edgeerrors"
+      echo "glitch_errors_n$&n = $&glitches"
       echo "sel_outside_mv_n$&n = $&outside"
     end
     if r11
       echo "win_errors_n8_r11 = $&winerrors"
       echo "state_errors_n8_r11 = $&stateerrors"
+    end
+    if acqon
+      echo "win_errors_n8_acq = $&winerrors"
+      echo "glitch_errors_n8_acq = $&glitches"
     end
 
     * count from the div period over two periods
@@ -226,81 +258,148 @@ while c lt length(casen)
       end
     end
 
-    * open and close of the second window, against fb rise number 2N
+    * sel edges of the second window, against p2 and fb rise number 2N
     let tfb = t0 + 2 * d + (2 * n - 1) * per
     let tfrom = tfb - 2 * d
     let tselrise = -1
     let tselfall = -1
-    let topen = -1
+    let tp2fall = -1
+    let tp2rise = -1
+    let tsel20 = -1
+    let tsel80 = -1
+    let tsel80f = -1
+    let tsel20f = -1
     meas tran tselrise when v(sel)=$&vh rise=1 td=$&tfrom > /dev/null
     meas tran tselfall when v(sel)=$&vh fall=1 td=$&tfrom > /dev/null
-    if acqon
-      meas tran topen when v(p2)=$&vh fall=1 td=$&tfrom > /dev/null
-    else
-      meas tran topen when v(p1)=$&vh rise=1 td=$&tfrom > /dev/null
-    end
-    if (tselrise gt 0) and (tselfall gt tselrise) and (topen gt 0) and (r11 eq 0)
+    meas tran tp2fall when v(p2)=$&vh fall=1 td=$&tfrom > /dev/null
+    meas tran tp2rise when v(p2)=$&vh rise=1 td=$&tfrom > /dev/null
+    meas tran tsel20 when v(sel)=$&vlo rise=1 td=$&tfrom > /dev/null
+    meas tran tsel80 when v(sel)=$&vhi rise=1 td=$&tfrom > /dev/null
+    meas tran tsel80f when v(sel)=$&vhi fall=1 td=$&tfrom > /dev/null
+    meas tran tsel20f when v(sel)=$&vlo fall=1 td=$&tfrom > /dev/null
+    let found = (tselrise gt tfrom) and (tselfall gt tselrise) and (tp2fall gt tfrom) and (tp2rise gt tp2fall)
+    let found = found and (tsel80 gt tsel20) and (tsel20 gt tfrom) and (tsel20f gt tsel80f) and (tsel80f gt tfrom)
+    if found
       let leadpct = (tfb - tselrise) / per * 100
       let closepct = (tselfall - tfb) / per * 100
-      let delay = (tselrise - topen) * 1e12
+      let opendelay = (tselrise - tp2fall) * 1e12
+      let closedelay = (tselfall - tp2rise) * 1e12
+      let riseps = (tsel80 - tsel20) * 1e12
+      let fallps = (tsel20f - tsel80f) * 1e12
       if acqon
-        echo "sel_lead_acq_pct = $&leadpct"
-        echo "sel_close_acq_pct = $&closepct"
-        echo "sel_delay_acq_ps = $&delay"
-      else
+        echo "sel_open_acq_ps = $&opendelay"
+        echo "sel_close_acq_ps = $&closedelay"
+      end
+      if plain
+        echo "sel_open_ps_n$&n = $&opendelay"
+        echo "sel_close_ps_n$&n = $&closedelay"
+        echo "sel_rise_ps_n$&n = $&riseps"
+        echo "sel_fall_ps_n$&n = $&fallps"
         echo "sel_lead_pct_n$&n = $&leadpct"
         echo "sel_close_pct_n$&n = $&closepct"
-        echo "sel_delay_ps_n$&n = $&delay"
+      end
+    else
+      if plain or acqon
+        echo "error: sel edges of the second window not found, N = $&n, acq = $&acqon"
+        let missing = missing + 1
       end
     end
 
-    * window timing, pin loads and power at N = 8
+    * en against ck, p1 and p2 at N = 8
     if (n eq 8) and plain
       let tck = t0 + 5 * d + (2 * n - 2) * per
       let tckfrom = tck - d
       let tckrise = -1
       let twinrise = -1
       let tenrise = -1
-      let tp2fall = -1
+      let tenset = -1
+      let tenbset = -1
+      let tp2open = -1
+      let tp1rise = -1
       meas tran tckrise when v(ck)=$&vh rise=1 td=$&tckfrom > /dev/null
       meas tran twinrise when v(win)=$&vh rise=1 td=$&tckfrom > /dev/null
-      meas tran tenrise when v(xdut.en)=$&vh rise=1 td=$&tckfrom > /dev/null
-      meas tran tp2fall when v(p2)=$&vh fall=1 td=$&tckfrom > /dev/null
-      if (tckrise gt 0) and (twinrise gt tckrise)
+      meas tran tenrise when v(en)=$&vh rise=1 td=$&tckfrom > /dev/null
+      meas tran tenset when v(en)=$&vsettled rise=1 td=$&tckfrom > /dev/null
+      meas tran tenbset when v(xdut.en_b)=$&vcleared fall=1 td=$&tckfrom > /dev/null
+      meas tran tp2open when v(p2)=$&vh fall=1 td=$&tckfrom > /dev/null
+      meas tran tp1rise when v(p1)=$&vh rise=1 td=$&tckfrom > /dev/null
+      let found = (tckrise gt tckfrom) and (twinrise gt tckrise) and (tenrise gt tckrise) and (tenset gt tenrise)
+      let found = found and (tenbset gt tckrise) and (tp2open gt tckrise) and (tp1rise gt tp2open)
+      if found
         let windelay = (twinrise - tckrise) * 1e12
+        let endelay = (tenrise - tckrise) * 1e12
+        let enp1 = (tp1rise - tenset) * 1e12
+        let enp2 = (tp2open - tenset) * 1e12
+        let enbp2 = (tp2open - tenbset) * 1e12
         echo "win_delay_ps = $&windelay"
-      end
-      if (tenrise gt 0) and (tp2fall gt 0)
-        let enmargin = (tp2fall - tenrise) * 1e12
-        echo "en_margin_ps = $&enmargin"
+        echo "en_delay_ps = $&endelay"
+        echo "en_p1_margin_ps = $&enp1"
+        echo "en_margin_ps = $&enp2"
+        echo "enb_margin_ps = $&enbp2"
+      else
+        echo "error: en opening edges not found"
+        let missing = missing + 1
       end
 
-      * en must fall at the end of the window before p2 falls again
+      * en must fall at the end of the window before p1 and p2 come round again
       let tnext = tck + per - d
+      let tckrise = -1
       let tenfall = -1
+      let tencleared = -1
+      let tenbset = -1
       let tp2next = -1
-      meas tran tenfall when v(xdut.en)=$&vh fall=1 td=$&tnext > /dev/null
+      let tp1next = -1
+      meas tran tckrise when v(ck)=$&vh rise=1 td=$&tnext > /dev/null
+      meas tran tenfall when v(en)=$&vh fall=1 td=$&tnext > /dev/null
+      meas tran tencleared when v(en)=$&vcleared fall=1 td=$&tnext > /dev/null
+      meas tran tenbset when v(xdut.en_b)=$&vsettled rise=1 td=$&tnext > /dev/null
       meas tran tp2next when v(p2)=$&vh fall=1 td=$&tnext > /dev/null
-      if (tenfall gt 0) and (tp2next gt 0)
-        let enclose = (tp2next - tenfall) * 1e12
+      meas tran tp1next when v(p1)=$&vh rise=1 td=$&tnext > /dev/null
+      let found = (tckrise gt tnext) and (tenfall gt tckrise) and (tencleared gt tenfall) and (tenbset gt tckrise)
+      let found = found and (tp2next gt tckrise) and (tp1next gt tp2next)
+      if found
+        let enfalldelay = (tenfall - tckrise) * 1e12
+        let enclosep1 = (tp1next - tencleared) * 1e12
+        let enclose = (tp2next - tencleared) * 1e12
+        let enbclose = (tp2next - tenbset) * 1e12
+        echo "en_fall_delay_ps = $&enfalldelay"
+        echo "en_close_p1_margin_ps = $&enclosep1"
         echo "en_close_margin_ps = $&enclose"
+        echo "enb_close_margin_ps = $&enbclose"
+      else
+        echo "error: en closing edges not found"
+        let missing = missing + 1
+      end
+
+      * en edges, 20 to 80%
+      let ten20 = -1
+      let ten80 = -1
+      let ten80f = -1
+      let ten20f = -1
+      meas tran ten20 when v(en)=$&vlo rise=1 td=$&tckfrom > /dev/null
+      meas tran ten80 when v(en)=$&vhi rise=1 td=$&tckfrom > /dev/null
+      meas tran ten80f when v(en)=$&vhi fall=1 td=$&tnext > /dev/null
+      meas tran ten20f when v(en)=$&vlo fall=1 td=$&tnext > /dev/null
+      if (ten80 gt ten20) and (ten20 gt tckfrom) and (ten20f gt ten80f) and (ten80f gt tnext)
+        let enrise = (ten80 - ten20) * 1e12
+        let enfall = (ten20f - ten80f) * 1e12
+        echo "en_rise_ps = $&enrise"
+        echo "en_fall_ps = $&enfall"
+      else
+        echo "error: en edges not found"
+        let missing = missing + 1
       end
 
       * pin loads from the charge of one rising edge of each ring output
       let tq1 = t0 + per + 5 * d + tb - 60e-12
       let tq2 = tq1 + d
       meas tran qck integ i(vck) from=$&tq1 to=$&tq2 > /dev/null
-      let tq1 = t0 + per + 2 * d - 0.035 * per - 60e-12
-      let tq2 = tq1 + d
-      meas tran qp1 integ i(vp1) from=$&tq1 to=$&tq2 > /dev/null
       let tq1 = t0 + per + 4 * d + tb - 60e-12
       let tq2 = tq1 + d
       meas tran qp2 integ i(vp2) from=$&tq1 to=$&tq2 > /dev/null
       let cck = -qck / (2 * vh) * 1e15
-      let cp1 = -qp1 / (2 * vh) * 1e15
       let cp2 = -qp2 / (2 * vh) * 1e15
       echo "cin_ck_ff = $&cck"
-      echo "cin_p1_ff = $&cp1"
       echo "cin_p2_ff = $&cp2"
 
       * supply power over two whole counts
@@ -337,5 +436,6 @@ if fmax gt 0
 else
   echo "f_max_mhz not reached: the count fails at 800 MHz"
 end
+echo "missing_measures = $&missing"
 .endc
 .end
