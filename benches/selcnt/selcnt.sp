@@ -390,15 +390,16 @@ while c lt length(casen)
         let missing = missing + 1
       end
 
-      * pin loads from the charge of one rising edge of each ring output
+      * pin loads from the charge of one edge: a rising ck, and the falling p2 that
+      * opens a window, where the p2 pMOS of the sel gate is on
       let tq1 = t0 + per + 5 * d + tb - 60e-12
       let tq2 = tq1 + d
       meas tran qck integ i(vck) from=$&tq1 to=$&tq2 > /dev/null
-      let tq1 = t0 + per + 4 * d + tb - 60e-12
+      let tq1 = tfb - d + tb - 60e-12
       let tq2 = tq1 + d
       meas tran qp2 integ i(vp2) from=$&tq1 to=$&tq2 > /dev/null
       let cck = -qck / (2 * vh) * 1e15
-      let cp2 = -qp2 / (2 * vh) * 1e15
+      let cp2 = qp2 / (2 * vh) * 1e15
       echo "cin_ck_ff = $&cck"
       echo "cin_p2_ff = $&cp2"
 
