@@ -14,98 +14,115 @@ Flop 3 takes S2 or (S1 and S3) in every mode. The extra term never changes a cou
 
 The last state is 1000 for every N, so `win` = S3 and not S2, and `div` = S2, which is high for 3 of 6, 3 of 7 and 4 of 8 periods. `state3..0` are S3..S0 through two inverters. Every step of the count changes one bit, except the step from 0111 to 1110 at N = 7, where two bits change because an odd cycle cannot be a Gray code. The codes 1111 and 0110 never occur at N = 7, so you must decode them as one of the two neighbours (0111 or 1110) to keep a sample within one state.
 
-While `cnt_rst_n` is low, every flop holds node x high through a pMOS, opens the x pull-down with a series nMOS and holds qb high through a second pMOS. With ck high, y is driven low and qb high, and with ck low, y is precharged high. Every storage node is therefore driven at either level of ck, and the counter rests in 0000 with `win`, `div`, `sel` and `state` low. After release, the first rising edge of ck is edge 1. `cnt_rst_n` may be released together with the ring's start, since edge 1 comes 5d later.
+While `cnt_rst_n` is low, every flop holds node x high through a pMOS, opens the x pull-down with a series nMOS and holds qb high through a second pMOS. With ck high, y is driven low and qb high, and with ck low, y is precharged high. Every storage node is therefore driven at either level of ck, and the counter rests in 0000 with `en`, `sel`, `win`, `div` and `state` low. After release, the first rising edge of ck is edge 1. `cnt_rst_n` may be released together with the ring's start, since edge 1 comes 5d later.
 
-The select gate is two stages from `p1`: u = not((p1 or acq) and en), then sel = not(u or p2), with en = win and inj_en. The p2 pMOS sits on the supply side of the sel pull-up and is on long before p1 rises, so it adds little to the opening. A rising p2 closes sel through one nMOS, and with `acq` high a falling p2 opens it through one pMOS. en is decoded from the qb nodes (`f3qb` low and `f2qb` high) so that the end of a window needs one nMOS after f3qb. Because win and en change only after ck rises, while p2 is high, sel cannot glitch.
+The select gate is one NOR, sel = not(en_b or p2), with en_b = not(f2qb and inj_en and q3w) and en = not en_b. The window opens when the counter enters its last state (1000), so S2 falls and `f2qb` rises, and en_b falls one three-nMOS stack later, with `inj_en` and the light q3 copy `q3w` already high. `en` follows through an inverter. The window ends when S3 falls, so `f3qb` rises, `q3w` falls and en_b rises through one 8 µm pMOS. Both edges come just after a ck rise, while `p2` is high, so neither can reach `sel`. In the NOR the `p2` pMOS sits at the output and the en_b pMOS at the supply, so the falling `p2` opens `sel` through one device whose source node is already charged, and a rising `p2` closes it through one 2 µm nMOS. `sel` is therefore high from the fall of `p2` to its rise in every window cycle, whatever `acq` is.
+
+That placement has one side effect. After a window the node between the two pMOS stays charged while `p2` is high, and the next fall of `p2` shares that charge with `sel`. The 2 µm en_b nMOS holds the bump to 74 to 119 mV over the corners. With the en_b pMOS at the output the bump is about the same (74 to 122 mV, at an en_b fall instead), but `sel` opens 12 to 15 ps later.
+
+`p1` and `acq` are no longer used inside the block. Both pins are left unconnected, so `p1` adds no load to the ring's replica beyond its route, and you can leave `p1` unrouted at the top level.
 
 The nMOS of every timed gate are nfet_01v8_lvt. The pMOS are pfet_01v8 at 0.15 µm, because the kit's pfet_01v8_lvt starts at L = 0.35 µm. The ratio decode is static and uses 0.3 µm length.
 
 | Port | Direction | Load or drive |
 |---|---|---|
-| `ck` | in | 8.6 fF, the first clock inverter (2 µm nMOS, 4 µm pMOS) |
-| `p1` | in | 3.7 fF (3 µm nMOS, 0.6 µm pMOS) |
-| `p2` | in | 11.9 fF (8 µm pMOS, 2 µm nMOS) |
-| `ratio1`, `ratio0`, `cnt_rst_n`, `inj_en`, `acq` | in | static controls, under 5 fF each (gate area estimate) |
-| `sel` | out | 6/8 µm pMOS stack and 2 µm nMOS, tested into 4 fF |
+| `ck` | in | 8.5 fF, the first clock inverter (2 µm nMOS, 4 µm pMOS) |
+| `p1`, `acq` | in | not connected inside |
+| `p2` | in | 17 fF on the falling edge that opens a window (12 µm pMOS, 2 µm nMOS), 10 fF on other edges |
+| `ratio1`, `ratio0`, `cnt_rst_n` | in | static controls, under 5 fF each (gate area estimate) |
+| `inj_en` | in | static control, 5.6 µm of gate, about 7 fF |
+| `en` | out | 3/1.5 µm inverter, tested into 10 fF |
+| `sel` | out | 12/12 µm pMOS stack and 2 µm nMOS, tested into 25 fF |
 | `win` | out | 3/1 µm inverter, tested into 8 fF |
 | `div`, `state3..0` | out | 2/1 µm inverters, tested into 20 fF each |
 
-The input loads are the charge of one rising edge over vdd, at the pin.
+The input loads are the charge of one edge over vdd, at the pin.
 
 ## Testbench
 
-benches/selcnt/selcnt.sp drives `ck`, `p1` and `p2` from pulse sources with 60 ps edges through 200 ohm, with the ring's phase relations for d = T/6: fb rises at 2d, p1 rises 3.5% of T before fb, and ck and p2 follow fb and n1 by a buffer delay of 30 ps. The ring starts at 3 ns with ck high, and `cnt_rst_n` is released at the same instant. The controls come through 1 kohm. The loads stand in for the next stages: 4 fF on `sel` for the capture flop's data input and its route, 8 fF on `win` for the detector's replica flop and window gating, and 20 fF on `div` and on each state bit for a controller flop and the route to the logic block.
+benches/selcnt/selcnt.sp drives `ck`, `p1` and `p2` from pulse sources with 60 ps edges through 200 ohm, with the ring's phase relations for d = T/6: fb rises at 2d, p1 rises 3.5% of T before fb, and ck and p2 follow fb and n1 by a buffer delay of 30 ps. The ring starts at 3 ns with ck high, and `cnt_rst_n` is released at the same instant. The controls come through 1 kohm. The loads stand in for the next stages: 10 fF on `en` for the enables of the `p1` replica and its `acq` counterpart, 25 fF on `sel` for the mux's series pull-ups (about 12 µm of pMOS gate) and the samplers, 8 fF on `win` for the detector's replica and window gating, and 20 fF on `div` and on each state bit for a controller flop and the route to the logic block. The source on `p1` keeps its place in the ring's timing, so that `en` can be measured against it, although the block no longer reads it.
 
 The deck first solves the operating point in reset with ck resting high and then low. It then runs these cases, each from reset:
 
 | Case | Purpose |
 |---|---|
-| N = 6, 7, 8 at 800 MHz | count, window, state, sel timing, glitches, and at N = 8 the window timing, pin loads and power |
+| N = 6, 7, 8 at 800 MHz | count, window, state, sel and en timing, glitches, and at N = 8 the en margins, pin loads and power |
 | ratio 11 at 800 MHz | N = 8 |
-| acq high, N = 8, 800 MHz | wide window |
+| acq high, N = 8, 800 MHz | sel must not change |
 | N = 6, ratio1 rising after ck edge 2 | recovery from the unused state 0110 at N = 8 |
 | N = 6, 7, 8 at 1000, 1200, 1500, 2000, 2500 MHz | top speed |
 
-Each case lasts 3N ck periods (32 for the recovery case). `win` is sampled at every rising edge of fb, and `state` and `div` 0.5d before every rising edge of ck.
+Each case lasts 3N ck periods (32 for the recovery case). The 800 MHz cases take 200 time steps a period and the others 50. `win`, `en` and `sel` are sampled at every rising edge of fb, and `state` and `div` 0.5d before every rising edge of ck.
 
 | Figure | Meaning |
 |---|---|
-| `reset_hold_mv_ckhigh`, `reset_hold_mv_cklow` | largest distance from its rail of any storage node or output in reset, at the operating point |
+| `reset_hold_mv_ckhigh`, `reset_hold_mv_cklow` | largest distance from its rail of any storage node, decode node or output in reset, at the operating point |
 | `count_nN`, `count_n8_r11` | div period over ck period, from div rises 1 and 3 |
-| `win_errors_nN` | fb rising edges at which win differs from high at exactly edges N, 2N and 3N |
+| `win_errors_nN`, `win_errors_n8_acq` | samples at fb rises at which `win`, `en` or `sel` differs from high at exactly edges N, 2N and 3N |
 | `state_errors_nN` | samples at which state differs from the sequence above or div differs from S2 |
-| `edge_errors_nN` | rising edges of sel, win, div and state beyond or short of 3 each (0 for state0 at N = 6) |
-| `sel_outside_mv_nN` | largest sel voltage while win is low |
-| `sel_lead_pct_nN`, `sel_lead_acq_pct` | sel rise before fb rise 2N, in % of T |
-| `sel_close_pct_nN`, `sel_close_acq_pct` | sel fall after fb rise 2N, in % of T |
-| `sel_delay_ps_nN`, `sel_delay_acq_ps` | p1 rise (p2 fall with acq) to sel rise, at the pins |
-| `win_delay_ps` | ck rise to win rise |
-| `en_margin_ps` | en rise before the p2 fall that opens the window |
-| `en_close_margin_ps` | en fall before the p2 fall after the window |
-| `cin_ck_ff`, `cin_p1_ff`, `cin_p2_ff` | charge of one rising edge at the pin over vdd |
+| `edge_errors_nN` | rising edges of en, sel, win, div and state beyond or short of 3 each (0 for state0 at N = 6) |
+| `glitch_errors_nN`, `glitch_errors_n8_acq` | crossings of 20% and of 80% of vdd by `en` and `sel` beyond or short of one each way in each window (the run ends before `en` falls after the third) |
+| `sel_outside_mv_nN` | largest sel voltage while en is low |
+| `sel_open_ps_nN`, `sel_open_acq_ps` | p2 fall to sel rise in the second window, at vdd/2 at the pins |
+| `sel_close_ps_nN`, `sel_close_acq_ps` | p2 rise to sel fall in the same window |
+| `sel_rise_ps_nN`, `sel_fall_ps_nN` | sel edges, 20 to 80% |
+| `sel_lead_pct_nN`, `sel_close_pct_nN` | sel rise before and sel fall after fb rise 2N, in % of T |
+| `win_delay_ps`, `en_delay_ps` | ck rise to win rise and to en rise, at vdd/2 |
+| `en_fall_delay_ps` | ck rise to en fall at the end of the window |
+| `en_p1_margin_ps` | en at 90% of vdd before the p1 rise of the window |
+| `en_close_p1_margin_ps` | en at 10% of vdd before the next p1 rise after the window |
+| `en_margin_ps`, `en_close_margin_ps` | the same two against the p2 falls that open the window and the cycle after it |
+| `enb_margin_ps`, `enb_close_margin_ps` | en_b at 10% (opening) and 90% (closing) of vdd before those p2 falls, which is what `sel` needs |
+| `en_rise_ps`, `en_fall_ps` | en edges, 20 to 80% |
+| `cin_ck_ff`, `cin_p2_ff` | charge at the pin over vdd, of a rising ck edge and of the falling p2 edge that opens a window |
 | `power_uw` | supply power at N = 8, 800 MHz, over two counts |
 | `recover_windows` | win pulses in 32 periods after the switch, 5 when the count recovers (see below) |
 | `speed_errors_F` | state, div and their edge errors, summed over N = 6, 7, 8 at F MHz |
-| `speed_win_errors_F` | the same for win and sel |
+| `speed_win_errors_F` | the same for win, en and sel |
 | `f_max_mhz` | highest F up to which every `speed_errors_F` is 0 |
+| `missing_measures` | edge measurements that found no crossing, each also printed as an error |
 
 In the recovery case the counter goes from 0110 through 1101 and 1010, where win = S3 and not S2 is high once, to 1100 and then counts normally, with windows after ck edges 6, 14, 22 and 30. Five windows therefore mean that the count recovered.
 
-You run it with `signoff sim build/dev/selcnt.toml selcnt --corner CORNER`, where build/dev/selcnt.toml includes signoff/ledam.limits.toml, lists `selcnt` in `library.cells` with the schematic netlist `build/xschem/{cell}.spice`, and has this deck as bench `selcnt`. A corner takes 80 to 120 s.
+You run it with `signoff sim signoff/ledam.toml selcnt --corner CORNER`. A corner takes about 75 s.
 
 ## Results
 
-Final schematic, `signoff sim build/dev/selcnt.toml selcnt --corner tt` (and ss_hot, ff_cold). The figures are the same for N = 6, 7 and 8 where only one column is given.
+Final schematic, `signoff sim signoff/ledam.toml selcnt --corner tt` (and ss_hot, ff_cold). The figures for N = 6, 7 and 8 and with `acq` are the same to the last printed digit, so one column is given.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | `reset_hold_mv_ckhigh` / `_cklow` (mV) | 0.0006 / 0.0006 | 0.019 / 0.019 | 0.0001 / 0.0001 |
-| `count_n6`, `count_n7`, `count_n8`, `count_n8_r11` | 6.000, 7.000, 8.000, 8.000 | 6.000, 7.000, 8.000, 8.000 | 6.000, 7.000, 8.000, 8.000 |
-| `win_errors`, `state_errors`, `edge_errors`, N = 6, 7, 8 and r11 | 0 | 0 | 0 |
-| `sel_outside_mv` | 33.7 | 41.3 | 27.4 |
-| `sel_delay_ps` | 46.9 | 59.0 | 36.1 |
-| `sel_lead_pct` (p1 lead 3.5%) | -0.35 | -1.30 | 0.51 |
-| `sel_close_pct` | 38.6 | 39.5 | 37.9 |
-| `sel_delay_acq_ps` | 51.2 | 53.7 | 43.9 |
-| `sel_lead_acq_pct` | 9.98 | 9.78 | 10.56 |
-| `sel_close_acq_pct` | 38.6 | 39.5 | 37.9 |
-| `win_delay_ps` | 223 | 283 | 179 |
-| `en_margin_ps` | 185 | 126 | 230 |
-| `en_close_margin_ps` | 215 | 157 | 257 |
-| `cin_ck_ff`, `cin_p1_ff`, `cin_p2_ff` | 8.6, 3.7, 11.8 | 8.6, 3.7, 11.9 | 8.6, 3.7, 11.8 |
-| `power_uw` | 313 | 292 | 338 |
+| `count_n6`, `count_n7`, `count_n8`, `count_n8_r11` | 6.001, 7.001, 8.001, 8.001 | 6.001, 7.001, 8.001, 8.001 | 6.000, 7.000, 8.000, 8.000 |
+| `win_errors`, `state_errors`, `edge_errors`, `glitch_errors`, N = 6, 7, 8, r11 and acq | 0 | 0 | 0 |
+| `sel_open_ps` | 51.0 | 56.2 | 43.8 |
+| `sel_close_ps` | 51.3 | 68.8 | 39.5 |
+| `sel_rise_ps` / `sel_fall_ps` | 54.9 / 41.9 | 64.5 / 58.3 | 45.9 / 32.7 |
+| `sel_lead_pct` / `sel_close_pct` | 9.94 / 40.1 | 9.54 / 41.5 | 10.51 / 39.2 |
+| `sel_outside_mv` | 94.9 | 119.0 | 74.3 |
+| `win_delay_ps` | 235 | 300 | 188 |
+| `en_delay_ps` / `en_fall_delay_ps` | 243 / 256 | 308 / 325 | 195 / 201 |
+| `en_p1_margin_ps` / `en_close_p1_margin_ps` | 261 / 271 | 188 / 194 | 316 / 331 |
+| `en_margin_ps` / `en_close_margin_ps` | 130 / 139 | 56 / 61 | 184 / 199 |
+| `enb_margin_ps` / `enb_close_margin_ps` | 185 / 158 | 110 / 95 | 235 / 208 |
+| `en_rise_ps` / `en_fall_ps` | 51.0 / 30.7 | 62.2 / 40.0 | 43.3 / 25.0 |
+| `cin_ck_ff`, `cin_p2_ff` | 8.5, 17.0 | 8.6, 16.9 | 8.5, 17.3 |
+| `power_uw` | 337 | 315 | 364 |
 | `recover_windows` | 5 | 5 | 5 |
-| `speed_errors` 1000 / 1200 / 1500 / 2000 / 2500 | 0 / 0 / 0 / 0 / 3 | 0 / 0 / 0 / 15 / 63 | 0 / 0 / 0 / 0 / 0 |
-| `speed_win_errors` 1000 / 1200 / 1500 / 2000 / 2500 | 0 / 0 / 0 / 6 / 21 | 0 / 6 / 6 / 21 / 27 | 0 / 0 / 0 / 6 / 15 |
+| `speed_errors` 1000 / 1200 / 1500 / 2000 / 2500 | 0 / 0 / 0 / 0 / 18 | 0 / 0 / 0 / 18 / 63 | 0 / 0 / 0 / 0 / 0 |
+| `speed_win_errors` 1000 / 1200 / 1500 / 2000 / 2500 | 0 / 0 / 0 / 39 / 45 | 0 / 0 / 30 / 45 / 66 | 0 / 0 / 0 / 15 / 39 |
 | `f_max_mhz` | 2000 | 1500 | 2500 |
+| `missing_measures` | 0 | 0 | 0 |
 
-The counter counts correctly at 800 MHz at every corner and up to 2000 MHz at tt, 1500 MHz at ss_hot and 2500 MHz at ff_cold, against 1500, 1200 and 2000 MHz needed. The window path (win, en and sel) is timed for the locked range. It fails from 1200 MHz at ss_hot and from 2000 MHz at tt and ff_cold, where 2d becomes shorter than the delay from ck to en (190 to 290 ps), so injection must stay off (`inj_en` low) during the band search. The power at 800 MHz is 0.31 mW at tt against the 0.8 mW aim.
+The counter counts correctly at 800 MHz at every corner and up to 2000 MHz at tt, 1500 MHz at ss_hot and 2500 MHz at ff_cold, against 1500, 1200 and 2000 MHz needed. The window path (win, en and sel) works up to 1200 MHz at ss_hot and 1500 MHz at tt and ff_cold. Above that, 2d becomes shorter than the delay from ck to en, so injection must stay off (`inj_en` low) during the band search. The power at 800 MHz is 0.34 mW at tt against the 0.8 mW aim.
 
 ## Interface notes
 
-The select gate delay is 36 to 59 ps over the corners, which is 2.9% to 4.7% of T at 800 MHz and 2.2% to 3.5% at 600 MHz. sel opens that much after `p1`, so a `p1` lead of 3.5% gives a `sel` lead of -1.3% to 0.5%. For a sel lead of 2% to 5% at every corner and ratio, the p1 lead must exceed the wanted sel lead by this delay, which is absolute and does not scale with T. The spread of 23 ps over the corners is 1.8% of T at 800 MHz.
+`sel` opens 44 to 56 ps after `p2` falls and closes 40 to 69 ps after `p2` rises, at the pins. It is high from 9.5% to 10.5% of T before the natural rising edge of fb until 39% to 42% of T after it, at 800 MHz with the bench's 30 ps p2 buffer delay. The opening delay is absolute, so at 600 MHz it is 2.6% to 3.4% of T, against 3.5% to 4.5% at 800 MHz.
 
-sel closes 2.2% to 3.7% of T (28 to 47 ps) after `p2` rises, 37.9% to 39.5% of T after fb rises. This leaves 10.5% to 12% of T (130 to 150 ps at 800 MHz) for the capture flop to clear `inj` before fb falls.
+`en` settles (90% of vdd) 188 to 316 ps before `p1` rises in the window cycle, and falls (to 10% of vdd) 194 to 331 ps before the next `p1` rise. Both come at 800 MHz, the shortest period of the locked range. `en` itself may still be rising when `p2` falls (56 ps margin at ss_hot), which does no harm, because `sel` is timed by en_b, which settles 95 to 235 ps before each fall of `p2`.
+
+The ring's `p2` buffer sees 17 fF from this block on the edge that opens a window, against 12 fF with the previous gate.
 
 The counter must only be stopped with `cnt_rst_n` low. With ck resting high and no reset, a y node that is left floating high leaks, and the state is lost within 1 to 3 µs at ss_hot (tt keeps it beyond 20 µs).
 
@@ -128,4 +145,23 @@ Plain runs used ngspice -b in build/run/selcnt on a copy of the deck with `.lib 
 | 11 | plain runs, three corners, en = not(q2w or f3qb) | en_close_margin 215 / 157 / 257 ps, en_margin 185 / 126 / 230 ps |
 | 12 | enumeration of the next-state function over all 16 states | the plain Johnson feedback keeps unused cycles at N = 6 and 8. With S2 or (S1 and S3) into flop 3 every state returns to the count in every mode |
 | 13 | plain run, ck stopped high after three periods without reset, 20 µs, ss_hot and tt | state lost after 1 to 3 µs at ss_hot, kept at tt |
-| 14 | `signoff sim build/dev/selcnt.toml selcnt --corner tt` (and ss_hot, ff_cold), final | the results above |
+| 14 | `signoff sim build/dev/selcnt.toml selcnt --corner tt` (and ss_hot, ff_cold), gate from `p1` | sel delay 47 / 59 / 36 ps from p1, f_max 2000 / 1500 / 2500 MHz |
+
+### Select gate timed by p2
+
+The gate from `p1` was replaced by sel = not(en_b or p2), and the block gained its `en` output. Stand-alone runs used ngspice -b on a deck in build/scratch that holds the corner's model includes, `.temp` and `.param vdd` as signoff writes them, and the gate under test, driven through 200 ohm with 60 ps edges, into 25 fF. One-case runs used a copy of the testbench cut to its N = 8 case at 800 MHz, with the same header and build/xschem/selcnt.spice, run the same way.
+
+| Run | What was run | What it showed |
+|---|---|---|
+| 15 | `signoff sim signoff/ledam.toml selcnt --corner tt`, gate from `p1`, old testbench | the figures of run 14 at tt again (sel delay 46.9 ps), 59 s |
+| 16 | stand-alone NOR2, en_b held low, pMOS 6 to 16 µm each, p2 nMOS 1 to 3 µm, three corners | with 12/12 µm and 2 µm, opening 45.6 / 50.3 / 39.1 ps, closing 46.9 / 63.2 / 35.8 ps, rise 46.6 / 55.4 / 38.7 ps (tt / ss_hot / ff_cold), p2 load about 16 fF. 10 µm pMOS gave 53.5 ps rise at tt |
+| 17 | stand-alone NOR2, p2 pMOS at the output against at the supply, en_b nMOS 0.42, 1 and 2 µm, one window of en_b | opening 47 against 60 ps at tt. Charge-sharing bump on sel outside the window 84 / 115 / 60 mV with the p2 pMOS at the output and a 2 µm en_b nMOS, 210 / 252 / 173 mV with 0.42 µm |
+| 18 | `signoff sim signoff/ledam.toml selcnt --corner tt`, en = not(q2w or f3qb) with 4 µm pMOS, en_b an inverter of en (1.5/3 µm), new testbench | counts, windows and state correct. en_margin 66.6 ps, enb_margin 74.7 ps, en rise 99 ps, en_close_margin 166 ps, enb_close_margin 88 ps at tt, too little for ss_hot (see the note on the select enable). glitch_errors 2, because the run ends before en falls after the third window, so the testbench now expects two falls of en. reset_hold 152.7 mV, from the node between the sel pMOS, which floats in reset and is no storage node, so it left the list |
+| 19 | one-case runs, tt, 50 and 500 time steps a period | edge and margin figures within 5 ps of each other, so the 800 MHz cases now take 200 steps |
+| 20 | one-case runs, en_b = not(f2qb and inj_en and q3w), 3 µm nMOS stack, 3 µm q3w pMOS, q3w nMOS 1.5 µm, tt and ss_hot | enb_margin 164 / 76 ps, enb_close_margin 73 / -10 ps (tt / ss_hot). At ss_hot after ck: cki 86 ps, f3qb 170 ps, q3w 210 ps, en_b at vdd/2 326 ps and at 90% 427 ps, against the p2 fall at 417 ps |
+| 21 | one-case run, ss_hot, stack 4 µm, q3w pMOS 6 µm, q3w nMOS 2.5 µm | enb_margin 98 ps, enb_close_margin 81 ps |
+| 22 | one-case runs, ss_hot, stack 5 µm, q3w pMOS 8 µm, q3w nMOS 3 µm, sel en_b nMOS 2 and 1 µm | 110 / 95 ps with 2 µm. With 1 µm, 113 / 98 ps but a sel bump of 169 mV, so 2 µm stays |
+| 23 | one-case runs, tt and ff_cold, the sizes of run 22 | enb margins 185 / 158 ps and 235 / 208 ps |
+| 24 | `signoff sim signoff/ledam.toml selcnt --corner tt`, final schematic | as the results, except `cin_p2_ff` 10.4 fF, which the testbench took from a rising p2 edge outside the window, with the p2 pMOS off. It now takes the falling edge that opens the window |
+| 25 | `signoff sim signoff/ledam.toml selcnt --corner tt` (and ss_hot, ff_cold), final | the results above, 72 / 72 / 74 s |
+
