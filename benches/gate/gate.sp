@@ -2,7 +2,7 @@
 
 .param vdd=1.8
 .param ta=1.25n tb={1/600meg} tf=0.5n
-.param tring=2n tcold=22n
+.param tring=2n tcold=22n tup=2n
 .option method=trap
 
 * split the supplies so that case s reads its own power
@@ -55,6 +55,20 @@ xf ckf enf ringf outf parkf vdd 0 outgate
 Clf outf 0 200f
 Cpf parkf 0 5f
 
+* case u: every storage node of the flops and the latch starts high, then the ring
+* starts at 2 GHz with the gate kept closed, 100 periods
+Vcku cku_src 0 pulse({vdd} 0 {tup+0.1n} 40p 40p {tf/2-40p} {tf} 100)
+Rcku cku_src cku 100
+Vringu ringu_src 0 pulse(0 {vdd} {tup} 50p 50p 1 2)
+Rringu ringu_src ringu 1k
+Venu enu 0 0
+xu cku enu ringu outu parku vdd 0 outgate
+Clu outu 0 200f
+Cpu parku 0 5f
+.ic v(xu.m1)={vdd} v(xu.mx1)={vdd} v(xu.mf1)={vdd} v(xu.s1)={vdd} v(xu.q1)={vdd} v(xu.sf1)={vdd}
+.ic v(xu.m2)={vdd} v(xu.mx2)={vdd} v(xu.mf2)={vdd} v(xu.s2)={vdd} v(xu.q2)={vdd} v(xu.sf2)={vdd}
+.ic v(xu.l)={vdd} v(xu.lx)={vdd} v(xu.lf)={vdd}
+
 * Start both cold cases with every flop and latch in the state that opens the gate
 * (true nodes high, complements low), as storage may wake up so at power-up.
 .ic v(xs.m1)={vdd} v(xs.mx1)=0 v(xs.s1)=0 v(xs.q1)={vdd}
@@ -67,6 +81,10 @@ Cpf parkf 0 5f
 .save v(vdd) i(vdds)
 .save v(cka) v(ena) v(outa) v(parka) v(ckb) v(enb) v(outb) v(parkb)
 .save v(cks) v(ens) v(outs) v(parks) v(ckf) v(enf) v(outf) v(parkf)
+.save v(cku) v(enu) v(outu) v(parku)
+.save v(xu.m1) v(xu.mx1) v(xu.mf1) v(xu.s1) v(xu.q1) v(xu.sf1)
+.save v(xu.m2) v(xu.mx2) v(xu.mf2) v(xu.s2) v(xu.q2) v(xu.sf2)
+.save v(xu.l) v(xu.lx) v(xu.lf)
 .tran 1p 280n 0 20p
 
 .control
@@ -80,14 +98,15 @@ run
 let vth = 0.5*v(vdd)[0]
 let tign = 1e-9
 let errors = 0
-let shares = vector(4)*0+1e3
+let shares = vector(5)*0+1e3
+let startups = vector(5)*0
 let duties = vector(2)*0
 let marks = vector(3)*0
 let periods = vector(3)*0
 let closed_peak_pct = 0
 let parked_low_pct = 100
 let ci = 0
-foreach c a b s f
+foreach c a b s f u
   echo checking case $c
   let tt = time
   let n = length(tt)
@@ -156,6 +175,7 @@ foreach c a b s f
 
   * check the pulse count of every window
   let held = counts[0]
+  let startups[ci] = held
   if held > 0
     echo error: case $c has $&held out pulses before its first window
     let errors = errors+1
@@ -259,6 +279,23 @@ let narrow_start_pct = 100*shares[2]
 print duty_shift_800_pct duty_shift_600_pct
 print closed_peak_pct parked_low_pct
 print narrow_800_pct narrow_600_pct narrow_start_pct
+* confirm that case u did start with every storage node high
+let lowest_start = v(vdd)[0]
+foreach node m1 mx1 mf1 s1 q1 sf1 m2 mx2 mf2 s2 q2 sf2 l lx lf
+  let vstart = v(xu.$node)[0]
+  if vstart < lowest_start
+    let lowest_start = vstart
+  end
+end
+let startup_forced_pct = 100*lowest_start/v(vdd)[0]
+print startup_forced_pct
+if startup_forced_pct < 90
+  echo error: case u did not start with every storage node high
+  let errors = errors+1
+end
+let startup_open_pulses = startups[3]
+let startup_pulses = startups[4]
+print startup_open_pulses startup_pulses
 let gate_errors = errors
 print gate_errors
 if errors > 0

@@ -18,7 +18,7 @@ Every stage of the AND gate and buffer has about equal rise and fall delay, whic
 
 ## Testbench
 
-benches/gate/gate.sp runs four copies of outgate in one transient of 280 ns. ck comes from a source with 50 ps edges (40 ps at 2 GHz) behind 100 ohm, standing in for the ring's ck buffer. It rests high until the ring starts and then falls first, 0.2 ns after `ring_en` rises. `gate_en` and `ring_en` come through 1 kohm with 50 ps edges. Each out carries 200 fF and each `parked` 5 fF.
+benches/gate/gate.sp runs five copies of outgate in one transient of 280 ns. ck comes from a source with 50 ps edges (40 ps at 2 GHz) behind 100 ohm, standing in for the ring's ck buffer. It rests high until the ring starts and then falls first, 0.2 ns after `ring_en` rises. `gate_en` and `ring_en` come through 1 kohm with 50 ps edges. Each out carries 200 fF and each `parked` 5 fF.
 
 | Case | ck | Stimulus |
 |---|---|---|
@@ -26,8 +26,9 @@ benches/gate/gate.sp runs four copies of outgate in one transient of 280 ns. ck 
 | b | 600 MHz | as a |
 | s | 800 MHz | every flop and latch node starts in the open state (.ic) with `ring_en` low, the ring starts at 22 ns, and one window of 16 periods opens at 42 ns |
 | f | 2 GHz, 100 periods | as s, with `gate_en` held low |
+| u | 2 GHz, 100 periods | every storage node of the flops and the latch starts high (.ic), true and complement alike, with `ring_en` and `gate_en` low. The ring starts at 2 ns, and `gate_en` stays low |
 
-The deck finds every crossing of vdd/2 after the first nanosecond and counts the out pulses from one `gate_en` rise to the next. A window must hold as many pulses as `gate_en` held ck periods, within one, no pulse may come before the first window, and out must stay below 10% of vdd and `parked` above 90% until then. Each broken rule is printed as an error and counted in `gate_errors`, and `min_pulse_pct` is then printed as 0. A gate that stays flat, passes pulses while closed or cuts a pulse therefore fails the row.
+The deck finds every crossing of vdd/2 after the first nanosecond and counts the out pulses from one `gate_en` rise to the next. A window must hold as many pulses as `gate_en` held ck periods, within one, no pulse may come before the first window, and out must stay below 10% of vdd and `parked` above 90% until then. Each broken rule is printed as an error and counted in `gate_errors`, and `min_pulse_pct` is then printed as 0. The deck also checks that every storage node of case u was at least 90% of vdd at the first time point, so that the case cannot pass on an initial state that was not applied. A gate that stays flat, passes pulses while closed or cuts a pulse therefore fails the row.
 
 | Figure | Meaning |
 |---|---|
@@ -37,13 +38,15 @@ The deck finds every crossing of vdd/2 after the first nanosecond and counts the
 | `rise_800_ps`, `fall_800_ps`, `rise_600_ps`, `fall_600_ps` | out edges, 10 to 90% |
 | `power_800_mw` | supply power of case s over 8 open periods, 200 fF load included |
 | `closed_peak_pct`, `parked_low_pct` | highest out and lowest `parked` before the first window, in % of vdd |
+| `startup_pulses`, `startup_open_pulses` | out pulses in cases u and f, which must be 0 |
+| `startup_forced_pct` | lowest storage node of case u at the first time point, in % of vdd |
 | `gate_errors` | broken rules, as above |
 
-You run it with `signoff sim build/dev/gate.toml gate --corner CORNER`, where build/dev/gate.toml lists `outgate` in `library.cells` with the schematic netlist and this deck as bench `gate`. It takes 65 to 76 s a corner.
+You run it with `signoff sim signoff/ledam.toml gate --corner CORNER`. It takes 65 to 80 s a corner.
 
 ## Results
 
-Final schematic, command `signoff sim build/dev/gate.toml gate --corner tt` (and ss_hot, ff_cold):
+Final schematic, command `signoff sim signoff/ledam.toml gate --corner tt` (and ss_hot, ff_cold):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -51,16 +54,18 @@ Final schematic, command `signoff sim build/dev/gate.toml gate --corner tt` (and
 | `narrow_800_pct` | 49.84 | 49.72 | 49.82 |
 | `narrow_600_pct` | 49.88 | 49.78 | 49.85 |
 | `narrow_start_pct` | 49.84 | 49.72 | 49.91 |
-| `duty_shift_800_pct` | -0.07 | -0.22 | +0.10 |
+| `duty_shift_800_pct` | -0.07 | -0.22 | +0.09 |
 | `duty_shift_600_pct` | -0.06 | -0.16 | +0.08 |
-| `rise_800_ps` | 76.7 | 93.9 | 65.7 |
-| `fall_800_ps` | 69.9 | 90.8 | 55.3 |
+| `rise_800_ps` | 75.7 | 93.4 | 65.1 |
+| `fall_800_ps` | 69.0 | 90.6 | 53.1 |
 | `power_800_mw` | 1.03 | 0.94 | 1.12 |
 | `closed_peak_pct` | 0.001 | 0.002 | 0.001 |
 | `parked_low_pct` | 99.96 | 99.95 | 99.96 |
+| `startup_forced_pct` | 100 | 100 | 100 |
+| `startup_pulses`, `startup_open_pulses` | 0, 0 | 0, 0 | 0, 0 |
 | `gate_errors` | 0 | 0 | 0 |
 
-The 600 MHz edges are within 2 ps of the 800 MHz ones. Every window held its pulses and the cold starts, at 800 MHz and at 2 GHz, let no pulse through at any corner. The rise time is over the 80 ps aim at ss_hot (94 ps), which the aim allows because it is set at tt. The sf and fs crossings were not run.
+The 600 MHz edges are within 3 ps of the 800 MHz ones. Every window held its pulses, and the cold starts let no pulse through at any corner, at 800 MHz and at 2 GHz, from the open state and from every storage node high. The clear holds every flop and latch node while `ring_en` is low, whatever it held at power-up, so the ring may start at 2 GHz without a pulse at out. The rise time is over the 80 ps aim at ss_hot (93 ps), which the aim allows because it is set at tt. The sf and fs crossings were not run.
 
 ## Sweep record
 
@@ -110,3 +115,10 @@ To show that the deck fails, three altered copies of the netlist were run at tt 
 ### ck input capacitance
 
 A scratch deck (build/run/gate/cin.sp, `SPICE_USERINIT_DIR=. ngspice -b cin.sp`) drove ck from an ideal source with 50 ps ramps, with the gate open and 200 fF on out, and integrated the source current over one rising edge at tt. The charge gives 12.9 fF.
+
+### Start-up from every storage node high
+
+Case u was added, in which every storage node of the two flops and the latch (m, mx, mf, s, q and sf of each flop, and l, lx and lf) starts high, with `ring_en` and `gate_en` low, and the ring then starts at 2 GHz. `signoff sim signoff/ledam.toml gate --corner tt` (and ss_hot, ff_cold) gave `startup_pulses` 0 at every corner, and out stayed below 0.002% of vdd. A first run at the three corners, before the deck checked the forced start, gave the same figures. The edge figures moved by up to 2 ps from the earlier runs, because the fifth copy changes the time steps of the shared transient. The runs took 71, 66 and 74 s.
+
+To show that the case can fail, the deck that signoff wrote at tt was run with plain ngspice (build/scratch/neg_gate, `SPICE_USERINIT_DIR=. ngspice -b run.sp`) on a netlist whose ten clearing devices had `vdd` in place of `rn`. Cases f and u then passed 2 out pulses each after the ring started, `startup_pulses` was 2, `gate_errors` 13 and `min_pulse_pct` 0.
+
