@@ -16,9 +16,9 @@ The last state is 1000 for every N, so `win` = S3 and not S2, and `div` = S2, wh
 
 While `cnt_rst_n` is low, every flop holds node x high through a pMOS, opens the x pull-down with a series nMOS and holds qb high through a second pMOS. With ck high, y is driven low and qb high, and with ck low, y is precharged high. Every storage node is therefore driven at either level of ck, and the counter rests in 0000 with `en`, `sel`, `win`, `div` and `state` low. After release, the first rising edge of ck is edge 1. `cnt_rst_n` may be released together with the ring's start, since edge 1 comes 5d later.
 
-The select gate is one NOR, sel = not(en_b or p2), with en_b = not(f2qb and inj_en and q3w) and en = not en_b. The window opens when the counter enters its last state (1000), so S2 falls and `f2qb` rises, and en_b falls one three-nMOS stack later, with `inj_en` and the light q3 copy `q3w` already high. `en` follows through an inverter. The window ends when S3 falls, so `f3qb` rises, `q3w` falls and en_b rises through one 8 µm pMOS. Both edges come just after a ck rise, while `p2` is high, so neither can reach `sel`. In the NOR the `p2` pMOS sits at the output and the en_b pMOS at the supply, so the falling `p2` opens `sel` through one device whose source node is already charged, and a rising `p2` closes it through one 2 µm nMOS. `sel` is therefore high from the fall of `p2` to its rise in every window cycle, whatever `acq` is.
+The select gate is one NOR, sel = not(en_b or p2), with en_b = not(f2qb and inj_en and q3w) and en = not en_b. The window opens when the counter enters its last state (1000), so S2 falls and `f2qb` rises, and en_b falls one three-nMOS stack later, with `inj_en` and the q3 copy `q3w` already high. `en` follows through an inverter. The window ends when S3 falls, so `f3qb` rises, `q3w` falls and en_b rises through one 8 µm pMOS. Both edges come just after a ck rise, while `p2` is high, so neither can reach `sel`. In the NOR the `p2` pMOS sits at the output and the en_b pMOS at the supply, so the falling `p2` opens `sel` through one device whose source node is already charged, and a rising `p2` closes it through one 2 µm nMOS. `sel` is therefore high from the fall of `p2` to its rise in every window cycle, whatever `acq` is.
 
-That placement has one side effect. After a window the node between the two pMOS stays charged while `p2` is high, and the next fall of `p2` shares that charge with `sel`. The 2 µm en_b nMOS holds the bump to 74 to 119 mV over the corners. With the en_b pMOS at the output the bump is about the same (74 to 122 mV, at an en_b fall instead), but `sel` opens 12 to 15 ps later.
+That placement has one side effect. After a window the node between the two pMOS stays charged while `p2` is high, and the next fall of `p2` shares that charge with `sel`. The 2 µm en_b nMOS holds the bump to 74 to 119 mV over the corners. In the stand-alone gate the bump was 60 to 115 mV with this placement and 74 to 122 mV with the en_b pMOS at the output, where it comes at the fall of en_b instead and `sel` opens 12 to 15 ps later.
 
 `p1` and `acq` are no longer used inside the block. Both pins are left unconnected, so `p1` adds no load to the ring's replica beyond its route, and you can leave `p1` unrouted at the top level.
 
