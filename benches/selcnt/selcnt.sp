@@ -205,7 +205,7 @@ while c lt length(casen)
   end
   let edgeerrors = countedges + windowedges
 
-  * glitches: en and sel must cross 20% and 80% of vdd once each way in every window,
+  * count crossings of 20% and 80% of vdd by en and sel, once each way per window,
   * but the run ends before en falls after the third
   let glitches = 0
   let closings = 2
@@ -258,7 +258,7 @@ while c lt length(casen)
       end
     end
 
-    * sel edges of the second window, against p2 and fb rise number 2N
+    * time the sel edges of the second window against p2 and fb rise number 2N
     let tfb = t0 + 2 * d + (2 * n - 1) * per
     let tfrom = tfb - 2 * d
     let tselrise = -1
@@ -305,7 +305,7 @@ while c lt length(casen)
       end
     end
 
-    * en against ck, p1 and p2 at N = 8
+    * time en against ck, p1 and p2 at N = 8
     if (n eq 8) and plain
       let tck = t0 + 5 * d + (2 * n - 2) * per
       let tckfrom = tck - d
@@ -341,7 +341,7 @@ while c lt length(casen)
         let missing = missing + 1
       end
 
-      * en must fall at the end of the window before p1 and p2 come round again
+      * check that en falls after the window before p1 and p2 come round again
       let tnext = tck + per - d
       let tckrise = -1
       let tenfall = -1
@@ -371,7 +371,7 @@ while c lt length(casen)
         let missing = missing + 1
       end
 
-      * en edges, 20 to 80%
+      * measure the en edges, 20 to 80%
       let ten20 = -1
       let ten80 = -1
       let ten80f = -1
@@ -390,8 +390,8 @@ while c lt length(casen)
         let missing = missing + 1
       end
 
-      * pin loads from the charge of one edge: a rising ck, and the falling p2 that
-      * opens a window, where the p2 pMOS of the sel gate is on
+      * take the pin loads from the charge of a rising ck edge and of the falling p2
+      * edge that opens a window, where the p2 pMOS of the sel gate is on
       let tq1 = t0 + per + 5 * d + tb - 60e-12
       let tq2 = tq1 + d
       meas tran qck integ i(vck) from=$&tq1 to=$&tq2 > /dev/null

@@ -164,4 +164,4 @@ The gate from `p1` was replaced by sel = not(en_b or p2), and the block gained i
 | 23 | one-case runs, tt and ff_cold, the sizes of run 22 | enb margins 185 / 158 ps and 235 / 208 ps |
 | 24 | `signoff sim signoff/ledam.toml selcnt --corner tt`, final schematic | as the results, except `cin_p2_ff` 10.4 fF, which the testbench took from a rising p2 edge outside the window, with the p2 pMOS off. It now takes the falling edge that opens the window |
 | 25 | `signoff sim signoff/ledam.toml selcnt --corner tt` (and ss_hot, ff_cold), final | the results above, 72 / 72 / 74 s |
-
+| 26 | `signoff sim signoff/ledam.toml selcnt --corner tt`, after the testbench comments were reworded | the same figures as run 25 |
