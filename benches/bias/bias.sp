@@ -45,7 +45,7 @@ Vddr vddr 0 pwl(0 0 100n 0 2100n {vdd})
 Renr vddr bias_en_r 1k
 xbiasr bias_en_r ibias_r vbn_r vbp_r vmid_r vddr vss bias
 Vibr ibias_r ibias_rd 0
-Xdr ibias_rd ibias_rd vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+Xdr ibias_rd ibias_rd vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=80
 
 .control
 set num_threads=1
