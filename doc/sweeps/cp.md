@@ -2,112 +2,219 @@
 
 ## Design
 
-`cp` (cells/cp.sch) builds both the up and the down current from the same unit of 1 µA. The 10 µA of `ibias` flows into a diode of ten nfet units (W 1, L 1), a copy of it sets `vbp` through ten pfet units (W 2, L 1), and one pfet unit on `vbp` then carries 1 µA. The up source is an array of such units in legs of 16 (always on), 16, 8, 4, 2 and 1 (switched by `cp_gain4` to `cp_gain0`) and a single trickle unit. The down sink is the same array of nfet units (W 0.5, L 0.5) on the gate `vng`. Each leg has a code switch and a trickle switch at its drain, sized with the leg weight, so I_cp = I_unit (16 + `cp_gain`) on both sides, and with `trickle` high only the trickle unit conducts on each side. Because the code switches sit at the drains and both sides switch together, a change of `cp_gain` or `trickle` moves no bias node far and the pump settles in about 50 ns.
+`cp` (cells/cp.sch) pumps I_cp = I_unit m (17 + `cp_gain[2:0]`) into `vctrl`, where the two upper bits choose the scale m:
 
-The up current leaves the array at `pm`, and current-steering switches pass it to `vctrl` (MSU, gate `upb`) or to the idle node `vx` (MSUI, gate `up`). The down current is steered the same way from `nm` by `dn` and `dnb`. A unity-gain buffer with a pfet_01v8_lvt input pair and an 8 µA tail holds `vx` at `vctrl`, so the steered nodes do not jump when a window opens, and 0.5 pF of MIM on `vx` absorbs the current of a one-sided window.
+| `cp_gain[4:3]` | m | codes | I_cp over I_unit |
+|---|---|---|---|
+| 00 | 1 | 0 to 7 | 17 to 24 |
+| 01 | 43/29 | 8 to 15 | 25.2 to 35.6 |
+| 10 | 64/29 | 16 to 23 | 37.5 to 53.0 |
+| 11 | 95/29 | 24 to 31 | 55.7 to 78.6 |
 
-Up and down currents are matched by a replica branch. A copy of both arrays, on the same code but without the trickle legs, carries the pump current through always-on copies of the steering switches into `vrep`. The matching amplifier, a pfet_01v8_lvt pair with a 0.5 µA tail, compares `vrep` with `vctrl` and drives `vng`, the gate of every nfet unit, so the down unit current equals the up unit current at the voltage of `vctrl`. It is a two-stage loop, compensated by 0.5 pF of MIM between `vng` and `vrep`. Its gain is 62 to 68 dB, its unity-gain frequency 1.4 to 2.9 MHz and its phase margin about 87 degrees, at every corner, at codes 0 and 31 and at 0.45 and 1.25 V.
+Every step from one code to the next lies between 4.3% and 5.9%, so some code is within 2.9% of any current from 17 to 78.6 units, a span of 4.6. A linear law with steps of 5.9% at most spans only 2.8, which does not cover the loop's spread (see the note on the linear law's range). With `trickle` high, exactly one unit flows on each side, whatever the code.
 
-The replica ignores `trickle` and always carries at least 16 units. At trickle the main branch runs one unit while the replica runs 16 + `cp_gain`, so the steering switches drop less in the main branch and the match is 1.5 to 1.8% where it is under 0.1% on every code (see the note on the replica's slew). With trickle the windows are one-sided, so this mismatch only scales the forced steps.
+The unit follows `ibias`, which the bias block holds flat over temperature (see Bias generator sweeps). `ibias` flows into a diode of 80 nfet devices (W 1, L 4), and copies of it feed the `vbp` diode of 24 pfet devices (W 1, L 1). 29 copies are always on, 14 more are switched in by `cp_gain3`, 35 by `cp_gain4` and 17 by both, so the current into the diode is 29, 43, 64 or 95 copies. Each of these legs passes two or three nfet switches in series at its drain, one of them on `trickle_b`, so `trickle` returns the diode to 29 copies. The switches sit at the drains of the copies, where their sources settle at whatever level lets them conduct (see the note on the reference switches), and the leg that is always on passes two switches that are always on, so every copy works at the same drain level (see the note on the law's accuracy). A separate copy of 1 µA feeds the diode `vbf`, which biases the two amplifiers' tails whatever the code.
+
+A unit is four pfet devices on `vbp` on the up side and one nfet (W 0.5, L 1) on `vng` on the down side. The up source has a leg of 17 units that is always on, legs of 4, 2 and 1 units switched by `cp_gain2` to `cp_gain0`, and a trickle unit. Each leg has its code switch and its trickle switch in series at the drain, with widths in step with the leg's weight. The down sink is the same, and a replica of both arrays, on the same code but without the trickle unit, carries the pump current into `vrep` through copies of the steering switches that are always on.
+
+The up current leaves the array at `pm`, and current-steering switches pass it to `vctrl` (MSU, gate `upb`) or to the idle node `vx` (MSUI, gate `up`). The down current is steered the same way from `nm`. A unity-gain buffer with a pfet_01v8_lvt pair and an 8 µA tail holds `vx` at `vctrl`, and 0.5 pF of MIM on `vx` absorbs a one-sided window. The matching amplifier, a pfet_01v8_lvt pair with a 0.5 µA tail and 0.5 pF of Miller cap, drives `vng` until `vrep` equals `vctrl`, so the down current equals the up current at the voltage of `vctrl`.
+
+Because a change of `cp_gain[4:3]` or of `trickle` (over a code above 7) moves `vbp`, the matching amplifier must then move `vng` too. Let the pump rest 0.5 µs after such a change before a window that must be accurate. cp_window leaves 500 ns, and the largest shift of `vctrl` over that time is 0.07 mV.
 
 `preset` ties `vctrl` to `vmid` through a transmission gate (W 4, L 0.3 on each side) of about 1 kohm.
 
-`loopcap` (cells/loopcap.sch) is one cap_mim_m3_1 of W = L = 15.66 µm (245 µm² drawn) from `vctrl` to `vss`, with its bottom plate on `vss`. It measures 0.500 pF at tt, 0.564 pF at ss_hot (cap high) and 0.440 pF at ff_cold (cap low).
+`loopcap` (cells/loopcap.sch) is two cap_mim_m3_1 of W = L = 14.35 µm, 0.841 pF at tt, 0.950 pF at ss_hot (cap high) and 0.739 pF at ff_cold (cap low).
 
 | Port | Direction | Load or drive |
 |---|---|---|
-| `up`, `upb` | in | one pfet switch gate each (W 4, L 0.15), 2 to 3.5 fF small signal |
-| `dn`, `dnb` | in | one nfet switch gate each (W 2, L 0.15), 1.5 to 3 fF small signal |
-| `cp_gain4` ... `cp_gain0` | in, static | an inverter and the code switches, 12 fF for `cp_gain4` |
-| `trickle` | in, static | an inverter and the trickle switches, 16 fF (26 fF at ss_hot) |
-| `preset` | in | an inverter and the nfet of the transmission gate, 7 fF |
+| `up`, `upb` | in | one pfet switch gate each (W 4, L 0.15) |
+| `dn`, `dnb` | in | one nfet switch gate each (W 2, L 0.15) |
+| `cp_gain4`, `cp_gain3` | in, static | nfet switch gates of the `ibias` copies (W 1, L 0.3), two each |
+| `cp_gain2` ... `cp_gain0` | in, static | an inverter and the code switches |
+| `trickle` | in, static | an inverter, the trickle switches and the scale switches |
+| `preset` | in | an inverter and the nfet of the transmission gate |
 | `vmid` | in | the transmission gate, no DC current |
-| `ibias` | in | 10 µA sourced into the diode of ten nfet W 1, L 1 (0.66 V at tt) |
-| `vctrl` | inout | 47 to 61 fF of pump capacitance at idle, 10 fF of wire included |
+| `ibias` | in | about 7 µA sourced into the diode of 80 nfet W 1, L 4 |
+| `vctrl` | inout | 48 to 51 fF of pump capacitance at idle, 10 fF of wire included |
 
-Note that the pump adds about 55 fF to the 0.5 pF of `loopcap`, so the loop sees about 0.555 pF at tt. After a preset step of 0.4 V, `vrep` needs about 500 ns to follow `vctrl` (it slews at about 1 mV/ns), so you should hold `preset` for at least 0.5 µs before pumping.
+## Loop gain
+
+Per reference cycle the loop's gain is g = T_ref K_rel I_cp G_pd / C_loop, with T_ref = 10 ns. It must reach 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain G_pd from 1.0 to 1.35, at every corner. So code 0 must give g at most 0.2215 with K_rel 1.9 /V and G_pd 1.35, and code 31 at least 0.2087 with K_rel 0.9 /V and G_pd 1.0. The steps of at most 5.9% then leave a code within 2.9% of 0.215 everywhere between.
+
+C_loop is everything on `vctrl`: the MIM of `loopcap`, the pump's own capacitance and the gates of the ring's starving devices. These were measured with the ring stopped and `vctrl` at 0.85 V (build/dev/cvctrl.sp, below). The currents are those of cp_current at 0.85 V with the real bias.
+
+| Corner | I_unit (µA) | I_cp code 0 / 31 (µA) | ring, pump (fF) | MIM factor | C_loop needed (pF) | MIM needed at tt (pF) |
+|---|---|---|---|---|---|---|
+| tt | 0.4249 | 7.20 / 33.07 | 204.7, 49.6 | 1 | 0.834 to 1.426 | 0.580 to 1.171 |
+| ss_hot | 0.3740 | 6.33 / 29.08 | 200.0, 50.7 | 1.1297 | 0.733 to 1.254 | 0.427 to 0.888 |
+| ff_cold | 0.4870 | 8.26 / 37.95 | 209.2, 48.1 | 0.8784 | 0.957 to 1.636 | 0.797 to 1.570 |
+
+C_loop needed runs from 10 ns x 1.9 x 1.35 x I(0) / 0.2215 to 10 ns x 0.9 x I(31) / 0.2087. The three corners leave a MIM of 0.797 to 0.888 pF at tt, and `loopcap` takes the geometric centre, 0.841 pF, which leaves 5.5% on either side. C_loop is then 1.095 pF at tt, 1.201 pF at ss_hot and 0.996 pF at ff_cold.
+
+If the ring put nothing on `vctrl`, the window would be 1.035 to 1.065 pF. The ring's load therefore sets the MIM: a change of 10 fF in the ring's load moves the window by about 1%, so `loopcap` must follow the redrawn ring.
+
+The best code and its error from g = 0.215 (build/dev/calc.py on the cp_current logs):
+
+| Corner | G_pd | K_rel 0.9 | 1.1 | 1.4 | 1.7 | 1.9 /V |
+|---|---|---|---|---|---|---|
+| tt | 1.0 | 26 (+0.1%) | 22 (0.0%) | 17 (-0.4%) | 13 (-0.4%) | 11 (+1.2%) |
+| tt | 1.35 | 20 (+0.8%) | 16 (-0.2%) | 11 (+0.7%) | 7 (-0.9%) | 5 (+1.5%) |
+| ss_hot | 1.0 | 31 (+1.4%) | 26 (-1.9%) | 22 (+2.0%) | 18 (+2.4%) | 16 (+2.4%) |
+| ss_hot | 1.35 | 25 (+2.7%) | 20 (-1.2%) | 16 (+1.9%) | 11 (-1.9%) | 9 (-1.4%) |
+| ff_cold | 1.0 | 21 (-1.3%) | 17 (-1.3%) | 12 (-1.2%) | 9 (+2.8%) | 6 (-0.8%) |
+| ff_cold | 1.35 | 15 (-2.0%) | 11 (-0.2%) | 6 (-1.3%) | 2 (-1.0%) | 0 (-1.0%) |
+
+The unit moves by at most 1.7% between any two temperatures from -40 to 125 °C at a fixed process (Bias generator sweeps, Results), so g drifts by that much after calibration, plus whatever K_rel does.
+
+A `trickle` window of a full 800 MHz period (1.25 ns) moves the frequency by K_rel I_unit t / C_loop = 1.9 x 0.487 µA x 1.25 ns / 0.996 pF = 0.116% at ff_cold, the worst corner (0.092% at tt, 0.074% at ss_hot), against 0.2%. cp_window measures it without the ring's load, which gives 0.097% to 0.159%.
 
 ## Testbenches
 
-Both decks feed the pump from a bench stand-in for `bias`: an ideal 10 µA current into `ibias`, taken from its own supply so that the pump's supply current excludes it, and `vmid` from 0.85 V through 20 kohm, the source resistance of the bias divider. Every control comes through 1 kohm.
+Both decks feed the pump from the real `bias`, on its own supply so that the pump's supply current excludes it. Every control comes through 1 kohm.
 
-benches/cp/cp_current.sp holds `vctrl` with a bench source at 0.45, 0.65, 0.85, 1.05 and 1.25 V and finds the operating point with `up` alone and with `dn` alone, at `cp_gain` 0, 11 and 31 and with `trickle` high (over code 31, which it must ignore). It then reads the pump's supply power at 0.85 V with both low.
+benches/cp/cp_current.sp holds `vctrl` with a bench source. It first finds the trickle unit at 0.85 V with `trickle` high over code 31, which it must ignore. It then finds the operating point with `up` alone and with `dn` alone at every code at 0.85 V, and compares the mean with the law. Last it sweeps `vctrl` over 0.45, 0.65, 0.85, 1.05 and 1.25 V at codes 0, 15, 16 and 31 and with `trickle`, and reads the pump's supply power at 0.85 V with both low.
 
 | Figure | Meaning |
 |---|---|
-| `i_up_CODE_vVVV`, `i_dn_CODE_vVVV` | current into and out of `vctrl` (µA). CODE is g0, g11, g31 or t (trickle), VVV is 045 ... 125 |
-| `mismatch_pct_CODE_vVVV` | 200 (up - down) / (up + down) |
-| `mismatch_max_pct` | largest magnitude of the mismatch figures |
-| `i_unit_ua` | mean of up and down at trickle and 0.85 V |
+| `ibias_ua` | `ibias` from the bias |
+| `i_unit_ua` | mean of up and down with `trickle`, at 0.85 V |
+| `i_up_gNN_v085`, `i_dn_gNN_v085`, `units_gNN` | current into and out of `vctrl` at code NN (µA), and their mean over `i_unit_ua` |
+| `law_error_max_pct` | largest error of the mean current against `i_unit_ua` m (17 + `cp_gain[2:0]`) |
+| `step_max_pct`, `step_min_pct` | largest and smallest step from one code to the next |
+| `range_ratio` | current at code 31 over code 0 |
+| `i_up_CODE_vVVV`, `i_dn_CODE_vVVV`, `mismatch_pct_CODE_vVVV` | up and down current and 200 (up - down) / (up + down) over `vctrl`. CODE is g0, g15, g16, g31 or t |
+| `mismatch_v085_max_pct`, `mismatch_max_pct` | largest mismatch at 0.85 V over all codes, and over the sweep as well (trickle excluded) |
 | `power_uw_CODE` | pump supply power at idle and 0.85 V, `ibias` excluded |
 
-benches/cp/cp_window.sp drives the pump into the real `loopcap`. It presets `vctrl` from 0.45 V (set by `.ic`) for 700 ns, and then sends windows of 0.625 ns with 50 ps edges, 100 ns apart: both `up` and `dn`, `up` alone, `dn` alone, at code 11, then at code 31, then with `trickle`, which adds one `up` and one `dn` window of 1.25 ns. Each step is `vctrl` 99 ns after the window less `vctrl` 1 ns before it.
+benches/cp/cp_window.sp drives the pump into the real `loopcap`. It presets `vctrl` from 0.45 V (set by `.ic`) for 700 ns, and then sends windows of 0.625 ns with 50 ps edges, 100 ns apart: both `up` and `dn`, `up` alone, `dn` alone, at code 11, then at code 31 (from 1100 ns, windows from 1600 ns), then with `trickle` (from 1900 ns, windows from 2400 ns), which adds one `up` and one `dn` window of 1.25 ns. Each step is `vctrl` 99 ns after the window less `vctrl` 1 ns before it.
 
 | Figure | Meaning |
 |---|---|
-| `t_preset_ns` | time for `vctrl` to come within 1 mV of 0.85 V |
+| `t_preset_ns` | time for `vctrl` to come within 1 mV of its level at the end of the preset |
 | `drift_CODE_uv_10ns` | drift of `vctrl` at idle, over 70 or 80 ns, scaled to 10 ns |
 | `step_both_CODE_mv`, `step_up_CODE_mv`, `step_dn_CODE_mv` | steps of 0.625 ns windows (CODE is g11, g31 or t) |
 | `step_up_t_full_mv`, `step_dn_t_full_mv` | steps of 1.25 ns windows with `trickle` |
+| `shift_code_mv`, `shift_trickle_mv` | movement of `vctrl` over the 500 ns after the code change and after `trickle` rises |
+| `offset_g11_ps`, `offset_g31_ps` | the both step as a time of the one-sided up window: 625 ps x both / up |
+| `trickle_df_pct` | 0.19 times the larger 1.25 ns trickle step in mV, that is the frequency step at K_rel 1.9 /V on `loopcap` and the pump alone |
 
-You run them with `signoff sim build/dev/cp.toml cp_current --corner CORNER` and `signoff sim build/dev/cp.toml cp_window --corner CORNER`. build/dev/cp.toml is a scratch configuration that includes signoff/ledam.limits.toml, lists `cp` and `loopcap` in `library.cells` with the schematic netlists, and names the two decks as benches `cp_current` and `cp_window`. cp_current takes about 6 s a corner and cp_window about 70 s.
-
-A loop testbench that needs the pump current at its own corner can copy the setup of cp_current.sp and print the same figure names.
+You run them with `signoff sim signoff/ledam.toml cp_current --corner CORNER` and `signoff sim signoff/ledam.toml cp_window --corner CORNER`. cp_current takes about 10 s a corner and cp_window about 80 s.
 
 ## Results
 
-Final schematic, commands `signoff sim build/dev/cp.toml cp_current --corner tt` and `signoff sim build/dev/cp.toml cp_window --corner tt` (and ss_hot, ff_cold).
+Final schematic, commands `signoff sim signoff/ledam.toml cp_current --corner tt` and `signoff sim signoff/ledam.toml cp_window --corner tt` (and ss_hot, ff_cold). Current at 0.85 V, the mean of up and down, by code:
+
+| Code | m (17 + low bits) | tt (µA) | ss_hot (µA) | ff_cold (µA) | step at tt (%) |
+|---|---|---|---|---|---|
+| 0 | 17.00 | 7.203 | 6.330 | 8.263 |  |
+| 1 | 18.00 | 7.627 | 6.702 | 8.749 | 5.88 |
+| 2 | 19.00 | 8.051 | 7.075 | 9.236 | 5.56 |
+| 3 | 20.00 | 8.475 | 7.447 | 9.722 | 5.26 |
+| 4 | 21.00 | 8.898 | 7.819 | 10.207 | 4.99 |
+| 5 | 22.00 | 9.322 | 8.191 | 10.693 | 4.76 |
+| 6 | 23.00 | 9.745 | 8.563 | 11.180 | 4.55 |
+| 7 | 24.00 | 10.169 | 8.935 | 11.666 | 4.35 |
+| 8 | 25.21 | 10.662 | 9.377 | 12.231 | 4.85 |
+| 9 | 26.69 | 11.290 | 9.928 | 12.950 | 5.88 |
+| 10 | 28.17 | 11.917 | 10.480 | 13.670 | 5.56 |
+| 11 | 29.66 | 12.544 | 11.031 | 14.390 | 5.26 |
+| 12 | 31.14 | 13.170 | 11.582 | 15.108 | 4.99 |
+| 13 | 32.62 | 13.797 | 12.133 | 15.827 | 4.76 |
+| 14 | 34.10 | 14.425 | 12.684 | 16.547 | 4.55 |
+| 15 | 35.59 | 15.052 | 13.235 | 17.267 | 4.35 |
+| 16 | 37.52 | 15.822 | 13.912 | 18.154 | 5.12 |
+| 17 | 39.72 | 16.752 | 14.730 | 19.222 | 5.88 |
+| 18 | 41.93 | 17.683 | 15.548 | 20.290 | 5.55 |
+| 19 | 44.14 | 18.613 | 16.366 | 21.358 | 5.26 |
+| 20 | 46.34 | 19.542 | 17.182 | 22.424 | 4.99 |
+| 21 | 48.55 | 20.472 | 18.000 | 23.491 | 4.76 |
+| 22 | 50.76 | 21.402 | 18.817 | 24.560 | 4.54 |
+| 23 | 52.97 | 22.333 | 19.635 | 25.627 | 4.35 |
+| 24 | 55.69 | 23.429 | 20.610 | 26.884 | 4.91 |
+| 25 | 58.97 | 24.806 | 21.821 | 28.465 | 5.88 |
+| 26 | 62.24 | 26.183 | 23.031 | 30.046 | 5.55 |
+| 27 | 65.52 | 27.561 | 24.242 | 31.627 | 5.26 |
+| 28 | 68.79 | 28.935 | 25.451 | 33.204 | 4.99 |
+| 29 | 72.07 | 30.312 | 26.661 | 34.785 | 4.76 |
+| 30 | 75.34 | 31.689 | 27.871 | 36.366 | 4.54 |
+| 31 | 78.62 | 33.065 | 29.082 | 37.946 | 4.34 |
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `i_unit_ua` | 1.001 | 1.016 | 0.994 |
-| up current at code 0, 0.45 to 1.25 V (µA) | 15.80 to 15.89 | 15.91 to 16.11 | 15.78 to 15.83 |
-| up current at code 11 (µA) | 26.62 to 26.80 | 26.79 to 27.15 | 26.60 to 26.69 |
-| up current at code 31 (µA) | 46.23 to 46.61 | 46.48 to 47.18 | 46.23 to 46.43 |
-| I at 0.85 V over `i_unit_ua`, codes 0, 11, 31 | 15.9, 26.8, 46.5 | 15.8, 26.7, 46.4 | 15.9, 26.9, 46.7 |
-| largest mismatch on codes 0, 11, 31 (%) | 0.056 | 0.085 | 0.039 |
-| largest mismatch with trickle (%) | 1.63 | 1.81 | 1.50 |
-| `power_uw_g0` / `g11` / `g31` / `t` | 91 / 130 / 201 / 119 | 87 / 125 / 193 / 115 | 95 / 136 / 211 / 125 |
-| `t_preset_ns` | 71 | 87 | 61 |
-| drift at idle, code 11 / 31 / trickle (µV per 10 ns) | -2.0 / -1.2 / -1.3 | -2.2 / -1.7 / -2.1 | -1.9 / -0.9 / -0.9 |
-| step, code 11, up / down / both (mV) | 29.79 / -28.93 / -0.33 | 26.30 / -26.69 / -0.36 | 33.67 / -31.50 / -0.36 |
-| step, code 31, up / down / both (mV) | 51.39 / -50.12 / -0.43 | 45.40 / -46.24 / -0.48 | 58.30 / -54.01 / -0.33 |
-| step, trickle 0.625 ns, up / down / both (mV) | 1.08 / -1.24 / -0.16 | 0.97 / -1.13 / -0.17 | 1.22 / -1.38 / -0.17 |
-| step, trickle 1.25 ns, up / down (mV) | 2.22 / -2.34 | 1.97 / -2.14 | 2.51 / -2.62 |
+| `ibias_ua` | 6.944 | 6.069 | 7.989 |
+| `i_unit_ua` | 0.4249 | 0.3740 | 0.4870 |
+| `law_error_max_pct` | 1.02 | 1.10 | 0.89 |
+| `step_max_pct` / `step_min_pct` | 5.88 / 4.34 | 5.88 / 4.34 | 5.88 / 4.35 |
+| `range_ratio` | 4.590 | 4.594 | 4.592 |
+| current change from 0.45 to 1.25 V, codes 0 to 31 (%) | 0.37 | 0.71 | 0.20 |
+| largest mismatch on codes (%) | 0.10 | 0.15 | 0.08 |
+| largest mismatch with trickle (%) | 1.10 | 1.17 | 1.10 |
+| `power_uw_g0` / `g15` / `g16` / `g31` / `t` | 42 / 73 / 79 / 146 / 36 | 35 / 61 / 66 / 122 / 30 | 51 / 88 / 95 / 176 / 43 |
+| `t_preset_ns` | 108 | 141 | 82 |
+| drift at idle, code 11 / 31 / trickle (µV per 10 ns) | 0.14 / -0.23 / 0.66 | 1.44 / -0.55 / 1.53 | -0.34 / -0.08 / 0.24 |
+| step, code 11, up / down / both (mV) | 8.711 / -8.635 / -0.087 | 6.742 / -6.759 / -0.030 | 11.34 / -11.15 / -0.157 |
+| step, code 31, up / down / both (mV) | 22.84 / -22.68 / -0.260 | 17.68 / -17.85 / -0.317 | 29.79 / -29.22 / -0.230 |
+| step, trickle 0.625 ns, up / down / both (mV) | 0.278 / -0.352 / -0.073 | 0.216 / -0.277 / -0.062 | 0.365 / -0.455 / -0.085 |
+| step, trickle 1.25 ns, up / down (mV) | 0.571 / -0.647 | 0.440 / -0.510 | 0.754 / -0.836 |
+| `shift_code_mv` / `shift_trickle_mv` | 0.021 / -0.041 | 0.034 / -0.069 | 0.018 / -0.035 |
+| `offset_g11_ps` / `offset_g31_ps` | -6.3 / -7.1 | -2.8 / -11.2 | -8.7 / -4.8 |
+| `trickle_df_pct` | 0.123 | 0.097 | 0.159 |
 
-The up and down currents agree within 0.1% on every code and within 1.8% with trickle, over 0.45 to 1.25 V at every corner. The pump current falls by at most 1.5% from 0.45 to 1.25 V, and it follows the 16 + `cp_gain` law within 1.4%, so 16 to 47 µA are reached with a unit of 0.99 to 1.02 µA. With the real bias the unit scales with `ibias`, which is 10.0 to 10.4 µA, so it is 1.00 to 1.05 µA (see Bias generator sweeps, Results).
+The current follows the law within 1.1% at every corner, and most of that is the trickle unit, the law's reference, running 0.3% below a unit of the arrays. The scale segments join with steps of 4.8% to 5.1%. Up and down agree within 0.15% on every code over 0.45 to 1.25 V, and within 1.2% with trickle, where the replica still runs the code's current.
 
-A trickle window moves `vctrl` by 0.97 to 1.38 mV (half a ck period) or 1.97 to 2.62 mV (a whole one). At K_rel 0.4 to 0.7/V that is 0.04% to 0.18% of the frequency, inside the 0.2% allowed.
+A one-sided window at code 11 moves `vctrl` by 99% (up) and 98% (down) of I t / C at tt, with C the 0.891 pF of `loopcap` and pump. The both windows leave -0.03 to -0.32 mV, a static offset of 3 to 11 ps of the pump current, which the detector's trim must cover. A trickle window of 0.625 ns moves `vctrl` by 0.22 to 0.46 mV, and the down window 25% to 28% more than the up window, because the steering edges add about 0.03 fC, which is no longer small against the 0.26 fC of the window.
 
-A single window at full current moves `vctrl` by 98% to 99% (up) and 96% (down) of I t / 0.555 pF at tt, and the down window falls up to 8% short of the up window at ff_cold. The cause is the switching of the steering pairs: the two switches of a pair are both nearly off for some picoseconds around the crossing of their gates, and `pm` and `nm` spike by about 40 mV. These edges also leave a net step of -0.33 to -0.48 mV when up and down open together, which is 0.2 to 0.3 fC, or 5 to 9 ps of the pump current. The loop settles with a static offset of that size, which the detector's trim must cover.
-
-The idle drift of 0.5 pF is at most 2.2 µV per 10 ns at ss_hot, about 0.1 nA onto `vctrl`. It includes the residual settling of the replica loop, so the leakage is at most that.
-
-The pump's supply power at tt, 0.85 V and idle is 91 µW at code 0, 130 µW at code 11 and 201 µW at code 31. The bias adds 134 µW (see Bias generator sweeps).
+The pump's supply power at tt, 0.85 V and idle is 42 µW at code 0, 73 µW at code 15, 79 µW at code 16 and 146 µW at code 31. The bias adds 153 µW (see Bias generator sweeps), so pump and bias take 195, 226, 232 and 299 µW at tt against 270 µW in the power budget. The highest codes, which the loop needs only where K_rel and the detector gain are both low, exceed the budget by up to 29 µW.
 
 ## Sweep record
 
-### Device check
+### Pump range for the measured ring gain
+
+The first-cut records below were run on the 1 µA unit with the linear law, the 10 µA bench current and 0.5 pF. The records here were run on the present design, and each step names the deck that changed.
+
+#### Segmented law, first reference
+
+`signoff sim signoff/ledam.toml cp_current --corner tt` with a flat `ibias` of about 10 µA, a `vbp` diode of 31 devices of which 10 were cut out by `cp_gain3` through pfet switches, and 5 or 11 copies of `ibias` through pfet switches on `cp_gain4`: code 16 gave the current of code 0 (`range_ratio` 2.07, `law_error_max_pct` 55) and code 8 was 24.84 units against 25.09 (see the note on the reference switches). The deck first stopped with "no such vector vlist", a vector made after the first `op` (see the note on control loops), and its figure names were fixed at the same time.
+
+With the copies of `ibias` switched by nfets at their drains (29, 14, 35 and 17 copies of 0.125 µA each into a fixed diode of 24), the same command gave a span of 4.503, steps of 4.23% to 5.88% and `law_error_max_pct` 3.00, with units_g24 at 54.08 against 55.69. P devices of W 2, L 2 gave 2.63%, the copies and their diode at L 4 gave 1.38% and the two switches that are always on in the first leg 1.12% (see the note on the law's accuracy). The P devices went back to W 1, L 1. The same deck at ss_hot and ff_cold then gave units of 0.547 and 0.707 µA (against 0.613 at tt) and law errors of 1.25% and 0.96%.
+
+#### Loop capacitor
+
+`signoff sim build/dev/capx.toml cvctrl --corner tt` (and ss_hot, ff_cold) is a scratch configuration with a deck (build/dev/cvctrl.sp) that drives 1 A of AC at 1 MHz into `vctrl` of the ring (spice/ring.spice, stopped, bias stand-ins), of the idle pump with its real bias, and of `loopcap`, each held at 0.85 V through 1 Gohm. It gave 204.7, 200.0 and 209.2 fF for the ring and 49.4, 50.5 and 48.0 fF for the pump, and the three MIM sizes below. Each `loopcap` followed the unit of its time.
+
+| `loopcap` | tt | ss_hot | ff_cold | For the unit of |
+|---|---|---|---|---|
+| three plates of W = L = 14.81 µm | 1342.8 fF | 1516.3 fF | 1180.0 fF | 0.613 µA |
+| three plates of W = L = 14.18 µm | 1232.1 fF | 1392.1 fF | 1082.1 fF | 0.579 µA |
+| two plates of W = L = 14.35 µm | 841.0 fF | 950.0 fF | 738.7 fF | 0.425 µA (final) |
+
+#### Windows
+
+`signoff sim signoff/ledam.toml cp_window --corner tt` with the new timeline first preset `vctrl` to 0.69 V, which was `vmid` itself (see the note on the bias net clash). After that fix it showed `vctrl`, `vbp` and `vng` wandering by tens of millivolts at idle, with drifts of -99 to +115 µV per 10 ns at tt, -104 to +70 at ss_hot and +19 to +22 at ff_cold. A wave dump (build/dev/cpw_dbg.sp, bench `cpw_dbg` of build/dev/capx.toml) showed `vbp` moving by 17 mV with a period of about 200 ns, and a transient of the bias alone (build/dev/bdbg.sp, bench `bdbg`) found the cause in the bias (see the note on the CTAT loop). With the open-loop CTAT branch the three corners gave the results table.
+
+### First cut, 1 µA unit and linear law
+
+#### Device check
 
 `ngspice -b vt_tt.sp` (and vt_ss.sp, vt_ff.sp, with the temperature of ss_hot and ff_cold) in build/run/cp, a DC sweep of single devices at L 1 with the kit's `.lib`. At 1 µA, nfet_01v8 W 2 needs 0.58 to 0.65 V of Vgs, nfet_01v8_lvt 0.48 to 0.53 V, pfet_01v8 W 4 0.90 to 1.14 V of Vsg, and pfet_01v8_lvt W 4 0.43 to 0.55 V. The high pfet_01v8 threshold ruled out a pfet_01v8 amplifier input for `vctrl` up to 1.25 V, and no amplifier input of one type covers 0.45 to 1.25 V at 1.71 V with room to spare. The lvt pfet pair was chosen, wide and in weak inversion, because its limit lies at the top, where the pump's own headroom limits anyway.
 
-### Loop capacitor
+#### Loop capacitor
 
 `signoff sim build/dev/probe.toml capprobe --corner tt` (and ss_hot, ff_cold), a scratch configuration with `loopcap` alone and a deck (build/dev/capprobe.sp) that charges it with 1 µA for 10 ns. It gave 0.4999, 0.5642 and 0.4396 pF.
 
-### First design: one up device, amplifier on the down device
+#### First design: one up device, amplifier on the down device
 
 The first pump mirrored the up current from a code-switched nfet reference through a pfet diode (`vpd`) into one pfet of W 16, L 0.5, and the matching amplifier drove one nfet of W 8, L 0.5. `signoff sim build/dev/cp.toml cp_current --corner tt` first failed with "bit equals what?": an `if $code eq g0` string test in the deck never matched and vectors made with `let` after an `op` were gone at the next one (see the note on control loops). With both fixed it ran at all three corners. The match was 0.09% at tt, 0.28% at ss_hot and 0.08% at ff_cold, but the current did not follow the code: at 0.85 V and tt, codes 0, 11 and 31 gave 15.6, 26.0 and 44.7 µA against a trickle current of 1.03 µA, 5% to 8% short of the law, because the single up device worked at a different drain voltage from its diode.
 
 `signoff sim build/dev/cp.toml cp_window --corner tt` on that design (windows at 300 ns and later, preset released at 200 ns) gave steps of 31.1 and -30.3 mV at code 11. Switching `trickle` on moved `vctrl` by 20 mV, and the trickle down window moved `vctrl` up by 2.2 mV (see the note on the trickle slew). This design was dropped.
 
-### Code arrays on both sides
+#### Code arrays on both sides
 
 Both sides were made unit arrays with the switches at the drains, the amplifier driving the gate of all nfet units, with a replica that followed `trickle`, a 1 µA tail, a 1 pF Miller cap and about 60 kohm of res_xhigh_po in series with it. cp_current at tt gave a unit of 0.996 µA, 15.89, 26.79 and 46.58 µA at the three codes, and at most 0.046% mismatch. cp_window at tt gave 29.9 and -28.9 mV at code 11 and 1.06 and -1.31 mV with trickle, but the replica rang at about 160 MHz for 30 ns after the code changed (see the note on the nulling resistor).
 
 Without the resistor, with a 0.25 µA tail and 1 pF, cp_window at tt gave 29.9 and -28.9 mV at code 11, 51.5 and -50.2 mV at code 31 and 1.05 and -1.35 mV with trickle, with no ringing. A wave dump (a copy of the deck with `wrdata`, build/dev/cp_window_dbg.sp, bench `cp_window_dbg`) showed the replica loop recovering within 200 ns after `trickle` changed.
 
-### Preset and replica tracking
+#### Preset and replica tracking
 
 The bench was extended to start from 0.45 V under a preset of 200 ns and to measure `t_preset_ns`, with the code-11 windows in the order up, down, both from 100 ns after the preset. With a preset gate of W 1 the preset took 94 ns at tt, and W 4 brought it to 71 ns at tt, 87 ns at ss_hot and 61 ns at ff_cold. The dump at ss_hot showed `vrep` moving at under 0.5 mV/ns and still about 40 mV from `vctrl` 1 µs after the preset began. A second small transmission gate that preset `vrep` to `vmid` as well stopped `vctrl` at 0.71 V (see the note on presetting the replica) and was removed.
 
@@ -131,19 +238,19 @@ The speed of the matching loop was then varied, every run of cp_window at each c
 
 The idle buffer's pair at W 20 (set by mistake in several runs) made every step about 3% smaller, since the wider pair adds to the capacitance of `vctrl`, and it went back to W 10. The spread of the both step with the slow loop, and with any loop soon after the preset, is the replica still catching up, during which the down current differs from the up current by about the tail current. The replica that ignores trickle, with a 0.5 µA tail and 0.5 pF, gives the same step at every corner once it has settled, and it was kept (see the note on the replica's slew). `vrep` then comes within 3.4 mV of `vctrl` 500 ns after a preset from 0.45 V begins at ss_hot, and a change of `trickle` moves `vctrl` by at most 0.77 mV for a few nanoseconds and leaves it within 0.02 mV.
 
-### Trickle mismatch
+#### Trickle mismatch
 
 cp_current at every corner then gave 1.63%, 1.81% and 1.50% of mismatch with trickle at tt, ss_hot and ff_cold, the codes staying under 0.1%. nfet units of W 1, L 1 brought it only to 1.56%, 1.51% and 1.59%. Steering nfets of W 4 brought it to 1.18% at ss_hot and 1.08% at ff_cold, but doubled the both step to -0.69 mV at tt and -0.83 mV at ff_cold, so both stayed as they were.
 
-### Window lengths
+#### Window lengths
 
 Every cp_window run above had its 0.625 ns windows that start at 1000 ns or later only 0.620 ns long, because the scratch script that writes the deck's PWL sources printed their end times with six significant digits. In the final version of the bench this affected the down window at code 11 and all windows at code 31 and with trickle. With the times printed exactly, the one-sided steps grew by about 0.8% and the both steps moved by under 0.01 mV. The results table is from the corrected deck.
 
-### Control inverters
+#### Control inverters
 
 The control inverters of the pump and the enable logic of the bias went from 0.15 to 0.3 µm length, since none of them switches in a window. cp_current did not change, and in cp_window the both steps moved by up to 0.03 mV and the one-sided steps by under 0.3%. The results table and the checks below are from this last schematic.
 
-### Checks on the final schematic
+#### Checks on the final schematic
 
 Scratch decks, each a copy of cp_current.sp with its own `.control` block, added as benches to build/dev/cp.toml and run with `signoff sim build/dev/cp.toml BENCH --corner tt` (and ss_hot, ff_cold):
 
