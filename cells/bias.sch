@@ -229,31 +229,31 @@ C {devices/capa.sym} 720 1280 0 0 {name=Cw4 m=1 value=10f footprint=1206 device=
 C {devices/lab_pin.sym} 720 1250 0 1 {name=l151 lab=vmid}
 C {devices/lab_pin.sym} 720 1310 0 1 {name=l152 lab=vss}
 T {10 fF} 770 1235 0 0 0.2 0.2 {}
-T {outputs: vbn and vbp 10 uA each, ibias from the sum below} 2160 -100 0 0 0 0.3 0.3 {}
+T {outputs: vbn and vbp 10 uA each, ibias from the sum below} 2160 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 160 0 0 {name=MOI W=4.25 L=1 nf=1 mult=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 nrd=0.0682 nrs=0.0682 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2180 190 0 1 {name=l200 lab=ibias}
 C {devices/lab_pin.sym} 2180 130 0 1 {name=l201 lab=vdd}
 C {devices/lab_pin.sym} 2180 160 0 1 {name=l202 lab=vdd}
 C {devices/lab_pin.sym} 2140 160 0 0 {name=l203 lab=vpg}
-T {PTAT copy, 10.6 uA into ibias: 4.25 over 4 tunes the tempco} 2230 115 0 0 0 0.2 0.2 {}
-T {ibias = PTAT copy less the current of MX, that is a PTAT part plus Vgs(MX)/RX} 0 2200 0 0 0 0.3 0.3 {}
+T {PTAT copy, 10.6 uA into ibias: 4.25 over 4 tunes the tempco} 2230 115 0 0 0.2 0.2 {}
+T {ibias = PTAT copy less the current of MX, that is a PTAT part plus Vgs(MX)/RX} 0 2200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2300 0 0 {name=MXF W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2330 0 1 {name=l204 lab=ctd}
 C {devices/lab_pin.sym} 20 2270 0 1 {name=l205 lab=vdd}
 C {devices/lab_pin.sym} 20 2300 0 1 {name=l206 lab=vdd}
 C {devices/lab_pin.sym} -20 2300 0 0 {name=l207 lab=vpg}
-T {10 uA PTAT feed of MX and RX} 70 2255 0 0 0 0.2 0.2 {}
+T {10 uA PTAT feed of MX and RX} 70 2255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 2620 0 0 {name=MX W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 2590 0 1 {name=l208 lab=ctd}
 C {devices/lab_pin.sym} 260 2650 0 1 {name=l209 lab=vss}
 C {devices/lab_pin.sym} 260 2620 0 1 {name=l210 lab=vss}
 C {devices/lab_pin.sym} 220 2620 0 0 {name=l211 lab=ctd}
-T {its Vgs falls with temperature, so RX takes less} 310 2575 0 0 0 0.2 0.2 {}
+T {its Vgs falls with temperature, so RX takes less} 310 2575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 2620 0 0 {name=RX1 L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 2590 0 1 {name=l212 lab=ctd}
 C {devices/lab_pin.sym} 480 2650 0 1 {name=l213 lab=ctr1}
 C {devices/lab_pin.sym} 460 2620 0 0 {name=l214 lab=vss}
-T {four of L 25 in series, 114 kohm: Vgs over RX is the CTAT current} 530 2575 0 0 0 0.2 0.2 {}
+T {four of L 25 in series, 114 kohm: Vgs over RX is the CTAT current} 530 2575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 2620 0 0 {name=RX2 L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 2590 0 1 {name=l215 lab=ctr1}
 C {devices/lab_pin.sym} 720 2650 0 1 {name=l216 lab=ctr2}
@@ -271,10 +271,10 @@ C {devices/lab_pin.sym} 1460 2590 0 1 {name=l224 lab=ibias}
 C {devices/lab_pin.sym} 1460 2650 0 1 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 1460 2620 0 1 {name=l226 lab=vss}
 C {devices/lab_pin.sym} 1420 2620 0 0 {name=l227 lab=ctd}
-T {takes the MX current, feed less Vgs over RX, out of ibias} 1510 2575 0 0 0 0.2 0.2 {}
+T {takes the MX current, feed less Vgs over RX, out of ibias} 1510 2575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 2620 0 0 {name=MXK W=0.42 L=0.3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 2590 0 1 {name=l228 lab=ctd}
 C {devices/lab_pin.sym} 1700 2650 0 1 {name=l229 lab=vss}
 C {devices/lab_pin.sym} 1700 2620 0 1 {name=l230 lab=vss}
 C {devices/lab_pin.sym} 1660 2620 0 0 {name=l231 lab=bias_enb}
-T {bias_en low: ctd low} 1750 2575 0 0 0 0.2 0.2 {}
+T {bias_en low: ctd low} 1750 2575 0 0 0.2 0.2 {}
