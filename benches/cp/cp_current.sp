@@ -66,6 +66,7 @@ let mult = 0
 let err = 0
 let lawmax = 0
 let ratio = 0
+let inet = 0
 let vlist = vector(5)*0.2+0.45
 
 * set the code bits of c
@@ -215,6 +216,19 @@ foreach code 0 15 16 31 63
     echo "i_dn_{$tag}_$vtag = $&dn1"
     echo "mismatch_pct_{$tag}_$vtag = $&mis"
     if kk = 3
+      * net current with up and down both on at 0.85 V
+      alter vup dc = vdd
+      alter vupb dc = 0
+      alter vdn dc = vdd
+      alter vdnb dc = 0
+      op
+      let inet = i(vctrl)*1e9
+      echo "i_both_na_$tag = $&inet"
+      alter vup dc = 0
+      alter vupb dc = vdd
+      alter vdn dc = 0
+      alter vdnb dc = vdd
+
       * pump supply power while idle at 0.85 V, bias excluded
       op
       let pwr = -i(vdd)*vdd*1e6

@@ -72,7 +72,7 @@ A `trickle` window of a full 800 MHz period (1.25 ns) moves the frequency by K_r
 
 Both decks feed the pump from the real `bias`, on its own supply so that the pump's supply current excludes it. Every control comes through 1 kohm.
 
-benches/cp/cp_current.sp holds `vctrl` with a bench source. It first finds the trickle unit at 0.85 V with `trickle` high over code 31, which it must ignore. It then finds the operating point with `up` alone and with `dn` alone at every code at 0.85 V, and compares the mean with the law. Last it sweeps `vctrl` over 0.45, 0.65, 0.85, 1.05 and 1.25 V at codes 0, 15, 16 and 31 and with `trickle`, and reads the pump's supply power at 0.85 V with both low.
+benches/cp/cp_current.sp holds `vctrl` with a bench source. It first finds the trickle unit at 0.85 V with `trickle` high over code 31, which it must ignore. It then finds the operating point with `up` alone and with `dn` alone at every code at 0.85 V, and compares the mean with the law. Last it sweeps `vctrl` over 0.45, 0.65, 0.85, 1.05 and 1.25 V at codes 0, 15, 16 and 31 and with `trickle`, and at 0.85 V reads the net current with `up` and `dn` both on and the pump's supply power with both off.
 
 | Figure | Meaning |
 |---|---|
@@ -84,6 +84,7 @@ benches/cp/cp_current.sp holds `vctrl` with a bench source. It first finds the t
 | `range_ratio` | current at code 31 over code 0 |
 | `i_up_CODE_vVVV`, `i_dn_CODE_vVVV`, `mismatch_pct_CODE_vVVV` | up and down current and 200 (up - down) / (up + down) over `vctrl`. CODE is g0, g15, g16, g31 or t |
 | `mismatch_v085_max_pct`, `mismatch_max_pct` | largest mismatch at 0.85 V over all codes, and over the sweep as well (trickle excluded) |
+| `i_both_na_CODE` | net current into `vctrl` with `up` and `dn` both on at 0.85 V (nA) |
 | `power_uw_CODE` | pump supply power at idle and 0.85 V, `ibias` excluded |
 
 benches/cp/cp_window.sp drives the pump into the real `loopcap`. It presets `vctrl` from 0.45 V (set by `.ic`) for 700 ns, and then sends windows of 0.625 ns with 50 ps edges, 100 ns apart: both `up` and `dn`, `up` alone, `dn` alone, at code 11, then at code 31 (from 1100 ns, windows from 1600 ns), then with `trickle` (from 1900 ns, windows from 2400 ns), which adds one `up` and one `dn` window of 1.25 ns. Each step is `vctrl` 99 ns after the window less `vctrl` 1 ns before it.
@@ -149,6 +150,7 @@ Final schematic, commands `signoff sim signoff/ledam.toml cp_current --corner tt
 | current change from 0.45 to 1.25 V, codes 0 to 31 (%) | 0.37 | 0.71 | 0.20 |
 | largest mismatch on codes (%) | 0.10 | 0.15 | 0.08 |
 | largest mismatch with trickle (%) | 1.10 | 1.17 | 1.10 |
+| `i_both_na` at codes 0 / 15 / 16 / 31 / trickle | 1.8 / 3.8 / 4.6 / 9.4 / -1.1 | 1.4 / 2.8 / 3.3 / 6.7 / -1.9 | 2.0 / 4.8 / 5.9 / 13.0 / -0.5 |
 | `power_uw_g0` / `g15` / `g16` / `g31` / `t` | 42 / 73 / 79 / 146 / 36 | 35 / 61 / 66 / 122 / 30 | 51 / 88 / 95 / 176 / 43 |
 | `t_preset_ns` | 108 | 141 | 82 |
 | drift at idle, code 11 / 31 / trickle (µV per 10 ns) | 0.14 / -0.23 / 0.66 | 1.44 / -0.55 / 1.53 | -0.34 / -0.08 / 0.24 |
@@ -162,7 +164,7 @@ Final schematic, commands `signoff sim signoff/ledam.toml cp_current --corner tt
 
 The current follows the law within 1.1% at every corner, and most of that is the trickle unit, the law's reference, running 0.3% below a unit of the arrays. The scale segments join with steps of 4.8% to 5.1%. Up and down agree within 0.15% on every code over 0.45 to 1.25 V, and within 1.2% with trickle, where the replica still runs the code's current.
 
-A one-sided window at code 11 moves `vctrl` by 99% (up) and 98% (down) of I t / C at tt, with C the 0.891 pF of `loopcap` and pump. The both windows leave -0.03 to -0.32 mV, a static offset of 3 to 11 ps of the pump current, which the detector's trim must cover. A trickle window of 0.625 ns moves `vctrl` by 0.22 to 0.46 mV, and the down window 25% to 28% more than the up window, because the steering edges add about 0.03 fC, which is no longer small against the 0.26 fC of the window.
+With both sides on, the net DC current is at most 13 nA, under 0.04% of the pump current. A one-sided window at code 11 moves `vctrl` by 99% (up) and 98% (down) of I t / C at tt, with C the 0.891 pF of `loopcap` and pump. The both windows leave -0.03 to -0.32 mV, a static offset of 3 to 11 ps of the pump current, which the detector's trim must cover. A trickle window of 0.625 ns moves `vctrl` by 0.22 to 0.46 mV, and the down window 25% to 28% more than the up window, because the steering edges add about 0.03 fC, which is no longer small against the 0.26 fC of the window.
 
 The pump's supply power at tt, 0.85 V and idle is 42 µW at code 0, 73 µW at code 15, 79 µW at code 16 and 146 µW at code 31. The bias adds 153 µW (see Bias generator sweeps), so pump and bias take 195, 226, 232 and 299 µW at tt against 270 µW in the power budget. The highest codes, which the loop needs only where K_rel and the detector gain are both low, exceed the budget by up to 29 µW.
 
