@@ -17,7 +17,7 @@ The unit follows `ibias`, which the bias block holds flat over temperature (see 
 
 A unit is four pfet devices on `vbp` on the up side and one nfet (W 0.5, L 1) on `vng` on the down side. The up source has a leg of 17 units that is always on, legs of 4, 2 and 1 units switched by `cp_gain2` to `cp_gain0`, and a trickle unit. Each leg has its code switch and its trickle switch in series at the drain, with widths in step with the leg's weight. The down sink is the same, and a replica of both arrays, on the same code but without the trickle unit, carries the pump current into `vrep` through copies of the steering switches that are always on.
 
-The up current leaves the array at `pm`, and current-steering switches pass it to `vctrl` (MSU, gate `upb`) or to the idle node `vx` (MSUI, gate `up`). The down current is steered the same way from `nm`. A unity-gain buffer with a pfet_01v8_lvt pair and an 8 µA tail holds `vx` at `vctrl`, and 0.5 pF of MIM on `vx` absorbs a one-sided window. The matching amplifier, a pfet_01v8_lvt pair with a 0.5 µA tail and 0.5 pF of Miller cap, drives `vng` until `vrep` equals `vctrl`, so the down current equals the up current at the voltage of `vctrl`.
+The up current leaves the array at `pm`, and current-steering switches pass it to `vctrl` (MSU, gate `upb`) or to the idle node `vx` (MSUI, gate `up`). The down current is steered the same way from `nm`. A unity-gain buffer with a pfet_01v8_lvt pair and an 8 µA tail holds `vx` at `vctrl`, and 0.5 pF of MIM on `vx` absorbs a one-sided window. The matching amplifier, a pfet_01v8_lvt pair with a 0.5 µA tail and 0.5 pF of Miller cap, drives `vng` until `vrep` equals `vctrl`, so the down current equals the up current at the voltage of `vctrl`. Its loop gain is 60 to 82 dB, with unity gain at 0.69 to 1.51 MHz and 86.5 to 88.5 degrees of phase margin, at codes 0 and 31, at 0.45 and 1.25 V and at every corner. The code does not move the unity gain, which the pair's gm and the Miller cap set.
 
 Because a change of `cp_gain[4:3]` or of `trickle` (over a code above 7) moves `vbp`, the matching amplifier must then move `vng` too. Let the pump rest 0.5 µs after such a change before a window that must be accurate. cp_window leaves 500 ns, and the largest shift of `vctrl` over that time is 0.07 mV.
 
@@ -193,6 +193,10 @@ With the copies of `ibias` switched by nfets at their drains (29, 14, 35 and 17 
 #### Windows
 
 `signoff sim signoff/ledam.toml cp_window --corner tt` with the new timeline first preset `vctrl` to 0.69 V, which was `vmid` itself (see the note on the bias net clash). After that fix it showed `vctrl`, `vbp` and `vng` wandering by tens of millivolts at idle, with drifts of -99 to +115 µV per 10 ns at tt, -104 to +70 at ss_hot and +19 to +22 at ff_cold. A wave dump (build/dev/cpw_dbg.sp, bench `cpw_dbg` of build/dev/capx.toml) showed `vbp` moving by 17 mV with a period of about 200 ns, and a transient of the bias alone (build/dev/bdbg.sp, bench `bdbg`) found the cause in the bias (see the note on the CTAT loop). With the open-loop CTAT branch the three corners gave the results table.
+
+#### Offset and matching loop
+
+cp_current gained the net current with both sides on, and the three corners were rerun for the results table. The matching loop was opened at the gate of MA1A in a copy of the pump netlist (build/dev/cpbrk.spice, bench `cploop` of build/dev/capx.toml, `signoff sim build/dev/capx.toml cploop --corner tt` and ss_hot, ff_cold), with 1 F to an AC source on the gate and an inductor back to `vrep`. With 1 H the break still closed the loop below 10 kHz and the gain read 0.2 dB, and 1e12 H fixed it. The deck's codes first came from an `if` on a vector set from the loop variable, which never switched the code (`vng` read the same at codes 0 and 31), and now come from `alter` with the loop variable itself. The final run gave the gain and margin given under Design.
 
 ### First cut, 1 µA unit and linear law
 
