@@ -55,6 +55,7 @@ C {devices/lab_pin.sym} 500 -190 0 1 {name=l21 lab=rf3b}
 C {devices/lab_pin.sym} 500 -130 0 1 {name=l22 lab=rf3a}
 C {devices/lab_pin.sym} 500 -160 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 460 -160 0 0 {name=l24 lab=cp_gain3}
+T {W 1 L 0.3 switches carry at most 4.4 uA} 550 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=MNP3T W=1 L=0.3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -430 0 1 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 500 -370 0 1 {name=l26 lab=rf3b}
@@ -263,6 +264,7 @@ C {devices/lab_pin.sym} 500 1170 0 1 {name=l173 lab=vctrl}
 C {devices/lab_pin.sym} 500 1230 0 1 {name=l174 lab=nm}
 C {devices/lab_pin.sym} 500 1200 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 460 1200 0 0 {name=l176 lab=dn}
+T {half the width of MSU for a like drop} 550 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1200 0 0 {name=MSDI W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1170 0 1 {name=l177 lab=vx}
 C {devices/lab_pin.sym} 740 1230 0 1 {name=l178 lab=nm}
@@ -273,6 +275,7 @@ C {devices/lab_pin.sym} 980 1230 0 1 {name=l181 lab=vrep}
 C {devices/lab_pin.sym} 980 1170 0 1 {name=l182 lab=pr}
 C {devices/lab_pin.sym} 980 1200 0 1 {name=l183 lab=vdd}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l184 lab=vss}
+T {copies of MSU and MSD, always on} 1030 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MSRN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l185 lab=vrep}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l186 lab=nr}
@@ -290,6 +293,7 @@ C {devices/lab_pin.sym} 20 1670 0 1 {name=l193 lab=nm}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l194 lab=nm17b}
 C {devices/lab_pin.sym} 20 1700 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l196 lab=trickle_b}
+T {static switches, W in step with the leg} 70 1655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 2020 0 0 {name=MNMU2 W=0.5 L=1 nf=1 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1990 0 1 {name=l197 lab=nm2b}
 C {devices/lab_pin.sym} 260 2050 0 1 {name=l198 lab=vss}
@@ -351,6 +355,7 @@ C {devices/lab_pin.sym} 1460 1990 0 1 {name=l241 lab=nr17b}
 C {devices/lab_pin.sym} 1460 2050 0 1 {name=l242 lab=vss}
 C {devices/lab_pin.sym} 1460 2020 0 1 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 1420 2020 0 0 {name=l244 lab=vng}
+T {replica of the same legs, switches always on} 1510 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1700 0 0 {name=MNRS17 W=4 L=0.3 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1670 0 1 {name=l245 lab=nr}
 C {devices/lab_pin.sym} 1460 1730 0 1 {name=l246 lab=nr17b}
@@ -424,6 +429,7 @@ C {devices/lab_pin.sym} 3860 50 0 1 {name=l297 lab=oa}
 C {devices/lab_pin.sym} 3860 110 0 1 {name=l298 lab=vss}
 C {devices/lab_pin.sym} 3860 80 0 1 {name=l299 lab=vss}
 C {devices/lab_pin.sym} 3820 80 0 0 {name=l300 lab=oa}
+T {mirror load, L 1} 3910 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4080 80 0 0 {name=MA1M W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4100 50 0 1 {name=l301 lab=vng}
 C {devices/lab_pin.sym} 4100 110 0 1 {name=l302 lab=vss}
@@ -445,6 +451,7 @@ C {devices/lab_pin.sym} 3860 790 0 1 {name=l311 lab=ob}
 C {devices/lab_pin.sym} 3860 730 0 1 {name=l312 lab=tb}
 C {devices/lab_pin.sym} 3860 760 0 1 {name=l313 lab=vdd}
 C {devices/lab_pin.sym} 3820 760 0 0 {name=l314 lab=vctrl}
+T {same pair as the matching amplifier} 3910 715 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4080 760 0 0 {name=MA2B W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4100 790 0 1 {name=l315 lab=vx}
 C {devices/lab_pin.sym} 4100 730 0 1 {name=l316 lab=tb}
@@ -455,6 +462,7 @@ C {devices/lab_pin.sym} 3860 1050 0 1 {name=l319 lab=ob}
 C {devices/lab_pin.sym} 3860 1110 0 1 {name=l320 lab=vss}
 C {devices/lab_pin.sym} 3860 1080 0 1 {name=l321 lab=vss}
 C {devices/lab_pin.sym} 3820 1080 0 0 {name=l322 lab=ob}
+T {mirror load, L 1} 3910 1035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4080 1080 0 0 {name=MA2M W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4100 1050 0 1 {name=l323 lab=vx}
 C {devices/lab_pin.sym} 4100 1110 0 1 {name=l324 lab=vss}
