@@ -26,13 +26,13 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l4 lab=ibias}
-T {diode for the 10 uA of ibias, 0.125 uA a device} 70 115 0 0 0.2 0.2 {}
+T {diode for the 7 uA of ibias, 0.087 uA a device, L 4 for the ratios} 70 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 160 0 0 {name=MNP0 W=1 L=4 nf=1 mult=29 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 130 0 1 {name=l5 lab=rf0a}
 C {devices/lab_pin.sym} 260 190 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 260 160 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 160 0 0 {name=l8 lab=ibias}
-T {3.6 uA into the vbp diode} 310 115 0 0 0.2 0.2 {}
+T {2.5 uA into the vbp diode} 310 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -160 0 0 {name=MNP0C W=1 L=0.3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -190 0 1 {name=l9 lab=rf0b}
 C {devices/lab_pin.sym} 260 -130 0 1 {name=l10 lab=rf0a}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 500 -190 0 1 {name=l21 lab=rf3b}
 C {devices/lab_pin.sym} 500 -130 0 1 {name=l22 lab=rf3a}
 C {devices/lab_pin.sym} 500 -160 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 460 -160 0 0 {name=l24 lab=cp_gain3}
-T {W 1 L 0.3 switches carry at most 4.4 uA} 550 -205 0 0 0.2 0.2 {}
+T {W 1 L 0.3 switches carry at most 3.5 uA} 550 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=MNP3T W=1 L=0.3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -430 0 1 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 500 -370 0 1 {name=l26 lab=rf3b}
@@ -105,19 +105,19 @@ C {devices/lab_pin.sym} 1220 -370 0 1 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l60 lab=vbp}
-T {P device W 1 L 1 throughout: 0.15 to 0.5 uA each} 1270 -445 0 0 0.2 0.2 {}
+T {P device W 1 L 1 throughout: 0.1 to 0.35 uA each} 1270 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 160 0 0 {name=MNPF W=1 L=4 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 130 0 1 {name=l61 lab=vbf}
 C {devices/lab_pin.sym} 1460 190 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1460 160 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1420 160 0 0 {name=l64 lab=ibias}
-T {1 uA for the amplifier tails} 1510 115 0 0 0.2 0.2 {}
+T {0.7 uA for the amplifier tails} 1510 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -400 0 0 {name=MPF W=1 L=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -370 0 1 {name=l65 lab=vbf}
 C {devices/lab_pin.sym} 1460 -430 0 1 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 1460 -400 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l68 lab=vbf}
-T {vbf stays fixed whatever the code: 0.5 uA a device} 1510 -445 0 0 0.2 0.2 {}
+T {vbf stays fixed whatever the code: 0.35 uA a device} 1510 -445 0 0 0.2 0.2 {}
 T {up source: 17 units always, 4, 2, 1 on cp_gain2 to cp_gain0, a unit is 4 devices on vbp. One unit alone with trickle. The replica follows the code and ignores trickle} 0 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPMU17 W=2 L=2 nf=1 mult=68 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l69 lab=pm17a}
@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} 3620 -370 0 1 {name=l285 lab=ta}
 C {devices/lab_pin.sym} 3620 -430 0 1 {name=l286 lab=vdd}
 C {devices/lab_pin.sym} 3620 -400 0 1 {name=l287 lab=vdd}
 C {devices/lab_pin.sym} 3580 -400 0 0 {name=l288 lab=vbf}
-T {0.5 uA tail from vbf: slews vrep at 1 mV/ns} 3670 -445 0 0 0.2 0.2 {}
+T {0.35 uA tail from vbf: slews vrep at 0.7 mV/ns} 3670 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 -240 0 0 {name=MA1A W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3860 -210 0 1 {name=l289 lab=oa}
 C {devices/lab_pin.sym} 3860 -270 0 1 {name=l290 lab=ta}
@@ -445,7 +445,7 @@ C {devices/lab_pin.sym} 3620 630 0 1 {name=l307 lab=tb}
 C {devices/lab_pin.sym} 3620 570 0 1 {name=l308 lab=vdd}
 C {devices/lab_pin.sym} 3620 600 0 1 {name=l309 lab=vdd}
 C {devices/lab_pin.sym} 3580 600 0 0 {name=l310 lab=vbf}
-T {8 uA tail to recover vx after a window} 3670 555 0 0 0.2 0.2 {}
+T {5.6 uA tail to recover vx after a window} 3670 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 760 0 0 {name=MA2A W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3860 790 0 1 {name=l311 lab=ob}
 C {devices/lab_pin.sym} 3860 730 0 1 {name=l312 lab=tb}

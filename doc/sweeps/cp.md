@@ -13,15 +13,15 @@
 
 Every step from one code to the next lies between 4.3% and 5.9%, so some code is within 2.9% of any current from 17 to 78.6 units, a span of 4.6. A linear law with steps of 5.9% at most spans only 2.8, which does not cover the loop's spread (see the note on the linear law's range). With `trickle` high, exactly one unit flows on each side, whatever the code.
 
-The unit follows `ibias`, which the bias block holds flat over temperature (see Bias generator sweeps). `ibias` flows into a diode of 80 nfet devices (W 1, L 4), and copies of it feed the `vbp` diode of 24 pfet devices (W 1, L 1). 29 copies are always on, 14 more are switched in by `cp_gain3`, 35 by `cp_gain4` and 17 by both, so the current into the diode is 29, 43, 64 or 95 copies. Each of these legs passes two or three nfet switches in series at its drain, one of them on `trickle_b`, so `trickle` returns the diode to 29 copies. The switches sit at the drains of the copies, where their sources settle at whatever level lets them conduct (see the note on the reference switches), and the leg that is always on passes two switches that are always on, so every copy works at the same drain level (see the note on the law's accuracy). A separate copy of 1 µA feeds the diode `vbf`, which biases the two amplifiers' tails whatever the code.
+The unit follows `ibias`, which the bias block holds flat over temperature (see Bias generator sweeps). `ibias` flows into a diode of 80 nfet devices (W 1, L 4), and copies of it feed the `vbp` diode of 24 pfet devices (W 1, L 1). 29 copies are always on, 14 more are switched in by `cp_gain3`, 35 by `cp_gain4` and 17 by both, so the current into the diode is 29, 43, 64 or 95 copies. Each of these legs passes two or three nfet switches in series at its drain, one of them on `trickle_b`, so `trickle` returns the diode to 29 copies. The switches sit at the drains of the copies, where their sources settle at whatever level lets them conduct (see the note on the reference switches), and the leg that is always on passes two switches that are always on, so every copy works at the same drain level (see the note on the law's accuracy). A separate copy of about 0.7 µA feeds the diode `vbf`, which biases the two amplifiers' tails whatever the code.
 
 A unit is four pfet devices on `vbp` on the up side and one nfet (W 0.5, L 1) on `vng` on the down side. The up source has a leg of 17 units that is always on, legs of 4, 2 and 1 units switched by `cp_gain2` to `cp_gain0`, and a trickle unit. Each leg has its code switch and its trickle switch in series at the drain, with widths in step with the leg's weight. The down sink is the same, and a replica of both arrays, on the same code but without the trickle unit, carries the pump current into `vrep` through copies of the steering switches that are always on.
 
-The up current leaves the array at `pm`, and current-steering switches pass it to `vctrl` (MSU, gate `upb`) or to the idle node `vx` (MSUI, gate `up`). The down current is steered the same way from `nm`. A unity-gain buffer with a pfet_01v8_lvt pair and an 8 µA tail holds `vx` at `vctrl`, and 0.5 pF of MIM on `vx` absorbs a one-sided window. The matching amplifier, a pfet_01v8_lvt pair with a 0.5 µA tail and 0.5 pF of Miller cap, drives `vng` until `vrep` equals `vctrl`, so the down current equals the up current at the voltage of `vctrl`. Its loop gain is 60 to 82 dB, with unity gain at 0.69 to 1.51 MHz and 86.5 to 88.5 degrees of phase margin, at codes 0 and 31, at 0.45 and 1.25 V and at every corner. The code does not move the unity gain, which the pair's gm and the Miller cap set.
+The up current leaves the array at `pm`, and current-steering switches pass it to `vctrl` (MSU, gate `upb`) or to the idle node `vx` (MSUI, gate `up`). The down current is steered the same way from `nm`. A unity-gain buffer with a pfet_01v8_lvt pair and a 5.6 µA tail holds `vx` at `vctrl`, and 0.5 pF of MIM on `vx` absorbs a one-sided window. The matching amplifier, a pfet_01v8_lvt pair with a 0.35 µA tail and 0.5 pF of Miller cap, drives `vng` until `vrep` equals `vctrl`, so the down current equals the up current at the voltage of `vctrl`. Its loop gain is 60 to 82 dB, with unity gain at 0.69 to 1.51 MHz and 86.5 to 88.5 degrees of phase margin, at codes 0 and 31, at 0.45 and 1.25 V and at every corner. The code does not move the unity gain, which the pair's gm and the Miller cap set.
 
 Because a change of `cp_gain[4:3]` or of `trickle` (over a code above 7) moves `vbp`, the matching amplifier must then move `vng` too. Let the pump rest 0.5 µs after such a change before a window that must be accurate. cp_window leaves 500 ns, and the largest shift of `vctrl` over that time is 0.07 mV.
 
-`preset` ties `vctrl` to `vmid` through a transmission gate (W 4, L 0.3 on each side) of about 1 kohm.
+`preset` ties `vctrl` to `vmid` through a transmission gate (W 4, L 0.3 on each side) of about 1 kohm. `vrep` follows at about 0.7 mV/ns (the tail current over the Miller cap), so after a preset step of 0.4 V you should hold `preset` for at least 0.6 µs before pumping.
 
 `loopcap` (cells/loopcap.sch) is two cap_mim_m3_1 of W = L = 14.35 µm, 0.841 pF at tt, 0.950 pF at ss_hot (cap high) and 0.739 pF at ff_cold (cap low).
 
