@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ledam import blockbench
-from ledam.loopdeck import BLOCKS, REF_PERIOD, ROOT, VECTORS, loop_deck
+from ledam.loopdeck import BLOCKS, REF_EDGE, REF_PERIOD, ROOT, VECTORS, loop_deck
 from ledam.measure import crossings, lock_error_ps, spur_dbc, static_errors, supply_power_mw
 from ledam.spiceio import SimulationError, read_wrdata, run_ngspice
 
@@ -17,12 +17,13 @@ N = 8
 PHASE_ERROR_PS = 40.0
 LAG_TARGET_PS = 10.0
 G_TARGET = 0.215
-CYCLES = 40
-ACQ_CYCLES = 15
+CYCLES = 30
 WINDOWS = 16
 STEPS_PER_CYCLE = 200
-T_FREE = 5e-9
-FREE_TOLERANCE_PS = 2.0
+COARSE_STEPS = 50
+T_START = 3e-9
+REF_DELAY = 2e-9
+TUNE_TOLERANCE = 2e-4
 
 
 def corner():
@@ -48,6 +49,9 @@ class Bench:
         self.corner = setting["SIGNOFF_CORNER"]
         self.vdd = float(setting["SIGNOFF_VDD"])
         self.netlists = [self.netlist, ROOT / "spice" / "ring.spice"]
+        self.n = N
+        self.t_start = T_START
+        self.steps = STEPS_PER_CYCLE
 
     def simulate(self, name, deck, output="loop.txt", vectors=("time",) + VECTORS):
         folder = self.folder / name
@@ -55,166 +59,193 @@ class Bench:
         (folder / "run.sp").write_text(deck)
         started = time.time()
         run_ngspice("run.sp", folder, log="run.log")
-        print(f"  {name}: {time.time() - started:.0f} s")
+        print(f"  {name}: {time.time() - started:.0f} s", flush=True)
         return read_wrdata(folder / output, vectors)
 
     def deck(self, **settings):
-        return loop_deck(N, settings.pop("phase_error_ps", 0.0), settings.pop("t_start", T_FREE),
+        return loop_deck(N, settings.pop("phase_error_ps", 0.0), settings.pop("t_start", T_START),
                          transistor=BLOCKS, netlists=self.netlists, header=self.header,
                          vdd=self.vdd, steps_per_cycle=settings.pop("steps", STEPS_PER_CYCLE),
                          **settings)
 
-    # Free-running ring in the whole top, injection and pump off
-    def free_run(self, name, band, vctrl, cycles=3, steps=50):
-        data = self.simulate(name, self.deck(band=band, vctrl=vctrl, cycles=cycles,
-                                             inj_en=False, cp_en=False, acq_cycles=0,
-                                             steps=steps))
-        rises = crossings(data["time"], data["v(xdut.fb)"], self.vdd / 2, "rise")
-        rises = rises[rises > T_FREE]
-        if len(rises) < N + 4:
-            raise SimulationError(f"{self.folder / name}: only {len(rises)} fb edges, "
-                                  f"the ring does not run at band {band}, vctrl {vctrl:.3f} V")
-
-        # Fit the period through the edges after the first two
-        index = np.arange(2, len(rises))
-        period = float(np.polyfit(index, rises[2:], 1)[0])
-        refs = crossings(data["time"], data["v(xdut.ref)"], self.vdd / 2, "rise")
-        return {"frequency": 1 / period, "nth": rises[N - 1] - T_FREE, "refs": refs}
+    def free(self, name, band, levels, steps=None):
+        started = time.time()
+        results = blockbench.free_runs(self, name, band, levels, steps=steps)
+        print(f"  {name}: {time.time() - started:.0f} s", flush=True)
+        return results
 
 
 def choose_band(bench, target, vmid):
-    """Band whose frequency at vmid is nearest the target, by a binary search and its neighbour."""
+    """Band whose frequency at vmid is nearest the target.
+
+    Both ends of the bank give a law 1/f linear in the code, and the band it predicts is then
+    measured with its neighbours, at a coarse step.
+    """
     measured = {}
 
-    def frequency(band):
-        if band not in measured:
-            measured[band] = bench.free_run(f"band_{band}", band, vmid)["frequency"]
-            print(f"  band {band}: {measured[band] / 1e6:.1f} MHz at vctrl {vmid} V")
-        return measured[band]
+    def measure(bands):
+        bands = [band for band in bands if 0 <= band <= 15 and band not in measured]
+        if bands:
+            for band in bands:
+                run = bench.free(f"band_{band}", band, [vmid], steps=COARSE_STEPS)[0]
+                measured[band] = run["frequency"]
+                print(f"  band {band}: {measured[band] / 1e6:.1f} MHz at vctrl {vmid:.3f} V",
+                      flush=True)
 
-    # Search the bank, code 0 fastest
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high) // 2
-        if frequency(middle) > target:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [band for band in (low - 1, low) if 0 <= band <= 15]
-    band = min(candidates, key=lambda code: abs(frequency(code) - target))
+    # Predict from the ends, code 0 fastest
+    measure([0, 15])
+    if not measured[15] <= target <= measured[0]:
+        raise SimulationError(f"no band reaches {target / 1e6:.1f} MHz at {bench.corner}: "
+                              f"bands give {measured[15] / 1e6:.1f} to "
+                              f"{measured[0] / 1e6:.1f} MHz at vctrl {vmid:.3f} V")
+    inverse = 1 / measured[0] + (1 / measured[15] - 1 / measured[0]) * np.arange(16) / 15
+    band = int(np.argmin(np.abs(1 / inverse - target)))
+
+    # Walk to the nearest band, at most four steps
+    for _ in range(4):
+        measure([band - 1, band, band + 1])
+        nearest = min(measured, key=lambda code: abs(measured[code] - target))
+        if nearest == band:
+            break
+        band = nearest
     return band, measured
 
 
 def tune(bench, band, target, vmid, vlow=0.45, vhigh=1.25):
-    """vctrl that gives the target frequency at the band, and K_rel there, by secant steps."""
-    points = [(vmid, bench.free_run(f"band_{band}", band, vmid)["frequency"])]
-    vctrl = vmid + 0.1 if points[0][1] < target else vmid - 0.1
-    for step in range(6):
-        frequency = bench.free_run(f"tune_{step}", band, vctrl)["frequency"]
-        points.append((vctrl, frequency))
-        print(f"  vctrl {vctrl:.4f} V: {frequency / 1e6:.2f} MHz")
-        (v1, f1), (v2, f2) = points[-2], points[-1]
+    """Free run at the vctrl that gives the target at the band, and K_rel there, by secant steps."""
+    runs = bench.free("tune_0", band, [vmid - 0.02, vmid + 0.02])
+    for step in range(1, 7):
+        (v1, f1), (v2, f2) = [(run["vctrl"], run["frequency"]) for run in runs[-2:]]
+        print(f"  vctrl {v2:.4f} V: {f2 / 1e6:.3f} MHz", flush=True)
         if f2 == f1:
             raise SimulationError(f"ring frequency does not move with vctrl at band {band}")
         slope = (f2 - f1) / (v2 - v1)
-        if abs(f2 / target - 1) < 2e-4:
-            return v2, slope / f2
+        if abs(f2 / target - 1) < TUNE_TOLERANCE:
+            return runs[-1], slope / f2
         vctrl = v2 + (target - f2) / slope
         if not vlow <= vctrl <= vhigh:
             raise SimulationError(f"band {band} needs vctrl {vctrl:.3f} V for "
-                                  f"{target / 1e6:.1f} MHz, outside {vlow} to {vhigh} V")
-    raise SimulationError(f"vctrl search at band {band} did not reach {target / 1e6:.1f} MHz")
+                                  f"{target / 1e6:.2f} MHz, outside {vlow} to {vhigh} V")
+        runs += bench.free(f"tune_{step}", band, [vctrl])
+    raise SimulationError(f"vctrl search at band {band} did not reach {target / 1e6:.2f} MHz")
 
 
-def windows(data, refs, t_start, signal):
+def windows(data, refs, t_start, signal, level):
     """Sampler level after each window, read half a reference period after each edge."""
     samples = refs[refs > t_start] + REF_PERIOD / 2
     samples = samples[samples < data["time"][-1]]
     if len(samples) < WINDOWS:
-        raise SimulationError(f"only {len(samples)} windows in the run")
-    return np.interp(samples, data["time"], data[signal]) > bench_level(data)
-
-
-def bench_level(data):
-    return 0.5 * float(np.max(data["v(xdut.ref)"]))
+        raise SimulationError(f"only {len(samples)} windows in the run, need {WINDOWS}")
+    return np.interp(samples, data["time"], data[signal]) > level
 
 
 def main():
     started = time.time()
     setting = corner()
     bench = Bench(setting)
-    print(f"loop bench at {bench.corner}, vdd {bench.vdd} V, N = {N}")
+    print(f"loop bench at {bench.corner}, vdd {bench.vdd} V, N = {N}", flush=True)
+    target = N / REF_PERIOD
 
-    # Measure the blocks at this corner
-    print("measuring the pump, the loop capacitor and the detector")
-    blocks = blockbench.measure(bench)
-    vmid = blocks["vmid"]
-    print(f"  vmid {vmid:.4f} V, I_unit {blocks['i_unit'] * 1e6:.3f} uA, "
-          f"C_loop {blocks['c_loop'] * 1e12:.4f} pF")
+    # Take vmid from the bias
+    print("measuring vmid", flush=True)
+    vmid = blockbench.pump(bench, 0.85, name="vmid")["vmid"]
+    print(f"  vmid {vmid:.4f} V", flush=True)
 
     # Preset band and vctrl from the ring's tuning
-    # The ring starts slow by the phase error, so that the loop settles from it.
-    print("measuring the ring's tuning")
-    error = PHASE_ERROR_PS * 1e-12
-    target = N / (REF_PERIOD + error)
-    band, bands = choose_band(bench, N / REF_PERIOD, vmid)
-    if not min(bands.values()) <= N / REF_PERIOD <= max(bands.values()) * 1.2:
-        raise SimulationError(f"no band reaches {N / REF_PERIOD / 1e6:.0f} MHz at {bench.corner}")
-    vctrl, k_rel = tune(bench, band, target, vmid)
-    print(f"  band {band}, vctrl {vctrl:.4f} V, K_rel {k_rel:.3f} /V")
+    # The ring is tuned slow by the phase error, so that the loop settles from it.
+    print("measuring the ring's tuning", flush=True)
+    band, _ = choose_band(bench, target, vmid)
+    slow = N / (REF_PERIOD + PHASE_ERROR_PS * 1e-12)
+    free, k_rel = tune(bench, band, slow, vmid)
+    vctrl = free["vctrl"]
+    print(f"  band {band}, vctrl {vctrl:.4f} V, K_rel {k_rel:.3f} /V", flush=True)
 
-    # Preset the pump gain and the trim
-    i_cp = G_TARGET * blocks["c_loop"] / (REF_PERIOD * k_rel)
-    cp_gain = int(np.clip(round(i_cp / blocks["i_unit"] - 16), 0, 31))
-    g = REF_PERIOD * k_rel * blocks["i_unit"] * (16 + cp_gain) / blocks["c_loop"]
-    trim = blockbench.trim_for(blocks["lag_ps"], LAG_TARGET_PS)
-    print(f"  cp_gain {cp_gain} (I_cp {i_cp * 1e6:.1f} uA wanted, g {g:.3f}), trim {trim} "
-          f"(lag {blocks['lag_ps'][trim]:.1f} ps)")
+    # Measure the pump and the loop capacitance at the preset vctrl
+    print("measuring the pump and the loop capacitance", flush=True)
+    pump = blockbench.pump(bench, vctrl)
+    c_loop = blockbench.capacitance(bench, vctrl)
+    mismatch = 100 * np.max(np.abs(pump["up"] / pump["down"] - 1))
+    print(f"  I_cp {pump['current'][0] * 1e6:.2f} to {pump['current'][-1] * 1e6:.2f} uA, "
+          f"I_unit {pump['i_unit'] * 1e6:.3f} uA, up/down within {mismatch:.2f}%, "
+          f"C_loop {c_loop * 1e12:.4f} pF", flush=True)
 
-    # Align the start so that the Nth edge falls on a reference edge
-    free = bench.free_run("align", band, vctrl, cycles=4, steps=STEPS_PER_CYCLE)
-    free_error = N / free["frequency"] - REF_PERIOD
-    print(f"  free ring static error {free_error * 1e12:+.2f} ps, "
-          f"Nth fb edge {free['nth'] * 1e9:.4f} ns after start")
-    later = free["refs"][free["refs"] - free["nth"] >= T_FREE]
-    if len(later) == 0:
-        raise SimulationError("no reference edge after the free run's start")
-    t_start = float(later[0] - free["nth"])
+    # Measure the detector's balance and the won flip in the ring
+    print("racing the reference against the ring", flush=True)
+    race_started = time.time()
+    rows = blockbench.race(bench, band, free)
+    print(f"  race: {time.time() - race_started:.0f} s", flush=True)
+    for row in rows:
+        print(f"  code {row['code']:2d} skew {1e12 * row['skew']:+7.1f} ps, net pulse "
+              f"{1e12 * row['net']:+7.1f} ps, n0 advance {1e12 * row['advance']:+6.1f} ps, "
+              f"won {int(row['won'])}, late {int(row['late'])}")
+    race = blockbench.race_figures(rows)
+    trim, lags = blockbench.trim_for(race["balance"], race["tie"], LAG_TARGET_PS * 1e-12)
+    print(f"  detector gain {race['gain']:.3f}, n0 tie {1e12 * race['tie']:+.1f} ps "
+          f"(spread {1e12 * race['tie_spread']:.1f} ps over {race['injected']} of "
+          f"{race['windows']} windows)", flush=True)
+    print("  detector balance by measured code, ps: "
+          + " ".join(f"{code}:{1e12 * value:+.1f}" for code, value in race["measured"].items()))
+    print("  lag over the n0 tie by code, ps: "
+          + " ".join(f"{1e12 * lags[code]:+.1f}" for code in sorted(lags)), flush=True)
 
-    # Run the loop from the phase error
-    print(f"closed loop from {t_start * 1e9:.4f} ns, {CYCLES} reference cycles")
+    # Preset the pump gain for the target g
+    i_wanted = G_TARGET * c_loop / (REF_PERIOD * k_rel * race["gain"])
+    cp_gain = blockbench.gain_code(pump["current"], i_wanted)
+    g = REF_PERIOD * k_rel * pump["current"][cp_gain] * race["gain"] / c_loop
+    print(f"  cp_gain {cp_gain} (I_cp {i_wanted * 1e6:.2f} uA wanted, "
+          f"{pump['current'][cp_gain] * 1e6:.2f} uA set), g {g:.3f}, trim {trim} "
+          f"(lag {1e12 * lags[trim]:+.1f} ps)", flush=True)
+
+    # Align the start so that the Nth edge lags the reference by the balance and the error
+    nth = free["edges"][N - 1] - T_START
+    balance = race["balance"][trim]
+    starts = (REF_DELAY + REF_EDGE / 2 + free["ref_delay"] + balance - nth
+              + np.arange(10) * REF_PERIOD)
+    t_start = float(starts[starts >= T_START][0])
+
+    # Run the loop from the phase error with acq low
+    print(f"closed loop from {t_start * 1e9:.4f} ns, {CYCLES} reference cycles", flush=True)
     data = bench.simulate("lock", bench.deck(phase_error_ps=PHASE_ERROR_PS, t_start=t_start,
                                              band=band, trim=trim, cp_gain=cp_gain, vctrl=vctrl,
-                                             cycles=CYCLES, acq_cycles=ACQ_CYCLES))
+                                             cycles=CYCLES, acq_cycles=0, ref_delay=REF_DELAY))
     t = data["time"]
     level = bench.vdd / 2
     out = crossings(t, data["v(out)"], level, "fall")
     refs = crossings(t, data["v(xdut.ref)"], level, "rise")
+    if len(out) < N * (CYCLES - 5):
+        raise SimulationError(f"only {len(out)} output edges in {CYCLES} reference cycles")
     errors, counts = static_errors(out, refs, N)
-    won = windows(data, refs, t_start, "v(won)")
-    late = windows(data, refs, t_start, "v(late)")
+    won = windows(data, refs, t_start, "v(won)", level)
+    late = windows(data, refs, t_start, "v(late)", level)
 
     # Take power over the last 10 reference cycles
     power = supply_power_mw(t, data["i(vanalog)"], bench.vdd, t[-1] - 10 * REF_PERIOD, t[-1])
 
     # Report
     print("static error per reference cycle, ps:")
-    for start in range(0, len(errors), 10):
-        print("  " + " ".join(f"{1e12 * value:+7.1f}" for value in errors[start:start + 10]))
+    for first in range(0, len(errors), 10):
+        print("  " + " ".join(f"{1e12 * value:+7.1f}" for value in errors[first:first + 10]))
+    print("edges per cycle: " + " ".join(str(count) for count in counts))
     print("won per window: " + "".join(str(int(bit)) for bit in won))
+    print("late per window: " + "".join(str(int(bit)) for bit in late))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "lock_error_ps": lock_error_ps(out, refs, N),
         "spur_dbc": spur_dbc(out, refs, N),
         "power_mw": power,
-        "won_windows": int(np.sum(won[-WINDOWS:])),
-        "late_windows": int(np.sum(late[-WINDOWS:])),
+        "won_count": int(np.sum(won[-WINDOWS:])),
+        "late_count": int(np.sum(late[-WINDOWS:])),
         "band": band,
         "vctrl_preset_v": vctrl,
         "k_rel_per_v": k_rel,
+        "i_unit_ua": pump["i_unit"] * 1e6,
+        "c_loop_pf": c_loop * 1e12,
+        "pd_gain": race["gain"],
         "cp_gain": cp_gain,
-        "loop_gain": g,
+        "g_preset": g,
+        "n0_tie_ps": race["tie"] * 1e12,
         "trim": trim,
+        "trim_lag_ps": lags[trim] * 1e12,
         "cpu_s": usage.ru_utime + usage.ru_stime,
         "wall_s": time.time() - started,
     }

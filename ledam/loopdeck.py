@@ -25,7 +25,7 @@ TOP_PORTS = (
 ).split()
 
 
-def _bits(name, value, width):
+def bits(name, value, width):
     if not 0 <= value < 2 ** width or int(value) != value:
         raise ValueError(f"{name} code {value} does not fit {width} bits")
     return [(int(value) >> bit) & 1 for bit in reversed(range(width))]
@@ -39,7 +39,7 @@ def _swap_set(transistor):
     return swapped
 
 
-def _control(name, level, vdd, t_high=None, t_low=None):
+def control(name, level, vdd, t_high=None, t_low=None):
     """A bench source through 1 kohm, held at level and switched once at t_high or t_low."""
     source = f"v{name} {name}_src 0"
     low, high = 0.0, vdd
@@ -78,10 +78,10 @@ def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=
     if t_start < 0 or cycles < 1 or steps_per_cycle < 1:
         raise ValueError("t_start, cycles and steps_per_cycle must be positive")
 
-    ratio = _bits("ratio", RATIO_CODES[n], 2)
-    band_bits = _bits("band", band, 4)
-    trim_bits = _bits("trim", trim, 4)
-    gain_bits = _bits("cp_gain", cp_gain, 5)
+    ratio = bits("ratio", RATIO_CODES[n], 2)
+    band_bits = bits("band", band, 4)
+    trim_bits = bits("trim", trim, 4)
+    gain_bits = bits("cp_gain", cp_gain, 5)
     t_stop = t_start + cycles * REF_PERIOD
     t_max = REF_PERIOD / n / steps_per_cycle
     ref_start = ref_delay - phase_error_ps * 1e-12
@@ -116,20 +116,20 @@ def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=
     # Drive the controls through 1 kohm
     t_acq = t_start + acq_cycles * REF_PERIOD
     controls = []
-    controls += _control("ring_en", 0, vdd, t_high=t_start)
-    controls += _control("cnt_rst_n", 0, vdd, t_high=t_start)
-    controls += _control("bias_en", 1, vdd)
-    controls += _control("inj_en", inj_en, vdd)
-    controls += _control("cp_en", cp_en, vdd)
-    controls += _control("gate_en", gate_en, vdd)
-    controls += (_control("acq", 1, vdd, t_low=t_acq) if acq_cycles > 0
-                 else _control("acq", 0, vdd))
+    controls += control("ring_en", 0, vdd, t_high=t_start)
+    controls += control("cnt_rst_n", 0, vdd, t_high=t_start)
+    controls += control("bias_en", 1, vdd)
+    controls += control("inj_en", inj_en, vdd)
+    controls += control("cp_en", cp_en, vdd)
+    controls += control("gate_en", gate_en, vdd)
+    controls += (control("acq", 1, vdd, t_low=t_acq) if acq_cycles > 0
+                 else control("acq", 0, vdd))
     for name in ("preset", "trickle", "pump_up", "pump_dn"):
-        controls += _control(name, 0, vdd)
+        controls += control(name, 0, vdd)
     codes = {"ratio": ratio, "band": band_bits, "trim": trim_bits, "cp_gain": gain_bits}
-    for prefix, bits in codes.items():
-        for index, bit in enumerate(bits):
-            controls += _control(f"{prefix}{len(bits) - 1 - index}", bit, vdd)
+    for prefix, levels in codes.items():
+        for index, bit in enumerate(levels):
+            controls += control(f"{prefix}{len(levels) - 1 - index}", bit, vdd)
     lines += controls + [""]
 
     # Load the output
