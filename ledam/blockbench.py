@@ -233,11 +233,12 @@ def rising(data, name, vdd):
     return crossings(data["time"], data[name], vdd / 2, "rise")
 
 
-def free_runs(bench, name, band, levels, periods=10, steps=None):
+def free_runs(bench, name, band, levels, periods=12, steps=None, f_min=None):
     """Free-running ring at each vctrl level: frequency, fb edges and reference buffer delay."""
     folder = bench.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    t_stop = bench.t_start + 1.5e-9 + periods * REF_PERIOD / bench.n * 1.3
+    f_min = f_min or bench.n / REF_PERIOD / 1.3
+    t_stop = bench.t_start + 1.5e-9 + periods / f_min
     refs = bench.t_start + np.arange(1, 4) * REF_PERIOD
     runs = [(level, f"free_{index}.txt") for index, level in enumerate(levels)]
     deck = block_deck(bench, band, levels[0], refs, t_stop, inj_en=0, trims=[(0.0, 0)],
@@ -303,13 +304,19 @@ def race(bench, band, free):
     return race_windows(data, edges, plan, bench.vdd, free, str(folder / "race.txt"))
 
 
-def natural_delay(free, vdd):
-    """Median delay from a rising fb edge to the falling n0 edge that it causes."""
-    data = free["data"]
-    falls = crossings(data["time"], data["v(xring.n0)"], vdd / 2, "fall")
-    delays = [falls[falls > edge][0] - edge for edge in free["edges"] if np.any(falls > edge)]
+def natural_delay(t, fb_edges, n0, vdd, skip=()):
+    """Median delay from a rising fb edge to the falling n0 edge that it causes.
+
+    Edges in `skip` (the raced ones) are left out, so that only natural cycles count.
+    """
+    falls = crossings(t, n0, vdd / 2, "fall")
+    delays = []
+    for edge in fb_edges:
+        if any(abs(edge - raced) < 1e-12 for raced in skip) or not np.any(falls > edge):
+            continue
+        delays.append(falls[falls > edge][0] - edge)
     if len(delays) < 4:
-        raise SimulationError("free run: too few n0 edges for the natural delay")
+        raise SimulationError("too few n0 edges for the natural delay from fb")
     return float(np.median(delays))
 
 
@@ -321,8 +328,13 @@ def race_windows(data, edges, plan, vdd, free, source):
     ref = rising(data, "v(ref)", vdd)
     opens = rising(data, "v(win)", vdd)
     n0_falls = crossings(t, data["v(xring.n0)"], vdd / 2, "fall")
-    d_fb = natural_delay(free, vdd)
     net_pulse = (data["v(up)"] - data["v(dn)"]) / vdd
+
+    # Take the natural delay from the cycles that hold no window
+    raced_edges = [fb[(fb > start) & (fb < start + period)][:1] for start in opens]
+    raced_edges = np.concatenate(raced_edges) if raced_edges else np.array([])
+    running = fb[fb > fb[0] + 2 * period]
+    d_fb = natural_delay(t, running, data["v(xring.n0)"], vdd, skip=raced_edges)
     rows = []
     for index, ((offset, code), edge) in enumerate(zip(plan, edges)):
         after = ref[(ref > edge) & (ref < edge + period / 2)]

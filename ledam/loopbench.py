@@ -21,6 +21,7 @@ CYCLES = 30
 WINDOWS = 16
 STEPS_PER_CYCLE = 200
 COARSE_STEPS = 50
+SLOWEST = 350e6
 T_START = 3e-9
 REF_DELAY = 2e-9
 TUNE_TOLERANCE = 2e-4
@@ -68,9 +69,9 @@ class Bench:
                          vdd=self.vdd, steps_per_cycle=settings.pop("steps", STEPS_PER_CYCLE),
                          **settings)
 
-    def free(self, name, band, levels, steps=None):
+    def free(self, name, band, levels, steps=None, f_min=None):
         started = time.time()
-        results = blockbench.free_runs(self, name, band, levels, steps=steps)
+        results = blockbench.free_runs(self, name, band, levels, steps=steps, f_min=f_min)
         print(f"  {name}: {time.time() - started:.0f} s", flush=True)
         return results
 
@@ -87,7 +88,8 @@ def choose_band(bench, target, vmid):
         bands = [band for band in bands if 0 <= band <= 15 and band not in measured]
         if bands:
             for band in bands:
-                run = bench.free(f"band_{band}", band, [vmid], steps=COARSE_STEPS)[0]
+                run = bench.free(f"band_{band}", band, [vmid], steps=COARSE_STEPS,
+                                 f_min=SLOWEST)[0]
                 measured[band] = run["frequency"]
                 print(f"  band {band}: {measured[band] / 1e6:.1f} MHz at vctrl {vmid:.3f} V",
                       flush=True)

@@ -10,8 +10,8 @@ xbias bias_en ibias vbn vbp vmid vdd vss bias
 xrefbuf ref_in ref refck vdd vss refbuf
 
 * ring and its counter
-xring ref sel vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss ring
-xselcnt ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq sel win div state3 state2 state1 state0
+xring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss ring
+xselcnt ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1 state0
 + vdd vss selcnt
 
 * detector, pump and loop capacitor
