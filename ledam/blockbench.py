@@ -26,7 +26,8 @@ RACE_PLAN = ((50.0, 8), (40.0, 0), (40.0, 4), (40.0, 8), (40.0, 12), (40.0, 15),
              (55.0, 8))
 RACE_SETTLE = 1
 MEASURED_CODES = (0, 4, 8, 12, 15)
-INJECTED_PS = 8.0
+INJECTED_PS = 12.0
+TIE_CLUSTER_PS = 3.0
 
 
 def subckt_ports(paths):
@@ -398,10 +399,13 @@ def race_figures(rows, settle=RACE_SETTLE):
                               f"{len(rows)} windows (advances "
                               + ", ".join(f"{1e12 * row['advance']:.1f}" for row in rows)
                               + " ps), so nothing is injected")
+    # A reference that comes before the window opens injects at the opening, which reads as a
+    # later tie, so keep the windows whose tie lies near the earliest.
     ties = np.array([row["skew"] - row["advance"] for row in injected])
+    driven = ties[ties < np.min(ties) + TIE_CLUSTER_PS * 1e-12]
     return {"gain": float(gain), "balance": balance, "measured": measured,
-            "tie": float(np.median(ties)), "tie_spread": float(np.ptp(ties)),
-            "injected": len(injected), "windows": len(rows)}
+            "tie": float(np.median(driven)), "tie_spread": float(np.ptp(driven)),
+            "injected": len(injected), "driven": len(driven), "windows": len(rows)}
 
 
 def trim_for(balance, tie, lag):

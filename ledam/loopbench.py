@@ -179,12 +179,13 @@ def main():
     for row in rows:
         print(f"  code {row['code']:2d} skew {1e12 * row['skew']:+7.1f} ps, net pulse "
               f"{1e12 * row['net']:+7.1f} ps, n0 advance {1e12 * row['advance']:+6.1f} ps, "
+              f"tie {1e12 * (row['skew'] - row['advance']):+6.1f} ps, "
               f"won {int(row['won'])}, late {int(row['late'])}")
     race = blockbench.race_figures(rows)
     trim, lags = blockbench.trim_for(race["balance"], race["tie"], LAG_TARGET_PS * 1e-12)
     print(f"  detector gain {race['gain']:.3f}, n0 tie {1e12 * race['tie']:+.1f} ps "
-          f"(spread {1e12 * race['tie_spread']:.1f} ps over {race['injected']} of "
-          f"{race['windows']} windows)", flush=True)
+          f"(spread {1e12 * race['tie_spread']:.1f} ps over {race['driven']} windows driven by "
+          f"the reference, {race['injected']} of {race['windows']} injected)", flush=True)
     print("  detector balance by measured code, ps: "
           + " ".join(f"{code}:{1e12 * value:+.1f}" for code, value in race["measured"].items()))
     print("  lag over the n0 tie by code, ps: "

@@ -19,7 +19,7 @@ The steps are the following.
 | race | as tune, injection on, `acq` low | for each window the skew of fb behind `ref`, the net detector pulse, the advance of n0 over its natural fall, `won` and `late` |
 | lock | whole top from the presets, `acq` low, 30 reference cycles | lock_error_ps, spur_dbc, power_mw, won_count |
 
-The race places each window's reference edge 25 to 55 ps ahead of where the natural fb edge is expected, at trim codes 0, 4, 8, 12 and 15, so that every window injects. The detector gain is the slope of the net pulse against the skew at code 8, the balance of a code is its skew less the net pulse over the gain, and codes between are interpolated. The n0 tie is the skew less the advance, taken over the windows that moved n0 by more than 8 ps. The natural n0 delay comes from the cycles of the same run that hold no window.
+The race places each window's reference edge 25 to 55 ps ahead of where the natural fb edge is expected, at trim codes 0, 4, 8, 12 and 15, so that every window injects. The detector gain is the slope of the net pulse against the skew at code 8, the balance of a code is its skew less the net pulse over the gain, and codes between are interpolated. The n0 tie is the skew less the advance, taken over the windows that moved n0 by more than 12 ps and lie within 3 ps of the earliest tie (a reference ahead of the window opening injects at the opening and reads as a later tie). The natural n0 delay comes from the cycles of the same run that hold no window.
 
 The presets are the following.
 
