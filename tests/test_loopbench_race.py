@@ -1,0 +1,58 @@
+"""Race figures and presets of the loop bench."""
+
+import pytest
+
+from ledam import blockbench
+from ledam.spiceio import SimulationError
+
+PS = 1e-12
+
+
+def rows_for(gain=1.1, tie=12.0, step=3.0, zero=-5.0, opening=None):
+    """Race windows of a detector whose balance is zero + step * code, all in ps."""
+    rows = []
+    for offset, code in blockbench.RACE_PLAN:
+        skew = tie + offset
+        advance = skew - tie
+        if opening is not None and advance > opening:
+            advance = opening
+        balance = zero + step * code
+        rows.append({"offset": offset, "code": code, "skew": skew * PS,
+                     "net": gain * (skew - balance) * PS, "advance": advance * PS,
+                     "won": True, "late": False})
+    return rows
+
+
+def test_gain_balance_and_tie():
+    figures = blockbench.race_figures(rows_for())
+    assert figures["gain"] == pytest.approx(1.1)
+    assert figures["tie"] == pytest.approx(12 * PS)
+    for code in range(16):
+        assert figures["balance"][code] == pytest.approx((-5 + 3 * code) * PS)
+
+
+def test_tie_ignores_windows_injected_at_the_opening():
+    figures = blockbench.race_figures(rows_for(opening=30.0))
+    assert figures["tie"] == pytest.approx(12 * PS)
+    assert figures["driven"] == 1
+
+
+def test_no_injection_stops():
+    rows = rows_for()
+    for row in rows:
+        row["advance"] = -6.4 * PS
+    with pytest.raises(SimulationError, match="nothing is injected"):
+        blockbench.race_figures(rows)
+
+
+def test_trim_nearest_lag():
+    balance = {code: (-5 + 3 * code) * PS for code in range(16)}
+    code, lags = blockbench.trim_for(balance, 12 * PS, 10 * PS)
+    assert code == 9
+    assert lags[code] == pytest.approx(10 * PS)
+
+
+def test_trim_outside_span():
+    balance = {code: (40 + 3 * code) * PS for code in range(16)}
+    with pytest.raises(SimulationError, match="misses 10.0 ps"):
+        blockbench.trim_for(balance, 0.0, 10 * PS)

@@ -43,6 +43,7 @@ Every run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, aft
 | 3 | figures to a file, race with a `won` sweep | first cut | failed at the trim: lag spans 33 to 146 ps. No window injected, so the race skews drifted | 8 min 37 s |
 | 4 | race past the tie, short band runs | first cut | failed: band 15 gave only 7 fb edges in its run | 0.5 min |
 | 5 | band runs sized for 350 MHz | first cut | failed in the race: the reference never moved n0 in 7 windows | 3 min 47 s |
+| 6 | as 5 | selcnt ce0c317, cp, bias and loopcap 21b46e4, a draft of the new ring_mux and ring (not committed) | failed: no band reaches 800 MHz, bands give 341.7 to 648.4 MHz at vmid. The first-cut ring gives 927.9 MHz at band 0 with either bias, so the draft ring is slow, not the new bias | 0.6 min |
 
 Figures measured on the way, first-cut blocks at tt:
 
