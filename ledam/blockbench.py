@@ -20,10 +20,12 @@ RACE_VECTORS = ("time", "v(fb)", "v(ref)", "v(win)", "v(up)", "v(dn)", "v(won)",
                 "v(xring.n0)")
 FREE_VECTORS = ("time", "v(fb)", "v(ref_in)", "v(ref)", "v(xring.n0)")
 
-# Race windows, each an offset of the reference edge ahead of the natural fb edge (ps) and a trim
-# code. Every offset lies past the tie, so that each window injects and sets the next one's phase.
-RACE_PLAN = ((50.0, 8), (40.0, 0), (40.0, 4), (40.0, 8), (40.0, 12), (40.0, 15), (25.0, 8),
-             (55.0, 8))
+# Race windows, each a lead of the reference edge (ps) and a trim code. The first lead is over
+# the natural fb edge, and each later one over a reference period shortened by RACE_FAST_PS.
+# The window cycles move the ring's edges early by up to about 120 ps, so the shortened period
+# keeps the reference ahead, and each window injects and sets the next one's phase.
+RACE_PLAN = ((30.0, 8), (0.0, 0), (0.0, 5), (0.0, 10), (0.0, 15), (30.0, 8), (-30.0, 8))
+RACE_FAST_PS = 150.0
 RACE_SETTLE = 1
 MEASURED_CODES = (0, 4, 8, 12, 15)
 INJECTED_PS = 12.0
@@ -178,7 +180,7 @@ def reference_wave(edges, vdd, stop):
 
 
 def block_deck(bench, band, vctrl, ref_edges, t_stop, inj_en, trims, runs=None,
-               output="race.txt", vectors=RACE_VECTORS, steps=None):
+               output="race.txt", vectors=RACE_VECTORS, steps=None, t_enable=None):
     """Ring, counter, detector, gate and reference buffer with vctrl from a source.
 
     `trims` is a list of (time, code); the first entry holds from time 0. `runs` is an
@@ -200,7 +202,11 @@ def block_deck(bench, band, vctrl, ref_edges, t_stop, inj_en, trims, runs=None,
     # Controls through 1 kohm
     lines += control("ring_en", 0, vdd, t_high=bench.t_start)
     lines += control("cnt_rst_n", 0, vdd, t_high=bench.t_start)
-    lines += _static([("bias_en", 1), ("inj_en", inj_en), ("acq", 0), ("cp_en", 1),
+    if inj_en and t_enable is not None:
+        lines += control("inj_en", 0, vdd, t_high=t_enable)
+    else:
+        lines += _static([("inj_en", inj_en)], vdd)
+    lines += _static([("bias_en", 1), ("acq", 0), ("cp_en", 1),
                       ("gate_en", 1), ("pump_up", 0), ("pump_dn", 0)], vdd)
     codes = [("ratio", bits("ratio", RATIO_CODES[bench.n], 2)), ("band", bits("band", band, 4))]
     for prefix, levels in codes:
@@ -234,12 +240,17 @@ def rising(data, name, vdd):
     return crossings(data["time"], data[name], vdd / 2, "rise")
 
 
-def free_runs(bench, name, band, levels, periods=12, steps=None, f_min=None):
-    """Free-running ring at each vctrl level: frequency, fb edges and reference buffer delay."""
+def free_runs(bench, name, band, levels, periods=16, steps=None, f_min=None, settle=0.0):
+    """Free-running ring at each vctrl level: frequency, fb edges and reference buffer delay.
+
+    The frequency is fitted to `periods` fb periods that follow `settle` after the ring starts.
+    Note that the counter's window cycles move the ring's edges, so with `periods` a multiple
+    of N the fit gives the mean period over whole reference cycles.
+    """
     folder = bench.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     f_min = f_min or bench.n / REF_PERIOD / 1.3
-    t_stop = bench.t_start + 1.5e-9 + periods / f_min
+    t_stop = bench.t_start + settle + 1.5e-9 + (periods + 3) / f_min
     refs = bench.t_start + np.arange(1, 4) * REF_PERIOD
     runs = [(level, f"free_{index}.txt") for index, level in enumerate(levels)]
     deck = block_deck(bench, band, levels[0], refs, t_stop, inj_en=0, trims=[(0.0, 0)],
@@ -252,13 +263,13 @@ def free_runs(bench, name, band, levels, periods=12, steps=None, f_min=None):
         data = read_wrdata(folder / output, FREE_VECTORS)
         edges = rising(data, "v(fb)", bench.vdd)
         edges = edges[edges > bench.t_start]
-        if len(edges) < bench.n + 4:
-            raise SimulationError(f"{folder / output}: only {len(edges)} fb edges, the ring "
-                                  f"does not run at band {band}, vctrl {level:.3f} V")
+        fitted = edges[edges > bench.t_start + settle][2:periods + 3]
+        if len(fitted) < periods + 1:
+            raise SimulationError(f"{folder / output}: only {len(fitted)} fb edges to fit, the "
+                                  f"ring does not run at band {band}, vctrl {level:.3f} V")
 
-        # Fit the period through the edges after the first two
-        index = np.arange(2, len(edges))
-        period = float(np.polyfit(index, edges[2:], 1)[0])
+        # Fit the period through the settled edges
+        period = float(np.polyfit(np.arange(len(fitted)), fitted, 1)[0])
         sources = rising(data, "v(ref_in)", bench.vdd)
         buffered = rising(data, "v(ref)", bench.vdd)
         if len(sources) == 0 or len(buffered) != len(sources):
@@ -268,29 +279,33 @@ def free_runs(bench, name, band, levels, periods=12, steps=None, f_min=None):
     return results
 
 
+def first_window(free, n, after):
+    """Time of the first raced fb edge (numbered a multiple of N) after a time."""
+    numbers = np.arange(n, len(free["edges"]) + 1, n)
+    times = free["edges"][numbers - 1]
+    later = times[times > after]
+    if len(later) == 0:
+        raise SimulationError(f"free run ends before a window after {after * 1e9:.1f} ns")
+    return float(later[0])
+
+
 def race_plan():
     return list(RACE_PLAN)
 
 
 def race_deck(bench, band, free):
-    """Race deck and its reference edges, each window's edge placed ahead of the natural one.
-
-    The first window's natural edge is the free run's Nth, because the ring starts alike. Every
-    later one is expected N periods after the previous reference edge, since each window injects.
-    """
-    n = bench.n
-    period = 1 / free["frequency"]
+    """Race deck, its reference edges and the time at which injection is enabled."""
     plan = race_plan()
-    edges = []
-    natural = free["edges"][n - 1]
-    for offset, _ in plan:
-        edge = natural - offset * 1e-12 - free["ref_delay"]
-        edges.append(edge)
-        natural = edge + free["ref_delay"] + n * period
+    window = first_window(free, bench.n, bench.t_start + bench.settle + REF_PERIOD / 2)
+    t_enable = window - REF_PERIOD / 2
+    edges = [window - plan[0][0] * 1e-12 - free["ref_delay"]]
+    for lead, _ in plan[1:]:
+        edges.append(edges[-1] + REF_PERIOD - (RACE_FAST_PS + lead) * 1e-12)
     trims = [(0.0, plan[0][1])] + [(edge + REF_PERIOD / 2, code)
                                    for edge, (_, code) in zip(edges[:-1], plan[1:])]
     t_stop = edges[-1] + 0.75 * REF_PERIOD
-    deck = block_deck(bench, band, free["vctrl"], edges, t_stop, inj_en=1, trims=trims)
+    deck = block_deck(bench, band, free["vctrl"], edges, t_stop, inj_en=1, trims=trims,
+                      t_enable=t_enable)
     return deck, edges, plan
 
 
@@ -334,10 +349,10 @@ def race_windows(data, edges, plan, vdd, free, source):
     # Take the natural delay from the cycles that hold no window
     raced_edges = [fb[(fb > start) & (fb < start + period)][:1] for start in opens]
     raced_edges = np.concatenate(raced_edges) if raced_edges else np.array([])
-    running = fb[fb > fb[0] + 2 * period]
+    running = fb[fb > edges[0] - REF_PERIOD]
     d_fb = natural_delay(t, running, data["v(xring.n0)"], vdd, skip=raced_edges)
     rows = []
-    for index, ((offset, code), edge) in enumerate(zip(plan, edges)):
+    for index, ((lead, code), edge) in enumerate(zip(plan, edges)):
         after = ref[(ref > edge) & (ref < edge + period / 2)]
         if len(after) != 1:
             raise SimulationError(f"{source}: window {index}: no reference edge at ref")
@@ -359,7 +374,7 @@ def race_windows(data, edges, plan, vdd, free, source):
         span = (t > window[0] - 0.2e-9) & (t < reference + REF_PERIOD / 2)
         net = float(np.trapezoid(net_pulse[span], t[span]))
         sample = reference + REF_PERIOD / 2
-        rows.append({"offset": offset, "code": code, "skew": raced[0] - reference, "net": net,
+        rows.append({"lead": lead, "code": code, "skew": raced[0] - reference, "net": net,
                      "advance": d_fb - (near[0] - raced[0]),
                      "won": bool(np.interp(sample, t, data["v(won)"]) > vdd / 2),
                      "late": bool(np.interp(sample, t, data["v(late)"]) > vdd / 2)})
@@ -409,13 +424,13 @@ def race_figures(rows, settle=RACE_SETTLE):
 
 
 def trim_for(balance, tie, lag):
-    """Trim code whose lag over the n0 tie is nearest the wanted lag; raises outside the span."""
+    """Trim code whose lag over the n0 tie is nearest the wanted lag, and whether it is in reach.
+
+    A lag beyond the span gives the nearest end code, which the caller reports.
+    """
     lags = {code: value - tie for code, value in balance.items()}
     code = min(lags, key=lambda key: abs(lags[key] - lag))
     values = sorted(lags.values())
     steps = np.abs(np.diff(values))
     step = float(np.max(steps)) if len(steps) else 0.0
-    if abs(lags[code] - lag) > max(step, 1e-12):
-        raise SimulationError(f"trim: lag over the n0 tie spans {1e12 * values[0]:.1f} to "
-                              f"{1e12 * values[-1]:.1f} ps and misses {1e12 * lag:.1f} ps")
-    return code, lags
+    return code, lags, abs(lags[code] - lag) <= max(step, 1e-12)

@@ -23,8 +23,9 @@ STEPS_PER_CYCLE = 200
 COARSE_STEPS = 50
 SLOWEST = 350e6
 T_START = 3e-9
-REF_DELAY = 2e-9
-TUNE_TOLERANCE = 2e-4
+SETTLE = 40e-9
+COARSE_TOLERANCE = 1e-3
+FINE_TOLERANCE = 1e-3
 
 
 def corner():
@@ -52,6 +53,7 @@ class Bench:
         self.netlists = [self.netlist, ROOT / "spice" / "ring.spice"]
         self.n = N
         self.t_start = T_START
+        self.settle = SETTLE
         self.steps = STEPS_PER_CYCLE
 
     def simulate(self, name, deck, output="loop.txt", vectors=("time",) + VECTORS):
@@ -69,9 +71,10 @@ class Bench:
                          vdd=self.vdd, steps_per_cycle=settings.pop("steps", STEPS_PER_CYCLE),
                          **settings)
 
-    def free(self, name, band, levels, steps=None, f_min=None):
+    def free(self, name, band, levels, steps=None, f_min=None, settle=SETTLE):
         started = time.time()
-        results = blockbench.free_runs(self, name, band, levels, steps=steps, f_min=f_min)
+        results = blockbench.free_runs(self, name, band, levels, steps=steps, f_min=f_min,
+                                       settle=settle)
         print(f"  {name}: {time.time() - started:.0f} s", flush=True)
         return results
 
@@ -89,17 +92,19 @@ def choose_band(bench, target, vmid):
         if bands:
             for band in bands:
                 run = bench.free(f"band_{band}", band, [vmid], steps=COARSE_STEPS,
-                                 f_min=SLOWEST)[0]
+                                 f_min=SLOWEST, settle=0.0)[0]
                 measured[band] = run["frequency"]
                 print(f"  band {band}: {measured[band] / 1e6:.1f} MHz at vctrl {vmid:.3f} V",
                       flush=True)
 
     # Predict from the ends, code 0 fastest
+    # A target beyond both ends keeps the end band, and the vctrl search decides whether the
+    # fine range still reaches it.
     measure([0, 15])
     if not measured[15] <= target <= measured[0]:
-        raise SimulationError(f"no band reaches {target / 1e6:.1f} MHz at {bench.corner}: "
-                              f"bands give {measured[15] / 1e6:.1f} to "
-                              f"{measured[0] / 1e6:.1f} MHz at vctrl {vmid:.3f} V")
+        band = 0 if target > measured[0] else 15
+        print(f"  the target lies beyond the bank at vmid, band {band} kept", flush=True)
+        return band, measured
     inverse = 1 / measured[0] + (1 / measured[15] - 1 / measured[0]) * np.arange(16) / 15
     band = int(np.argmin(np.abs(1 / inverse - target)))
 
@@ -114,22 +119,44 @@ def choose_band(bench, target, vmid):
 
 
 def tune(bench, band, target, vmid, vlow=0.45, vhigh=1.25):
-    """Free run at the vctrl that gives the target at the band, and K_rel there, by secant steps."""
-    runs = bench.free("tune_0", band, [vmid - 0.02, vmid + 0.02])
+    """Free run near the target at the band, and K_rel there.
+
+    Secant steps at the coarse step find vctrl and the slope. The coarse step reads the
+    frequency about 0.1% low, so one run at the loop's step then corrects vctrl by that slope.
+    """
+    def check(vctrl):
+        if not vlow <= vctrl <= vhigh:
+            raise SimulationError(f"no band reaches {target / 1e6:.2f} MHz at {bench.corner}: "
+                                  f"band {band} needs vctrl {vctrl:.3f} V, outside {vlow} to "
+                                  f"{vhigh} V")
+        return vctrl
+
+    # Search at the coarse step
+    runs = bench.free("tune_0", band, [vmid, vmid + 0.03], steps=COARSE_STEPS)
+    slope = None
     for step in range(1, 7):
         (v1, f1), (v2, f2) = [(run["vctrl"], run["frequency"]) for run in runs[-2:]]
-        print(f"  vctrl {v2:.4f} V: {f2 / 1e6:.3f} MHz", flush=True)
-        if f2 == f1:
-            raise SimulationError(f"ring frequency does not move with vctrl at band {band}")
-        slope = (f2 - f1) / (v2 - v1)
-        if abs(f2 / target - 1) < TUNE_TOLERANCE:
-            return runs[-1], slope / f2
-        vctrl = v2 + (target - f2) / slope
-        if not vlow <= vctrl <= vhigh:
-            raise SimulationError(f"band {band} needs vctrl {vctrl:.3f} V for "
-                                  f"{target / 1e6:.2f} MHz, outside {vlow} to {vhigh} V")
-        runs += bench.free(f"tune_{step}", band, [vctrl])
-    raise SimulationError(f"vctrl search at band {band} did not reach {target / 1e6:.2f} MHz")
+        print(f"  vctrl {v2:.4f} V: {f2 / 1e6:.3f} MHz (coarse)", flush=True)
+        if abs(v2 - v1) > 4e-3 or slope is None:
+            if f2 == f1:
+                raise SimulationError(f"ring frequency does not move with vctrl at band {band}")
+            slope = (f2 - f1) / (v2 - v1)
+        vctrl = check(v2 + (target - f2) / slope)
+        if abs(f2 / target - 1) < COARSE_TOLERANCE:
+            break
+        runs += bench.free(f"tune_{step}", band, [vctrl], steps=COARSE_STEPS)
+    else:
+        raise SimulationError(f"vctrl search at band {band} did not reach {target / 1e6:.2f} MHz")
+
+    # Correct once at the loop's step
+    for step in range(2):
+        fine = bench.free(f"tune_fine_{step}", band, [vctrl])[0]
+        print(f"  vctrl {vctrl:.4f} V: {fine['frequency'] / 1e6:.3f} MHz", flush=True)
+        if abs(fine["frequency"] / target - 1) < FINE_TOLERANCE:
+            return fine, slope / fine["frequency"]
+        vctrl = check(vctrl + (target - fine["frequency"]) / slope)
+    raise SimulationError(f"vctrl at band {band} missed {target / 1e6:.2f} MHz by more than "
+                          f"{100 * FINE_TOLERANCE:g}% at the loop's step")
 
 
 def windows(data, refs, t_start, signal, level):
@@ -160,7 +187,9 @@ def main():
     slow = N / (REF_PERIOD + PHASE_ERROR_PS * 1e-12)
     free, k_rel = tune(bench, band, slow, vmid)
     vctrl = free["vctrl"]
-    print(f"  band {band}, vctrl {vctrl:.4f} V, K_rel {k_rel:.3f} /V", flush=True)
+    slow_ps = 1e12 * (N / free["frequency"] - REF_PERIOD)
+    print(f"  band {band}, vctrl {vctrl:.4f} V, K_rel {k_rel:.3f} /V, ring {slow_ps:+.1f} ps "
+          f"a reference cycle", flush=True)
 
     # Measure the pump and the loop capacitance at the preset vctrl
     print("measuring the pump and the loop capacitance", flush=True)
@@ -177,12 +206,12 @@ def main():
     rows = blockbench.race(bench, band, free)
     print(f"  race: {time.time() - race_started:.0f} s", flush=True)
     for row in rows:
-        print(f"  code {row['code']:2d} skew {1e12 * row['skew']:+7.1f} ps, net pulse "
+        print(f"  code {row['code']:2d} lead {row['lead']:+5.1f} ps, skew {1e12 * row['skew']:+7.1f} ps, net pulse "
               f"{1e12 * row['net']:+7.1f} ps, n0 advance {1e12 * row['advance']:+6.1f} ps, "
               f"tie {1e12 * (row['skew'] - row['advance']):+6.1f} ps, "
               f"won {int(row['won'])}, late {int(row['late'])}")
     race = blockbench.race_figures(rows)
-    trim, lags = blockbench.trim_for(race["balance"], race["tie"], LAG_TARGET_PS * 1e-12)
+    trim, lags, reached = blockbench.trim_for(race["balance"], race["tie"], LAG_TARGET_PS * 1e-12)
     print(f"  detector gain {race['gain']:.3f}, n0 tie {1e12 * race['tie']:+.1f} ps "
           f"(spread {1e12 * race['tie_spread']:.1f} ps over {race['driven']} windows driven by "
           f"the reference, {race['injected']} of {race['windows']} injected)", flush=True)
@@ -190,6 +219,9 @@ def main():
           + " ".join(f"{code}:{1e12 * value:+.1f}" for code, value in race["measured"].items()))
     print("  lag over the n0 tie by code, ps: "
           + " ".join(f"{1e12 * lags[code]:+.1f}" for code in sorted(lags)), flush=True)
+    if not reached:
+        print(f"  the trim span misses a lag of {LAG_TARGET_PS:g} ps: code {trim} is nearest, "
+              f"at {1e12 * lags[trim]:+.1f} ps, and the loop runs on it", flush=True)
 
     # Preset the pump gain for the target g
     i_wanted = G_TARGET * c_loop / (REF_PERIOD * k_rel * race["gain"])
@@ -199,27 +231,29 @@ def main():
           f"{pump['current'][cp_gain] * 1e6:.2f} uA set), g {g:.3f}, trim {trim} "
           f"(lag {1e12 * lags[trim]:+.1f} ps)", flush=True)
 
-    # Align the start so that the Nth edge lags the reference by the balance and the error
-    nth = free["edges"][N - 1] - T_START
-    balance = race["balance"][trim]
-    starts = (REF_DELAY + REF_EDGE / 2 + free["ref_delay"] + balance - nth
-              + np.arange(10) * REF_PERIOD)
-    t_start = float(starts[starts >= T_START][0])
+    # Place the reference so that the first enabled window's edge lags it by the balance and
+    # the phase error, and enable injection and pumping half a period ahead of that window
+    window = blockbench.first_window(free, N, T_START + SETTLE + REF_PERIOD / 2)
+    t_enable = window - REF_PERIOD / 2
+    aligned = window - race["balance"][trim] - free["ref_delay"] - REF_EDGE / 2
+    ref_delay = aligned - REF_PERIOD * np.floor((aligned - PHASE_ERROR_PS * 1e-12) / REF_PERIOD)
 
     # Run the loop from the phase error with acq low
-    print(f"closed loop from {t_start * 1e9:.4f} ns, {CYCLES} reference cycles", flush=True)
-    data = bench.simulate("lock", bench.deck(phase_error_ps=PHASE_ERROR_PS, t_start=t_start,
-                                             band=band, trim=trim, cp_gain=cp_gain, vctrl=vctrl,
-                                             cycles=CYCLES, acq_cycles=0, ref_delay=REF_DELAY))
+    print(f"closed loop enabled at {t_enable * 1e9:.4f} ns, {CYCLES} reference cycles",
+          flush=True)
+    data = bench.simulate("lock", bench.deck(phase_error_ps=PHASE_ERROR_PS, t_start=T_START,
+                                             t_enable=t_enable, band=band, trim=trim,
+                                             cp_gain=cp_gain, vctrl=vctrl, cycles=CYCLES,
+                                             acq_cycles=0, ref_delay=ref_delay))
     t = data["time"]
     level = bench.vdd / 2
     out = crossings(t, data["v(out)"], level, "fall")
     refs = crossings(t, data["v(xdut.ref)"], level, "rise")
-    if len(out) < N * (CYCLES - 5):
+    if len(out) < N * (CYCLES - 2):
         raise SimulationError(f"only {len(out)} output edges in {CYCLES} reference cycles")
     errors, counts = static_errors(out, refs, N)
-    won = windows(data, refs, t_start, "v(won)", level)
-    late = windows(data, refs, t_start, "v(late)", level)
+    won = windows(data, refs, t_enable, "v(won)", level)
+    late = windows(data, refs, t_enable, "v(late)", level)
 
     # Take power over the last 10 reference cycles
     power = supply_power_mw(t, data["i(vanalog)"], bench.vdd, t[-1] - 10 * REF_PERIOD, t[-1])

@@ -55,7 +55,7 @@ def control(name, level, vdd, t_high=None, t_low=None):
 def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=None,
               band=6, trim=8, cp_gain=10, vctrl=0.85, vdd=1.8, cycles=40, acq_cycles=15,
               inj_en=True, cp_en=True, gate_en=True, ref_delay=2e-9, steps_per_cycle=200,
-              output="loop.txt", vectors=VECTORS, behavioural=BEHAVIOURAL, top=TOP,
+              t_enable=None, output="loop.txt", vectors=VECTORS, behavioural=BEHAVIOURAL, top=TOP,
               title=None):
     """Return the text of a loop deck around `ledam`.
 
@@ -64,8 +64,10 @@ def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=
     first (a corner's model header). The reference runs from `ref_delay`, advanced by
     `phase_error_ps`, so that a start aligned at `t_start` leaves the ring's edge that much late.
     `ring_en` and `cnt_rst_n` rise together at `t_start` and `acq` falls `acq_cycles` reference
-    periods later. The run stops `cycles` reference periods after `t_start`, with a largest
-    step of 1/`steps_per_cycle` of an output period, and writes `vectors` to `output`.
+    periods later. With `t_enable`, `inj_en` and `cp_en` (where enabled) rise at that time
+    instead of being held from the start, so that the ring can settle first. The run stops
+    `cycles` reference periods after `t_enable` (or `t_start`), with a largest step of
+    1/`steps_per_cycle` of an output period, and writes `vectors` to `output`.
     """
     if n not in RATIO_CODES:
         raise ValueError(f"ratio N must be 6, 7 or 8, not {n}")
@@ -82,7 +84,9 @@ def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=
     band_bits = bits("band", band, 4)
     trim_bits = bits("trim", trim, 4)
     gain_bits = bits("cp_gain", cp_gain, 5)
-    t_stop = t_start + cycles * REF_PERIOD
+    if t_enable is not None and t_enable < t_start:
+        raise ValueError("t_enable must not come before t_start")
+    t_stop = (t_enable if t_enable is not None else t_start) + cycles * REF_PERIOD
     t_max = REF_PERIOD / n / steps_per_cycle
     ref_start = ref_delay - phase_error_ps * 1e-12
     if ref_start < 0:
@@ -119,8 +123,11 @@ def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=
     controls += control("ring_en", 0, vdd, t_high=t_start)
     controls += control("cnt_rst_n", 0, vdd, t_high=t_start)
     controls += control("bias_en", 1, vdd)
-    controls += control("inj_en", inj_en, vdd)
-    controls += control("cp_en", cp_en, vdd)
+    for name, level in (("inj_en", inj_en), ("cp_en", cp_en)):
+        if level and t_enable is not None:
+            controls += control(name, 0, vdd, t_high=t_enable)
+        else:
+            controls += control(name, level, vdd)
     controls += control("gate_en", gate_en, vdd)
     controls += (control("acq", 1, vdd, t_low=t_acq) if acq_cycles > 0
                  else control("acq", 0, vdd))

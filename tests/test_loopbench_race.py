@@ -9,15 +9,18 @@ PS = 1e-12
 
 
 def rows_for(gain=1.1, tie=12.0, step=3.0, zero=-5.0, opening=None):
-    """Race windows of a detector whose balance is zero + step * code, all in ps."""
+    """Race windows that lead the tie by 25 ps, and a detector whose balance is zero + step * code.
+
+    Every figure is in ps.
+    """
     rows = []
-    for offset, code in blockbench.RACE_PLAN:
-        skew = tie + offset
+    for index, (lead, code) in enumerate(blockbench.RACE_PLAN):
+        skew = tie + lead + (25.0 if index else 0.0)
         advance = skew - tie
         if opening is not None and advance > opening:
             advance = opening
         balance = zero + step * code
-        rows.append({"offset": offset, "code": code, "skew": skew * PS,
+        rows.append({"lead": lead, "code": code, "skew": skew * PS,
                      "net": gain * (skew - balance) * PS, "advance": advance * PS,
                      "won": True, "late": False})
     return rows
@@ -34,7 +37,7 @@ def test_gain_balance_and_tie():
 def test_tie_ignores_windows_injected_at_the_opening():
     figures = blockbench.race_figures(rows_for(opening=30.0))
     assert figures["tie"] == pytest.approx(12 * PS)
-    assert figures["driven"] == 1
+    assert figures["driven"] == 4
 
 
 def test_no_injection_stops():
@@ -47,12 +50,12 @@ def test_no_injection_stops():
 
 def test_trim_nearest_lag():
     balance = {code: (-5 + 3 * code) * PS for code in range(16)}
-    code, lags = blockbench.trim_for(balance, 12 * PS, 10 * PS)
-    assert code == 9
+    code, lags, reached = blockbench.trim_for(balance, 12 * PS, 10 * PS)
+    assert (code, reached) == (9, True)
     assert lags[code] == pytest.approx(10 * PS)
 
 
 def test_trim_outside_span():
     balance = {code: (40 + 3 * code) * PS for code in range(16)}
-    with pytest.raises(SimulationError, match="misses 10.0 ps"):
-        blockbench.trim_for(balance, 0.0, 10 * PS)
+    code, lags, reached = blockbench.trim_for(balance, 0.0, 10 * PS)
+    assert (code, reached) == (0, False)
