@@ -229,111 +229,52 @@ C {devices/capa.sym} 720 1280 0 0 {name=Cw4 m=1 value=10f footprint=1206 device=
 C {devices/lab_pin.sym} 720 1250 0 1 {name=l151 lab=vmid}
 C {devices/lab_pin.sym} 720 1310 0 1 {name=l152 lab=vss}
 T {10 fF} 770 1235 0 0 0.2 0.2 {}
-T {outputs: vbn and vbp 10 uA each, ibias from the sum below} 2160 -100 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 160 0 0 {name=MOI W=1.7 L=1 nf=1 mult=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 nrd=0.1706 nrs=0.1706 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {outputs: vbn and vbp 10 uA each, ibias from the sum below} 2160 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 160 0 0 {name=MOI W=4.25 L=1 nf=1 mult=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 nrd=0.0682 nrs=0.0682 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2180 190 0 1 {name=l200 lab=ibias}
 C {devices/lab_pin.sym} 2180 130 0 1 {name=l201 lab=vdd}
 C {devices/lab_pin.sym} 2180 160 0 1 {name=l202 lab=vdd}
 C {devices/lab_pin.sym} 2140 160 0 0 {name=l203 lab=vpg}
-T {PTAT share of ibias, about 4.3 uA} 2230 115 0 0 0 0.2 0.2 {}
-T {CTAT current: the Vgs of MC1 across RC, summed with the PTAT share into ibias} 0 2200 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2460 0 0 {name=MC1 W=10 L=1 nf=1 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=l204 lab=ctd}
-C {devices/lab_pin.sym} 20 2490 0 1 {name=l205 lab=vss}
-C {devices/lab_pin.sym} 20 2460 0 1 {name=l206 lab=vss}
-C {devices/lab_pin.sym} -20 2460 0 0 {name=l207 lab=ctg}
-T {W 80 L 1 in weak inversion: Vgs falls about 0.35 mV/K} 70 2415 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 2460 0 0 {name=MC2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 2430 0 1 {name=l208 lab=ctp}
-C {devices/lab_pin.sym} 260 2490 0 1 {name=l209 lab=ctg}
-C {devices/lab_pin.sym} 260 2460 0 1 {name=l210 lab=vss}
-C {devices/lab_pin.sym} 220 2460 0 0 {name=l211 lab=ctd}
-T {follower that puts Vgs of MC1 on RC} 310 2415 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2300 0 0 {name=MC3 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 500 2330 0 1 {name=l212 lab=ctp}
-C {devices/lab_pin.sym} 500 2270 0 1 {name=l213 lab=vdd}
-C {devices/lab_pin.sym} 500 2300 0 1 {name=l214 lab=vdd}
-C {devices/lab_pin.sym} 460 2300 0 0 {name=l215 lab=ctp}
-T {diode of the loop mirror} 550 2255 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 2300 0 0 {name=MC4 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 740 2330 0 1 {name=l216 lab=ctd}
-C {devices/lab_pin.sym} 740 2270 0 1 {name=l217 lab=vdd}
-C {devices/lab_pin.sym} 740 2300 0 1 {name=l218 lab=vdd}
-C {devices/lab_pin.sym} 700 2300 0 0 {name=l219 lab=ctp}
-T {feeds MC1 with the current of RC} 790 2255 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2460 0 0 {name=CD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 2430 0 1 {name=l220 lab=ctd}
-C {devices/lab_pin.sym} 960 2490 0 1 {name=l221 lab=vss}
-T {55 fF steadies the loop} 1010 2415 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 2460 0 0 {name=RC1 L=25.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 2430 0 1 {name=l222 lab=ctg}
-C {devices/lab_pin.sym} 1200 2490 0 1 {name=l223 lab=ctr1}
-C {devices/lab_pin.sym} 1180 2460 0 0 {name=l224 lab=vss}
-T {eight of L 25 in series, about 225 kohm} 1250 2415 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1440 2460 0 0 {name=RC2 L=25.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1440 2430 0 1 {name=l225 lab=ctr1}
-C {devices/lab_pin.sym} 1440 2490 0 1 {name=l226 lab=ctr2}
-C {devices/lab_pin.sym} 1420 2460 0 0 {name=l227 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 2460 0 0 {name=RC3 L=25.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1680 2430 0 1 {name=l228 lab=ctr2}
-C {devices/lab_pin.sym} 1680 2490 0 1 {name=l229 lab=ctr3}
-C {devices/lab_pin.sym} 1660 2460 0 0 {name=l230 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1920 2460 0 0 {name=RC4 L=25.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1920 2430 0 1 {name=l231 lab=ctr3}
-C {devices/lab_pin.sym} 1920 2490 0 1 {name=l232 lab=ctr4}
-C {devices/lab_pin.sym} 1900 2460 0 0 {name=l233 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2160 2460 0 0 {name=RC5 L=25.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2160 2430 0 1 {name=l234 lab=ctr4}
-C {devices/lab_pin.sym} 2160 2490 0 1 {name=l235 lab=ctr5}
-C {devices/lab_pin.sym} 2140 2460 0 0 {name=l236 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 2460 0 0 {name=RC6 L=25.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 2430 0 1 {name=l237 lab=ctr5}
-C {devices/lab_pin.sym} 2400 2490 0 1 {name=l238 lab=ctr6}
-C {devices/lab_pin.sym} 2380 2460 0 0 {name=l239 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2640 2460 0 0 {name=RC7 L=25.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2640 2430 0 1 {name=l240 lab=ctr6}
-C {devices/lab_pin.sym} 2640 2490 0 1 {name=l241 lab=ctr7}
-C {devices/lab_pin.sym} 2620 2460 0 0 {name=l242 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2880 2460 0 0 {name=RC8 L=25.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2880 2430 0 1 {name=l243 lab=ctr7}
-C {devices/lab_pin.sym} 2880 2490 0 1 {name=l244 lab=vss}
-C {devices/lab_pin.sym} 2860 2460 0 0 {name=l245 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 2300 0 0 {name=MOC W=4.4 L=1 nf=1 mult=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 nrd=0.0659 nrs=0.0659 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3220 2330 0 1 {name=l246 lab=ibias}
-C {devices/lab_pin.sym} 3220 2270 0 1 {name=l247 lab=vdd}
-C {devices/lab_pin.sym} 3220 2300 0 1 {name=l248 lab=vdd}
-C {devices/lab_pin.sym} 3180 2300 0 0 {name=l249 lab=ctp}
-T {CTAT share of ibias, about 5.2 uA} 3270 2255 0 0 0 0.2 0.2 {}
-T {start-up of the CTAT loop: pulls ctp into ctd while ctd is low} 0 2800 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3060 0 0 {name=MT1 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3090 0 1 {name=l250 lab=cst}
-C {devices/lab_pin.sym} 20 3030 0 1 {name=l251 lab=vdd}
-C {devices/lab_pin.sym} 20 3060 0 1 {name=l252 lab=vdd}
-C {devices/lab_pin.sym} -20 3060 0 0 {name=l253 lab=bias_enb}
-T {weak pull-up, as in the core start-up} 70 3015 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 3060 0 0 {name=MT2 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 3030 0 1 {name=l254 lab=cst}
-C {devices/lab_pin.sym} 260 3090 0 1 {name=l255 lab=vss}
-C {devices/lab_pin.sym} 260 3060 0 1 {name=l256 lab=vss}
-C {devices/lab_pin.sym} 220 3060 0 0 {name=l257 lab=ctd}
-C {sky130_fd_pr/nfet_01v8.sym} 480 3060 0 0 {name=MT3 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 3030 0 1 {name=l258 lab=ctp}
-C {devices/lab_pin.sym} 500 3090 0 1 {name=l259 lab=ctd}
-C {devices/lab_pin.sym} 500 3060 0 1 {name=l260 lab=vss}
-C {devices/lab_pin.sym} 460 3060 0 0 {name=l261 lab=cst}
-C {sky130_fd_pr/nfet_01v8.sym} 720 3060 0 0 {name=MT4 W=0.42 L=0.3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 3030 0 1 {name=l262 lab=cst}
-C {devices/lab_pin.sym} 740 3090 0 1 {name=l263 lab=vss}
-C {devices/lab_pin.sym} 740 3060 0 1 {name=l264 lab=vss}
-C {devices/lab_pin.sym} 700 3060 0 0 {name=l265 lab=bias_enb}
-C {sky130_fd_pr/pfet_01v8.sym} 960 3060 0 0 {name=MK3 W=0.42 L=0.3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 3090 0 1 {name=l266 lab=ctp}
-C {devices/lab_pin.sym} 980 3030 0 1 {name=l267 lab=vdd}
-C {devices/lab_pin.sym} 980 3060 0 1 {name=l268 lab=vdd}
-C {devices/lab_pin.sym} 940 3060 0 0 {name=l269 lab=bias_en}
-T {bias_en low: loop off} 1030 3015 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3060 0 0 {name=MK4 W=0.42 L=0.3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3030 0 1 {name=l270 lab=ctd}
-C {devices/lab_pin.sym} 1220 3090 0 1 {name=l271 lab=vss}
-C {devices/lab_pin.sym} 1220 3060 0 1 {name=l272 lab=vss}
-C {devices/lab_pin.sym} 1180 3060 0 0 {name=l273 lab=bias_enb}
+T {PTAT copy, 10.6 uA into ibias: 4.25 over 4 tunes the tempco} 2230 115 0 0 0.2 0.2 {}
+T {ibias = PTAT copy less the current of MX, that is a PTAT part plus Vgs(MX)/RX} 0 2200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2300 0 0 {name=MXF W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2330 0 1 {name=l204 lab=ctd}
+C {devices/lab_pin.sym} 20 2270 0 1 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 20 2300 0 1 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} -20 2300 0 0 {name=l207 lab=vpg}
+T {10 uA PTAT feed of MX and RX} 70 2255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2620 0 0 {name=MX W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 2590 0 1 {name=l208 lab=ctd}
+C {devices/lab_pin.sym} 260 2650 0 1 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 260 2620 0 1 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 220 2620 0 0 {name=l211 lab=ctd}
+T {its Vgs falls with temperature, so RX takes less} 310 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 2620 0 0 {name=RX1 L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 2590 0 1 {name=l212 lab=ctd}
+C {devices/lab_pin.sym} 480 2650 0 1 {name=l213 lab=ctr1}
+C {devices/lab_pin.sym} 460 2620 0 0 {name=l214 lab=vss}
+T {four of L 25 in series, 114 kohm: Vgs over RX is the CTAT current} 530 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 2620 0 0 {name=RX2 L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 2590 0 1 {name=l215 lab=ctr1}
+C {devices/lab_pin.sym} 720 2650 0 1 {name=l216 lab=ctr2}
+C {devices/lab_pin.sym} 700 2620 0 0 {name=l217 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 2620 0 0 {name=RX3 L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 2590 0 1 {name=l218 lab=ctr2}
+C {devices/lab_pin.sym} 960 2650 0 1 {name=l219 lab=ctr3}
+C {devices/lab_pin.sym} 940 2620 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 2620 0 0 {name=RX4 L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 2590 0 1 {name=l221 lab=ctr3}
+C {devices/lab_pin.sym} 1200 2650 0 1 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 1180 2620 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2620 0 0 {name=MXO W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2590 0 1 {name=l224 lab=ibias}
+C {devices/lab_pin.sym} 1460 2650 0 1 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 1460 2620 0 1 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 1420 2620 0 0 {name=l227 lab=ctd}
+T {takes the MX current, feed less Vgs over RX, out of ibias} 1510 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2620 0 0 {name=MXK W=0.42 L=0.3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 2590 0 1 {name=l228 lab=ctd}
+C {devices/lab_pin.sym} 1700 2650 0 1 {name=l229 lab=vss}
+C {devices/lab_pin.sym} 1700 2620 0 1 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 1660 2620 0 0 {name=l231 lab=bias_enb}
+T {bias_en low: ctd low} 1750 2575 0 0 0.2 0.2 {}

@@ -20,19 +20,19 @@ C {devices/ipin.sym} -600 480 0 0 {name=p_ibias lab=ibias}
 C {devices/iopin.sym} -600 520 0 0 {name=p_vctrl lab=vctrl}
 C {devices/iopin.sym} -600 560 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -600 600 0 0 {name=p_vss lab=vss}
-T {unit reference: copies of ibias into the vbp diode, 29 always, 14, 35 and 17 more by cp_gain3, cp_gain4 and both} 0 -100 0 0 0 0.3 0.3 {}
+T {unit reference: copies of ibias into the vbp diode, 29 always, 14, 35 and 17 more by cp_gain3, cp_gain4 and both} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MNB W=1 L=4 nf=1 mult=80 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l4 lab=ibias}
-T {diode for the 10 uA of ibias, 0.125 uA a device} 70 115 0 0 0 0.2 0.2 {}
+T {diode for the 7 uA of ibias, 0.087 uA a device, L 4 for the ratios} 70 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 160 0 0 {name=MNP0 W=1 L=4 nf=1 mult=29 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 130 0 1 {name=l5 lab=rf0a}
 C {devices/lab_pin.sym} 260 190 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 260 160 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 160 0 0 {name=l8 lab=ibias}
-T {3.6 uA into the vbp diode} 310 115 0 0 0 0.2 0.2 {}
+T {2.5 uA into the vbp diode} 310 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -160 0 0 {name=MNP0C W=1 L=0.3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -190 0 1 {name=l9 lab=rf0b}
 C {devices/lab_pin.sym} 260 -130 0 1 {name=l10 lab=rf0a}
@@ -43,30 +43,31 @@ C {devices/lab_pin.sym} 260 -430 0 1 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 260 -370 0 1 {name=l14 lab=rf0b}
 C {devices/lab_pin.sym} 260 -400 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l16 lab=vdd}
-T {always on: same drain level as the switched copies} 310 -445 0 0 0 0.2 0.2 {}
+T {always on: same drain level as the switched copies} 310 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=MNP3 W=1 L=4 nf=1 mult=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 130 0 1 {name=l17 lab=rf3a}
 C {devices/lab_pin.sym} 500 190 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 500 160 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 460 160 0 0 {name=l20 lab=ibias}
-T {14 more with cp_gain3: the unit rises by 43/29} 550 115 0 0 0 0.2 0.2 {}
+T {14 more with cp_gain3: the unit rises by 43/29} 550 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=MNP3C W=1 L=0.3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -190 0 1 {name=l21 lab=rf3b}
 C {devices/lab_pin.sym} 500 -130 0 1 {name=l22 lab=rf3a}
 C {devices/lab_pin.sym} 500 -160 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 460 -160 0 0 {name=l24 lab=cp_gain3}
+T {W 1 L 0.3 switches carry at most 3.5 uA} 550 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -400 0 0 {name=MNP3T W=1 L=0.3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -430 0 1 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 500 -370 0 1 {name=l26 lab=rf3b}
 C {devices/lab_pin.sym} 500 -400 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 460 -400 0 0 {name=l28 lab=trickle_b}
-T {switches at the drain find their own source level} 550 -445 0 0 0 0.2 0.2 {}
+T {switches at the drain find their own source level} 550 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 160 0 0 {name=MNP4 W=1 L=4 nf=1 mult=35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 130 0 1 {name=l29 lab=rf4a}
 C {devices/lab_pin.sym} 740 190 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 740 160 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 700 160 0 0 {name=l32 lab=ibias}
-T {35 more with cp_gain4: 64/29} 790 115 0 0 0 0.2 0.2 {}
+T {35 more with cp_gain4: 64/29} 790 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -160 0 0 {name=MNP4C W=1 L=0.3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -190 0 1 {name=l33 lab=rf4b}
 C {devices/lab_pin.sym} 740 -130 0 1 {name=l34 lab=rf4a}
@@ -82,7 +83,7 @@ C {devices/lab_pin.sym} 980 130 0 1 {name=l41 lab=rf5a}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 980 160 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 940 160 0 0 {name=l44 lab=ibias}
-T {17 more with both: 95/29, the product of the two} 1030 115 0 0 0 0.2 0.2 {}
+T {17 more with both: 95/29, the product of the two} 1030 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -160 0 0 {name=MNP5C W=1 L=0.3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -190 0 1 {name=l45 lab=rf5b}
 C {devices/lab_pin.sym} 980 -130 0 1 {name=l46 lab=rf5a}
@@ -98,44 +99,44 @@ C {devices/lab_pin.sym} 980 -670 0 1 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} 980 -610 0 1 {name=l54 lab=rf5c}
 C {devices/lab_pin.sym} 980 -640 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 940 -640 0 0 {name=l56 lab=trickle_b}
-T {trickle keeps the lowest unit} 1030 -685 0 0 0 0.2 0.2 {}
+T {trickle keeps the lowest unit} 1030 -685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MPD W=2 L=2 nf=1 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 1220 -430 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l60 lab=vbp}
-T {P device W 1 L 1 throughout: 0.15 to 0.5 uA each} 1270 -445 0 0 0 0.2 0.2 {}
+T {P device W 1 L 1 throughout: 0.1 to 0.35 uA each} 1270 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 160 0 0 {name=MNPF W=1 L=4 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 130 0 1 {name=l61 lab=vbf}
 C {devices/lab_pin.sym} 1460 190 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1460 160 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1420 160 0 0 {name=l64 lab=ibias}
-T {1 uA for the amplifier tails} 1510 115 0 0 0 0.2 0.2 {}
+T {0.7 uA for the amplifier tails} 1510 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -400 0 0 {name=MPF W=1 L=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -370 0 1 {name=l65 lab=vbf}
 C {devices/lab_pin.sym} 1460 -430 0 1 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 1460 -400 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l68 lab=vbf}
-T {vbf stays fixed whatever the code: 0.5 uA a device} 1510 -445 0 0 0 0.2 0.2 {}
-T {up source: 17 units always, 4, 2, 1 on cp_gain2 to cp_gain0, a unit is 4 devices on vbp. One unit alone with trickle. The replica follows the code and ignores trickle} 0 500 0 0 0 0.3 0.3 {}
+T {vbf stays fixed whatever the code: 0.35 uA a device} 1510 -445 0 0 0.2 0.2 {}
+T {up source: 17 units always, 4, 2, 1 on cp_gain2 to cp_gain0, a unit is 4 devices on vbp. One unit alone with trickle. The replica follows the code and ignores trickle} 0 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPMU17 W=2 L=2 nf=1 mult=68 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l69 lab=pm17a}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l72 lab=vbp}
-T {68 devices: 17 units} 70 555 0 0 0 0.2 0.2 {}
+T {68 devices: 17 units} 70 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 920 0 0 {name=MPMS17 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l73 lab=pm}
 C {devices/lab_pin.sym} 20 890 0 1 {name=l74 lab=pm17a}
 C {devices/lab_pin.sym} 20 920 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} -20 920 0 0 {name=l76 lab=trickle}
-T {static switches, W in step with the leg} 70 875 0 0 0 0.2 0.2 {}
+T {static switches, W in step with the leg} 70 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 600 0 0 {name=MPMU2 W=2 L=2 nf=1 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 630 0 1 {name=l77 lab=pm2a}
 C {devices/lab_pin.sym} 260 570 0 1 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 260 600 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l80 lab=vbp}
-T {4 units} 310 555 0 0 0 0.2 0.2 {}
+T {4 units} 310 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 760 0 0 {name=MPMC2 W=2 L=0.3 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 790 0 1 {name=l81 lab=pm2b}
 C {devices/lab_pin.sym} 260 730 0 1 {name=l82 lab=pm2a}
@@ -151,7 +152,7 @@ C {devices/lab_pin.sym} 500 630 0 1 {name=l89 lab=pm1a}
 C {devices/lab_pin.sym} 500 570 0 1 {name=l90 lab=vdd}
 C {devices/lab_pin.sym} 500 600 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 460 600 0 0 {name=l92 lab=vbp}
-T {2 units} 550 555 0 0 0 0.2 0.2 {}
+T {2 units} 550 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 760 0 0 {name=MPMC1 W=1 L=0.3 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 790 0 1 {name=l93 lab=pm1b}
 C {devices/lab_pin.sym} 500 730 0 1 {name=l94 lab=pm1a}
@@ -167,7 +168,7 @@ C {devices/lab_pin.sym} 740 630 0 1 {name=l101 lab=pm0a}
 C {devices/lab_pin.sym} 740 570 0 1 {name=l102 lab=vdd}
 C {devices/lab_pin.sym} 740 600 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l104 lab=vbp}
-T {1 units} 790 555 0 0 0 0.2 0.2 {}
+T {1 units} 790 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 760 0 0 {name=MPMC0 W=0.5 L=0.3 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 790 0 1 {name=l105 lab=pm0b}
 C {devices/lab_pin.sym} 740 730 0 1 {name=l106 lab=pm0a}
@@ -183,7 +184,7 @@ C {devices/lab_pin.sym} 980 630 0 1 {name=l113 lab=pmta}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l114 lab=vdd}
 C {devices/lab_pin.sym} 980 600 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l116 lab=vbp}
-T {trickle unit} 1030 555 0 0 0 0.2 0.2 {}
+T {trickle unit} 1030 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 920 0 0 {name=MPMST W=0.5 L=0.3 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 950 0 1 {name=l117 lab=pm}
 C {devices/lab_pin.sym} 980 890 0 1 {name=l118 lab=pmta}
@@ -194,13 +195,13 @@ C {devices/lab_pin.sym} 1460 630 0 1 {name=l121 lab=pr17a}
 C {devices/lab_pin.sym} 1460 570 0 1 {name=l122 lab=vdd}
 C {devices/lab_pin.sym} 1460 600 0 1 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l124 lab=vbp}
-T {replica of the same legs} 1510 555 0 0 0 0.2 0.2 {}
+T {replica of the same legs} 1510 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 920 0 0 {name=MPRS17 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 950 0 1 {name=l125 lab=pr}
 C {devices/lab_pin.sym} 1460 890 0 1 {name=l126 lab=pr17a}
 C {devices/lab_pin.sym} 1460 920 0 1 {name=l127 lab=vdd}
 C {devices/lab_pin.sym} 1420 920 0 0 {name=l128 lab=vss}
-T {always on, matches the trickle switch} 1510 875 0 0 0 0.2 0.2 {}
+T {always on, matches the trickle switch} 1510 875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 600 0 0 {name=MPRU2 W=2 L=2 nf=1 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 630 0 1 {name=l129 lab=pr2a}
 C {devices/lab_pin.sym} 1700 570 0 1 {name=l130 lab=vdd}
@@ -246,13 +247,13 @@ C {devices/lab_pin.sym} 2180 950 0 1 {name=l161 lab=pr}
 C {devices/lab_pin.sym} 2180 890 0 1 {name=l162 lab=pr0b}
 C {devices/lab_pin.sym} 2180 920 0 1 {name=l163 lab=vdd}
 C {devices/lab_pin.sym} 2140 920 0 0 {name=l164 lab=vss}
-T {current steering switches, replica switches always on} 0 1100 0 0 0 0.3 0.3 {}
+T {current steering switches, replica switches always on} 0 1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MSU W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l165 lab=vctrl}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l166 lab=pm}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l167 lab=vdd}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l168 lab=upb}
-T {minimum L for short windows} 70 1155 0 0 0 0.2 0.2 {}
+T {minimum L for short windows} 70 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1200 0 0 {name=MSUI W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1230 0 1 {name=l169 lab=vx}
 C {devices/lab_pin.sym} 260 1170 0 1 {name=l170 lab=pm}
@@ -263,6 +264,7 @@ C {devices/lab_pin.sym} 500 1170 0 1 {name=l173 lab=vctrl}
 C {devices/lab_pin.sym} 500 1230 0 1 {name=l174 lab=nm}
 C {devices/lab_pin.sym} 500 1200 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 460 1200 0 0 {name=l176 lab=dn}
+T {half the width of MSU for a like drop} 550 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1200 0 0 {name=MSDI W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1170 0 1 {name=l177 lab=vx}
 C {devices/lab_pin.sym} 740 1230 0 1 {name=l178 lab=nm}
@@ -273,23 +275,25 @@ C {devices/lab_pin.sym} 980 1230 0 1 {name=l181 lab=vrep}
 C {devices/lab_pin.sym} 980 1170 0 1 {name=l182 lab=pr}
 C {devices/lab_pin.sym} 980 1200 0 1 {name=l183 lab=vdd}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l184 lab=vss}
+T {copies of MSU and MSD, always on} 1030 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MSRN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l185 lab=vrep}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l186 lab=nr}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l188 lab=vdd}
-T {down sink, same legs, a unit is one device on vng from the matching amplifier. Replica to the right} 0 1600 0 0 0 0.3 0.3 {}
+T {down sink, same legs, a unit is one device on vng from the matching amplifier. Replica to the right} 0 1600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2020 0 0 {name=MNMU17 W=0.5 L=1 nf=1 mult=17 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1990 0 1 {name=l189 lab=nm17b}
 C {devices/lab_pin.sym} 20 2050 0 1 {name=l190 lab=vss}
 C {devices/lab_pin.sym} 20 2020 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} -20 2020 0 0 {name=l192 lab=vng}
-T {W 0.5 L 1 unit keeps the load on vng near 0.2 pF} 70 1975 0 0 0 0.2 0.2 {}
+T {W 0.5 L 1 unit keeps the load on vng near 0.2 pF} 70 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=MNMS17 W=4 L=0.3 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1670 0 1 {name=l193 lab=nm}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l194 lab=nm17b}
 C {devices/lab_pin.sym} 20 1700 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l196 lab=trickle_b}
+T {static switches, W in step with the leg} 70 1655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 2020 0 0 {name=MNMU2 W=0.5 L=1 nf=1 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1990 0 1 {name=l197 lab=nm2b}
 C {devices/lab_pin.sym} 260 2050 0 1 {name=l198 lab=vss}
@@ -340,7 +344,7 @@ C {devices/lab_pin.sym} 980 1990 0 1 {name=l233 lab=nmta}
 C {devices/lab_pin.sym} 980 2050 0 1 {name=l234 lab=vss}
 C {devices/lab_pin.sym} 980 2020 0 1 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 940 2020 0 0 {name=l236 lab=vng}
-T {trickle unit} 1030 1975 0 0 0 0.2 0.2 {}
+T {trickle unit} 1030 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1700 0 0 {name=MNMST W=0.42 L=0.3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1670 0 1 {name=l237 lab=nm}
 C {devices/lab_pin.sym} 980 1730 0 1 {name=l238 lab=nmta}
@@ -351,6 +355,7 @@ C {devices/lab_pin.sym} 1460 1990 0 1 {name=l241 lab=nr17b}
 C {devices/lab_pin.sym} 1460 2050 0 1 {name=l242 lab=vss}
 C {devices/lab_pin.sym} 1460 2020 0 1 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 1420 2020 0 0 {name=l244 lab=vng}
+T {replica of the same legs, switches always on} 1510 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1700 0 0 {name=MNRS17 W=4 L=0.3 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1670 0 1 {name=l245 lab=nr}
 C {devices/lab_pin.sym} 1460 1730 0 1 {name=l246 lab=nr17b}
@@ -401,19 +406,19 @@ C {devices/lab_pin.sym} 2180 1670 0 1 {name=l281 lab=nr}
 C {devices/lab_pin.sym} 2180 1730 0 1 {name=l282 lab=nr0a}
 C {devices/lab_pin.sym} 2180 1700 0 1 {name=l283 lab=vss}
 C {devices/lab_pin.sym} 2140 1700 0 0 {name=l284 lab=vdd}
-T {matching amplifier: drives vng until vrep equals vctrl} 3600 -500 0 0 0 0.3 0.3 {}
+T {matching amplifier: drives vng until vrep equals vctrl} 3600 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -400 0 0 {name=MA1T W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -370 0 1 {name=l285 lab=ta}
 C {devices/lab_pin.sym} 3620 -430 0 1 {name=l286 lab=vdd}
 C {devices/lab_pin.sym} 3620 -400 0 1 {name=l287 lab=vdd}
 C {devices/lab_pin.sym} 3580 -400 0 0 {name=l288 lab=vbf}
-T {0.5 uA tail from vbf: slews vrep at 1 mV/ns} 3670 -445 0 0 0 0.2 0.2 {}
+T {0.35 uA tail from vbf: slews vrep at 0.7 mV/ns} 3670 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 -240 0 0 {name=MA1A W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3860 -210 0 1 {name=l289 lab=oa}
 C {devices/lab_pin.sym} 3860 -270 0 1 {name=l290 lab=ta}
 C {devices/lab_pin.sym} 3860 -240 0 1 {name=l291 lab=vdd}
 C {devices/lab_pin.sym} 3820 -240 0 0 {name=l292 lab=vrep}
-T {lvt pair, wide for low Vsg up to vctrl 1.25 V} 3910 -285 0 0 0 0.2 0.2 {}
+T {lvt pair, wide for low Vsg up to vctrl 1.25 V} 3910 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4080 -240 0 0 {name=MA1B W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4100 -210 0 1 {name=l293 lab=vng}
 C {devices/lab_pin.sym} 4100 -270 0 1 {name=l294 lab=ta}
@@ -424,6 +429,7 @@ C {devices/lab_pin.sym} 3860 50 0 1 {name=l297 lab=oa}
 C {devices/lab_pin.sym} 3860 110 0 1 {name=l298 lab=vss}
 C {devices/lab_pin.sym} 3860 80 0 1 {name=l299 lab=vss}
 C {devices/lab_pin.sym} 3820 80 0 0 {name=l300 lab=oa}
+T {mirror load, L 1} 3910 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4080 80 0 0 {name=MA1M W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4100 50 0 1 {name=l301 lab=vng}
 C {devices/lab_pin.sym} 4100 110 0 1 {name=l302 lab=vss}
@@ -432,19 +438,20 @@ C {devices/lab_pin.sym} 4060 80 0 0 {name=l304 lab=oa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 80 0 0 {name=CC model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4320 50 0 1 {name=l305 lab=vrep}
 C {devices/lab_pin.sym} 4320 110 0 1 {name=l306 lab=vng}
-T {0.5 pF Miller cap} 4370 35 0 0 0 0.2 0.2 {}
-T {idle buffer: holds vx at vctrl} 3600 500 0 0 0 0.3 0.3 {}
+T {0.5 pF Miller cap} 4370 35 0 0 0.2 0.2 {}
+T {idle buffer: holds vx at vctrl} 3600 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 600 0 0 {name=MA2T W=1 L=1 nf=1 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 630 0 1 {name=l307 lab=tb}
 C {devices/lab_pin.sym} 3620 570 0 1 {name=l308 lab=vdd}
 C {devices/lab_pin.sym} 3620 600 0 1 {name=l309 lab=vdd}
 C {devices/lab_pin.sym} 3580 600 0 0 {name=l310 lab=vbf}
-T {8 uA tail to recover vx after a window} 3670 555 0 0 0 0.2 0.2 {}
+T {5.6 uA tail to recover vx after a window} 3670 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 760 0 0 {name=MA2A W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3860 790 0 1 {name=l311 lab=ob}
 C {devices/lab_pin.sym} 3860 730 0 1 {name=l312 lab=tb}
 C {devices/lab_pin.sym} 3860 760 0 1 {name=l313 lab=vdd}
 C {devices/lab_pin.sym} 3820 760 0 0 {name=l314 lab=vctrl}
+T {same pair as the matching amplifier} 3910 715 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4080 760 0 0 {name=MA2B W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4100 790 0 1 {name=l315 lab=vx}
 C {devices/lab_pin.sym} 4100 730 0 1 {name=l316 lab=tb}
@@ -455,6 +462,7 @@ C {devices/lab_pin.sym} 3860 1050 0 1 {name=l319 lab=ob}
 C {devices/lab_pin.sym} 3860 1110 0 1 {name=l320 lab=vss}
 C {devices/lab_pin.sym} 3860 1080 0 1 {name=l321 lab=vss}
 C {devices/lab_pin.sym} 3820 1080 0 0 {name=l322 lab=ob}
+T {mirror load, L 1} 3910 1035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4080 1080 0 0 {name=MA2M W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4100 1050 0 1 {name=l323 lab=vx}
 C {devices/lab_pin.sym} 4100 1110 0 1 {name=l324 lab=vss}
@@ -463,14 +471,14 @@ C {devices/lab_pin.sym} 4060 1080 0 0 {name=l326 lab=ob}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 1080 0 0 {name=CX model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4320 1050 0 1 {name=l327 lab=vx}
 C {devices/lab_pin.sym} 4320 1110 0 1 {name=l328 lab=vss}
-T {0.5 pF absorbs a one-sided window} 4370 1035 0 0 0 0.2 0.2 {}
-T {preset switch and control inverters} 0 2400 0 0 0 0.3 0.3 {}
+T {0.5 pF absorbs a one-sided window} 4370 1035 0 0 0.2 0.2 {}
+T {preset switch and control inverters} 0 2400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2660 0 0 {name=MTN W=4 L=0.3 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l329 lab=vctrl}
 C {devices/lab_pin.sym} 20 2690 0 1 {name=l330 lab=vmid}
 C {devices/lab_pin.sym} 20 2660 0 1 {name=l331 lab=vss}
 C {devices/lab_pin.sym} -20 2660 0 0 {name=l332 lab=preset}
-T {transmission gate of about 1 kohm} 70 2615 0 0 0 0.2 0.2 {}
+T {transmission gate of about 1 kohm} 70 2615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 2500 0 0 {name=MTP W=4 L=0.3 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 2530 0 1 {name=l333 lab=vctrl}
 C {devices/lab_pin.sym} 260 2470 0 1 {name=l334 lab=vmid}
@@ -486,7 +494,7 @@ C {devices/lab_pin.sym} 740 2630 0 1 {name=l341 lab=preset_b}
 C {devices/lab_pin.sym} 740 2690 0 1 {name=l342 lab=vss}
 C {devices/lab_pin.sym} 740 2660 0 1 {name=l343 lab=vss}
 C {devices/lab_pin.sym} 700 2660 0 0 {name=l344 lab=preset}
-T {static inverter at 0.3 um length} 790 2615 0 0 0 0.2 0.2 {}
+T {static inverter at 0.3 um length} 790 2615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2500 0 0 {name=MIP1 W=0.84 L=0.3 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 2530 0 1 {name=l345 lab=trickle_b}
 C {devices/lab_pin.sym} 980 2470 0 1 {name=l346 lab=vdd}
@@ -530,18 +538,18 @@ C {devices/lab_pin.sym} 1660 2660 0 0 {name=l376 lab=cp_gain0}
 C {devices/capa.sym} 0 2900 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 2870 0 1 {name=l377 lab=vctrl}
 C {devices/lab_pin.sym} 0 2930 0 1 {name=l378 lab=vss}
-T {10 fF: vctrl runs to the loop capacitor} 50 2855 0 0 0 0.2 0.2 {}
+T {10 fF: vctrl runs to the loop capacitor} 50 2855 0 0 0.2 0.2 {}
 C {devices/capa.sym} 240 2900 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 240 2870 0 1 {name=l379 lab=vx}
 C {devices/lab_pin.sym} 240 2930 0 1 {name=l380 lab=vss}
 C {devices/capa.sym} 480 2900 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 480 2870 0 1 {name=l381 lab=vbp}
 C {devices/lab_pin.sym} 480 2930 0 1 {name=l382 lab=vss}
-T {10 fF: vbp spans both P arrays} 530 2855 0 0 0 0.2 0.2 {}
+T {10 fF: vbp spans both P arrays} 530 2855 0 0 0.2 0.2 {}
 C {devices/capa.sym} 720 2900 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 720 2870 0 1 {name=l383 lab=vng}
 C {devices/lab_pin.sym} 720 2930 0 1 {name=l384 lab=vss}
-T {10 fF: vng spans both N arrays} 770 2855 0 0 0 0.2 0.2 {}
+T {10 fF: vng spans both N arrays} 770 2855 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 2900 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 960 2870 0 1 {name=l385 lab=pm}
 C {devices/lab_pin.sym} 960 2930 0 1 {name=l386 lab=vss}

@@ -23,13 +23,14 @@ FREE_VECTORS = ("time", "v(fb)", "v(ref_in)", "v(ref)", "v(xring.n0)")
 # Race windows, each a lead of the reference edge (ps) and a trim code. The first lead is over
 # the natural fb edge, and each later one over a reference period shortened by RACE_FAST_PS.
 # The window cycles move the ring's edges early by up to about 120 ps, so the shortened period
-# keeps the reference ahead, and each window injects and sets the next one's phase.
-RACE_PLAN = ((30.0, 8), (0.0, 0), (0.0, 5), (0.0, 10), (0.0, 15), (30.0, 8), (-30.0, 8))
-RACE_FAST_PS = 150.0
+# keeps the reference ahead, and each window injects and sets the next one's phase. A window
+# that loses is followed by a later fb edge, so the next one injects again.
+RACE_PLAN = ((30.0, 8), (0.0, 0), (0.0, 5), (0.0, 10), (0.0, 15), (20.0, 8), (-15.0, 8))
+RACE_FAST_PS = 90.0
 RACE_SETTLE = 1
 MEASURED_CODES = (0, 4, 8, 12, 15)
 INJECTED_PS = 12.0
-TIE_CLUSTER_PS = 3.0
+OPENING_MARGIN_PS = 8.0
 
 
 def subckt_ports(paths):
@@ -414,13 +415,19 @@ def race_figures(rows, settle=RACE_SETTLE):
                               f"{len(rows)} windows (advances "
                               + ", ".join(f"{1e12 * row['advance']:.1f}" for row in rows)
                               + " ps), so nothing is injected")
-    # A reference that comes before the window opens injects at the opening, which reads as a
-    # later tie, so keep the windows whose tie lies near the earliest.
+    # A reference that comes before the window opens injects at the opening, so the advance
+    # stops growing with the skew there. Keep the windows whose advance lies clearly below
+    # the largest, which the reference itself drove.
+    advances = np.array([row["advance"] for row in injected])
     ties = np.array([row["skew"] - row["advance"] for row in injected])
-    driven = ties[ties < np.min(ties) + TIE_CLUSTER_PS * 1e-12]
+    driven = advances < np.max(advances) - OPENING_MARGIN_PS * 1e-12
+    bound = not np.any(driven)
+    if bound:
+        driven = ties <= np.min(ties)
     return {"gain": float(gain), "balance": balance, "measured": measured,
-            "tie": float(np.median(driven)), "tie_spread": float(np.ptp(driven)),
-            "injected": len(injected), "driven": len(driven), "windows": len(rows)}
+            "tie": float(np.median(ties[driven])), "tie_spread": float(np.ptp(ties[driven])),
+            "tie_bound": bound, "injected": len(injected), "driven": int(np.sum(driven)),
+            "windows": len(rows)}
 
 
 def trim_for(balance, tie, lag):

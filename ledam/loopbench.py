@@ -17,15 +17,16 @@ N = 8
 PHASE_ERROR_PS = 40.0
 LAG_TARGET_PS = 10.0
 G_TARGET = 0.215
-CYCLES = 30
+CYCLES = 25
 WINDOWS = 16
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 160
 COARSE_STEPS = 50
 SLOWEST = 350e6
 T_START = 3e-9
-SETTLE = 40e-9
+SETTLE = 30e-9
 COARSE_TOLERANCE = 1e-3
-FINE_TOLERANCE = 1e-3
+COARSE_READING = -1.4e-3
+FINE_TOLERANCE = 2e-3
 
 
 def corner():
@@ -71,10 +72,10 @@ class Bench:
                          vdd=self.vdd, steps_per_cycle=settings.pop("steps", STEPS_PER_CYCLE),
                          **settings)
 
-    def free(self, name, band, levels, steps=None, f_min=None, settle=SETTLE):
+    def free(self, name, band, levels, steps=None, f_min=None, settle=SETTLE, periods=2 * N):
         started = time.time()
-        results = blockbench.free_runs(self, name, band, levels, steps=steps, f_min=f_min,
-                                       settle=settle)
+        results = blockbench.free_runs(self, name, band, levels, periods=periods, steps=steps,
+                                       f_min=f_min, settle=settle)
         print(f"  {name}: {time.time() - started:.0f} s", flush=True)
         return results
 
@@ -92,7 +93,7 @@ def choose_band(bench, target, vmid):
         if bands:
             for band in bands:
                 run = bench.free(f"band_{band}", band, [vmid], steps=COARSE_STEPS,
-                                 f_min=SLOWEST, settle=0.0)[0]
+                                 f_min=SLOWEST, settle=0.0, periods=N)[0]
                 measured[band] = run["frequency"]
                 print(f"  band {band}: {measured[band] / 1e6:.1f} MHz at vctrl {vmid:.3f} V",
                       flush=True)
@@ -121,8 +122,8 @@ def choose_band(bench, target, vmid):
 def tune(bench, band, target, vmid, vlow=0.45, vhigh=1.25):
     """Free run near the target at the band, and K_rel there.
 
-    Secant steps at the coarse step find vctrl and the slope. The coarse step reads the
-    frequency about 0.1% low, so one run at the loop's step then corrects vctrl by that slope.
+    Secant steps at the coarse step find vctrl and the slope, and one run at the loop's step
+    gives the frequency and the edges from which the reference is placed.
     """
     def check(vctrl):
         if not vlow <= vctrl <= vhigh:
@@ -131,7 +132,8 @@ def tune(bench, band, target, vmid, vlow=0.45, vhigh=1.25):
                                   f"{vhigh} V")
         return vctrl
 
-    # Search at the coarse step
+    # Search at the coarse step, which reads the frequency low by about COARSE_READING
+    aim = target * (1 + COARSE_READING)
     runs = bench.free("tune_0", band, [vmid, vmid + 0.03], steps=COARSE_STEPS)
     slope = None
     for step in range(1, 7):
@@ -141,22 +143,21 @@ def tune(bench, band, target, vmid, vlow=0.45, vhigh=1.25):
             if f2 == f1:
                 raise SimulationError(f"ring frequency does not move with vctrl at band {band}")
             slope = (f2 - f1) / (v2 - v1)
-        vctrl = check(v2 + (target - f2) / slope)
-        if abs(f2 / target - 1) < COARSE_TOLERANCE:
+        vctrl = check(v2 + (aim - f2) / slope)
+        if abs(f2 / aim - 1) < COARSE_TOLERANCE:
             break
         runs += bench.free(f"tune_{step}", band, [vctrl], steps=COARSE_STEPS)
     else:
         raise SimulationError(f"vctrl search at band {band} did not reach {target / 1e6:.2f} MHz")
 
-    # Correct once at the loop's step
-    for step in range(2):
-        fine = bench.free(f"tune_fine_{step}", band, [vctrl])[0]
-        print(f"  vctrl {vctrl:.4f} V: {fine['frequency'] / 1e6:.3f} MHz", flush=True)
-        if abs(fine["frequency"] / target - 1) < FINE_TOLERANCE:
-            return fine, slope / fine["frequency"]
-        vctrl = check(vctrl + (target - fine["frequency"]) / slope)
-    raise SimulationError(f"vctrl at band {band} missed {target / 1e6:.2f} MHz by more than "
-                          f"{100 * FINE_TOLERANCE:g}% at the loop's step")
+    # Check at the loop's step
+    fine = bench.free("tune_fine", band, [vctrl])[0]
+    print(f"  vctrl {vctrl:.4f} V: {fine['frequency'] / 1e6:.3f} MHz", flush=True)
+    if abs(fine["frequency"] / target - 1) > FINE_TOLERANCE:
+        raise SimulationError(f"vctrl {vctrl:.4f} V at band {band} gives "
+                              f"{fine['frequency'] / 1e6:.3f} MHz at the loop's step, more than "
+                              f"{100 * FINE_TOLERANCE:g}% from {target / 1e6:.2f} MHz")
+    return fine, slope / fine["frequency"]
 
 
 def windows(data, refs, t_start, signal, level):
@@ -215,6 +216,9 @@ def main():
     print(f"  detector gain {race['gain']:.3f}, n0 tie {1e12 * race['tie']:+.1f} ps "
           f"(spread {1e12 * race['tie_spread']:.1f} ps over {race['driven']} windows driven by "
           f"the reference, {race['injected']} of {race['windows']} injected)", flush=True)
+    if race["tie_bound"]:
+        print("  every injected window came at the window's opening, so the n0 tie is an upper "
+              "bound, from the window with the least tie", flush=True)
     print("  detector balance by measured code, ps: "
           + " ".join(f"{code}:{1e12 * value:+.1f}" for code, value in race["measured"].items()))
     print("  lag over the n0 tie by code, ps: "

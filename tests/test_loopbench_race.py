@@ -35,9 +35,15 @@ def test_gain_balance_and_tie():
 
 
 def test_tie_ignores_windows_injected_at_the_opening():
-    figures = blockbench.race_figures(rows_for(opening=30.0))
+    figures = blockbench.race_figures(rows_for(opening=40.0))
     assert figures["tie"] == pytest.approx(12 * PS)
-    assert figures["driven"] == 4
+    assert (figures["driven"], figures["tie_bound"]) == (4, False)
+
+
+def test_tie_bound_when_every_window_came_at_the_opening():
+    figures = blockbench.race_figures(rows_for(opening=20.0))
+    assert figures["tie_bound"]
+    assert figures["tie"] == pytest.approx(17 * PS)
 
 
 def test_no_injection_stops():

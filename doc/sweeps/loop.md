@@ -46,6 +46,7 @@ Every run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, aft
 | 6 | as 5 | selcnt ce0c317, cp, bias and loopcap 21b46e4, a draft of the new ring_mux and ring (not committed) | failed: no band reaches 800 MHz, bands give 341.7 to 648.4 MHz at vmid. The first-cut ring gives 927.9 MHz at band 0 with either bias, so the draft ring is slow, not the new bias | 0.6 min |
 | 7 | as 5 | ring 446e64f, selcnt 20fdd4e, cp, bias and loopcap 228ebf4, first-cut pd | failed: no band reaches 800 MHz at vmid, bands give 365.6 to 736.3 MHz. The bench then required the target at vmid. It now keeps the end band and lets the vctrl search decide | 0.5 min |
 | 8 | end band kept | as 7 | failed in the race: detector gain 0.077. The first window injected (n0 advance 80.2 ps at a skew of +40.0 ps), and every later window drifted about 120 ps early with no injection, because the ring ran 1.2% faster in the race than in the 20 ns free run that tuned it (see the note on the ring's start-up) | 6.5 min |
+| 9 | ring settles 40 ns before every measurement | ring 446e64f, selcnt 20fdd4e, cp, bias and loopcap 228ebf4, pd f424741 | failed at the trim. Band 0, vctrl 0.8793 V, K_rel 1.854 /V, I_cp 7.20 to 33.07 µA, C_loop 1.2101 pF. The first race window injected (skew +18.4 ps, n0 advance 74.9 ps, tie -56.5 ps). Every later window came 70 to 145 ps early and lost, since the window cycles move the ring's edges (see the note on the window-cycle shift), so the balances were read 200 to 300 ps from the balance | 11.5 min |
 
 Figures measured on the way, first-cut blocks at tt:
 
