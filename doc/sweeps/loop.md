@@ -7,30 +7,30 @@ The `loop` bench (`.venv/bin/python -m ledam.loopbench`) measures the blocks at 
     make netlists
     signoff sim signoff/ledam.toml loop --corner tt
 
-The steps are the following.
+Every run starts the ring 3 ns in and lets it run for 30 ns before anything is measured, since the ring's frequency settles with a time constant of about 15 ns after it starts (see the note on the ring's start-up). The steps are the following.
 
 | Step | Deck | What it gives |
 |---|---|---|
 | vmid | `bias` and `cp`, operating point | `vmid` |
-| band | ring, counter, detector, gate and refbuf with vctrl from a source, injection off, 50 points a period | frequency of bands 0 and 15, then of the predicted band and its neighbours, at vmid. The band nearest 800 MHz is kept |
-| tune | as band, 200 points a period | vctrl for 800 MHz slowed by the phase error (40 ps a reference cycle), K_rel = (1/f) df/dvctrl by secant steps |
+| band | ring, counter, detector, gate and refbuf with vctrl from a source, injection off, 50 points a period | frequency of bands 0 and 15, then of the predicted band and its neighbours, at vmid. The band nearest 800 MHz is kept, or the end band when 800 MHz lies beyond the bank at vmid |
+| tune | as band, after the settling time, over 16 periods | vctrl for 800 MHz slowed by the phase error (40 ps a reference cycle) and K_rel = (1/f) df/dvctrl, by secant steps at 50 points a period, then one run at the loop's 160 points a period, which must land within 0.2% |
 | pump | `bias` and `cp` at the tuned vctrl, operating points | up and down current of every `cp_gain` code |
 | capacitance | whole top, ring stopped, AC at 1 MHz | C_loop on vctrl |
-| race | as tune, injection on, `acq` low | for each window the skew of fb behind `ref`, the net detector pulse, the advance of n0 over its natural fall, `won` and `late` |
-| lock | whole top from the presets, `acq` low, 30 reference cycles | lock_error_ps, spur_dbc, power_mw, won_count |
+| race | as tune, injection on from half a period before the first window after the settling time, `acq` low | for each of 7 windows the skew of fb behind `ref`, the net detector pulse, the advance of n0 over its natural fall, `won` and `late` |
+| lock | whole top from the presets, injection and pumping on as in the race, `acq` low, 25 reference cycles | lock_error_ps, spur_dbc, power_mw, won_count |
 
-The race places each window's reference edge 25 to 55 ps ahead of where the natural fb edge is expected, at trim codes 0, 4, 8, 12 and 15, so that every window injects. The detector gain is the slope of the net pulse against the skew at code 8, the balance of a code is its skew less the net pulse over the gain, and codes between are interpolated. The n0 tie is the skew less the advance, taken over the windows that moved n0 by more than 12 ps and lie within 3 ps of the earliest tie (a reference ahead of the window opening injects at the opening and reads as a later tie). The natural n0 delay comes from the cycles of the same run that hold no window.
+The free runs fit the period over 16 periods, two reference cycles, because the counter's window cycles move the ring's edges (see the note on the window-cycle shift). In the race the first reference edge leads the natural fb edge by 30 ps, and each later one follows a reference period shortened by 90 ps, so that the reference stays ahead of the tie and every window injects. The trim code steps through 0, 5, 10 and 15, and code 8 is read at three skews. The detector gain is the slope of the net pulse against the skew at code 8, the balance of a code is its skew less the net pulse over the gain, and codes between are interpolated. The n0 tie is the skew less the advance, taken over the windows that moved n0 by more than 12 ps and whose advance lies 8 ps or more below the largest, since a reference that comes before the window opens injects at the opening and the advance then stops growing with the skew. When every window came at the opening, the least of those ties is taken and reported as a bound. The natural n0 delay comes from the cycles of the same run that hold no window.
 
 The presets are the following.
 
 | Preset | Rule |
 |---|---|
-| band, vctrl | from the tune step, so the ring starts 40 ps a cycle slow |
-| trim | the code whose balance lies nearest 10 ps behind the n0 tie. The bench stops when no code comes within one step of it |
+| band, vctrl | from the tune step, so the ring starts about 40 ps a cycle slow |
+| trim | the code whose balance lies nearest 10 ps behind the n0 tie. When no code comes within one step of it, the nearest end code is used and the bench says so |
 | cp_gain | the code whose measured current is nearest I_cp = 0.215 C_loop / (T_ref K_rel G_pd). The bench stops when that current lies beyond codes 0 to 31 |
-| start | ring and counter released so that the 8th fb edge lags the reference by the balance plus the 40 ps phase error |
+| start | the reference placed so that the first enabled window's fb edge lags it by the balance plus the 40 ps phase error |
 
-The bench prints g_preset = T_ref K_rel I_cp G_pd / C_loop from the measured figures, `won_count` (windows of the last 16 in which `won` was high), `late_count`, the trim, `cpu_s` (CPU time of every ngspice run) and `wall_s`.
+The bench prints g_preset = T_ref K_rel I_cp G_pd / C_loop from the measured figures, `won_count` (windows of the last 16 in which `won` was high), `late_count`, the trim, `cpu_s` (CPU time of every ngspice run) and `wall_s`. It stops with a message when ngspice fails, a waveform or figure is missing or garbled, no band reaches 800 MHz within 0.45 to 1.25 V, the race injects nothing, or the gain code is out of range. The `loop` entry in signoff/ledam.toml stops it after 15 minutes.
 
 ## Runs at tt
 
@@ -47,6 +47,32 @@ Every run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, aft
 | 7 | as 5 | ring 446e64f, selcnt 20fdd4e, cp, bias and loopcap 228ebf4, first-cut pd | failed: no band reaches 800 MHz at vmid, bands give 365.6 to 736.3 MHz. The bench then required the target at vmid. It now keeps the end band and lets the vctrl search decide | 0.5 min |
 | 8 | end band kept | as 7 | failed in the race: detector gain 0.077. The first window injected (n0 advance 80.2 ps at a skew of +40.0 ps), and every later window drifted about 120 ps early with no injection, because the ring ran 1.2% faster in the race than in the 20 ns free run that tuned it (see the note on the ring's start-up) | 6.5 min |
 | 9 | ring settles 40 ns before every measurement | ring 446e64f, selcnt 20fdd4e, cp, bias and loopcap 228ebf4, pd f424741 | failed at the trim. Band 0, vctrl 0.8793 V, K_rel 1.854 /V, I_cp 7.20 to 33.07 µA, C_loop 1.2101 pF. The first race window injected (skew +18.4 ps, n0 advance 74.9 ps, tie -56.5 ps). Every later window came 70 to 145 ps early and lost, since the window cycles move the ring's edges (see the note on the window-cycle shift), so the balances were read 200 to 300 ps from the balance | 11.5 min |
+| 10 | tuning over 16 periods, race period shortened by 150 ps | as 9 | stopped by the bench's 15-minute limit in the closed loop. Vctrl 0.8790 V for 796.81 MHz (two fine runs), K_rel 1.857 /V. Every race window injected, n0 advance 74.9 to 90.0 ps at skews of +12.2 to +56.6 ps, detector gain 0.911, balance -37.2, -24.0, -14.9, -10.4 and +3.5 ps at codes 0, 5, 8, 10 and 15. The advance grew by only 0.29 ps a ps of skew, so the reference came at the window's opening and the tie of -65.0 ps is only a bound. Lag over it +27.9 ps at code 0, so code 0 was kept. cp_gain 15 (15.05 µA for 15.37 µA wanted), g 0.211. `won` stayed low and `late` high through the whole race | 15 min |
+| 11 | 160 points a period, 30 ns settling, one fine run, race period shortened by 90 ps, 25 cycles | ring 446e64f, pd f424741, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures (below) | 9 min 50 s |
+
+### Run 11
+
+The first run through to the closed loop, on the new blocks, printed the figures below (`cpu_s` 588 s).
+
+| Figure | Value | Row |
+|---|---|---|
+| `lock_error_ps` | 196.1 | lock_typical, at most 20: missed |
+| `spur_dbc` | -15.5 | spur, at most -35: missed |
+| `power_mw` | 3.83 | power, at most 12: met |
+| `won_count` | 0 of 16 | 16 wanted: missed |
+| `late_count` | 16 of 16 | |
+| band, vctrl | 0, 0.8793 V (796.74 MHz, ring 40.9 ps a cycle slow) | |
+| K_rel | 1.848 /V | |
+| I_cp, codes 0 and 31 | 7.20 and 33.07 µA, up and down within 0.02% | |
+| C_loop | 1.2101 pF | |
+| detector gain | 0.991 | |
+| cp_gain | 14 (14.42 µA for 14.21 µA wanted) | |
+| g_preset | 0.218 | |
+| detector balance, codes 0, 5, 8, 10, 15 | -31.3, -19.8, -12.6, -7.9, +4.0 ps | |
+| n0 tie | -123.1 ps (spread 20.6 ps over 5 windows) | |
+| trim | 0, lag +91.7 ps over the tie (10 ps wanted) | |
+
+The static error per reference cycle, in ps, was +95.8, +48.5, +9.0, +29.1, +76.5, +135.2, +191.6, +234.9, +257.7, +260.0, +250.6, +235.1, +218.6, +204.5, +194.7, +189.3, +187.2, +187.6, +189.1, +191.0, +192.9, +194.2, +195.2, +195.8, +196.1, +196.1 and +196.0, with 8 edges in every cycle. So the loop settles, at about g = 0.2 a cycle after its first overshoot, but onto a static error of 196 ps. The error is the sum of two parts. The window cycles move the ring's edges about 120 ps early in every reference cycle (see the note on the window-cycle shift), and the loop holds the detector's balance, where the reference moves n0 60 to 75 ps ahead of its natural fall. In the race the advance grew by only 0.4 ps a ps of skew, because the reference's branch pulls n0 down about 140 ps faster than fb's and the two overlap, so even the least tie of -134 ps is a bound: the detector balances 90 ps or more behind the tie at its lowest code, and the trim moves the balance further late, by 35 ps over its 15 codes. `won` never rose and `late` never fell (see the note on the samplers).
 
 Figures measured on the way, first-cut blocks at tt:
 
