@@ -21,12 +21,10 @@ RACE_VECTORS = ("time", "v(fb)", "v(ref)", "v(win)", "v(up)", "v(dn)", "v(won)",
 FREE_VECTORS = ("time", "v(fb)", "v(ref_in)", "v(ref)", "v(xring.n0)")
 
 # Race windows, each a lead of the reference edge (ps) and a trim code. The first lead is over
-# the natural fb edge, and each later one over a reference period shortened by RACE_FAST_PS.
-# The window cycles move the ring's edges early by up to about 120 ps, so the shortened period
-# keeps the reference ahead, and each window injects and sets the next one's phase. A window
-# that loses is followed by a later fb edge, so the next one injects again.
+# the natural fb edge, and each later one over a plain reference period after the previous edge.
+# The ring runs slow by the phase error, so the windows settle where each injection's phase step
+# makes up that error. A window that loses leaves the next fb edge later, so injection resumes.
 RACE_PLAN = ((30.0, 8), (0.0, 0), (0.0, 5), (0.0, 10), (0.0, 15), (20.0, 8), (-15.0, 8))
-RACE_FAST_PS = 90.0
 RACE_SETTLE = 1
 MEASURED_CODES = (0, 4, 8, 12, 15)
 INJECTED_PS = 12.0
@@ -301,7 +299,7 @@ def race_deck(bench, band, free):
     t_enable = window - REF_PERIOD / 2
     edges = [window - plan[0][0] * 1e-12 - free["ref_delay"]]
     for lead, _ in plan[1:]:
-        edges.append(edges[-1] + REF_PERIOD - (RACE_FAST_PS + lead) * 1e-12)
+        edges.append(edges[-1] + REF_PERIOD - lead * 1e-12)
     trims = [(0.0, plan[0][1])] + [(edge + REF_PERIOD / 2, code)
                                    for edge, (_, code) in zip(edges[:-1], plan[1:])]
     t_stop = edges[-1] + 0.75 * REF_PERIOD
@@ -318,7 +316,7 @@ def race(bench, band, free):
     (folder / "run.sp").write_text(deck)
     run_ngspice("run.sp", folder, log="run.log")
     data = read_wrdata(folder / "race.txt", RACE_VECTORS)
-    return race_windows(data, edges, plan, bench.vdd, free, str(folder / "race.txt"))
+    return race_windows(data, edges, plan, bench.vdd, free, str(folder / "race.txt"), bench.n)
 
 
 def natural_delay(t, fb_edges, n0, vdd, skip=()):
@@ -337,7 +335,7 @@ def natural_delay(t, fb_edges, n0, vdd, skip=()):
     return float(np.median(delays))
 
 
-def race_windows(data, edges, plan, vdd, free, source):
+def race_windows(data, edges, plan, vdd, free, source, n=8):
     """Skew, net detector pulse, advance of n0, won and late of every window of a race run."""
     t = data["time"]
     period = 1 / free["frequency"]
@@ -376,9 +374,13 @@ def race_windows(data, edges, plan, vdd, free, source):
         net = float(np.trapezoid(net_pulse[span], t[span]))
         sample = reference + REF_PERIOD / 2
         rows.append({"lead": lead, "code": code, "skew": raced[0] - reference, "net": net,
-                     "advance": d_fb - (near[0] - raced[0]),
+                     "advance": d_fb - (near[0] - raced[0]), "raced": raced[0],
                      "won": bool(np.interp(sample, t, data["v(won)"]) > vdd / 2),
                      "late": bool(np.interp(sample, t, data["v(late)"]) > vdd / 2)})
+
+    # Phase step of each window against N free-running periods
+    for row, following in zip(rows, rows[1:] + [None]):
+        row["step"] = n * period - (following["raced"] - row["raced"]) if following else np.nan
     return rows
 
 

@@ -210,6 +210,7 @@ def main():
         print(f"  code {row['code']:2d} lead {row['lead']:+5.1f} ps, skew {1e12 * row['skew']:+7.1f} ps, net pulse "
               f"{1e12 * row['net']:+7.1f} ps, n0 advance {1e12 * row['advance']:+6.1f} ps, "
               f"tie {1e12 * (row['skew'] - row['advance']):+6.1f} ps, "
+              f"phase step {1e12 * row['step']:+6.1f} ps, "
               f"won {int(row['won'])}, late {int(row['late'])}")
     race = blockbench.race_figures(rows)
     trim, lags, reached = blockbench.trim_for(race["balance"], race["tie"], LAG_TARGET_PS * 1e-12)

@@ -19,7 +19,7 @@ Every run starts the ring 3 ns in and lets it run for 30 ns before anything is m
 | race | as tune, injection on from half a period before the first window after the settling time, `acq` low | for each of 7 windows the skew of fb behind `ref`, the net detector pulse, the advance of n0 over its natural fall, `won` and `late` |
 | lock | whole top from the presets, injection and pumping on as in the race, `acq` low, 25 reference cycles | lock_error_ps, spur_dbc, power_mw, won_count |
 
-The free runs fit the period over 16 periods, two reference cycles, because the counter's window cycles move the ring's edges (see the note on the window-cycle shift). In the race the first reference edge leads the natural fb edge by 30 ps, and each later one follows a reference period shortened by 90 ps, so that the reference stays ahead of the tie and every window injects. The trim code steps through 0, 5, 10 and 15, and code 8 is read at three skews. The detector gain is the slope of the net pulse against the skew at code 8, the balance of a code is its skew less the net pulse over the gain, and codes between are interpolated. The n0 tie is the skew less the advance, taken over the windows that moved n0 by more than 12 ps and whose advance lies 8 ps or more below the largest, since a reference that comes before the window opens injects at the opening and the advance then stops growing with the skew. When every window came at the opening, the least of those ties is taken and reported as a bound. The natural n0 delay comes from the cycles of the same run that hold no window.
+The free runs fit the period over 16 periods, two reference cycles, because the counter's window cycles move the ring's edges (see the note on the window-cycle shift). In the race the first reference edge leads the natural fb edge by 30 ps, and each later one follows a plain reference period, changed by the window's lead. The ring runs 40 ps a cycle slow, so the windows settle where each injection's phase step makes up those 40 ps, and a window that loses leaves the next fb edge later, so that injection resumes. The race prints each window's phase step, N free-running periods less the time to the next raced edge. The trim code steps through 0, 5, 10 and 15, and code 8 is read at three skews. The detector gain is the slope of the net pulse against the skew at code 8, the balance of a code is its skew less the net pulse over the gain, and codes between are interpolated. The n0 tie is the skew less the advance, taken over the windows that moved n0 by more than 12 ps and whose advance lies 8 ps or more below the largest, since a reference that comes before the window opens injects at the opening and the advance then stops growing with the skew. When every window came at the opening, the least of those ties is taken and reported as a bound. The natural n0 delay comes from the cycles of the same run that hold no window.
 
 The presets are the following.
 
@@ -49,6 +49,7 @@ Every run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, aft
 | 9 | ring settles 40 ns before every measurement | ring 446e64f, selcnt 20fdd4e, cp, bias and loopcap 228ebf4, pd f424741 | failed at the trim. Band 0, vctrl 0.8793 V, K_rel 1.854 /V, I_cp 7.20 to 33.07 µA, C_loop 1.2101 pF. The first race window injected (skew +18.4 ps, n0 advance 74.9 ps, tie -56.5 ps). Every later window came 70 to 145 ps early and lost, since the window cycles move the ring's edges (see the note on the window-cycle shift), so the balances were read 200 to 300 ps from the balance | 11.5 min |
 | 10 | tuning over 16 periods, race period shortened by 150 ps | as 9 | stopped by the bench's 15-minute limit in the closed loop. Vctrl 0.8790 V for 796.81 MHz (two fine runs), K_rel 1.857 /V. Every race window injected, n0 advance 74.9 to 90.0 ps at skews of +12.2 to +56.6 ps, detector gain 0.911, balance -37.2, -24.0, -14.9, -10.4 and +3.5 ps at codes 0, 5, 8, 10 and 15. The advance grew by only 0.29 ps a ps of skew, so the reference came at the window's opening and the tie of -65.0 ps is only a bound. Lag over it +27.9 ps at code 0, so code 0 was kept. cp_gain 15 (15.05 µA for 15.37 µA wanted), g 0.211. `won` stayed low and `late` high through the whole race | 15 min |
 | 11 | 160 points a period, 30 ns settling, one fine run, race period shortened by 90 ps, 25 cycles | ring 446e64f, pd f424741, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures (below) | 9 min 50 s |
+| 12 | as 11 | ring d980f9f, pd f424741, selcnt 2f41512, cp, bias and loopcap 228ebf4 | failed in the race: the skews at code 8 spanned under 10 ps. Band 1 (799.4 MHz at vmid), vctrl 0.8372 V for 796.66 MHz, K_rel 2.086 /V, C_loop 1.1726 pF. Every window injected at the window's opening (n0 advance 42.5 to 46.9 ps), and the skew grew from +26 to +106 ps, because the 90 ps shortening no longer matched this ring. Each injection stepped the ring's phase by 113 to 126 ps, against 42 to 47 ps of n0 advance. The race now runs at a plain reference period | 7.2 min |
 
 ### Run 11
 
@@ -72,7 +73,7 @@ The first run through to the closed loop, on the new blocks, printed the figures
 | n0 tie | -123.1 ps (spread 20.6 ps over 5 windows) | |
 | trim | 0, lag +91.7 ps over the tie (10 ps wanted) | |
 
-The static error per reference cycle, in ps, was +95.8, +48.5, +9.0, +29.1, +76.5, +135.2, +191.6, +234.9, +257.7, +260.0, +250.6, +235.1, +218.6, +204.5, +194.7, +189.3, +187.2, +187.6, +189.1, +191.0, +192.9, +194.2, +195.2, +195.8, +196.1, +196.1 and +196.0, with 8 edges in every cycle. So the loop settles, at about g = 0.2 a cycle after its first overshoot, but onto a static error of 196 ps. The error is the sum of two parts. The window cycles move the ring's edges about 120 ps early in every reference cycle (see the note on the window-cycle shift), and the loop holds the detector's balance, where the reference moves n0 60 to 75 ps ahead of its natural fall. In the race the advance grew by only 0.4 ps a ps of skew, because the reference's branch pulls n0 down about 140 ps faster than fb's and the two overlap, so even the least tie of -134 ps is a bound: the detector balances 90 ps or more behind the tie at its lowest code, and the trim moves the balance further late, by 35 ps over its 15 codes. `won` never rose and `late` never fell (see the note on the samplers).
+The static error per reference cycle, in ps, was +95.8, +48.5, +9.0, +29.1, +76.5, +135.2, +191.6, +234.9, +257.7, +260.0, +250.6, +235.1, +218.6, +204.5, +194.7, +189.3, +187.2, +187.6, +189.1, +191.0, +192.9, +194.2, +195.2, +195.8, +196.1, +196.1 and +196.0, with 8 edges in every cycle. So the loop settles after one overshoot, but onto a static error of 196 ps. The error is the sum of two parts. The window cycles move the ring's edges about 120 ps early in every reference cycle (see the note on the window-cycle shift), and the loop holds the detector's balance, where the reference moves n0 60 to 75 ps ahead of its natural fall. In the race the advance grew by only 0.4 ps a ps of skew, because the reference's branch pulls n0 down about 140 ps faster than fb's and the two overlap, so even the least tie of -134 ps is a bound: the detector balances 90 ps or more behind the tie at its lowest code, and the trim moves the balance further late, by 35 ps over its 15 codes. `won` never rose and `late` never fell (see the note on the samplers).
 
 Figures measured on the way, first-cut blocks at tt:
 
