@@ -16,3 +16,5 @@ The bench now tunes the free ring over whole reference cycles (16 periods), so t
 With ring d980f9f, whose own window cycle no longer moves its edges, the race of run 12 still showed the detector's share with injection off: the window cycle and the one after it were 36 and 38 ps short (1232 and 1230 against 1268 ps), and fb's rise to n0's fall took 214.7 ps in the window cycle against 201.6 ps in the others. With the detector's `win` held low in the same deck (12.5 ps steps, band 1, vctrl 0.837 V), the periods lay within 1264 to 1267 ps in every cycle. The detector (pd f424741) therefore moves fb's edges by about 75 ps a reference cycle while `win` is high, and in lock the loop must add that to the ring's static error.
 
 The race of run 12 also showed that an injection steps the ring's phase by more than it advances n0's half-supply crossing: n0 fell 42.5 to 46.9 ps early, and the next raced fb edge came 113 to 126 ps earlier than the free run's mean period gives. That mean already holds the detector's share, so the step is the injection's own. The injected fall of n0 is steeper than its natural fall, so n1 follows it sooner.
+
+In the race of run 13 the windows that did not inject still came 57 to 66 ps early, on top of the free run's mean period. The same deck with the detector's `win` held low (7.8 ps steps, to 95 ns) gave 1263 to 1266 ps in every cycle but the window cycles, which injected at the window's opening (n0 advance 55 ps, window cycle 1159 ps). So with the reference running, the detector's share grows to about 135 ps a reference cycle, and the ring's enabled window adds nothing outside the injected cycle.

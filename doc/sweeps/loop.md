@@ -50,6 +50,7 @@ Every run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, aft
 | 10 | tuning over 16 periods, race period shortened by 150 ps | as 9 | stopped by the bench's 15-minute limit in the closed loop. Vctrl 0.8790 V for 796.81 MHz (two fine runs), K_rel 1.857 /V. Every race window injected, n0 advance 74.9 to 90.0 ps at skews of +12.2 to +56.6 ps, detector gain 0.911, balance -37.2, -24.0, -14.9, -10.4 and +3.5 ps at codes 0, 5, 8, 10 and 15. The advance grew by only 0.29 ps a ps of skew, so the reference came at the window's opening and the tie of -65.0 ps is only a bound. Lag over it +27.9 ps at code 0, so code 0 was kept. cp_gain 15 (15.05 µA for 15.37 µA wanted), g 0.211. `won` stayed low and `late` high through the whole race | 15 min |
 | 11 | 160 points a period, 30 ns settling, one fine run, race period shortened by 90 ps, 25 cycles | ring 446e64f, pd f424741, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures (below) | 9 min 50 s |
 | 12 | as 11 | ring d980f9f, pd f424741, selcnt 2f41512, cp, bias and loopcap 228ebf4 | failed in the race: the skews at code 8 spanned under 10 ps. Band 1 (799.4 MHz at vmid), vctrl 0.8372 V for 796.66 MHz, K_rel 2.086 /V, C_loop 1.1726 pF. Every window injected at the window's opening (n0 advance 42.5 to 46.9 ps), and the skew grew from +26 to +106 ps, because the 90 ps shortening no longer matched this ring. Each injection stepped the ring's phase by 113 to 126 ps, against 42 to 47 ps of n0 advance. The race now runs at a plain reference period | 7.2 min |
+| 13 | race at a plain reference period | as 12 | ran to its figures: `lock_error_ps` 184.0, `spur_dbc` -18.6, `power_mw` 3.95, `won_count` 0, `late_count` 16, band 1, vctrl 0.8372 V, K_rel 2.086 /V, I_unit 0.813 µA, C_loop 1.1726 pF, detector gain 1.003, cp_gain 10 (11.92 µA for 12.06 µA wanted), g_preset 0.213, trim 0 (lag +82.6 ps over a tie of -122.7 ps, from one window), `cpu_s` 721. Balance -40.1, -28.9, -22.4, -17.6 and -5.8 ps at codes 0, 5, 8, 10 and 15. Only the first two race windows injected: the later ones came 57 to 66 ps early with no n0 advance, so the ring ran faster with injection on than in its free run. The static error swung from +250 ps down to +111 ps and back to +184 ps and had not settled after 25 cycles | 12.0 min |
 
 ### Run 11
 
