@@ -77,8 +77,8 @@ The last run, on ring 0995f3a, pd cfe0c8a, selcnt 2f41512 and cp, bias and loopc
 
 The static error per reference cycle, in ps, was +30.9, -13.4, -34.1, -5.3, +40.4, +92.3, +138.8, +172.2, +190.3, +194.7, +184.5, +162.8, +134.1, +103.0, +74.5, +53.7, +45.6, +51.0, +68.3, +92.8, +118.1, +140.6, +157.2, +165.6, +166.6, +159.7 and +146.1, with 8 edges in every cycle. The loop swings about +110 ps with a period of about 14 reference cycles and decays slowly, so it does not lock in 25 cycles. Three things keep it from lock.
 
-- The detector balances far behind the mux's tie. Its lowest code balances with fb 42.6 ps behind `ref`, while n0 ties with fb about 150 ps ahead of `ref`, since the reference branch pulls n0 down about 150 ps sooner than fb's slow edge does. No trim code comes near a lag of 10 ps, and the trim moves the balance the wrong way for it.
-- The detector moves fb's edges while `win` is high, by about 75 ps a reference cycle with the reference stopped and about 135 ps with it running (see the note on the window-cycle shift). The loop has to make this up with injection in every cycle, so it appears in the static error and in the spur whatever the trim.
+- The detector balances far behind the mux's tie. Its lowest code balances with fb 42.6 ps behind `ref`, while n0 ties with fb about 150 ps ahead of `ref`, since the reference branch pulls n0 down about 150 ps sooner than fb's slow edge does. No trim code comes near a lag of 10 ps, and every higher code moves the balance further from it.
+- The detector moves fb's edges while `win` is high. With pd f424741 this was about 75 ps a reference cycle with the reference stopped and about 135 ps with it running (see the note on the window-cycle shift), and in the race of run 14 the windows that did not inject still came 56 to 66 ps ahead of the free run. The loop has to make this up with injection in every cycle, so it appears in the static error and in the spur whatever the trim.
 - `won` never rose in the race or the loop, and `late` only in the first windows, so neither the lock count nor TRIM could work on these samplers.
 
 ### Run 11
