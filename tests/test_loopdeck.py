@@ -69,3 +69,14 @@ def test_bench_lines():
     # Check the reference moves earlier by the phase error
     start = float(re.search(r"^vref ref_src 0 pulse\(0 1.8 (\S+)", deck, re.M).group(1))
     assert start == pytest.approx(2e-9 - 40e-12)
+
+
+def test_enable_after_settling():
+    deck = loop_deck(8, 40.0, 3e-9, t_enable=38e-9, cycles=25)
+    for name in ("inj_en", "cp_en"):
+        wave = re.search(rf"^v{name} {name}_src 0 (.+)$", deck, re.M).group(1)
+        assert wave.startswith("pwl(0 0.0 3.800000e-08 0.0")
+    stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+    assert stop == pytest.approx(38e-9 + 25 * 10e-9)
+    with pytest.raises(ValueError, match="t_enable"):
+        loop_deck(8, 40.0, 3e-9, t_enable=1e-9)
