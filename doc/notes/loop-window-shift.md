@@ -18,3 +18,15 @@ With ring d980f9f, whose own window cycle no longer moves its edges, the race of
 The race of run 12 also showed that an injection steps the ring's phase by more than it advances n0's half-supply crossing: n0 fell 42.5 to 46.9 ps early, and the next raced fb edge came 113 to 126 ps earlier than the free run's mean period gives. That mean already holds the detector's share, so the step is the injection's own. The injected fall of n0 is steeper than its natural fall, so n1 follows it sooner.
 
 In the race of run 13 the windows that did not inject still came 57 to 66 ps early, on top of the free run's mean period. The same deck with the detector's `win` held low (7.8 ps steps, to 95 ns) gave 1263 to 1266 ps in every cycle but the window cycles, which injected at the window's opening (n0 advance 55 ps, window cycle 1159 ps). So with the reference running, the detector's share grows to about 135 ps a reference cycle, and the ring's enabled window adds nothing outside the injected cycle.
+
+With ring 0995f3a and pd 9f61919 the same checks (7.8 ps steps, band 0, vctrl 0.820 V) gave the following.
+
+| Run | Periods around the window (ps), others 1255 to 1257 |
+|---|---|
+| injection off, detector active | 1265, 1246, 1247 |
+| injection on, no reference, detector active | 1264, 1244, 1246 |
+| injection on, no reference, detector's `win` low | within 1254 to 1256 |
+| injection on, reference 180 to 210 ps behind fb, detector active | 1264, 1206 to 1221, 1245 |
+| injection on, reference 160 to 210 ps behind fb, detector's `win` low | 1207 to 1226 in the window cycle |
+
+The detector's share is now about 14 ps a reference cycle (22 ps from peak to peak), and the ring's enabled window leaves its natural edges alone. A late reference, though, still shortens the window cycle by 30 to 50 ps through the mux, since it helps pull n0 down while the window is open.

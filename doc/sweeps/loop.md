@@ -52,10 +52,11 @@ Every run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, aft
 | 12 | as 11 | ring d980f9f, pd f424741, selcnt 2f41512, cp, bias and loopcap 228ebf4 | failed in the race: the skews at code 8 spanned under 10 ps. Band 1 (799.4 MHz at vmid), vctrl 0.8372 V for 796.66 MHz, K_rel 2.086 /V, C_loop 1.1726 pF. Every window injected at the window's opening (n0 advance 42.5 to 46.9 ps), and the skew grew from +26 to +106 ps, because the 90 ps shortening no longer matched this ring. Each injection stepped the ring's phase by 113 to 126 ps, against 42 to 47 ps of n0 advance. The race now runs at a plain reference period | 7.2 min |
 | 13 | race at a plain reference period | as 12 | ran to its figures: `lock_error_ps` 184.0, `spur_dbc` -18.6, `power_mw` 3.95, `won_count` 0, `late_count` 16, band 1, vctrl 0.8372 V, K_rel 2.086 /V, I_unit 0.813 µA, C_loop 1.1726 pF, detector gain 1.003, cp_gain 10 (11.92 µA for 12.06 µA wanted), g_preset 0.213, trim 0 (lag +82.6 ps over a tie of -122.7 ps, from one window), `cpu_s` 721. Balance -40.1, -28.9, -22.4, -17.6 and -5.8 ps at codes 0, 5, 8, 10 and 15. Only the first two race windows injected: the later ones came 57 to 66 ps early with no n0 advance, so the ring ran faster with injection on than in its free run. The static error swung from +250 ps down to +111 ps and back to +184 ps and had not settled after 25 cycles | 12.0 min |
 | 14 | as 13 | ring 0995f3a, pd cfe0c8a, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures (below) | 12.6 min |
+| 15 | as 13 | ring 0995f3a, pd 9f61919, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures: `lock_error_ps` 151.6, `spur_dbc` -21.5, `power_mw` 3.85, `won_count` 0, `late_count` 0, band 0, vctrl 0.8198 V, K_rel 2.036 /V, C_loop 1.1590 pF, detector gain 1.024, cp_gain 10 (11.92 µA for 11.95 µA wanted), g_preset 0.214, balance +16.6, +27.1, +33.5, +38.4 and +50.8 ps at codes 0, 5, 8, 10 and 15, n0 tie -153.1 ps, trim 0 (lag +169.7 ps), `cpu_s` 692. The static error swung between +55.8 and +184.9 ps with a period of about 14 cycles, ending at +136.6 ps | 11.5 min |
 
 ### Run 14
 
-The last run, on ring 0995f3a, pd cfe0c8a, selcnt 2f41512 and cp, bias and loopcap 228ebf4, printed the figures below (`cpu_s` 754 s, wall 12.6 min of the 15 allowed).
+Run 14, on ring 0995f3a, pd cfe0c8a, selcnt 2f41512 and cp, bias and loopcap 228ebf4, printed the figures below (`cpu_s` 754 s, wall 12.6 min of the 15 allowed).
 
 | Figure | Value | Row |
 |---|---|---|
@@ -77,7 +78,8 @@ The last run, on ring 0995f3a, pd cfe0c8a, selcnt 2f41512 and cp, bias and loopc
 
 The static error per reference cycle, in ps, was +30.9, -13.4, -34.1, -5.3, +40.4, +92.3, +138.8, +172.2, +190.3, +194.7, +184.5, +162.8, +134.1, +103.0, +74.5, +53.7, +45.6, +51.0, +68.3, +92.8, +118.1, +140.6, +157.2, +165.6, +166.6, +159.7 and +146.1, with 8 edges in every cycle. The loop swings about +110 ps with a period of about 14 reference cycles and decays slowly, so it does not lock in 25 cycles. Three things keep it from lock.
 
-- The detector balances far behind the mux's tie. Its lowest code balances with fb 42.6 ps behind `ref`, while n0 ties with fb about 150 ps ahead of `ref`, since the reference branch pulls n0 down about 150 ps sooner than fb's slow edge does. No trim code comes near a lag of 10 ps, and every higher code moves the balance further from it.
+- The detector balances far behind the mux's tie. Its lowest code balances with fb 42.6 ps behind `ref` (16.6 ps with pd 9f61919 in run 15), while n0 ties with fb about 150 ps ahead of `ref`, since the reference branch pulls n0 down about 150 ps sooner than fb's slow edge does. No trim code comes near a lag of 10 ps, and every higher code moves the balance further from it.
+- A reference that comes up to about 200 ps after fb, with the window open, still shortens the window cycle by 35 to 45 ps, because it speeds the tail of n0's fall, which n1 follows. The race of run 15 with the reference held 180 to 210 ps behind fb showed this with the detector's `win` held low as well (window cycles of 1207 to 1226 ps against 1255 ps).
 - The detector moves fb's edges while `win` is high. With pd f424741 this was about 75 ps a reference cycle with the reference stopped and about 135 ps with it running (see the note on the window-cycle shift), and in the race of run 14 the windows that did not inject still came 56 to 66 ps ahead of the free run. The loop has to make this up with injection in every cycle, so it appears in the static error and in the spur whatever the trim.
 - `won` never rose in the race or the loop, and `late` only in the first windows, so neither the lock count nor TRIM could work on these samplers.
 
