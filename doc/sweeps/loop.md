@@ -53,6 +53,7 @@ Every run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, aft
 | 13 | race at a plain reference period | as 12 | ran to its figures: `lock_error_ps` 184.0, `spur_dbc` -18.6, `power_mw` 3.95, `won_count` 0, `late_count` 16, band 1, vctrl 0.8372 V, K_rel 2.086 /V, I_unit 0.813 µA, C_loop 1.1726 pF, detector gain 1.003, cp_gain 10 (11.92 µA for 12.06 µA wanted), g_preset 0.213, trim 0 (lag +82.6 ps over a tie of -122.7 ps, from one window), `cpu_s` 721. Balance -40.1, -28.9, -22.4, -17.6 and -5.8 ps at codes 0, 5, 8, 10 and 15. Only the first two race windows injected: the later ones came 57 to 66 ps early with no n0 advance, so the ring ran faster with injection on than in its free run. The static error swung from +250 ps down to +111 ps and back to +184 ps and had not settled after 25 cycles | 12.0 min |
 | 14 | as 13 | ring 0995f3a, pd cfe0c8a, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures (below) | 12.6 min |
 | 15 | as 13 | ring 0995f3a, pd 9f61919, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures: `lock_error_ps` 151.6, `spur_dbc` -21.5, `power_mw` 3.85, `won_count` 0, `late_count` 0, band 0, vctrl 0.8198 V, K_rel 2.036 /V, C_loop 1.1590 pF, detector gain 1.024, cp_gain 10 (11.92 µA for 11.95 µA wanted), g_preset 0.214, balance +16.6, +27.1, +33.5, +38.4 and +50.8 ps at codes 0, 5, 8, 10 and 15, n0 tie -153.1 ps, trim 0 (lag +169.7 ps), `cpu_s` 692. The static error swung between +55.8 and +184.9 ps with a period of about 14 cycles, ending at +136.6 ps | 11.5 min |
+| 16 | as 13 | ring 1cde593, pd 9f61919, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures: `lock_error_ps` 151.1, `spur_dbc` -21.7, `power_mw` 3.86, `won_count` 0, `late_count` 0, band 0, vctrl 0.8246 V, K_rel 2.025 /V, I_unit 0.813 µA, C_loop 1.1595 pF, detector gain 1.024, cp_gain 10, g_preset 0.213, balance +17.8, +28.4, +34.9, +39.7 and +52.1 ps at codes 0, 5, 8, 10 and 15, n0 tie -150.9 ps, trim 0 (lag +168.7 ps), `cpu_s` 806. The static error swung between +51.2 and +184.2 ps, ending at +134.9 ps. `won` stayed low in the race and the loop, and `late` was low in the race | 13.4 min |
 
 ### Run 14
 
