@@ -1,0 +1,125 @@
+# Transistor loop runs
+
+## Bench
+
+The `loop` bench (`.venv/bin/python -m ledam.loopbench`) measures the blocks at the corner, presets the loop from those figures and runs the whole transistor deck (spice/ledam.spice) at N = 8. Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs in its own folder under $SIGNOFF_DIR. You run it with
+
+    make netlists
+    signoff sim signoff/ledam.toml loop --corner tt
+
+Every run starts the ring 3 ns in and lets it run for 30 ns before anything is measured, since the ring's frequency settles with a time constant of about 15 ns after it starts (see the note on the ring's start-up). The steps are the following.
+
+| Step | Deck | What it gives |
+|---|---|---|
+| vmid | `bias` and `cp`, operating point | `vmid` |
+| band | ring, counter, detector, gate and refbuf with vctrl from a source, injection off, 50 points a period | frequency of bands 0 and 15, then of the predicted band and its neighbours, at vmid. The band nearest 800 MHz is kept, or the end band when 800 MHz lies beyond the bank at vmid |
+| tune | as band, after the settling time, over 16 periods | vctrl for 800 MHz slowed by the phase error (40 ps a reference cycle) and K_rel = (1/f) df/dvctrl, by secant steps at 50 points a period, then one run at the loop's 160 points a period, which must land within 0.2% |
+| pump | `bias` and `cp` at the tuned vctrl, operating points | up and down current of every `cp_gain` code |
+| capacitance | whole top, ring stopped, AC at 1 MHz | C_loop on vctrl |
+| race | as tune, injection on from half a period before the first window after the settling time, `acq` low | for each of 7 windows the skew of fb behind `ref`, the net detector pulse, the advance of n0 over its natural fall, `won` and `late` |
+| lock | whole top from the presets, injection and pumping on as in the race, `acq` low, 25 reference cycles | lock_error_ps, spur_dbc, power_mw, won_count |
+
+The free runs fit the period over 16 periods, two reference cycles, because the counter's window cycles move the ring's edges (see the note on the window-cycle shift). In the race the first reference edge leads the natural fb edge by 30 ps, and each later one follows a plain reference period, changed by the window's lead. The ring runs 40 ps a cycle slow, so the windows settle where each injection's phase step makes up those 40 ps, and a window that loses leaves the next fb edge later, so that injection resumes. The race prints each window's phase step, N free-running periods less the time to the next raced edge. The trim code steps through 0, 5, 10 and 15, and code 8 is read at three skews. The detector gain is the slope of the net pulse against the skew at code 8, the balance of a code is its skew less the net pulse over the gain, and codes between are interpolated. The n0 tie is the skew less the advance, taken over the windows that moved n0 by more than 12 ps and whose advance lies 8 ps or more below the largest, since a reference that comes before the window opens injects at the opening and the advance then stops growing with the skew. When every window came at the opening, the least of those ties is taken and reported as a bound. The natural n0 delay comes from the cycles of the same run that hold no window.
+
+The presets are the following.
+
+| Preset | Rule |
+|---|---|
+| band, vctrl | from the tune step, so the ring starts about 40 ps a cycle slow |
+| trim | the code whose balance lies nearest 10 ps behind the n0 tie. When no code comes within one step of it, the nearest end code is used and the bench says so |
+| cp_gain | the code whose measured current is nearest I_cp = 0.215 C_loop / (T_ref K_rel G_pd). The bench stops when that current lies beyond codes 0 to 31 |
+| start | the reference placed so that the first enabled window's fb edge lags it by the balance plus the 40 ps phase error |
+
+The bench prints g_preset = T_ref K_rel I_cp G_pd / C_loop from the measured figures, `won_count` (windows of the last 16 in which `won` was high), `late_count`, the trim, `cpu_s` (CPU time of every ngspice run) and `wall_s`. It stops with a message when ngspice fails, a waveform or figure is missing or garbled, no band reaches 800 MHz within 0.45 to 1.25 V, the race injects nothing, or the gain code is out of range. The `loop` entry in signoff/ledam.toml stops it after 15 minutes.
+
+## Runs at tt
+
+Every run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, after `make netlists`. The blocks column gives the commit of each block's source.
+
+| Run | Bench | Blocks | Result | Wall time |
+|---|---|---|---|---|
+| 1 | as first written | first cut (189bc62) | failed in the pump deck: "no such device or model name vgcp_gain0" | 1.7 s |
+| 2 | alters fixed | first cut | failed: figure `up_12` read as `-2.785173Note:` (see the note on garbled figures) | 9.7 s |
+| 3 | figures to a file, race with a `won` sweep | first cut | failed at the trim: lag spans 33 to 146 ps. No window injected, so the race skews drifted | 8 min 37 s |
+| 4 | race past the tie, short band runs | first cut | failed: band 15 gave only 7 fb edges in its run | 0.5 min |
+| 5 | band runs sized for 350 MHz | first cut | failed in the race: the reference never moved n0 in 7 windows | 3 min 47 s |
+| 6 | as 5 | selcnt ce0c317, cp, bias and loopcap 21b46e4, a draft of the new ring_mux and ring (not committed) | failed: no band reaches 800 MHz, bands give 341.7 to 648.4 MHz at vmid. The first-cut ring gives 927.9 MHz at band 0 with either bias, so the draft ring is slow, not the new bias | 0.6 min |
+| 7 | as 5 | ring 446e64f, selcnt 20fdd4e, cp, bias and loopcap 228ebf4, first-cut pd | failed: no band reaches 800 MHz at vmid, bands give 365.6 to 736.3 MHz. The bench then required the target at vmid. It now keeps the end band and lets the vctrl search decide | 0.5 min |
+| 8 | end band kept | as 7 | failed in the race: detector gain 0.077. The first window injected (n0 advance 80.2 ps at a skew of +40.0 ps), and every later window drifted about 120 ps early with no injection, because the ring ran 1.2% faster in the race than in the 20 ns free run that tuned it (see the note on the ring's start-up) | 6.5 min |
+| 9 | ring settles 40 ns before every measurement | ring 446e64f, selcnt 20fdd4e, cp, bias and loopcap 228ebf4, pd f424741 | failed at the trim. Band 0, vctrl 0.8793 V, K_rel 1.854 /V, I_cp 7.20 to 33.07 µA, C_loop 1.2101 pF. The first race window injected (skew +18.4 ps, n0 advance 74.9 ps, tie -56.5 ps). Every later window came 70 to 145 ps early and lost, since the window cycles move the ring's edges (see the note on the window-cycle shift), so the balances were read 200 to 300 ps from the balance | 11.5 min |
+| 10 | tuning over 16 periods, race period shortened by 150 ps | as 9 | stopped by the bench's 15-minute limit in the closed loop. Vctrl 0.8790 V for 796.81 MHz (two fine runs), K_rel 1.857 /V. Every race window injected, n0 advance 74.9 to 90.0 ps at skews of +12.2 to +56.6 ps, detector gain 0.911, balance -37.2, -24.0, -14.9, -10.4 and +3.5 ps at codes 0, 5, 8, 10 and 15. The advance grew by only 0.29 ps a ps of skew, so the reference came at the window's opening and the tie of -65.0 ps is only a bound. Lag over it +27.9 ps at code 0, so code 0 was kept. cp_gain 15 (15.05 µA for 15.37 µA wanted), g 0.211. `won` stayed low and `late` high through the whole race | 15 min |
+| 11 | 160 points a period, 30 ns settling, one fine run, race period shortened by 90 ps, 25 cycles | ring 446e64f, pd f424741, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures (below) | 9 min 50 s |
+| 12 | as 11 | ring d980f9f, pd f424741, selcnt 2f41512, cp, bias and loopcap 228ebf4 | failed in the race: the skews at code 8 spanned under 10 ps. Band 1 (799.4 MHz at vmid), vctrl 0.8372 V for 796.66 MHz, K_rel 2.086 /V, C_loop 1.1726 pF. Every window injected at the window's opening (n0 advance 42.5 to 46.9 ps), and the skew grew from +26 to +106 ps, because the 90 ps shortening no longer matched this ring. Each injection stepped the ring's phase by 113 to 126 ps, against 42 to 47 ps of n0 advance. The race now runs at a plain reference period | 7.2 min |
+| 13 | race at a plain reference period | as 12 | ran to its figures: `lock_error_ps` 184.0, `spur_dbc` -18.6, `power_mw` 3.95, `won_count` 0, `late_count` 16, band 1, vctrl 0.8372 V, K_rel 2.086 /V, I_unit 0.813 µA, C_loop 1.1726 pF, detector gain 1.003, cp_gain 10 (11.92 µA for 12.06 µA wanted), g_preset 0.213, trim 0 (lag +82.6 ps over a tie of -122.7 ps, from one window), `cpu_s` 721. Balance -40.1, -28.9, -22.4, -17.6 and -5.8 ps at codes 0, 5, 8, 10 and 15. Only the first two race windows injected: the later ones came 57 to 66 ps early with no n0 advance, so the ring ran faster with injection on than in its free run. The static error swung from +250 ps down to +111 ps and back to +184 ps and had not settled after 25 cycles | 12.0 min |
+| 14 | as 13 | ring 0995f3a, pd cfe0c8a, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures (below) | 12.6 min |
+| 15 | as 13 | ring 0995f3a, pd 9f61919, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures: `lock_error_ps` 151.6, `spur_dbc` -21.5, `power_mw` 3.85, `won_count` 0, `late_count` 0, band 0, vctrl 0.8198 V, K_rel 2.036 /V, C_loop 1.1590 pF, detector gain 1.024, cp_gain 10 (11.92 µA for 11.95 µA wanted), g_preset 0.214, balance +16.6, +27.1, +33.5, +38.4 and +50.8 ps at codes 0, 5, 8, 10 and 15, n0 tie -153.1 ps, trim 0 (lag +169.7 ps), `cpu_s` 692. The static error swung between +55.8 and +184.9 ps with a period of about 14 cycles, ending at +136.6 ps | 11.5 min |
+| 16 | as 13 | ring 1cde593, pd 9f61919, selcnt 2f41512, cp, bias and loopcap 228ebf4 | ran to its figures: `lock_error_ps` 151.1, `spur_dbc` -21.7, `power_mw` 3.86, `won_count` 0, `late_count` 0, band 0, vctrl 0.8246 V, K_rel 2.025 /V, I_unit 0.813 µA, C_loop 1.1595 pF, detector gain 1.024, cp_gain 10, g_preset 0.213, balance +17.8, +28.4, +34.9, +39.7 and +52.1 ps at codes 0, 5, 8, 10 and 15, n0 tie -150.9 ps, trim 0 (lag +168.7 ps), `cpu_s` 806. The static error swung between +51.2 and +184.2 ps, ending at +134.9 ps. `won` stayed low in the race and the loop, and `late` was low in the race | 13.4 min |
+
+### Run 14
+
+Run 14, on ring 0995f3a, pd cfe0c8a, selcnt 2f41512 and cp, bias and loopcap 228ebf4, printed the figures below (`cpu_s` 754 s, wall 12.6 min of the 15 allowed).
+
+| Figure | Value | Row |
+|---|---|---|
+| `lock_error_ps` | 166.6 | lock_typical, at most 20: missed |
+| `spur_dbc` | -21.5 | spur, at most -35: missed |
+| `power_mw` | 3.85 | power, at most 12: met |
+| `won_count` | 0 of 16 | 16 wanted: missed |
+| `late_count` | 0 of 16 (high in the first 6 windows only) | |
+| band, vctrl | 0, 0.8198 V (796.67 MHz, ring 41.8 ps a cycle slow) | |
+| K_rel | 2.036 /V | |
+| I_cp, codes 0 and 31 | 7.20 and 33.07 µA, up and down within 0.04% | |
+| C_loop | 1.1590 pF | |
+| detector gain | 1.014 | |
+| cp_gain | 10 (11.92 µA for 12.07 µA wanted) | |
+| g_preset | 0.212 | |
+| detector balance, codes 0, 5, 8, 10, 15 | +42.6, +53.9, +61.2, +65.9, +78.2 ps | |
+| n0 tie | -153.1 ps (two windows, spread 27.6 ps) | |
+| trim | 0, lag +195.7 ps over the tie (10 ps wanted) | |
+
+The static error per reference cycle, in ps, was +30.9, -13.4, -34.1, -5.3, +40.4, +92.3, +138.8, +172.2, +190.3, +194.7, +184.5, +162.8, +134.1, +103.0, +74.5, +53.7, +45.6, +51.0, +68.3, +92.8, +118.1, +140.6, +157.2, +165.6, +166.6, +159.7 and +146.1, with 8 edges in every cycle. The loop swings about +110 ps with a period of about 14 reference cycles and decays slowly, so it does not lock in 25 cycles. Three things keep it from lock.
+
+- The detector balances far behind the mux's tie. Its lowest code balances with fb 42.6 ps behind `ref` (16.6 ps with pd 9f61919 in run 15), while n0 ties with fb about 150 ps ahead of `ref`, since the reference branch pulls n0 down about 150 ps sooner than fb's slow edge does. No trim code comes near a lag of 10 ps, and every higher code moves the balance further from it.
+- A reference that comes up to about 200 ps after fb, with the window open, still shortens the window cycle by 35 to 45 ps, because it speeds the tail of n0's fall, which n1 follows. The race of run 15 with the reference held 180 to 210 ps behind fb showed this with the detector's `win` held low as well (window cycles of 1207 to 1226 ps against 1255 ps).
+- The detector moves fb's edges while `win` is high. With pd f424741 this was about 75 ps a reference cycle with the reference stopped and about 135 ps with it running (see the note on the window-cycle shift), and in the race of run 14 the windows that did not inject still came 56 to 66 ps ahead of the free run. The loop has to make this up with injection in every cycle, so it appears in the static error and in the spur whatever the trim.
+- `won` never rose in the race or the loop, and `late` only in the first windows, so neither the lock count nor TRIM could work on these samplers.
+
+### Run 11
+
+The first run through to the closed loop, on the new blocks, printed the figures below (`cpu_s` 588 s).
+
+| Figure | Value | Row |
+|---|---|---|
+| `lock_error_ps` | 196.1 | lock_typical, at most 20: missed |
+| `spur_dbc` | -15.5 | spur, at most -35: missed |
+| `power_mw` | 3.83 | power, at most 12: met |
+| `won_count` | 0 of 16 | 16 wanted: missed |
+| `late_count` | 16 of 16 | |
+| band, vctrl | 0, 0.8793 V (796.74 MHz, ring 40.9 ps a cycle slow) | |
+| K_rel | 1.848 /V | |
+| I_cp, codes 0 and 31 | 7.20 and 33.07 µA, up and down within 0.02% | |
+| C_loop | 1.2101 pF | |
+| detector gain | 0.991 | |
+| cp_gain | 14 (14.42 µA for 14.21 µA wanted) | |
+| g_preset | 0.218 | |
+| detector balance, codes 0, 5, 8, 10, 15 | -31.3, -19.8, -12.6, -7.9, +4.0 ps | |
+| n0 tie | -123.1 ps (spread 20.6 ps over 5 windows) | |
+| trim | 0, lag +91.7 ps over the tie (10 ps wanted) | |
+
+The static error per reference cycle, in ps, was +95.8, +48.5, +9.0, +29.1, +76.5, +135.2, +191.6, +234.9, +257.7, +260.0, +250.6, +235.1, +218.6, +204.5, +194.7, +189.3, +187.2, +187.6, +189.1, +191.0, +192.9, +194.2, +195.2, +195.8, +196.1, +196.1 and +196.0, with 8 edges in every cycle. So the loop settles after one overshoot, but onto a static error of 196 ps. The error is the sum of two parts. The window cycles move the ring's edges about 120 ps early in every reference cycle (see the note on the window-cycle shift), and the loop holds the detector's balance, where the reference moves n0 60 to 75 ps ahead of its natural fall. In the race the advance grew by only 0.4 ps a ps of skew, because the reference's branch pulls n0 down about 140 ps faster than fb's and the two overlap, so even the least tie of -134 ps is a bound: the detector balances 90 ps or more behind the tie at its lowest code, and the trim moves the balance further late, by 35 ps over its 15 codes. `won` never rose and `late` never fell (see the note on the samplers).
+
+Figures measured on the way, first-cut blocks at tt:
+
+| Figure | Run 3 | Run 5 |
+|---|---|---|
+| vmid | 0.8450 V | 0.8450 V |
+| band (MHz at vmid) | 2 (792.5) | 2 (792.7) |
+| bands 0, 1, 3, 7, 15 at vmid (MHz) | -, 857.6, 738.1, 575.5, - | 929.4, 857.4, 738.3, -, 400.0 |
+| vctrl for 796.8 MHz | 0.8478 V | 0.8486 V |
+| K_rel | 1.828 /V | 1.825 /V |
+| I_cp, codes 0 and 31 | 15.93 and 46.69 µA | 15.93 and 46.69 µA |
+| up/down mismatch | 0.02% | 0.02% |
+| C_loop | 0.7538 pF | 0.7538 pF |
+| race run | 300 s | 80 s |
+
+Run 5 confirms on the blocks themselves that the first cut cannot inject: in every window n0 fell 6.4 ps later than in the other cycles, whatever the skew, and `won` stayed low. Its C_loop of 0.754 pF is the pump's and loopcap's 0.555 pF plus about 0.2 pF of gate on vctrl in the ring. With it the wanted I_cp is 8.1 µA (G_pd 1.09), below the first-cut pump's 15.9 µA at code 0, so the bench would have stopped at the gain preset as well.
