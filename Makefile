@@ -49,6 +49,10 @@ check: netlists test signoff
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
+# Source damping sweep of the ring at tt
+damping-sweep: build/xschem/ring_stage.spice build/xschem/band_bank.spice build/xschem/ring_mux.spice $(PYTHON)
+	$(PYTHON) benches/ring/damping_sweep.py --plot doc/damping-sweep.png
+
 # Behavioural model runs
 model-lock: $(PYTHON)
 	$(PYTHON) -m ledam.model

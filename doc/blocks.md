@@ -9,8 +9,8 @@ Buses are split into single nodes with the most significant bit first (`band3 ba
 | Block | Ports, in order |
 |---|---|
 | `refbuf` | ref_in ref refck vdd vss |
-| `ring` | ref sel vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss |
-| `selcnt` | ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq sel win div state3 state2 state1 state0 vdd vss |
+| `ring` | ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss |
+| `selcnt` | ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1 state0 vdd vss |
 | `pd` | ref fb win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss |
 | `cp` | up upb dn dnb cp_gain4 cp_gain3 cp_gain2 cp_gain1 cp_gain0 trickle preset vmid ibias vctrl vdd vss |
 | `loopcap` | vctrl vss |
@@ -50,7 +50,10 @@ The raced edge is the rising edge of `fb`, and it leaves the ring as the falling
 | Output | Rule |
 |---|---|
 | `win` | high for the one `ck` period that holds every Nth rising edge of `fb`. It arms the detector |
-| `sel` | `win` and `inj_en` and not `p2`, and `p1` unless `acq` is high. It opens the capture flip-flop from the lead of `p1` (or of `p2` with `acq`) until `n1` rises, a sixth of a period before `fb` falls |
+| `en` | `win` and `inj_en`. It changes just after a rising edge of `ck` and enables the ring's window replicas, so that they rise only in the window cycle |
+| `sel` | `en` and not `p2`, one NOR gate from `p2`: the wide window. It opens 44 to 56 ps after `p2` falls, about a sixth of a period before `fb` rises, and closes 40 to 69 ps after `p2` rises. It cuts the mux's pull-up in every window cycle, whatever `acq` is |
+
+`p1` and `acq` are not connected inside `selcnt`. The ring makes its narrow window, and its wider `acq` window, from its own replicas.
 | `div` | `ck` divided by N, for the controller's counts and its reference-loss detector |
 | `state3..0` | the counter state in Gray code, so that a sample taken at any time is off by at most one state |
 
@@ -60,10 +63,10 @@ With `acq` high the window opens about a sixth of a period early. This gives the
 
 `pd` compares `ref` and `fb` through replicas of the paths that race at the mux: a copy of the capture flip-flop, armed by `win`, and a copy of the mux's `inj` input on the reference side, and a copy of the mux's `fb` input on the feedback side. Its zero is therefore the instant at which `inj` and `fb` tie at the mux. The 4-bit trim is a capacitive delay that sets the lag of the natural edge behind `inj` at balance, nominally 4 ps a code from -24 ps at code 0. `pump_up` and `pump_dn` force pumping for the whole window, and `cp_en` low stops all pumping.
 
-`up` high sources current into `vctrl` and `dn` high sinks it, and `upb` and `dnb` are their complements. The pump current is I_unit (16 + `cp_gain`), with I_unit near 1 µA, so that the gain calibration can set g = 0.215 over the spread of the ring's gain. With `trickle` high the pump uses one unit alone, so that a forced window moves the frequency by 0.2% at most. `preset` ties `vctrl` to `vmid`.
+`up` high sources current into `vctrl` and `dn` high sinks it, and `upb` and `dnb` are their complements. The pump current is I_unit m (17 + `cp_gain[2:0]`), where `cp_gain4` and `cp_gain3` choose m of 1, 43/29, 64/29 or 95/29. I_unit is 0.425 µA at tt (0.374 µA at ss_hot, 0.487 µA at ff_cold), so the codes span 7.2 to 33 µA at tt in steps of 4.3% to 5.9%, and the gain calibration can set g = 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain from 1.0 to 1.35. A linear law cannot span that with steps under 6%. With `trickle` high the pump uses one unit alone, so that a forced window moves the frequency by 0.2% at most. `preset` ties `vctrl` to `vmid`.
 
 ## Bias and output
 
-`bias` is a constant-gm reference with a kit poly resistor and a start-up circuit. It gives `ibias` to the pump, `vbn` and `vbp` to the ring and `vmid`, near the centre of the fine range, to the pump's preset switch. `bias_en` low turns it off.
+`bias` is a constant-gm reference with a kit poly resistor and a start-up circuit. Its `vbn` and `vbp` follow the constant-gm current, while `ibias`, the pump's unit, is a PTAT copy less the current of an nfet diode with a resistor across it, which holds it within 1.7% from -40 to 125 °C. It gives `ibias` to the pump, `vbn` and `vbp` to the ring and `vmid`, near the centre of the fine range, to the pump's preset switch. `bias_en` low turns it off.
 
 `outgate` passes `ck` to `out` through a latch-and-AND gate that opens and closes only while `ck` is low, and drives 200 fF through a tapered buffer. `gate_en` is resynchronised to `ck` by two static flip-flops, which, with the latch, are held cleared while `ring_en` is low, so that no pulse reaches `out` while the ring starts. `parked` is high while the gate is closed.
