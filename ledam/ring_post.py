@@ -38,8 +38,8 @@ def read_index(folder):
 
 
 def analyse_run(path, vdd, code, vctrl):
-    """Frequency, p1 lead and supply power of one free-running run."""
-    data = spiceio.read_wrdata(path, ["time", "v(fb)", "v(p1)", "v(ck)", "i(vdd)"])
+    """Frequency, ck duty cycle and supply power of one free-running run."""
+    data = spiceio.read_wrdata(path, ["time", "v(fb)", "v(ck)", "i(vdd)"])
     t = data["time"]
     fb = data["v(fb)"]
     where = f"band {code} at vctrl {vctrl:g} V"
@@ -54,21 +54,18 @@ def analyse_run(path, vdd, code, vctrl):
     if low > 0.15 * vdd or high < 0.85 * vdd:
         raise spiceio.SimulationError(f"{where}: fb swings {low:.2f} to {high:.2f} V, not rail to rail")
 
-    # Measure period, lead and power over the settled edges
+    # Measure period, duty and power over the settled edges
     period = float(np.median(np.diff(edges)))
     spread = float(np.ptp(np.diff(edges))) / period
     if spread > 0.02:
         raise spiceio.SimulationError(f"{where}: period varies by {100 * spread:.1f}%, not settled")
-    p1_rises = measure.crossings(t, data["v(p1)"], vdd / 2, "rise")
-    lead = measure.lead_pct(p1_rises, edges[1:], period)
     ck_falls = measure.crossings(t, data["v(ck)"], vdd / 2, "fall")
     ck_rises = measure.crossings(t, data["v(ck)"], vdd / 2, "rise")
     ck_rises = ck_rises[ck_rises > edges[0]]
     ck_falls = ck_falls[ck_falls > ck_rises[0]]
     duty = 100 * (ck_falls[0] - ck_rises[0]) / period
     power = measure.supply_power_mw(t, data["i(vdd)"], vdd, edges[0], edges[-1])
-    return {"f_mhz": 1e-6 / period, "lead_min": float(lead.min()), "lead_max": float(lead.max()),
-            "power_mw": power, "ck_duty_pct": float(duty)}
+    return {"f_mhz": 1e-6 / period, "power_mw": power, "ck_duty_pct": float(duty)}
 
 
 def collect(folder, vdd):
@@ -76,9 +73,8 @@ def collect(folder, vdd):
     results = {}
     for code, vctrl, path in read_index(folder):
         result = analyse_run(path, vdd, code, vctrl)
-        print(f"band {code:2d} vctrl {vctrl:.2f} V: {result['f_mhz']:7.1f} MHz, p1 lead "
-              f"{result['lead_min']:.2f} to {result['lead_max']:.2f}%, {result['power_mw']:.2f} mW",
-              file=sys.stderr, flush=True)
+        print(f"band {code:2d} vctrl {vctrl:.2f} V: {result['f_mhz']:7.1f} MHz, "
+              f"{result['power_mw']:.2f} mW", file=sys.stderr, flush=True)
         results.setdefault(code, []).append((vctrl, result))
     missing = sorted(set(range(16)) - set(results))
     if missing:
@@ -92,7 +88,7 @@ def figures(results):
     ranges = tuning.range_figures(curves, vmid=VMID)
 
     # Check the fine range of each band
-    down, up, gains = [], [], []
+    down, up, gains, near = [], [], [], []
     for code, points in curves.items():
         vctrl = np.array([v for v, f in points])
         f = np.array([f for v, f in points])
@@ -104,22 +100,25 @@ def figures(results):
         up.append(100 * (f[-1] / mid - 1))
         gains.append(np.interp(VMID, vctrl, np.gradient(f, vctrl)) / mid)
 
+        # Take the gain over vmid +/- 0.1 V, where the loop holds vctrl
+        low, high = np.interp([VMID - 0.1, VMID + 0.1], vctrl, f)
+        near.append((high - low) / 0.2 / mid)
+
     # Take the power near 800 MHz at vmid
     nearest = min(results, key=lambda code: abs(np.interp(VMID, *zip(*curves[code])) - 800))
     at_mid = min(results[nearest], key=lambda item: abs(item[0] - VMID))[1]
-    leads = [r for points in results.values() for v, r in points]
-    duties = [r["ck_duty_pct"] for r in leads]
+    duties = [r["ck_duty_pct"] for points in results.values() for v, r in points]
     return {
         "f_min_mhz": ranges["f_min_mhz"],
         "f_max_mhz": ranges["f_max_mhz"],
         "overlap_pct": ranges["overlap_pct"],
         "band_step_pct": ranges["band_step_pct"],
-        "sel_lead_min_pct": min(r["lead_min"] for r in leads),
-        "sel_lead_max_pct": max(r["lead_max"] for r in leads),
         "fine_down_pct": min(down),
         "fine_up_pct": min(up),
         "krel_min_per_v": min(gains),
         "krel_max_per_v": max(gains),
+        "krel_vmid_min_per_v": min(near),
+        "krel_vmid_max_per_v": max(near),
         "ck_duty_min_pct": min(duties),
         "ck_duty_max_pct": max(duties),
         "power_mw": at_mid["power_mw"],

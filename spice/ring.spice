@@ -11,7 +11,7 @@ XMG2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=
 + nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 
 * mux and delay stages
-xmux ref p1 p1n pa cut fb ring_en vctrl vpc vbn vbp n0 nr nf won late vdd vss ring_mux
+xmux ref p1 p1n pa cut p2 fb ring_en vctrl vpc vbn vbp n0 nr nf won late vdd vss ring_mux
 xstage1 n0 n1 vctrl vpc vbn vbp vdd vss ring_stage
 xstage2 n1 fb vctrl vpc vbn vbp vdd vss ring_stage
 
@@ -19,7 +19,7 @@ xstage2 n1 fb vctrl vpc vbn vbp vdd vss ring_stage
 xbank_n0 n0 band3 band2 band1 band0 vss band_bank
 xbank_n1 n1 band3 band2 band1 band0 vss band_bank
 xbank_fb fb band3 band2 band1 band0 vss band_bank
-xbank_p1 p1 band3 band2 band1 band0 vss band_bank
+xbank_p1i p1i band3 band2 band1 band0 vss band_bank
 xbank_nr nr band3 band2 band1 band0 vss band_bank
 xbank_nf nf band3 band2 band1 band0 vss band_bank
 
@@ -75,71 +75,66 @@ XMA3 pa n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 p
 XMA4 pa enab vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* p1 replica: ring_stage scaled by 1.2, enabled by a pfet on enb next to p1: NOR(n1, enb)
-XMR0 p1 enb yr vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-+ nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 mult=1 m=1
-XMR1 yr n1 rsp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-+ nrd=0.0604 nrs=0.0604 sa=0 sb=0 sd=0 mult=1 m=1
-XRR1 rsp vdd sky130_fd_pr__res_generic_po W=1.2 L=3.9 m=1
-XMR2 p1 n1 rsn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-+ nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 mult=1 m=1
-XRR2 rsn vss sky130_fd_pr__res_generic_po W=1.2 L=3.9 m=1
-XMR3 rvp vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=28.8 nf=1 ad=8.352 as=8.352 pd=58.18 ps=58.18
-+ nrd=0.0101 nrs=0.0101 sa=0 sb=0 sd=0 mult=1 m=1
-XMR4 rvp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-+ nrd=0.0604 nrs=0.0604 sa=0 sb=0 sd=0 mult=1 m=1
-XRR3 rtp rvp sky130_fd_pr__res_generic_po W=1.2 L=3.9 m=1
-XMR5 yr n1 rtp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+* p1 replica: ring_stage scaled by 0.8, its own bank, and a fast fall so the window closes
+* well before n0 rises. It switches in every cycle, so n1 sees the same load in every cycle.
+XMR1 p1i n1 rsp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
++ nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
+XRR1 rsp vdd sky130_fd_pr__res_generic_po W=0.8 L=3.9 m=1
+XMR2 p1i n1 rsn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
++ nrd=0.1812 nrs=0.1812 sa=0 sb=0 sd=0 mult=1 m=1
+XRR2 rsn vss sky130_fd_pr__res_generic_po W=0.8 L=3.9 m=1
+XMR3 rvp vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=19.2 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98
++ nrd=0.0151 nrs=0.0151 sa=0 sb=0 sd=0 mult=1 m=1
+XMR4 rvp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
++ nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
+XRR3 rtp rvp sky130_fd_pr__res_generic_po W=0.8 L=3.9 m=1
+XMR5 p1i n1 rtp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
++ nrd=0.0453 nrs=0.0453 sa=0 sb=0 sd=0 mult=1 m=1
+XMR6 p1i n1 rtn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
++ nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
+XRR4 rtn rvn sky130_fd_pr__res_generic_po W=0.8 L=3.9 m=1
+XMR7 rvn vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 + nrd=0.0302 nrs=0.0302 sa=0 sb=0 sd=0 mult=1 m=1
-XMR6 p1 n1 rtn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-+ nrd=0.0604 nrs=0.0604 sa=0 sb=0 sd=0 mult=1 m=1
-XRR4 rtn rvn sky130_fd_pr__res_generic_po W=1.2 L=3.9 m=1
-XMR7 rvn vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=14.4 nf=1 ad=4.176 as=4.176 pd=29.38 ps=29.38
-+ nrd=0.0201 nrs=0.0201 sa=0 sb=0 sd=0 mult=1 m=1
-XMR8 rvn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-+ nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 mult=1 m=1
-* fast fall, so the window closes well before n0 rises; hold low while disabled
-XMR9 p1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR8 rvn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
++ nrd=0.1812 nrs=0.1812 sa=0 sb=0 sd=0 mult=1 m=1
+XMR9 p1i n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMR10 p1 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* enable: the replica reaches p1 in the window cycle and p1n, the dummy window, in every other
+* cycle, through equal pass gates into equal loads. en changes while n1 is high and p1i low.
+XMT1 p1 enbb p1i vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMT2 p1 enb p1i vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
+XMT3 p1 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMT4 p1n enb p1i vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMT5 p1n enbb p1i vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
+XMT6 p1n enbb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* dummy replica at 0.3, NOR(n1, en), without a bank: opens the dummy window in every other cycle
-XMN0 p1n enbb yrN vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-+ nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
-XMN1 yrN n1 rspN vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-+ nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 mult=1 m=1
-XRN1 rspN vdd sky130_fd_pr__res_generic_po W=0.3 L=3.9 m=1
-XMN2 p1n n1 rsnN vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-+ nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 mult=1 m=1
-XRN2 rsnN vss sky130_fd_pr__res_generic_po W=0.3 L=3.9 m=1
-XMN3 rvpN vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=7.2 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
-+ nrd=0.0403 nrs=0.0403 sa=0 sb=0 sd=0 mult=1 m=1
-XMN4 rvpN vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-+ nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 mult=1 m=1
-XRN3 rtpN rvpN sky130_fd_pr__res_generic_po W=0.3 L=3.9 m=1
-XMN5 yrN n1 rtpN vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-+ nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 mult=1 m=1
-XMN6 p1n n1 rtnN vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-+ nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 mult=1 m=1
-XRN4 rtnN rvnN sky130_fd_pr__res_generic_po W=0.3 L=3.9 m=1
-XMN7 rvnN vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-+ nrd=0.0806 nrs=0.0806 sa=0 sb=0 sd=0 mult=1 m=1
-XMN8 rvnN vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-+ nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 mult=1 m=1
-XMN10 p1n enbb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-
-* ck: inverting buffer from fb, for about 40 fF of counter, gate and controller flops
-XMK1 ck fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ck: n1 through two inverters, a sixth of a period ahead of fb's falling edge, so that the
+* counter's en settles well before the window replica starts to rise; for about 50 fF of
+* counter, gate and controller flops
+XMK1 ckb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
++ nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 mult=1 m=1
+XMK2 ckb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMK2 ck fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-+ nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
+XMK3 ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+XMK4 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
 
-* p2: cut inverted, for the 12 fF of selcnt's select gate
-XMP3 p2 cut vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* p2: buffered n1 for selcnt's select gate, apart from cut, whose edges set n0's
+XMP1 p2b n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
++ nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+XMP2 p2b n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMP3 p2 p2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 + nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 mult=1 m=1
-XMP4 p2 cut vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP4 p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 + nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
 
 * wire loads, estimated at 0.12 fF/um of met1 and met2
@@ -153,6 +148,7 @@ Cwnf nf vss 6f
 Cwcut cut vss 8f
 Cwpa pa vss 4f
 Cwenb enb vss 4f
+Cwckb ckb vss 2f
 Cwck ck vss 6f
 Cwp2 p2 vss 4f
 Cwvpc vpc vss 10f

@@ -22,7 +22,7 @@ ibp vbp vss 10u
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-* controls through 1 kohm, reference through 50 ohm, all held low but ring_en
+* controls through 1 kohm, reference through 50 ohm, all held low but ring_en, so no window opens
 vvc vc 0 0.85
 rvc vc vctrl 1k
 vb3 b3 0 0
@@ -37,10 +37,14 @@ ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
 ren en ring_en 1k
 vsl sl 0 0
 rsl sl sel 1k
+vwe we 0 0
+rwe we en 1k
+vaq aq 0 0
+raq aq acq 1k
 vrf rf 0 0
 rrf rf ref 50
 
-xring ref sel vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss ring
+xring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss ring
 
 * ck stand-in load
 xlk1n k1 ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -96,8 +100,7 @@ let vdd_v = $vddtext
 let tbase = 30e-9
 let tmax0 = 12e-12
 echo file code vctrl > tune_index.txt
-let points = vector(5)
-let points = 0.45 + 0.2*points
+compose points values 0.45 0.75 0.85 0.95 1.25
 
 * Run each band at each vctrl point, ring free with ref and sel low
 * Slow bands get a longer run and a coarser step, so that every run holds at least 12 periods
@@ -128,7 +131,7 @@ while code < 16
     set codetext = $&code
     set pointtext = $&k
     set fname = tune_{$codetext}_{$pointtext}.txt
-    wrdata $fname v(fb) v(p1) v(ck) i(vdd)
+    wrdata $fname v(fb) v(ck) i(vdd)
     echo $fname $&code $&vnow >> tune_index.txt
     set lastplot = $curplot
     setplot const
