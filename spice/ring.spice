@@ -11,7 +11,7 @@ XMG2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=
 + nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 
 * mux and delay stages
-xmux ref p1 p1n pa cut p2 fb ring_en vctrl vpc vbn vbp n0 nr nf won late vdd vss ring_mux
+xmux ref p1 p1n p1i pa cut p2 fb ring_en vctrl vpc vbn vbp n0 nr nf won late vdd vss ring_mux
 xstage1 n0 n1 vctrl vpc vbn vbp vdd vss ring_stage
 xstage2 n1 fb vctrl vpc vbn vbp vdd vss ring_stage
 
@@ -59,44 +59,53 @@ XME5 enab en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 XME6 enab acq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* cut: n1 inverted, cuts the mux pull-up in every cycle
-XMC1 cut n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cut: n1 inverted, cuts the mux pull-up in every cycle. The first inverter switches high on
+* n1's slow edge, so cut is complete well before fb rises; the last one restores the pull-up.
+XMC1 cta n1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMC2 cta n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMC3 ctb cta vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 + nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-XMC2 cut n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMC4 ctb cta vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 + nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+XMC5 cut ctb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+XMC6 cut ctb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
++ nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
 
-* pa: the acq window, NOR(n1, enab)
-XMA1 ax enab vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMA2 pa n1 ax vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMA3 pa n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-+ nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+* pa: the acq window, NOR(ctb, enab), from the early copy of n1
+XMA1 ax enab vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMA2 pa ctb ax vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMA3 pa ctb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMA4 pa enab vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* p1 replica: ring_stage scaled by 0.8, its own bank, and a fast fall so the window closes
+* p1 replica: ring_stage scaled by 0.55, its own bank, and a fast fall so the window closes
 * well before n0 rises. It switches in every cycle, so n1 sees the same load in every cycle.
-XMR1 p1i n1 rsp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-+ nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
-XRR1 rsp vdd sky130_fd_pr__res_generic_po W=0.8 L=3.9 m=1
-XMR2 p1i n1 rsn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-+ nrd=0.1812 nrs=0.1812 sa=0 sb=0 sd=0 mult=1 m=1
-XRR2 rsn vss sky130_fd_pr__res_generic_po W=0.8 L=3.9 m=1
-XMR3 rvp vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=19.2 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98
-+ nrd=0.0151 nrs=0.0151 sa=0 sb=0 sd=0 mult=1 m=1
-XMR4 rvp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-+ nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
-XRR3 rtp rvp sky130_fd_pr__res_generic_po W=0.8 L=3.9 m=1
-XMR5 p1i n1 rtp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-+ nrd=0.0453 nrs=0.0453 sa=0 sb=0 sd=0 mult=1 m=1
-XMR6 p1i n1 rtn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-+ nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 mult=1 m=1
-XRR4 rtn rvn sky130_fd_pr__res_generic_po W=0.8 L=3.9 m=1
-XMR7 rvn vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-+ nrd=0.0302 nrs=0.0302 sa=0 sb=0 sd=0 mult=1 m=1
-XMR8 rvn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-+ nrd=0.1812 nrs=0.1812 sa=0 sb=0 sd=0 mult=1 m=1
+XMR1 p1i n1 rsp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
++ nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 mult=1 m=1
+XRR1 rsp vdd sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
+XMR2 p1i n1 rsn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
++ nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 mult=1 m=1
+XRR2 rsn vss sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
+XMR3 rvp vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=13.2 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
++ nrd=0.022 nrs=0.022 sa=0 sb=0 sd=0 mult=1 m=1
+XMR4 rvp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
++ nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 mult=1 m=1
+XRR3 rtp rvp sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
+XMR5 p1i n1 rtp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
++ nrd=0.0659 nrs=0.0659 sa=0 sb=0 sd=0 mult=1 m=1
+XMR6 p1i n1 rtn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
++ nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 mult=1 m=1
+XRR4 rtn rvn sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
+XMR7 rvn vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=6.6 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
++ nrd=0.0439 nrs=0.0439 sa=0 sb=0 sd=0 mult=1 m=1
+XMR8 rvn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
++ nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 mult=1 m=1
 XMR9 p1i n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -148,6 +157,8 @@ Cwnf nf vss 6f
 Cwcut cut vss 8f
 Cwpa pa vss 4f
 Cwenb enb vss 4f
+Cwcta cta vss 1f
+Cwctb ctb vss 2f
 Cwckb ckb vss 2f
 Cwck ck vss 6f
 Cwp2 p2 vss 4f

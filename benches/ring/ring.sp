@@ -4,8 +4,8 @@
 *   bias     diode-connected nfet_01v8 W=2 L=1 and pfet_01v8 W=4 L=1, each fed 10 uA
 *   ck       selcnt's counter, outgate's flip-flops and latch and a controller flop: four kit
 *            inverters, nfet W=2 L=0.15 and pfet W=4 L=0.15, about 40 fF in all
-*   p1, p2   selcnt's select gate inputs: on p1 nfet_01v8_lvt W=3 and pfet_01v8 W=0.6, on p2
-*            nfet_01v8_lvt W=2 and pfet_01v8 W=8, all L=0.15
+*   p2       selcnt's select gate input: nfet_01v8_lvt W=2 and pfet_01v8 W=8, L=0.15 (selcnt leaves
+*            p1 unconnected)
 *   fb       the detector's replica of the mux fb input: a copy of the four mux transistors on fb
 *            wired as an inverter, and of the fb sense inverter
 *   won, late  controller synchronisers: one kit inverter each, nfet W=0.42, pfet W=0.84, L=0.15
@@ -33,8 +33,8 @@ vb1 b1 0 0
 rb1 b1 band1 1k
 vb0 b0 0 0
 rb0 b0 band0 1k
-ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
-ren en ring_en 1k
+vre re 0 pwl(0 0 0.2n 0 0.25n {vdd})
+rre re ring_en 1k
 vsl sl 0 0
 rsl sl sel 1k
 vwe we 0 0
@@ -52,11 +52,7 @@ xlk1n k1 ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4
 xlk1p k1 ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=4 m=4
 
-* p1 and p2 stand-in loads
-xlp1n q1 p1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
-xlp1p q1 p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-+ nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 mult=1 m=1
+* p2 stand-in load
 xlp2n q2 p2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xlp2p q2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

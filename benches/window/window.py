@@ -21,7 +21,7 @@ START_NS = 0.25
 REF_EDGE_PS = 200
 COARSE_PS = (-40, -80, -120, -160, -200, -240, -280)
 FINE_PS = (30, 10, 5, 3, 1, -1, -3, -5, -10, -20, -30, -40)
-PROBES = ("v(fb)", "v(xring.n0)", "v(p1)", "v(ref)", "v(won)", "v(late)", "v(en)")
+PROBES = ("v(fb)", "v(xring.n0)", "v(p1)", "v(ref)", "v(won)", "v(late)", "v(en)", "v(xring.nr)", "v(xring.nf)")
 
 
 class Corner:
@@ -167,6 +167,7 @@ class Edges:
         self.fb_rise, self.fb_fall = cross("v(fb)", "rise"), cross("v(fb)", "fall")
         self.n0_fall, self.n0_rise = cross("v(xring.n0)", "fall"), cross("v(xring.n0)", "rise")
         self.p1_rise = cross("v(p1)", "rise")
+        self.nr_fall, self.nf_fall = cross("v(xring.nr)", "fall"), cross("v(xring.nf)", "fall")
         self.ref_rise = cross("v(ref)", "rise")
         self.time, self.data, self.vdd = t, data, vdd
         if len(self.fb_rise) < 8:
@@ -217,15 +218,20 @@ def first_window(ratio):
 
 
 def race_rows(edges, delay):
-    """Per window with one reference rise: ref at the mux, natural n0, actual n0, won, late."""
+    """Per window with one reference rise: ref at the mux, natural n0, actual n0, won, late, the fall
+    of the reference replica nr and the rise of p1."""
     rows = []
     for w in edges.windows:
         near = edges.ref_rise[np.abs(edges.ref_rise - edges.fb_rise[w]) < edges.period / 2]
         if len(near) != 1 or w + 1 >= len(edges.fb_rise):
             continue
         sample = edges.fb_rise[w + 1]
+        opening = edges.p1_rise[np.argmin(np.abs(edges.p1_rise - edges.fb_rise[w]))]
+        replica = window.following(edges.nr_fall, [opening - edges.period / 4])[0]
+        if not replica < opening + edges.period / 2:
+            replica = np.nan
         rows.append((near[0], edges.fb_rise[w] + delay, edges.n0_after[w],
-                     edges.level("v(won)", sample), edges.level("v(late)", sample)))
+                     edges.level("v(won)", sample), edges.level("v(late)", sample), replica, opening))
     if len(rows) < 3:
         raise spiceio.SimulationError(f"{edges.name}: {len(rows)} windows with a reference edge, need 3")
     return np.array(rows, dtype=float)
@@ -321,18 +327,19 @@ def main(argv=None):
         worst = max(moves, key=abs)
         print(f"  band {band} N = {ratio}: reference kick {worst * 1e12:+.3f} ps", file=sys.stderr, flush=True)
 
-        # Take the reference buffer delay and the reference's own n0 delay from the coarse race
+        # Take the reference's own n0 delay from the replica nr, which is the mux with fb held low
         coarse = Edges(waves["coarse"], vdd, "coarse")
         races = race_rows(coarse, delay)
-        advance = races[:, 1] - races[:, 2]
-        follows = (advance > 0.3 * min(narrow) / 100 * quiet.period) & (advance < 0.8 * min(narrow) / 100 * quiet.period)
-        if not np.any(follows):
-            raise spiceio.SimulationError("coarse race: n0 never followed the reference inside the window, advances "
-                                          + ", ".join(f"{a * 1e12:.1f}" for a in advance) + " ps")
-        ref_delay = float(np.median(races[follows, 2] - races[follows, 0]))
-        print(f"  reference buffer {buffer_delay * 1e12:.1f} ps, ref to n0 {ref_delay * 1e12:.1f} ps, fb to n0 "
-              f"{delay * 1e12:.1f} ps",
-              file=sys.stderr, flush=True)
+        inside = (races[:, 0] > races[:, 6] + 20e-12) & np.isfinite(races[:, 5])
+        if not np.any(inside):
+            raise spiceio.SimulationError("coarse race: no reference edge after the window opened: "
+                                          + ", ".join(f"{(r - o) * 1e12:+.1f}" for r, o in zip(races[:, 0], races[:, 6]))
+                                          + " ps from p1")
+        ref_delay = float(np.median(races[inside, 5] - races[inside, 0]))
+        replica = float(np.mean([quiet.nf_fall[np.searchsorted(quiet.nf_fall, quiet.fb_rise[w])] - quiet.n0_after[w]
+                                 for w in windows]))
+        print(f"  reference buffer {buffer_delay * 1e12:.1f} ps, ref to nr {ref_delay * 1e12:.1f} ps, fb to n0 "
+              f"{delay * 1e12:.1f} ps, nf after n0 {replica * 1e12:+.2f} ps", file=sys.stderr, flush=True)
 
         # Race the reference against fb about the tie at n0, a window every six cycles
         # Each win advances the later edges by about its lead, so the later pulses come that much earlier
@@ -340,7 +347,7 @@ def main(argv=None):
         for k, offset in enumerate(FINE_PS):
             fine_at.append((quiet.fb_rise[first_window(6)] + 6 * k * quiet.period) + delay - ref_delay - buffer_delay - advance
                            + offset * 1e-12)
-            advance += max(0.0, -offset * 1e-12)
+            advance += max(0.0, -0.5 * offset * 1e-12)
         fine_points = [(0, 0)]
         for at in fine_at:
             fine_points += ramp(at, 0, vdd) + ramp(at + 3 * quiet.period, vdd, 0)
@@ -350,7 +357,7 @@ def main(argv=None):
         skew = races[:, 0] + ref_delay - races[:, 1]
         won_flip = window.flip_point(skew, races[:, 3] > 0.5)
         late_flip = window.flip_point(skew, races[:, 4] > 0.5)
-        print("  race: " + ", ".join(f"{s * 1e12:+.1f} ps won {int(a)} late {int(b)}"
+        print("  race, skew from the tie: " + ", ".join(f"{s * 1e12:+.1f} ps won {int(a)} late {int(b)}"
                                      for s, a, b in zip(skew, races[:, 3], races[:, 4])), file=sys.stderr, flush=True)
         shifts, kicks = [abs(shift)], [abs(worst)]
     except (spiceio.SimulationError, ValueError, OSError, KeyError) as error:
