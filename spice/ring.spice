@@ -59,20 +59,22 @@ XME5 enab en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 XME6 enab acq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* cut: n1 inverted, cuts the mux pull-up in every cycle. The first inverter switches high on
-* n1's slow edge, so cut is complete well before fb rises; the last one restores the pull-up.
-XMC1 cta n1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cut: n1 inverted, cuts the mux pull-up in every cycle. The lvt pfet sets a high threshold on
+* n1's slow fall, and the nfet restores the pull-up quickly as n1 rises.
+XMC1 cut n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+XMC2 cut n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
++ nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
+
+* early copy of n1 for the acq window
+XMC3 cta n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMC2 cta n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMC3 ctb cta vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-XMC4 ctb cta vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-XMC5 cut ctb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-XMC6 cut ctb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-+ nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
+XMC4 cta n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMC5 ctb cta vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMC6 ctb cta vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * pa: the acq window, NOR(ctb, enab), from the early copy of n1
 XMA1 ax enab vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
