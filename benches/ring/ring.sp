@@ -93,7 +93,7 @@ let vdd_now = v(vdd)
 set vddtext = $&vdd_now
 setplot const
 let vdd_v = $vddtext
-let tbase = 30e-9
+let tbase = 36e-9
 let tmax0 = 12e-12
 echo file code vctrl > tune_index.txt
 compose points values 0.45 0.75 0.85 0.95 1.25
