@@ -19,8 +19,9 @@ RATIOS = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
 STEP_PS = 6
 START_NS = 0.25
 REF_EDGE_PS = 200
-COARSE_PS = (-40, -80, -120, -160, -200, -240, -280)
-FINE_PS = (30, 10, 5, 3, 1, -1, -3, -5, -10, -20, -30, -40)
+COARSE_PS = (-80, -140, -200, -260)
+RACE_WINDOW = 5
+FINE_PS = (20, 8, 4, 2, 0, -2, -4, -8, -16, -24, -32)
 PROBES = ("v(fb)", "v(xring.n0)", "v(p1)", "v(ref)", "v(won)", "v(late)", "v(en)", "v(xring.nr)", "v(xring.nf)")
 
 
@@ -217,24 +218,18 @@ def first_window(ratio):
     return 2 * ratio - 1
 
 
-def race_rows(edges, delay):
-    """Per window with one reference rise: ref at the mux, natural n0, actual n0, won, late, the fall
-    of the reference replica nr and the rise of p1."""
-    rows = []
-    for w in edges.windows:
-        near = edges.ref_rise[np.abs(edges.ref_rise - edges.fb_rise[w]) < edges.period / 2]
-        if len(near) != 1 or w + 1 >= len(edges.fb_rise):
-            continue
-        sample = edges.fb_rise[w + 1]
-        opening = edges.p1_rise[np.argmin(np.abs(edges.p1_rise - edges.fb_rise[w]))]
-        replica = window.following(edges.nr_fall, [opening - edges.period / 4])[0]
-        if not replica < opening + edges.period / 2:
-            replica = np.nan
-        rows.append((near[0], edges.fb_rise[w] + delay, edges.n0_after[w],
-                     edges.level("v(won)", sample), edges.level("v(late)", sample), replica, opening))
-    if len(rows) < 3:
-        raise spiceio.SimulationError(f"{edges.name}: {len(rows)} windows with a reference edge, need 3")
-    return np.array(rows, dtype=float)
+def race_row(edges, w, natural):
+    """The race in window w of a run with one reference pulse: times of ref, p1 and the nr fall,
+    and won and late sampled at the next fb rise."""
+    if w not in edges.windows or len(edges.ref_rise) != 1 or w + 1 >= len(edges.fb_rise):
+        raise spiceio.SimulationError(f"{edges.name}: no window at fb edge {w} with one reference edge")
+    opening = edges.p1_rise[np.argmin(np.abs(edges.p1_rise - edges.fb_rise[w]))]
+    replica = window.following(edges.nr_fall, [opening - edges.period / 4])[0]
+    if not replica < opening + edges.period / 2:
+        replica = np.nan
+    sample = edges.fb_rise[w + 1]
+    return {"ref": edges.ref_rise[0], "p1": opening, "nr": replica, "n0": edges.n0_after[w],
+            "won": edges.level("v(won)", sample), "late": edges.level("v(late)", sample)}
 
 
 def main(argv=None):
@@ -311,54 +306,47 @@ def main(argv=None):
         for w in windows:
             rise = quiet.fb_rise[w] + 0.45 * quiet.period
             points += ramp(rise, 0, vdd) + ramp(rise + ratio * quiet.period / 2, vdd, 0)
-        buffer_delay = float(np.median(buffer_delays))
-        race_at = [quiet.fb_rise[first_window(6)] + 6 * k * quiet.period + delay - buffer_delay
-                   for k in range(len(COARSE_PS))]
-        coarse_points = [(0, 0)]
-        for at, offset in zip(race_at, COARSE_PS):
-            at += offset * 1e-12
-            coarse_points += ramp(at, 0, vdd) + ramp(at + 3 * quiet.period, vdd, 0)
-        waves = execute(corner, [Run("kick", band, ratio, tstop, ref=tuple(points)),
-                                 Run("coarse", band, 6, race_at[-1] + 2 * quiet.period, ref=tuple(coarse_points))],
-                        folder, "kick and coarse race")
+        waves = execute(corner, [Run("kick", band, ratio, tstop, ref=tuple(points))], folder, "kick")
         kick = Edges(waves["kick"], vdd, "kick")
         moves = [window.largest_move(a, b, kick.ref_rise[0]) for a, b in
                  ((quiet.fb_rise, kick.fb_rise), (quiet.fb_fall, kick.fb_fall))]
         worst = max(moves, key=abs)
         print(f"  band {band} N = {ratio}: reference kick {worst * 1e12:+.3f} ps", file=sys.stderr, flush=True)
-
-        # Take the reference's own n0 delay from the replica nr, which is the mux with fb held low
-        coarse = Edges(waves["coarse"], vdd, "coarse")
-        races = race_rows(coarse, delay)
-        inside = (races[:, 0] > races[:, 6] + 20e-12) & np.isfinite(races[:, 5])
-        if not np.any(inside):
-            raise spiceio.SimulationError("coarse race: no reference edge after the window opened: "
-                                          + ", ".join(f"{(r - o) * 1e12:+.1f}" for r, o in zip(races[:, 0], races[:, 6]))
-                                          + " ps from p1")
-        ref_delay = float(np.median(races[inside, 5] - races[inside, 0]))
         replica = float(np.mean([quiet.nf_fall[np.searchsorted(quiet.nf_fall, quiet.fb_rise[w])] - quiet.n0_after[w]
                                  for w in windows]))
+
+        # Race the reference against fb in the first window at N = 6, one fresh start a skew, so that no
+        # earlier win moves the ring under the next pulse
+        buffer_delay = float(np.median(buffer_delays))
+        race_window = RACE_WINDOW
+        natural = quiet.n0_after[race_window]
+        tstop = quiet.fb_rise[race_window + 2] + 0.2 * quiet.period
+
+        def race(name, refs):
+            runs = [Run(f"{name}_{k}", band, 6, tstop, ref=tuple([(0, 0)] + ramp(at - buffer_delay, 0, vdd)))
+                    for k, at in enumerate(refs)]
+            waves = execute(corner, runs, folder, f"{name} race")
+            return [race_row(Edges(waves[run.name], vdd, run.name), race_window, natural) for run in runs]
+
+        # Take the reference's own n0 delay from the replica nr, the mux with fb held low
+        coarse = race("coarse", [natural + offset * 1e-12 for offset in COARSE_PS])
+        delays = [row["nr"] - row["ref"] for row in coarse if row["ref"] > row["p1"] + 20e-12 and np.isfinite(row["nr"])]
+        if not delays:
+            raise spiceio.SimulationError("coarse race: no reference edge after the window opened with a fall of nr")
+        ref_delay = float(np.median(delays))
         print(f"  reference buffer {buffer_delay * 1e12:.1f} ps, ref to nr {ref_delay * 1e12:.1f} ps, fb to n0 "
               f"{delay * 1e12:.1f} ps, nf after n0 {replica * 1e12:+.2f} ps", file=sys.stderr, flush=True)
 
-        # Race the reference against fb about the tie at n0, a window every six cycles
-        # Each win advances the later edges by about its lead, so the later pulses come that much earlier
-        fine_at, advance = [], 0.0
-        for k, offset in enumerate(FINE_PS):
-            fine_at.append((quiet.fb_rise[first_window(6)] + 6 * k * quiet.period) + delay - ref_delay - buffer_delay - advance
-                           + offset * 1e-12)
-            advance += max(0.0, -0.5 * offset * 1e-12)
-        fine_points = [(0, 0)]
-        for at in fine_at:
-            fine_points += ramp(at, 0, vdd) + ramp(at + 3 * quiet.period, vdd, 0)
-        waves = execute(corner, [Run("fine", band, 6, fine_at[-1] + 2 * quiet.period, ref=tuple(fine_points))],
-                        folder, "fine race")
-        races = race_rows(Edges(waves["fine"], vdd, "fine"), delay)
-        skew = races[:, 0] + ref_delay - races[:, 1]
-        won_flip = window.flip_point(skew, races[:, 3] > 0.5)
-        late_flip = window.flip_point(skew, races[:, 4] > 0.5)
-        print("  race, skew from the tie: " + ", ".join(f"{s * 1e12:+.1f} ps won {int(a)} late {int(b)}"
-                                     for s, a, b in zip(skew, races[:, 3], races[:, 4])), file=sys.stderr, flush=True)
+        fine = race("fine", [natural - ref_delay + offset * 1e-12 for offset in FINE_PS])
+        skew = np.array([row["ref"] + ref_delay - natural for row in fine])
+        won_flip = window.flip_point(skew, np.array([row["won"] for row in fine]))
+        try:
+            late_flip = window.flip_point(skew, np.array([row["late"] for row in fine]))
+        except ValueError as error:
+            late_flip = None
+            print(f"  late: {error}", file=sys.stderr, flush=True)
+        print("  race, skew from the tie: " + ", ".join(f"{x * 1e12:+.1f} ps won {int(row['won'])} late {int(row['late'])}"
+                                                     for x, row in zip(skew, fine)), file=sys.stderr, flush=True)
         shifts, kicks = [abs(shift)], [abs(worst)]
     except (spiceio.SimulationError, ValueError, OSError, KeyError) as error:
         print(f"window: {error}", file=sys.stderr)
@@ -368,8 +356,10 @@ def main(argv=None):
     print(f"w_narrow_max_pct = {max(narrow):.3f}")
     print(f"w_acq_min_pct = {min(wide):.3f}")
     print(f"won_tie_ps = {won_flip * 1e12:.2f}")
-    print(f"late_lag_ps = {-late_flip * 1e12:.2f}")
+    if late_flip is not None:
+        print(f"late_lag_ps = {-late_flip * 1e12:.2f}")
     print(f"ref_kick_ps = {max(kicks) * 1e12:.3f}")
+    print(f"nf_offset_ps = {replica * 1e12:.2f}")
     print(f"natural_shift_ps = {max(shifts) * 1e12:.3f}")
     print(f"window bench took {time.time() - started:.0f} s", file=sys.stderr)
     return 0

@@ -10,4 +10,4 @@ nf carries n0's load (bank, first stage input, window devices), and two 4 µm pf
 
 ## Fix
 
-The pull-up is 8 µm on the cut in series with 12 µm on fb delayed by two small inverters, so fb carries only a 1.3 µm inverter for it. The delayed fb stays low until fb's nfets are off, so there is no fight.
+The pull-up is 12 µm on the cut, next to nf, in series with 12 µm on fb delayed by two small inverters, so fb carries only a 1.3 µm inverter for it. The delayed fb stays low until fb's nfets are off, so there is no fight (see also the note on the replicas for won).

@@ -2,7 +2,7 @@
 
 ## Gain at vmid for the pump
 
-The gain of the rebuilt ring at tt, from `signoff sim signoff/ledam.toml ring --corner tt` (bands 0 to 15, vctrl 0.45, 0.75, 0.85, 0.95 and 1.25 V), is K_rel = (1/f) df/dvctrl = 1.75 to 2.00 /V over vmid ± 0.1 V, across the bands. At ff_cold it is 1.98 to 2.16 /V. ss_hot follows.
+The gain of the rebuilt ring at tt, from `signoff sim signoff/ledam.toml ring --corner tt` (bands 0 to 15, vctrl 0.45, 0.75, 0.85, 0.95 and 1.25 V), is K_rel = (1/f) df/dvctrl = 1.75 to 2.00 /V over vmid ± 0.1 V, across the bands. At ss_hot it is 1.49 to 1.75 /V and at ff_cold 1.98 to 2.16 /V.
 
 ## Changes to the frozen parts of ring_mux
 
