@@ -1,71 +1,53 @@
 # Ring sweeps
 
-## Gain at vmid for the pump
-
-The gain of the rebuilt ring at tt, from `signoff sim signoff/ledam.toml ring --corner tt` (bands 0 to 15, vctrl 0.45, 0.75, 0.85, 0.95 and 1.25 V), is K_rel = (1/f) df/dvctrl = 1.75 to 2.00 /V over vmid ± 0.1 V, across the bands. At ss_hot it is 1.49 to 1.75 /V and at ff_cold 1.98 to 2.16 /V.
-
-## Changes to the frozen parts of ring_mux
-
-The detector copies the capture flip-flop and the mux's `inj` and `fb` inputs from cells/ring_mux.sch. These parts have changed since they were first frozen. If you copied them before, update your copy to the sizes below.
-
-| Device | First frozen | Now | Why |
-|---|---|---|---|
-| M5, M6 (master NAND nfets) | 1.0 µm | 2.0 µm | clock-to-Q |
-| M8 (master NAND pfet on `sel`) | 0.84 µm | 3.0 µm | clear of `inj` when `sel` falls |
-| M13, M14 (slave gate) | 1.0/1.0 µm | 2.0/2.0 µm | clock-to-Q and clear |
-| M15, M16 (`inj` driver) | 2/4 µm | 3/6 µm | about 60 fF on `inj` |
-| M23 (new) | none | pfet_01v8 2/0.15 µm, gate `sel`, from vdd to the slave node `s` | clears `inj` within 109 ps at tt (see the note on the slow clear) |
-| M46, M47 (`fb` sense inverter) | 0.42/0.84 µm | 2.0/1.2 µm | trips near half supply on the slow fb edge (see the note on won) |
-| M48, M49 (`inj` sense inverter) | 0.42/0.84 µm | 2.0/1.2 µm | equal to the fb one |
-| R1 to R4 (source damping) | L 2 µm, 102 Ω | L 3.9 µm, 199 Ω | damping sweep |
-| M30 (stop header) | 16 µm | 28 µm | duty of fb |
-| M35 (vpc starving) | pfet_01v8_lvt 12/0.5 µm | 42/0.5 µm | duty of fb |
-| M41 (vctrl starving) | nfet_01v8_lvt 4.5/0.5 µm | nfet_01v8 9/0.5 µm | fine range at ss_hot |
-
-The NOR transistors on `fb` and `inj` (M31 to M34 and M37 to M40) have not changed: pfet_01v8_lvt 4/0.35 µm (main half) and 8/0.35 µm (tuning half), nfet_01v8_lvt 1.5/0.3 µm and 3/0.3 µm. Neither has the first ring stage's input, which the detector hangs on its copies of n0.
-
 ## Design
 
-The ring has three inverting stages: the mux stage in `ring_mux` drives n0, `ring_stage` xstage1 drives n1 and xstage2 drives fb. Every node carries a `band_bank`, and spice/ring.spice adds the p1 replica, the ck and p2 buffers, the vpc generator and the wire loads.
+The ring has three inverting stages: the injection mux in `ring_mux` drives n0, `ring_stage` xstage1 drives n1 and xstage2 drives fb. Every node carries a `band_bank`. spice/ring.spice adds the window replica and its pass gates, the cut and acq-window gates, the window enables, the `ck` and `p2` buffers, the vpc generator and the wire loads.
 
-Each stage has two halves on the same input and output. The main half is an inverter whose sources reach the rails through a 199 Ω poly resistor (res_generic_po, W 1 µm, L 3.9 µm), so the ring swings rail to rail at every vctrl. The tuning half is an inverter twice as wide, with the same resistors, whose sources are starved: on the n side by an nfet on `vctrl` beside a mirror of `vbn` (10 µA), on the p side by a pfet on `vpc` beside a mirror of `vbp` (10 µA). `vpc` is the gate of a diode-connected pfet that carries the current of a small nfet on `vctrl` (XMG1 and XMG2 in ring.spice), and the p-side starving devices are as much wider than the diode as the n-side ones are wider than that nfet, so both sides starve alike. The frequency rises with vctrl, and the main half keeps the ring running when the tuning half is off.
+n0 falls when fb rises, or when the reference rises while the window is open. Each half of the mux (the main half straight to the rails, the tuning half starved by vctrl and vpc) has three pull-down branches on n0, each through its own 199 Ω source resistor:
 
-| ring_stage | Device | Size (W/L, µm) |
+| Branch | Devices from n0 down (W/L, µm) | Gate |
 |---|---|---|
-| main half | M2 nfet_01v8_lvt, M1 pfet_01v8_lvt | 2/0.3, 4/0.35 |
-| tuning half | M6 nfet_01v8_lvt, M5 pfet_01v8_lvt | 4/0.3, 8/0.35 |
-| source damping | R1 to R4 res_generic_po | 1/3.9 (199 Ω) |
-| vctrl starving | M7 nfet_01v8 | 12/0.5 |
-| vpc starving | M3 pfet_01v8_lvt | 24/0.5 |
-| fixed share | M8 nfet_01v8 on vbn, M4 pfet_01v8 on vbp | 2/1, 4/1 (10 µA each) |
+| feedback | nfet_01v8_lvt 1.5/0.3 (main), 3/0.3 (tuning) | fb |
+| reference | window nfet_01v8_lvt 1/0.15 and 2/0.15, acq window 1.6/0.15 and 3.2/0.15 beside it, then the reference nfet 1/0.15 and 2/0.15 | p1, pa, ref |
+| dummy | as the reference branch, with the acq and reference devices held off | p1n |
 
-The band bank has binary weights of a 1.8 µm cap_mim_m3_1 unit (7.6 fF), 1, 2, 4 and 8 units, each grounded through an nfet_01v8 of 0.42 µm per unit at 0.15 µm length, so that every bit has the same time constant, under 8 ps. A high bit switches its capacitors in. Terminal c0 faces the node and c1 the switch, so the layout should put the top plate on the node.
+The reference branch has its own resistors and, in the tuning half, its own vctrl and vbn starving devices, so a high reference hangs nothing on the feedback branch's source nodes. The window device sits next to n0, so a reference edge outside the window reaches n0 only through an off device. A 0.42 µm nfet on `p2` grounds the node below each window device while n1 is high, so the node starts every window from ground, whatever the reference did.
 
-The mux stage is a NOR of `fb` and `inj` with the same two halves and the same resistors. Its two pfets per half are stacked, `inj` above `fb`, at the stage's width, since n0 carries the lightest load. A 28 µm header on `enb` cuts both pull-ups and a 1 µm nfet holds n0 low while `ring_en` is low, so the ring rests with n0 low, n1 high, fb low and ck high, and starts with n0 rising.
+The pull-up is fb's pfet (lvt 4/0.35 main, 8/0.35 tuning) below a pfet on `cut`, with the 28 µm stop header, the damping resistors and the vpc starving of the first cut. `cut` is n1 inverted (nfet 3/0.15, lvt pfet 6/0.35), so the pull-up is cut in every cycle as n1 falls, a sixth of a period before n0's natural fall, and restored as n1 rises. n0 floats high from the cut until fb or the reference pulls it down. Because the cut happens in every cycle, the window cycle's natural edge is the same as the others'.
 
-The capture flip-flop is a static master-slave flip-flop with `ref` as clock and `sel` as data. The master's NAND and the slave's keeper NAND take `sel`, and M23 pulls the slave high, so `inj` falls as soon as `sel` falls, whatever `ref` does. `won` comes from a NAND mutex on `fb` and `inj`, each through two inverters (the inj side through two more, for the slope of fb), sampled about 0.2 ns after `inj` and held until the next `inj` edge. `late` samples `fbb` a fixed delay after `inj`, about 3% of T.
+The window replica is ring_stage scaled by 0.55, with the ring's starving and damping, its own bank and a 2 µm nfet on n1 that drops it quickly as n1 rises. Its output p1i switches in every cycle, so n1 sees the same load in every cycle. Two equal pass gates (nfet 4/0.15, pfet 8/0.15) steer it to p1, the window device's gate, in the window cycle (en high) and to p1n, the dummy window's gate, in the others. p1 and p1n carry equal loads and are held low while their gate is off. n0 therefore sees one window device switch on in every cycle, and the reference can reach n0 only in the window cycle. `en` has to settle only while n1 is high and p1i low. The acq window `pa` is NOR(ctb, enab), with ctb an early copy of n1 (two inverters with lvt pfets) and enab = NAND(en, acq), so it opens about a sixth of a period early in the window cycle while acq is high.
 
-| ring.spice | Contents |
-|---|---|
-| vpc generator | XMG1 nfet_01v8 0.42/0.5 on vctrl, XMG2 pfet_01v8_lvt 0.84/0.5 diode |
-| p1 replica | ring_stage scaled by 1.37 in kit devices, its own band bank, and a dummy: one copy of the mux's fb transistors and of the ck buffer input, each wired as an inverter, and a 3.5 µm MIM capacitor for the detector's share |
-| ck buffer | one inverter from fb, 2/6 µm at 0.15 µm length |
-| p2 buffer | two inverters from n1, 0.5/1 and 1.5/3 µm |
-| wire loads | 6 fF on n0, 8 on n1, 10 on fb, 5 on p1, 6 on ck, 4 on p2, 10 each on vpc and vctrl, at 0.12 fF/µm |
+`won` and `late` come from two replicas of the mux. nr is the mux with fb held low, its window on p1 and its pull-up on `cut` next to nr, precharged through a pfet on `cut` delayed by two inverters. nf is the mux with the reference held low, its window device on p1i and its pull-up on `cut` next to nf below a pfet on fb delayed by two small inverters, so fb carries only a 1.3 µm inverter for it. Each replica carries a band bank, a copy of the first stage's input and the same wire as n0. A NAND mutex on the sensed replicas (2/1.2 µm sense inverters) keeps b high when nr fell first. The won flip-flop samples b as p1 falls, at the end of the window cycle. The late flip-flop samples nf through two inverters, clocked by nr's fall through two inverters and a 2.5 µm MIM capacitor. Both hold until the next window.
 
-Gates stay at 0.3 µm (0.35 µm for the lvt pfets) in the stages. The flip-flops, samplers, buffers and bank switches use 0.15 µm, where the length would only add delay or switch resistance.
+ck is n1 through two inverters (0.7/2 and 3/8 µm), a sixth of a period ahead of fb's fall, so that the counter's `en`, which follows a rising ck by 195 to 308 ps, settles while n1 is high. The counter, output gate and controller do not depend on ck's phase against fb. `p2` is n1 through two inverters (0.5/1 and 1.5/3 µm), apart from `cut`. The `sel` input is no longer used inside the ring, because the cut made from n1 meets the rows and an en-gated cut moved the window cycle's natural edge (see the note on the pull-up cut).
 
 ## Ring bench
 
-benches/ring/ring.sp runs the free ring, reference and `sel` low, at every band code and at vctrl 0.45, 0.65, 0.85, 1.05 and 1.25 V, and writes fb, p1, ck and the supply current of each run. Each run lasts 30 ns in band 0, stretched with the band to 69 ns in band 15, at a step of 12 ps stretched alike, which gives at least 12 periods at ss_hot and 40 to 50 steps a period at ff_cold. The loads stand in for the next stages as listed in the deck, and the bias is the two diode devices of the `bias` block fed 10 µA each.
+benches/ring/ring.sp runs the free ring with the reference, `en`, `acq` and `sel` low, at every band code and at vctrl 0.45, 0.75, 0.85, 0.95 and 1.25 V, and ledam/ring_post.py takes the figures, as for the first cut. K_rel at vmid is the slope between 0.75 and 0.95 V over the frequency at 0.85 V.
 
-ledam/ring_post.py finds each run's rising edges of fb at half supply, drops the first five, checks that fb swings from below 15% to above 85% of the supply and that the period holds within 2%, and takes the median period, the lead of p1 over each fb edge (`ledam.measure.lead_pct`) and the mean supply power. It stops with an error for a missing or garbled file, a band that did not oscillate or a curve that is not monotonic. The range figures come from `ledam.tuning.range_figures` with vmid at 0.85 V.
+    signoff sim signoff/ledam.toml ring --corner tt   (and ss_hot, ff_cold)
 
-Commands, with build/dev/ring.toml listing the three cells and the bench with `post = ".venv/bin/python -m ledam.ring_post"`:
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| `f_min_mhz` | 270.2 | 179.5 | 394.5 | at most 600 |
+| `f_max_mhz` | 1142 | 814.2 | 1538 | at least 800 |
+| `overlap_pct` | 92.44 | 90.87 | 94.21 | at least 10 |
+| `band_step_pct` | 6.792 | 7.565 | 5.712 | at most 12 |
+| `fine_down_pct` (least drop from vmid to 0.45 V) | 28.8 | 32.3 | 26.03 | at least 17 |
+| `fine_up_pct` (least rise from vmid to 1.25 V) | 40.46 | 30.25 | 50.64 | at least 17 |
+| `krel_vmid_min_per_v` | 1.754 | 1.489 | 1.977 | |
+| `krel_vmid_max_per_v` | 2.001 | 1.751 | 2.163 | |
+| `ck_duty_min_pct` | 47.9 | 47.11 | 49.8 | |
+| `ck_duty_max_pct` | 53.78 | 52.98 | 54.64 | |
+| `power_mw` (band nearest 800 MHz at vmid) | 2.287 | 1.673 | 2.966 | |
+| run time | 7.3 min | 9.3 min | 10.0 min | |
 
-    signoff sim build/dev/ring.toml ring --corner tt
-    signoff sim build/dev/ring.toml ring --corner ss_hot
-    signoff sim build/dev/ring.toml ring --corner ff_cold
+The ring meets range_low, range_high and band_overlap at the three corners. The fastest band reaches only 814.2 MHz at ss_hot, 1.8% above the limit, against 880 MHz for the first cut: the window replica, the cut inverter, the early copy of n1 and the two mux replicas load n1, n0 and fb, and the extraction still to come costs more (review finding R6). At vmid, band 0 runs at 632 MHz at ss_hot, 810 MHz at tt and 1027 MHz at ff_cold (window bench), so at ss_hot the 800 MHz target lies above vmid and outside the ±0.1 V that the loop is meant to hold. The fine range about vmid is at least -26% and +30% of f, above the ±17% asked, and the band step is 5.7% to 7.6%. ck now follows n1, and its duty spans 47.1% to 54.6% over the corners, bands and vctrl. The tt and ff_cold columns were run with the acq window devices at 1/2 µm and ss_hot at 1.6/3.2 µm, the final size; the larger devices add about 3 µm of drain to n0.
+
+The first run of the rebuilt ring, at tt on the first mux of this rework (dummy replica at 0.3, seven vctrl points), gave f_min 256.1 MHz, f_max 1051 MHz, overlap 93.14%, band step 6.371%, fine range -29.06% and +41.73%, K_rel 1.796 to 2.01 /V, ck duty 51.05% to 53.35% and 2.265 mW, in 9 minutes. A second start of the three corners was stopped after 4 minutes, because the deck's `en` node was the ring_en source's node, so the window was open in every cycle; the deck now names that node `re`. The first ss_hot run of the final ring stopped in the post after 6.5 minutes, with 12 rising edges of fb in band 0 at 0.45 V where 13 are needed, so the runs now last 36 ns in band 0 (stretched to 83 ns in band 15) rather than 30 ns; the tt and ff_cold columns come from 30 ns runs.
+
+The figures of the first cut, with the capture flip-flop, were:
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -81,27 +63,10 @@ Commands, with build/dev/ring.toml listing the three cells and the bench with `p
 | `ck_duty_min_pct`, `ck_duty_max_pct` | 49.94, 52.93 | 51.90, 54.11 | 48.79, 52.29 | |
 | `power_mw` (band nearest 800 MHz at vmid) | 1.900 | 1.446 | 2.431 | about 1.5 to 2 at tt |
 
-Each corner ran in 5 to 6.5 minutes on one thread. The tuning curves at tt are in doc/tuning-tt.png, made from the tt run folder with
-
-    SIGNOFF_CORNER=tt .venv/bin/python -m ledam.ring_post --dir build/signoff/dev_ring.sim.ring/spec/ring/tt --vdd 1.8 --plot doc/tuning-tt.png
-
-The curves are flat from 0.45 to 0.65 V, where the vctrl devices are nearly off and the fixed share and the main half set the frequency, and steep above. The gain at vmid is therefore higher than the average over the fine range, and the pump must be sized for it. ck's duty cycle varies by 2% to 3% over the bands and vctrl at each corner and by about 2% between ss_hot and ff_cold, which is more than the ring's ±0.75% share of the duty budget.
 
 ## Mux check
 
-benches/ring/mux_check.py measures the parts of `ring_mux` that the ring bench does not reach. It runs as a command bench (`command = ".venv/bin/python benches/ring/mux_check.py"`, `cell = ["ring_stage", "band_bank", "ring_mux"]`) or on its own at tt with build/xschem's netlists.
-
-| Figure | What is run |
-|---|---|
-| `flop_clk2q_ps` | stand-alone mux, `ref` from 50 Ω with 150 ps edges, `sel` from 1 kohm 300 ps ahead: `ref` to `inj` at half supply |
-| `flop_setup_ps` | `sel` stepped later in 10 ps steps: the last lead at which clock-to-Q stays within 10% of the above |
-| `flop_clear_ps` | `sel` falls while `inj` is high: `sel` to `inj` |
-| `flop_window_pct` | setup plus clock-to-Q as a share of T in band 8 at vmid |
-| `won_flip_band0_ps`, `won_flip_band15_ps` | fb from two ring stages with their banks, the reference edge stepped by 5 ps: the lead of `inj` over fb (half-supply crossings) at which `won` falls; negative means `inj` must lead |
-| `late_delay_band0_ps`, `late_delay_band15_ps` | the same sweep: how much later than `inj` fb may cross before `late` goes high |
-| `rest_n0_v`, `rest_n1_v`, `rest_fb_v`, `rest_ck_v`, `start_n0_first`, `start_delay_ps` | whole ring in band 8, `ring_en` low for 5 ns, then high |
-
-    signoff sim build/dev/ring.toml mux --corner tt   (and ss_hot, ff_cold)
+benches/ring/mux_check.py now runs only the stop and start of the whole ring in band 8 (`rest_n0_v`, `rest_n1_v`, `rest_fb_v`, `rest_ck_v`, `start_n0_first`, `start_delay_ps`); the capture flip-flop and its race are gone, and the window bench measures the race. It has not been run on the rebuilt mux. Its figures on the first cut were:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -118,7 +83,6 @@ benches/ring/mux_check.py measures the parts of `ring_mux` that the ring bench d
 | `start_n0_first` | 1 | 1 | 1 |
 | `start_delay_ps` | 575.5 | 800.2 | 418.4 |
 
-The three runs took about 4 minutes each. The stopped ring rests as the timing contract asks and starts with n0 rising. `inj` falls within 91 to 132 ps of `sel`, inside the sixth of a period (208 ps at 800 MHz) between n1 rising and fb falling. `won` falls when `inj` leads fb by 5 to 16 ps, except in band 15 at ss_hot (185 to 390 MHz), where it still reads a reference win with `inj` 10 ps behind fb, because fb's edge is slowest there. `late` goes high when fb crosses 32 to 69 ps after `inj`, which is 2.6% to 5.5% of T at 800 MHz and 1.9% to 4.1% at 600 MHz. The flip-flop's setup plus clock-to-Q is the problem described in the note on the capture window.
 
 ## Damping sweep
 
@@ -151,14 +115,33 @@ These runs used scratch decks and scripts in build/run/ring (not kept in the rep
 | 13 | `signoff sim build/dev/ring.toml ring`, three corners, replica at 1.42 and the first p1 and p2 stand-ins | lead 3.84% to 4.43% (tt), 3.23% to 3.95% (ss_hot), 4.15% to 4.95% (ff_cold); the replica went to 1.37 and the p1 and p2 stand-ins to selcnt's inputs before the recorded runs |
 | 14 | `signoff sim build/dev/ring.toml mux --corner ss_hot`, first two tries | the free ring in band 8 gave fewer than 12 edges in 30 ns, then aborted at 40 ns (see the note on the stop test); lengthened to 40 ns at a 2 ps step |
 
+
+## Ring section for the block guide
+
+The ring has three inverting stages. The injection mux drives `n0`, the first `ring_stage` drives `n1`, and the second drives `fb`, which closes the loop at the mux. `n0` falls when `fb` rises, or earlier when `ref` rises while the window is open, and no flip-flop stands between the reference and the race.
+
+With stage delay d and period T = 6d, the edges of one period, counted from a rising `n0`, are: `n1` falls at d, `fb` rises at 2d (the raced edge), `n0` falls at 3d, `n1` rises at 4d, `fb` falls at 5d. `ck` is `n1` through two inverters, so it rises a little after `n1`, a sixth of a period ahead of `fb`'s fall. `p2` is `n1` through two inverters too.
+
+The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before `fb` or `ref` pulls it down. The window replica, a scaled stage on `n1` with the ring's bias and band load, switches in every cycle. In the window cycle (`en` high) it reaches `p1`, the gate of the window device that sits between `n0` and the reference device; in the other cycles it reaches an equal dummy window, so `n0` sees the same load in every cycle. With `acq` high a second window device opens about a sixth of a period earlier in the window cycle. The earliest edge the reference can give leads the natural one by W, 2% to 6% of T with `acq` low and at least 8% with `acq` high.
+
+| Signal | Rule |
+|---|---|
+| `ring_en` | low stops the ring with `n0` low, `n1` high, `fb` low and `ck` high. Its rising edge starts the ring, `n0` rising first |
+| `en` | high for the window cycle; must change while `n1` is high, which the counter does when it follows `ck` |
+| `acq` | static; high widens the window of the cycles that `en` selects |
+| `sel` | not used inside the ring |
+| `p1` | window device gate, high in the window cycle only, from a little after `fb` rises until `n1` rises |
+| `won` | high when the reference branch would have pulled `n0` down before `fb` did, in the last window; held until the next window |
+| `late` | high when `fb`'s own edge came more than a fixed delay after the reference's, in the last window; held until the next window |
+| `vbn`, `vbp` | gate voltages of the bias mirrors that set the ring's fixed share of current |
+
 ## What the other blocks must know
 
 | Block | Fact |
 |---|---|
-| `pd` | copy the flip-flop and the mux inputs with the changes at the top of this page |
-| `pd`, `selcnt`, architecture | the capture flip-flop needs `sel` 223 to 314 ps before the natural edge (ff_cold to ss_hot) to inject at all, against a lead of 2% to 5% of T (see the note on the capture window) |
-| `selcnt` | p1 leads fb by 2.75% to 4.45% of T over corners, bands and vctrl; your select gate delay comes on top. p2's buffer is sized for your 12 fF |
-| `cp`, model | gain at vmid 1.1 to 1.7 per volt over the corners, and about 0.2 per volt between 0.45 and 0.65 V |
-| `outgate`, `duty` | ck is rail to rail, high at rest, with a duty of 49% to 54% at ck itself |
-| `bias` | the ring draws no current from `vbn` or `vbp`. `vbn` carries nfet gates of 2/1 µm (two stages), 2.74/1 (replica) and 1.5/1 (mux), `vbp` pfet gates of 4/1 (two stages and the mux) and 5.48/1 (replica), about 70 fF on `vbn` and 150 fF on `vbp` |
-| controller, model | the ring starts 418 to 800 ps after `ring_en` rises (n0 first); `won` reads high only when `inj` leads fb by 5 to 16 ps in the bands in use, and `late` fires at 32 to 69 ps |
+| `pd` | copy the mux's branches as in the table under Design: the feedback branch, the reference branch with its own resistors and starving, and the pull-up of fb's pfet below the cut pfet; the sizes are in cells/ring_mux.sch |
+| `selcnt` | `en` must change while `n1` is high; with ck now `n1` buffered this holds with your 195 to 308 ps from ck to `en`. `p1` and `sel` are not needed by the ring |
+| `cp`, model | K_rel over vmid ± 0.1 V, per corner, is in the ring bench table |
+| `outgate`, `duty` | ck is rail to rail, high at rest; it now follows `n1` rather than inverting `fb`, so its phase against `fb` moved by a sixth of a period and its duty is set by n1's |
+| `bias` | the ring draws no current from `vbn` or `vbp`; `vbn` now also carries the starving devices of the reference branches and the replicas (1.5/1 µm each) |
+| controller, model | `won` and `late` follow the window bench's figures |

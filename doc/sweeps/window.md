@@ -27,6 +27,29 @@ The figures follow the definitions of the plan.
 
 The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, a window does not open where the counter should open it, or a sampler does not flip exactly once.
 
+## Results
+
+Final cells, `signoff sim signoff/ledam.toml window --corner CORNER`. Every corner stops in the race, so signoff records none of the rows; the figures below are those the bench printed to its log before it stopped.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| band 0 and band 15 at vmid (MHz) | 810, 393 | 627, 280 | 1019, 546 | |
+| target bands (N = 6, N = 8) | 5, 0 | 1, 0 | 12, 5 | |
+| W, band 0 at N = 6 (%) | 5.05 | 4.26 | 5.97 | 2 to 6 |
+| W, band 15 at N = 8 (%) | 3.16 | 2.51 | 4.24 | 2 to 6 |
+| W, 600 MHz band at N = 6 (%) | 3.93 | 3.89 | 4.43 | 2 to 6 |
+| W, 800 MHz band at N = 8 (%) | 5.06 | 4.26 | 5.12 | 2 to 6 |
+| W with acq, least (%) | 8.85 | 7.89 | 9.93 | at least 8 |
+| natural shift (ps) | -1.307 | -0.951 | -1.484 | within 1 |
+| reference kick (ps) | -0.474 | -0.795 | -0.127 | within 1 |
+| reference buffer delay (ps) | 267.8 | not reached | 214.5 | |
+| reference to nr, fb to n0 (ps) | 265.8, 197.3 | not reached | 285.9, 200.7 | |
+| nf after n0 (ps) | -12.76 | not reached | -4.51 | |
+| won flip against the tie | no flip: low at every skew from -32 to +20 ps | nr never fell in the coarse race | no flip: low at every skew from -32 to +20 ps | within 3 ps |
+| run time (s) | 323 | 278 | 322 | 300 |
+
+W lies within 2% to 6% of T at every band, ratio and corner, and W with acq is at least 8% except in band 0 at ss_hot (7.89%), the band that reaches 627 MHz at vmid there. The natural shift is -1.3 ps at tt and -1.5 ps at ff_cold, just outside 1 ps, and -0.95 ps at ss_hot; the kick stays below 1 ps at every corner. `won` fails at every corner for the reason in the note on the weak reference branch, and so the bench exits with status 1. The tt and ff_cold runs took 323 and 322 s, over the 5 minutes allowed; an 8 ps step and seven fine skews would bring them under.
+
 ## Runs
 
 All runs are `signoff sim signoff/ledam.toml window --corner CORNER` in this worktree, with selcnt copied from the select counter's own worktree once it had its `en` output.
@@ -43,6 +66,8 @@ All runs are `signoff sim signoff/ledam.toml window --corner CORNER` in this wor
 | 8 | three-inverter cut chain, nf window on p1i | stopped at the fine race; band 0 fell to 624 MHz at vmid (the slow restore of the cut chain), W 2.87% to 3.84%, with acq 7.04% to 12.18%, natural shift -1.967 ps, kick +0.142 ps, nf after n0 +0.73 ps, 326 s |
 | 9 | single cut inverter, acq devices 1/2 µm, tt | stopped at the fine race, whose skews crept from +29 to +308 ps as each win advanced the ring under the next pulse; W 3.19% to 5.18%, with acq 8.51% to 12.71%, natural shift -1.251 ps, kick -0.374 ps, nf after n0 -12.32 ps, 279 s |
 | 10 | as 9, ss_hot | stopped at the fine race the same way; band 0 at vmid 632 MHz, W 2.54% to 4.37%, with acq 7.53% to 12.76%, natural shift +0.777 ps, kick -0.657 ps, reference buffer 342 ps, nf after n0 -16.65 ps, 355 s |
+| 11 | as 9, ff_cold, races on fresh starts | stopped at the fine race: won low at every skew (see the note on the weak reference branch); W 4.28% to 6.08%, with acq 9.52% to 12.81%, natural shift -1.254 ps, kick -0.056 ps, nf after n0 -4.25 ps, 308 s |
+| 12 to 14 | final cells (acq devices 1.6/3.2 µm), tt, ss_hot, ff_cold | the Results table above |
 
 ## Exploration runs
 
