@@ -4,8 +4,8 @@
 *   bias     diode-connected nfet_01v8 W=2 L=1 and pfet_01v8 W=4 L=1, each fed 10 uA
 *   ck       selcnt's counter, outgate's flip-flops and latch and a controller flop: four kit
 *            inverters, nfet W=2 L=0.15 and pfet W=4 L=0.15, about 40 fF in all
-*   p1, p2   selcnt's select gate inputs: on p1 nfet_01v8_lvt W=3 and pfet_01v8 W=0.6, on p2
-*            nfet_01v8_lvt W=2 and pfet_01v8 W=8, all L=0.15
+*   p2       selcnt's select gate input: nfet_01v8_lvt W=2 and pfet_01v8 W=8, L=0.15 (selcnt leaves
+*            p1 unconnected)
 *   fb       the detector's replica of the mux fb input: a copy of the four mux transistors on fb
 *            wired as an inverter, and of the fb sense inverter
 *   won, late  controller synchronisers: one kit inverter each, nfet W=0.42, pfet W=0.84, L=0.15
@@ -22,7 +22,7 @@ ibp vbp vss 10u
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-* controls through 1 kohm, reference through 50 ohm, all held low but ring_en
+* controls through 1 kohm, reference through 50 ohm, all held low but ring_en, so no window opens
 vvc vc 0 0.85
 rvc vc vctrl 1k
 vb3 b3 0 0
@@ -33,14 +33,18 @@ vb1 b1 0 0
 rb1 b1 band1 1k
 vb0 b0 0 0
 rb0 b0 band0 1k
-ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
-ren en ring_en 1k
+vre re 0 pwl(0 0 0.2n 0 0.25n {vdd})
+rre re ring_en 1k
 vsl sl 0 0
 rsl sl sel 1k
+vwe we 0 0
+rwe we en 1k
+vaq aq 0 0
+raq aq acq 1k
 vrf rf 0 0
 rrf rf ref 50
 
-xring ref sel vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss ring
+xring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss ring
 
 * ck stand-in load
 xlk1n k1 ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -48,11 +52,7 @@ xlk1n k1 ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4
 xlk1p k1 ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=4 m=4
 
-* p1 and p2 stand-in loads
-xlp1n q1 p1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
-xlp1p q1 p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-+ nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 mult=1 m=1
+* p2 stand-in load
 xlp2n q2 p2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xlp2p q2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -93,11 +93,10 @@ let vdd_now = v(vdd)
 set vddtext = $&vdd_now
 setplot const
 let vdd_v = $vddtext
-let tbase = 30e-9
+let tbase = 36e-9
 let tmax0 = 12e-12
 echo file code vctrl > tune_index.txt
-let points = vector(5)
-let points = 0.45 + 0.2*points
+compose points values 0.45 0.75 0.85 0.95 1.25
 
 * Run each band at each vctrl point, ring free with ref and sel low
 * Slow bands get a longer run and a coarser step, so that every run holds at least 12 periods
@@ -128,7 +127,7 @@ while code < 16
     set codetext = $&code
     set pointtext = $&k
     set fname = tune_{$codetext}_{$pointtext}.txt
-    wrdata $fname v(fb) v(p1) v(ck) i(vdd)
+    wrdata $fname v(fb) v(ck) i(vdd)
     echo $fname $&code $&vnow >> tune_index.txt
     set lastplot = $curplot
     setplot const
