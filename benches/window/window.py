@@ -25,6 +25,10 @@ FINE_PS = (20, 8, 4, 2, 0, -2, -4, -8, -16, -24, -32)
 PROBES = ("v(fb)", "v(xring.n0)", "v(p1)", "v(ref)", "v(won)", "v(late)", "v(en)", "v(xring.nr)", "v(xring.nf)")
 
 
+class RaceError(ValueError):
+    """A race whose won flip cannot be found."""
+
+
 class Corner:
     """Supply, temperature and model lines of the run."""
 
@@ -286,6 +290,9 @@ def main(argv=None):
             wide.append(lead[1])
             print(f"  band {band:2d} N = {ratio}: T {edges.period * 1e12:.1f} ps, fb to n0 {delay * 1e12:.1f} ps, "
                   f"W {lead[0]:.2f}%, with acq {lead[1]:.2f}%", file=sys.stderr, flush=True)
+        print(f"w_narrow_min_pct = {min(narrow):.3f}")
+        print(f"w_narrow_max_pct = {max(narrow):.3f}")
+        print(f"w_acq_min_pct = {min(wide):.3f}", flush=True)
 
         # Run the N = 8 target band with the reference low, and with its edges in closed windows
         band, ratio = bands[8], 8
@@ -314,6 +321,9 @@ def main(argv=None):
         print(f"  band {band} N = {ratio}: reference kick {worst * 1e12:+.3f} ps", file=sys.stderr, flush=True)
         replica = float(np.mean([quiet.nf_fall[np.searchsorted(quiet.nf_fall, quiet.fb_rise[w])] - quiet.n0_after[w]
                                  for w in windows]))
+        print(f"ref_kick_ps = {abs(worst) * 1e12:.3f}")
+        print(f"nf_offset_ps = {replica * 1e12:.2f}")
+        print(f"natural_shift_ps = {abs(shift) * 1e12:.3f}", flush=True)
 
         # Race the reference against fb in the first window at N = 6, one fresh start a skew, so that no
         # earlier win moves the ring under the next pulse
@@ -332,14 +342,17 @@ def main(argv=None):
         coarse = race("coarse", [natural + offset * 1e-12 for offset in COARSE_PS])
         delays = [row["nr"] - row["ref"] for row in coarse if row["ref"] > row["p1"] + 20e-12 and np.isfinite(row["nr"])]
         if not delays:
-            raise spiceio.SimulationError("coarse race: no reference edge after the window opened with a fall of nr")
+            raise RaceError("coarse race: no reference edge after the window opened with a fall of nr")
         ref_delay = float(np.median(delays))
         print(f"  reference buffer {buffer_delay * 1e12:.1f} ps, ref to nr {ref_delay * 1e12:.1f} ps, fb to n0 "
               f"{delay * 1e12:.1f} ps, nf after n0 {replica * 1e12:+.2f} ps", file=sys.stderr, flush=True)
 
         fine = race("fine", [natural - ref_delay + offset * 1e-12 for offset in FINE_PS])
         skew = np.array([row["ref"] + ref_delay - natural for row in fine])
-        won_flip = window.flip_point(skew, np.array([row["won"] for row in fine]))
+        try:
+            won_flip = window.flip_point(skew, np.array([row["won"] for row in fine]))
+        except ValueError as error:
+            raise RaceError(f"won: {error}") from error
         try:
             late_flip = window.flip_point(skew, np.array([row["late"] for row in fine]))
         except ValueError as error:
@@ -347,20 +360,16 @@ def main(argv=None):
             print(f"  late: {error}", file=sys.stderr, flush=True)
         print("  race, skew from the tie: " + ", ".join(f"{x * 1e12:+.1f} ps won {int(row['won'])} late {int(row['late'])}"
                                                      for x, row in zip(skew, fine)), file=sys.stderr, flush=True)
-        shifts, kicks = [abs(shift)], [abs(worst)]
+        print(f"won_tie_ps = {won_flip * 1e12:.2f}")
+        if late_flip is not None:
+            print(f"late_lag_ps = {-late_flip * 1e12:.2f}")
+    except RaceError as error:
+        # Leave won_tie_ps unprinted, so that its row fails as unmeasured
+        print(f"window: won tie not measured: {error}", file=sys.stderr)
     except (spiceio.SimulationError, ValueError, OSError, KeyError) as error:
         print(f"window: {error}", file=sys.stderr)
         return 1
 
-    print(f"w_narrow_min_pct = {min(narrow):.3f}")
-    print(f"w_narrow_max_pct = {max(narrow):.3f}")
-    print(f"w_acq_min_pct = {min(wide):.3f}")
-    print(f"won_tie_ps = {won_flip * 1e12:.2f}")
-    if late_flip is not None:
-        print(f"late_lag_ps = {-late_flip * 1e12:.2f}")
-    print(f"ref_kick_ps = {max(kicks) * 1e12:.3f}")
-    print(f"nf_offset_ps = {replica * 1e12:.2f}")
-    print(f"natural_shift_ps = {max(shifts) * 1e12:.3f}")
     print(f"window bench took {time.time() - started:.0f} s", file=sys.stderr)
     return 0
 
