@@ -1,6 +1,6 @@
-* pd forced windows, enable, missing edge and power
+* pd forced windows, enable, lost and late reference, power
 
-.param code=6 skew=200p pu=0 pn=0 en=1 refdelay=0
+.param code=7 skew=200p pu=0 pn=0 en=1 refdelay=0 reflo=0 refpw=4.85n
 .param per=1.25n fbedge=400p wdelay=300p
 .param tedge={0.5n+2*per+fbedge/2} topen={0.5n+1.5*per+fbedge/2+wdelay}
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
@@ -19,8 +19,9 @@ rfb fb_src fb 100
 vwin win_src 0 pulse(0 {vdd} {topen-25p} 50p 50p {per-50p} 10n)
 rwin win_src win 1k
 
-* reference at 100 MHz; refdelay moves its edges out of the window
-vref ref_src 0 pulse(0 {vdd} {tedge-75p-skew+refdelay} 150p 150p 4.85n 10n)
+* reference at 100 MHz; refdelay moves its edges, reflo=1 holds it low and refpw
+* long holds it high
+vref ref_src 0 pulse(0 {vdd*(1-reflo)} {tedge-75p-skew+refdelay} 150p 150p {refpw} 10n)
 rref ref_src ref 50
 
 * static controls through 1 kohm
@@ -55,14 +56,10 @@ let qu = -1
 let qd = -1
 let twin = -1
 let twf = -1
-let tref = -1
 let tfb = -1
 let tdf = -1
+let tuf = -1
 let ip = -1
-let sok = 0
-let sbad = 0
-let ib = 0
-let s = 0
 let ta = -1
 let tb = -1
 let sk = 0
@@ -72,16 +69,25 @@ let qf1 = 1
 let qf3 = 1
 let t1 = 0
 let t2 = 0
+let t0 = 0
+let wu = 0
+let wd = 0
+let ww = 0
+let net = 0
+let late = 0
+let cw = 0
+let cr = 0
+let cf1 = 0
+let cf3 = 0
+let pw = 0
 
-* run each mode over one window and integrate the outputs
-let modes = vector(5)
+* run each case over one window and integrate the outputs; the stuck
+* reference runs two windows and judges the second
 let im = 0
-while im < 5
+while im < 8
+  let t0 = 2.5e-9
   if im = 0
     alterparam pu = 1
-    alterparam pn = 0
-    alterparam en = 1
-    alterparam refdelay = 0
   end
   if im = 1
     alterparam pu = 0
@@ -95,29 +101,50 @@ while im < 5
   if im = 3
     alterparam pu = 0
     alterparam en = 1
-    alterparam refdelay = 3n
+    alterparam reflo = 1
   end
   if im = 4
+    alterparam reflo = 0
+    alterparam refdelay = -2.7n
+    alterparam refpw = 100n
+    let t0 = 12.5e-9
+  end
+  if im = 5
+    alterparam refdelay = 0
+    alterparam refpw = 4.85n
+    alterparam skew = 350p
+  end
+  if im = 6
+    alterparam skew = 200p
     alterparam refdelay = -1.2n
   end
+  if im = 7
+    alterparam refdelay = 0
+    alterparam reflo = 0
+    alterparam skew = 200p
+    alterparam pu = 0
+  end
   reset
-  tran 2p 5.2n
+  let t1 = t0 + 2.7e-9
+  let t2 = t0 + 2.4e-9
+  tran 2p $&t1
   let vh = v(vdd)[0]/2
   let qu = -1
   let qd = -1
   let twin = -1
   let twf = -1
-  meas tran qu integ v(up) from=2.5n to=4.9n
-  meas tran qd integ v(dn) from=2.5n to=4.9n
-  meas tran twin when v(win)=$&vh rise=1
-  meas tran twf when v(win)=$&vh fall=1
+  meas tran qu integ v(up) from=$&t0 to=$&t2
+  meas tran qd integ v(dn) from=$&t0 to=$&t2
+  meas tran twin when v(win)=$&vh rise=1 td=$&t0
+  meas tran twf when v(win)=$&vh fall=1 td=$&t0
   if qu < 0 or qd < 0 or twin < 0 or twf < 0
-    echo "pd_func: measurement failed in mode $&im"
+    echo "pd_func: measurement failed in case $&im"
     quit 1
   end
   let wu = qu/(2*vh)*1e12
   let wd = qd/(2*vh)*1e12
   let ww = (twf - twin)*1e12
+  let net = wu - wd
   if im = 0
     let ta = -1
     let tb = -1
@@ -128,28 +155,6 @@ while im < 5
       quit 1
     end
     let sk = (ta - tb)*1e12
-    let qw = 1
-    let qr = 1
-    let qf1 = 1
-    let qf3 = 1
-    let t1 = twin - 150e-12
-    let t2 = twin + 400e-12
-    meas tran qw integ i(vwin) from=$&t1 to=$&t2
-    meas tran qf1 integ i(vfb) from=0.45n to=1.1n
-    meas tran qf3 integ i(vfb) from=2.95n to=3.6n
-    meas tran qr integ i(vref) from=2.75n to=3.4n
-    if qw > 0 or qr > 0 or qf1 > 0 or qf3 > 0
-      echo "pd_func: input charge not measured"
-      quit 1
-    end
-    let cw = -qw/(2*vh)*1e15
-    let cr = -qr/(2*vh)*1e15
-    let cf1 = -qf1/(2*vh)*1e15
-    let cf3 = -qf3/(2*vh)*1e15
-    echo "win_load_ff = $&cw"
-    echo "ref_load_ff = $&cr"
-    echo "fb_load_ff = $&cf1"
-    echo "fb_load_window_ff = $&cf3"
     echo "window_ps = $&ww"
     echo "forced_up_ps = $&wu"
     echo "forced_up_dn_ps = $&wd"
@@ -175,71 +180,59 @@ while im < 5
   end
   if im = 3
     let tdf = -1
-    let tfb = -1
-    meas tran tfb when v(fb)=$&vh rise=3
     meas tran tdf when v(dn)=$&vh fall=1
-    if tdf < 0 or tfb < 0
-      echo "pd_func: missing-edge measurement failed"
+    if tdf < 0
+      echo "pd_func: the lost-reference DN pulse did not end"
       quit 1
     end
     let late = (tdf - twf)*1e12
-    echo "missing_ref_dn_ps = $&wd"
-    echo "missing_ref_up_ps = $&wu"
-    echo "missing_ref_dn_end_after_win_ps = $&late"
+    echo "ref_low_dn_ps = $&wd"
+    echo "ref_low_up_ps = $&wu"
+    echo "ref_low_dn_end_after_win_ps = $&late"
   end
   if im = 4
-    echo "early_ref_up_ps = $&wu"
-    echo "early_ref_dn_ps = $&wd"
+    echo "ref_high_up_ps = $&wu"
+    echo "ref_high_dn_ps = $&wd"
+  end
+  if im = 5
+    echo "late_350_up_ps = $&wu"
+    echo "late_350_dn_ps = $&wd"
+    echo "late_350_net_ps = $&net"
+  end
+  if im = 6
+    echo "late_1400_up_ps = $&wu"
+    echo "late_1400_dn_ps = $&wd"
+    echo "late_1400_net_ps = $&net"
+  end
+  if im = 7
+    let qw = 1
+    let qr = 1
+    let qf1 = 1
+    let qf3 = 1
+    let t1 = twin - 150e-12
+    let t2 = twin + 400e-12
+    meas tran qw integ i(vwin) from=$&t1 to=$&t2
+    meas tran qf1 integ i(vfb) from=0.45n to=1.1n
+    meas tran qf3 integ i(vfb) from=2.95n to=3.6n
+    meas tran qr integ i(vref) from=2.75n to=3.4n
+    if qw > 0 or qr > 0 or qf1 > 0 or qf3 > 0
+      echo "pd_func: input charge not measured"
+      quit 1
+    end
+    let cw = -qw/(2*vh)*1e15
+    let cr = -qr/(2*vh)*1e15
+    let cf1 = -qf1/(2*vh)*1e15
+    let cf3 = -qf3/(2*vh)*1e15
+    echo "win_load_ff = $&cw"
+    echo "ref_load_ff = $&cr"
+    echo "fb_load_ff = $&cf1"
+    echo "fb_load_window_ff = $&cf3"
   end
   let im = im + 1
 end
 
-* least time from win opening to a reference edge that the replica flop takes
-alterparam refdelay = 0
-alterparam pu = 0
-alterparam pn = 0
-alterparam en = 1
-let sok = 150e-12
-let sbad = 700e-12
-let ib = 0
-while ib < 10
-  let s = (sok + sbad)/2
-  alterparam skew = $&s
-  reset
-  tran 2p 5.2n
-  let qu = -1
-  meas tran qu integ v(up) from=2.5n to=4.9n
-  if qu < 0
-    echo "pd_func: measurement failed in the setup search"
-    quit 1
-  end
-  if qu/(2*vh) > 100e-12
-    let sok = s
-  else
-    let sbad = s
-  end
-  let ib = ib + 1
-end
-alterparam skew = $&sok
-reset
-tran 2p 5.2n
-let tref = -1
-let twin = -1
-let qu = -1
-meas tran tref when v(ref)=$&vh rise=1
-meas tran twin when v(win)=$&vh rise=1
-meas tran qu integ v(up) from=2.5n to=4.9n
-if tref < 0 or twin < 0 or qu/(2*vh) < 100e-12
-  echo "pd_func: setup search ended on a missed edge"
-  quit 1
-end
-let tset = (tref - twin)*1e12
-let res = (sbad - sok)*1e12
-echo "win_to_ref_min_ps = $&tset"
-echo "win_to_ref_resolution_ps = $&res"
-
-* power over one reference period at 800 MHz
-alterparam skew = 200e-12
+* power over one reference period at 800 MHz, reference 200 ps ahead
+alterparam skew = 200p
 reset
 tran 5p 21n
 let ip = -1

@@ -1,6 +1,6 @@
-* pd gain, dead zone and balance against skew
+* pd gain, balance and trim against skew
 
-.param code=6 skew=250p
+.param code=7 skew=100p
 .param per=1.25n fbedge=400p wdelay=300p
 .param tedge={0.5n+2*per+fbedge/2} topen={0.5n+1.5*per+fbedge/2+wdelay}
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
@@ -51,39 +51,69 @@ cdnb dnb 0 8f
 .control
 set num_threads=1
 let vh = 0
+let tref = -1
+let tfb = -1
+let qu = -1
+let qd = -1
+let n = 0
+let s = 0
+let slo = 0
+let shi = 0
+let nlo = 0
+let nhi = 0
+let side = 0
+let k = 0
+let done = 0
+let c = 0
+let b = 0
 let sbal = 0
-let missed = 0
-let s0 = 0
+let sc = 0
+let nm = 0
+let np = 0
+let tm = 0
+let tp = 0
+let g = 0
 let io = 0
-let offs = vector(8)
-let gn = vector(8)
-let gs = vector(8)
 let tur = -1
 let tuf = -1
 let tdr = -1
 let tdf = -1
 let vu = -1
 let vd = -1
+let twf = -1
+let trst = -1
+let s0 = 0
+let step = 0
+let span = 0
+let dmax = 0
+let dmin = 0
+let d = 0
+let gmin = 0
+let gmax = 0
+let g100 = 0
+let g20 = 0
+let g5 = 0
+let g1 = 0
+let wu = 0
+let wd = 0
+let pu = 0
+let pdn = 0
+let marg = 0
+let bal = vector(16)
+let sbals = vector(16)
+let gains = vector(16)
+let offs = vector(8)
+let gn = vector(8)
+let gs = vector(8)
 
-* find the balance skew at each code by regula falsi
-* A reference edge too close to the opening of win is missed by the replica
-* flop, and the net pulse then reads as a late reference. Such a point (no UP
-* pulse) steps the upper end of the bracket down instead of closing on it. At
-* the lower end a missed UP pulse (window closed first) still reads low.
-let codes = vector(6)
-let codes[0] = 0
-let codes[1] = 4
-let codes[2] = 6
-let codes[3] = 8
-let codes[4] = 12
-let codes[5] = 15
-let bal = vector(6)
+* balance at every code by regula falsi on the net pump pulse, then the
+* gain from two runs 5 ps either side
 let ic = 0
-while ic < 6
-  let c = codes[ic]
+while ic < 16
+  let c = ic
   alterparam code = $&c
-  let slo = 0
-  let shi = 450e-12
+  let slo = -200e-12
+  let shi = 350e-12
   let nlo = 0
   let nhi = 0
   let side = 0
@@ -116,72 +146,123 @@ while ic < 6
       quit 1
     end
     let n = (qu - qd)/(2*vh)
-    let missed = 0
-    if qu/(2*vh) < 100e-12
-      let missed = 1
-    end
     if k = 0
       if n > 0
         echo "pd_gain: lower end of the search is not below the balance at code $&c"
         quit 1
       end
       let nlo = n
-    else
-      if k = 1
-        if missed = 1
-          let shi = shi - 30e-12
-          let k = 0
-        else
-          if n < 0
-            echo "pd_gain: upper end of the search is not above the balance at code $&c"
-            quit 1
-          end
-          let nhi = n
+    end
+    if k = 1
+      if n < 0
+        echo "pd_gain: upper end of the search is not above the balance at code $&c"
+        quit 1
+      end
+      let nhi = n
+    end
+    if k > 1
+      if n < 0
+        let slo = s
+        let nlo = n
+        if side = -1
+          let nhi = nhi/2
         end
+        let side = -1
       else
-        if n < 0
-          let slo = s
-          let nlo = n
-          if side = -1
-            let nhi = nhi/2
-          end
-          let side = -1
-        else
-          let shi = s
-          let nhi = n
-          if side = 1
-            let nlo = nlo/2
-          end
-          let side = 1
+        let shi = s
+        let nhi = n
+        if side = 1
+          let nlo = nlo/2
         end
+        let side = 1
       end
     end
     let k = k + 1
     if k > 2 and abs(n) < 0.05e-12
       let done = 1
     end
-    if k > 14
+    if k > 16
       echo "pd_gain: no balance found at code $&c"
       quit 1
     end
   end
   let bal[ic] = (tfb - tref)*1e12
-  if c = 6
-    let sbal = s
+  let sbals[ic] = s
+
+  * gain about this balance
+  let io = 0
+  while io < 2
+    let sc = s - 5e-12 + io*10e-12
+    alterparam skew = $&sc
+    reset
+    tran 1p 5.2n 0 1p
+    let tref = -1
+    let tfb = -1
+    let qu = -1
+    let qd = -1
+    meas tran tref when v(ref)=$&vh rise=1
+    meas tran tfb when v(fb)=$&vh rise=3
+    meas tran qu integ v(up) from=2.5n to=4.9n
+    meas tran qd integ v(dn) from=2.5n to=4.9n
+    if tref < 0 or tfb < 0 or qu < 0 or qd < 0
+      echo "pd_gain: measurement failed in the gain runs at code $&c"
+      quit 1
+    end
+    if io = 0
+      let nm = (qu - qd)/(2*vh)
+      let tm = tfb - tref
+    else
+      let np = (qu - qd)/(2*vh)
+      let tp = tfb - tref
+    end
+    let io = io + 1
   end
+  let gains[ic] = (nm - np)/(tm - tp)
   let b = bal[ic]
+  let g = gains[ic]
   echo "balance_ps_code$&c = $&b"
+  echo "gain_code$&c = $&g"
   let ic = ic + 1
 end
 
-let step = (bal[5] - bal[0])/15
+* trim step and span
+let step = (bal[15] - bal[0])/15
+let span = bal[15] - bal[0]
+let dmax = 0
+let dmin = 1e3
+let ic = 1
+while ic < 16
+  let d = bal[ic] - bal[ic - 1]
+  if d > dmax
+    let dmax = d
+  end
+  if d < dmin
+    let dmin = d
+  end
+  let ic = ic + 1
+end
+let gmin = 10
+let gmax = 0
+let ic = 0
+while ic < 16
+  if gains[ic] > gmax
+    let gmax = gains[ic]
+  end
+  if gains[ic] < gmin
+    let gmin = gains[ic]
+  end
+  let ic = ic + 1
+end
 echo "trim_step_ps = $&step"
-let span = bal[5] - bal[0]
+echo "trim_step_max_ps = $&dmax"
+echo "trim_step_min_ps = $&dmin"
 echo "trim_span_ps = $&span"
+echo "gain_min = $&gmin"
+echo "gain_max = $&gmax"
 
-* gain and pulses about the balance at code 6
-alterparam code = 6
-let s0 = sbal
+* gain over wider spans about the balance at code 7
+alterparam code = 7
+let s0 = sbals[7]
 let offs[0] = -100e-12
 let offs[1] = -20e-12
 let offs[2] = -5e-12
@@ -225,6 +306,12 @@ echo "gain_1ps = $&g1"
 alterparam skew = $&s0
 reset
 tran 1p 5.2n 0 1p
+let tur = -1
+let tuf = -1
+let tdr = -1
+let tdf = -1
+let vu = -1
+let vd = -1
 meas tran tur when v(up)=$&vh rise=1
 meas tran tuf when v(up)=$&vh fall=1
 meas tran tdr when v(dn)=$&vh rise=1
@@ -235,13 +322,23 @@ if tur < 0 or tuf < 0 or tdr < 0 or tdf < 0 or vu < 0 or vd < 0
   echo "pd_gain: pulse measurement failed at the balance"
   quit 1
 end
+let twf = -1
+let trst = -1
+meas tran twf when v(win)=$&vh fall=1
+meas tran trst when v(xpd.rst)=$&vh rise=1 td=$&tur
+if twf < 0 or trst < 0
+  echo "pd_gain: window or reset edge not found"
+  quit 1
+end
 let wu = (tuf - tur)*1e12
 let wd = (tdf - tdr)*1e12
 let pu = 50*vu/vh
 let pdn = 50*vd/vh
+let marg = (twf - trst)*1e12
 echo "balance_up_width_ps = $&wu"
 echo "balance_dn_width_ps = $&wd"
 echo "balance_up_peak_pct = $&pu"
 echo "balance_dn_peak_pct = $&pdn"
+echo "reset_before_win_ps = $&marg"
 .endc
 .end
