@@ -15,3 +15,7 @@ Four inverters of 0.42/0.84 µm at 0.3 µm length gave 267 ps at tt and 348 ps a
 ## What the other blocks must know
 
 The same constraint applies to the capture flop in `ring_mux`, whose data is `sel`. With `sel` opening 2% to 5% of T before the natural edge, a reference edge that leads the natural edge by more than that lead minus the flop's setup is not captured, and an injected edge can only arrive a clock-to-Q after the reference edge.
+
+## Later
+
+The revised detector has no flop copy and no delay lines. Its reference replica is armed by a latch that `ref` sets while low and a pulse after the window clears, so a reference edge that comes before `win` opens fires the replica as soon as its window devices turn on, and the ring late by more than the lead of `win` gets UP.
