@@ -2,140 +2,183 @@
 
 ## Design
 
-`pd` (cells/pd.sch) compares `ref` and `fb` through copies of the two paths that race in `ring_mux`, so that its balance sits where `inj` and `fb` tie at the mux. Both flops are precharge (TSPC) flops that set on a rising clock and clear while `rst` is high.
-
-On the reference side, `ref` passes a delay line and then a copy of the mux's capture flop (ring_mux M1 to M23, with `win` in place of `sel`). Its output `inj_r` carries the same load as `inj` (the flop's own keeper, a copy of the inj sampler input M48/M49 and the 3 fF wire) and drives a copy of the mux stage (M30 to M43) whose fb input is held low. On the feedback side, `fb` drives a second copy of the mux stage whose inj input is held low, and then a delay line identical to the one on `ref`. Each copy carries a copy of the first ring stage's input devices and the n0 wire, so that it answers its input as the mux does.
-
-From each copy output the two buffers are the same: an inverter (2/4 µm), a stiff inverter (3/3 µm) whose NMOS pulls the bank node low through a res_high_po_0p35 of 1.9 µm (about 2.9 kΩ at tt), the bank node, and an inverter (0.84/1.68 µm) into the flop. The feedback bank holds the 4-bit trim and the reference bank is a copy tied at 10 of 15 units.
+`pd` (cells/pd.sch) compares `ref` and `fb` through copies of the two branches that race at n0 in `ring_mux`, so that its balance sits where the two branches would pull n0 down together. Each copy is the mux stage of `ring_mux` as committed with the injection mux (header, source resistors, cut, fb, window, acq window, reference and dummy window devices, both halves) and carries a copy of the first ring stage's input devices and the 6 fF n0 wire. The reference replica holds its fb input low and the feedback replica its reference input low. Their outputs (`n0r`, `n0f`) pass matched buffers into two precharge flops that set on a rising clock, and the flops are cleared by their own reset once both have set.
 
 | Part | What it does |
 |---|---|
-| delay lines | six inverters (3/3, three of 0.42/0.84, 1.5/3, 4/8 µm), about 0.2 ns at tt. They clock the flop copy after `win` has opened, which it otherwise does not at 800 MHz (see the note on the reference edge ahead of the window) |
-| mux copies | run all the time. Their pull-downs (the tuning half through copies of M41 and M42, and the main half through a 10 µm switch that the mux does not have) work only while `wind` is high, so the fb copy draws no crowbar current outside the window. The starving PMOS gates are low, since `pd` has no bias pins |
-| trim bank | binary MIM units of 1 by 1 µm (2.65 fF at tt), each in series with a 0.42 µm NMOS switch. A high trim bit switches its units out, so the lag rises with the code |
-| reset | `rst` = NAND3(`win`, NOR(`pump_up`, `pump_dn`), delayed NOT(both set)), with one inverter as the reset delay. The flops are cleared while `win` is low and while either force input is high |
-| outputs | `up` = `cp_en` and (up flop or (`pump_up` and `win`)), and the same for `dn`. `upb` takes two inverters and `up` a transmission gate and an inverter, so the pair crosses within 11 ps |
+| window drive | `winb` (4/8 µm) and from it `wsel` (2/4 µm, the reference replica's cut devices) and `wind` (3/6 µm, the fb replica's tail switches) |
+| arming latch | a NAND latch, set while `ref` is low and cleared by a pulse of about three 0.5 µm inverter delays after `win` falls. `en_r` = NOR(`winb`, not armed) drives the reference replica's window devices, so a reference that has not been low since the last window cannot fire, and one that rose before `win` opened fires as `en_r` rises |
+| `vmr` | 9/19 of `vdd`, like `vmid` (0.855 V at tt), from two res_xhigh_po_0p35 resistors (about 3 µA) with a 0.85 pF NMOS gate. The copies of the mux's `vctrl` and `vbn` tail devices take it |
+| reference replica | window devices on `en_r`, reference devices on `ref`, cut devices at an eighth of the mux's width on `wsel` |
+| feedback replica | window devices held on, cut devices held on, fb-branch tails switched by two 10 µm NMOS on `wind` (not in the mux), so it draws no crowbar current while fb runs outside the window |
+| buffers | on each side a 2/4 µm inverter, a 3/3 µm inverter pulling the bank node down through a res_high_po_0p35 of 1.9 µm, the bank node and a 0.84/1.68 µm inverter into the flop |
+| trim bank | MOS-gate units (nfet_01v8 0.42/0.3 µm) on the fb bank node, 1, 2, 4 and 8 units for `trim0..3`. A high bit lifts its units' channels to `vdd` (through inverters scaled with the bit), so they never invert and drop out, and the lag rises with the code |
+| fixed bank | a copy held at code 7 plus 16 more units on the reference bank node, which centres the lag at the mux |
+| reset | `rst` = NAND3(`win`, NOR(`pump_up`, `pump_dn`), delayed NOT(both set)), the delay being one inverter of 0.5 µm length. The flops are also cleared while `win` is low, which ends a lone DN pulse when the reference is lost |
+| outputs | `up` = `cp_en` and (up flop or (`pump_up` and `win`)), and the same for `dn`. `upb` takes two inverters and `up` a transmission gate and an inverter |
 
-The copies differ from the mux in their bias only: the header is held on, the starving gates go to the rails (the NMOS ones through `wind`), and the main half has the added switch. The band bank on n0 is not copied, because `pd` cannot follow the band, so the replica offset moves with the band.
+The replicas differ from the mux in their bias and in three deliberate places. The p-side starving gates go to `vss` and the n-side tails to `vmr`, while the mux follows `vctrl`, so the offset moves with `vctrl` about `vmid`. The reference replica's cut devices are small so that their channel charge does not kick the floating output above the supply (see the note on the cut injection), and the fb replica's cut devices stay on, because in the mux `cut` turns off only 50 to 90 ps before fb crosses half supply. The band bank on n0 is not copied, because `pd` cannot follow the band.
+
+A MOS gate was chosen for the trim unit because its capacitance moves little with the corner, where a MIM unit moves by -25% to +31%. The step per code then follows the resistor and the gate delays, 2.2 to 2.9 ps from ff_cold to ss_hot, against 2.5 to 5.9 ps in the first cut.
 
 ## Ports
 
 | Port | Direction | Load or drive |
 |---|---|---|
-| `ref` | in | 3/3 µm inverter and 1 fF, 9 fF measured |
-| `fb` | in | copy of the mux's fb devices (1.5 and 3 µm lvt NMOS, 4 and 8 µm lvt PMOS) and 2 fF, 33 fF measured outside the window and 40 fF in it |
-| `win` | in | data and clear of the flop copy, the reset NAND3, the force gates and a 1/2 µm inverter, 30 fF measured at tt |
+| `ref` | in | the reference replica's reference devices (1.5 and 3 µm lvt NMOS), the arming NAND and 2 fF |
+| `fb` | in | the fb replica's fb devices (1.5 and 3 µm lvt NMOS, 4 and 8 µm lvt PMOS) and 3 fF |
+| `win` | in | the 4/8 µm inverter, the reset NAND3, the force gates and 2 fF |
 | `trim3..0`, `pump_up`, `pump_dn` | in | 0.42/0.84 µm gates at 0.3 µm length |
 | `cp_en` | in | two NAND inputs of 0.84 µm |
 | `up`, `upb`, `dn`, `dnb` | out | 0.84/1.68 µm inverters, tested into 8 fF each |
 
-The 8 fF output load stands in for the pump's switch gates (the pump draft has 4/0.15 µm PMOS switches on `up` and `upb` and 2/0.15 µm NMOS on `dn` and `dnb`) until the pump is frozen. Note that the fb copy adds about 31 fF to the ring's `fb` node, which the ring's own bench must carry.
+The loads measured by pd_func are in the results. The 8 fF output load stands in for the pump's switch gates until the pump is frozen.
 
 ## Testbenches
 
-Every bench feeds the reference through 50 ohm with 150 ps edges and the static controls through 1 kohm, and opens `win` 300 ps after the fb fall before the raced edge (the buffer to ck plus the counter's measured 223 to 283 ps from ck to `win`). The window lasts one period of 1.25 ns (800 MHz, the shortest window).
+Every bench feeds the reference through 50 ohm with 150 ps edges (pd_gain, pd_func) or through refbuf (lag), the static controls through 1 kohm, and opens `win` 300 ps after the fb fall before the raced edge. The window lasts one period of 1.25 ns (800 MHz, the shortest window).
 
-benches/pd/pd_gain.sp drives `fb` at 800 MHz with 400 ps edges through 100 ohm, like the ring's own fb, and moves the reference edge. For each trim code it finds the skew at which the net pump pulse is zero by regula falsi, and then sweeps the skew about the balance at code 6.
+benches/pd/pd_gain.sp drives `fb` at 800 MHz with 400 ps edges through 100 ohm and moves the reference edge. For every trim code it finds the skew at which the net pump pulse is zero by regula falsi, and the gain from two runs 5 ps either side. It then sweeps the skew about the balance at code 7.
 
 | Figure | Meaning |
 |---|---|
-| `balance_ps_codeK` | fb minus ref at the pd pins at balance, codes 0, 4, 6, 8, 12, 15 |
-| `trim_step_ps`, `trim_span_ps` | (code 15 minus code 0) / 15, and the whole span |
-| `gain_Xps` | change of the net pump pulse (UP minus DN, as a time) per change of skew, between ±X ps about the balance at code 6 |
-| `balance_up_width_ps`, `balance_dn_width_ps` | pulse widths at half supply at balance |
-| `balance_up_peak_pct`, `balance_dn_peak_pct` | peak of the pulses at balance, in % of vdd |
+| `balance_ps_codeK` | fb minus ref at the pd pins at balance, K = 0 to 15 |
+| `gain_codeK`, `gain_min`, `gain_max` | net pump pulse (UP minus DN, as a time) per picosecond of skew, ±5 ps about each balance |
+| `trim_step_ps`, `trim_step_max_ps`, `trim_step_min_ps`, `trim_span_ps` | mean, largest and smallest step from one code to the next, and code 15 minus code 0 |
+| `gain_Xps` | gain between ±X ps about the balance at code 7 |
+| `balance_up_width_ps`, `balance_dn_width_ps`, `balance_up_peak_pct`, `balance_dn_peak_pct` | pulses at half supply and their peaks at the balance of code 7 |
+| `reset_before_win_ps` | how long before `win` falls the reset rises at that balance (positive: the detector's own reset ends the pulses) |
 
-benches/pd/pd_func.sp runs single windows for the forced, disabled and missing-edge cases, searches for the earliest reference edge (relative to `win`) that still sets UP, measures the input charge of `win`, `ref` and `fb`, and runs one 10 ns reference period at 800 MHz for the power.
+benches/pd/pd_func.sp runs single windows at code 7 for the forced, disabled, lost-reference and late-ring cases, measures the input charge of `win`, `ref` and `fb`, and runs one 10 ns reference period at 800 MHz for the power.
 
 | Figure | Meaning |
 |---|---|
 | `forced_up_ps`, `forced_dn_ps`, `forced_up_dn_ps`, `forced_dn_up_ps` | pulse integrals with `pump_up` or `pump_dn` high, and of the other output |
 | `up_upb_skew_ps`, `dn_dnb_skew_ps` | up rise minus upb fall, dn rise minus dnb fall |
 | `disabled_up_ps`, `disabled_dn_ps` | the same with `cp_en` low and `pump_up` high |
-| `missing_ref_dn_ps`, `missing_ref_dn_end_after_win_ps` | DN with no reference edge in the window, and how long after `win` falls it ends |
-| `early_ref_dn_ps` | DN with the reference edge 1.2 ns early, before the window |
-| `win_to_ref_min_ps` | earliest reference edge, after `win` rises, that still sets UP (negative: before) |
+| `ref_low_dn_ps`, `ref_low_up_ps`, `ref_low_dn_end_after_win_ps` | reference held low: DN, UP, and how long after `win` falls DN ends |
+| `ref_high_up_ps`, `ref_high_dn_ps` | reference high since before the previous window (it rises 2.7 ns before the first window and stays high), judged in the second window |
+| `late_350_up_ps`, `late_350_dn_ps`, `late_350_net_ps` | the ring 350 ps late against the reference edge, past the 325 ps lead of `win` in this bench |
+| `late_1400_*` | the same with the reference 1.4 ns ahead of the raced fb edge, before `win` opens |
 | `win_load_ff`, `ref_load_ff`, `fb_load_ff`, `fb_load_window_ff` | input charge over vdd |
-| `power_uw` | mean power from the pd supply over one reference period |
+| `power_uw` | mean power from the pd supply over one reference period, the reference 200 ps ahead |
 
-benches/pd/lag.sp runs `pd` with the real `ring_mux`, its next `ring_stage` and band bank on n0, and `refbuf` on the reference. `fb` comes from two `ring_stage` cells with a band bank on each node, driven at 800 MHz, and carries the ring's ck buffer. `sel` is open from well before the reference edge to the end of the window, so that `inj` fires at every skew, and `win` follows the fb fall as above. The band is 0 and `vctrl` is 0.85 V, with 10 µA mirrors for `vbn` and `vbp` and the ring's own vpc bias. The bench finds the flip of `won` by bisection, the tie of n0 from the n0 fall times with either input well ahead, and the balance of `pd` at each code by regula falsi, all as fb minus inj at the mux at half supply.
+benches/pd/lag.sp runs `pd` beside the real `ring_mux` with its next `ring_stage`, band banks on n0, n1 and the mux's own replica nodes, the ring's cut inverter on n1, and `refbuf` on the reference. `fb` comes from two `ring_stage` cells with a band bank on each node, driven at 800 MHz, and carries the ring's ck buffer. The narrow window `p1` comes from a bench source that opens 300 ps before the earlier of the two edges and closes 200 ps after the later one, so that either input can win, and closes before fb falls. Band 0, `vctrl` 0.85 V on 0.5 pF, 10 µA mirrors for `vbn` and `vbp` and the ring's own vpc bias. The bench finds the n0 tie from the n0 fall times with either input 250 to 300 ps ahead, and the balance of `pd` at codes 0, 4, 7, 8, 12 and 15 by regula falsi, all as fb minus ref at half supply.
 
 | Figure | Meaning |
 |---|---|
-| `lag_ps_codeK` | fb minus inj at the mux when `pd` balances, codes 0, 4, 6, 8, 12, 15 |
+| `n0_tie_ps` | fb minus ref at which both branches alone would pull n0 to half supply together (`mux_ref_ps` minus `mux_fb_ps`) |
+| `mux_ref_ps`, `mux_fb_ps` | input to n0 at half supply with the other input well behind |
+| `lag_ps_codeK` | fb minus ref at the pd balance, minus `n0_tie_ps` (positive: fb behind the tie) |
 | `lag_step_ps` | (code 15 minus code 0) / 15 |
-| `race_tie_ps` | fb minus inj at which `won` flips |
-| `n0_tie_ps` | fb minus inj at which both inputs would switch n0 at the same time |
-| `replica_offset_ps` | `lag_ps_code6` minus `race_tie_ps` |
-| `replica_offset_n0_ps` | `lag_ps_code6` minus `n0_tie_ps` |
-| `mux_inj_ps`, `mux_fb_ps`, `copy_inj_ps`, `copy_fb_ps` | input to n0 (or to the copy output) at half supply, with the other input well behind |
-| `flop_ps`, `flop_copy_ps` | clock to inj of the capture flop and of its copy |
 | `fb_edge_ps`, `win_lead_ps` | 10 to 90% rise of the raced fb edge, and its lead over `win` |
 
 ## Results
 
-Final schematic, with `signoff sim build/dev/pd.toml pd_gain --corner C`, `signoff sim build/dev/pd.toml pd_func --corner C` and `signoff sim build/dev/pd_lag.toml lag --corner C` for C = tt, ss_hot, ff_cold. The tt column is from run 26, with the revised flop copy and the revised `ring_mux`. The ss_hot and ff_cold columns are from runs 22 to 25, with the flop copy and `ring_mux` as first frozen, and have not been rerun.
+Final schematic, with `signoff sim signoff/ledam.toml BENCH --corner C` for BENCH = pd_gain, pd_func and lag (runs 43 and 44). Figures not yet run are marked so.
 
 | Bench | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| pd_gain | `balance_ps_code0` | 104.4 | 221.3 | 117.4 |
-| pd_gain | `balance_ps_code6` | 128.9 | 255.1 | 132.0 |
-| pd_gain | `balance_ps_code15` | 167.4 | 309.6 | 154.5 |
-| pd_gain | `trim_step_ps` | 4.2 | 5.89 | 2.47 |
-| pd_gain | `trim_span_ps` | 63.0 | 88.3 | 37.1 |
-| pd_gain | `gain_100ps` | 1.04 | 1.78 | 1.03 |
-| pd_gain | `gain_20ps` | 1.09 | 1.36 | 1.09 |
-| pd_gain | `gain_5ps` | 1.09 | 1.35 | 1.1 |
-| pd_gain | `gain_1ps` | 1.09 | 1.34 | 1.1 |
-| pd_gain | `balance_up_width_ps` | 305.1 | 290.6 | 242.6 |
-| pd_gain | `balance_dn_width_ps` | 305.1 | 290.5 | 242.6 |
-| pd_gain | `balance_up_peak_pct` | 101.8 | 100.6 | 102.0 |
-| pd_func | `forced_up_ps` | 1370.0 | 1344.4 | 1362.4 |
-| pd_func | `forced_dn_ps` | 1370.0 | 1344.4 | 1362.5 |
-| pd_func | `forced_up_dn_ps` | 0.000625 | 0.0175 | 8.08e-05 |
-| pd_func | `up_upb_skew_ps` | -10.2 | -11.0 | -7.43 |
-| pd_func | `disabled_up_ps` | 0.000545 | 0.0173 | 3.67e-05 |
-| pd_func | `disabled_dn_ps` | 0.000625 | 0.0175 | 8.1e-05 |
-| pd_func | `missing_ref_dn_ps` | 497.5 | 298.5 | 605.1 |
-| pd_func | `missing_ref_dn_end_after_win_ps` | 428.4 | 519.3 | 338.1 |
-| pd_func | `early_ref_dn_ps` | 488.5 | 290.2 | 598.6 |
-| pd_func | `win_to_ref_min_ps` | -140.4 | -194.4 | -115.5 |
-| pd_func | `win_load_ff` | 29.7 | 22.7 | 22.2 |
-| pd_func | `ref_load_ff` | 8.95 | 8.94 | 9.04 |
-| pd_func | `fb_load_ff` | 33.1 | 33.7 | 33.4 |
-| pd_func | `fb_load_window_ff` | 40.4 | 40.2 | 41.2 |
-| pd_func | `power_uw` | 253.4 | 236.4 | 272.1 |
-| lag | `lag_ps_code0` | -32.5 | -29.9 | -5.91 |
-| lag | `lag_ps_code4` | -17.7 | -8.66 | 3.79 |
-| lag | `lag_ps_code6` | -10.3 | 2.04 | 8.67 |
-| lag | `lag_ps_code8` | -2.61 | 13.0 | 13.6 |
-| lag | `lag_ps_code12` | 13.1 | 35.9 | 23.6 |
-| lag | `lag_ps_code15` | 26.1 | 54.8 | 31.3 |
-| lag | `lag_step_ps` | 3.9 | 5.65 | 2.48 |
-| lag | `race_tie_ps` | 32.7 | 21.4 | 32.2 |
-| lag | `n0_tie_ps` | 0.6 | -10.1 | 21.5 |
-| lag | `replica_offset_ps` | -43.0 | -19.4 | -23.5 |
-| lag | `replica_offset_n0_ps` | -10.9 | 12.1 | -12.8 |
-| lag | `mux_inj_ps` | 175.7 | 222.4 | 165.3 |
-| lag | `mux_fb_ps` | 175.1 | 232.5 | 143.8 |
-| lag | `copy_inj_ps` | 144.1 | 219.6 | 120.7 |
-| lag | `copy_fb_ps` | 156.1 | 225.4 | 115.8 |
-| lag | `flop_ps` | 116.1 | 198.4 | 120.0 |
-| lag | `flop_copy_ps` | 122.7 | 211.3 | 126.2 |
-| lag | `fb_edge_ps` | 350.2 | 503.7 | 233.6 |
-| lag | `win_lead_ps` | 315.3 | 306.2 | 317.6 |
+| pd_gain | `balance_ps_code0` | 86.97 | 135.3 | not run |
+| pd_gain | `gain_code0` | 1.03 | 0.999 | not run |
+| pd_gain | `balance_ps_code1` | 89.28 | 137.9 | not run |
+| pd_gain | `gain_code1` | 1.03 | 0.994 | not run |
+| pd_gain | `balance_ps_code2` | 91.60 | 140.6 | not run |
+| pd_gain | `gain_code2` | 1.03 | 0.99 | not run |
+| pd_gain | `balance_ps_code3` | 93.93 | 143.3 | not run |
+| pd_gain | `gain_code3` | 1.03 | 0.985 | not run |
+| pd_gain | `balance_ps_code4` | 96.25 | 146.0 | not run |
+| pd_gain | `gain_code4` | 1.03 | 0.979 | not run |
+| pd_gain | `balance_ps_code5` | 98.60 | 148.8 | not run |
+| pd_gain | `gain_code5` | 1.03 | 0.972 | not run |
+| pd_gain | `balance_ps_code6` | 100.9 | 151.5 | not run |
+| pd_gain | `gain_code6` | 1.03 | 0.966 | not run |
+| pd_gain | `balance_ps_code7` | 103.3 | 154.3 | not run |
+| pd_gain | `gain_code7` | 1.03 | 0.958 | not run |
+| pd_gain | `balance_ps_code8` | 105.7 | 157.2 | not run |
+| pd_gain | `gain_code8` | 1.03 | 0.95 | not run |
+| pd_gain | `balance_ps_code9` | 108.0 | 160.1 | not run |
+| pd_gain | `gain_code9` | 1.03 | 0.94 | not run |
+| pd_gain | `balance_ps_code10` | 110.4 | 163.0 | not run |
+| pd_gain | `gain_code10` | 1.03 | 0.929 | not run |
+| pd_gain | `balance_ps_code11` | 112.8 | 165.9 | not run |
+| pd_gain | `gain_code11` | 1.03 | 0.916 | not run |
+| pd_gain | `balance_ps_code12` | 115.2 | 169.0 | not run |
+| pd_gain | `gain_code12` | 1.03 | 0.901 | not run |
+| pd_gain | `balance_ps_code13` | 117.6 | 172.1 | not run |
+| pd_gain | `gain_code13` | 1.03 | 0.885 | not run |
+| pd_gain | `balance_ps_code14` | 120.0 | 175.3 | not run |
+| pd_gain | `gain_code14` | 1.03 | 0.865 | not run |
+| pd_gain | `balance_ps_code15` | 122.5 | 178.5 | not run |
+| pd_gain | `gain_code15` | 1.03 | 0.843 | not run |
+| pd_gain | `trim_step_ps` | 2.37 | 2.88 | not run |
+| pd_gain | `trim_step_max_ps` | 2.43 | 3.28 | not run |
+| pd_gain | `trim_step_min_ps` | 2.31 | 2.65 | not run |
+| pd_gain | `trim_span_ps` | 35.51 | 43.25 | not run |
+| pd_gain | `gain_min` | 1.03 | 0.843 | not run |
+| pd_gain | `gain_max` | 1.03 | 0.999 | not run |
+| pd_gain | `gain_100ps` | 1 | 0.809 | not run |
+| pd_gain | `gain_20ps` | 1.03 | 0.953 | not run |
+| pd_gain | `gain_5ps` | 1.03 | 0.958 | not run |
+| pd_gain | `gain_1ps` | 1.03 | 0.959 | not run |
+| pd_gain | `balance_up_width_ps` | 401.4 | 507.9 | not run |
+| pd_gain | `balance_dn_width_ps` | 401.4 | 507.8 | not run |
+| pd_gain | `balance_up_peak_pct` | 102.0 | 101.8 | not run |
+| pd_gain | `balance_dn_peak_pct` | 102.0 | 101.8 | not run |
+| pd_gain | `reset_before_win_ps` | 200.0 | -24.26 | not run |
+| pd_func | `window_ps` | 1248.7 | 1248.7 | not run |
+| pd_func | `forced_up_ps` | 1374.0 | 1352.6 | not run |
+| pd_func | `forced_up_dn_ps` | 0.00062 | 0.0175 | not run |
+| pd_func | `up_upb_skew_ps` | -10.16 | -11.04 | not run |
+| pd_func | `forced_dn_ps` | 1374.0 | 1352.7 | not run |
+| pd_func | `forced_dn_up_ps` | 0.00062 | 0.0175 | not run |
+| pd_func | `dn_dnb_skew_ps` | -10.16 | -11.04 | not run |
+| pd_func | `disabled_up_ps` | 0.00054 | 0.0173 | not run |
+| pd_func | `disabled_dn_ps` | 0.00063 | 0.0175 | not run |
+| pd_func | `ref_low_dn_ps` | 668.1 | 567.7 | not run |
+| pd_func | `ref_low_up_ps` | 0.00062 | 0.0175 | not run |
+| pd_func | `ref_low_dn_end_after_win_ps` | 421.5 | 533.2 | not run |
+| pd_func | `ref_high_up_ps` | 0.00063 | 0.0175 | not run |
+| pd_func | `ref_high_dn_ps` | 672.5 | 571.3 | not run |
+| pd_func | `late_350_up_ps` | 528.2 | 572.7 | not run |
+| pd_func | `late_350_dn_ps` | 385.5 | 494.0 | not run |
+| pd_func | `late_350_net_ps` | 142.7 | 78.76 | not run |
+| pd_func | `late_1400_up_ps` | 531.2 | 579.3 | not run |
+| pd_func | `late_1400_dn_ps` | 385.6 | 493.7 | not run |
+| pd_func | `late_1400_net_ps` | 145.6 | 85.58 | not run |
+| pd_func | `win_load_ff` | 24.20 | 24.33 | not run |
+| pd_func | `ref_load_ff` | 11.27 | 10.33 | not run |
+| pd_func | `fb_load_ff` | 34.27 | 34.88 | not run |
+| pd_func | `fb_load_window_ff` | 40.06 | 38.55 | not run |
+| pd_func | `power_uw` | 201.3 | 186.0 | not run |
+| lag | `fb_edge_ps` | 402.9 | not run | not run |
+| lag | `win_lead_ps` | 309.0 | not run | not run |
+| lag | `n0_tie_ps` | 47.41 | not run | not run |
+| lag | `mux_ref_ps` | 266.5 | not run | not run |
+| lag | `mux_fb_ps` | 219.1 | not run | not run |
+| lag | `lag_ps_code0` | -19.56 | not run | not run |
+| lag | `lag_ps_code4` | -8.98 | not run | not run |
+| lag | `lag_ps_code7` | -0.673 | not run | not run |
+| lag | `lag_ps_code8` | 2.12 | not run | not run |
+| lag | `lag_ps_code12` | 13.46 | not run | not run |
+| lag | `lag_ps_code15` | 22.05 | not run | not run |
+| lag | `lag_step_ps` | 2.77 | not run | not run |
 
-The detector has no dead zone at any corner: the gain between ±1 ps about the balance equals the gain between ±20 ps, and both outputs reach the supply at balance. At tt and ff_cold the gain is 1.09 to 1.10 (net pulse per skew). At ss_hot it is 1.34 about the balance and 1.78 over ±100 ps. There the raced edge reaches the flops about 0.75 ns after fb, and the pulses at balance are 290 ps wide against 388 ps when the reset alone ended them (run 10), so the clear at the end of the window cuts them. This is the likely cause, but it was not followed further. The net pulse rises with the skew at every point measured.
+The trim moves the balance by 2.32 to 2.43 ps a code at tt and 2.65 to 3.28 ps at ss_hot (pd_gain), and the lag at the mux by 2.77 ps a code at tt (lag). The units are MOS gates, so the step spreads far less over the corners than the first cut's MIM bank did (2.5 to 5.9 ps). At ss_hot the step passes 3 ps only from code 11 upwards, where the gain falls (see below), because the balance step is the delay step divided by the gain.
 
-The fixed bank of 10 units centred code 6 on the n0 tie at tt with the mux and flop as first frozen (run 22, lag -16.9 to +45.4 ps, offset -1.2 ps). With the revised mux and flop copy (run 26) the n0 tie moved to +0.6 ps and the balance at code 6 to -10.3 ps, so the lag at tt now runs from -32.5 ps at code 0 to +26.1 ps at code 15 and the replica offset against the n0 tie is -10.9 ps. At 3.9 ps a unit, a bank of 13 units would centre it again. This was not run. The lag rises by 3.90 ps a code at tt, 5.65 ps at ss_hot and 2.48 ps at ff_cold. Against the flip of `won` the replica offset is -19 to -43 ps.
+The lag at tt runs from -19.6 ps at code 0 to +22.0 ps at code 15 and is +2.1 ps at code 8, so TRIM can place the lag a few picoseconds behind the n0 tie with about 20 ps of range on either side. The 9 fixed units on the reference bank centre it, at about 4.1 ps of lag a fixed unit.
 
-With either force input high the forced output is high for 1.34 to 1.37 ns in a 1.25 ns window (it follows `win` through two gates) and the other output stays low. With `cp_en` low neither output moves. A missing reference edge gives DN for the rest of the window, and DN ends 0.34 to 0.52 ns after `win` falls, which is the detector's own latency. A reference edge may arrive up to 115 ps (ff_cold) to 194 ps (ss_hot) before `win` opens and still set UP, thanks to the delay line.
+At tt the gain is 1.029 to 1.030 at every code (±5 ps about each balance), 1.030 between ±1 ps and 1.000 over ±100 ps, and the pulses at balance are 401 ps wide and end by the detector's own reset 200 ps before `win` falls. At ss_hot the gain is 1.00 at code 0 but falls to 0.96 at code 7 and 0.84 at code 15, and 0.81 over ±100 ps. There the reference must lead fb by 135 to 179 ps at the pd pins to balance, so its edge reaches the reference replica only about 30 to 60 ps after `en_r` has opened the replica's window devices, and the replica answers more slowly the earlier the edge comes (the note on the slow replica enable). The 508 ps pulses at ss_hot also end 24 ps after `win` falls, so the window's clear still trims them there. Both point the same way: `en_r` must open earlier at ss_hot, or the reference replica must be faster, and the reset delay must be shorter at ss_hot. This was not done.
 
-The power at 800 MHz is 0.25 mW at tt, above the 0.2 mW of the power budget (see Open items).
+The detector has no dead zone: both outputs reach the supply at balance, and the gain between ±1 ps equals the gain between ±5 ps at both corners run.
+
+With `ref` high since before the previous window, no UP appears (`ref_high_up_ps` 0.0006 ps at tt, 0.017 ps at ss_hot, which is leakage into 8 fF) and the window pumps DN, as with `ref` held low. With the ring 350 ps late, past the 325 ps lead of `win`, the net pulse is UP, +142.7 ps at tt and +78.8 ps at ss_hot, and with the reference 1.4 ns ahead it is +145.6 and +85.6 ps. A forced window pumps for the whole window through two gates (1.35 to 1.37 ns), `cp_en` low stops all pumping, and `up` and `upb` cross within 10 to 11 ps into 8 fF.
+
+The power at 800 MHz is 0.20 mW at tt (201 µW), against 0.25 mW in the first cut and about 0.2 mW in the power budget.
 
 ## Runs
 
-Scratch configurations build/dev/pd.toml (cell pd, benches pd_gain and pd_func, plus scratch decks) and build/dev/pd_lag.toml (cells pd, ring_mux, ring_stage, band_bank, refbuf, bench lag) were used, with `signoff sim CONFIG BENCH --corner CORNER`. Schematic variants came from a scratch generator, and the scratch decks (called dbg, dbgl) were cut-down copies of the committed benches that print internal timings. Runs are listed in order.
+Runs 1 to 26 are the first cut, with the flop copy and delay lines. From run 27 the detector sits on replicas of the new mux branches. Scratch configurations build/dev/pd.toml (cell pd) and build/dev/lag.toml (cells pd, ring_mux, ring_stage, band_bank, refbuf) were used with `signoff sim CONFIG BENCH --corner CORNER`. Schematic variants came from a scratch generator, and the scratch decks dbg (pd alone, one window, inner timings) and dbgl (the lag bench's circuit, the branch delays of the mux and of the replicas at three skews) are cut-down copies of the committed benches. The final runs use `signoff sim signoff/ledam.toml BENCH --corner CORNER`. The lag runs use `ring_mux` as committed with the injection mux (ring worktree, commit 446e64f), copied into the tree for the run and not committed here.
 
 | # | Command, corner | Change | What it showed |
 |---|---|---|---|
@@ -165,15 +208,32 @@ Scratch configurations build/dev/pd.toml (cell pd, benches pd_gain and pd_func, 
 | 24 | lag, ss_hot | as run 22 | failed twice: the balance at code 0 lies below the bracket's -100 ps, and then the lower end met a missed UP. The bracket is now -200 to +150 ps, with the rule of run 23. The runs at tt and ff_cold, made before this change, balanced inside the old bracket |
 | 25 | lag, ss_hot | as run 24 | see Results |
 | 26 | pd_gain, pd_func, lag, tt | flop copy revised with the capture flop (M5, M6 2 µm, M8 3 µm, M13, M14 2 µm, M15, M16 3/6 µm, new M23), as listed at the top of the ring sweeps | see Results |
+| 27 | dbg, tt | first schematic: replicas of the planned mux stage (cut on `wsel`, window devices on `en_r`), arming latch, no delay lines, MOS-gate trim units of 0.42/0.5 µm on the first cut's 1.9 µm resistor | balance and pulses at every code, 3.79 ps a code in the net pulse |
+| 28 | dbg, ss_hot, ff_cold | the same | 4.07 and 3.23 ps a code, a spread of 1.26 against 2.4 for the MIM bank |
+| 29 | dbg, three corners | units 0.42/0.35 µm | 2.68, 2.96 and 2.28 ps a code at tt, ss_hot and ff_cold |
+| 30 | pd_gain, tt | units 0.42/0.3 µm | gain 1.09 to 1.10, steps 2.2 to 2.5 ps except -0.24 ps from code 7 to 8 (notes on the reset settling and on the trim drivers) |
+| 31 | dbg, tt | skew swept at code 7, reset inverter 0.15 then 0.5 µm long | pulse ends moved by -3.7 to +2.4 ps with the order of the flops, by less than 0.4 ps with the longer inverter |
+| 32 | pd_gain, tt | 0.5 µm reset inverter, trim drivers scaled with the bit | gain 1.028 to 1.038, steps 2.29 to 2.42 ps, pulses 402 ps at balance, reset 250 ps before `win` falls |
+| 33 | pd_gain, ss_hot | the same | gain 0.95 at code 0 falling to 0.82 at code 12, steps up to 3.3 ps (note on the slow replica enable). The ff_cold run was stopped |
+| 34 | dbg, ss_hot | `winb` 4/8, `wsel` 8/16, `wind` 3/6 µm, `en_r` NOR with 4 µm PMOS | `en_r` 123 ps after `win`, gain 1.02 at code 12 |
+| 35 | lag, tt | replicas updated to the committed mux stage (own source resistor and tail on the reference branch, acq and dummy windows) | n0 tie +37.8 ps, lag -96 to -62 ps over the codes. The flip of `won` read -117 ps in this bench, whose `p1` does not come from the ring, and was dropped from the bench |
+| 36 | dbgl, tt | branch delays | mux reference branch 264 ps, replica 190 ps (note on the replicas' tails) |
+| 37 | dbgl, tt | tails on the local `vmr` | replica fb branch 328 ps against 223 ps in the mux, its output kicked to 2.15 V (note on the cut injection) |
+| 38 | dbgl, tt | cut devices at an eighth | output peak 1.91 V, replica fb branch 269 ps against 220 ps |
+| 39 | dbgl, tt | fb replica's cut devices full size and held on | replica fb branch 250 ps against 219 ps. fb's half-supply point moves by about 20 ps with the state of n0, through the mux's fb gate capacitance |
+| 40 | dbgl, tt | 0.5 pF on `vctrl` in the bench | no change, kept in the bench as the loop capacitor |
+| 41 | lag, tt | as run 39 | lag -52.6 to -17.2 ps, n0 tie +47.4 ps |
+| 42 | lag, tt | 16 fixed units on the reference bank | lag +9.2 to +50.1 ps, 4.1 ps of lag a fixed unit |
+| 43 | lag, tt | 9 fixed units (final) | see Results |
+| 44 | pd_gain, pd_func, three corners, lag, ss_hot and ff_cold | final | see Results |
 
 ## Open items
 
-- **Power.** The detector draws 0.25 mW at tt (0.24 at ss_hot, 0.27 at ff_cold) against about 0.2 mW in the power budget. The n0 loads on the two copies, the 4/8 µm ends of the delay lines and the charge that fb couples into the stopped fb copy are the largest parts. Stopping the copies' headers as well made it worse (run 20).
-- **Replica tracking over corners.** With the mux as first frozen, the balance at code 6 sat 1.2 ps below the n0 tie at tt, but 12.1 ps above it at ss_hot and 12.8 ps below it at ff_cold, because the mux's own answer to its two inputs moves more with the corner (n0 tie -10 to +22 ps) than the copies' answer does. The copies' starving gates are at the rails while the mux is starved by `vctrl`, and the flop copy is 6 to 13 ps slower than the capture flop (7 ps after the revision). The trim (about code 6: -32 to +53 ps at ss_hot, -22 to +36 ps at tt, -15 to +23 ps at ff_cold) covers this, but it uses much of the range at ff_cold.
-- **won against the n0 tie.** `won` flips at a skew 32 ps above the n0 tie at tt after the revision (19 ps before it), 31 ps at ss_hot and 11 ps at ff_cold, so the replica offset against `won` is that much more negative than against n0. This lies in the mux's `won` sampler.
-- **Band.** The lag bench runs at band 0 only, and the copies do not carry the band bank, so the offset at other bands has not been measured.
-- **Late side at ss_hot.** At 800 MHz and ss_hot the window closes soon after the flops set, so a reference edge well behind the balance sets UP late or not at all (UP is lost at a skew of 0 ps, 255 ps below the balance at code 6). The net pulse then reads too low, which is still the right sign.
-- **Capture flop timing.** The lag bench holds `sel` open from well before the reference edge. With `sel` opening only 2% to 5% of T before the natural edge, as selcnt makes it, the capture flop in `ring_mux` does not see its data before a reference edge that leads by its clock-to-Q (150 to 200 ps), so it would not fire in the locked loop. This was not run with the real `sel`.
-- **Loads.** `win` carries 30 fF, against the 8 fF that the selcnt bench assumes, and the outputs are tested into 8 fF stand-ins until the pump is frozen.
-- **Centre and corners after the revision.** The 13-unit bank and the ss_hot and ff_cold runs with the revised mux and flop copy have not been run.
-- **Not run.** No mismatch run, no corner crossings, no layout.
+- **Gain and window at ss_hot.** The gain falls to 0.84 at code 15 and the window's clear cuts the pulses by 24 ps at ss_hot (see Results). A faster `en_r` (or a reference replica that is armed from an earlier signal than `win`) and a reset delay that does not grow so much at ss_hot are the next steps. The gain calibration must take the remaining gain, 1.03 at tt and 0.84 to 1.00 at ss_hot, until then.
+- **Trim step at ss_hot.** 2.65 to 3.28 ps a code, over 3 ps from code 11 upwards, which follows from the low gain there.
+- **Trim span against mismatch.** The span is about 41 ps of lag at tt (±20 ps about code 8). No mismatch run was made, so the replica mismatch at 3 sigma, against which the span must be judged, is not known yet.
+- **Replica bias.** The replicas' tails sit at `vmr`, 9/19 of `vdd`, so the lag moves as `vctrl` moves about `vmid` in lock. The band bank on n0 is not copied and the lag bench runs at band 0 only.
+- **n0 tie against the narrow window.** At tt the reference must lead fb by 47 ps at the n0 tie (its branch takes 267 ps to n0, the fb branch 219 ps). The narrow window opens only 2% to 6% of T (25 to 75 ps at 800 MHz) before fb, so near lock the reference may already be high when `p1` opens. This bears on the ring's window figures rather than on `pd`.
+- **Lag bench.** It drives `p1` from a source held open over both edges, with `ring_mux` on its own, rather than the whole ring with selcnt, so that either input can win and each branch delay can be read alone. The flip of `won` did not match the n0 tie in this bench (run 35) and is left to the ring's own window bench.
+- **Loads.** `win` carries 24 fF and `fb` 34 fF (38 to 40 fF in the window). The outputs are tested into 8 fF stand-ins until the pump is frozen.
+- **Not run.** No corner crossings and no layout.
