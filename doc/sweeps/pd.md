@@ -79,78 +79,78 @@ Final schematic, with `signoff sim signoff/ledam.toml BENCH --corner C` for BENC
 
 | Bench | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| pd_gain | `balance_ps_code0` | 86.97 | 135.3 | not run |
-| pd_gain | `gain_code0` | 1.03 | 0.999 | not run |
-| pd_gain | `balance_ps_code1` | 89.28 | 137.9 | not run |
-| pd_gain | `gain_code1` | 1.03 | 0.994 | not run |
-| pd_gain | `balance_ps_code2` | 91.60 | 140.6 | not run |
-| pd_gain | `gain_code2` | 1.03 | 0.99 | not run |
-| pd_gain | `balance_ps_code3` | 93.93 | 143.3 | not run |
-| pd_gain | `gain_code3` | 1.03 | 0.985 | not run |
-| pd_gain | `balance_ps_code4` | 96.25 | 146.0 | not run |
-| pd_gain | `gain_code4` | 1.03 | 0.979 | not run |
-| pd_gain | `balance_ps_code5` | 98.60 | 148.8 | not run |
-| pd_gain | `gain_code5` | 1.03 | 0.972 | not run |
-| pd_gain | `balance_ps_code6` | 100.9 | 151.5 | not run |
-| pd_gain | `gain_code6` | 1.03 | 0.966 | not run |
-| pd_gain | `balance_ps_code7` | 103.3 | 154.3 | not run |
-| pd_gain | `gain_code7` | 1.03 | 0.958 | not run |
-| pd_gain | `balance_ps_code8` | 105.7 | 157.2 | not run |
-| pd_gain | `gain_code8` | 1.03 | 0.95 | not run |
-| pd_gain | `balance_ps_code9` | 108.0 | 160.1 | not run |
-| pd_gain | `gain_code9` | 1.03 | 0.94 | not run |
-| pd_gain | `balance_ps_code10` | 110.4 | 163.0 | not run |
-| pd_gain | `gain_code10` | 1.03 | 0.929 | not run |
-| pd_gain | `balance_ps_code11` | 112.8 | 165.9 | not run |
-| pd_gain | `gain_code11` | 1.03 | 0.916 | not run |
-| pd_gain | `balance_ps_code12` | 115.2 | 169.0 | not run |
-| pd_gain | `gain_code12` | 1.03 | 0.901 | not run |
-| pd_gain | `balance_ps_code13` | 117.6 | 172.1 | not run |
-| pd_gain | `gain_code13` | 1.03 | 0.885 | not run |
-| pd_gain | `balance_ps_code14` | 120.0 | 175.3 | not run |
-| pd_gain | `gain_code14` | 1.03 | 0.865 | not run |
-| pd_gain | `balance_ps_code15` | 122.5 | 178.5 | not run |
-| pd_gain | `gain_code15` | 1.03 | 0.843 | not run |
-| pd_gain | `trim_step_ps` | 2.37 | 2.88 | not run |
-| pd_gain | `trim_step_max_ps` | 2.43 | 3.28 | not run |
-| pd_gain | `trim_step_min_ps` | 2.31 | 2.65 | not run |
-| pd_gain | `trim_span_ps` | 35.51 | 43.25 | not run |
-| pd_gain | `gain_min` | 1.03 | 0.843 | not run |
-| pd_gain | `gain_max` | 1.03 | 0.999 | not run |
-| pd_gain | `gain_100ps` | 1 | 0.809 | not run |
-| pd_gain | `gain_20ps` | 1.03 | 0.953 | not run |
-| pd_gain | `gain_5ps` | 1.03 | 0.958 | not run |
-| pd_gain | `gain_1ps` | 1.03 | 0.959 | not run |
-| pd_gain | `balance_up_width_ps` | 401.4 | 507.9 | not run |
-| pd_gain | `balance_dn_width_ps` | 401.4 | 507.8 | not run |
-| pd_gain | `balance_up_peak_pct` | 102.0 | 101.8 | not run |
-| pd_gain | `balance_dn_peak_pct` | 102.0 | 101.8 | not run |
-| pd_gain | `reset_before_win_ps` | 200.0 | -24.26 | not run |
-| pd_func | `window_ps` | 1248.7 | 1248.7 | not run |
-| pd_func | `forced_up_ps` | 1374.0 | 1352.6 | not run |
-| pd_func | `forced_up_dn_ps` | 0.00062 | 0.0175 | not run |
-| pd_func | `up_upb_skew_ps` | -10.16 | -11.04 | not run |
-| pd_func | `forced_dn_ps` | 1374.0 | 1352.7 | not run |
-| pd_func | `forced_dn_up_ps` | 0.00062 | 0.0175 | not run |
-| pd_func | `dn_dnb_skew_ps` | -10.16 | -11.04 | not run |
-| pd_func | `disabled_up_ps` | 0.00054 | 0.0173 | not run |
-| pd_func | `disabled_dn_ps` | 0.00063 | 0.0175 | not run |
-| pd_func | `ref_low_dn_ps` | 668.1 | 567.7 | not run |
-| pd_func | `ref_low_up_ps` | 0.00062 | 0.0175 | not run |
-| pd_func | `ref_low_dn_end_after_win_ps` | 421.5 | 533.2 | not run |
-| pd_func | `ref_high_up_ps` | 0.00063 | 0.0175 | not run |
-| pd_func | `ref_high_dn_ps` | 672.5 | 571.3 | not run |
-| pd_func | `late_350_up_ps` | 528.2 | 572.7 | not run |
-| pd_func | `late_350_dn_ps` | 385.5 | 494.0 | not run |
-| pd_func | `late_350_net_ps` | 142.7 | 78.76 | not run |
-| pd_func | `late_1400_up_ps` | 531.2 | 579.3 | not run |
-| pd_func | `late_1400_dn_ps` | 385.6 | 493.7 | not run |
-| pd_func | `late_1400_net_ps` | 145.6 | 85.58 | not run |
-| pd_func | `win_load_ff` | 24.20 | 24.33 | not run |
-| pd_func | `ref_load_ff` | 11.27 | 10.33 | not run |
-| pd_func | `fb_load_ff` | 34.27 | 34.88 | not run |
-| pd_func | `fb_load_window_ff` | 40.06 | 38.55 | not run |
-| pd_func | `power_uw` | 201.3 | 186.0 | not run |
+| pd_gain | `balance_ps_code0` | 86.97 | 135.3 | 49.16 |
+| pd_gain | `gain_code0` | 1.03 | 0.999 | 1.03 |
+| pd_gain | `balance_ps_code1` | 89.28 | 137.9 | 51.19 |
+| pd_gain | `gain_code1` | 1.03 | 0.994 | 1.03 |
+| pd_gain | `balance_ps_code2` | 91.60 | 140.6 | 53.23 |
+| pd_gain | `gain_code2` | 1.03 | 0.99 | 1.03 |
+| pd_gain | `balance_ps_code3` | 93.93 | 143.3 | 55.27 |
+| pd_gain | `gain_code3` | 1.03 | 0.985 | 1.03 |
+| pd_gain | `balance_ps_code4` | 96.25 | 146.0 | 57.32 |
+| pd_gain | `gain_code4` | 1.03 | 0.979 | 1.03 |
+| pd_gain | `balance_ps_code5` | 98.60 | 148.8 | 59.38 |
+| pd_gain | `gain_code5` | 1.03 | 0.972 | 1.03 |
+| pd_gain | `balance_ps_code6` | 100.9 | 151.5 | 61.44 |
+| pd_gain | `gain_code6` | 1.03 | 0.966 | 1.03 |
+| pd_gain | `balance_ps_code7` | 103.3 | 154.3 | 63.51 |
+| pd_gain | `gain_code7` | 1.03 | 0.958 | 1.03 |
+| pd_gain | `balance_ps_code8` | 105.7 | 157.2 | 65.58 |
+| pd_gain | `gain_code8` | 1.03 | 0.95 | 1.03 |
+| pd_gain | `balance_ps_code9` | 108.0 | 160.1 | 67.66 |
+| pd_gain | `gain_code9` | 1.03 | 0.94 | 1.03 |
+| pd_gain | `balance_ps_code10` | 110.4 | 163.0 | 69.75 |
+| pd_gain | `gain_code10` | 1.03 | 0.929 | 1.03 |
+| pd_gain | `balance_ps_code11` | 112.8 | 165.9 | 71.84 |
+| pd_gain | `gain_code11` | 1.03 | 0.916 | 1.03 |
+| pd_gain | `balance_ps_code12` | 115.2 | 169.0 | 73.94 |
+| pd_gain | `gain_code12` | 1.03 | 0.901 | 1.03 |
+| pd_gain | `balance_ps_code13` | 117.6 | 172.1 | 76.05 |
+| pd_gain | `gain_code13` | 1.03 | 0.885 | 1.03 |
+| pd_gain | `balance_ps_code14` | 120.0 | 175.3 | 78.17 |
+| pd_gain | `gain_code14` | 1.03 | 0.865 | 1.03 |
+| pd_gain | `balance_ps_code15` | 122.5 | 178.5 | 80.29 |
+| pd_gain | `gain_code15` | 1.03 | 0.843 | 1.03 |
+| pd_gain | `trim_step_ps` | 2.37 | 2.88 | 2.08 |
+| pd_gain | `trim_step_max_ps` | 2.43 | 3.28 | 2.13 |
+| pd_gain | `trim_step_min_ps` | 2.31 | 2.65 | 2.04 |
+| pd_gain | `trim_span_ps` | 35.51 | 43.25 | 31.14 |
+| pd_gain | `gain_min` | 1.03 | 0.843 | 1.03 |
+| pd_gain | `gain_max` | 1.03 | 0.999 | 1.03 |
+| pd_gain | `gain_100ps` | 1 | 0.809 | 1.01 |
+| pd_gain | `gain_20ps` | 1.03 | 0.953 | 1.03 |
+| pd_gain | `gain_5ps` | 1.03 | 0.958 | 1.03 |
+| pd_gain | `gain_1ps` | 1.03 | 0.959 | 1.03 |
+| pd_gain | `balance_up_width_ps` | 401.4 | 507.9 | 310.8 |
+| pd_gain | `balance_dn_width_ps` | 401.4 | 507.8 | 310.8 |
+| pd_gain | `balance_up_peak_pct` | 102.0 | 101.8 | 102.2 |
+| pd_gain | `balance_dn_peak_pct` | 102.0 | 101.8 | 102.2 |
+| pd_gain | `reset_before_win_ps` | 200.0 | -24.26 | 367.1 |
+| pd_func | `window_ps` | 1248.7 | 1248.7 | 1248.6 |
+| pd_func | `forced_up_ps` | 1374.0 | 1352.6 | 1370.6 |
+| pd_func | `forced_up_dn_ps` | 0.00062 | 0.0175 | 8.1e-05 |
+| pd_func | `up_upb_skew_ps` | -10.16 | -11.04 | -7.43 |
+| pd_func | `forced_dn_ps` | 1374.0 | 1352.7 | 1370.6 |
+| pd_func | `forced_dn_up_ps` | 0.00062 | 0.0175 | 8e-05 |
+| pd_func | `dn_dnb_skew_ps` | -10.16 | -11.04 | -7.43 |
+| pd_func | `disabled_up_ps` | 0.00054 | 0.0173 | 3.6e-05 |
+| pd_func | `disabled_dn_ps` | 0.00063 | 0.0175 | 8.1e-05 |
+| pd_func | `ref_low_dn_ps` | 668.1 | 567.7 | 740.0 |
+| pd_func | `ref_low_up_ps` | 0.00062 | 0.0175 | 8.1e-05 |
+| pd_func | `ref_low_dn_end_after_win_ps` | 421.5 | 533.2 | 340.0 |
+| pd_func | `ref_high_up_ps` | 0.00063 | 0.0175 | 8.2e-05 |
+| pd_func | `ref_high_dn_ps` | 672.5 | 571.3 | 742.6 |
+| pd_func | `late_350_up_ps` | 528.2 | 572.7 | 496.3 |
+| pd_func | `late_350_dn_ps` | 385.5 | 494.0 | 299.8 |
+| pd_func | `late_350_net_ps` | 142.7 | 78.76 | 196.5 |
+| pd_func | `late_1400_up_ps` | 531.2 | 579.3 | 497.6 |
+| pd_func | `late_1400_dn_ps` | 385.6 | 493.7 | 299.8 |
+| pd_func | `late_1400_net_ps` | 145.6 | 85.58 | 197.8 |
+| pd_func | `win_load_ff` | 24.20 | 24.33 | 24.35 |
+| pd_func | `ref_load_ff` | 11.27 | 10.33 | 12.79 |
+| pd_func | `fb_load_ff` | 34.27 | 34.88 | 34.54 |
+| pd_func | `fb_load_window_ff` | 40.06 | 38.55 | 41.84 |
+| pd_func | `power_uw` | 201.3 | 186.0 | 225.0 |
 | lag | `fb_edge_ps` | 402.9 | not run | not run |
 | lag | `win_lead_ps` | 309.0 | not run | not run |
 | lag | `n0_tie_ps` | 47.41 | not run | not run |
@@ -164,17 +164,17 @@ Final schematic, with `signoff sim signoff/ledam.toml BENCH --corner C` for BENC
 | lag | `lag_ps_code15` | 22.05 | not run | not run |
 | lag | `lag_step_ps` | 2.77 | not run | not run |
 
-The trim moves the balance by 2.32 to 2.43 ps a code at tt and 2.65 to 3.28 ps at ss_hot (pd_gain), and the lag at the mux by 2.77 ps a code at tt (lag). The units are MOS gates, so the step spreads far less over the corners than the first cut's MIM bank did (2.5 to 5.9 ps). At ss_hot the step passes 3 ps only from code 11 upwards, where the gain falls (see below), because the balance step is the delay step divided by the gain.
+The trim moves the balance by 2.04 to 2.13 ps a code at ff_cold, 2.32 to 2.43 ps at tt and 2.65 to 3.28 ps at ss_hot (pd_gain), and the lag at the mux by 2.77 ps a code at tt (lag). The units are MOS gates, so the step spreads far less over the corners than the first cut's MIM bank did (2.5 to 5.9 ps). The span is 31 ps at ff_cold, 36 ps at tt and 43 ps at ss_hot in pd_gain. At ss_hot the step passes 3 ps only from code 11 upwards, where the gain falls (see below), because the balance step is the delay step divided by the gain.
 
 The lag at tt runs from -19.6 ps at code 0 to +22.0 ps at code 15 and is +2.1 ps at code 8, so TRIM can place the lag a few picoseconds behind the n0 tie with about 20 ps of range on either side. The 9 fixed units on the reference bank centre it, at about 4.1 ps of lag a fixed unit.
 
-At tt the gain is 1.029 to 1.030 at every code (±5 ps about each balance), 1.030 between ±1 ps and 1.000 over ±100 ps, and the pulses at balance are 401 ps wide and end by the detector's own reset 200 ps before `win` falls. At ss_hot the gain is 1.00 at code 0 but falls to 0.96 at code 7 and 0.84 at code 15, and 0.81 over ±100 ps. There the reference must lead fb by 135 to 179 ps at the pd pins to balance, so its edge reaches the reference replica only about 30 to 60 ps after `en_r` has opened the replica's window devices, and the replica answers more slowly the earlier the edge comes (the note on the slow replica enable). The 508 ps pulses at ss_hot also end 24 ps after `win` falls, so the window's clear still trims them there. Both point the same way: `en_r` must open earlier at ss_hot, or the reference replica must be faster, and the reset delay must be shorter at ss_hot. This was not done.
+At tt and ff_cold the gain is 1.029 to 1.030 at every code (±5 ps about each balance), the same between ±1 ps, and 1.000 and 1.006 over ±100 ps. The pulses at balance are 401 ps wide at tt and 311 ps at ff_cold, and the detector's own reset ends them 200 and 367 ps before `win` falls. At ss_hot the gain is 1.00 at code 0 but falls to 0.96 at code 7 and 0.84 at code 15, and 0.81 over ±100 ps. There the reference must lead fb by 135 to 179 ps at the pd pins to balance, so its edge reaches the reference replica only about 30 to 60 ps after `en_r` has opened the replica's window devices, and the replica answers more slowly the earlier the edge comes (the note on the slow replica enable). The 508 ps pulses at ss_hot also end 24 ps after `win` falls, so the window's clear still trims them there. Both point the same way: `en_r` must open earlier at ss_hot, or the reference replica must be faster, and the reset delay must be shorter at ss_hot. This was not done.
 
-The detector has no dead zone: both outputs reach the supply at balance, and the gain between ±1 ps equals the gain between ±5 ps at both corners run.
+The detector has no dead zone: both outputs reach the supply at balance, and the gain between ±1 ps equals the gain between ±5 ps at every corner.
 
-With `ref` high since before the previous window, no UP appears (`ref_high_up_ps` 0.0006 ps at tt, 0.017 ps at ss_hot, which is leakage into 8 fF) and the window pumps DN, as with `ref` held low. With the ring 350 ps late, past the 325 ps lead of `win`, the net pulse is UP, +142.7 ps at tt and +78.8 ps at ss_hot, and with the reference 1.4 ns ahead it is +145.6 and +85.6 ps. A forced window pumps for the whole window through two gates (1.35 to 1.37 ns), `cp_en` low stops all pumping, and `up` and `upb` cross within 10 to 11 ps into 8 fF.
+With `ref` high since before the previous window, no UP appears (`ref_high_up_ps` below 0.02 ps at every corner, which is leakage into 8 fF) and the window pumps DN, as with `ref` held low. With the ring 350 ps late, past the 325 ps lead of `win`, the net pulse is UP: +142.7 ps at tt, +78.8 ps at ss_hot and +196.5 ps at ff_cold, and about the same with the reference 1.4 ns ahead. A forced window pumps for the whole window through two gates (1.35 to 1.37 ns), `cp_en` low stops all pumping, and `up` and `upb` cross within 7 to 11 ps into 8 fF.
 
-The power at 800 MHz is 0.20 mW at tt (201 µW), against 0.25 mW in the first cut and about 0.2 mW in the power budget.
+The power at 800 MHz is 0.20 mW at tt (201 µW, 186 µW at ss_hot and 225 µW at ff_cold), against 0.25 mW in the first cut and about 0.2 mW in the power budget.
 
 ## Runs
 
@@ -229,7 +229,7 @@ Runs 1 to 26 are the first cut, with the flop copy and delay lines. From run 27 
 
 ## Open items
 
-- **Gain and window at ss_hot.** The gain falls to 0.84 at code 15 and the window's clear cuts the pulses by 24 ps at ss_hot (see Results). A faster `en_r` (or a reference replica that is armed from an earlier signal than `win`) and a reset delay that does not grow so much at ss_hot are the next steps. The gain calibration must take the remaining gain, 1.03 at tt and 0.84 to 1.00 at ss_hot, until then.
+- **Gain and window at ss_hot.** The gain falls to 0.84 at code 15 and the window's clear cuts the pulses by 24 ps at ss_hot (see Results). A faster `en_r` (or a reference replica that is armed from an earlier signal than `win`) and a reset delay that does not grow so much at ss_hot are the next steps. The gain calibration must take the remaining gain, 1.03 at tt and ff_cold and 0.84 to 1.00 at ss_hot, until then.
 - **Trim step at ss_hot.** 2.65 to 3.28 ps a code, over 3 ps from code 11 upwards, which follows from the low gain there.
 - **Trim span against mismatch.** The span is about 41 ps of lag at tt (±20 ps about code 8). No mismatch run was made, so the replica mismatch at 3 sigma, against which the span must be judged, is not known yet.
 - **Replica bias.** The replicas' tails sit at `vmr`, 9/19 of `vdd`, so the lag moves as `vctrl` moves about `vmid` in lock. The band bank on n0 is not copied and the lag bench runs at band 0 only.
