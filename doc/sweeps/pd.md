@@ -151,22 +151,22 @@ Final schematic, with `signoff sim signoff/ledam.toml BENCH --corner C` for BENC
 | pd_func | `fb_load_ff` | 34.27 | 34.88 | 34.54 |
 | pd_func | `fb_load_window_ff` | 40.06 | 38.55 | 41.84 |
 | pd_func | `power_uw` | 201.3 | 186.0 | 225.0 |
-| lag | `fb_edge_ps` | 402.9 | not run | not run |
-| lag | `win_lead_ps` | 309.0 | not run | not run |
-| lag | `n0_tie_ps` | 47.41 | not run | not run |
-| lag | `mux_ref_ps` | 266.5 | not run | not run |
-| lag | `mux_fb_ps` | 219.1 | not run | not run |
-| lag | `lag_ps_code0` | -19.56 | not run | not run |
-| lag | `lag_ps_code4` | -8.98 | not run | not run |
-| lag | `lag_ps_code7` | -0.673 | not run | not run |
-| lag | `lag_ps_code8` | 2.12 | not run | not run |
-| lag | `lag_ps_code12` | 13.46 | not run | not run |
-| lag | `lag_ps_code15` | 22.05 | not run | not run |
-| lag | `lag_step_ps` | 2.77 | not run | not run |
+| lag | `fb_edge_ps` | 402.9 | 519.7 | not run |
+| lag | `win_lead_ps` | 309.0 | 312.4 | not run |
+| lag | `n0_tie_ps` | 47.41 | 66.98 | not run |
+| lag | `mux_ref_ps` | 266.5 | 281.6 | not run |
+| lag | `mux_fb_ps` | 219.1 | 214.6 | not run |
+| lag | `lag_ps_code0` | -19.56 | -18.45 | not run |
+| lag | `lag_ps_code4` | -8.98 | -6.81 | not run |
+| lag | `lag_ps_code7` | -0.673 | 2.01 | not run |
+| lag | `lag_ps_code8` | 2.12 | 4.99 | not run |
+| lag | `lag_ps_code12` | 13.46 | 16.94 | not run |
+| lag | `lag_ps_code15` | 22.05 | 26.05 | not run |
+| lag | `lag_step_ps` | 2.77 | 2.97 | not run |
 
 The trim moves the balance by 2.04 to 2.13 ps a code at ff_cold, 2.32 to 2.43 ps at tt and 2.65 to 3.28 ps at ss_hot (pd_gain), and the lag at the mux by 2.77 ps a code at tt (lag). The units are MOS gates, so the step spreads far less over the corners than the first cut's MIM bank did (2.5 to 5.9 ps). The span is 31 ps at ff_cold, 36 ps at tt and 43 ps at ss_hot in pd_gain. At ss_hot the step passes 3 ps only from code 11 upwards, where the gain falls (see below), because the balance step is the delay step divided by the gain.
 
-The lag at tt runs from -19.6 ps at code 0 to +22.0 ps at code 15 and is +2.1 ps at code 8, so TRIM can place the lag a few picoseconds behind the n0 tie with about 20 ps of range on either side. The 9 fixed units on the reference bank centre it, at about 4.1 ps of lag a fixed unit.
+The lag at tt runs from -19.6 ps at code 0 to +22.0 ps at code 15 and is +2.1 ps at code 8. At ss_hot it runs from -18.5 to +26.0 ps and is +5.0 ps at code 8, so the replicas follow the mux's n0 tie (47 ps at tt, 67 ps at ss_hot) within 3 ps between the two corners, and TRIM can place the lag a few picoseconds behind the tie with about 20 ps of range on either side. The 9 fixed units on the reference bank centre it, at about 4.1 ps of lag a fixed unit.
 
 At tt and ff_cold the gain is 1.029 to 1.030 at every code (±5 ps about each balance), the same between ±1 ps, and 1.000 and 1.006 over ±100 ps. The pulses at balance are 401 ps wide at tt and 311 ps at ff_cold, and the detector's own reset ends them 200 and 367 ps before `win` falls. At ss_hot the gain is 1.00 at code 0 but falls to 0.96 at code 7 and 0.84 at code 15, and 0.81 over ±100 ps. There the reference must lead fb by 135 to 179 ps at the pd pins to balance, so its edge reaches the reference replica only about 30 to 60 ps after `en_r` has opened the replica's window devices, and the replica answers more slowly the earlier the edge comes (the note on the slow replica enable). The 508 ps pulses at ss_hot also end 24 ps after `win` falls, so the window's clear still trims them there. Both point the same way: `en_r` must open earlier at ss_hot, or the reference replica must be faster, and the reset delay must be shorter at ss_hot. This was not done.
 
@@ -236,4 +236,4 @@ Runs 1 to 26 are the first cut, with the flop copy and delay lines. From run 27 
 - **n0 tie against the narrow window.** At tt the reference must lead fb by 47 ps at the n0 tie (its branch takes 267 ps to n0, the fb branch 219 ps). The narrow window opens only 2% to 6% of T (25 to 75 ps at 800 MHz) before fb, so near lock the reference may already be high when `p1` opens. This bears on the ring's window figures rather than on `pd`.
 - **Lag bench.** It drives `p1` from a source held open over both edges, with `ring_mux` on its own, rather than the whole ring with selcnt, so that either input can win and each branch delay can be read alone. The flip of `won` did not match the n0 tie in this bench (run 35) and is left to the ring's own window bench.
 - **Loads.** `win` carries 24 fF and `fb` 34 fF (38 to 40 fF in the window). The outputs are tested into 8 fF stand-ins until the pump is frozen.
-- **Not run.** No corner crossings and no layout.
+- **Not run.** The lag at ff_cold unless it is in the table, no corner crossings and no layout.
