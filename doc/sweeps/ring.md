@@ -30,22 +30,22 @@ benches/ring/ring.sp runs the free ring with the reference, `en`, `acq` and `sel
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `f_min_mhz` | 269.1 | 179.5 | 394.5 | at most 600 |
-| `f_max_mhz` | 1133 | 814.2 | 1538 | at least 800 |
-| `overlap_pct` | 92.55 | 90.87 | 94.21 | at least 10 |
-| `band_step_pct` | 6.719 | 7.565 | 5.712 | at most 12 |
-| `fine_down_pct` (least drop from vmid to 0.45 V) | 28.93 | 32.3 | 26.03 | at least 17 |
-| `fine_up_pct` (least rise from vmid to 1.25 V) | 40.41 | 30.25 | 50.64 | at least 17 |
-| `krel_vmid_min_per_v` | 1.764 | 1.489 | 1.977 | |
-| `krel_vmid_max_per_v` | 2.003 | 1.751 | 2.163 | |
-| `ck_duty_min_pct` | 48.16 | 47.11 | 49.8 | |
-| `ck_duty_max_pct` | 53.87 | 52.98 | 54.64 | |
-| `power_mw` (band nearest 800 MHz at vmid) | 2.281 | 1.673 | 2.966 | |
-| run time | 10.0 min | 9.3 min | 10.0 min | |
+| `f_min_mhz` | 269.1 | 179.5 | 392.9 | at most 600 |
+| `f_max_mhz` | 1133 | 814.2 | 1526 | at least 800 |
+| `overlap_pct` | 92.55 | 90.87 | 94.28 | at least 10 |
+| `band_step_pct` | 6.719 | 7.565 | 5.654 | at most 12 |
+| `fine_down_pct` (least drop from vmid to 0.45 V) | 28.93 | 32.3 | 26.13 | at least 17 |
+| `fine_up_pct` (least rise from vmid to 1.25 V) | 40.41 | 30.25 | 50.59 | at least 17 |
+| `krel_vmid_min_per_v` | 1.764 | 1.489 | 1.986 | |
+| `krel_vmid_max_per_v` | 2.003 | 1.751 | 2.165 | |
+| `ck_duty_min_pct` | 48.16 | 47.11 | 49.97 | |
+| `ck_duty_max_pct` | 53.87 | 52.98 | 54.73 | |
+| `power_mw` (band nearest 800 MHz at vmid) | 2.281 | 1.673 | 2.961 | |
+| run time | 10.0 min | 9.3 min | 13.2 min | |
 
 The ring meets range_low, range_high and band_overlap at the three corners. The fastest band reaches only 814.2 MHz at ss_hot, 1.8% above the limit, against 880 MHz for the first cut: the window replica, the cut inverter, the early copy of n1 and the two mux replicas load n1, n0 and fb, and the extraction still to come costs more (review finding R6). At vmid, band 0 runs at 632 MHz at ss_hot, 810 MHz at tt and 1027 MHz at ff_cold (window bench), so at ss_hot the 800 MHz target lies above vmid and outside the ±0.1 V that the loop is meant to hold. The fine range about vmid is at least -26% and +30% of f, above the ±17% asked, and the band step is 5.7% to 7.6%. ck now follows n1, and its duty spans 47.1% to 54.6% over the corners, bands and vctrl. The tt and ff_cold columns were run with the acq window devices at 1/2 µm and ss_hot at 1.6/3.2 µm, the final size; the larger devices add about 3 µm of drain to n0.
 
-The first run of the rebuilt ring, at tt on the first mux of this rework (dummy replica at 0.3, seven vctrl points), gave f_min 256.1 MHz, f_max 1051 MHz, overlap 93.14%, band step 6.371%, fine range -29.06% and +41.73%, K_rel 1.796 to 2.01 /V, ck duty 51.05% to 53.35% and 2.265 mW, in 9 minutes. A second start of the three corners was stopped after 4 minutes, because the deck's `en` node was the ring_en source's node, so the window was open in every cycle; the deck now names that node `re`. The first ss_hot run of the final ring stopped in the post after 6.5 minutes, with 12 rising edges of fb in band 0 at 0.45 V where 13 are needed, so the runs now last 36 ns in band 0 (stretched to 83 ns in band 15) rather than 30 ns; the ff_cold column comes from 30 ns runs.
+The first run of the rebuilt ring, at tt on the first mux of this rework (dummy replica at 0.3, seven vctrl points), gave f_min 256.1 MHz, f_max 1051 MHz, overlap 93.14%, band step 6.371%, fine range -29.06% and +41.73%, K_rel 1.796 to 2.01 /V, ck duty 51.05% to 53.35% and 2.265 mW, in 9 minutes. A second start of the three corners was stopped after 4 minutes, because the deck's `en` node was the ring_en source's node, so the window was open in every cycle; the deck now names that node `re`. The first ss_hot run of the final ring stopped in the post after 6.5 minutes, with 12 rising edges of fb in band 0 at 0.45 V where 13 are needed, so the runs now last 36 ns in band 0 (stretched to 83 ns in band 15) rather than 30 ns; the recorded columns come from 36 ns runs.
 
 The figures of the first cut, with the capture flip-flop, were:
 
