@@ -236,4 +236,4 @@ Runs 1 to 26 are the first cut, with the flop copy and delay lines. From run 27 
 - **n0 tie against the narrow window.** At tt the reference must lead fb by 47 ps at the n0 tie (its branch takes 267 ps to n0, the fb branch 219 ps). The narrow window opens only 2% to 6% of T (25 to 75 ps at 800 MHz) before fb, so near lock the reference may already be high when `p1` opens. This bears on the ring's window figures rather than on `pd`.
 - **Lag bench.** It drives `p1` from a source held open over both edges, with `ring_mux` on its own, rather than the whole ring with selcnt, so that either input can win and each branch delay can be read alone. The flip of `won` did not match the n0 tie in this bench (run 35) and is left to the ring's own window bench.
 - **Loads.** `win` carries 24 fF and `fb` 34 fF (38 to 40 fF in the window). The outputs are tested into 8 fF stand-ins until the pump is frozen.
-- **Not run.** The lag at ff_cold unless it is in the table, no corner crossings and no layout.
+- **Not run.** The balance search of the lag bench at ff_cold did not finish in time (its n0 tie came out at 29.9 ps, with the branches at 221.7 and 191.8 ps). No mismatch run, no corner crossings and no layout.
