@@ -84,22 +84,22 @@ A second reading of the plan found six more cases. Each was run, where a block e
      - The output gate's flip-flops had no reset and stored only charge, so at power-up they could wake high with the latch open, and the first ``ck`` pulses of a starting ring reached ``out`` as runts.
      - Misses a row
      - Static flip-flops and latch, all held cleared while ``ring_en`` is low.
-     - Gate testbench case that starts the ring with the gate's nodes initially high.
+     - Gate testbench case that starts a 2 GHz ``ck`` with every storage node of the flip-flops and latch initially high: no pulse at ``out`` at tt, ss_hot and ff_cold (``signoff sim signoff/ledam.toml gate``). The gate needed no change.
    * - 2
      - A ring left 0.4% slow by frequency calibration is 40 ps late one reference period after an aligned restart, beyond a 25 ps ``sel`` lead, so nothing is injected and the error grows into the undamped charge-pump loop.
      - Blocks the design
      - While the gate is parked, ``acq`` opens ``sel`` a sixth of a period early. The controller returns to the narrow lead before the gate opens.
-     - ``acq`` built in ``selcnt``. The controller's use of it is not built yet.
+     - Window testbench row window_acq: 8.85% at tt and 9.93% at ff_cold, but 7.89% at ss_hot in band 0, which is listed as missed. The controller's use of ``acq`` is not built yet.
    * - 3
      - One forced pump window moved the frequency by 1.3% to 3.6%, more than the whole 0.4% target of frequency calibration, which could then never finish.
      - Blocks the design
      - A ``trickle`` input runs the pump on one unit current, so that one window moves the frequency by 0.2% at most.
-     - Pump testbench of one forced window, full current and trickle.
+     - Pump testbench cp_window: one ``trickle`` window of a full 800 MHz period moves the frequency by 0.074% to 0.116% over the corners with the ring's load on ``vctrl``, against 0.2%.
    * - 4
      - Band selection error (up to 6%) plus the temperature drift of a locked band (5%) exceeded the ±10% fine range.
      - Misses a row
      - Fine range of at least ±17% about ``vmid``.
-     - Ring testbench prints the fine range. The model run that locks at one temperature extreme and drifts to the other is not built yet.
+     - Ring testbench fine range about ``vmid``: -28.9% to +40.4% at tt, -32.3% to +30.3% at ss_hot, -26.1% to +50.6% at ff_cold. The model run that locks at one temperature extreme and drifts to the other is not built yet.
    * - 5
      - A reference-loss detector that samples a toggle flipping every reference cycle with ``div`` sees the same value for many cycles when ``div`` runs near 50 MHz during band search, and can read a good reference as lost when locked at a fixed phase.
      - Blocks recovery
@@ -129,17 +129,17 @@ The first transistor blocks were read and their benches run, with the ring and l
      - The capture flip-flop in ``ring_mux`` needed ``sel`` 223 to 314 ps before the ring's own edge, while ``sel`` opened between 1.3% of T after and 0.5% of T before it. No reference edge could be injected at any corner.
      - Blocks the design
      - The flip-flop is gone. ``ref`` sits in the mux's pull-down in series with a window device next to ``n0``. The window is measured at the mux.
-     - Window testbench rows window_narrow, window_acq at three corners.
+     - Window testbench at three corners: W of 2.51% to 5.97% with ``acq`` low (rows window_narrow_min and window_narrow_max met), at least 7.89% with ``acq`` (row window_acq missed at ss_hot).
    * - R2
      - The ring's gain K_rel is 1.1 to 1.7 /V at ``vmid``, not 0.25 /V, so the pump's smallest current of 16 µA gave g = 0.45 (9.5 MHz) and no code could bring it down to the 3 to 5 MHz row.
      - Misses a row
      - A smaller pump unit, so that codes 0 to 31 reach g = 0.215 for K_rel from 0.9 to 1.9 /V over the loop capacitor's spread.
-     - Pump testbenches cp_current and cp_window at three corners. The loop testbench prints the g of its presets. The bandwidth row waits for the model.
+     - Pump testbenches cp_current and cp_window at three corners: 7.2 to 33.1 µA at tt, and codes for g = 0.215 within 3% at every corner. The loop testbench prints the g of its presets (0.213 at tt). The bandwidth row waits for the model.
    * - R3
      - The loop testbench altered sources that its pump deck did not define, so it stopped at its first deck at every corner.
      - Blocks the work
      - The deck names the sources it defines.
-     - A unit test that every ``alter`` of a generated deck names a source of that deck. Loop testbench at tt.
+     - A unit test that every ``alter`` and ``alterparam`` of every generated deck names a source or parameter of that deck. The loop testbench at tt now runs to its printed figures.
    * - R4
      - The behavioural loop captured the reference in an ideal 10 ps, so its lock said nothing about the transistors.
      - Degrades verification
@@ -164,39 +164,39 @@ The first transistor blocks were read and their benches run, with the ring and l
      - With the select gate behind the ``p1`` replica, W ran from -2.0% to +2.3% of T over corners and ratios, because a gate delay is absolute while the window is a share of T.
      - Blocks the design
      - The window device is driven by the ``p1`` replica's own output, enabled at the replica by ``en``, and likewise for ``acq``.
-     - Window testbench rows window_narrow and window_acq.
+     - Window testbench rows window_narrow_min and window_narrow_max, met at three corners.
    * - R9
      - A pull-up of ``fb`` in series with parallel ``ref`` and window devices is weaker while ``ref`` is high, so every natural edge moved at the reference rate.
      - Misses a row (spur)
      - The pull-up depends on no reference device.
-     - Window testbench row ref_kick.
+     - Window testbench row ref_kick: 0.47 ps at tt, 0.80 ps at ss_hot, 0.13 ps at ff_cold, against 1 ps.
    * - R10
      - A detector that fired on a reference already high when ``win`` opened pumped UP from every window while a stuck-high reference waited to be declared lost, driving the ring about 13% fast.
      - Harms the user
      - The reference replica gives no UP to a reference that has not been low since the last window.
-     - pd_func case with ``ref`` high before ``win`` opens.
+     - pd_func case with ``ref`` high before ``win`` opens: no UP at any corner.
    * - R11
      - A pull-up cut by ``sel`` through a gate stayed on while the reference pulled down, and the fight pushed the real window back to about zero.
      - Blocks the design
-     - The pull-up's series device is cut by the wide window, a sixth of a period before the ring's edge, before any reference can pull down.
-     - Window testbench rows.
+     - The pull-up's series device is cut a sixth of a period before the ring's edge, before any reference can pull down. The design cuts it with ``n1`` inverted in every cycle rather than with the wide window, because a cut in the window cycle alone moved that cycle's natural edge by 19 ps.
+     - Window testbench rows. The window is measured with a reference already high when it opens.
    * - R12
      - A detector armed only while ``ref`` is low inside ``win`` gave a ring 350 ps late a DN pulse and no UP, so the slip grew every cycle. The ring's start delay makes such starts likely.
      - Blocks lock
      - An arming latch set whenever ``ref`` has been low since the last window and cleared at the window's end.
-     - pd_func case with the ring 350 ps late. The lock_time row waits for the model.
+     - pd_func case with the ring 350 ps late: net UP of 143 ps at tt, 79 ps at ss_hot and 197 ps at ff_cold. The lock_time row waits for the model.
    * - R13
      - ``won`` flipped 15 ps from the tie at ``n0`` at ss_hot, so with the trim's coarse steps the lag reached 30 to 46 ps, a spur of -32 to -29 dBc.
      - Misses a row
      - ``won`` flips within 3 ps of the tie, trim steps of 3 ps at most, TRIM backs off one code, ``late`` at least 15 ps beyond the trimmed lag.
-     - Window testbench row won_tie. Trim steps in pd_gain. The spur row at every corner.
+     - Window testbench row won_tie, still missed at every corner because ``won`` never flips (listed). Trim steps in pd_gain: 2.0 to 3.3 ps a code. The spur row at every corner.
    * - R14
      - The detector's own gain of 1.34 at ss_hot multiplies g, and a pump unit that follows a constant-gm bias rises by half over temperature, so the bandwidth left its row hot.
      - Misses a row
      - Pulses end with the detector's reset, the gain target includes what remains, and the pump unit comes from a current flat over temperature.
-     - pd_gain at three corners, bias_temp for the unit current. The bandwidth row and the drift run wait for the model.
+     - pd_gain at three corners: gain 1.03 at tt and ff_cold, 0.84 to 1.00 at ss_hot. bias_temp: the pump's unit moves by 1.7% at most from -40 to 125 °C. The bandwidth row and the drift run wait for the model.
    * - R15
      - A pull-up device on the narrow window's own node would still be half on at ``n0``'s next rising edge, because that node falls slowly, and would delay it in every window cycle.
      - Misses a row (spur)
-     - The pull-up device takes the wide window, which ends with a sharp edge a sixth of a period before ``fb`` falls.
-     - Window testbench row natural_shift.
+     - The pull-up device is restored by a sharp edge a sixth of a period before ``fb`` falls. In the design that edge is ``n1`` inverted, in every cycle.
+     - Window testbench row natural_shift: 1.31 ps at tt and 1.48 ps at ff_cold, still over 1 ps (listed), 0.95 ps at ss_hot.

@@ -134,3 +134,16 @@ def read_figures(text, names, source="log"):
             raise SimulationError(f"{source}: figure {name} missing")
         figures[name] = values[key]
     return figures
+
+
+def leaf_netlists(cells, root):
+    """The leaf netlists as text, from signoff's netlist or from build/xschem under root."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    parts = []
+    for cell in cells:
+        path = Path(root) / "build" / "xschem" / f"{cell}.spice"
+        if not path.is_file():
+            raise SimulationError(f"{path}: netlist not found, run make netlists")
+        parts.append(path.read_text())
+    return "\n".join(parts)

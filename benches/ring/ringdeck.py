@@ -29,15 +29,7 @@ def header():
 
 def netlists():
     """The leaf netlists as text, from signoff's netlist or from build/xschem."""
-    if "SIGNOFF_NETLIST" in os.environ:
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    parts = []
-    for cell in CELLS:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.is_file():
-            raise spiceio.SimulationError(f"{path}: netlist not found, run make netlists")
-        parts.append(path.read_text())
-    return "\n".join(parts)
+    return spiceio.leaf_netlists(CELLS, ROOT)
 
 
 def ring_netlist():

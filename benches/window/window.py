@@ -37,18 +37,11 @@ class Corner:
             self.name = os.environ.get("SIGNOFF_CORNER", "?")
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.header = [f".include {os.environ['SIGNOFF_HEADER']}"]
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
             pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
             self.name, self.vdd = "tt", 1.8
             self.header = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27"]
-            parts = []
-            for cell in CELLS:
-                path = ROOT / "build" / "xschem" / f"{cell}.spice"
-                if not path.is_file():
-                    raise spiceio.SimulationError(f"{path}: netlist not found, run make netlists")
-                parts.append(path.read_text())
-            self.netlist = "\n".join(parts)
+        self.netlist = spiceio.leaf_netlists(CELLS, ROOT)
 
 
 def kit(name, drain, gate, source, body, model, width, length):

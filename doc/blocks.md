@@ -19,28 +19,21 @@ Buses are split into single nodes with the most significant bit first (`band3 ba
 
 ## Ring
 
-The ring has three inverting stages. The injection mux drives node `n0`, the first `ring_stage` drives `n1`, and the second drives `fb`, which closes the loop at the mux. The mux passes the first rising edge of `fb` or `inj`, so `n0` falls on whichever comes first, and it passes `fb` alone while `inj` is low. `inj` is the output of the capture flip-flop, clocked by `ref` with `sel` as its data, and cleared while `sel` is low.
+The ring has three inverting stages. The injection mux drives `n0`, the first `ring_stage` drives `n1`, and the second drives `fb`, which closes the loop at the mux. `n0` falls when `fb` rises, or earlier when `ref` rises while the window is open, and no flip-flop stands between the reference and the race.
 
-With stage delay d and period T = 6d, the natural edges of one period are, counted from a rising `n0`:
+With stage delay d and period T = 6d, the edges of one period, counted from a rising `n0`, are: `n1` falls at d, `fb` rises at 2d (the raced edge), `n0` falls at 3d, `n1` rises at 4d, `fb` falls at 5d. `ck` is `n1` through two inverters, so it rises a little after `n1`, a sixth of a period ahead of `fb`'s fall. `p2` is `n1` through two inverters too.
 
-| Node | Rises | Falls |
-|---|---|---|
-| `n0` | 0 | 3d |
-| `n1` | 4d | d |
-| `fb` | 2d | 5d |
-| `p1` | 2d less the lead | 5d less the lead |
-| `p2` (buffered `n1`) | about 4d | about d |
-| `ck` (buffered, inverted `fb`) | about 5d | about 2d |
-
-The raced edge is the rising edge of `fb`, and it leaves the ring as the falling edge of `ck` and `out`. `p1` comes from a replica stage with the ring's own bias, fine control and band load, so its lead tracks process, band and `vctrl`. Its lead must be 2% to 5% of T at every corner and band.
+The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before `fb` or `ref` pulls it down. The window replica, a scaled stage on `n1` with the ring's bias and band load, switches in every cycle. In the window cycle (`en` high) it reaches `p1`, the gate of the window device that sits between `n0` and the reference device; in the other cycles it reaches an equal dummy window, so `n0` sees the same load in every cycle. With `acq` high a second window device opens about a sixth of a period earlier in the window cycle. The earliest edge the reference can give leads the natural one by W, 2% to 6% of T with `acq` low and at least 8% with `acq` high.
 
 | Signal | Rule |
 |---|---|
-| `vctrl` | the frequency rises with `vctrl`, and the fine range covers at least ±17% of the frequency at `vmid` between 0.45 and 1.25 V |
-| `band3..0` | a high bit switches its capacitors in, so code 0 is the fastest band and code 15 the slowest. Adjacent bands are at most 12% apart |
 | `ring_en` | low stops the ring with `n0` low, `n1` high, `fb` low and `ck` high. Its rising edge starts the ring, `n0` rising first |
-| `won` | high when `inj` beat `fb` in the last window, held until the next window |
-| `late` | high when `fb` was still low about 3% of T after `inj`, held until the next window |
+| `en` | high for the window cycle; must change while `n1` is high, which the counter does when it follows `ck` |
+| `acq` | static; high widens the window of the cycles that `en` selects |
+| `sel` | not used inside the ring |
+| `p1` | window device gate, high in the window cycle only, from a little after `fb` rises until `n1` rises |
+| `won` | high when the reference branch would have pulled `n0` down before `fb` did, in the last window; held until the next window |
+| `late` | high when `fb`'s own edge came more than a fixed delay after the reference's, in the last window; held until the next window |
 | `vbn`, `vbp` | gate voltages of the bias mirrors that set the ring's fixed share of current |
 
 ## Counter and windows
@@ -61,7 +54,7 @@ With `acq` high the window opens about a sixth of a period early. This gives the
 
 ## Detector and pump
 
-`pd` compares `ref` and `fb` through replicas of the paths that race at the mux: a copy of the capture flip-flop, armed by `win`, and a copy of the mux's `inj` input on the reference side, and a copy of the mux's `fb` input on the feedback side. Its zero is therefore the instant at which `inj` and `fb` tie at the mux. The 4-bit trim is a capacitive delay that sets the lag of the natural edge behind `inj` at balance, nominally 4 ps a code from -24 ps at code 0. `pump_up` and `pump_dn` force pumping for the whole window, and `cp_en` low stops all pumping.
+`pd` compares `ref` and `fb` through two copies of the mux stage, so that its balance sits where the mux's two branches would pull `n0` down together. The reference copy holds its `fb` input low and opens its window devices on `en_r`, which an arming latch gives only to a reference that has been low since the last window, so a reference stuck high gives no UP and a ring later than `win`'s lead still gets UP. The feedback copy holds its reference input low. Each copy drives a matched buffer into a precharge flop, and the flops are cleared by their own reset once both have set, so the gain is 1.03 at tt and ff_cold and 0.84 to 1.00 at ss_hot. The 4-bit trim is a bank of MOS-gate units on the feedback buffer, about 2.4 ps a code at tt (2.0 to 3.3 ps over the corners), which sets the lag of the natural edge behind the `n0` tie from -19.6 ps at code 0 to +22.0 ps at code 15 at tt. `pump_up` and `pump_dn` force pumping for the whole window, and `cp_en` low stops all pumping.
 
 `up` high sources current into `vctrl` and `dn` high sinks it, and `upb` and `dnb` are their complements. The pump current is I_unit m (17 + `cp_gain[2:0]`), where `cp_gain4` and `cp_gain3` choose m of 1, 43/29, 64/29 or 95/29. I_unit is 0.425 µA at tt (0.374 µA at ss_hot, 0.487 µA at ff_cold), so the codes span 7.2 to 33 µA at tt in steps of 4.3% to 5.9%, and the gain calibration can set g = 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain from 1.0 to 1.35. A linear law cannot span that with steps under 6%. With `trickle` high the pump uses one unit alone, so that a forced window moves the frequency by 0.2% at most. `preset` ties `vctrl` to `vmid`.
 

@@ -1,0 +1,13 @@
+# Where the blocks depart from the plan
+
+The injection path and the pump were rebuilt after the review of the first blocks. In five places the plan, as written, measured worse than an alternative, and the design follows the measurement. Each change below names the run that showed it.
+
+| Plan | Design | Why |
+|---|---|---|
+| The mux's pull-up is cut by the wide window (`sel`, the `p2` phase enabled by `en`) in the window cycle only | The pull-up is cut by `n1` inverted in every cycle, and `sel` is not used inside the ring | Cut in the window cycle alone, the window cycle's natural `n0` fall came 19 ps early (146 ps after `fb` against 165 ps in the other cycles, band 0, tt, vmid), because nothing fought `fb`'s pull-down there. Recorded in the ring's window sweeps, exploration run 1 |
+| The `p1` replica is enabled at the replica by `en`, so it switches only in the window cycle | The replica switches in every cycle and reaches `p1` through a pass gate while `en` is high, and an equal dummy window otherwise | An enabled replica loads `n1` differently in the window cycle (Miller charge of a switching stage), and `n1` fell 6 to 12 ps late in that cycle and the next (window sweeps, exploration run 4) |
+| `ck` is `fb` inverted | `ck` is `n1` through two inverters | `en` must change while `n1` is high; from `fb` it landed about 2.5 ps into the period deviation of the window cycle (window sweeps, exploration runs 5 and 6) |
+| I_cp = I_unit (16 + code) | I_cp = I_unit m (17 + code[2:0]), m of 1, 43/29, 64/29 or 95/29 from `cp_gain4..3` | A linear law with steps under 6% spans 2.8 at most, while K_rel, the detector gain and the loop capacitor's spread against the unit need 4.2 to 4.4 (pump sweeps) |
+| C_loop is 0.5 pF plus the pump's 55 fF | The loop capacitor is 0.84 pF of MIM, and C_loop (1.0 to 1.2 pF over the corners) includes about 0.2 pF of the ring's starving gates on `vctrl` | Measured on `vctrl` in the whole top by the loop bench (loop sweeps, runs 9 to 16) |
+
+The ring draws its gain K_rel = 1.76 to 2.00 /V at tt, 1.49 to 1.75 /V at ss_hot and 1.99 to 2.17 /V at ff_cold over vmid ± 0.1 V (ring bench at each corner), so at ff_cold it lies above the 0.9 to 1.9 /V for which the pump's code range was designed. At ss_hot the fastest band reaches 814 MHz only with `vctrl` well above vmid.
