@@ -25,22 +25,26 @@ which builds the three netlists and runs `.venv/bin/python benches/ring/damping_
 
 ## Results
 
+The table below is the sweep of the rebuilt ring, whose mux has no capture flip-flop and whose `ck` follows `n1` (`make damping-sweep`, 3 min 41 s).
+
 | Rs (Ω) | f (MHz) | n1 swing (V) | fb duty (%) | ck duty (%) | power (mW) | peak up (mA) | peak down (mA) | asymmetry (%) | gm Rs | flicker (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 593 | 0.08 to 1.70 | 49.2 | 51.2 | 1.83 | 0.59 | 0.60 | -0.8 | 0.00 | 0.0 |
-| 50 | 578 | 0.08 to 1.70 | 49.3 | 51.0 | 1.79 | 0.58 | 0.59 | -1.1 | 0.04 | -0.3 |
-| 100 | 564 | 0.08 to 1.70 | 49.4 | 50.8 | 1.76 | 0.56 | 0.57 | -1.3 | 0.07 | -0.6 |
-| 200 | 540 | 0.08 to 1.70 | 49.7 | 50.6 | 1.69 | 0.53 | 0.55 | -1.6 | 0.14 | -1.2 |
-| 400 | 498 | 0.09 to 1.70 | 50.1 | 50.1 | 1.58 | 0.48 | 0.51 | -2.3 | 0.27 | -2.3 |
-| 800 | 436 | 0.10 to 1.70 | 50.6 | 49.3 | 1.42 | 0.41 | 0.44 | -3.4 | 0.53 | -3.9 |
-| 1600 | 357 | 0.12 to 1.70 | 51.2 | 48.5 | 1.20 | 0.33 | 0.37 | -4.6 | 0.98 | -6.3 |
+| 0 | 567 | 0.05 to 1.75 | 47.9 | 50.0 | 2.20 | 0.58 | 0.61 | -2.1 | 0.00 | 0.0 |
+| 50 | 553 | 0.05 to 1.75 | 48.1 | 49.9 | 2.16 | 0.57 | 0.59 | -2.3 | 0.04 | -0.3 |
+| 100 | 540 | 0.05 to 1.75 | 48.3 | 49.7 | 2.11 | 0.55 | 0.58 | -2.5 | 0.07 | -0.6 |
+| 200 | 517 | 0.05 to 1.75 | 48.6 | 49.5 | 2.04 | 0.52 | 0.55 | -2.9 | 0.14 | -1.2 |
+| 400 | 478 | 0.06 to 1.75 | 49.1 | 49.2 | 1.90 | 0.48 | 0.51 | -3.5 | 0.27 | -2.3 |
+| 800 | 419 | 0.06 to 1.75 | 49.8 | 48.8 | 1.70 | 0.41 | 0.45 | -4.5 | 0.53 | -3.9 |
+| 1600 | 343 | 0.07 to 1.75 | 50.5 | 48.7 | 1.44 | 0.33 | 0.37 | -5.6 | 0.98 | -6.3 |
+
+The first ring, with the capture flip-flop in its mux, gave 593, 540 and 357 MHz at 0, 200 and 1600 Ω, 1.69 mW at 200 Ω and an asymmetry of -0.8% to -4.6%.
 
 ![Frequency, power, peak currents, swing and flicker estimate against Rs](damping-sweep.png)
 
-The input devices of this ring carry a few hundred µA at their peak, so 1/gm is 1 to 1.4 kΩ, and Rs must be several hundred ohms before it damps much. The frequency falls by 4% for each 100 Ω up to 200 Ω and faster beyond, the swing hardly moves up to 800 Ω, and at 1600 Ω the stage is 40% slower and the low level of n1 rises to 0.12 V. The pull-up and pull-down peaks are within 1% of each other without damping, since the pfets are sized for it, and damping moves them apart slightly, to 1.6% at 200 Ω and 4.6% at 1600 Ω, so in this ring the damping buys flicker and not symmetry.
+The input devices of this ring carry a few hundred µA at their peak, so 1/gm is 1 to 1.4 kΩ, and Rs must be several hundred ohms before it damps much. The frequency falls by 4% for each 100 Ω up to 200 Ω and faster beyond, the swing hardly moves up to 800 Ω, and at 1600 Ω the stage is 40% slower and the low level of n1 rises to 0.12 V. The pull-up and pull-down peaks are within 1% to 2% of each other without damping, since the pfets are sized for it, and damping moves them apart slightly, to 2.9% at 200 Ω and 5.6% at 1600 Ω in the rebuilt ring, so here the damping buys flicker and not symmetry.
 
 ## Choice
 
-Rs is 200 Ω (L 3.9 µm at W 1 µm, 199 Ω at tt). It is the largest value that keeps the fastest band at ss_hot at least 10% above 800 MHz (880 MHz in the ring bench), which leaves room for the wiring of a drawn ring. It costs 9% of frequency against a short and gives the first estimate of 1.2 dB less input-device flicker. 400 Ω would have given about 2.3 dB and the best duty of fb and ck, but would have left the fastest band at ss_hot near 810 MHz. The noise bench gives the phase-noise figure with and without damping.
+Rs is 200 Ω (L 3.9 µm at W 1 µm, 199 Ω at tt). It was chosen as the largest value that kept the fastest band at ss_hot at least 10% above 800 MHz (880 MHz in the first ring bench), to leave room for the wiring of a drawn ring. The rebuilt ring reaches only 814 MHz there, so that margin is gone and must be regained before layout. It costs 9% of frequency against a short and gives the first estimate of 1.2 dB less input-device flicker. 400 Ω would have given about 2.3 dB and the best duty of fb and ck, but would have left the fastest band at ss_hot near 810 MHz. The noise bench gives the phase-noise figure with and without damping.
 
 The ring stages, the mux stage and the p1 replica all use this value.

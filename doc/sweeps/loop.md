@@ -123,3 +123,13 @@ Figures measured on the way, first-cut blocks at tt:
 | race run | 300 s | 80 s |
 
 Run 5 confirms on the blocks themselves that the first cut cannot inject: in every window n0 fell 6.4 ps later than in the other cycles, whatever the skew, and `won` stayed low. Its C_loop of 0.754 pF is the pump's and loopcap's 0.555 pF plus about 0.2 pF of gate on vctrl in the ring. With it the wanted I_cp is 8.1 µA (G_pd 1.09), below the first-cut pump's 15.9 µA at code 0, so the bench would have stopped at the gain preset as well.
+
+## Whole sign-off run at three corners
+
+`signoff run signoff/ledam.toml` on the merged blocks (ring df0419b, pd d457cc0, selcnt 20fdd4e, cp, bias and loopcap 228ebf4), 15 min 1 s of wall time.
+
+| Corner | Result |
+|---|---|
+| tt | ran to its figures: lock_error_ps 151.1, won in 0 of 16 windows, as in run 16 |
+| ss_hot | stopped in the band search: band 15 gave only 6 fb edges in its free run, because the run was sized for 350 MHz and band 15 runs near 280 MHz at vmid there. The slowest frequency that the band runs allow for is now 200 MHz |
+| ff_cold | stopped by the bench's 15-minute limit in the closed loop, after presets of cp_gain 5 (g 0.216) and trim 0 with the lag 164 ps over the n0 tie |
