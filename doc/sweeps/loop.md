@@ -133,3 +133,6 @@ Run 5 confirms on the blocks themselves that the first cut cannot inject: in eve
 | tt | ran to its figures: lock_error_ps 151.1, won in 0 of 16 windows, as in run 16 |
 | ss_hot | stopped in the band search: band 15 gave only 6 fb edges in its free run, because the run was sized for 350 MHz and band 15 runs near 280 MHz at vmid there. The slowest frequency that the band runs allow for is now 200 MHz |
 | ff_cold | stopped by the bench's 15-minute limit in the closed loop, after presets of cp_gain 5 (g 0.216) and trim 0 with the lag 164 ps over the n0 tie |
+
+The clean-clone run of .ci/run that followed, with the band runs sized for 200 MHz, passed the band search at ss_hot. Band 0 was kept, since no band reaches 796.8 MHz at vmid there, and the tuning put `vctrl` at 1.066 V, where K_rel is only 0.462 /V. The bench then stopped at the gain preset: g = 0.215 would need 58.66 µA, code 55.5, while the pump gives 6.32 to 29.03 µA. tt gave the figures of run 16 again (lock_error_ps 151.1, power_mw 3.86), and ff_cold stopped at the 15-minute limit as before. The whole .ci/run took 15 min 31 s.
+
