@@ -178,7 +178,7 @@ The power at 800 MHz is 0.20 mW at tt (201 µW, 186 µW at ss_hot and 225 µW at
 
 ## Runs
 
-Runs 1 to 26 are the first cut, with the flop copy and delay lines. From run 27 the detector sits on replicas of the new mux branches. Scratch configurations build/dev/pd.toml (cell pd) and build/dev/lag.toml (cells pd, ring_mux, ring_stage, band_bank, refbuf) were used with `signoff sim CONFIG BENCH --corner CORNER`. Schematic variants came from a scratch generator, and the scratch decks dbg (pd alone, one window, inner timings) and dbgl (the lag bench's circuit, the branch delays of the mux and of the replicas at three skews) are cut-down copies of the committed benches. The final runs use `signoff sim signoff/ledam.toml BENCH --corner CORNER`. The lag runs use `ring_mux` as committed with the injection mux (ring worktree, commit 446e64f), copied into the tree for the run and not committed here.
+Runs 1 to 26 are the first cut, with the flop copy and delay lines. From run 27 the detector sits on replicas of the new mux branches. Scratch configurations build/dev/pd.toml (cell pd) and build/dev/lag.toml (cells pd, ring_mux, ring_stage, band_bank, refbuf) were used with `signoff sim CONFIG BENCH --corner CORNER`. Schematic variants came from a scratch generator, and the scratch decks dbg (pd alone, one window, inner timings) and dbgl (the lag bench's circuit, the branch delays of the mux and of the replicas at three skews) are cut-down copies of the committed benches. The final runs use `signoff sim signoff/ledam.toml BENCH --corner CORNER`. The lag runs use `ring_mux` as first committed with the injection mux (commit 446e64f), not the final mux.
 
 | # | Command, corner | Change | What it showed |
 |---|---|---|---|

@@ -52,7 +52,7 @@ W lies within 2% to 6% of T at every band, ratio and corner, and W with acq is a
 
 ## Runs
 
-All runs are `signoff sim signoff/ledam.toml window --corner CORNER` in this worktree, with selcnt copied from the select counter's own worktree once it had its `en` output.
+All runs are `signoff sim signoff/ledam.toml window --corner CORNER`, with the select counter that has the `en` output (commit 20fdd4e) once it existed.
 
 | # | Design | Result |
 |---|---|---|
