@@ -111,11 +111,7 @@ def pump(bench, vctrl, name="pump"):
     current = (up + down) / 2
     if np.any(np.diff(current) <= 0):
         raise SimulationError(f"{folder}: pump current does not rise with the code")
-
-    # Fit the law I = I_unit (offset + code)
-    slope, intercept = np.polyfit(np.array(GAIN_CODES, dtype=float), current, 1)
-    return {"vmid": values["vmid"], "up": up, "down": down, "current": current,
-            "i_unit": slope, "offset_units": intercept / slope}
+    return {"vmid": values["vmid"], "up": up, "down": down, "current": current}
 
 
 def gain_code(currents, wanted):

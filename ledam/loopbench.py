@@ -198,7 +198,7 @@ def main():
     c_loop = blockbench.capacitance(bench, vctrl)
     mismatch = 100 * np.max(np.abs(pump["up"] / pump["down"] - 1))
     print(f"  I_cp {pump['current'][0] * 1e6:.2f} to {pump['current'][-1] * 1e6:.2f} uA, "
-          f"I_unit {pump['i_unit'] * 1e6:.3f} uA, up/down within {mismatch:.2f}%, "
+          f"up/down within {mismatch:.2f}%, "
           f"C_loop {c_loop * 1e12:.4f} pF", flush=True)
 
     # Measure the detector's balance and the won flip in the ring
@@ -280,7 +280,6 @@ def main():
         "band": band,
         "vctrl_preset_v": vctrl,
         "k_rel_per_v": k_rel,
-        "i_unit_ua": pump["i_unit"] * 1e6,
         "c_loop_pf": c_loop * 1e12,
         "pd_gain": race["gain"],
         "cp_gain": cp_gain,
