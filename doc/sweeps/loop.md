@@ -136,3 +136,5 @@ Run 5 confirms on the blocks themselves that the first cut cannot inject: in eve
 
 The clean-clone run of .ci/run that followed, with the band runs sized for 200 MHz, passed the band search at ss_hot. Band 0 was kept, since no band reaches 796.8 MHz at vmid there, and the tuning put `vctrl` at 1.066 V, where K_rel is only 0.462 /V. The bench then stopped at the gain preset: g = 0.215 would need 58.66 µA, code 55.5, while the pump gives 6.32 to 29.03 µA. tt gave the figures of run 16 again (lock_error_ps 151.1, power_mw 3.86), and ff_cold stopped at the 15-minute limit as before. The whole .ci/run took 15 min 31 s.
 
+
+A third clean-clone run of .ci/run, after the fitted pump unit was dropped from the bench's printout, stopped the tt loop at the 15-minute limit in the closed loop. Its block measurements took as long as before (race 151 s), so the tt run sits at the limit and may finish or time out from one run to the next. The power row, met at 3.86 mW whenever the run finishes, stands on the open-items list until the bench runs well inside its limit.
