@@ -19,9 +19,10 @@ RATIOS = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
 STEP_PS = 6
 START_NS = 0.25
 REF_EDGE_PS = 200
-COARSE_PS = (-80, -140, -200, -260)
+COARSE_SPAN_PS = (-300, 100, 40)
+RACE_STEP_PS = 6
+FINE_POINTS = 5
 RACE_WINDOW = 5
-FINE_PS = (20, 8, 4, 2, 0, -2, -4, -8, -16, -24, -32)
 PROBES = ("v(fb)", "v(xring.n0)", "v(p1)", "v(ref)", "v(won)", "v(late)", "v(en)", "v(xring.nr)", "v(xring.nf)")
 
 
@@ -171,12 +172,13 @@ class Edges:
         if len(self.fb_rise) < 8:
             raise spiceio.SimulationError(f"{name}: {len(self.fb_rise)} fb rising edges, the ring did not run")
         rough = float(np.median(np.diff(self.fb_rise)))
-        self.windows = window.window_cycles(self.fb_rise, self.p1_rise, rough)
+        self.windows = [k for k, edge in enumerate(self.fb_rise) if self.level("v(en)", edge)]
         try:
             self.period = window.normal_period(self.fb_rise, self.windows)
         except ValueError:
             self.period = rough
-        self.n0_after = window.following(self.n0_fall, self.fb_rise)
+        # An early injected n0 edge may precede its own fb edge
+        self.n0_after = window.following(self.n0_fall, self.fb_rise - rough / 3)
 
     def level(self, probe, at):
         return float(np.interp(at, self.time, self.data[probe])) > self.vdd / 2
@@ -322,40 +324,59 @@ def main(argv=None):
         # earlier win moves the ring under the next pulse
         buffer_delay = float(np.median(buffer_delays))
         race_window = RACE_WINDOW
-        natural = quiet.n0_after[race_window]
         tstop = quiet.fb_rise[race_window + 2] + 0.2 * quiet.period
 
-        def race(name, refs):
-            runs = [Run(f"{name}_{k}", band, 6, tstop, ref=tuple([(0, 0)] + ramp(at - buffer_delay, 0, vdd)))
-                    for k, at in enumerate(refs)]
+        # Take the natural edge of the race window from a run at the race's ratio with the reference low
+        waves = execute(corner, [Run("race_quiet", band, 6, tstop)], folder, "race quiet")
+        natural = Edges(waves["race_quiet"], vdd, "race_quiet").n0_after[race_window]
+
+        def race(name, skews):
+            runs = [Run(f"{name}_{k}", band, 6, tstop,
+                        ref=tuple([(0, 0)] + ramp(natural + skew - buffer_delay, 0, vdd)), step=RACE_STEP_PS)
+                    for k, skew in enumerate(skews)]
             waves = execute(corner, runs, folder, f"{name} race")
             return [race_row(Edges(waves[run.name], vdd, run.name), race_window, natural) for run in runs]
 
-        # Take the reference's own n0 delay from the replica nr, the mux with fb held low
-        coarse = race("coarse", [natural + offset * 1e-12 for offset in COARSE_PS])
-        delays = [row["nr"] - row["ref"] for row in coarse if row["ref"] > row["p1"] + 20e-12 and np.isfinite(row["nr"])]
-        if not delays:
-            raise RaceError("coarse race: no reference edge after the window opened with a fall of nr")
-        ref_delay = float(np.median(delays))
-        print(f"  reference buffer {buffer_delay * 1e12:.1f} ps, ref to nr {ref_delay * 1e12:.1f} ps, fb to n0 "
-              f"{delay * 1e12:.1f} ps, nf after n0 {replica * 1e12:+.2f} ps", file=sys.stderr, flush=True)
+        def advance(rows):
+            return np.array([natural - row["n0"] for row in rows])
 
-        fine = race("fine", [natural - ref_delay + offset * 1e-12 for offset in FINE_PS])
-        skew = np.array([row["ref"] + ref_delay - natural for row in fine])
+        # Sweep the reference from before the window opens to past the natural edge
+        coarse_skews = np.arange(*COARSE_SPAN_PS) * 1e-12
+        coarse = race("coarse", coarse_skews)
+        coarse_won = np.array([row["won"] for row in coarse])
+        print("  coarse race, reference at the mux against the natural n0 edge: " + ", ".join(
+            f"{x * 1e12:+.0f} ps n0 {a * 1e12:+.1f} won {int(row['won'])} late {int(row['late'])}"
+            for x, a, row in zip(coarse_skews, advance(coarse), coarse)), file=sys.stderr, flush=True)
+        change = np.flatnonzero(coarse_won[:-1] != coarse_won[1:])
+        if len(change) != 1 or not coarse_won[change[0]]:
+            raise RaceError(f"won changes {len(change)} times in the coarse race, need one fall")
+
+        # Refine between the two skews that bracket the fall of won
+        low, high = coarse_skews[change[0]], coarse_skews[change[0] + 1]
+        fine_skews = low + (high - low) * np.arange(1, FINE_POINTS + 1) / (FINE_POINTS + 1)
+        fine = race("fine", fine_skews)
+        skews = np.r_[low, fine_skews, high]
+        rows = [coarse[change[0]], *fine, coarse[change[0] + 1]]
+        advances = advance(rows)
+        print("  fine race: " + ", ".join(f"{x * 1e12:+.1f} ps n0 {a * 1e12:+.2f} won {int(row['won'])}"
+                                          for x, a, row in zip(skews, advances, rows)), file=sys.stderr, flush=True)
         try:
-            won_flip = window.flip_point(skew, np.array([row["won"] for row in fine]))
+            won_flip = window.flip_point(skews, np.array([row["won"] for row in rows]))
         except ValueError as error:
             raise RaceError(f"won: {error}") from error
-        try:
-            late_flip = window.flip_point(skew, np.array([row["late"] for row in fine]))
-        except ValueError as error:
-            late_flip = None
-            print(f"  late: {error}", file=sys.stderr, flush=True)
-        print("  race, skew from the tie: " + ", ".join(f"{x * 1e12:+.1f} ps won {int(row['won'])} late {int(row['late'])}"
-                                                     for x, row in zip(skew, fine)), file=sys.stderr, flush=True)
-        print(f"won_tie_ps = {won_flip * 1e12:.2f}")
-        if late_flip is not None:
-            print(f"late_lag_ps = {-late_flip * 1e12:.2f}")
+
+        # Read n0's advance over its natural edge where won falls
+        won_tie = float(np.interp(won_flip, skews, advances))
+        print(f"  won falls with the reference {won_flip * 1e12:+.1f} ps from the natural n0 edge, where it "
+              f"advances n0 by {won_tie * 1e12:+.2f} ps", file=sys.stderr, flush=True)
+        print(f"won_tie_ps = {won_tie * 1e12:.2f}")
+        late = np.array([row["late"] for row in coarse])
+        falls = np.flatnonzero(late[:-1] & ~late[1:])
+        if len(falls) == 1:
+            k = falls[0]
+            print(f"late_advance_ps = {np.mean(advance(coarse)[k:k + 2]) * 1e12:.1f}")
+        else:
+            print(f"  late: falls {len(falls)} times in the coarse race", file=sys.stderr, flush=True)
     except RaceError as error:
         # Leave won_tie_ps unprinted, so that its row fails as unmeasured
         print(f"window: won tie not measured: {error}", file=sys.stderr)

@@ -23,16 +23,16 @@ The ring has three inverting stages. The injection mux drives `n0`, the first `r
 
 With stage delay d and period T = 6d, the edges of one period, counted from a rising `n0`, are: `n1` falls at d, `fb` rises at 2d (the raced edge), `n0` falls at 3d, `n1` rises at 4d, `fb` falls at 5d. `ck` is `n1` through two inverters, so it rises a little after `n1`, a sixth of a period ahead of `fb`'s fall. `p2` is `n1` through two inverters too.
 
-The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before `fb` or `ref` pulls it down. The window replica, a scaled stage on `n1` with the ring's bias and band load, switches in every cycle. In the window cycle (`en` high) it reaches `p1`, the gate of the window device that sits between `n0` and the reference device; in the other cycles it reaches an equal dummy window, so `n0` sees the same load in every cycle. With `acq` high a second window device opens about a sixth of a period earlier in the window cycle. The earliest edge the reference can give leads the natural one by W, 2% to 6% of T with `acq` low and at least 8% with `acq` high.
+The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before `fb` or the reference pulls it down. The window replica, a scaled stage on `n1` with the ring's bias and band load, drives `p1`, the gate of the window device that sits between `n0` and the reference device, in every cycle. The reference device takes `refg`, which is `ref` and `en` while `n1` is low (or while the `acq` window is open), so the reference can pull `n0` only in the window cycle, and `n0` sees the same load and the same charge sharing in every cycle. With `acq` high a second window device, driven by `pa` from `n1`'s fall, opens about a sixth of a period earlier in the window cycle. The earliest edge the reference can give leads the natural one by W, 2% to 6% of T with `acq` low and at least 8% with `acq` high.
 
 | Signal | Rule |
 |---|---|
 | `ring_en` | low stops the ring with `n0` low, `n1` high, `fb` low and `ck` high. Its rising edge starts the ring, `n0` rising first |
-| `en` | high for the window cycle; must change while `n1` is high, which the counter does when it follows `ck` |
+| `en` | high for the window cycle; gates the reference (`refg`) and the `won` clock inside the mux; must change while `n1` is high, which the counter does when it follows `ck` |
 | `acq` | static; high widens the window of the cycles that `en` selects |
 | `sel` | not used inside the ring |
-| `p1` | window device gate, high in the window cycle only, from a little after `fb` rises until `n1` rises |
-| `won` | high when the reference branch would have pulled `n0` down before `fb` did, in the last window; held until the next window |
+| `p1` | window device gate, the replica output, high in every cycle from a little before `fb` rises until `n1` rises |
+| `won` | high when `n0` fell before nf, the mux's copy driven by `fb` alone, in the last window, so the reference advanced `n0`; held until the next window |
 | `late` | high when `fb`'s own edge came more than a fixed delay after the reference's, in the last window; held until the next window |
 | `vbn`, `vbp` | gate voltages of the bias mirrors that set the ring's fixed share of current |
 

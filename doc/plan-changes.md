@@ -1,11 +1,13 @@
 # Where the blocks depart from the plan
 
-The injection path and the pump were rebuilt after the review of the first blocks. In five places the plan, as written, measured worse than an alternative, and the design follows the measurement. Each change below names the run that showed it.
+The injection path and the pump were rebuilt after the review of the first blocks. In eight places the plan, as written, measured worse than an alternative, and the design follows the measurement. Each change below names the run that showed it.
 
 | Plan | Design | Why |
 |---|---|---|
 | The mux's pull-up is cut by the wide window (`sel`, the `p2` phase enabled by `en`) in the window cycle only | The pull-up is cut by `n1` inverted in every cycle, and `sel` is not used inside the ring | Cut in the window cycle alone, the window cycle's natural `n0` fall came 19 ps early (146 ps after `fb` against 165 ps in the other cycles, band 0, tt, vmid), because nothing fought `fb`'s pull-down there. Recorded in the ring's window sweeps, exploration run 1 |
-| The `p1` replica is enabled at the replica by `en`, so it switches only in the window cycle | The replica switches in every cycle and reaches `p1` through a pass gate while `en` is high, and an equal dummy window otherwise | An enabled replica loads `n1` differently in the window cycle (Miller charge of a switching stage), and `n1` fell 6 to 12 ps late in that cycle and the next (window sweeps, exploration run 4) |
+| The `p1` replica is enabled at the replica by `en`, so it switches only in the window cycle | The replica drives the window device in every cycle with no gate, and `en` gates the reference instead: the reference device takes `refg`, `ref` and `en` while `n1` is low or the `acq` window is open, through a NAND3 and an inverter | An enabled replica loads `n1` differently in the window cycle (window sweeps, exploration run 4), and the pass-gate enable that followed still left the window cycle 1.3 to 1.5 ps short (window sweeps, quiet runs t0 to t13). With the gate on the reference path the natural shift is 0.1 ps. The gate's delay shifts where the reference ties with the natural edge, which the detector copies, and not W, which `p1` still times with no gate (batches N to U) |
+| `won` reads which branch pulled n0 down, and flips within 3 ps of the tie of the two branches | `won` compares n0 itself with nf, the copy of n0 driven by `fb` alone, and flips where the reference starts to advance n0 | The branches add their currents into a node with slow edges, so a reference that ties with `fb` as a branch alone already advances n0 by 20 to 70 ps (window sweeps, batches 1 and K0). The spur budget counts that advance, so the tie is taken where it reaches zero |
+| The `acq` window is the earlier phase enabled like `p1` | `pa` is NOR(`n1`, NAND(`en`, `acq`)) with strong pfets, and it also opens `refg` | Through the early inverter pair and with `refg` gated, W with `acq` was 4.1% to 6.5% in band 0 (batch Q); the NOR on `n1` gives 10.3% to 13.9% (batch U) |
 | `ck` is `fb` inverted | `ck` is `n1` through two inverters | `en` must change while `n1` is high; from `fb` it landed about 2.5 ps into the period deviation of the window cycle (window sweeps, exploration runs 5 and 6) |
 | I_cp = I_unit (16 + code) | I_cp = I_unit m (17 + code[2:0]), m of 1, 43/29, 64/29 or 95/29 from `cp_gain4..3` | A linear law with steps under 6% spans 2.8 at most, while K_rel, the detector gain and the loop capacitor's spread against the unit need 4.2 to 4.4 (pump sweeps) |
 | C_loop is 0.5 pF plus the pump's 55 fF | The loop capacitor is 0.84 pF of MIM, and C_loop (1.0 to 1.2 pF over the corners) includes about 0.2 pF of the ring's starving gates on `vctrl` | Measured on `vctrl` in the whole top by the loop bench (loop sweeps, runs 9 to 16) |

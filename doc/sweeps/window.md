@@ -4,14 +4,15 @@
 
 benches/window/window.py is a command bench (`window` in signoff/ledam.toml, cells ring_mux, ring_stage, band_bank, selcnt and refbuf). It writes its decks into the run folder with signoff's header and netlist, so the ring runs with the real select counter and reference buffer. The reference comes from a 50 Ω source with 200 ps edges into `refbuf`, whose `ref` output drives the ring. vctrl sits at vmid (0.85 V) through 1 kohm with the 0.5 pF loop capacitor, `inj_en` is high, and the bias is the two diode devices of the bias block fed 10 µA each. The other blocks are stand-ins: three kit inverters on `ck`, the detector's copies of the mux fb and ref devices, one controller inverter on each of `refck`, `won` and `late`, and capacitors on `win`, `div` and the state bits. The windows, quiet and kick runs settle for 2N - 1 ring cycles before the first window they measure. Each race run measures the first window at N = 6, whose natural edge is the same cycle of the quiet run. Edges are taken at half supply and the time step is 6 ps, which moves W by less than 0.01% of T against a 3 ps step.
 
-The bench runs six decks.
+The bench runs seven decks.
 
 | Deck | Runs | What it gives |
 |---|---|---|
 | free ring | bands 0 and 15, `inj_en` low | the period at vmid, from which the bands nearest 600 and 800 MHz are taken, with the period linear in the code |
 | windows | band 0 at N = 6, band 15 at N = 8, the 600 MHz band at N = 6 and the 800 MHz band at N = 8 | one window with the reference low (the natural fb to n0 delay), then the reference held high (W with `acq` low), then `acq` high (W with `acq`) |
 | quiet and kick | the 800 MHz band: reference low, then rising 0.45 T after each window's fb edge and falling N/2 cycles later | natural shift and reference kick |
-| coarse and fine race | the 800 MHz band at N = 6, a fresh start for each skew with one reference edge at the first window | the reference's own n0 delay (from the replica nr) and the won and late flips |
+| race quiet | the 800 MHz band at N = 6, reference low | the natural n0 edge of the race window |
+| coarse and fine race | the 800 MHz band at N = 6, a fresh start for each skew with one reference edge at the first window: 14 skews 40 ps apart from 420 ps before the natural n0 edge, then 7 between the two that bracket the fall of `won` | n0's advance at each skew, and the won and late flips |
 
 The figures follow the definitions of the plan.
 
@@ -21,13 +22,17 @@ The figures follow the definitions of the plan.
 | `w_acq_min_pct` | the same with `acq` high |
 | `natural_shift_ps` | with the reference low, the largest move of an fb or n0 edge in the cycle before, of and after a window, taken from a parabola fitted to the periods of three cycles on each side, summed over the cycles so that the phase step the window leaves is included |
 | `ref_kick_ps` | largest difference of any fb edge between the kick run and the quiet run after the first reference edge |
-| `won_tie_ps` | reference skew at which `won` falls, less the tie; the tie is the skew at which the reference alone (the replica nr, the mux with fb held low) would pull n0 down together with the natural edge |
-| `late_lag_ps` | how far the natural edge lags the tie when `late` rises (printed when it flips inside the fine race) |
+| `won_tie_ps` | n0's advance over its natural edge (from the race quiet run) at the skew where `won` falls, interpolated in the fine race. The reference's n0 edge ties with the natural one where that advance reaches zero, so this is how far from the tie `won` flips, in ps of n0's own edge |
+| `late_advance_ps` | n0's advance where `late` falls in the coarse race (printed when it falls once) |
 | `nf_offset_ps` | fall of the replica nf less the natural fall of n0 in the window cycle, the replicas' own error |
 
-The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, a window does not open where the counter should open it, or a sampler does not flip exactly once.
+The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, or a window does not open where the counter should open it. When `won` does not fall exactly once it prints no `won_tie_ps`, so that row fails as unmeasured.
 
 ## Results
+
+RESULTS_PLACEHOLDER
+
+## Results of the capture-free mux with the pass-gate enable
 
 Final cells, `signoff sim signoff/ledam.toml window --corner CORNER`. Every corner stops in the race, so signoff records none of the rows; the figures below are those the bench printed to its log before it stopped.
 
@@ -83,3 +88,24 @@ These used scratch scripts in build/dev (not kept), each a plain ngspice run of 
 | 6 | ck from n1 through two inverters | the window cycle's edges within about 1 ps of the others |
 | 7 | nr and nf probes, band 1 | nr's precharge let go after the reference pulled, and nf's pull-up hung its inner node on nf (see the note on the replica precharge) |
 | 8 | 3 ps and 6 ps steps | W 5.332% and 5.329%, natural shift -6.61 and -6.64 ps (the fit error of the time), 75 s and 44 s |
+
+## Rebuild of the window enable
+
+The capture-free mux above missed the natural shift, W with `acq` at ss_hot and every `won` race. The runs below each built a copy of the ring netlists with one change (scratch scripts, not kept) and ran benches/window/window.py on it with the corner's signoff header, several variants at a time, one ngspice thread each. Figures are W narrow, W with `acq`, natural shift, reference kick and nf after n0; 1x means the window and reference devices of 1/2 µm.
+
+| Batch | Variants | Result at tt unless noted |
+|---|---|---|
+| 1 | window and reference devices 1.5x, 2x, 3x; replica 0.55, 0.7, 0.85 | W grew with both (to 8.3%), the natural shift grew to 1.5 to 2.1 ps, nf stayed 7 to 12 ps before n0, and nr stayed 3 to 57 ps after the natural edge at every skew: no `won` flip |
+| 2 | 2x to 4x with replica 0.35 to 0.55, p1 load 25 fF | p1 no longer crossed half supply in band 15, so the bench found no windows |
+| Quiet runs t0 to t13 | one change each against the base, quiet and `inj_en`-low runs only (60 s) | nr's window devices on p1 moved the window cycle by 1 ps; the ckw inverter did not matter; the replica rose 9 ps earlier whenever `en` was high, whichever pass gate it drove; selcnt's `p2` load moved the window cycle by 0.5 to 1 ps; resets on n1 instead of `p2` slowed the ring 1.3% (see the note on the pass gates) |
+| N | reference gated by `en` (`refg`), p1 straight from the replica, no dummy branch, with and without resets, 1x and 2x, replica 0.45 | natural shift 0.18 to 0.20 ps without resets, 1.8 to 2.2 ps with resets on `p2`; band 0 at 813 to 830 MHz against 810; W 3.5% to 10.7%; kick 7 to 11 ps without resets |
+| K | N without the reference starving node, p1 load 0 to 20 fF, 0.6x and 0.7x | kick still 4.6 to 8 ps (see the note on the reference kick); W 4.1% to 11.4% |
+| M | K with resets on n1, p1 load 20 to 40 fF | kick 2.9 to 6.4 ps, natural shift 0.06 to 0.14 ps, W 3.2% to 7.6% |
+| P | `refg` also gated by `cut`; won from n0 (first n0 sense); tt, ss_hot | kick 0.49 to 0.59 ps; W 2.8% to 4.0% but W with `acq` 4.5% to 5.3%; the first race definition never bracketed the flip |
+| Q | `refg` opened by `cut` or `pa`; nf trim 5 and 8 fF; three corners | W 2.47% to 4.83%, with `acq` 4.1% to 6.5%; nf after n0 -5.8 to +4.8 ps; `won` high at every skew (its first n0 sense tripped low, 37 ps from nf's) |
+| R | `pa` as NOR(n1, enab) at 3 µm; matched sense inverters; three corners | with `acq` 5.8% (ss_hot) to 8.6%; `won` now falls, between -20 and +20 ps of skew at tt and -100 to -60 ps at ss_hot, but stays high at ff_cold, where nf lagged n0 by 2 to 5 ps |
+| S | nf pull-up mirrored with `fbd` next to nf; `pa` NOR at 6 µm | nf 58 to 101 ps after n0, so dropped; W with `acq` 7.8% to 11.2%, W down to 1.99% at ss_hot |
+| T | faster `refg` gate (ce on top, 3/2.5 µm, 3/6 µm inverter), with `ce` an early inverter of n1 or `cut` | with `cut`: W 2.70% to 4.99%, with `acq` 7.81% at ss_hot; with `ce`: W 2.98% to 6.00%, with `acq` 8.55% to 13.8%, kick 0.05 to 0.09 ps |
+| U | T with `ce`, p1 load 50 fF (U0) or 55 fF with a 3 µm `pa` NOR (U1); three corners | U0: W 2.66% to 5.06%, with `acq` 10.3% to 13.9%, natural shift at most 0.12 ps, kick at most 0.1 ps, nf after n0 +0.5 ps at ff_cold. U1: with `acq` 8.73% at ss_hot. U0 was taken |
+
+The ff_cold runs of batch P first failed in ngspice's model check (u0 not positive in the reference buffer's devices), because the scratch runs lacked signoff's .spiceinit (`ngbehavior=hsa`); the later batches wrote it into each run folder.
