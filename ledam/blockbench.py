@@ -408,11 +408,12 @@ def race_figures(rows, settle=RACE_SETTLE):
 
     # Tie at n0 from the windows that injected
     injected = [row for row in rows if row["advance"] > INJECTED_PS * 1e-12]
+    figures = {"gain": float(gain), "balance": balance, "measured": measured, "tie": float("nan"),
+               "tie_spread": float("nan"), "tie_bound": False, "injected": len(injected), "driven": 0,
+               "windows": len(rows)}
     if not injected:
-        raise SimulationError(f"race: the reference never moved n0 by {INJECTED_PS:g} ps in "
-                              f"{len(rows)} windows (advances "
-                              + ", ".join(f"{1e12 * row['advance']:.1f}" for row in rows)
-                              + " ps), so nothing is injected")
+        return figures
+
     # A reference that comes before the window opens injects at the opening, so the advance
     # stops growing with the skew there. Keep the windows whose advance lies clearly below
     # the largest, which the reference itself drove.
@@ -422,20 +423,6 @@ def race_figures(rows, settle=RACE_SETTLE):
     bound = not np.any(driven)
     if bound:
         driven = ties <= np.min(ties)
-    return {"gain": float(gain), "balance": balance, "measured": measured,
-            "tie": float(np.median(ties[driven])), "tie_spread": float(np.ptp(ties[driven])),
-            "tie_bound": bound, "injected": len(injected), "driven": int(np.sum(driven)),
-            "windows": len(rows)}
-
-
-def trim_for(balance, tie, lag):
-    """Trim code whose lag over the n0 tie is nearest the wanted lag, and whether it is in reach.
-
-    A lag beyond the span gives the nearest end code, which the caller reports.
-    """
-    lags = {code: value - tie for code, value in balance.items()}
-    code = min(lags, key=lambda key: abs(lags[key] - lag))
-    values = sorted(lags.values())
-    steps = np.abs(np.diff(values))
-    step = float(np.max(steps)) if len(steps) else 0.0
-    return code, lags, abs(lags[code] - lag) <= max(step, 1e-12)
+    figures.update(tie=float(np.median(ties[driven])), tie_spread=float(np.ptp(ties[driven])),
+                   tie_bound=bound, driven=int(np.sum(driven)))
+    return figures

@@ -15,7 +15,8 @@ from ledam.spiceio import SimulationError, read_wrdata, run_ngspice
 
 N = 8
 PHASE_ERROR_PS = 40.0
-LAG_TARGET_PS = 10.0
+# Trim code at which the detector balances on a small advance of n0
+TRIM_CENTRE = 7
 G_TARGET = 0.215
 CYCLES = 25
 WINDOWS = 16
@@ -213,28 +214,28 @@ def main():
               f"phase step {1e12 * row['step']:+6.1f} ps, "
               f"won {int(row['won'])}, late {int(row['late'])}")
     race = blockbench.race_figures(rows)
-    trim, lags, reached = blockbench.trim_for(race["balance"], race["tie"], LAG_TARGET_PS * 1e-12)
-    print(f"  detector gain {race['gain']:.3f}, n0 tie {1e12 * race['tie']:+.1f} ps "
-          f"(spread {1e12 * race['tie_spread']:.1f} ps over {race['driven']} windows driven by "
-          f"the reference, {race['injected']} of {race['windows']} injected)", flush=True)
-    if race["tie_bound"]:
-        print("  every injected window came at the window's opening, so the n0 tie is an upper "
-              "bound, from the window with the least tie", flush=True)
+    trim = TRIM_CENTRE
+    tie_measured = bool(np.isfinite(race["tie"]))
+    print(f"  detector gain {race['gain']:.3f}, {race['injected']} of {race['windows']} windows injected",
+          flush=True)
+    if tie_measured:
+        print(f"  n0 tie {1e12 * race['tie']:+.1f} ps (spread {1e12 * race['tie_spread']:.1f} ps over "
+              f"{race['driven']} windows driven by the reference)", flush=True)
+        if race["tie_bound"]:
+            print("  every injected window came at the window's opening, so the n0 tie is an upper "
+                  "bound, from the window with the least tie", flush=True)
+    else:
+        print(f"  no window advanced n0 by {blockbench.INJECTED_PS:g} ps, so the n0 tie is not measured",
+              flush=True)
     print("  detector balance by measured code, ps: "
           + " ".join(f"{code}:{1e12 * value:+.1f}" for code, value in race["measured"].items()))
-    print("  lag over the n0 tie by code, ps: "
-          + " ".join(f"{1e12 * lags[code]:+.1f}" for code in sorted(lags)), flush=True)
-    if not reached:
-        print(f"  the trim span misses a lag of {LAG_TARGET_PS:g} ps: code {trim} is nearest, "
-              f"at {1e12 * lags[trim]:+.1f} ps, and the loop runs on it", flush=True)
 
     # Preset the pump gain for the target g
     i_wanted = G_TARGET * c_loop / (REF_PERIOD * k_rel * race["gain"])
     cp_gain = blockbench.gain_code(pump["current"], i_wanted)
     g = REF_PERIOD * k_rel * pump["current"][cp_gain] * race["gain"] / c_loop
     print(f"  cp_gain {cp_gain} (I_cp {i_wanted * 1e6:.2f} uA wanted, "
-          f"{pump['current'][cp_gain] * 1e6:.2f} uA set), g {g:.3f}, trim {trim} "
-          f"(lag {1e12 * lags[trim]:+.1f} ps)", flush=True)
+          f"{pump['current'][cp_gain] * 1e6:.2f} uA set), g {g:.3f}, trim {trim}", flush=True)
 
     # Place the reference so that the first enabled window's edge lags it by the balance and
     # the phase error, and enable injection and pumping half a period ahead of that window
@@ -273,7 +274,6 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "lock_error_ps": lock_error_ps(out, refs, N),
-        "spur_dbc": spur_dbc(out, refs, N),
         "power_mw": power,
         "won_count": int(np.sum(won[-WINDOWS:])),
         "late_count": int(np.sum(late[-WINDOWS:])),
@@ -284,12 +284,19 @@ def main():
         "pd_gain": race["gain"],
         "cp_gain": cp_gain,
         "g_preset": g,
-        "n0_tie_ps": race["tie"] * 1e12,
         "trim": trim,
-        "trim_lag_ps": lags[trim] * 1e12,
         "cpu_s": usage.ru_utime + usage.ru_stime,
         "wall_s": time.time() - started,
     }
+
+    # Leave the spur unprinted when the loop slips cycles, so that its row reads as unmeasured
+    try:
+        figures["spur_dbc"] = spur_dbc(out, refs, N)
+    except ValueError as error:
+        print(f"spur not measured: {error}", flush=True)
+    if tie_measured:
+        figures["n0_tie_ps"] = race["tie"] * 1e12
+        figures["trim_lag_ps"] = (race["balance"][trim] - race["tie"]) * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,5 +1,6 @@
 """Race figures and presets of the loop bench."""
 
+import numpy as np
 import pytest
 
 from ledam import blockbench
@@ -46,22 +47,10 @@ def test_tie_bound_when_every_window_came_at_the_opening():
     assert figures["tie"] == pytest.approx(17 * PS)
 
 
-def test_no_injection_stops():
+def test_no_injection_leaves_tie_unmeasured():
     rows = rows_for()
     for row in rows:
         row["advance"] = -6.4 * PS
-    with pytest.raises(SimulationError, match="nothing is injected"):
-        blockbench.race_figures(rows)
-
-
-def test_trim_nearest_lag():
-    balance = {code: (-5 + 3 * code) * PS for code in range(16)}
-    code, lags, reached = blockbench.trim_for(balance, 12 * PS, 10 * PS)
-    assert (code, reached) == (9, True)
-    assert lags[code] == pytest.approx(10 * PS)
-
-
-def test_trim_outside_span():
-    balance = {code: (40 + 3 * code) * PS for code in range(16)}
-    code, lags, reached = blockbench.trim_for(balance, 0.0, 10 * PS)
-    assert (code, reached) == (0, False)
+    figures = blockbench.race_figures(rows)
+    assert figures["injected"] == 0
+    assert np.isnan(figures["tie"])

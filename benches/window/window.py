@@ -17,6 +17,7 @@ CELLS = ("ring_stage", "band_bank", "ring_mux", "selcnt", "refbuf")
 VMID = 0.85
 RATIOS = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
 STEP_PS = 6
+WINDOW_STEP_PS = 8
 START_NS = 0.25
 REF_EDGE_PS = 200
 COARSE_SPAN_PS = (-300, 100, 40)
@@ -263,7 +264,8 @@ def main(argv=None):
             ref_at = START_NS * 1e-9 + (first + ratio / 2) * period
             acq_at = ref_at + ratio * period
             runs.append(Run(f"window_{band}_{ratio}", band, ratio, START_NS * 1e-9 + (first + 2 * ratio + 2.5) * period,
-                            ref=tuple([(0, 0)] + ramp(ref_at, 0, vdd)), acq=((0, 0), (acq_at, 0), (acq_at + 50e-12, vdd))))
+                            ref=tuple([(0, 0)] + ramp(ref_at, 0, vdd)), acq=((0, 0), (acq_at, 0), (acq_at + 50e-12, vdd)),
+                            step=WINDOW_STEP_PS))
         waves = execute(corner, runs, folder, "windows")
 
         narrow, wide, buffer_delays = [], [], []

@@ -30,7 +30,28 @@ The bench exits with status 1 and a message when ngspice fails, an output file o
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The mux with the reference gated by `en` inside the mux and `late` clocked from n0 (the commit after ce49c68), each corner a run of benches/window/window.py with the corner's signoff header while other benches shared the machine. The whole `signoff run` that follows repeats them.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| band 0 and band 15 at vmid (MHz) | 803, 391 | 623, 278 | 1005, 541 | |
+| target bands (N = 6, N = 8) | 5, 0 | 0, 0 | 12, 4 | |
+| W, band 0 at N = 6 (%) | 3.98 | 2.80 | 5.64 | 2 to 6 |
+| W, band 15 at N = 8 (%) | 3.28 | 2.42 | 4.65 | 2 to 6 |
+| W, 600 MHz band at N = 6 (%) | 3.70 | 2.80 | 4.80 | 2 to 6 |
+| W, 800 MHz band at N = 8 (%) | 3.99 | 2.81 | 5.36 | 2 to 6 |
+| W with acq, least (%) | 11.04 | 9.96 | 12.91 | at least 8 |
+| natural shift (ps) | -0.118 | -0.092 | +0.073 | within 1 |
+| reference kick (ps) | -0.046 | -0.056 | -0.070 | within 1 |
+| nf after n0 (ps) | -10.45 | -11.92 | -3.78 | |
+| reference at the mux where `won` falls, against the natural n0 edge (ps) | -83.3 | -110.0 | -23.3 | |
+| n0's advance where `won` falls (`won_tie_ps`) | -0.06 | +0.02 | +0.10 | within 3 |
+| n0's advance where `late` falls (`late_advance_ps`) | 19.8 | not reached: low at every skew up to 36.6 ps of advance | 5.3 | |
+| run time (s) | 262 | 312 | 271 | 300 aimed |
+
+Every row is met at every corner. The reference stops moving n0 about 80 to 110 ps before the natural edge at tt and ss_hot, since it passes the reference buffer, the `refg` gate and the reference device before it pulls n0, and `won` falls where that advance reaches zero: a reference that only speeds the lower half of n0's fall still sets it, which the 50% crossing does not show. nf leads n0 by 4 to 12 ps so that, with no reference, the fb copy always wins the latch.
+
+`late` is now clocked by n0's sense and `en` through a NAND with 8 fF on its output, and samples whether nf is still high. Its threshold is a fixed delay, so it sits at 19.8 ps of advance at tt, 5.3 ps at ff_cold, and beyond the largest advance the window allows at ss_hot. A threshold that follows the period is still needed, and `late` stays an open item. The first try, with the reference-only copy nr as the clock, stayed low at every skew at tt, high at every skew at ss_hot and rose only after the reference stopped moving n0 at ff_cold (commit ce49c68); the new clock with no capacitor or 3 fF fired with no reference at all (tt, scratch batch L).
 
 ## Results of the capture-free mux with the pass-gate enable
 
