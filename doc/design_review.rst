@@ -163,13 +163,13 @@ The first transistor blocks were read and their benches run, with the ring and l
    * - R8
      - With the select gate behind the ``p1`` replica, W ran from -2.0% to +2.3% of T over corners and ratios, because a gate delay is absolute while the window is a share of T.
      - Blocks the design
-     - The window device is driven by the ``p1`` replica's own output, enabled at the replica by ``en``, and likewise for ``acq``.
-     - Window testbench rows window_narrow_min and window_narrow_max, met at three corners.
+     - The window device is driven by the ``p1`` replica's own output with no gate. The design drives it in every cycle and gates the reference with ``en`` instead (R16).
+     - Window testbench rows window_narrow_min and window_narrow_max: 3.28% to 3.99% at tt, 2.42% to 2.81% at ss_hot, 4.65% to 5.64% at ff_cold; window_acq 9.96% to 12.91%.
    * - R9
      - A pull-up of ``fb`` in series with parallel ``ref`` and window devices is weaker while ``ref`` is high, so every natural edge moved at the reference rate.
      - Misses a row (spur)
      - The pull-up depends on no reference device.
-     - Window testbench row ref_kick: 0.47 ps at tt, 0.80 ps at ss_hot, 0.13 ps at ff_cold, against 1 ps.
+     - Window testbench row ref_kick: 0.046 ps at tt, 0.056 ps at ss_hot, 0.070 ps at ff_cold, against 1 ps.
    * - R10
      - A detector that fired on a reference already high when ``win`` opened pumped UP from every window while a stuck-high reference waited to be declared lost, driving the ring about 13% fast.
      - Harms the user
@@ -189,7 +189,7 @@ The first transistor blocks were read and their benches run, with the ring and l
      - ``won`` flipped 15 ps from the tie at ``n0`` at ss_hot, so with the trim's coarse steps the lag reached 30 to 46 ps, a spur of -32 to -29 dBc.
      - Misses a row
      - ``won`` flips within 3 ps of the tie, trim steps of 3 ps at most, TRIM backs off one code, ``late`` at least 15 ps beyond the trimmed lag.
-     - Window testbench row won_tie, still missed at every corner because ``won`` never flips (listed). Trim steps in pd_gain: 2.0 to 3.3 ps a code. The spur row at every corner.
+     - Window testbench row won_tie: -0.06 ps at tt, +0.02 ps at ss_hot, +0.10 ps at ff_cold, with the tie read as the reference timing at which n0 stops moving (R17). ``late`` is still open. The spur row at every corner.
    * - R14
      - The detector's own gain of 1.34 at ss_hot multiplies g, and a pump unit that follows a constant-gm bias rises by half over temperature, so the bandwidth left its row hot.
      - Misses a row
@@ -199,4 +199,15 @@ The first transistor blocks were read and their benches run, with the ring and l
      - A pull-up device on the narrow window's own node would still be half on at ``n0``'s next rising edge, because that node falls slowly, and would delay it in every window cycle.
      - Misses a row (spur)
      - The pull-up device is restored by a sharp edge a sixth of a period before ``fb`` falls. In the design that edge is ``n1`` inverted, in every cycle.
-     - Window testbench row natural_shift: 1.31 ps at tt and 1.48 ps at ff_cold, still over 1 ps (listed), 0.95 ps at ss_hot.
+     - Window testbench row natural_shift: 0.118 ps at tt, 0.092 ps at ss_hot, 0.073 ps at ff_cold.
+   * - R16
+     - Enabling the ``p1`` replica through pass gates into ``p1`` or an equal dummy still left the window cycle 1.3 to 1.5 ps short: the replica rose 9 ps earlier whenever ``en`` was high, and the counter's load on ``p2`` moved the resets of the window nodes.
+     - Misses a row
+     - The replica drives the window device in every cycle, and the reference device takes ``refg``, ``ref`` and ``en`` while ``n1`` is low or the ``acq`` window is open. The resets of the window nodes take ``n1``.
+     - Window testbench rows natural_shift and ref_kick at three corners (above).
+   * - R17
+     - The two branches add their currents into a node with slow edges, so a reference that ties with ``fb`` as a branch alone already advances ``n0`` by 20 to 70 ps. A ``won`` or a detector balanced on the branches alone holds that advance as a static error.
+     - Misses a row (spur)
+     - ``won`` compares ``n0`` itself with the fb-only copy nf, and the detector's reference copy carries both branches, so both balance where the reference starts to move ``n0``.
+     - Window testbench row won_tie; the detector's lag bench and the loop bench's lock_typical and spur rows.
+

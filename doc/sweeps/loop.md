@@ -138,3 +138,34 @@ The clean-clone run of .ci/run that followed, with the band runs sized for 200 M
 
 
 A third clean-clone run of .ci/run, after the fitted pump unit was dropped from the bench's printout, stopped the tt loop at the 15-minute limit in the closed loop. Its block measurements took as long as before (race 151 s), so the tt run sits at the limit and may finish or time out from one run to the next. The power row, met at 3.86 mW whenever the run finishes, stands on the open-items list until the bench runs well inside its limit.
+
+## On the mux with the reference gated inside it
+
+`signoff sim signoff/ledam.toml loop --corner tt` in a clone of this repository with the mux of commit ce49c68 (first run) or ac1b49c (second run) and the detector whose reference copy carries both branches (first run: its commit cdb028b, second run: 2fbcd5e, which copies the committed `refg` gate). The loop bench now runs the closed loop on the detector's designed centre code (7) and reports the n0 tie only when a race window advanced n0 by 12 ps or more; a loop that slips cycles leaves `spur_dbc` unprinted instead of stopping the bench.
+
+| Figure | First run | Second run |
+|---|---|---|
+| band 0 at vmid | 772.2 MHz (803 MHz in the window bench) | 772.2 MHz |
+| vctrl for 796.7 MHz, K_rel | 0.8527 V, 1.933 /V | 0.8528 V, 1.934 /V |
+| C_loop | 1.0922 pF | 1.0922 pF |
+| race windows that advanced n0 by 12 ps | 0 of 6 (stopped the bench, which then still required it) | 0 of 6 |
+| n0 advance in the race windows | +42.3, +8.0, then -9.0 to -9.6 ps | +43.0, +8.2, then -9.1 to -9.6 ps |
+| phase step of a window cycle | +51 to +126 ps | +51 to +127 ps |
+| detector balance by code (fb minus ref, ps) | 0: -229.6, 15: -158.0 | 0: -227.2, 5: -195.5, 8: -178.9, 10: -169.2, 15: -145.8 |
+| detector gain, cp_gain, g | 0.587, 21, 0.213 | 0.541, 23, 0.214 |
+| closed loop | | the static error ran from +135 ps to -75 ps over 27 cycles with three cycles of 9 edges; won 0 and late 0 in every window |
+| lock_error_ps, power_mw, spur | | 1250 (cycle slips), 4.03 mW, not measured (82 edges in the last 10 cycles) |
+| wall time | 466 s to the race | 590 s |
+
+The loop does not lock. The detector balances with fb 146 to 227 ps ahead of the reference at its pins, while in this top the reference starts to move n0 only when it comes less than about 90 ps after fb (the window with 8 ps of advance had fb 73 ps ahead). So the loop pumps UP while the ring is already early, no window injects, and a pure-capacitor loop without injection has no damping. The detector's copies carry no band bank, because `pd` has no band inputs, so their n0 copies fall much sooner after fb than n0 does at band 0, and the reference must come correspondingly earlier to move them. The window cycles also step the ring's phase by about 51 ps with no injection at all (n0 9 ps later than in the other cycles), which is the detector's load on `fb` changing while `win` is high. Both point to a detector that compares the ring's own n0 with nf, the fb-only copy that already carries the band, rather than copies of its own.
+
+### A detector on the ring's own n0 and nf (scratch, not kept)
+
+Two runs of `signoff sim signoff/ledam.toml loop --corner tt` in a scratch clone tried a detector that compares buffered senses of the ring's own n0 and nf (two new ring outputs) instead of copies of the mux: UP while n0's edge leads nf's, DN while nf's leads, both gated by `win` and an arming latch, with an equal overlap pulse on both so that the pump never sees a dead zone. The detector then loads `fb` with nothing, and band 0 ran at 919 MHz at vmid in the whole top against 772 MHz with the copies (band 2 was taken for 796.7 MHz, K_rel 1.997 /V).
+
+| Run | Race windows | Result |
+|---|---|---|
+| gates timed by `win` | all six injected, n0 advance 11.3 to 18.7 ps | net pulse +4.4 to +6.9 ps at every skew: `win` closed about 140 ps after n0's fall, before the edges had passed three inverters and the banks, so UP and DN were cut off together; the bench stopped at a detector gain of -0.001 |
+| gates timed by `win` delayed by two inverters | the same windows | net pulse +25.5 to +30.1 ps, rising only 0.26 ps per ps of n0 advance; the bench stopped at a detector gain of 0.035 |
+
+Every race window lay where the reference already came before the window opened (skews +27 to -46 ps at the pins against the onset near -117 ps that the window bench shows), so the race must move its references about 100 ps later to see the detector's slope; and the edge paths must pass n0's advance at half supply to the pump, which three inverters and a 10-unit bank did not. This remains the most direct way to put the detector's balance where the reference starts to move n0 at every band and corner, and it needs the ring's and the detector's ports to change.

@@ -145,3 +145,20 @@ The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0`
 | `outgate`, `duty` | ck is rail to rail, high at rest; it now follows `n1` rather than inverting `fb`, so its phase against `fb` moved by a sixth of a period and its duty is set by n1's |
 | `bias` | the ring draws no current from `vbn` or `vbp`; `vbn` now also carries the starving devices of the reference branches and the replicas (1.5/1 µm each) |
 | controller, model | `won` and `late` follow the window bench's figures |
+
+## With the reference gated inside the mux
+
+`signoff sim signoff/ledam.toml ring --corner CORNER` on commit ce49c68 (the mux whose window device the replica drives in every cycle, with `refg`, the `pa` NOR on `n1` and the 50 fF timing load on `p1`), one corner at a time while other benches shared the machine.
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| f_min (MHz) | 267.1 | 178.4 | 389.3 | at most 600: met |
+| f_max (MHz) | 1123 | 809.8 | 1503 | at least 800: met |
+| band overlap (%) | 92.58 | 90.89 | 94.3 | at least 10: met |
+| band step (%) | 6.70 | 7.59 | 5.55 | |
+| fine range down, up (%) | 29.1, 40.3 | 32.5, 30.3 | 26.1, 50.3 | |
+| K_rel within 0.1 V of vmid (/V) | 1.77 to 2.01 | 1.49 to 1.75 | 1.98 to 2.17 | |
+| ck duty (%) | 48.0 to 53.9 | 47.0 to 53.0 | 49.8 to 54.7 | |
+| power (mW) | 2.31 | 1.71 | 3.02 | |
+
+The fastest band at ss_hot lost 0.5% against the capture-free mux (814 MHz), so range_high keeps a margin of only 1.2% there. The ring bench loads `fb` with one copy of the mux's fb devices for the detector; the loop's whole top, whose detector now carries fb's devices in both of its copies, ran band 0 at 772 MHz at vmid at tt against 803 MHz in the window bench (see the loop sweeps).
