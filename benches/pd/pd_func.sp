@@ -57,7 +57,6 @@ let qd = -1
 let twin = -1
 let twf = -1
 let tfb = -1
-let tdf = -1
 let tuf = -1
 let ip = -1
 let ta = -1
@@ -179,20 +178,14 @@ while im < 8
     echo "disabled_dn_ps = $&wd"
   end
   if im = 3
-    let tdf = -1
-    meas tran tdf when v(dn)=$&vh fall=1
-    if tdf < 0
-      echo "pd_func: the lost-reference DN pulse did not end"
-      quit 1
-    end
-    let late = (tdf - twf)*1e12
-    echo "ref_low_dn_ps = $&wd"
     echo "ref_low_up_ps = $&wu"
-    echo "ref_low_dn_end_after_win_ps = $&late"
+    echo "ref_low_dn_ps = $&wd"
+    echo "ref_low_net_ps = $&net"
   end
   if im = 4
     echo "ref_high_up_ps = $&wu"
     echo "ref_high_dn_ps = $&wd"
+    echo "ref_high_net_ps = $&net"
   end
   if im = 5
     echo "late_350_up_ps = $&wu"

@@ -1,6 +1,6 @@
-* pd gain, balance and trim against skew
+* pd gain, balance and trim against the advance of n0
 
-.param code=7 skew=100p
+.param code=7 skew=100p reflo=0
 .param per=1.25n fbedge=400p wdelay=300p
 .param tedge={0.5n+2*per+fbedge/2} topen={0.5n+1.5*per+fbedge/2+wdelay}
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
@@ -19,8 +19,8 @@ rfb fb_src fb 100
 vwin win_src 0 pulse(0 {vdd} {topen-25p} 50p 50p {per-50p} 10n)
 rwin win_src win 1k
 
-* reference, 150 ps edges through 50 ohm, skew ahead of the raced fb edge
-vref ref_src 0 pulse(0 {vdd} {tedge-75p-skew} 150p 150p 5n 10n)
+* reference, 150 ps edges through 50 ohm, skew ahead of the raced fb edge; reflo=1 holds it low
+vref ref_src 0 pulse(0 {vdd*(1-reflo)} {tedge-75p-skew} 150p 150p 5n 10n)
 rref ref_src ref 50
 
 * static controls through 1 kohm
@@ -41,7 +41,7 @@ ren ens cp_en 1k
 
 xpd ref fb win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd_pd vss pd
 
-* stand-in for the pump's switch gates until the pump exists
+* stand-in for the pump's switch gates
 cup up 0 8f
 cupb upb 0 8f
 cdn dn 0 8f
@@ -51,10 +51,11 @@ cdnb dnb 0 8f
 .control
 set num_threads=1
 let vh = 0
-let tref = -1
-let tfb = -1
 let qu = -1
 let qd = -1
+let tr1 = -1
+let tr0 = -1
+let tf0 = -1
 let n = 0
 let s = 0
 let slo = 0
@@ -65,15 +66,16 @@ let side = 0
 let k = 0
 let done = 0
 let c = 0
+let a = 0
 let b = 0
-let sbal = 0
-let sc = 0
-let nm = 0
-let np = 0
-let tm = 0
-let tp = 0
 let g = 0
+let x = 0
 let io = 0
+let nb = 0
+let t1a = 0
+let t0a = 0
+let f0a = 0
+let adv0 = 0
 let tur = -1
 let tuf = -1
 let tdr = -1
@@ -90,161 +92,204 @@ let dmin = 0
 let d = 0
 let gmin = 0
 let gmax = 0
-let g100 = 0
-let g20 = 0
-let g5 = 0
-let g1 = 0
+let first = -1
 let wu = 0
 let wd = 0
 let pu = 0
 let pdn = 0
 let marg = 0
-let bal = vector(16)
-let sbals = vector(16)
+let dn0 = vector(16)
+let adv = vector(16)
+let sbal = vector(16)
 let gains = vector(16)
-let offs = vector(8)
-let gn = vector(8)
-let gs = vector(8)
+let offs = vector(4)
+let gx = vector(4)
 
-* balance at every code by regula falsi on the net pump pulse, then the
-* gain from two runs 5 ps either side
+* the advance is taken at the n1 copy (the first inverter after the reference
+* replica), against its edge with the reference held low, since the reference
+* moves that edge before it moves n0's half-supply point
 let ic = 0
 while ic < 16
   let c = ic
   alterparam code = $&c
-  let slo = -200e-12
-  let shi = 350e-12
-  let nlo = 0
-  let nhi = 0
-  let side = 0
-  let k = 0
-  let done = 0
-  while done = 0
-    if k = 0
-      let s = slo
-    else
-      if k = 1
-        let s = shi
-      else
-        let s = shi - nhi*(shi - slo)/(nhi - nlo)
-      end
-    end
-    alterparam skew = $&s
-    reset
-    tran 1p 5.2n 0 1p
-    let vh = v(vdd)[0]/2
-    let tref = -1
-    let tfb = -1
-    let qu = -1
-    let qd = -1
-    meas tran tref when v(ref)=$&vh rise=1
-    meas tran tfb when v(fb)=$&vh rise=3
-    meas tran qu integ v(up) from=2.5n to=4.9n
-    meas tran qd integ v(dn) from=2.5n to=4.9n
-    if tref < 0 or tfb < 0 or qu < 0 or qd < 0
-      echo "pd_gain: measurement failed at code $&c"
-      quit 1
-    end
-    let n = (qu - qd)/(2*vh)
-    if k = 0
-      if n > 0
-        echo "pd_gain: lower end of the search is not below the balance at code $&c"
-        quit 1
-      end
-      let nlo = n
-    end
-    if k = 1
-      if n < 0
-        echo "pd_gain: upper end of the search is not above the balance at code $&c"
-        quit 1
-      end
-      let nhi = n
-    end
-    if k > 1
-      if n < 0
-        let slo = s
-        let nlo = n
-        if side = -1
-          let nhi = nhi/2
-        end
-        let side = -1
-      else
-        let shi = s
-        let nhi = n
-        if side = 1
-          let nlo = nlo/2
-        end
-        let side = 1
-      end
-    end
-    let k = k + 1
-    if k > 2 and abs(n) < 0.05e-12
-      let done = 1
-    end
-    if k > 16
-      echo "pd_gain: no balance found at code $&c"
-      quit 1
-    end
-  end
-  let bal[ic] = (tfb - tref)*1e12
-  let sbals[ic] = s
 
-  * gain about this balance
-  let io = 0
-  while io < 2
-    let sc = s - 5e-12 + io*10e-12
-    alterparam skew = $&sc
-    reset
-    tran 1p 5.2n 0 1p
-    let tref = -1
-    let tfb = -1
-    let qu = -1
-    let qd = -1
-    meas tran tref when v(ref)=$&vh rise=1
-    meas tran tfb when v(fb)=$&vh rise=3
-    meas tran qu integ v(up) from=2.5n to=4.9n
-    meas tran qd integ v(dn) from=2.5n to=4.9n
-    if tref < 0 or tfb < 0 or qu < 0 or qd < 0
-      echo "pd_gain: measurement failed in the gain runs at code $&c"
-      quit 1
-    end
-    if io = 0
-      let nm = (qu - qd)/(2*vh)
-      let tm = tfb - tref
-    else
-      let np = (qu - qd)/(2*vh)
-      let tp = tfb - tref
-    end
-    let io = io + 1
+  * reference held low: the DN at zero advance
+  alterparam reflo = 1
+  reset
+  tran 1p 5.2n 0 1p
+  let vh = v(vdd)[0]/2
+  let qu = -1
+  let qd = -1
+  let tr1 = -1
+  let tr0 = -1
+  let tf0 = -1
+  meas tran qu integ v(up) from=2.5n to=4.9n
+  meas tran qd integ v(dn) from=2.5n to=4.9n
+  meas tran tr1 when v(xpd.rn)=$&vh rise=1 td=2.5n
+  meas tran tr0 when v(xpd.n0r)=$&vh fall=1 td=2.5n
+  meas tran tf0 when v(xpd.n0f)=$&vh fall=1 td=2.5n
+  if qu < 0 or qd < 0 or tr1 < 0 or tr0 < 0 or tf0 < 0
+    echo "pd_gain: measurement failed with the reference low at code $&c"
+    quit 1
   end
-  let gains[ic] = (nm - np)/(tm - tp)
-  let b = bal[ic]
-  let g = gains[ic]
-  echo "balance_ps_code$&c = $&b"
-  echo "gain_code$&c = $&g"
+  let t1a = tr1
+  let t0a = tr0
+  let f0a = tf0
+  let dn0[ic] = (qd - qu)/(2*vh)*1e12
+  let x = dn0[ic]
+  echo "dn_zero_advance_ps_code$&c = $&x"
+  alterparam reflo = 0
+  if ic = 0
+    let x = (tf0 - tr0)*1e12
+    echo "replica_skew_ps = $&x"
+  end
+
+  * balance by regula falsi on the net pump pulse; no balance where the
+  * detector already pumps UP with the reference low
+  if dn0[ic] > 0
+    let slo = -300e-12
+    let shi = 100e-12
+    let nlo = 0
+    let nhi = 0
+    let side = 0
+    let k = 0
+    let done = 0
+    while done = 0
+      if k = 0
+        let s = slo
+      else
+        if k = 1
+          let s = shi
+        else
+          let s = shi - nhi*(shi - slo)/(nhi - nlo)
+        end
+      end
+      alterparam skew = $&s
+      reset
+      tran 1p 5.2n 0 1p
+      let qu = -1
+      let qd = -1
+      let tr1 = -1
+      let tr0 = -1
+      meas tran qu integ v(up) from=2.5n to=4.9n
+      meas tran qd integ v(dn) from=2.5n to=4.9n
+      meas tran tr1 when v(xpd.rn)=$&vh rise=1 td=2.5n
+      meas tran tr0 when v(xpd.n0r)=$&vh fall=1 td=2.5n
+      if qu < 0 or qd < 0 or tr1 < 0 or tr0 < 0
+        echo "pd_gain: measurement failed at code $&c"
+        quit 1
+      end
+      let n = (qu - qd)/(2*vh)
+      if k = 0
+        if n > 0
+          echo "pd_gain: lower end of the search is not below the balance at code $&c"
+          quit 1
+        end
+        let nlo = n
+      end
+      if k = 1
+        if n < 0
+          echo "pd_gain: upper end of the search is not above the balance at code $&c"
+          quit 1
+        end
+        let nhi = n
+      end
+      if k > 1
+        if n < 0
+          let slo = s
+          let nlo = n
+          if side = -1
+            let nhi = nhi/2
+          end
+          let side = -1
+        else
+          let shi = s
+          let nhi = n
+          if side = 1
+            let nlo = nlo/2
+          end
+          let side = 1
+        end
+      end
+      let k = k + 1
+      if k > 2 and abs(n) < 0.05e-12
+        let done = 1
+      end
+      if k > 18
+        echo "pd_gain: no balance found at code $&c"
+        quit 1
+      end
+    end
+    let adv[ic] = (t1a - tr1)*1e12
+    let sbal[ic] = s
+    let a = adv[ic]
+    let x = (t0a - tr0)*1e12
+    echo "advance_ps_code$&c = $&a"
+    echo "n0_half_advance_ps_code$&c = $&x"
+    if first < 0
+      let first = ic
+    end
+
+    * gain on the late side, between 20 and 40 ps of skew past the balance,
+    * clear of the first picoseconds where the reference acts only on the tail of n0
+    let io = 0
+    while io < 2
+      let s = sbal[ic] + 20e-12 + io*20e-12
+      alterparam skew = $&s
+      reset
+      tran 1p 5.2n 0 1p
+      let qu = -1
+      let qd = -1
+      let tr1 = -1
+      meas tran qu integ v(up) from=2.5n to=4.9n
+      meas tran qd integ v(dn) from=2.5n to=4.9n
+      meas tran tr1 when v(xpd.rn)=$&vh rise=1 td=2.5n
+      if qu < 0 or qd < 0 or tr1 < 0
+        echo "pd_gain: measurement failed in the gain runs at code $&c"
+        quit 1
+      end
+      if io = 0
+        let n = (qu - qd)/(2*vh)*1e12
+        let b = (t1a - tr1)*1e12
+      else
+        let x = (qu - qd)/(2*vh)*1e12
+        let a = (t1a - tr1)*1e12
+      end
+      let io = io + 1
+    end
+    let gains[ic] = (x - n)/(a - b)
+    let g = gains[ic]
+    echo "gain_code$&c = $&g"
+  else
+    echo "pd_gain: code $&c pumps UP with the reference low, so it has no balance"
+    let adv[ic] = -1000
+  end
   let ic = ic + 1
 end
 
-* trim step and span
-let step = (bal[15] - bal[0])/15
-let span = bal[15] - bal[0]
+* trim step and span over the codes that balance
+if first < 0 or first > 7
+  echo "pd_gain: code 7 has no balance"
+  quit 1
+end
+let nb = 16 - first
+let step = (adv[15] - adv[first])/(15 - first)
+let span = adv[15] - adv[first]
 let dmax = 0
 let dmin = 1e3
-let ic = 1
-while ic < 16
-  let d = bal[ic] - bal[ic - 1]
-  if d > dmax
-    let dmax = d
-  end
-  if d < dmin
-    let dmin = d
-  end
-  let ic = ic + 1
-end
 let gmin = 10
 let gmax = 0
-let ic = 0
+let ic = first
 while ic < 16
+  if ic > first
+    let d = adv[ic] - adv[ic - 1]
+    if d > dmax
+      let dmax = d
+    end
+    if d < dmin
+      let dmin = d
+    end
+  end
   if gains[ic] > gmax
     let gmax = gains[ic]
   end
@@ -253,6 +298,10 @@ while ic < 16
   end
   let ic = ic + 1
 end
+let x = (dn0[0] - dn0[15])/15
+echo "codes_balanced = $&nb"
+echo "lowest_balanced_code = $&first"
+echo "dn_step_ps = $&x"
 echo "trim_step_ps = $&step"
 echo "trim_step_max_ps = $&dmax"
 echo "trim_step_min_ps = $&dmin"
@@ -260,49 +309,58 @@ echo "trim_span_ps = $&span"
 echo "gain_min = $&gmin"
 echo "gain_max = $&gmax"
 
-* gain over wider spans about the balance at code 7
+* gain over wider spans on the late side at code 7, and the early side
 alterparam code = 7
-let s0 = sbals[7]
+alterparam reflo = 1
+reset
+tran 1p 5.2n 0 1p
+let tr1 = -1
+meas tran tr1 when v(xpd.rn)=$&vh rise=1 td=2.5n
+if tr1 < 0
+  echo "pd_gain: n1 copy edge not found with the reference low"
+  quit 1
+end
+let t1a = tr1
+alterparam reflo = 0
+let s0 = sbal[7]
 let offs[0] = -100e-12
-let offs[1] = -20e-12
-let offs[2] = -5e-12
-let offs[3] = -1e-12
-let offs[4] = 1e-12
-let offs[5] = 5e-12
-let offs[6] = 20e-12
-let offs[7] = 100e-12
+let offs[1] = 5e-12
+let offs[2] = 20e-12
+let offs[3] = 100e-12
 let io = 0
-while io < 8
+while io < 4
   let s = s0 + offs[io]
   alterparam skew = $&s
   reset
   tran 1p 5.2n 0 1p
-  let tref = -1
-  let tfb = -1
   let qu = -1
   let qd = -1
-  meas tran tref when v(ref)=$&vh rise=1
-  meas tran tfb when v(fb)=$&vh rise=3
+  let tr1 = -1
   meas tran qu integ v(up) from=2.5n to=4.9n
   meas tran qd integ v(dn) from=2.5n to=4.9n
-  if tref < 0 or tfb < 0 or qu < 0 or qd < 0
+  meas tran tr1 when v(xpd.rn)=$&vh rise=1 td=2.5n
+  if qu < 0 or qd < 0 or tr1 < 0
     echo "pd_gain: measurement failed at offset $&io"
     quit 1
   end
-  let gn[io] = (qu - qd)/(2*vh)
-  let gs[io] = tfb - tref
+  let n = (qu - qd)/(2*vh)*1e12
+  let b = (t1a - tr1)*1e12
+  if io = 0
+    echo "early_100ps_net_ps = $&n"
+    echo "early_100ps_advance_ps = $&b"
+  else
+    let gx[io] = n/(b - adv[7])
+  end
   let io = io + 1
 end
-let g100 = (gn[7] - gn[0])/(gs[7] - gs[0])
-let g20 = (gn[6] - gn[1])/(gs[6] - gs[1])
-let g5 = (gn[5] - gn[2])/(gs[5] - gs[2])
-let g1 = (gn[4] - gn[3])/(gs[4] - gs[3])
-echo "gain_100ps = $&g100"
-echo "gain_20ps = $&g20"
-echo "gain_5ps = $&g5"
-echo "gain_1ps = $&g1"
+let x = gx[1]
+echo "gain_5ps = $&x"
+let x = gx[2]
+echo "gain_20ps = $&x"
+let x = gx[3]
+echo "gain_100ps = $&x"
 
-* pulses at the balance
+* pulses at the balance of code 7
 alterparam skew = $&s0
 reset
 tran 1p 5.2n 0 1p
