@@ -298,7 +298,7 @@ while ic < 16
   end
   let ic = ic + 1
 end
-let x = (dn0[0] - dn0[15])/15
+let x = (dn0[15] - dn0[0])/15
 echo "codes_balanced = $&nb"
 echo "lowest_balanced_code = $&first"
 echo "dn_step_ps = $&x"
