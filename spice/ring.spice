@@ -11,7 +11,7 @@ XMG2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=
 + nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 
 * mux and delay stages
-xmux ref p1 p1n p1i pa cut p2 fb ring_en vctrl vpc vbn vbp n0 nr nf won late vdd vss ring_mux
+xmux ref en p1 pa cut n1 fb ring_en vctrl vpc vbn vbp n0 nr nf won late vdd vss ring_mux
 xstage1 n0 n1 vctrl vpc vbn vbp vdd vss ring_stage
 xstage2 n1 fb vctrl vpc vbn vbp vdd vss ring_stage
 
@@ -19,7 +19,7 @@ xstage2 n1 fb vctrl vpc vbn vbp vdd vss ring_stage
 xbank_n0 n0 band3 band2 band1 band0 vss band_bank
 xbank_n1 n1 band3 band2 band1 band0 vss band_bank
 xbank_fb fb band3 band2 band1 band0 vss band_bank
-xbank_p1i p1i band3 band2 band1 band0 vss band_bank
+xbank_p1 p1 band3 band2 band1 band0 vss band_bank
 xbank_nr nr band3 band2 band1 band0 vss band_bank
 xbank_nf nf band3 band2 band1 band0 vss band_bank
 
@@ -41,15 +41,7 @@ XMIF3 dnf nf vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16
 XMIF4 dnf nf vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
 
-* window enables
-XME1 enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-XME2 enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-XME7 enbb enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-XME8 enbb enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+* acq enable: NAND(en, acq)
 XME3 enab en ea vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XME4 ea acq vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,32 +58,25 @@ XMC1 cut n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6
 XMC2 cut n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
 
-* early copy of n1 for the acq window
-XMC3 cta n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XMC4 cta n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMC5 ctb cta vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMC6 ctb cta vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* pa: the acq window, NOR(ctb, enab), from the early copy of n1
-XMA1 ax enab vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pa: the acq window, NOR(n1, enab). Strong pfets and a long nfet trip it early on n1's fall,
+* about a sixth of a period before p1.
+XMA1 ax enab vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMA2 pa ctb ax vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 pa n1 ax vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMA3 pa ctb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA3 pa n1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMA4 pa enab vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* p1 replica: ring_stage scaled by 0.55, its own bank, and a fast fall so the window closes
-* well before n0 rises. It switches in every cycle, so n1 sees the same load in every cycle.
-XMR1 p1i n1 rsp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* p1 replica: ring_stage scaled by 0.55 with its own bank and a fast fall. It drives the window
+* devices in every cycle, so n1 and n0 see the same load in every cycle; en gates the reference
+* inside the mux instead.
+XMR1 p1 n1 rsp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 + nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 mult=1 m=1
 XRR1 rsp vdd sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
-XMR2 p1i n1 rsn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMR2 p1 n1 rsn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 + nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 mult=1 m=1
 XRR2 rsn vss sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
 XMR3 rvp vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=13.2 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
@@ -99,32 +84,17 @@ XMR3 rvp vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=13.2 nf=1 ad=3.828 as=3
 XMR4 rvp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 + nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 mult=1 m=1
 XRR3 rtp rvp sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
-XMR5 p1i n1 rtp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMR5 p1 n1 rtp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
 + nrd=0.0659 nrs=0.0659 sa=0 sb=0 sd=0 mult=1 m=1
-XMR6 p1i n1 rtn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMR6 p1 n1 rtn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 + nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 mult=1 m=1
 XRR4 rtn rvn sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
 XMR7 rvn vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=6.6 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
 + nrd=0.0439 nrs=0.0439 sa=0 sb=0 sd=0 mult=1 m=1
 XMR8 rvn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 + nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 mult=1 m=1
-XMR9 p1i n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR9 p1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-
-* enable: the replica reaches p1 in the window cycle and p1n, the dummy window, in every other
-* cycle, through equal pass gates into equal loads. en changes while n1 is high and p1i low.
-XMT1 p1 enbb p1i vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMT2 p1 enb p1i vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
-XMT3 p1 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMT4 p1n enb p1i vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMT5 p1n enbb p1i vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
-XMT6 p1n enbb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ck: n1 through two inverters, a sixth of a period ahead of fb's falling edge, so that the
 * counter's en settles well before the window replica starts to rise; for about 50 fF of
@@ -153,14 +123,12 @@ Cwn0 n0 vss 6f
 Cwn1 n1 vss 8f
 Cwfb fb vss 10f
 Cwp1 p1 vss 5f
-Cwp1n p1n vss 5f
+* p1 timing load, 50 fF: holds W within 2.7% to 5.1% of T over the bands and corners, MIM like the bank
+XCP1 p1 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 Cwnr nr vss 6f
 Cwnf nf vss 6f
 Cwcut cut vss 8f
 Cwpa pa vss 4f
-Cwenb enb vss 4f
-Cwcta cta vss 1f
-Cwctb ctb vss 2f
 Cwckb ckb vss 2f
 Cwck ck vss 6f
 Cwp2 p2 vss 4f

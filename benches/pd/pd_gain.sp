@@ -65,6 +65,7 @@ let nhi = 0
 let side = 0
 let k = 0
 let done = 0
+let iter = 0
 let c = 0
 let a = 0
 let b = 0
@@ -145,15 +146,24 @@ while ic < 16
   end
 
   * balance by regula falsi on the net pump pulse; no balance where the
-  * detector already pumps UP with the reference low
+  * detector already pumps UP with the reference low. After the first code the
+  * bracket starts at the last balance, where the net pulse is the step of the DN
   if dn0[ic] > 0
-    let slo = -300e-12
-    let shi = 100e-12
     let nlo = 0
     let nhi = 0
     let side = 0
     let k = 0
     let done = 0
+    let iter = 0
+    if first < 0
+      let slo = -300e-12
+      let shi = 100e-12
+    else
+      let slo = sbal[ic - 1]
+      let nlo = -(dn0[ic] - dn0[ic - 1])*1e-12
+      let shi = slo + 15e-12
+      let k = 1
+    end
     while done = 0
       if k = 0
         let s = slo
@@ -189,10 +199,17 @@ while ic < 16
       end
       if k = 1
         if n < 0
-          echo "pd_gain: upper end of the search is not above the balance at code $&c"
-          quit 1
+          if shi > 150e-12
+            echo "pd_gain: upper end of the search is not above the balance at code $&c"
+            quit 1
+          end
+          let slo = shi
+          let nlo = n
+          let shi = shi + 30e-12
+          let k = 0
+        else
+          let nhi = n
         end
-        let nhi = n
       end
       if k > 1
         if n < 0
@@ -215,7 +232,8 @@ while ic < 16
       if k > 2 and abs(n) < 0.05e-12
         let done = 1
       end
-      if k > 18
+      let iter = iter + 1
+      if iter > 20
         echo "pd_gain: no balance found at code $&c"
         quit 1
       end
@@ -230,9 +248,13 @@ while ic < 16
       let first = ic
     end
 
-    * gain on the late side, between 20 and 40 ps of skew past the balance,
-    * clear of the first picoseconds where the reference acts only on the tail of n0
-    let io = 0
+    * gain on the late side at the odd codes, between 20 and 40 ps of skew past
+    * the balance, clear of the first picoseconds where the reference acts only
+    * on the tail of n0
+    let io = 2
+    if c - 2*floor(c/2) = 1
+      let io = 0
+    end
     while io < 2
       let s = sbal[ic] + 20e-12 + io*20e-12
       alterparam skew = $&s
@@ -257,9 +279,11 @@ while ic < 16
       end
       let io = io + 1
     end
-    let gains[ic] = (x - n)/(a - b)
-    let g = gains[ic]
-    echo "gain_code$&c = $&g"
+    if c - 2*floor(c/2) = 1
+      let gains[ic] = (x - n)/(a - b)
+      let g = gains[ic]
+      echo "gain_code$&c = $&g"
+    end
   else
     echo "pd_gain: code $&c pumps UP with the reference low, so it has no balance"
     let adv[ic] = -1000
@@ -290,10 +314,10 @@ while ic < 16
       let dmin = d
     end
   end
-  if gains[ic] > gmax
+  if gains[ic] > 0 and gains[ic] > gmax
     let gmax = gains[ic]
   end
-  if gains[ic] < gmin
+  if gains[ic] > 0 and gains[ic] < gmin
     let gmin = gains[ic]
   end
   let ic = ic + 1
