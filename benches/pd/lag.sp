@@ -210,19 +210,18 @@ let c = 0
 let x = 0
 let d0 = 0
 let d1 = 0
-let a0 = 0
-let a1 = 0
+let ad0 = 0
+let ad1 = 0
 let dn0 = 0
 let first = -1
 let step = 0
 let bal = 0
-let codes = vector(5)
-let codes[0] = 5
+let codes = vector(4)
+let codes[0] = 4
 let codes[1] = 7
-let codes[2] = 8
-let codes[3] = 11
-let codes[4] = 15
-let adv = vector(5)
+let codes[2] = 10
+let codes[3] = 15
+let adv = vector(4)
 let ic = 0
 
 * place the window 300 ps after the fb fall and en 180 ps ahead of p1
@@ -282,7 +281,7 @@ alterparam reflo = 0
 
 * balance of pd at each code by regula falsi on the net pump pulse, skew as
 * fb minus ref at the mux, and the advance of n0 and n1 there
-while ic < 5
+while ic < 4
   let c = codes[ic]
   alterparam code = $&c
   alterparam shift = 0
@@ -389,14 +388,32 @@ while ic < 5
         quit 1
       end
     end
-    let a0 = (d0 - (tn0 - tfb))*1e12
-    let a1 = (d1 - (tn1 - tfb))*1e12
     let x = (tfb - tref)*1e12
+    let ad0 = tn0 - tfb
+    let ad1 = tn1 - tfb
+
+    * natural edges at the same shift, reference held low
+    alterparam reflo = 1
+    reset
+    tran 1p 5.4n 0 1p
+    let tfb = -1
+    let tn0 = -1
+    let tn1 = -1
+    meas tran tfb when v(fb)=$&vh rise=1 td=$&tdv
+    meas tran tn0 when v(n0)=$&vh fall=1 td=$&tdv
+    meas tran tn1 when v(n1)=$&vh rise=1 td=$&tdv
+    if tfb < 0 or tn0 < 0 or tn1 < 0
+      echo "lag: natural edges not found at code $&c"
+      quit 1
+    end
+    alterparam reflo = 0
+    let ad0 = (tn0 - tfb - ad0)*1e12
+    let ad1 = (tn1 - tfb - ad1)*1e12
     let bal = s
-    let adv[ic] = a1
+    let adv[ic] = ad1
     echo "balance_skew_ps_code$&c = $&x"
-    echo "n0_advance_ps_code$&c = $&a0"
-    echo "n1_advance_ps_code$&c = $&a1"
+    echo "n0_advance_ps_code$&c = $&ad0"
+    echo "n1_advance_ps_code$&c = $&ad1"
     if first < 0
       let first = ic
     end
@@ -409,7 +426,7 @@ if first < 0
   echo "lag: no code balances"
   quit 1
 end
-let step = (adv[4] - adv[first])/(codes[4] - codes[first])
+let step = (adv[3] - adv[first])/(codes[3] - codes[first])
 echo "n1_advance_step_ps = $&step"
 .endc
 .end

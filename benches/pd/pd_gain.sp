@@ -91,8 +91,8 @@ let span = 0
 let dmax = 0
 let dmin = 0
 let d = 0
-let gmin = 0
-let gmax = 0
+let gsmall = 0
+let gbig = 0
 let first = -1
 let wu = 0
 let wd = 0
@@ -301,8 +301,8 @@ let step = (adv[15] - adv[first])/(15 - first)
 let span = adv[15] - adv[first]
 let dmax = 0
 let dmin = 1e3
-let gmin = 10
-let gmax = 0
+let gsmall = 10
+let gbig = 0
 let ic = first
 while ic < 16
   if ic > first
@@ -314,11 +314,14 @@ while ic < 16
       let dmin = d
     end
   end
-  if gains[ic] > 0 and gains[ic] > gmax
-    let gmax = gains[ic]
-  end
-  if gains[ic] > 0 and gains[ic] < gmin
-    let gmin = gains[ic]
+  let g = gains[ic]
+  if g > 0
+    if g > gbig
+      let gbig = g
+    end
+    if g < gsmall
+      let gsmall = g
+    end
   end
   let ic = ic + 1
 end
@@ -330,8 +333,8 @@ echo "trim_step_ps = $&step"
 echo "trim_step_max_ps = $&dmax"
 echo "trim_step_min_ps = $&dmin"
 echo "trim_span_ps = $&span"
-echo "gain_min = $&gmin"
-echo "gain_max = $&gmax"
+echo "gain_min = $&gsmall"
+echo "gain_max = $&gbig"
 
 * gain over wider spans on the late side at code 7, and the early side
 alterparam code = 7
