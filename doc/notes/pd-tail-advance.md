@@ -6,8 +6,8 @@ With both branches live in the reference replica, the first skew sweep at tt (co
 
 ## Cause
 
-The first inverter after `n0r` (the n1 copy, `rn`) still switches while `n0r` falls from half supply to ground, so a steeper tail moves its output edge, and the buffers after it, by up to about 20 ps before the half-supply point of `n0r` moves at all. The ring stage after n0 in the mux sees the same tail. The half-supply advance of n0 therefore understates the shift that the ring carries on, and a balance set at 5 ps of half-supply advance would sit at about 25 ps of shift at the next stage.
+The stage after n0 still switches while n0 falls from half supply to ground, so a steeper tail moves its output edge before the half-supply point of n0 moves at all. The half-supply advance of n0 therefore understates the shift that the ring carries on. In the lag bench, at a balance where the replica's n0 had not moved, the mux's n0 had moved by 4.4 ps at half supply and its n1 by 26 ps.
 
 ## What was done
 
-The advance is taken at the n1 copy, against its edge with the reference held low. The net pulse then follows that advance with a gain of about 1.04 from 2 ps upwards, and only its first 1 to 2 ps are soft. The fixed bank was cut from 17 to 11 units (the code-7 copy and 3 more), which puts the balance at 5.7 ps of advance at code 7 at tt, where the half-supply advance of `n0r` is still zero. pd_gain prints both.
+The advance is taken at n1, the output of the stage after n0, against its edge with the reference held low, and pd_gain and the lag bench print the half-supply advance of n0 beside it. The detector's own first stage became a copy of that ring stage (see the note on the n1 copy).
