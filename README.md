@@ -32,20 +32,20 @@ Every figure below is from a schematic simulation of the transistor blocks with 
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | State |
 |---|---|---|---|---|---|---|
-| range_low | at most 600 MHz | 269.1 MHz | 179.5 MHz | 392.9 MHz | ring | met |
-| range_high | at least 800 MHz | 1133 MHz | 814.2 MHz | 1526 MHz | ring | met |
+| range_low | at most 600 MHz | 267.1 MHz | 178.4 MHz | 389.3 MHz | ring | met |
+| range_high | at least 800 MHz | 1123 MHz | 809.8 MHz | 1503 MHz | ring | met with one detector copy on fb (open item ring-fb-load) |
 | band_overlap | at least 10% | 92.6% | 90.9% | 94.3% | ring | met |
 | gate_pulse | at least 40% | 49.8% | 49.7% | 49.8% | gate | met |
-| window_narrow_min, window_narrow_max (own) | 2% to 6% of T | 3.16% to 5.06% | 2.51% to 4.26% | 4.24% to 5.97% | window | met |
-| window_acq (own) | at least 8% of T | 8.85% | 7.89% | 9.93% | window | missed at ss_hot |
-| ref_kick (own) | at most 1 ps | 0.47 ps | 0.80 ps | 0.13 ps | window | met |
-| natural_shift (own) | at most 1 ps | 1.31 ps | 0.95 ps | 1.48 ps | window | missed at tt and ff_cold |
-| won_tie (own) | within 3 ps | no flip | no flip | no flip | window | missed |
-| lock_typical | at most 20 ps | 151.1 ps | | | loop | missed, `won` in 0 of 16 windows |
-| spur | at most -35 dBc | -21.7 dBc | | | loop | missed |
-| power | at most 12 mW | 3.86 mW | | | loop | met |
+| window_narrow_min, window_narrow_max (own) | 2% to 6% of T | 3.28% to 3.99% | 2.42% to 2.81% | 4.65% to 5.64% | window | met |
+| window_acq (own) | at least 8% of T | 11.04% | 9.96% | 12.91% | window | met |
+| ref_kick (own) | at most 1 ps | 0.046 ps | 0.056 ps | 0.070 ps | window | met |
+| natural_shift (own) | at most 1 ps | 0.118 ps | 0.092 ps | 0.073 ps | window | met |
+| won_tie (own) | within 3 ps | -0.06 ps | +0.02 ps | +0.10 ps | window | met |
+| lock_typical | at most 20 ps | 1250 ps (cycle slips) | | | loop | missed, no window injects |
+| spur | at most -35 dBc | not measured (slips) | | | loop | missed |
+| power | at most 12 mW | 4.18 mW | | | loop | met at tt |
 
-The loop bench at tt presets band 0, `vctrl` 0.825 V, `cp_gain` 10 for g = 0.213 and trim 0, and runs the whole transistor deck for 25 reference cycles in 13.4 min of one thread. It does not lock yet: the detector balances about 170 ps behind the mux's `n0` tie, and `won` never flips, so the loop holds a static error of about 150 ps. The rows of the model, the noise and duty benches, the controller and its flow are not built yet.
+Window and ring figures are from runs on the mux whose reference is gated by `en` inside it (doc/sweeps/window.md and ring.md), the loop figures from `signoff sim signoff/ledam.toml loop --corner tt` with the detector on replicas of the gated mux stage (doc/sweeps/loop.md). The loop does not lock yet: the detector balances with fb 118 to 259 ps ahead of the reference, while the reference starts to move n0 only within about 90 ps after fb, so no window injects. The rows of the model, the noise and duty benches, the controller and its flow are not built yet.
 
 ## Tools
 
