@@ -211,3 +211,18 @@ The first transistor blocks were read and their benches run, with the ring and l
      - ``won`` compares ``n0`` itself with the fb-only copy nf, and the detector's reference copy carries both branches, so both balance where the reference starts to move ``n0``.
      - Window testbench row won_tie; the detector's lag bench and the loop bench's lock_typical and spur rows.
 
+   * - R18
+     - Both detector replicas took ``fb`` directly, and their load changed while ``win`` opened their tails, so the ring's periods around every window moved by 126 ps a reference cycle with no reference at all, and the closed loop lost the reference.
+     - Blocks lock
+     - ``pdin`` buffers ``fb`` and ``ref`` into the detector through equal chains, and ``fb`` carries a fixed copy of the mux's fb devices, the load the window was set for.
+     - A whole-ring run with the real detector (periods around the window within the start-up drift); window testbench at three corners with the buffer's load; the loop testbench at tt.
+   * - R19
+     - Near the detector's balance the reference helps pull only the tail of the falling ``n0``, so the next edge moves by 0.2 to 0.45 ps per ps of reference timing, not 1. The loop is then second order, and its error decays by the square root of one less that share per reference cycle, whatever the pump gain.
+     - Degrades lock time and jitter
+     - The loop testbench measures the share (alpha) and sets the pump on the gain per ps of the ring's advance, and runs 32 reference cycles. A mux whose reference branch takes over the edge near the tie is still open.
+     - Loop testbench figure injection_alpha at tt; rows lock_time and jitter when their benches exist.
+   * - R20
+     - With the detector's real output edges the pump adds about +0.33 fC a window (about +20 ps of the pump current), more than the detector's DN range on the early side at its centre trim code, so the loop ran away early.
+     - Blocks lock
+     - The loop testbench balances on the pump's charge, not on the detector's pulse, and the trim takes up the offset. The pump's switch drive is being reworked so that its charge follows the pulses.
+     - Loop testbench figures balance_advance_ps and detector_balance_advance_ps; pump testbench cp_window.

@@ -15,20 +15,16 @@ AC_FREQUENCY = 1e6
 SWITCH_LOAD = 8e-15
 FIGURES = "figures.txt"
 REFCK_LOAD = 20e-15
-RACE_BLOCKS = ("bias", "refbuf", "ring", "selcnt", "pd", "outgate")
-RACE_VECTORS = ("time", "v(fb)", "v(ref)", "v(win)", "v(up)", "v(dn)", "v(won)", "v(late)",
-                "v(xring.n0)")
+DECK_BLOCKS = ("bias", "refbuf", "ring", "selcnt", "pdin", "pd", "outgate")
+# Nets that differ from a block's port names in the decks
+DECK_NETS = {"pd": {"ref": "refd", "fb": "fbd"}}
+INJECTION_VECTORS = ("time", "v(fb)", "v(ref)", "v(win)", "v(up)", "v(dn)", "v(won)", "v(late)",
+                     "i(vpump)")
 FREE_VECTORS = ("time", "v(fb)", "v(ref_in)", "v(ref)", "v(xring.n0)")
 
-# Race windows, each a lead of the reference edge (ps) and a trim code. The first lead is over
-# the natural fb edge, and each later one over a plain reference period after the previous edge.
-# The ring runs slow by the phase error, so the windows settle where each injection's phase step
-# makes up that error. A window that loses leaves the next fb edge later, so injection resumes.
-RACE_PLAN = ((30.0, 8), (0.0, 0), (0.0, 5), (0.0, 10), (0.0, 15), (20.0, 8), (-15.0, 8))
-RACE_SETTLE = 1
-MEASURED_CODES = (0, 4, 8, 12, 15)
-INJECTED_PS = 12.0
-OPENING_MARGIN_PS = 8.0
+# Reference skews of the injection runs: the reference edge less the raced fb edge, at the pins (ps)
+INJECTION_SKEWS_PS = (40.0, 100.0, 160.0, 220.0, 300.0)
+INJECTION_SETTLE = 10e-9
 
 
 def subckt_ports(paths):
@@ -42,9 +38,10 @@ def subckt_ports(paths):
     return ports
 
 
-def instance(name, ports):
-    """Instance of a block with every port on the net of its own name."""
-    nets = ["0" if port == "vss" else port for port in ports]
+def instance(name, ports, nets=None):
+    """Instance of a block with every port on the net of its own name, or as `nets` maps it."""
+    nets = [(nets or {}).get(port, port) for port in ports]
+    nets = ["0" if net == "vss" else net for net in nets]
     return f"x{name} {' '.join(nets)} {name}"
 
 
@@ -159,31 +156,43 @@ def capacitance(bench, vctrl):
 
 # Ring and detector without the pump
 
+def _points_text(points):
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
 def _pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+    return f"pwl({_points_text(points)})"
 
 
-def reference_wave(edges, vdd, stop):
-    """Reference pulses with their rising edges centred on the given times."""
+def reference_points(edges, vdd, stop):
+    """Reference pulses with their rising edges centred on the given times, as PWL points."""
     points = [(0.0, 0.0)]
     for edge in edges:
         rise = edge - REF_EDGE / 2
         fall = edge + REF_PERIOD / 2 - REF_EDGE / 2
         points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
     points.append((max(stop, points[-1][0]) + 1e-9, 0.0))
-    return _pwl(points)
+    return points
+
+
+def reference_wave(edges, vdd, stop):
+    return _pwl(reference_points(edges, vdd, stop))
 
 
 def block_deck(bench, band, vctrl, ref_edges, t_stop, inj_en, trims, runs=None,
-               output="race.txt", vectors=RACE_VECTORS, steps=None, t_enable=None):
+               output="run.txt", vectors=FREE_VECTORS, steps=None, t_enable=None,
+               references=None, pump_code=None):
     """Ring, counter, detector, gate and reference buffer with vctrl from a source.
 
     `trims` is a list of (time, code); the first entry holds from time 0. `runs` is an
-    optional list of (vctrl, output) pairs, run one after another in place of a single run.
+    optional list of (vctrl, output) pairs, run one after another in place of a single run,
+    and `references` an optional list of (reference edges, output) pairs, run the same way.
+    With `pump_code`, the pump at that code takes the detector's outputs and drives a loop
+    capacitor of its own, held at vctrl through 10 Mohm, through the current probe `vpump`.
     """
     vdd = bench.vdd
     ports = subckt_ports(bench.netlists)
-    missing = [name for name in RACE_BLOCKS if name not in ports]
+    missing = [name for name in DECK_BLOCKS if name not in ports]
     if missing:
         raise SimulationError(f"no subcircuit {', '.join(missing)} in the netlists")
 
@@ -218,14 +227,28 @@ def block_deck(bench, band, vctrl, ref_edges, t_stop, inj_en, trims, runs=None,
         lines += [f"vtrim{bit} trim{bit}_src 0 {_pwl(points)}", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
 
     # Blocks and loads
-    lines += [instance(name, ports[name]) for name in RACE_BLOCKS]
-    lines += [f"c{name} {name} 0 {SWITCH_LOAD:.3e}" for name in ("up", "upb", "dn", "dnb")]
+    lines += [instance(name, ports[name], DECK_NETS.get(name)) for name in DECK_BLOCKS]
+    if pump_code is None:
+        lines += [f"c{name} {name} 0 {SWITCH_LOAD:.3e}" for name in ("up", "upb", "dn", "dnb")]
+    else:
+        for name in ("cp", "loopcap"):
+            if name not in ports:
+                raise SimulationError(f"no subcircuit {name} in the netlists")
+        lines += _static(_gain_bits(pump_code) + [("trickle", 0), ("preset", 0)], vdd)
+        lines += [instance("cp", ports["cp"], {"vctrl": "pumped"}), "vpump pumped held 0",
+                  instance("loopcap", ports["loopcap"], {"vctrl": "held"}), "rheld held vctrl 10meg",
+                  f".ic v(held)={vctrl:.6f}"]
     lines += [f"cout out 0 {LOAD:.3e}", f"crefck refck 0 {REFCK_LOAD:.3e}",
               ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames"]
     t_max = REF_PERIOD / bench.n / (steps or bench.steps)
-    for level, name in runs or [(vctrl, output)]:
-        lines += [f"alter vvctrl dc = {level:.6f}", f"tran {t_max:.4e} {t_stop:.6e} 0 {t_max:.4e}",
+    if references:
+        runs = [(f"alter @vref[pwl] = [ {_points_text(reference_points(edges, vdd, t_stop))} ]", name)
+                for edges, name in references]
+    else:
+        runs = [(f"alter vvctrl dc = {level:.6f}", name) for level, name in runs or [(vctrl, output)]]
+    for change, name in runs:
+        lines += [change, f"tran {t_max:.4e} {t_stop:.6e} 0 {t_max:.4e}",
                   f"wrdata {name} " + " ".join(vectors[1:]), "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -284,145 +307,103 @@ def first_window(free, n, after):
     return float(later[0])
 
 
-def race_plan():
-    return list(RACE_PLAN)
-
-
-def race_deck(bench, band, free):
-    """Race deck, its reference edges and the time at which injection is enabled."""
-    plan = race_plan()
-    window = first_window(free, bench.n, bench.t_start + bench.settle + REF_PERIOD / 2)
+def injection_deck(bench, band, free, code, pump_code, skews_ps=INJECTION_SKEWS_PS):
+    """Deck of one run with the reference low and one run with a single reference edge at each
+    skew, and the time of the raced fb edge that the free run predicts."""
+    period = 1 / free["frequency"]
+    window = first_window(free, bench.n, bench.t_start + INJECTION_SETTLE + REF_PERIOD / 2)
     t_enable = window - REF_PERIOD / 2
-    edges = [window - plan[0][0] * 1e-12 - free["ref_delay"]]
-    for lead, _ in plan[1:]:
-        edges.append(edges[-1] + REF_PERIOD - lead * 1e-12)
-    trims = [(0.0, plan[0][1])] + [(edge + REF_PERIOD / 2, code)
-                                   for edge, (_, code) in zip(edges[:-1], plan[1:])]
-    t_stop = edges[-1] + 0.75 * REF_PERIOD
-    deck = block_deck(bench, band, free["vctrl"], edges, t_stop, inj_en=1, trims=trims,
-                      t_enable=t_enable)
-    return deck, edges, plan
+    t_stop = window + 2.5 * period
+    references = [([], "quiet.txt")]
+    references += [([window + skew * 1e-12 - free["ref_delay"]], f"skew_{index}.txt")
+                   for index, skew in enumerate(skews_ps)]
+    deck = block_deck(bench, band, free["vctrl"], [], t_stop, inj_en=1, trims=[(0.0, code)],
+                      t_enable=t_enable, references=references, vectors=INJECTION_VECTORS,
+                      pump_code=pump_code)
+    return deck, window, references
 
 
-def race(bench, band, free):
-    """Skew, net detector pulse, advance of n0, won and late of every race window."""
-    deck, edges, plan = race_deck(bench, band, free)
-    folder = bench.folder / "race"
+def injection(bench, band, free, code, pump_code, pump_current, skews_ps=INJECTION_SKEWS_PS):
+    """Advance of the next fb edge, net detector pulse, the pump's charge over its current, won
+    and late at each reference skew, and the two pulses with the reference low."""
+    deck, window, references = injection_deck(bench, band, free, code, pump_code, skews_ps)
+    folder = bench.folder / f"injection_{code}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     run_ngspice("run.sp", folder, log="run.log")
-    data = read_wrdata(folder / "race.txt", RACE_VECTORS)
-    return race_windows(data, edges, plan, bench.vdd, free, str(folder / "race.txt"), bench.n)
-
-
-def natural_delay(t, fb_edges, n0, vdd, skip=()):
-    """Median delay from a rising fb edge to the falling n0 edge that it causes.
-
-    Edges in `skip` (the raced ones) are left out, so that only natural cycles count.
-    """
-    falls = crossings(t, n0, vdd / 2, "fall")
-    delays = []
-    for edge in fb_edges:
-        if any(abs(edge - raced) < 1e-12 for raced in skip) or not np.any(falls > edge):
-            continue
-        delays.append(falls[falls > edge][0] - edge)
-    if len(delays) < 4:
-        raise SimulationError("too few n0 edges for the natural delay from fb")
-    return float(np.median(delays))
-
-
-def race_windows(data, edges, plan, vdd, free, source, n=8):
-    """Skew, net detector pulse, advance of n0, won and late of every window of a race run."""
-    t = data["time"]
     period = 1 / free["frequency"]
-    fb = rising(data, "v(fb)", vdd)
-    ref = rising(data, "v(ref)", vdd)
-    opens = rising(data, "v(win)", vdd)
-    n0_falls = crossings(t, data["v(xring.n0)"], vdd / 2, "fall")
-    net_pulse = (data["v(up)"] - data["v(dn)"]) / vdd
 
-    # Take the natural delay from the cycles that hold no window
-    raced_edges = [fb[(fb > start) & (fb < start + period)][:1] for start in opens]
-    raced_edges = np.concatenate(raced_edges) if raced_edges else np.array([])
-    running = fb[fb > edges[0] - REF_PERIOD]
-    d_fb = natural_delay(t, running, data["v(xring.n0)"], vdd, skip=raced_edges)
+    def edges(name):
+        data = read_wrdata(folder / name, INJECTION_VECTORS)
+        fb = rising(data, "v(fb)", bench.vdd)
+        raced = fb[np.abs(fb - window) < period / 3]
+        if len(raced) != 1:
+            raise SimulationError(f"{folder / name}: no fb edge near the predicted window at "
+                                  f"{window * 1e9:.3f} ns")
+        following = fb[fb > raced[0] + period / 2]
+        if len(following) == 0:
+            raise SimulationError(f"{folder / name}: no fb edge after the raced one")
+        return data, raced[0], following[0]
+
+    quiet, quiet_raced, quiet_next = edges("quiet.txt")
+    quiet_net = _net_pulse(quiet, quiet_raced, bench.vdd)
+    quiet_pump = _pump_charge(quiet, quiet_raced) / pump_current
     rows = []
-    for index, ((lead, code), edge) in enumerate(zip(plan, edges)):
-        after = ref[(ref > edge) & (ref < edge + period / 2)]
-        if len(after) != 1:
-            raise SimulationError(f"{source}: window {index}: no reference edge at ref")
-        reference = after[0]
-
-        # Take the raced fb edge inside the window
-        window = opens[(opens > reference - period) & (opens < reference + period / 2)]
-        if len(window) != 1:
-            raise SimulationError(f"{source}: window {index}: win did not open once "
-                                  f"around the reference edge at {reference * 1e9:.3f} ns")
-        raced = fb[(fb > window[0]) & (fb < window[0] + period)]
-        if len(raced) == 0:
-            raise SimulationError(f"{source}: window {index}: no fb edge in the window")
-        near = n0_falls[np.abs(n0_falls - raced[0] - d_fb) < period / 4]
-        if len(near) == 0:
-            raise SimulationError(f"{source}: window {index}: no n0 fall near the raced edge")
-
-        # Integrate the pump pulses and sample the latches before the next window
-        span = (t > window[0] - 0.2e-9) & (t < reference + REF_PERIOD / 2)
-        net = float(np.trapezoid(net_pulse[span], t[span]))
-        sample = reference + REF_PERIOD / 2
-        rows.append({"lead": lead, "code": code, "skew": raced[0] - reference, "net": net,
-                     "advance": d_fb - (near[0] - raced[0]), "raced": raced[0],
-                     "won": bool(np.interp(sample, t, data["v(won)"]) > vdd / 2),
-                     "late": bool(np.interp(sample, t, data["v(late)"]) > vdd / 2)})
-
-    # Phase step of each window against N free-running periods
-    for row, following in zip(rows, rows[1:] + [None]):
-        row["step"] = n * period - (following["raced"] - row["raced"]) if following else np.nan
-    return rows
+    for _, name in references[1:]:
+        data, raced, following = edges(name)
+        ref = rising(data, "v(ref)", bench.vdd)
+        if len(ref) != 1:
+            raise SimulationError(f"{folder / name}: {len(ref)} reference edges, need 1")
+        sample = raced + period / 2 + REF_PERIOD / 4
+        rows.append({"skew": ref[0] - raced, "advance": quiet_next - following,
+                     "net": _net_pulse(data, raced, bench.vdd),
+                     "pump": _pump_charge(data, raced) / pump_current,
+                     "won": bool(np.interp(sample, data["time"], data["v(won)"]) > bench.vdd / 2),
+                     "late": bool(np.interp(sample, data["time"], data["v(late)"]) > bench.vdd / 2)})
+    return rows, quiet_net, quiet_pump
 
 
-def race_figures(rows, settle=RACE_SETTLE):
-    """Detector gain, balance per code and the n0 tie from the race windows."""
-    rows = rows[settle:]
+def _pump_charge(data, raced):
+    """Charge that the pump delivers in the window around a raced fb edge."""
+    t = data["time"]
+    span = t > raced - 0.5e-9
+    return float(np.trapezoid(data["i(vpump)"][span], t[span]))
 
-    # Gain from the windows at one code
-    slope_code = max(set(row["code"] for row in rows),
-                     key=lambda code: sum(row["code"] == code for row in rows))
-    slope_rows = [row for row in rows if row["code"] == slope_code]
-    skews = np.array([row["skew"] for row in slope_rows])
-    nets = np.array([row["net"] for row in slope_rows])
-    if len(skews) < 2 or np.ptp(skews) < 10e-12:
-        raise SimulationError("race: the skews at one code span under 10 ps, no detector gain")
-    gain, intercept = np.polyfit(skews, nets, 1)
-    if not 0.3 < gain < 3:
-        raise SimulationError(f"race: detector gain {gain:.3f} is not plausible "
-                              f"(net pulses {', '.join(f'{1e12 * v:.1f}' for v in nets)} ps)")
-    measured = {}
-    for code in sorted(set(row["code"] for row in rows)):
-        found = [row for row in rows if row["code"] == code]
-        measured[code] = float(np.mean([row["skew"] - row["net"] / gain for row in found]))
-    if len(measured) < 2:
-        raise SimulationError("race: fewer than two trim codes measured")
-    codes = np.array(sorted(measured))
-    balance = {code: float(np.interp(code, codes, [measured[c] for c in codes]))
-               for code in TRIM_CODES}
 
-    # Tie at n0 from the windows that injected
-    injected = [row for row in rows if row["advance"] > INJECTED_PS * 1e-12]
-    figures = {"gain": float(gain), "balance": balance, "measured": measured, "tie": float("nan"),
-               "tie_spread": float("nan"), "tie_bound": False, "injected": len(injected), "driven": 0,
-               "windows": len(rows)}
-    if not injected:
-        return figures
+def _net_pulse(data, raced, vdd):
+    """UP less DN pulse of the window around a raced fb edge, in seconds."""
+    t = data["time"]
+    span = t > raced - 0.5e-9
+    return float(np.trapezoid(((data["v(up)"] - data["v(dn)"]) / vdd)[span], t[span]))
 
-    # A reference that comes before the window opens injects at the opening, so the advance
-    # stops growing with the skew there. Keep the windows whose advance lies clearly below
-    # the largest, which the reference itself drove.
-    advances = np.array([row["advance"] for row in injected])
-    ties = np.array([row["skew"] - row["advance"] for row in injected])
-    driven = advances < np.max(advances) - OPENING_MARGIN_PS * 1e-12
-    bound = not np.any(driven)
-    if bound:
-        driven = ties <= np.min(ties)
-    figures.update(tie=float(np.median(ties[driven])), tie_spread=float(np.ptp(ties[driven])),
-                   tie_bound=bound, driven=int(np.sum(driven)))
-    return figures
+
+def injection_figures(rows, key="pump"):
+    """Balance of the detector and the slopes of injection and detector there.
+
+    The pump's charge over its current (or, with key "net", the detector's net pulse) falls as
+    the reference comes later. The balance is the skew where it crosses zero, alpha is the fall
+    of the next edge's advance per second of skew there, the share of the reference's timing
+    that passes to the ring, and the detector gain is the pulse per second of that advance,
+    which is the static error that the loop corrects.
+    """
+    rows = sorted(rows, key=lambda row: row["skew"])
+    skews = np.array([row["skew"] for row in rows])
+    nets = np.array([row[key] for row in rows])
+    advances = np.array([row["advance"] for row in rows])
+    crossing = np.flatnonzero((nets[:-1] > 0) & (nets[1:] <= 0))
+    if len(crossing) != 1:
+        raise SimulationError(f"injection: the {key} pulse crosses zero "
+                              f"{len(crossing)} times over the skews (pulses "
+                              + ", ".join(f"{1e12 * value:+.1f}" for value in nets) + " ps)")
+    k = crossing[0]
+    span = skews[k + 1] - skews[k]
+    slope = (nets[k] - nets[k + 1]) / span
+    alpha = (advances[k] - advances[k + 1]) / span
+    if not alpha > 0:
+        raise SimulationError(f"injection: the advance does not fall with the skew at the balance "
+                              f"({1e12 * advances[k]:+.1f} and {1e12 * advances[k + 1]:+.1f} ps)")
+    gain = slope / alpha
+    balance = skews[k] + nets[k] / slope
+    advance = float(np.interp(balance, skews, advances))
+    return {"balance": float(balance), "gain": float(gain), "alpha": float(alpha),
+            "advance": advance}

@@ -15,10 +15,10 @@ from ledam.spiceio import SimulationError, read_wrdata, run_ngspice
 
 N = 8
 PHASE_ERROR_PS = 40.0
-# Trim code at which the detector balances on a small advance of n0
-TRIM_CENTRE = 7
+# Trim code at which the loop locks on a small advance of the ring's edge at tt
+TRIM_CENTRE = 10
 G_TARGET = 0.215
-CYCLES = 25
+CYCLES = 32
 WINDOWS = 16
 STEPS_PER_CYCLE = 160
 COARSE_STEPS = 50
@@ -202,46 +202,42 @@ def main():
           f"up/down within {mismatch:.2f}%, "
           f"C_loop {c_loop * 1e12:.4f} pF", flush=True)
 
-    # Measure the detector's balance and the won flip in the ring
-    print("racing the reference against the ring", flush=True)
-    race_started = time.time()
-    rows = blockbench.race(bench, band, free)
-    print(f"  race: {time.time() - race_started:.0f} s", flush=True)
-    for row in rows:
-        print(f"  code {row['code']:2d} lead {row['lead']:+5.1f} ps, skew {1e12 * row['skew']:+7.1f} ps, net pulse "
-              f"{1e12 * row['net']:+7.1f} ps, n0 advance {1e12 * row['advance']:+6.1f} ps, "
-              f"tie {1e12 * (row['skew'] - row['advance']):+6.1f} ps, "
-              f"phase step {1e12 * row['step']:+6.1f} ps, "
-              f"won {int(row['won'])}, late {int(row['late'])}")
-    race = blockbench.race_figures(rows)
+    # Measure injection, detector and pump against single reference edges
+    # The pump runs at the code that a detector gain of 1 would want, and its charge per window,
+    # over its current, sets the balance, since its offsets shift the lock as the detector's do.
     trim = TRIM_CENTRE
-    tie_measured = bool(np.isfinite(race["tie"]))
-    print(f"  detector gain {race['gain']:.3f}, {race['injected']} of {race['windows']} windows injected",
-          flush=True)
-    if tie_measured:
-        print(f"  n0 tie {1e12 * race['tie']:+.1f} ps (spread {1e12 * race['tie_spread']:.1f} ps over "
-              f"{race['driven']} windows driven by the reference)", flush=True)
-        if race["tie_bound"]:
-            print("  every injected window came at the window's opening, so the n0 tie is an upper "
-                  "bound, from the window with the least tie", flush=True)
-    else:
-        print(f"  no window advanced n0 by {blockbench.INJECTED_PS:g} ps, so the n0 tie is not measured",
-              flush=True)
-    print("  detector balance by measured code, ps: "
-          + " ".join(f"{code}:{1e12 * value:+.1f}" for code, value in race["measured"].items()))
+    first_code = blockbench.gain_code(pump["current"], G_TARGET * c_loop / (REF_PERIOD * k_rel))
+    print(f"injecting single reference edges at trim {trim}, cp_gain {first_code}", flush=True)
+    injection_started = time.time()
+    rows, quiet_net, quiet_pump = blockbench.injection(bench, band, free, trim, first_code,
+                                                       pump["current"][first_code])
+    print(f"  injection: {time.time() - injection_started:.0f} s", flush=True)
+    print(f"  reference low: detector net pulse {1e12 * quiet_net:+.1f} ps, "
+          f"pump {1e12 * quiet_pump:+.1f} ps")
+    for row in rows:
+        print(f"  reference {1e12 * row['skew']:+6.1f} ps after fb: next fb edge advanced "
+              f"{1e12 * row['advance']:+6.1f} ps, detector net pulse {1e12 * row['net']:+7.1f} ps, "
+              f"pump {1e12 * row['pump']:+7.1f} ps, won {int(row['won'])}, late {int(row['late'])}")
+    found = blockbench.injection_figures(rows)
+    detector = blockbench.injection_figures(rows, key="net")
+    print(f"  detector alone balances with the reference {1e12 * detector['balance']:+.1f} ps after "
+          f"fb, where it advances the ring by {1e12 * detector['advance']:.1f} ps", flush=True)
+    print(f"  with the pump it balances {1e12 * found['balance']:+.1f} ps after fb, where it advances "
+          f"the ring by {1e12 * found['advance']:.1f} ps; gain {found['gain']:.3f} per ps of "
+          f"advance, injection share alpha {found['alpha']:.3f}", flush=True)
 
     # Preset the pump gain for the target g
-    i_wanted = G_TARGET * c_loop / (REF_PERIOD * k_rel * race["gain"])
+    i_wanted = G_TARGET * c_loop / (REF_PERIOD * k_rel * found["gain"])
     cp_gain = blockbench.gain_code(pump["current"], i_wanted)
-    g = REF_PERIOD * k_rel * pump["current"][cp_gain] * race["gain"] / c_loop
+    g = REF_PERIOD * k_rel * pump["current"][cp_gain] * found["gain"] / c_loop
     print(f"  cp_gain {cp_gain} (I_cp {i_wanted * 1e6:.2f} uA wanted, "
           f"{pump['current'][cp_gain] * 1e6:.2f} uA set), g {g:.3f}, trim {trim}", flush=True)
 
-    # Place the reference so that the first enabled window's edge lags it by the balance and
-    # the phase error, and enable injection and pumping half a period ahead of that window
+    # Place the reference at the balance behind the first enabled window's fb edge, less the
+    # phase error, and enable injection and pumping half a period ahead of that window
     window = blockbench.first_window(free, N, T_START + SETTLE + REF_PERIOD / 2)
     t_enable = window - REF_PERIOD / 2
-    aligned = window - race["balance"][trim] - free["ref_delay"] - REF_EDGE / 2
+    aligned = window + found["balance"] - free["ref_delay"] - REF_EDGE / 2
     ref_delay = aligned - REF_PERIOD * np.floor((aligned - PHASE_ERROR_PS * 1e-12) / REF_PERIOD)
 
     # Run the loop from the phase error with acq low
@@ -250,7 +246,7 @@ def main():
     data = bench.simulate("lock", bench.deck(phase_error_ps=PHASE_ERROR_PS, t_start=T_START,
                                              t_enable=t_enable, band=band, trim=trim,
                                              cp_gain=cp_gain, vctrl=vctrl, cycles=CYCLES,
-                                             acq_cycles=0, ref_delay=ref_delay))
+                                             acq_cycles=0, ref_delay=ref_delay, hold=True))
     t = data["time"]
     level = bench.vdd / 2
     out = crossings(t, data["v(out)"], level, "fall")
@@ -281,7 +277,10 @@ def main():
         "vctrl_preset_v": vctrl,
         "k_rel_per_v": k_rel,
         "c_loop_pf": c_loop * 1e12,
-        "pd_gain": race["gain"],
+        "pd_gain": found["gain"],
+        "injection_alpha": found["alpha"],
+        "balance_advance_ps": found["advance"] * 1e12,
+        "detector_balance_advance_ps": detector["advance"] * 1e12,
         "cp_gain": cp_gain,
         "g_preset": g,
         "trim": trim,
@@ -294,9 +293,6 @@ def main():
         figures["spur_dbc"] = spur_dbc(out, refs, N)
     except ValueError as error:
         print(f"spur not measured: {error}", flush=True)
-    if tie_measured:
-        figures["n0_tie_ps"] = race["tie"] * 1e12
-        figures["trim_lag_ps"] = (race["balance"][trim] - race["tie"]) * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BEHAVIOURAL = ROOT / "model" / "behav"
 TOP = ROOT / "spice" / "ledam.spice"
 
-BLOCKS = ("refbuf", "ring", "selcnt", "pd", "cp", "loopcap", "bias", "outgate")
+BLOCKS = ("refbuf", "ring", "selcnt", "pdin", "pd", "cp", "loopcap", "bias", "outgate")
 RATIO_CODES = {6: 0, 7: 1, 8: 2}
 REF_PERIOD = 10e-9
 REF_EDGE = 150e-12
@@ -55,8 +55,8 @@ def control(name, level, vdd, t_high=None, t_low=None):
 def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=None,
               band=6, trim=8, cp_gain=10, vctrl=0.85, vdd=1.8, cycles=40, acq_cycles=15,
               inj_en=True, cp_en=True, gate_en=True, ref_delay=2e-9, steps_per_cycle=200,
-              t_enable=None, output="loop.txt", vectors=VECTORS, behavioural=BEHAVIOURAL, top=TOP,
-              title=None):
+              t_enable=None, hold=False, output="loop.txt", vectors=VECTORS, behavioural=BEHAVIOURAL,
+              top=TOP, title=None):
     """Return the text of a loop deck around `ledam`.
 
     Blocks named in `transistor` are left to `netlists` (paths emitted as .include, in order),
@@ -65,7 +65,8 @@ def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=
     `phase_error_ps`, so that a start aligned at `t_start` leaves the ring's edge that much late.
     `ring_en` and `cnt_rst_n` rise together at `t_start` and `acq` falls `acq_cycles` reference
     periods later. With `t_enable`, `inj_en` and `cp_en` (where enabled) rise at that time
-    instead of being held from the start, so that the ring can settle first. The run stops
+    instead of being held from the start, so that the ring can settle first, and with `hold` a
+    bench switch holds vctrl at its preset until then, as a frequency search leaves it. The run stops
     `cycles` reference periods after `t_enable` (or `t_start`), with a largest step of
     1/`steps_per_cycle` of an output period, and writes `vectors` to `output`.
     """
@@ -147,6 +148,16 @@ def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=
 
     # Start from the preset control voltage
     lines += [f".ic v(xdut.vctrl)={vctrl:.6f}", ".option method=trap", ""]
+
+    # Hold vctrl at the preset until the loop is enabled
+    # The ring's start kicks vctrl through the gates of its tail devices, by about 4 mV at tt.
+    if hold:
+        if t_enable is None:
+            raise ValueError("holding vctrl needs t_enable")
+        lines += [f"vhold hold 0 {vctrl:.6f}",
+                  f"vholdgate holdgate 0 pwl(0 {vdd} {t_enable:.6e} {vdd} {t_enable + CONTROL_EDGE:.6e} 0)",
+                  "shold hold xdut.vctrl holdgate 0 hold_switch",
+                  f".model hold_switch sw vt={vdd / 2:.3f} vh=0.1 ron=1k roff=1e12", ""]
 
     # Run and write the waveforms
     lines += [

@@ -14,8 +14,9 @@ xring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 w
 xselcnt ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1 state0
 + vdd vss selcnt
 
-* detector, pump and loop capacitor
-xpd ref fb win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss pd
+* detector behind its input buffers, pump and loop capacitor
+xpdin ref fb refd fbd vdd vss pdin
+xpd refd fbd win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss pd
 xcp up upb dn dnb cp_gain4 cp_gain3 cp_gain2 cp_gain1 cp_gain0 trickle preset vmid ibias vctrl
 + vdd vss cp
 xloopcap vctrl vss loopcap

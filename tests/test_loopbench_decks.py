@@ -16,8 +16,12 @@ PORTS = {
             "vdd vss",
     "selcnt": "ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1 "
               "state0 vdd vss",
+    "pdin": "ref fb refd fbd vdd vss",
     "pd": "ref fb win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss",
     "outgate": "ck gate_en ring_en out parked vdd vss",
+    "cp": "up upb dn dnb cp_gain4 cp_gain3 cp_gain2 cp_gain1 cp_gain0 trickle preset vmid ibias vctrl "
+          "vdd vss",
+    "loopcap": "vctrl vss",
 }
 
 
@@ -76,10 +80,11 @@ def decks(bench):
         "capacitance": blockbench.capacitance_deck(bench, 0.85),
         "free": blockbench.block_deck(bench, 2, 0.85, refs, 30e-9, inj_en=0,
                                       trims=[(0.0, 0)], runs=runs),
-        "race": blockbench.block_deck(bench, 2, 0.85, refs, 30e-9, inj_en=1,
-                                      trims=[(0.0, 8), (15e-9, 3)]),
+        "trims": blockbench.block_deck(bench, 2, 0.85, refs, 30e-9, inj_en=1,
+                                       trims=[(0.0, 8), (15e-9, 3)]),
         "loop": bench.deck(band=2, vctrl=0.85, cycles=2),
-        "raced": blockbench.race_deck(bench, 2, free)[0],
+        "held loop": bench.deck(band=2, vctrl=0.85, cycles=2, t_enable=10e-9, hold=True),
+        "injection": blockbench.injection_deck(bench, 2, free, 7, 10)[0],
     }
 
 
@@ -116,3 +121,26 @@ def test_gain_code_outside_range():
         blockbench.gain_code(currents, 9e-6)
     with pytest.raises(blockbench.SimulationError, match="outside 0 to 31"):
         blockbench.gain_code(currents, 60e-6)
+
+
+def test_detector_takes_the_buffered_inputs(bench):
+    deck = blockbench.injection_deck(bench, 2, {"vctrl": 0.85, "frequency": 8e8, "ref_delay": 100e-12,
+                                                "edges": 4e-9 + np.arange(40) / 8e8}, 7, 10)[0]
+    assert "xpdin ref fb refd fbd vdd 0 pdin" in deck
+    assert "xpd refd fbd win " in deck
+
+
+def test_injection_deck_runs_the_quiet_run_and_every_skew(bench):
+    free = {"vctrl": 0.85, "frequency": 8e8, "ref_delay": 100e-12, "edges": 4e-9 + np.arange(40) / 8e8}
+    deck, _, references = blockbench.injection_deck(bench, 2, free, 7, 10)
+    assert len(references) == len(blockbench.INJECTION_SKEWS_PS) + 1
+    assert deck.count("alter @vref[pwl]") == len(references)
+    assert deck.count("\ntran ") == len(references)
+
+
+def test_injection_deck_pumps_into_its_own_capacitor(bench):
+    free = {"vctrl": 0.85, "frequency": 8e8, "ref_delay": 100e-12, "edges": 4e-9 + np.arange(40) / 8e8}
+    deck = blockbench.injection_deck(bench, 2, free, 7, 10)[0]
+    assert "xcp up upb dn dnb cp_gain4 cp_gain3 cp_gain2 cp_gain1 cp_gain0 trickle preset vmid ibias pumped" in deck
+    assert "vpump pumped held 0" in deck and "xloopcap held 0 loopcap" in deck
+    assert "cup up 0" not in deck

@@ -6,8 +6,8 @@
 *            inverters, nfet W=2 L=0.15 and pfet W=4 L=0.15, about 40 fF in all
 *   p2       selcnt's select gate input: nfet_01v8_lvt W=2 and pfet_01v8 W=8, L=0.15 (selcnt leaves
 *            p1 unconnected)
-*   fb       the detector's replica of the mux fb input: a copy of the four mux transistors on fb
-*            wired as an inverter, and of the fb sense inverter
+*   fb       the detector's input buffer: a copy of the four mux transistors on fb wired as an
+*            inverter, and the buffer's first inverter
 *   won, late  controller synchronisers: one kit inverter each, nfet W=0.42, pfet W=0.84, L=0.15
 
 .include $ROOT/spice/ring.spice
@@ -58,7 +58,7 @@ xlp2n q2 p2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 
 xlp2p q2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 
-* detector replica of the mux fb input
+* detector input buffer: its dummy copy of the mux fb devices and its first inverter
 xlf1 qf fb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 + nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 mult=1 m=1
 xlf2 qf fb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -68,10 +68,10 @@ xlf3 qf fb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 p
 xlf4 qf fb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 
-xlf5 qs fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xlf6 qs fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-+ nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 mult=1 m=1
+xlf5 qs fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
++ nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 mult=1 m=1
+xlf6 qs fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
++ nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 mult=1 m=1
 
 * won and late stand-in loads
 xlwn qw won vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,0 +1,53 @@
+"""Injection figures of the loop bench."""
+
+import pytest
+
+from ledam import blockbench
+from ledam.spiceio import SimulationError
+
+PS = 1e-12
+
+
+def rows_for(balance=190.0, gain=1.2, alpha=0.25, advance=16.0):
+    """Single-edge runs of a detector whose net pulse falls linearly through the balance (ps)."""
+    rows = []
+    for skew in blockbench.INJECTION_SKEWS_PS:
+        rows.append({"skew": skew * PS, "net": gain * alpha * (balance - skew) * PS,
+                     "pump": gain * alpha * (balance - skew) * PS,
+                     "advance": max(0.0, advance + alpha * (balance - skew)) * PS,
+                     "won": False, "late": False})
+    return rows
+
+
+def test_balance_gain_and_share():
+    figures = blockbench.injection_figures(rows_for())
+    assert figures["balance"] == pytest.approx(190 * PS)
+    assert figures["gain"] == pytest.approx(1.2)
+    assert figures["alpha"] == pytest.approx(0.25)
+    assert figures["advance"] == pytest.approx(16 * PS)
+
+
+def test_rows_in_any_order():
+    figures = blockbench.injection_figures(list(reversed(rows_for(balance=130.0))))
+    assert figures["balance"] == pytest.approx(130 * PS)
+
+
+def test_no_balance_inside_the_skews():
+    with pytest.raises(SimulationError, match="crosses zero 0 times"):
+        blockbench.injection_figures(rows_for(balance=500.0))
+
+
+def test_no_injection_at_the_balance():
+    rows = rows_for()
+    for row in rows:
+        row["advance"] = 0.0
+    with pytest.raises(SimulationError, match="does not fall"):
+        blockbench.injection_figures(rows)
+
+
+def test_detector_alone_and_with_the_pump():
+    rows = rows_for()
+    for row in rows:
+        row["pump"] += 20 * PS
+    assert blockbench.injection_figures(rows, key="net")["balance"] == pytest.approx(190 * PS)
+    assert blockbench.injection_figures(rows)["balance"] > 190 * PS

@@ -1,6 +1,6 @@
 # Ledam blocks and their timing
 
-Ledam is built from eight analog blocks, instantiated by the top level `ledam` in spice/ledam.spice. Leaf cells are xschem schematics in cells/, netlisted by `make netlists` into build/xschem/. The ring, which joins `ring_mux`, two `ring_stage` cells and the `band_bank` cells, is hand-written SPICE in spice/ring.spice. Every block runs from `vdd` (1.71 to 1.89 V) and `vss`, and every digital signal swings rail to rail.
+Ledam is built from nine analog blocks, instantiated by the top level `ledam` in spice/ledam.spice. Leaf cells are xschem schematics in cells/, netlisted by `make netlists` into build/xschem/. The ring, which joins `ring_mux`, two `ring_stage` cells and the `band_bank` cells, is hand-written SPICE in spice/ring.spice. Every block runs from `vdd` (1.71 to 1.89 V) and `vss`, and every digital signal swings rail to rail.
 
 Buses are split into single nodes with the most significant bit first (`band3 band2 band1 band0`), so that a SPICE instance lists them in port order.
 
@@ -11,6 +11,7 @@ Buses are split into single nodes with the most significant bit first (`band3 ba
 | `refbuf` | ref_in ref refck vdd vss |
 | `ring` | ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss |
 | `selcnt` | ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1 state0 vdd vss |
+| `pdin` | ref fb refd fbd vdd vss |
 | `pd` | ref fb win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss |
 | `cp` | up upb dn dnb cp_gain4 cp_gain3 cp_gain2 cp_gain1 cp_gain0 trickle preset vmid ibias vctrl vdd vss |
 | `loopcap` | vctrl vss |
@@ -53,6 +54,8 @@ The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0`
 With `acq` high the window opens about a sixth of a period early. This gives the loop a wide capture range while the output is parked, and the controller returns to the narrow lead before the gate opens.
 
 ## Detector and pump
+
+`pd` takes `fb` and `ref` through `pdin`, two equal chains of two inverters (0.75/1.5 µm, then 3/6 µm), in the top as `xpd refd fbd ...`. The ring's `fb` then carries the same load in every cycle: the first inverter and a fixed copy of the mux's four fb devices wired as an inverter, which is the load the window replica and the nf trim were set for. Without the buffers the replicas' load on `fb` changed with `win` and moved the ring's edges by 126 ps a reference cycle (see the note on the detector load that changed with the window). The `ref` chain drives a dummy of the replicas' fb gates, so both chains carry equal loads and their delays cancel in the detector.
 
 `pd` compares `ref` and `fb` through two copies of the mux stage, so that its balance sits where the mux's two branches would pull `n0` down together. The reference copy holds its `fb` input low and opens its window devices on `en_r`, which an arming latch gives only to a reference that has been low since the last window, so a reference stuck high gives no UP and a ring later than `win`'s lead still gets UP. The feedback copy holds its reference input low. Each copy drives a matched buffer into a precharge flop, and the flops are cleared by their own reset once both have set, so the gain is 1.03 at tt and ff_cold and 0.84 to 1.00 at ss_hot. The 4-bit trim is a bank of MOS-gate units on the feedback buffer, about 2.4 ps a code at tt (2.0 to 3.3 ps over the corners), which sets the lag of the natural edge behind the `n0` tie from -19.6 ps at code 0 to +22.0 ps at code 15 at tt. `pump_up` and `pump_dn` force pumping for the whole window, and `cp_en` low stops all pumping.
 

@@ -1,6 +1,6 @@
 # Where the blocks depart from the plan
 
-The injection path and the pump were rebuilt after the review of the first blocks. In eight places the plan, as written, measured worse than an alternative, and the design follows the measurement. Each change below names the run that showed it.
+The injection path and the pump were rebuilt after the review of the first blocks. In ten places the plan, as written, measured worse than an alternative, and the design follows the measurement. Each change below names the run that showed it.
 
 | Plan | Design | Why |
 |---|---|---|
@@ -11,5 +11,7 @@ The injection path and the pump were rebuilt after the review of the first block
 | `ck` is `fb` inverted | `ck` is `n1` through two inverters | `en` must change while `n1` is high; from `fb` it landed about 2.5 ps into the period deviation of the window cycle (window sweeps, exploration runs 5 and 6) |
 | I_cp = I_unit (16 + code) | I_cp = I_unit m (17 + code[2:0]), m of 1, 43/29, 64/29 or 95/29 from `cp_gain4..3` | A linear law with steps under 6% spans 2.8 at most, while K_rel, the detector gain and the loop capacitor's spread against the unit need 4.2 to 4.4 (pump sweeps) |
 | C_loop is 0.5 pF plus the pump's 55 fF | The loop capacitor is 0.84 pF of MIM, and C_loop (1.0 to 1.2 pF over the corners) includes about 0.2 pF of the ring's starving gates on `vctrl` | Measured on `vctrl` in the whole top by the loop bench (loop sweeps, runs 9 to 16) |
+| The detector's replicas take `fb` and `ref` | `pdin` passes both through equal two-inverter chains, and `fb` carries a fixed copy of the mux's fb devices | The replicas' load on `fb` changed with `win` and moved the ring's edges by 126 ps a reference cycle (note on the detector load that changed with the window, whole-ring run at tt) |
+| The reference replaces the ring's edge, so e[k+1] = (1 - g) e[k] | The reference moves the edge by a share alpha of 0.2 to 0.45 near the balance, and the error decays by sqrt(1 - alpha) a reference cycle | Loop bench injection runs at tt (note on the injection that moves only part of the edge). g is still set to 0.215 on the detector's gain per ps of the ring's advance |
 
 The ring draws its gain K_rel = 1.76 to 2.00 /V at tt, 1.49 to 1.75 /V at ss_hot and 1.99 to 2.17 /V at ff_cold over vmid ± 0.1 V (ring bench at each corner), so at ff_cold it lies above the 0.9 to 1.9 /V for which the pump's code range was designed. At ss_hot the fastest band reaches 814 MHz only with `vctrl` well above vmid.

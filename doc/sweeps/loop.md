@@ -16,21 +16,21 @@ Every run starts the ring 3 ns in and lets it run for 30 ns before anything is m
 | tune | as band, after the settling time, over 16 periods | vctrl for 800 MHz slowed by the phase error (40 ps a reference cycle) and K_rel = (1/f) df/dvctrl, by secant steps at 50 points a period, then one run at the loop's 160 points a period, which must land within 0.2% |
 | pump | `bias` and `cp` at the tuned vctrl, operating points | up and down current of every `cp_gain` code |
 | capacitance | whole top, ring stopped, AC at 1 MHz | C_loop on vctrl |
-| race | as tune, injection on from half a period before the first window after the settling time, `acq` low | for each of 7 windows the skew of fb behind `ref`, the net detector pulse, the advance of n0 over its natural fall, `won` and `late` |
-| lock | whole top from the presets, injection and pumping on as in the race, `acq` low, 25 reference cycles | lock_error_ps, spur_dbc, power_mw, won_count |
+| injection | as tune with the pump at a provisional code driving a loop capacitor of its own (held at vctrl through 10 Mohm), injection on from half a period before the first window after 10 ns of settling, one run with the reference low and one run for each of five reference edges 40 to 300 ps behind the raced fb edge | for each skew the advance of the next fb edge over the run with the reference low, the detector's net pulse, the pump's charge over its current, `won` and `late` |
+| lock | whole top from the presets, `vctrl` held at its preset by a bench switch until injection and pumping are enabled, `acq` low, 32 reference cycles | lock_error_ps, spur_dbc, power_mw, won_count |
 
-The free runs fit the period over 16 periods, two reference cycles, because the counter's window cycles move the ring's edges (see the note on the window-cycle shift). In the race the first reference edge leads the natural fb edge by 30 ps, and each later one follows a plain reference period, changed by the window's lead. The ring runs 40 ps a cycle slow, so the windows settle where each injection's phase step makes up those 40 ps, and a window that loses leaves the next fb edge later, so that injection resumes. The race prints each window's phase step, N free-running periods less the time to the next raced edge. The trim code steps through 0, 5, 10 and 15, and code 8 is read at three skews. The detector gain is the slope of the net pulse against the skew at code 8, the balance of a code is its skew less the net pulse over the gain, and codes between are interpolated. The n0 tie is the skew less the advance, taken over the windows that moved n0 by more than 12 ps and whose advance lies 8 ps or more below the largest, since a reference that comes before the window opens injects at the opening and the advance then stops growing with the skew. When every window came at the opening, the least of those ties is taken and reported as a bound. The natural n0 delay comes from the cycles of the same run that hold no window.
+The free runs fit the period over 16 periods, two reference cycles, because the counter's window cycles used to move the ring's edges (see the note on the window-cycle shift). The injection runs give the balance where the pump's charge per window crosses zero, interpolated between the two skews around it, alpha (the fall of the next edge's advance per ps of skew there, the share of the reference's timing that reaches the ring) and the gain (the pump's charge over its current per ps of that advance). The advance at the balance is the static error that the loop will hold. The same figures are printed for the detector's net pulse alone, so that the pump's own offset shows as the difference.
 
 The presets are the following.
 
 | Preset | Rule |
 |---|---|
 | band, vctrl | from the tune step, so the ring starts about 40 ps a cycle slow |
-| trim | the code whose balance lies nearest 10 ps behind the n0 tie. When no code comes within one step of it, the nearest end code is used and the bench says so |
-| cp_gain | the code whose measured current is nearest I_cp = 0.215 C_loop / (T_ref K_rel G_pd). The bench stops when that current lies beyond codes 0 to 31 |
-| start | the reference placed so that the first enabled window's fb edge lags it by the balance plus the 40 ps phase error |
+| trim | a fixed code (10), at which the loop locks on a small advance at tt; the controller's TRIM search is not built yet |
+| cp_gain | the code whose measured current is nearest I_cp = 0.215 C_loop / (T_ref K_rel G), with G the gain per ps of advance from the injection runs. The bench stops when that current lies beyond codes 0 to 31 |
+| start | the reference placed at the balance behind the first enabled window's fb edge, less the 40 ps phase error |
 
-The bench prints g_preset = T_ref K_rel I_cp G_pd / C_loop from the measured figures, `won_count` (windows of the last 16 in which `won` was high), `late_count`, the trim, `cpu_s` (CPU time of every ngspice run) and `wall_s`. It stops with a message when ngspice fails, a waveform or figure is missing or garbled, no band reaches 800 MHz within 0.45 to 1.25 V, the race injects nothing, or the gain code is out of range. The `loop` entry in signoff/ledam.toml stops it after 15 minutes.
+The bench prints g_preset = T_ref K_rel I_cp G / C_loop from the measured figures, `injection_alpha`, `balance_advance_ps` (with the pump) and `detector_balance_advance_ps` (the detector alone), `won_count` (windows of the last 16 in which `won` was high), `late_count`, the trim, `cpu_s` (CPU time of every ngspice run) and `wall_s`. It stops with a message when ngspice fails, a waveform or figure is missing or garbled, no band reaches 800 MHz within 0.45 to 1.25 V, the pump's charge does not cross zero over the skews, the advance does not fall with the skew at the balance, or the gain code is out of range. The `loop` entry in signoff/ledam.toml stops it after 15 minutes.
 
 ## Runs at tt
 
@@ -169,3 +169,34 @@ Two runs of `signoff sim signoff/ledam.toml loop --corner tt` in a scratch clone
 | gates timed by `win` delayed by two inverters | the same windows | net pulse +25.5 to +30.1 ps, rising only 0.26 ps per ps of n0 advance; the bench stopped at a detector gain of 0.035 |
 
 Every race window lay where the reference already came before the window opened (skews +27 to -46 ps at the pins against the onset near -117 ps that the window bench shows), so the race must move its references about 100 ps later to see the detector's slope; and the edge paths must pass n0's advance at half supply to the pump, which three inverters and a 10-unit bank did not. This remains the most direct way to put the detector's balance where the reference starts to move n0 at every band and corner, and it needs the ring's and the detector's ports to change.
+
+## On the buffered detector, with injection runs in place of the race
+
+Each run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, with ring ac1b49c and pd 2fbcd5e. Runs B to E have the detector behind `pdin`. The loop's wall time is the bench's own `wall_s`.
+
+| Run | Change | Result | Wall time |
+|---|---|---|---|
+| A | none (the bench of the run above, to read its waveforms) | as before: lock_error_ps 1250 from cycle slips. A dump of the lock run showed the ring's periods around every window as 1281, 1217, 1207, 1206 and 1248 ps against 1257 ps, with the same pattern at every phase of the reference, so the detector's load moved the ring by about 126 ps a reference cycle (note on the detector load that changed with the window). `vctrl` also moved from its preset of 0.8521 V to 0.8564 V before the loop was enabled (note on the ring's start moving vctrl) | 533 s |
+| B | `pdin` without its `fb` dummy, injection runs at trim 7, `vctrl` held until enabled, 40 cycles | stopped at the gain preset: the ring ran at 908 MHz at band 0 and vmid with the light `fb`, band 2 was kept, balance 116 ps behind fb with 27.1 ps of advance, detector gain 0.203 per ps of skew, and g = 0.215 wanted 58.5 µA. The gain is now taken per ps of the ring's advance | 7.5 min |
+| C | `pdin` with the `fb` dummy, gain per ps of advance | ran to its figures: balance 131 ps behind fb with 28.0 ps of advance, gain 0.815, alpha 0.303, cp_gain 15, g 0.217. The loop ran away to the early side: the static error fell through zero to -37.6 ps and the ring ran free at 1245.4 ps with no injection. The pump moved `vctrl` up in every window while the detector's net pulse was -2 to -19 ps: a copy of the pump driven by the detector's real outputs gave +0.30 mV a window against -0.38 mV with ideal pulses of the same widths (pump's offset with the detector's edges, R20) | 13.0 min |
+| D | trim 11 | ran to its figures: lock_error_ps 20.55, spur_dbc -35.5, power_mw 4.45, won 16 of 16, no cycle slip. Balance 92 ps behind fb with 41.3 ps of advance on the detector alone, alpha 0.449, gain 1.006, cp_gain 10, g 0.212. The static error settled at +20.0 to +20.7 ps | 14.8 min |
+| E | injection runs with the pump's charge (pump at a provisional code into its own capacitor), five skews, 32 cycles, trim 10 | ran to its figures (below) | 12.3 min |
+
+Run E printed the following.
+
+| Figure | Value |
+|---|---|
+| band, vctrl, K_rel | 0, 0.8440 V, 1.929 /V |
+| C_loop | 1.0915 pF |
+| reference low: detector net pulse, pump | -26.6 ps, -8.0 ps (provisional cp_gain 10) |
+| balance, detector alone | 93.5 ps behind fb, 40.7 ps of advance |
+| balance with the pump | 159.6 ps behind fb, 19.2 ps of advance |
+| gain, alpha | 0.737 per ps of advance, 0.303 |
+| cp_gain, g | 17 (16.75 µA), 0.218 |
+| static error | +100.7 ps in the first cycle (ring start), +7.7 ps at its least after 15 cycles, then rising slowly to +13.1 ps at the end |
+| lock_error_ps | 13.1 |
+| spur_dbc | -41.2 |
+| power_mw | 4.47 |
+| won_count, late_count | 0, 0 |
+
+The loop locks at tt with no cycle slip. The pump's offset of about +18.6 ps of its current (reference low: -26.6 ps of detector pulse give -8.0 ps of pump charge) shifts the lock from 40.7 ps of advance to about 19 ps, so the trim code that gives a small lock advance depends on that offset. The static error was still rising toward the balance's 19.2 ps when the run ended. `won` stayed low because it flips where the reference moves n0's half-supply crossing, which needs about 28 ps of advance (window bench), more than the lock holds.
