@@ -28,7 +28,25 @@ The figures follow the definitions of the plan.
 
 The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, or a window does not open where the counter should open it. When `won` does not fall exactly once it prints no `won_tie_ps`, so that row fails as unmeasured.
 
-## Results
+## Results with the detector's input buffer on fb
+
+The same mux, with the stand-in for the detector changed to the load of `pdin`: its fixed copy of the mux's four fb devices wired as an inverter, its first inverter on `fb` (0.75/1.5 µm) and the first inverter of its reference chain on `ref`, in place of the copy of the mux's reference devices. Each corner is a run of benches/window/window.py with the corner's signoff header (commit cff029a).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| band 0 and band 15 at vmid (MHz) | 797, 389 | 618, 277 | 997, 539 | |
+| W narrow, least and largest (%) | 3.36, 4.17 | 2.48, 2.95 | 4.75, 5.86 | 2 to 6 |
+| W with acq, least (%) | 11.41 | 10.23 | 13.29 | at least 8 |
+| natural shift (ps) | 0.156 | 0.069 | 0.097 | within 1 |
+| reference kick (ps) | 0.069 | 0.047 | 0.074 | within 1 |
+| nf after n0 (ps) | -11.56 | -13.34 | -4.39 | |
+| `won_tie_ps` | -0.06 | -0.09 | +0.10 | within 3 |
+| `late_advance_ps` | 20.7 | not reached (low at every skew up to 38.6 ps of advance) | 5.5 | |
+| run time (s) | 235 | 273 | 240 | 300 aimed |
+
+Every row is met at every corner. A first run at tt with only the buffer's inverter on `fb` (no fixed copy) ran the ring at 919 MHz at band 0 and gave W of 1.45% to 2.20% and 6.18% with `acq`, because the window replica and the nf trim were set for the heavier `fb`. The fixed copy keeps that load.
+
+## Results with one detector copy on fb
 
 The mux with the reference gated by `en` inside the mux and `late` clocked from n0 (the commit after ce49c68), each corner a run of benches/window/window.py with the corner's signoff header while other benches shared the machine. The whole `signoff run` that follows repeats them.
 
