@@ -407,11 +407,14 @@ if tur < 0 or tuf < 0 or tdr < 0 or tdf < 0 or vu < 0 or vd < 0
   echo "pd_gain: pulse measurement failed at the balance"
   quit 1
 end
+let twr = -1
 let twf = -1
 let trst = -1
+meas tran twr when v(win)=$&vh rise=1
 meas tran twf when v(win)=$&vh fall=1
-meas tran trst when v(xpd.rst)=$&vh rise=1 td=$&tur
-if twf < 0 or trst < 0
+* search from the window's opening, since at ss_hot the reset can rise before up reaches half supply
+meas tran trst when v(xpd.rst)=$&vh rise=1 td=$&twr
+if twr < 0 or twf < 0 or trst < 0
   echo "pd_gain: window or reset edge not found"
   quit 1
 end
