@@ -102,7 +102,8 @@ let marg = 0
 let dn0 = vector(16)
 let adv = vector(16)
 let sbal = vector(16)
-let gains = vector(16)
+* vector() counts up from 0, so clear it: only the odd codes get a gain
+let gains = 0*vector(16)
 let offs = vector(4)
 let gx = vector(4)
 
