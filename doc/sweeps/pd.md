@@ -4,7 +4,7 @@
 
 `pd` (cells/pd.sch) compares `ref` and `fb` through two copies of the mux stage of `ring_mux`, and it balances where the reference starts to move the edge of n0, not where the two branches of the mux would tie on their own. The reference replica is a copy with both branches live. Its fb devices take `fb` as in the mux, its window devices take the armed window `en_r`, and its reference devices take a copy of the mux's refg gate, so its output `n0r` is n0 with the reference's advance in it. The feedback replica is the same copy with its reference devices off, so its output `n0f` is the natural edge of n0. Each output drives a copy of the first ring stage (the n1 copy) and a matched buffer into a precharge flop, the reference side setting the up flop and the feedback side the down flop, and a delayed reset clears both once both have set.
 
-With the reference absent or late, both replicas fall together and the banks on the two buffers decide which flop sets first. The fixed bank on the reference side holds five units more than the trim bank at code 7, so a window without the reference pumps a short DN, the trim offset, and the reference must advance the edge by that much before the net pulse turns to UP. The balance therefore sits at a small advance set by the trim code, and a ring later than the reference gets an UP that grows with the advance.
+With the reference absent or late, both replicas fall together and the banks on the two buffers decide which flop sets first. The fixed bank on the reference side holds two units more than the trim bank at code 7, so a window without the reference pumps a short DN, the trim offset, and the reference must advance the edge by that much before the net pulse turns to UP. The balance therefore sits at a small advance set by the trim code, and a ring later than the reference gets an UP that grows with the advance.
 
 The advance is taken at n1, the output of the ring stage after n0, against its edge with the reference held low. The reference first acts on the tail of the falling n0, after its half-supply point, and it moves n1 by up to about 25 ps before the half-supply point of n0 moves at all (see the notes on the reference acting on the tail of n0 and on the n1 copy). pd_gain takes it at the n1 copy (`rn`) and the lag bench at the mux's own n1, and both also print the half-supply advance of n0.
 
@@ -12,17 +12,17 @@ The advance is taken at n1, the output of the ring stage after n0, against its e
 |---|---|
 | window drive | `winb` (4/8 µm), and from it `wsel` (2/4 µm, the cut devices of both replicas) and `wind` (3/6 µm, the pull-down switches of both replicas) |
 | arming latch | a NAND latch, set while `ref` is low and cleared by a pulse of about three 0.5 µm inverter delays after `win` falls. `en_r` = NOR(`winb`, not armed) drives the window devices of both replicas and the refg copy, so a reference that has not been low since the last window cannot reach the reference replica, and one that rose before `win` opened acts as soon as `en_r` rises |
-| `vmr`, `vpr` | `vmr` is 9/19 of `vdd`, like `vmid` (0.855 V at tt), from two res_xhigh_po_0p35 resistors (about 3 µA) with a 0.85 pF NMOS gate. The copies of the `vctrl` and `vbn` tail devices take it. `vpr` copies the ring's `vpc` mirror (0.42/0.5 µm NMOS on `vmr`, 0.84/0.5 µm lvt PMOS diode) for the p-side tails of the n1 copies |
+| `vmr`, `vpr` | `vmr` comes from a 0.42/6 µm lvt NMOS diode fed through a 120 µm res_xhigh_po_0p35 (about 2 µA), held by a 0.85 pF NMOS gate. It is about 0.85 V at ss_hot, 0.84 V at tt and 0.82 V at ff_cold, so the replica tails carry roughly the current of the ring at lock instead of one that follows `vdd` (see the note on the balance at ff_cold). The copies of the `vctrl` and `vbn` tail devices take it. `vpr` copies the ring's `vpc` mirror (0.42/0.5 µm NMOS on `vmr`, 0.84/0.5 µm lvt PMOS diode) for the p-side tails of the n1 copies |
 | replicas | header, source resistors, fb devices of both halves, window, acq window and reference devices of both halves with their source resistors to `vss`, the hold devices on the node between window and reference devices, the stop device and the 6 fF n0 wire |
 | n1 copies | ring_stage on each replica output, tails at `vmr` and `vpr`, loaded by 12/0.35 µm lvt PMOS and 6/0.3 µm lvt NMOS (the next stage), 20/0.35 and 9/0.3 µm (p1 replica, cut, acq and clock gates) and 12 fF of wire and bank |
 | refg copy | NAND3(`ref`, `en_r`, cut or pa) and an inverter with the mux's sizes (2 µm NMOS in series, 2 µm PMOS in parallel, 4 µm PMOS in series for cut and pa, 2/4 µm inverter), its cut input tied high and its pa input tied low, which is their state while the window is open |
 | buffers | on each side a 3/3 µm inverter on the n1 copy pulling the bank node down through a res_high_po_0p35 of 1.9 µm, the bank node and a 0.84/1.68 µm inverter into the flop |
-| trim bank | MOS-gate units (nfet_01v8 0.42/0.3 µm) on the feedback bank node, 1, 2, 4 and 8 units for `trim0..3`. A high bit lifts its units' channels to `vdd` (through inverters scaled with the bit), so they never invert and drop out, and the advance at the balance rises with the code |
-| fixed bank | a copy held at code 7 plus 5 more units on the reference bank node, which centres the balance at the mux |
+| trim bank | MOS-gate units (nfet_01v8 0.42/0.25 µm) on the feedback bank node, 1, 2, 4 and 8 units for `trim0..3`. A high bit lifts its units' channels to `vdd` (through inverters scaled with the bit), so they never invert and drop out, and the advance at the balance rises with the code |
+| fixed bank | a copy held at code 7 plus 2 more units on the reference bank node, which sets the balance at a small advance of the ring's `fb` |
 | reset | `rst` = NAND3(`win`, NOR(`pump_up`, `pump_dn`), delayed NOT(both set)), the delay being one inverter of 0.5 µm length. The flops are also cleared while `win` is low |
 | outputs | `up` = `cp_en` and (up flop or (`pump_up` and `win`)), and the same for `dn`. `upb` takes two inverters and `up` a transmission gate and an inverter |
 
-The replicas differ from the mux in a few deliberate places, the same in both, so they cancel between the two sides. Their n-side tails take `vmr` and their p-side starving gates `vss`, since `pd` has no bias pins. The cut devices are an eighth of the mux's width and take `wsel`, so the pull-up of both copies is cut through the window as the mux's is by `cut`, without kicking the floating output far above the supply (see the note on the cut injection). The pull-down tails of both halves have 10 µm switches on `wind`, which the mux does not have, so neither copy draws crowbar current while fb runs outside the window. The hold devices take `winb` where the mux's take n1. The refg copy is not cut off when n1 rises, as the mux's gate is, so the reference replica answers a very late reference more than the mux does, and the fixed bank takes that up. The band banks on n0 and n1 are not copied.
+The replicas differ from the mux in a few deliberate places, the same in both, so they cancel between the two sides. Their n-side tails take `vmr` and their p-side starving gates `vss`, since `pd` has no bias pins. The cut devices are an eighth of the mux's width and take `wsel`, so the pull-up of both copies is cut through the window as the mux's is by `cut`, without kicking the floating output far above the supply (see the note on the cut injection). The pull-down tails of both halves have 10 µm switches on `wind`, which the mux does not have, so neither copy draws crowbar current while fb runs outside the window. The hold devices take `winb` where the mux's take n1. The refg copy is not cut off when n1 rises, as the mux's gate is, so the reference replica answers a very late reference more than the mux does, and the fixed bank takes that up. The band banks on n0 and n1 are not copied, so where the ring runs in a high band (band 4 at ff_cold) its n0 and n1 fall later than the replicas' and the balance sits at a larger advance.
 
 A MOS gate was chosen for the trim unit because its capacitance moves little with the corner, where a MIM unit moves by -25% to +31%.
 
@@ -57,7 +57,7 @@ benches/pd/pd_gain.sp drives `fb` at 800 MHz with 400 ps edges through 100 ohm a
 | `early_100ps_net_ps`, `early_100ps_advance_ps` | net pulse and advance with the reference 100 ps later than at the balance of code 7 |
 | `replica_skew_ps` | `n0f` minus `n0r` at half supply with the reference low |
 | `balance_up_width_ps`, `balance_dn_width_ps`, `balance_up_peak_pct`, `balance_dn_peak_pct` | pulses at half supply and their peaks at the balance of code 7 |
-| `reset_before_win_ps` | how long before `win` falls the reset rises at that balance (positive: the detector's own reset ends the pulses) |
+| `reset_before_win_ps` | how long before `win` falls the reset rises at that balance (positive: the detector's own reset ends the pulses, negative: the close of the window ends them) |
 
 benches/pd/pd_func.sp runs single windows at code 7 for the forced, disabled, lost-reference, stuck-reference and late-ring cases, measures the input charge of `win`, `ref` and `fb`, and runs one 10 ns reference period at 800 MHz for the power.
 
@@ -86,32 +86,129 @@ benches/pd/lag.sp runs `pd` beside the rebuilt `ring_mux` with its next `ring_st
 
 ## Results
 
-Final schematic, with `signoff sim signoff/ledam.toml BENCH --corner C` for BENCH = lag, pd_gain and pd_func (run 58). Figures not yet run on the final schematic are marked so.
+### Whole ring
 
-| Bench | Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| lag | `p1_lead_ps` | 126.4 | not run | not run |
-| lag | `fb_edge_ps` | 508.8 | not run | not run |
-| lag | `win_lead_ps` | 293.5 | not run | not run |
-| lag | `mux_fb_to_n0_ps` | 214.1 | not run | not run |
-| lag | `lag_dn_zero_advance_ps_code4` | 6.95 | not run | not run |
-| lag | `balance_skew_ps_code4` | -257.4 | not run | not run |
-| lag | `n0_advance_ps_code4` | 0 | not run | not run |
-| lag | `n1_advance_ps_code4` | -0.446 | not run | not run |
-| lag | `lag_dn_zero_advance_ps_code7` | 15.4 | not run | not run |
-| lag | `balance_skew_ps_code7` | -212.7 | not run | not run |
-| lag | `n0_advance_ps_code7` | -0.025 | not run | not run |
-| lag | `n1_advance_ps_code7` | 4.64 | not run | not run |
-| lag | `lag_dn_zero_advance_ps_code10` | 23.9 | not run | not run |
-| lag | `balance_skew_ps_code10` | -183.0 | not run | not run |
-| lag | `n0_advance_ps_code10` | 0.121 | not run | not run |
-| lag | `n1_advance_ps_code10` | 10.3 | not run | not run |
-| lag | `lag_dn_zero_advance_ps_code15` | 38.7 | not run | not run |
-| lag | `balance_skew_ps_code15` | -147.0 | not run | not run |
-| lag | `n0_advance_ps_code15` | 0.109 | not run | not run |
-| lag | `n1_advance_ps_code15` | 20.2 | not run | not run |
-| lag | `n1_advance_step_ps` | 1.88 | not run | not run |
+The whole-ring probe runs the ring, selcnt and refbuf of the window bench with `pd` on `fb`, `vctrl` at 0.85 V and the band nearest 800 MHz (band 0 at tt and ss_hot, band 4 at ff_cold). Each run takes one reference edge at a set skew and is compared with a quiet run at the same code. It is a scratch script outside the repository, run from a folder with the project's `.spiceinit` as `LEDAM_ROOT=<worktree> SIGNOFF_HEADER=<corner header> SIGNOFF_CORNER=<corner> SIGNOFF_VDD=<vdd> TRIM=<code> JOBS=2 python probe.py <folder> <skews>`. The advance is how much earlier the ring's `fb` (or n1) crosses half supply than in the quiet run, and ref-fb is taken at the pins. The figures at the balance are interpolated between the two skews on either side.
 
+| Code 7 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, frequency at 0.85 V | 0, 785 MHz | 0, 611 MHz | 4, 800 MHz |
+| ref-fb at the balance | +254 ps | +332 ps | +194 ps |
+| `fb` advance at the balance | 5.9 ps | 5.8 ps | 19.2 ps |
+| n1 advance at the balance | 1.5 ps | 0.8 ps | 13.3 ps |
+| net pulse per ps of `fb` advance at the balance | 1.2 | 1.1 | 0.57 |
+| net pulse with the reference absent | -5.53 ps | -4.78 ps | -5.55 ps |
+| step per code of that net pulse, codes 0 to 15 | 2.30 to 2.49 ps | 2.60 to 2.82 ps | 1.97 to 2.14 ps |
+| step per code in `fb` advance near code 7 | about 2.0 ps | about 2.4 ps | about 3.6 ps |
+| run 59, before: ref-fb, `fb` advance at the balance | +190 ps, 16 ps | +285 ps, 11 ps | +118 ps, 49 ps |
+| run 59, before: net pulse with the reference absent | -15.4 ps | -16.7 ps | -13.6 ps |
+
+The balance at code 7 now lies between 5 and 20 ps of `fb` advance at every corner (run 63), with a margin of about 1 ps at each end. At tt and ss_hot most of that advance is not the reference acting on n1, and codes 0 to 4 pump UP with the reference absent at every corner. At ff_cold the step in `fb` advance exceeds 3 ps, because there the net pulse moves by only 0.57 ps for each picosecond of advance (see the note on the balance at ff_cold).
+
+### Benches
+
+Final schematic, with `signoff sim signoff/ledam.toml BENCH --corner C -j 1 --out RUNDIR` for BENCH = lag, pd_gain and pd_func (run 64, pd_gain from run 65). pd_gain per code, as tt / ss_hot / ff_cold (ps, gain at the odd codes):
+
+| Code | DN, reference low (tt / ss_hot / ff_cold) | advance at balance | gain |
+|---|---|---|---|
+| 0 | -10.75 / -13.36 / -8.49 | - / - / - | - / - / - |
+| 1 | -8.46 / -10.54 / -6.51 | - / - / - | - / - / - |
+| 2 | -6.16 / -7.69 / -4.53 | - / - / - | - / - / - |
+| 3 | -3.86 / -4.86 / -2.54 | - / - / - | - / - / - |
+| 4 | -1.53 / -2 / -0.531 | - / - / - | - / - / - |
+| 5 | 0.799 / 0.84 / 1.48 | 0.645 / 0.506 / 1.42 | 1.02 / 1.13 / 1.04 |
+| 6 | 3.14 / 3.7 / 3.5 | 3 / 3.04 / 3.37 | - / - / - |
+| 7 | 5.5 / 6.55 / 5.54 | 5.28 / 5.59 / 5.33 | 1.03 / 1.12 / 1.04 |
+| 8 | 7.88 / 9.46 / 7.59 | 7.62 / 8.2 / 7.33 | - / - / - |
+| 9 | 10.26 / 12.34 / 9.65 | 9.96 / 10.79 / 9.32 | 1.03 / 1.11 / 1.05 |
+| 10 | 12.66 / 15.24 / 11.73 | 12.34 / 13.43 / 11.33 | - / - / - |
+| 11 | 15.07 / 18.14 / 13.81 | 14.73 / 16.05 / 13.35 | 1.04 / 1.11 / 1.05 |
+| 12 | 17.51 / 21.09 / 15.91 | 17.14 / 18.78 / 15.39 | - / - / - |
+| 13 | 19.96 / 24.02 / 18.01 | 19.55 / 21.47 / 17.45 | 1.04 / 1.1 / 1.05 |
+| 14 | 22.43 / 26.99 / 20.14 | 22.00 / 24.21 / 19.53 | - / - / - |
+| 15 | 24.91 / 29.96 / 22.28 | 24.45 / 26.96 / 21.64 | 1.04 / 1.09 / 1.05 |
+
+pd_gain summary:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `codes_balanced` | 11.00 | 11.00 | 11.00 |
+| `lowest_balanced_code` | 5 | 5 | 5 |
+| `dn_step_ps` | 2.38 | 2.89 | 2.05 |
+| `trim_step_ps` | 2.38 | 2.65 | 2.02 |
+| `trim_step_max_ps` | 2.46 | 2.75 | 2.1 |
+| `trim_step_min_ps` | 2.28 | 2.53 | 1.95 |
+| `trim_span_ps` | 23.80 | 26.46 | 20.22 |
+| `gain_min` | 1.02 | 1.09 | 1.04 |
+| `gain_max` | 1.04 | 1.13 | 1.05 |
+| `gain_5ps` | 0.986 | 1.1 | 0.993 |
+| `gain_20ps` | 1.02 | 1.11 | 1.03 |
+| `gain_100ps` | 1.04 | 1.12 | 1.05 |
+| `early_100ps_net_ps` | -5.67 | -6.64 | -5.78 |
+| `early_100ps_advance_ps` | -0.304 | -0.277 | -0.306 |
+| `replica_skew_ps` | -0.001 | 0 | 0 |
+| `balance_up_width_ps` | 402.0 | 376.4 | 310.8 |
+| `balance_dn_width_ps` | 402.1 | 376.4 | 310.8 |
+| `balance_up_peak_pct` | 102.0 | 101.7 | 102.2 |
+| `balance_dn_peak_pct` | 102.0 | 101.7 | 102.2 |
+| `reset_before_win_ps` | 27.68 | -80.56 | 215.0 |
+
+lag (codes 4, 7, 10 and 15). Code 4 does not balance in this bench at any corner. At ss_hot the bench's two ring stages at band 0 and 0.85 V cannot follow 800 MHz, so its `fb` edge takes 1.8 ns and the ss_hot column does not describe the ring (the probe above does).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `p1_lead_ps` | 126.4 | 126.0 | 116.2 |
+| `fb_edge_ps` | 508.1 | 1801.7 | 370.9 |
+| `win_lead_ps` | 293.1 | 312.7 | 295.4 |
+| `mux_fb_to_n0_ps` | 214.0 | 233.1 | 188.4 |
+| `lag_dn_zero_advance_ps_code4` | -1.52 | -0.8 | -0.53 |
+| `balance_skew_ps_code4` | not run | not run | not run |
+| `n0_advance_ps_code4` | not run | not run | not run |
+| `n1_advance_ps_code4` | not run | not run | not run |
+| `lag_dn_zero_advance_ps_code7` | 5.51 | 8.67 | 5.55 |
+| `balance_skew_ps_code7` | -281.9 | -312.8 | -228.2 |
+| `n0_advance_ps_code7` | 0.001 | 0 | 0 |
+| `n1_advance_ps_code7` | -1.28 | -0.001 | 1.04 |
+| `lag_dn_zero_advance_ps_code10` | 12.67 | 18.19 | 11.74 |
+| `balance_skew_ps_code10` | -238.3 | -262.3 | -195.7 |
+| `n0_advance_ps_code10` | 0.001 | 0 | -0.014 |
+| `n1_advance_ps_code10` | 1.25 | 0 | 5.13 |
+| `lag_dn_zero_advance_ps_code15` | 24.93 | 34.13 | 22.30 |
+| `balance_skew_ps_code15` | -192.9 | -207.6 | -161.6 |
+| `n0_advance_ps_code15` | 0.114 | 0 | 0.151 |
+| `n1_advance_ps_code15` | 8.24 | 0.027 | 12.45 |
+| `n1_advance_step_ps` | 1.19 | 0.0035 | 1.43 |
+
+pd_func:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `window_ps` | 1248.7 | 1248.7 | 1248.7 |
+| `forced_up_ps` | 1374.0 | 1352.6 | 1370.6 |
+| `forced_up_dn_ps` | 0.000624 | 0.0175 | 8.08e-05 |
+| `up_upb_skew_ps` | -10.16 | -11.04 | -7.43 |
+| `forced_dn_ps` | 1374.0 | 1352.6 | 1370.6 |
+| `forced_dn_up_ps` | 0.000624 | 0.0175 | 8.08e-05 |
+| `dn_dnb_skew_ps` | -10.16 | -11.04 | -7.43 |
+| `disabled_up_ps` | 0.000545 | 0.0173 | 3.74e-05 |
+| `disabled_dn_ps` | 0.000625 | 0.0175 | 8.11e-05 |
+| `ref_low_up_ps` | 394.0 | 365.6 | 302.4 |
+| `ref_low_dn_ps` | 399.5 | 372.1 | 308.0 |
+| `ref_low_net_ps` | -5.5 | -6.55 | -5.54 |
+| `ref_high_up_ps` | 391.0 | 360.2 | 299.3 |
+| `ref_high_dn_ps` | 396.7 | 366.7 | 305.0 |
+| `ref_high_net_ps` | -5.61 | -6.56 | -5.68 |
+| `late_350_up_ps` | 594.9 | 543.7 | 547.7 |
+| `late_350_dn_ps` | 387.5 | 371.4 | 300.1 |
+| `late_350_net_ps` | 207.4 | 172.3 | 247.6 |
+| `late_1400_up_ps` | 594.3 | 542.5 | 546.7 |
+| `late_1400_dn_ps` | 387.5 | 371.4 | 300.1 |
+| `late_1400_net_ps` | 206.8 | 171.1 | 246.6 |
+| `win_load_ff` | 24.20 | 24.33 | 24.35 |
+| `ref_load_ff` | 10.75 | 10.73 | 10.79 |
+| `fb_load_ff` | 65.22 | 66.56 | 65.72 |
+| `fb_load_window_ff` | 73.50 | 71.66 | 76.41 |
+| `power_uw` | 349.1 | 343.9 | 357.0 |
 
 ## Runs
 
@@ -176,12 +273,19 @@ Runs 1 to 26 are the first cut, with the flop copy and delay lines, and runs 27 
 | 55 | lag, tt | first lag bench on the rebuilt mux, natural edges from one run at zero shift | code 5 balanced with the mux's n0 4.4 ps and its n1 26 ps early (note on the n1 copy). The n1 figure of the next code came out as a waveform, because the bench's variable `a1` named a node, and the run was stopped. The natural edges are now taken at each balance's own shift |
 | 56 | lag, tt, scratch netlist | n1 copies (ring_stage loaded like n1) after both replicas, fixed bank 11 units, stopped after code 8 | mux n1 -1.1 ps at code 5 and +1.8 ps at code 7, n0 unmoved, DN 2.8 ps a code |
 | 57 | lag, tt | n1 copies, fixed bank 13 units (5 more than the code-7 copy) | code 4 balanced with the mux's n1 2.0 ps early and code 7 with 7.5 ps, n0 unmoved at half supply. Stopped to take one unit out of the fixed bank |
-| 58 | lag, pd_gain, pd_func, three corners | fixed bank 12 units (final) | see Results |
+| 58 | lag, pd_gain, pd_func, three corners | fixed bank 12 units | lag at tt, ff_cold and ss_hot, pd_gain at tt and ff_cold and pd_func at three corners ran. pd_gain at ss_hot stopped on its reset search (note on the reset search), and lag at ss_hot balanced every code with the mux's n1 unmoved |
+| 59 | whole-ring probe, three corners, code 7, skews from -150 to +100 ps; codes 0, 4, 7, 8, 11 and 15 with the reference absent at ss_hot | as run 58 | balance at 16, 11 and 49 ps of `fb` advance at tt, ss_hot and ff_cold, 3.2 to 3.5 ps a code at ss_hot (notes on the balance at ff_cold and on the trim step at ss_hot) |
+| 60 | whole-ring probe with the replica nodes saved, three corners | as run 58 | `n0r` within 5 ps of the ring's n0 at tt and ss_hot, 56 ps early at ff_cold. `rn` 36 and 78 ps later than n1 at tt and ss_hot, 85 ps earlier at ff_cold |
+| 61 | whole-ring probe, ff_cold and ss_hot, scratch netlists | `vmr` from an ideal source at 0.85, 0.825, 0.815 and 0.80 V | ff_cold balanced at about 38 ps (0.85 V) and 31 ps (0.825 V), and at 0.80 V the replica's answer jumped. ss_hot at 0.85 V balanced at 15 ps |
+| 62 | whole-ring probe, three corners, scratch netlists | lvt diode bias with a 110 µm feed, then 2 fixed units instead of 4, then 0.42/0.25 µm units, then a 125 µm feed | ff_cold at 36, 23, 21.5 and 18 ps, tt at 16, 8.2, 7.0 and 5.5 ps, ss_hot at 8.2 ps (2 units) and 5.3 ps (125 µm feed) |
+| 63 | whole-ring probe, three corners, codes 0 to 15 with the reference absent and the balance at code 7 | 120 µm feed (final) | see Results |
+| 64 | lag, pd_gain, pd_func, three corners, `--out` under a scratch runs folder | as run 63 | see Results. pd_gain at ss_hot ran with the reset search from the opening of `win`. `gain_max` read 14 at every corner, because `vector(16)` counts up from 0 and the even codes kept their index, so the bench now clears it |
+| 65 | pd_gain, three corners | gain vector cleared | see Results |
 
 ## Open items
 
-- **Replica against the mux.** The refg copy keeps its ce input high, so the reference replica answers a reference that arrives after n1 has started to rise, which the mux cuts off. The fixed bank takes that up at tt, and the lag bench measures what is left at each corner. Driving the copy's ce input from its own n1 copy, as the mux drives it from n1, would remove the difference and is the next step.
-- **Codes that do not balance.** The lowest codes pump UP with the reference low, so the loop would speed the ring up without end there. The controller's TRIM search must stay at the codes that balance (see `lowest_balanced_code` and `lag_dn_zero_advance_ps_codeK`).
-- **Loads.** Both replicas now take `fb`, about 65 fF against 34 fF before, which the ring stage that drives fb must carry. `win` carries 24 fF. The outputs are tested into 8 fF stand-ins.
-- **Lag bench.** It drives `en` from a bench source and `p1` from a copy of the p1 replica on the node that drives fb, with the mux on its own at band 0, rather than the whole ring with selcnt. The window bench checks the whole ring.
+- **Replica against the ring's band.** The replicas carry no band bank, so the balance moves to a larger advance where the ring runs in a high band (19 ps of `fb` advance at ff_cold in band 4, 6 ps at tt and ss_hot in band 0). A `band` or `vctrl` input would let the replicas follow the ring. The refg copy also keeps its ce input high, so the reference replica answers a reference that arrives after n1 has started to rise, which the mux cuts off.
+- **Codes that do not balance.** Codes 0 to 4 pump UP with the reference absent at every corner, so the loop would speed the ring up without end there. The controller's TRIM search must stay at codes 5 to 15 (see `lowest_balanced_code` and `lag_dn_zero_advance_ps_codeK`).
+- **Loads.** Both replicas take `fb`, 65 to 67 fF against 34 fF for one, which the ring stage that drives fb must carry. In run 59 the free ring's band 0 ran at 602 MHz at ss_hot and 977 MHz at ff_cold at 0.85 V with this load. `win` carries 24 fF. The outputs are tested into 8 fF stand-ins.
+- **Lag bench.** It drives `en` from a bench source and `p1` from a copy of the p1 replica on the node that drives fb, with the mux on its own at band 0, rather than the whole ring with selcnt. At ss_hot its two ring stages cannot follow 800 MHz at 0.85 V, so its ss_hot figures do not describe the ring. The whole-ring probe checks the ring.
 - **Not run.** No mismatch run, no corner crossings and no layout.
