@@ -16,7 +16,7 @@ from ledam.spiceio import SimulationError, read_wrdata, run_ngspice
 N = 8
 PHASE_ERROR_PS = 40.0
 # Trim code at which the loop locks on a small advance of the ring's edge at tt
-TRIM_CENTRE = 10
+TRIM_CENTRE = 14
 G_TARGET = 0.215
 CYCLES = 32
 WINDOWS = 16

@@ -286,7 +286,7 @@ Runs 1 to 26 are the first cut, with the flop copy and delay lines, and runs 27 
 
 - **Replica against the ring's band.** The replicas carry no band bank, so the balance moves to a larger advance where the ring runs in a high band (19 ps of `fb` advance at ff_cold in band 4, 6 ps at tt and ss_hot in band 0). A `band` or `vctrl` input would let the replicas follow the ring. The refg copy also keeps its ce input high, so the reference replica answers a reference that arrives after n1 has started to rise, which the mux cuts off.
 - **Codes that do not balance.** Codes 0 to 4 pump UP with the reference absent at every corner, so the loop would speed the ring up without end there. The controller's TRIM search must stay at codes 5 to 15 (see `lowest_balanced_code` and `lag_dn_zero_advance_ps_codeK`).
-- **Loads.** Both replicas take `fb`, 65 to 67 fF against 34 fF for one, which the ring stage that drives fb must carry. In run 59 the free ring's band 0 ran at 602 MHz at ss_hot and 977 MHz at ff_cold at 0.85 V with this load. `win` carries 24 fF. The outputs are tested into 8 fF stand-ins.
+- **Loads.** Both replicas take `fbd`, 65 to 67 fF, from `pdin`'s buffer, so the ring's `fb` carries only `pdin`'s first inverter and its fixed copy of the mux's fb devices, the same in every cycle (see the note on the detector load that changed with the window). The probe runs in this file drove `pd` straight from `fb` and `ref`, without `pdin`. `win` carries 24 fF. The outputs are tested into 8 fF stand-ins.
 - **Lag bench.** It drives `en` from a bench source and `p1` from a copy of the p1 replica on the node that drives fb, with the mux on its own at band 0, rather than the whole ring with selcnt. At ss_hot its two ring stages cannot follow 800 MHz at 0.85 V, so its ss_hot figures do not describe the ring. The whole-ring probe checks the ring.
 - **Reset at ss_hot.** At ss_hot the flops set about 190 ps before `win` falls and the close of the window ends the pulses (`reset_before_win_ps` -81 ps), so a balance much later in the window would lose its later pulse.
-- **Not run.** No mismatch run, no corner crossings, no layout, and no whole-ring probe at 600 or 700 MHz, where the ring runs in higher bands than the replicas follow. The fb load was not reduced.
+- **Not run.** No mismatch run, no corner crossings, no layout, and no whole-ring probe at 600 or 700 MHz, where the ring runs in higher bands than the replicas follow.
