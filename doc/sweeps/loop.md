@@ -26,7 +26,7 @@ The presets are the following.
 | Preset | Rule |
 |---|---|
 | band, vctrl | from the tune step, so the ring starts about 40 ps a cycle slow |
-| trim | a fixed code (10), at which the loop locks on a small advance at tt; the controller's TRIM search is not built yet |
+| trim | a fixed code (14), at which the loop locks on a small advance at tt. The controller's TRIM search is not built yet |
 | cp_gain | the code whose measured current is nearest I_cp = 0.215 C_loop / (T_ref K_rel G), with G the gain per ps of advance from the injection runs. The bench stops when that current lies beyond codes 0 to 31 |
 | start | the reference placed at the balance behind the first enabled window's fb edge, less the 40 ps phase error |
 
@@ -181,6 +181,7 @@ Each run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, with
 | C | `pdin` with the `fb` dummy, gain per ps of advance | ran to its figures: balance 131 ps behind fb with 28.0 ps of advance, gain 0.815, alpha 0.303, cp_gain 15, g 0.217. The loop ran away to the early side: the static error fell through zero to -37.6 ps and the ring ran free at 1245.4 ps with no injection. The pump moved `vctrl` up in every window while the detector's net pulse was -2 to -19 ps: a copy of the pump driven by the detector's real outputs gave +0.30 mV a window against -0.38 mV with ideal pulses of the same widths (pump's offset with the detector's edges, R20) | 13.0 min |
 | D | trim 11 | ran to its figures: lock_error_ps 20.55, spur_dbc -35.5, power_mw 4.45, won 16 of 16, no cycle slip. Balance 92 ps behind fb with 41.3 ps of advance on the detector alone, alpha 0.449, gain 1.006, cp_gain 10, g 0.212. The static error settled at +20.0 to +20.7 ps | 14.8 min |
 | E | injection runs with the pump's charge (pump at a provisional code into its own capacitor), five skews, 32 cycles, trim 10 | ran to its figures (below) | 12.3 min |
+| F | detector with the lvt-diode replica bias and the shorter trim units (merge of the detector's corner work), trim 14 | ran to its figures: lock_error_ps 8.64, spur_dbc -49.4, won 16 of 16, no cycle slip. Reference low: detector -25.0 ps, pump -6.6 ps. Detector alone balances at 36.5 ps of advance, with the pump at 14.9 ps; gain 0.626, alpha 0.172, cp_gain 20, g 0.216. The static error fell to -1.0 ps after 16 cycles and was rising through +8.6 ps toward the balance when the run ended | 12.2 min |
 
 Run E printed the following.
 
