@@ -407,3 +407,26 @@ def injection_figures(rows, key="pump"):
     advance = float(np.interp(balance, skews, advances))
     return {"balance": float(balance), "gain": float(gain), "alpha": float(alpha),
             "advance": advance}
+
+
+def trim_for(rows, quiet_pump, code, step, target, codes=range(5, 16), authority=3e-12):
+    """Trim code whose balance, moved from the measured one, holds the advance nearest a target.
+
+    A code above the measured one adds `step` of DN to the pump's charge per window (seconds of
+    its current) at every skew. Codes whose pump would not still pump `authority` of DN with the
+    reference low are left out, since an early ring must be pulled back. Returns the code and
+    its predicted advance at the balance, or None when no code qualifies.
+    """
+    best = None
+    for candidate in codes:
+        shift = (candidate - code) * step
+        if quiet_pump - shift > -authority:
+            continue
+        moved = [dict(row, pump=row["pump"] - shift) for row in rows]
+        try:
+            advance = injection_figures(moved)["advance"]
+        except SimulationError:
+            continue
+        if best is None or abs(advance - target) < abs(best[1] - target):
+            best = (candidate, advance)
+    return best

@@ -15,8 +15,11 @@ from ledam.spiceio import SimulationError, read_wrdata, run_ngspice
 
 N = 8
 PHASE_ERROR_PS = 40.0
-# Trim code at which the loop locks on a small advance of the ring's edge at tt
+# Trim code of the injection runs, the DN that a trim code adds (the detector's measured step at
+# tt, 2.3 to 2.5 ps, 2.0 to 2.8 ps over the corners) and the advance at which the loop should lock
 TRIM_CENTRE = 14
+TRIM_STEP = 2.4e-12
+LOCK_ADVANCE = 10e-12
 G_TARGET = 0.215
 CYCLES = 32
 WINDOWS = 16
@@ -218,13 +221,29 @@ def main():
         print(f"  reference {1e12 * row['skew']:+6.1f} ps after fb: next fb edge advanced "
               f"{1e12 * row['advance']:+6.1f} ps, detector net pulse {1e12 * row['net']:+7.1f} ps, "
               f"pump {1e12 * row['pump']:+7.1f} ps, won {int(row['won'])}, late {int(row['late'])}")
-    found = blockbench.injection_figures(rows)
-    detector = blockbench.injection_figures(rows, key="net")
-    print(f"  detector alone balances with the reference {1e12 * detector['balance']:+.1f} ps after "
-          f"fb, where it advances the ring by {1e12 * detector['advance']:.1f} ps", flush=True)
-    print(f"  with the pump it balances {1e12 * found['balance']:+.1f} ps after fb, where it advances "
-          f"the ring by {1e12 * found['advance']:.1f} ps; gain {found['gain']:.3f} per ps of "
-          f"advance, injection share alpha {found['alpha']:.3f}", flush=True)
+    balances = {}
+    for name, key in (("detector alone", "net"), ("with the pump", "pump")):
+        try:
+            balances[key] = blockbench.injection_figures(rows, key=key)
+        except SimulationError as error:
+            print(f"  {name}: {error}", flush=True)
+            continue
+        print(f"  {name}: balance with the reference {1e12 * balances[key]['balance']:+.1f} ps "
+              f"after fb, where it advances the ring by {1e12 * balances[key]['advance']:.1f} ps; "
+              f"gain {balances[key]['gain']:.3f} per ps of advance, "
+              f"alpha {balances[key]['alpha']:.3f}", flush=True)
+
+    # Choose the trim that moves the balance nearest the wanted advance
+    chosen = blockbench.trim_for(rows, quiet_pump, trim, TRIM_STEP, LOCK_ADVANCE)
+    if chosen is None:
+        raise SimulationError("no trim code from 5 to 15 balances the pump while it still pumps DN "
+                              "with the reference low")
+    trim, predicted = chosen
+    shift = (trim - TRIM_CENTRE) * TRIM_STEP
+    found = blockbench.injection_figures([dict(row, pump=row["pump"] - shift) for row in rows])
+    print(f"  trim {trim} predicted to balance {1e12 * found['balance']:+.1f} ps after fb, at "
+          f"{1e12 * predicted:.1f} ps of advance; gain {found['gain']:.3f}, alpha {found['alpha']:.3f}",
+          flush=True)
 
     # Preset the pump gain for the target g
     i_wanted = G_TARGET * c_loop / (REF_PERIOD * k_rel * found["gain"])
@@ -280,13 +299,16 @@ def main():
         "pd_gain": found["gain"],
         "injection_alpha": found["alpha"],
         "balance_advance_ps": found["advance"] * 1e12,
-        "detector_balance_advance_ps": detector["advance"] * 1e12,
+        "measured_trim": TRIM_CENTRE,
         "cp_gain": cp_gain,
         "g_preset": g,
         "trim": trim,
         "cpu_s": usage.ru_utime + usage.ru_stime,
         "wall_s": time.time() - started,
     }
+
+    if "net" in balances:
+        figures["detector_balance_advance_ps"] = balances["net"]["advance"] * 1e12
 
     # Leave the spur unprinted when the loop slips cycles, so that its row reads as unmeasured
     try:

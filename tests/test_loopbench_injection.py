@@ -51,3 +51,22 @@ def test_detector_alone_and_with_the_pump():
         row["pump"] += 20 * PS
     assert blockbench.injection_figures(rows, key="net")["balance"] == pytest.approx(190 * PS)
     assert blockbench.injection_figures(rows)["balance"] > 190 * PS
+
+
+def test_trim_moves_the_balance_toward_the_target():
+    # Balance at 16 ps of advance at code 10, and a gain of 1, so each code moves it by 2.4 ps
+    rows = rows_for(balance=190.0, gain=1.0, alpha=0.25, advance=16.0)
+    code, advance = blockbench.trim_for(rows, -20 * PS, 10, 2.4 * PS, 11 * PS)
+    assert code == 8
+    assert advance == pytest.approx(11.2 * PS)
+
+
+def test_trim_keeps_dn_with_the_reference_low():
+    rows = rows_for(balance=190.0, gain=1.0, alpha=0.25, advance=40.0)
+    code, _ = blockbench.trim_for(rows, -8 * PS, 10, 2.4 * PS, 0.0)
+    assert code == 8
+
+
+def test_no_trim_without_dn():
+    rows = rows_for()
+    assert blockbench.trim_for(rows, 20 * PS, 10, 2.4 * PS, 10 * PS) is None

@@ -15,8 +15,8 @@ Ledam is a multiplying delay-locked loop (MDLL) for SKY130 that clocks a stacked
         controller  <-- won, late   ^ vctrl   | fb     | ck p1 p2   ^ sel en
         (not built)                 |         v        v            |
                             +----+  |  +------------+  +--------------+
-                            | cp |<-+--| pd (replica|  | selcnt (/N,  |---> div, state
-                            +----+  |  | branches)  |  | windows)     |
+                            | cp |<-+--| pdin + pd  |  | selcnt (/N,  |---> div, state
+                            +----+  |  | (replicas) |  | windows)     |
                               ^     |  +------------+  +--------------+
                   ibias, vmid |   loopcap
                            +------+

@@ -26,7 +26,7 @@ The presets are the following.
 | Preset | Rule |
 |---|---|
 | band, vctrl | from the tune step, so the ring starts about 40 ps a cycle slow |
-| trim | a fixed code (14), at which the loop locks on a small advance at tt. The controller's TRIM search is not built yet |
+| trim | the injection runs are made at code 14. Each code is taken to add 2.4 ps of DN to the pump's charge at every skew (the detector's step at tt, 2.0 to 2.8 ps over the corners), and the bench keeps the code from 5 to 15 whose moved balance lies nearest 10 ps of advance while the pump still gives at least 3 ps of DN with the reference low. The controller's TRIM search, which will do this in the chip, is not built yet |
 | cp_gain | the code whose measured current is nearest I_cp = 0.215 C_loop / (T_ref K_rel G), with G the gain per ps of advance from the injection runs. The bench stops when that current lies beyond codes 0 to 31 |
 | start | the reference placed at the balance behind the first enabled window's fb edge, less the 40 ps phase error |
 
