@@ -16,10 +16,12 @@ from ledam.spiceio import SimulationError, read_wrdata, run_ngspice
 N = 8
 PHASE_ERROR_PS = 40.0
 # Trim code of the injection runs, the DN that a trim code adds (the detector's measured step at
-# tt, 2.3 to 2.5 ps, 2.0 to 2.8 ps over the corners) and the advance at which the loop should lock
+# tt, 2.3 to 2.5 ps, 2.0 to 2.8 ps over the corners), the advance at which the loop should lock,
+# and the DN that the pump must still give with the reference low, so that an early ring returns
 TRIM_CENTRE = 14
 TRIM_STEP = 2.4e-12
-LOCK_ADVANCE = 10e-12
+LOCK_ADVANCE = 12e-12
+EARLY_DN = 8e-12
 G_TARGET = 0.215
 CYCLES = 32
 WINDOWS = 16
@@ -234,10 +236,10 @@ def main():
               f"alpha {balances[key]['alpha']:.3f}", flush=True)
 
     # Choose the trim that moves the balance nearest the wanted advance
-    chosen = blockbench.trim_for(rows, quiet_pump, trim, TRIM_STEP, LOCK_ADVANCE)
+    chosen = blockbench.trim_for(rows, quiet_pump, trim, TRIM_STEP, LOCK_ADVANCE, authority=EARLY_DN)
     if chosen is None:
-        raise SimulationError("no trim code from 5 to 15 balances the pump while it still pumps DN "
-                              "with the reference low")
+        raise SimulationError(f"no trim code from 5 to 15 balances the pump while it still pumps "
+                              f"{1e12 * EARLY_DN:g} ps of DN with the reference low")
     trim, predicted = chosen
     shift = (trim - TRIM_CENTRE) * TRIM_STEP
     found = blockbench.injection_figures([dict(row, pump=row["pump"] - shift) for row in rows])
