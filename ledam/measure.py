@@ -72,8 +72,32 @@ def static_errors(out_edges, ref_edges, n):
     return np.array(errors), np.array(counts, dtype=int)
 
 
+def phase_walk(out_edges, ref_edges, n, cycles=10):
+    """Largest move, in seconds, of the output edge against the reference over the last cycles.
+
+    A ring that injection holds keeps its edges at a fixed phase to the reference, while one
+    that runs free walks away from it by its frequency error every cycle.
+    """
+    out, ref, bounds, complete = _cycles(out_edges, ref_edges, n)
+    if len(complete) < cycles:
+        raise ValueError(f"phase walk: {len(complete)} complete cycles, need {cycles}")
+    period = np.median(np.diff(out))
+    phases = []
+    for k in list(complete)[-cycles:]:
+        following = out[out >= ref[k]]
+        phases.append(following[0] - ref[k])
+    steps = np.diff(phases)
+    steps -= period * np.round(steps / period)
+    walk = np.concatenate([[0.0], np.cumsum(steps)])
+    return float(np.ptp(walk))
+
+
 def lock_error_ps(out_edges, ref_edges, n, cycles=10):
-    """Largest static error over the last complete reference cycles, in ps."""
+    """Largest static error over the last complete reference cycles, in ps.
+
+    A wrong edge count is charged as a whole output period per edge, and a phase that walks
+    against the reference, which injection no longer holds, as the whole walk.
+    """
     errors, counts = static_errors(out_edges, ref_edges, n)
     if len(errors) < cycles:
         raise ValueError(f"lock error: {len(errors)} complete cycles, need {cycles}")
@@ -81,7 +105,8 @@ def lock_error_ps(out_edges, ref_edges, n, cycles=10):
     # Charge a wrong edge count as a whole output period per edge
     ref_period = np.median(np.diff(np.asarray(ref_edges, dtype=float)))
     slips = np.abs(counts[-cycles:] - n) * ref_period / n
-    return 1e12 * float(np.max(np.maximum(np.abs(errors[-cycles:]), slips)))
+    worst = np.max(np.maximum(np.abs(errors[-cycles:]), slips))
+    return 1e12 * float(max(worst, phase_walk(out_edges, ref_edges, n, cycles)))
 
 
 def spur_dbc(out_edges, ref_edges, n, cycles=10):

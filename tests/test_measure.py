@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ledam.measure import (crossings, lead_pct, lock_error_ps, spur_dbc, static_errors,
-                           supply_power_mw)
+from ledam.measure import (crossings, lead_pct, lock_error_ps, phase_walk, spur_dbc,
+                           static_errors, supply_power_mw)
 from ledam.spiceio import read_wrdata
 
 N = 8
@@ -70,6 +70,15 @@ def test_static_error_free_running_early_ring():
     errors, counts = static_errors(out, ref, N)
     assert errors == pytest.approx(-10e-12, abs=1e-16)
     assert np.all(counts == N)
+
+    # The phase walks 10 ps a cycle, 90 ps over the last 10 cycles
+    assert phase_walk(out, ref, N) == pytest.approx(90e-12, abs=1e-15)
+    assert lock_error_ps(out, ref, N) == pytest.approx(90, abs=0.1)
+
+
+def test_held_phase_does_not_walk():
+    out, ref = locked_edges([10e-12] * 14)
+    assert phase_walk(out, ref, N) == pytest.approx(0, abs=1e-15)
 
 
 def test_lock_error_takes_worst_of_last_cycles():
