@@ -26,7 +26,7 @@ The presets are the following.
 | Preset | Rule |
 |---|---|
 | band, vctrl | from the tune step, so the ring starts about 40 ps a cycle slow |
-| trim | the injection runs are made at code 14. Each code is taken to add 2.4 ps of DN to the pump's charge at every skew (the detector's step at tt, 2.0 to 2.8 ps over the corners), and the bench keeps the code from 5 to 15 whose moved balance lies nearest 12 ps of advance while the pump still gives at least 8 ps of DN with the reference low, so that a ring that runs early is pulled back. The controller's TRIM search, which will do this in the chip, is not built yet |
+| trim | the injection runs are made at code 14. Each code is taken to add 2.4 ps of DN to the pump's charge at every skew (the detector's step at tt, 2.0 to 2.8 ps over the corners), and the bench keeps the code from 5 to 15 whose moved balance lies nearest 12 ps of advance while the pump still gives at least 5 ps of DN with the reference low, so that a ring that runs early is pulled back. The controller's TRIM search, which will do this in the chip, is not built yet |
 | cp_gain | the code whose measured current is nearest I_cp = 0.215 C_loop / (T_ref K_rel G), with G the gain per ps of advance from the injection runs. The bench stops when that current lies beyond codes 0 to 31 |
 | start | the reference placed at the balance behind the first enabled window's fb edge, less the 40 ps phase error |
 
@@ -184,7 +184,7 @@ Each run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, with
 | D | trim 11 | ran to its figures: lock_error_ps 20.55, spur_dbc -35.5, power_mw 4.45, won 16 of 16, no cycle slip. Balance 92 ps behind fb with 41.3 ps of advance on the detector alone, alpha 0.449, gain 1.006, cp_gain 10, g 0.212. The static error settled at +20.0 to +20.7 ps | 14.8 min |
 | E | injection runs with the pump's charge (pump at a provisional code into its own capacitor), five skews, 32 cycles, trim 10 | ran to its figures (below) | 12.3 min |
 | F | detector with the lvt-diode replica bias and the shorter trim units (merge of the detector's corner work), trim 14 | ran to its figures: lock_error_ps 8.64, spur_dbc -49.4, won 16 of 16, no cycle slip. Reference low: detector -25.0 ps, pump -6.6 ps. Detector alone balances at 36.5 ps of advance, with the pump at 14.9 ps; gain 0.626, alpha 0.172, cp_gain 20, g 0.216. The static error fell to -1.0 ps after 16 cycles and was rising through +8.6 ps toward the balance when the run ended | 12.2 min |
-| G | trim chosen from the injection runs (nearest 10 ps of advance with 3 ps of DN left with the reference low): code 13, predicted 11.1 ps | lock_error_ps 7.36, spur_dbc -59.6, won 16 of 16, but not locked: the static error settled at -7.0 to -7.4 ps, the ring running fast with no injection, and the reference slid 9 to 11 ps a cycle later behind fb (243 to 397 ps over the last 16 cycles) while the pump's 4 ps of DN slowly lowered `vctrl`. The bench now wants 8 ps of DN with the reference low and 12 ps of advance | 13.4 min |
+| G | trim chosen from the injection runs (nearest 10 ps of advance with 3 ps of DN left with the reference low): code 13, predicted 11.1 ps | lock_error_ps 7.36, spur_dbc -59.6, won 16 of 16, but not locked: the static error settled at -7.0 to -7.4 ps, the ring running fast with no injection, and the reference slid 9 to 11 ps a cycle later behind fb (243 to 397 ps over the last 16 cycles) while the pump's 4 ps of DN slowly lowered `vctrl`. The bench now wants 5 ps of DN with the reference low and 12 ps of advance | 13.4 min |
 
 Run E printed the following.
 
