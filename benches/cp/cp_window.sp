@@ -11,7 +11,9 @@ Vss vss 0 0
 Ren vddb bias_en 1k
 xbias bias_en ibias vbn vbp vmid vddb vss bias
 
-* windows of 0.625 ns: both, up, then down at code 11, at code 31 and with trickle, then 1.25 ns trickle windows
+* windows of 0.625 ns: both, up, then down at code 11, at code 31 and with trickle, then 1.25 ns trickle windows,
+* then a both window at code 31 whose complements lag as the detector's do
+.param skuon=15p skuoff=6p skdon=19p skdoff=4p
 Vup up_s 0 pwl(0 0
 + 800n 0 {800n+tr} {vdd} 800.625n {vdd} {800.625n+tr} 0
 + 900n 0 {900n+tr} {vdd} 900.625n {vdd} {900.625n+tr} 0
@@ -19,7 +21,8 @@ Vup up_s 0 pwl(0 0
 + 1700n 0 {1700n+tr} {vdd} 1700.625n {vdd} {1700.625n+tr} 0
 + 2400n 0 {2400n+tr} {vdd} 2400.625n {vdd} {2400.625n+tr} 0
 + 2500n 0 {2500n+tr} {vdd} 2500.625n {vdd} {2500.625n+tr} 0
-+ 2700n 0 {2700n+tr} {vdd} 2701.25n {vdd} {2701.25n+tr} 0)
++ 2700n 0 {2700n+tr} {vdd} 2701.25n {vdd} {2701.25n+tr} 0
++ 3400n 0 {3400n+tr} {vdd} 3400.625n {vdd} {3400.625n+tr} 0)
 Vupb upb_s 0 pwl(0 {vdd}
 + 800n {vdd} {800n+tr} 0 800.625n 0 {800.625n+tr} {vdd}
 + 900n {vdd} {900n+tr} 0 900.625n 0 {900.625n+tr} {vdd}
@@ -27,7 +30,8 @@ Vupb upb_s 0 pwl(0 {vdd}
 + 1700n {vdd} {1700n+tr} 0 1700.625n 0 {1700.625n+tr} {vdd}
 + 2400n {vdd} {2400n+tr} 0 2400.625n 0 {2400.625n+tr} {vdd}
 + 2500n {vdd} {2500n+tr} 0 2500.625n 0 {2500.625n+tr} {vdd}
-+ 2700n {vdd} {2700n+tr} 0 2701.25n 0 {2701.25n+tr} {vdd})
++ 2700n {vdd} {2700n+tr} 0 2701.25n 0 {2701.25n+tr} {vdd}
++ {3400n+skuon} {vdd} {3400n+skuon+tr} 0 {3400.625n+skuoff} 0 {3400.625n+skuoff+tr} {vdd})
 Vdn dn_s 0 pwl(0 0
 + 800n 0 {800n+tr} {vdd} 800.625n {vdd} {800.625n+tr} 0
 + 1000n 0 {1000n+tr} {vdd} 1000.625n {vdd} {1000.625n+tr} 0
@@ -35,7 +39,8 @@ Vdn dn_s 0 pwl(0 0
 + 1800n 0 {1800n+tr} {vdd} 1800.625n {vdd} {1800.625n+tr} 0
 + 2400n 0 {2400n+tr} {vdd} 2400.625n {vdd} {2400.625n+tr} 0
 + 2600n 0 {2600n+tr} {vdd} 2600.625n {vdd} {2600.625n+tr} 0
-+ 2800n 0 {2800n+tr} {vdd} 2801.25n {vdd} {2801.25n+tr} 0)
++ 2800n 0 {2800n+tr} {vdd} 2801.25n {vdd} {2801.25n+tr} 0
++ 3400n 0 {3400n+tr} {vdd} 3400.625n {vdd} {3400.625n+tr} 0)
 Vdnb dnb_s 0 pwl(0 {vdd}
 + 800n {vdd} {800n+tr} 0 800.625n 0 {800.625n+tr} {vdd}
 + 1000n {vdd} {1000n+tr} 0 1000.625n 0 {1000.625n+tr} {vdd}
@@ -43,15 +48,16 @@ Vdnb dnb_s 0 pwl(0 {vdd}
 + 1800n {vdd} {1800n+tr} 0 1800.625n 0 {1800.625n+tr} {vdd}
 + 2400n {vdd} {2400n+tr} 0 2400.625n 0 {2400.625n+tr} {vdd}
 + 2600n {vdd} {2600n+tr} 0 2600.625n 0 {2600.625n+tr} {vdd}
-+ 2800n {vdd} {2800n+tr} 0 2801.25n 0 {2801.25n+tr} {vdd})
++ 2800n {vdd} {2800n+tr} 0 2801.25n 0 {2801.25n+tr} {vdd}
++ {3400n+skdon} {vdd} {3400n+skdon+tr} 0 {3400.625n+skdoff} 0 {3400.625n+skdoff+tr} {vdd})
 
-* code 11 (01011) until 1100 ns, then 31, trickle from 1900 ns, preset until 700 ns
+* code 11 (01011) until 1100 ns, then 31, trickle from 1900 to 2900 ns, preset until 700 ns
 Vg4 g4_s 0 pwl(0 0 1100n 0 {1100n+tr} {vdd})
 Vg3 g3_s 0 {vdd}
 Vg2 g2_s 0 pwl(0 0 1100n 0 {1100n+tr} {vdd})
 Vg1 g1_s 0 {vdd}
 Vg0 g0_s 0 {vdd}
-Vtr tr_s 0 pwl(0 0 1900n 0 {1900n+tr} {vdd})
+Vtr tr_s 0 pwl(0 0 1900n 0 {1900n+tr} {vdd} 2900n {vdd} {2900n+tr} 0)
 Vpre pre_s 0 pwl(0 {vdd} 700n {vdd} {700n+tr} 0)
 
 * controls through 1 kohm
@@ -76,7 +82,7 @@ xloop vctrl vss loopcap
 .control
 set num_threads=1
 option method=trap
-tran 5p 2900n 0 20p
+tran 5p 3500n 0 20p
 
 * preset settling to 1 mV of its final level
 meas tran v_final find v(vctrl) at=699n
@@ -110,6 +116,8 @@ meas tran w11 find v(vctrl) at=2599n
 meas tran w12 find v(vctrl) at=2699n
 meas tran w13 find v(vctrl) at=2799n
 meas tran w14 find v(vctrl) at=2899n
+meas tran w15 find v(vctrl) at=3399n
+meas tran w16 find v(vctrl) at=3499n
 
 * steps in mV
 let step_both_g11_mv = (w02 - w01)*1e3
@@ -123,6 +131,7 @@ let step_up_t_mv = (w11 - w10)*1e3
 let step_dn_t_mv = (w12 - w11)*1e3
 let step_up_t_full_mv = (w13 - w12)*1e3
 let step_dn_t_full_mv = (w14 - w13)*1e3
+let step_both_skew_g31_mv = (w16 - w15)*1e3
 
 * vctrl moved by the code change and by trickle, 500 ns each, idle
 let shift_code_mv = (w05 - w04)*1e3
@@ -131,6 +140,7 @@ let shift_trickle_mv = (w09 - w08)*1e3
 * static offset: the both step as a time of the one-sided window
 let offset_g11_ps = 625*step_both_g11_mv/step_up_g11_mv
 let offset_g31_ps = 625*step_both_g31_mv/step_up_g31_mv
+let offset_skew_g31_ps = 625*step_both_skew_g31_mv/step_up_g31_mv
 
 * frequency step of a full 800 MHz trickle window at K_rel 1.9 /V, vctrl seen by the pump alone
 let trickle_df_pct = 0.19*max(abs(step_up_t_full_mv), abs(step_dn_t_full_mv))
@@ -138,5 +148,6 @@ print t_preset_ns drift_g11_uv_10ns drift_g31_uv_10ns drift_t_uv_10ns
 print step_both_g11_mv step_up_g11_mv step_dn_g11_mv step_both_g31_mv step_up_g31_mv step_dn_g31_mv
 print step_both_t_mv step_up_t_mv step_dn_t_mv step_up_t_full_mv step_dn_t_full_mv
 print shift_code_mv shift_trickle_mv offset_g11_ps offset_g31_ps trickle_df_pct
+print step_both_skew_g31_mv offset_skew_g31_ps
 .endc
 .end
