@@ -17,7 +17,7 @@ The unit follows `ibias`, which the bias block holds flat over temperature (see 
 
 A unit is four pfet devices on `vbp` on the up side and one nfet (W 0.5, L 1) on `vng` on the down side. The up source has a leg of 17 units that is always on, legs of 4, 2 and 1 units switched by `cp_gain2` to `cp_gain0`, and a trickle unit. Each leg has its code switch and its trickle switch in series at the drain, with widths in step with the leg's weight. The down sink is the same, and a replica of both arrays, on the same code but without the trickle unit, carries the pump current into `vrep` through copies of the steering switches that are always on.
 
-The up current leaves the array at `pm`, and current-steering switches pass it to `vctrl` (MSU, gate `upb`) or to the idle node `vx` (MSUI, gate `up`). The down current is steered the same way from `nm`. A unity-gain buffer with a pfet_01v8_lvt pair and a 5.6 µA tail holds `vx` at `vctrl`, and 0.5 pF of MIM on `vx` absorbs a one-sided window. The matching amplifier, a pfet_01v8_lvt pair with a 0.35 µA tail and 0.5 pF of Miller cap, drives `vng` until `vrep` equals `vctrl`, so the down current equals the up current at the voltage of `vctrl`. Its loop gain is 60 to 82 dB, with unity gain at 0.69 to 1.51 MHz and 86.5 to 88.5 degrees of phase margin, at codes 0 and 31, at 0.45 and 1.25 V and at every corner. The code does not move the unity gain, which the pair's gm and the Miller cap set.
+The up current leaves the array at `pm`, and current-steering switches pass it to `vctrl` (MSU) or to the idle node `vx` (MSUI). The down current is steered the same way from `nm` by MSD and MSDI. Local drivers time each side from `up` or `dn` alone, whatever `upb` and `dnb` do. A line of three inverters makes delayed copies of the input. The output switch is on while the first or the third copy says so, and the idle switch is off while the second copy is high, so the output switch turns on one inverter delay before the idle switch turns off and the idle switch turns on again one inverter delay before the output switch turns off, and `pm` and `nm` never float (see the note on the switch dead time). The charge of a window is then I_cp times the average of the output switch's on time and the idle switch's off time, which equals the width of `up` or `dn` plus a delay term that is the same on both sides, because the two delay lines are the same circuit with the same loads. A unity-gain buffer with a pfet_01v8_lvt pair and a 5.6 µA tail holds `vx` at `vctrl`, and 0.5 pF of MIM on `vx` absorbs a one-sided window. The matching amplifier, a pfet_01v8_lvt pair with a 0.35 µA tail and 0.5 pF of Miller cap, drives `vng` until `vrep` equals `vctrl`, so the down current equals the up current at the voltage of `vctrl`. Its loop gain is 60 to 82 dB, with unity gain at 0.69 to 1.51 MHz and 86.5 to 88.5 degrees of phase margin, at codes 0 and 31, at 0.45 and 1.25 V and at every corner. The code does not move the unity gain, which the pair's gm and the Miller cap set.
 
 Because a change of `cp_gain[4:3]` or of `trickle` (over a code above 7) moves `vbp`, the matching amplifier must then move `vng` too. Let the pump rest 0.5 µs after such a change before a window that must be accurate. cp_window leaves 500 ns, and the largest shift of `vctrl` over that time is 0.07 mV.
 
@@ -27,8 +27,8 @@ Because a change of `cp_gain[4:3]` or of `trickle` (over a code above 7) moves `
 
 | Port | Direction | Load or drive |
 |---|---|---|
-| `up`, `upb` | in | one pfet switch gate each (W 4, L 0.15) |
-| `dn`, `dnb` | in | one nfet switch gate each (W 2, L 0.15) |
+| `up`, `dn` | in | the first inverter of the switch drivers (W 1 and 2, L 0.15) |
+| `upb`, `dnb` | in | unused, a gate load equal to that of `up` and `dn` |
 | `cp_gain4`, `cp_gain3` | in, static | nfet switch gates of the `ibias` copies (W 1, L 0.3), two each |
 | `cp_gain2` ... `cp_gain0` | in, static | an inverter and the code switches |
 | `trickle` | in, static | an inverter, the trickle switches and the scale switches |
@@ -87,7 +87,7 @@ benches/cp/cp_current.sp holds `vctrl` with a bench source. It first finds the t
 | `i_both_na_CODE` | net current into `vctrl` with `up` and `dn` both on at 0.85 V (nA) |
 | `power_uw_CODE` | pump supply power at idle and 0.85 V, `ibias` excluded |
 
-benches/cp/cp_window.sp drives the pump into the real `loopcap`. It presets `vctrl` from 0.45 V (set by `.ic`) for 700 ns, and then sends windows of 0.625 ns with 50 ps edges, 100 ns apart: both `up` and `dn`, `up` alone, `dn` alone, at code 11, then at code 31 (from 1100 ns, windows from 1600 ns), then with `trickle` (from 1900 ns, windows from 2400 ns), which adds one `up` and one `dn` window of 1.25 ns. Each step is `vctrl` 99 ns after the window less `vctrl` 1 ns before it.
+benches/cp/cp_window.sp drives the pump into the real `loopcap`. It presets `vctrl` from 0.45 V (set by `.ic`) for 700 ns, and then sends windows of 0.625 ns with 50 ps edges, 100 ns apart: both `up` and `dn`, `up` alone, `dn` alone, at code 11, then at code 31 (from 1100 ns, windows from 1600 ns), then with `trickle` (from 1900 ns, windows from 2400 ns), which adds one `up` and one `dn` window of 1.25 ns. `trickle` then falls at 2900 ns, and at 3400 ns a both window at code 31 has its complements lag as the detector's do: `upb` lags `up` by 15 ps at the start and 6 ps at the end, and `dnb` lags `dn` by 19 and 4 ps. A pump whose timing depends on where a signal crosses its complement reads a different offset in this window than in the both window at code 31. Each step is `vctrl` 99 ns after the window less `vctrl` 1 ns before it.
 
 | Figure | Meaning |
 |---|---|
@@ -97,6 +97,7 @@ benches/cp/cp_window.sp drives the pump into the real `loopcap`. It presets `vct
 | `step_up_t_full_mv`, `step_dn_t_full_mv` | steps of 1.25 ns windows with `trickle` |
 | `shift_code_mv`, `shift_trickle_mv` | movement of `vctrl` over the 500 ns after the code change and after `trickle` rises |
 | `offset_g11_ps`, `offset_g31_ps` | the both step as a time of the one-sided up window: 625 ps x both / up |
+| `step_both_skew_g31_mv`, `offset_skew_g31_ps` | step of the both window with skewed complements at code 31, and the same as a time (625 ps x both / `step_up_g31_mv`) |
 | `trickle_df_pct` | 0.19 times the larger 1.25 ns trickle step in mV, that is the frequency step at K_rel 1.9 /V on `loopcap` and the pump alone |
 
 You run them with `signoff sim signoff/ledam.toml cp_current --corner CORNER` and `signoff sim signoff/ledam.toml cp_window --corner CORNER`. cp_current takes about 10 s a corner and cp_window about 80 s.
@@ -153,22 +154,61 @@ Final schematic, commands `signoff sim signoff/ledam.toml cp_current --corner tt
 | `i_both_na` at codes 0 / 15 / 16 / 31 / trickle | 1.8 / 3.8 / 4.6 / 9.4 / -1.1 | 1.4 / 2.8 / 3.3 / 6.7 / -1.9 | 2.0 / 4.8 / 5.9 / 13.0 / -0.5 |
 | `power_uw_g0` / `g15` / `g16` / `g31` / `t` | 42 / 73 / 79 / 146 / 36 | 35 / 61 / 66 / 122 / 30 | 51 / 88 / 95 / 176 / 43 |
 | `t_preset_ns` | 108 | 141 | 82 |
-| drift at idle, code 11 / 31 / trickle (µV per 10 ns) | 0.14 / -0.23 / 0.66 | 1.44 / -0.55 / 1.53 | -0.34 / -0.08 / 0.24 |
-| step, code 11, up / down / both (mV) | 8.711 / -8.635 / -0.087 | 6.742 / -6.759 / -0.030 | 11.34 / -11.15 / -0.157 |
-| step, code 31, up / down / both (mV) | 22.84 / -22.68 / -0.260 | 17.68 / -17.85 / -0.317 | 29.79 / -29.22 / -0.230 |
-| step, trickle 0.625 ns, up / down / both (mV) | 0.278 / -0.352 / -0.073 | 0.216 / -0.277 / -0.062 | 0.365 / -0.455 / -0.085 |
-| step, trickle 1.25 ns, up / down (mV) | 0.571 / -0.647 | 0.440 / -0.510 | 0.754 / -0.836 |
-| `shift_code_mv` / `shift_trickle_mv` | 0.021 / -0.041 | 0.034 / -0.069 | 0.018 / -0.035 |
-| `offset_g11_ps` / `offset_g31_ps` | -6.3 / -7.1 | -2.8 / -11.2 | -8.7 / -4.8 |
-| `trickle_df_pct` | 0.123 | 0.097 | 0.159 |
+| drift at idle, code 11 / 31 / trickle (µV per 10 ns) | 0.14 / -0.23 / 0.66 | 1.44 / -0.54 / 1.53 | -0.34 / -0.08 / 0.24 |
+| step, code 11, up / down / both (mV) | 9.385 / -9.211 / -0.003 | 7.413 / -7.279 / 0.126 | 12.18 / -11.88 / -0.061 |
+| step, code 31, up / down / both (mV) | 24.64 / -24.08 / 0.120 | 19.39 / -19.20 / 0.065 | 31.92 / -30.83 / 0.212 |
+| step, trickle 0.625 ns, up / down / both (mV) | 0.303 / -0.527 / -0.219 | 0.247 / -0.401 / -0.150 | 0.408 / -0.783 / -0.366 |
+| step, trickle 1.25 ns, up / down (mV) | 0.598 / -0.821 | 0.475 / -0.633 | 0.791 / -1.162 |
+| `shift_code_mv` / `shift_trickle_mv` | 0.020 / -0.041 | 0.034 / -0.069 | 0.017 / -0.035 |
+| `offset_g11_ps` / `offset_g31_ps` | -0.2 / 3.0 | 10.6 / 2.1 | -3.1 / 4.2 |
+| `step_both_skew_g31_mv` / `offset_skew_g31_ps` | 0.108 / 2.7 | 0.101 / 3.2 | -0.478 / -9.4 |
+| `trickle_df_pct` | 0.156 | 0.120 | 0.221 |
 
 The current follows the law within 1.1% at every corner, and most of that is the trickle unit, the law's reference, running 0.3% below a unit of the arrays. The scale segments join with steps of 4.8% to 5.1%. Up and down agree within 0.15% on every code over 0.45 to 1.25 V, and within 1.2% with trickle, where the replica still runs the code's current.
 
-With both sides on, the net DC current is at most 13 nA, under 0.04% of the pump current. A one-sided window at code 11 moves `vctrl` by 99% (up) and 98% (down) of I t / C at tt, with C the 0.891 pF of `loopcap` and pump. The both windows leave -0.03 to -0.32 mV, a static offset of 3 to 11 ps of the pump current, which the detector's trim must cover. A trickle window of 0.625 ns moves `vctrl` by 0.22 to 0.46 mV, and the down window 25% to 28% more than the up window, because the steering edges add about 0.03 fC, which is no longer small against the 0.26 fC of the window.
+With both sides on, the net DC current is at most 13 nA, under 0.04% of the pump current. A one-sided window at code 11 moves `vctrl` by 107% (up) and 105% (down) of I t / C at tt, with C the 0.891 pF of `loopcap` and pump. The extra 40 ps or so is the difference of the switch drivers' rise and fall delays, which a one-sided window sees in full and a both window cancels between the two sides. The both windows leave -0.06 to +0.21 mV, a static offset of -3 to +11 ps of the pump current, which the detector's trim must cover. With complements that lag as the detector's do, the both window at code 31 reads within 0.3 ps (tt) and 1.1 ps (ss_hot) of the plain one, but 13.5 ps lower at ff_cold. That run comes 500 ns after `trickle` falls, and the cause at ff_cold has not been traced. A trickle window of 0.625 ns moves `vctrl` by 0.25 to 0.78 mV, and the down window 34% to 92% more than the up window, because at one unit `pm` and `nm` take nanoseconds to settle from the charge that the switch edges move on them. The 1.25 ns down window at ff_cold gives `trickle_df_pct` 0.221, over the 0.2% allowed.
 
-The pump's supply power at tt, 0.85 V and idle is 42 µW at code 0, 73 µW at code 15, 79 µW at code 16 and 146 µW at code 31. The bias adds 153 µW (see Bias generator sweeps), so pump and bias take 195, 226, 232 and 299 µW at tt against 270 µW in the power budget. The highest codes, which the loop needs only where K_rel and the detector gain are both low, exceed the budget by up to 29 µW.
+The pump's supply power at tt, 0.85 V and idle is 42 µW at code 0, 73 µW at code 15, 79 µW at code 16 and 146 µW at code 31. The bias adds 153 µW (see Bias generator sweeps), so pump and bias take 195, 226, 232 and 299 µW at tt against 270 µW in the power budget. The highest codes, which the loop needs only where K_rel and the detector gain are both low, exceed the budget by up to 29 µW. These figures are at idle. The switch drivers draw no DC current, but with an up and a down window every 10 ns they add 40 µW to the pump's supply at tt and code 15 (scratch deck of the ideal drive with the supply current averaged over four windows against 30 ns of idle). Part of this replaces the switch gate charge that the detector used to supply, about 9 µW, so in a running loop the pump and bias take about 266 µW at code 15 and exceed the budget from code 16 up.
 
 ## Sweep record
+
+### Switch timing
+
+In the whole transistor loop the pump moved `vctrl` up in windows where the detector's net pulse was down (see the note on the switch dead time). Two scratch decks in the scratch area reproduce it on the pump alone (code 15, `loopcap`, the real bias, `vctrl` from 0.844 V). The ideal deck drives complementary pulses with 30 ps edges through 50 ohm, eight windows with `dn` 325 ps from t0 and `up` 307 ps from t0 + 20 ps (net -18 ps) and eight with `up` 357 ps (net +32 ps), one every 10 ns from 1000 ns. The real deck repeats the detector's own `up`, `upb`, `dn` and `dnb` of one loop window (net -1.9 ps at 50%) every 10 ns through 1 ohm, scaled to the supply at ss_hot and ff_cold. Each figure is the mean step of the last four windows of a group, expressed as a time of the pump current, step C / I_cp - (t_up - t_dn), with I_cp from cp_current at 0.85 V and C the MIM of `loopcap` plus 50 fF of the pump at the corner. A positive error moves `vctrl` up.
+
+Copies of the netlist with 0 V sources at the four switch drains showed where the charge goes. With the detector's drive, MSU passed 304.7 ps and MSD 286.6 ps of the pump current against 50% widths of 310.4 and 312.3 ps. With the ideal drive the same copy gave 301.4 and 324.9 ps.
+
+Driver variants, tt, code 15, error of the ideal and real decks in ps of the pump current (each run is `ngspice -b` of the two decks on a scratch netlist):
+
+| Switch drive | Ideal, net -18 ps | Ideal, net +32 ps | Real |
+|---|---|---|---|
+| detector outputs straight to the gates (before) | -4.48 | -8.13 | +19.82 |
+| break before make, four inverters of W 0.5 and 1, NAND gates | -67.94 | -52.56 | -59.00 |
+| make before break, five inverters, NOR gates with W 2 series pfets | -20.88 | -20.92 | -19.40 |
+| make before break, three inverters of W 1 and 2, idle switch off from `u2` rising to `up` falling | -0.29 | -5.28 | -0.89 |
+| as above, idle switch off while `u2` is high (final) | +1.62 | -3.00 | +1.19 |
+
+Break before make failed because `pm` rose by about 0.1 V in a dead time of 170 ps and had not settled by the end of a 310 ps window. With NOR gates the overlap took most of the window, so the idle switch was off for only about 100 ps. The fourth variant, with an overlap of one inverter at the start of a window and three at the end, gave +12.56 ps (ideal) and +12.64 ps (real) at code 0 and tt, and in cp_window at tt (`signoff sim signoff/ledam.toml cp_window --corner tt`) its 0.625 ns trickle down window moved `vctrl` up by 0.106 mV, with `offset_g11_ps` +6.0 and `offset_g31_ps` -4.7. Equal overlaps of one inverter (final) brought the trickle windows back to the right sign.
+
+The detector's skew alone was added to cp_window as a both window at code 31 whose complements lag as the detector's do. The deck of the cp_window run at tt, run with `ngspice -b` on the netlist from before the drivers, gave `offset_skew_g31_ps` +11.6 against `offset_g31_ps` -7.1, so the new window shows the fault. The other figures of that run equal the old results table.
+
+The final drivers at every corner and code, error in ps of the pump current (and fC):
+
+| Corner | Code | Ideal, net -18 ps | Ideal, net +32 ps | Real, net -1.9 ps |
+|---|---|---|---|---|
+| tt | 0 | -8.32 (-0.060) | -12.31 (-0.089) | -7.78 (-0.056) |
+| tt | 15 | +1.62 (+0.024) | -3.00 (-0.045) | +1.19 (+0.018) |
+| tt | 31 | +3.85 (+0.127) | -0.35 (-0.011) | +3.30 (+0.109) |
+| ss_hot | 0 | -1.05 (-0.007) | -6.82 (-0.043) | -1.38 (-0.009) |
+| ss_hot | 15 | +6.88 (+0.091) | +0.82 (+0.011) | +6.01 (+0.080) |
+| ss_hot | 31 | +7.52 (+0.219) | +1.44 (+0.042) | +6.31 (+0.184) |
+| ff_cold | 0 | -16.86 (-0.139) | -17.84 (-0.147) | -13.59 (-0.112) |
+| ff_cold | 15 | -5.36 (-0.093) | -6.94 (-0.120) | -3.68 (-0.064) |
+| ff_cold | 31 | -0.45 (-0.017) | -3.23 (-0.122) | +0.01 (+0.001) |
+
+For comparison, the drive straight from the detector gave -11.45 ps (ideal, net -18 ps) and +5.47 ps (real) at code 0 and tt. Real and ideal drive now agree within 3.3 ps everywhere, against 24 ps at tt and code 15 before, so the skew of the detector's complements no longer sets the charge. What is left is a static error from -16.9 ps (ff_cold, code 0) to +7.5 ps (ss_hot, code 31) that depends on code and corner, and it stays outside the 1 ps aimed at. The +32 ps windows read lower than the -18 ps windows because the train of up-heavy windows moves `vx` (see the note on the switch dead time).
+
+Final schematic, `signoff sim signoff/ledam.toml cp_current --corner C -j 1 --out runs/cp_current_C` and the same for cp_window, C being tt, ss_hot and ff_cold, in the scratch area. cp_current gave the same figures as before to the last digit of the results table, because the drivers draw no DC current. The cp_window figures are those of the results table. Each cp_window run took about 70 s. The switch drivers' supply power was measured once, at tt and code 15, and not at the other corners.
 
 ### Pump range for the measured ring gain
 
