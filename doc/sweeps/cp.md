@@ -166,7 +166,7 @@ Final schematic, commands `signoff sim signoff/ledam.toml cp_current --corner tt
 
 The current follows the law within 1.1% at every corner, and most of that is the trickle unit, the law's reference, running 0.3% below a unit of the arrays. The scale segments join with steps of 4.8% to 5.1%. Up and down agree within 0.15% on every code over 0.45 to 1.25 V, and within 1.2% with trickle, where the replica still runs the code's current.
 
-With both sides on, the net DC current is at most 13 nA, under 0.04% of the pump current. A one-sided window at code 11 moves `vctrl` by 107% (up) and 105% (down) of I t / C at tt, with C the 0.891 pF of `loopcap` and pump. The extra 30 to 40 ps is the difference of the switch drivers' rise and fall delays, which a one-sided window sees in full and a both window cancels between the two sides. The both windows leave -0.06 to +0.21 mV, a static offset of -3 to +11 ps of the pump current, which the detector's trim must cover. With complements that lag as the detector's do, the both window at code 31 reads within 0.3 ps (tt) and 1.1 ps (ss_hot) of the plain one, but 13.5 ps lower at ff_cold. That run comes 500 ns after `trickle` falls, and the cause at ff_cold has not been traced. A trickle window of 0.625 ns moves `vctrl` by 0.25 to 0.78 mV, and the down window 62% to 92% more than the up window, because at one unit `pm` and `nm` take nanoseconds to settle from the charge that the switch edges move on them. The 1.25 ns down window at ff_cold gives `trickle_df_pct` 0.221, over the 0.2% allowed.
+With both sides on, the net DC current is at most 13 nA, under 0.04% of the pump current. A one-sided window at code 11 moves `vctrl` by 107% (up) and 105% (down) of I t / C at tt, with C the 0.891 pF of `loopcap` and pump. The extra 30 to 40 ps is the difference of the switch drivers' rise and fall delays, which a one-sided window sees in full and a both window cancels between the two sides. The both windows leave -0.06 to +0.21 mV, a static offset of -3 to +11 ps of the pump current, which the detector's trim must cover. With complements that lag as the detector's do, the both window at code 31 reads within 0.3 ps (tt) and 1.1 ps (ss_hot) of the plain one, and 13.5 ps lower at ff_cold. The pump sees `upb` and `dnb` only as gate loads, and the ff_cold run with those loads removed read the same. Copies of the ff_cold deck gave +4.6 ps with the complements not skewed, and with a time step of at most 5 ps instead of 20 ps they gave -1.9 ps for both windows at code 31, skewed or not, and -7.5 ps at code 11. The both-window offsets of this bench are therefore good to a few ps only, set by its time step. A trickle window of 0.625 ns moves `vctrl` by 0.25 to 0.78 mV, and the down window 62% to 92% more than the up window, because at one unit `pm` and `nm` take nanoseconds to settle from the charge that the switch edges move on them. The 1.25 ns down window at ff_cold gives `trickle_df_pct` 0.221, over the 0.2% allowed.
 
 The pump's supply power at tt, 0.85 V and idle is 42 µW at code 0, 73 µW at code 15, 79 µW at code 16 and 146 µW at code 31. The bias adds 153 µW (see Bias generator sweeps), so pump and bias take 195, 226, 232 and 299 µW at tt against 270 µW in the power budget. The highest codes, which the loop needs only where K_rel and the detector gain are both low, exceed the budget by up to 29 µW. These figures are at idle. The switch drivers draw no DC current, but with an up and a down window every 10 ns they add 40 µW to the pump's supply at tt and code 15 (scratch deck of the ideal drive with the supply current averaged over four windows against 30 ns of idle). Part of this replaces the switch gate charge that the detector used to supply, about 9 µW, so in a running loop the pump and bias take about 266 µW at code 15 and exceed the budget from code 16 up.
 
@@ -191,6 +191,8 @@ Driver variants, tt, code 15, error of the ideal and real decks in ps of the pum
 Break before make failed because `pm` rose by about 0.1 V in a dead time of 170 ps and had not settled by the end of a 310 ps window. With NOR gates the overlap took most of the window, so the idle switch was off for only about 100 ps. The fourth variant, with an overlap of one inverter at the start of a window and three at the end, gave +12.56 ps (ideal) and +12.64 ps (real) at code 0 and tt, and in cp_window at tt (`signoff sim signoff/ledam.toml cp_window --corner tt -j 1 --out runs/cp_window_tt`, a folder the final run reused) its 0.625 ns trickle down window moved `vctrl` up by 0.106 mV, with `offset_g11_ps` +6.0 and `offset_g31_ps` -4.7. Equal overlaps of one inverter (final) brought the trickle windows back to the right sign.
 
 The detector's skew alone was added to cp_window as a both window at code 31 whose complements lag as the detector's do. The deck of the cp_window run at tt, run with `ngspice -b` on the netlist from before the drivers, gave `offset_skew_g31_ps` +11.6 against `offset_g31_ps` -7.1, so the new window shows the fault. The other figures of that run equal the old results table.
+
+At ff_cold, scratch copies of the final cp_window deck (`ngspice -b` in the scratch area) separated the skew from the bench: without the gate loads on `upb` and `dnb` the skewed window read the same -9.4 ps, without skew +4.6 ps, and with `tran 2p 3500n 0 5p` both the plain and the skewed window at code 31 read -1.9 ps and `offset_g11_ps` read -7.5 ps.
 
 The final drivers at every corner and code, error in ps of the pump current (and fC):
 
