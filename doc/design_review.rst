@@ -224,5 +224,5 @@ The first transistor blocks were read and their benches run, with the ring and l
    * - R20
      - With the detector's real output edges the pump adds about +0.33 fC a window (about +20 ps of the pump current), more than the detector's DN range on the early side at its centre trim code, so the loop ran away early.
      - Blocks lock
-     - The loop testbench balances on the pump's charge, not on the detector's pulse, and the trim takes up the offset. The pump's switch drive is being reworked so that its charge follows the pulses.
-     - Loop testbench figures balance_advance_ps and detector_balance_advance_ps; pump testbench cp_window.
+     - Each side of the pump now runs from ``up`` or ``dn`` alone, through local make-before-break gates, so its switch timing no longer depends on the skew of the complements. Real and ideal drive agree within 3.3 ps of the pump current. The loop testbench balances on the pump's charge, and the trim takes up what static offset is left.
+     - Pump testbench cp_window with a both window that carries the detector's skewed complements, at three corners; loop testbench figures balance_advance_ps and detector_balance_advance_ps.
