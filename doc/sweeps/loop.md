@@ -185,6 +185,27 @@ Each run is `signoff sim signoff/ledam.toml loop --corner tt` in this tree, with
 | E | injection runs with the pump's charge (pump at a provisional code into its own capacitor), five skews, 32 cycles, trim 10 | ran to its figures (below) | 12.3 min |
 | F | detector with the lvt-diode replica bias and the shorter trim units (merge of the detector's corner work), trim 14 | ran to its figures: lock_error_ps 8.64, spur_dbc -49.4, won 16 of 16, no cycle slip. Reference low: detector -25.0 ps, pump -6.6 ps. Detector alone balances at 36.5 ps of advance, with the pump at 14.9 ps; gain 0.626, alpha 0.172, cp_gain 20, g 0.216. The static error fell to -1.0 ps after 16 cycles and was rising through +8.6 ps toward the balance when the run ended | 12.2 min |
 | G | trim chosen from the injection runs (nearest 10 ps of advance with 3 ps of DN left with the reference low): code 13, predicted 11.1 ps | lock_error_ps 7.36, spur_dbc -59.6, won 16 of 16, but not locked: the static error settled at -7.0 to -7.4 ps, the ring running fast with no injection, and the reference slid 9 to 11 ps a cycle later behind fb (243 to 397 ps over the last 16 cycles) while the pump's 4 ps of DN slowly lowered `vctrl`. The bench now wants 5 ps of DN with the reference low and 12 ps of advance | 13.4 min |
+| H | pump with make-before-break switch drivers (merge of the pump's switch-timing fix), trim chosen with 5 ps of DN, lock error with the phase walk | ran to its figures (below) | 13.3 min |
+
+Run H, the final one at tt, printed the following (doc/lock-transistor.png, made from its lock run by `.venv/bin/python benches/loop/lock_plot.py RUNDIR/lock/loop.txt`).
+
+| Figure | Value |
+|---|---|
+| band, vctrl, K_rel, C_loop | 0, 0.8440 V, 1.929 /V, 1.0915 pF |
+| reference low at trim 14: detector net pulse, pump | -22.8 ps, -22.4 ps |
+| balance at trim 14, detector alone and with the pump | 33.8 ps and 36.3 ps of advance |
+| trim chosen, predicted advance | 7, 13.6 ps |
+| gain, alpha at the chosen balance | 0.614 per ps of advance, 0.172 |
+| cp_gain, g | 20 (19.54 µA), 0.212 |
+| static error | +9.0 ps at its least after 16 cycles, then +14.0 to +14.2 ps over the last 6 cycles |
+| phase walk over the last 10 cycles | 12.4 ps |
+| lock_error_ps | 14.17 |
+| spur_dbc | -39.8 |
+| power_mw | 4.52 |
+| won_count, late_count | 0, 0 |
+| cpu_s, wall_s | 799, 799 |
+
+With the pump's charge now following the detector's pulses (reference low: -22.4 against -22.8 ps), the trim search of the bench goes to code 7, and the loop settles within 1 ps of the predicted 13.6 ps. `won` stays low at this advance, as in run E.
 
 Run E printed the following.
 
