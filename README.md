@@ -32,20 +32,27 @@ Every figure below is from a schematic simulation of the transistor blocks with 
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | State |
 |---|---|---|---|---|---|---|
-| range_low | at most 600 MHz | 267.1 MHz | 178.4 MHz | 389.3 MHz | ring | met |
-| range_high | at least 800 MHz | 1123 MHz | 809.8 MHz | 1503 MHz | ring | met with one detector copy on fb (open item ring-fb-load) |
-| band_overlap | at least 10% | 92.6% | 90.9% | 94.3% | ring | met |
-| gate_pulse | at least 40% | 49.8% | 49.7% | 49.8% | gate | met |
-| window_narrow_min, window_narrow_max (own) | 2% to 6% of T | 3.28% to 3.99% | 2.42% to 2.81% | 4.65% to 5.64% | window | met |
-| window_acq (own) | at least 8% of T | 11.04% | 9.96% | 12.91% | window | met |
-| ref_kick (own) | at most 1 ps | 0.046 ps | 0.056 ps | 0.070 ps | window | met |
-| natural_shift (own) | at most 1 ps | 0.118 ps | 0.092 ps | 0.073 ps | window | met |
-| won_tie (own) | within 3 ps | -0.06 ps | +0.02 ps | +0.10 ps | window | met |
-| lock_typical | at most 20 ps | 1250 ps (cycle slips) | | | loop | missed, no window injects |
-| spur | at most -35 dBc | not measured (slips) | | | loop | missed |
-| power | at most 12 mW | 4.18 mW | | | loop | met at tt |
+| range_low | at most 600 MHz | 267.6 MHz | 178.7 MHz | 390.3 MHz | ring | met |
+| range_high | at least 800 MHz | 1127 MHz | 813 MHz | 1509 MHz | ring | met |
+| band_overlap | at least 10% | 92.53% | 90.84% | 94.27% | ring | met |
+| gate_pulse | at least 40% | 49.84% | 49.72% | 49.82% | gate | met |
+| window_narrow_min, window_narrow_max (own) | 2% to 6% of T | 3.36% to 4.17% | 2.48% to 2.95% | 4.76% to 5.86% | window | met |
+| window_acq (own) | at least 8% of T | 11.41% | 10.23% | 13.29% | window | met |
+| ref_kick (own) | at most 1 ps | 0.069 ps | 0.047 ps | 0.074 ps | window | met |
+| natural_shift (own) | at most 1 ps | 0.156 ps | 0.069 ps | 0.097 ps | window | met |
+| won_tie (own) | within 3 ps | -0.06 ps | -0.09 ps | +0.10 ps | window | met |
+| lock_typical | at most 20 ps | 14.17 ps | | | loop | met |
+| lock_corners | at most 20 ps | 14.17 ps | stops at the gain preset | stops at the 15-minute limit | loop | missed (listed) |
+| spur | at most -35 dBc | -39.8 dBc | not measured | not measured | loop | missed at ss_hot and ff_cold (listed) |
+| power | at most 12 mW | 4.52 mW | | | loop | met |
 
-Window and ring figures are from runs on the mux whose reference is gated by `en` inside it (doc/sweeps/window.md and ring.md), the loop figures from `signoff sim signoff/ledam.toml loop --corner tt` with the detector on replicas of the gated mux stage (doc/sweeps/loop.md). The loop does not lock yet: the detector balances with fb 118 to 259 ps ahead of the reference, while the reference starts to move n0 only within about 90 ps after fb, so no window injects. The rows of the model, the noise and duty benches, the controller and its flow are not built yet.
+Every figure is from the whole `signoff run signoff/ledam.toml` that .ci/run made on a clean clone of commit e66dcc3 (ring, gate, window and loop benches, transistors, 926 s of CI wall time). The loop at tt held a static error of 14.2 ps with trim 7 and cp_gain 20 (g 0.212), band 0, and `won` low in every window (doc/sweeps/loop.md, run H repeats it). The lock transient below is run H of `signoff sim signoff/ledam.toml loop --corner tt`, the same deck, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt` (RUNDIR is the run's `--out` folder, build/signoff/ledam by default).
+
+![Lock transient of the transistor loop at tt](doc/lock-transistor.png)
+
+The ring's tuning curves at tt below come from the same CI run's ring bench, plotted with `SIGNOFF_CORNER=tt .venv/bin/python -m ledam.ring_post --dir RUNDIR/spec/ring/tt --vdd 1.8 --plot doc/tuning-tt.png`.
+
+![Tuning curves of the 16 bands at tt](doc/tuning-tt.png)
 
 ## Tools
 
