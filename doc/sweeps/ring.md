@@ -162,3 +162,20 @@ The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0`
 | power (mW) | 2.31 | 1.71 | 3.02 | |
 
 The fastest band at ss_hot lost 0.5% against the capture-free mux (814 MHz), so range_high keeps a margin of only 1.2% there. The ring bench loads `fb` with one copy of the mux's fb devices for the detector; the loop's whole top, whose detector now carries fb's devices in both of its copies, ran band 0 at 772 MHz at vmid at tt against 803 MHz in the window bench (see the loop sweeps).
+
+## With the detector's input buffer on fb
+
+The ring bench's `fb` stand-in is now the load of `pdin`: a copy of the mux's four fb devices wired as an inverter and the buffer's first inverter (0.75/1.5 µm), in place of the detector copy and its 2/1.2 µm sense inverter. Figures from the whole `signoff run signoff/ledam.toml` of .ci/run on a clean clone of commit e66dcc3:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `f_min_mhz` | 267.6 | 178.7 | 390.3 |
+| `f_max_mhz` | 1127 | 813 | 1509 |
+| `overlap_pct` | 92.53 | 90.84 | 94.27 |
+| `band_step_pct` | 6.73 | 7.62 | 5.59 |
+| `fine_down_pct`, `fine_up_pct` | 29.05, 40.30 | 32.48, 30.23 | 26.11, 50.22 |
+| K_rel at vmid ± 0.1 V (/V) | 1.77 to 2.01 | 1.49 to 1.75 | 1.98 to 2.17 |
+| `ck_duty_min_pct`, `ck_duty_max_pct` | 48.05, 53.87 | 46.98, 52.98 | 49.79, 54.74 |
+| `power_mw` | 2.31 | 1.70 | 2.98 |
+
+The ring rows are met at every corner, and f_max at ss_hot rose from 809.8 to 813 MHz with the lighter first inverter. doc/tuning-tt.png is plotted from the tt run with `SIGNOFF_CORNER=tt .venv/bin/python -m ledam.ring_post --dir RUNDIR/spec/ring/tt --vdd 1.8 --plot doc/tuning-tt.png`.
