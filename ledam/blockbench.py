@@ -10,7 +10,6 @@ from ledam.measure import crossings
 from ledam.spiceio import SimulationError, read_figures, read_wrdata, run_ngspice
 
 GAIN_CODES = tuple(range(32))
-TRIM_CODES = tuple(range(16))
 AC_FREQUENCY = 1e6
 SWITCH_LOAD = 8e-15
 FIGURES = "figures.txt"
@@ -154,7 +153,7 @@ def capacitance(bench, vctrl):
     return c_loop
 
 
-# Ring and detector without the pump
+# Ring and detector, with the pump optional
 
 def _points_text(points):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
@@ -346,8 +345,8 @@ def injection(bench, band, free, code, pump_code, pump_current, skews_ps=INJECTI
         return data, raced[0], following[0]
 
     quiet, quiet_raced, quiet_next = edges("quiet.txt")
-    quiet_net = _net_pulse(quiet, quiet_raced, bench.vdd)
-    quiet_pump = _pump_charge(quiet, quiet_raced) / pump_current
+    quiet_net = _window_integral(quiet, quiet_raced, (quiet["v(up)"] - quiet["v(dn)"]) / bench.vdd)
+    quiet_pump = _window_integral(quiet, quiet_raced, quiet["i(vpump)"]) / pump_current
     rows = []
     for _, name in references[1:]:
         data, raced, following = edges(name)
@@ -356,25 +355,18 @@ def injection(bench, band, free, code, pump_code, pump_current, skews_ps=INJECTI
             raise SimulationError(f"{folder / name}: {len(ref)} reference edges, need 1")
         sample = raced + period / 2 + REF_PERIOD / 4
         rows.append({"skew": ref[0] - raced, "advance": quiet_next - following,
-                     "net": _net_pulse(data, raced, bench.vdd),
-                     "pump": _pump_charge(data, raced) / pump_current,
+                     "net": _window_integral(data, raced, (data["v(up)"] - data["v(dn)"]) / bench.vdd),
+                     "pump": _window_integral(data, raced, data["i(vpump)"]) / pump_current,
                      "won": bool(np.interp(sample, data["time"], data["v(won)"]) > bench.vdd / 2),
                      "late": bool(np.interp(sample, data["time"], data["v(late)"]) > bench.vdd / 2)})
     return rows, quiet_net, quiet_pump
 
 
-def _pump_charge(data, raced):
-    """Charge that the pump delivers in the window around a raced fb edge."""
+def _window_integral(data, raced, signal):
+    """Integral of a signal over the window around a raced fb edge, to the end of the run."""
     t = data["time"]
     span = t > raced - 0.5e-9
-    return float(np.trapezoid(data["i(vpump)"][span], t[span]))
-
-
-def _net_pulse(data, raced, vdd):
-    """UP less DN pulse of the window around a raced fb edge, in seconds."""
-    t = data["time"]
-    span = t > raced - 0.5e-9
-    return float(np.trapezoid(((data["v(up)"] - data["v(dn)"]) / vdd)[span], t[span]))
+    return float(np.trapezoid(signal[span], t[span]))
 
 
 def injection_figures(rows, key="pump"):
@@ -415,7 +407,7 @@ def trim_for(rows, quiet_pump, code, step, target, codes=range(5, 16), authority
     A code above the measured one adds `step` of DN to the pump's charge per window (seconds of
     its current) at every skew. Codes whose pump would not still pump `authority` of DN with the
     reference low are left out, since an early ring must be pulled back. Returns the code and
-    its predicted advance at the balance, or None when no code qualifies.
+    the injection figures of its moved balance, or None when no code qualifies.
     """
     best = None
     for candidate in codes:
@@ -424,9 +416,9 @@ def trim_for(rows, quiet_pump, code, step, target, codes=range(5, 16), authority
             continue
         moved = [dict(row, pump=row["pump"] - shift) for row in rows]
         try:
-            advance = injection_figures(moved)["advance"]
+            figures = injection_figures(moved)
         except SimulationError:
             continue
-        if best is None or abs(advance - target) < abs(best[1] - target):
-            best = (candidate, advance)
+        if best is None or abs(figures["advance"] - target) < abs(best[1]["advance"] - target):
+            best = (candidate, figures)
     return best

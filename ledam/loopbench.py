@@ -240,12 +240,10 @@ def main():
     if chosen is None:
         raise SimulationError(f"no trim code from 5 to 15 balances the pump while it still pumps "
                               f"{1e12 * EARLY_DN:g} ps of DN with the reference low")
-    trim, predicted = chosen
-    shift = (trim - TRIM_CENTRE) * TRIM_STEP
-    found = blockbench.injection_figures([dict(row, pump=row["pump"] - shift) for row in rows])
+    trim, found = chosen
     print(f"  trim {trim} predicted to balance {1e12 * found['balance']:+.1f} ps after fb, at "
-          f"{1e12 * predicted:.1f} ps of advance; gain {found['gain']:.3f}, alpha {found['alpha']:.3f}",
-          flush=True)
+          f"{1e12 * found['advance']:.1f} ps of advance; gain {found['gain']:.3f}, "
+          f"alpha {found['alpha']:.3f}", flush=True)
 
     # Preset the pump gain for the target g
     i_wanted = G_TARGET * c_loop / (REF_PERIOD * k_rel * found["gain"])

@@ -56,9 +56,9 @@ def test_detector_alone_and_with_the_pump():
 def test_trim_moves_the_balance_toward_the_target():
     # Balance at 16 ps of advance at code 10, and a gain of 1, so each code moves it by 2.4 ps
     rows = rows_for(balance=190.0, gain=1.0, alpha=0.25, advance=16.0)
-    code, advance = blockbench.trim_for(rows, -20 * PS, 10, 2.4 * PS, 11 * PS)
+    code, figures = blockbench.trim_for(rows, -20 * PS, 10, 2.4 * PS, 11 * PS)
     assert code == 8
-    assert advance == pytest.approx(11.2 * PS)
+    assert figures["advance"] == pytest.approx(11.2 * PS)
 
 
 def test_trim_keeps_dn_with_the_reference_low():

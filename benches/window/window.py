@@ -91,12 +91,9 @@ def circuit(corner):
               kit("xlf2", "qf", "fb", "vss", "vss", "nfet_01v8_lvt", 3, 0.3),
               kit("xlf3", "qf", "fb", "vdd", "vdd", "pfet_01v8_lvt", 4, 0.35),
               kit("xlf4", "qf", "fb", "vdd", "vdd", "pfet_01v8_lvt", 8, 0.35),
-              "* fb and ref: the first inverters of the detector's input buffers",
-              kit("xlf5", "qb", "fb", "vss", "vss", "nfet_01v8", 0.75, 0.15),
-              kit("xlf6", "qb", "fb", "vdd", "vdd", "pfet_01v8", 1.5, 0.15),
-              kit("xlr1", "qr", "ref", "vss", "vss", "nfet_01v8", 0.75, 0.15),
-              kit("xlr2", "qr", "ref", "vdd", "vdd", "pfet_01v8", 1.5, 0.15),
-              "cqf qf 0 2f", "cqb qb 0 2f", "cqr qr 0 2f",
+              "* fb and ref: the first inverters of the detector's input buffers"]
+    lines += inverter("lfb", "qb", "fb", 0.75, 1.5) + inverter("lrf", "qr", "ref", 0.75, 1.5)
+    lines += ["cqf qf 0 2f", "cqb qb 0 2f", "cqr qr 0 2f",
               "* refck, won and late: one controller input each"]
     lines += inverter("lrc", "qc", "refck", 0.42, 0.84)
     lines += inverter("lwn", "qw", "won", 0.42, 0.84)
