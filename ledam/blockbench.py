@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ledam.loopdeck import LOAD, RATIO_CODES, REF_EDGE, REF_PERIOD, bits, control
+from ledam.loopdeck import LOAD, RATIO_CODES, REF_EDGE, REF_PERIOD, TRAN_OPTIONS, bits, control
 from ledam.measure import crossings
-from ledam.spiceio import SimulationError, read_figures, read_wrdata, run_ngspice
+from ledam.spiceio import SimulationError, read_figures, read_wrdata, run_many, run_ngspice
 
 GAIN_CODES = tuple(range(32))
 AC_FREQUENCY = 1e6
@@ -24,6 +24,10 @@ FREE_VECTORS = ("time", "v(fb)", "v(ref_in)", "v(ref)", "v(xring.n0)")
 # Reference skews of the injection runs: the reference edge less the raced fb edge, at the pins (ps)
 INJECTION_SKEWS_PS = (40.0, 100.0, 160.0, 220.0, 300.0)
 INJECTION_SETTLE = 10e-9
+
+# Runs of one measurement that go at once, each in its own folder
+# Two keep the loop bench's three corners within eight cores beside the other benches.
+WORKERS = 2
 
 
 def subckt_ports(paths):
@@ -238,7 +242,7 @@ def block_deck(bench, band, vctrl, ref_edges, t_stop, inj_en, trims, runs=None,
                   instance("loopcap", ports["loopcap"], {"vctrl": "held"}), "rheld held vctrl 10meg",
                   f".ic v(held)={vctrl:.6f}"]
     lines += [f"cout out 0 {LOAD:.3e}", f"crefck refck 0 {REFCK_LOAD:.3e}",
-              ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale",
+              TRAN_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames"]
     t_max = REF_PERIOD / bench.n / (steps or bench.steps)
     if references:
@@ -269,20 +273,25 @@ def free_runs(bench, name, band, levels, periods=16, steps=None, f_min=None, set
     f_min = f_min or bench.n / REF_PERIOD / 1.3
     t_stop = bench.t_start + settle + 1.5e-9 + (periods + 3) / f_min
     refs = bench.t_start + np.arange(1, 4) * REF_PERIOD
-    runs = [(level, f"free_{index}.txt") for index, level in enumerate(levels)]
-    deck = block_deck(bench, band, levels[0], refs, t_stop, inj_en=0, trims=[(0.0, 0)],
-                      runs=runs, vectors=FREE_VECTORS, steps=steps)
-    (folder / "run.sp").write_text(deck)
-    run_ngspice("run.sp", folder, log="run.log")
+    jobs = []
+    for index, level in enumerate(levels):
+        place = folder / f"level_{index}"
+        place.mkdir(exist_ok=True)
+        (place / "run.sp").write_text(block_deck(bench, band, level, refs, t_stop, inj_en=0,
+                                                 trims=[(0.0, 0)], output="free.txt",
+                                                 vectors=FREE_VECTORS, steps=steps))
+        jobs.append(("run.sp", place, "run.log"))
+    run_many(jobs, WORKERS)
 
     results = []
-    for level, output in runs:
-        data = read_wrdata(folder / output, FREE_VECTORS)
+    for level, (_, place, _) in zip(levels, jobs):
+        output = place / "free.txt"
+        data = read_wrdata(output, FREE_VECTORS)
         edges = rising(data, "v(fb)", bench.vdd)
         edges = edges[edges > bench.t_start]
         fitted = edges[edges > bench.t_start + settle][2:periods + 3]
         if len(fitted) < periods + 1:
-            raise SimulationError(f"{folder / output}: only {len(fitted)} fb edges to fit, the "
+            raise SimulationError(f"{output}: only {len(fitted)} fb edges to fit, the "
                                   f"ring does not run at band {band}, vctrl {level:.3f} V")
 
         # Fit the period through the settled edges
@@ -290,7 +299,7 @@ def free_runs(bench, name, band, levels, periods=16, steps=None, f_min=None, set
         sources = rising(data, "v(ref_in)", bench.vdd)
         buffered = rising(data, "v(ref)", bench.vdd)
         if len(sources) == 0 or len(buffered) != len(sources):
-            raise SimulationError(f"{folder / output}: reference edges missing at ref")
+            raise SimulationError(f"{output}: reference edges missing at ref")
         results.append({"vctrl": level, "frequency": 1 / period, "edges": edges,
                         "ref_delay": float(np.median(buffered - sources)), "data": data})
     return results
@@ -306,9 +315,10 @@ def first_window(free, n, after):
     return float(later[0])
 
 
-def injection_deck(bench, band, free, code, pump_code, skews_ps=INJECTION_SKEWS_PS):
+def injection_deck(bench, band, free, code, pump_code, skews_ps=INJECTION_SKEWS_PS, part=None):
     """Deck of one run with the reference low and one run with a single reference edge at each
-    skew, and the time of the raced fb edge that the free run predicts."""
+    skew, and the time of the raced fb edge that the free run predicts. With `part` (index,
+    count), the deck holds only every count-th of those runs from the index."""
     period = 1 / free["frequency"]
     window = first_window(free, bench.n, bench.t_start + INJECTION_SETTLE + REF_PERIOD / 2)
     t_enable = window - REF_PERIOD / 2
@@ -316,6 +326,8 @@ def injection_deck(bench, band, free, code, pump_code, skews_ps=INJECTION_SKEWS_
     references = [([], "quiet.txt")]
     references += [([window + skew * 1e-12 - free["ref_delay"]], f"skew_{index}.txt")
                    for index, skew in enumerate(skews_ps)]
+    if part is not None:
+        references = references[part[0]::part[1]]
     deck = block_deck(bench, band, free["vctrl"], [], t_stop, inj_en=1, trims=[(0.0, code)],
                       t_enable=t_enable, references=references, vectors=INJECTION_VECTORS,
                       pump_code=pump_code)
@@ -325,34 +337,41 @@ def injection_deck(bench, band, free, code, pump_code, skews_ps=INJECTION_SKEWS_
 def injection(bench, band, free, code, pump_code, pump_current, skews_ps=INJECTION_SKEWS_PS):
     """Advance of the next fb edge, net detector pulse, the pump's charge over its current, won
     and late at each reference skew, and the two pulses with the reference low."""
-    deck, window, references = injection_deck(bench, band, free, code, pump_code, skews_ps)
     folder = bench.folder / f"injection_{code}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    run_ngspice("run.sp", folder, log="run.log")
+    jobs, places = [], {}
+    for index in range(WORKERS):
+        deck, window, references = injection_deck(bench, band, free, code, pump_code, skews_ps,
+                                                  part=(index, WORKERS))
+        place = folder / f"part_{index}"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "run.sp").write_text(deck)
+        jobs.append(("run.sp", place, "run.log"))
+        places.update({name: place for _, name in references})
+    run_many(jobs, WORKERS)
     period = 1 / free["frequency"]
 
     def edges(name):
-        data = read_wrdata(folder / name, INJECTION_VECTORS)
+        data = read_wrdata(places[name] / name, INJECTION_VECTORS)
         fb = rising(data, "v(fb)", bench.vdd)
         raced = fb[np.abs(fb - window) < period / 3]
         if len(raced) != 1:
-            raise SimulationError(f"{folder / name}: no fb edge near the predicted window at "
+            raise SimulationError(f"{places[name] / name}: no fb edge near the predicted window at "
                                   f"{window * 1e9:.3f} ns")
         following = fb[fb > raced[0] + period / 2]
         if len(following) == 0:
-            raise SimulationError(f"{folder / name}: no fb edge after the raced one")
+            raise SimulationError(f"{places[name] / name}: no fb edge after the raced one")
         return data, raced[0], following[0]
 
     quiet, quiet_raced, quiet_next = edges("quiet.txt")
     quiet_net = _window_integral(quiet, quiet_raced, (quiet["v(up)"] - quiet["v(dn)"]) / bench.vdd)
     quiet_pump = _window_integral(quiet, quiet_raced, quiet["i(vpump)"]) / pump_current
     rows = []
-    for _, name in references[1:]:
+    for index in range(len(skews_ps)):
+        name = f"skew_{index}.txt"
         data, raced, following = edges(name)
         ref = rising(data, "v(ref)", bench.vdd)
         if len(ref) != 1:
-            raise SimulationError(f"{folder / name}: {len(ref)} reference edges, need 1")
+            raise SimulationError(f"{places[name] / name}: {len(ref)} reference edges, need 1")
         sample = raced + period / 2 + REF_PERIOD / 4
         rows.append({"skew": ref[0] - raced, "advance": quiet_next - following,
                      "net": _window_integral(data, raced, (data["v(up)"] - data["v(dn)"]) / bench.vdd),

@@ -4,6 +4,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -96,11 +97,14 @@ def choose_band(bench, target, vmid):
 
     def measure(bands):
         bands = [band for band in bands if 0 <= band <= 15 and band not in measured]
-        if bands:
-            for band in bands:
-                run = bench.free(f"band_{band}", band, [vmid], steps=COARSE_STEPS,
-                                 f_min=SLOWEST, settle=0.0, periods=N)[0]
-                measured[band] = run["frequency"]
+
+        def run(band):
+            return bench.free(f"band_{band}", band, [vmid], steps=COARSE_STEPS, f_min=SLOWEST,
+                              settle=0.0, periods=N)[0]
+
+        with ThreadPoolExecutor(max_workers=blockbench.WORKERS) as pool:
+            for band, result in zip(bands, pool.map(run, bands)):
+                measured[band] = result["frequency"]
                 print(f"  band {band}: {measured[band] / 1e6:.1f} MHz at vctrl {vmid:.3f} V",
                       flush=True)
 

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -49,6 +50,14 @@ def run_ngspice(deck, cwd, log=None):
         if ERROR_LINE.match(line) or any(mark in line for mark in ABORT_MARKS):
             raise SimulationError(f"{deck_path}: log line {number}: {line.strip()}")
     return text
+
+
+def run_many(jobs, workers=2):
+    """Run several (deck, cwd, log) jobs of run_ngspice, `workers` at a time, each in its own
+    folder; returns their logs in order and raises the first failure."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_ngspice, deck, cwd, log) for deck, cwd, log in jobs]
+        return [future.result() for future in futures]
 
 
 def read_wrdata(path, names):

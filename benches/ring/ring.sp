@@ -83,6 +83,7 @@ xlln ql late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1
 xllp ql late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 + nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 
+.option klu
 .control
 set num_threads=1
 option method=trap

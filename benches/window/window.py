@@ -135,7 +135,8 @@ def deck(corner, runs, title):
     # The sources start as PWL so that alter can rewrite them
     lines = [line.replace("vrs rs 0 0", "vrs rs 0 pwl(0 0 1 0)").replace("vacq aq 0 0", "vacq aq 0 pwl(0 0 1 0)")
              for line in lines]
-    lines += [".control", "set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".option klu", ".control", "set num_threads=1", "option method=trap", "set wr_singlescale",
+              "set wr_vecnames"]
     for run in runs:
         lines += run.lines(corner.vdd)
     lines += [".endc", ".end", ""]

@@ -19,6 +19,8 @@ Every run starts the ring 3 ns in and lets it run for 30 ns before anything is m
 | injection | as tune with the pump at a provisional code driving a loop capacitor of its own (held at vctrl through 10 Mohm), injection on from half a period before the first window after 10 ns of settling, one run with the reference low and one run for each of five reference edges 40 to 300 ps behind the raced fb edge | for each skew the advance of the next fb edge over the run with the reference low, the detector's net pulse, the pump's charge over its current, `won` and `late` |
 | lock | whole top from the presets, `vctrl` held at its preset by a bench switch until injection and pumping are enabled, `acq` low, 32 reference cycles | lock_error_ps, spur_dbc, power_mw, won_count |
 
+Runs of one step that do not depend on each other (the two end bands, the two levels of the first tune step, and the injection runs split into two decks) go two at a time, each in its own folder. Every deck with the whole ring solves with KLU. Both were added when the tt run took 779 s of its 15 minutes (see the note on the loop bench's time-out).
+
 The free runs fit the period over 16 periods, two reference cycles, because the counter's window cycles used to move the ring's edges (see the note on the window-cycle shift). The injection runs give the balance where the pump's charge per window crosses zero, interpolated between the two skews around it, alpha (the fall of the next edge's advance per ps of skew there, the share of the reference's timing that reaches the ring) and the gain (the pump's charge over its current per ps of that advance). The advance at the balance is the static error that the loop will hold. The same figures are printed for the detector's net pulse alone, so that the pump's own offset shows as the difference.
 
 The presets are the following.
@@ -225,3 +227,19 @@ Run E printed the following.
 | won_count, late_count | 0, 0 |
 
 The loop locks at tt with no cycle slip. The pump's offset of about +18.6 ps of its current (reference low: -26.6 ps of detector pulse give -8.0 ps of pump charge) shifts the lock from 40.7 ps of advance to about 19 ps, so the trim code that gives a small lock advance depends on that offset. The static error was still rising toward the balance's 19.2 ps when the run ended. `won` stayed low because it flips where the reference moves n0's half-supply crossing, which needs about 28 ps of advance (window bench), more than the lock holds.
+
+## Run time
+
+The clean-clone .ci/run on e2a2f1f (924 s, SIGNOFF OPEN here) failed where it landed: the loop's figures were missing at tt, so lock_typical failed. Here the tt run had taken 779 s of its 900 s, with vmid 7 s, the two end bands 45 s, the tune 135 s, pump and capacitance 13 s, the injection runs 181 s and the lock run 399 s, each run on one thread while seven other benches shared the eight cores.
+
+A copy of that run's lock deck was run four ways at once, each on one thread (/work/dev/speed, `ngspice -b run.sp` under `/usr/bin/time`).
+
+| Solver, largest step | Wall time | lock_error_ps | spur_dbc |
+|---|---|---|---|
+| default, T/160 (as the bench) | 546 s | 14.167 | -39.85 |
+| KLU, T/160 | 411 s | 14.167 | -39.85 |
+| default, T/100 | 371 s | 15.019 | -39.01 |
+| KLU, T/100 | 322 s | 15.019 | -39.01 |
+
+KLU gives the same figures 25% faster, while the longer step moves lock_error_ps by 0.85 ps, so the step stays at T/160. Run I, `signoff sim signoff/ledam.toml loop --corner tt -j 1 --out /work/dev/runs/loopA` with KLU and two runs at a time, printed the figures of run H to every digit (lock_error_ps 14.1674, spur_dbc -39.8451, power_mw 4.51872) in 562 s of wall time, with band runs of 21 s, a tune of 87 s, injection runs of 79 s and a lock run of 357 s, while three other benches and the window bench shared the machine.
+

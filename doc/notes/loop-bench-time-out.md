@@ -1,0 +1,13 @@
+# loop: the tt run passed its time limit where CI landed
+
+## What failed
+
+The clean-clone .ci/run on e2a2f1f ended SIGNOFF OPEN here in 924 s, but where it landed the loop bench gave no figures at tt, so lock_typical, met here at 14.17 ps, failed and the run ended SIGNOFF FAIL.
+
+## Cause
+
+The tt run took 779 s of the bench's 15 minutes here, 13 runs one after another on one thread each. A machine about a sixth slower, or more heavily shared, passes the limit. The lock run alone took 399 s and the six injection runs 181 s.
+
+## Fix
+
+Every deck with the whole ring now solves with KLU, which gave the same figures to every printed digit 25% faster, and runs of one step that do not depend on each other go two at a time in their own folders. The tt run took 562 s with three other benches sharing the machine (run I in the loop sweeps). A longer time step was rejected, because T/100 moved lock_error_ps by 0.85 ps.
