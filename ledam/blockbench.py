@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ledam.loopdeck import LOAD, RATIO_CODES, REF_EDGE, REF_PERIOD, TRAN_OPTIONS, bits, control
+from ledam.loopdeck import LOAD, RATIO_CODES, REF_EDGE, REF_PERIOD, KLU_OPTIONS, bits, control
 from ledam.measure import crossings
 from ledam.spiceio import SimulationError, read_figures, read_wrdata, run_many, run_ngspice
 
@@ -242,7 +242,7 @@ def block_deck(bench, band, vctrl, ref_edges, t_stop, inj_en, trims, runs=None,
                   instance("loopcap", ports["loopcap"], {"vctrl": "held"}), "rheld held vctrl 10meg",
                   f".ic v(held)={vctrl:.6f}"]
     lines += [f"cout out 0 {LOAD:.3e}", f"crefck refck 0 {REFCK_LOAD:.3e}",
-              TRAN_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale",
+              KLU_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames"]
     t_max = REF_PERIOD / bench.n / (steps or bench.steps)
     if references:

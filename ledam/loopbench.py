@@ -77,7 +77,7 @@ class Bench:
         return loop_deck(N, settings.pop("phase_error_ps", 0.0), settings.pop("t_start", T_START),
                          transistor=BLOCKS, netlists=self.netlists, header=self.header,
                          vdd=self.vdd, steps_per_cycle=settings.pop("steps", STEPS_PER_CYCLE),
-                         **settings)
+                         klu=True, **settings)
 
     def free(self, name, band, levels, steps=None, f_min=None, settle=SETTLE, periods=2 * N):
         started = time.time()

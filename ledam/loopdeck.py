@@ -13,10 +13,12 @@ REF_EDGE = 150e-12
 CONTROL_EDGE = 50e-12
 LOAD = 200e-15
 
-# Transient options of the decks with whole ring
-# KLU runs the whole-loop deck about a quarter faster than the default solver, with the same
-# waveforms to the printed digit.
-TRAN_OPTIONS = ".option method=trap klu"
+# Transient options of the transistor decks
+# KLU runs the whole transistor loop about a quarter faster than the default solver, with the
+# same figures to the printed digit. It fails on the behavioural blocks, whose .ic node it
+# cannot add to its matrix.
+TRAN_OPTIONS = ".option method=trap"
+KLU_OPTIONS = ".option method=trap klu"
 
 # Nodes written by wrdata, in column order after time
 VECTORS = ("v(out)", "v(xdut.fb)", "v(xdut.ref)", "v(xdut.vctrl)", "v(won)", "v(late)",
@@ -61,7 +63,7 @@ def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=
               band=6, trim=8, cp_gain=10, vctrl=0.85, vdd=1.8, cycles=40, acq_cycles=15,
               inj_en=True, cp_en=True, gate_en=True, ref_delay=2e-9, steps_per_cycle=200,
               t_enable=None, hold=False, output="loop.txt", vectors=VECTORS, behavioural=BEHAVIOURAL,
-              top=TOP, title=None):
+              top=TOP, title=None, klu=False):
     """Return the text of a loop deck around `ledam`.
 
     Blocks named in `transistor` are left to `netlists` (paths emitted as .include, in order),
@@ -73,7 +75,8 @@ def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=
     instead of being held from the start, so that the ring can settle first, and with `hold` a
     bench switch holds vctrl at its preset until then, as a frequency search leaves it. The run stops
     `cycles` reference periods after `t_enable` (or `t_start`), with a largest step of
-    1/`steps_per_cycle` of an output period, and writes `vectors` to `output`.
+    1/`steps_per_cycle` of an output period, and writes `vectors` to `output`. `klu` selects the
+    KLU solver, for decks of transistor blocks only.
     """
     if n not in RATIO_CODES:
         raise ValueError(f"ratio N must be 6, 7 or 8, not {n}")
@@ -152,7 +155,7 @@ def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=
     lines += ["xdut " + " ".join(TOP_PORTS) + " vdd 0 ledam", ""]
 
     # Start from the preset control voltage
-    lines += [f".ic v(xdut.vctrl)={vctrl:.6f}", TRAN_OPTIONS, ""]
+    lines += [f".ic v(xdut.vctrl)={vctrl:.6f}", KLU_OPTIONS if klu else TRAN_OPTIONS, ""]
 
     # Hold vctrl at the preset until the loop is enabled
     # The ring's start kicks vctrl through the gates of its tail devices, by about 4 mV at tt.

@@ -144,3 +144,24 @@ def test_injection_deck_pumps_into_its_own_capacitor(bench):
     assert "xcp up upb dn dnb cp_gain4 cp_gain3 cp_gain2 cp_gain1 cp_gain0 trickle preset vmid ibias pumped" in deck
     assert "vpump pumped held 0" in deck and "xloopcap held 0 loopcap" in deck
     assert "cup up 0" not in deck
+
+
+def test_injection_parts_hold_every_run_once(bench):
+    free = {"vctrl": 0.85, "frequency": 8e8, "ref_delay": 100e-12, "edges": 4e-9 + np.arange(40) / 8e8}
+    whole = blockbench.injection_deck(bench, 2, free, 7, 10)[2]
+    parts = [blockbench.injection_deck(bench, 2, free, 7, 10, part=(index, blockbench.WORKERS))[2]
+             for index in range(blockbench.WORKERS)]
+    names = sorted(name for part in parts for _, name in part)
+    assert names == sorted(name for _, name in whole)
+
+
+def test_transistor_decks_solve_with_klu(bench):
+    for name, deck in decks(bench).items():
+        if name != "pump":
+            assert ".option method=trap klu" in deck, f"{name} deck does not select KLU"
+
+
+def test_behavioural_deck_keeps_the_default_solver():
+    from ledam.loopdeck import loop_deck
+    deck = loop_deck(8, 0.0, 3e-9)
+    assert ".option method=trap\n" in deck and "klu" not in deck

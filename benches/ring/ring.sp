@@ -72,6 +72,9 @@ xlf5 qs fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.217
 + nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 mult=1 m=1
 xlf6 qs fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 + nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 mult=1 m=1
+* wire loads of the dummy and inverter outputs, as in pdin
+cqf qf vss 2f
+cqs qs vss 2f
 
 * won and late stand-in loads
 xlwn qw won vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

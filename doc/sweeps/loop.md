@@ -243,3 +243,5 @@ A copy of that run's lock deck was run four ways at once, each on one thread (/w
 
 KLU gives the same figures 25% faster, while the longer step moves lock_error_ps by 0.85 ps, so the step stays at T/160. Run I, `signoff sim signoff/ledam.toml loop --corner tt -j 1 --out /work/dev/runs/loopA` with KLU and two runs at a time, printed the figures of run H to every digit (lock_error_ps 14.1674, spur_dbc -39.8451, power_mw 4.51872) in 562 s of wall time, with band runs of 21 s, a tune of 87 s, injection runs of 79 s and a lock run of 357 s, while three other benches and the window bench shared the machine.
 
+
+Run J, `signoff sim signoff/ledam.toml loop --corner ff_cold -j 1 --out /work/dev/runs/loopB` on the same code, is the first ff_cold run to reach its figures inside the limit (602 s of wall time, a lock run of 312 s). Band 6 was kept (802.8 MHz at vmid), with vctrl 0.8779 V, K_rel 2.154 /V and C_loop 0.995 pF. At trim 14 the detector alone balances at 61.6 ps of advance, and the pump's charge stays negative at every skew (-1.1 to -28.9 ps), so only the trim search finds a balance: trim 5, the lowest code that still pumps 5 ps of DN with the reference low, predicted at 41.9 ps of advance, with gain 0.281 and alpha 0.412. cp_gain 29 gives g 0.212. The loop settled without a slip at +23.6 to +25.4 ps and printed lock_error_ps 24.59, spur_dbc -34.09, power_mw 5.69 and `won` in 16 of 16 windows. Both rows miss at ff_cold, because the detector's replicas carry no band bank while the ring runs in band 6 (see lock_corners in the open items).
