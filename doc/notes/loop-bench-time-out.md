@@ -11,3 +11,5 @@ The tt run took 779 s of the bench's 15 minutes here, 13 runs one after another 
 ## Fix
 
 Every deck with the whole ring now solves with KLU, which gave the same figures to every printed digit 25% faster, and runs of one step that do not depend on each other go two at a time in their own folders. The tt run took 562 s with three other benches sharing the machine (run I in the loop sweeps). A longer time step was rejected, because T/100 moved lock_error_ps by 0.85 ps.
+
+KLU was first set in the loop deck that the behavioural model shares, and `python -m ledam.model --case n8_late` then stopped with "KLU mode cannot create a new element" for the `.ic` node and ran out of memory. Only transistor decks select KLU now, and the same case settled again (lock_error_ps 5.74, spur_dbc -46.4).
