@@ -179,3 +179,21 @@ The ring bench's `fb` stand-in is now the load of `pdin`: a copy of the mux's fo
 | `power_mw` | 2.31 | 1.70 | 2.98 |
 
 The ring rows are met at every corner, and f_max at ss_hot rose from 809.8 to 813 MHz with the lighter first inverter. doc/tuning-tt.png is plotted from the tt run with `SIGNOFF_CORNER=tt .venv/bin/python -m ledam.ring_post --dir RUNDIR/spec/ring/tt --vdd 1.8 --plot doc/tuning-tt.png`.
+
+## With the buffer's wire loads and the KLU solver
+
+The `fb` stand-in now also carries the 2 fF wire loads that `pdin` has on the outputs of its dummy and its first inverter, and the deck solves with KLU. Each corner is a run of `signoff sim signoff/ledam.toml ring --corner C -j 1 --out /work/dev/runs/ringX` on commit 1ef620b (ringA tt, ringB ss_hot, ringC ff_cold), with other benches sharing the machine.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `f_min_mhz` | 267.7 | 178.7 | 390.3 |
+| `f_max_mhz` | 1128 | 813.4 | 1510 |
+| `overlap_pct` | 92.53 | 90.83 | 94.27 |
+| `band_step_pct` | 6.74 | 7.62 | 5.60 |
+| `fine_down_pct`, `fine_up_pct` | 29.06, 40.28 | 32.48, 30.22 | 26.12, 50.21 |
+| K_rel at vmid ± 0.1 V (/V) | 1.77 to 2.01 | 1.49 to 1.75 | 1.98 to 2.17 |
+| `ck_duty_min_pct`, `ck_duty_max_pct` | 48.05, 53.87 | 46.98, 52.97 | 49.80, 54.74 |
+| `power_mw` | 2.32 | 1.71 | 2.99 |
+| wall time | 410 s | 362 s | 554 s |
+
+The wire loads moved no figure by more than 0.1%, and the ring rows stay met at every corner.

@@ -148,3 +148,7 @@ The capture-free mux above missed the natural shift, W with `acq` at ss_hot and 
 | U | T with `ce`, p1 load 50 fF (U0) or 55 fF with a 3 µm `pa` NOR (U1); three corners | U0: W 2.66% to 5.06%, with `acq` 10.3% to 13.9%, natural shift at most 0.12 ps, kick at most 0.1 ps, nf after n0 +0.5 ps at ff_cold. U1: with `acq` 8.73% at ss_hot. U0 was taken |
 
 The ff_cold runs of batch P first failed in ngspice's model check (u0 not positive in the reference buffer's devices), because the scratch runs lacked signoff's .spiceinit (`ngbehavior=hsa`); the later batches wrote it into each run folder.
+
+## With the KLU solver
+
+The bench's deck now solves with KLU. Runs of `signoff sim signoff/ledam.toml window --corner C -j 1 --out /work/dev/runs/winX` on commit 3734940 (winA tt, winB ss_hot, winC ff_cold) gave the figures of the buffered-detector table at ss_hot and ff_cold to every printed digit. At tt the reference kick read 0.065 ps (0.069 before), the natural shift 0.088 ps (0.156) and `late_advance_ps` 6.6 (20.7), with W, the `acq` window and `won_tie_ps` unchanged. The tt bench took 192 s against 241 s before. `late` moving by 14 ps on a change of solver shows again that its fixed-delay threshold sits on a slow ramp (see `late` in the open items).
