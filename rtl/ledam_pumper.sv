@@ -1,0 +1,44 @@
+// Forced pump windows
+
+module ledam_pumper (
+  input  logic       div,
+  input  logic       div_rst_n,
+  input  logic       req,
+  input  logic       up,
+  input  logic [4:0] windows,
+  output logic       ack,
+  output logic       pump_up,
+  output logic       pump_dn
+);
+
+  logic       req_sync, active;
+  logic [4:0] left;
+
+  ledam_sync u_req (.clk(div), .rst_n(div_rst_n), .d(req), .q(req_sync));
+
+  // Pump one window per div cycle
+  // The outputs change on div's rise, while the counter is far from its window state.
+  always_ff @(posedge div or negedge div_rst_n)
+    if (!div_rst_n) begin
+      ack     <= 1'b0;
+      active  <= 1'b0;
+      left    <= '0;
+      pump_up <= 1'b0;
+      pump_dn <= 1'b0;
+    end else if (!active) begin
+      if (req_sync != ack) begin
+        active <= 1'b1;
+        left   <= windows;
+      end
+    end else if (left != 0) begin
+      pump_up <= up;
+      pump_dn <= ~up;
+      left    <= left - 5'd1;
+    end else begin
+      pump_up <= 1'b0;
+      pump_dn <= 1'b0;
+      active  <= 1'b0;
+      ack     <= req_sync;
+    end
+
+endmodule

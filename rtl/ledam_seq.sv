@@ -1,0 +1,784 @@
+// Start-up sequencer and calibrations
+
+module ledam_seq (
+  input  logic        refck,
+  input  logic        rst_n,
+  input  logic        soft_rst_n,
+
+  // Settings from the register block
+  input  logic        enable,
+  input  logic        oe,
+  input  logic [1:0]  ratio_req,
+  input  logic        manual,
+  input  logic [3:0]  band_force,
+  input  logic [3:0]  trim_preset,
+  input  logic        restart_flip,
+
+  // Synchronised plant and domain signals
+  input  logic        won,
+  input  logic        late,
+  input  logic        parked,
+  input  logic        ref_lost,
+  input  logic [10:0] total,
+  input  logic        pump_ack,
+
+  // Analog controls
+  output logic        bias_en,
+  output logic        ring_en,
+  output logic        cnt_rst_n,
+  output logic        inj_en,
+  output logic        acq,
+  output logic        cp_en,
+  output logic        preset,
+  output logic        trickle,
+  output logic        gate_en,
+  output logic [1:0]  ratio,
+  output logic [3:0]  band,
+  output logic [3:0]  trim,
+  output logic [4:0]  cp_gain,
+
+  // Forced pump windows in the div domain
+  output logic        pump_req,
+  output logic        pump_up,
+  output logic [4:0]  pump_windows,
+
+  // Reference-loss handshake and status
+  output logic        lost_ack,
+  output logic        locked,
+  output logic        cal_fail,
+  output logic        trim_fail,
+  output logic        cal_busy,
+  output logic [11:0] count_last
+);
+
+  typedef enum logic [3:0] {
+    IDLE, BIAS, START, BAND, FREQ, GAIN, PHASE, TRIM, LOCKED, PARK, LOST, FAIL
+  } stage_t;
+
+  typedef enum logic [2:0] {
+    TO_IDLE, TO_BIAS, TO_RATIO, TO_FREQ, TO_FAIL
+  } after_t;
+
+  localparam logic [4:0] GAIN_START = 5'd11;
+  localparam logic [3:0] TRIM_RESET = 4'd12;
+  // g = 0.215 with the detector gain of 1.09 taken as part of the loop: 0.215 x 512 / 1.09
+  localparam int         GAIN_TARGET = 101;
+
+  stage_t      stage, resume_stage;
+  after_t      after;
+  logic [3:0]  step;
+  logic [8:0]  timer;
+  logic [1:0]  guard;
+  logic [10:0] mark;
+  logic [11:0] measured;
+  logic        band_valid, freq_valid, gain_valid, trim_valid;
+  logic [3:0]  freq_steps;
+  logic [1:0]  freq_passes;
+  logic        restart_seen;
+
+  logic [3:0]  trial, best;
+  logic [2:0]  bit_index;
+  logic [11:0] best_count;
+  logic [11:0] gain_low;
+  logic [4:0]  gain_code, gain_from, gain_best;
+  logic [23:0] gain_error;
+  logic [15:0] won_history, late_history;
+  logic [4:0]  misses;
+
+  // Ratio constants
+  logic [3:0]  n;
+  logic [11:0] modulus, target32, target128, freq_low, freq_high, freq_centre, coarse;
+  logic [5:0]  trickle_scale;
+
+  always_comb begin
+    case (ratio)
+      2'd0: begin
+        n = 4'd6; freq_low = 12'd765; freq_high = 12'd767; freq_centre = 12'd766;
+        coarse = 12'd31; trickle_scale = 6'd28;
+      end
+      2'd1: begin
+        n = 4'd7; freq_low = 12'd892; freq_high = 12'd895; freq_centre = 12'd893;
+        coarse = 12'd36; trickle_scale = 6'd24;
+      end
+      default: begin
+        n = 4'd8; freq_low = 12'd1019; freq_high = 12'd1022; freq_centre = 12'd1021;
+        coarse = 12'd41; trickle_scale = 6'd21;
+      end
+    endcase
+    modulus   = {n, 8'd0};
+    target32  = {3'd0, n, 5'd0};
+    target128 = {1'b0, n, 7'd0};
+  end
+
+  // Band search: fastest band still at or above the target
+  logic [3:0]  base;
+  logic [11:0] base_count, eighth;
+  always_comb begin
+    base       = (measured >= target32) ? trial : best;
+    base_count = (measured >= target32) ? measured : best_count;
+    eighth     = {3'd0, target32[11:3]};
+  end
+
+  // Count since the mark, modulo the counters' span
+  logic [11:0] elapsed;
+  always_comb begin
+    elapsed = {1'b0, total} - {1'b0, mark};
+    if (elapsed[11])
+      elapsed = elapsed + modulus;
+  end
+
+  // Relative pump current of a gain code, in units of I_unit / 29
+  function automatic logic [11:0] pump_current(input logic [4:0] code);
+    logic [6:0] scale;
+    case (code[4:3])
+      2'd0: scale = 7'd29;
+      2'd1: scale = 7'd43;
+      2'd2: scale = 7'd64;
+      default: scale = 7'd95;
+    endcase
+    return scale * (12'd17 + code[2:0]);
+  endfunction
+
+  function automatic logic [4:0] ones(input logic [15:0] bits);
+    logic [4:0] sum;
+    sum = '0;
+    for (int i = 0; i < 16; i++)
+      sum = sum + bits[i];
+    return sum;
+  endfunction
+
+  // First calibration stage that is not valid
+  function automatic stage_t next_stage(input logic band_ok, freq_ok, gain_ok);
+    if (!band_ok)
+      return BAND;
+    else if (!freq_ok)
+      return FREQ;
+    else if (!gain_ok)
+      return GAIN;
+    else
+      return PHASE;
+  endfunction
+
+  logic [11:0] freq_error, freq_size;
+  logic        freq_fast;
+  logic [16:0] trickle_product;
+  logic [4:0]  trickle_windows;
+  always_comb begin
+    freq_fast       = measured > freq_centre;
+    freq_size       = freq_fast ? measured - freq_centre : freq_centre - measured;
+    freq_error      = freq_size;
+    trickle_product = freq_size * trickle_scale + 17'd16;
+    if (trickle_product[16:5] > 12'd31)
+      trickle_windows = 5'd31;
+    else if (trickle_product[16:5] == 12'd0)
+      trickle_windows = 5'd1;
+    else
+      trickle_windows = trickle_product[9:5];
+  end
+
+  logic [23:0] gain_left, gain_right, gain_miss;
+  always_comb begin
+    gain_left  = pump_current(gain_code) * (measured - gain_low);
+    gain_right = pump_current(gain_from) * GAIN_TARGET[11:0];
+    gain_miss  = (gain_left > gain_right) ? gain_left - gain_right : gain_right - gain_left;
+  end
+
+  // A locked count is judged three cycles after it ends, so a count that spans a lost
+  // reference is dropped before the loss reaches this domain.
+  wire   count_off  = guard == 2'd1
+                      && (measured > target128 + 12'd1 || measured + 12'd1 < target128);
+
+  assign cal_busy   = !(stage == IDLE || stage == LOCKED || stage == FAIL);
+  assign misses     = ones(~won_history);
+  wire   pump_idle  = (pump_req == pump_ack);
+  wire   restart    = restart_flip != restart_seen;
+
+  // Gate enable, cleared at once by reset
+  logic gate_next;
+  always_ff @(posedge refck or negedge soft_rst_n)
+    if (!soft_rst_n)
+      gate_en <= 1'b0;
+    else
+      gate_en <= gate_next;
+
+  always_comb
+    gate_next = (stage == LOCKED) && step == 4'd2 && oe && !ref_lost && !restart && enable
+                && ratio_req == ratio;
+
+  always_ff @(posedge refck or negedge rst_n)
+    if (!rst_n) begin
+      stage        <= IDLE;
+      resume_stage <= IDLE;
+      after        <= TO_IDLE;
+      step         <= '0;
+      timer        <= '0;
+      guard        <= '0;
+      mark         <= '0;
+      measured     <= '0;
+      bias_en      <= 1'b0;
+      ring_en      <= 1'b0;
+      cnt_rst_n    <= 1'b0;
+      inj_en       <= 1'b0;
+      acq          <= 1'b1;
+      cp_en        <= 1'b0;
+      preset       <= 1'b1;
+      trickle      <= 1'b0;
+      ratio        <= 2'd2;
+      band         <= '0;
+      trim         <= TRIM_RESET;
+      cp_gain      <= GAIN_START;
+      pump_req     <= 1'b0;
+      pump_up      <= 1'b0;
+      pump_windows <= '0;
+      lost_ack     <= 1'b0;
+      locked       <= 1'b0;
+      cal_fail     <= 1'b0;
+      trim_fail    <= 1'b0;
+      count_last   <= '0;
+      band_valid   <= 1'b0;
+      freq_valid   <= 1'b0;
+      gain_valid   <= 1'b0;
+      trim_valid   <= 1'b0;
+      freq_steps   <= '0;
+      freq_passes  <= '0;
+      restart_seen <= 1'b0;
+      trial        <= '0;
+      best         <= '0;
+      bit_index    <= '0;
+      best_count   <= '0;
+      gain_low     <= '0;
+      gain_code    <= '0;
+      gain_from    <= '0;
+      gain_best    <= '0;
+      gain_error   <= '0;
+      won_history  <= '0;
+      late_history <= '0;
+    end else if (!soft_rst_n) begin
+      // Hold every code while reset waits for the gate to park
+    end else begin
+      won_history  <= {won_history[14:0], won};
+      late_history <= {late_history[14:0], late};
+      if (timer != 0)
+        timer <= timer - 9'd1;
+      if (guard != 0)
+        guard <= guard - 2'd1;
+
+      // Reference loss: everything else waits
+      if (ref_lost && stage != LOST && stage != IDLE) begin
+        resume_stage <= stage;
+        stage        <= LOST;
+        step         <= '0;
+        locked       <= 1'b0;
+        inj_en       <= 1'b0;
+        cp_en        <= 1'b0;
+        timer        <= 9'd4;
+
+      // Cleared enable, restart and ratio writes park the gate first
+      end else if (stage != IDLE && stage != PARK && stage != LOST && (!enable || restart)) begin
+        restart_seen <= restart_flip;
+        if (enable)
+          after <= TO_BIAS;
+        else
+          after <= TO_IDLE;
+        stage        <= PARK;
+        locked       <= 1'b0;
+        timer        <= 9'd6;
+      end else if (stage == LOCKED && ratio_req != ratio) begin
+        after  <= TO_RATIO;
+        stage  <= PARK;
+        locked <= 1'b0;
+        timer  <= 9'd6;
+
+      end else begin
+        case (stage)
+
+          IDLE: begin
+            restart_seen <= restart_flip;
+            ratio        <= ratio_req;
+            trim         <= trim_preset;
+            if (enable) begin
+              cal_fail  <= 1'b0;
+              trim_fail <= 1'b0;
+              bias_en   <= 1'b1;
+              stage     <= BIAS;
+              timer     <= 9'd100;
+            end
+          end
+
+          // Bias settles for 1 us before the ring starts
+          BIAS:
+            if (timer == 0) begin
+              stage <= START;
+              step  <= '0;
+            end
+
+          // Release ring and counter together, vctrl at vmid
+          START:
+            if (step == 0) begin
+              preset    <= 1'b1;
+              inj_en    <= 1'b0;
+              cp_en     <= 1'b0;
+              ring_en   <= 1'b1;
+              cnt_rst_n <= 1'b1;
+              timer     <= 9'd4;
+              step      <= 4'd1;
+            end else if (timer == 0) begin
+              if (manual && !band_valid) begin
+                band       <= band_force;
+                band_valid <= 1'b1;
+              end
+              stage <= next_stage(band_valid || manual, freq_valid, gain_valid);
+              step  <= '0;
+            end
+
+          // Binary search of the band at vmid, then the slower neighbour
+          BAND:
+            case (step)
+              4'd0: begin
+                preset     <= 1'b1;
+                inj_en     <= 1'b0;
+                cp_en      <= 1'b0;
+                trial      <= 4'd0;
+                best       <= 4'd0;
+                bit_index  <= 3'd4;
+                best_count <= '0;
+                band       <= 4'd0;
+                timer      <= 9'd8;
+                step       <= 4'd1;
+              end
+              4'd1:
+                if (timer == 0) begin
+                  mark  <= total;
+                  timer <= 9'd31;
+                  step  <= 4'd2;
+                end
+              4'd2:
+                if (timer == 0) begin
+                  measured <= elapsed;
+                  timer    <= 9'd3;
+                  step     <= 4'd3;
+                end
+              4'd3:
+                if (timer == 0) begin
+                  timer <= 9'd8;
+                  step  <= 4'd1;
+                  if (bit_index == 3'd4) begin
+                    // Band 0, the fastest
+                    best       <= 4'd0;
+                    best_count <= measured;
+                    if (measured < target32)
+                      step <= (target32 - measured > eighth) ? 4'd6 : 4'd5;
+                    else begin
+                      bit_index <= 3'd3;
+                      trial     <= 4'd8;
+                      band      <= 4'd8;
+                    end
+                  end else if (bit_index == 3'd7) begin
+                    // Keep the nearer of the two neighbours
+                    if (best_count - target32 > target32 - measured)
+                      best <= trial;
+                    step <= 4'd5;
+                  end else begin
+                    best       <= base;
+                    best_count <= base_count;
+                    if (bit_index != 3'd0) begin
+                      bit_index <= bit_index - 3'd1;
+                      trial     <= base | (4'd1 << (bit_index - 3'd1));
+                      band      <= base | (4'd1 << (bit_index - 3'd1));
+                    end else if (base == 4'd15)
+                      step <= (base_count - target32 > eighth) ? 4'd6 : 4'd5;
+                    else begin
+                      bit_index <= 3'd7;
+                      trial     <= base + 4'd1;
+                      band      <= base + 4'd1;
+                    end
+                  end
+                end
+              4'd5: begin
+                band       <= best;
+                band_valid <= 1'b1;
+                timer      <= 9'd8;
+                stage      <= next_stage(1'b1, freq_valid, gain_valid);
+                step       <= '0;
+              end
+              default: begin
+                cal_fail <= 1'b1;
+                after    <= TO_FAIL;
+                stage    <= PARK;
+                timer    <= 9'd6;
+              end
+            endcase
+
+          // Pump whole windows by the count error, last steps with trickle
+          FREQ:
+            case (step)
+              4'd0: begin
+                preset     <= 1'b0;
+                inj_en     <= 1'b0;
+                cp_en      <= 1'b0;
+                trickle    <= 1'b0;
+                freq_steps <= '0;
+                timer      <= 9'd4;
+                step       <= 4'd1;
+              end
+              4'd1:
+                if (timer == 0 && pump_idle) begin
+                  mark  <= total;
+                  timer <= 9'd127;
+                  step  <= 4'd2;
+                end
+              4'd2:
+                if (timer == 0) begin
+                  measured <= elapsed;
+                  timer    <= 9'd3;
+                  step     <= 4'd3;
+                end
+              4'd3:
+                if (timer == 0) begin
+                  if (measured >= freq_low && measured <= freq_high) begin
+                    freq_valid <= 1'b1;
+                    trickle    <= 1'b0;
+                    stage      <= next_stage(band_valid, 1'b1, gain_valid);
+                    step       <= '0;
+                  end else if (freq_error > {4'd0, target128[11:4]}) begin
+                    // Further off than a band step: search the band again from vmid
+                    band_valid <= 1'b0;
+                    stage      <= BAND;
+                    step       <= '0;
+                  end else if (freq_steps == 4'd12) begin
+                    cal_fail <= 1'b1;
+                    after    <= TO_FAIL;
+                    stage    <= PARK;
+                    timer    <= 9'd6;
+                  end else begin
+                    freq_steps   <= freq_steps + 4'd1;
+                    trickle      <= freq_error <= coarse;
+                    pump_up      <= !freq_fast;
+                    pump_windows <= (freq_error <= coarse) ? trickle_windows : 5'd1;
+                    timer        <= 9'd2;
+                    step         <= 4'd4;
+                  end
+                end
+              4'd4:
+                if (timer == 0) begin
+                  pump_req <= ~pump_req;
+                  timer    <= 9'd4;
+                  step     <= 4'd1;
+                end
+              default: step <= '0;
+            endcase
+
+          // Pump down and up about this point, count both ends, choose cp_gain
+          GAIN:
+            case (step)
+              4'd0: begin
+                trickle      <= 1'b0;
+                gain_from    <= cp_gain;
+                pump_up      <= 1'b0;
+                pump_windows <= 5'd2;
+                pump_req     <= ~pump_req;
+                step         <= 4'd1;
+              end
+              4'd1, 4'd4:
+                if (pump_idle) begin
+                  timer <= 9'd4;
+                  step  <= step + 4'd1;
+                end
+              4'd2, 4'd5:
+                if (timer == 0) begin
+                  mark  <= total;
+                  timer <= 9'd127;
+                  step  <= step + 4'd1;
+                end
+              4'd3:
+                if (timer == 0) begin
+                  gain_low <= elapsed;
+                  timer    <= 9'd3;
+                  step     <= 4'd11;
+                end
+              4'd11:
+                if (timer == 0) begin
+                  pump_up      <= 1'b1;
+                  pump_windows <= 5'd4;
+                  pump_req     <= ~pump_req;
+                  step         <= 4'd4;
+                end
+              4'd6:
+                if (timer == 0) begin
+                  measured   <= elapsed;
+                  gain_code  <= '0;
+                  gain_best  <= '0;
+                  gain_error <= '1;
+                  timer      <= 9'd3;
+                  step       <= 4'd7;
+                end
+              4'd7:
+                if (timer == 0) begin
+                  if (measured <= gain_low || measured - gain_low < 12'd8) begin
+                    cal_fail <= 1'b1;
+                    after    <= TO_FAIL;
+                    stage    <= PARK;
+                    timer    <= 9'd6;
+                  end else
+                    step <= 4'd8;
+                end
+              // Search every code, one a cycle
+              4'd8: begin
+                if (gain_miss < gain_error) begin
+                  gain_error <= gain_miss;
+                  gain_best  <= gain_code;
+                end
+                gain_code <= gain_code + 5'd1;
+                if (gain_code == 5'd31)
+                  step <= 4'd9;
+              end
+              4'd9: begin
+                if (gain_error > {4'd0, gain_right[23:4]}) begin
+                  cal_fail <= 1'b1;
+                  after    <= TO_FAIL;
+                  stage    <= PARK;
+                  timer    <= 9'd6;
+                end else begin
+                  pump_up      <= 1'b0;
+                  pump_windows <= 5'd2;
+                  pump_req     <= ~pump_req;
+                  step         <= 4'd10;
+                end
+              end
+              4'd10:
+                if (pump_idle) begin
+                  cp_gain    <= gain_best;
+                  gain_valid <= 1'b1;
+                  freq_valid <= 1'b0;
+                  stage      <= FREQ;
+                  step       <= '0;
+                end
+              default: step <= '0;
+            endcase
+
+          // Restart ring and counter just after a reference edge, acq high
+          PHASE:
+            case (step)
+              4'd0: begin
+                inj_en    <= 1'b0;
+                cp_en     <= 1'b0;
+                trickle   <= 1'b0;
+                acq       <= 1'b1;
+                ring_en   <= 1'b0;
+                cnt_rst_n <= 1'b0;
+                timer     <= 9'd4;
+                step      <= 4'd1;
+              end
+              4'd1:
+                if (timer == 0) begin
+                  inj_en    <= 1'b1;
+                  cp_en     <= 1'b1;
+                  ring_en   <= 1'b1;
+                  cnt_rst_n <= 1'b1;
+                  timer     <= 9'd256;
+                  mark      <= '0;
+                  step      <= 4'd2;
+                end
+              4'd2:
+                if (timer[3:0] == 4'd0) begin
+                  mark <= total;
+                  if (timer == 0) begin
+                    freq_valid  <= 1'b0;
+                    freq_passes <= freq_passes + 2'd1;
+                    if (freq_passes == 2'd3) begin
+                      cal_fail <= 1'b1;
+                      after    <= TO_FAIL;
+                      stage    <= PARK;
+                      timer    <= 9'd6;
+                    end else begin
+                      inj_en <= 1'b0;
+                      cp_en  <= 1'b0;
+                      stage  <= FREQ;
+                      step   <= '0;
+                    end
+                  end else if (timer <= 9'd224 && won_history == 16'hffff
+                               && elapsed == {4'd0, n, 4'd0}) begin
+                    if (trim_valid)
+                      stage <= LOCKED;
+                    else
+                      stage <= TRIM;
+                    step  <= '0;
+                  end
+                end
+              default: step <= '0;
+            endcase
+
+          // Lower the lag until fb wins a window, then back off one code
+          TRIM:
+            case (step)
+              4'd0: begin
+                trim  <= trim_preset;
+                timer <= 9'd32;
+                step  <= 4'd1;
+              end
+              4'd1:
+                if (timer == 0) begin
+                  timer <= 9'd16;
+                  step  <= 4'd2;
+                end
+              4'd2:
+                if (timer == 0) begin
+                  if (misses != 0) begin
+                    if (trim == 4'd15) begin
+                      trim_fail <= 1'b1;
+                      trim      <= trim_preset;
+                    end else
+                      trim <= trim + 4'd1;
+                    trim_valid <= 1'b1;
+                    stage      <= LOCKED;
+                    step       <= '0;
+                  end else if (trim == 4'd0) begin
+                    trim_fail  <= 1'b1;
+                    trim       <= trim_preset;
+                    trim_valid <= 1'b1;
+                    stage      <= LOCKED;
+                    step       <= '0;
+                  end else begin
+                    trim  <= trim - 4'd1;
+                    timer <= 9'd32;
+                    step  <= 4'd1;
+                  end
+                end
+              default: step <= '0;
+            endcase
+
+          // Narrow window first, then the gate follows oe
+          LOCKED:
+            case (step)
+              4'd0: begin
+                acq          <= 1'b0;
+                freq_passes  <= '0;
+                won_history  <= '1;
+                late_history <= '0;
+                timer        <= 9'd4;
+                step         <= 4'd1;
+              end
+              4'd1:
+                if (timer == 0) begin
+                  locked <= 1'b1;
+                  mark   <= total;
+                  timer  <= 9'd127;
+                  step   <= 4'd2;
+                end
+              4'd2:
+                if (misses >= 5'd8 || ones(late_history) >= 5'd2 || count_off) begin
+                  after  <= TO_FREQ;
+                  stage  <= PARK;
+                  locked <= 1'b0;
+                  timer  <= 9'd6;
+                end else begin
+                  if (guard == 2'd1)
+                    count_last <= measured;
+                  if (timer == 0) begin
+                    measured <= elapsed;
+                    mark     <= total;
+                    timer    <= 9'd127;
+                    guard    <= 2'd3;
+                  end
+                end
+              default: step <= '0;
+            endcase
+
+          // Gate closed, then the pending action
+          PARK:
+            if (timer == 0 && parked && pump_idle) begin
+              acq     <= 1'b1;
+              inj_en  <= 1'b0;
+              cp_en   <= 1'b0;
+              trickle <= 1'b0;
+              step    <= '0;
+              case (after)
+                TO_FREQ: begin
+                  freq_valid <= 1'b0;
+                  stage      <= FREQ;
+                end
+                TO_RATIO: begin
+                  ring_en    <= 1'b0;
+                  cnt_rst_n  <= 1'b0;
+                  preset     <= 1'b1;
+                  ratio      <= ratio_req;
+                  band_valid <= 1'b0;
+                  freq_valid <= 1'b0;
+                  gain_valid <= 1'b0;
+                  trim_valid <= 1'b0;
+                  timer      <= 9'd4;
+                  stage      <= BIAS;
+                end
+                TO_BIAS: begin
+                  ratio      <= ratio_req;
+                  ring_en    <= 1'b0;
+                  cnt_rst_n  <= 1'b0;
+                  preset     <= 1'b1;
+                  cal_fail   <= 1'b0;
+                  trim_fail  <= 1'b0;
+                  band_valid <= 1'b0;
+                  freq_valid <= 1'b0;
+                  gain_valid <= 1'b0;
+                  trim_valid <= 1'b0;
+                  cp_gain    <= GAIN_START;
+                  trim       <= trim_preset;
+                  timer      <= 9'd100;
+                  stage      <= BIAS;
+                end
+                TO_FAIL: begin
+                  ring_en   <= 1'b0;
+                  cnt_rst_n <= 1'b0;
+                  preset    <= 1'b1;
+                  stage     <= FAIL;
+                end
+                default: begin
+                  ring_en    <= 1'b0;
+                  cnt_rst_n  <= 1'b0;
+                  preset     <= 1'b1;
+                  bias_en    <= 1'b0;
+                  band_valid <= 1'b0;
+                  freq_valid <= 1'b0;
+                  gain_valid <= 1'b0;
+                  trim_valid <= 1'b0;
+                  cp_gain    <= GAIN_START;
+                  stage      <= IDLE;
+                end
+              endcase
+            end
+
+          // Reference lost: acknowledge once the gate has parked, resume once it is back
+          LOST:
+            case (step)
+              4'd0:
+                if (timer == 0 && parked && pump_idle) begin
+                  lost_ack <= 1'b1;
+                  step     <= 4'd1;
+                end
+              4'd1:
+                if (!ref_lost) begin
+                  lost_ack <= 1'b0;
+                  acq      <= 1'b1;
+                  step     <= '0;
+                  // The detector pumped down until the loss was declared
+                  if (resume_stage != BIAS && resume_stage != START && resume_stage != BAND)
+                    freq_valid <= 1'b0;
+                  if (resume_stage == BIAS || resume_stage == START || resume_stage == FAIL
+                      || resume_stage == PARK)
+                    stage <= resume_stage;
+                  else if (resume_stage == BAND)
+                    stage <= next_stage(band_valid, freq_valid, gain_valid);
+                  else
+                    stage <= next_stage(band_valid, 1'b0, gain_valid);
+                end
+              default: step <= '0;
+            endcase
+
+          // Calibration failed: wait for restart or a cleared enable
+          FAIL: ;
+
+          default: stage <= IDLE;
+        endcase
+      end
+    end
+
+endmodule
