@@ -74,6 +74,7 @@ module ledam_seq (
   logic        band_valid, freq_valid, gain_valid, trim_valid;
   logic [3:0]  freq_steps;
   logic [1:0]  freq_passes;
+  logic        full_step;
   logic        restart_seen;
 
   logic [3:0]  trial, best;
@@ -86,6 +87,8 @@ module ledam_seq (
   logic [4:0]  misses;
 
   // Ratio constants
+  // FREQ aims at 0.3% slow. Errors over 3% take a full window, smaller ones trickle windows
+  // at 32 / trickle_scale counts each, which is 0.1% of the target (0.092% at tt).
   logic [3:0]  n;
   logic [11:0] modulus, target32, target128, freq_low, freq_high, freq_centre, coarse;
   logic [5:0]  trickle_scale;
@@ -94,15 +97,15 @@ module ledam_seq (
     case (ratio)
       2'd0: begin
         n = 4'd6; freq_low = 12'd765; freq_high = 12'd767; freq_centre = 12'd766;
-        coarse = 12'd31; trickle_scale = 6'd28;
+        coarse = 12'd23; trickle_scale = 6'd42;
       end
       2'd1: begin
         n = 4'd7; freq_low = 12'd892; freq_high = 12'd895; freq_centre = 12'd893;
-        coarse = 12'd36; trickle_scale = 6'd24;
+        coarse = 12'd27; trickle_scale = 6'd36;
       end
       default: begin
         n = 4'd8; freq_low = 12'd1019; freq_high = 12'd1022; freq_centre = 12'd1021;
-        coarse = 12'd41; trickle_scale = 6'd21;
+        coarse = 12'd31; trickle_scale = 6'd31;
       end
     endcase
     modulus   = {n, 8'd0};
@@ -241,6 +244,7 @@ module ledam_seq (
       trim_valid   <= 1'b0;
       freq_steps   <= '0;
       freq_passes  <= '0;
+      full_step    <= 1'b0;
       restart_seen <= 1'b0;
       trial        <= '0;
       best         <= '0;
@@ -343,7 +347,7 @@ module ledam_seq (
                 bit_index  <= 3'd4;
                 best_count <= '0;
                 band       <= 4'd0;
-                timer      <= 9'd8;
+                timer      <= 9'd4;
                 step       <= 4'd1;
               end
               4'd1:
@@ -360,7 +364,7 @@ module ledam_seq (
                 end
               4'd3:
                 if (timer == 0) begin
-                  timer <= 9'd8;
+                  timer <= 9'd4;
                   step  <= 4'd1;
                   if (bit_index == 3'd4) begin
                     // Band 0, the fastest
@@ -397,7 +401,7 @@ module ledam_seq (
               4'd5: begin
                 band       <= best;
                 band_valid <= 1'b1;
-                timer      <= 9'd8;
+                timer      <= 9'd4;
                 stage      <= next_stage(1'b1, freq_valid, gain_valid);
                 step       <= '0;
               end
@@ -417,6 +421,7 @@ module ledam_seq (
                 inj_en     <= 1'b0;
                 cp_en      <= 1'b0;
                 trickle    <= 1'b0;
+                full_step  <= 1'b0;
                 freq_steps <= '0;
                 timer      <= 9'd4;
                 step       <= 4'd1;
@@ -435,7 +440,15 @@ module ledam_seq (
                 end
               4'd3:
                 if (timer == 0) begin
-                  if (measured >= freq_low && measured <= freq_high) begin
+                  if (measured >= freq_low && measured <= freq_high && full_step) begin
+                    // In range after a full window: finish with one trickle window
+                    full_step    <= 1'b0;
+                    trickle      <= 1'b1;
+                    pump_up      <= !freq_fast && measured != freq_centre;
+                    pump_windows <= 5'd1;
+                    timer        <= 9'd2;
+                    step         <= 4'd4;
+                  end else if (measured >= freq_low && measured <= freq_high) begin
                     freq_valid <= 1'b1;
                     trickle    <= 1'b0;
                     stage      <= next_stage(band_valid, 1'b1, gain_valid);
@@ -452,6 +465,7 @@ module ledam_seq (
                     timer    <= 9'd6;
                   end else begin
                     freq_steps   <= freq_steps + 4'd1;
+                    full_step    <= freq_error > coarse;
                     trickle      <= freq_error <= coarse;
                     pump_up      <= !freq_fast;
                     pump_windows <= (freq_error <= coarse) ? trickle_windows : 5'd1;
