@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists venv test check loop ring gate signoff model-lock damping-sweep clean
+.PHONY: all netlists venv test check loop ring gate logic reset signoff model-lock damping-sweep clean
 
 all: netlists
 
@@ -40,6 +40,13 @@ ring: netlists $(PYTHON)
 
 gate: netlists
 	signoff sim signoff/ledam.toml gate --corner $(CORNER)
+
+# Controller bench and reset test
+logic: $(PYTHON)
+	signoff sim signoff/ledam.toml logic
+
+reset: $(PYTHON)
+	signoff sim signoff/ledam.toml reset
 
 # Whole sign-off of every configuration
 signoff: netlists $(PYTHON)
