@@ -162,15 +162,15 @@ module ledam_seq (
       return PHASE;
   endfunction
 
-  logic [11:0] freq_error, freq_size;
+  // FREQ step from the count error
+  logic [11:0] freq_error;
   logic        freq_fast;
   logic [16:0] trickle_product;
   logic [4:0]  trickle_windows;
   always_comb begin
     freq_fast       = measured > freq_centre;
-    freq_size       = freq_fast ? measured - freq_centre : freq_centre - measured;
-    freq_error      = freq_size;
-    trickle_product = freq_size * trickle_scale + 17'd16;
+    freq_error      = freq_fast ? measured - freq_centre : freq_centre - measured;
+    trickle_product = freq_error * trickle_scale + 17'd16;
     if (trickle_product[16:5] > 12'd31)
       trickle_windows = 5'd31;
     else if (trickle_product[16:5] == 12'd0)

@@ -274,6 +274,12 @@ module ledam_tb;
     return (f > 100.0 * n) ? f - 100.0 * n : 100.0 * n - f;
   endfunction
 
+  // Frequency scale that puts the target midway between two bands at vmid
+  function automatic real midway(input logic [1:0] code, input int lower);
+    return 200.0 * plant.ratio_n(code)
+           / (1.0e6 / plant.band_period_ps(lower) + 1.0e6 / plant.band_period_ps(lower + 1));
+  endfunction
+
   function automatic real loop_gain();
     return 10.0e-9 * plant.krel(plant.vctrl) * plant.pump_amps(cp_gain, 1'b0)
            * plant.detector_gain / plant.c_loop;
@@ -451,14 +457,12 @@ module ledam_tb;
   task automatic stuck_case(input int level);
     logic        locked;
     logic [15:0] status;
-    int          div_edges;
     plant.seed = 21 + level;
     lock_from_reset(2'd2, locked);
     if (!locked)
       return;
     plant.ref_mode = level;
     #40000;
-    div_edges = 0;
     repeat (20) @(posedge div);
     check(dut.ref_lost_div === 1'b1, "ref_lost within 16 div cycles of the last toggle");
     check(gate_en === 1'b0 && cp_en === 1'b0 && inj_en === 1'b0, "gate, pump and injection off");
@@ -732,7 +736,6 @@ module ledam_tb;
 
   // Case table
   initial begin
-    logic locked;
     if (!$value$plusargs("case=%s", case_name)) begin
       $display("ERROR no case given");
       $finish;
@@ -757,15 +760,9 @@ module ledam_tb;
     else if (case_name == "lock_n8_c")
       lock_case(2'd2, 1.015, 0.0, 9);
     else if (case_name == "band_midway_n8")
-      begin
-        plant.freq_scale = 800.0 / (1.0e6 / plant.band_period_ps(0) + 1.0e6 / plant.band_period_ps(1)) * 2.0;
-        lock_case(2'd2, plant.freq_scale, 0.0, 10);
-      end
+      lock_case(2'd2, midway(2'd2, 0), 0.0, 10);
     else if (case_name == "band_midway_n6")
-      begin
-        plant.freq_scale = 600.0 / (1.0e6 / plant.band_period_ps(4) + 1.0e6 / plant.band_period_ps(5)) * 2.0;
-        lock_case(2'd0, plant.freq_scale, 0.0, 12);
-      end
+      lock_case(2'd0, midway(2'd0, 4), 0.0, 12);
     else if (case_name == "trim_offset_pos")
       offset_case(6.0);
     else if (case_name == "trim_offset_neg")
@@ -825,9 +822,9 @@ module ledam_tb;
     else if (case_name == "bus_refusals")
       bus_case();
     else begin
-        $display("ERROR unknown case %s", case_name);
-        $finish;
-      end
+      $display("ERROR unknown case %s", case_name);
+      $finish;
+    end
 
     // Whole-run monitors
     check(plant.runts == 0, $sformatf("%0d output pulses under 40%% of the period (narrowest %0.1f%% at %0.3f us)",

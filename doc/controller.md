@@ -1,26 +1,137 @@
 # Ledam controller
 
-The controller `ledam_ctrl` is not built yet. This page holds the rules that its design must follow, so that the analog blocks already built serve it. Its clocks are `refck` (10 ns) for the sequencer, calibrations and lock detection, `div` for the ring-cycle counts and the reference-loss detector, and `bus_clk` (20 ns) for the register block.
+The controller `ledam_ctrl` (rtl/) is synthesisable SystemVerilog with one module a file. It starts the loop, calibrates the band, the frequency, the pump gain and the detector trim, watches the lock and the reference, and holds a small register block on a synchronous bus. It runs on three clocks:
+
+| Clock | Period | Logic |
+|---|---|---|
+| `refck` | 10 ns | sequencer, calibrations, lock detection, count sampling (`ledam_seq`, `ledam_count`) |
+| `div` | ck / N, up to 333 MHz | Gray counters of div edges, reference-loss time-out, forced pump windows (`ledam_divcount`, `ledam_refloss`, `ledam_pumper`) |
+| `bus_clk` | 20 ns | register block (`ledam_regs`), so the bus keeps working without a reference |
+
+| Module | Contents |
+|---|---|
+| `ledam_ctrl` | top, resets, crossings, output gating |
+| `ledam_seq` | sequencer and calibrations |
+| `ledam_count` | synchronised state and div counts joined into one ring-cycle count |
+| `ledam_divcount` | 8-bit Gray counters of div's rising and falling edges |
+| `ledam_refloss` | reference toggle and its time-out |
+| `ledam_pumper` | an exact number of forced pump windows, one per div cycle |
+| `ledam_regs` | registers, refusals |
+| `ledam_sync`, `ledam_reset_sync`, `ledam_hs_tx`, `ledam_hs_rx` | two-flop synchroniser, reset synchroniser, handshake sender and receiver |
+
+## Ports
+
+The analog controls carry the names of the block guide (Ledam blocks and their timing, Ports), one bit a port.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `rst_n` | in | asynchronous reset, low active |
+| `refck` | in | reference clock from `refbuf` |
+| `div`, `state3..0` | in | `selcnt`'s divided clock and Gray state |
+| `won`, `late` | in | race samplers of `ring_mux`, held from window to window |
+| `parked` | in | `outgate` reports a closed gate |
+| `bus_clk`, `bus_sel`, `bus_we`, `bus_addr[2:0]`, `bus_wdata[15:0]` | in | register bus |
+| `bus_rdata[15:0]`, `bus_err` | out | read data and refusal, valid the cycle after the access |
+| `bias_en`, `ring_en`, `cnt_rst_n`, `inj_en`, `acq`, `cp_en`, `preset`, `trickle`, `pump_up`, `pump_dn`, `gate_en` | out | analog controls |
+| `ratio1 ratio0`, `band3..0`, `trim3..0`, `cp_gain4..0` | out | codes |
+
+## Registers
+
+An access is one `bus_clk` cycle with `bus_sel` high. `bus_rdata` and `bus_err` follow on the next cycle.
+
+| Address | Register | Bits | Access |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 oe, 3:2 ratio (0, 1, 2 give N = 6, 7, 8), 4 manual, 5 restart (reads 0) | read, write |
+| 1 | STATUS | 0 locked, 1 ref_lost, 2 cal_fail, 3 trim_fail, 4 busy, 5 bad_write (cleared by the read) | read |
+| 2 | BAND | 3:0 band in use; a write sets the band that manual forces | read, write |
+| 3 | TRIM | 3:0 the preset before start, the trim result after | read, write |
+| 4 | GAIN | 4:0 cp_gain in use | read |
+| 5 | COUNT | 11:0 last 128-cycle count while locked, 128 N in lock | read |
+
+After reset CTRL holds enable 0, oe 1, ratio 2 (N = 8) and manual 0, and TRIM holds the preset 12. To start the loop, write the trim preset from the trim bench to TRIM, wait until STATUS.busy is low, then write CTRL with enable set. Poll STATUS until locked is set with busy clear. A ratio write while locked parks the gate and calibrates again at the new ratio.
+
+These writes are refused with `bus_err` for one cycle, set STATUS.bad_write and change nothing:
+
+- a CTRL write of ratio code 3;
+- any write while an earlier write is still crossing to the reference domain (STATUS.busy);
+- BAND and TRIM writes, and CTRL writes that change ratio or manual, while the sequencer calibrates (STATUS.busy);
+- writes to STATUS, GAIN and COUNT, and any access to addresses 6 and 7.
+
+CTRL writes that change only enable, oe or restart are accepted while calibrating, so that you can always stop or restart the loop.
 
 ## Sequence
 
-| State | Action | Leaves when |
+| Stage | Action | Leaves when |
 |---|---|---|
-| BIAS | bias on, wait 1 µs, ring on | timer |
-| BAND | `inj_en` low, binary search at `vmid` with 32-cycle counts, then the neighbour, keeping the band nearer the target | band found, or `cal_fail` if the target lies outside the bank |
-| FREQ | pump whole windows by the count error with 128-cycle counts, the last steps with `trickle` high | the ring is 0.1% to 0.5% slow, or `cal_fail` after 4 tries |
-| GAIN | pump down and up by about 6% around this point, count both ends, set `cp_gain` for g = 0.215, then return to the slow side | code set, or `cal_fail` |
-| PHASE | stop ring and counter, restart both together just after a `ref` edge, with `acq` high | `won` in 16 of 16 windows and an exact count, or back to FREQ after 256 cycles |
-| TRIM | from the preset, lower the lag until `fb` wins in 1 of 16 windows, then raise it by one code | frozen, or `trim_fail` keeps the preset |
-| LOCKED | `acq` low, then the gate follows `oe` | `won` missing in 8 of 16, `late` in 2 of 16, a count off by 2, a ratio write, reset or reference loss |
+| IDLE | everything off, vctrl preset | enable |
+| BIAS | `bias_en` high, 100 refck cycles | timer |
+| START | `ring_en` and `cnt_rst_n` released on one refck edge, `preset` high | 4 cycles |
+| BAND | `inj_en` low, vctrl at vmid. Counts of 32 cycles: band 0, then a binary search for the slowest band still at or above the target, then its slower neighbour; the nearer of the two is kept | band found. `cal_fail` when band 0 is more than 1/8 slow or band 15 more than 1/8 fast |
+| FREQ | `preset` released. 128-cycle counts aim at 0.3% slow (counts 765 to 767, 892 to 895, 1019 to 1022 at N = 6, 7, 8). Beyond 3% a full window, below it trickle windows at 0.1% each, and the last step always with `trickle` | in range. Back to BAND beyond 1/16 of the target. `cal_fail` after 12 steps or when PHASE has sent it back 4 times |
+| GAIN | 2 full windows down, count, 4 up, count, choose the cp_gain for g = 0.215 from the difference, 2 windows down at the old code | code set, then FREQ again with trickle. `cal_fail` when the difference is under 8 counts or the best code misses by over 1/16 |
+| PHASE | ring and counter stopped for 4 cycles, released together with `acq`, `inj_en` and `cp_en` high | `won` in 16 of 16 windows and a 16-cycle count of exactly 16 N, after the first 32 cycles. Back to FREQ after 256 cycles |
+| TRIM | from the preset, 32 cycles to settle and 16 windows to watch at each code, one code lower each time | `fb` wins a window: one code up and frozen. `trim_fail` at code 0 or 15, keeping the preset |
+| LOCKED | `acq` low, 4 cycles later `gate_en` follows oe. 128-cycle counts go to COUNT | `won` missing in 8 of 16 windows, `late` in 2 of 16, a count off by 2, a ratio write, restart, cleared enable, reset or reference loss |
+| FAIL | ring stopped, gate closed, STATUS.cal_fail | restart or cleared enable |
 
-Every action that changes band, ratio, `vctrl`, bias, ring or counter while the ring runs first drops `gate_en` and waits for `parked`.
+The gain code follows from the two counts because N cancels. With Δ the count difference over the 4 windows and I(c) the pump law of the block guide, g(c) = Δ G_pd I(c) / (512 I(c0)), where c0 is the code during GAIN (11) and G_pd the detector gain (1.09 at tt). The code that brings Δ I(c) nearest to 101 I(c0) is taken.
+
+Each calibration stage keeps a valid bit. A loss of lock clears FREQ's, a ratio write, restart or cleared enable clears them all, and the sequencer resumes at the first stage that is not valid, with PHASE always run before LOCKED.
 
 ## Rules that the blocks rely on
 
-- Restart. `selcnt` has no reference input. The controller releases `ring_en` and `cnt_rst_n` together, just after a `ref` edge, so that the ring's Nth rising edge of `fb` falls near the next one. The ring starts 418 to 800 ps after `ring_en` rises, so the first error is spread over about 0.4 ns. The loop captures from either side, because a reference that comes before the window opens is injected at the opening and the detector's arming latch gives UP to a ring that is later than `win`'s lead. The release may be centred with a delay per ratio where the model shows that it helps.
-- Capture range. A ring left up to 0.5% slow by FREQ is up to 50 ps late one reference period after an aligned restart at N = 8, more than the narrow window of 2% to 6% of T. While the gate is parked, `acq` must be high, which widens the window at the mux to at least 8% of T. `acq` is dropped only after `won` has been high in 16 of 16 windows, and before the gate opens, because the wide window would cut output pulses below 40% of the period.
-- Trim. TRIM reads `won`, which flips within 3 ps of the tie at `n0`, and steps the detector's trim by at most 3 ps a code. After `fb` wins 1 window in 16 it backs off one code. `late` sits at least 15 ps beyond the trimmed lag.
-- Forced pumping. One forced window at the full pump current moves the frequency by more than FREQ's whole 0.4% target. FREQ and the return to the slow side after GAIN must take their last steps with `trickle` high, where one window moves the frequency by 0.2% at most.
-- Reference loss. The reference domain flips a toggle every 4 reference cycles, and the detector in the `div` domain asserts `ref_lost` after 16 `div` cycles without a change of the synchronised toggle. This holds for `div` from about 35 to 333 MHz and avoids sampling at the same rate as the toggle, which in lock could read a good reference as constant.
-- Frequency counts. A count is N times the sampled `div` count plus the sampled `state`. The two are sampled apart, and `state` wraps about a nanosecond before the `div` count changes, so a joined sample can be short by N. A second `div` count, updated half a `div` cycle later, is kept, and the sampled `state` chooses whichever count is stable. Its test sweeps the delay of the `div` clock.
+- Parking. Every change of band, ratio, cp_gain, trim, bias, preset, trickle or forced pumping, and every stop of ring or counter while the ring runs, is made with `gate_en` low and `parked` high. The gate is closed through all of calibration. To leave LOCKED the sequencer drops `gate_en` and waits 6 refck cycles and until `parked` is high. Reset, restart, a cleared enable, a ratio write and a loss of lock take this path.
+- Restart. `ring_en` and `cnt_rst_n` rise on the same refck edge. The ring starts 418 to 800 ps later, and the loop captures from either side of that spread with `acq` high. The release is not centred per ratio.
+- Capture and the gate. `acq` is high in every stage but LOCKED and is raised again whenever the gate has parked. It falls 4 refck cycles before `gate_en` may rise, because the wide window would cut output pulses below 40% of the period.
+- Trim. The trim steps down one code at a time from the preset and backs off one code after `fb` wins 1 window in 16.
+- Forced pumping. `pump_up` and `pump_dn` come from the div domain and change on div's rise, so each lasts exactly one window. `cp_en` is raised with them, so no detector pulse falls between forced windows. FREQ and the return from GAIN end with `trickle` high.
+- Band search. `inj_en` is low throughout BAND, with vctrl preset to vmid.
+- Frequency counts. A count is N times the div count plus the position of the sampled `state`. Two div counts are kept, one on each edge of div, half a div cycle apart. The sampled state picks the one whose edge lies further in the past, at least three ck periods, so a div edge late by up to about three ck periods against `state` still gives the right count. At N = 7 the codes 1111 and 0110, which a sample can catch between 0111 and 1110, are read as those neighbours.
+
+## Clock-domain crossings
+
+| Signal | From | To | Scheme |
+|---|---|---|---|
+| `won`, `late`, `parked` | plant | refck | two-flop synchroniser each |
+| `state3..0` | ck | refck | two-flop synchroniser, Gray code |
+| div rise and fall counts | div | refck | 8-bit Gray counters, two-flop synchronisers |
+| reference toggle | refck | div | two-flop synchroniser |
+| `ref_lost` | div | refck and bus_clk | two-flop synchroniser |
+| lost acknowledge | refck | div | two-flop synchroniser, held until `ref_lost` falls |
+| forced pump request (direction, windows) | refck | div | request and acknowledge toggles, data held until acknowledged |
+| settings (enable, oe, ratio, manual, BAND, TRIM, restart) | bus_clk | refck | request and acknowledge toggles, data held until acknowledged |
+| status (locked, cal_fail, trim_fail, busy, band, trim, cp_gain, count) | refck | bus_clk | request and acknowledge toggles, sent whenever it changes |
+
+The status carries the settings acknowledge two refck cycles late, and STATUS.busy stays high until that copy matches the last accepted write. The bus therefore never reads a setting as taken while the sequencer has not yet acted on it.
+
+## Reference loss
+
+The reference domain flips a toggle every 4 refck cycles. The div domain declares `ref_lost` after 16 div cycles without a change of the synchronised toggle, which holds for div from 35 to 333 MHz. The count starts at the first change after reset, because at 333 MHz the first flip comes later than 16 div cycles.
+
+`ref_lost` turns `gate_en`, `inj_en`, `cp_en`, `pump_up` and `pump_dn` off in the div domain alone, since the reference domain has stopped. STATUS reads ref_lost through its own synchroniser and never shows locked while it is set. When the reference returns, the sequencer drops whatever it was doing, waits for `parked`, acknowledges, and resumes once `ref_lost` has fallen. A count that spans the loss is discarded, since every count is used only three cycles after it ends, by which time the loss has reached the reference domain. The detector pumps down from the loss until it is declared, so a loss with the pump on clears FREQ's valid bit. A loss while the ring is stopped (IDLE, BIAS, the first cycles of PHASE, FAIL) cannot be seen, and the sequencer simply waits for the reference.
+
+## Reset
+
+`rst_n` clears `gate_en` at once. Every code, the bias and the ring hold until `parked` is high, which `outgate` also reports while the ring is stopped, and only then does the rest of the controller reset. Each domain releases its reset on its own clock through two flops. The div domain's counters are reset by `cnt_rst_n`, which changes only while the ring is stopped.
+
+## Benches
+
+The logic bench (`make logic`, or `signoff sim signoff/ledam.toml logic`) runs every case of benches/logic/ledam_tb.sv in Icarus around the behavioural plant in benches/logic/ledam_plant.sv and prints `failures`, `cases`, `checks` and every failed case by name. The plant uses the measured tt figures: the band frequencies at vmid (797 to 389 MHz), the fine tuning with K_rel 1.9 /V at vmid, the pump law with I_unit 0.425 µA into 1.09 pF, trickle one unit, the detector gain 1.09 and trim lag -19.6 to +22.0 ps, W of 4.2% to 3.4% of T (11.4% with acq), `late` at 20 ps and 1 ps rms of period jitter. You can run some cases alone with `.venv/bin/python benches/logic/run.py CASE ...`, and add `+trace` to a `vvp` run of build/logic/ledam_tb.vvp to follow the stages.
+
+| Cases | What each checks besides the monitors |
+|---|---|
+| lock_n6, n7, n8 (a, b, c) | ring 3% fast with a start delay of 418 ps, 3% slow with 800 ps, and a seeded start delay and small error; lock within 20 µs, band within one count of the nearest at vmid, COUNT, g within 0.172 to 0.270, static lag 0 to 12 ps, output period, lock held for 10 µs |
+| band_midway_n8, n6 | target midway between two bands |
+| trim_offset_pos, neg | pump offset of +6 and -6 ps: detector balance 0 to 12 ps late after TRIM |
+| cal_fail_band, cal_fail_gain | bank 40% slow, tuning gain a tenth: STATUS.cal_fail, gate never opened, ring stopped |
+| reflost_bias to reflost_locked | reference stopped for 2 µs in each stage: `ref_lost`, outputs off within 16 div cycles, STATUS.ref_lost, no pumping on a count that spans the loss, lock again |
+| ref_stuck_high, ref_stuck_low | reference stopped for good while locked: gate parked, div still running, STATUS |
+| ratio_8_to_6, ratio_6_to_7 | ratio write while locked, lock at the new ratio |
+| reset_locked | `gate_en` low at once, codes held until parked, lock again |
+| div_35 to div_333 | div driven at 35 to 333 MHz in step with the reference: no false loss over 2000 div cycles, then loss within 16 cycles of the last toggle |
+| count_delay_n6, n7, n8 | div delayed against `state` from 0 to 2 ns in 100 ps steps: every 16-cycle count within one of the plant's ck edges |
+| bus_refusals | every refused write, with every register compared before and after |
+
+Monitors run in every case: no change of a code or control while the gate is not parked, `acq` low whenever the gate opens, no `gate_en` while `ref_lost`, bias on before the ring, `inj_en` low in BAND, the last FREQ step with trickle, every locked COUNT within one of 128 N, and no output pulse under 40% of the period.
+
+The reset test (`make reset`) drives every input to X, then drives them with reset asserted, releases it and prints `unknown_outputs`, the largest number of X or Z output bits seen from reset onward. Results and every run are in the logic sweeps (Logic bench runs).

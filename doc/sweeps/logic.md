@@ -1,0 +1,53 @@
+# Logic sweeps
+
+## Benches
+
+The logic bench runs the 40 cases of benches/logic/ledam_tb.sv, each in its own `vvp` run of one Icarus image, around the behavioural plant in benches/logic/ledam_plant.sv. benches/logic/run.py compiles and runs them and prints one line a case, every failed check, `failed case NAME` for each case with a failure, and the figures `checks`, `cases`, `failed_cases` and `failures`. A missing `iverilog` or `vvp`, a compile error, a non-zero exit, output on stderr, a case without its result line or any line of no known form stops it with status 1 and no figure. Every case ends within 400 µs of simulated time, or it counts as a failure. The reset test, benches/reset/ledam_reset_tb.sv run by benches/reset/run.py, prints `unknown_outputs`. Both are command benches with `no_corners` in signoff/ledam.toml, and the controller guide (Ledam controller, Benches) lists the cases and their checks.
+
+    signoff sim signoff/ledam.toml logic -j 1 --out RUNDIR
+    signoff sim signoff/ledam.toml reset -j 1 --out RUNDIR
+
+## Results
+
+Final RTL and bench (commit that adds this page), `signoff sim` as above.
+
+| Figure | Value | Row |
+|---|---|---|
+| `failures` | 0 | logic_bench, at most 0: met |
+| `checks` | 546 | |
+| `cases`, `failed_cases` | 40, 0 | |
+| `unknown_outputs` | 0 (43 of 44 output bits while every input is X, 0 in reset once driven and after release) | reset_known, at most 0: met |
+| lock from the enable write, every lock from reset in the bench | 10.2 to 19.0 µs | |
+| g after GAIN, lock cases | 0.205 to 0.215 | |
+| static lag after TRIM, lock cases | 4.8 to 8.6 ps (trim 9 or 10) | |
+| narrowest output pulse over every case | 45.3% of the period | |
+| wall time, logic | 20.9 s (13.2 s on an idle machine) | 10 minutes allowed |
+| wall time, reset | 0.9 s | 5 minutes allowed |
+
+The lock times lie close to the specification's 20 µs. The time goes to the 1 µs bias wait, six 32-cycle band counts, two to four 128-cycle counts in each of the two FREQ passes, the two GAIN counts and three to five TRIM codes of 48 cycles each. The plan's budget of 11.7 µs assumes shorter FREQ and TRIM stages.
+
+`yosys` with `read_slang` and `synth -top ledam_ctrl` (scratch script, not kept) reads the RTL with no warning and maps it to 5040 generic cells with 470 flip-flops and no latch. Most of the logic is the gain search's multipliers.
+
+## Planted fault
+
+tests/faults/ref_loss_timeout.patch narrows the reference-loss time-out counter by one bit, so it wraps before it reaches its limit. Applied by hand to a scratch copy of the worktree and run with benches/logic/run.py, it gave `failures = 70` in 17 cases: every reflost case but reflost_bias, both stuck-reference cases and every div case. The `[[fault]]` entry has not been run through `signoff run`.
+
+## Runs
+
+Runs 1 to 6 are `python3 benches/logic/run.py` in the worktree while the RTL and bench were written. Single cases run with `vvp` and `+trace` to find causes are not listed.
+
+| # | Design | Result |
+|---|---|---|
+| 1 | first full run | `failures = 33` in 20 cases. Bench faults: the case table of strings never matched in Icarus, the COUNT and ratio checks read a stale STATUS, the count check kept a wrong history, a refusal test waited too long between writes, the trim check had the offset's sign wrong. Controller faults: every count ran one cycle long (33 and 129 cycles), the reference-loss time-out fired at 333 MHz before the first toggle after reset, STATUS kept locked while the reference was lost, and a loss in PHASE left the ring 7% slow, after which FREQ's single full windows could not bring it back. Plant fault: with div delayed by more than a ck period, Icarus gave a forked update the next call's arguments |
+| 2 | counts of exactly 32 and 128 cycles, time-out from the first toggle change, locked hidden while ref_lost, a loss with the pump on clears FREQ, FREQ back to BAND beyond 1/16 | `failures = 1`: band_midway_n8 locked in 20.52 µs |
+| 3 | TRIM settling 16 cycles | `failures = 1`: lock_n8_c lost lock 10 µs after locking, `won` missing in 8 of 16 windows with the static lag at 3.0 ps. TRIM settling went back to 32 cycles |
+| 4 | band settling 4 cycles, TRIM 32 | `failures = 2`: lock_n8_a in 20.16 µs, lock_n8_c in 21.48 µs |
+| 5 | trickle windows sized for 0.1% each, the tt figure (0.092%), in place of 0.15% | `failures = 1`: lock_n7_a ended FREQ on a full window that landed in range |
+| 6 | FREQ takes one trickle window after a full window lands in range | `failures = 0`, 546 checks |
+| 7 | as 6, `signoff sim ... logic` | `failures = 0`, 13.2 s |
+| 8 | as 6, `signoff sim ... reset` | `unknown_outputs = 0`, 0.7 s |
+| 9 | planted fault on a scratch copy, `python3 benches/logic/run.py` | `failures = 70`, 17 cases failed, 17.1 s |
+| 10 | final bench text, `signoff sim ... logic` | `failures = 0`, 20.9 s |
+| 11 | final, `signoff sim ... reset` | `unknown_outputs = 0`, 0.9 s |
+
+A count check on run 6's RTL with the state always joined to the rising-edge count (scratch copy) failed count_delay_n7 (68 of 1148 counts off by N) and count_delay_n8 (108 of 1220), so the swept div delay does reach the hazard that the second count removes.
