@@ -30,7 +30,7 @@ The lock times lie close to the specification's 20 Âµs. The time goes to the 1 Â
 
 ## Planted fault
 
-tests/faults/ref_loss_timeout.patch narrows the reference-loss time-out counter by one bit, so it wraps before it reaches its limit. Applied by hand to a scratch copy of the worktree and run with benches/logic/run.py, it gave `failures = 70` in 17 cases: every reflost case but reflost_bias, both stuck-reference cases and every div case. The `[[fault]]` entry has not been run through `signoff run`.
+tests/faults/ref_loss_timeout.patch narrows the reference-loss time-out counter by one bit, so it wraps before it reaches its limit. Applied by hand to a scratch copy of the worktree and run with benches/logic/run.py, it gave `failures = 70` in 17 cases: every reflost case but reflost_bias, both stuck-reference cases and every div case. The `[[fault]]` entry has not been judged by signoff. `signoff run signoff/ledam.toml --only faults` was started once and stopped after about 3 minutes, because it first runs every row of the configuration on the clean copy, the transistor benches included, with 8 jobs.
 
 ## Runs
 
@@ -49,5 +49,6 @@ Runs 1 to 6 are `python3 benches/logic/run.py` in the worktree while the RTL and
 | 9 | planted fault on a scratch copy, `python3 benches/logic/run.py` | `failures = 70`, 17 cases failed, 17.1 s |
 | 10 | final bench text, `signoff sim ... logic` | `failures = 0`, 20.9 s |
 | 11 | final, `signoff sim ... reset` | `unknown_outputs = 0`, 0.9 s |
+| 12 | `signoff run signoff/ledam.toml --only faults` | stopped by hand after about 3 minutes in the clean copy's ring and gate benches; no verdict |
 
 A count check on run 6's RTL with the state always joined to the rising-edge count (scratch copy) failed count_delay_n7 (68 of 1148 counts off by N) and count_delay_n8 (108 of 1220), so the swept div delay does reach the hazard that the second count removes.
