@@ -269,6 +269,7 @@ def main(argv=None):
         waves = execute(corner, runs, folder, "windows")
 
         narrow, wide, buffer_delays = [], [], []
+        narrow_at = {}
         for band, ratio in configs:
             edges = Edges(waves[f"window_{band}_{ratio}"], vdd, f"window_{band}_{ratio}")
             ref_at = START_NS * 1e-9 + (first_window(ratio) + ratio / 2) * guess(band)
@@ -285,6 +286,7 @@ def main(argv=None):
             lead = window.lead_pct(natural, edges.n0_after[[first + ratio, first + 2 * ratio]], edges.period)
             narrow.append(lead[0])
             wide.append(lead[1])
+            narrow_at[band, ratio] = lead[0]
             print(f"  band {band:2d} N = {ratio}: T {edges.period * 1e12:.1f} ps, fb to n0 {delay * 1e12:.1f} ps, "
                   f"W {lead[0]:.2f}%, with acq {lead[1]:.2f}%", file=sys.stderr, flush=True)
         print(f"w_narrow_min_pct = {min(narrow):.3f}")
@@ -330,7 +332,8 @@ def main(argv=None):
 
         # Take the natural edge of the race window from a run at the race's ratio with the reference low
         waves = execute(corner, [Run("race_quiet", band, 6, tstop)], folder, "race quiet")
-        natural = Edges(waves["race_quiet"], vdd, "race_quiet").n0_after[race_window]
+        race_quiet = Edges(waves["race_quiet"], vdd, "race_quiet")
+        natural = race_quiet.n0_after[race_window]
 
         def race(name, skews):
             runs = [Run(f"{name}_{k}", band, 6, tstop,
@@ -372,13 +375,37 @@ def main(argv=None):
         print(f"  won falls with the reference {won_flip * 1e12:+.1f} ps from the natural n0 edge, where it "
               f"advances n0 by {won_tie * 1e12:+.2f} ps", file=sys.stderr, flush=True)
         print(f"won_tie_ps = {won_tie * 1e12:.2f}")
+
+        # Refine between the two skews that bracket the fall of late
         late = np.array([row["late"] for row in coarse])
-        falls = np.flatnonzero(late[:-1] & ~late[1:])
-        if len(falls) == 1:
-            k = falls[0]
-            print(f"late_advance_ps = {np.mean(advance(coarse)[k:k + 2]) * 1e12:.1f}")
+        falls = np.flatnonzero(late[:-1] != late[1:])
+        if len(falls) != 1 or not late[falls[0]]:
+            print(f"  late: changes {len(falls)} times in the coarse race, need one fall", file=sys.stderr, flush=True)
         else:
-            print(f"  late: falls {len(falls)} times in the coarse race", file=sys.stderr, flush=True)
+            k = falls[0]
+            low, high = coarse_skews[k], coarse_skews[k + 1]
+            late_skews = low + (high - low) * np.arange(1, FINE_POINTS + 1) / (FINE_POINTS + 1)
+            late_fine = race("late", late_skews)
+            skews = np.r_[low, late_skews, high]
+            rows = [coarse[k], *late_fine, coarse[k + 1]]
+            advances = advance(rows)
+            print("  late race: " + ", ".join(f"{x * 1e12:+.1f} ps n0 {a * 1e12:+.2f} late {int(row['late'])}"
+                                              for x, a, row in zip(skews, advances, rows)), file=sys.stderr, flush=True)
+            try:
+                late_flip = window.flip_point(skews, np.array([row["late"] for row in rows]))
+            except ValueError as error:
+                print(f"  late: {error}", file=sys.stderr, flush=True)
+            else:
+                # Give the threshold as a share of the race band's period and against that band's W
+                threshold = float(np.interp(late_flip, skews, advances))
+                share = 100 * threshold / race_quiet.period
+                margin = narrow_at[band, 8] - share
+                print(f"  late falls at {threshold * 1e12:.1f} ps of advance, {share:.2f}% of T "
+                      f"({race_quiet.period * 1e12:.1f} ps); W of this band {narrow_at[band, 8]:.2f}%, "
+                      f"least W {min(narrow):.2f}%", file=sys.stderr, flush=True)
+                print(f"late_advance_ps = {threshold * 1e12:.1f}")
+                print(f"late_advance_pct = {share:.3f}")
+                print(f"late_margin_pct = {margin:.3f}")
     except RaceError as error:
         # Leave won_tie_ps unprinted, so that its row fails as unmeasured
         print(f"window: won tie not measured: {error}", file=sys.stderr)
