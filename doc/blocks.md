@@ -34,7 +34,7 @@ The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0`
 | `sel` | not used inside the ring |
 | `p1` | window device gate, the replica output, high in every cycle from a little before `fb` rises until `n1` rises |
 | `won` | high when `n0` fell before nf, the mux's copy driven by `fb` alone, in the last window, so the reference advanced `n0`; held until the next window |
-| `late` | high when `fb`'s own edge came more than a fixed delay after the reference's, in the last window; held until the next window |
+| `late` | high when `n0` fell ahead of nf's crossing of a level about 0.12 V above half supply, in the last window, so the reference advanced `n0` by more than a threshold that follows nf's ramp (1.8% to 2.2% of T in the 800 MHz band, 22 to 31 ps over 600 to 800 MHz and the corners); held until the next window |
 | `vbn`, `vbp` | gate voltages of the bias mirrors that set the ring's fixed share of current |
 
 ## Counter and windows

@@ -12,7 +12,7 @@ The bench runs seven decks.
 | windows | band 0 at N = 6, band 15 at N = 8, the 600 MHz band at N = 6 and the 800 MHz band at N = 8 | one window with the reference low (the natural fb to n0 delay), then the reference held high (W with `acq` low), then `acq` high (W with `acq`) |
 | quiet and kick | the 800 MHz band: reference low, then rising 0.45 T after each window's fb edge and falling N/2 cycles later | natural shift and reference kick |
 | race quiet | the 800 MHz band at N = 6, reference low | the natural n0 edge of the race window |
-| coarse and fine race | the 800 MHz band at N = 6, a fresh start for each skew with one reference edge at the first window: 14 skews 40 ps apart from 420 ps before the natural n0 edge, then 7 between the two that bracket the fall of `won` | n0's advance at each skew, and the won and late flips |
+| coarse, fine and late race | the 800 MHz band at N = 6, a fresh start for each skew with one reference edge at the first window: 10 skews 40 ps apart from 300 ps before the natural n0 edge, then 5 between the two that bracket the fall of `won` and 5 between the two that bracket the fall of `late` | n0's advance at each skew, and the won and late flips |
 
 The figures follow the definitions of the plan.
 
@@ -23,10 +23,47 @@ The figures follow the definitions of the plan.
 | `natural_shift_ps` | with the reference low, the largest move of an fb or n0 edge in the cycle before, of and after a window, taken from a parabola fitted to the periods of three cycles on each side, summed over the cycles so that the phase step the window leaves is included |
 | `ref_kick_ps` | largest difference of any fb edge between the kick run and the quiet run after the first reference edge |
 | `won_tie_ps` | n0's advance over its natural edge (from the race quiet run) at the skew where `won` falls, interpolated in the fine race. The reference's n0 edge ties with the natural one where that advance reaches zero, so this is how far from the tie `won` flips, in ps of n0's own edge |
-| `late_advance_ps` | n0's advance where `late` falls in the coarse race (printed when it falls once) |
+| `late_advance_ps` | n0's advance where `late` falls, interpolated in the late race (printed when `late` falls once in the coarse race) |
+| `late_advance_pct` | `late_advance_ps` in % of the race band's period, taken from the race quiet run |
+| `late_margin_pct` | W of the race's band (its N = 8 windows run) less `late_advance_pct`. The log line also gives the least W of the bench |
 | `nf_offset_ps` | fall of the replica nf less the natural fall of n0 in the window cycle, the replicas' own error |
 
 The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, or a window does not open where the counter should open it. When `won` does not fall exactly once it prints no `won_tie_ps`, so that row fails as unmeasured.
+
+## Results with the late mutex
+
+`late` now comes from a second NAND mutex like `won`'s. It races `n0s`, the sense of n0 that `won` uses, against nfh, a second sense of nf whose lvt pfet (1.6/0.35 µm over a 0.42/0.15 µm nfet) switches about 0.12 V above half supply, so nfh rises earlier on nf's falling ramp by a time that follows the ramp. b2 stays high when n0 led that early edge, and the `won` clock (`p1` and `en`) samples it at the end of the window, so `late` is held until the next window like `won`. The old late clock (a NAND of `n0s` and `en` with 8 fF) and its inverter are gone. Nothing new loads n0, n1, fb, `p1` or `ck`, so the ring bench was not rerun. The new gates on nf are offset by cutting the nf trim from 4 fF to 0.8 fF, and nfb carries a dummy NAND held as the late mutex holds its `n0s` input while nf leads, so `n0s` and nfb keep equal loads.
+
+Each column is one run of `signoff sim signoff/ledam.toml window --corner CORNER -j 1 --out RUN`, with the bench that refines the late fall (commit a5c2480). The runs before the change (L1 to L3) used the cells of e2a2f1f, the runs after it (L4 to L6) those of 9d2e532. Run folders were kept outside the work tree.
+
+| Figure | tt before (L1) | tt after (L4) | ss_hot before (L2) | ss_hot after (L5) | ff_cold before (L3) | ff_cold after (L6) | Limit |
+|---|---|---|---|---|---|---|---|
+| `w_narrow_min_pct` | 3.364 | 3.364 | 2.484 | 2.484 | 4.755 | 4.755 | at least 2 |
+| `w_narrow_max_pct` | 4.172 | 4.172 | 2.953 | 2.954 | 5.860 | 5.863 | at most 6 |
+| `w_acq_min_pct` | 11.414 | 11.465 | 10.231 | 10.271 | 13.293 | 13.339 | at least 8 |
+| `won_tie_ps` | -0.06 | +0.10 | -0.09 | +0.01 | +0.10 | +0.11 | within 3 |
+| `ref_kick_ps` | 0.069 | 0.037 | 0.047 | 0.050 | 0.074 | 0.073 | at most 1 |
+| `natural_shift_ps` | 0.156 | 0.046 | 0.069 | 0.070 | 0.097 | 0.088 | at most 1 |
+| `nf_offset_ps` | -11.56 | -11.97 | -13.34 | -13.53 | -4.39 | -4.60 | |
+| skew where `won` falls (ps) | -83.3 | -70.0 | -116.7 | -110.0 | -16.7 | -43.3 | |
+| `late_advance_ps` | 19.8 | 22.2 | not reached: low at every skew up to 38.6 ps | 30.8 | 1.4 | 27.5 | at least 18 (aim) |
+| `late_advance_pct` | 1.569 | 1.767 | | 1.898 | 0.109 | 2.222 | |
+| `late_margin_pct` | 2.602 | 2.404 | | 1.056 | 5.415 | 3.303 | above 0 (aim) |
+| race band period (ps) | 1259.1 | 1259.1 | 1620.8 | 1620.8 | 1239.6 | 1239.5 | |
+| run time (s) | 282 | 268 | 306 | 313 | 299 | 295 | |
+
+Every row of the bench is met at every corner before and after. The threshold is now 1.8% to 2.2% of T in the race's band, at least 22 ps and at least 1.06% of T inside that band's W. Against the least W of the bench it leaves 1.60% at tt, 0.59% at ss_hot and 2.53% at ff_cold. The refined race puts the old ff_cold threshold at 1.4 ps, where the coarse race had given 5.5 ps. `won` now falls 7 to 27 ps of skew away from where it fell before, always where the reference no longer moves n0, so `won_tie_ps` stays within 0.11 ps.
+
+The bench runs the race only in the 800 MHz band at vmid. Scratch races at the other ends of the range (table below, same cells) give:
+
+| Corner and band | T (ps) | W at N = 6 (%) | nf after n0 (ps) | `late` falls at (ps of advance) | share of T (%) |
+|---|---|---|---|---|---|
+| tt, band 5 (600 MHz) | 1699 | 3.83 | +1.6 | 21.9 to 25.6 | 1.3 to 1.5 |
+| ss_hot, band 0 at vctrl 1.2 V (800 MHz) | 1256 | 2.18 | -13.5 | 24.5 to 24.8 | 1.95 to 1.97 |
+| ff_cold, band 12 (600 MHz) | 1699 | 4.92 | +10.6 | 24.7 to 28.9 | 1.5 to 1.7 |
+| tt, band 15 (389 MHz) | 2588 | 3.36 | +29.5 | 15.1 to 19.0 | 0.6 to 0.7 |
+
+Over 600 to 800 MHz the threshold stays between 22 and 31 ps and inside W at every corner. The tightest point is ss_hot at 800 MHz, where vctrl has to be about 1.2 V: there W itself is 2.18% of T (27 ps), below the 2.48% that the bench measures at vmid, and `late` falls 2.5 ps inside it. The share of T does not hold across bands, because nf's offset against n0 grows with the period (-10 ps at 800 MHz, +2 ps at 600 MHz and +30 ps in band 15 at tt, the same with the old cells), and that offset shifts both samplers. In band 15, below the loop's range, `won` no longer falls at all and `late` falls at about 17 ps.
 
 ## Results with the detector's input buffer on fb
 
@@ -148,3 +185,38 @@ The capture-free mux above missed the natural shift, W with `acq` at ss_hot and 
 | U | T with `ce`, p1 load 50 fF (U0) or 55 fF with a 3 µm `pa` NOR (U1); three corners | U0: W 2.66% to 5.06%, with `acq` 10.3% to 13.9%, natural shift at most 0.12 ps, kick at most 0.1 ps, nf after n0 +0.5 ps at ff_cold. U1: with `acq` 8.73% at ss_hot. U0 was taken |
 
 The ff_cold runs of batch P first failed in ngspice's model check (u0 not positive in the reference buffer's devices), because the scratch runs lacked signoff's .spiceinit (`ngbehavior=hsa`); the later batches wrote it into each run folder.
+
+## Late mutex runs
+
+The bench runs L1 to L6 are those of the results with the late mutex. The others used scratch scripts outside the work tree (not kept), one ngspice thread each, at most two at a time. The DC sweeps are `ngspice -b` decks of candidate sense inverters at each corner's signoff header, giving the switching point against that of the 0.6/1.5 µm nf sense. Each scratch race is `python race.py CORNER NAME --set ...`, which patches the ring_mux netlist of L1 (the old cells, unless marked as such) with the late mutex, sets signoff's header, supply and netlist variables, and runs the bench's race quiet run and then one run for each listed skew through the functions of benches/window/window.py, in the 800 MHz band at vmid unless a band is named. `wp` is the lvt pfet of the high sense (µm) and `trim` the nf trim (fF).
+
+| Run | Command or variant | Result |
+|---|---|---|
+| L1 | `signoff sim signoff/ledam.toml window --corner tt -j 1 --out RUN`, old cells | results table |
+| L2 | the same at ss_hot | results table |
+| L3 | the same at ff_cold | results table |
+| DC 1 | inverters with the nfet 0.42 µm long or stacked, the pfet regular or lvt | lvt pfet 1.5/0.35 µm over a 0.42/0.15 µm nfet: +112, +107 and +119 mV at tt, ss_hot and ff_cold; 2 µm: +142, +137 and +151 mV; a 0.42/1 µm nfet under a 1.5/0.15 µm pfet: +91, +109 and +103 mV; the regular-pfet variants rose 25% to 35% more at ss_hot than at tt |
+| S1 `l1` | tt, `wp=1.5 trim=4`, dummy NAND on nfh | nf 4.65 ps ahead of n0 (9.8 ps before); `won` and `late` high at every skew (see the note on the nf load) |
+| S2 `m4` | tt, `wp=2 trim=4`, dummy on nfh | `won` high at every skew; `late` fell where the advance reached zero |
+| S3 `A0` | tt, lvt pfet 1.0 µm over two stacked nfets, `trim=0`, no dummy on nfh | nf 12.10 ps ahead; `late` fell between 0 and 5.6 ps of advance (see the note on the sense delay) |
+| S4 `B0` | tt, `wp=1.5 trim=0` | nf 11.83 ps ahead; `late` fell between 21.0 and 28.2 ps |
+| S5 `B1` | tt, `wp=1.5 trim=1.2`, dummy NAND on nfb | nf 9.63 ps ahead; `late` between 17.3 and 21.0 ps; `won` fell between -70 and -60 ps of skew |
+| S6 `B1` | ss_hot, as S5 | nf 10.83 ps ahead; `late` between 21.6 and 26.9 ps (1.3% to 1.7% of T) |
+| S7 `C18` | tt, `wp=1.8 trim=0.3` | nf 10.45 ps ahead; `late` between 28.2 and 31.4 ps |
+| S8 `C17` | tt, `wp=1.7 trim=0.5` | nf 10.36 ps ahead; `late` between 24.7 and 28.2 ps |
+| S9 `D16` | ff_cold, `wp=1.6 trim=0.8` | nf 2.91 ps ahead; `late` between 24.7 and 29.0 ps; `won` between -60 and -40 ps of skew |
+| S10 `D16` | ss_hot, as S9 | nf 11.35 ps ahead; `late` between 31.5 and 33.5 ps; `won` between -120 and -110 ps of skew |
+| L4 | `signoff sim signoff/ledam.toml window --corner tt -j 1 --out RUN`, cells of 9d2e532 (`wp=1.6`, 0.8 fF) | results table |
+| L5 | the same at ss_hot | results table |
+| L6 | the same at ff_cold | results table |
+| S11 `E16v` | ss_hot, band 0 at vctrl 1.2 V, with one windows run at N = 6 | T 1256 ps, W 2.18%; `late` between 22.6 and 25.7 ps |
+| S12 `E16v2` | as S11, skews 5 ps apart | `late` between 24.45 and 24.80 ps |
+| S13 `F16b15` | tt, band 15, with a windows run | W 3.36%; nf 29.5 ps after n0; `late` between 0 and 19.0 ps; `won` high at every skew |
+| S14 `H16b15` | as S13, more skews | `late` between 15.1 and 19.0 ps; `won` high at every skew up to +120 ps |
+| S15 `G0b15` | tt, band 15, old cells | nf 29.6 ps after n0; `won` high at every skew up to +60 ps; `late` fell where the advance reached zero |
+| S16 `J16b5` | tt, band 5, with a windows run | W 3.83%; nf 1.57 ps after n0; `late` between 21.9 and 25.6 ps; `won` between -60 and -20 ps of skew |
+| S17 `G0b5` | tt, band 5, old cells | nf 1.76 ps after n0; old `late` between 6.2 and 21.9 ps; `won` between -60 and -20 ps of skew |
+| S18 `K16b12` | ff_cold, band 12, with a windows run | W 4.92%; nf 10.56 ps after n0; `late` between 24.7 and 28.9 ps; `won` high at every skew up to 0 |
+| S19 `G0b12` | ff_cold, band 12, old cells | nf 10.62 ps after n0; `won` high at every skew up to +60 ps |
+
+Runs S15, S17 and S19 show that nf's drift against n0 with the band, and `won` staying high at 600 MHz at ff_cold, come with the old cells too.
