@@ -49,7 +49,7 @@ Each column is one run of `signoff sim signoff/ledam.toml window --corner CORNER
 | `late_advance_ps` | 19.8 | 22.2 | not reached: low at every skew up to 38.6 ps | 30.8 | 1.4 | 27.5 | at least 18 (aim) |
 | `late_advance_pct` | 1.569 | 1.767 | | 1.898 | 0.109 | 2.222 | |
 | `late_margin_pct` | 2.602 | 2.404 | | 1.056 | 5.415 | 3.303 | above 0 (aim) |
-| race band period (ps) | 1259.1 | 1259.1 | 1620.8 | 1620.8 | 1239.6 | 1239.5 | |
+| race band period (ps) | 1259.1 | 1259.1 | | 1620.8 | 1239.6 | 1239.5 | |
 | run time (s) | 282 | 268 | 306 | 313 | 299 | 295 | |
 
 Every row of the bench is met at every corner before and after. The threshold is now 1.8% to 2.2% of T in the race's band, at least 22 ps and at least 1.06% of T inside that band's W. Against the least W of the bench it leaves 1.60% at tt, 0.59% at ss_hot and 2.53% at ff_cold. The refined race puts the old ff_cold threshold at 1.4 ps, where the coarse race had given 5.5 ps. `won` now falls 7 to 27 ps of skew away from where it fell before, always where the reference no longer moves n0, so `won_tie_ps` stays within 0.11 ps.
