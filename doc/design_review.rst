@@ -226,3 +226,13 @@ The first transistor blocks were read and their benches run, with the ring and l
      - Blocks lock
      - Each side of the pump now runs from ``up`` or ``dn`` alone, through local make-before-break gates, so its switch timing no longer depends on the skew of the complements. Real and ideal drive agree within 3.3 ps of the pump current. The loop testbench balances on the pump's charge, and the trim takes up what static offset is left.
      - Pump testbench cp_window with a both window that carries the detector's skewed complements, at three corners; loop testbench figures balance_advance_ps and detector_balance_advance_ps.
+   * - R21
+     - ``late`` sampled nf a fixed gate delay after ``n0`` fell. On slow ramps that delay and the sense offsets gave a threshold of 19.8 to 22 ps of ``n0`` advance at tt, 1.4 ps at ff_cold, and none inside the window at ss_hot.
+     - Degrades lock detection
+     - ``late`` comes from a second mutex like ``won``'s, racing ``n0``'s sense against a sense of nf that switches about 0.12 V above half supply, so its threshold is a time on nf's own ramp and follows the period within a band.
+     - Window testbench rows late_threshold and late_inside at three corners (22.2, 30.8 and 27.5 ps, 1.8% to 2.2% of T).
+   * - R22
+     - nf is trimmed against ``n0`` by a fixed capacitor set in the 800 MHz band, and its place against ``n0`` moves with the band: 10 ps ahead at 800 MHz and 1.6 ps behind at 600 MHz at tt, 10.6 ps behind at 600 MHz at ff_cold. ``won`` then stays high at every skew at 600 MHz at ff_cold.
+     - Blocks TRIM at 600 MHz at ff_cold
+     - Open: a trim of nf that follows the band.
+     - Scratch races in the window sweeps (S13 to S19); the window testbench measures the 800 MHz band only.
