@@ -82,10 +82,15 @@ def phase_walk(out_edges, ref_edges, n, cycles=10):
     if len(complete) < cycles:
         raise ValueError(f"phase walk: {len(complete)} complete cycles, need {cycles}")
     period = np.median(np.diff(out))
+
+    # Take the output edge nearest each reference edge
+    # In lock that edge sits near the reference edge, and the edge after it follows a period
+    # that injection has shortened, so an edge that passes the reference must not be swapped
+    # for the next one.
     phases = []
     for k in list(complete)[-cycles:]:
-        following = out[out >= ref[k]]
-        phases.append(following[0] - ref[k])
+        nearest = out[np.argmin(np.abs(out - ref[k]))]
+        phases.append(nearest - ref[k])
     steps = np.diff(phases)
     steps -= period * np.round(steps / period)
     walk = np.concatenate([[0.0], np.cumsum(steps)])

@@ -76,6 +76,20 @@ def test_static_error_free_running_early_ring():
     assert lock_error_ps(out, ref, N) == pytest.approx(90, abs=0.1)
 
 
+def test_walk_of_an_edge_that_passes_the_reference():
+    # Output phase from -9 ps, 1.3 ps later each cycle, with the period after the reference
+    # edge shortened by injection to 1240 ps, as in the transistor loop at tt
+    ref = T_REF * np.arange(15)
+    phases = -9e-12 + 1.3e-12 * np.arange(15)
+    out = []
+    for k in range(14):
+        first = 1240e-12
+        rest = (T_REF + phases[k + 1] - phases[k] - first) / (N - 1)
+        out.extend(ref[k] + phases[k] + np.r_[0.0, first + rest * np.arange(N - 1)])
+    out.append(ref[-1] + phases[-1])
+    assert phase_walk(np.array(out), ref, N) == pytest.approx(9 * 1.3e-12, abs=1e-15)
+
+
 def test_held_phase_does_not_walk():
     out, ref = locked_edges([10e-12] * 14)
     assert phase_walk(out, ref, N) == pytest.approx(0, abs=1e-15)
