@@ -59,7 +59,7 @@ With `acq` high the window opens about a sixth of a period early. This gives the
 
 `pd` compares `ref` and `fb` through two copies of the mux stage, so that its balance sits where the mux's two branches would pull `n0` down together. The reference copy holds its `fb` input low and opens its window devices on `en_r`, which an arming latch gives only to a reference that has been low since the last window, so a reference stuck high gives no UP and a ring later than `win`'s lead still gets UP. The feedback copy holds its reference input low. Each copy drives a matched buffer into a precharge flop, and the flops are cleared by their own reset once both have set, so the gain is 1.03 at tt and ff_cold and 0.84 to 1.00 at ss_hot. The 4-bit trim is a bank of MOS-gate units on the feedback buffer, about 2.4 ps a code at tt (2.0 to 3.3 ps over the corners), which sets the lag of the natural edge behind the `n0` tie from -19.6 ps at code 0 to +22.0 ps at code 15 at tt. `pump_up` and `pump_dn` force pumping for the whole window, and `cp_en` low stops all pumping.
 
-`up` high sources current into `vctrl` and `dn` high sinks it. The pump times each side from `up` or `dn` alone, through local make-before-break gates, so the skew of `upb` and `dnb`, which it only loads, does not reach the charge (see the note on the pump's switch timing). The pump current is I_unit m (17 + `cp_gain[2:0]`), where `cp_gain4` and `cp_gain3` choose m of 1, 43/29, 64/29 or 95/29. I_unit is 0.425 µA at tt (0.374 µA at ss_hot, 0.487 µA at ff_cold), so the codes span 7.2 to 33 µA at tt in steps of 4.3% to 5.9%, and the gain calibration can set g = 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain from 1.0 to 1.35. A linear law cannot span that with steps under 6%. With `trickle` high the pump uses one unit alone, so that a forced window moves the frequency by 0.2% at most. `preset` ties `vctrl` to `vmid`.
+`up` high sources current into `vctrl` and `dn` high sinks it. The pump times each side from `up` or `dn` alone, through local make-before-break gates, so the skew of `upb` and `dnb`, which it only loads, does not reach the charge (see the note on the pump's switch timing). The pump current is I_unit m (17 + `cp_gain[2:0]`), where `cp_gain4` and `cp_gain3` choose m of 1, 43/29, 64/29 or 95/29. I_unit is 0.425 µA at tt (0.374 µA at ss_hot, 0.487 µA at ff_cold), so the codes span 7.2 to 33 µA at tt in steps of 4.3% to 5.9%, and the gain calibration can set g = 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain from 1.0 to 1.35. A linear law cannot span that with steps under 6%. With `trickle` high the pump uses one unit alone, on its own small steering switches while the big ones rest, so that a forced window moves the frequency by 0.2% at most. `preset` ties `vctrl` to `vmid`.
 
 ## Bias and output
 

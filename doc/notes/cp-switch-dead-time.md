@@ -20,7 +20,7 @@ A first version made the idle switch off from `u2` rising to `up` falling, an ov
 
 ## What is left
 
-The charge of a window still departs from I_cp (t_up - t_dn) by a static amount that depends on the code and the corner, from -16.9 ps of the pump current (ff_cold, code 0) to +7.5 ps (ss_hot, code 31). Real and ideal drive agree within 3.3 ps, so this part no longer depends on the skew of the complements and the detector's trim can take it. It comes from `pm` and `nm`, which carry about 60 fF and 30 fF: the overlaps and the switch gate edges move them by a few mV, and at small currents they take nanoseconds to settle. For the same reason the trickle windows are uneven, the 1.25 ns down window moving `vctrl` 33% to 47% more than the up window, and `trickle_df_pct` reaches 0.221 at ff_cold.
+The charge of a window still departs from I_cp (t_up - t_dn) by a static amount that depends on the code and the corner, from -16.9 ps of the pump current (ff_cold, code 0) to +7.5 ps (ss_hot, code 31). Real and ideal drive agree within 3.3 ps, so this part no longer depends on the skew of the complements and the detector's trim can take it. It comes from `pm` and `nm`, which carry about 60 fF and 30 fF: the overlaps and the switch gate edges move them by a few mV, and at small currents they take nanoseconds to settle. For the same reason the trickle windows were uneven on these switches, the 1.25 ns down window moving `vctrl` 33% to 47% more than the up window, and the trickle unit now has its own small switches (see the note on the trickle window charge).
 
 A one-sided window is 30 to 40 ps longer than its input, because a single side keeps the difference of its drivers' rise and fall delays. A both window cancels it.
 

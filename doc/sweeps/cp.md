@@ -17,7 +17,9 @@ The unit follows `ibias`, which the bias block holds flat over temperature (see 
 
 A unit is four pfet devices on `vbp` on the up side and one nfet (W 0.5, L 1) on `vng` on the down side. The up source has a leg of 17 units that is always on, legs of 4, 2 and 1 units switched by `cp_gain2` to `cp_gain0`, and a trickle unit. Each leg has its code switch and its trickle switch in series at the drain, with widths in step with the leg's weight. The down sink is the same, and a replica of both arrays, on the same code but without the trickle unit, carries the pump current into `vrep` through copies of the steering switches that are always on.
 
-The up current leaves the array at `pm`, and current-steering switches pass it to `vctrl` (MSU) or to the idle node `vx` (MSUI). The down current is steered the same way from `nm` by MSD and MSDI. Local drivers time each side from `up` or `dn` alone, whatever `upb` and `dnb` do. A line of three inverters makes delayed copies of the input. The output switch is on while the first or the third copy says so, and the idle switch is off while the second copy is high, so the output switch turns on one inverter delay before the idle switch turns off and the idle switch turns on again one inverter delay before the output switch turns off, and `pm` and `nm` never float (see the note on the switch dead time). The charge of a window is then I_cp times the average of the output switch's on time and the idle switch's off time, which equals the width of `up` or `dn` plus a delay term that is the same on both sides, because the two delay lines are the same circuit with the same loads. A unity-gain buffer with a pfet_01v8_lvt pair and a 5.6 µA tail holds `vx` at `vctrl`, and 0.5 pF of MIM on `vx` absorbs a one-sided window. The matching amplifier, a pfet_01v8_lvt pair with a 0.35 µA tail and 0.5 pF of Miller cap, drives `vng` until `vrep` equals `vctrl`, so the down current equals the up current at the voltage of `vctrl`. Its loop gain is 60 to 82 dB, with unity gain at 0.69 to 1.51 MHz and 86.5 to 88.5 degrees of phase margin, at codes 0 and 31, at 0.45 and 1.25 V and at every corner. The code does not move the unity gain, which the pair's gm and the Miller cap set.
+The up current leaves the array at `pm`, and current-steering switches pass it to `vctrl` (MSU) or to the idle node `vx` (MSUI). The down current is steered the same way from `nm` by MSD and MSDI. Local drivers time each side from `up` or `dn` alone, whatever `upb` and `dnb` do. A line of three inverters makes delayed copies of the input. The output switch is on while the first or the third copy says so, and the idle switch is off while the second copy is high, so the output switch turns on one inverter delay before the idle switch turns off and the idle switch turns on again one inverter delay before the output switch turns off, and `pm` and `nm` never float (see the note on the switch dead time). The charge of a window is then I_cp times the average of the output switch's on time and the idle switch's off time, which equals the width of `up` or `dn` plus a delay term that is the same on both sides, because the two delay lines are the same circuit with the same loads. The trickle unit has its own source nodes, `pmt` and `nmt`, and its own steering switches, MSUT and MSUTI (pfet W 0.42) and MSDT (nfet W 0.55) and MSDTI (nfet W 0.42). Their drivers are the same line of three inverters and two NAND gates at minimum size, fed from `up` or `dn` through a NAND with `trickle`, so they rest with the output switch off while `trickle` is low. While `trickle` is high the first inverter of each big line is held high, through a series nfet and a small pull-up on `trickle_b`, and the big switches rest with MSU and MSD off. At one unit the big switches moved up to 0.3 fC a window onto `vctrl`, most of it from the edges of MSD and MSDI, against 0.6 fC of a 1.25 ns window (see the note on the trickle window charge). On the small switches the up side moves under 0.02 fC, because `pmt` sits near the threshold of the pfets and their channels hold little charge. On the down side the edges of the output switch and of the idle switch move charge of opposite sign, and MSDT at W 0.55 against 0.42 for MSDTI makes the two cancel.
+
+A unity-gain buffer with a pfet_01v8_lvt pair and a 5.6 µA tail holds `vx` at `vctrl`, and 0.5 pF of MIM on `vx` absorbs a one-sided window. The matching amplifier, a pfet_01v8_lvt pair with a 0.35 µA tail and 0.5 pF of Miller cap, drives `vng` until `vrep` equals `vctrl`, so the down current equals the up current at the voltage of `vctrl`. Its loop gain is 60 to 82 dB, with unity gain at 0.69 to 1.51 MHz and 86.5 to 88.5 degrees of phase margin, at codes 0 and 31, at 0.45 and 1.25 V and at every corner. The code does not move the unity gain, which the pair's gm and the Miller cap set.
 
 Because a change of `cp_gain[4:3]` or of `trickle` (over a code above 7) moves `vbp`, the matching amplifier must then move `vng` too. Let the pump rest 0.5 µs after such a change before a window that must be accurate. cp_window leaves 500 ns, and the largest shift of `vctrl` over that time is 0.07 mV.
 
@@ -27,11 +29,11 @@ Because a change of `cp_gain[4:3]` or of `trickle` (over a code above 7) moves `
 
 | Port | Direction | Load or drive |
 |---|---|---|
-| `up`, `dn` | in | the first inverter of the switch drivers (W 1 and 2, L 0.15) |
-| `upb`, `dnb` | in | unused, a gate load equal to that of `up` and `dn` |
+| `up`, `dn` | in | the first inverter of the switch drivers (pfet W 2, nfet W 1.25, L 0.15) and a trickle NAND input (W 0.42 each) |
+| `upb`, `dnb` | in | unused, a gate load equal to that of `up` and `dn` (pfet W 2.42, nfet W 1.67) |
 | `cp_gain4`, `cp_gain3` | in, static | nfet switch gates of the `ibias` copies (W 1, L 0.3), two each |
 | `cp_gain2` ... `cp_gain0` | in, static | an inverter and the code switches |
-| `trickle` | in, static | an inverter, the trickle switches and the scale switches |
+| `trickle` | in, static | an inverter, the trickle switches, the scale switches and the trickle NAND gates of the drivers |
 | `preset` | in | an inverter and the nfet of the transmission gate |
 | `vmid` | in | the transmission gate, no DC current |
 | `ibias` | in | about 7 µA sourced into the diode of 80 nfet W 1, L 4 |
@@ -104,7 +106,7 @@ You run them with `signoff sim signoff/ledam.toml cp_current --corner CORNER` an
 
 ## Results
 
-Final schematic, commands `signoff sim signoff/ledam.toml cp_current --corner tt` and `signoff sim signoff/ledam.toml cp_window --corner tt` (and ss_hot, ff_cold). Current at 0.85 V, the mean of up and down, by code:
+Final schematic, commands `signoff sim signoff/ledam.toml cp_current --corner C -j 1 --out runs/runN` and `signoff sim signoff/ledam.toml cp_window --corner C -j 1 --out runs/runN` in the scratch area, runs 11, 12 and 13 (cp_current) and 09, 10 and 08 (cp_window) for tt, ss_hot and ff_cold. Current at 0.85 V, the mean of up and down, by code:
 
 | Code | m (17 + low bits) | tt (µA) | ss_hot (µA) | ff_cold (µA) | step at tt (%) |
 |---|---|---|---|---|---|
@@ -144,33 +146,80 @@ Final schematic, commands `signoff sim signoff/ledam.toml cp_current --corner tt
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | `ibias_ua` | 6.944 | 6.069 | 7.989 |
-| `i_unit_ua` | 0.4249 | 0.3740 | 0.4870 |
-| `law_error_max_pct` | 1.02 | 1.10 | 0.89 |
+| `i_unit_ua` | 0.4248 | 0.3735 | 0.4869 |
+| `law_error_max_pct` | 0.99 | 0.98 | 0.87 |
 | `step_max_pct` / `step_min_pct` | 5.88 / 4.34 | 5.88 / 4.34 | 5.88 / 4.35 |
 | `range_ratio` | 4.590 | 4.594 | 4.592 |
 | current change from 0.45 to 1.25 V, codes 0 to 31 (%) | 0.37 | 0.71 | 0.20 |
 | largest mismatch on codes (%) | 0.10 | 0.15 | 0.08 |
-| largest mismatch with trickle (%) | 1.10 | 1.17 | 1.10 |
-| `i_both_na` at codes 0 / 15 / 16 / 31 / trickle | 1.8 / 3.8 / 4.6 / 9.4 / -1.1 | 1.4 / 2.8 / 3.3 / 6.7 / -1.9 | 2.0 / 4.8 / 5.9 / 13.0 / -0.5 |
+| largest mismatch with trickle (%) | 0.77 | 0.76 | 0.80 |
+| `i_both_na` at codes 0 / 15 / 16 / 31 / trickle | 1.8 / 3.8 / 4.6 / 9.4 / -0.8 | 1.4 / 2.8 / 3.3 / 6.7 / -1.5 | 2.0 / 4.8 / 5.9 / 13.0 / -0.4 |
 | `power_uw_g0` / `g15` / `g16` / `g31` / `t` | 42 / 73 / 79 / 146 / 36 | 35 / 61 / 66 / 122 / 30 | 51 / 88 / 95 / 176 / 43 |
 | `t_preset_ns` | 108 | 141 | 82 |
-| drift at idle, code 11 / 31 / trickle (µV per 10 ns) | 0.14 / -0.23 / 0.66 | 1.44 / -0.54 / 1.53 | -0.34 / -0.08 / 0.24 |
-| step, code 11, up / down / both (mV) | 9.385 / -9.211 / -0.003 | 7.413 / -7.279 / 0.126 | 12.18 / -11.88 / -0.061 |
-| step, code 31, up / down / both (mV) | 24.64 / -24.08 / 0.120 | 19.39 / -19.20 / 0.065 | 31.92 / -30.83 / 0.212 |
-| step, trickle 0.625 ns, up / down / both (mV) | 0.303 / -0.527 / -0.219 | 0.247 / -0.401 / -0.150 | 0.408 / -0.783 / -0.366 |
-| step, trickle 1.25 ns, up / down (mV) | 0.598 / -0.821 | 0.475 / -0.633 | 0.791 / -1.162 |
-| `shift_code_mv` / `shift_trickle_mv` | 0.020 / -0.041 | 0.034 / -0.069 | 0.017 / -0.035 |
-| `offset_g11_ps` / `offset_g31_ps` | -0.2 / 3.0 | 10.6 / 2.1 | -3.1 / 4.2 |
-| `step_both_skew_g31_mv` / `offset_skew_g31_ps` | 0.108 / 2.7 | 0.101 / 3.2 | -0.478 / -9.4 |
-| `trickle_df_pct` | 0.156 | 0.120 | 0.221 |
+| drift at idle, code 11 / 31 / trickle (µV per 10 ns) | 0.14 / -0.23 / 0.66 | 1.43 / -0.56 / 1.53 | -0.36 / -0.06 / 0.24 |
+| step, code 11, up / down / both (mV) | 9.520 / -9.245 / 0.097 | 7.473 / -7.344 / 0.109 | 12.17 / -11.90 / -0.078 |
+| step, code 31, up / down / both (mV) | 24.91 / -24.16 / 0.328 | 19.55 / -19.34 / 0.072 | 31.90 / -31.00 / 0.048 |
+| step, trickle 0.625 ns, up / down / both (mV) | 0.332 / -0.303 / 0.010 | 0.263 / -0.231 / 0.016 | 0.417 / -0.384 / 0.017 |
+| step, trickle 1.25 ns, up / down (mV) | 0.628 / -0.600 | 0.490 / -0.466 | 0.803 / -0.768 |
+| `shift_code_mv` / `shift_trickle_mv` | 0.021 / -0.041 | 0.033 / -0.070 | 0.017 / -0.035 |
+| `offset_g11_ps` / `offset_g31_ps` | 6.3 / 8.2 | 9.1 / 2.3 | -4.0 / 0.9 |
+| `step_both_skew_g31_mv` / `offset_skew_g31_ps` | 0.145 / 3.6 | 0.104 / 3.3 | -0.538 / -10.5 |
+| `trickle_df_pct` | 0.119 | 0.093 | 0.153 |
 
-The current follows the law within 1.1% at every corner, and most of that is the trickle unit, the law's reference, running 0.3% below a unit of the arrays. The scale segments join with steps of 4.8% to 5.1%. Up and down agree within 0.15% on every code over 0.45 to 1.25 V, and within 1.2% with trickle, where the replica still runs the code's current.
+The current follows the law within 1.0% at every corner, and most of that is the trickle unit, the law's reference, running 0.3% below a unit of the arrays. The scale segments join with steps of 4.8% to 5.1%. Up and down agree within 0.15% on every code over 0.45 to 1.25 V, and within 0.8% with trickle, where the replica still runs the code's current.
 
-With both sides on, the net DC current is at most 13 nA, under 0.04% of the pump current. A one-sided window at code 11 moves `vctrl` by 107% (up) and 105% (down) of I t / C at tt, with C the 0.891 pF of `loopcap` and pump. The extra 30 to 40 ps is the difference of the switch drivers' rise and fall delays, which a one-sided window sees in full and a both window cancels between the two sides. The both windows leave -0.06 to +0.21 mV, a static offset of -3 to +11 ps of the pump current, which the detector's trim must cover. With complements that lag as the detector's do, the both window at code 31 reads within 0.3 ps (tt) and 1.1 ps (ss_hot) of the plain one, and 13.5 ps lower at ff_cold. The pump sees `upb` and `dnb` only as gate loads, and the ff_cold run with those loads removed read the same. Copies of the ff_cold deck gave +4.6 ps with the complements not skewed, and with a time step of at most 5 ps instead of 20 ps they gave -1.9 ps for both windows at code 31, skewed or not, and -7.5 ps at code 11. The both-window offsets of this bench are therefore good to a few ps only, set by its time step. A trickle window of 0.625 ns moves `vctrl` by 0.25 to 0.78 mV, and the down window 62% to 92% more than the up window, because at one unit `pm` and `nm` take nanoseconds to settle from the charge that the switch edges move on them. The 1.25 ns down window at ff_cold gives `trickle_df_pct` 0.221, over the 0.2% allowed.
+With both sides on, the net DC current is at most 13 nA, under 0.04% of the pump current. A one-sided window at code 11 moves `vctrl` by 108% (up) and 105% (down) of I t / C at tt, with C the 0.891 pF of `loopcap` and pump. The extra 30 to 50 ps is the difference of the switch drivers' rise and fall delays, which a one-sided window sees in full and a both window cancels between the two sides. The both windows leave -0.08 to +0.33 mV, a static offset of -4 to +9 ps of the pump current, which the detector's trim must cover. With complements that lag as the detector's do, the both window at code 31 reads 3.6 ps and 3.3 ps at tt and ss_hot and -10.5 ps at ff_cold. The pump sees `upb` and `dnb` only as gate loads, so the difference from the plain window is the bench's time step (see Switch timing in the sweep record). With a time step of at most 5 ps the tt deck gave -0.7, 0.8 and 0.9 ps for `offset_g11_ps`, `offset_g31_ps` and `offset_skew_g31_ps` on the final schematic, against -0.7, 0.5 and 0.4 ps on the schematic before the trickle switches. A trickle window of 1.25 ns moves `vctrl` by 0.47 to 0.80 mV, up and down within 5% of each other, and `trickle_df_pct` is at most 0.153 (ff_cold) against 0.2%. The up windows are 4% to 5% over I t / C, the delay term of a one-sided window.
 
 The pump's supply power at tt, 0.85 V and idle is 42 µW at code 0, 73 µW at code 15, 79 µW at code 16 and 146 µW at code 31. The bias adds 153 µW (see Bias generator sweeps), so pump and bias take 195, 226, 232 and 299 µW at tt against 270 µW in the power budget. The highest codes, which the loop needs only where K_rel and the detector gain are both low, exceed the budget by up to 29 µW. These figures are at idle. The switch drivers draw no DC current, but with an up and a down window every 10 ns they add 40 µW to the pump's supply at tt and code 15 (scratch deck of the ideal drive with the supply current averaged over four windows against 30 ns of idle). Part of this replaces the switch gate charge that the detector used to supply, about 9 µW, so in a running loop the pump and bias take about 266 µW at code 15 and exceed the budget from code 16 up.
 
 ## Sweep record
+
+### Trickle windows
+
+Each run below has its own folder in the scratch area. The benches were run one at a time on each of two cores, with seed 1.
+
+| Run | Command | Schematic |
+|---|---|---|
+| run01, run02, run03 | `signoff sim signoff/ledam.toml cp_window --corner C -j 1 --out runs/runN`, C ff_cold, tt, ss_hot | before the trickle switches |
+| run05, run06, run07 | `signoff sim signoff/ledam.toml cp_current --corner C -j 1 --out runs/runN`, C tt, ss_hot, ff_cold | before the trickle switches |
+| run08, run09, run10 | cp_window as above, C ff_cold, tt, ss_hot | final |
+| run11, run12, run13 | cp_current as above, C tt, ss_hot, ff_cold | final |
+| loop1 | `signoff sim signoff/ledam.toml loop --corner tt -j 1 --out runs/loop1` | final |
+
+run01 to run07 gave the figures of the former results table to the last digit. run04 was not used.
+
+A short scratch deck (dbg/mk.sh) holds code 31 with `trickle` high from the start, presets `vctrl` for 700 ns and sends the trickle windows of cp_window in the same order (both, up and down of 0.625 ns, then up and down of 1.25 ns), each run with `ngspice -b`. Its first two runs gave a down step of -1.04 mV against -1.16 mV in run01, because the deck carried the bench's own `.param vdd=1.8` after the corner's and ngspice, without the kit's compatibility mode in its start-up file, kept the later value. With `set ngbehavior=hsa` and the corner's supply alone it matched run01 within 0.001 mV. A copy of the pump netlist with a 0 V source at every device terminal on `vctrl` (dbg/probe.py) gave the charge that each device moves in a window, integrated over 100 ns. The ideal charge of a 1.25 ns window at ff_cold is 0.609 fC.
+
+| Variant (ff_cold) | Up / down 1.25 ns (mV) | Down charge through the switch (fC) | `trickle_df_pct` |
+|---|---|---|---|
+| schematic before the trickle switches | 0.792 / -1.162 | 0.915 | 0.221 |
+| same, trickle current cut on both sides | -0.019 / -0.388 | 0.307 | |
+| own switches, all W 0.42, line gated by two inverters and a NAND | 0.801 / -0.869 | 0.689 | 0.165 |
+| same, trickle current cut | -0.009 / -0.088 | 0.074 | |
+| same, MSDTI W 0.84 | 0.801 / -1.215 | | 0.231 |
+| same, 5 fF more on `nmt` | 0.801 / -0.859 | | 0.163 |
+| same, MSDT W 0.84 | 0.801 / -0.601 | | 0.152 |
+| same, MSDT W 0.63 | 0.801 / -0.740 | | 0.152 |
+| same, MSDT W 0.5 | 0.801 / -0.829 | | 0.157 |
+| same, MSDT W 0.55 | 0.801 / -0.795 | | 0.152 |
+
+With the trickle current cut, the big down switches alone took 0.31 fC from `vctrl` in every down window, whatever its width, while the up side moved 0.016 fC. The small switches left 0.074 fC, and the width of MSDT against MSDTI set its sign. With MSDT at W 0.55 the same deck gave 0.621 / -0.607 mV at tt and 0.484 / -0.454 mV at ss_hot, and with `vctrl` preset to 0.5 V and 1.2 V at ff_cold 0.817 / -0.713 mV and 0.722 / -0.778 mV.
+
+The whole cp_window deck was then run with `ngspice -b` on scratch netlists (dbg/full.sh), and with `tran 2p 3500n 0 5p` instead of `tran 5p 3500n 0 20p` where the step says 5 ps (dbg/fullfine.sh). Offsets in ps, `offset_g11_ps` / `offset_g31_ps` / `offset_skew_g31_ps`:
+
+| Gating of the big lines | Corner, step | Offsets (ps) | `trickle_df_pct` |
+|---|---|---|---|
+| none (schematic before) | tt, 5 ps | -0.7 / 0.5 / 0.4 | 0.152 |
+| two inverters, then a NAND with `trickle_b` (W 2 series nfets) | tt, 5 ps | 9.3 / 4.9 / 5.1 | 0.117 |
+| as above | tt / ss_hot / ff_cold, 20 ps | 4.5 / 4.3 / 8.2, 16.2 / 6.2 / 3.8, 1.2 / 4.3 / 7.7 | 0.118, 0.092, 0.152 |
+| NAND of `up` and `trickle_b` at the port (nfets W 1 and 4) | tt, 5 ps | 8.1 / 4.3 / 4.7 | 0.115 |
+| as above | tt / ff_cold, 20 ps | 3.0 / 2.1 / 9.6, 12.7 / 13.2 / -0.8 | 0.116, 0.153 |
+| first inverter kept, input nfet W 1.25 over a W 5 nfet on `trickle_b` (final) | tt, 5 ps | 0.1 / 1.1 / 1.2 | 0.118 |
+| as above | ff_cold, 20 ps | -3.0 / 2.9 / 5.7 | 0.158 |
+
+Both of the first two gatings shifted the both-window offsets by 4 to 10 ps (see the note on the trickle gating). The final gating keeps the pull-down of the first inverter as it was, and the trickle lines take `up` and `dn` through a NAND of minimum size, whose load `upb` and `dnb` copy. The rows of the final gating were run without the 1 fF wire loads of the trickle gate nets, which the schematic then gained. The same fine deck on the final netlist (dbg/fine_final_tt) gave -0.7 / 0.8 / 0.9 ps and `trickle_df_pct` 0.119 at tt.
+
+The final runs are those of the results table. cp_current did not move on any code by more than 0.003%, and the trickle unit's mismatch fell from 1.10% to 0.77% at tt (1.17% to 0.76% at ss_hot, 1.10% to 0.80% at ff_cold). The trickle drivers add gates that switch only with `trickle` high, and the supply power at idle did not change.
 
 ### Switch timing
 
