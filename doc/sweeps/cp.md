@@ -185,6 +185,7 @@ Each run below has its own folder in the scratch area. The benches were run one 
 | run08, run09, run10 | cp_window as above, C ff_cold, tt, ss_hot | final |
 | run11, run12, run13 | cp_current as above, C tt, ss_hot, ff_cold | final |
 | loop1 | `signoff sim signoff/ledam.toml loop --corner tt -j 1 --out runs/loop1` | final |
+| loop2 | the same, `--out runs/loop2` | final |
 
 run01 to run07 gave the figures of the former results table to the last digit. run04 was not used.
 
@@ -218,6 +219,8 @@ The whole cp_window deck was then run with `ngspice -b` on scratch netlists (dbg
 | as above | ff_cold, 20 ps | -3.0 / 2.9 / 5.7 | 0.158 |
 
 Both of the first two gatings shifted the both-window offsets by 4 to 10 ps (see the note on the trickle gating). The final gating keeps the pull-down of the first inverter as it was, and the trickle lines take `up` and `dn` through a NAND of minimum size, whose load `upb` and `dnb` copy. The rows of the final gating were run without the 1 fF wire loads of the trickle gate nets, which the schematic then gained. The same fine deck on the final netlist (dbg/fine_final_tt) gave -0.7 / 0.8 / 0.9 ps and `trickle_df_pct` 0.119 at tt.
+
+Both loop runs stopped at the bench's 15-minute limit in the closed loop, so neither printed `lock_error_ps`, `spur_dbc` or `power_mw`. Up to that point both printed the same figures: band 0 at `vctrl` 0.8440 V, K_rel 1.929 /V, I_cp 7.20 to 33.07 µA with up and down within 0.03%, C_loop 1.0922 pF (1.0915 pF in loop run H), with the reference low a detector net pulse of -22.8 ps and a pump charge of -24.5 ps (-22.4 ps in run H), trim 6 predicted to balance at 12.8 ps of advance (trim 7 and 13.6 ps in run H), and cp_gain 19 with g 0.220. Their block measurements took about 9 minutes, against 13.3 minutes for the whole of run H, with other simulations sharing the machine. The loop at tt was not run to its end on this schematic.
 
 The final runs are those of the results table. cp_current did not move on any code by more than 0.003%, and the trickle unit's mismatch fell from 1.10% to 0.77% at tt (1.17% to 0.76% at ss_hot, 1.10% to 0.80% at ff_cold). The trickle drivers add gates that switch only with `trickle` high, and the supply power at idle did not change.
 
