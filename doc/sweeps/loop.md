@@ -247,3 +247,22 @@ KLU gives the same figures 25% faster, while the longer step moves lock_error_ps
 Run J, `signoff sim signoff/ledam.toml loop --corner ff_cold -j 1 --out /work/dev/runs/loopB` on the same code, is the first ff_cold run to reach its figures inside the limit (602 s of wall time, a lock run of 312 s). Band 6 was kept (802.8 MHz at vmid), with vctrl 0.8779 V, K_rel 2.154 /V and C_loop 0.995 pF. At trim 14 the detector alone balances at 61.6 ps of advance, and the pump's charge stays negative at every skew (-1.1 to -28.9 ps), so only the trim search finds a balance: trim 5, the lowest code that still pumps 5 ps of DN with the reference low, predicted at 41.9 ps of advance, with gain 0.281 and alpha 0.412. cp_gain 29 gives g 0.212. The loop settled without a slip at +23.6 to +25.4 ps and printed lock_error_ps 24.59, spur_dbc -34.09, power_mw 5.69 and `won` in 16 of 16 windows. Both rows miss at ff_cold, because the detector's replicas carry no band bank while the ring runs in band 6 (see lock_corners in the open items).
 
 Run K, `signoff sim signoff/ledam.toml loop --corner tt -j 1 --out /work/dev/runs/loopK` on the cells with the late mutex (commit eb76274 and the late rows), gave the presets of run I (trim 7, cp_gain 20, g 0.212, alpha 0.173) and a static error of +13.9 to +14.0 ps over the last 10 cycles, but printed lock_error_ps 23.81, because the phase walk counted an injected period as a step when the output edge passed the reference edge (note on the phase walk). With the walk mended the same waveforms read lock_error_ps 14.05 and spur_dbc -39.95, with power_mw 4.52 and `won` low in every window. The run took 581 s, its lock run 363 s.
+
+Runs L (tt) and M (ff_cold), `signoff sim signoff/ledam.toml loop --corner C -j 1 --out /work/dev/runs/loopL` (and loopM), are the first on the pump with its own trickle switches (merge 00363c3), the late mutex and the mended walk.
+
+| Figure | tt (L) | ff_cold (M) |
+|---|---|---|
+| C_loop | 1.0922 pF | 0.9951 pF |
+| balance at trim 14, detector alone and with the pump | 33.8 and 37.2 ps of advance | 61.6 and 76.8 ps |
+| trim chosen, predicted advance | 6, 12.8 ps | 5, 44.4 ps |
+| gain, alpha at the chosen balance | 0.667, 0.173 | 0.348, 0.412 |
+| cp_gain, g | 19, 0.219 | 25, 0.214 |
+| static error, last 10 cycles | +11.4 to +12.5 ps | +23.8 to +25.1 ps |
+| phase walk, last 10 cycles | 15.7 ps | |
+| lock_error_ps | 15.73 | 25.09 |
+| spur_dbc | -41.82 | -34.01 |
+| power_mw | 4.52 | 5.67 |
+| won_count, late_count | 0, 0 | 16, 0 |
+| wall time, lock run | 531 s, 322 s | 640 s, 353 s |
+
+At tt the output phase still moves by 1.4 to 2.0 ps a cycle over the last 10 cycles while the static error levels off, so the walk sets lock_error_ps. ff_cold misses lock_corners and spur as in run J.
