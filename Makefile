@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists venv test check loop ring gate logic reset signoff model-lock damping-sweep clean
+.PHONY: all netlists venv test check loop ring gate logic reset signoff model-lock damping-sweep bringup cosim clean
 
 all: netlists
 
@@ -63,6 +63,49 @@ damping-sweep: build/xschem/ring_stage.spice build/xschem/band_bank.spice build/
 # Behavioural model runs
 model-lock: $(PYTHON)
 	$(PYTHON) -m ledam.model
+
+# Bring-up code against the behavioural loop
+# The controller is verilated with ngspice's d_cosim shim, as vlnggen does, but built here
+# because vlnggen links no extra objects and names its output after a .v source.
+COSIM_SRC ?= /usr/local/share/ngspice/scripts/src
+VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
+COSIM_DIR := build/bringup
+COSIM_OBJ := $(COSIM_DIR)/verilated
+COSIM_LIB := $(COSIM_DIR)/ledam_cosim.so
+COSIM_RTL := sw/ledam_cosim.sv $(wildcard rtl/*.sv)
+SW_CFLAGS := -std=c11 -O2 -Wall -Wextra -Werror -fPIC
+# The behavioural detector balances at trim code 6, so the search starts two codes above it.
+BRINGUP_TRIM ?= 8
+
+cosim: $(COSIM_LIB)
+
+bringup: $(COSIM_LIB) $(PYTHON)
+	$(PYTHON) -m ledam.bringup --library $(COSIM_LIB)
+
+$(COSIM_DIR)/bringup.o: sw/bringup.c sw/ledam.h
+	@mkdir -p $(@D)
+	gcc $(SW_CFLAGS) -c $< -o $@
+
+$(COSIM_DIR)/cosim_bus.o: sw/cosim_bus.c sw/ledam.h
+	@mkdir -p $(@D)
+	gcc $(SW_CFLAGS) -DLEDAM_TRIM_PRESET=$(BRINGUP_TRIM)u -I$(VERILATOR_ROOT)/include/vltstd -c $< -o $@
+
+# Verilate the wrapper and list its two port vectors for the shim
+$(COSIM_OBJ)/Vlng__ALL.a: $(COSIM_RTL)
+	@mkdir -p $(@D)
+	verilator --cc --build -Wno-fatal -Wno-WIDTH -Wno-VARHIDDEN --top-module ledam_cosim \
+	  --prefix Vlng --Mdir $(COSIM_OBJ) --CFLAGS -fPIC $(COSIM_RTL)
+	sed -n 's/.*VL_IN\([0-9W]*\)(&\([^)]*\)).*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inputs.h
+	sed -n 's/.*VL_OUT\([0-9W]*\)(&\([^)]*\)).*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/outputs.h
+	: > $(COSIM_OBJ)/inouts.h
+	@test -s $(COSIM_OBJ)/inputs.h && test -s $(COSIM_OBJ)/outputs.h || { echo "no ports found in Vlng.h"; exit 1; }
+
+$(COSIM_OBJ)/verilator_shim.o: $(COSIM_OBJ)/Vlng__ALL.a
+	g++ -O2 -fPIC -I$(COSIM_OBJ) -I$(COSIM_SRC) -I$(VERILATOR_ROOT)/include \
+	  -I$(VERILATOR_ROOT)/include/vltstd -c $(COSIM_SRC)/verilator_shim.cpp -o $@
+
+$(COSIM_LIB): $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/Vlng__ALL.a $(COSIM_DIR)/bringup.o $(COSIM_DIR)/cosim_bus.o
+	g++ -shared -o $@ $^ $(COSIM_OBJ)/libverilated.a -pthread
 
 clean:
 	rm -rf build

@@ -1,0 +1,61 @@
+// Ledam controller under cosimulation
+
+module ledam_cosim (
+  input  logic [10:0] sense,
+  output logic [26:0] drive
+);
+
+  // Plant and clocks from the SPICE bridges
+  logic rst_n, refck, div, won, late, parked, bus_clk;
+  logic [3:0] state;
+
+  assign {rst_n, refck, div, won, late, parked, state, bus_clk} = sense;
+
+  // Bus master driven from C on every falling edge of bus_clk
+  import "DPI-C" function void ledam_bus_edge(
+    input  bit        rst_n,
+    input  bit [15:0] rdata,
+    input  bit        err,
+    output bit        sel,
+    output bit        we,
+    output bit [2:0]  addr,
+    output bit [15:0] wdata,
+    output bit        done
+  );
+
+  logic        bus_sel, bus_we, bus_err, done;
+  logic [2:0]  bus_addr;
+  logic [15:0] bus_wdata, bus_rdata;
+  bit          sel_next, we_next, done_next;
+  bit [2:0]    addr_next;
+  bit [15:0]   wdata_next;
+
+  always @(negedge bus_clk) begin
+    ledam_bus_edge(rst_n, bus_rdata, bus_err, sel_next, we_next, addr_next, wdata_next, done_next);
+    bus_sel   <= sel_next;
+    bus_we    <= we_next;
+    bus_addr  <= addr_next;
+    bus_wdata <= wdata_next;
+    done      <= done_next;
+  end
+
+  // Controller
+  logic bias_en, ring_en, cnt_rst_n, inj_en, acq, cp_en, preset, trickle, pump_up, pump_dn,
+        gate_en, ratio1, ratio0, band3, band2, band1, band0, trim3, trim2, trim1, trim0,
+        cp_gain4, cp_gain3, cp_gain2, cp_gain1, cp_gain0;
+
+  ledam_ctrl u_ctrl (
+    .rst_n, .refck, .div, .won, .late, .parked,
+    .state3(state[3]), .state2(state[2]), .state1(state[1]), .state0(state[0]),
+    .bus_clk, .bus_sel, .bus_we, .bus_addr, .bus_wdata, .bus_rdata, .bus_err,
+    .bias_en, .ring_en, .cnt_rst_n, .inj_en, .acq, .cp_en, .preset, .trickle, .pump_up,
+    .pump_dn, .gate_en, .ratio1, .ratio0, .band3, .band2, .band1, .band0,
+    .trim3, .trim2, .trim1, .trim0, .cp_gain4, .cp_gain3, .cp_gain2, .cp_gain1, .cp_gain0
+  );
+
+  assign drive = {bias_en, ring_en, cnt_rst_n, inj_en, acq, cp_en, preset, trickle, pump_up,
+                  pump_dn, gate_en, ratio1, ratio0, band3, band2, band1, band0,
+                  trim3, trim2, trim1, trim0, cp_gain4, cp_gain3, cp_gain2, cp_gain1, cp_gain0,
+                  done};
+
+endmodule
