@@ -86,9 +86,10 @@ $(COSIM_DIR)/bringup.o: sw/bringup.c sw/ledam.h
 	@mkdir -p $(@D)
 	gcc $(SW_CFLAGS) -c $< -o $@
 
-$(COSIM_DIR)/cosim_bus.o: sw/cosim_bus.c sw/ledam.h
-	@mkdir -p $(@D)
-	gcc $(SW_CFLAGS) -DLEDAM_TRIM_PRESET=$(BRINGUP_TRIM)u -I$(VERILATOR_ROOT)/include/vltstd -c $< -o $@
+# Include the generated DPI header, so that gcc checks the C side against the wrapper
+$(COSIM_DIR)/cosim_bus.o: sw/cosim_bus.c sw/ledam.h $(COSIM_OBJ)/Vlng__ALL.a
+	gcc $(SW_CFLAGS) -DLEDAM_TRIM_PRESET=$(BRINGUP_TRIM)u -I$(COSIM_OBJ) \
+	  -I$(VERILATOR_ROOT)/include/vltstd -c $< -o $@
 
 # Verilate the wrapper and list its two port vectors for the shim
 $(COSIM_OBJ)/Vlng__ALL.a: $(COSIM_RTL)

@@ -6,7 +6,7 @@
 #include <stdlib.h>
 #include <ucontext.h>
 
-#include "svdpi.h"
+#include "Vlng__Dpi.h"
 #include "ledam.h"
 
 #ifndef LEDAM_TRIM_PRESET
@@ -31,6 +31,12 @@ static struct access request;
 static int started, finished;
 static unsigned long released_cycles, bus_cycles;
 static enum ledam_outcome outcome;
+static unsigned long traced = ~0ul;
+
+static const char *const stage_names[16] = {
+    "IDLE", "BIAS", "START", "BAND", "FREQ", "GAIN", "PHASE", "TRIM", "LOCKED", "PARK", "LOST",
+    "FAIL", "12", "13", "14", "15"
+};
 
 /* Hand the access to the simulator and wait for its result */
 static int transfer(int write, unsigned address, uint16_t *data)
@@ -81,9 +87,22 @@ static void start_bringup(void)
     printf("cosim: reset released, bring-up starts\n");
 }
 
+/* Print the sequencer stage and codes whenever they change */
+static void trace_stage(svBitVecVal trace)
+{
+    unsigned long value = trace & 0x1fffful;
+
+    if (value == traced)
+        return;
+    traced = value;
+    printf("cosim: cycle %lu (%.2f us after reset release): %s, band %lu, gain %lu, trim %lu\n",
+           released_cycles, released_cycles * BUS_PERIOD_NS * 1e-3, stage_names[value >> 13],
+           (value >> 9) & 0xful, (value >> 4) & 0x1ful, value & 0xful);
+}
+
 /* Called by the wrapper on every falling edge of bus_clk */
-void ledam_bus_edge(svBit rst_n, const svBitVecVal *rdata, svBit err, svBit *sel, svBit *we,
-                    svBitVecVal *addr, svBitVecVal *wdata, svBit *done)
+void ledam_bus_edge(svBit rst_n, const svBitVecVal *trace, const svBitVecVal *rdata, svBit err,
+                    svBit *sel, svBit *we, svBitVecVal *addr, svBitVecVal *wdata, svBit *done)
 {
     *sel = 0;
     *we = 0;
@@ -100,7 +119,10 @@ void ledam_bus_edge(svBit rst_n, const svBitVecVal *rdata, svBit err, svBit *sel
         released_cycles = 0;
         return;
     }
-    if (finished || ++released_cycles <= RESET_CYCLES)
+    ++released_cycles;
+    if (started)
+        trace_stage(*trace);
+    if (finished || released_cycles <= RESET_CYCLES)
         return;
     if (!started)
         start_bringup();

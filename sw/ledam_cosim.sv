@@ -12,8 +12,10 @@ module ledam_cosim (
   assign {rst_n, refck, div, won, late, parked, state, bus_clk} = sense;
 
   // Bus master driven from C on every falling edge of bus_clk
+  // trace carries the sequencer stage and the codes for the run's printed report only.
   import "DPI-C" function void ledam_bus_edge(
     input  bit        rst_n,
+    input  bit [16:0] trace,
     input  bit [15:0] rdata,
     input  bit        err,
     output bit        sel,
@@ -31,7 +33,9 @@ module ledam_cosim (
   bit [15:0]   wdata_next;
 
   always @(negedge bus_clk) begin
-    ledam_bus_edge(rst_n, bus_rdata, bus_err, sel_next, we_next, addr_next, wdata_next, done_next);
+    ledam_bus_edge(rst_n, {u_ctrl.u_seq.stage, band3, band2, band1, band0,
+                           cp_gain4, cp_gain3, cp_gain2, cp_gain1, cp_gain0, trim3, trim2, trim1, trim0},
+                   bus_rdata, bus_err, sel_next, we_next, addr_next, wdata_next, done_next);
     bus_sel   <= sel_next;
     bus_we    <= we_next;
     bus_addr  <= addr_next;

@@ -45,6 +45,8 @@ Under test the controller is verilated and loaded by ngspice's `d_cosim` code mo
 
 The wrapper calls the DPI-C function `ledam_bus_edge` on every falling edge of `bus_clk` and registers the bus signals it returns, so the controller samples them on the next rising edge. sw/cosim_bus.c runs `ledam_bringup` as a coroutine (POSIX `ucontext`). Each call of `ledam_write` or `ledam_read` hands the access to the wrapper and resumes one `bus_clk` cycle later with `bus_rdata` and `bus_err`, so every access takes one bus cycle, as in the logic bench. The coroutine starts on the fifth falling edge after `rst_n` rises, once the bus domain's reset synchroniser has let go. When `ledam_bringup` returns, `done` rises and the deck stops.
 
+The wrapper also hands the sequencer's stage and the band, gain and trim codes to the C side, which prints a `cosim:` line with the bus cycle and the time after reset release whenever one of them changes. This trace is for the run's report only, and the bring-up code never sees it.
+
 The build follows ngspice's `vlnggen` script but links the bring-up objects into the library:
 
 | Step | Output |
@@ -52,7 +54,7 @@ The build follows ngspice's `vlnggen` script but links the bring-up objects into
 | Verilator `--cc --build` of the wrapper and rtl/ with prefix `Vlng` | `Vlng__ALL.a`, `libverilated.a` |
 | `sed` over `Vlng.h` for the two vectors | `inputs.h`, `outputs.h` for the shim |
 | g++ on ngspice's `verilator_shim.cpp` | the `Cosim_setup` entry of `d_cosim` |
-| gcc `-std=c11 -Wall -Wextra -Werror` on sw/bringup.c and sw/cosim_bus.c | the bring-up objects |
+| gcc `-std=c11 -Wall -Wextra -Werror` on sw/bringup.c and sw/cosim_bus.c, the latter against Verilator's `Vlng__Dpi.h` | the bring-up objects |
 | g++ `-shared` | build/bringup/ledam_cosim.so |
 
 `make cosim` builds the library, and `make bringup` builds it and runs the deck. The trim preset under test is 8 (`BRINGUP_TRIM` in the Makefile), two codes above the behavioural detector's balance at code 6, so that the trim search walks down a few codes. On the part the preset comes from the trim bench.
