@@ -124,6 +124,14 @@ def parse_report(text):
     return report, outcome
 
 
+def trim_vctrl(path, end_time):
+    """Drop the rows that linearize writes past the end of a stopped run."""
+    lines = path.read_text().splitlines()
+    kept = lines[:1] + [line for line in lines[1:] if float(line.split()[0]) <= end_time]
+    path.write_text("\n".join(kept) + "\n")
+    return len(kept) - 1
+
+
 def log_failures(text):
     return [line.strip() for line in text.splitlines()
             if any(mark in line for mark in FAILURE_MARKS) or re.match(r"\s*Error\b", line)]
@@ -171,6 +179,10 @@ def main(argv=None):
     status, text = run(args.library, args.folder, args.step, args.stop)
     failures = log_failures(text)
     _, outcome = parse_report(text)
+    end = re.search(r"^bench: simulation ended at (\S+) s", text, re.M)
+    if end and (args.folder / "vctrl.txt").is_file():
+        rows = trim_vctrl(args.folder / "vctrl.txt", float(end.group(1)))
+        print(f"bench: {rows} rows of vctrl in {args.folder / 'vctrl.txt'}")
 
     # Judge the run
     if status != 0 or failures:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ledam.bringup import DRIVE, SENSE, bringup_deck, log_failures, parse_report
+from ledam.bringup import DRIVE, SENSE, bringup_deck, log_failures, parse_report, trim_vctrl
 from ledam.loopdeck import BEHAVIOURAL, BLOCKS, ROOT
 
 CASES = Path(__file__).parent / "cases"
@@ -115,3 +115,10 @@ def test_bringup_outcomes(scripted, scenario, status, message):
     print(result.stdout)
     assert result.returncode == status
     assert message in result.stdout
+
+
+def test_trim_vctrl(tmp_path):
+    path = tmp_path / "vctrl.txt"
+    path.write_text(" time v(xdut.vctrl)\n 0.0 0.85\n 1e-9 0.84\n 2e-9 0.0\n 3e-9 0.0\n")
+    assert trim_vctrl(path, 1.5e-9) == 2
+    assert path.read_text().splitlines()[-1] == " 1e-9 0.84"

@@ -84,4 +84,4 @@ With `acq` high for the first 15 cycles, as in the late starts (n8_early), the m
 - It runs at nominal values only. Its gain, band step, window lead and delays are set by hand, not fitted to the transistor block benches at each corner.
 - It has no noise, no pump mismatch or leakage, and up and down currents that match exactly.
 - The capture stage answers in about 10 ps. `sel` opens 35 ps (2.8% of T) before the natural edge at N = 8, so the capture delay plus the lag must stay below that for the reference to win in the narrow window. A capture flip-flop with a clock-to-Q of 100 ps or more would not fit.
-- The controller is not in the model. `acq`, the codes and the start time come from the bench.
+- The controller is not in the model runs. `acq`, the codes and the start time come from the bench. The bring-up run drives the same blocks from the controller RTL and the bring-up code instead (see Ledam bring-up code, Bring-up deck).
