@@ -77,3 +77,7 @@ The build follows ngspice's `vlnggen` script but links the bring-up objects into
 The 2.5 ps step is there for run time. A 1 ps step would take about 4 minutes of CPU time a microsecond of a running ring, or over an hour for the sequence. At 2.5 ps a 200 ns lock run from a 40 ps late start gave a mean period within 0.02 ps of the 1 ps run and a static error within 2 ps of it, while a 4 ps step moved the static error by about 10 ps. Note that at 2.5 ps a bridge still moves an edge by up to one step, so detector pulses and trim balances are good to a few ps only (see the note on bridges and the time step).
 
 The short `rst_n` pulse at 2 ns is there because a verilated model is two-state and starts with every signal at 0. The pulse gives every reset synchroniser a falling edge, so the flops reset as in silicon rather than by the accident of their initial value.
+
+## Results
+
+`make bringup` at tt and N = 8 took 27.8 minutes on one thread and did not lock. The sequence ran from reset release through BAND (band 6), FREQ, GAIN (code 8) and PHASE as the controller guide describes, but the detector gave no pulses from PHASE on, so TRIM walked from 8 to 0 and the bring-up code stopped on `trim_fail` 16.66 µs after reset release. The printed report and the diagnosis are in Bring-up runs.
