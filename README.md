@@ -24,7 +24,7 @@ Ledam is a multiplying delay-locked loop (MDLL) for SKY130 that clocks a stacked
                            +------+
 ```
 
-The blocks, their ports and their timing are described in Ledam blocks and their timing. The controller `ledam_ctrl` is synthesisable SystemVerilog in rtl/, described in Ledam controller. The model, the C bring-up code and the drawn ring are not built yet.
+The blocks, their ports and their timing are described in Ledam blocks and their timing. The controller `ledam_ctrl` is synthesisable SystemVerilog in rtl/, described in Ledam controller. The C bring-up code in sw/ runs against the behavioural loop through d_cosim but does not lock it yet (see its open item). The model and the drawn ring are not built yet.
 
 ## Results
 
@@ -70,6 +70,7 @@ The project needs these tools on the machine:
 | SKY130 PDK under `PDK_ROOT` (default /opt/pdk) | device models and xschem symbols |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | measurement scripts and tests, installed into .venv by the Makefile |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the controller's logic bench and reset test |
+| Verilator 5 and gcc | the bring-up run (`make bringup`), which is not part of `make check` |
 
 ## Use
 
