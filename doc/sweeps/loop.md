@@ -34,7 +34,7 @@ The presets are the following.
 
 lock_error_ps is the largest of the static errors over the last 10 reference cycles, a wrong edge count (a whole output period per edge) and the walk of the output's phase against the reference over those cycles, since a ring that runs early is no longer held by injection and its static error alone reads small. Read again with the walk, runs D, E, F and G give 20.55, 23.3, 12.1 and 74.9 ps (walks of 0.9, 23.3, 12.1 and 74.9 ps).
 
-The bench prints g_preset = T_ref K_rel I_cp G / C_loop from the measured figures, `injection_alpha`, `balance_advance_ps` (with the pump) and `detector_balance_advance_ps` (the detector alone), `won_count` (windows of the last 16 in which `won` was high), `late_count`, the trim, `cpu_s` (CPU time of every ngspice run) and `wall_s`. It stops with a message when ngspice fails, a waveform or figure is missing or garbled, no band reaches 800 MHz within 0.45 to 1.25 V, the pump's charge does not cross zero over the skews, the advance does not fall with the skew at the balance, or the gain code is out of range. The `loop` entry in signoff/ledam.toml stops it after 15 minutes.
+The bench prints g_preset = T_ref K_rel I_cp G / C_loop from the measured figures, `injection_alpha`, `balance_advance_ps` (with the pump) and `detector_balance_advance_ps` (the detector alone), `won_count` (windows of the last 16 in which `won` was high), `late_count`, the trim, `cpu_s` (CPU time of every ngspice run) and `wall_s`. It stops with a message when ngspice fails, a waveform or figure is missing or garbled, no band reaches 800 MHz within 0.45 to 1.25 V, the pump's charge does not cross zero over the skews, the advance does not fall with the skew at the balance, or the gain code is out of range. The `loop` entry in signoff/ledam.toml stops it after 25 minutes.
 
 ## Runs at tt
 
