@@ -48,6 +48,11 @@ logic: $(PYTHON)
 reset: $(PYTHON)
 	signoff sim signoff/ledam.toml reset
 
+# Controller through the OpenROAD flow
+.PHONY: flow
+flow: $(PYTHON)
+	signoff sim signoff/ledam.toml flow
+
 # Whole sign-off of every configuration
 signoff: netlists $(PYTHON)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
