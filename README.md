@@ -49,6 +49,11 @@ Every analog figure below is from a schematic simulation of the transistor block
 | power | at most 12 mW | 4.52 mW | | | loop | met |
 | logic_bench | at most 0 failures | 0 of 546 checks in 40 cases | | | logic (logicA) | met |
 | reset_known | at most 0 unknown outputs | 0 | | | reset (resetA) | met |
+| setup_slack | at least 0 ns | -9.810 ns at the slow Liberty corner, 1.536 ns at the fast one | | | flow (fl-E) | missed (listed) |
+| hold_slack | at least 0 ns | 0.083 ns at the fast Liberty corner, 0.252 ns at the slow one | | | flow (fl-E) | met |
+| route_clean | at most 0 violations | 0 | | | flow (fl-E) | met |
+
+The last three rows come from the controller routed by the OpenROAD flow on sky130_fd_sc_hd, timed at the kit's ss (1.60 V, 100 °C) and ff (1.95 V, -40 °C) Liberty corners. Setup fails in the gain search, which does not fit a refck cycle at the slow corner (Ledam controller, Layout).
 
 The loop at tt (run L) held a static error of +11.4 to +12.5 ps over its last 10 cycles with trim 6 and cp_gain 19 (g 0.219), band 0, and `won` low in every window; its output phase still moved by 15.7 ps over those cycles, which sets lock_error_ps. The whole `signoff run` of .ci/run repeats every row. The lock transient below is run L's lock run, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt` (RUNDIR is the run's `--out` folder, build/signoff/ledam by default).
 
@@ -71,6 +76,7 @@ The project needs these tools on the machine:
 | Python 3.11 with numpy, scipy, matplotlib and pytest | measurement scripts and tests, installed into .venv by the Makefile |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the controller's logic bench and reset test |
 | Verilator 5 and gcc | the bring-up run (`make bringup`), which is not part of `make check` |
+| OpenROAD, Yosys with `read_slang`, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) | the controller's flow bench (`make flow`), from the RTL to a routed layout on sky130_fd_sc_hd |
 
 ## Use
 
@@ -80,6 +86,7 @@ Two commands do all set-up on a fresh machine:
 |---|---|
 | `make loop` | builds the netlists and the Python environment and runs the transistor loop bench at tt (`CORNER=ss_hot` or `ff_cold` for the others), printing its figures |
 | `make logic`, `make reset` | run the controller's logic bench and reset test |
+| `make flow` | runs the controller through the OpenROAD flow and prints its slacks, routing violations and area |
 | `make check` | builds everything, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs this through .ci/run |
 
 One bench at one corner runs with `signoff sim signoff/ledam.toml BENCH --corner tt`.

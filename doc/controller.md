@@ -135,3 +135,18 @@ The logic bench (`make logic`, or `signoff sim signoff/ledam.toml logic`) runs e
 Monitors run in every case: no change of a code or control while the gate is not parked, `acq` low whenever the gate opens, no `gate_en` while `ref_lost`, bias on before the ring, `inj_en` low in BAND, the last FREQ step with trickle, every locked COUNT within one of 128 N, and no output pulse under 40% of the period.
 
 The reset test (`make reset`) drives every input to X, then drives them with reset asserted, releases it and prints `unknown_outputs`, the largest number of X or Z output bits seen from reset onward. Results and every run are in the logic sweeps (Logic bench runs).
+
+## Layout
+
+The flow bench (`make flow`, or `signoff sim signoff/ledam.toml flow`) takes rtl/ through the stock OpenROAD flow on sky130_fd_sc_hd, from `read_slang` to a routed and filled layout. It times refck at 10 ns, bus_clk at 20 ns and div at 3.0 ns at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty corners with a 5% derate, treats the three clocks as asynchronous, and bounds every crossing and asynchronous input to the faster clock's period with no hold check. The constraints, the figures and every run are in the flow sweeps.
+
+| Figure | Value | Run |
+|---|---|---|
+| setup slack, slow / fast | -9.810 / 1.536 ns | fl-E |
+| hold slack, slow / fast | 0.252 / 0.083 ns | fl-E |
+| routing violations | 0 (no antenna violation) | fl-E |
+| cell area, tap cells included | 57277 µm² in a core of 102180 µm² | fl-E |
+| cells, without tap and fill cells | 6778 | fl-E |
+| flow time | 1471 s on one core | fl-E |
+
+Setup fails at the slow corner, because the gain search multiplies, subtracts and compares in one refck cycle, and the FREQ step's trickle count does the same with a smaller multiply. The note on the gain search's path describes an RTL change that pipelines both and simplifies the pump-window count. On a scratch copy with that change the flow met setup with 0.053 ns at the slow corner and hold with 0.113 ns at the fast corner, with no routing violation, in 49483 µm² and 5441 cells (run fl-D), and the logic bench still passed.
