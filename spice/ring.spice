@@ -3,8 +3,8 @@
 .subckt ring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss
 
 * p-side fine-control bias
-* The stages mirror vpc at 28.6 times XMG2, as their vctrl devices are 28.6 times
-* XMG1, so that both sides starve alike.
+* The stages mirror vpc at 64 times XMG2, as their vctrl devices are 64 times XMG1,
+* so that both sides starve alike.
 XMG1 vpc vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMG2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -15,31 +15,30 @@ xmux ref en p1 pa cut n1 fb ring_en vctrl vpc vbn vbp n0 nr nf won late vdd vss 
 xstage1 n0 n1 vctrl vpc vbn vbp vdd vss ring_stage
 xstage2 n1 fb vctrl vpc vbn vbp vdd vss ring_stage
 
-* band banks, on the ring nodes, the window replica and the two mux replicas
+* band banks, on the ring nodes and the two mux replicas
 xbank_n0 n0 band3 band2 band1 band0 vss band_bank
 xbank_n1 n1 band3 band2 band1 band0 vss band_bank
 xbank_fb fb band3 band2 band1 band0 vss band_bank
-xbank_p1 p1 band3 band2 band1 band0 vss band_bank
 xbank_nr nr band3 band2 band1 band0 vss band_bank
 xbank_nf nf band3 band2 band1 band0 vss band_bank
 
 * first stage input on each mux replica, so that nr and nf carry the load of n0
-XMIR1 dnr nr vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMIR2 dnr nr vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMIR3 dnr nr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMIR4 dnr nr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
-XMIF1 dnf nf vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMIF2 dnf nf vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMIF3 dnf nf vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMIF4 dnf nf vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
+XMIR1 dnr nr vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
++ nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 mult=1 m=1
+XMIR2 dnr nr vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
++ nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 mult=1 m=1
+XMIR3 dnr nr vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
++ nrd=0.03021 nrs=0.03021 sa=0 sb=0 sd=0 mult=1 m=1
+XMIR4 dnr nr vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14.4 nf=1 ad=4.176 as=4.176 pd=29.38 ps=29.38
++ nrd=0.02014 nrs=0.02014 sa=0 sb=0 sd=0 mult=1 m=1
+XMIF1 dnf nf vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
++ nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 mult=1 m=1
+XMIF2 dnf nf vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
++ nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 mult=1 m=1
+XMIF3 dnf nf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9.6 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
++ nrd=0.03021 nrs=0.03021 sa=0 sb=0 sd=0 mult=1 m=1
+XMIF4 dnf nf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14.4 nf=1 ad=4.176 as=4.176 pd=29.38 ps=29.38
++ nrd=0.02014 nrs=0.02014 sa=0 sb=0 sd=0 mult=1 m=1
 
 * acq enable: NAND(en, acq)
 XME3 enab en ea vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,62 +50,77 @@ XME5 enab en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 XME6 enab acq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* cut: n1 inverted, cuts the mux pull-up in every cycle. The lvt pfet sets a high threshold on
-* n1's slow fall, and the nfet restores the pull-up quickly as n1 rises.
+* cut: n1 inverted, cuts the mux pull-up in every cycle. The wide pfet lifts cut, about 110 fF of
+* pull-up gates in the mux and its replicas, before fb rises at 1 GHz at ss_hot, and the nfet
+* restores the pull-up as n1 rises.
 XMC1 cut n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-XMC2 cut n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-+ nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
-
++ nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
+XMC2 cut n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
++ nrd=0.02071 nrs=0.02071 sa=0 sb=0 sd=0 mult=1 m=1
 
 * pa: the acq window, NOR(n1, enab). Strong pfets and a long nfet trip it early on n1's fall,
-* about a sixth of a period before p1.
-XMA1 ax enab vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMA2 pa n1 ax vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* about a sixth of a period before p1; it opens no earlier than en lets enab fall.
+XMA1 ax enab vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+XMA2 pa n1 ax vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 XMA3 pa n1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMA4 pa enab vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* p1 replica: ring_stage scaled by 0.55 with its own bank and a fast fall. It drives the window
+* p1 replica: ring_stage scaled by 0.3 with its own bank and a fast fall. It drives the window
 * devices in every cycle, so n1 and n0 see the same load in every cycle; en gates the reference
 * inside the mux instead.
-XMR1 p1 n1 rsp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-+ nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 mult=1 m=1
-XRR1 rsp vdd sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
-XMR2 p1 n1 rsn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-+ nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 mult=1 m=1
-XRR2 rsn vss sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
-XMR3 rvp vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=13.2 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
-+ nrd=0.022 nrs=0.022 sa=0 sb=0 sd=0 mult=1 m=1
-XMR4 rvp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-+ nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 mult=1 m=1
-XRR3 rtp rvp sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
-XMR5 p1 n1 rtp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
-+ nrd=0.0659 nrs=0.0659 sa=0 sb=0 sd=0 mult=1 m=1
-XMR6 p1 n1 rtn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-+ nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 mult=1 m=1
-XRR4 rtn rvn sky130_fd_pr__res_generic_po W=0.55 L=3.9 m=1
-XMR7 rvn vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=6.6 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
-+ nrd=0.0439 nrs=0.0439 sa=0 sb=0 sd=0 mult=1 m=1
-XMR8 rvn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-+ nrd=0.2636 nrs=0.2636 sa=0 sb=0 sd=0 mult=1 m=1
-XMR9 p1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMR1 p1 n1 rsp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.88 nf=1 ad=0.8352 as=0.8352 pd=6.34 ps=6.34
++ nrd=0.1007 nrs=0.1007 sa=0 sb=0 sd=0 mult=1 m=1
+XRR1 rsp vdd sky130_fd_pr__res_generic_po W=0.9 L=3.9 m=1
+XMR2 p1 n1 rsn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
++ nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 mult=1 m=1
+XRR2 rsn vss sky130_fd_pr__res_generic_po W=0.9 L=3.9 m=1
+XMR3 rvp vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16.2 nf=1 ad=4.698 as=4.698 pd=32.98 ps=32.98
++ nrd=0.0179 nrs=0.0179 sa=0 sb=0 sd=0 mult=1 m=1
+XMR4 rvp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2.7 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
++ nrd=0.1074 nrs=0.1074 sa=0 sb=0 sd=0 mult=1 m=1
+XRR3 rtp rvp sky130_fd_pr__res_generic_po W=0.675 L=3.9 m=1
+XMR5 p1 n1 rtp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.32 nf=1 ad=1.253 as=1.253 pd=9.22 ps=9.22
++ nrd=0.06713 nrs=0.06713 sa=0 sb=0 sd=0 mult=1 m=1
+XMR6 p1 n1 rtn vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2.7 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
++ nrd=0.1074 nrs=0.1074 sa=0 sb=0 sd=0 mult=1 m=1
+XRR4 rtn rvn sky130_fd_pr__res_generic_po W=0.675 L=3.9 m=1
+XMR7 rvn vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
++ nrd=0.0358 nrs=0.0358 sa=0 sb=0 sd=0 mult=1 m=1
+XMR8 rvn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
++ nrd=0.2148 nrs=0.2148 sa=0 sb=0 sd=0 mult=1 m=1
+XMR9 p1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
++ nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 mult=1 m=1
+
+* the window replica's bank, the bank cell scaled with the replica, so that p1 follows fb in
+* every band
+XCPB0 p1 pb0 sky130_fd_pr__cap_mim_m3_1 W=2.12 L=2.12 MF=1 m=1
+XMPB0 pb0 band0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XCPB1 p1 pb1 sky130_fd_pr__cap_mim_m3_1 W=2.12 L=2.12 MF=2 m=2
+XMPB1 pb1 band1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.59 nf=1 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
++ nrd=0.4915 nrs=0.4915 sa=0 sb=0 sd=0 mult=1 m=1
+XCPB2 p1 pb2 sky130_fd_pr__cap_mim_m3_1 W=2.12 L=2.12 MF=4 m=4
+XMPB2 pb2 band2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94
++ nrd=0.2458 nrs=0.2458 sa=0 sb=0 sd=0 mult=1 m=1
+XCPB3 p1 pb3 sky130_fd_pr__cap_mim_m3_1 W=2.12 L=2.12 MF=8 m=8
+XMPB3 pb3 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.36 nf=1 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
++ nrd=0.1229 nrs=0.1229 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ck: n1 through two inverters, a sixth of a period ahead of fb's falling edge, so that the
-* counter's en settles well before the window replica starts to rise; for about 50 fF of
-* counter, gate and controller flops
-XMK1 ckb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-+ nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 mult=1 m=1
-XMK2 ckb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMK3 ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
-XMK4 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
+* counter's en settles while n1 is high; sized for about 50 fF of counter, gate and controller
+* flops with the least delay behind n1 that its load on n1 allows
+XMK1 ckb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMK2 ckb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
++ nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 mult=1 m=1
+XMK3 ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMK4 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
 * p2: buffered n1 for selcnt's select gate, apart from cut, whose edges set n0's
 XMP1 p2b n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -123,8 +137,9 @@ Cwn0 n0 vss 6f
 Cwn1 n1 vss 8f
 Cwfb fb vss 10f
 Cwp1 p1 vss 5f
-* p1 timing load, 50 fF: holds W within 2.7% to 5.1% of T over the bands and corners, MIM like the bank
-XCP1 p1 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+Cwpb p1 vss 2f
+* p1 timing load, MIM like the bank: sets W
+XCP1 p1 vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1 m=1
 Cwnr nr vss 6f
 Cwnf nf vss 6f
 Cwcut cut vss 8f
