@@ -9,21 +9,26 @@ import numpy as np
 
 from ledam import measure, spiceio, tuning
 
-VMID = 0.85
 INDEX = "tune_index.txt"
 SETTLE_EDGES = 5
 MIN_EDGES = 8
 
 
 def read_index(folder):
-    """Return [(code, vctrl, path)] from the index the deck writes."""
+    """Return vmid and [(code, vctrl, path)] from the index the deck writes."""
     path = folder / INDEX
     if not path.is_file():
         raise spiceio.SimulationError(f"{path}: index not found")
-    runs = []
+    runs, vmid = [], []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields or fields[0] == "file":
+            continue
+        if fields[0] == "vmid":
+            try:
+                vmid.append(float(fields[1]))
+            except (IndexError, ValueError):
+                raise spiceio.SimulationError(f"{path}: line {number} is not 'vmid VOLTS'") from None
             continue
         if len(fields) != 3:
             raise spiceio.SimulationError(f"{path}: line {number} is not 'file code vctrl'")
@@ -32,9 +37,11 @@ def read_index(folder):
         except ValueError:
             raise spiceio.SimulationError(f"{path}: line {number} has no code and vctrl") from None
         runs.append((code, vctrl, folder / fields[0]))
+    if len(vmid) != 1 or not 0.3 < vmid[0] < 1.5:
+        raise spiceio.SimulationError(f"{path}: needs one vmid line with the bias's vmid, found {vmid}")
     if not runs:
         raise spiceio.SimulationError(f"{path}: no runs listed")
-    return runs
+    return vmid[0], runs
 
 
 def analyse_run(path, vdd, code, vctrl):
@@ -69,9 +76,11 @@ def analyse_run(path, vdd, code, vctrl):
 
 
 def collect(folder, vdd):
-    """Analyse every listed run and return {code: [(vctrl, result)]}."""
+    """Analyse every listed run and return vmid and {code: [(vctrl, result)]}."""
+    vmid, runs = read_index(folder)
+    print(f"vmid from the bias: {vmid:.4f} V", file=sys.stderr, flush=True)
     results = {}
-    for code, vctrl, path in read_index(folder):
+    for code, vctrl, path in runs:
         result = analyse_run(path, vdd, code, vctrl)
         print(f"band {code:2d} vctrl {vctrl:.2f} V: {result['f_mhz']:7.1f} MHz, "
               f"{result['power_mw']:.2f} mW", file=sys.stderr, flush=True)
@@ -79,38 +88,44 @@ def collect(folder, vdd):
     missing = sorted(set(range(16)) - set(results))
     if missing:
         raise spiceio.SimulationError(f"no runs for band(s) {missing}")
-    return {code: sorted(points, key=lambda item: item[0]) for code, points in results.items()}
+    return vmid, {code: sorted(points, key=lambda item: item[0]) for code, points in results.items()}
 
 
-def figures(results):
-    """Bench figures from the analysed runs."""
+def figures(results, vmid):
+    """Bench figures from the analysed runs, with vmid the bias's vmid."""
     curves = {code: [(v, r["f_mhz"]) for v, r in points] for code, points in results.items()}
-    ranges = tuning.range_figures(curves, vmid=VMID)
+    ranges = tuning.range_figures(curves, vmid=vmid)
 
     # Check the fine range of each band
-    down, up, gains, near = [], [], [], []
+    down, up, gains, near, at_vmid = [], [], [], [], []
     for code, points in curves.items():
         vctrl = np.array([v for v, f in points])
         f = np.array([f for v, f in points])
         if np.any(np.diff(f) <= 0):
             raise spiceio.SimulationError(f"band {code}: frequency not monotonic in vctrl: "
                                           + ", ".join(f"{x:.1f}" for x in f))
-        mid = np.interp(VMID, vctrl, f)
+        if not vctrl[0] < vmid < vctrl[-1]:
+            raise spiceio.SimulationError(f"band {code}: vmid {vmid:.3f} V lies outside the runs' "
+                                          f"{vctrl[0]:.2f} to {vctrl[-1]:.2f} V")
+        mid = np.interp(vmid, vctrl, f)
+        at_vmid.append(mid)
         down.append(100 * (1 - f[0] / mid))
         up.append(100 * (f[-1] / mid - 1))
-        gains.append(np.interp(VMID, vctrl, np.gradient(f, vctrl)) / mid)
+        gains.append(np.interp(vmid, vctrl, np.gradient(f, vctrl)) / mid)
 
         # Take the gain over vmid +/- 0.1 V, where the loop holds vctrl
-        low, high = np.interp([VMID - 0.1, VMID + 0.1], vctrl, f)
+        low, high = np.interp([vmid - 0.1, vmid + 0.1], vctrl, f)
         near.append((high - low) / 0.2 / mid)
 
     # Take the power near 800 MHz at vmid
-    nearest = min(results, key=lambda code: abs(np.interp(VMID, *zip(*curves[code])) - 800))
-    at_mid = min(results[nearest], key=lambda item: abs(item[0] - VMID))[1]
+    nearest = min(results, key=lambda code: abs(np.interp(vmid, *zip(*curves[code])) - 800))
+    at_mid = min(results[nearest], key=lambda item: abs(item[0] - vmid))[1]
     duties = [r["ck_duty_pct"] for points in results.values() for v, r in points]
     return {
         "f_min_mhz": ranges["f_min_mhz"],
         "f_max_mhz": ranges["f_max_mhz"],
+        "f_vmid_fast_mhz": max(at_vmid),
+        "f_vmid_slow_mhz": min(at_vmid),
         "overlap_pct": ranges["overlap_pct"],
         "band_step_pct": ranges["band_step_pct"],
         "fine_down_pct": min(down),
@@ -125,7 +140,7 @@ def figures(results):
     }, ranges
 
 
-def plot(results, path, title):
+def plot(results, path, title, vmid):
     """Save the tuning curves of all bands as a small PNG."""
     import matplotlib
     matplotlib.use("Agg")
@@ -138,6 +153,7 @@ def plot(results, path, title):
         f = [r["f_mhz"] for v, r in results[code]]
         axes.plot(vctrl, f, marker=".", color=colour, linewidth=1, label=str(code) if code % 5 == 0 else None)
     axes.axhspan(600, 800, color="0.9", zorder=0)
+    axes.axvline(vmid, color="0.5", linewidth=0.6, linestyle="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
     axes.set_title(title, fontsize=9)
@@ -164,15 +180,15 @@ def main(argv=None):
             raise spiceio.SimulationError("no supply voltage: give --vdd or set SIGNOFF_VDD")
 
         # Analyse the runs and print the figures
-        results = collect(folder, vdd)
-        values, detail = figures(results)
+        vmid, results = collect(folder, vdd)
+        values, detail = figures(results, vmid)
         print(f"overlap least between bands {detail['overlap_pair']}, "
               f"largest step between bands {detail['step_pair']}", file=sys.stderr)
         for name, value in values.items():
             print(f"{name} = {value:.4g}")
         if args.plot:
             corner = os.environ.get("SIGNOFF_CORNER", "")
-            plot(results, args.plot, f"Ring tuning curves {corner}".strip())
+            plot(results, args.plot, f"Ring tuning curves {corner}".strip(), vmid)
     except (spiceio.SimulationError, ValueError) as error:
         print(f"ring_post: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,8 @@
 * Ledam ring: tuning curves of the 16 bands
 *
-* Stand-ins for the bias block and for the next stages, which the bench does not instantiate:
-*   bias     diode-connected nfet_01v8 W=2 L=1 and pfet_01v8 W=4 L=1, each fed 10 uA
+* The real bias block gives vbn, vbp and vmid from its own supply, so that the supply current is
+* the ring's and its loads'. Stand-ins for the next stages, which the bench does not instantiate:
+*   ibias    the pump's unit diode, 80 nfet_01v8 W=1 L=4
 *   ck       selcnt's counter, outgate's flip-flops and latch and a controller flop: four kit
 *            inverters, nfet W=2 L=0.15 and pfet W=4 L=0.15, about 40 fF in all
 *   p2       selcnt's select gate input: nfet_01v8_lvt W=2 and pfet_01v8 W=8, L=0.15 (selcnt leaves
@@ -12,15 +13,15 @@
 
 .include $ROOT/spice/ring.spice
 
-* supplies and bias stand-in
+* supplies and bias
 vdd vdd 0 {vdd}
+vdb vdb 0 {vdd}
 vss vss 0 0
-ibn vdd vbn 10u
-xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-ibp vbp vss 10u
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+vbe be 0 {vdd}
+rbe be bias_en 1k
+xbias bias_en ibias vbn vbp vmid vdb vss bias
+xid ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=80 m=80
 
 * controls through 1 kohm, reference through 50 ohm, all held low but ring_en, so no window opens
 vvc vc 0 0.85
@@ -94,23 +95,29 @@ set wr_singlescale
 set wr_vecnames
 op
 let vdd_now = v(vdd)
+let vmid_now = v(vmid)
 set vddtext = $&vdd_now
+set vmidtext = $&vmid_now
 setplot const
 let vdd_v = $vddtext
-let tbase = 36e-9
-let tmax0 = 12e-12
+let vmid_v = $vmidtext
+let tbase = 19.5e-9
+let tmax0 = 8e-12
 echo file code vctrl > tune_index.txt
-compose points values 0.45 0.75 0.85 0.95 1.25
+echo vmid $&vmid_v >> tune_index.txt
+let below = vmid_v - 0.1
+let above = vmid_v + 0.1
+compose points values 0.45 $&below $&vmid_v $&above 1.25
+compose shorten values 1 0.93 0.82 0.72 0.62
 
 * Run each band at each vctrl point, ring free with ref and sel low
-* Slow bands get a longer run and a coarser step, so that every run holds at least 12 periods
-* at ss_hot and 40 to 50 steps a period at ff_cold. ring_post reads the files listed in
-* tune_index.txt.
+* A run holds at least 14 periods of its band at ss_hot, where the ring is slowest, and 50 steps
+* of a period at 1.25 V at ff_cold; the faster vctrl points get shorter runs. ring_post reads the
+* files listed in tune_index.txt and stops on a run with fewer than 13 periods.
 let code = 0
 while code < 16
-  let stretch = 1 + 1.3*code/15
-  let tstop = tbase*stretch
-  let tmax = tmax0*stretch
+  let tband = tbase*(1 + 3.2*code/15)
+  let tmax = tmax0*(1 + 2.2*code/15)
   let bit3 = floor(code/8)
   let bit2 = floor(code/4) - 2*bit3
   let bit1 = floor(code/2) - 2*floor(code/4)
@@ -126,6 +133,7 @@ while code < 16
   let k = 0
   while k < 5
     let vnow = points[k]
+    let tstop = tband*shorten[k]
     alter vvc dc = $&vnow
     tran $&tmax $&tstop 0 $&tmax
     set codetext = $&code

@@ -7,7 +7,7 @@ from pathlib import Path
 from ledam import spiceio
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ("ring_stage", "band_bank", "ring_mux")
+CELLS = ("ring_stage", "band_bank", "ring_mux", "bias")
 TT = {"corner": "tt", "process": "tt", "vdd": 1.8, "temp": 27.0}
 
 
