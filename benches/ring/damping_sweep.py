@@ -15,20 +15,34 @@ from ledam import measure, spiceio  # noqa: E402
 RS_OHMS = (0, 50, 100, 200, 400, 800, 1600)
 CHOSEN_OHMS = 200
 CODE = 8
-VCTRL = 0.85
 SHEET_OHMS = 48.2
 WIDTH_LOSS_UM = 0.056
 SETTLE_EDGES = 8
 GM = {
     "main_n": "@m.xring.xstage1.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]",
-    "main_p": "@m.xring.xstage1.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]",
+    "main_p": "@m.xring.xstage1.xm1.msky130_fd_pr__pfet_01v8[gm]",
     "tune_n": "@m.xring.xstage1.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]",
-    "tune_p": "@m.xring.xstage1.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]",
+    "tune_p": "@m.xring.xstage1.xm5.msky130_fd_pr__pfet_01v8[gm]",
 }
+# Damping resistor of each input device in ring_stage
+SOURCE_RESISTOR = {"main_n": "XR2", "main_p": "XR1", "tune_n": "XR4", "tune_p": "XR3"}
 
 
 def resistor_length(ohms, width):
     return ohms * (width - WIDTH_LOSS_UM) / SHEET_OHMS
+
+
+def stage_ohms(cells, ohms):
+    """Each input device's damping resistance when a 1 um wide resistor has the value ohms."""
+    stage = ringdeck.subckt(cells, "ring_stage")
+    result = {}
+    for device, name in SOURCE_RESISTOR.items():
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+sky130_fd_pr__res_generic_po\s+W=(\S+)", stage,
+                          re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise spiceio.SimulationError(f"no damping resistor {name} in ring_stage")
+        result[device] = ohms * (1.0 - WIDTH_LOSS_UM) / (float(match.group(1)) - WIDTH_LOSS_UM)
+    return result
 
 
 def set_damping(text, ohms):
@@ -43,7 +57,7 @@ def set_damping(text, ohms):
         name, a, b, width = match.group(1), match.group(2), match.group(3), float(match.group(4))
         if ohms == 0:
             return f"V{name} {a} {b} 0"
-        # Keep each resistor's share: the replica's wider resistor stays 1.4 times lower
+        # Keep each resistor's width, so that each keeps its share: ohms is the value at 1 um
         return f"{name} {a} {b} sky130_fd_pr__res_generic_po W={width:g} L={resistor_length(ohms, 1.0):.4g}{match.group(6)}"
 
     return pattern.sub(replace, text), count
@@ -81,7 +95,7 @@ def deck(ohms):
                       ".control", "set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames",
                       f"alter vb3 dc = {vdd if CODE & 8 else 0}", f"alter vb2 dc = {vdd if CODE & 4 else 0}",
                       f"alter vb1 dc = {vdd if CODE & 2 else 0}", f"alter vb0 dc = {vdd if CODE & 1 else 0}",
-                      f"alter vvc dc = {VCTRL}",
+                      "op", "let vmid_now = v(vmid)", "alter vvc dc = $&vmid_now", "echo vmid $&vmid_now",
                       "save all " + " ".join(GM.values()),
                       "tran 5p 50n 0 5p",
                       "wrdata damping.txt v(fb) v(xring.n1) v(ck) i(vdd) i(v.xring.xstage1.vpullup) "
@@ -89,7 +103,7 @@ def deck(ohms):
                       ".endc", ".end", ""])
 
 
-def figures(path, vdd, ohms):
+def figures(path, vdd, resistance):
     names = ["time", "v(fb)", "v(xring.n1)", "v(ck)", "i(vdd)", "i(v.xring.xstage1.vpullup)",
              "i(v.xring.xstage1.vpulldown)", *GM.values()]
     data = spiceio.read_wrdata(path, names)
@@ -113,7 +127,7 @@ def figures(path, vdd, ohms):
     # Take the damping factor 1 + gm Rs at each input device's peak gm
     # The flicker current of an input device falls by this factor squared, a first estimate
     # that leaves out the starving devices and the resistors' own noise.
-    factors = {name: 1 + float(data[vector][window].max()) * ohms for name, vector in GM.items()}
+    factors = {name: 1 + float(data[vector][window].max()) * resistance[name] for name, vector in GM.items()}
     pull_up = data["i(v.xring.xstage1.vpullup)"][window].max()
     pull_down = data["i(v.xring.xstage1.vpulldown)"][window].max()
     return {
@@ -141,19 +155,19 @@ def plot(rows, path):
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(7.0, 2.8), dpi=100)
     left.semilogx(ohms, [r["f_mhz"] for r in rows], "o-", label="frequency (MHz)")
     left.semilogx(ohms, [100 * r["power_mw"] for r in rows], "s-", label="power (10 uW)")
-    left.set_xlabel("Rs (ohm), 0 drawn at 20")
+    left.set_xlabel("Rs at 1 um (ohm), 0 drawn at 20")
     left.legend(fontsize=7)
     left.grid(True, linewidth=0.3)
     right.semilogx(ohms, [r["pull_up_ma"] for r in rows], "o-", label="peak pull-up (mA)")
     right.semilogx(ohms, [r["pull_down_ma"] for r in rows], "s-", label="peak pull-down (mA)")
     right.semilogx(ohms, [r["swing_high_v"] - r["swing_low_v"] for r in rows], "^-", label="n1 swing (V)")
     right.semilogx(ohms, [-r["flicker_db"] / 10 for r in rows], "v-", label="flicker estimate (10 dB)")
-    right.set_xlabel("Rs (ohm), 0 drawn at 20")
+    right.set_xlabel("Rs at 1 um (ohm), 0 drawn at 20")
     right.legend(fontsize=7)
     for axes in (left, right):
         axes.axvline(CHOSEN_OHMS, color="0.5", linestyle="--", linewidth=0.8)
     right.grid(True, linewidth=0.3)
-    figure.suptitle(f"Ring at tt, band {CODE}, vctrl {VCTRL} V", fontsize=9)
+    figure.suptitle(f"Ring at tt, band {CODE}, vctrl at vmid", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -172,7 +186,7 @@ def main(argv=None):
             print(f"running Rs = {ohms} ohm", file=sys.stderr, flush=True)
             folder = Path(args.work) / f"rs{ohms}"
             ringdeck.run(deck(ohms), folder, "damping")
-            result = figures(folder / "damping.txt", vdd, ohms)
+            result = figures(folder / "damping.txt", vdd, stage_ohms(ringdeck.netlists(), ohms))
             if result is None:
                 print(f"Rs = {ohms} ohm: fewer than {SETTLE_EDGES + 6} fb edges in 50 ns, stopping the sweep",
                       file=sys.stderr)
@@ -184,7 +198,7 @@ def main(argv=None):
         return 1
 
     # Print the table and the plot
-    print("| Rs (ohm) | f (MHz) | n1 swing (V) | fb duty (%) | ck duty (%) | power (mW) "
+    print("| Rs at 1 um (ohm) | f (MHz) | n1 swing (V) | fb duty (%) | ck duty (%) | power (mW) "
           "| peak up (mA) | peak down (mA) | asymmetry (%) | gm Rs, main nfet | flicker (dB) |")
     print("|---|---|---|---|---|---|---|---|---|---|---|")
     for r in rows:
