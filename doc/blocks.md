@@ -24,7 +24,20 @@ The ring has three inverting stages. The injection mux drives `n0`, the first `r
 
 With stage delay d and period T = 6d, the edges of one period, counted from a rising `n0`, are: `n1` falls at d, `fb` rises at 2d (the raced edge), `n0` falls at 3d, `n1` rises at 4d, `fb` falls at 5d. `ck` is `n1` through two inverters, so it rises a little after `n1`, a sixth of a period ahead of `fb`'s fall. `p2` is `n1` through two inverters too.
 
-The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before `fb` or the reference pulls it down. The window replica, a scaled stage on `n1` with the ring's bias and band load, drives `p1`, the gate of the window device that sits between `n0` and the reference device, in every cycle. The reference device takes `refg`, which is `ref` and `en` while `n1` is low (or while the `acq` window is open), so the reference can pull `n0` only in the window cycle, and `n0` sees the same load and the same charge sharing in every cycle. With `acq` high a second window device, driven by `pa` from `n1`'s fall, opens about a sixth of a period earlier in the window cycle. The earliest edge the reference can give leads the natural one by W, 2% to 6% of T with `acq` low and at least 8% with `acq` high.
+The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before `fb` or the reference pulls it down. The window replica, a stage of 0.3 times the ring's width on `n1` with the ring's bias and a bank scaled with it, drives `p1`, the gate of the window device that sits between `n0` and the reference device, in every cycle. The reference device takes `refg`, which is `ref` and `en` while `n1` is low (or while the `acq` window is open), so the reference can pull `n0` only in the window cycle, and `n0` sees the same load and the same charge sharing in every cycle. With `acq` high a second window device, driven by `pa` from `n1`'s fall, opens about a sixth of a period earlier in the window cycle. The earliest edge the reference can give leads the natural one by W, 2% to 6% of T with `acq` low and at least 8% with `acq` high.
+
+Each `ring_stage` has a main half straight to the rails (nfet_01v8_lvt 6/0.3 µm, pfet_01v8 9.6/0.15 µm) and a tuning half 1.5 times as wide, starved by vctrl and vpc beside a fixed share from `vbn` and `vbp`, with a damping resistor in each source. The pfets are standard Vt at minimum length, which gives more current per fF of gate than lvt and spreads less over the corners. The bank is binary in units of 23 fF, so the slowest band runs at about a third of the fastest, and vctrl moves the frequency by about -21% to -27% and +23% to +26% about `vmid` in every band. The table gives the ring bench's figures at the bias block's `vmid` (0.803 V at ss_hot, 0.845 V at tt, 0.887 V at ff_cold).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fastest band at vmid (MHz) | 1277 | 999 | 1690 |
+| slowest band at vmid (MHz) | 347 | 243 | 522 |
+| largest band step (%) | 14.5 | 16.4 | 12.4 |
+| fine range about vmid, down and up (%) | 23.6, 26.2 | 21.1, 25.7 | 27.0, 23.3 |
+| K_rel within 0.1 V of vmid (/V) | 1.23 to 1.74 | 1.09 to 1.64 | 1.29 to 1.78 |
+| ring power in the band nearest 800 MHz (mW) | 3.13 | 2.49 | 4.24 |
+
+The fastest band keeps about 8% at ss_hot above the 920 MHz that leaves 15% for the drawn ring's wiring. The taps on `n1` cost about 11% of that band's speed and `pdin`'s copy of the mux's fb devices on `fb` about 12%.
 
 | Signal | Rule |
 |---|---|

@@ -1,6 +1,6 @@
 # Where the blocks depart from the plan
 
-The injection path and the pump were rebuilt after the review of the first blocks. In ten places the plan, as written, measured worse than an alternative, and the design follows the measurement. Each change below names the run that showed it.
+The injection path and the pump were rebuilt after the review of the first blocks. In twelve places the plan, as written, measured worse than an alternative, and the design follows the measurement. Each change below names the run that showed it.
 
 | Plan | Design | Why |
 |---|---|---|
@@ -15,5 +15,6 @@ The injection path and the pump were rebuilt after the review of the first block
 | The reference replaces the ring's edge, so e[k+1] = (1 - g) e[k] | The reference moves the edge by a share alpha of 0.2 to 0.45 near the balance, and the error decays by sqrt(1 - alpha) a reference cycle | Loop bench injection runs at tt (note on the injection that moves only part of the edge). g is still set to 0.215 on the detector's gain per ps of the ring's advance |
 | `late` is high when `fb` was still low a fixed delay after the injected edge | `late` is a second mutex like `won`'s, racing `n0` against nf sensed about 0.12 V above half supply, so its threshold is a time on nf's ramp (1.8% to 2.2% of T, 22 to 31 ps over 600 to 800 MHz) | A fixed delay after `n0` fell gave 19.8 to 22 ps at tt, 1.4 ps at ff_cold and no threshold inside the window at ss_hot (window sweeps, late mutex runs) |
 | The transistor loop takes at most 15 minutes a corner | The loop bench's limit is 25 minutes a corner | It takes about 9 minutes a corner alone and 12.5 to 14 minutes in a whole run beside the other benches (clean-clone .ci/run on f036508), so 15 minutes left no margin for a slower machine (note on the loop bench's time-out) |
+| The bank's step is 14% at most, a binary bank of ratio 3 | The step is 12.4% at ff_cold, 14.5% at tt and 16.4% at ss_hot | The MIM capacitors run about 17% high at ss_hot and 17% low at ff_cold against the gates they load, so a ratio of 3.2 at ff_cold, which the slowest band needs, becomes 4.1 at ss_hot. Half a step at ss_hot and the temperature drift together (13.2%) stay inside the least fine range (21.1%) (ring sweeps, runs rs-c6-ring) |
 
-The ring draws its gain K_rel = 1.76 to 2.00 /V at tt, 1.49 to 1.75 /V at ss_hot and 1.99 to 2.17 /V at ff_cold over vmid ± 0.1 V (ring bench at each corner), so at ff_cold it lies above the 0.9 to 1.9 /V for which the pump's code range was designed. At ss_hot the fastest band reaches 814 MHz only with `vctrl` well above vmid.
+The ring rebuilt for speed draws its gain K_rel = 1.23 to 1.74 /V at tt, 1.09 to 1.64 /V at ss_hot and 1.29 to 1.78 /V at ff_cold over vmid ± 0.1 V, inside the 0.9 to 1.9 /V for which the pump's code range was designed, and its fastest band runs at 999 MHz at vmid at ss_hot (ring sweeps, runs rs-c6-ring).

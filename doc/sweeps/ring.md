@@ -197,3 +197,150 @@ The `fb` stand-in now also carries the 2 fF wire loads that `pdin` has on the ou
 | wall time | 410 s | 362 s | 554 s |
 
 The wire loads moved no figure by more than 0.1%, and the ring rows stay met at every corner.
+
+## Speed for ss_hot and layout
+
+The fastest band must run at least 920 MHz at the bias's `vmid` at ss_hot on the schematic with its wire estimates, which leaves 15% for the drawn ring's wiring, and the slowest band at most 540 MHz at `vmid` at ff_cold. The ring above gave 632 MHz and 539 MHz there, and its taps, its deep starving and its mux held it back. The sizes in this section replace those of the Design section.
+
+### Design
+
+| Part | Before | Now | Reason |
+|---|---|---|---|
+| `ring_stage` main half | nfet_01v8_lvt 2/0.3, pfet_01v8_lvt 4/0.35 | nfet_01v8_lvt 6/0.3, pfet_01v8 9.6/0.15 | more drive against the fixed taps; a standard-Vt pfet at minimum length gives more current per fF of gate than lvt at 0.35 µm (at full gate drive, 154 against 118 µA/µm at ss_hot) and spreads less over the corners |
+| `ring_stage` tuning half | nfet 4/0.3, pfet lvt 8/0.35, vctrl nfet 12/0.5, vpc pfet 24/0.5, fixed share 2/1 and 4/1 | nfet 9/0.3, pfet 14.4/0.15, vctrl nfet 27/0.5, vpc pfet 54/0.5, fixed share 4.5/1 and 9/1 | 1.5 times the main half instead of 2 times, for a fine range of about -21% to -27% and +23% to +26% in place of -29% to +40% |
+| damping resistors | 1 µm (199 Ω) in both halves | 3 µm (64 Ω) main, 2.25 µm (86 Ω) tuning | the same gm Rs as the recorded choice (*Ring source damping sweep*) |
+| pfet width | | 1.6 times the nfet | centres ck's duty over the corners; 2 times gave 53% to 57% at ff_cold |
+| `band_bank` | 1.8 µm squares (7.6 fF), switches 0.42 to 3.36 µm | 3.24 µm squares (23 fF), switches 0.69 to 5.5 µm | a bank ratio of 3.2 at ff_cold, switches with an R C of about 53 ps at ss_hot (see the note on the bank switches) |
+| p1 replica | 0.55 of the old stage with a whole bank, 50 fF MIM | 0.3 of the new stage with the bank scaled to 0.43, 27 fF MIM (3.5 µm) | less load on n1, and p1 keeps its place against fb in every band (see the note on the replica's bank) |
+| cut inverter | nfet 3, lvt pfet 6/0.35 | nfet 3, pfet 14/0.15 | the cut rises about 30 ps before fb at 1 GHz at ss_hot, against 64 ps after it (see the note on the late cut) |
+| acq NOR pfets | lvt 6/0.35 | 8/0.15 | |
+| ck buffer | 0.7/2 then 3/8 µm | 1/2.4 then 4/10 µm | ck 210 ps behind n1 at ss_hot in band 0 instead of 285 ps (see the note on the counter's late en) |
+| first-stage copies on nr and nf | the old stage's input | the new stage's input | nr and nf carry n0's load |
+| `ring_mux` pull-up | header lvt 28/0.35, cut pfets lvt 4 and 8/0.35, fb pfets lvt 4 and 8/0.35 | header 28/0.15, cut pfets 8 and 8/0.15, fb pfets 4 and 8/0.15, standard Vt | n0's rise was the ring's slowest edge; the fb pfets alone gave 6% at ss_hot |
+| `ring_mux` window gate | ce inverter 0.42/2 lvt, rgb stack 3 µm, refg inverter 3/6 | ce inverter 1/4, rgb stack 6 µm, refg inverter 1.5/10 | refg rises inside the narrow window at 1 GHz at ss_hot (see the note on refg) |
+
+### What the taps cost
+
+Each tap's input was moved from its node onto an ideal copy of the node (a voltage-controlled source), so that only its load left the node, and the free ring was run at ss_hot in band 0 at 0.85 V (scratch decks in build/rs, not kept, with signoff's corner library).
+
+| Taps taken off | Old stages, 0.85 V (MHz) | New stages, first cut of 5/7.5 µm, 0.803 V (MHz) |
+|---|---|---|
+| none | 622 | 965 |
+| the p1 replica | 659 | 1024 |
+| the cut inverter | 656 | 984 |
+| the acq NOR | 632 | 976 |
+| the ck buffer | 632 (with p2) | 971 |
+| the p2 buffer | | 971 |
+| every tap on n1 | 733 | 1076 |
+| `pdin`'s stand-in on fb (its copy of the mux's fb devices and its first inverter) | 723 | 959 (on an earlier stage of 5/4 µm, against 855) |
+| every tap on n1 and fb, nf's and fbb's gates included | 883 | |
+
+The replica costs most on n1, then the cut. On fb, `pdin`'s fixed copy of the mux's fb devices costs about 12% of the fastest band's frequency at ss_hot, as much as every tap on n1 together; the ring bench keeps that load as `pdin` builds it, with lvt pfets at 0.35 µm, while the mux's own fb pfets are now standard Vt at 0.15 µm.
+
+### Ring bench
+
+The bench now takes vbn, vbp and `vmid` from the real `bias` block on its own supply, runs every band at 0.45 V, vmid - 0.1 V, vmid, vmid + 0.1 V and 1.25 V, and prints `f_vmid_fast_mhz` and `f_vmid_slow_mhz`, judged by the project's own rows ring_vmid_fast (at least 920 MHz) and ring_vmid_slow (at most 540 MHz) at every corner (see the note on the bench's vmid). vmid is 0.803 V at ss_hot, 0.845 V at tt and 0.887 V at ff_cold. The runs are shorter at the faster vctrl points and 19.5 ns in band 0, stretched by 1 + 3.2 code/15, so every run still holds at least 14 periods at ss_hot.
+
+Each column is `signoff sim signoff/ledam.toml ring --corner C -j 1 --out /work/dev/runs/rs-c6-ring-C` on the final cells, the three corners run at once.
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| `f_vmid_fast_mhz` | 1277 | 998.7 | 1690 | at least 920: met |
+| `f_vmid_slow_mhz` | 347.1 | 243.3 | 521.8 | at most 540: met |
+| `f_min_mhz` | 251.1 | 181.0 | 358.4 | at most 600: met |
+| `f_max_mhz` | 1611 | 1256 | 2084 | at least 800: met |
+| `overlap_pct` | 83.66 | 76.21 | 88.76 | at least 10: met |
+| `band_step_pct` | 14.54 | 16.40 | 12.36 | |
+| `fine_down_pct`, `fine_up_pct` | 23.58, 26.19 | 21.14, 25.73 | 26.96, 23.31 | at least 17 (plan) |
+| K_rel at vmid ± 0.1 V (/V) | 1.23 to 1.74 | 1.09 to 1.64 | 1.29 to 1.78 | |
+| `ck_duty_min_pct`, `ck_duty_max_pct` | 49.32, 52.78 | 47.56, 50.89 | 50.56, 54.40 | |
+| `power_mw` (band nearest 800 MHz at vmid) | 3.13 | 2.49 | 4.24 | at most 5 at tt (plan) |
+| wall time | 379 s | 359 s | 484 s | limit 20 min |
+
+The fastest band at ss_hot keeps 8.5% above its row for the loads that the reference takeover adds, and the slowest band at ff_cold 3.4% below its row. The bank's ratio is 4.1 at ss_hot, 3.7 at tt and 3.2 at ff_cold, because the MIM capacitors run about 17% high at ss_hot and 17% low at ff_cold (the kit's cap corners) while the gates they add to do not follow. With equal binary units the ratio of 3.2 that ff_cold needs becomes 4.1 at ss_hot, so the band step exceeds the plan's 14% at ss_hot, and by a little at tt. With the ±5% of temperature drift after calibration, half a step at ss_hot (8.2%) still lies inside the least fine range (21.1%). K_rel now lies within the 0.9 to 1.9 /V that the pump's codes cover at every corner; ff_cold was 1.99 to 2.17 /V before. ck's duty spans 47.6% to 54.4% over every band, vctrl and corner, and 47.7% to 52.0% at vmid in the bands that hold 600 to 800 MHz (47.7% to 47.8% at ss_hot, 49.9% to 50.2% at tt, 51.6% to 52.0% at ff_cold).
+
+The runs that led there, each at the corners named, with the bench of its time:
+
+| Run | Change | ss_hot fast | ff_cold slow | Other |
+|---|---|---|---|---|
+| rs-base-ss | the ring before this rework (0.85 V, stand-in bias) | | | f_max 813.4 MHz at ss_hot, 6 min 28 s |
+| rs-c1-ring (ss_hot, ff_cold) | stages 6/12 and 9/18 µm, bank 3.35 µm, first taps | 968.5 | 515.2 | ck duty up to 60.9% at ff_cold |
+| rs-c2-ring (three corners) | cut 3/14, acq 8/8, ck 1/2.4 and 4/10, mux window gate | 936.6 | 519.5 | the taps cost 3.3% at ss_hot |
+| rs-c3-ring, rs-c4-ring (three corners) | mux fb pfets at standard Vt; c4 with the shorter runs | 994.1 | 510.4 | step 16.5% (ss_hot), ck duty 53.1% to 57.0% at ff_cold; c4 took 6.7 min at ss_hot against 9.3 min |
+| rs-c5-ring (three corners) | pfets 1.6 times the nfet | 993.7 | 496.3 | ck duty 47.6% to 54.4%, step 17.2% (ss_hot) |
+| rs-c6-ring (three corners) | bank 3.24 µm, switches 0.69 to 5.5 µm | 998.7 | 521.8 | final |
+
+### Window bench on the faster ring
+
+Each column is `signoff sim signoff/ledam.toml window --corner C -j 1 --out /work/dev/runs/rs-c6-win-C` on the final cells. The bench runs the ring at 0.85 V with its own stand-in bias, so its band 0 is faster than the ring bench's at ss_hot.
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| band 0 and band 15 at 0.85 V (MHz) | 1284, 349 | 1052, 263 | 1599, 481 | |
+| W narrow, least and largest (%) | 2.39, 3.65 | 2.06, 3.77 | 2.92, 3.83 | 2 to 6: met |
+| W with acq in band 0, band 15 and the target bands of N = 6 and 8 (%) | 2.19, 15.95, 11.91, 9.17 | 1.77, 16.86, 11.03, 7.26 | 2.95, 15.88, 14.35, 11.83 | at least 8: missed |
+| natural shift (ps) | 0.043 | 0.278 | 0.040 | at most 1: met |
+| reference kick (ps) | 0.088 | 0.170 | 0.029 | at most 1: met |
+| nf after n0 (ps) | +79.4 | -9.1 | +135.4 | |
+| `won` in the coarse race | high at every skew | high at every skew | high at every skew | won_tie, late_threshold, late_inside: not measured |
+
+The narrow window, the natural shift and the reference kick meet their rows at every corner. Three rows fail, and they stay listed in signoff/pending:
+
+- W with acq is 1.8% to 3.0% of T in band 0 and 7.3% in the N = 8 band at ss_hot. The acq window opens when `en` lets enab fall, and `en` follows ck by about 320 ps at ss_hot, so in a 950 ps period it settles after n1 has fallen (see the note on the counter's late en). An earlier `en` from the counter would close it.
+- `won` never falls in the race and `late` never flips, so won_tie, late_threshold and late_inside are not measured. nf falls 79 ps after n0 at tt and 135 ps after it at ff_cold: its fixed trim and its pull-up, whose upper pfet follows a delayed fb, were set for the old ring, and the cut now rises only 20 to 40 ps before fb (see the note on the late cut).
+
+The attempts before these runs used benches/window/window.py itself on copies of the work tree in build/rs/roots, with signoff's corner library, through `SIGNOFF_HEADER=... SIGNOFF_CORNER=C SIGNOFF_VDD=V SIGNOFF_TEMP=T .venv/bin/python benches/window/window.py --work /work/dev/runs/rs-wN`, except run rs-c1-win-ss_hot, which is a `signoff sim`. All are at ss_hot unless named.
+
+| Run | Change against the one before | W narrow least (%) | W with acq least (%) | nf after n0 (ps) | won tie |
+|---|---|---|---|---|---|
+| rs-c1-win-ss_hot | first cut (c1 cells) | 0.45 | 0.03 | +92.5 | not measured |
+| rs-w2-ss | ck buffer 1/2.4 and 4/10, cut 2.5/8 | 1.60 | 1.40 | +14.4 | not measured |
+| rs-w3A-ss | as w2 with the old mux pull-up | 1.06 | 1.03 | +103.7 | not measured |
+| rs-w3B-ss | as w2 with the cut at 3.5/12 | 1.69 | 1.43 | -28.2 | not measured |
+| rs-w4C-ss | as w2 with the mux window gate widened, its en and ref nfets too | 3.19 | 2.94 | +15.0 | not measured |
+| rs-w5D-ss, rs-w5E-ss, rs-w5F-ss | as w4 with cut lvt 8/0.35, 14/0.15 or lvt 12/0.35, acq NOR 8/8 | 3.22, 3.25, 3.27 | 3.55, 3.62, 3.56 | +8.0, -19.6, -30.7 | not measured |
+| rs-w5E-tt, rs-w5E-ff_cold | run E at tt and ff_cold | 3.52, 4.37 | 4.14, 5.20 | +60.6, +109.7 | not measured |
+| rs-w6G-ss | as E with the old first-stage copies on nr and nf | 3.23 | 3.59 | -26.1 | +0.23 ps, but `late` never fires |
+| rs-w7H-ss | as E with the gate's en and ref nfets back at 3 µm | 2.68 | 3.07 | -23.3 | not measured |
+| rs-w8I-ss | as H with the mux fb pfets at standard Vt | 1.44 | 1.16 | +8.7 | not measured |
+| rs-w9J-ss | as I with the whole rgb stack at 6 µm and a 1.5 µm refg nfet | 2.38 | 2.06 | +8.7 | not measured |
+
+### Stop and start
+
+`signoff sim signoff/ledam.toml mux_check --corner C -j 1 --out /work/dev/runs/rs-mux-C` on the final cells (the check now takes the bias block with the ring bench's circuit):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `rest_n0_v`, `rest_n1_v`, `rest_fb_v`, `rest_ck_v` | 0, 1.8, 0, 1.8 | 0, 1.71, 0, 1.71 | 0, 1.89, 0, 1.89 |
+| `start_n0_first` | 1 | 1 | 1 |
+| `start_delay_ps` | 735.8 | 914.4 | 565.5 |
+
+The ring still stops and starts as before, n0 first, but starts 150 to 160 ps later than the first cut (575.5, 800.2 and 418.4 ps), since its nodes carry wider stages and a larger bank in band 8. The spread over the corners, which PHASE's first error inherits, stays about 0.35 ns.
+
+### Exploration runs
+
+These runs used a scratch script (build/rs/quick.py, not kept) that runs the ring bench's circuit in one band at a few vctrl points with signoff's corner library, and prints frequency, power, ck duty and the six stage delays. Unless named, they are at ss_hot in band 0.
+
+| Step | What it showed |
+|---|---|
+| main half twice the tuning half (4/8 and 2/4 µm) | 622 to 740 MHz at 0.85 V; at 6/12 and 3/6 µm, 779 MHz with a fine range of -18.6% and +16.8% |
+| stages scaled by 1.5 | 688 MHz; n0, which the mux drives, grows with the first stage |
+| damping resistors scaled with the device width, then shorted | 878 and 932 MHz on a 6/3 µm stage, against 779 MHz at 1 µm: at ss_hot the resistors run high |
+| nfets at L 0.15 | +12%, but the plan keeps twice the minimum length where speed allows |
+| pfet_01v8 at L 0.15 in place of lvt at 0.35 | 894 to 1053 MHz; 154 against 118 µA/µm at ss_hot and 204 against 224 µA/µm at ff_cold |
+| the bias's vmid (0.803 V) in place of 0.85 V | 979 to 929 MHz on the 4/5 µm stage |
+| mux cut pfets at 8 µm | +3%; the fb pfets at standard Vt, +6% |
+| bank of 3.4 µm with the old switches | steps of 2.4% to 23% at ss_hot (see the note on the bank switches) |
+| p1 bank at 0.33, 0.40 and 0.47 of the bank | lead of p1 over fb moving by 1.8%, 0.9% and 0.1% of T over bands 0 to 15 at ss_hot |
+| pfets 0.9 and 0.8 of twice the nfet | ck duty 1% and 2% lower, the speed of band 0 unchanged |
+
+### What the other blocks must know
+
+| Block | Fact |
+|---|---|
+| `pd` | its copies of ring_stage (M1, M5, M2, M6, R1 and the n1 load) and of the mux's pull-up (cut and fb pfets) still have the old sizes and lvt pfets |
+| `pdin` | its fixed copy of the mux's fb devices keeps lvt pfets of 4 and 8 µm at 0.35 µm, while the mux's are now standard Vt at 0.15 µm; it costs about 12% of the fastest band at ss_hot |
+| `selcnt` | `en` must settle before n1 falls in the window cycle for the acq window; at 1 GHz at ss_hot it settles about 80 ps before fb rises, after n1 |
+| `ring_mux` samplers | nf falls -9 ps (ss_hot) to +135 ps (ff_cold) from n0, so `won` and `late` do not flip in the race |
+| `cp`, model | K_rel at vmid ± 0.1 V is 1.09 to 1.78 /V over the corners |
+| `outgate`, `duty` | ck's duty at vmid is 47.7% to 52.3% over the bands and corners |
