@@ -8,6 +8,7 @@ module ledam_ctrl (
   input  logic        div,
   input  logic        won,
   input  logic        late,
+  input  logic        early,
   input  logic        parked,
   input  logic        state3,
   input  logic        state2,
@@ -66,11 +67,11 @@ module ledam_ctrl (
   ledam_reset_sync u_bus_rst (.clk(bus_clk), .arst_n(rst_n), .rst_n(bus_rst_n));
 
   // Plant inputs into the reference domain
-  logic won_sync, late_sync, parked_sync;
+  logic won_sync, late_sync, early_sync, parked_sync;
 
-  ledam_sync #(.WIDTH(3)) u_plant (
-    .clk(refck), .rst_n(ref_rst_n), .d({won, late, parked}),
-    .q({won_sync, late_sync, parked_sync})
+  ledam_sync #(.WIDTH(4)) u_plant (
+    .clk(refck), .rst_n(ref_rst_n), .d({won, late, early, parked}),
+    .q({won_sync, late_sync, early_sync, parked_sync})
   );
 
   // Settings, bus to reference domain
@@ -141,8 +142,8 @@ module ledam_ctrl (
     .refck(refck), .rst_n(ref_rst_n), .soft_rst_n(soft_rst_n),
     .enable(enable), .oe(oe), .ratio_req(ratio_req), .manual(manual), .band_force(band_force),
     .trim_preset(trim_preset), .restart_flip(restart_flip),
-    .won(won_sync), .late(late_sync), .parked(parked_sync), .ref_lost(ref_lost_sync),
-    .total(total), .pump_ack(pump_ack_sync),
+    .won(won_sync), .late(late_sync), .early(early_sync), .parked(parked_sync),
+    .ref_lost(ref_lost_sync), .total(total), .pump_ack(pump_ack_sync),
     .bias_en(bias_en_q), .ring_en(ring_en_q), .cnt_rst_n(cnt_rst_n_q), .inj_en(inj_en_q),
     .acq(acq_q), .cp_en(cp_en_q), .preset(preset_q), .trickle(trickle_q), .gate_en(gate_en_q),
     .ratio(ratio), .band(band), .trim(trim), .cp_gain(cp_gain),

@@ -55,7 +55,7 @@ module ledam_regs (
       ratio        <= 2'd2;
       manual       <= 1'b0;
       band_force   <= 4'd0;
-      trim_preset  <= 4'd12;
+      trim_preset  <= 4'd8;
       restart_flip <= 1'b0;
       bad_write    <= 1'b0;
       bus_rdata    <= '0;

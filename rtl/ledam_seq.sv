@@ -17,6 +17,7 @@ module ledam_seq (
   // Synchronised plant and domain signals
   input  logic        won,
   input  logic        late,
+  input  logic        early,
   input  logic        parked,
   input  logic        ref_lost,
   input  logic [10:0] total,
@@ -60,9 +61,9 @@ module ledam_seq (
   } after_t;
 
   localparam logic [4:0] GAIN_START = 5'd11;
-  localparam logic [3:0] TRIM_RESET = 4'd12;
-  // g = 0.215 with the detector gain of 1.09 taken as part of the loop: 0.215 x 512 / 1.09
-  localparam int         GAIN_TARGET = 101;
+  localparam logic [3:0] TRIM_RESET = 4'd8;
+  // g = 0.20 with a detector gain of 1: 0.20 x 512
+  localparam int         GAIN_TARGET = 102;
 
   stage_t      stage, resume_stage;
   after_t      after;
@@ -83,8 +84,9 @@ module ledam_seq (
   logic [11:0] gain_low;
   logic [4:0]  gain_code, gain_from, gain_best;
   logic [23:0] gain_error;
-  logic [15:0] won_history, late_history;
-  logic [4:0]  misses;
+  logic [15:0] won_history, late_history, early_history;
+  logic        trim_moved, trim_down, trim_check;
+  logic [4:0]  trim_wins;
 
   // Ratio constants
   // FREQ aims at 0.3% slow. Errors over 3% take a full window, smaller ones trickle windows
@@ -114,12 +116,13 @@ module ledam_seq (
   end
 
   // Band search: fastest band still at or above the target
+  // An end band is kept for a target up to 3/16 beyond it, which the fine range reaches.
   logic [3:0]  base;
-  logic [11:0] base_count, eighth;
+  logic [11:0] base_count, fine_reach;
   always_comb begin
     base       = (measured >= target32) ? trial : best;
     base_count = (measured >= target32) ? measured : best_count;
-    eighth     = {3'd0, target32[11:3]};
+    fine_reach = {4'd0, target32[11:4]} + {3'd0, target32[11:3]};
   end
 
   // Count since the mark, modulo the counters' span
@@ -163,13 +166,16 @@ module ledam_seq (
   endfunction
 
   // FREQ step from the count error
+  // A full window moves the ring by about 3% (g / N), so a large error takes one window for
+  // every 6% beyond the first, which undershoots even where a window moves twice as far.
   logic [11:0] freq_error;
-  logic        freq_fast;
+  logic        freq_fast, band_end;
   logic [16:0] trickle_product;
-  logic [4:0]  trickle_windows;
+  logic [4:0]  trickle_windows, full_windows;
   always_comb begin
     freq_fast       = measured > freq_centre;
     freq_error      = freq_fast ? measured - freq_centre : freq_centre - measured;
+    band_end        = (band == 4'd0 && !freq_fast) || (band == 4'd15 && freq_fast);
     trickle_product = freq_error * trickle_scale + 17'd16;
     if (trickle_product[16:5] > 12'd31)
       trickle_windows = 5'd31;
@@ -177,6 +183,10 @@ module ledam_seq (
       trickle_windows = 5'd1;
     else
       trickle_windows = trickle_product[9:5];
+    full_windows = 5'd1;
+    for (int k = 1; k < 6; k++)
+      if (freq_error > coarse * 12'(2 * k))
+        full_windows = 5'(k + 1);
   end
 
   logic [23:0] gain_left, gain_right, gain_miss;
@@ -192,9 +202,16 @@ module ledam_seq (
                       && (measured > target128 + 12'd1 || measured + 12'd1 < target128);
 
   assign cal_busy   = !(stage == IDLE || stage == LOCKED || stage == FAIL);
-  assign misses     = ones(~won_history);
   wire   pump_idle  = (pump_req == pump_ack);
   wire   restart    = restart_flip != restart_seen;
+
+  // Sampler readings over the last 16 windows
+  wire   settled    = (late_history == '0 || late_history == '1)
+                      && (early_history == '0 || early_history == '1);
+  wire   off_side   = late_history != '0 || early_history != '0;
+  wire   [4:0] wins = ones(won_history);
+  wire   [4:0] trim_miss      = (wins > 5'd8) ? wins - 5'd8 : 5'd8 - wins;
+  wire   [4:0] trim_miss_prev = (trim_wins > 5'd8) ? trim_wins - 5'd8 : 5'd8 - trim_wins;
 
   // Gate enable, cleared at once by reset
   logic gate_next;
@@ -257,11 +274,17 @@ module ledam_seq (
       gain_error   <= '0;
       won_history  <= '0;
       late_history <= '0;
+      early_history <= '0;
+      trim_moved   <= 1'b0;
+      trim_down    <= 1'b0;
+      trim_check   <= 1'b0;
+      trim_wins    <= '0;
     end else if (!soft_rst_n) begin
       // Hold every code while reset waits for the gate to park
     end else begin
-      won_history  <= {won_history[14:0], won};
-      late_history <= {late_history[14:0], late};
+      won_history   <= {won_history[14:0], won};
+      late_history  <= {late_history[14:0], late};
+      early_history <= {early_history[14:0], early};
       if (timer != 0)
         timer <= timer - 9'd1;
       if (guard != 0)
@@ -371,7 +394,7 @@ module ledam_seq (
                     best       <= 4'd0;
                     best_count <= measured;
                     if (measured < target32)
-                      step <= (target32 - measured > eighth) ? 4'd6 : 4'd5;
+                      step <= (target32 - measured > fine_reach) ? 4'd6 : 4'd5;
                     else begin
                       bit_index <= 3'd3;
                       trial     <= 4'd8;
@@ -390,7 +413,7 @@ module ledam_seq (
                       trial     <= base | (4'd1 << (bit_index - 3'd1));
                       band      <= base | (4'd1 << (bit_index - 3'd1));
                     end else if (base == 4'd15)
-                      step <= (base_count - target32 > eighth) ? 4'd6 : 4'd5;
+                      step <= (base_count - target32 > fine_reach) ? 4'd6 : 4'd5;
                     else begin
                       bit_index <= 3'd7;
                       trial     <= base + 4'd1;
@@ -453,7 +476,7 @@ module ledam_seq (
                     trickle    <= 1'b0;
                     stage      <= next_stage(band_valid, 1'b1, gain_valid);
                     step       <= '0;
-                  end else if (freq_error > {4'd0, target128[11:4]}) begin
+                  end else if (freq_error > {4'd0, target128[11:4]} && !band_end) begin
                     // Further off than a band step: search the band again from vmid
                     band_valid <= 1'b0;
                     stage      <= BAND;
@@ -468,7 +491,7 @@ module ledam_seq (
                     full_step    <= freq_error > coarse;
                     trickle      <= freq_error <= coarse;
                     pump_up      <= !freq_fast;
-                    pump_windows <= (freq_error <= coarse) ? trickle_windows : 5'd1;
+                    pump_windows <= (freq_error <= coarse) ? trickle_windows : full_windows;
                     timer        <= 9'd2;
                     step         <= 4'd4;
                   end
@@ -593,6 +616,8 @@ module ledam_seq (
                   mark      <= '0;
                   step      <= 4'd2;
                 end
+              // Leave on an exact count with late and early each unchanged over 16 windows,
+              // whichever side they read, since the detector may balance past either threshold
               4'd2:
                 if (timer[3:0] == 4'd0) begin
                   mark <= total;
@@ -610,25 +635,29 @@ module ledam_seq (
                       stage  <= FREQ;
                       step   <= '0;
                     end
-                  end else if (timer <= 9'd224 && won_history == 16'hffff
-                               && elapsed == {4'd0, n, 4'd0}) begin
+                  end else if (timer <= 9'd224 && settled && elapsed == {4'd0, n, 4'd0}) begin
+                    acq  <= 1'b0;
+                    step <= '0;
                     if (trim_valid)
                       stage <= LOCKED;
                     else
                       stage <= TRIM;
-                    step  <= '0;
                   end
                 end
               default: step <= '0;
             endcase
 
-          // Lower the lag until fb wins a window, then back off one code
+          // Walk the detector's offset to the won flip, acq low, and keep the nearer code
+          // A higher code delays the detector's copy of fb, so the loop settles later and the
+          // reference wins more windows.
           TRIM:
             case (step)
               4'd0: begin
-                trim  <= trim_preset;
-                timer <= 9'd32;
-                step  <= 4'd1;
+                trim       <= trim_preset;
+                trim_moved <= 1'b0;
+                trim_check <= 1'b0;
+                timer      <= 9'd32;
+                step       <= 4'd1;
               end
               4'd1:
                 if (timer == 0) begin
@@ -637,27 +666,46 @@ module ledam_seq (
                 end
               4'd2:
                 if (timer == 0) begin
-                  if (misses != 0) begin
-                    if (trim == 4'd15) begin
-                      trim_fail <= 1'b1;
-                      trim      <= trim_preset;
-                    end else
-                      trim <= trim + 4'd1;
-                    trim_valid <= 1'b1;
-                    stage      <= LOCKED;
-                    step       <= '0;
-                  end else if (trim == 4'd0) begin
-                    trim_fail  <= 1'b1;
-                    trim       <= trim_preset;
-                    trim_valid <= 1'b1;
-                    stage      <= LOCKED;
-                    step       <= '0;
-                  end else begin
-                    trim  <= trim - 4'd1;
-                    timer <= 9'd32;
-                    step  <= 4'd1;
+                  if (trim_check || wins == 5'd8
+                      || (trim_moved && (trim_down ? wins < 5'd8 : wins > 5'd8)
+                          && trim_miss <= trim_miss_prev))
+                    step <= 4'd3;
+                  else if (trim_moved && (trim_down ? wins < 5'd8 : wins > 5'd8)) begin
+                    // Past the flip and the last code was nearer: back to it and look again
+                    trim       <= trim_down ? trim + 4'd1 : trim - 4'd1;
+                    trim_check <= 1'b1;
+                    timer      <= 9'd32;
+                    step       <= 4'd1;
+                  end else if (trim_moved ? (trim_down ? trim == 4'd0 : trim == 4'd15)
+                                          : (wins > 5'd8 ? trim == 4'd0 : trim == 4'd15))
+                    step <= 4'd4;
+                  else begin
+                    trim_down  <= trim_moved ? trim_down : wins > 5'd8;
+                    trim       <= (trim_moved ? trim_down : wins > 5'd8) ? trim - 4'd1 : trim + 4'd1;
+                    trim_moved <= 1'b1;
+                    trim_wins  <= wins;
+                    timer      <= 9'd32;
+                    step       <= 4'd1;
                   end
                 end
+              // Frozen with neither late nor early in the last 16 windows
+              4'd3: begin
+                trim_valid <= 1'b1;
+                stage      <= LOCKED;
+                step       <= '0;
+                if (off_side) begin
+                  trim_fail <= 1'b1;
+                  trim      <= trim_preset;
+                end
+              end
+              // End of the span without a flip
+              4'd4: begin
+                trim_fail  <= 1'b1;
+                trim       <= trim_preset;
+                trim_valid <= 1'b1;
+                stage      <= LOCKED;
+                step       <= '0;
+              end
               default: step <= '0;
             endcase
 
@@ -665,12 +713,12 @@ module ledam_seq (
           LOCKED:
             case (step)
               4'd0: begin
-                acq          <= 1'b0;
-                freq_passes  <= '0;
-                won_history  <= '1;
-                late_history <= '0;
-                timer        <= 9'd4;
-                step         <= 4'd1;
+                acq           <= 1'b0;
+                freq_passes   <= '0;
+                late_history  <= '0;
+                early_history <= '0;
+                timer         <= 9'd4;
+                step          <= 4'd1;
               end
               4'd1:
                 if (timer == 0) begin
@@ -680,7 +728,7 @@ module ledam_seq (
                   step   <= 4'd2;
                 end
               4'd2:
-                if (misses >= 5'd8 || ones(late_history) >= 5'd2 || count_off) begin
+                if (ones(late_history) >= 5'd2 || ones(early_history) >= 5'd2 || count_off) begin
                   after  <= TO_FREQ;
                   stage  <= PARK;
                   locked <= 1'b0;

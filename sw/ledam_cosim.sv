@@ -1,15 +1,15 @@
 // Ledam controller under cosimulation
 
 module ledam_cosim (
-  input  logic [10:0] sense,
+  input  logic [11:0] sense,
   output logic [26:0] drive
 );
 
   // Plant and clocks from the SPICE bridges
-  logic rst_n, refck, div, won, late, parked, bus_clk;
+  logic rst_n, refck, div, won, late, early, parked, bus_clk;
   logic [3:0] state;
 
-  assign {rst_n, refck, div, won, late, parked, state, bus_clk} = sense;
+  assign {rst_n, refck, div, won, late, early, parked, state, bus_clk} = sense;
 
   // Bus master driven from C on every falling edge of bus_clk
   // trace carries the sequencer stage and the codes for the run's printed report only.
@@ -49,7 +49,7 @@ module ledam_cosim (
         cp_gain4, cp_gain3, cp_gain2, cp_gain1, cp_gain0;
 
   ledam_ctrl u_ctrl (
-    .rst_n, .refck, .div, .won, .late, .parked,
+    .rst_n, .refck, .div, .won, .late, .early, .parked,
     .state3(state[3]), .state2(state[2]), .state1(state[1]), .state0(state[0]),
     .bus_clk, .bus_sel, .bus_we, .bus_addr, .bus_wdata, .bus_rdata, .bus_err,
     .bias_en, .ring_en, .cnt_rst_n, .inj_en, .acq, .cp_en, .preset, .trickle, .pump_up,

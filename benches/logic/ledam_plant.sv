@@ -22,6 +22,7 @@ module ledam_plant (
   output logic       div,
   output logic       won,
   output logic       late,
+  output logic       early,
   output logic       parked,
   output logic [3:0] state,
   output logic       out
@@ -40,6 +41,11 @@ module ledam_plant (
   real w_narrow_band15 = 0.034;
   real w_acq = 0.114;
   real late_ps = 20.0;
+  real early_ps = 20.0;
+  // Takeover: the share of the reference's timing that sets n0, and how long the fb branch is
+  // held off after its natural edge in the window cycle
+  real alpha = 0.9;
+  real holdoff_ps = 60.0;
   real lag0_ps = -19.6;
   real lag15_ps = 22.0;
   real counter_ps = 150.0;
@@ -214,8 +220,9 @@ module ledam_plant (
   assign div_ring = cnt_rst_n & div_late;
 
   initial begin
-    won      = 1'b0;
-    late     = 1'b0;
+    won   = 1'b0;
+    late  = 1'b0;
+    early = 1'b0;
   end
 
   // Output gate: two flops on ck, a latch open while ck is low
@@ -267,7 +274,8 @@ module ledam_plant (
       vctrl = vmid;
 
   // Ring, one fb cycle a pass
-  real    start_ps, t_fb, t_edge, t_open, t_up, tau, pulse_amps, win_start, period_next;
+  real    start_ps, t_fb, t_edge, t_open, t_hold, t_take, t_up, tau, pulse_amps, win_start;
+  real    period_next;
   logic   window, injected, forced_up, forced_dn, ref_at_open, armed_at_open;
   integer n;
 
@@ -290,23 +298,27 @@ module ledam_plant (
         n  = ratio_n(ratio);
         window = (index == n - 1);
 
-        // Race at the mux in the window cycle
+        // Takeover at the mux in the window cycle
+        // A reference from the window's opening to the hold-off's end sets n0 with the share
+        // alpha; without one, fb pulls n0 down when the hold-off ends.
         injected = 1'b0;
         t_edge   = t_fb;
         if (window && inj_en) begin
           t_open = t_fb - period_ps * (acq ? w_acq
                    : w_narrow_band0 + (w_narrow_band15 - w_narrow_band0) * band / 15.0);
+          t_hold = t_fb + holdoff_ps;
           #(t_open - $realtime);
           if (ref_level) begin
             injected = 1'b1;
-            t_edge   = t_open;
+            t_take   = t_open;
           end else begin
-            #(t_fb - $realtime);
-            if (ref_rise > t_open && ref_rise <= t_fb) begin
+            #(t_hold - $realtime);
+            if (ref_rise > t_open && ref_rise <= t_hold) begin
               injected = 1'b1;
-              t_edge   = ref_rise;
+              t_take   = ref_rise;
             end
           end
+          t_edge = injected ? t_fb + alpha * (t_take - t_fb) : t_hold;
         end
 
         // n1 rises, ck rises: the counter steps and the window closes
@@ -317,8 +329,9 @@ module ledam_plant (
         ck_edges = ck_edges + 1;
         if (window) begin
           if (inj_en) begin
-            won  = injected;
-            late = injected && (t_fb - t_edge) > late_ps;
+            won   = t_edge < t_fb;
+            late  = (t_fb - t_edge) > late_ps;
+            early = (t_edge - t_fb) > early_ps;
           end
           resolve_pump();
           armed = !ref_level;

@@ -16,7 +16,7 @@ module ledam_tb;
   logic [15:0] bus_wdata = '0;
   logic [15:0] bus_rdata;
   logic        bus_err;
-  logic        refck, div, won, late, parked, out;
+  logic        refck, div, won, late, early, parked, out;
   logic [3:0]  state;
   logic        bias_en, ring_en, cnt_rst_n, inj_en, acq, cp_en, preset, trickle;
   logic        pump_up, pump_dn, gate_en;
@@ -27,7 +27,8 @@ module ledam_tb;
   always #10000 bus_clk = ~bus_clk;
 
   ledam_ctrl dut (
-    .rst_n(rst_n), .refck(refck), .div(div), .won(won), .late(late), .parked(parked),
+    .rst_n(rst_n), .refck(refck), .div(div), .won(won), .late(late), .early(early),
+    .parked(parked),
     .state3(state[3]), .state2(state[2]), .state1(state[1]), .state0(state[0]),
     .bus_clk(bus_clk), .bus_sel(bus_sel), .bus_we(bus_we), .bus_addr(bus_addr),
     .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .bus_err(bus_err),
@@ -44,7 +45,8 @@ module ledam_tb;
     .bias_en(bias_en), .ring_en(ring_en), .cnt_rst_n(cnt_rst_n), .inj_en(inj_en), .acq(acq),
     .cp_en(cp_en), .preset(preset), .trickle(trickle), .pump_up(pump_up), .pump_dn(pump_dn),
     .gate_en(gate_en), .ratio(ratio), .band(band), .trim(trim), .cp_gain(cp_gain),
-    .refck(refck), .div(div), .won(won), .late(late), .parked(parked), .state(state), .out(out)
+    .refck(refck), .div(div), .won(won), .late(late), .early(early), .parked(parked),
+    .state(state), .out(out)
   );
 
   // Results
@@ -106,6 +108,11 @@ module ledam_tb;
     if (watch && acq !== 1'b0)
       breach("gate opened with acq high");
 
+  // TRIM runs with acq low, since the acq window moves the tie
+  always @(posedge refck)
+    if (watch && stage() == TRIM && acq !== 1'b0)
+      breach("acq high during TRIM");
+
   // No gate while the reference is lost
   always @(posedge gate_en)
     if (watch && dut.ref_lost_div === 1'b1)
@@ -158,10 +165,13 @@ module ledam_tb;
       $display("    %0.3f us measured %0d (stage %0d band %0d trickle %0d)", $realtime / 1.0e6,
                dut.u_seq.measured, dut.u_seq.stage, band, trickle);
   always @(posedge refck)
-    if (trace && dut.u_seq.stage == LOCKED && dut.u_seq.step == 2
-        && (dut.u_seq.misses >= 8 || dut.u_seq.count_off))
-      $display("    %0.3f us loss: misses %0d late %b count_off %b", $realtime / 1.0e6,
-               dut.u_seq.misses, dut.u_seq.late_history, dut.u_seq.count_off);
+    if (trace && dut.u_seq.stage == LOCKED && dut.u_seq.step == 2 && dut.u_seq.count_off)
+      $display("    %0.3f us loss: late %b early %b count_off %b", $realtime / 1.0e6,
+               dut.u_seq.late_history, dut.u_seq.early_history, dut.u_seq.count_off);
+  always @(trim)
+    if (trace && stage() == TRIM)
+      $display("    %0.3f us trim %0d after %0d wins of 16", $realtime / 1.0e6, trim,
+               dut.u_seq.wins);
 
   // Losses of lock
   integer lock_losses = 0;
@@ -332,11 +342,11 @@ module ledam_tb;
     bus_read(GAIN_REG, value, err);
     check(!err && value[4:0] == cp_gain, {where, ": GAIN reads cp_gain"});
     g = loop_gain();
-    check(g >= 0.172 && g <= 0.270, $sformatf("%s: loop gain g = %0.3f within 0.172 to 0.270",
+    check(g >= 0.172 && g <= 0.228, $sformatf("%s: loop gain g = %0.3f within 0.172 to 0.228",
           where, g));
     skew = mean_skew();
-    check(skew > 0.0 && skew < 12.0, $sformatf("%s: static lag %0.2f ps within 0 to 12 ps",
-          where, skew));
+    check(skew > -4.0 && skew < 4.0,
+          $sformatf("%s: static error %0.2f ps within 4 ps of the won flip", where, skew));
     out_period(n, period);
     check(period > 0.0 && (period * n - 10000.0) < 2.0 && (10000.0 - period * n) < 2.0,
           $sformatf("%s: output period %0.2f ps against %0.2f ps", where, period, 10000.0 / n));
@@ -344,13 +354,21 @@ module ledam_tb;
              where, band, trim, cp_gain, plant.vctrl, g, skew);
   endtask
 
-  // Lock from reset at ratio code
+  // Lock from reset at ratio code, with the trim preset written first when one is given
+  integer trim_preset = -1;
+
   task automatic lock_from_reset(input logic [1:0] code, output logic locked);
-    int n;
+    int   n;
+    logic err;
     n            = plant.ratio_n(code);
     target_count = 128 * n;
     reset_pulse();
     watch = 1'b1;
+    if (trim_preset >= 0) begin
+      wait_not_busy(1.0);
+      bus_write(TRIM_REG, trim_preset[15:0], err);
+      check(!err, "TRIM preset accepted");
+    end
     ctrl_write(1'b1, 1'b1, code, 1'b0, 1'b0);
     wait_locked(60.0, locked);
     $display("  lock after %0.2f us at N = %0d", lock_time_us, n);
@@ -719,18 +737,24 @@ module ledam_tb;
     wait_locked(60.0, locked);
   endtask
 
-  // Pump offset during TRIM
-  task automatic offset_case(input real offset_ps);
+  // Detector offset from the won flip, from the given trim preset
+  // The loop balances lag(trim) - offset late, so with the preset's balance past the late or
+  // early threshold PHASE must still leave and TRIM walk the whole way.
+  task automatic offset_case(input real offset_ps, input int preset);
     logic locked;
+    real  balance;
     plant.seed           = 81;
     plant.pump_offset_ps = offset_ps;
+    trim_preset          = preset;
+    $display("  preset %0d balances %0.2f ps late", preset, plant.lag_ps(preset) - offset_ps);
     lock_from_reset(2'd2, locked);
     if (!locked)
       return;
+    balance = plant.lag_ps(trim) - offset_ps;
     check(dut.u_seq.trim_fail === 1'b0, "trim found");
-    check(plant.lag_ps(trim) - offset_ps > 0.0 && plant.lag_ps(trim) - offset_ps < 12.0,
-          $sformatf("trim %0d balances the detector %0.2f ps late, within 0 to 12 ps",
-                    trim, plant.lag_ps(trim) - offset_ps));
+    check(balance > -4.0 && balance < 4.0,
+          $sformatf("trim %0d balances the detector %0.2f ps late, within 4 ps of the won flip",
+                    trim, balance));
     check_locked(8, "with the offset");
   endtask
 
@@ -763,10 +787,16 @@ module ledam_tb;
       lock_case(2'd2, midway(2'd2, 0), 0.0, 10);
     else if (case_name == "band_midway_n6")
       lock_case(2'd0, midway(2'd0, 4), 0.0, 12);
+    else if (case_name == "band_fine_n8")
+      lock_case(2'd2, 800.0 / 1.10 / plant.band0_mhz, 0.0, 13);
     else if (case_name == "trim_offset_pos")
-      offset_case(6.0);
+      offset_case(6.0, 8);
     else if (case_name == "trim_offset_neg")
-      offset_case(-6.0);
+      offset_case(-6.0, 8);
+    else if (case_name == "trim_offset_late")
+      offset_case(-8.0, 15);
+    else if (case_name == "trim_offset_early")
+      offset_case(10.0, 0);
     else if (case_name == "cal_fail_band")
       fail_case(0.6, 1.0);
     else if (case_name == "cal_fail_gain")

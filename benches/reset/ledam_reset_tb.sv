@@ -4,7 +4,7 @@
 
 module ledam_reset_tb;
 
-  logic        rst_n, refck, div, won, late, parked, bus_clk, bus_sel, bus_we;
+  logic        rst_n, refck, div, won, late, early, parked, bus_clk, bus_sel, bus_we;
   logic [3:0]  state;
   logic [2:0]  bus_addr;
   logic [15:0] bus_wdata;
@@ -16,7 +16,8 @@ module ledam_reset_tb;
   wire         cp_gain4, cp_gain3, cp_gain2, cp_gain1, cp_gain0;
 
   ledam_ctrl dut (
-    .rst_n(rst_n), .refck(refck), .div(div), .won(won), .late(late), .parked(parked),
+    .rst_n(rst_n), .refck(refck), .div(div), .won(won), .late(late), .early(early),
+    .parked(parked),
     .state3(state[3]), .state2(state[2]), .state1(state[1]), .state0(state[0]),
     .bus_clk(bus_clk), .bus_sel(bus_sel), .bus_we(bus_we), .bus_addr(bus_addr),
     .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .bus_err(bus_err),
@@ -53,7 +54,7 @@ module ledam_reset_tb;
 
   initial begin
     // Every input unknown
-    {rst_n, refck, div, won, late, parked, bus_clk, bus_sel, bus_we} = 'x;
+    {rst_n, refck, div, won, late, early, parked, bus_clk, bus_sel, bus_we} = 'x;
     state     = 'x;
     bus_addr  = 'x;
     bus_wdata = 'x;
@@ -67,6 +68,7 @@ module ledam_reset_tb;
     bus_clk   = 1'b0;
     won       = 1'b0;
     late      = 1'b0;
+    early     = 1'b0;
     parked    = 1'b1;
     state     = 4'b0000;
     bus_sel   = 1'b0;

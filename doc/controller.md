@@ -28,7 +28,7 @@ The analog controls carry the names of the block guide (Ledam blocks and their t
 | `rst_n` | in | asynchronous reset, low active |
 | `refck` | in | reference clock from `refbuf` |
 | `div`, `state3..0` | in | `selcnt`'s divided clock and Gray state |
-| `won`, `late` | in | race samplers of `ring_mux`, held from window to window |
+| `won`, `late`, `early` | in | race samplers of `ring_mux`, held from window to window: the reference set n0 before the natural edge, more than a threshold before it, more than a threshold after it |
 | `parked` | in | `outgate` reports a closed gate |
 | `bus_clk`, `bus_sel`, `bus_we`, `bus_addr[2:0]`, `bus_wdata[15:0]` | in | register bus |
 | `bus_rdata[15:0]`, `bus_err` | out | read data and refusal, valid the cycle after the access |
@@ -48,7 +48,7 @@ An access is one `bus_clk` cycle with `bus_sel` high. `bus_rdata` and `bus_err` 
 | 4 | GAIN | 4:0 cp_gain in use | read |
 | 5 | COUNT | 11:0 last 128-cycle count while locked, 128 N in lock | read |
 
-After reset CTRL holds enable 0, oe 1, ratio 2 (N = 8) and manual 0, and TRIM holds the preset 12. To start the loop, write the trim preset from the trim bench to TRIM, wait until STATUS.busy is low, then write CTRL with enable set. Poll STATUS until locked is set with busy clear. A ratio write while locked parks the gate and calibrates again at the new ratio.
+After reset CTRL holds enable 0, oe 1, ratio 2 (N = 8) and manual 0, and TRIM holds the preset 8, the middle of the span. To start the loop, write the trim preset from the trim bench to TRIM, wait until STATUS.busy is low, then write CTRL with enable set. Poll STATUS until locked is set with busy clear. A ratio write while locked parks the gate and calibrates again at the new ratio.
 
 These writes are refused with `bus_err` for one cycle, set STATUS.bad_write and change nothing:
 
@@ -66,15 +66,15 @@ CTRL writes that change only enable, oe or restart are accepted while calibratin
 | IDLE | everything off, vctrl preset | enable |
 | BIAS | `bias_en` high, 100 refck cycles | timer |
 | START | `ring_en` and `cnt_rst_n` released on one refck edge, `preset` high | 4 cycles |
-| BAND | `inj_en` low, vctrl at vmid. Counts of 32 cycles: band 0, then a binary search for the slowest band still at or above the target, then its slower neighbour; the nearer of the two is kept | band found. `cal_fail` when band 0 is more than 1/8 slow or band 15 more than 1/8 fast |
-| FREQ | `preset` released. 128-cycle counts aim at 0.3% slow (counts 765 to 767, 892 to 895, 1019 to 1022 at N = 6, 7, 8). Beyond 3% a full window, below it trickle windows at 0.1% each, and the last step always with `trickle` | in range. Back to BAND beyond 1/16 of the target. `cal_fail` after 12 steps or when PHASE has sent it back 4 times |
-| GAIN | 2 full windows down, count, 4 up, count, choose the cp_gain for g = 0.215 from the difference, 2 windows down at the old code | code set, then FREQ again with trickle. `cal_fail` when the difference is under 8 counts or the best code misses by over 1/16 |
-| PHASE | ring and counter stopped for 4 cycles, released together with `acq`, `inj_en` and `cp_en` high | `won` in 16 of 16 windows and a 16-cycle count of exactly 16 N, after the first 32 cycles. Back to FREQ after 256 cycles |
-| TRIM | from the preset, 32 cycles to settle and 16 windows to watch at each code, one code lower each time | `fb` wins a window: one code up and frozen. `trim_fail` at code 0 or 15, keeping the preset |
-| LOCKED | `acq` low, 4 cycles later `gate_en` follows oe. 128-cycle counts go to COUNT | `won` missing in 8 of 16 windows, `late` in 2 of 16, a count off by 2, a ratio write, restart, cleared enable, reset or reference loss |
+| BAND | `inj_en` low, vctrl at vmid. Counts of 32 cycles: band 0, then a binary search for the slowest band still at or above the target, then its slower neighbour; the nearer of the two is kept | band found. A target beyond an end of the bank keeps the end band while it lies within 3/16 of it, which the fine range reaches. `cal_fail` beyond that |
+| FREQ | `preset` released. 128-cycle counts aim at 0.3% slow (counts 765 to 767, 892 to 895, 1019 to 1022 at N = 6, 7, 8). Beyond 3% full windows, one and one more for every 6% beyond the first 6% (at most 6), below 3% trickle windows at 0.1% each, and the last step always with `trickle` | in range. Back to BAND beyond 1/16 of the target, except when the band is the end of the bank on the side of the error. `cal_fail` after 12 steps or when PHASE has sent it back 4 times |
+| GAIN | 2 full windows down, count, 4 up, count, choose the cp_gain for g = 0.20 from the difference, 2 windows down at the old code | code set, then FREQ again with trickle. `cal_fail` when the difference is under 8 counts or the best code misses by over 1/16 |
+| PHASE | ring and counter stopped for 4 cycles, released together with `acq`, `inj_en` and `cp_en` high | after the first 32 cycles, a 16-cycle count of exactly 16 N with `late` and `early` each the same in 16 of 16 windows, whichever level they read. `acq` falls as PHASE ends. Back to FREQ after 256 cycles |
+| TRIM | `acq` low. From the preset, 32 cycles to settle and 16 windows to watch at each code. More than 8 wins of the reference take the code down, fewer take it up, until the count passes 8; the nearer of the last two codes is kept, after one more look when it is the earlier one | frozen with neither `late` nor `early` in the last 16 windows. `trim_fail` when either is seen there or the walk reaches code 0 or 15, keeping the preset |
+| LOCKED | `acq` low, 4 cycles later `gate_en` follows oe. 128-cycle counts go to COUNT | `late` or `early` in 2 of 16 windows, a count off by 2, a ratio write, restart, cleared enable, reset or reference loss |
 | FAIL | ring stopped, gate closed, STATUS.cal_fail | restart or cleared enable |
 
-The gain code follows from the two counts because N cancels. With Δ the count difference over the 4 windows and I(c) the pump law of the block guide, g(c) = Δ G_pd I(c) / (512 I(c0)), where c0 is the code during GAIN (11) and G_pd the detector gain (1.09 at tt). The code that brings Δ I(c) nearest to 101 I(c0) is taken.
+The gain code follows from the two counts because N cancels. With Δ the count difference over the 4 windows and I(c) the pump law of the block guide, g(c) = Δ G_pd I(c) / (512 I(c0)), where c0 is the code during GAIN (11) and G_pd the detector gain, taken as 1. The code that brings Δ I(c) nearest to 102 I(c0) is taken. A detector gain within 0.96 to 1.04 keeps g within 4% of 0.20.
 
 Each calibration stage keeps a valid bit. A loss of lock clears FREQ's, a ratio write, restart or cleared enable clears them all, and the sequencer resumes at the first stage that is not valid, with PHASE always run before LOCKED.
 
@@ -82,8 +82,8 @@ Each calibration stage keeps a valid bit. A loss of lock clears FREQ's, a ratio 
 
 - Parking. Every change of band, ratio, cp_gain, trim, bias, preset, trickle or forced pumping, and every stop of ring or counter while the ring runs, is made with `gate_en` low and `parked` high. The gate is closed through all of calibration. To leave LOCKED the sequencer drops `gate_en` and waits 6 refck cycles and until `parked` is high. Reset, restart, a cleared enable, a ratio write and a loss of lock take this path.
 - Restart. `ring_en` and `cnt_rst_n` rise on the same refck edge. The ring starts 418 to 800 ps later, and the loop captures from either side of that spread with `acq` high. The release is not centred per ratio.
-- Capture and the gate. `acq` is high in every stage but LOCKED and is raised again whenever the gate has parked. It falls 4 refck cycles before `gate_en` may rise, because the wide window would cut output pulses below 40% of the period.
-- Trim. The trim steps down one code at a time from the preset and backs off one code after `fb` wins 1 window in 16.
+- Capture and the gate. `acq` is high from the start of PHASE until PHASE ends and is raised again whenever the gate has parked. It is low through TRIM, because its window device strengthens the reference branch and moves the tie, and low at least 4 refck cycles before `gate_en` may rise, because the wide window would cut output pulses below 40% of the period.
+- Trim. A higher code delays the detector's copy of `fb`, so the loop settles with the natural edge later and the reference wins more windows. TRIM walks toward the code where the reference wins about 8 of 16 windows, the `won` flip.
 - Forced pumping. `pump_up` and `pump_dn` come from the div domain and change on div's rise, so each lasts exactly one window. `cp_en` is raised with them, so no detector pulse falls between forced windows. FREQ and the return from GAIN end with `trickle` high.
 - Band search. `inj_en` is low throughout BAND, with vctrl preset to vmid.
 - Frequency counts. A count is N times the div count plus the position of the sampled `state`. Two div counts are kept, one on each edge of div, half a div cycle apart. The sampled state picks the one whose edge lies further in the past, at least three ck periods, so a div edge late by up to about three ck periods against `state` still gives the right count. At N = 7 the codes 1111 and 0110, which a sample can catch between 0111 and 1110, are read as those neighbours.
@@ -92,7 +92,7 @@ Each calibration stage keeps a valid bit. A loss of lock clears FREQ's, a ratio 
 
 | Signal | From | To | Scheme |
 |---|---|---|---|
-| `won`, `late`, `parked` | plant | refck | two-flop synchroniser each |
+| `won`, `late`, `early`, `parked` | plant | refck | two-flop synchroniser each |
 | `state3..0` | ck | refck | two-flop synchroniser, Gray code |
 | div rise and fall counts | div | refck | 8-bit Gray counters, two-flop synchronisers |
 | reference toggle | refck | div | two-flop synchroniser |
@@ -116,13 +116,15 @@ The reference domain flips a toggle every 4 refck cycles. The div domain declare
 
 ## Benches
 
-The logic bench (`make logic`, or `signoff sim signoff/ledam.toml logic`) runs every case of benches/logic/ledam_tb.sv in Icarus around the behavioural plant in benches/logic/ledam_plant.sv and prints `failures`, `cases`, `checks` and every failed case by name. The plant uses the measured tt figures: the band frequencies at vmid (797 to 389 MHz), the fine tuning with K_rel 1.9 /V at vmid, the pump law with I_unit 0.425 µA into 1.09 pF, trickle one unit, the detector gain 1.09 and trim lag -19.6 to +22.0 ps, W of 4.2% to 3.4% of T (11.4% with acq), `late` at 20 ps and 1 ps rms of period jitter. You can run some cases alone with `.venv/bin/python benches/logic/run.py CASE ...`, and add `+trace` to a `vvp` run of build/logic/ledam_tb.vvp to follow the stages.
+The logic bench (`make logic`, or `signoff sim signoff/ledam.toml logic`) runs every case of benches/logic/ledam_tb.sv in Icarus around the behavioural plant in benches/logic/ledam_plant.sv and prints `failures`, `cases`, `checks` and every failed case by name. The plant uses the measured tt figures: the band frequencies at vmid (797 to 389 MHz), the fine tuning with K_rel 1.9 /V at vmid, the pump law with I_unit 0.425 µA into 1.09 pF, trickle one unit, the detector gain 1.09 and trim lag -19.6 to +22.0 ps, W of 4.2% to 3.4% of T (11.4% with acq), and 1 ps rms of period jitter. Its mux follows the takeover with the plan's figures, since the takeover mux has no bench figures yet: in the window cycle a reference from the window's opening to 60 ps after the natural edge (the hold-off) sets n0 with the share alpha = 0.9, and without one n0 falls when the hold-off ends. `won` is high when n0 fell before the natural edge, `late` and `early` when it fell more than 20 ps before or after it. You can run some cases alone with `.venv/bin/python benches/logic/run.py CASE ...`, and add `+trace` to a `vvp` run of build/logic/ledam_tb.vvp to follow the stages.
 
 | Cases | What each checks besides the monitors |
 |---|---|
-| lock_n6, n7, n8 (a, b, c) | ring 3% fast with a start delay of 418 ps, 3% slow with 800 ps, and a seeded start delay and small error; lock within 20 µs, band within one count of the nearest at vmid, COUNT, g within 0.172 to 0.270, static lag 0 to 12 ps, output period, lock held for 10 µs |
+| lock_n6, n7, n8 (a, b, c) | ring 3% fast with a start delay of 418 ps, 3% slow with 800 ps, and a seeded start delay and small error; lock within 20 µs, band within one count of the nearest at vmid, COUNT, g within 0.172 to 0.228, static error within 4 ps of the `won` flip, output period, lock held for 10 µs |
 | band_midway_n8, n6 | target midway between two bands |
-| trim_offset_pos, neg | pump offset of +6 and -6 ps: detector balance 0 to 12 ps late after TRIM |
+| band_fine_n8 | band 0 at vmid 10% below the target, inside its fine range |
+| trim_offset_pos, neg | detector offset of +6 and -6 ps from the `won` flip: balance within 4 ps of the flip after TRIM |
+| trim_offset_late, early | preset 15 with an offset of -8 ps, and preset 0 with +10 ps: the loop balances 30 ps late (past `late`) and 29.6 ps early (past `early`) through PHASE, and TRIM walks the span |
 | cal_fail_band, cal_fail_gain | bank 40% slow, tuning gain a tenth: STATUS.cal_fail, gate never opened, ring stopped |
 | reflost_bias to reflost_locked | reference stopped for 2 µs in each stage: `ref_lost`, outputs off within 16 div cycles, STATUS.ref_lost, no pumping on a count that spans the loss, lock again |
 | ref_stuck_high, ref_stuck_low | reference stopped for good while locked: gate parked, div still running, STATUS |
@@ -132,6 +134,6 @@ The logic bench (`make logic`, or `signoff sim signoff/ledam.toml logic`) runs e
 | count_delay_n6, n7, n8 | div delayed against `state` from 0 to 2 ns in 100 ps steps: every 16-cycle count within one of the plant's ck edges |
 | bus_refusals | every refused write, with every register compared before and after |
 
-Monitors run in every case: no change of a code or control while the gate is not parked, `acq` low whenever the gate opens, no `gate_en` while `ref_lost`, bias on before the ring, `inj_en` low in BAND, the last FREQ step with trickle, every locked COUNT within one of 128 N, and no output pulse under 40% of the period.
+Monitors run in every case: no change of a code or control while the gate is not parked, `acq` low whenever the gate opens and throughout TRIM, no `gate_en` while `ref_lost`, bias on before the ring, `inj_en` low in BAND, the last FREQ step with trickle, every locked COUNT within one of 128 N, and no output pulse under 40% of the period.
 
 The reset test (`make reset`) drives every input to X, then drives them with reset asserted, releases it and prints `unknown_outputs`, the largest number of X or Z output bits seen from reset onward. Results and every run are in the logic sweeps (Logic bench runs).
