@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists venv test check loop ring gate logic reset signoff model-lock damping-sweep bringup cosim clean
+.PHONY: all netlists venv test check loop ring gate logic reset signoff model damping-sweep bringup cosim clean
 
 all: netlists
 
@@ -49,10 +49,10 @@ reset: $(PYTHON)
 	signoff sim signoff/ledam.toml reset
 
 # Whole sign-off of every configuration
-signoff: netlists $(PYTHON)
+signoff: netlists cosim $(PYTHON)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: netlists test signoff
+check: netlists cosim test signoff
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
@@ -60,11 +60,11 @@ check: netlists test signoff
 damping-sweep: build/xschem/ring_stage.spice build/xschem/band_bank.spice build/xschem/ring_mux.spice $(PYTHON)
 	$(PYTHON) benches/ring/damping_sweep.py --plot doc/damping-sweep.png
 
-# Behavioural model runs
-model-lock: $(PYTHON)
-	$(PYTHON) -m ledam.model
+# Loop model at one corner, fitted to its block benches and run under the controller
+model: netlists cosim $(PYTHON)
+	signoff sim signoff/ledam.toml model --corner $(CORNER)
 
-# Bring-up code against the behavioural loop
+# Bring-up code against the loop model at one corner, N = 6, 7 and 8
 # The controller is verilated with ngspice's d_cosim shim, as vlnggen does, but built here
 # because vlnggen links no extra objects and names its output after a .v source.
 COSIM_SRC ?= /usr/local/share/ngspice/scripts/src
@@ -74,13 +74,13 @@ COSIM_OBJ := $(COSIM_DIR)/verilated
 COSIM_LIB := $(COSIM_DIR)/ledam_cosim.so
 COSIM_RTL := sw/ledam_cosim.sv $(wildcard rtl/*.sv)
 SW_CFLAGS := -std=c11 -O2 -Wall -Wextra -Werror -fPIC
-# The behavioural detector balances at trim code 6, so the search starts two codes above it.
+# Trim preset when the harness is given none, the middle of the span
 BRINGUP_TRIM ?= 8
 
 cosim: $(COSIM_LIB)
 
-bringup: $(COSIM_LIB) $(PYTHON)
-	$(PYTHON) -m ledam.bringup --library $(COSIM_LIB)
+bringup: netlists $(COSIM_LIB) $(PYTHON)
+	signoff sim signoff/ledam.toml bringup --corner $(CORNER)
 
 $(COSIM_DIR)/bringup.o: sw/bringup.c sw/ledam.h
 	@mkdir -p $(@D)

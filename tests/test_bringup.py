@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from ledam.bringup import DRIVE, SENSE, bringup_deck, log_failures, parse_report, trim_vctrl
-from ledam.loopdeck import BEHAVIOURAL, BLOCKS, ROOT
+from ledam.bringup import log_failures, parse_report
+from ledam.modeldeck import DRIVE, SENSE, Params, clock_transitions, cosim_deck
+from ledam.loopdeck import ROOT
 
 CASES = Path(__file__).parent / "cases"
 WRAPPER = ROOT / "sw" / "ledam_cosim.sv"
@@ -16,62 +17,56 @@ WRAPPER = ROOT / "sw" / "ledam_cosim.sv"
 
 @pytest.fixture(scope="module")
 def deck():
-    return bringup_deck("build/bringup/ledam_cosim.so")
-
-
-def test_includes_every_behavioural_block(deck):
-    paths = re.findall(r'^\.include "(.+)"$', deck, re.M)
-    assert paths[:-1] == [str(BEHAVIOURAL / f"{block}.spice") for block in BLOCKS]
-    assert paths[-1].endswith("spice/ledam.spice")
+    params = Params(1.2e-9, 0.05e-9, 0.0, 0.85, [0.45, 0.65, 0.75, 0.85, 0.95, 1.05, 1.25],
+                    [-0.4, -0.2, -0.1, 0.0, 0.1, 0.2, 0.4], 0.5, 0.3, 0.35, 1e-9, 45e-12,
+                    140e-12, 30e-12, 0.9, 50e-12, 35e-12, 0.0, 22e-12, 22e-12, -10e-12,
+                    -2.5e-12, 1.0, 100e-12, 260e-12, 60e-12, 1.1e-12, 0.42e-6, 1.8,
+                    up=[10e-6] * 32, dn=[10e-6] * 32)
+    return cosim_deck(params, "/run/ledam_ring.osdi", "build/bringup/ledam_cosim.so",
+                      clock_transitions(1e-9, 2e-6), 2e-6)
 
 
 def test_cosim_instance_and_vectors(deck):
-    instance = re.search(r"^actrl \[(.+?)\] \[(.+?)\] ledam_ctrl$", deck, re.M)
+    text = deck.replace("\n+", "")
+    instance = re.search(r"^actrl \[ (.+?) \] \[ (.+?) \] ledam_ctrl$", text, re.M)
     assert instance
-    assert instance.group(1).split() == [f"d_{name}" for name in SENSE]
-    assert instance.group(2).split() == [f"d_{name}" for name in DRIVE]
+    assert instance.group(1).split() == list(SENSE)
+    assert instance.group(2).split() == list(DRIVE)
     model = re.search(r'^\.model ledam_ctrl d_cosim simulation="(.+?)" delay=(\S+)$', deck, re.M)
     assert model and Path(model.group(1)).is_absolute()
     assert 1e-12 <= float(model.group(2)) < 1e-9
 
 
-def test_every_bridge_has_its_delays_set(deck):
-    models = re.findall(r"^\.model \S+ (adc_bridge|dac_bridge) \((.+)\)$", deck, re.M)
-    assert {kind for kind, _ in models} == {"adc_bridge", "dac_bridge"}
-    for kind, text in models:
-        keys = ("rise_delay", "fall_delay") if kind == "adc_bridge" else ("t_rise", "t_fall")
+def test_every_bridge_and_gate_has_its_delays_set(deck):
+    text = (ROOT / "model" / "ledam_model.spice").read_text().replace("\n+", " ") + deck
+    models = re.findall(r"^\.model \S+ (adc_bridge|dac_bridge|d_\w+) \((.+)\)$", text, re.M)
+    kinds = {kind for kind, _ in models}
+    assert {"adc_bridge", "dac_bridge", "d_dff", "d_and"} <= kinds
+    for kind, body in models:
+        if kind in ("d_cosim", "d_pulldown", "d_pullup"):
+            continue
+        keys = {"adc_bridge": ("rise_delay", "fall_delay"), "dac_bridge": ("t_rise", "t_fall"),
+                "d_dlatch": ("data_delay", "enable_delay")}.get(kind, ("rise_delay", "fall_delay"))
         for key in keys:
-            value = re.search(rf"{key}=(\S+)", text)
-            assert value and float(value.group(1)) < 1e-9, f"{kind} {key}"
-
-
-def test_controls_reach_the_top_through_1k(deck):
-    for name in DRIVE:
-        if name != "done":
-            assert re.search(rf"^r{name} {name}_src {name} 1k$", deck, re.M), name
+            value = re.search(rf"{key}=(\S+)", body)
+            assert value, f"{kind} {key}"
+            if not value.group(1).startswith("{"):
+                assert float(value.group(1)) < 1e-9, f"{kind} {key}"
 
 
 def test_run_stops_on_done_with_one_thread(deck):
     assert "set num_threads=1" in deck
-    assert re.search(r"^\.save v\(done\)", deck, re.M)
-    assert re.search(r"^stop when v\(done\) > 0\.9$", deck, re.M)
-    tran = re.search(r"^tran \S+ (\S+) 0 (\S+)$", deck, re.M)
-    assert float(tran.group(2)) == pytest.approx(2.5e-12)
-
-
-def test_bad_run_length():
-    with pytest.raises(ValueError):
-        bringup_deck("x.so", stop=100e-9)
-    with pytest.raises(ValueError):
-        bringup_deck("x.so", time_step=0)
+    assert re.search(r"^stop when v\(done_a\) > 0\.5$", deck, re.M)
+    assert re.search(r"^\.save .*v\(done_a\)", deck, re.M)
+    assert re.search(r"^pre_osdi /run/ledam_ring\.osdi$", deck, re.M)
 
 
 def test_wrapper_vectors_match_the_deck():
     text = WRAPPER.read_text()
     sense = re.search(r"assign \{([^}]+)\} = sense;", text).group(1)
     names = [name.strip() for name in sense.split(",")]
-    assert names[:6] + names[7:] == list(SENSE[:6]) + ["bus_clk"]
-    assert names[6] == "state" and SENSE[6:10] == ("state3", "state2", "state1", "state0")
+    assert names[:7] + names[8:] == list(SENSE[:7]) + ["bus_clk"]
+    assert names[7] == "state" and SENSE[7:11] == ("state3", "state2", "state1", "state0")
     drive = re.search(r"assign drive = \{([^}]+)\};", text).group(1)
     assert [name.strip() for name in drive.split(",")] == list(DRIVE)
 
@@ -116,9 +111,3 @@ def test_bringup_outcomes(scripted, scenario, status, message):
     assert result.returncode == status
     assert message in result.stdout
 
-
-def test_trim_vctrl(tmp_path):
-    path = tmp_path / "vctrl.txt"
-    path.write_text(" time v(xdut.vctrl)\n 0.0 0.85\n 1e-9 0.84\n 2e-9 0.0\n 3e-9 0.0\n")
-    assert trim_vctrl(path, 1.5e-9) == 2
-    assert path.read_text().splitlines()[-1] == " 1e-9 0.84"

@@ -1,0 +1,185 @@
+"""Model runs under the controller, and their figures."""
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from ledam.measure import crossings
+from ledam.modeldeck import (REF_PERIOD, RESET_RELEASE, clock_transitions, cosim_deck, read_raw,
+                             simulate)
+from ledam.spiceio import SimulationError
+
+LOCKED = re.compile(r"^cosim: locked at ([0-9.]+) us after reset release$", re.M)
+ENDED = re.compile(r"^cosim: bring-up ended (.+) after \d+ bus cycles", re.M)
+LATE_STEP = re.compile(r"^cosim: step .+ comes [0-9.]+ us late$", re.M)
+STEP_AT_US = 22.0
+STEP_PS = -30.0
+STEP_CYCLES = 24
+
+
+class Scenario:
+    """One model run: a ratio from reset, a phase step, then bus and reference events.
+
+    `script` holds the bus steps of the test harness (TIME:ACTION, TIME in us after reset
+    release), `events` the reference's own: ("loss", start, length), ("stuck", start),
+    ("dying", start) or ("drift", start, length, fraction).
+    """
+
+    def __init__(self, name, n, script, events, end_us):
+        self.name, self.n, self.script, self.events, self.end_us = name, n, script, events, end_us
+
+    def reference(self):
+        """Transitions of the normalised reference and the drift points, in deck time."""
+        release = RESET_RELEASE
+        stop = release + self.end_us * 1e-6 + 1e-6
+        step_at = release + STEP_AT_US * 1e-6
+        rises = list(np.arange(1e-9, stop, REF_PERIOD))
+        rises = [t + (STEP_PS * 1e-12 if t > step_at else 0.0) for t in rises]
+        high = {t: REF_PERIOD / 2 for t in rises}
+        stuck_at = None
+        drift = None
+        for event in self.events:
+            kind, start = event[0], release + event[1] * 1e-6
+            if kind == "loss":
+                end = start + event[2] * 1e-6
+                rises = [t for t in rises if not start <= t < end]
+            elif kind == "stuck":
+                rises = [t for t in rises if t < start]
+                stuck_at = start
+            elif kind == "dying":
+                # Each edge later by 20 ps more than the one before, for 10 edges, then none
+                kept, late = [], 0.0
+                for t in rises:
+                    if t >= start:
+                        late += 20e-12
+                        if late > 200e-12:
+                            break
+                    kept.append(t + late)
+                rises = kept
+            elif kind == "drift":
+                end = start + event[2] * 1e-6
+                drift = [(0.0, 0.0), (start, 0.0), (end, event[3])]
+            else:
+                raise ValueError(f"unknown reference event {kind}")
+        transitions = []
+        for t in rises:
+            transitions += [(t, 1.0), (t + high.get(t, REF_PERIOD / 2), 0.0)]
+        if stuck_at is not None:
+            transitions.append((max(stuck_at, transitions[-1][0] + 1e-9), 1.0))
+        return transitions, stop, drift
+
+
+SCENARIOS = (
+    Scenario("n6", 6, "24:ratio=8;58:end", [("loss", 44.0, 2.0)], 58.0),
+    Scenario("n7", 7, "24:reset;45:end", [("dying", 43.0)], 45.0),
+    Scenario("n8", 8, "34:ratio=6;56:end", [("drift", 24.0, 8.0, 0.05), ("stuck", 54.0)], 56.0),
+)
+
+
+def pulses(t, out, level=0.5):
+    """Narrowest high or low pulse of out as a share of its burst's period, in %, and where.
+
+    Pulses are grouped into bursts, split where out stays low for more than 1.5 periods (a
+    parked gate), and each pulse is judged against its own burst's median period.
+    """
+    rises = crossings(t, out, level, "rise")
+    falls = crossings(t, out, level, "fall")
+    if len(rises) < 8 or len(falls) < 8:
+        raise ValueError(f"pulses: {len(rises)} rising and {len(falls)} falling edges of out")
+    period = float(np.median(np.diff(rises)))
+    gaps = np.flatnonzero(np.diff(rises) > 1.5 * period)
+    starts = np.r_[0, gaps + 1]
+    stops = np.r_[gaps + 1, len(rises)]
+    worst, where = 100.0, None
+    for first, last in zip(starts, stops):
+        burst = rises[first:last]
+        if len(burst) < 4:
+            local = period
+        else:
+            local = float(np.median(np.diff(burst)))
+        for k, rise in enumerate(burst):
+            after = falls[falls > rise]
+            if len(after):
+                high = after[0] - rise
+                if 100 * high / local < worst:
+                    worst, where = 100 * high / local, rise
+            if k + 1 < len(burst):
+                low = burst[k + 1] - after[0] if len(after) else np.nan
+                if np.isfinite(low) and 100 * low / local < worst:
+                    worst, where = 100 * low / local, after[0]
+    return worst, where
+
+
+def settling_poles(errors):
+    """Poles of e[k+1] = a e[k] + b e[k-1] fitted to a settling sequence."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 6:
+        raise ValueError(f"settling: {len(errors)} cycles, need 6")
+    matrix = np.column_stack([errors[1:-1], errors[:-2]])
+    a, b = np.linalg.lstsq(matrix, errors[2:], rcond=None)[0]
+    return np.roots([1.0, -a, -b])
+
+
+def bandwidth_mhz(errors):
+    """Loop bandwidth from the slower pole of the settling, f_ref ln(1/|p|) / 2 pi, in MHz."""
+    poles = settling_poles(errors)
+    slow = float(np.max(np.abs(poles)))
+    if not 0 < slow < 1:
+        raise ValueError(f"settling: slower pole {slow:.3f} does not decay")
+    return 1e-6 / REF_PERIOD * np.log(1 / slow) / (2 * np.pi)
+
+
+def window_leads(t, lead, refs, after=150e-12):
+    """n0's advance in each window, read just after each reference edge, in ps."""
+    return np.interp(np.asarray(refs) + after, t, lead)
+
+
+def step_errors(t, lead, refs):
+    """Advance per window over the settling after the phase step, from the first window after it."""
+    step_at = RESET_RELEASE + STEP_AT_US * 1e-6
+    after = refs[refs > step_at][:STEP_CYCLES]
+    if len(after) < STEP_CYCLES:
+        raise ValueError("phase step: the run ends before the settling")
+    leads = window_leads(t, lead, after)
+    before = window_leads(t, lead, refs[(refs < step_at) & (refs > step_at - 10 * REF_PERIOD)])
+    # Drop the step's own window, where the reference alone moved
+    return leads[1:] - float(np.median(before))
+
+
+def run_scenario(scenario, params, osdi, library, folder, trim):
+    transitions, stop, drift = scenario.reference()
+    deck = cosim_deck(params, osdi, library, transitions, stop, drift=drift,
+                      title=f"Ledam model at N = {scenario.n} under the controller, {scenario.name}")
+    env = {"LEDAM_RATIO": str(scenario.n), "LEDAM_TRIM": str(trim), "LEDAM_SCRIPT": scenario.script}
+    log = simulate(folder / scenario.name, deck, env=env)
+    data = read_raw(folder / scenario.name / "run.raw", ["time", "v(out)", "v(refn)", "v(lead)",
+                                                         "v(vctrl)"])
+    return judge(scenario, log, data)
+
+
+def judge(scenario, log, data):
+    """Lock time, settling, narrowest pulse and the log's report of one run."""
+    ended = ENDED.search(log)
+    if ended is None:
+        raise SimulationError(f"{scenario.name}: the bring-up code did not end")
+    locks = [float(value) for value in LOCKED.findall(log)]
+    if not locks:
+        raise SimulationError(f"{scenario.name}: no lock, bring-up ended {ended.group(1)}")
+    if LATE_STEP.search(log):
+        raise SimulationError(f"{scenario.name}: a script step came after its time: "
+                              + LATE_STEP.search(log).group(0))
+    t = data["time"]
+    refs = crossings(t, data["v(refn)"], 0.5, "rise")
+    errors = step_errors(t, data["v(lead)"], refs)
+    narrowest, at = pulses(t, data["v(out)"])
+    return {"lock_us": locks[0], "locks_us": locks, "outcome": ended.group(1),
+            "errors_ps": errors, "bandwidth_mhz": bandwidth_mhz(errors),
+            "min_pulse_pct": narrowest, "min_pulse_at_us": (at - RESET_RELEASE) * 1e6}
+
+
+def run_all(params, osdi, library, folder, trim, workers=2, scenarios=SCENARIOS):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {scenario.name: pool.submit(run_scenario, scenario, params, osdi, library,
+                                              folder, trim) for scenario in scenarios}
+        return {name: future.result() for name, future in futures.items()}

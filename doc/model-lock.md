@@ -1,87 +1,82 @@
-# Behavioural loop model
+# Ledam loop model
 
-The behavioural model is the whole Ledam loop in ngspice, built from one subcircuit for each block of the top level `ledam`. Each subcircuit in model/behav/ has exactly the name and ports of its transistor block (see "Ports" in Ledam blocks and their timing), so that any block can be replaced by its transistor netlist while the others stay behavioural. Analog behaviour is written with B-sources, and the counter, windows, detector and gate logic with XSPICE digital models and bridges. Every XSPICE gate, flip-flop and bridge has its delays set in its model card.
+The loop model is the whole Ledam loop in ngspice, fitted at a corner to the transistor blocks and run under the controller RTL and the bring-up code. The ring is an OpenVAF phase integrator (model/ledam_ring.va), everything that switches is XSPICE logic, and the pump is a measured current into the measured loop capacitance (model/ledam_model.spice). It replaces the behavioural blocks of model/behav, which stay in the tree only for mixed decks of `ledam.loopdeck`.
 
-## Blocks
+You run it at one corner with
+
+    make model CORNER=tt
+
+which is `signoff sim signoff/ledam.toml model --corner tt`. The bench measures the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, fits the model, runs three scenarios under the controller and prints `bandwidth_mhz`, `lock_time_us` and `min_pulse_pct` with the fit. `LEDAM_WORKERS=1` keeps it on one core (two by default). It needs build/bringup/ledam_cosim.so, which `make cosim` builds.
+
+## Ring
+
+The ring's phase is the angle of a two-state oscillator that turns once in eight ring cycles, so that the phase error of the integration rule per ring cycle is 64 times smaller than at the ring's own rate. The module uses no cross, timer, transition, idtmod or absdelay, since OpenVAF compiles them and gives wrong results. The angle θ is zero at the natural fall of n0, the instant that the ring's own `fb` branch would pull it down.
+
+| Quantity | Model |
+|---|---|
+| frequency | 1/(period0 + period1 b + period2 b²) at vmid for band b, times exp(r(vctrl)), with r linear between seven measured levels and held beyond them, times (1 + `drift`) |
+| `ck` | high for the measured duty cycle, rising at the measured share of a cycle after n0's fall |
+| start and stop | `ring_en` low turns the angle forward to a stopped state with `ck` high. Its rise starts the ring with a time constant that puts the first n0 fall at the measured time |
+| `out` | `ck` times the output gate's latch, so the gate's timing carries no bridge jitter |
+
+## Takeover and samplers
+
+In the window cycle (`en` high) the reference is gated by a window that opens W before the natural edge and closes for a reference whose n0 edge would come after the hold-off's end. While the gated reference rises, the angle is pulled toward the angle that puts n0's edge the measured reference delay after the gate's crossing, with a rate that leaves 1 − alpha of the initial error at the end of the edge. A reference already high when the window opens injects at the opening, so the earliest edge leads the natural one by W. Without a reference the angle stands still for the hold-off just before the natural edge, so the window cycle is longer by the hold-off.
+
+The module keeps the pull and the hold of each window cycle, and their difference is n0's advance over the natural edge (`lead`, in ps). Comparators on the advance give `won` (above the measured tie), `late` (above the late threshold) and `early` (a delay beyond the early threshold). XSPICE flops sample them when `en` falls and hold them until the next window.
+
+## Counter, detector, pump and gate
 
 | Block | Model |
 |---|---|
-| `refbuf` | comparator with 100 mV of hysteresis on a state node with a 5 ps time constant, and two separate output stages that slew at 45 V/ns |
-| `ring` | three slew-limited inverter stages whose current follows `speed`, so that f = 800 MHz × 1.04^(6 − band) × (1 + 0.42/V × (`vctrl` − 0.85 V)). The mux stage is driven by max(`fb`, `inj`). `p1` comes from a faster replica of the second stage, 3.5% of T ahead of `fb`, and `ck` and `p2` from fast buffers of `fb` and `n1` |
-| `ring`, capture and samplers | the capture stage is armed while `sel` is high and `ref` is low, cleared while `sel` is low, and its edge is taken from the analog `ref` about 10 ps after `ref` crosses half supply. `won` samples `fb` at `inj`, `late` samples it 3.2% of T later through a replica delay, and both are passed on when `sel` falls |
-| `selcnt` | counter of `ck` rising edges with table-driven next state, every output registered on `ck`. `win` covers the `fb` rising edges N, 2N and so on, `div` is high for the upper half of the count, and `state3..0` is a Johnson code (N = 7 has one two-bit step at its wrap). `sel` = `win` and `inj_en` and not `p2` and (`p1` or `acq`) |
-| `pd` | replica of the capture stage armed by `win`, trim delay of 4 ps a code on the reference side, 24 ps more delay on the `fb` side than at code 0, and two windowed flip-flops with a 30 ps reset delay. `pump_up` and `pump_dn` pump for the whole window, and `cp_en` low stops every pulse |
-| `cp` | I_unit (16 + `cp_gain`) into `vctrl`, with I_unit = 1 µA at 10 µA of sensed `ibias`, one unit with `trickle`, pinched off within 0.1 V of the rails. `preset` ties `vctrl` to `vmid` through 1 kohm |
-| `loopcap` | 0.5 pF |
-| `bias` | `vbn` 0.6 V, `vbp` 0.6 V below `vdd`, `vmid` 0.85 V and 10 µA sourced into `ibias`, all off with `bias_en` low |
-| `outgate` | two flip-flops on rising `ck` and a latch open while `ck` is low, all cleared while `ring_en` is low. The AND is taken on the analog `ck`, and a driver of about 7 mA charges `out` |
+| counter | XSPICE flops on `ck` holding the Gray state that the controller decodes (0000, 0010, 0110, 1110, 1100, 1000 at N = 6, and as in the controller guide at N = 7 and 8), the window state 1000, `div` as state bit 2, `en` = `win` and `inj_en`, with the measured `ck` to `win` delay |
+| detector | UP follows the reference's edge while armed and `win` is high, DN follows `fbd`, the ring's `fb` as the detector sees it, which rises at the measured balance against the natural edge (balance0 + balance_step × trim). Both end on the same reset, the measured reset delay after both have risen, and the arming latch gives no UP to a reference that has not been low since the last window |
+| pump | the measured up and down current of each gain code, one unit with `trickle`, times the detector's measured gain for detector pulses and not for forced windows, into the measured loop capacitance. `preset` ties `vctrl` to vmid through 1 kohm |
+| output gate | two flops on `ck` and a latch open while `ck` is low, cleared while `ring_en` is low; `parked` is their NOR |
 
-Note that the model's supply current holds only the B-source stages (ring, reference buffer, output driver and pump). The XSPICE parts draw nothing, so the current of `vanalog` in a model run is not a power figure.
+The timing that the loop measures stays analog: the reference edge, `fbd` and `ck` into `out`. Bridges into the logic are late by up to a time step, which only moves when a flop sees an edge. Every XSPICE gate, flop and bridge has its delays set, since they default to 1 ns.
 
-With these values and `cp_gain` = 10 (I_cp = 26 µA), g = T_ref K_rel I_cp / C_loop is 0.218 at `vmid`. Trim code 8 sets a lag of 8 ps at the detector.
+The run uses the Gear rule, because the trapezoidal rule rings on the module's derivative of the gated reference, which then keeps pulling the phase long after the edge (see the model notes).
 
-## Loop deck
+## Fit at a corner
 
-`ledam.loopdeck.loop_deck` writes the deck text of one loop run. Its bench drives `ref_in` from a 50 ohm source with 150 ps edges at 100 MHz, and every control input from its own source through 1 kohm with 50 ps edges. `out` carries 200 fF, and the top's `vdd` comes from its own source `vanalog`, whose branch current is written for the power figure. The deck starts from `.ic` of `xdut.vctrl`, releases `ring_en` and `cnt_rst_n` together at `t_start`, holds `inj_en`, `cp_en`, `gate_en` and `bias_en` high and `preset`, `trickle`, `pump_up` and `pump_dn` low, and drops `acq` after the given number of reference cycles. It runs `tran` with trap and one thread, and writes v(out), v(xdut.fb), v(xdut.ref), v(xdut.vctrl), v(won), v(late) and i(vanalog) with `wrdata`.
-
-    loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=None,
-              band=6, trim=8, cp_gain=10, vctrl=0.85, vdd=1.8, cycles=40, acq_cycles=15,
-              inj_en=True, cp_en=True, gate_en=True, ref_delay=2e-9, steps_per_cycle=200,
-              output="loop.txt", vectors=VECTORS, behavioural=BEHAVIOURAL, top=TOP,
-              title=None)
-
-| Argument | Meaning |
+| Parameter | Measurement |
 |---|---|
-| `n` | ratio N, 6, 7 or 8, which sets `ratio1 ratio0` |
-| `phase_error_ps` | the reference is advanced by this much against `ref_delay`, so that a start aligned at `t_start` leaves the ring's Nth edge that much late |
-| `t_start` | release of `ring_en` and `cnt_rst_n`, in s |
-| `transistor` | blocks left to the transistor netlists. A name that is not a block raises `ValueError` |
-| `netlists` | a path or list of paths, included in order when any block is transistor. They are required then |
-| `header` | optional file included first, such as a corner's model header |
-| `band`, `trim`, `cp_gain` | codes of `band3..0`, `trim3..0` and `cp_gain4..0` |
-| `vctrl`, `vdd` | preset of `vctrl` and the supply, in V |
-| `cycles`, `acq_cycles` | reference periods from `t_start` to the end, and with `acq` high |
-| `steps_per_cycle` | largest time step as a fraction of the output period |
+| band law | free-running ring, counter, detector and gate at vmid in bands 0 and 15 and the 800 MHz band (a period linear in the code picks it) |
+| tuning | the 800 MHz band at 0.45, 0.65, 0.75, vmid, 0.95, 1.05 and 1.25 V |
+| duty cycle, `ck` rise, counter delay, first n0 fall, reference edge | the same free run at vmid, at `out`, `ck`, `win`, n0 and `ref` |
+| W, W with `acq`, alpha, reference delay, hold-off, `won` tie, `late` and `early` thresholds | single reference edges at ten skews against the window cycle's natural n0 edge, with one run without a reference and one with `acq` high, in the 800 MHz band at vmid |
+| detector balance, gain, trim step, reset delay | the detector's net pulse in the same runs, and at trim codes 4 and 12 at the skew nearest its balance |
+| pump currents, vmid | the bias and pump at DC, every gain code |
+| loop capacitance | small-signal capacitance of `vctrl` in the whole top |
 
-You should know that ngspice keeps the first definition of a subcircuit name. The deck therefore includes the behavioural blocks ahead of the netlists, so that a netlist holding every cell does not replace a block that was meant to stay behavioural. For the transistor loop you pass `transistor=BLOCKS`, the signoff netlist and the hand-written ring in `netlists`, the corner's header in `header`, the corner's supply in `vdd`, the preset codes and `vctrl` from the block benches, and a `t_start` found as below.
+The trim preset is the code whose balance lies nearest the tie, as the window bench's detector_offset would preset it. A hold-off under 1 ps is taken as none.
 
-## Running the model
+## Runs under the controller
 
-You run every case from the repository root with
+Each run starts from reset release with the bring-up code (TRIM preset, then CTRL) and follows a test script of the cosimulation harness (sw/cosim_bus.c) and events of the reference. The reference steps 30 ps earlier at 22 µs in every run.
 
-    .venv/bin/python -m ledam.model
+| Run | N | Then |
+|---|---|---|
+| n6 | 6 | ratio write to 8 at 24 µs, reference stopped from 44 to 46 µs |
+| n7 | 7 | reset while locked at 24 µs and the bring-up again, a dying reference from 43 µs (each edge 20 ps later than the last, for 10 edges, then none) |
+| n8 | 8 | the ring's frequency drifting up by 5% from 24 to 32 µs, ratio write to 6 at 34 µs, reference stuck high from 54 µs |
 
-which takes about 12 minutes and writes each run into its own folder under build/run/model/. `--case NAME` runs one case and leaves the figure as it is. The script exits non-zero when a simulation or a measurement fails, or when a case does not end as expected.
+| Figure | Definition |
+|---|---|
+| `lock_time_us` | from reset release to the first STATUS read with locked set and busy clear, the slowest of the three runs |
+| `bandwidth_mhz` | f_ref ln(1/\|p\|)/2π of the slower pole of e[k+1] = a e[k] + b e[k−1], fitted to n0's advance in the 24 windows after the phase step (the step's own window left out), one figure a run |
+| `min_pulse_pct` | the narrowest high or low pulse of `out` over the whole of every run, as a share of the median period of its burst (a burst ends where `out` stays low for more than 1.5 periods) |
 
-Each case is aligned before it is run. A free run with `inj_en` and `cp_en` low gives the time from the release of `ring_en` to the Nth rising edge of `fb` and the ring's static error, N T − T_ref, from a line fitted through its edges. `vctrl` is preset so that this error equals the wanted phase error, and is corrected from the free run when it misses by 1 ps or more. The lock run then starts so that the Nth edge falls on a reference edge, and the reference is advanced by the phase error. The ring's natural edge is therefore as late against the reference (v(xdut.ref) at half supply) in the first window as in every later cycle until the pump acts.
+The bring-up runs (`make bringup`, bench `bringup`) fit the model the same way and run the bring-up code alone at N = 6, 7 and 8 (see Ledam bring-up code). The drift run (bench `drift`) fits the model at -40 °C and at 125 °C on the corner's models, locks it cold at N = 8 and drifts the band's frequency to its hot value and back.
 
-The figures come from the falling edges of `out`, which carry the raced edge, and the rising edges of v(xdut.ref), through `ledam.measure` (see "Static error and lock error" and "Reference spur" in Measurements). `lock_error_ps` and `spur_dbc` are taken over the last 10 of 39 complete reference cycles. `won` and `late` are read half a reference period after each reference edge. A case has settled when `lock_error_ps` is under 20 ps and `won` is high in all of the last 16 windows. The largest step is 1 ps in every run (see the note on bridges and the time step).
+## Fit per corner
 
-## Results
-
-Command `.venv/bin/python -m ledam.model`, trim code 8, `cp_gain` 10, 40 reference cycles. The bandwidth is f_ref ln(1/(1 − g))/2π with g fitted to the decay of the static error after its peak.
-
-| Case | N | Band | `vctrl` preset (V) | Start | `acq` cycles | `lock_error_ps` | `spur_dbc` | `won`, last 16 | g (bandwidth) | Outcome |
-|---|---|---|---|---|---|---|---|---|---|---|
-| n6_late | 6 | 13 | 0.80956 | 40 ps late | 15 | 5.09 | −49.9 | 16 | 0.231 (4.18 MHz) | settled |
-| n7_late | 7 | 9 | 0.80318 | 40 ps late | 15 | 5.45 | −48.1 | 16 | 0.235 (4.26 MHz) | settled |
-| n8_late | 8 | 6 | 0.84051 | 40 ps late | 15 | 5.50 | −47.0 | 16 | 0.220 (3.95 MHz) | settled |
-| n8_early | 8 | 6 | 0.85896 | 37.5 ps early | 15 | 5.91 | −46.3 | 16 | 0.230 (4.16 MHz) | settled after one swing |
-| n8_early_narrow | 8 | 6 | 0.85896 | 37.5 ps early | 0 | 44.02 | not meaningful | 2 | | rings, never settles |
-
-![Static error per reference cycle and vctrl against time](lock-model.png)
-
-From an aligned late start, every ratio settles as a first-order loop. The static error falls from 35 ps in the first complete cycle to within 1 ps of its final value in about 15 cycles, and `won` is high in every window from the first. `late` was low in all of the last 16 windows. The error settles at 5.1 to 5.5 ps, about 3 ps below the 8 ps lag at the detector, because the mux stage answers the fast `inj` edge about 3 ps later than the ring's own slower edge (see the note on the mux stage). The fitted g is 1% to 8% above the 0.218 of the design values, which lies within the ±12% of the gain budget.
-
-## Early start
-
-Started 3% of T early (37.5 ps at N = 8, with the ring as fast), nothing is injected, and the loop acts as a charge-pump loop with a pure capacitor. The static error swings through zero to the late side. With `acq` low throughout (n8_early_narrow) the loop rings without damping between −43 and +44 ps, with a period of about 13 reference cycles, for the whole run. `won` is high in 3 of 39 windows only, each in a cycle where the ring runs fast (static error near −40 ps), so the next edge is early again and no injection is followed by a second. This is the failure that the aligned late start avoids.
-
-With `acq` high for the first 15 cycles, as in the late starts (n8_early), the model does not fail. The first swing turns the static error to +41.5 ps in cycle 6 and brings the phase to the late side inside the wide window. `won` is high from the seventh window on, and the loop settles like a late start. The statement that a ring started early is never captured therefore holds in the model only for the narrow window. It is listed as a miss of that case, and the script exits with status 1 for it. A start further off, or one that reaches the late side beyond the wide window, was not run.
+Figures of the fit are printed by the bench as `fit_*` lines and recorded in the model sweeps (Model bench runs) with the run that made them.
 
 ## What the model leaves out
 
-- It runs at nominal values only. Its gain, band step, window lead and delays are set by hand, not fitted to the transistor block benches at each corner.
-- It has no noise, no pump mismatch or leakage, and up and down currents that match exactly.
-- The capture stage answers in about 10 ps. `sel` opens 35 ps (2.8% of T) before the natural edge at N = 8, so the capture delay plus the lag must stay below that for the reference to win in the narrow window. A capture flip-flop with a clock-to-Q of 100 ps or more would not fit.
-- The controller is not in the model runs. `acq`, the codes and the start time come from the bench. The bring-up run drives the same blocks from the controller RTL and the bring-up code instead (see Ledam bring-up code, Bring-up deck).
+- The ring's tuning curve is measured on one band and scaled to the others, and W and the takeover figures on the 800 MHz band alone.
+- It has no noise, and the pump's currents are taken at vmid with no dependence on `vctrl` but the pinch-off at the rails.
+- Temperature enters only the drift run, as a frequency drift of the band; the pump's unit and the tuning gain stay at their cold values there, and g at the hot end is computed from the hot fit.
+- The output gate's flop delay is set, not measured, since it only decides which `ck` edge opens the gate.
