@@ -229,18 +229,82 @@ def preset_deck(params, osdi, n, band, trim, cp_gain, vctrl, transitions, stop, 
 
 
 def reference_source(params, transitions, stop):
-    """The normalised reference and its slope, 1 over a rising edge and -1 over a falling one."""
-    points = reference_pwl(transitions, params.ref_edge, stop)
+    """The normalised reference and its slope, 1 over a rising edge and -1 over a falling one.
+
+    Runs of at least four regular cycles become pulse trains, each selected by a window that
+    switches while the reference is low, and the other transitions a short PWL. ngspice walks a
+    PWL source's points from the start at every evaluation, so a run of tens of microseconds as
+    one PWL costs most of the simulation's time.
+    """
+    edge, period = params.ref_edge, REF_PERIOD
+    regular, other = reference_runs(transitions, period)
+    lines, level_terms, slope_terms = [], [], []
+    for k, (first, last) in enumerate(regular):
+        delay = first - edge / 2
+        width = period / 2 - edge
+        lines += [f"vrefp{k} refp{k} 0 pulse(0 1 {delay:.7e} {edge:.4e} {edge:.4e} {width:.7e} "
+                  f"{period:.4e})",
+                  f"vrefr{k} refr{k} 0 pulse(0 1 {delay - SLOPE_EDGE / 2:.8e} {SLOPE_EDGE:.3e} "
+                  f"{SLOPE_EDGE:.3e} {edge - SLOPE_EDGE:.6e} {period:.4e})",
+                  f"vreff{k} reff{k} 0 pulse(0 1 {delay + edge + width - SLOPE_EDGE / 2:.8e} "
+                  f"{SLOPE_EDGE:.3e} {SLOPE_EDGE:.3e} {edge - SLOPE_EDGE:.6e} {period:.4e})"]
+        on, off = first - period / 4, last + period / 2 + period / 4
+        lines.append(f"vrefs{k} refs{k} 0 pwl(0 0 {on:.7e} 0 {on + 1e-12:.7e} 1 {off:.7e} 1 "
+                     f"{off + 1e-12:.7e} 0)")
+        level_terms.append(f"v(refs{k})*v(refp{k})")
+        slope_terms.append(f"v(refs{k})*(v(refr{k})-v(reff{k}))")
+    points = reference_pwl(other, edge, stop)
     slope = [(0.0, 0.0)]
     for (t0, v0), (t1, v1) in zip(points[:-1], points[1:]):
-        if v1 != v0 and t1 - t0 < 2 * params.ref_edge:
+        if v1 != v0 and t1 - t0 < 2 * edge:
             sign = 1.0 if v1 > v0 else -1.0
-            slope += [(t0 - SLOPE_EDGE / 2, 0.0), (t0 + SLOPE_EDGE / 2, sign)]
-            slope += [(t0 + (t1 - t0) * k / RAMP_POINTS, sign) for k in range(1, RAMP_POINTS)]
-            slope += [(t1 - SLOPE_EDGE / 2, sign), (t1 + SLOPE_EDGE / 2, 0.0)]
-    slope.append((points[-1][0], 0.0))
-    return (wrap([f"{t:.7e} {v:g}" for t, v in points] + [")"], "vref refn 0 pwl(")
-            + wrap([f"{t:.8e} {v:g}" for t, v in slope] + [")"], "vrefd refd 0 pwl("))
+            slope += [(t0 - SLOPE_EDGE / 2, 0.0), (t0 + SLOPE_EDGE / 2, sign),
+                      (t1 - SLOPE_EDGE / 2, sign), (t1 + SLOPE_EDGE / 2, 0.0)]
+    slope.append((max(points[-1][0], slope[-1][0] + 1e-9), 0.0))
+    lines += wrap([f"{t:.7e} {v:g}" for t, v in points] + [")"], "vrefo refo 0 pwl(")
+    lines += wrap([f"{t:.8e} {v:g}" for t, v in slope] + [")"], "vrefdo refdo 0 pwl(")
+    lines.append("brefn refn 0 V = " + " + ".join(level_terms + ["v(refo)"]))
+    lines.append("brefd refd 0 V = " + " + ".join(slope_terms + ["v(refdo)"]))
+    return lines
+
+
+def reference_runs(transitions, period, least=4):
+    """Split transitions into runs of regular cycles, (first rise, last rise), and the rest.
+
+    A regular cycle rises a period after the last and falls half a period after its rise.
+    """
+    transitions = list(transitions)
+    pairs, k = [], 0
+    while k < len(transitions):
+        time, level = transitions[k]
+        if (level == 1.0 and k + 1 < len(transitions) and transitions[k + 1][1] == 0.0
+                and abs(transitions[k + 1][0] - time - period / 2) < 1e-15):
+            pairs.append((time, k))
+            k += 2
+        else:
+            pairs.append((None, k))
+            k += 1
+    runs, other, current = [], [], []
+
+    def close():
+        if len(current) >= least:
+            runs.append((current[0][0], current[-1][0]))
+        else:
+            for _, index in current:
+                other.extend(transitions[index:index + 2])
+        current.clear()
+
+    for rise, index in pairs:
+        if rise is None:
+            close()
+            other.append(transitions[index])
+        elif current and abs(rise - current[-1][0] - period) > 1e-15:
+            close()
+            current.append((rise, index))
+        else:
+            current.append((rise, index))
+    close()
+    return runs, sorted(other)
 
 
 def drift_source(drift):

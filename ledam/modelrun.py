@@ -111,20 +111,48 @@ def pulses(t, out, level=0.5):
     return worst, where
 
 
-def settling_poles(errors):
-    """Poles of e[k+1] = a e[k] + b e[k-1] fitted to a settling sequence."""
+def slower_pole(errors, weight_floor=0.05):
+    """Magnitude of the slower pole of a settling sequence, from a fit of two real modes,
+    A p^k + B q^k, or of one ringing mode, r^k (C cos k phi + D sin k phi), whichever fits
+    better. A real mode that carries under 5% of the sequence is left out, so a first-order
+    settling gives its one pole."""
+    from scipy.optimize import least_squares
+
     errors = np.asarray(errors, dtype=float)
     if len(errors) < 6:
         raise ValueError(f"settling: {len(errors)} cycles, need 6")
-    matrix = np.column_stack([errors[1:-1], errors[:-2]])
-    a, b = np.linalg.lstsq(matrix, errors[2:], rcond=None)[0]
-    return np.roots([1.0, -a, -b])
+    if not np.any(errors):
+        raise ValueError("settling: no error to fit")
+    k = np.arange(len(errors))
+    scale = float(np.max(np.abs(errors)))
+    data = errors / scale
+
+    def real(x):
+        return x[0] * x[2] ** k + x[1] * x[3] ** k - data
+
+    def ringing(x):
+        return x[0] ** k * (x[2] * np.cos(x[1] * k) + x[3] * np.sin(x[1] * k)) - data
+
+    fits = []
+    for start in ([data[0], 0.0, 0.8, 0.3], [data[0] * 2, -data[0], 0.9, 0.6],
+                  [0.5 * data[0], 0.5 * data[0], 0.95, 0.1]):
+        fits.append(("real", least_squares(real, start, bounds=([-10, -10, 0, 0], [10, 10, 1.2, 1.2]))))
+    for start in ([0.8, 0.5, data[0], 0.0], [0.9, 0.2, data[0], 0.0]):
+        fits.append(("ringing", least_squares(ringing, start,
+                                              bounds=([0, 0.01, -10, -10], [1.2, np.pi, 10, 10]))))
+    kind, best = min(fits, key=lambda item: item[1].cost)
+    if kind == "ringing":
+        return float(best.x[0])
+    weights = [abs(best.x[0]) * np.sqrt(np.sum(best.x[2] ** (2 * k))),
+               abs(best.x[1]) * np.sqrt(np.sum(best.x[3] ** (2 * k)))]
+    poles = [pole for pole, weight in zip(best.x[2:], weights)
+             if weight >= weight_floor * sum(weights)]
+    return float(max(poles))
 
 
 def bandwidth_mhz(errors):
     """Loop bandwidth from the slower pole of the settling, f_ref ln(1/|p|) / 2 pi, in MHz."""
-    poles = settling_poles(errors)
-    slow = float(np.max(np.abs(poles)))
+    slow = slower_pole(errors)
     if not 0 < slow < 1:
         raise ValueError(f"settling: slower pole {slow:.3f} does not decay")
     return 1e-6 / REF_PERIOD * np.log(1 / slow) / (2 * np.pi)

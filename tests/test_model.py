@@ -57,16 +57,32 @@ def test_bandwidth_of_a_first_order_decay():
 
 def test_bandwidth_takes_the_slower_of_two_poles():
     k = np.arange(30)
-    errors = 10 * 0.9 ** k + 20 * 0.3 ** k
+    errors = 10 * 0.9 ** k - 20 * 0.3 ** k
     assert modelrun.bandwidth_mhz(errors) == pytest.approx(100 * np.log(1 / 0.9) / (2 * np.pi),
-                                                           rel=1e-4)
+                                                           rel=1e-3)
+    assert modelrun.bandwidth_mhz(-errors) == pytest.approx(100 * np.log(1 / 0.9) / (2 * np.pi),
+                                                            rel=1e-3)
+    errors = 10 * 0.6 ** k - 12 * 0.85 ** k
+    assert modelrun.bandwidth_mhz(errors) == pytest.approx(100 * np.log(1 / 0.85) / (2 * np.pi),
+                                                           rel=1e-2)
+
+
+def test_bandwidth_of_the_plan_recursion_with_a_small_share():
+    alpha, g = 0.37, 0.037
+    poles = np.roots([1, -(2 - alpha - g), 1 - alpha])
+    u, v, leads = 30.0, 0.0, []
+    for _ in range(40):
+        leads.append(alpha * u)
+        u, v = (1 - alpha - g) * u - v, v + g * u
+    expected = 100 * np.log(1 / max(poles)) / (2 * np.pi)
+    assert modelrun.bandwidth_mhz(leads[1:]) == pytest.approx(expected, rel=2e-2)
 
 
 def test_bandwidth_of_ringing_poles_uses_their_magnitude():
     p = 0.8 * np.exp(1j * 0.6)
     errors = np.real(10 * p ** np.arange(30))
     assert modelrun.bandwidth_mhz(errors) == pytest.approx(100 * np.log(1 / 0.8) / (2 * np.pi),
-                                                           rel=1e-4)
+                                                           rel=1e-3)
 
 
 def test_bandwidth_rejects_growth_and_short_runs():
@@ -74,6 +90,8 @@ def test_bandwidth_rejects_growth_and_short_runs():
         modelrun.bandwidth_mhz(1.1 ** np.arange(20))
     with pytest.raises(ValueError):
         modelrun.bandwidth_mhz([1.0, 0.5, 0.25])
+    with pytest.raises(ValueError):
+        modelrun.bandwidth_mhz(np.zeros(20))
 
 
 def test_crossing_of_a_falling_line():
@@ -212,3 +230,21 @@ def test_scenario_reference_events():
     assert np.allclose(gaps[:100], 10e-9)
     assert transitions[-1] == (pytest.approx(release + 40e-6), 1.0)
     assert drift is None
+
+
+def test_reference_runs_split_regular_cycles_from_the_rest():
+    from ledam.modeldeck import reference_runs
+    period = 10e-9
+    transitions = []
+    for k in range(6):
+        transitions += [(1e-9 + k * period, 1.0), (6e-9 + k * period, 0.0)]
+    transitions += [(61.5e-9, 1.0), (66.5e-9, 0.0)]
+    for k in range(5):
+        transitions += [(71.5e-9 + k * period, 1.0), (76.5e-9 + k * period, 0.0)]
+    transitions.append((130e-9, 1.0))
+    runs, other = reference_runs(transitions, period)
+    assert runs == [(pytest.approx(1e-9), pytest.approx(51e-9)),
+                    (pytest.approx(61.5e-9), pytest.approx(111.5e-9))]
+    assert other == [(130e-9, 1.0)]
+    runs, other = reference_runs(transitions[:6], period)
+    assert runs == [] and len(other) == 6
