@@ -79,9 +79,13 @@ def measure(bench):
           f"{centre['counter_delay'] * 1e12:.0f} ps, first n0 {centre['first_n0'] * 1e12:.0f} ps, "
           f"reference edge {centre['ref_edge'] * 1e12:.1f} ps", flush=True)
 
-    # Takeover and detector at the 800 MHz band
-    print("racing single reference edges", flush=True)
-    raced = modelblocks.race(bench, target, vmid, centre, names)
+    # Takeover and detector at the 800 MHz band, at the vctrl that gives 800 MHz there
+    levels = sorted((run["vctrl"], run["frequency"]) for run in tune)
+    v_race = float(np.interp(np.log(TARGETS[8]), np.log([f for _, f in levels]),
+                             [v for v, _ in levels]))
+    print(f"racing single reference edges in band {target} at {v_race:.3f} V", flush=True)
+    raced_free = modelblocks.free_runs(bench, [(target, v_race, 550e6)], names, "race")[0]
+    raced = modelblocks.race(bench, target, v_race, raced_free, names)
     for row in raced["rows"]:
         flags = " ".join(f"{key} {int(row[key])}" for key in ("won", "late", "early") if key in row)
         print(f"  reference {row['skew'] * 1e12:+7.1f} ps: n0 advanced {row['advance'] * 1e12:+7.2f} "
@@ -101,8 +105,8 @@ def report_fit(params, band_miss):
         "fit_linear_law_miss_pct": 100 * band_miss,
         "fit_k_rel_vmid_per_v": modelblocks.k_rel(params.tune_v, params.tune_r, params.vmid),
         "fit_duty_pct": 100 * params.duty,
-        "fit_w_narrow_ps": params.lead_narrow * 1e12,
-        "fit_w_acq_ps": params.lead_acq * 1e12,
+        "fit_w_narrow_pct": 100 * params.lead_narrow,
+        "fit_w_acq_pct": 100 * params.lead_acq,
         "fit_alpha": params.alpha,
         "fit_ref_delay_ps": params.ref_delay * 1e12,
         "fit_holdoff_ps": params.holdoff * 1e12,

@@ -20,6 +20,7 @@ RACE_STEPS = 100
 # Reference at the mux against the natural n0 edge of the window cycle (ps): the first lies
 # before the window opens, so the reference is high there and gives W
 RACE_SKEWS_PS = (-250.0, -150.0, -120.0, -100.0, -80.0, -60.0, -40.0, -20.0, 0.0, 30.0)
+FINE_SKEWS = 3
 TRIM_CODE = 8
 TRIM_SPREAD = 4
 # Output gate flop delay, which only sets which ck edge opens the gate, not measured
@@ -182,12 +183,28 @@ def race(bench, band, vctrl, free, names, skews_ps=RACE_SKEWS_PS):
 
     # Take the natural n0 edge from the quiet run's fb, which the hold-off does not move
     natural = quiet["fb"] + free["n0_delay"]
-    rows = []
-    for k, skew in enumerate(skews_ps):
-        row = window_edges(waves[f"main_{k}.txt"], f"skew {skew:+g} ps")
-        row["skew"] = row["ref"] - natural
-        row["advance"] = natural - row["n0"]
-        rows.append(row)
+
+    def rows_of(tag, skews):
+        rows = []
+        for k, skew in enumerate(skews):
+            row = window_edges(waves[f"{tag}_{k}.txt"], f"skew {skew:+g} ps")
+            row["skew"] = row["ref"] - natural
+            row["advance"] = natural - row["n0"]
+            rows.append(row)
+        return rows
+
+    rows = rows_of("main", skews_ps)
+
+    # Add skews between the window's edge and the first that no longer advances n0, where the
+    # share is read
+    advances = [row["advance"] for row in rows]
+    edge = next((k for k in range(1, len(rows)) if advances[k] < 0.5e-12), None)
+    if edge is not None and edge >= 1:
+        low, high = skews_ps[edge - 1], skews_ps[edge]
+        fine = [low + (high - low) * k / (FINE_SKEWS + 1) for k in range(1, FINE_SKEWS + 1)]
+        waves = run("fine", fine, TRIM_CODE)
+        rows = sorted(rows + rows_of("fine", fine), key=lambda row: row["skew"])
+        skews_ps = sorted(list(skews_ps) + fine)
     acq = run("acq", skews_ps[:1], TRIM_CODE, acq=True)
     acq_row = window_edges(acq["acq_0.txt"], "acq")
 
@@ -262,8 +279,9 @@ def takeover(result):
     # edge, advance = alpha (-skew - delay)
     alpha, delay = share(skews, advances, advances[0])
     stretch = result["quiet"]["n0"] - result["natural"]
-    figures = {"alpha": alpha, "ref_delay": delay, "lead_narrow": advances[0],
-               "lead_acq": result["natural"] - result["acq"]["n0"],
+    frequency = 1 / result["period"]
+    figures = {"alpha": alpha, "ref_delay": delay, "lead_narrow": advances[0] * frequency,
+               "lead_acq": (result["natural"] - result["acq"]["n0"]) * frequency,
                "holdoff": stretch if stretch > HOLD_FLOOR else 0.0}
 
     # Samplers

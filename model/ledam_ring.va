@@ -40,11 +40,11 @@ module ledam_ring(vctrl, band3, band2, band1, band0, trim3, trim2, trim1, trim0,
   // Start: the stopped angle in cycles and the time constant of the start
   parameter real stop_angle = 0.35;
   parameter real start_tau = 1e-9;
-  // Takeover: window lead W (acq low and high), reference to n0 delay, share, hold-off,
-  // reference edge time. The window closes for a reference whose n0 edge would come after the
-  // hold-off's end.
-  parameter real lead_narrow = 40e-12;
-  parameter real lead_acq = 140e-12;
+  // Takeover: window lead W as a share of the period (acq low and high), reference to n0
+  // delay, share, hold-off, reference edge time. The window closes for a reference whose n0
+  // edge would come after the hold-off's end.
+  parameter real lead_narrow = 0.035;
+  parameter real lead_acq = 0.11;
   parameter real ref_delay = 30e-12;
   parameter real alpha = 0.9;
   parameter real holdoff = 0.0;
@@ -134,7 +134,7 @@ module ledam_ring(vctrl, band3, band2, band1, band0, trim3, trim2, trim1, trim0,
     ring = V(on);
 
     // Gated reference: the reference while the window is open in an enabled cycle
-    t_lead = lead_narrow + acq_in * (lead_acq - lead_narrow);
+    t_lead = (lead_narrow + acq_in * (lead_acq - lead_narrow)) / f;
     open_at = -w * (t_lead + ref_delay);
     lw = w * ref_edge;
     rn = min(1.0, max(0.0, V(refn)));

@@ -1,8 +1,52 @@
-# Behavioural model runs
+# Model runs
 
-The behavioural blocks are in model/behav/, the loop deck comes from `ledam.loopdeck` and the model cases from `python -m ledam.model` (see Behavioural loop model). This page records every simulation made while the model was built, in order, with what each showed. Decks named build/run/model/... stay in that folder with their log. The first runs used small decks in a scratch folder outside the repository, which were not kept.
+This page records the runs of the loop model fitted at the corner (Ledam loop model), first, and below them the runs of the earlier behavioural model, whose cases (`python -m ledam.model`) were removed with it.
 
-## Record
+## Model bench runs
+
+Every run is `LEDAM_WORKERS=2 signoff sim signoff/ledam.toml model --corner CORNER -j 1 --out /work/dev/runs/RUN` on the blocks of main, whose mux has no hold-off and no `early` sampler and whose detector has no band bank. The figures that come from the takeover mux (alpha, the reference delay, the hold-off, the `early` threshold, the detector's gain and balance) therefore stand on the old mux in every run below, and the `early` threshold is taken as `late`'s.
+
+### Fit per corner
+
+| Figure | tt (md-modelC) | ss_hot | ff_cold |
+|---|---|---|---|
+| band 0 / band 15 at vmid (MHz) | 789.9 / 383.4 | | |
+| 800 MHz band, K_rel at vmid (/V) | 0, 1.89 | | |
+| duty cycle at `out` | 47.41% | | |
+| W, W with `acq` (ps) | 45.3, 90.0 | | |
+| alpha, reference to n0 delay (ps) | 0.374, 105.7 | | |
+| hold-off (ps) | 0 (0.08 measured) | | |
+| `won` tie, `late` threshold (ps of advance) | -0.05, 29.9 | | |
+| detector gain per ps of skew, balance at code 0 (ps), step (ps a code) | 0.183, +67.7, -13.07 | | |
+| detector reset (ps) | 325 | | |
+| C_loop (pF), I_cp codes 0 and 31 (µA), up/down mismatch | 1.092, 7.20, 33.07, 0.03% | | |
+| trim preset | 13 | | |
+
+### Figures
+
+| Run | Corner | bandwidth_mhz (N = 6, 7, 8) | lock_time_us | min_pulse_pct | Wall time |
+|---|---|---|---|---|---|
+| md-modelC | tt | 2.22, 2.13, 2.08 (missed) | 17.80 (met) | 47.10 (met) | 11.2 min |
+
+In md-modelC the three runs locked at 17.80, 14.66 and 14.14 µs, locked again after the ratio write 6 to 8 (35.30 µs), after the reference came back (50.90 µs), after the reset (38.86 µs) and after the ratio write 8 to 6 (49.02 µs). The narrowest pulses (47.10 to 47.20%) are ordinary pulses at the fitted duty cycle of 47.41%: no sequence of any run cut a pulse. After the 30 ps phase step n0's advance fell from 7.3 ps to zero in three cycles, swung to -1.6 ps and returned over 20 cycles, as the plan's recursion with alpha 0.37 and the detector's gain of 0.18 predicts (poles 0.86 and 0.73). That slow second mode sets the bandwidth of about 2.1 MHz, so the row fails on the old mux as review finding R23 expects.
+
+### Runs while building
+
+| Run | Change | Result |
+|---|---|---|
+| scratch decks, /tmp | ring module alone, 1.2 ns period set | 1200.001 ps at a 5 ps step, 1200.018 ps at 20 ps |
+| scratch, first model deck | whole model, fixed controls | ring 4% fast: OpenVAF folded a tanh step (see the model notes), replaced by a logistic step |
+| scratch | takeover under the trapezoidal rule | the derivative node rang and the pull stopped the ring, so the runs use Gear |
+| scratch | first cosimulation, guessed figures, N = 8 | locked in 12.6 µs from reset release, 51 s for 15.5 µs |
+| md-modelA, 1 worker | first bench | free runs of 72 ns took 60 s each; stopped, runs cut to 21 to 36 ns and bands 0 and 15 |
+| md-modelA, again | band law and quadratic tuning fit | the tuning at band 0 is flat below 0.65 V (570.6 MHz at 0.45 V, 590.0 at 0.65 V) and steep at vmid, so a cubic fit is replaced by seven measured levels; the race placed the reference no earlier than 40 ps before the natural edge, where the old mux never injects (its reference reaches n0 106 ps after crossing) |
+| md-modelA, wider race | skews from -250 to +30 ps | fit as in the table above; the N = 6 run stopped with "Timestep too small" at 35.97 µs, from a hold-off of 0.07 ps (see the model notes) |
+| md-modelB | hold-off floor of 1 ps, sharp window close, slope input `refd` | every run through; bandwidth 3.98 to 4.07 MHz from a second-order recursion fitted to the settling, lock 19.36 µs, narrowest pulse 47.09%; 19.2 min, because each run's reference was one PWL of about 160,000 points, which ngspice walks from its start at every evaluation |
+| md-modelC | reference as pulse trains, bandwidth from a fit of two modes | as in the table above. The recursion fit of run B had returned a complex pair (0.78) for two close real poles; the two-mode fit gives 0.85 on the same sequence |
+
+## Behavioural model (removed)
+
+The behavioural blocks are in model/behav/, the loop deck comes from `ledam.loopdeck`, and the model cases came from `python -m ledam.model`. The records below are of those runs. Decks named build/run/model/... stayed in that folder with their log. The first runs used small decks in a scratch folder outside the repository, which were not kept.
 
 ### Bridge and table checks
 
