@@ -91,8 +91,12 @@ def measure(bench):
         print(f"  reference {row['skew'] * 1e12:+7.1f} ps: n0 advanced {row['advance'] * 1e12:+7.2f} "
               f"ps, detector net {row['net'] * 1e12:+7.2f} ps, {flags}", flush=True)
     take = modelblocks.takeover(raced)
-    if take["late_advance"] is None or take["won_tie"] is None:
-        raise SimulationError("race: won or late does not fall once over the skews")
+    if take["won_tie"] is None:
+        raise SimulationError("race: won does not fall once over the skews")
+    if take["late_advance"] is None:
+        # late never fired, so its threshold lies beyond the earliest edge, W
+        take["late_advance"] = raced["rows"][0]["advance"]
+        print("  late does not fall once over the skews: its threshold is taken as W", flush=True)
     if take["early_delay"] is None:
         take["early_delay"] = take["late_advance"]
     return modelblocks.fit(vmid, bands, tune, centre, pump, c_loop, take, bench.vdd), miss

@@ -19,7 +19,7 @@ RACE_SETTLE = 5e-9
 RACE_STEPS = 100
 # Reference at the mux against the natural n0 edge of the window cycle (ps): the first lies
 # before the window opens, so the reference is high there and gives W
-RACE_SKEWS_PS = (-250.0, -150.0, -120.0, -100.0, -80.0, -60.0, -40.0, -20.0, 0.0, 30.0)
+RACE_SKEWS_PS = (-400.0, -250.0, -200.0, -160.0, -130.0, -100.0, -70.0, -40.0, -10.0, 30.0)
 FINE_SKEWS = 3
 TRIM_CODE = 8
 TRIM_SPREAD = 4

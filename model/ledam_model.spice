@@ -12,8 +12,9 @@
 + cp_gain1 cp_gain0
 + period0=1.25e-9 period1=50e-12 period2=0 vmid=0.85 tune_v0=0.45 tune_v1=0.65 tune_v2=0.75
 + tune_v3=0.85 tune_v4=0.95 tune_v5=1.05 tune_v6=1.25 tune_r0=-0.6 tune_r1=-0.3 tune_r2=-0.15
-+ tune_r3=0 tune_r4=0.15 tune_r5=0.3 tune_r6=0.6 duty=0.5 ck_rise=0.2 stop_angle=0.35 start_tau=1e-9 lead_narrow=0.035
-+ lead_acq=0.11 ref_delay=30e-12 alpha=0.9 holdoff=0 ref_edge=40e-12 won_tie=0
++ tune_r3=0 tune_r4=0.15 tune_r5=0.3 tune_r6=0.6 duty=0.5 ck_rise=0.2 stop_angle=0.35
++ start_tau=1e-9 lead_narrow=0.035 lead_acq=0.11 ref_delay=30e-12 alpha=0.9 holdoff=0
++ ref_edge=40e-12 won_tie=0
 + late_advance=20e-12 early_delay=20e-12 balance0=-20e-12 balance_step=2.5e-12
 + gain_pd=1 reset_delay=100e-12 counter_delay=100e-12 gate_delay=60e-12 c_loop=1p
 + i_trickle=0.4u vdd=1.8

@@ -1,6 +1,6 @@
 # Ledam bring-up code
 
-The bring-up code in sw/ starts the loop from reset and reports what the controller calibrated. It is plain C (C11), built by gcc, and reaches the controller only through two functions, so that the same file runs on the part and under cosimulation with the controller RTL and the behavioural loop.
+The bring-up code in sw/ starts the loop from reset and reports what the controller calibrated. It is plain C (C11), built by gcc, and reaches the controller only through two functions, so that the same file runs on the part and under cosimulation with the controller RTL and the loop model.
 
 | Function | Returns |
 |---|---|
@@ -40,12 +40,22 @@ Under test the controller is verilated and loaded by ngspice's `d_cosim` code mo
 
 | Vector | Bits, most significant first |
 |---|---|
-| `sense[10:0]` | `rst_n`, `refck`, `div`, `won`, `late`, `parked`, `state3..0`, `bus_clk` |
-| `drive[26:0]` | `bias_en`, `ring_en`, `cnt_rst_n`, `inj_en`, `acq`, `cp_en`, `preset`, `trickle`, `pump_up`, `pump_dn`, `gate_en`, `ratio1 ratio0`, `band3..0`, `trim3..0`, `cp_gain4..0`, `done` |
+| `sense[11:0]` | `rst_n`, `refck`, `div`, `won`, `late`, `early`, `parked`, `state3..0`, `bus_clk` |
+| `drive[27:0]` | `bias_en`, `ring_en`, `cnt_rst_n`, `inj_en`, `acq`, `cp_en`, `preset`, `trickle`, `pump_up`, `pump_dn`, `gate_en`, `ratio1 ratio0`, `band3..0`, `trim3..0`, `cp_gain4..0`, `reset_hold`, `done` |
 
 The wrapper calls the DPI-C function `ledam_bus_edge` on every falling edge of `bus_clk` and registers the bus signals it returns, so the controller samples them on the next rising edge. sw/cosim_bus.c runs `ledam_bringup` as a coroutine (POSIX `ucontext`). Each call of `ledam_write` or `ledam_read` hands the access to the wrapper and resumes one `bus_clk` cycle later with `bus_rdata` and `bus_err`, so every access takes one bus cycle, as in the logic bench. The coroutine starts on the fifth falling edge after `rst_n` rises, once the bus domain's reset synchroniser has let go. When `ledam_bringup` returns, `done` rises and the deck stops.
 
-The wrapper also hands the sequencer's stage and the band, gain and trim codes to the C side, which prints a `cosim:` line with the bus cycle and the time after reset release whenever one of them changes. This trace is for the run's report only, and the bring-up code never sees it.
+The wrapper also hands the sequencer's stage and the band, gain and trim codes to the C side, which prints a `cosim:` line with the bus cycle and the time after reset release whenever one of them changes, and a `cosim: locked at` or `unlocked at` line whenever a STATUS read changes between locked with busy clear and anything else. This trace is for the run's report only, and the bring-up code never sees it.
+
+The harness takes its settings from the environment of the ngspice run:
+
+| Variable | Meaning |
+|---|---|
+| `LEDAM_RATIO` | N, 6 to 8 (8 when unset) |
+| `LEDAM_TRIM` | the trim preset (the library's `LEDAM_TRIM_PRESET`, 8, when unset) |
+| `LEDAM_SCRIPT` | steps after the first lock, `TIME:ACTION` joined by `;`, with TIME in µs after reset release and ACTION `ratio=N` (a CTRL write, then polling until locked), `reset` (the wrapper holds the controller's `rst_n` low for 10 bus cycles, then `ledam_bringup` runs again) or `end` |
+
+A step that comes after its time is reported with `cosim: step ... comes ... late`, and the model bench fails on it.
 
 The build follows ngspice's `vlnggen` script but links the bring-up objects into the library:
 
@@ -57,26 +67,11 @@ The build follows ngspice's `vlnggen` script but links the bring-up objects into
 | gcc `-std=c11 -Wall -Wextra -Werror` on sw/bringup.c and sw/cosim_bus.c, the latter against Verilator's `Vlng__Dpi.h` | the bring-up objects |
 | g++ `-shared` | build/bringup/ledam_cosim.so |
 
-`make cosim` builds the library, and `make bringup` builds it and runs the deck. The trim preset under test is 8 (`BRINGUP_TRIM` in the Makefile), two codes above the behavioural detector's balance at code 6, so that the trim search walks down a few codes. On the part the preset comes from the trim bench.
+`make cosim` builds the library, and `make bringup` builds it and runs the bring-up bench. The library's own preset is 8 (`BRINGUP_TRIM` in the Makefile), the middle of the span; the model runs pass the preset of the fitted detector in `LEDAM_TRIM`. On the part the preset comes from the trim bench.
 
-## Bring-up deck
+## Bring-up runs
 
-`ledam.bringup.bringup_deck` writes the deck, and `python -m ledam.bringup` runs it in build/run/bringup/ and prints every line of the bring-up code as it comes. The loop is the behavioural model of Behavioural loop model, every block from model/behav/ around the top of spice/, with these differences from the model's lock decks:
-
-| Item | Model lock decks | Bring-up deck |
-|---|---|---|
-| Controls and codes | bench sources through 1 kohm | `d_cosim` outputs through `dac_bridge` (0 to 1.8 V, 50 ps edges) and 1 kohm |
-| Controller delay | none | 100 ps from an input event to the outputs (`delay` of `d_cosim`) |
-| Plant inputs | not used | `adc_bridge` at 0.9 V with 1 ps delays |
-| Reset and bus | none | `rst_n` pulsed high at 2 ns, low from 4 ns to 200 ns; `bus_clk` 50 MHz |
-| Largest time step | 1 ps | 2.5 ps |
-| Start | aligned `t_start` and `vctrl` preset | the controller's own sequence from reset, `vctrl` at 0.85 V |
-| End | fixed number of cycles | `done`, or 32 µs |
-| Saved vectors | seven, with `wrdata` | `v(done)` and `v(xdut.vctrl)`, the latter written on a 1 ns grid to vctrl.txt |
-
-The 2.5 ps step is there for run time. A 1 ps step would take about 4 minutes of CPU time a microsecond of a running ring, or over an hour for the sequence. At 2.5 ps a 200 ns lock run from a 40 ps late start gave a mean period within 0.02 ps of the 1 ps run and a static error within 2 ps of it, while a 4 ps step moved the static error by about 10 ps. Note that at 2.5 ps a bridge still moves an edge by up to one step, so detector pulses and trim balances are good to a few ps only (see the note on bridges and the time step).
-
-The short `rst_n` pulse at 2 ns is there because a verilated model is two-state and starts with every signal at 0. The pulse gives every reset synchroniser a falling edge, so the flops reset as in silicon rather than by the accident of their initial value.
+`make bringup` runs `signoff sim signoff/ledam.toml bringup --corner tt` (`CORNER=` for another). The bench `ledam.bringup` fits the loop model at the corner as the model bench does (see Ledam loop model), then runs the bring-up code alone at N = 6, 7 and 8, each from reset release with `LEDAM_TRIM` set to the fitted preset, until the code returns or 40 µs have passed. It prints every line of the bring-up code that is not a repeated poll, the outcome and the lock time of each ratio, and exits non-zero unless all three locked. The decks are those of the model bench, from `ledam.modeldeck.cosim_deck`: the controls are the `d_cosim` outputs themselves, since the model's ports are digital, and `rst_n` and `bus_clk` come from sources through `adc_bridge`. The short `rst_n` pulse at 2 ns is there because a verilated model is two-state and starts with every signal at 0. The pulse gives every reset synchroniser a falling edge, so the flops reset as in silicon rather than by the accident of their initial value.
 
 ## Results
 
