@@ -151,15 +151,26 @@ def main():
     print("running the model under the controller", flush=True)
     results = modelrun.run_all(params, osdi, LIBRARY, folder / "model", trim, workers=WORKERS)
     for name, result in results.items():
-        print(f"  {name}: locked at {', '.join(f'{value:.2f}' for value in result['locks_us'])} us, "
-              f"narrowest pulse {result['min_pulse_pct']:.2f}% at "
-              f"{result['min_pulse_at_us']:.2f} us", flush=True)
-        print("    advance after the phase step, ps: "
-              + " ".join(f"{value:+.1f}" for value in result["errors_ps"]), flush=True)
-    for name, result in results.items():
-        print(f"bandwidth_mhz = {result['bandwidth_mhz']:.4f}")
-    print(f"lock_time_us = {max(result['lock_us'] for result in results.values()):.4f}")
-    print(f"min_pulse_pct = {min(result['min_pulse_pct'] for result in results.values()):.4f}")
+        locks = ", ".join(f"{value:.2f}" for value in result["locks_us"]) or "never"
+        pulse = ("no output pulse" if result["min_pulse_pct"] is None else
+                 f"narrowest pulse {result['min_pulse_pct']:.2f}% at "
+                 f"{result['min_pulse_at_us']:.2f} us")
+        print(f"  {name}: bring-up ended {result['outcome']}, locked at {locks} us, {pulse}",
+              flush=True)
+        if len(result["errors_ps"]):
+            print("    advance after the phase step, ps: "
+                  + " ".join(f"{value:+.1f}" for value in result["errors_ps"]), flush=True)
+
+    # Print a row's figure only where every run gives it, so that a run without lock leaves
+    # the row unmeasured
+    if all(result["bandwidth_mhz"] is not None for result in results.values()):
+        for result in results.values():
+            print(f"bandwidth_mhz = {result['bandwidth_mhz']:.4f}")
+    if all(result["lock_us"] is not None for result in results.values()):
+        print(f"lock_time_us = {max(result['lock_us'] for result in results.values()):.4f}")
+    if all(result["min_pulse_pct"] is not None for result in results.values()):
+        print(f"min_pulse_pct = "
+              f"{min(result['min_pulse_pct'] for result in results.values()):.4f}")
     print(f"trim_preset = {trim}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -6,8 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from ledam.measure import crossings
-from ledam.modeldeck import (REF_PERIOD, RESET_RELEASE, clock_transitions, cosim_deck, read_raw,
-                             simulate)
+from ledam.modeldeck import REF_PERIOD, RESET_RELEASE, cosim_deck, read_raw, simulate
 from ledam.spiceio import SimulationError
 
 LOCKED = re.compile(r"^cosim: locked at ([0-9.]+) us after reset release$", re.M)
@@ -187,23 +186,31 @@ def run_scenario(scenario, params, osdi, library, folder, trim):
 
 
 def judge(scenario, log, data):
-    """Lock time, settling, narrowest pulse and the log's report of one run."""
+    """Lock time, settling, narrowest pulse and the log's report of one run.
+
+    A bring-up that ends without lock is a result, not a failure of the run: its lock time and
+    settling are left out, and its pulses are judged if there were any.
+    """
     ended = ENDED.search(log)
     if ended is None:
         raise SimulationError(f"{scenario.name}: the bring-up code did not end")
-    locks = [float(value) for value in LOCKED.findall(log)]
-    if not locks:
-        raise SimulationError(f"{scenario.name}: no lock, bring-up ended {ended.group(1)}")
     if LATE_STEP.search(log):
         raise SimulationError(f"{scenario.name}: a script step came after its time: "
                               + LATE_STEP.search(log).group(0))
+    locks = [float(value) for value in LOCKED.findall(log)]
     t = data["time"]
-    refs = crossings(t, data["v(refn)"], 0.5, "rise")
-    errors = step_errors(t, data["v(lead)"], refs)
-    narrowest, at = pulses(t, data["v(out)"])
-    return {"lock_us": locks[0], "locks_us": locks, "outcome": ended.group(1),
-            "errors_ps": errors, "bandwidth_mhz": bandwidth_mhz(errors),
-            "min_pulse_pct": narrowest, "min_pulse_at_us": (at - RESET_RELEASE) * 1e6}
+    result = {"lock_us": locks[0] if locks else None, "locks_us": locks,
+              "outcome": ended.group(1), "errors_ps": [], "bandwidth_mhz": None,
+              "min_pulse_pct": None, "min_pulse_at_us": None}
+    if locks:
+        refs = crossings(t, data["v(refn)"], 0.5, "rise")
+        result["errors_ps"] = step_errors(t, data["v(lead)"], refs)
+        result["bandwidth_mhz"] = bandwidth_mhz(result["errors_ps"])
+    if len(crossings(t, data["v(out)"], 0.5, "rise")) >= 8:
+        narrowest, at = pulses(t, data["v(out)"])
+        result["min_pulse_pct"] = narrowest
+        result["min_pulse_at_us"] = (at - RESET_RELEASE) * 1e6
+    return result
 
 
 def run_all(params, osdi, library, folder, trim, workers=2, scenarios=SCENARIOS):

@@ -24,11 +24,11 @@ Ledam is a multiplying delay-locked loop (MDLL) for SKY130 that clocks a stacked
                            +------+
 ```
 
-The blocks, their ports and their timing are described in Ledam blocks and their timing. The controller `ledam_ctrl` is synthesisable SystemVerilog in rtl/, described in Ledam controller. The C bring-up code in sw/ runs against the behavioural loop through d_cosim but does not lock it yet (see its open item). The model and the drawn ring are not built yet.
+The blocks, their ports and their timing are described in Ledam blocks and their timing. The controller `ledam_ctrl` is synthesisable SystemVerilog in rtl/, described in Ledam controller. The loop model (Ledam loop model) is fitted at each corner to the transistor blocks and runs under the controller RTL and the C bring-up code of sw/ through d_cosim. The drawn ring is not built yet.
 
 ## Results
 
-Every analog figure below is from a schematic simulation of the transistor blocks with estimated wire loads (no model figure yet), and the logic figures are RTL simulation in Icarus. Each is named by the run that made it, a `signoff sim signoff/ledam.toml BENCH --corner CORNER -j 1 --out /work/dev/runs/RUN` on the final cells, recorded in the sweep notes under doc/sweeps/. Rows not met stand in signoff/pending with their figures.
+Every analog figure below is from a schematic simulation of the transistor blocks with estimated wire loads, except the rows marked model, which come from the loop model fitted to those blocks at the corner, and the logic figures are RTL simulation in Icarus. Each is named by the run that made it, a `signoff sim signoff/ledam.toml BENCH --corner CORNER -j 1 --out /work/dev/runs/RUN` on the final cells, recorded in the sweep notes under doc/sweeps/. Rows not met stand in signoff/pending with their figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench (runs) | State |
 |---|---|---|---|---|---|---|
@@ -47,8 +47,11 @@ Every analog figure below is from a schematic simulation of the transistor block
 | lock_corners | at most 20 ps | 15.73 ps | stops at the gain preset | 25.09 ps (loopM) | loop | missed (listed) |
 | spur | at most -35 dBc | -41.8 dBc | not measured | -34.0 dBc | loop | missed at ss_hot and ff_cold (listed) |
 | power | at most 12 mW | 4.52 mW | | | loop | met |
-| logic_bench | at most 0 failures | 0 of 546 checks in 40 cases | | | logic (logicA) | met |
-| reset_known | at most 0 unknown outputs | 0 | | | reset (resetA) | met |
+| bandwidth (model) | 3 to 5 MHz | BW_TT | BW_SS | BW_FF | model (MODEL_RUNS) | MODEL_BW_STATE |
+| lock_time (model) | at most 20 µs | LT_TT | LT_SS | LT_FF | model | MODEL_LT_STATE |
+| sequence_pulse (model) | at least 40% | MP_TT | MP_SS | MP_FF | model | MODEL_MP_STATE |
+| logic_bench | at most 0 failures | 0 of 599 checks in 43 cases | | | logic (md-logicA) | met |
+| reset_known | at most 0 unknown outputs | 0 | | | reset (md-resetA) | met |
 
 The loop at tt (run L) held a static error of +11.4 to +12.5 ps over its last 10 cycles with trim 6 and cp_gain 19 (g 0.219), band 0, and `won` low in every window; its output phase still moved by 15.7 ps over those cycles, which sets lock_error_ps. The whole `signoff run` of .ci/run repeats every row. The lock transient below is run L's lock run, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt` (RUNDIR is the run's `--out` folder, build/signoff/ledam by default).
 
@@ -70,7 +73,8 @@ The project needs these tools on the machine:
 | SKY130 PDK under `PDK_ROOT` (default /opt/pdk) | device models and xschem symbols |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | measurement scripts and tests, installed into .venv by the Makefile |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the controller's logic bench and reset test |
-| Verilator 5 and gcc | the bring-up run (`make bringup`), which is not part of `make check` |
+| Verilator 5, gcc and g++ | the controller and the bring-up code under cosimulation (`make cosim`), which the model bench needs |
+| OpenVAF | compiles the model's ring (model/ledam_ring.va) into the run folder of each model run |
 
 ## Use
 
@@ -80,6 +84,7 @@ Two commands do all set-up on a fresh machine:
 |---|---|
 | `make loop` | builds the netlists and the Python environment and runs the transistor loop bench at tt (`CORNER=ss_hot` or `ff_cold` for the others), printing its figures |
 | `make logic`, `make reset` | run the controller's logic bench and reset test |
+| `make model`, `make bringup` | fit the loop model at a corner (`CORNER=`) and run it under the controller, or run the bring-up code on it at N = 6, 7 and 8 |
 | `make check` | builds everything, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs this through .ci/run |
 
 One bench at one corner runs with `signoff sim signoff/ledam.toml BENCH --corner tt`.
