@@ -17,7 +17,7 @@ CASES = [
     "lock_n6_a", "lock_n6_b", "lock_n6_c",
     "lock_n7_a", "lock_n7_b", "lock_n7_c",
     "lock_n8_a", "lock_n8_b", "lock_n8_c",
-    "band_midway_n8", "band_midway_n6", "band_fine_n8",
+    "band_midway_n8", "band_midway_n6", "band_fine_n8", "freq_trickle_strong",
     "trim_offset_pos", "trim_offset_neg", "trim_offset_late", "trim_offset_early",
     "cal_fail_band", "cal_fail_gain",
     "reflost_bias", "reflost_band", "reflost_freq", "reflost_gain",

@@ -76,6 +76,8 @@ module ledam_seq (
   logic [3:0]  freq_steps;
   logic [1:0]  freq_passes;
   logic        full_step;
+  logic        freq_trickled, freq_last_fast;
+  logic [1:0]  freq_shift;
   logic        restart_seen;
 
   logic [3:0]  trial, best;
@@ -189,6 +191,20 @@ module ledam_seq (
         full_windows = 5'(k + 1);
   end
 
+  // Trickle steps halve after each overshoot
+  // A trickle window moves the ring by 0.09% to 0.15% over the corners against the 0.1% that
+  // trickle_scale assumes, so steps sized for 0.1% can swing past the target for ever.
+  logic [1:0] shift_next;
+  logic [4:0] trickle_sized;
+  always_comb begin
+    shift_next = freq_shift;
+    if (freq_trickled && freq_fast != freq_last_fast && freq_shift != 2'd3)
+      shift_next = freq_shift + 2'd1;
+    trickle_sized = trickle_windows >> shift_next;
+    if (trickle_sized == 5'd0)
+      trickle_sized = 5'd1;
+  end
+
   logic [23:0] gain_left, gain_right, gain_miss;
   always_comb begin
     gain_left  = pump_current(gain_code) * (measured - gain_low);
@@ -262,6 +278,9 @@ module ledam_seq (
       freq_steps   <= '0;
       freq_passes  <= '0;
       full_step    <= 1'b0;
+      freq_trickled  <= 1'b0;
+      freq_last_fast <= 1'b0;
+      freq_shift     <= '0;
       restart_seen <= 1'b0;
       trial        <= '0;
       best         <= '0;
@@ -446,6 +465,8 @@ module ledam_seq (
                 trickle    <= 1'b0;
                 full_step  <= 1'b0;
                 freq_steps <= '0;
+                freq_trickled <= 1'b0;
+                freq_shift    <= '0;
                 timer      <= 9'd4;
                 step       <= 4'd1;
               end
@@ -491,7 +512,12 @@ module ledam_seq (
                     full_step    <= freq_error > coarse;
                     trickle      <= freq_error <= coarse;
                     pump_up      <= !freq_fast;
-                    pump_windows <= (freq_error <= coarse) ? trickle_windows : full_windows;
+                    pump_windows <= (freq_error <= coarse) ? trickle_sized : full_windows;
+                    if (freq_error <= coarse) begin
+                      freq_trickled  <= 1'b1;
+                      freq_last_fast <= freq_fast;
+                      freq_shift     <= shift_next;
+                    end
                     timer        <= 9'd2;
                     step         <= 4'd4;
                   end

@@ -54,6 +54,7 @@ module ledam_plant (
   // Case settings
   real    freq_scale = 1.0;
   real    krel_scale = 1.0;
+  real    trickle_gain = 1.0;
   real    pump_offset_ps = 0.0;
   real    jitter_ps = 1.0;
   real    start_min_ps = 418.0;
@@ -124,7 +125,7 @@ module ledam_plant (
   function automatic real pump_amps(input logic [4:0] code, input logic one_unit);
     real scale;
     if (one_unit)
-      return i_unit;
+      return i_unit * trickle_gain;
     case (code[4:3])
       2'd0: scale = 1.0;
       2'd1: scale = 43.0 / 29.0;

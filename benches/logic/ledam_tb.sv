@@ -789,7 +789,11 @@ module ledam_tb;
       lock_case(2'd0, midway(2'd0, 4), 0.0, 12);
     else if (case_name == "band_fine_n8")
       lock_case(2'd2, 800.0 / 1.10 / plant.band0_mhz, 0.0, 13);
-    else if (case_name == "trim_offset_pos")
+    else if (case_name == "freq_trickle_strong") begin
+      // A trickle window 1.7 times the 0.1% that FREQ sizes its steps for, as at ff_cold
+      plant.trickle_gain = 1.7;
+      lock_case(2'd0, 1.012, 0.0, 14);
+    end else if (case_name == "trim_offset_pos")
       offset_case(6.0, 8);
     else if (case_name == "trim_offset_neg")
       offset_case(-6.0, 8);
