@@ -105,8 +105,10 @@ $(COSIM_OBJ)/verilator_shim.o: $(COSIM_OBJ)/Vlng__ALL.a
 	g++ -O2 -fPIC -I$(COSIM_OBJ) -I$(COSIM_SRC) -I$(VERILATOR_ROOT)/include \
 	  -I$(VERILATOR_ROOT)/include/vltstd -c $(COSIM_SRC)/verilator_shim.cpp -o $@
 
+# Link beside the library and rename, so that a run that has the old one loaded keeps it
 $(COSIM_LIB): $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/Vlng__ALL.a $(COSIM_DIR)/bringup.o $(COSIM_DIR)/cosim_bus.o
-	g++ -shared -o $@ $^ $(COSIM_OBJ)/libverilated.a -pthread
+	g++ -shared -o $@.new $^ $(COSIM_OBJ)/libverilated.a -pthread
+	mv $@.new $@
 
 clean:
 	rm -rf build

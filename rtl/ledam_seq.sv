@@ -76,8 +76,9 @@ module ledam_seq (
   logic [3:0]  freq_steps;
   logic [1:0]  freq_passes;
   logic        full_step;
-  logic        freq_trickled, freq_last_fast;
-  logic [1:0]  freq_shift;
+  logic        freq_trickled;
+  logic [11:0] freq_before;
+  logic [4:0]  freq_windows;
   logic        restart_seen;
 
   logic [3:0]  trial, best;
@@ -92,7 +93,8 @@ module ledam_seq (
 
   // Ratio constants
   // FREQ aims at 0.3% slow. Errors over 3% take a full window, smaller ones trickle windows
-  // at 32 / trickle_scale counts each, which is 0.1% of the target (0.092% at tt).
+  // at 32 / trickle_scale counts each, which is 0.1% of the target (0.092% at tt), until a
+  // trickle step has shown what a window does.
   logic [3:0]  n;
   logic [11:0] modulus, target32, target128, freq_low, freq_high, freq_centre, coarse;
   logic [5:0]  trickle_scale;
@@ -191,18 +193,26 @@ module ledam_seq (
         full_windows = 5'(k + 1);
   end
 
-  // Trickle steps halve after each overshoot
-  // A trickle window moves the ring by 0.09% to 0.15% over the corners against the 0.1% that
-  // trickle_scale assumes, so steps sized for 0.1% can swing past the target for ever.
-  logic [1:0] shift_next;
-  logic [4:0] trickle_sized;
+  // After a trickle step, size the next from what that step moved the count
+  // A trickle window moves the ring by 0.09% to 0.17% over the corners, so steps sized for 0.1%
+  // alone can swing past the target for ever at the fast corner.
+  logic [11:0] freq_moved;
+  logic [16:0] learned;
+  logic [4:0]  trickle_sized;
   always_comb begin
-    shift_next = freq_shift;
-    if (freq_trickled && freq_fast != freq_last_fast && freq_shift != 2'd3)
-      shift_next = freq_shift + 2'd1;
-    trickle_sized = trickle_windows >> shift_next;
-    if (trickle_sized == 5'd0)
+    freq_moved = (measured > freq_before) ? measured - freq_before : freq_before - measured;
+    learned    = ({5'd0, freq_error} * freq_windows + {6'd0, freq_moved[11:1]})
+                 / {5'd0, (freq_moved == 0) ? 12'd1 : freq_moved};
+    if (!freq_trickled)
+      trickle_sized = trickle_windows;
+    else if (freq_moved == 0)
+      trickle_sized = (freq_windows > 5'd15) ? 5'd31 : {freq_windows[3:0], 1'b0};
+    else if (learned > 17'd31)
+      trickle_sized = 5'd31;
+    else if (learned == 17'd0)
       trickle_sized = 5'd1;
+    else
+      trickle_sized = learned[4:0];
   end
 
   logic [23:0] gain_left, gain_right, gain_miss;
@@ -279,8 +289,8 @@ module ledam_seq (
       freq_passes  <= '0;
       full_step    <= 1'b0;
       freq_trickled  <= 1'b0;
-      freq_last_fast <= 1'b0;
-      freq_shift     <= '0;
+      freq_before    <= '0;
+      freq_windows   <= '0;
       restart_seen <= 1'b0;
       trial        <= '0;
       best         <= '0;
@@ -466,7 +476,6 @@ module ledam_seq (
                 full_step  <= 1'b0;
                 freq_steps <= '0;
                 freq_trickled <= 1'b0;
-                freq_shift    <= '0;
                 timer      <= 9'd4;
                 step       <= 4'd1;
               end
@@ -513,11 +522,9 @@ module ledam_seq (
                     trickle      <= freq_error <= coarse;
                     pump_up      <= !freq_fast;
                     pump_windows <= (freq_error <= coarse) ? trickle_sized : full_windows;
-                    if (freq_error <= coarse) begin
-                      freq_trickled  <= 1'b1;
-                      freq_last_fast <= freq_fast;
-                      freq_shift     <= shift_next;
-                    end
+                    freq_trickled <= freq_error <= coarse;
+                    freq_before   <= measured;
+                    freq_windows  <= trickle_sized;
                     timer        <= 9'd2;
                     step         <= 4'd4;
                   end

@@ -67,7 +67,7 @@ CTRL writes that change only enable, oe or restart are accepted while calibratin
 | BIAS | `bias_en` high, 100 refck cycles | timer |
 | START | `ring_en` and `cnt_rst_n` released on one refck edge, `preset` high | 4 cycles |
 | BAND | `inj_en` low, vctrl at vmid. Counts of 32 cycles: band 0, then a binary search for the slowest band still at or above the target, then its slower neighbour; the nearer of the two is kept | band found. A target beyond an end of the bank keeps the end band while it lies within 3/16 of it, which the fine range reaches. `cal_fail` beyond that |
-| FREQ | `preset` released. 128-cycle counts aim at 0.3% slow (counts 765 to 767, 892 to 895, 1019 to 1022 at N = 6, 7, 8). Beyond 3% full windows, one and one more for every 6% beyond the first 6% (at most 6), below 3% trickle windows at 0.1% each, halved after every step that overshot the target (down to an eighth), and the last step always with `trickle` | in range. Back to BAND beyond 1/16 of the target, except when the band is the end of the bank on the side of the error. `cal_fail` after 12 steps or when PHASE has sent it back 4 times |
+| FREQ | `preset` released. 128-cycle counts aim at 0.3% slow (counts 765 to 767, 892 to 895, 1019 to 1022 at N = 6, 7, 8). Beyond 3% full windows, one and one more for every 6% beyond the first 6% (at most 6), below 3% trickle windows, sized for 0.1% each until a trickle step has shown how far a window moves the count, and the last step always with `trickle` | in range. Back to BAND beyond 1/16 of the target, except when the band is the end of the bank on the side of the error. `cal_fail` after 12 steps or when PHASE has sent it back 4 times |
 | GAIN | 2 full windows down, count, 4 up, count, choose the cp_gain for g = 0.20 from the difference, 2 windows down at the old code | code set, then FREQ again with trickle. `cal_fail` when the difference is under 8 counts or the best code misses by over 1/16 |
 | PHASE | ring and counter stopped for 4 cycles, released together with `acq`, `inj_en` and `cp_en` high | after the first 32 cycles, a 16-cycle count of exactly 16 N with `late` and `early` each the same in 16 of 16 windows, whichever level they read. `acq` falls as PHASE ends. Back to FREQ after 256 cycles |
 | TRIM | `acq` low. From the preset, 32 cycles to settle and 16 windows to watch at each code. More than 8 wins of the reference take the code down, fewer take it up, until the count passes 8; the nearer of the last two codes is kept, after one more look when it is the earlier one | frozen with neither `late` nor `early` in the last 16 windows. `trim_fail` when either is seen there or the walk reaches code 0 or 15, keeping the preset |

@@ -66,8 +66,11 @@ The controller was changed for the takeover mux: an `early` input beside `won` a
 | 17 | `signoff sim signoff/ledam.toml reset -j 1 --out /work/dev/runs/md-resetA` | as 15 | `unknown_outputs = 0`, reset_known met |
 
 | 18 | `.venv/bin/python benches/logic/run.py freq_trickle_strong`, a new case with the plant's trickle window 1.7 times the 0.1% that FREQ sizes its steps for | the model runs at ff_cold had shown FREQ swinging about its target for ever | `failures = 1`: the counts went 769, 762, 771, 759, 774, 756, 778, 751, 784 and the case did not lock |
-| 19 | FREQ halves its trickle steps after each overshoot (at most to an eighth) | as 18 | `failures = 0`, counts 769, 762, 766, lock in 14.28 µs |
-| 20 | `signoff sim signoff/ledam.toml logic -j 1 --out /work/dev/runs/md-logicB` | as 19, every case | `failures = 0`, `checks = 616`, `cases = 44`, logic_bench met |
-| 21 | `signoff sim signoff/ledam.toml reset -j 1 --out /work/dev/runs/md-resetB` | as 19 | `unknown_outputs = 0`, reset_known met |
+| 19 | FREQ halves its trickle steps after each overshoot | as 18 | `failures = 0`, counts 769, 762, 766, lock in 14.28 µs |
+| 20 | `signoff sim signoff/ledam.toml logic -j 1 --out /work/dev/runs/md-logicB` | as 19, every case | `failures = 0`, 616 checks in 44 cases, locks 10.7 to 16.9 µs. The tt model run md-model2-tt then locked N = 6 in 20.70 µs, against 17.80 µs before, because the halved steps needed more counts after each overshoot of the model's 0.12% trickle window |
+| 21 | trickle steps sized for 0.15% | every case | `failures = 0`, 617 checks, but lock_n8_c took 19.92 µs, since each step now fell short at tt |
+| 22 | after its first trickle step FREQ sizes the next from what that step moved the count (windows = error × last windows / counts moved) | every case | `failures = 0`, 616 checks, locks 10.7 to 17.4 µs; freq_trickle_strong counts 769, 762, 766 |
+| 23 | `signoff sim signoff/ledam.toml logic -j 1 --out /work/dev/runs/md-logicC` | as 22 | `failures = 0`, `checks = 616`, `cases = 44`, logic_bench met |
+| 24 | `signoff sim signoff/ledam.toml reset -j 1 --out /work/dev/runs/md-resetC` | as 22 | `unknown_outputs = 0`, reset_known met |
 
-In run 16 every lock came 10.7 to 17.4 µs after the enable write, g after GAIN lay at 0.206 to 0.220, the static error after TRIM within 1 ps of the `won` flip (trim 7 in the lock cases, 4 and 11 in the offset cases past the thresholds), and the narrowest output pulse of any case was 45.7% of the period. In run 20 the locks came 10.7 to 16.9 µs after the enable write. Note that a balance within a few ps of the `late` or `early` threshold holds PHASE until its time-out, as run 13 showed. The window bench's detector_offset row, which keeps the preset's balance inside the late threshold, is what prevents that.
+In run 16 every lock came 10.7 to 17.4 µs after the enable write, g after GAIN lay at 0.206 to 0.220, the static error after TRIM within 1 ps of the `won` flip (trim 7 in the lock cases, 4 and 11 in the offset cases past the thresholds), and the narrowest output pulse of any case was 45.7% of the period. In run 23 the locks came 10.7 to 17.4 µs after the enable write. Note that a balance within a few ps of the `late` or `early` threshold holds PHASE until its time-out, as run 13 showed. The window bench's detector_offset row, which keeps the preset's balance inside the late threshold, is what prevents that.
