@@ -206,7 +206,7 @@ def judge(scenario, log, data):
         refs = crossings(t, data["v(refn)"], 0.5, "rise")
         result["errors_ps"] = step_errors(t, data["v(lead)"], refs)
         result["bandwidth_mhz"] = bandwidth_mhz(result["errors_ps"])
-    if len(crossings(t, data["v(out)"], 0.5, "rise")) >= 8:
+    if min(len(crossings(t, data["v(out)"], 0.5, edge)) for edge in ("rise", "fall")) >= 8:
         narrowest, at = pulses(t, data["v(out)"])
         result["min_pulse_pct"] = narrowest
         result["min_pulse_at_us"] = (at - RESET_RELEASE) * 1e6
