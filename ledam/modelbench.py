@@ -160,6 +160,8 @@ def main():
         if len(result["errors_ps"]):
             print("    advance after the phase step, ps: "
                   + " ".join(f"{value:+.1f}" for value in result["errors_ps"]), flush=True)
+        if "bandwidth_note" in result:
+            print(f"    bandwidth not measured: {result['bandwidth_note']}", flush=True)
 
     # Print a row's figure only where every run gives it, so that a run without lock leaves
     # the row unmeasured

@@ -205,7 +205,10 @@ def judge(scenario, log, data):
     if locks:
         refs = crossings(t, data["v(refn)"], 0.5, "rise")
         result["errors_ps"] = step_errors(t, data["v(lead)"], refs)
-        result["bandwidth_mhz"] = bandwidth_mhz(result["errors_ps"])
+        try:
+            result["bandwidth_mhz"] = bandwidth_mhz(result["errors_ps"])
+        except ValueError as error:
+            result["bandwidth_note"] = str(error)
     if min(len(crossings(t, data["v(out)"], 0.5, edge)) for edge in ("rise", "fall")) >= 8:
         narrowest, at = pulses(t, data["v(out)"])
         result["min_pulse_pct"] = narrowest
