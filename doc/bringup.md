@@ -75,4 +75,4 @@ The build follows ngspice's `vlnggen` script but links the bring-up objects into
 
 ## Results
 
-`make bringup` at tt and N = 8 took 27.8 minutes on one thread and did not lock. The sequence ran from reset release through BAND (band 6), FREQ, GAIN (code 8) and PHASE as the controller guide describes, but the detector gave no pulses from PHASE on, so TRIM walked from 8 to 0 and the bring-up code stopped on `trim_fail` 16.66 µs after reset release. The printed report and the diagnosis are in Bring-up runs.
+`make bringup` at tt (run md-bringupA, on the blocks of main with the old mux) locked the model at every ratio: N = 6 in 17.80 µs from reset release (band 4, gain 9, trim 13, COUNT 768), N = 7 in 14.74 µs (band 2, gain 10, trim 13, COUNT 896) and N = 8 in 14.12 µs (band 0, gain 10, trim 13, COUNT 1024). The printed reports are in Bring-up runs, with the earlier runs on the behavioural loop, which ended in `trim_fail`.

@@ -1,8 +1,22 @@
 # Bring-up runs
 
-The bring-up run puts the controller RTL and the bring-up code in charge of the behavioural loop at tt, N = 8 and a 100 MHz reference, from reset release to LOCKED (see Ledam bring-up code). Every run below was made on one thread, in its own folder, with the deck that `python -m ledam.bringup` writes.
+The bring-up runs put the controller RTL and the bring-up code in charge of the loop model at a 100 MHz reference, from reset release to LOCKED (see Ledam bring-up code). The first section records the runs on the loop model fitted at the corner, the later ones the earlier runs on the behavioural loop, whose deck has since been removed.
 
-## Runs
+## Runs on the fitted model
+
+Command `LEDAM_WORKERS=2 signoff sim signoff/ledam.toml bringup --corner tt -j 1 --out /work/dev/runs/md-bringupA`, which is `make bringup` on two cores, on the controller of the commit that sizes FREQ's trickle steps from the last one. The bench fitted the model at tt to the blocks of main (the figures of the tt fit in Model runs, with the old mux) and ran the bring-up code once at each ratio, each in its own folder (bringup/n6, n7, n8), with the fitted trim preset 14.
+
+| N | Outcome | Lock after reset release | Band | Gain | Trim | COUNT | Simulation wall time |
+|---|---|---|---|---|---|---|---|
+| 6 | locked | 17.80 µs | 4 | 9 | 13 | 768 (768 expected) | 52 s |
+| 7 | locked | 14.74 µs | 2 | 10 | 13 | 896 (896 expected) | 46 s |
+| 8 | locked | 14.12 µs | 0 | 10 | 13 | 1024 (1024 expected) | 52 s |
+
+The whole bench took 6.9 minutes, of which about 5 went to the block measurements. In each run the code wrote TRIM, then CTRL, polled STATUS until locked with busy clear, waited for the first locked COUNT and held lock over 50 more reads. TRIM walked one code down from the preset in every run. At N = 8 BAND kept band 0, whose 789.9 MHz at vmid lies below 800 MHz, and FREQ reached the target above vmid, which the controller's fine-range rule allows.
+
+## Runs on the behavioural loop
+
+### Runs
 
 | Run | Command | Step | Outcome | Simulated | Wall time |
 |---|---|---|---|---|---|
@@ -14,7 +28,7 @@ The bring-up run puts the controller RTL and the bring-up code in charge of the 
 
 Run 2 was started beside run 1 as a quick preview. Its 4 ps step moves the forced pump windows enough that GAIN chose code 22 instead of 8, after which FREQ found the ring more than 1/16 off and went back to BAND. It was stopped once run 1 had shown where the sequence stops. Its figures are not used.
 
-## Printed report of run 1
+### Printed report of run 1
 
 Command `make bringup` from the repository root, which builds build/bringup/ledam_cosim.so and runs `.venv/bin/python -m ledam.bringup --library build/bringup/ledam_cosim.so`. The `cosim:` lines with a cycle number are the trace of the sequencer's stage and codes, taken on falling edges of `bus_clk` and timed from reset release (200 ns).
 
@@ -60,7 +74,7 @@ bench: ngspice exit 0, wall 27.8 min, cpu 27.8 min
 bench: FAILED, bring-up ended trim_fail
 ```
 
-## What run 1 showed
+### What run 1 showed
 
 The bus, the cosimulation and the bring-up code worked from reset release on. The trim preset and the CTRL write were accepted, STATUS.busy followed the settings crossing, and the code gave up with the `trim_fail` message as soon as STATUS showed it.
 
@@ -80,7 +94,7 @@ The GAIN result agrees with the controller's arithmetic on the model's figures. 
 
 From the end of GAIN to the end of the run `vctrl` (written on a 1 ns grid) stayed at 0.842857 V to the microvolt, through PHASE and all nine trim codes. The detector therefore pumped no charge at all while `cp_en` was high, which no balance of the loop explains, since a phase error of 1 ps at 24 µA already moves `vctrl` by 0.05 mV a cycle.
 
-## Why TRIM failed
+### Why TRIM failed
 
 Run 3 repeated run 1 with `v(xdut.win)`, `v(xdut.up)`, `v(xdut.dn)`, `v(xdut.fb)`, `v(xdut.ref)`, `v(xdut.sel)`, `v(xdut.xring.inj)`, `v(won)` and the controls saved from 11 µs on. Its trace matched run 1 line for line up to trim code 7.
 
@@ -98,8 +112,6 @@ The ring was therefore injection-locked with its natural edge 35 ps behind the i
 
 The same behavioural blocks in run 4, driven from bench sources by `loop_deck`, pumped in every window, with `acq` high as well as low. The fault is therefore in the bring-up deck or in what the controller's sequence leaves in the detector's digital state, not in the detector model as such. Before PHASE the detector had pumped only through forced windows (FREQ and GAIN), which take a different path (`pump_up` and `pump_dn` with `win`) than the windowed flip-flops. Run 5 wrote the detector's digital nodes (`xdut.xpd` `ddnf`, `dupf`, `drst`, `den`, `dwin`, `dfbd`, `r4`, `dboth_d`) up to 2.6 µs. From the ring's start at 1.72 µs through the first band counts, `ddnf` set in every window and `dupf` 8 times, as `ref` drifted through the window, and no node was ever unknown. The flip-flops therefore survive reset, the trim write and the ring's start. What holds them or their outputs at 0 from PHASE on (after the forced windows of FREQ and GAIN and the restart of ring and counter) was not found in the time of this work. The next run should write the same nodes with `eprvcd` from 11 µs to 12.5 µs.
 
-## What is not done
+### What was not done
 
-- No bring-up run reached LOCKED, so no band, gain, trim and count are reported from a lock, and the lock time of the controller in the behavioural loop is not known.
-- The cause of the silent detector in the bring-up deck is not found.
-- Only N = 8 at tt was run, at a 2.5 ps step. The effect of the step on the trim result was not measured.
+- The cause of the silent detector in the behavioural bring-up deck was not found. The behavioural detector copied the removed capture flip-flop (review finding R26), and the loop model replaced it.
