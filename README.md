@@ -47,11 +47,13 @@ Every analog figure below is from a schematic simulation of the transistor block
 | lock_corners | at most 20 ps | 15.73 ps | stops at the gain preset | 25.09 ps (loopM) | loop | missed (listed) |
 | spur | at most -35 dBc | -41.8 dBc | not measured | -34.0 dBc | loop | missed at ss_hot and ff_cold (listed) |
 | power | at most 12 mW | 4.52 mW | | | loop | met |
-| bandwidth (model) | 3 to 5 MHz | BW_TT | BW_SS | BW_FF | model (MODEL_RUNS) | MODEL_BW_STATE |
-| lock_time (model) | at most 20 µs | LT_TT | LT_SS | LT_FF | model | MODEL_LT_STATE |
-| sequence_pulse (model) | at least 40% | MP_TT | MP_SS | MP_FF | model | MODEL_MP_STATE |
-| logic_bench | at most 0 failures | 0 of 599 checks in 43 cases | | | logic (md-logicA) | met |
-| reset_known | at most 0 unknown outputs | 0 | | | reset (md-resetA) | met |
+| bandwidth (model) | 3 to 5 MHz | 2.63 to 2.91 MHz | no lock | not measured (limit cycle) | model (md-model2-tt, md-model3-ss_hot, md-model3-ff_cold) | missed on the mux in main (listed) |
+| lock_time (model) | at most 20 µs | 17.80 µs | no lock (`cal_fail`, `trim_fail`) | 19.12 µs | model | missed at ss_hot (listed) |
+| sequence_pulse (model) | at least 40% | 47.08% | not measured | 48.05% | model | missed at ss_hot (listed) |
+| logic_bench | at most 0 failures | 0 of 616 checks in 44 cases | | | logic (md-logicC) | met |
+| reset_known | at most 0 unknown outputs | 0 | | | reset (md-resetC) | met |
+
+The model rows stand on the mux in main, which injects with a share of only 0.21 to 0.40 and has no hold-off and no `early` sampler, and on its ring, whose fastest band gives 572 MHz at vmid at ss_hot (see Model runs). The bring-up code locks the model at tt at N = 6, 7 and 8 (run md-bringupA, in 17.80, 14.74 and 14.12 µs).
 
 The loop at tt (run L) held a static error of +11.4 to +12.5 ps over its last 10 cycles with trim 6 and cp_gain 19 (g 0.219), band 0, and `won` low in every window; its output phase still moved by 15.7 ps over those cycles, which sets lock_error_ps. The whole `signoff run` of .ci/run repeats every row. The lock transient below is run L's lock run, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt` (RUNDIR is the run's `--out` folder, build/signoff/ledam by default).
 

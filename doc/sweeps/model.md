@@ -8,27 +8,37 @@ Every run is `LEDAM_WORKERS=2 signoff sim signoff/ledam.toml model --corner CORN
 
 ### Fit per corner
 
-| Figure | tt (md-modelC) | ss_hot | ff_cold |
+The final runs are md-model2-tt, md-model3-ss_hot and md-model3-ff_cold, on the controller that sizes FREQ's trickle steps from the last one. The takeover figures are read at the vctrl where the 800 MHz band gives 800 MHz.
+
+| Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band 0 / band 15 at vmid (MHz) | 789.9 / 383.4 | | |
-| 800 MHz band, K_rel at vmid (/V) | 0, 1.89 | | |
-| duty cycle at `out` | 47.41% | | |
-| W, W with `acq` (ps) | 45.3, 90.0 | | |
-| alpha, reference to n0 delay (ps) | 0.374, 105.7 | | |
-| hold-off (ps) | 0 (0.08 measured) | | |
-| `won` tie, `late` threshold (ps of advance) | -0.05, 29.9 | | |
-| detector gain per ps of skew, balance at code 0 (ps), step (ps a code) | 0.183, +67.7, -13.07 | | |
-| detector reset (ps) | 325 | | |
-| C_loop (pF), I_cp codes 0 and 31 (µA), up/down mismatch | 1.092, 7.20, 33.07, 0.03% | | |
-| trim preset | 13 | | |
+| band 0 / band 15 at vmid (MHz) | 789.9 / 383.4 | 572.4 / 251.8 | 1077.2 / 584.5 |
+| 800 MHz band, race vctrl (V), K_rel at vmid (/V) | 0, 0.853, 1.89 | 0, 1.215, 1.78 | 6, 0.884, 2.11 |
+| duty cycle at `out` | 47.41% | 46.57% | 49.77% |
+| W, W with `acq` (share of T) | 4.12%, 10.31% | 2.11%, 4.29% | 5.12%, 13.78% |
+| alpha, reference to n0 delay (ps) | 0.358, 104.6 | 0.206, 144.2 | 0.395, 72.5 |
+| hold-off (ps) | 0 | 0 | 0 |
+| `won` tie, `late` threshold (ps of advance) | -0.10, 25.1 | -0.02, 26.2 (late never fired, taken as W) | +0.16, 27.3 |
+| detector gain per ps of skew, balance at code 0 (ps), step (ps a code) | 0.205, +59.1, -11.80 | 0.250, +124.0, -17.95 | 0.197, -2.4, -10.29 |
+| detector reset (ps) | 320 | 234 | 301 |
+| C_loop (pF), I_cp codes 0 and 31 (µA), up/down mismatch | 1.092, 7.20, 33.07, 0.03% | 1.194, 6.33, 29.09, 0.04% | 0.996, 8.26, 37.95, 0.03% |
+| trim preset | 14 | 15 (the end of the span) | 7 |
+
+W at tt agrees with the window bench's 3.36% to 4.17% (winM). The `early` threshold is taken as `late`'s in every run.
 
 ### Figures
 
 | Run | Corner | bandwidth_mhz (N = 6, 7, 8) | lock_time_us | min_pulse_pct | Wall time |
 |---|---|---|---|---|---|
-| md-modelC | tt | 2.22, 2.13, 2.08 (missed) | 17.80 (met) | 47.10 (met) | 11.2 min |
+| md-model2-tt | tt | 2.63, 2.91, 2.63 (missed) | 17.80 (met) | 47.08 (met) | 9.8 min |
+| md-model3-ss_hot | ss_hot | not measured | not measured | not measured | 5.4 min |
+| md-model3-ff_cold | ff_cold | not measured | 19.12 (met) | 48.05 (met) | 10.1 min |
 
-In md-modelC the three runs locked at 17.80, 14.66 and 14.14 µs, locked again after the ratio write 6 to 8 (35.30 µs), after the reference came back (50.90 µs), after the reset (38.86 µs) and after the ratio write 8 to 6 (49.02 µs). The narrowest pulses (47.10 to 47.20%) are ordinary pulses at the fitted duty cycle of 47.41%: no sequence of any run cut a pulse. After the 30 ps phase step n0's advance fell from 7.3 ps to zero in three cycles, swung to -1.6 ps and returned over 20 cycles, as the plan's recursion with alpha 0.37 and the detector's gain of 0.18 predicts (poles 0.86 and 0.73). That slow second mode sets the bandwidth of about 2.1 MHz, so the row fails on the old mux as review finding R23 expects.
+In md-model2-tt the three runs locked at 17.80, 14.74 and 14.12 µs, locked again after the ratio write 6 to 8 (36.80 µs), after the reference came back (50.96 µs), after the reset (38.94 µs) and after the ratio write 8 to 6 (49.12 µs), and no pulse of `out` fell below 47.08%, which is the fitted duty cycle of 47.41% less the jitter of the time step. After the 30 ps phase step n0's advance reached only 0.3 to 3.7 ps, since the loop balances where the old mux hardly injects, and the slow second mode that follows sets the bandwidth of 2.6 to 2.9 MHz. Review finding R23 expects this of the old mux; the figure is a rough one, from settlings of a few ps.
+
+In md-model3-ff_cold the runs locked at 19.12, 16.14 and 17.80 µs and again after every event (40.40, 51.18, 40.34 and 50.16 µs), and no pulse fell below 48.05%. The settling after the phase step is lost in a limit cycle of about 1 ps, in which the ring's edge moves in and out of the old mux's one-sided injection (for example +0.5 ps for 15 windows, then -0.2, -0.1, +0.8, +1.9 ps at N = 8), so the fit found a growing mode and the bandwidth is not measured.
+
+In md-model3-ss_hot no ratio locked: BAND found band 0 at 572.4 MHz at vmid, 28% below 800 MHz, past the fine range's 3/16, so N = 8 ended in `cal_fail` at 2 µs (review finding R24), and at N = 6 and 7 the fitted preset was code 15, the end of the trim span, so TRIM could not walk past the detector's balance and ended in `trim_fail` (findings R25 and R27). The old mux and ring cannot lock at ss_hot in the model, and the rows print no figure there.
 
 ### Runs while building
 
@@ -42,7 +52,14 @@ In md-modelC the three runs locked at 17.80, 14.66 and 14.14 µs, locked again a
 | md-modelA, again | band law and quadratic tuning fit | the tuning at band 0 is flat below 0.65 V (570.6 MHz at 0.45 V, 590.0 at 0.65 V) and steep at vmid, so a cubic fit is replaced by seven measured levels; the race placed the reference no earlier than 40 ps before the natural edge, where the old mux never injects (its reference reaches n0 106 ps after crossing) |
 | md-modelA, wider race | skews from -250 to +30 ps | fit as in the table above; the N = 6 run stopped with "Timestep too small" at 35.97 µs, from a hold-off of 0.07 ps (see the model notes) |
 | md-modelB | hold-off floor of 1 ps, sharp window close, slope input `refd` | every run through; bandwidth 3.98 to 4.07 MHz from a second-order recursion fitted to the settling, lock 19.36 µs, narrowest pulse 47.09%; 19.2 min, because each run's reference was one PWL of about 160,000 points, which ngspice walks from its start at every evaluation |
-| md-modelC | reference as pulse trains, bandwidth from a fit of two modes | as in the table above. The recursion fit of run B had returned a complex pair (0.78) for two close real poles; the two-mode fit gives 0.85 on the same sequence |
+| md-modelC | reference as pulse trains, bandwidth from a fit of two modes | tt: bandwidth 2.08 to 2.22 MHz, lock 17.80 µs, narrowest pulse 47.10%, 11.2 min. The recursion fit of run B had returned a complex pair (0.78) for two close real poles; the two-mode fit gives 0.85 on the same sequence |
+| md-model1-ss_hot | W as a share of T; the race at the 800 MHz operating point | failed in the race: at 1.215 V no skew from -250 ps reached W, so the share could not be read; the race then started at -400 ps |
+| md-model1-ff_cold | as md-model1-ss_hot | failed: the N = 6 bring-up timed out with FREQ swinging about its target (vctrl 0.8816, 0.8861, 0.8828, 0.8851 V and so on for 20 µs), since a trickle window moved the ring by 0.17% against the 0.1% that FREQ sized its steps for. FREQ now sizes each step from the last (Logic sweeps, runs 18 to 24) |
+| md-model2-tt | as md-model1, FREQ halving its steps after an overshoot | first of two runs under this name: lock 20.70 µs at N = 6, missed, from the extra counts; the controller was changed again and the run repeated |
+| md-model2-ss_hot | race from -400 ps | every ratio failed to lock, and the bench stopped on a run with only 8 rising and 7 falling edges of `out`; pulses are now judged only with eight edges of each kind |
+| md-model2-ff_cold | as md-model2-ss_hot | the N = 6 settling after the phase step (+4.5, +0.7, -0.6, -0.8 ps) ran into a limit cycle of about 1 ps, the two-mode fit found a growing pole (1.063) and the bench stopped; such a settling now leaves the bandwidth unmeasured |
+| md-model2-tt | final controller | the tt figures above |
+| md-model3-ss_hot, md-model3-ff_cold | final controller and bench | the ss_hot and ff_cold figures above |
 
 ## Behavioural model (removed)
 
