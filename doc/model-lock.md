@@ -21,7 +21,7 @@ The ring's phase is the angle of a two-state oscillator that turns once in eight
 
 ## Takeover and samplers
 
-In the window cycle (`en` high) the reference is gated by a window that opens W before the natural edge and closes for a reference whose n0 edge would come after the hold-off's end. While the gated reference rises, the angle is pulled toward the angle that puts n0's edge the measured reference delay after the gate's crossing, with a rate that leaves 1 − alpha of the initial error at the end of the edge. A reference already high when the window opens injects at the opening, so the earliest edge leads the natural one by W. Without a reference the angle stands still for the hold-off just before the natural edge, so the window cycle is longer by the hold-off.
+In the window cycle (`en` high) the reference is gated by a window that opens W (a share of the period) before the natural edge and closes for a reference whose n0 edge would come after the hold-off's end. While the gated reference rises, the angle is pulled toward the angle that puts n0's edge the measured reference delay after the gate's crossing, with a rate that leaves 1 − alpha of the initial error at the end of the edge. A reference already high when the window opens injects at the opening, so the earliest edge leads the natural one by W. Without a reference the angle stands still for the hold-off just before the natural edge, so the window cycle is longer by the hold-off.
 
 The module keeps the pull and the hold of each window cycle, and their difference is n0's advance over the natural edge (`lead`, in ps). Comparators on the advance give `won` (above the measured tie), `late` (above the late threshold) and `early` (a delay beyond the early threshold). XSPICE flops sample them when `en` falls and hold them until the next window.
 
@@ -45,12 +45,12 @@ The run uses the Gear rule, because the trapezoidal rule rings on the module's d
 | band law | free-running ring, counter, detector and gate at vmid in bands 0 and 15 and the 800 MHz band (a period linear in the code picks it) |
 | tuning | the 800 MHz band at 0.45, 0.65, 0.75, vmid, 0.95, 1.05 and 1.25 V |
 | duty cycle, `ck` rise, counter delay, first n0 fall, reference edge | the same free run at vmid, at `out`, `ck`, `win`, n0 and `ref` |
-| W, W with `acq`, alpha, reference delay, hold-off, `won` tie, `late` and `early` thresholds | single reference edges at ten skews against the window cycle's natural n0 edge, with one run without a reference and one with `acq` high, in the 800 MHz band at vmid |
+| W, W with `acq`, alpha, reference delay, hold-off, `won` tie, `late` and `early` thresholds | single reference edges at ten skews from 400 ps before to 30 ps after the window cycle's natural n0 edge, three more between the window's edge and the first skew that no longer advances n0, one run without a reference and one with `acq` high, in the 800 MHz band at the vctrl that gives 800 MHz there |
 | detector balance, gain, trim step, reset delay | the detector's net pulse in the same runs, and at trim codes 4 and 12 at the skew nearest its balance |
 | pump currents, vmid | the bias and pump at DC, every gain code |
 | loop capacitance | small-signal capacitance of `vctrl` in the whole top |
 
-The trim preset is the code whose balance lies nearest the tie, as the window bench's detector_offset would preset it. A hold-off under 1 ps is taken as none.
+The trim preset is the code whose balance lies nearest the tie, as the window bench's detector_offset would preset it. Alpha and the reference delay come from a line through the skews whose advance lies between 0.5 ps and 80% of W. A hold-off under 1 ps is taken as none. A ring without an `early` sampler gets `late`'s threshold for it, a `late` that never fires gets W, and a `won` that never falls gets its flip at the tie; the bench prints a line for each.
 
 ## Runs under the controller
 
@@ -65,8 +65,10 @@ Each run starts from reset release with the bring-up code (TRIM preset, then CTR
 | Figure | Definition |
 |---|---|
 | `lock_time_us` | from reset release to the first STATUS read with locked set and busy clear, the slowest of the three runs |
-| `bandwidth_mhz` | f_ref ln(1/\|p\|)/2π of the slower pole of e[k+1] = a e[k] + b e[k−1], fitted to n0's advance in the 24 windows after the phase step (the step's own window left out), one figure a run |
+| `bandwidth_mhz` | f_ref ln(1/\|p\|)/2π of the slower pole, from a fit of two real modes or one ringing mode to n0's advance in the 23 windows after the phase step's own window, one figure a run |
 | `min_pulse_pct` | the narrowest high or low pulse of `out` over the whole of every run, as a share of the median period of its burst (a burst ends where `out` stays low for more than 1.5 periods) |
+
+A run whose bring-up code ends without lock is a result, not a failure of the bench. A row's figure is printed only where every run gives it, so such a run leaves the row unmeasured, as does a settling that does not decay.
 
 The bring-up runs (`make bringup`, bench `bringup`) fit the model the same way and run the bring-up code alone at N = 6, 7 and 8 (see Ledam bring-up code). The drift run (bench `drift`) fits the model at -40 °C and at 125 °C on the corner's models, locks it cold at N = 8 and drifts the band's frequency to its hot value and back.
 

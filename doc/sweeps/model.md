@@ -40,6 +40,21 @@ In md-model3-ff_cold the runs locked at 19.12, 16.14 and 17.80 µs and again aft
 
 In md-model3-ss_hot no ratio locked: BAND found band 0 at 572.4 MHz at vmid, 28% below 800 MHz, past the fine range's 3/16, so N = 8 ended in `cal_fail` at 2 µs (review finding R24), and at N = 6 and 7 the fitted preset was code 15, the end of the trim span, so TRIM could not walk past the detector's balance and ended in `trim_fail` (findings R25 and R27). The old mux and ring cannot lock at ss_hot in the model, and the rows print no figure there.
 
+### Temperature drift
+
+Command `LEDAM_WORKERS=2 signoff sim signoff/ledam.toml drift --corner tt -j 1 --out /work/dev/runs/md-driftB`: the bench `ledam.driftrun` fits the model on the tt models at -40 °C and at 125 °C (the corner's header with its `.temp` changed, in the run folder), locks the cold model at N = 8 under the bring-up code, and from 24 µs drifts the band's frequency linearly to its hot value over 20 µs, holds it for 5 µs and returns over 20 µs, with the band held. The drift is the ratio of the two fits at the cold lock's vctrl. The ramp, 165 °C in 20 µs, is far faster than any temperature change of the part, which only makes the tracking harder.
+
+| Figure | Value |
+|---|---|
+| 800 MHz band at -40 °C, vctrl of the lock | band 1, 0.853 V, 800.3 MHz |
+| the same band and vctrl at 125 °C | 678.5 MHz, a drift of -15.22% |
+| lock | 14.76 µs from reset release, gain code 8, no loss of lock from the drift's start to the end (69 µs) |
+| vctrl cold and hot | 0.8530 V and 0.9352 V |
+| narrowest pulse of `out` during the drift | 47.79% of the period |
+| g = T_ref K_rel I_cp G_pd / C_loop at code 8 | 0.0267 cold, 0.0164 hot, against 0.172 to 0.228 |
+
+Lock held and no pulse fell below 40%, but g missed its range at both ends, and the band drifted by three times the ±5% that the plan gives the bias. Both stand on the blocks of main: g is low because the old detector gives 0.20 to 0.25 ps a ps of skew while GAIN sets the code for a detector gain of 1 (review finding R28), and the drift is that of the ring's fixed bias over temperature. At -40 °C `won` never fell over the race (the open item won-bands), so its flip was taken at the tie. The first drift run (md-driftA) stopped there, before that fallback existed.
+
 ### Runs while building
 
 | Run | Change | Result |
