@@ -48,11 +48,12 @@ racq acqsrc acq 1k
 
 xdut ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1 state0 vdd vss selcnt
 
-* Next stages: en into the enables of the p1 replica and its acq
-* counterpart, sel into the mux's series pull-ups (12 um of pMOS gate) and
-* the samplers, win into the detector's replica flop and window gating, and
-* div and each state bit into one controller flop and the route to the logic.
-cen en 0 10f
+* Next stages: en into the ring's reference gate and acq enable (15 fF,
+* taken from the charge of an en edge in the window bench) and its route,
+* sel into the mux's series pull-ups (12 um of pMOS gate) and the samplers,
+* win into the detector's replica flop and window gating, and div and each
+* state bit into one controller flop and the route to the logic.
+cen en 0 18f
 csel sel 0 25f
 cwin win 0 8f
 cdiv div 0 20f
@@ -72,7 +73,7 @@ foreach rest high low
   op
   let vh = v(vdd) / 2
   let worst = 0
-  foreach node f0x f0y f0qb q0 f1x f1y f1qb q1 f2x f2y f2qb q2 f3x f3y f3qb q3 d0 d1 d3 q3w en_b
+  foreach node f0x f0y f0qb q0 f1x f1y f1qb q1 f2x f2y f2qb q2 f3x f3y f3qb q3 d0 d1 d3 q3w ex ey en_b sel_enb
     let vn = v(xdut.$node)
     let deviation = (vn lt vh) * vn + (vn ge vh) * (2 * vh - vn)
     if deviation gt worst
@@ -126,7 +127,8 @@ while c lt length(casen)
   let acqon = caseacq[c]
   let switch = caseswitch[c]
   let cycles = 3 * n + switch * (32 - 3 * n)
-  let tend = 3e-9 + cycles / fhz
+  * run half a period past the last count, so that en closes the third window
+  let tend = 3e-9 + (cycles + 0.5) / fhz
   let tstep = 1 / fhz / (50 + 150 * (fc eq 800))
   alterparam f = $&fhz
   alterparam r1 = $&setr1
@@ -205,10 +207,8 @@ while c lt length(casen)
   end
   let edgeerrors = countedges + windowedges
 
-  * count crossings of 20% and 80% of vdd by en and sel, once each way per window,
-  * but the run ends before en falls after the third
+  * count crossings of 20% and 80% of vdd by en and sel, once each way per window
   let glitches = 0
-  let closings = 2
   foreach signal en sel
     foreach level vlo vhi
       let high = v($signal) gt $level
@@ -216,9 +216,8 @@ while c lt length(casen)
       let steps = high[1,len-1] - high[0,len-2]
       let rises = floor(mean(steps gt 0.5) * (len - 1) + 0.5)
       let falls = floor(mean(steps lt -0.5) * (len - 1) + 0.5)
-      let glitches = glitches + abs(rises - 3) + abs(falls - closings)
+      let glitches = glitches + abs(rises - 3) + abs(falls - 3)
     end
-    let closings = 3
   end
   let outside = vecmax(v(sel) * (v(en) lt vh)) * 1000
 
@@ -320,7 +319,7 @@ while c lt length(casen)
       meas tran twinrise when v(win)=$&vh rise=1 td=$&tckfrom > /dev/null
       meas tran tenrise when v(en)=$&vh rise=1 td=$&tckfrom > /dev/null
       meas tran tenset when v(en)=$&vsettled rise=1 td=$&tckfrom > /dev/null
-      meas tran tenbset when v(xdut.en_b)=$&vcleared fall=1 td=$&tckfrom > /dev/null
+      meas tran tenbset when v(xdut.sel_enb)=$&vcleared fall=1 td=$&tckfrom > /dev/null
       meas tran tp2open when v(p2)=$&vh fall=1 td=$&tckfrom > /dev/null
       meas tran tp1rise when v(p1)=$&vh rise=1 td=$&tckfrom > /dev/null
       let found = (tckrise gt tckfrom) and (twinrise gt tckrise) and (tenrise gt tckrise) and (tenset gt tenrise)
@@ -352,7 +351,7 @@ while c lt length(casen)
       meas tran tckrise when v(ck)=$&vh rise=1 td=$&tnext > /dev/null
       meas tran tenfall when v(en)=$&vh fall=1 td=$&tnext > /dev/null
       meas tran tencleared when v(en)=$&vcleared fall=1 td=$&tnext > /dev/null
-      meas tran tenbset when v(xdut.en_b)=$&vsettled rise=1 td=$&tnext > /dev/null
+      meas tran tenbset when v(xdut.sel_enb)=$&vsettled rise=1 td=$&tnext > /dev/null
       meas tran tp2next when v(p2)=$&vh fall=1 td=$&tnext > /dev/null
       meas tran tp1next when v(p1)=$&vh rise=1 td=$&tnext > /dev/null
       let found = (tckrise gt tnext) and (tenfall gt tckrise) and (tencleared gt tenfall) and (tenbset gt tckrise)
@@ -370,6 +369,33 @@ while c lt length(casen)
         echo "error: en closing edges not found"
         let missing = missing + 1
       end
+
+      * the en flop's output node dips at every ck rise while y discharges: take
+      * its deepest dip, and the bump it leaves on en, in the periods where en
+      * must stay low
+      let dip = 0
+      let bump = 0
+      let k = 1
+      while k le 3 * n
+        let kk = k - n * floor(k / n)
+        if (kk ne 0) and (kk ne n - 1)
+          let ta = t0 + 5 * d + tb + (k - 1) * per - 10e-12
+          let tz = ta + 2 * d
+          meas tran enbmin min v(xdut.en_b) from=$&ta to=$&tz > /dev/null
+          meas tran enmax max v(en) from=$&ta to=$&tz > /dev/null
+          if vfull - enbmin gt dip
+            let dip = vfull - enbmin
+          end
+          if enmax gt bump
+            let bump = enmax
+          end
+        end
+        let k = k + 1
+      end
+      let dipmv = dip * 1000
+      let bumpmv = bump * 1000
+      echo "enb_dip_mv = $&dipmv"
+      echo "en_bump_mv = $&bumpmv"
 
       * measure the en edges, 20 to 80%
       let ten20 = -1
