@@ -40,13 +40,13 @@ XMIF3 dnf nf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9.6 nf=1 ad=2.784 as=2.784
 XMIF4 dnf nf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14.4 nf=1 ad=4.176 as=4.176 pd=29.38 ps=29.38
 + nrd=0.02014 nrs=0.02014 sa=0 sb=0 sd=0 mult=1 m=1
 
-* acq enable: NAND(en, acq)
-XME3 enab en ea vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XME4 ea acq vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XME5 enab en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* acq enable: NAND(en, acq); en settles about 100 ps before n1 falls, so enab has time
+XME3 enab en ea vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XME4 ea acq vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XME5 enab en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XME6 enab acq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -58,14 +58,16 @@ XMC1 cut n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6
 XMC2 cut n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 + nrd=0.02071 nrs=0.02071 sa=0 sb=0 sd=0 mult=1 m=1
 
-* pa: the acq window, NOR(n1, enab). Strong pfets and a long nfet trip it early on n1's fall,
-* about a sixth of a period before p1; it opens no earlier than en lets enab fall.
-XMA1 ax enab vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-XMA2 pa n1 ax vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-XMA3 pa n1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* pa: the acq window, NOR(n1, enab). The enab pfet precharges ax before n1 falls, so the wide
+* n1 pfet alone sets the opening; the n1 nfet must drop pa about as fast as the mux's own
+* n1 inverter does when n1 rises, or the window device and refg hold n0 low into the next
+* cycle while ref is still high.
+XMA1 ax enab vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
++ nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 mult=1 m=1
+XMA2 pa n1 ax vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
++ nrd=0.01813 nrs=0.01813 sa=0 sb=0 sd=0 mult=1 m=1
+XMA3 pa n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMA4 pa enab vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
