@@ -57,14 +57,14 @@ The fastest band keeps about 8% at ss_hot above the 920 MHz that leaves 15% for 
 | Output | Rule |
 |---|---|
 | `win` | high for the one `ck` period that holds every Nth rising edge of `fb`. It arms the detector |
-| `en` | `win` and `inj_en`. It changes just after a rising edge of `ck` and enables the ring's window replicas, so that they rise only in the window cycle |
-| `sel` | `en` and not `p2`, one NOR gate from `p2`: the wide window. It opens 44 to 56 ps after `p2` falls, about a sixth of a period before `fb` rises, and closes 40 to 69 ps after `p2` rises. It cuts the mux's pull-up in every window cycle, whatever `acq` is |
-
-`p1` and `acq` are not connected inside `selcnt`. The ring makes its narrow window, and its wider `acq` window, from its own replicas.
+| `en` | `win` and `inj_en`, from a flop of its own that samples the state before the last and `inj_en` at each rising edge of `ck`. It follows `ck` by 57 to 92 ps, so it changes while `n1` is high and settles 87 to 104 ps before `n1` falls in band 0. It gates the reference (`refg`) and the `acq` window in the ring |
+| `sel` | `en` and not `p2`, one NOR gate from `p2`: the wide window. It opens 44 to 56 ps after `p2` falls and closes 40 to 69 ps after `p2` rises. The ring does not use it |
 | `div` | `ck` divided by N, for the controller's counts and its reference-loss detector |
 | `state3..0` | the counter state in Gray code, so that a sample taken at any time is off by at most one state |
 
-With `acq` high the window opens about a sixth of a period early. This gives the loop a wide capture range while the output is parked, and the controller returns to the narrow lead before the gate opens.
+`p1` and `acq` are not connected inside `selcnt`. The ring makes its narrow window from its `p1` replica, and its `acq` window from `n1`'s fall, enabled by `en` and `acq`.
+
+With `acq` high the window opens on `n1`'s fall, about a sixth of a period before the natural edge. This gives the loop a wide capture range while the output is parked, and the controller returns to the narrow lead before the gate opens. The `acq` window closes 3 to 18 ps before the mux's own `n1` inverter ends the narrow one, so a reference that is still high does not hold `n0` low into the next cycle. W with `acq` is 10.35% to 18.80% of T in band 15 and the target bands at every corner, 8.04% in band 0 at ff_cold, and 7.21% and 7.25% in band 0 at tt and ss_hot, short of the 8% of the window_acq row.
 
 ## Detector and pump
 
