@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists venv test check loop ring gate logic reset signoff model damping-sweep bringup cosim clean
+.PHONY: all netlists venv test check loop ring gate logic reset signoff model damping-sweep bringup cosim clean layout
 
 all: netlists
 
@@ -54,7 +54,7 @@ flow: $(PYTHON)
 	signoff sim signoff/ledam.toml flow
 
 # Whole sign-off of every configuration
-signoff: netlists cosim $(PYTHON)
+signoff: netlists cosim layout $(PYTHON)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: netlists cosim test signoff
@@ -114,6 +114,27 @@ $(COSIM_OBJ)/verilator_shim.o: $(COSIM_OBJ)/Vlng__ALL.a
 $(COSIM_LIB): $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/Vlng__ALL.a $(COSIM_DIR)/bringup.o $(COSIM_DIR)/cosim_bus.o
 	g++ -shared -o $@.new $^ $(COSIM_OBJ)/libverilated.a -pthread
 	mv $@.new $@
+
+# Ring layout: draw in Magic, check each cell with Magic's rules and Netgen, measure node wiring
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_LVS := ring_stage band_bank
+RING_NODES := n0 n1 fb nf nf1
+
+layout: $(addprefix build/xschem/,$(addsuffix .spice,$(LAYOUT_LVS))) $(PYTHON)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/ring.tcl > draw.log 2>&1 || { tail -20 draw.log; exit 1; }
+	@grep '^layout:' build/layout/draw.log
+	cd build/layout && $(MAGIC) ../../layout/check.tcl > check.log 2>&1; status=$$?; \
+	  grep '^check:' check.log; exit $$status
+	@for cell in $(LAYOUT_LVS); do \
+	  netgen -batch lvs "build/layout/$$cell.spice $$cell" "build/xschem/$$cell.spice $$cell" \
+	    layout/lvs_setup.tcl build/layout/$$cell.lvs > build/layout/$$cell.netgen.log 2>&1; \
+	  if grep -q 'Circuits match uniquely' build/layout/$$cell.lvs; then echo "lvs: $$cell matches"; \
+	  else echo "lvs: $$cell does not match, see build/layout/$$cell.lvs"; exit 1; fi; \
+	done
+	$(PYTHON) layout/wire_caps.py build/layout/ring_stage_c.spice in out vp vn
+	$(PYTHON) layout/wire_caps.py build/layout/band_bank_c.spice node
+	$(PYTHON) layout/wire_caps.py build/layout/ring_c.spice $(RING_NODES)
 
 clean:
 	rm -rf build
