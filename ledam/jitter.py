@@ -49,38 +49,43 @@ class NodeNoise:
     `where` holds phases in [0, 1) of a periodic node, or times from the edge for a node of a
     clock path; `isf` the edge shift per coulomb of charge into the node there. `white` maps
     each device to its white current PSD into the node (A^2/Hz, one-sided) at those points, and
-    `flicker` maps it to an array (points x frequencies) of its flicker PSD.
+    `flicker` maps it to an array (points x frequencies) of its flicker PSD. `fast` optionally
+    maps each device to its white PSD near the ring's first harmonic; without it the white noise
+    is taken as flat to there.
     """
 
-    def __init__(self, where, isf, white, flicker):
+    def __init__(self, where, isf, white, flicker, fast=None):
         self.where = np.asarray(where, dtype=float)
         self.isf = np.asarray(isf, dtype=float)
         if self.where.shape != self.isf.shape or self.where.ndim != 1:
             raise ValueError("node noise: points and sensitivities differ in length")
         self.white = {name: np.asarray(value, dtype=float) for name, value in white.items()}
         self.flicker = {name: np.asarray(value, dtype=float) for name, value in flicker.items()}
-        for name, value in list(self.white.items()) + list(self.flicker.items()):
+        self.fast = {name: np.asarray(value, dtype=float) for name, value in (fast or white).items()}
+        for name, value in list(self.white.items()) + list(self.flicker.items()) + list(self.fast.items()):
             if value.shape[0] != len(self.where) or np.any(value < 0):
                 raise ValueError(f"node noise: device {name} has a wrong or negative noise array")
 
 
 def _sums(nodes, resample, grid_size, frequencies):
-    """Per device, the sums over nodes of isf x sqrt(white) and isf x sqrt(flicker) on a grid.
+    """Per device, the sums over nodes of isf x sqrt(noise) on a grid, for the white, flicker and
+    fast white noise.
 
     A device that feeds several nodes is taken to push its noise current into each of them with
     the same sign, as a device does from its own drain or through its stage's devices.
     """
-    white, flicker = {}, {}
+    white, flicker, fast = {}, {}, {}
     for node in nodes:
         weights = resample(node)
         sensitivity = weights @ node.isf
-        for name, value in node.white.items():
-            white.setdefault(name, np.zeros(grid_size))
-            white[name] += sensitivity * (weights @ np.sqrt(value))
+        for sums, values in ((white, node.white), (fast, node.fast)):
+            for name, value in values.items():
+                sums.setdefault(name, np.zeros(grid_size))
+                sums[name] += sensitivity * (weights @ np.sqrt(value))
         for name, value in node.flicker.items():
             flicker.setdefault(name, np.zeros((grid_size, len(frequencies))))
             flicker[name] += sensitivity[:, None] * (weights @ np.sqrt(value))
-    return white, flicker
+    return white, flicker, fast
 
 
 def ring_coefficients(nodes, frequencies, grid_points=GRID_POINTS):
@@ -88,12 +93,15 @@ def ring_coefficients(nodes, frequencies, grid_points=GRID_POINTS):
     frequency noise from flicker (1/Hz at each of `frequencies`) of a free-running ring.
 
     The edges walk with variance c t from white noise, and the cycle average of isf x flicker
-    current sets the frequency noise.
+    current sets the frequency noise. Of the white noise, the cycle average of isf x noise takes
+    the noise at low offsets and the rest of the cycle's variation the noise near the first
+    harmonic, so that noise filtered by a slow node upconverts only through the average.
     """
     grid = (np.arange(grid_points) + 0.5) / grid_points
-    white, flicker = _sums(nodes, lambda node: periodic_weights(node.where, grid), grid_points,
-                           frequencies)
-    diffusion = {name: 0.5 * float(np.mean(value ** 2)) for name, value in white.items()}
+    white, flicker, fast = _sums(nodes, lambda node: periodic_weights(node.where, grid), grid_points,
+                                 frequencies)
+    diffusion = {name: 0.5 * float(np.mean(value) ** 2 + np.var(fast.get(name, value)))
+                 for name, value in white.items()}
     frequency_noise = {name: np.mean(value, axis=0) ** 2 for name, value in flicker.items()}
     return diffusion, frequency_noise
 
@@ -117,7 +125,7 @@ def edge_coefficients(nodes, frequencies, step=1e-12):
             matrix[:, column] = np.interp(grid, node.where[order], unit[order], left=0.0, right=0.0)
         return matrix
 
-    white, flicker = _sums(nodes, weights, len(grid), frequencies)
+    white, flicker, _ = _sums(nodes, weights, len(grid), frequencies)
     variance = {name: 0.5 * float(np.trapezoid(value ** 2, grid)) for name, value in white.items()}
     timing = {name: np.trapezoid(value, grid, axis=0) ** 2 for name, value in flicker.items()}
     return variance, timing

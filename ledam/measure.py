@@ -181,3 +181,28 @@ def lead_pct(lead_edges, target_edges, period):
         raise ValueError(f"lead: no lead edge within half a period before the target "
                          f"edge at {target[np.argmax(missing)]} s")
     return 100 * ahead / period
+
+
+def duty_pct(rises, falls, periods):
+    """Mean duty cycle in % over whole periods from the first rising edge, and the narrowest and
+    widest high time as a share of its own period.
+
+    Takes `periods` periods between rising edges; each high time runs from a rising edge to the
+    falling edge that follows it.
+    """
+    rises = _edges(rises, "rising")
+    falls = np.sort(np.asarray(falls, dtype=float))
+    if int(periods) != periods or periods < 1:
+        raise ValueError(f"duty: periods must be a positive whole number, not {periods}")
+    if len(rises) < periods + 1:
+        raise ValueError(f"duty: {len(rises)} rising edges for {periods} periods")
+    high = []
+    for start, stop in zip(rises[:periods], rises[1:periods + 1]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if len(inside) != 1:
+            raise ValueError(f"duty: {len(inside)} falling edges in the period from {start:.4e} s")
+        high.append((inside[0] - start) / (stop - start))
+    span = rises[periods] - rises[0]
+    mean = 100 * sum(share * (stop - start) for share, start, stop
+                     in zip(high, rises[:periods], rises[1:periods + 1])) / span
+    return mean, 100 * min(high), 100 * max(high)

@@ -127,6 +127,18 @@ def test_ring_flicker_keeps_the_sign_of_the_isf():
     assert frequency_noise["d"][0] < 1e-3 * (1e3 * 2e-10 / 2) ** 2
 
 
+def test_filtered_white_noise_upconverts_through_the_average_alone():
+    print("white noise that a slow node filters: sine ISF gives nothing, a steady ISF all of it")
+    points = 32
+    phase = (np.arange(points) + 0.5) / points
+    steady = np.full(points, 1e3)
+    for isf_values, expected in ((1e3 * np.sin(2 * np.pi * phase), 0.0), (steady, 0.5 * 1e6 * 1e-22)):
+        node = jitter.NodeNoise(phase, isf_values, {"d": np.full(points, 1e-22)}, {"d": np.zeros((points, 2))},
+                                {"d": np.zeros(points)})
+        diffusion, _ = jitter.ring_coefficients([node], (1e4, 1e5))
+        assert diffusion["d"] == pytest.approx(expected, abs=1e-3 * 0.5 * 1e6 * 1e-22)
+
+
 def test_device_on_two_nodes_adds_coherently():
     one = sine_node(1e3, 1e-22, 0.0)
     two = sine_node(1e3, 1e-22, 0.0)

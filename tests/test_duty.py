@@ -1,0 +1,69 @@
+"""Duty cycle measurement and the duty bench's choices."""
+
+import numpy as np
+import pytest
+
+from ledam.dutybench import predicted_band, worst
+from ledam.measure import crossings, duty_pct
+
+PERIOD = 1.25e-9
+
+
+def square(duties, start=0.2e-9, step=1e-12):
+    """A 0 to 1.8 V clock whose successive pulses have the given duty cycles, with 20 ps ramps."""
+    edges = []
+    for index, duty in enumerate(duties):
+        rise = start + index * PERIOD
+        edges += [(rise, "rise"), (rise + duty * PERIOD, "fall")]
+    t = np.arange(0, start + (len(duties) + 1) * PERIOD, step)
+    v = np.zeros(len(t))
+    for time, sense in edges:
+        ramp = np.clip((t - time) / 20e-12 + 0.5, 0, 1)
+        v = v + 1.8 * ramp if sense == "rise" else v - 1.8 * ramp
+    return t, v
+
+
+def test_duty_of_a_known_clock():
+    print("pulses of 48% and 52% alternating: mean 50%, narrowest 48%, widest 52%")
+    t, v = square([0.48, 0.52] * 4 + [0.5])
+    rises, falls = crossings(t, v, 0.9, "rise"), crossings(t, v, 0.9, "fall")
+    mean, narrow, wide = duty_pct(rises, falls, 8)
+    assert mean == pytest.approx(50.0, abs=0.01)
+    assert narrow == pytest.approx(48.0, abs=0.01)
+    assert wide == pytest.approx(52.0, abs=0.01)
+
+
+def test_duty_tells_high_from_low():
+    print("a 45% clock, and its inverse at 55%")
+    t, v = square([0.45] * 6)
+    rises, falls = crossings(t, v, 0.9, "rise"), crossings(t, v, 0.9, "fall")
+    assert duty_pct(rises, falls, 4)[0] == pytest.approx(45.0, abs=0.01)
+    assert duty_pct(falls, rises, 4)[0] == pytest.approx(55.0, abs=0.01)
+
+
+def test_duty_refuses_missing_edges():
+    t, v = square([0.5] * 3)
+    rises, falls = crossings(t, v, 0.9, "rise"), crossings(t, v, 0.9, "fall")
+    with pytest.raises(ValueError):
+        duty_pct(rises, falls, 5)
+    with pytest.raises(ValueError):
+        duty_pct(rises, falls[1:], 2)
+    with pytest.raises(ValueError):
+        duty_pct([], falls, 1)
+
+
+def test_worst_is_farthest_from_half_in_either_order():
+    assert worst([49.0, 52.5, 51.0]) == 52.5
+    assert worst([51.0, 52.5, 49.0]) == 52.5
+    assert worst([50.5, 46.9, 52.0]) == 46.9
+    assert worst([52.0, 46.9, 50.5]) == 46.9
+    with pytest.raises(ValueError):
+        worst([])
+
+
+def test_predicted_band_follows_the_bank():
+    print("band 0 at 1100 MHz, band 15 at 400 MHz: 1/f linear in the code")
+    inverse = 1 / 1100e6 + (1 / 400e6 - 1 / 1100e6) * np.arange(16) / 15
+    for code in (0, 5, 15):
+        assert predicted_band(1 / inverse[code], 1100e6, 400e6) == code
+    assert predicted_band(2e9, 1100e6, 400e6) == 0
