@@ -12,7 +12,9 @@ from ledam.spiceio import SimulationError, read_wrdata
 
 RATIOS = (6, 7, 8)
 STEPS = 100
-SETTLE = 15e-9
+# The ring speeds up by about 0.7% over its first 60 ns as vpc settles, so the reference is
+# matched to the period after that.
+SETTLE = 60e-9
 CYCLES = 2
 END_SETTLE = 10e-9
 # The duty cycle hardly moves with a percent of frequency, and the reference follows the ring's

@@ -1,0 +1,92 @@
+# Corner crossings
+
+The sign-off corners pair slow devices with heat, a low supply and high passives (ss_hot), and fast devices with cold, a high supply and low passives (ff_cold). The crossings take the pairings apart. Each block's shortest bench was run once at the four crossings below, outside CI, on the schematics with their estimated wire loads.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high |
+| ff_hot | ff | 1.71 V | 125 °C | low |
+| ss_hot_rc_low | ss | 1.71 V | 125 °C | low |
+| ff_cold_rc_high | ff | 1.89 V | -40 °C | high |
+
+## Running a crossing
+
+The locked limits name only tt, ss_hot and ff_cold, and `make check` runs `signoff run` on every configuration in signoff/. The crossings therefore live in benches/crossings/crossings.toml, which includes signoff/ledam.toml for its benches and cells and adds the four corners. You run one bench at one crossing with
+
+    signoff sim benches/crossings/crossings.toml BENCH --corner CROSSING -j 1 --out RUNDIR
+
+Each run below is named by its folder, nz-x-BENCH-CROSSING under /work/dev/runs. The tables were read from the `name = value` lines of each run's logs.
+
+## Results
+
+### Reference buffer (refbuf)
+
+| Figure | Aim | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| ref_in to ref, 150 ps input, rise / fall (ps) | | 292 / 358 | 290 / 287 | 342 / 340 | 212 / 249 |
+| `ref_edge_ps` | at most 50 | 37.5 | 42.6 | 43.9 | 34.0 |
+| `hysteresis_mv` | | 481 | 198 | 210 | 322 |
+| `supply_ps_per_100mv` | | 12.5 | 3.5 | 10.1 | 6.9 |
+| `power_fast_mw` | at most 0.2 | 0.085 | 0.099 | 0.091 | 0.106 |
+
+The buffer meets its aims at every crossing. The hysteresis spans 198 to 481 mV, wider than over the sign-off corners (210 to 322 mV), because the Schmitt stage's feedback devices and its stack move with process and temperature in opposite directions at ss_cold.
+
+### Bias (bias and bias_temp)
+
+| Figure | Aim | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| `ibias_ua` | | 6.25 | 7.74 | 8.80 | 5.74 |
+| `t_start_en_ns` | well inside BIAS's 1 µs | 47 | 25 | 36 | 19 |
+| `vdd_at_start_v` on the supply ramp | below 1.71 | 1.40 | 1.05 | 1.17 | 1.33 |
+| `vmid_v` | | 0.803 | 0.802 | 0.800 | 0.889 |
+| pump unit at 27 °C (µA) | | 0.379 | 0.477 | 0.536 | 0.351 |
+| pump unit over -40 to 125 °C, from its 27 °C value | within ±3.5% (Budgets) | -1.8% to 0 | -1.6% to +0.1% | -2.5% to +0.5% | -2.1% to +0.4% |
+
+The bias starts and holds its pump unit flat at every crossing. The unit's spread over the crossings at 27 °C is 0.826 to 1.262 of tt (0.4246 µA), against 0.894 to 1.157 over the sign-off corners, because `ibias` follows the poly resistor: with ss devices and low resistance the unit is highest, with ff devices and high resistance lowest. What that does to the gain code is under the pump below.
+
+### Charge pump (cp_current and cp_window)
+
+| Figure | Aim | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| I_cp at codes 0 and 31 (µA) | | 6.31, 28.93 | 8.10, 37.20 | 9.12, 41.88 | 5.96, 27.39 |
+| `step_max_pct`, `step_min_pct` | steps under 6% | 5.88, 4.34 | 5.88, 4.35 | 5.88, 4.34 | 5.88, 4.35 |
+| `law_error_max_pct` | | 1.21 | 1.05 | 1.11 | 0.84 |
+| `mismatch_v085_max_pct` | | 0.006 | 0.33 | 0.03 | 0.04 |
+| `offset_g11_ps`, `offset_g31_ps` | inside the trim's span of about ±20 ps | **28.6**, 16.2 | -8.7, -0.04 | 3.4, 4.2 | 5.9, -1.2 |
+| `offset_skew_g31_ps` | as above | 18.8 | 1.0 | 6.5 | -13.0 |
+| `trickle_df_pct` | at most 0.2 | 0.112 | 0.148 | 0.171 | 0.086 |
+
+Two misses come from the pump.
+
+- At ss_cold the both window at code 11 leaves 28.6 ps of offset (16.2 ps at code 31), against -4 to +9 ps at the sign-off corners. The detector's trim spans about -20 to +22 ps at tt, so up to 7 ps of it could remain as static error.
+- The gain code must set g = 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain from 1.0 to 1.35 (Charge pump and loop capacitor sweeps, Loop gain). With the loop capacitance of the sign-off corner that shares the crossing's capacitors (1.201 pF for high, 0.996 pF for low, both from the loop bench), code 0 gives g = 0.235 at ss_hot_rc_low at the strong end, above the 0.2215 allowed, and code 31 gives g = 0.205 at ff_cold_rc_high at the weak end, below the 0.2087 needed. Both ends of that condition are extremes, so the ring's crossings decide whether a real K_rel reaches them.
+
+### Counter (selcnt)
+
+| Figure | Aim | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| win, state, edge and glitch errors at N = 6, 7, 8, r11 and acq | 0 | 0 | 0 | 0 | 0 |
+| `count_n8` | 8 | 8.001 | 8.000 | 8.001 | 8.000 |
+| `sel_lead_pct_n8` | | 8.31 | 10.56 | 9.54 | 10.51 |
+| `en_margin_ps`, `en_close_margin_ps` | positive | 57.6, 73.6 | 136.4, 145.8 | 55.9, 61.4 | 184.4, 198.5 |
+| `f_max_mhz` (counting) | the ring's fastest band | 1500 | 2500 | 1500 | 2500 |
+| window path errors at 1200 MHz | 0 | 0 | 0 | 0 | 0 |
+| `power_uw` | at most 800 | 294 | 327 | 315 | 364 |
+
+The counter counts and times its windows correctly at 800 MHz at every crossing. Whether 1500 MHz of counting at the ss crossings covers the band search depends on the ring's fastest band there, which the ring's crossing gives.
+
+### Output gate (gate)
+
+| Figure | Aim | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| `min_pulse_pct` | at least 40 (gate_pulse) | 49.65 | 49.79 | 49.72 | 49.82 |
+| `gate_errors`, start-up pulses | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| `duty_shift_800_pct` | within ±0.75 (Budgets) | -0.25 | +0.13 | -0.22 | +0.09 |
+| `rise_800_ps`, `fall_800_ps` | | 90.4, 73.7 | 79.6, 74.3 | 93.4, 90.6 | 65.1, 53.1 |
+| `power_800_mw` | | 0.90 | 0.96 | 0.94 | 1.12 |
+
+The gate meets its row and its share of the duty budget at every crossing.
+
+## Run times
+
+The runs took 6 to 7 s a crossing for refbuf, 3 to 8 s for bias and bias_temp, 20 to 38 s for cp_current, 190 to 200 s for cp_window, 79 to 86 s for selcnt and 70 to 102 s for gate, one at a time beside other simulations.
