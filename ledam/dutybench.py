@@ -11,11 +11,16 @@ from ledam.measure import crossings, duty_pct
 from ledam.spiceio import SimulationError, read_wrdata
 
 RATIOS = (6, 7, 8)
-STEPS = 100
+# 50 steps a period read the mean duty within 0.05% of 200 steps (duty sweeps)
+STEPS = 50
 # The ring speeds up by about 0.7% over its first 60 ns as vpc settles, so the reference is
 # matched to the period after that.
 SETTLE = 60e-9
 CYCLES = 2
+# Reference cycles before the measured ones. Without the loop, a reference that ties with fb at
+# the pins still advances n0 through the first ring's mux, and each advance stays; the ring
+# settles at the tie within about six cycles.
+CONVERGE = 6
 END_SETTLE = 10e-9
 # The duty cycle hardly moves with a percent of frequency, and the reference follows the ring's
 # own period in the injected run, so the search stops within 1% of each target.
@@ -54,7 +59,7 @@ def injected(bench, band, run):
     period = 1 / run["frequency"]
     ref_period = n * period
     window = blockbench.first_window(run, n, clockdeck.T_START + SETTLE)
-    t_stop = window + (CYCLES + 1.2) * ref_period
+    t_stop = window + (CONVERGE + CYCLES + 0.2) * ref_period
     t_max = period / STEPS
     control = [f"tran {t_max:.4e} {t_stop:.6e} 0 {t_max:.4e}", "wrdata duty.txt " + " ".join(VECTORS[1:])]
     deck = bench.deck(f"ring and output gate at N = {n}, injection running", band, run["vctrl"],
