@@ -104,7 +104,8 @@ def circuit(vdd, band, vctrl, t_start, ratio=None, first_ref=None, inject=False,
     lines += [ring_en, f"vgate_en gate_en 0 {vdd:g}", "vacq acq 0 0"]
 
     # Ring and output gate
-    lines += ["xring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd 0 ring",
+    ports = ring_ports()
+    lines += ["xring " + " ".join("0" if port == "vss" else port for port in ports) + " ring",
               "xoutgate ck gate_en ring_en out parked vdd 0 outgate", f"cout out 0 {LOAD:.3e}", "cparked parked 0 5f"]
 
     # Counter and reference, or their stand-ins
@@ -133,16 +134,31 @@ def circuit(vdd, band, vctrl, t_start, ratio=None, first_ref=None, inject=False,
     # Controller flop on ck
     lines += inverter("lct", "qct", "ck", 2, 4)
 
-    # Detector input buffer on fb: its copy of the mux fb devices and its first inverter
-    lines += [device("xlf1", "qf", "fb", "0", "0", "nfet_01v8_lvt", 1.5, 0.3),
-              device("xlf2", "qf", "fb", "0", "0", "nfet_01v8_lvt", 3, 0.3),
-              device("xlf3", "qf", "fb", "vdd", "vdd", "pfet_01v8_lvt", 4, 0.35),
-              device("xlf4", "qf", "fb", "vdd", "vdd", "pfet_01v8_lvt", 8, 0.35)]
-    lines += inverter("lfb", "qb", "fb", 0.75, 1.5) + ["cqf qf 0 2f", "cqb qb 0 2f"]
+    # Detector inputs: its buffers on the mux's n0d and nfd, or its input buffer on fb
+    if "n0d" in ports:
+        lines += inverter("ld0", "qd0", "n0d", 2, 2) + inverter("ldf", "qdf", "nfd", 2, 2)
+        lines += ["cqd0 qd0 0 2f", "cqdf qdf 0 2f"]
+    else:
+        lines += [device("xlf1", "qf", "fb", "0", "0", "nfet_01v8_lvt", 1.5, 0.3),
+                  device("xlf2", "qf", "fb", "0", "0", "nfet_01v8_lvt", 3, 0.3),
+                  device("xlf3", "qf", "fb", "vdd", "vdd", "pfet_01v8_lvt", 4, 0.35),
+                  device("xlf4", "qf", "fb", "vdd", "vdd", "pfet_01v8_lvt", 8, 0.35)]
+        lines += inverter("lfb", "qb", "fb", 0.75, 1.5) + ["cqf qf 0 2f", "cqb qb 0 2f"]
 
-    # Controller synchronisers on won and late
-    lines += inverter("lwn", "qw", "won", 0.42, 0.84) + inverter("lln", "ql", "late", 0.42, 0.84)
+    # Controller synchronisers on the samplers
+    for name in ("won", "late", "early"):
+        if name in ports:
+            lines += inverter(f"l{name}", f"q{name}", name, 0.42, 0.84)
     return lines
+
+
+def ring_ports(path=RING):
+    """Ports of the ring subcircuit, in order."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    match = re.search(r"^\.subckt\s+ring\s+([^\n]*)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"{path}: no .subckt ring line")
+    return [port for port in match.group(1).split() if "=" not in port]
 
 
 def reference_loads():
