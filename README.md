@@ -24,11 +24,11 @@ Ledam is a multiplying delay-locked loop (MDLL) for SKY130 that clocks a stacked
                            +------+
 ```
 
-The blocks, their ports and their timing are described in Ledam blocks and their timing. The controller `ledam_ctrl` is synthesisable SystemVerilog in rtl/, described in Ledam controller. The C bring-up code in sw/ runs against the behavioural loop through d_cosim but does not lock it yet (see its open item). The model and the drawn ring are not built yet.
+The blocks, their ports and their timing are described in Ledam blocks and their timing. The controller `ledam_ctrl` is synthesisable SystemVerilog in rtl/, described in Ledam controller. The loop model (Ledam loop model) is fitted at each corner to the transistor blocks and runs under the controller RTL and the C bring-up code of sw/ through d_cosim. The drawn ring is not built yet.
 
 ## Results
 
-Every analog figure below is from a schematic simulation of the transistor blocks with estimated wire loads (no model figure yet), and the logic figures are RTL simulation in Icarus. Each is named by the run that made it, a `signoff sim signoff/ledam.toml BENCH --corner CORNER -j 1 --out /work/dev/runs/RUN` on the final cells, recorded in the sweep notes under doc/sweeps/. Rows not met stand in signoff/pending with their figures.
+Every analog figure below is from a schematic simulation of the transistor blocks with estimated wire loads, except the rows marked model, which come from the loop model fitted to those blocks at the corner, and the logic figures are RTL simulation in Icarus. Each is named by the run that made it, a `signoff sim signoff/ledam.toml BENCH --corner CORNER -j 1 --out /work/dev/runs/RUN` on the final cells, recorded in the sweep notes under doc/sweeps/. Rows not met stand in signoff/pending with their figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench (runs) | State |
 |---|---|---|---|---|---|---|
@@ -47,13 +47,18 @@ Every analog figure below is from a schematic simulation of the transistor block
 | lock_corners | at most 20 ps | 15.73 ps | stops at the gain preset | 25.09 ps (loopM) | loop | missed (listed) |
 | spur | at most -35 dBc | -41.8 dBc | not measured | -34.0 dBc | loop | missed at ss_hot and ff_cold (listed) |
 | power | at most 12 mW | 4.52 mW | | | loop | met |
-| logic_bench | at most 0 failures | 0 of 546 checks in 40 cases | | | logic (logicA) | met |
-| reset_known | at most 0 unknown outputs | 0 | | | reset (resetA) | met |
+| bandwidth (model) | 3 to 5 MHz | 2.63 to 2.91 MHz | no lock | not measured (limit cycle) | model (md-model2-tt, md-model3-ss_hot, md-model3-ff_cold) | missed on the mux in main (listed) |
+| lock_time (model) | at most 20 µs | 17.80 µs | no lock (`cal_fail`, `trim_fail`) | 19.12 µs | model | missed at ss_hot (listed) |
+| sequence_pulse (model) | at least 40% | 47.08% | not measured | 48.05% | model | missed at ss_hot (listed) |
+| logic_bench | at most 0 failures | 0 of 616 checks in 44 cases | | | logic (md-logicC) | met |
+| reset_known | at most 0 unknown outputs | 0 | | | reset (md-resetC) | met |
 | setup_slack | at least 0 ns | -9.810 ns at the slow Liberty corner, 1.536 ns at the fast one | | | flow (fl-E) | missed (listed) |
 | hold_slack | at least 0 ns | 0.083 ns at the fast Liberty corner, 0.252 ns at the slow one | | | flow (fl-E) | met |
 | route_clean | at most 0 violations | 0 | | | flow (fl-E) | met |
 
-The last three rows come from the controller routed by the OpenROAD flow on sky130_fd_sc_hd, timed at the kit's ss (1.60 V, 100 °C) and ff (1.95 V, -40 °C) Liberty corners. Setup fails in the gain search, which does not fit a refck cycle at the slow corner (Ledam controller, Layout).
+The setup_slack, hold_slack and route_clean rows come from the controller routed by the OpenROAD flow on sky130_fd_sc_hd, timed at the kit's ss (1.60 V, 100 °C) and ff (1.95 V, -40 °C) Liberty corners. Setup fails in the gain search, which does not fit a refck cycle at the slow corner (Ledam controller, Layout).
+
+The model rows stand on the mux in main, which injects with a share of only 0.21 to 0.40 and has no hold-off and no `early` sampler, and on its ring, whose fastest band gives 572 MHz at vmid at ss_hot (see Model runs). The bring-up code locks the model at tt at N = 6, 7 and 8 (run md-bringupA, in 17.80, 14.74 and 14.12 µs).
 
 The loop at tt (run L) held a static error of +11.4 to +12.5 ps over its last 10 cycles with trim 6 and cp_gain 19 (g 0.219), band 0, and `won` low in every window; its output phase still moved by 15.7 ps over those cycles, which sets lock_error_ps. The whole `signoff run` of .ci/run repeats every row. The lock transient below is run L's lock run, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt` (RUNDIR is the run's `--out` folder, build/signoff/ledam by default).
 
@@ -75,7 +80,8 @@ The project needs these tools on the machine:
 | SKY130 PDK under `PDK_ROOT` (default /opt/pdk) | device models and xschem symbols |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | measurement scripts and tests, installed into .venv by the Makefile |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the controller's logic bench and reset test |
-| Verilator 5 and gcc | the bring-up run (`make bringup`), which is not part of `make check` |
+| Verilator 5, gcc and g++ | the controller and the bring-up code under cosimulation (`make cosim`), which the model bench needs |
+| OpenVAF | compiles the model's ring (model/ledam_ring.va) into the run folder of each model run |
 | OpenROAD, Yosys with `read_slang`, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) | the controller's flow bench (`make flow`), from the RTL to a routed layout on sky130_fd_sc_hd |
 
 ## Use
@@ -87,6 +93,7 @@ Two commands do all set-up on a fresh machine:
 | `make loop` | builds the netlists and the Python environment and runs the transistor loop bench at tt (`CORNER=ss_hot` or `ff_cold` for the others), printing its figures |
 | `make logic`, `make reset` | run the controller's logic bench and reset test |
 | `make flow` | runs the controller through the OpenROAD flow and prints its slacks, routing violations and area |
+| `make model`, `make bringup` | fit the loop model at a corner (`CORNER=`) and run it under the controller, or run the bring-up code on it at N = 6, 7 and 8 |
 | `make check` | builds everything, runs the tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. CI runs this through .ci/run |
 
 One bench at one corner runs with `signoff sim signoff/ledam.toml BENCH --corner tt`.
