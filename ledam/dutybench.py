@@ -32,9 +32,12 @@ def band_ends(bench, vmid):
     """Frequency of bands 0 and 15 at vmid."""
     runs = {}
 
+    # Lowest frequencies that each end may run at, at any corner, which set the runs' length
+    slowest = {0: 450e6, 15: 170e6}
+
     def measure(band):
         runs[band] = bench.free(f"band_{band}", band, [vmid], steps=clockdeck.COARSE_STEPS,
-                                settle=END_SETTLE, periods=8, f_min=180e6)[0]["frequency"]
+                                settle=END_SETTLE, periods=6, f_min=slowest[band])[0]["frequency"]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(measure, (0, 15)))
