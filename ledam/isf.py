@@ -7,6 +7,8 @@ import numpy as np
 # only the phase step.
 BEFORE = 1.0
 AFTER = (1.1, 2.0)
+# A kick placed on a node's own mid-supply crossing can pull it back across for a few ps
+GLITCH = 25e-12
 
 
 def kick_wave(times, charges, width):
@@ -23,6 +25,23 @@ def kick_wave(times, charges, width):
     for time, charge in zip(times, charges):
         points += [(time - width / 2, 0.0), (time, 2 * charge / width), (time + width / 2, 0.0)]
     return points
+
+
+def clean_edges(rises, falls, span=GLITCH):
+    """Rising and falling crossings with every glitch taken out.
+
+    A glitch is a pair of opposite crossings less than `span` apart; both go, so the edge keeps
+    its last crossing.
+    """
+    events = sorted([(float(time), 1) for time in rises] + [(float(time), -1) for time in falls])
+    kept = []
+    for event in events:
+        if kept and kept[-1][1] != event[1] and event[0] - kept[-1][0] < span:
+            kept.pop()
+        else:
+            kept.append(event)
+    return (np.array([time for time, sense in kept if sense > 0]),
+            np.array([time for time, sense in kept if sense < 0]))
 
 
 def phase_steps(kicked, base, kick_times, period, window=None):

@@ -119,9 +119,14 @@ def kick_sources(kicks, prefix="ikick"):
     return lines
 
 
+def edges(data, node, vdd):
+    """Mid-supply rising and falling edges of a node, with the glitches of kicks taken out."""
+    return isf.clean_edges(*(crossings(data["time"], data[f"v({node})"], vdd / 2, sense)
+                             for sense in ("rise", "fall")))
+
+
 def edge_sets(data, nodes, vdd):
-    return [crossings(data["time"], data[f"v({node})"], vdd / 2, sense)
-            for node in nodes for sense in ("rise", "fall")]
+    return [edge for node in nodes for edge in edges(data, node, vdd)]
 
 
 def kick_runs(bench, band, vctrl, clock=True):
@@ -152,7 +157,7 @@ def kick_runs(bench, band, vctrl, clock=True):
     ring_times = np.array([kick[1] for kick in ring_kicks])
     steps = isf.phase_steps(edge_sets(kicked, clockdeck.RING_NODES, vdd),
                             edge_sets(base, clockdeck.RING_NODES, vdd), ring_times, period)
-    kicked_rises = crossings(kicked["time"], kicked["v(fb)"], vdd / 2, "rise")
+    kicked_rises = edges(kicked, "fb", vdd)[0]
     phase = isf.phases(ring_times, kicked_rises, period)
     ring = {}
     for node in clockdeck.RING_NODES:
@@ -166,10 +171,8 @@ def kick_runs(bench, band, vctrl, clock=True):
     # stays in the ring, so each out edge is measured against the ring's phase just before it.
     clock_nodes = {}
     if clock:
-        fb_base = crossings(base["time"], base["v(fb)"], vdd / 2, "rise")
-        fb_kicked = crossings(kicked["time"], kicked["v(fb)"], vdd / 2, "rise")
-        out_base = crossings(base["time"], base["v(out)"], vdd / 2, "rise")
-        out_kicked = crossings(kicked["time"], kicked["v(out)"], vdd / 2, "rise")
+        fb_base, fb_kicked = edges(base, "fb", vdd)[0], edges(kicked, "fb", vdd)[0]
+        out_base, out_kicked = edges(base, "out", vdd)[0], edges(kicked, "out", vdd)[0]
         if len(fb_base) != len(fb_kicked) or len(out_base) != len(out_kicked):
             raise SimulationError("the kicks added or removed an fb or out edge")
         for node in CLOCK_EDGES:
@@ -320,8 +323,7 @@ def reference_kicks(corner):
                                                 body=kick_sources([kick[:3] for kick in kicks]),
                                                 control=control))
     kicked = read_wrdata(folder / "refbuf.txt", names)
-    ref_base = crossings(base["time"], base["v(ref)"], vdd / 2, "rise")
-    ref_kicked = crossings(kicked["time"], kicked["v(ref)"], vdd / 2, "rise")
+    ref_base, ref_kicked = edges(base, "ref", vdd)[0], edges(kicked, "ref", vdd)[0]
     if len(ref_base) != len(ref_kicked):
         raise SimulationError("the kicks added or removed a ref edge")
     sensitivities = {}

@@ -71,3 +71,21 @@ def test_periodic_weights_wrap_around():
     # 0.0 lies between 0.9 and 1.1 and 0.95 between 0.9 and 1.1, both halfway from 9 to 1
     assert weights @ values == pytest.approx([5.0, 2.5, 7.0])
     assert weights.sum(axis=1) == pytest.approx(np.ones(3))
+
+
+def test_clean_edges_drop_kick_glitch():
+    print("a rise pulled back across mid-supply for 4 ps, and a clean 500 ps pulse")
+    rises, falls = isf.clean_edges([1.000e-9, 1.006e-9, 2.0e-9], [1.004e-9, 1.5e-9, 2.5e-9])
+    assert rises == pytest.approx([1.006e-9, 2.0e-9], abs=1e-16)
+    assert falls == pytest.approx([1.5e-9, 2.5e-9], abs=1e-16)
+
+
+def test_clean_edges_drop_glitch_on_a_fall():
+    rises, falls = isf.clean_edges([0.4e-9, 0.904e-9, 1.4e-9], [0.9e-9, 0.906e-9])
+    assert rises == pytest.approx([0.4e-9, 1.4e-9], abs=1e-16)
+    assert falls == pytest.approx([0.906e-9], abs=1e-16)
+
+
+def test_clean_edges_keep_a_lone_edge():
+    rises, falls = isf.clean_edges([], [0.5e-9])
+    assert len(rises) == 0 and falls == pytest.approx([0.5e-9], abs=1e-16)
