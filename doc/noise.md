@@ -30,26 +30,38 @@ Three figures are taken, not measured: alpha = 0.9, the least that the window be
 
 ## Results
 
+The figures below come from runs ny-noise-tt2, ny-noise-ss_hot and ny-noise-ff_cold on the ring rebuilt for speed (noise sweeps).
+
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `jitter_ps` (limit 8) | 2.41 | | |
-| ring | 2.24 ps, 86.2% | | |
-| pump | 0.87 ps, 13.0% | | |
-| reference | 0.16 ps, 0.4% | | |
-| ck buffer, gate and output buffer | 0.12 ps, 0.3% | | |
-| bias | 0.08 ps, 0.1% | | |
-| reference buffer | 0.06 ps, 0.1% | | |
-| free ring at 10 kHz, 100 kHz, 1 MHz (dBc/Hz) | -24.3, -52.8, -80.9 | | |
-| g, K_rel, C_loop | 0.204, 1.887 /V, 1.042 pF | | |
-| `damping_gain_db` (stretch, at least 3) | -0.19 | | |
-| run | nz-noiseA, ring before the rebuild for speed | | |
+| `jitter_ps` (limit 8) | 2.00 | 2.42 | 1.68 |
+| ring | 1.85 ps, 85.2% | 2.30 ps, 90.4% | 1.50 ps, 79.7% |
+| pump | 0.75 ps, 13.9% | 0.71 ps, 8.6% | 0.73 ps, 19.1% |
+| reference | 0.16 ps, 0.6% | 0.16 ps, 0.4% | 0.15 ps, 0.9% |
+| ck buffer, gate and output buffer | 0.08 ps, 0.2% | 0.11 ps, 0.2% | 0.07 ps, 0.2% |
+| bias | 0.07 ps, 0.1% | 0.10 ps, 0.2% | 0.04 ps, 0.1% |
+| reference buffer | 0.06 ps, 0.1% | 0.11 ps, 0.2% | 0.06 ps, 0.1% |
+| free ring at 10 kHz, 100 kHz, 1 MHz (dBc/Hz) | -25.8, -54.2, -82.4 | -25.6, -54.0, -82.0 | -26.7, -55.1, -83.4 |
+| band, g, K_rel, C_loop | 4, 0.202, 1.57 /V, 1.17 pF | 2, 0.199, 1.34 /V, 1.27 pF | 8, 0.197, 1.63 /V, 1.08 pF |
+| `damping_gain_db` (stretch, at least 3) | 0.19 | -0.66 | 0.89 |
+| wall time, two workers | 282 s | 258 s | 387 s |
 
-The shares are parts of the variance. The ring's free phase noise falls 28 dB a decade from 10 kHz to 1 MHz, so flicker sets it, and 98% of that flicker comes from the two devices that make vpc, XMG1 (nfet_01v8, W 0.42, L 0.5) and its diode XMG2. vpc biases the p-side tuning device of every stage at once, so their flicker moves the frequency of the whole ring coherently, and the stages mirror it at 28.6 times its current. The loop's reset every eighth cycle and its bandwidth of about 4 MHz take most of that out, which leaves 2.4 ps against the 8 ps limit. The pump is next, through the flicker of its unit arrays while both switches are on.
+The shares are parts of the variance. The ring's free phase noise falls about 28 dB a decade from 10 kHz to 1 MHz, so flicker sets it, and 94% to 99% of that flicker comes from the two devices that make vpc, XMG1 (nfet_01v8, W 0.42, L 0.5) and its diode XMG2. vpc biases the p-side tuning device of every stage at once, so their flicker moves the frequency of the whole ring coherently. The loop's reset every eighth cycle and its bandwidth take most of that out, which leaves 1.7 to 2.4 ps against the 8 ps limit. The pump comes next, through the flicker of its unit arrays while both switches are on. On the ring before the rebuild for speed the same bench gave 2.41 ps at tt (run nz-noiseA).
 
 ![Phase noise at out by source, tt](noise-tt.png)
 
-The plot is made from a run's spectra with `.venv/bin/python -m ledam.plots noise RUNDIR/spec/noise/tt --out doc/noise-tt.png` (RUNDIR is the run's `--out` folder). The dashed lines are the free ring with and without damping.
+The plot shows run ny-noise-tt2 and was made with
+
+    .venv/bin/python -m ledam.plots noise /work/dev/runs/ny-noise-tt2/spec/noise/tt --out doc/noise-tt.png
+
+The dashed lines are the free ring with and without damping. The pump sets the output's noise up to about 1.8 MHz, and the ring with its per-cycle reset sets it from there to 50 MHz, although the ring carries most of the integrated jitter, since its noise spreads over the wider band.
 
 ## Damping gain
 
-Shorting the damping resistors changes the ring's phase noise at 100 kHz by -0.19 dB, so the damped ring is no quieter, against the 4 dB that the source-damping reference measured for its LC oscillator (RF CMOS Differential Oscillator with Source Damping Resistors, section IV and Table I: 6, 4 and 1 dB at 10 kHz, 100 kHz and 1 MHz). Two things set the difference. First, the damping acts on the flicker of the devices in series with the resistors, and in this ring the vpc generator, which has no damping, sets 98% of the flicker. Taken over the stages and the mux alone, the damping gain is 1.4, 1.0 and 0.4 dB at 10 kHz, 100 kHz and 1 MHz (`damping_gain_stages_*_db`), the same falling shape as the reference's. Second, the reference's 40 ohm sat in an LC core running several milliamps, where it halved the instant current swing (section III), so it damped hard. The ring's input devices peak at a few hundred µA, so 199 ohm gives gm Rs of about 0.14, which the damping sweep already estimated at 1.2 dB less input-device flicker (Ring source damping sweep). Damping the ring for the reference's 4 dB would need several kohm, which the sweep shows costs 40% of the speed.
+`damping_gain_db` is the free ring's phase noise at 100 kHz with the damping resistors shorted less that with them in place. It is 0.19 dB at tt, -0.66 dB at ss_hot and 0.89 dB at ff_cold, against the 3 dB of the stretch row, so the row stays open with these figures. It is a stretch row and gates nothing.
+
+The source-damping reference (RF CMOS Differential Oscillator with Source Damping Resistors, section IV and Table I) measured 6, 4 and 1 dB less phase noise at 10 kHz, 100 kHz and 1 MHz for its LC oscillator. The ring's figure differs for three reasons.
+
+1. Damping acts on the flicker of the devices in series with the resistors, and in this ring the vpc generator, which carries no damping, sets 94% to 99% of the flicker. Taken over the stages and the mux alone, the damping gain is 1.17, 0.90 and 0.47 dB at 10 kHz, 100 kHz and 1 MHz at tt, 1.61, 1.28 and 0.96 dB at ss_hot and 1.12, 0.85 and 0.53 dB at ff_cold (`damping_gain_stages_*_db`). That is the reference's falling shape, at about a quarter of its size.
+2. The reference's 40 ohm sat in an LC core running several milliamps, where it halved the instant current swing (section III), so it damped hard. The ring's resistors keep gm Rs at about 0.13 in the stage's main half, which the damping sweep estimated at 1.2 dB less input-device flicker (Ring source damping sweep). Damping for the reference's 4 dB would cost more speed than the fastest band at ss_hot has to spare.
+3. The copy without damping is retuned to 800 MHz, so it runs in another band or at another `vctrl` (band 2 at 0.768 V against 0.847 V at ss_hot, bands 5 and 9 against 4 and 8 at tt and ff_cold). XMG1's current follows `vctrl`, so its flicker, which dominates both copies, changes with the operating point by as much as the damping does. This sets the sign of the whole ring's figure at each corner.

@@ -23,6 +23,9 @@ Each run is `signoff sim signoff/ledam.toml duty --corner CORNER -j 1 --out /wor
 | nz-dutyA | tt | before the rebuild | a 100-step free run from 15 ns sets the reference | 48.81, 48.28, 47.76 | 47.76 | 167 s, two workers |
 | nz-dutyB | tt | before the rebuild | free run and reference from 60 ns | 48.79, 48.28, 47.77 | 47.77 | 268 s, two workers |
 | nz-dutyC | tt | before the rebuild | 50 steps a period, six reference cycles before the two measured | 48.53, 48.12, 47.64 | 47.64 | 233 s, two workers |
+| ny-duty-tt | tt | faster ring | as nz-dutyC, band-end runs sized for each end | 50.33, 49.93, 49.70 | 50.33 | 209 s, two workers |
+| ny-duty-ss_hot | ss_hot | faster ring | as ny-duty-tt | 48.12, 47.80, 47.50 | 47.50 | 174 s, two workers |
+| ny-duty-ff_cold | ff_cold | faster ring | as ny-duty-tt | 52.20, 51.72, 51.54 | 52.20 | 310 s, two workers |
 
 In all three runs fb came earlier against the reference in each reference cycle (see the note on the ring running away from the reference). In nz-dutyB fb lies 3 to 4 ps ahead of the reference at the first window and then 77 to 107 ps, 45 to 71 ps and 28 to 41 ps further each cycle. The mean duty moved by at most 0.1% between the three runs.
 
@@ -33,3 +36,36 @@ In nz-dutyC fb moved against the reference by 77 to 107 ps at the second window 
 The n8 run of nz-dutyB was repeated with plain ngspice in its folder at 50 and 200 steps a period: the mean duty read 47.806% and 47.758% against 47.766% at 100 steps, so the bench now runs at 50 steps, where a run takes 31 s against 60 s.
 
 ck's duty is 0.15% to 0.18% above out's, the gate and buffer's shift, so the ring sets the duty cycle. Before the rebuild for speed the ring's ck ran at 47.9% to 48.9% at tt over the three operating points.
+
+## Faster ring
+
+The runs ny-duty-tt, ny-duty-ss_hot and ny-duty-ff_cold were made on the ring rebuilt for speed, with the counter's early `en`, one after the other with `LEDAM_WORKERS=2` and `--samples 0`.
+
+| Corner | N | Band, `vctrl` | out mean, narrowest, widest (%) | ck mean (%) |
+|---|---|---|---|---|
+| tt | 6 | 6, 0.8174 V | 50.33, 49.70, 51.62 | 50.58 |
+| tt | 7 | 5, 0.8497 V | 49.93, 49.39, 51.16 | 50.18 |
+| tt | 8 | 3, 0.8002 V | 49.70, 49.28, 50.83 | 49.99 |
+| ss_hot | 6 | 3, 0.7432 V | 48.12, 47.34, 49.66 | 48.52 |
+| ss_hot | 7 | 2, 0.7568 V | 47.80, 47.18, 49.21 | 48.21 |
+| ss_hot | 8 | 1, 0.7409 V | 47.50, 46.99, 48.80 | 48.00 |
+| ff_cold | 6 | 12, 0.8853 V | 52.20, 51.60, 53.38 | 52.11 |
+| ff_cold | 7 | 9, 0.8701 V | 51.72, 51.22, 52.94 | 51.80 |
+| ff_cold | 8 | 7, 0.8607 V | 51.54, 51.01, 52.59 | 51.57 |
+
+The duty row is met at every corner, with 0.50% to spare at ss_hot (N = 8) and 0.80% at ff_cold (N = 6). The duty cycle falls by 0.3% to 0.4% from N = 6 to N = 8 at every corner, and out lies 0.25% to 0.50% below ck at tt and ss_hot and within 0.09% of it at ff_cold.
+
+fb does not settle against the reference within the run. At every corner and ratio it runs 73 to 115 ps ahead of the reference at the second window and 210 to 303 ps ahead at the last, still moving by 4 to 5 ps a cycle. Read one reference cycle at a time (N = 6 and 8), out's mean duty falls by 0.2% to 0.3% over the eight cycles, most of it in the first four, and the last four still differ by up to 0.18% at ff_cold. The reference takeover will change the mux and this behaviour, so the bench is kept as it is until then.
+
+### Re-centring
+
+No corner misses, so the sizes are unchanged. To size the lever for later, the ck recorded in each run was replayed into the output gate and buffer alone (scratch script ny-scratch/gate_replay.py, which writes a PWL source from the run's ck and runs outgate into 200 fF with the run's own header and cells). The replay reads out's duty 0.07% to 0.38% lower than the runs themselves, so only its differences were used.
+
+| Change | ss_hot N = 8 | tt N = 8 | ff_cold N = 6 |
+|---|---|---|---|
+| none (replay shift of out against ck) | -0.88% | -0.38% | -0.07% |
+| XMPB1 4.4 to 5.5 µm | +1.06% | +0.89% | +0.53% |
+| XMNB1 1.5 to 1.2 µm | +1.60% | +1.09% | +0.57% |
+| XMPB1 4.4 to 6.6 µm | +1.85% | +1.54% | +0.90% |
+
+The first buffer inverter's threshold moves ss_hot about twice as far as ff_cold, because nb's edges are slowest there. Balancing the margins of the two extremes would take about +0.2% at ss_hot and +0.1% at ff_cold, XMPB1 near 4.6 µm, which gains 0.2% at ss_hot. That is kept for the mux of the takeover, which will move the ring's own duty cycle.

@@ -21,6 +21,10 @@ These runs used scratch decks under /work/dev/runs/nz-scratch and the kit's tt l
 | nz-noise-dev2 | tt | before the rebuild | every simulation ran, then the bench stopped writing the spectra (a sum of no curves); the noise outputs took 2.5 min to read by a quadratic name search, now a set. The clock path's bias points ran in 9 s once the held levels were clipped (see the note on held levels) |
 | replay of nz-noise-dev2 | tt | before the rebuild | the stored transients with new noise analyses: 2.53 ps, then 2.41 ps once white noise behind vpc acted through the cycle average alone (see the note on it) |
 | nz-noiseA | tt | before the rebuild | final bench: see below, 314 s with two workers |
+| ny-noise-tt | tt | faster ring | stopped after both kicked transients: a kick on n0's own rising crossing added an edge (see the note on the kick glitch) |
+| ny-noise-tt2 | tt | faster ring | 282 s with two workers |
+| ny-noise-ss_hot | ss_hot | faster ring | 258 s with two workers |
+| ny-noise-ff_cold | ff_cold | faster ring | 387 s with two workers |
 
 ### nz-noiseA, tt, ring before the rebuild for speed
 
@@ -39,3 +43,29 @@ Band 0, vctrl 0.8474 V, 801.9 MHz in the kick run, K_rel 1.887 /V, C_loop 1.042 
 | stages and mux alone, at 10 kHz, 100 kHz, 1 MHz | 1.42, 1.02, 0.43 dB |
 
 XMG1 and XMG2, the vpc generator, set 90.7% of the free ring's white diffusion and 98.1% of its flicker at 100 kHz in both copies. The next devices are the mux's xm16 and xm4 and the first stage's xm7 and xm2, each under 1.5%.
+
+### Faster ring, three corners
+
+Runs ny-noise-tt2, ny-noise-ss_hot and ny-noise-ff_cold, on the ring rebuilt for speed with the counter's early `en`, `LEDAM_WORKERS=2`, one after the other. The copy with its 18 damping resistors shorted is retuned to 800 MHz on its own.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `jitter_ps` | 2.002 | 2.415 | 1.678 |
+| ring | 1.847 ps, 85.2% | 2.296 ps, 90.4% | 1.499 ps, 79.7% |
+| pump | 0.745 ps, 13.9% | 0.709 ps, 8.6% | 0.733 ps, 19.1% |
+| reference | 0.155 ps, 0.6% | 0.155 ps, 0.4% | 0.155 ps, 0.9% |
+| ck buffer, gate and output buffer | 0.083 ps, 0.2% | 0.107 ps, 0.2% | 0.068 ps, 0.2% |
+| bias | 0.066 ps, 0.1% | 0.099 ps, 0.2% | 0.043 ps, 0.1% |
+| reference buffer | 0.064 ps, 0.1% | 0.108 ps, 0.2% | 0.059 ps, 0.1% |
+| ring loads | 0.005 ps | 0.008 ps | 0.002 ps |
+| band, `vctrl` (damped) | 4, 0.8708 V | 2, 0.8468 V | 8, 0.9083 V |
+| band, `vctrl` (Rs shorted) | 5, 0.8643 V | 2, 0.7679 V | 9, 0.8890 V |
+| K_rel, C_loop | 1.565 /V, 1.168 pF | 1.338 /V, 1.267 pF | 1.633 /V, 1.076 pF |
+| cp_gain, I_cp, g | 15, 15.05 µA, 0.202 | 22, 18.82 µA, 0.199 | 9, 12.95 µA, 0.197 |
+| free ring at 10 kHz, 100 kHz, 1 MHz (dBc/Hz) | -25.8, -54.2, -82.4 | -25.6, -54.0, -82.0 | -26.7, -55.1, -83.4 |
+| free ring, Rs shorted (dBc/Hz) | -25.6, -54.0, -82.2 | -26.2, -54.7, -82.5 | -25.8, -54.2, -82.5 |
+| `damping_gain_db` (100 kHz), at 10 kHz and 1 MHz | 0.19, 0.21, 0.19 dB | -0.66, -0.64, -0.47 dB | 0.89, 0.90, 0.89 dB |
+| stages and mux alone, at 10 kHz, 100 kHz, 1 MHz | 1.17, 0.90, 0.47 dB | 1.61, 1.28, 0.96 dB | 1.12, 0.85, 0.53 dB |
+| wall time | 282 s | 258 s | 387 s |
+
+XMG1 and XMG2, the vpc generator, set 94% to 99% of the free ring's flicker at 100 kHz and 87% to 90% of its white diffusion at every corner, in both copies. The mux's xm4 and xm16 and the first stage's xm2 come next, each under 2.1%.
