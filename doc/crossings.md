@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners pair slow devices with heat, a low supply and high passives (ss_hot), and fast devices with cold, a high supply and low passives (ff_cold). The crossings take the pairings apart. Each block's shortest bench was run once at the four crossings below, outside CI, on the schematics with their estimated wire loads.
+The sign-off corners pair slow devices with heat, a low supply and high passives (ss_hot), and fast devices with cold, a high supply and low passives (ff_cold). The crossings take the pairings apart. Each block's shortest bench was run once at the four crossings below, outside CI, on the schematics with their estimated wire loads. The window and detector benches have not been run there yet.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -56,10 +56,10 @@ The bias starts and holds its pump unit flat at every crossing. The unit's sprea
 | `offset_skew_g31_ps` | as above | 18.8 | 1.0 | 6.5 | -13.0 |
 | `trickle_df_pct` | at most 0.2 | 0.112 | 0.148 | 0.171 | 0.086 |
 
-Two misses come from the pump.
+The pump misses at ss_cold, and its gain condition holds once the ring's own K_rel is taken.
 
 - At ss_cold the both window at code 11 leaves 28.6 ps of offset (16.2 ps at code 31), against -4 to +9 ps at the sign-off corners. The detector's trim spans about -20 to +22 ps at tt, so up to 7 ps of it could remain as static error.
-- The gain code must set g = 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain from 1.0 to 1.35 (Charge pump and loop capacitor sweeps, Loop gain). With the loop capacitance of the sign-off corner that shares the crossing's capacitors (1.201 pF for high, 0.996 pF for low, both from the loop bench), code 0 gives g = 0.235 at ss_hot_rc_low at the strong end, above the 0.2215 allowed, and code 31 gives g = 0.205 at ff_cold_rc_high at the weak end, below the 0.2087 needed. Both ends of that condition are extremes, so the ring's crossings decide whether a real K_rel reaches them.
+- The gain code must set g = 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain from 1.0 to 1.35 (Charge pump and loop capacitor sweeps, Loop gain). With the loop capacitance of the sign-off corner that shares the crossing's capacitors (1.201 pF for high, 0.996 pF for low, both from the loop bench), code 0 gives g = 0.235 at ss_hot_rc_low at the strong end, above the 0.2215 allowed, and code 31 gives g = 0.205 at ff_cold_rc_high at the weak end, below the 0.2087 needed. Both ends of that condition are extremes, and the ring's crossings below show that no real K_rel reaches them. K_rel about `vmid` spans 1.06 to 1.53 /V at ss_hot_rc_low, where code 0 then gives at most g = 0.189, and 1.30 to 1.83 /V at ff_cold_rc_high, where code 31 then gives at least g = 0.295, so GAIN finds a code within 3% of 0.215 at both. This takes the detector gain of 1.0 to 1.35 assumed in the condition, because the detector's crossings have not been run.
 
 ### Counter (selcnt)
 
@@ -87,6 +87,33 @@ The counter counts and times its windows correctly at 800 MHz at every crossing.
 
 The gate meets its row and its share of the duty budget at every crossing.
 
+### Ring (ring)
+
+| Figure | Aim | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| `f_vmid_fast_mhz` | at least 920 (ring_vmid_fast) | **865.9** | 1320 | 1017 | 1619 |
+| `f_vmid_slow_mhz` | at most 540 (ring_vmid_slow) | 188.5 | 433 | 318.3 | 396 |
+| `f_min_mhz`, `f_max_mhz` | at most 600, at least 800 | 163.3, 1288 | 306.1, 1601 | 243.1, 1281 | 265.3, 1984 |
+| `overlap_pct` | at least 10 | 73.65 | 84.96 | 80.19 | 84.77 |
+| `band_step_pct` | at most 14 (plan) | **20.34** | 11.31 | 12.24 | **16.22** |
+| `fine_down_pct`, `fine_up_pct` | at least 17 (plan) | **13.37**, 48.7 | 24.16, 21.29 | 19.63, 25.93 | 27.94, 22.55 |
+| K_rel at vmid ± 0.1 V (/V) | 0.9 to 1.9 (pump codes) | 1.47 to 1.86 | 1.04 to 1.50 | 1.06 to 1.53 | 1.30 to 1.83 |
+| `ck_duty_min_pct`, `ck_duty_max_pct` | | 49.95, 54.49 | 49.02, 52.89 | 47.63, 50.83 | 50.30, 54.29 |
+| `power_mw` | | 2.06 | 3.65 | 2.55 | 4.29 |
+| run | | ny-x-ringlong-ss_cold | ny-x-ring-ff_hot | ny-x-ring-ss_hot_rc_low | ny-x-ring-ff_cold_rc_high |
+
+The ring meets its locked rows (range_low, range_high, band_overlap) at every crossing, on the ring rebuilt for speed. ss_cold is the hard one. Slow devices at -40 °C raise every threshold, and the stages starve hardest at `vmid` (0.803 V), so the fastest band reaches only 865.9 MHz there against 998.7 MHz at ss_hot. 800 MHz still lies inside band 0 at `vmid`, but the 15% kept for the drawn ring's wiring is gone, so ring_vmid_fast misses. The fine range below `vmid` shrinks to 13.4%, and the band step grows to 20.3%, because the bank's MIM capacitors run high while the stages run slow. Half a step plus the 5% of temperature drift comes to 15.2%, more than the 13.4% below `vmid`, so a band chosen at ss_cold can run out of fine range as the die warms. At ff_cold_rc_high the step is 16.2% for the same reason. ck's duty reaches 54.5% at ss_cold and 54.3% at ff_cold_rc_high in the slowest bands, outside the bands that hold 600 to 800 MHz.
+
+The ring bench's runs are sized so that every band holds at least 14 periods at ss_hot, and its post needs 13 rising edges of fb. At ss_cold the slowest bands run slower than at ss_hot (band 14 at 199 MHz at `vmid`), and the first run, ny-x-ring-ss_cold, stopped in the post with 12 edges in band 14. The ss_cold column was therefore run on a copy of the bench deck with every run a third longer (`tbase` 26 ns in place of 19.5 ns), kept outside the project:
+
+    signoff sim /work/dev/runs/ny-scratch/ring_long.toml ring_long --corner ss_cold -j 1 --out /work/dev/runs/ny-x-ringlong-ss_cold
+
+ring_long.toml includes benches/crossings/crossings.toml and adds the bench `ring_long`, the ring bench's deck with that one line changed and the same post.
+
+### Window and detector (window, pd)
+
+Not run. The reference takeover changes ring_mux, the detector and the ring's ports, and the window and detector benches change with it, so their crossings wait for it to land.
+
 ## Run times
 
-The runs took 6 to 7 s a crossing for refbuf, 3 to 8 s for bias and bias_temp, 20 to 38 s for cp_current, 190 to 200 s for cp_window, 79 to 86 s for selcnt and 70 to 102 s for gate, one at a time beside other simulations.
+The ring bench took 331 to 453 s a crossing (480 s for the longer ss_cold runs). The other runs took 6 to 7 s a crossing for refbuf, 3 to 8 s for bias and bias_temp, 20 to 38 s for cp_current, 190 to 200 s for cp_window, 79 to 86 s for selcnt and 70 to 102 s for gate, one at a time beside other simulations.
