@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from ledam.dutybench import predicted_band, worst
+from ledam.dutybench import band_frequencies, fitted_period, next_vctrl, next_window, predicted_band, worst
 from ledam.measure import crossings, duty_pct
+from ledam.spiceio import SimulationError
 
 PERIOD = 1.25e-9
 
@@ -67,3 +68,36 @@ def test_predicted_band_follows_the_bank():
     for code in (0, 5, 15):
         assert predicted_band(1 / inverse[code], 1100e6, 400e6) == code
     assert predicted_band(2e9, 1100e6, 400e6) == 0
+
+
+def test_secant_and_first_step():
+    print("f = 800 MHz x (1 + 1.5 (v - 0.8)): one step at the right gain and a secant land on 800 MHz")
+    def ring(v):
+        return 800e6 * (1 + 1.5 * (v - 0.8))
+    assert next_vctrl([(0.85, ring(0.85))], 800e6, gain=1.5) == pytest.approx(0.8, abs=0.005)
+    points = [(0.9, ring(0.9)), (0.85, ring(0.85))]
+    assert next_vctrl(points, 800e6) == pytest.approx(0.8, abs=1e-9)
+    assert next_vctrl(points[::-1], 800e6) == pytest.approx(0.8, abs=1e-9)
+    assert next_vctrl([(0.7, ring(0.7))], 800e6, gain=1.5) > 0.7
+    with pytest.raises(SimulationError):
+        next_vctrl([(0.8, 700e6), (0.9, 700e6)], 800e6)
+
+
+def test_period_fit_and_windows():
+    print("edges every 1.25 ns from 1 ns: period 1.25 ns, windows on edges 8, 16, ...")
+    edges = 1e-9 + 1.25e-9 * np.arange(20)
+    assert fitted_period(edges, 3e-9, 8) == pytest.approx(1.25e-9, rel=1e-9)
+    assert fitted_period(edges, 3e-9, 8, skip=2) == pytest.approx(1.25e-9, rel=1e-9)
+    assert fitted_period(edges, 20e-9, 8) is None
+    time, number = next_window(edges, 8, 1.25e-9, edges[-1])
+    assert number == 24 and time == pytest.approx(edges[-1] + 4 * 1.25e-9)
+    time, number = next_window(edges[:16], 8, 1.25e-9, edges[15] + 1e-12)
+    assert number == 24 and time == pytest.approx(edges[15] + 8 * 1.25e-9)
+    time, number = next_window(edges[:13], 6, 1.25e-9, 0)
+    assert number == 18 and time == pytest.approx(edges[12] + 5 * 1.25e-9)
+
+
+def test_band_frequencies_span_the_ends():
+    frequencies = band_frequencies(1200e6, 300e6)
+    assert frequencies[0] == pytest.approx(1200e6) and frequencies[15] == pytest.approx(300e6)
+    assert np.all(np.diff(frequencies) < 0)
