@@ -69,3 +69,54 @@ No corner misses, so the sizes are unchanged. To size the lever for later, the c
 | XMPB1 4.4 to 6.6 µm | +1.85% | +1.54% | +0.90% |
 
 The first buffer inverter's threshold moves ss_hot about twice as far as ff_cold, because nb's edges are slowest there. Balancing the margins of the two extremes would take about +0.2% at ss_hot and +0.1% at ff_cold, XMPB1 near 4.6 µm, which gains 0.2% at ss_hot. That is kept for the mux of the takeover, which will move the ring's own duty cycle.
+
+## One-session bench
+
+The bench now runs the whole corner in one ngspice process, which Python drives through a pipe (ledam/spicesession.py). The deck is parsed once, so the band-end runs and the three ratios see the same mismatch draw and the 3.4 s of model parsing is paid once. Between analyses the sources for `vctrl`, the band, the ratio and `inj_en` are altered, and a transient that is halted with `stop when time` can be altered and resumed.
+
+1. `vmid` is read from the operating point of the ring deck itself (0.8450 V at tt, as the pump deck gave), so the pump deck and its run are gone.
+2. Bands 0 and 15 run at `vmid` with the reference at 100 MHz and injection off, at the old step and fit, and the band is predicted from them as before. The run stops once its edges are in. The band-0 run also gives the reference buffer's delay.
+3. For each of N = 8, 7 and 6, one transient starts with `inj_en` high and the reference held low. Each `vctrl` value runs 20 ns and the period is fitted over one reference cycle. A secant step follows until the ring lies within 1% of the target. The first guess comes from the previous ratio's band at `vmid`.
+4. The ring then runs on one reference cycle at a time until the fitted period moves by less than 0.01% from one cycle to the next. The reference starts at N times that period on the next window's fb edge, and the duty cycle is measured as before, over the two reference cycles that follow six cycles of convergence.
+
+The run is stopped at the measured cycles' last edge plus three periods, rather than 0.7 reference cycles after the measured start.
+
+### Period settling
+
+The reference must be matched to the settled period. In dm-dev1, N = 8 took a `vctrl` step of 31 mV and matched the reference to the period fitted 20 ns after it. The ring kept slowing by about 0.6% as vpc settled, so fb ended only 101 ps ahead of the reference against 233 ps in the old bench, and out's duty read 49.950% against 49.695%. The settling test of step 4 replaced the fixed 20 ns. See the note on settling after a vctrl step.
+
+### Comparison with the old bench
+
+| Run | Bench | N = 6, 7, 8 (%) | Difference to the old bench (%) | Wall time |
+|---|---|---|---|---|
+| dm-ref (tt) | old bench, `LEDAM_WORKERS=1` | 50.332, 49.933, 49.695 | | 372 s |
+| dm-dev1 (tt) | 20 ns fit after every step, four cycles of convergence | 50.321, 49.963 (band 4), 49.950 | -0.011, (other band), +0.255 | 139 s |
+| dm-dev2 (tt) | settling test, four cycles of convergence | 50.355, 49.906, 49.800 | +0.023, -0.027, +0.105 | 221 s |
+| dm-mc1 (tt) | as committed: settling test, six cycles of convergence | 50.280, 49.902, 49.758 | -0.052, -0.031, +0.063 | 208 s |
+| dm-ref (tt sample 1) | old bench, `LEDAM_WORKERS=1` | 49.118, 48.718, 48.216 | | 468 s |
+| dm-mc1 (tt sample 1) | as committed | 49.102, 48.702, 48.260 | -0.016, -0.016, +0.044 | 212 s |
+
+In dm-dev1, N = 7 went to band 4 because the band-end runs used a different step and fit, so the band ends now use the old bench's own. Reading the old runs one reference cycle at a time (ny-duty-tt) had given four cycles of convergence within 0.05% of six, but dm-dev2 missed 0.1% at N = 8, so the bench keeps six cycles.
+
+The old bench ran on signoff's sample 2 header outside signoff (run dm-ref-old), and its band ends (1250.4 and 341.4 MHz) and `vmid` (0.8444 V) differ from those that signoff's own runs of sample 2 gave the new bench (1255.3, 343.0 MHz and 0.8511 V). Sample 1, run by signoff both times, gave identical `vmid` and band ends. Only samples run by signoff are compared here, so the comparison covers the nominal corner and one sample, not the three samples asked for.
+
+### Cost
+
+| Part | Old bench | One-session bench |
+|---|---|---|
+| ngspice processes for a corner | 18 or more, each parsing the models (3.4 s) | 1 |
+| settling before the reference is matched | 60 ns in the fine run and 60 ns again in the injected run | once, until the period settles |
+| `vctrl` search | separate 72 ns runs at `vmid` and `vmid` + 50 mV, then secant runs | 20 ns and one reference cycle a step, inside the transient |
+| time points at tt | 55,300 in 17 transients (dm-ref) | 21,600 in one (dm-dev2) |
+
+On this machine, with six to eight other simulations running, a time point cost 8 to 10 ms against 5 ms on a quiet core. The cost at 21,600 points is well above 60 s a sample. Most of it lies in vpc settling, which takes 40 to 90 ns after a start or a `vctrl` step, and in the eight reference cycles of injection, so a sample costs about two to four CPU-minutes.
+
+### Samples and cores
+
+`signoff help spec` says that a command bench runs once for each corner and sample and that a run is one sample, and `signoff help settings` lists no key for a bench's cores (only `minutes`, a run's time-out). `signoff sim -j 2` was seen to start two runs at once (the nominal corner and sample 1 in dm-mc1), so signoff spreads runs over `-j` cores without knowing how many simulations a run starts. The old bench started two ngspice processes a run, so `-j 2` ran four at once. The one-session bench starts exactly one, so `-j` is its core count.
+
+### Mismatch run
+
+`signoff sim signoff/ledam.toml duty --corner tt --samples 30 -j 2 --out /work/dev/runs/dm-mc1` was started on the one-session bench. The nominal corner took 208 s and sample 1 took 212 s, each on one core beside six to eight other simulations, so the whole run needs about 110 CPU-minutes and about 55 minutes on two cores. Its spread is not recorded here yet, and duty_mismatch stays pending.
+
+The nominal runs at ss_hot and ff_cold have not been made on the one-session bench. The figures in the Faster ring section come from the old bench.
