@@ -1,6 +1,7 @@
 * Ledam ring oscillator
 
-.subckt ring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss
+.subckt ring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late early n0d nfd
++ vdd vss
 
 * p-side fine-control bias
 * The stages mirror vpc at 28.6 times XMG2, as their vctrl devices are 28.6 times
@@ -11,35 +12,22 @@ XMG2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=
 + nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 
 * mux and delay stages
-xmux ref en p1 pa cut n1 fb ring_en vctrl vpc vbn vbp n0 nr nf won late vdd vss ring_mux
+xmux ref en p1 pa cut n1 fb ring_en vctrl vpc vbn vbp n0 nf won late early n0d nfd vdd vss ring_mux
 xstage1 n0 n1 vctrl vpc vbn vbp vdd vss ring_stage
 xstage2 n1 fb vctrl vpc vbn vbp vdd vss ring_stage
 
-* band banks, on the ring nodes, the window replica and the two mux replicas
+* band banks, on the ring nodes, the window replica and the mux replica
 xbank_n0 n0 band3 band2 band1 band0 vss band_bank
 xbank_n1 n1 band3 band2 band1 band0 vss band_bank
 xbank_fb fb band3 band2 band1 band0 vss band_bank
 xbank_p1 p1 band3 band2 band1 band0 vss band_bank
-xbank_nr nr band3 band2 band1 band0 vss band_bank
 xbank_nf nf band3 band2 band1 band0 vss band_bank
 
-* first stage input on each mux replica, so that nr and nf carry the load of n0
-XMIR1 dnr nr vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMIR2 dnr nr vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMIR3 dnr nr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMIR4 dnr nr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
-XMIF1 dnf nf vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMIF2 dnf nf vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMIF3 dnf nf vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XMIF4 dnf nf vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 m=1
+* first stage copy on the mux replica, loaded like n1, so that nf carries the load of n0
+xstagef nf nf1 vctrl vpc vbn vbp vdd vss ring_stage
+xbank_nf1 nf1 band3 band2 band1 band0 vss band_bank
+* about 58 fF of MIM standing for the gates on n1 beyond its bank
+XCnf1 nf1 vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 
 * acq enable: NAND(en, acq)
 XME3 enab en ea vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -125,7 +113,6 @@ Cwfb fb vss 10f
 Cwp1 p1 vss 5f
 * p1 timing load, 50 fF: holds W within 2.7% to 5.1% of T over the bands and corners, MIM like the bank
 XCP1 p1 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
-Cwnr nr vss 6f
 Cwnf nf vss 6f
 Cwcut cut vss 8f
 Cwpa pa vss 4f
