@@ -14,15 +14,14 @@ AC_FREQUENCY = 1e6
 SWITCH_LOAD = 8e-15
 FIGURES = "figures.txt"
 REFCK_LOAD = 20e-15
-DECK_BLOCKS = ("bias", "refbuf", "ring", "selcnt", "pdin", "pd", "outgate")
-# Nets that differ from a block's port names in the decks
-DECK_NETS = {"pd": {"ref": "refd", "fb": "fbd"}}
+DECK_BLOCKS = ("bias", "refbuf", "ring", "selcnt", "pd", "outgate")
 INJECTION_VECTORS = ("time", "v(fb)", "v(ref)", "v(win)", "v(up)", "v(dn)", "v(won)", "v(late)",
-                     "i(vpump)")
+                     "v(early)", "i(vpump)")
 FREE_VECTORS = ("time", "v(fb)", "v(ref_in)", "v(ref)", "v(xring.n0)")
 
-# Reference skews of the injection runs: the reference edge less the raced fb edge, at the pins (ps)
-INJECTION_SKEWS_PS = (40.0, 100.0, 160.0, 220.0, 300.0)
+# Reference skews of the injection runs: the reference edge less the raced fb edge, at the pins (ps),
+# about the won flip, which the window bench puts about 110 ps after fb at tt
+INJECTION_SKEWS_PS = (30.0, 60.0, 90.0, 120.0, 150.0, 190.0)
 INJECTION_SETTLE = 10e-9
 
 # Runs of one measurement that go at once, each in its own folder
@@ -230,7 +229,7 @@ def block_deck(bench, band, vctrl, ref_edges, t_stop, inj_en, trims, runs=None,
         lines += [f"vtrim{bit} trim{bit}_src 0 {_pwl(points)}", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
 
     # Blocks and loads
-    lines += [instance(name, ports[name], DECK_NETS.get(name)) for name in DECK_BLOCKS]
+    lines += [instance(name, ports[name]) for name in DECK_BLOCKS]
     if pump_code is None:
         lines += [f"c{name} {name} 0 {SWITCH_LOAD:.3e}" for name in ("up", "upb", "dn", "dnb")]
     else:
@@ -377,7 +376,8 @@ def injection(bench, band, free, code, pump_code, pump_current, skews_ps=INJECTI
                      "net": _window_integral(data, raced, (data["v(up)"] - data["v(dn)"]) / bench.vdd),
                      "pump": _window_integral(data, raced, data["i(vpump)"]) / pump_current,
                      "won": bool(np.interp(sample, data["time"], data["v(won)"]) > bench.vdd / 2),
-                     "late": bool(np.interp(sample, data["time"], data["v(late)"]) > bench.vdd / 2)})
+                     "late": bool(np.interp(sample, data["time"], data["v(late)"]) > bench.vdd / 2),
+                     "early": bool(np.interp(sample, data["time"], data["v(early)"]) > bench.vdd / 2)})
     return rows, quiet_net, quiet_pump
 
 
@@ -418,6 +418,23 @@ def injection_figures(rows, key="pump"):
     advance = float(np.interp(balance, skews, advances))
     return {"balance": float(balance), "gain": float(gain), "alpha": float(alpha),
             "advance": advance}
+
+
+def won_flip(rows):
+    """Skew and ring advance where won falls, linear between the two runs around the change.
+
+    Raises when won does not fall exactly once over the skews.
+    """
+    rows = sorted(rows, key=lambda row: row["skew"])
+    bits = [row["won"] for row in rows]
+    change = [k for k in range(len(bits) - 1) if bits[k] != bits[k + 1]]
+    if len(change) != 1 or not bits[change[0]]:
+        raise SimulationError("injection: won does not fall once over the skews ("
+                              + ", ".join(f"{1e12 * row['skew']:+.0f} ps {int(row['won'])}" for row in rows) + ")")
+    low, high = rows[change[0]], rows[change[0] + 1]
+    skew = (low["skew"] + high["skew"]) / 2
+    advance = (low["advance"] + high["advance"]) / 2
+    return {"skew": float(skew), "advance": float(advance)}
 
 
 def trim_for(rows, quiet_pump, code, step, target, codes=range(5, 16), authority=3e-12):

@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BEHAVIOURAL = ROOT / "model" / "behav"
 TOP = ROOT / "spice" / "ledam.spice"
 
-BLOCKS = ("refbuf", "ring", "selcnt", "pdin", "pd", "cp", "loopcap", "bias", "outgate")
+BLOCKS = ("refbuf", "ring", "selcnt", "pd", "cp", "loopcap", "bias", "outgate")
 RATIO_CODES = {6: 0, 7: 1, 8: 2}
 REF_PERIOD = 10e-9
 REF_EDGE = 150e-12
@@ -21,11 +21,11 @@ TRAN_OPTIONS = ".option method=trap"
 KLU_OPTIONS = ".option method=trap klu"
 
 # Nodes written by wrdata, in column order after time
-VECTORS = ("v(out)", "v(xdut.fb)", "v(xdut.ref)", "v(xdut.vctrl)", "v(won)", "v(late)",
+VECTORS = ("v(out)", "v(xdut.fb)", "v(xdut.ref)", "v(xdut.vctrl)", "v(won)", "v(late)", "v(early)",
            "i(vanalog)")
 
 TOP_PORTS = (
-    "ref_in out parked won late div state3 state2 state1 state0 refck "
+    "ref_in out parked won late early div state3 state2 state1 state0 refck "
     "bias_en ring_en cnt_rst_n inj_en acq cp_en preset trickle pump_up pump_dn gate_en "
     "ratio1 ratio0 band3 band2 band1 band0 trim3 trim2 trim1 trim0 "
     "cp_gain4 cp_gain3 cp_gain2 cp_gain1 cp_gain0"

@@ -12,12 +12,11 @@ from ledam.loopbench import Bench
 PORTS = {
     "bias": "bias_en ibias vbn vbp vmid vdd vss",
     "refbuf": "ref_in ref refck vdd vss",
-    "ring": "ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late "
-            "vdd vss",
+    "ring": "ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late early "
+            "n0d nfd vdd vss",
     "selcnt": "ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1 "
               "state0 vdd vss",
-    "pdin": "ref fb refd fbd vdd vss",
-    "pd": "ref fb win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss",
+    "pd": "ref n0d nfd win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss",
     "outgate": "ck gate_en ring_en out parked vdd vss",
     "cp": "up upb dn dnb cp_gain4 cp_gain3 cp_gain2 cp_gain1 cp_gain0 trickle preset vmid ibias vctrl "
           "vdd vss",
@@ -123,11 +122,11 @@ def test_gain_code_outside_range():
         blockbench.gain_code(currents, 60e-6)
 
 
-def test_detector_takes_the_buffered_inputs(bench):
+def test_detector_takes_the_mux_edges(bench):
     deck = blockbench.injection_deck(bench, 2, {"vctrl": 0.85, "frequency": 8e8, "ref_delay": 100e-12,
                                                 "edges": 4e-9 + np.arange(40) / 8e8}, 7, 10)[0]
-    assert "xpdin ref fb refd fbd vdd 0 pdin" in deck
-    assert "xpd refd fbd win " in deck
+    assert " won late early n0d nfd vdd 0 ring" in deck
+    assert "xpd ref n0d nfd win " in deck
 
 
 def test_injection_deck_runs_the_quiet_run_and_every_skew(bench):
