@@ -111,8 +111,6 @@ Cwn0 n0 vss 6f
 Cwn1 n1 vss 8f
 Cwfb fb vss 10f
 Cwp1 p1 vss 5f
-* p1 timing load, 50 fF: holds W within 2.7% to 5.1% of T over the bands and corners, MIM like the bank
-XCP1 p1 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 Cwnf nf vss 6f
 Cwcut cut vss 8f
 Cwpa pa vss 4f
