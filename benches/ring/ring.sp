@@ -44,7 +44,8 @@ raq aq acq 1k
 vrf rf 0 0
 rrf rf ref 50
 
-xring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss ring
+xring ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late early n0d nfd vdd vss
++ ring
 
 * ck stand-in load
 xlk1n k1 ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,25 +59,19 @@ xlp2n q2 p2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 
 xlp2p q2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 
-* detector input buffer: its dummy copy of the mux fb devices and its first inverter
-xlf1 qf fb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-+ nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 mult=1 m=1
-xlf2 qf fb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-+ nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
-xlf3 qf fb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xlf4 qf fb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-+ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+* detector stand-in: the edge-select NAND inputs that n0d and nfd drive
+xld1 qd1 n0d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xld2 qd1 n0d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xld3 qd2 nfd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xld4 qd2 nfd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+cqd1 qd1 vss 2f
+cqd2 qd2 vss 2f
 
-xlf5 qs fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-+ nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 mult=1 m=1
-xlf6 qs fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-+ nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 mult=1 m=1
-* wire loads of the dummy and inverter outputs, as in pdin
-cqf qf vss 2f
-cqs qs vss 2f
-
-* won and late stand-in loads
+* won, late and early stand-in loads
 xlwn qw won vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 xlwp qw won vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -84,6 +79,10 @@ xlwp qw won vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.24
 xlln ql late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 xllp ql late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+xlen qe early vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+xlep qe early vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 + nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 
 .option klu
