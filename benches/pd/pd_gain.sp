@@ -1,8 +1,7 @@
-* pd gain, balance and trim against the advance of n0
+* pd gain, balance and trim against the lead of n0's edge over nf's
 
-.param code=7 skew=100p reflo=0
-.param per=1.25n fbedge=400p wdelay=300p
-.param tedge={0.5n+2*per+fbedge/2} topen={0.5n+1.5*per+fbedge/2+wdelay}
+.param code=7 lead=0
+.param per=1.25n edge=100p topen=1n tnf=1.8n
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
@@ -11,16 +10,34 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vpd vdd_pd 0 {vdd}
 
-* feedback at 800 MHz with the ring's slow edges through 100 ohm; its third rising edge is raced
-vfb fb_src 0 pulse(0 {vdd} 0.5n {fbedge} {fbedge} {per/2-fbedge} {per})
-rfb fb_src fb 100
+* n0 and nf edges through copies of the mux's detector drivers and their route
+vn0 n0s_src 0 pulse(0 {vdd} {tnf-lead-edge/2} {edge} {edge} 0.5n 10n)
+vnf nfs_src 0 pulse(0 {vdd} {tnf-edge/2} {edge} {edge} 0.5n 10n)
+xn0a n0q n0s_src vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
++ nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 mult=1 m=1
+xn0b n0q n0s_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
++ nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 mult=1 m=1
+xn0c n0d n0q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xn0e n0d n0q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xnfa nfq nfs_src vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
++ nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 mult=1 m=1
+xnfb nfq nfs_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
++ nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 mult=1 m=1
+xnfc nfd nfq vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xnfe nfd nfq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+cn0d n0d 0 10f
+cnfd nfd 0 10f
 
-* window from 300 ps after the fb fall before the raced edge (ck and the counter), one period long
+* window from the counter, one 800 MHz period long
 vwin win_src 0 pulse(0 {vdd} {topen-25p} 50p 50p {per-50p} 10n)
 rwin win_src win 1k
 
-* reference, 150 ps edges through 50 ohm, skew ahead of the raced fb edge; reflo=1 holds it low
-vref ref_src 0 pulse(0 {vdd*(1-reflo)} {tedge-75p-skew} 150p 150p 5n 10n)
+* reference low until after the window opens, so the detector is armed, then high
+vref ref_src 0 pulse(0 {vdd} {topen+200p} 150p 150p 5n 10n)
 rref ref_src ref 50
 
 * static controls through 1 kohm
@@ -39,7 +56,7 @@ rpu pus pump_up 1k
 rpn pns pump_dn 1k
 ren ens cp_en 1k
 
-xpd ref fb win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd_pd vss pd
+xpd ref n0d nfd win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd_pd vss pd
 
 * stand-in for the pump's switch gates
 cup up 0 8f
@@ -53,381 +70,135 @@ set num_threads=1
 let vh = 0
 let qu = -1
 let qd = -1
-let tr1 = -1
-let tr0 = -1
-let tf0 = -1
-let n = 0
-let s = 0
-let slo = 0
-let shi = 0
-let nlo = 0
-let nhi = 0
-let side = 0
+let twf = -1
+let tlast = -1
+let net = 0
 let k = 0
-let done = 0
-let iter = 0
 let c = 0
-let a = 0
-let b = 0
-let g = 0
 let x = 0
-let io = 0
-let nb = 0
-let t1a = 0
-let t0a = 0
-let f0a = 0
-let adv0 = 0
-let tur = -1
-let tuf = -1
-let tdr = -1
-let tdf = -1
-let vu = -1
-let vd = -1
-let twf = -1
-let trst = -1
-let s0 = 0
-let step = 0
-let span = 0
-let dmax = 0
-let dmin = 0
+let lo = 0
+let hi = 0
+let g = 0
+let bal = 0
+let gmin = 100
+let gmax = -100
+let smin = 100
+let smax = -100
 let d = 0
-let gsmall = 0
-let gbig = 0
-let first = -1
-let wu = 0
-let wd = 0
-let pu = 0
-let pdn = 0
-let marg = 0
+let bad = 0
 let dn0 = vector(16)
-let adv = vector(16)
-let sbal = vector(16)
-* vector() counts up from 0, so clear it: only the odd codes get a gain
-let gains = 0*vector(16)
-let offs = vector(4)
-let gx = vector(4)
+let bals = vector(16)
+let gains = vector(16)
+let vs = 0
 
-* the advance is taken at the n1 copy (the first inverter after the reference
-* replica), against its edge with the reference held low, since the reference
-* moves that edge before it moves n0's half-supply point
-let ic = 0
-while ic < 16
-  let c = ic
+let k = 0
+while k < 16
+  let c = k
   alterparam code = $&c
-
-  * reference held low: the DN at zero advance
-  alterparam reflo = 1
-  reset
-  tran 1p 5.2n 0 1p
-  let vh = v(vdd)[0]/2
-  let qu = -1
-  let qd = -1
-  let tr1 = -1
-  let tr0 = -1
-  let tf0 = -1
-  meas tran qu integ v(up) from=2.5n to=4.9n
-  meas tran qd integ v(dn) from=2.5n to=4.9n
-  meas tran tr1 when v(xpd.rn)=$&vh rise=1 td=2.5n
-  meas tran tr0 when v(xpd.n0r)=$&vh fall=1 td=2.5n
-  meas tran tf0 when v(xpd.n0f)=$&vh fall=1 td=2.5n
-  if qu < 0 or qd < 0 or tr1 < 0 or tr0 < 0 or tf0 < 0
-    echo "pd_gain: measurement failed with the reference low at code $&c"
-    quit 1
+  let step = 0
+  while step < 4
+    if step = 0
+      let x = 0
+    end
+    if step = 1
+      let x = bal - 15e-12
+    end
+    if step = 2
+      let x = bal + 15e-12
+    end
+    if step = 3
+      let x = bal
+    end
+    alterparam lead = $&x
+    reset
+    tran 2p 4n 0 2p
+    let vs = v(vdd)[0]
+    let vh = vs / 2
+    let qu = -1
+    let qd = -1
+    let twf = -1
+    let tlast = -1
+    meas tran qu integ v(up) from=0.9n to=4n
+    meas tran qd integ v(dn) from=0.9n to=4n
+    meas tran twf when v(xpd.winx)=$&vh fall=1
+    meas tran tlast when v(dn)=$&vh fall=1
+    if qu < 0 or qd < 0 or twf < 0 or tlast < 0
+      echo "pd_gain: measurement failed at code $&c, lead $&x"
+      let bad = 1
+    end
+    if tlast > twf
+      echo "pd_gain: the dn pulse at code $&c outlasts the window"
+      let bad = 1
+    end
+    let net = (qu - qd) / vs
+    if step = 0
+      let dn0[k] = -net * 1e12
+      let bal = -net
+    end
+    if step = 1
+      let lo = net
+    end
+    if step = 2
+      let hi = net
+      let g = (hi - lo) / 30e-12
+      let gains[k] = g
+      let bal = bal - (lo + hi) / 2 / g
+    end
+    if step = 3
+      let bal = bal - net / g
+      let bals[k] = bal * 1e12
+    end
+    destroy all
+    let step = step + 1
   end
-  let t1a = tr1
-  let t0a = tr0
-  let f0a = tf0
-  let dn0[ic] = (qd - qu)/(2*vh)*1e12
-  let x = dn0[ic]
-  echo "dn_zero_advance_ps_code$&c = $&x"
-  alterparam reflo = 0
-  if ic = 0
-    let x = (tf0 - tr0)*1e12
-    echo "replica_skew_ps = $&x"
+  if gains[k] < gmin
+    let gmin = gains[k]
   end
-
-  * balance by regula falsi on the net pump pulse; no balance where the
-  * detector already pumps UP with the reference low. After the first code the
-  * bracket starts at the last balance, where the net pulse is the step of the DN
-  if dn0[ic] > 0
-    let nlo = 0
-    let nhi = 0
-    let side = 0
-    let k = 0
-    let done = 0
-    let iter = 0
-    if first < 0
-      let slo = -300e-12
-      let shi = 100e-12
-    else
-      let slo = sbal[ic - 1]
-      let nlo = -(dn0[ic] - dn0[ic - 1])*1e-12
-      let shi = slo + 15e-12
-      let k = 1
-    end
-    while done = 0
-      if k = 0
-        let s = slo
-      else
-        if k = 1
-          let s = shi
-        else
-          let s = shi - nhi*(shi - slo)/(nhi - nlo)
-        end
-      end
-      alterparam skew = $&s
-      reset
-      tran 1p 5.2n 0 1p
-      let qu = -1
-      let qd = -1
-      let tr1 = -1
-      let tr0 = -1
-      meas tran qu integ v(up) from=2.5n to=4.9n
-      meas tran qd integ v(dn) from=2.5n to=4.9n
-      meas tran tr1 when v(xpd.rn)=$&vh rise=1 td=2.5n
-      meas tran tr0 when v(xpd.n0r)=$&vh fall=1 td=2.5n
-      if qu < 0 or qd < 0 or tr1 < 0 or tr0 < 0
-        echo "pd_gain: measurement failed at code $&c"
-        quit 1
-      end
-      let n = (qu - qd)/(2*vh)
-      if k = 0
-        if n > 0
-          echo "pd_gain: lower end of the search is not below the balance at code $&c"
-          quit 1
-        end
-        let nlo = n
-      end
-      if k = 1
-        if n < 0
-          if shi > 150e-12
-            echo "pd_gain: upper end of the search is not above the balance at code $&c"
-            quit 1
-          end
-          let slo = shi
-          let nlo = n
-          let shi = shi + 30e-12
-          let k = 0
-        else
-          let nhi = n
-        end
-      end
-      if k > 1
-        if n < 0
-          let slo = s
-          let nlo = n
-          if side = -1
-            let nhi = nhi/2
-          end
-          let side = -1
-        else
-          let shi = s
-          let nhi = n
-          if side = 1
-            let nlo = nlo/2
-          end
-          let side = 1
-        end
-      end
-      let k = k + 1
-      if k > 2 and abs(n) < 0.05e-12
-        let done = 1
-      end
-      let iter = iter + 1
-      if iter > 20
-        echo "pd_gain: no balance found at code $&c"
-        quit 1
-      end
-    end
-    let adv[ic] = (t1a - tr1)*1e12
-    let sbal[ic] = s
-    let a = adv[ic]
-    let x = (t0a - tr0)*1e12
-    echo "advance_ps_code$&c = $&a"
-    echo "n0_half_advance_ps_code$&c = $&x"
-    if first < 0
-      let first = ic
-    end
-
-    * gain on the late side at the odd codes, between 20 and 40 ps of skew past
-    * the balance, clear of the first picoseconds where the reference acts only
-    * on the tail of n0
-    let io = 2
-    if c - 2*floor(c/2) = 1
-      let io = 0
-    end
-    while io < 2
-      let s = sbal[ic] + 20e-12 + io*20e-12
-      alterparam skew = $&s
-      reset
-      tran 1p 5.2n 0 1p
-      let qu = -1
-      let qd = -1
-      let tr1 = -1
-      meas tran qu integ v(up) from=2.5n to=4.9n
-      meas tran qd integ v(dn) from=2.5n to=4.9n
-      meas tran tr1 when v(xpd.rn)=$&vh rise=1 td=2.5n
-      if qu < 0 or qd < 0 or tr1 < 0
-        echo "pd_gain: measurement failed in the gain runs at code $&c"
-        quit 1
-      end
-      if io = 0
-        let n = (qu - qd)/(2*vh)*1e12
-        let b = (t1a - tr1)*1e12
-      else
-        let x = (qu - qd)/(2*vh)*1e12
-        let a = (t1a - tr1)*1e12
-      end
-      let io = io + 1
-    end
-    if c - 2*floor(c/2) = 1
-      let gains[ic] = (x - n)/(a - b)
-      let g = gains[ic]
-      echo "gain_code$&c = $&g"
-    end
-  else
-    echo "pd_gain: code $&c pumps UP with the reference low, so it has no balance"
-    let adv[ic] = -1000
+  if gains[k] > gmax
+    let gmax = gains[k]
   end
-  let ic = ic + 1
+  let k = k + 1
 end
 
-* trim step and span over the codes that balance
-if first < 0 or first > 7
-  echo "pd_gain: code 7 has no balance"
-  quit 1
-end
-let nb = 16 - first
-let step = (adv[15] - adv[first])/(15 - first)
-let span = adv[15] - adv[first]
-let dmax = 0
-let dmin = 1e3
-let gsmall = 10
-let gbig = 0
-let ic = first
-while ic < 16
-  if ic > first
-    let d = adv[ic] - adv[ic - 1]
-    if d > dmax
-      let dmax = d
-    end
-    if d < dmin
-      let dmin = d
-    end
+* trim steps over the codes, in ps of n0's lead
+let k = 1
+while k < 16
+  let d = bals[k] - bals[k - 1]
+  if d < smin
+    let smin = d
   end
-  let g = gains[ic]
-  if g > 0
-    if g > gbig
-      let gbig = g
-    end
-    if g < gsmall
-      let gsmall = g
-    end
+  if d > smax
+    let smax = d
   end
-  let ic = ic + 1
+  let k = k + 1
 end
-let x = (dn0[15] - dn0[0])/15
-echo "codes_balanced = $&nb"
-echo "lowest_balanced_code = $&first"
-echo "dn_step_ps = $&x"
-echo "trim_step_ps = $&step"
-echo "trim_step_max_ps = $&dmax"
-echo "trim_step_min_ps = $&dmin"
-echo "trim_span_ps = $&span"
-echo "gain_min = $&gsmall"
-echo "gain_max = $&gbig"
 
-* gain over wider spans on the late side at code 7, and the early side
-alterparam code = 7
-alterparam reflo = 1
-reset
-tran 1p 5.2n 0 1p
-let tr1 = -1
-meas tran tr1 when v(xpd.rn)=$&vh rise=1 td=2.5n
-if tr1 < 0
-  echo "pd_gain: n1 copy edge not found with the reference low"
-  quit 1
-end
-let t1a = tr1
-alterparam reflo = 0
-let s0 = sbal[7]
-let offs[0] = -100e-12
-let offs[1] = 5e-12
-let offs[2] = 20e-12
-let offs[3] = 100e-12
-let io = 0
-while io < 4
-  let s = s0 + offs[io]
-  alterparam skew = $&s
-  reset
-  tran 1p 5.2n 0 1p
-  let qu = -1
-  let qd = -1
-  let tr1 = -1
-  meas tran qu integ v(up) from=2.5n to=4.9n
-  meas tran qd integ v(dn) from=2.5n to=4.9n
-  meas tran tr1 when v(xpd.rn)=$&vh rise=1 td=2.5n
-  if qu < 0 or qd < 0 or tr1 < 0
-    echo "pd_gain: measurement failed at offset $&io"
-    quit 1
+if bad = 0
+  let k = 0
+  while k < 16
+    let c = k
+    let x = dn0[k]
+    echo "dn_zero_lead_ps_code$&c = $&x"
+    let x = bals[k]
+    echo "balance_lead_ps_code$&c = $&x"
+    let x = gains[k]
+    echo "gain_code$&c = $&x"
+    let k = k + 1
   end
-  let n = (qu - qd)/(2*vh)*1e12
-  let b = (t1a - tr1)*1e12
-  if io = 0
-    echo "early_100ps_net_ps = $&n"
-    echo "early_100ps_advance_ps = $&b"
-  else
-    let gx[io] = n/(b - adv[7])
-  end
-  let io = io + 1
+  let x = bals[15] - bals[0]
+  echo "trim_span_ps = $&x"
+  let x = (bals[15] - bals[0]) / 15
+  echo "trim_step_ps = $&x"
+  echo "trim_step_min_ps = $&smin"
+  echo "trim_step_max_ps = $&smax"
+  let x = bals[0]
+  echo "span_low_ps = $&x"
+  let x = bals[15]
+  echo "span_high_ps = $&x"
+  let x = bals[7]
+  echo "balance_code7_ps = $&x"
+  echo "gain_min = $&gmin"
+  echo "gain_max = $&gmax"
 end
-let x = gx[1]
-echo "gain_5ps = $&x"
-let x = gx[2]
-echo "gain_20ps = $&x"
-let x = gx[3]
-echo "gain_100ps = $&x"
-
-* pulses at the balance of code 7
-alterparam skew = $&s0
-reset
-tran 1p 5.2n 0 1p
-let tur = -1
-let tuf = -1
-let tdr = -1
-let tdf = -1
-let vu = -1
-let vd = -1
-meas tran tur when v(up)=$&vh rise=1
-meas tran tuf when v(up)=$&vh fall=1
-meas tran tdr when v(dn)=$&vh rise=1
-meas tran tdf when v(dn)=$&vh fall=1
-meas tran vu max v(up) from=2.5n to=4.9n
-meas tran vd max v(dn) from=2.5n to=4.9n
-if tur < 0 or tuf < 0 or tdr < 0 or tdf < 0 or vu < 0 or vd < 0
-  echo "pd_gain: pulse measurement failed at the balance"
-  quit 1
-end
-let twr = -1
-let twf = -1
-let trst = -1
-meas tran twr when v(win)=$&vh rise=1
-meas tran twf when v(win)=$&vh fall=1
-* search from the window's opening, since at ss_hot the reset can rise before up reaches half supply
-meas tran trst when v(xpd.rst)=$&vh rise=1 td=$&twr
-if twr < 0 or twf < 0 or trst < 0
-  echo "pd_gain: window or reset edge not found"
-  quit 1
-end
-let wu = (tuf - tur)*1e12
-let wd = (tdf - tdr)*1e12
-let pu = 50*vu/vh
-let pdn = 50*vd/vh
-let marg = (twf - trst)*1e12
-echo "balance_up_width_ps = $&wu"
-echo "balance_dn_width_ps = $&wd"
-echo "balance_up_peak_pct = $&pu"
-echo "balance_dn_peak_pct = $&pdn"
-echo "reset_before_win_ps = $&marg"
 .endc
 .end
