@@ -16,12 +16,11 @@ from ledam.spiceio import SimulationError, read_wrdata, run_ngspice
 
 N = 8
 PHASE_ERROR_PS = 40.0
-# Trim code of the injection runs, the DN that a trim code adds (the detector's measured step at
-# tt, 2.3 to 2.5 ps, 2.0 to 2.8 ps over the corners), the advance at which the loop should lock,
-# and the DN that the pump must still give with the reference low, so that an early ring returns
-TRIM_CENTRE = 14
-TRIM_STEP = 2.4e-12
-LOCK_ADVANCE = 12e-12
+# Trim code of the injection runs (the detector's centre, where its fixed bank equals the trim
+# bank), and the step a code moves the detector's balance (the pd_gain bench at tt, 1.9 ps; the
+# bench keeps the code whose moved balance lies nearest the won flip, the tie of n0 with nf)
+TRIM_CENTRE = 7
+TRIM_STEP = 1.94e-12
 EARLY_DN = 5e-12
 G_TARGET = 0.215
 CYCLES = 32
@@ -239,10 +238,14 @@ def main():
               f"gain {balances[key]['gain']:.3f} per ps of advance, "
               f"alpha {balances[key]['alpha']:.3f}", flush=True)
 
-    # Choose the trim that moves the balance nearest the wanted advance
-    chosen = blockbench.trim_for(rows, quiet_pump, trim, TRIM_STEP, LOCK_ADVANCE, authority=EARLY_DN)
+    # Preset the trim that moves the balance nearest the won flip
+    flip = blockbench.won_flip(rows)
+    print(f"  won falls with the reference {1e12 * flip['skew']:+.1f} ps after fb, where it advances the "
+          f"ring by {1e12 * flip['advance']:.1f} ps", flush=True)
+    chosen = blockbench.trim_for(rows, quiet_pump, trim, TRIM_STEP, flip["advance"], codes=range(16),
+                                 authority=EARLY_DN)
     if chosen is None:
-        raise SimulationError(f"no trim code from 5 to 15 balances the pump while it still pumps "
+        raise SimulationError(f"no trim code balances the pump while it still pumps "
                               f"{1e12 * EARLY_DN:g} ps of DN with the reference low")
     trim, found = chosen
     print(f"  trim {trim} predicted to balance {1e12 * found['balance']:+.1f} ps after fb, at "
@@ -279,6 +282,7 @@ def main():
     errors, counts = static_errors(out, refs, N)
     won = windows(data, refs, t_enable, "v(won)", level)
     late = windows(data, refs, t_enable, "v(late)", level)
+    early = windows(data, refs, t_enable, "v(early)", level)
 
     # Take power over the last 10 reference cycles
     power = supply_power_mw(t, data["i(vanalog)"], bench.vdd, t[-1] - 10 * REF_PERIOD, t[-1])
@@ -290,12 +294,15 @@ def main():
     print("edges per cycle: " + " ".join(str(count) for count in counts))
     print("won per window: " + "".join(str(int(bit)) for bit in won))
     print("late per window: " + "".join(str(int(bit)) for bit in late))
+    print("early per window: " + "".join(str(int(bit)) for bit in early))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "lock_error_ps": lock_error_ps(out, refs, N),
         "power_mw": power,
         "won_count": int(np.sum(won[-WINDOWS:])),
         "late_count": int(np.sum(late[-WINDOWS:])),
+        "early_count": int(np.sum(early[-WINDOWS:])),
+        "won_flip_advance_ps": flip["advance"] * 1e12,
         "band": band,
         "vctrl_preset_v": vctrl,
         "k_rel_per_v": k_rel,

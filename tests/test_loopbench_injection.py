@@ -6,12 +6,13 @@ from ledam import blockbench
 from ledam.spiceio import SimulationError
 
 PS = 1e-12
+SKEWS_PS = (40.0, 100.0, 160.0, 220.0, 300.0)
 
 
 def rows_for(balance=190.0, gain=1.2, alpha=0.25, advance=16.0):
     """Single-edge runs of a detector whose net pulse falls linearly through the balance (ps)."""
     rows = []
-    for skew in blockbench.INJECTION_SKEWS_PS:
+    for skew in SKEWS_PS:
         rows.append({"skew": skew * PS, "net": gain * alpha * (balance - skew) * PS,
                      "pump": gain * alpha * (balance - skew) * PS,
                      "advance": max(0.0, advance + alpha * (balance - skew)) * PS,
@@ -70,3 +71,22 @@ def test_trim_keeps_dn_with_the_reference_low():
 def test_no_trim_without_dn():
     rows = rows_for()
     assert blockbench.trim_for(rows, 20 * PS, 10, 2.4 * PS, 10 * PS) is None
+
+
+def test_won_flip_between_the_runs_around_the_change():
+    rows = rows_for(alpha=1.0, advance=0.0)
+    for row in rows:
+        row["won"] = row["skew"] < 130 * PS
+    flip = blockbench.won_flip(list(reversed(rows)))
+    assert flip["skew"] == pytest.approx(130 * PS)
+    assert flip["advance"] == pytest.approx(60 * PS)
+
+
+def test_won_flip_refuses_a_rising_or_missing_change():
+    rows = rows_for()
+    with pytest.raises(SimulationError, match="won does not fall"):
+        blockbench.won_flip(rows)
+    for row in rows:
+        row["won"] = row["skew"] > 130 * PS
+    with pytest.raises(SimulationError, match="won does not fall"):
+        blockbench.won_flip(rows)
