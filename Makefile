@@ -22,34 +22,36 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
 # Python environment
-venv: $(PYTHON)
-$(PYTHON): pyproject.toml
+# The target is the install record that pip writes, so that an environment built by .ci/run
+# counts as built; .venv/bin/python is a link that keeps the date of the system interpreter.
+VENV := $(firstword $(wildcard .venv/lib/python3*/site-packages/ledam-*.dist-info/RECORD) .venv/ledam.installed)
+venv: $(VENV)
+$(VENV): pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install -q -e '.[test]'
-	@touch $@
 
-test: $(PYTHON)
+test: $(VENV)
 	$(PYTHON) -m pytest -q
 
 # Transistor loop at one corner
-loop: netlists $(PYTHON)
+loop: netlists $(VENV)
 	signoff sim signoff/ledam.toml loop --corner $(CORNER)
 
-ring: netlists $(PYTHON)
+ring: netlists $(VENV)
 	signoff sim signoff/ledam.toml ring --corner $(CORNER)
 
 gate: netlists
 	signoff sim signoff/ledam.toml gate --corner $(CORNER)
 
 # Controller bench and reset test
-logic: $(PYTHON)
+logic: $(VENV)
 	signoff sim signoff/ledam.toml logic
 
-reset: $(PYTHON)
+reset: $(VENV)
 	signoff sim signoff/ledam.toml reset
 
 # Whole sign-off of every configuration
-signoff: netlists $(PYTHON)
+signoff: netlists $(VENV)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: netlists test signoff
@@ -57,11 +59,11 @@ check: netlists test signoff
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # Source damping sweep of the ring at tt
-damping-sweep: build/xschem/ring_stage.spice build/xschem/band_bank.spice build/xschem/ring_mux.spice $(PYTHON)
+damping-sweep: build/xschem/ring_stage.spice build/xschem/band_bank.spice build/xschem/ring_mux.spice $(VENV)
 	$(PYTHON) benches/ring/damping_sweep.py --plot doc/damping-sweep.png
 
 # Behavioural model runs
-model-lock: $(PYTHON)
+model-lock: $(VENV)
 	$(PYTHON) -m ledam.model
 
 # Bring-up code against the behavioural loop
@@ -79,7 +81,7 @@ BRINGUP_TRIM ?= 8
 
 cosim: $(COSIM_LIB)
 
-bringup: $(COSIM_LIB) $(PYTHON)
+bringup: $(COSIM_LIB) $(VENV)
 	$(PYTHON) -m ledam.bringup --library $(COSIM_LIB)
 
 $(COSIM_DIR)/bringup.o: sw/bringup.c sw/ledam.h
