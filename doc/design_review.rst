@@ -236,3 +236,63 @@ The first transistor blocks were read and their benches run, with the ring and l
      - Blocks TRIM at 600 MHz at ff_cold
      - Open: a trim of nf that follows the band.
      - Scratch races in the window sweeps (S13 to S19); the window testbench measures the 800 MHz band only.
+
+Review of the first closed loop
+-------------------------------
+
+The loop closed at tt with the reference racing the ``fb`` branch into ``n0``. The findings below came from that loop, a whole run of every bench, and a pass by reading of the plan and the block records. Each names the run that now covers it; the runs are recorded in the window, detector and loop sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The ``fb`` branch pulled ``n0`` down alongside the reference, so a reference 1 ps earlier moved the next edge by only 0.17 ps at tt and 0.41 ps at ff_cold. The loop's two poles then multiply to one less that share, so the bandwidth stays near 1.5 MHz at tt whatever the pump gain, the response rings, and the ring's noise is only pulled back a little each cycle.
+     - Misses a row (bandwidth, jitter)
+     - In the window cycle the ``fb`` branch waits for nf, the mux's fb-only copy of ``n0``, through a hold-off device under the ``fb`` device, and stays held off once the reference gate has risen, so the reference alone sets ``n0``. The window device takes a buffered ``p1`` (``p1s``) so that it is fully on when a reference near the tie arrives.
+     - Window testbench row injection_share (alpha 0.96 to 1.0 about the won flip at tt, run w6) at three corners; loop testbench figure injection_alpha.
+   * - R24
+     - The fastest band reaches 800 MHz at ss_hot only near the top of ``vctrl``, where the fine gain falls to a third, and the taps on ``n1`` and ``fb`` hold the ring back.
+     - Misses rows (lock_corners, spur)
+     - Worked on with the ring's taps. The takeover adds the hold-off devices and nf's ``fb`` pull-up devices to the ring's load, and removes the detector's copy of the mux's ``fb`` devices and the reference replica nr.
+     - Ring testbench; the loop testbench at ss_hot.
+   * - R25
+     - The detector's replicas carried no band bank, so its zero moved with the band: 61.6 ps of advance at ff_cold in band 6 and 70 ps at tt in band 4, beyond the trim.
+     - Misses rows (lock_corners, spur)
+     - The detector has no replicas. It compares the mux's own ``n0`` and nf edges, so its zero is where ``won`` flips in every band and corner, and the trim takes up only the senses' mismatch.
+     - Window testbench row detector_offset at bands 0 and 15 and the target bands of N = 6, 7 and 8, three corners.
+   * - R26
+     - The behavioural detector still copied the removed capture flip-flop, so it gave no pulse from PHASE on in the bring-up run.
+     - Blocks the bring-up run
+     - The model is rebuilt on the takeover mux with the figures of the window testbench.
+     - Bring-up run and model_agreement row (not in this change).
+   * - R27
+     - With the takeover the detector's whole offset from the tie becomes static error, and copies of the branches on equal buffers copy neither the reference gate nor ``fb``'s band-dependent slope.
+     - Blocks lock
+     - As R25: the detector's edges are ``n0`` and nf themselves. The arming latch picks the up flop's edge, ``n0`` when the reference has been low since the last window and nf otherwise.
+     - Window testbench row detector_offset; pd_func cases with the reference stuck high (net -14 to -16 ps) and the ring late past the window's lead (+63 to +67 ps) at three corners (runs f1, f2b and f3b).
+   * - R28
+     - GAIN never sees the detector, whose gain ranged from 0.84 to 1.00 at ss_hot.
+     - Misses a row (bandwidth)
+     - A phase-frequency detector on two edges through equal paths: its net pulse is the lead times 1.03 to 1.04 at every corner (pd_gain runs g3, g4 and g5).
+     - Loop testbench row detector_gain at tt; pd_gain at three corners.
+   * - R29
+     - ``acq`` stayed high through TRIM, and its window device conducts at the natural edge, so the tie TRIM found would move when ``acq`` fell.
+     - Misses a row (spur)
+     - ``acq`` drops when PHASE ends (the controller's part). The window testbench races with ``acq`` low, and the ``acq`` window has a reference device of its own.
+     - Window testbench row won_tie with ``acq`` low; the logic testbench.
+   * - R30
+     - A hold-off that followed ``en`` would switch as ``ck`` rises, inside ``n0``'s rising edge at the start of the window cycle.
+     - Misses a row (spur)
+     - The hold-off device sits under the ``fb`` device, which keeps it from ``n0`` while ``fb`` is low, and its gate switches at nf's rise.
+     - Window testbench row natural_shift (edges of the window cycle before ``n0``'s fall, and the next ``fb`` edge after a window tied at the won flip).
+   * - R31
+     - A drawn ring 20% slower than the schematic would leave BAND judging the target against ``vmid`` alone.
+     - Misses a row after layout
+     - BAND judges against the fine range (the controller's part).
+     - Logic testbench case (not in this change).

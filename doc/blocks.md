@@ -1,6 +1,6 @@
 # Ledam blocks and their timing
 
-Ledam is built from nine analog blocks, instantiated by the top level `ledam` in spice/ledam.spice. Leaf cells are xschem schematics in cells/, netlisted by `make netlists` into build/xschem/. The ring, which joins `ring_mux`, two `ring_stage` cells and the `band_bank` cells, is hand-written SPICE in spice/ring.spice. Every block runs from `vdd` (1.71 to 1.89 V) and `vss`, and every digital signal swings rail to rail.
+Ledam is built from eight analog blocks, instantiated by the top level `ledam` in spice/ledam.spice. Leaf cells are xschem schematics in cells/, netlisted by `make netlists` into build/xschem/. The ring, which joins `ring_mux`, two `ring_stage` cells and the `band_bank` cells, is hand-written SPICE in spice/ring.spice. Every block runs from `vdd` (1.71 to 1.89 V) and `vss`, and every digital signal swings rail to rail.
 
 Buses are split into single nodes with the most significant bit first (`band3 band2 band1 band0`), so that a SPICE instance lists them in port order.
 
@@ -9,10 +9,9 @@ Buses are split into single nodes with the most significant bit first (`band3 ba
 | Block | Ports, in order |
 |---|---|
 | `refbuf` | ref_in ref refck vdd vss |
-| `ring` | ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss |
+| `ring` | ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late early n0d nfd vdd vss |
 | `selcnt` | ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1 state0 vdd vss |
-| `pdin` | ref fb refd fbd vdd vss |
-| `pd` | ref fb win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss |
+| `pd` | ref n0d nfd win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss |
 | `cp` | up upb dn dnb cp_gain4 cp_gain3 cp_gain2 cp_gain1 cp_gain0 trickle preset vmid ibias vctrl vdd vss |
 | `loopcap` | vctrl vss |
 | `bias` | bias_en ibias vbn vbp vmid vdd vss |
@@ -20,22 +19,32 @@ Buses are split into single nodes with the most significant bit first (`band3 ba
 
 ## Ring
 
-The ring has three inverting stages. The injection mux drives `n0`, the first `ring_stage` drives `n1`, and the second drives `fb`, which closes the loop at the mux. `n0` falls when `fb` rises, or earlier when `ref` rises while the window is open, and no flip-flop stands between the reference and the race.
+The ring has three inverting stages. The injection mux drives `n0`, the first `ring_stage` drives `n1`, and the second drives `fb`, which closes the loop at the mux. `n0` falls when the `fb` branch pulls it down or, in the window cycle, when the reference branch does, and no flip-flop stands between the reference and `n0`.
 
 With stage delay d and period T = 6d, the edges of one period, counted from a rising `n0`, are: `n1` falls at d, `fb` rises at 2d (the raced edge), `n0` falls at 3d, `n1` rises at 4d, `fb` falls at 5d. `ck` is `n1` through two inverters, so it rises a little after `n1`, a sixth of a period ahead of `fb`'s fall. `p2` is `n1` through two inverters too.
 
-The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before `fb` or the reference pulls it down. The window replica, a scaled stage on `n1` with the ring's bias and band load, drives `p1`, the gate of the window device that sits between `n0` and the reference device, in every cycle. The reference device takes `refg`, which is `ref` and `en` while `n1` is low (or while the `acq` window is open), so the reference can pull `n0` only in the window cycle, and `n0` sees the same load and the same charge sharing in every cycle. With `acq` high a second window device, driven by `pa` from `n1`'s fall, opens about a sixth of a period earlier in the window cycle. The earliest edge the reference can give leads the natural one by W, 2% to 6% of T with `acq` low and at least 8% with `acq` high.
+The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before a branch pulls it down. The two pull-down branches are stacks of the same kind. In the `fb` branch the `fb` device sits next to `n0`, the hold-off device under it and the damping resistor (and, in the tuning half, the `vctrl` tail) under that. In the reference branch the window device sits next to `n0`, the reference device under it and its own damping resistor under that.
+
+**Takeover.** In the window cycle the hold-off device is off from nf's rise until nf falls, so the reference branch alone pulls `n0` down when the reference comes between the window's opening and the hold-off's end. Once the reference gate `refg` has risen, the hold-off stays off until the window cycle ends, so the `fb` branch never joins the reference on `n0`'s tail. A window cycle without a reference edge ends when the hold-off does, 17% to 20% of T later than the others at tt. The hold-off's gate is the inverse of `en` and (nf or `refg`). It switches while `fb` is low, when the `fb` device keeps the hold-off's node away from `n0`.
+
+**Window.** The window replica, a scaled stage on `n1` with the ring's bias and band load, drives `p1` in every cycle, and the mux passes `p1` through two inverters (`p1s`) to the window devices, so that the window device is fully on when a reference edge near the tie arrives. The reference device takes `refg`, which is `ref` and `en` while `n1` is low (or while the `acq` window is open), so the reference can pull `n0` only in the window cycle, and `n0` sees the same load and the same charge sharing in every cycle. With `acq` high a second window device, driven by `pa` from `n1`'s fall, opens about a sixth of a period earlier in the window cycle, over a reference device of its own that is strong enough to pull `n0` against a pull-up not yet cut. The earliest edge the reference can give leads the natural one by W.
+
+**nf and the samplers.** nf is the mux's copy of `n0` driven by `fb` alone: the same pull-up with its header and starving, the same `fb` devices and hold-off devices (held on through a copy of the hold-off gate on `n0`), the same window devices and their nodes, and in the ring the same band bank and a copy of the first stage, loaded by a band bank and a capacitor. Three NAND mutexes race `n0` against nf in the window cycle, each through sense inverters of equal load on both nodes, and master-slave latches clocked by `p1` and `en` hold their verdicts until the next window.
 
 | Signal | Rule |
 |---|---|
 | `ring_en` | low stops the ring with `n0` low, `n1` high, `fb` low and `ck` high. Its rising edge starts the ring, `n0` rising first |
-| `en` | high for the window cycle; gates the reference (`refg`) and the `won` clock inside the mux; must change while `n1` is high, which the counter does when it follows `ck` |
+| `en` | high for the window cycle; gates the reference (`refg`), the hold-off and the samplers' clock inside the mux; must change while `n1` is high, which the counter does when it follows `ck` |
 | `acq` | static; high widens the window of the cycles that `en` selects |
 | `sel` | not used inside the ring |
-| `p1` | window device gate, the replica output, high in every cycle from a little before `fb` rises until `n1` rises |
-| `won` | high when `n0` fell before nf, the mux's copy driven by `fb` alone, in the last window, so the reference advanced `n0`; held until the next window |
-| `late` | high when `n0` fell ahead of nf's crossing of a level about 0.12 V above half supply, in the last window, so the reference advanced `n0` by more than a threshold that follows nf's ramp (1.8% to 2.2% of T in the 800 MHz band, 22 to 31 ps over 600 to 800 MHz and the corners); held until the next window |
+| `p1` | the window replica's output, high in every cycle from a little before `fb` rises until `n1` rises |
+| `won` | high when `n0` fell before nf in the last window (its half-supply sense against nf's), held until the next window |
+| `late` | high when `n0` fell ahead of nf's crossing of a level about 0.12 V above half supply, in the last window, so the reference led by more than a threshold on nf's ramp; held until the next window |
+| `early` | high when nf fell ahead of `n0`'s crossing of the same high level, so the reference came later than the tie by more than the mirror threshold, or not at all; held until the next window |
+| `n0d`, `nfd` | `n0` and nf through three inverters each, rising as they fall: the detector's edges |
 | `vbn`, `vbp` | gate voltages of the bias mirrors that set the ring's fixed share of current |
+
+The window bench measures the takeover, the samplers and the detector at bands 0 and 15 and at the target bands of N = 6, 7 and 8 (see the window sweeps for the figures). Because the reference's `n0` edge is steeper than the natural one, the senses and the first stage both answer it earlier than its half-supply point says, so the bench places every flip on the reference's timing and takes the tie at the ring's next `fb` edge.
 
 ## Counter and windows
 
@@ -55,9 +64,7 @@ With `acq` high the window opens about a sixth of a period early. This gives the
 
 ## Detector and pump
 
-`pd` takes `fb` and `ref` through `pdin`, two equal chains of two inverters (0.75/1.5 µm, then 3/6 µm), in the top as `xpd refd fbd ...`. The ring's `fb` then carries the same load in every cycle: the first inverter and a fixed copy of the mux's four fb devices wired as an inverter, which is the load the window replica and the nf trim were set for. Without the buffers the replicas' load on `fb` changed with `win` and moved the ring's edges by 126 ps a reference cycle (see the note on the detector load that changed with the window). The `ref` chain drives a dummy of the replicas' fb gates, so both chains carry equal loads and their delays cancel in the detector.
-
-`pd` compares `ref` and `fb` through two copies of the mux stage, so that its balance sits where the mux's two branches would pull `n0` down together. The reference copy holds its `fb` input low and opens its window devices on `en_r`, which an arming latch gives only to a reference that has been low since the last window, so a reference stuck high gives no UP and a ring later than `win`'s lead still gets UP. The feedback copy holds its reference input low. Each copy drives a matched buffer into a precharge flop, and the flops are cleared by their own reset once both have set, so the gain is 1.03 at tt and ff_cold and 0.84 to 1.00 at ss_hot. The 4-bit trim is a bank of MOS-gate units on the feedback buffer, about 2.4 ps a code at tt (2.0 to 3.3 ps over the corners), which sets the lag of the natural edge behind the `n0` tie from -19.6 ps at code 0 to +22.0 ps at code 15 at tt. `pump_up` and `pump_dn` force pumping for the whole window, and `cp_en` low stops all pumping.
+`pd` is a phase-frequency detector on the mux's own edges: `n0d` sets the up flop and `nfd` the down flop, so its zero is the tie of `n0` with nf, the place where `won` flips, in every band and corner. It loads neither `fb` nor `ref` beyond one gate. An arming latch, set while `ref` is low and cleared by a short pulse after the detector's window ends, decides which edge clocks the up flop: `n0d` when armed, `nfd` otherwise, through equal gates on both sides. A reference that has not been low since the last window therefore gives no UP (about 15 ps of DN, from the slower inputs of the unarmed path), and a ring later than `win`'s lead, whose reference came before the window opened, still gets UP from the early `n0` edge. Each edge passes a matched buffer whose bank node carries MOS-gate units: the trim bank on the nf side (1, 2, 4 and 8 units for `trim0..3`, a high bit taking its units out) and a fixed copy held at code 7 on the `n0` side, so code 7 balances with `n0` and nf together and each code moves the balance by 1.7 to 2.2 ps of `n0`'s lead over the corners (pd_gain). The flops are cleared by their own delayed reset once both have set, so the net pulse is the lead times 1.03 to 1.04, and are held clear while winx is low. winx is `win` held high about 650 ps longer at tt, since the edges reach the flops about 500 ps after `n0` falls. `pump_up` and `pump_dn` force pumping for the whole `win`, and `cp_en` low stops all pumping.
 
 `up` high sources current into `vctrl` and `dn` high sinks it. The pump times each side from `up` or `dn` alone, through local make-before-break gates, so the skew of `upb` and `dnb`, which it only loads, does not reach the charge (see the note on the pump's switch timing). The pump current is I_unit m (17 + `cp_gain[2:0]`), where `cp_gain4` and `cp_gain3` choose m of 1, 43/29, 64/29 or 95/29. I_unit is 0.425 µA at tt (0.374 µA at ss_hot, 0.487 µA at ff_cold), so the codes span 7.2 to 33 µA at tt in steps of 4.3% to 5.9%, and the gain calibration can set g = 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain from 1.0 to 1.35. A linear law cannot span that with steps under 6%. With `trickle` high the pump uses one unit alone, on its own small steering switches while the big ones rest, so that a forced window moves the frequency by 0.2% at most. `preset` ties `vctrl` to `vmid`.
 

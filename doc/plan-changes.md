@@ -1,6 +1,6 @@
 # Where the blocks depart from the plan
 
-The injection path and the pump were rebuilt after the review of the first blocks. In ten places the plan, as written, measured worse than an alternative, and the design follows the measurement. Each change below names the run that showed it.
+The injection path and the pump were rebuilt after the review of the first blocks, and the mux and the detector again for the reference's takeover of the edge. Where the plan, as written, measured worse than an alternative, the design follows the measurement. Each change below names the run that showed it.
 
 | Plan | Design | Why |
 |---|---|---|
@@ -11,9 +11,11 @@ The injection path and the pump were rebuilt after the review of the first block
 | `ck` is `fb` inverted | `ck` is `n1` through two inverters | `en` must change while `n1` is high; from `fb` it landed about 2.5 ps into the period deviation of the window cycle (window sweeps, exploration runs 5 and 6) |
 | I_cp = I_unit (16 + code) | I_cp = I_unit m (17 + code[2:0]), m of 1, 43/29, 64/29 or 95/29 from `cp_gain4..3` | A linear law with steps under 6% spans 2.8 at most, while K_rel, the detector gain and the loop capacitor's spread against the unit need 4.2 to 4.4 (pump sweeps) |
 | C_loop is 0.5 pF plus the pump's 55 fF | The loop capacitor is 0.84 pF of MIM, and C_loop (1.0 to 1.2 pF over the corners) includes about 0.2 pF of the ring's starving gates on `vctrl` | Measured on `vctrl` in the whole top by the loop bench (loop sweeps, runs 9 to 16) |
-| The detector's replicas take `fb` and `ref` | `pdin` passes both through equal two-inverter chains, and `fb` carries a fixed copy of the mux's fb devices | The replicas' load on `fb` changed with `win` and moved the ring's edges by 126 ps a reference cycle (note on the detector load that changed with the window, whole-ring run at tt) |
-| The reference replaces the ring's edge, so e[k+1] = (1 - g) e[k] | The reference moves the edge by a share alpha of 0.2 to 0.45 near the balance, and the error decays by sqrt(1 - alpha) a reference cycle | Loop bench injection runs at tt (note on the injection that moves only part of the edge). g is still set to 0.215 on the detector's gain per ps of the ring's advance |
 | `late` is high when `fb` was still low a fixed delay after the injected edge | `late` is a second mutex like `won`'s, racing `n0` against nf sensed about 0.12 V above half supply, so its threshold is a time on nf's ramp (1.8% to 2.2% of T, 22 to 31 ps over 600 to 800 MHz) | A fixed delay after `n0` fell gave 19.8 to 22 ps at tt, 1.4 ps at ff_cold and no threshold inside the window at ss_hot (window sweeps, late mutex runs) |
+| The hold-off device sits over the `fb` device, and follows NAND(`en`, nf) | The `fb` device sits next to `n0` and the hold-off under it, and the hold-off's gate is the inverse of `en` and (nf or `refg`) | Over the `fb` device the hold-off left `n0` without the branch's inner node in the window cycle, and a reference tied with the natural edge moved the next `fb` edge by 26 to 44 ps (scratch probes v5 and m3). Under it, its gate couples only into that node, which `fb` keeps from `n0` while it switches (natural shift -1.1 ps, window run w6). With nf alone ending it, the `fb` branch joined the reference on `n0`'s tail and moved the next edge by 12 to 16 ps (probe m4c) |
+| The window device is driven by the `p1` replica's own output (R8) | The mux passes `p1` through two inverters (`p1s`) to the window devices, and the 50 fF `p1` timing capacitor is removed | On `p1`'s 300 ps ramp the reference moved `n0` by 0.5 to 0.8 ps per ps near the tie (window run w1, probes m3 and m4); with `p1s` by 0.9 to 1.0 (probe m9b) |
+| The detector's copies carry the `refg` gate and the band bank (R27) | The detector compares the mux's own `n0` and nf edges (`n0d`, `nfd`) and has no copies, and `pdin` is gone | Its zero is then where `won` flips by construction, in every band and corner, and `fb` carries nothing of the detector. pd_gain gives 1.03 to 1.04 per ps at every corner (runs g3, g4 and g5) |
+| The tie is taken at `n0`'s half-supply point | The window bench places the flips and the detector's balance on the reference's timing, and takes the tie at the ring's next `fb` edge | The reference's `n0` edge is steeper than the natural one, so the senses and the first stage both answer it 30 to 60 ps ahead of its half-supply point (probe m9b, note on the sense slope) |
 | The transistor loop takes at most 15 minutes a corner | The loop bench's limit is 25 minutes a corner | It takes about 9 minutes a corner alone and 12.5 to 14 minutes in a whole run beside the other benches (clean-clone .ci/run on f036508), so 15 minutes left no margin for a slower machine (note on the loop bench's time-out) |
 
 The ring draws its gain K_rel = 1.76 to 2.00 /V at tt, 1.49 to 1.75 /V at ss_hot and 1.99 to 2.17 /V at ff_cold over vmid ± 0.1 V (ring bench at each corner), so at ff_cold it lies above the 0.9 to 1.9 /V for which the pump's code range was designed. At ss_hot the fastest band reaches 814 MHz only with `vctrl` well above vmid.

@@ -2,6 +2,76 @@
 
 ## Design
 
+`pd` (cells/pd.sch) is a phase-frequency detector on the mux's own edges. `n0d` and `nfd` rise as the ring's n0 and the mux's fb-only copy nf fall. An edge-select pair of NAND stages sends `n0d` to the up flop when the arming latch is set and `nfd` otherwise, and sends `nfd` to the down flop through the same gates, so both sides see equal loads and delays. Each selected edge drives a 3/3 µm inverter that pulls a bank node down through a res_high_po_0p35 of 1.9 µm, then a 0.84/1.68 µm inverter into a precharge flop. The nf side's bank node carries the trim units (MOS gates of 0.42/0.25 µm, 1, 2, 4 and 8 for `trim0..3`), the n0 side's a copy held at code 7. The flops are cleared by their own reset, one 0.5 µm inverter after both have set, and while winx is low. winx is `win` stretched by six 0.5 µm inverters, since the edges reach the flops about 500 ps after n0 falls and `win` closes about 460 ps after it. The outputs, the force gates on `win` itself and the `cp_en` gates are those of the replica detector below.
+
+| Part | What it does |
+|---|---|
+| arming latch | a NAND latch set while `ref` is low and cleared by a pulse of three 0.5 µm inverter delays after winx falls; `arm` chooses the up flop's edge |
+| edge select | NAND(`n0d`, arm) and NAND(`nfd`, not arm) into a NAND for the up side; NAND(`nfd`, high) and NAND(`n0d`, low) into a NAND for the down side |
+| trim bank | MOS-gate units on the nf buffer's bank node; a high bit lifts its units' channels to vdd so they drop out, which moves the balance to a larger lead of n0 |
+| fixed bank | a copy of the trim bank held at code 7 on the n0 buffer's bank node |
+| winx | NOR of `win` and `win` through six inverters, inverted |
+
+## Testbenches
+
+benches/pd/pd_gain.sp drives `n0d` and `nfd` through copies of the mux's detector drivers (0.6/1.2 µm, then 2/4 µm, 10 fF of route) from sources with 100 ps edges, opens `win` for one 800 MHz period, and arms the detector with a reference low until after the window opens. For each trim code it runs the edges together, then 15 ps either side of the predicted balance, then at the balance. benches/pd/pd_func.sp runs two windows 10 ns apart for each case and judges the second, after the first has cleared the arming latch.
+
+| Figure | Meaning |
+|---|---|
+| `dn_zero_lead_ps_codeK` | DN less UP with the edges together |
+| `balance_lead_ps_codeK` | lead of n0's edge over nf's at the balance |
+| `gain_codeK`, `gain_min`, `gain_max` | net pulse per ps of lead over 30 ps about the balance |
+| `trim_step_ps`, `trim_step_min_ps`, `trim_step_max_ps`, `trim_span_ps`, `span_low_ps`, `span_high_ps` | mean, least and largest step of the balance from code to code, the span from code 0 to 15, and the balance at codes 0 and 15 |
+| `forced_up_ps`, `forced_dn_ps` and the other output, `up_upb_skew_ps`, `dn_dnb_skew_ps` | pulse integrals with `pump_up` or `pump_dn` high, and the skew of each output against its complement |
+| `disabled_up_ps`, `disabled_dn_ps` | the same with `cp_en` low and `pump_up` high |
+| `ref_low_*` | reference held low (armed), the edges together |
+| `ref_high_*` | reference high since before the previous window (not armed), n0's edge 60 ps ahead, as a stuck-high reference injects at the window's opening |
+| `late_ring_*` | reference rising before the window opens (armed), n0's edge 60 ps ahead: a ring later than the window's lead |
+| `early_ring_*` | n0's edge 150 ps behind nf's, as the hold-off's end gives it without a reference |
+| `win_load_ff`, `ref_load_ff`, `n0d_load_ff`, `nfd_load_ff`, `power_uw` | input charge over vdd, and the detector's mean power over a reference period |
+
+## Results
+
+Each column is a run of `signoff sim signoff/ledam.toml BENCH --corner CORNER -j 1 --out RUNDIR` on the final detector: pd_gain runs g3 (tt), g4 (ss_hot) and g5 (ff_cold), pd_func runs f1, f2b and f3b.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| balance at code 0, 7, 15 (ps of n0 lead) | -16.2, -2.7, +13.0 | -19.8, -4.7, +13.1 | -13.2, -1.5, +12.3 |
+| trim step, mean (ps) | 1.94 | 2.19 | 1.70 |
+| gain, least to largest | 1.037 to 1.039 | 1.026 to 1.028 | 1.041 to 1.042 |
+| DN less UP with the edges together, code 7 (ps) | 2.8 | 4.8 | 1.5 |
+| forced pulse (ps), other output | 1368, 0.001 | 1350, 0.03 | 1362, 0.0001 |
+| up and upb skew (ps) | -10.2 | -11.1 | -7.5 |
+| disabled pulses (ps) | 0.001 | 0.03 | 0.0001 |
+| reference low: net (ps) | +2.5 | +4.8 | +1.2 |
+| reference stuck high: UP, DN, net (ps) | 387, 402, -14.9 | 522, 538, -15.7 | 296, 311, -14.4 |
+| ring late past the window: net (ps) | +65.5 | +67.4 | +63.5 |
+| ring early by 150 ps: net (ps) | -147.9 | -147.8 | -149.1 |
+| `win`, `ref`, `n0d`, `nfd` load (fF) | 12.2, 3.4, 6.5, 6.4 | 12.4, 3.5, 6.2, 5.9 | 12.3, 3.4, 6.6, 6.4 |
+| power (µW) | 113 | 106 | 122 |
+
+The tie lies inside the trim span on both sides at every corner, the step is 1.7 to 2.2 ps, and the gain is 1.03 to 1.04, the last within the 0.96 to 1.04 that the loop's row asks of the detector in the ring. A stuck-high reference gives no UP; its DN of about 15 ps comes from the unarmed up path, whose `nfd` passes the second input of the up-side gates, which is the slower one. The power fell from 350 µW with the replicas to 106 to 122 µW.
+
+## Runs
+
+| Run | Command and corner | Change | What it showed |
+|---|---|---|---|
+| g1 | pd_gain, tt | first detector on n0 and nf, flops cleared by `win` | every code stopped: the DN pulse outlasted `win` (note on the window close) |
+| g2 | pd_gain, tt | winx from four 1 µm inverters | the same: the chain took about 1.4 ns, and the stretch tested short |
+| g3 | pd_gain, tt | winx from six 0.5 µm inverters (final) | results |
+| g4, g5 | pd_gain, ss_hot and ff_cold | final | results |
+| f1 | pd_func, tt | final | results |
+| f2, f3 | pd_func, ss_hot and ff_cold | final, 21 ns runs | both stopped on "timestep too small" at 20.98 ns in a source's last corner; the runs now end at 20.5 ns |
+| f2b, f3b | pd_func, ss_hot and ff_cold | 20.5 ns runs | results |
+
+The lag bench, which put the replica detector beside a fragment of the mux, is removed: the detector no longer copies the mux, and the window bench now measures its balance against the won flip on the whole ring at bands 0 and 15 and the target bands.
+
+## Before the takeover
+
+The detector below compared copies of the mux stage. It was replaced because its zero followed the replicas and not the ring's band (R25, R27).
+
+### Design on replicas
+
 `pd` (cells/pd.sch) compares `ref` and `fb` through two copies of the mux stage of `ring_mux`, and it balances where the reference starts to move the edge of n0, not where the two branches of the mux would tie on their own. The reference replica is a copy with both branches live. Its fb devices take `fb` as in the mux, its window devices take the armed window `en_r`, and its reference devices take a copy of the mux's refg gate, so its output `n0r` is n0 with the reference's advance in it. The feedback replica is the same copy with its reference devices off, so its output `n0f` is the natural edge of n0. Each output drives a copy of the first ring stage (the n1 copy) and a matched buffer into a precharge flop, the reference side setting the up flop and the feedback side the down flop, and a delayed reset clears both once both have set.
 
 With the reference absent or late, both replicas fall together and the banks on the two buffers decide which flop sets first. The fixed bank on the reference side holds two units more than the trim bank at code 7, so a window without the reference pumps a short DN, the trim offset, and the reference must advance the edge by that much before the net pulse turns to UP. The balance therefore sits at a small advance set by the trim code, and a ring later than the reference gets an UP that grows with the advance.
@@ -26,7 +96,7 @@ The replicas differ from the mux in a few deliberate places, the same in both, s
 
 A MOS gate was chosen for the trim unit because its capacitance moves little with the corner, where a MIM unit moves by -25% to +31%.
 
-## Ports
+### Ports
 
 | Port | Direction | Load or drive |
 |---|---|---|
@@ -39,7 +109,7 @@ A MOS gate was chosen for the trim unit because its capacitance moves little wit
 
 The loads measured by pd_func are in the results. Note that `fb` now carries both replicas, about 65 fF against 34 fF before. The 8 fF output load stands in for the pump's switch gates.
 
-## Testbenches
+### Testbenches
 
 pd_gain and pd_func feed the reference through 50 ohm with 150 ps edges, the static controls through 1 kohm, and open `win` 300 ps after the fb fall before the raced edge. The window lasts one period of 1.25 ns (800 MHz, the shortest window).
 
@@ -84,9 +154,9 @@ benches/pd/lag.sp runs `pd` beside the rebuilt `ring_mux` with its next `ring_st
 | `n0_advance_ps_codeK`, `n1_advance_ps_codeK` | how much earlier n0 falls and n1 rises at half supply at the balance than with the reference low |
 | `n1_advance_step_ps` | (code 15 minus the lowest code that balances) over the codes between |
 
-## Results
+### Results
 
-### Whole ring
+#### Whole ring
 
 The whole-ring probe runs the ring, selcnt and refbuf of the window bench with `pd` on `fb`, `vctrl` at 0.85 V and the band nearest 800 MHz (band 0 at tt and ss_hot, band 4 at ff_cold). Each run takes one reference edge at a set skew and is compared with a quiet run at the same code. It is a scratch script outside the repository, run from a folder with the project's `.spiceinit` as `LEDAM_ROOT=<worktree> SIGNOFF_HEADER=<corner header> SIGNOFF_CORNER=<corner> SIGNOFF_VDD=<vdd> TRIM=<code> JOBS=2 python probe.py <folder> <skews>`. The advance is how much earlier the ring's `fb` (or n1) crosses half supply than in the quiet run, and ref-fb is taken at the pins. The figures at the balance are interpolated between the two skews on either side.
 
@@ -105,7 +175,7 @@ The whole-ring probe runs the ring, selcnt and refbuf of the window bench with `
 
 The balance at code 7 now lies between 5 and 20 ps of `fb` advance at every corner (run 63), with a margin of about 1 ps at each end. At tt and ss_hot most of that advance is not the reference acting on n1, and codes 0 to 4 pump UP with the reference absent at every corner. At ff_cold the step in `fb` advance exceeds 3 ps, because there the net pulse moves by only 0.57 ps for each picosecond of advance (see the note on the balance at ff_cold).
 
-### Benches
+#### Benches
 
 Final schematic, with `signoff sim signoff/ledam.toml BENCH --corner C -j 1 --out RUNDIR` for BENCH = lag, pd_gain and pd_func (run 64, pd_gain from run 65). pd_gain per code, as tt / ss_hot / ff_cold (ps, gain at the odd codes):
 
@@ -210,7 +280,7 @@ pd_func:
 | `fb_load_window_ff` | 73.50 | 71.66 | 76.41 |
 | `power_uw` | 349.1 | 343.9 | 357.0 |
 
-## Runs
+### Runs
 
 Runs 1 to 26 are the first cut, with the flop copy and delay lines, and runs 27 to 44 the detector on the first injection mux, with the reference replica's fb input held low. From run 45 both replicas copy the gated mux stage with both branches live. Scratch configurations under build/dev (cells pd, ring_mux, ring_stage, band_bank, refbuf) were used with `signoff sim CONFIG BENCH --corner CORNER`. Schematic variants came from a scratch generator, and the scratch decks dbg (pd alone, one window at eight skews, inner timings) and dbg2 (pd alone, reference low at five codes) are cut-down copies of pd_gain. The other runs use `signoff sim signoff/ledam.toml BENCH --corner CORNER`.
 
@@ -282,7 +352,7 @@ Runs 1 to 26 are the first cut, with the flop copy and delay lines, and runs 27 
 | 64 | lag, pd_gain, pd_func, three corners, `--out` under a scratch runs folder | as run 63 | see Results. pd_gain at ss_hot ran with the reset search from the opening of `win`. `gain_max` read 14 at every corner, because `vector(16)` counts up from 0 and the even codes kept their index, so the bench now clears it |
 | 65 | pd_gain, three corners | gain vector cleared | see Results |
 
-## Open items
+### Open items
 
 - **Replica against the ring's band.** The replicas carry no band bank, so the balance moves to a larger advance where the ring runs in a high band (19 ps of `fb` advance at ff_cold in band 4, 6 ps at tt and ss_hot in band 0). A `band` or `vctrl` input would let the replicas follow the ring. The refg copy also keeps its ce input high, so the reference replica answers a reference that arrives after n1 has started to rise, which the mux cuts off.
 - **Codes that do not balance.** Codes 0 to 4 pump UP with the reference absent at every corner, so the loop would speed the ring up without end there. The controller's TRIM search must stay at codes 5 to 15 (see `lowest_balanced_code` and `lag_dn_zero_advance_ps_codeK`).

@@ -2,33 +2,34 @@
 
 ## Bench
 
-benches/window/window.py is a command bench (`window` in signoff/ledam.toml, cells ring_mux, ring_stage, band_bank, selcnt and refbuf). It writes its decks into the run folder with signoff's header and netlist, so the ring runs with the real select counter and reference buffer. The reference comes from a 50 Ω source with 200 ps edges into `refbuf`, whose `ref` output drives the ring. vctrl sits at vmid (0.85 V) through 1 kohm with the 0.5 pF loop capacitor, `inj_en` is high, and the bias is the two diode devices of the bias block fed 10 µA each. The other blocks are stand-ins: three kit inverters on `ck`, the detector's copies of the mux fb and ref devices, one controller inverter on each of `refck`, `won` and `late`, and capacitors on `win`, `div` and the state bits. The windows, quiet and kick runs settle for 2N - 1 ring cycles before the first window they measure. Each race run measures the first window at N = 6, whose natural edge is the same cycle of the quiet run. Edges are taken at half supply and the time step is 6 ps, which moves W by less than 0.01% of T against a 3 ps step.
-
-The bench runs seven decks.
+benches/window/window.py is a command bench (`window` in signoff/ledam.toml, cells ring_mux, ring_stage, band_bank, selcnt, refbuf and pd). It writes its decks into the run folder with signoff's header and netlist, so the ring runs with the real select counter, reference buffer and detector. The reference comes from a 50 Ω source with 200 ps edges into `refbuf`, whose `ref` output drives the ring and the detector. vctrl sits at vmid (0.85 V) through 1 kohm with the 0.5 pF loop capacitor, `inj_en` is high, the trim is at its preset code 7, and the bias is the two diode devices of the bias block fed 10 µA each. The other blocks are stand-ins: three kit inverters on `ck`, one controller inverter on each of `refck`, `won`, `late` and `early`, 8 fF for each pump switch gate on the detector's outputs, and capacitors on `div`, `sel` and the state bits. Runs take 100 steps a period, and the quiet and kick runs 200, at least 6 ps. Decks run two at a time, each in its own folder.
 
 | Deck | Runs | What it gives |
 |---|---|---|
-| free ring | bands 0 and 15, `inj_en` low | the period at vmid, from which the bands nearest 600 and 800 MHz are taken, with the period linear in the code |
-| windows | band 0 at N = 6, band 15 at N = 8, the 600 MHz band at N = 6 and the 800 MHz band at N = 8 | one window with the reference low (the natural fb to n0 delay), then the reference held high (W with `acq` low), then `acq` high (W with `acq`) |
-| quiet and kick | the 800 MHz band: reference low, then rising 0.45 T after each window's fb edge and falling N/2 cycles later | natural shift and reference kick |
-| race quiet | the 800 MHz band at N = 6, reference low | the natural n0 edge of the race window |
-| coarse, fine and late race | the 800 MHz band at N = 6, a fresh start for each skew with one reference edge at the first window: 10 skews 40 ps apart from 300 ps before the natural n0 edge, then 5 between the two that bracket the fall of `won` and 5 between the two that bracket the fall of `late` | n0's advance at each skew, and the won and late flips |
-
-The figures follow the definitions of the plan.
+| free ring | bands 0 and 15, `inj_en` low | the period at vmid, from which the bands nearest 600, 700 and 800 MHz are taken, with the period linear in the code |
+| windows | band 0 at N = 6, band 15 at N = 8 and the target bands at N = 6, 7 and 8: one window with the reference low, then the reference held high, then `acq` high; and each race band at N = 6 with the reference low | the hold-off stretch, W, W with `acq`, the reference buffer's delay, and the natural edge of the first race window |
+| quiet and kick | the 800 MHz band at N = 8: reference low, then rising 0.45 T after each window's fb edge and falling N/2 cycles later | natural shift before the window cycle's n0 fall, nf against n0, reference kick |
+| coarse and fine race | bands 0 and 15 and the target bands, each point a fresh run at N = 6 with one reference edge in the first raced window: four leads 80 ps apart, then fourteen about the won flip that they bracket | n0's and the next fb edge's move, `won`, `late`, `early` and the detector's net pulse at each reference timing |
 
 | Figure | Definition |
 |---|---|
-| `w_narrow_min_pct`, `w_narrow_max_pct` | lead of the earliest injected n0 fall over the natural one (fb's rise plus the natural fb to n0 delay of the same run), `acq` low, in % of the free period; a reference that is already high when the window opens gives the earliest edge |
+| `w_narrow_min_pct`, `w_narrow_max_pct` | lead of the earliest injected n0 fall over the natural one (fb's rise plus the fb to n0 delay of the cycles that neither hold nor follow a window), `acq` low, in % of the period; a reference already high when the window opens gives the earliest edge |
 | `w_acq_min_pct` | the same with `acq` high |
-| `natural_shift_ps` | with the reference low, the largest move of an fb or n0 edge in the cycle before, of and after a window, taken from a parabola fitted to the periods of three cycles on each side, summed over the cycles so that the phase step the window leaves is included |
+| `hold_stretch_pct` | the window cycle's n0 fall with the reference low, after its natural place, in % of the period, largest over the windows deck |
+| `natural_shift_ps` | the larger of the largest move of an fb or n0 edge from two cycles before a window up to the window cycle's n0 fall (reference low, against a parabola fitted to the periods of three cycles on each side), and the won tie |
 | `ref_kick_ps` | largest difference of any fb edge between the kick run and the quiet run after the first reference edge |
-| `won_tie_ps` | n0's advance over its natural edge (from the race quiet run) at the skew where `won` falls, interpolated in the fine race. The reference's n0 edge ties with the natural one where that advance reaches zero, so this is how far from the tie `won` flips, in ps of n0's own edge |
-| `late_advance_ps` | n0's advance where `late` falls, interpolated in the late race (printed when `late` falls once in the coarse race) |
-| `late_advance_pct` | `late_advance_ps` in % of the race band's period, taken from the race quiet run |
-| `late_margin_pct` | W of the race's band (its N = 8 windows run) less `late_advance_pct`. The log line also gives the least W of the bench |
-| `nf_offset_ps` | fall of the replica nf less the natural fall of n0 in the window cycle, the replicas' own error |
+| `nf_offset_ps` | nf's fall less the natural n0 edge in the window cycles of the quiet run |
+| `won_tie_ps` | the move of the next fb edge after the window, against fb's rise plus the normal period, where `won` falls, worst of the raced bands: the phase step a window tied at the won flip leaves in the ring |
+| `late_advance_ps`, `late_advance_pct`, `late_margin_pct` | lead of the reference over the won flip where `late` falls, least of the bands; as a share of that band's period; and W of each band less its threshold, least of the bands |
+| `early_lag_ps`, `early_margin_pct` | lag of the reference behind the won flip where `early` rises, least of the bands; the hold-off stretch of each band less it, in % of T, least of the bands |
+| `detector_offset_ps` | reference timing where the detector's net pulse crosses zero less that of the won flip, worst of the bands |
+| `alpha_min` | the move of the window cycle's n0 edge from 30 ps before to 30 ps after the won flip, over the 60 ps the reference moves, least of the bands |
 
-The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, or a window does not open where the counter should open it. When `won` does not fall exactly once it prints no `won_tie_ps`, so that row fails as unmeasured.
+Every flip is the midpoint of the two race points around it, and the detector's balance is interpolated between the two points around its zero. A figure whose flip the race does not bracket at some band is not printed, so its row fails as unmeasured, and the log says which band lacked it. The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, a window does not open where the counter should open it, the reference takes over n0 in no coarse point, or `won` does not fall over the coarse race.
+
+## Results of the takeover
+
+The runs of the takeover are listed below, with the figures of each corner.
 
 ## Results with the late mutex
 
