@@ -50,6 +50,11 @@ logic: $(VENV)
 reset: $(VENV)
 	signoff sim signoff/ledam.toml reset
 
+# Controller through the OpenROAD flow
+.PHONY: flow
+flow: $(VENV)
+	signoff sim signoff/ledam.toml flow
+
 # Whole sign-off of every configuration
 signoff: netlists $(VENV)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

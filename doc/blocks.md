@@ -27,9 +27,22 @@ The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0`
 
 **Takeover.** In the window cycle the hold-off device is off from nf's rise until nf falls, so the reference branch alone pulls `n0` down when the reference comes between the window's opening and the hold-off's end. Once the reference gate `refg` has risen, the hold-off stays off until the window cycle ends, so the `fb` branch never joins the reference on `n0`'s tail. A window cycle without a reference edge ends when the hold-off does, 17% to 20% of T later than the others at tt. The hold-off's gate is the inverse of `en` and (nf or `refg`). It switches while `fb` is low, when the `fb` device keeps the hold-off's node away from `n0`.
 
-**Window.** The window replica, a scaled stage on `n1` with the ring's bias and band load, drives `p1` in every cycle, and the mux passes `p1` through two inverters (`p1s`) to the window devices, so that the window device is fully on when a reference edge near the tie arrives. The reference device takes `refg`, which is `ref` and `en` while `n1` is low (or while the `acq` window is open), so the reference can pull `n0` only in the window cycle, and `n0` sees the same load and the same charge sharing in every cycle. With `acq` high a second window device, driven by `pa` from `n1`'s fall, opens about a sixth of a period earlier in the window cycle, over a reference device of its own that is strong enough to pull `n0` against a pull-up not yet cut. The earliest edge the reference can give leads the natural one by W.
+**Window.** The window replica, a stage of 0.3 times the ring's width on `n1` with the ring's bias and a bank scaled with it, drives `p1` in every cycle, and the mux passes `p1` through two inverters (`p1s`) to the window devices, so that the window device is fully on when a reference edge near the tie arrives. The reference device takes `refg`, which is `ref` and `en` while `n1` is low (or while the `acq` window is open), so the reference can pull `n0` only in the window cycle, and `n0` sees the same load and the same charge sharing in every cycle. With `acq` high a second window device, driven by `pa` from `n1`'s fall, opens about a sixth of a period earlier in the window cycle, over a reference device of its own that is strong enough to pull `n0` against a pull-up not yet cut. The earliest edge the reference can give leads the natural one by W.
 
 **nf and the samplers.** nf is the mux's copy of `n0` driven by `fb` alone: the same pull-up with its header and starving, the same `fb` devices and hold-off devices (held on through a copy of the hold-off gate on `n0`), the same window devices and their nodes, and in the ring the same band bank and a copy of the first stage, loaded by a band bank and a capacitor. Three NAND mutexes race `n0` against nf in the window cycle, each through sense inverters of equal load on both nodes, and master-slave latches clocked by `p1` and `en` hold their verdicts until the next window.
+
+Each `ring_stage` has a main half straight to the rails (nfet_01v8_lvt 6/0.3 µm, pfet_01v8 9.6/0.15 µm) and a tuning half 1.5 times as wide, starved by vctrl and vpc beside a fixed share from `vbn` and `vbp`, with a damping resistor in each source. The pfets are standard Vt at minimum length, which gives more current per fF of gate than lvt and spreads less over the corners. The bank is binary in units of 23 fF, so the slowest band runs at about a third of the fastest, and vctrl moves the frequency by about -21% to -27% and +23% to +26% about `vmid` in every band. The table gives the ring bench's figures at the bias block's `vmid` (0.803 V at ss_hot, 0.845 V at tt, 0.887 V at ff_cold).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fastest band at vmid (MHz) | 1277 | 999 | 1690 |
+| slowest band at vmid (MHz) | 347 | 243 | 522 |
+| largest band step (%) | 14.5 | 16.4 | 12.4 |
+| fine range about vmid, down and up (%) | 23.6, 26.2 | 21.1, 25.7 | 27.0, 23.3 |
+| K_rel within 0.1 V of vmid (/V) | 1.23 to 1.74 | 1.09 to 1.64 | 1.29 to 1.78 |
+| ring power in the band nearest 800 MHz (mW) | 3.13 | 2.49 | 4.24 |
+
+The fastest band keeps about 8% at ss_hot above the 920 MHz that leaves 15% for the drawn ring's wiring. The taps on `n1` cost about 11% of that band's speed and `pdin`'s copy of the mux's fb devices on `fb` about 12% in the ring bench; the detector on `n0` and nf no longer puts that copy on `fb`, while the takeover adds nf's `fb` pull-up devices.
 
 | Signal | Rule |
 |---|---|

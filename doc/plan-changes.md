@@ -1,6 +1,6 @@
 # Where the blocks depart from the plan
 
-The injection path and the pump were rebuilt after the review of the first blocks, and the mux and the detector again for the reference's takeover of the edge. Where the plan, as written, measured worse than an alternative, the design follows the measurement. Each change below names the run that showed it.
+The injection path and the pump were rebuilt after the review of the first blocks, the ring for speed, and the mux and the detector again for the reference's takeover of the edge. Where the plan, as written, measured worse than an alternative, the design follows the measurement. Each change below names the run that showed it.
 
 | Plan | Design | Why |
 |---|---|---|
@@ -17,5 +17,6 @@ The injection path and the pump were rebuilt after the review of the first block
 | The detector's copies carry the `refg` gate and the band bank (R27) | The detector compares the mux's own `n0` and nf edges (`n0d`, `nfd`) and has no copies, and `pdin` is gone | Its zero is then where `won` flips by construction, in every band and corner, and `fb` carries nothing of the detector. pd_gain gives 1.03 to 1.04 per ps at every corner (runs g3, g4 and g5) |
 | The tie is taken at `n0`'s half-supply point | The window bench places the flips and the detector's balance on the reference's timing, and takes the tie at the ring's next `fb` edge | The reference's `n0` edge is steeper than the natural one, so the senses and the first stage both answer it 30 to 60 ps ahead of its half-supply point (probe m9b, note on the sense slope) |
 | The transistor loop takes at most 15 minutes a corner | The loop bench's limit is 25 minutes a corner | It takes about 9 minutes a corner alone and 12.5 to 14 minutes in a whole run beside the other benches (clean-clone .ci/run on f036508), so 15 minutes left no margin for a slower machine (note on the loop bench's time-out) |
+| The bank's step is 14% at most, a binary bank of ratio 3 | The step is 12.4% at ff_cold, 14.5% at tt and 16.4% at ss_hot | The MIM capacitors run about 17% high at ss_hot and 17% low at ff_cold against the gates they load, so a ratio of 3.2 at ff_cold, which the slowest band needs, becomes 4.1 at ss_hot. Half a step at ss_hot and the temperature drift together (13.2%) stay inside the least fine range (21.1%) (ring sweeps, runs rs-c6-ring) |
 
-The ring draws its gain K_rel = 1.76 to 2.00 /V at tt, 1.49 to 1.75 /V at ss_hot and 1.99 to 2.17 /V at ff_cold over vmid ± 0.1 V (ring bench at each corner), so at ff_cold it lies above the 0.9 to 1.9 /V for which the pump's code range was designed. At ss_hot the fastest band reaches 814 MHz only with `vctrl` well above vmid.
+The ring rebuilt for speed draws its gain K_rel = 1.23 to 1.74 /V at tt, 1.09 to 1.64 /V at ss_hot and 1.29 to 1.78 /V at ff_cold over vmid ± 0.1 V, inside the 0.9 to 1.9 /V for which the pump's code range was designed, and its fastest band runs at 999 MHz at vmid at ss_hot (ring sweeps, runs rs-c6-ring).
