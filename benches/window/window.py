@@ -33,6 +33,10 @@ PROBES = ("v(fb)", "v(xring.n0)", "v(p1)", "v(ref)", "v(won)", "v(late)", "v(ear
           "v(up)", "v(dn)")
 
 
+class RaceError(ValueError):
+    """A race whose won flip cannot be found, which leaves the race's figures unmeasured."""
+
+
 class Corner:
     """Supply, temperature and model lines of the run."""
 
@@ -517,7 +521,7 @@ def main(argv=None):
         for band in bands:
             found_centre = centre(coarse[band])
             if found_centre is None:
-                raise spiceio.SimulationError(f"band {band}: won does not fall over the coarse race ("
+                raise RaceError(f"band {band}: won does not fall over the coarse race ("
                                               + ", ".join(f"{r.ref * 1e12:+.0f} ps {int(r.won)}" for r in coarse[band]) + ")")
             centres[band] = found_centre
         fine = race(corner, folder, "fine", {band: -(centres[band] + np.array(FINE_PS) * 1e-12) for band in bands},
@@ -533,7 +537,7 @@ def main(argv=None):
             try:
                 results[band] = result = Result(band, rows[band], by_band[band].period)
             except ValueError as error:
-                raise spiceio.SimulationError(f"band {band}: {error}") from error
+                raise RaceError(f"band {band}: {error}") from error
             def ps(value, digits=1):
                 return "none" if value is None else f"{value * 1e12:+.{digits}f}"
 
@@ -563,6 +567,9 @@ def main(argv=None):
         alpha = worst(every, "alpha_span", min)
         if alpha is not None:
             print(f"alpha_min = {alpha.alpha_span:.3f}", flush=True)
+    except RaceError as error:
+        # Leave the race's figures unprinted, so that their rows fail as unmeasured
+        print(f"window: race not measured: {error}", file=sys.stderr)
     except (spiceio.SimulationError, ValueError, OSError, KeyError) as error:
         print(f"window: {error}", file=sys.stderr)
         return 1
