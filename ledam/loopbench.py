@@ -239,10 +239,19 @@ def main():
               f"alpha {balances[key]['alpha']:.3f}", flush=True)
 
     # Preset the trim that moves the balance nearest the won flip
-    flip = blockbench.won_flip(rows)
-    print(f"  won falls with the reference {1e12 * flip['skew']:+.1f} ps after fb, where it advances the "
-          f"ring by {1e12 * flip['advance']:.1f} ps", flush=True)
-    chosen = blockbench.trim_for(rows, quiet_pump, trim, TRIM_STEP, flip["advance"], codes=range(16),
+    # Without a won flip over the skews, keep the centre code's balance and say so
+    try:
+        flip = blockbench.won_flip(rows)
+        print(f"  won falls with the reference {1e12 * flip['skew']:+.1f} ps after fb, where it advances the "
+              f"ring by {1e12 * flip['advance']:.1f} ps", flush=True)
+        target = flip["advance"]
+    except SimulationError as error:
+        if "pump" not in balances:
+            raise
+        flip = None
+        target = balances["pump"]["advance"]
+        print(f"  {error}; the trim stays at the centre code's balance", flush=True)
+    chosen = blockbench.trim_for(rows, quiet_pump, trim, TRIM_STEP, target, codes=range(16),
                                  authority=EARLY_DN)
     if chosen is None:
         raise SimulationError(f"no trim code balances the pump while it still pumps "
@@ -302,7 +311,6 @@ def main():
         "won_count": int(np.sum(won[-WINDOWS:])),
         "late_count": int(np.sum(late[-WINDOWS:])),
         "early_count": int(np.sum(early[-WINDOWS:])),
-        "won_flip_advance_ps": flip["advance"] * 1e12,
         "band": band,
         "vctrl_preset_v": vctrl,
         "k_rel_per_v": k_rel,
@@ -320,6 +328,8 @@ def main():
 
     if "net" in balances:
         figures["detector_balance_advance_ps"] = balances["net"]["advance"] * 1e12
+    if flip is not None:
+        figures["won_flip_advance_ps"] = flip["advance"] * 1e12
 
     # Leave the spur unprinted when the loop slips cycles, so that its row reads as unmeasured
     try:

@@ -1,6 +1,6 @@
 # Ledam
 
-Ledam is a multiplying delay-locked loop (MDLL) for SKY130 that clocks a stacked-memory PHY. It takes a 100 MHz reference and multiplies it by 6, 7 or 8, giving 600, 700 or 800 MHz into 200 fF, at 1.71 to 1.89 V and -40 to 125 °C. A three-stage ring runs at N times the reference, and once every reference period the reference's own edge replaces the ring's edge at the ring's first stage, so ring noise cannot build up for more than N cycles. A charge pump holds the ring's own edge a few picoseconds behind the reference edge. Each delay stage carries a kit poly resistor in series with each source (source damping), which evens out the rise and fall currents and cuts flicker upconversion. The output passes a glitch-free gate that parks it low during start-up, reference loss and ratio changes.
+Ledam is a multiplying delay-locked loop (MDLL) for SKY130 that clocks a stacked-memory PHY. It takes a 100 MHz reference and multiplies it by 6, 7 or 8, giving 600, 700 or 800 MHz into 200 fF, at 1.71 to 1.89 V and -40 to 125 °C. A three-stage ring runs at N times the reference, and once every reference period the reference's own edge replaces the ring's edge at the ring's first stage, so ring noise cannot build up for more than N cycles. In the window cycle the ring's own pull-down waits for a copy of the ring's first node, so the reference alone sets the edge, and a charge pump trims the ring so that its own edge would have come at the same time. Each delay stage carries a kit poly resistor in series with each source (source damping), which evens out the rise and fall currents and cuts flicker upconversion. The output passes a glitch-free gate that parks it low during start-up, reference loss and ratio changes.
 
 ## Block diagram
 
@@ -12,11 +12,11 @@ Ledam is a multiplying delay-locked loop (MDLL) for SKY130 that clocks a stacked
           +--------+          | stages, 4-bit band banks, p1       |     +---------+
               | refck         | window replica, ck and p2 buffers  |       ^ gate_en
               v               +------------------------------------+       |
-        ledam_ctrl  <-- won, late   ^ vctrl   | fb     | ck p1 p2   ^ sel en
-        (rtl/)                      |         v        v            |
+        ledam_ctrl  <-- won, late,  ^ vctrl   | n0d    | ck p1 p2   ^ sel en
+        (rtl/)          early       |         v nfd    v            |
                             +----+  |  +------------+  +--------------+
-                            | cp |<-+--| pdin + pd  |  | selcnt (/N,  |---> div, state
-                            +----+  |  | (replicas) |  | windows)     |
+                            | cp |<-+--|     pd     |  | selcnt (/N,  |---> div, state
+                            +----+  |  | (n0 vs nf) |  | windows)     |
                               ^     |  +------------+  +--------------+
                   ibias, vmid |   loopcap
                            +------+
@@ -28,7 +28,7 @@ The blocks, their ports and their timing are described in Ledam blocks and their
 
 ## Results
 
-Every analog figure below is from a schematic simulation of the transistor blocks with estimated wire loads (no model figure yet), and the logic figures are RTL simulation in Icarus. Each is named by the run that made it, a `signoff sim signoff/ledam.toml BENCH --corner CORNER -j 1 --out /work/dev/runs/RUN` on the final cells, recorded in the sweep notes under doc/sweeps/. Rows not met stand in signoff/pending with their figures.
+Every analog figure below is from a schematic simulation of the transistor blocks with estimated wire loads (no model figure yet), and the logic figures are RTL simulation in Icarus. Each is named by the run that made it, a `signoff sim signoff/ledam.toml BENCH --corner CORNER -j 1 --out RUNDIR` on the final cells, RUNDIR being a folder named after the run, recorded in the sweep notes under doc/sweeps/. Rows not met stand in signoff/pending with their figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench (runs) | State |
 |---|---|---|---|---|---|---|
@@ -36,17 +36,16 @@ Every analog figure below is from a schematic simulation of the transistor block
 | range_high | at least 800 MHz | 1128 MHz | 813.4 MHz | 1510 MHz | ring | met |
 | band_overlap | at least 10% | 92.53% | 90.83% | 94.27% | ring | met |
 | gate_pulse | at least 40% | 49.84% | 49.72% | 49.82% | gate (CI on e2a2f1f, the gate unchanged since) | met |
-| window_narrow_min, window_narrow_max (own) | 2% to 6% of T | 3.36% to 4.17% | 2.48% to 2.95% | 4.76% to 5.86% | window (winM) | met |
-| window_acq (own) | at least 8% of T | 11.47% | 10.27% | 13.34% | window | met |
-| ref_kick (own) | at most 1 ps | 0.037 ps | 0.050 ps | 0.073 ps | window | met |
-| natural_shift (own) | at most 1 ps | 0.046 ps | 0.070 ps | 0.088 ps | window | met |
-| won_tie (own) | within 3 ps | +0.10 ps | +0.01 ps | +0.11 ps | window | met |
-| late_threshold (own) | at least 18 ps | 22.2 ps | 30.8 ps | 27.5 ps | window | met |
-| late_inside (own) | at least 0% of T | 2.40% | 1.06% | 3.30% | window | met |
-| lock_typical | at most 20 ps | 15.73 ps | | | loop (loopL) | met |
-| lock_corners | at most 20 ps | 15.73 ps | stops at the gain preset | 25.09 ps (loopM) | loop | missed (listed) |
-| spur | at most -35 dBc | -41.8 dBc | not measured | -34.0 dBc | loop | missed at ss_hot and ff_cold (listed) |
-| power | at most 12 mW | 4.52 mW | | | loop | met |
+| window_narrow_min, window_narrow_max (own) | 2% to 6% of T | -11.6% to -1.5% | -12.0% to -0.7% | -11.4% to -1.8% | window (w9, w10, w11) | min missed (listed) |
+| window_acq (own) | at least 8% of T | 0.03% | 0.17% | -0.17% | window | missed (listed) |
+| hold_stretch (own) | at most 25% of T | 21.5% | 19.2% | 19.1% | window | met |
+| ref_kick (own) | at most 1 ps | 0.032 ps | 5.33 ps | 0.049 ps | window | missed at ss_hot (listed) |
+| won_tie, natural_shift, late_threshold, late_inside, early_threshold, early_inside, injection_share, detector_offset (own) | see signoff/pending | not measured | not measured | not measured | window | listed; the old ring's figures are in the window sweeps (w6, w7) |
+| lock_typical | at most 20 ps | not measured | | | loop (L3) | listed (31.2 ps on the old ring, run L1) |
+| lock_corners | at most 20 ps | not measured | not run | not run | loop | listed |
+| spur | at most -35 dBc | not measured | not run | not run | loop | listed (-32.0 dBc on the old ring, run L1) |
+| power | at most 12 mW | not measured | | | loop | listed (4.44 mW on the old ring, run L1) |
+| detector_gain (own) | 0.96 to 1.04 | not measured | | | loop | listed (0.655 on the old ring, run L1) |
 | logic_bench | at most 0 failures | 0 of 546 checks in 40 cases | | | logic (logicA) | met |
 | reset_known | at most 0 unknown outputs | 0 | | | reset (resetA) | met |
 | setup_slack | at least 0 ns | -9.810 ns at the slow Liberty corner, 1.536 ns at the fast one | | | flow (fl-E) | missed (listed) |
@@ -55,7 +54,7 @@ Every analog figure below is from a schematic simulation of the transistor block
 
 The last three rows come from the controller routed by the OpenROAD flow on sky130_fd_sc_hd, timed at the kit's ss (1.60 V, 100 °C) and ff (1.95 V, -40 °C) Liberty corners. Setup fails in the gain search, which does not fit a refck cycle at the slow corner (Ledam controller, Layout).
 
-The loop at tt (run L) held a static error of +11.4 to +12.5 ps over its last 10 cycles with trim 6 and cp_gain 19 (g 0.219), band 0, and `won` low in every window; its output phase still moved by 15.7 ps over those cycles, which sets lock_error_ps. The whole `signoff run` of .ci/run repeats every row. The lock transient below is run L's lock run, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt` (RUNDIR is the run's `--out` folder, build/signoff/ledam by default).
+The window and loop figures are those of the merge of the takeover mux with the ring rebuilt for speed, on which the window opens after the natural edge, so the reference never leads it and no race or lock figure is measured. On the ring before that rebuild the reference took over the edge (share 0.91 to 1.03, detector within 1.3 ps of the won flip at tt) and the loop locked at tt without ringing but 31 ps from the tie (window sweeps, runs w6 and w7; loop sweeps, run L1). The lock transient below is still run L's, from the loop before the takeover, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt` (RUNDIR is the run's `--out` folder, build/signoff/ledam by default).
 
 ![Lock transient of the transistor loop at tt](doc/lock-transistor.png)
 

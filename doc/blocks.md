@@ -57,7 +57,7 @@ The fastest band keeps about 8% at ss_hot above the 920 MHz that leaves 15% for 
 | `n0d`, `nfd` | `n0` and nf through three inverters each, rising as they fall: the detector's edges |
 | `vbn`, `vbp` | gate voltages of the bias mirrors that set the ring's fixed share of current |
 
-The window bench measures the takeover, the samplers and the detector at bands 0 and 15 and at the target bands of N = 6, 7 and 8 (see the window sweeps for the figures). Because the reference's `n0` edge is steeper than the natural one, the senses and the first stage both answer it earlier than its half-supply point says, so the bench places every flip on the reference's timing and takes the tie at the ring's next `fb` edge.
+The window bench measures the takeover, the samplers and the detector at bands 0 and 15 and at the target bands of N = 6, 7 and 8 (see the window sweeps for the figures). Because the reference's `n0` edge is steeper than the natural one, the senses and the first stage both answer it earlier than its half-supply point says, so the bench places every flip on the reference's timing and takes the tie at the ring's next `fb` edge. On the ring rebuilt for speed the mux's reference branch and `p1` buffer keep the sizes set on the slower ring, and the window opens after the natural edge in every band, so the takeover does not happen there yet (window runs w9 to w11).
 
 ## Counter and windows
 

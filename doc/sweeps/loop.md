@@ -28,7 +28,7 @@ The presets are the following.
 | Preset | Rule |
 |---|---|
 | band, vctrl | from the tune step, so the ring starts about 40 ps a cycle slow |
-| trim | the injection runs are made at code 14. Each code is taken to add 2.4 ps of DN to the pump's charge at every skew (the detector's step at tt, 2.0 to 2.8 ps over the corners), and the bench keeps the code from 5 to 15 whose moved balance lies nearest 12 ps of advance while the pump still gives at least 5 ps of DN with the reference low, so that a ring that runs early is pulled back. The controller's TRIM search, which will do this in the chip, is not built yet |
+| trim | the injection runs are made at code 7, the detector's centre. Each code is taken to move the pump's charge by 1.94 ps at every skew (the detector's step at tt, 1.7 to 2.2 ps over the corners), and the bench keeps the code from 0 to 15 whose moved balance lies nearest the skew where `won` falls, while the pump still gives at least 5 ps of DN with the reference low |
 | cp_gain | the code whose measured current is nearest I_cp = 0.215 C_loop / (T_ref K_rel G), with G the gain per ps of advance from the injection runs. The bench stops when that current lies beyond codes 0 to 31 |
 | start | the reference placed at the balance behind the first enabled window's fb edge, less the 40 ps phase error |
 
@@ -266,3 +266,31 @@ Runs L (tt) and M (ff_cold), `signoff sim signoff/ledam.toml loop --corner C -j 
 | wall time, lock run | 531 s, 322 s | 640 s, 353 s |
 
 At tt the output phase still moves by 1.4 to 2.0 ps a cycle over the last 10 cycles while the static error levels off, so the walk sets lock_error_ps. ff_cold misses lock_corners and spur as in run J.
+
+## On the takeover mux
+
+The bench now runs its injection runs at trim code 7, the detector's centre, with six reference edges 30 to 190 ps after the raced fb edge, finds where `won` falls between them, and presets the trim whose moved pump balance lies nearest that flip (one code moves the detector's balance by 1.94 ps of n0's lead, pd_gain at tt). It also counts `early`. When `won` does not fall over the skews, it keeps the centre code's balance and says so. The "advance" of these runs is taken against the run with the reference low, whose window cycle the hold-off now stretches by about 260 ps, so it reads about 300 ps near the balance and only its slope means anything. Each run is `signoff sim signoff/ledam.toml loop --corner tt -j 1 --out RUNDIR`.
+
+| Run | Cells | Result |
+|---|---|---|
+| L1 | takeover mux on the old ring (commit 1f6e0a1) | ran to its figures (below): locked, with a static error of -31 ps |
+| L2 | the merge with the faster ring (7d6ccc4) | stopped: `won` did not fall over the skews |
+| L3 | as L2, with the centre code kept when `won` does not fall | stopped: neither the detector's nor the pump's pulse crossed zero over the skews (-46 to -82 ps at every skew), since the window opens after the natural edge on the faster ring (window runs w9 to w11) |
+
+Run L1 printed the following.
+
+| Figure | Value |
+|---|---|
+| band, vctrl, K_rel, C_loop | 0, 0.8654 V, 1.823 /V, 1.1409 pF |
+| reference low: detector net pulse, pump | -280.7 ps, -233.8 ps (the stretched window cycle) |
+| balance at trim 7, detector alone and with the pump | 71.8 and 67.0 ps after fb |
+| won flip | 80.2 ps after fb |
+| trim preset, predicted balance | 2, 79.5 ps after fb |
+| gain per ps of the next edge's move, alpha | 0.655, 1.184 |
+| cp_gain, g | 21 (20.47 µA), 0.214 |
+| static error per cycle | +174, +93, +49, +24, -1, -12, -21, -26, -29, -31, then -31.0 to -32.0 ps over the last 24 cycles |
+| lock_error_ps, spur_dbc, power_mw | 31.18, -31.97, 4.44 |
+| won, late, early in the last 16 windows | 0, 0, 0 (won high in the first seven windows) |
+| cpu_s, wall_s | 812, 675 |
+
+The loop captures without ringing: the error falls monotonically from +174 ps and settles within 10 reference cycles, as a share near 1 predicts. It settles 31 ps from the tie, the ring running 3.9 ps a period fast while each window cycle is 31 ps long, although the injection runs put the pump's balance with trim 2 at the won flip. The two disagree by about 25 ps of reference timing, which the single-edge runs at the provisional cp_gain 12 do not show; the cause is not found. lock_error_ps and spur miss at tt on this run. The detector's gain per ps of the reference is 0.77 in the ring (0.655 per ps of the next edge's move), against 1.03 to 1.04 for the detector alone, because its n0 edge comes through a sense whose delay shrinks as the reference comes later (note on the sense slope), so the detector_gain row misses.

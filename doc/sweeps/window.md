@@ -25,11 +25,56 @@ benches/window/window.py is a command bench (`window` in signoff/ledam.toml, cel
 | `detector_offset_ps` | reference timing where the detector's net pulse crosses zero less that of the won flip, worst of the bands |
 | `alpha_min` | the move of the window cycle's n0 edge from 30 ps before to 30 ps after the won flip, over the 60 ps the reference moves, least of the bands |
 
-Every flip is the midpoint of the two race points around it, and the detector's balance is interpolated between the two points around its zero. A figure whose flip the race does not bracket at some band is not printed, so its row fails as unmeasured, and the log says which band lacked it. The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, a window does not open where the counter should open it, the reference takes over n0 in no coarse point, or `won` does not fall over the coarse race.
+Every flip is the midpoint of the two race points around it, and the detector's balance is interpolated between the two points around its zero. A figure whose flip the race does not bracket at some band is not printed, so its row fails as unmeasured, and the log says which band lacked it. The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, or a window does not open where the counter should open it. When `won` does not fall over a band's coarse race, or a band's race gives no won flip, it leaves every race figure unprinted and keeps the others.
 
 ## Results of the takeover
 
-The runs of the takeover are listed below, with the figures of each corner.
+Each column is a run of `signoff sim signoff/ledam.toml window --corner CORNER -j 1 --out RUNDIR`. Runs w6 (tt) and w7 (ss_hot) are on the takeover mux and the ring as it stood before the ring was rebuilt for speed (commit df0251b's bench on the cells of 775d9e7); runs w9, w10 and w11 are on the merge with the faster ring (commit 7d6ccc4 and the bench of df0251b). An ff_cold run on the old ring (w8) was stopped when the merge came.
+
+| Figure | tt, old ring (w6) | ss_hot, old ring (w7) | tt, faster ring (w9) | ss_hot (w10) | ff_cold (w11) | Limit |
+|---|---|---|---|---|---|---|
+| band 0 and band 15 at vmid (MHz) | 760, 377 | 590, 268 | 1149, 337 | 966, 254 | 1408, 463 | |
+| target bands (N = 6, 7, 8) | 4, 1, 0 | 0, 0, 0 | 6, 4, 3 | 3, 2, 1 | 10, 7, 6 | |
+| W, least and largest (%) | 1.36 (band 15), 5.00 | 0.36 (band 15), 4.66 | -11.6, -1.5 | -12.0, -0.7 | -11.4, -1.8 | 2 to 6 |
+| W with acq, least (%) | 7.14 | 6.78 | 0.03 | 0.17 | -0.17 | at least 8 |
+| hold-off stretch, largest (%) | 20.3 | 19.4 | 21.5 | 19.2 (6.2 ps in band 0) | 19.1 | at most 25 |
+| natural shift before n0's fall (ps) | -1.08 | -0.69 | +0.30 | +0.42 | -0.30 | |
+| reference kick (ps) | 0.15 | 0.24 | 0.03 | 5.33 | 0.05 | at most 1 |
+| nf against the natural edge in the window (ps) | -6.1 | -10.1 | -9.3 | -14.3 | -7.9 | |
+| won flip: reference against the natural n0 edge (ps) | -119.0 to -127.5 | -199.6, -246.1 | not measured | not measured | not measured | |
+| won tie: next fb edge at the flip (ps) | +0.4, -4.7, -8.9, -25.5 (bands 0, 1, 4, 15) | -23.3, -100.5 (bands 0, 15) | not measured | not measured | not measured | within 3 |
+| natural shift row (ps) | 25.5 | 100.5 | not measured | not measured | not measured | at most 1 |
+| late threshold (ps) | late never rises | late never rises | not measured | not measured | not measured | at least 18 |
+| early threshold, least (ps) | 12.0 | 12.1 | not measured | not measured | not measured | at least 18 |
+| early inside, least (%) | 16.8 | 15.5 | not measured | not measured | not measured | at least 0 |
+| detector offset, worst (ps) | +1.26 | -28.3 (band 15; -16.0 in band 0) | not measured | not measured | not measured | within 18 |
+| detector gain in the ring, per ps of reference (bands) | 0.66 to 0.81 | 0.83, 1.15 | | | | |
+| alpha over ±30 ps, least | 1.011 | 0.909 | not measured | not measured | not measured | at least 0.9 |
+| run time (s) | 422 | 275 | not printed | 206 | 232 | 600 |
+
+On the old ring the reference takes over n0: n0 moves by 0.91 to 1.03 ps per ps of reference timing about the won flip, the window cycle without a reference is 17% to 20% of T longer, and the detector balances within 1.3 ps of the won flip at tt in every band, with trim code 7. What misses has two causes. W falls with the band, since the p1 replica's timing and the buffer in front of the window devices do not scale with the band as the natural edge does, so band 15 has 1.36% at tt and 0.36% at ss_hot, and the `acq` window, opened by `pa` against a pull-up that is not yet cut, reaches only 6.8% to 7.5% in the fast bands. The reference's n0 edge is steeper than the natural one: the senses trip on it 30 to 60 ps ahead of its half-supply point, so `won` falls with n0 28 to 71 ps after its natural edge, `late` can never fire inside W, and `early` fires 12 ps after the won flip; and the first stage answers the steep edge early too, so the next fb edge sits within 9 ps of its place at the won flip in bands 0 to 4 at tt but 25 ps off in band 15 and 23 to 100 ps off at ss_hot (note on the sense slope).
+
+On the faster ring the window opens after the natural edge in every band (W of -0.7% to -12%), because the new stages pull n0 down in 77 to 170 ps from fb while the mux's reference branch and the p1 buffer keep their old sizes, so the reference never advances n0, `won` never rises, and no race figure is measured. At ss_hot in bands 0 and 1 the hold-off holds for only 6 and 64 ps and the kick grows to 5.3 ps, which points at `en`, which follows `ck` by about 320 ps there, reaching the hold-off gate after fb has risen.
+
+### Scratch probes
+
+These ran in scratch copies of the tree with one change to ring_mux each (made by a scratch script that edits the committed schematic, not kept), through scratch benches that call the window bench's functions: `probe` (one band, quiet, held-high and single-edge runs), `qprobe` (the quiet run with extra nodes) and `wprobe` (band 0's windows deck and ten single-edge runs). Each is `signoff sim signoff/ledam.toml PROBE --corner tt -j 1 --out RUNDIR` in its copy. The old ring unless marked.
+
+| Run | Change | Result |
+|---|---|---|
+| p1 | first takeover mux: hold-off over the fb devices from nf's senses, nf with the mux's stacks unstarved, detector edges through three inverters | band 0 at 688 MHz; nf 47 ps after n0; stretch 445 ps; n0d 330 ps after n0 |
+| p2 | no detector copy on fb, a ring_stage copy on nf | 778 MHz; nf still 37 ps after n0 (note on nf's starving) |
+| p3 | nf copies the header and starving | nf -3 ps from n0, -0.02 ps from the natural edge in the window; stretch 337 ps |
+| v4a to v4c, v5a to v5c | window and reference devices 2 or 3 times, p1 timing capacitor 50, 25 or 10 fF | W -1.1% to 6.7%; n0 followed the reference at 0.8 to 0.9 ps per ps (note on the slow p1) |
+| tA, tB | the window bench's first run on the stage copy of nf against the old input copy | nf -0.16 ps against +6.84 ps from the natural edge |
+| h1, h2 | hold-off gate NAND on nf itself, with and without two inverters | stretch 218 and 268 ps |
+| w1 to w5 | the window bench on v5a-like cells while its race was rebuilt | many-window races drifted out of the takeover (note on the race) |
+| m2a, m3a, m3b | reference devices as the fb devices with their own tail; p1 buffered or not | W -5.5% to 2.6%; next fb edge 26 to 28 ps early at the tie |
+| m4a to m4c | hold-off under the fb devices; cut as a third gate input | with the cut the hold-off never switched; without it the stretch held and the step fell to 12 to 16 ps (notes on the hold-off) |
+| m5a, m6a to m6c, m7a, m7b, m10, m11 | AOI hold-off gate with refg, p1 buffers of several skews, a separate acq branch, no resets | step +0.5 to +3 ps at the tie with balanced buffers, but W of -0.1% to 1.2%; skewed buffers slowed the ring and moved the next edges by 40 to 160 ps (note on the buffer's fall) |
+| m8a | window replica 1.6 times wider | ring slower, W 0.89% |
+| m9a, m9b | strong reference branch, AOI, hold-off under fb, with p1 direct or buffered | with the buffer W 4.6% and alpha 0.9 to 1.0 about the tie; senses read the steep edge 45 ps early (note on the sense slope); taken into the bench runs w6 and w7 |
+| mg1 | faster ring: reference and window devices doubled, acq reference 12 µm, p1 timing capacitor removed | band 3: W -1.36%, the best of the faster ring, not taken |
 
 ## Results with the late mutex
 
