@@ -12,7 +12,7 @@ XMG2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.84 nf=1 ad=0.2436 as=
 + nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
 
 * mux and delay stages
-xmux ref en p1 pa cut n1 fb ring_en vctrl vpc vbn vbp n0 nf won late early n0d nfd vdd vss ring_mux
+xmux ref en p1 cut n1 fb ring_en vctrl vpc vbn vbp n0 nf won late early n0d nfd vdd vss ring_mux
 xstage1 n0 n1 vctrl vpc vbn vbp vdd vss ring_stage
 xstage2 n1 fb vctrl vpc vbn vbp vdd vss ring_stage
 
@@ -25,8 +25,9 @@ xbank_nf nf band3 band2 band1 band0 vss band_bank
 * first stage copy on the mux replica, loaded like n1, so that nf carries the load of n0
 xstagef nf nf1 vctrl vpc vbn vbp vdd vss ring_stage
 xbank_nf1 nf1 band3 band2 band1 band0 vss band_bank
-* about 100 fF of MIM standing for the gates on n1 beyond its bank
-XCnf1 nf1 vss sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1 MF=1 m=1
+* about 60 fF of MIM standing for the gates on n1 beyond its bank; it sets nf against n0
+* through the copy's Miller load (nf within 1.1 ps of n0 at tt)
+XCnf1 nf1 vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1 m=1
 
 * acq enable: NAND(en, acq); en settles about 100 ps before n1 falls, so enab has time
 XME3 enab en ea vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,22 +47,9 @@ XMC1 cut n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6
 XMC2 cut n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 + nrd=0.02071 nrs=0.02071 sa=0 sb=0 sd=0 mult=1 m=1
 
-* pa: the acq window, NOR(n1, enab). The enab pfet precharges ax before n1 falls, so the wide
-* n1 pfet alone sets the opening; the n1 nfet must drop pa about as fast as the mux's own
-* n1 inverter does when n1 rises, or the window device and refg hold n0 low into the next
-* cycle while ref is still high.
-XMA1 ax enab vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-+ nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 mult=1 m=1
-XMA2 pa n1 ax vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-+ nrd=0.01813 nrs=0.01813 sa=0 sb=0 sd=0 mult=1 m=1
-XMA3 pa n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMA4 pa enab vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-
 * p1 replica: ring_stage scaled by 0.3 with its own bank and a fast fall. It drives the window
-* devices in every cycle, so n1 and n0 see the same load in every cycle; en gates the reference
-* inside the mux instead.
+* devices directly in every cycle, so n1 and n0 see the same load in every cycle and W follows
+* the band; en gates the reference inside the mux instead.
 XMR1 p1 n1 rsp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.88 nf=1 ad=0.8352 as=0.8352 pd=6.34 ps=6.34
 + nrd=0.1007 nrs=0.1007 sa=0 sb=0 sd=0 mult=1 m=1
 XRR1 rsp vdd sky130_fd_pr__res_generic_po W=0.9 L=3.9 m=1
@@ -82,8 +70,15 @@ XMR7 rvn vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8.1 nf=1 ad=2.349 as=2.34
 + nrd=0.0358 nrs=0.0358 sa=0 sb=0 sd=0 mult=1 m=1
 XMR8 rvn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.35 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 + nrd=0.2148 nrs=0.2148 sa=0 sb=0 sd=0 mult=1 m=1
-XMR9 p1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-+ nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 mult=1 m=1
+XMR9 p1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+
+* acq: a third pull-up leg on the replica, enabled by enab, makes p1 rise about 0.4 of a stage
+* delay earlier, so the wide window scales with the band as the narrow one does
+XMRA1 p1 n1 rap vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+XMRA2 rap enab vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
++ nrd=0.01813 nrs=0.01813 sa=0 sb=0 sd=0 mult=1 m=1
 
 * the window replica's bank, the bank cell scaled with the replica, so that p1 follows fb in
 * every band
@@ -128,11 +123,11 @@ Cwn1 n1 vss 8f
 Cwfb fb vss 10f
 Cwp1 p1 vss 5f
 Cwpb p1 vss 2f
-* p1 timing load, MIM like the bank: sets W
-XCP1 p1 vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1 m=1
+* p1 timing load, MIM like the bank: sets W (1.7 um gives 3.3% to 3.9% of T at tt and ss_hot)
+XCP1 p1 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
+Cwrap rap vss 1f
 Cwnf nf vss 6f
 Cwcut cut vss 8f
-Cwpa pa vss 4f
 Cwckb ckb vss 2f
 Cwck ck vss 6f
 Cwp2 p2 vss 4f
