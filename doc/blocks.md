@@ -27,9 +27,9 @@ The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0`
 
 **Takeover.** In the window cycle the hold-off device is off from nf's rise until nf falls, so the reference branch alone pulls `n0` down when the reference comes between the window's opening and the hold-off's end. Once the reference gate `refg` has risen, the hold-off stays off until the window cycle ends, so the `fb` branch never joins the reference on `n0`'s tail. A window cycle without a reference edge ends when the hold-off does, 17% to 20% of T later than the others at tt. The hold-off's gate is the inverse of `en` and (nf or `refg`). It switches while `fb` is low, when the `fb` device keeps the hold-off's node away from `n0`.
 
-**Window.** The window replica, a stage of 0.3 times the ring's width on `n1` with the ring's bias and a bank scaled with it, drives `p1` in every cycle, and the mux passes `p1` through two inverters (`p1s`) to the window devices, so that the window device is fully on when a reference edge near the tie arrives. The reference device takes `refg`, which is `ref` and `en` while `n1` is low (or while the `acq` window is open), so the reference can pull `n0` only in the window cycle, and `n0` sees the same load and the same charge sharing in every cycle. With `acq` high a second window device, driven by `pa` from `n1`'s fall, opens about a sixth of a period earlier in the window cycle, over a reference device of its own that is strong enough to pull `n0` against a pull-up not yet cut. The earliest edge the reference can give leads the natural one by W.
+**Window.** The window replica, a stage of 0.3 times the ring's width on `n1` with the ring's bias and a bank scaled with it, drives `p1` in every cycle, and `p1` drives the window devices directly. Its own bank makes its delay follow the band, and a 1.7 µm MIM on `p1` places the opening so that W is 3.2% to 3.8% of T at tt in every band that the window bench sweeps. The reference device takes `refg`, NOR(NAND(`ref`, `en`), `n1`), so the reference can pull `n0` only in the window cycle and only while `n1` is low, and `n0` sees the same load and the same charge sharing in every cycle. The NOR's `n1` pfet sits at the rail, with a small nfet holding the node under it low while `n1` is high, so a reference edge after the window couples nothing into `n1`. With `acq` high, NAND(`en`, `acq`) enables a third pull-up leg on the replica, so `p1` rises earlier in the window cycle by a share of a stage delay, and the wide window scales with the band like the narrow one. The earliest edge the reference can give leads the natural one by W.
 
-**nf and the samplers.** nf is the mux's copy of `n0` driven by `fb` alone: the same pull-up with its header and starving, the same `fb` devices and hold-off devices (held on through a copy of the hold-off gate on `n0`), the same window devices and their nodes, and in the ring the same band bank and a copy of the first stage, loaded by a band bank and a capacitor. Three NAND mutexes race `n0` against nf in the window cycle, each through sense inverters of equal load on both nodes, and master-slave latches clocked by `p1` and `en` hold their verdicts until the next window.
+**nf and the samplers.** nf is the mux's copy of `n0` driven by `fb` alone: the same pull-up with its header and starving, the same `fb` devices and hold-off devices (held on through a copy of the hold-off gate on `n0`), the same window devices and their nodes (nf's held on, as `n0`'s are whenever `n0` falls), and in the ring the same band bank and a copy of the first stage, loaded by a band bank and a capacitor. Three NAND mutexes race `n0` against nf in the window cycle, each through sense inverters of equal load on both nodes, and master-slave latches clocked by NAND(`p1`, `en`) hold their verdicts until the next window. The clock gate is 1.5 µm wide so that it swings fully in band 0, where `n0` and nf stop short of the rails.
 
 Each `ring_stage` has a main half straight to the rails (nfet_01v8_lvt 6/0.3 µm, pfet_01v8 9.6/0.15 µm) and a tuning half 1.5 times as wide, starved by vctrl and vpc beside a fixed share from `vbn` and `vbp`, with a damping resistor in each source. The pfets are standard Vt at minimum length, which gives more current per fF of gate than lvt and spreads less over the corners. The bank is binary in units of 23 fF, so the slowest band runs at about a third of the fastest, and vctrl moves the frequency by about -21% to -27% and +23% to +26% about `vmid` in every band. The table gives the ring bench's figures at the bias block's `vmid` (0.803 V at ss_hot, 0.845 V at tt, 0.887 V at ff_cold).
 
@@ -42,7 +42,7 @@ Each `ring_stage` has a main half straight to the rails (nfet_01v8_lvt 6/0.3 µm
 | K_rel within 0.1 V of vmid (/V) | 1.23 to 1.74 | 1.09 to 1.64 | 1.29 to 1.78 |
 | ring power in the band nearest 800 MHz (mW) | 3.13 | 2.49 | 4.24 |
 
-The fastest band keeps about 8% at ss_hot above the 920 MHz that leaves 15% for the drawn ring's wiring. The taps on `n1` cost about 11% of that band's speed and `pdin`'s copy of the mux's fb devices on `fb` about 12% in the ring bench; the detector on `n0` and nf no longer puts that copy on `fb`, while the takeover adds nf's `fb` pull-up devices.
+The fastest band keeps about 8% at ss_hot above the 920 MHz that leaves 15% for the drawn ring's wiring. The takeover mux of this table loaded `n1` with the `acq` NOR and `ce` and `fb` with nf's copy of the mux; the figures of the mux with the window from `p1` itself are in the ring sweeps.
 
 | Signal | Rule |
 |---|---|
@@ -57,7 +57,7 @@ The fastest band keeps about 8% at ss_hot above the 920 MHz that leaves 15% for 
 | `n0d`, `nfd` | `n0` and nf through three inverters each, rising as they fall: the detector's edges |
 | `vbn`, `vbp` | gate voltages of the bias mirrors that set the ring's fixed share of current |
 
-The window bench measures the takeover, the samplers and the detector at bands 0 and 15 and at the target bands of N = 6, 7 and 8 (see the window sweeps for the figures). Because the reference's `n0` edge is steeper than the natural one, the senses and the first stage both answer it earlier than its half-supply point says, so the bench places every flip on the reference's timing and takes the tie at the ring's next `fb` edge. On the ring rebuilt for speed the mux's reference branch and `p1` buffer keep the sizes set on the slower ring, and the window opens after the natural edge in every band, so the takeover does not happen there yet (window runs w9 to w11).
+The window bench measures the takeover, the samplers and the detector at bands 0 and 15 and at the target bands of N = 6, 7 and 8 (see the window sweeps for the figures). Because the reference's `n0` edge is steeper than the natural one, the senses and the first stage both answer it earlier than its half-supply point says, so the bench places every flip on the reference's timing and takes the tie at the ring's next `fb` edge.
 
 ## Counter and windows
 
@@ -66,14 +66,14 @@ The window bench measures the takeover, the samplers and the detector at bands 0
 | Output | Rule |
 |---|---|
 | `win` | high for the one `ck` period that holds every Nth rising edge of `fb`. It arms the detector |
-| `en` | `win` and `inj_en`, from a flop of its own that samples the state before the last and `inj_en` at each rising edge of `ck`. It follows `ck` by 57 to 92 ps, so it changes while `n1` is high and settles 87 to 104 ps before `n1` falls in band 0. It gates the reference (`refg`) and the `acq` window in the ring |
+| `en` | `win` and `inj_en`, from a flop of its own that samples the state before the last and `inj_en` at each rising edge of `ck`. It follows `ck` by 57 to 92 ps, so it changes while `n1` is high and settles 87 to 104 ps before `n1` falls in band 0. It gates the reference (`refg`) and the replica's `acq` leg in the ring |
 | `sel` | `en` and not `p2`, one NOR gate from `p2`: the wide window. It opens 44 to 56 ps after `p2` falls and closes 40 to 69 ps after `p2` rises. The ring does not use it |
 | `div` | `ck` divided by N, for the controller's counts and its reference-loss detector |
 | `state3..0` | the counter state in Gray code, so that a sample taken at any time is off by at most one state |
 
-`p1` and `acq` are not connected inside `selcnt`. The ring makes its narrow window from its `p1` replica, and its `acq` window from `n1`'s fall, enabled by `en` and `acq`.
+`p1` and `acq` are not connected inside `selcnt`. The ring makes both windows from its `p1` replica, the wide one by enabling a third pull-up leg of the replica with `en` and `acq`.
 
-With `acq` high the window opens on `n1`'s fall, about a sixth of a period before the natural edge. This gives the loop a wide capture range while the output is parked, and the controller returns to the narrow lead before the gate opens. The `acq` window closes 3 to 18 ps before the mux's own `n1` inverter ends the narrow one, so a reference that is still high does not hold `n0` low into the next cycle. W with `acq` is 10.35% to 18.80% of T in band 15 and the target bands at every corner, 8.04% in band 0 at ff_cold, and 7.21% and 7.25% in band 0 at tt and ss_hot, short of the 8% of the window_acq row.
+With `acq` high the window opens 8% to 14% of T ahead of the natural edge. This gives the loop a wide capture range while the output is parked, and the controller returns to the narrow lead before the gate opens.
 
 ## Detector and pump
 

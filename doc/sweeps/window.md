@@ -76,6 +76,33 @@ These ran in scratch copies of the tree with one change to ring_mux each (made b
 | m9a, m9b | strong reference branch, AOI, hold-off under fb, with p1 direct or buffered | with the buffer W 4.6% and alpha 0.9 to 1.0 about the tie; senses read the steep edge 45 ps early (note on the sense slope); taken into the bench runs w6 and w7 |
 | mg1 | faster ring: reference and window devices doubled, acq reference 12 µm, p1 timing capacitor removed | band 3: W -1.36%, the best of the faster ring, not taken |
 
+## The window from the replica itself, on the faster ring
+
+On the faster ring the p1s buffer and the `ce` gate in front of `refg` were fixed delays that the faster stages no longer covered, so the window opened after the natural edge. The mux now drives its window devices from `p1` directly, `refg` is NOR(NAND(`ref`, `en`), `n1`), and `acq` enables a third pull-up leg on the `p1` replica instead of a second window device (notes on the window's buffer delay, the swallowed edge, the reference kick and the sampler clock).
+
+### Scratch variants
+
+Each variant is a copy of the netlists with one change or a few, made by a scratch script that edits the netlist text (not kept), and run by scratch scripts that call the bench's own functions with the corner's signoff header: `probe VARIANT CORNER` (the windows deck, with internal node timing) or `full VARIANT CORNER` (the whole bench's `main`). W and W with `acq` are least and largest over the bench's bands unless one band is named.
+
+| Variant | Change | Result |
+|---|---|---|
+| a1 | window devices and nf's copy on `p1`, p1s buffer and the 25 fF `p1` capacitor removed | tt: W -0.41% (band 0) to 3.96%, `acq` 3.04% in band 0, stretch 25.02% in band 0 |
+| a2 | as a1, nf's window copy gated on | the hold-off never engaged, since nf's reset device held nf low while `n1` was high |
+| a4 | as a1, nf's window copy held on and its reset held off | tt: W 0.26% (band 0) to 4.50%, `refg` rose 157 ps after `n1` fell in band 0 |
+| a5 | as a4, `refg` from `ref` and `en` only | tt: W 5.42% in band 0, `acq` 11.45%; in band 15 the `acq` window swallowed an `fb` edge |
+| a6, a7 | as a5, `pa` and its devices removed, `acq` as a replica leg of 3 and 6 µm | tt: W 4.53% to 5.92%, `acq` 8.77% (a6) and 10.45% (a7) in band 0; band 0 at 1340 MHz |
+| a7 | the same at ss_hot and ff_cold | W 4.69% to 6.72% and 4.88% to 5.65%, so the window was moved later |
+| a8, a9, b1, b2 | a7 with a `p1` MIM of 2.2, 3.0, 1.4 and 1.7 µm | ss_hot: W 2.71% to 3.75%, 0.32% to 3.05%, 4.26% to 5.05%, 3.76% to 4.40% |
+| b2 | the same at ff_cold, and the whole bench at tt | ff_cold W 4.20% to 4.44%; tt W 3.84% to 4.11%, `acq` 9.51%, kick 42.9 ps, `won` high at every coarse lead in band 0 |
+| c1, c2 | b2 with `cut` gating `refg` in a NAND3, and c1 with nf's window copy held off | kick 9.6 and 1.6 ps, W 1.43% and 0.93% in band 0, nf +9.2 and +17.8 ps from `n0` |
+| d1, d2 | b2 with the sampler clock at 1.5 µm, the replica's fast fall at 3 and 6 µm and nf1's MIM at 5.4 µm | nf +0.9 and -2.4 ps from `n0`, kick 2.9 and 5.1 ps, W 3.21% to 3.78% and 2.56% to 3.51% |
+| d3 | d1 with `refg` as NOR(NAND(`ref`, `en`), `n1`), `n1`'s pfet next to `refg` | kick 7.9 ps, a phase step and a slow frequency drift after each reference edge; the whole race ran |
+| d4 | d3 with `n1`'s pfet at the rail and a 1 µm nfet holding the node between the pfets low | kick 0.47 ps, W 3.11% to 3.83%, `acq` 7.36% in band 0 |
+| d5 | d4 with the NOR's pfets at 16 µm and the replica leg at 8 µm | tt: W 3.28% to 3.85%, `acq` 9.10% to 13.70%; ss_hot: W 3.46% to 3.85%, `acq` 10.08% to 14.81%; taken into the cells |
+| e1, e2 | d4 with the samplers and the detector's edges sensed on `n1` and on nf1, nf's copy of the first stage, and e2 also clocking the samplers on `en` alone | nf1 ran 44 ps ahead of `n1` in band 3, since its MIM stands for less load than `n1` carries, and `won` flipped with the next `fb` edge -5.8, +34.6 and +91.3 ps from its place in bands 0, 3 and 15 at tt; not taken |
+
+The e variants tested whether racing the edges after the first stage, whose shape no longer depends on which branch pulled `n0`, puts the `won` flip at the tie. It does not by itself: the ring's next edge also depends on how low `n0` went, and nf1's load would need its own trim.
+
 ## Results with the late mutex
 
 `late` now comes from a second NAND mutex like `won`'s. It races `n0s`, the sense of n0 that `won` uses, against nfh, a second sense of nf whose lvt pfet (1.6/0.35 µm over a 0.42/0.15 µm nfet) switches about 0.12 V above half supply, so nfh rises earlier on nf's falling ramp by a time that follows the ramp. b2 stays high when n0 led that early edge, and the `won` clock (`p1` and `en`) samples it at the end of the window, so `late` is held until the next window like `won`. The old late clock (a NAND of `n0s` and `en` with 8 fF) and its inverter are gone. Nothing new loads n0, n1, fb, `p1` or `ck`, so the ring bench was not rerun. The new gates on nf are offset by cutting the nf trim from 4 fF to 0.8 fF, and nfb carries a dummy NAND held as the late mutex holds its `n0s` input while nf leads, so `n0s` and nfb keep equal loads.
