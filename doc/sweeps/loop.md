@@ -294,3 +294,25 @@ Run L1 printed the following.
 | cpu_s, wall_s | 812, 675 |
 
 The loop captures without ringing: the error falls monotonically from +174 ps and settles within 10 reference cycles, as a share near 1 predicts. It settles 31 ps from the tie, the ring running 3.9 ps a period fast while each window cycle is 31 ps long, although the injection runs put the pump's balance with trim 2 at the won flip. The two disagree by about 25 ps of reference timing, which the single-edge runs at the provisional cp_gain 12 do not show; the cause is not found. lock_error_ps and spur miss at tt on this run. The detector's gain per ps of the reference is 0.77 in the ring (0.655 per ps of the next edge's move), against 1.03 to 1.04 for the detector alone, because its n0 edge comes through a sense whose delay shrinks as the reference comes later (note on the sense slope), so the detector_gain row misses.
+
+## On the window from the replica itself
+
+These runs are on the mux whose window devices take `p1` from the replica directly, with `refg` gated by `n1` and `acq` as a leg of the replica (window sweeps, the window from the replica itself). Each is `signoff sim signoff/ledam.toml loop --corner CORNER -j 1 --out RUNDIR`.
+
+| Figure | tt, tc-L1 | tt, tc-L2 |
+|---|---|---|
+| detector | window held open six inverters past `win` | four inverters |
+| band, vctrl, K_rel, C_loop | 4, 0.8664 V, 1.552 /V, 1.324 pF | the same |
+| reference low: detector net pulse, pump (ps) | -296, -264 | -296.2, -263.6 |
+| won flip (reference after fb) | +109.6 ps | +109.6 ps |
+| detector balance at trim 7, alone and with the pump | +179.7 and +186.2 ps | +110.3 and +110.0 ps |
+| trim preset, gain, alpha | 15, 1.221, 0.983 | 7, 0.634, 0.935 |
+| cp_gain, g | 15, 0.215 | 28, 0.215 |
+| static error, last 10 cycles | -54.7 to -55.0 ps | -26.5 to -26.6 ps |
+| lock_error_ps, spur_dbc, power_mw | 55.45, -27.06, 5.48 | 26.65, -33.38, 5.46 |
+| won, late, early in the last 16 windows | 0, 0, 0 | 16, 0, 0 |
+| wall time (s) | 996 | 782 |
+
+In tc-L1 the detector balanced 70 ps of reference timing after the `won` flip, which the trim cannot reach. A rerun of one injection run with the detector's nodes probed showed its flops firing twice: once on the window cycle's edges and again on the next cycle's, because winx, `win` held open by six inverters of 0.5 µm length, stayed high for 1.14 ns after `win` fell, and the flops re-arm once their own reset has cleared them. In the cycle after a window nf has not yet recovered from the window cycle, so the second pair carried a large UP pulse (+80 ps in that run). With four inverters the detector balances within 0.7 ps of the `won` flip at the centre code (tc-L2).
+
+The loop then captures without a slip and settles in 15 reference cycles, but 26.6 ps from the tie: the ring runs 3.3 ps a period fast and each window cycle is 26.6 ps long. This is the disagreement of run L1 on the old ring, and its cause is where `won` flips, not the loop. The bench presets the trim at the `won` flip, as TRIM does, but `won` (like the detector) compares `n0` with nf at their senses, and the reference's `n0` edge is steeper than the natural one, so at the `won` flip the ring's next `fb` edge is already 18 to 23 ps late in the target bands (window bench, won_tie). The static error is that figure seen through the closed loop. lock_typical and spur miss at tt, while power (5.46 mW) is met. The detector's gain per ps of the next edge's move is 0.634 at the balance (0.70 per ps of reference timing), against 1.03 on its own bench, for the same reason, so detector_gain misses.

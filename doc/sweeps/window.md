@@ -103,6 +103,31 @@ Each variant is a copy of the netlists with one change or a few, made by a scrat
 
 The e variants tested whether racing the edges after the first stage, whose shape no longer depends on which branch pulled `n0`, puts the `won` flip at the tie. It does not by itself: the ring's next edge also depends on how low `n0` went, and nf1's load would need its own trim.
 
+### Bench runs
+
+Each column is `signoff sim signoff/ledam.toml window --corner CORNER -j 1 --out RUNDIR` on the cells of this section. Run tc-w1 (tt, commit 4e54e7d) was stopped by its 10-minute limit in the fine race while the machine was loaded, and tc-w2 (tt, commit 70270da, the detector window of four inverters and a fine race of ten points) ran to its figures in 484 s.
+
+| Figure | tt (tc-w2) | Limit |
+|---|---|---|
+| band 0 and band 15 at vmid (MHz) | 1260, 345 | |
+| target bands (N = 6, 7, 8) | 6, 5, 3 | |
+| W, least and largest (%) | 3.18 (band 3), 3.84 (band 15) | 2 to 6 |
+| W with acq, least (%) | 8.36 (band 0) | at least 8 |
+| hold-off stretch, largest (%) | 23.30 (band 3) | at most 25 |
+| natural shift before n0's fall (ps) | +0.35 | |
+| reference kick (ps) | 0.873 | at most 1 |
+| nf against the natural edge in the window (ps) | -2.31 | |
+| won flip: reference against the natural n0 edge (ps) | -67.7, -66.2, -53.6, -53.4, -63.8 (bands 0, 3, 5, 6, 15) | |
+| n0 against its natural edge at the won flip (ps) | +27.6, +46.7, +65.3, +71.2, +104.0 | |
+| won tie: next fb edge at the flip (ps) | -5.86, +7.96, +13.25, +11.36, -25.25 | within 3 |
+| late threshold | late never rises | at least 18 |
+| early threshold (ps) | 37.0, 37.0, none, 25.5, none | at least 18 |
+| detector offset from the won flip (ps) | -23.74, -16.36, -0.45, +4.22, +18.66 | within the late threshold |
+| detector gain per ps of reference | 0.56 to 0.67 | |
+| alpha over ±30 ps, least | 0.833 | at least 0.9 |
+
+The window rows are met at tt. At the `won` flip `n0` already falls 28 to 104 ps after its natural edge at half supply, while the ring's next edge lies within 25 ps of its place. The reference's steep edge is answered early by the senses and by the first stage alike, but not by the same amount, so `won` misses the tie by up to 25 ps and `late`, which needs `n0` ahead of nf's early sense, never fires inside W. Thirty ps after the flip the hold-off is ending, so the share falls to 0.83.
+
 ## Results with the late mutex
 
 `late` now comes from a second NAND mutex like `won`'s. It races `n0s`, the sense of n0 that `won` uses, against nfh, a second sense of nf whose lvt pfet (1.6/0.35 µm over a 0.42/0.15 µm nfet) switches about 0.12 V above half supply, so nfh rises earlier on nf's falling ramp by a time that follows the ramp. b2 stays high when n0 led that early edge, and the `won` clock (`p1` and `en`) samples it at the end of the window, so `late` is held until the next window like `won`. The old late clock (a NAND of `n0s` and `en` with 8 fF) and its inverter are gone. Nothing new loads n0, n1, fb, `p1` or `ck`, so the ring bench was not rerun. The new gates on nf are offset by cutting the nf trim from 4 fF to 0.8 fF, and nfb carries a dummy NAND held as the late mutex holds its `n0s` input while nf leads, so `n0s` and nfb keep equal loads.
