@@ -22,39 +22,41 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
 # Python environment
-venv: $(PYTHON)
-$(PYTHON): pyproject.toml
+# The target is the install record that pip writes, so that an environment built by .ci/run
+# counts as built; .venv/bin/python is a link that keeps the date of the system interpreter.
+VENV := $(firstword $(wildcard .venv/lib/python3*/site-packages/ledam-*.dist-info/RECORD) .venv/ledam.installed)
+venv: $(VENV)
+$(VENV): pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install -q -e '.[test]'
-	@touch $@
 
-test: $(PYTHON)
+test: $(VENV)
 	$(PYTHON) -m pytest -q
 
 # Transistor loop at one corner
-loop: netlists $(PYTHON)
+loop: netlists $(VENV)
 	signoff sim signoff/ledam.toml loop --corner $(CORNER)
 
-ring: netlists $(PYTHON)
+ring: netlists $(VENV)
 	signoff sim signoff/ledam.toml ring --corner $(CORNER)
 
 gate: netlists
 	signoff sim signoff/ledam.toml gate --corner $(CORNER)
 
 # Controller bench and reset test
-logic: $(PYTHON)
+logic: $(VENV)
 	signoff sim signoff/ledam.toml logic
 
-reset: $(PYTHON)
+reset: $(VENV)
 	signoff sim signoff/ledam.toml reset
 
 # Controller through the OpenROAD flow
 .PHONY: flow
-flow: $(PYTHON)
+flow: $(VENV)
 	signoff sim signoff/ledam.toml flow
 
 # Whole sign-off of every configuration
-signoff: netlists cosim layout $(PYTHON)
+signoff: netlists cosim layout $(VENV)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: netlists cosim test signoff
@@ -62,11 +64,11 @@ check: netlists cosim test signoff
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # Source damping sweep of the ring at tt
-damping-sweep: build/xschem/ring_stage.spice build/xschem/band_bank.spice build/xschem/ring_mux.spice $(PYTHON)
+damping-sweep: build/xschem/ring_stage.spice build/xschem/band_bank.spice build/xschem/ring_mux.spice $(VENV)
 	$(PYTHON) benches/ring/damping_sweep.py --plot doc/damping-sweep.png
 
 # Loop model at one corner, fitted to its block benches and run under the controller
-model: netlists cosim $(PYTHON)
+model: netlists cosim $(VENV)
 	signoff sim signoff/ledam.toml model --corner $(CORNER)
 
 # Bring-up code against the loop model at one corner, N = 6, 7 and 8
@@ -84,7 +86,7 @@ BRINGUP_TRIM ?= 8
 
 cosim: $(COSIM_LIB)
 
-bringup: netlists $(COSIM_LIB) $(PYTHON)
+bringup: netlists $(COSIM_LIB) $(VENV)
 	signoff sim signoff/ledam.toml bringup --corner $(CORNER)
 
 $(COSIM_DIR)/bringup.o: sw/bringup.c sw/ledam.h
@@ -120,7 +122,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUT_LVS := ring_stage band_bank
 RING_NODES := n0 n1 fb nf nf1
 
-layout: $(addprefix build/xschem/,$(addsuffix .spice,$(LAYOUT_LVS))) $(PYTHON)
+layout: $(addprefix build/xschem/,$(addsuffix .spice,$(LAYOUT_LVS))) $(VENV)
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/ring.tcl > draw.log 2>&1 || { tail -20 draw.log; exit 1; }
 	@grep '^layout:' build/layout/draw.log

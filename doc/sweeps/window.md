@@ -2,33 +2,131 @@
 
 ## Bench
 
-benches/window/window.py is a command bench (`window` in signoff/ledam.toml, cells ring_mux, ring_stage, band_bank, selcnt and refbuf). It writes its decks into the run folder with signoff's header and netlist, so the ring runs with the real select counter and reference buffer. The reference comes from a 50 Ω source with 200 ps edges into `refbuf`, whose `ref` output drives the ring. vctrl sits at vmid (0.85 V) through 1 kohm with the 0.5 pF loop capacitor, `inj_en` is high, and the bias is the two diode devices of the bias block fed 10 µA each. The other blocks are stand-ins: three kit inverters on `ck`, the detector's copies of the mux fb and ref devices, one controller inverter on each of `refck`, `won` and `late`, and capacitors on `win`, `div` and the state bits. The windows, quiet and kick runs settle for 2N - 1 ring cycles before the first window they measure. Each race run measures the first window at N = 6, whose natural edge is the same cycle of the quiet run. Edges are taken at half supply and the time step is 6 ps, which moves W by less than 0.01% of T against a 3 ps step.
-
-The bench runs seven decks.
+benches/window/window.py is a command bench (`window` in signoff/ledam.toml, cells ring_mux, ring_stage, band_bank, selcnt, refbuf and pd). It writes its decks into the run folder with signoff's header and netlist, so the ring runs with the real select counter, reference buffer and detector. The reference comes from a 50 Ω source with 200 ps edges into `refbuf`, whose `ref` output drives the ring and the detector. vctrl sits at vmid (0.85 V) through 1 kohm with the 0.5 pF loop capacitor, `inj_en` is high, the trim is at its preset code 7, and the bias is the two diode devices of the bias block fed 10 µA each. The other blocks are stand-ins: three kit inverters on `ck`, one controller inverter on each of `refck`, `won`, `late` and `early`, 8 fF for each pump switch gate on the detector's outputs, and capacitors on `div`, `sel` and the state bits. Runs take 100 steps a period, and the quiet and kick runs 200, at least 6 ps. Decks run two at a time, each in its own folder.
 
 | Deck | Runs | What it gives |
 |---|---|---|
-| free ring | bands 0 and 15, `inj_en` low | the period at vmid, from which the bands nearest 600 and 800 MHz are taken, with the period linear in the code |
-| windows | band 0 at N = 6, band 15 at N = 8, the 600 MHz band at N = 6 and the 800 MHz band at N = 8 | one window with the reference low (the natural fb to n0 delay), then the reference held high (W with `acq` low), then `acq` high (W with `acq`) |
-| quiet and kick | the 800 MHz band: reference low, then rising 0.45 T after each window's fb edge and falling N/2 cycles later | natural shift and reference kick |
-| race quiet | the 800 MHz band at N = 6, reference low | the natural n0 edge of the race window |
-| coarse, fine and late race | the 800 MHz band at N = 6, a fresh start for each skew with one reference edge at the first window: 10 skews 40 ps apart from 300 ps before the natural n0 edge, then 5 between the two that bracket the fall of `won` and 5 between the two that bracket the fall of `late` | n0's advance at each skew, and the won and late flips |
-
-The figures follow the definitions of the plan.
+| free ring | bands 0 and 15, `inj_en` low | the period at vmid, from which the bands nearest 600, 700 and 800 MHz are taken, with the period linear in the code |
+| windows | band 0 at N = 6, band 15 at N = 8 and the target bands at N = 6, 7 and 8: one window with the reference low, then the reference held high, then `acq` high; and each race band at N = 6 with the reference low | the hold-off stretch, W, W with `acq`, the reference buffer's delay, and the natural edge of the first race window |
+| quiet and kick | the 800 MHz band at N = 8: reference low, then rising 0.45 T after each window's fb edge and falling N/2 cycles later | natural shift before the window cycle's n0 fall, nf against n0, reference kick |
+| coarse and fine race | bands 0 and 15 and the target bands, each point a fresh run at N = 6 with one reference edge in the first raced window: four leads 80 ps apart, then fourteen about the won flip that they bracket | n0's and the next fb edge's move, `won`, `late`, `early` and the detector's net pulse at each reference timing |
 
 | Figure | Definition |
 |---|---|
-| `w_narrow_min_pct`, `w_narrow_max_pct` | lead of the earliest injected n0 fall over the natural one (fb's rise plus the natural fb to n0 delay of the same run), `acq` low, in % of the free period; a reference that is already high when the window opens gives the earliest edge |
+| `w_narrow_min_pct`, `w_narrow_max_pct` | lead of the earliest injected n0 fall over the natural one (fb's rise plus the fb to n0 delay of the cycles that neither hold nor follow a window), `acq` low, in % of the period; a reference already high when the window opens gives the earliest edge |
 | `w_acq_min_pct` | the same with `acq` high |
-| `natural_shift_ps` | with the reference low, the largest move of an fb or n0 edge in the cycle before, of and after a window, taken from a parabola fitted to the periods of three cycles on each side, summed over the cycles so that the phase step the window leaves is included |
+| `hold_stretch_pct` | the window cycle's n0 fall with the reference low, after its natural place, in % of the period, largest over the windows deck |
+| `natural_shift_ps` | the larger of the largest move of an fb or n0 edge from two cycles before a window up to the window cycle's n0 fall (reference low, against a parabola fitted to the periods of three cycles on each side), and the won tie |
 | `ref_kick_ps` | largest difference of any fb edge between the kick run and the quiet run after the first reference edge |
-| `won_tie_ps` | n0's advance over its natural edge (from the race quiet run) at the skew where `won` falls, interpolated in the fine race. The reference's n0 edge ties with the natural one where that advance reaches zero, so this is how far from the tie `won` flips, in ps of n0's own edge |
-| `late_advance_ps` | n0's advance where `late` falls, interpolated in the late race (printed when `late` falls once in the coarse race) |
-| `late_advance_pct` | `late_advance_ps` in % of the race band's period, taken from the race quiet run |
-| `late_margin_pct` | W of the race's band (its N = 8 windows run) less `late_advance_pct`. The log line also gives the least W of the bench |
-| `nf_offset_ps` | fall of the replica nf less the natural fall of n0 in the window cycle, the replicas' own error |
+| `nf_offset_ps` | nf's fall less the natural n0 edge in the window cycles of the quiet run |
+| `won_tie_ps` | the move of the next fb edge after the window, against fb's rise plus the normal period, where `won` falls, worst of the raced bands: the phase step a window tied at the won flip leaves in the ring |
+| `late_advance_ps`, `late_advance_pct`, `late_margin_pct` | lead of the reference over the won flip where `late` falls, least of the bands; as a share of that band's period; and W of each band less its threshold, least of the bands |
+| `early_lag_ps`, `early_margin_pct` | lag of the reference behind the won flip where `early` rises, least of the bands; the hold-off stretch of each band less it, in % of T, least of the bands |
+| `detector_offset_ps` | reference timing where the detector's net pulse crosses zero less that of the won flip, worst of the bands |
+| `alpha_min` | the move of the window cycle's n0 edge from 30 ps before to 30 ps after the won flip, over the 60 ps the reference moves, least of the bands |
 
-The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, or a window does not open where the counter should open it. When `won` does not fall exactly once it prints no `won_tie_ps`, so that row fails as unmeasured.
+Every flip is the midpoint of the two race points around it, and the detector's balance is interpolated between the two points around its zero. A figure whose flip the race does not bracket at some band is not printed, so its row fails as unmeasured, and the log says which band lacked it. The bench exits with status 1 and a message when ngspice fails, an output file or edge is missing, or a window does not open where the counter should open it. When `won` does not fall over a band's coarse race, or a band's race gives no won flip, it leaves every race figure unprinted and keeps the others.
+
+## Results of the takeover
+
+Each column is a run of `signoff sim signoff/ledam.toml window --corner CORNER -j 1 --out RUNDIR`. Runs w6 (tt) and w7 (ss_hot) are on the takeover mux and the ring as it stood before the ring was rebuilt for speed (commit df0251b's bench on the cells of 775d9e7); runs w9, w10 and w11 are on the merge with the faster ring (commit 7d6ccc4 and the bench of df0251b). An ff_cold run on the old ring (w8) was stopped when the merge came.
+
+| Figure | tt, old ring (w6) | ss_hot, old ring (w7) | tt, faster ring (w9) | ss_hot (w10) | ff_cold (w11) | Limit |
+|---|---|---|---|---|---|---|
+| band 0 and band 15 at vmid (MHz) | 760, 377 | 590, 268 | 1149, 337 | 966, 254 | 1408, 463 | |
+| target bands (N = 6, 7, 8) | 4, 1, 0 | 0, 0, 0 | 6, 4, 3 | 3, 2, 1 | 10, 7, 6 | |
+| W, least and largest (%) | 1.36 (band 15), 5.00 | 0.36 (band 15), 4.66 | -11.6, -1.5 | -12.0, -0.7 | -11.4, -1.8 | 2 to 6 |
+| W with acq, least (%) | 7.14 | 6.78 | 0.03 | 0.17 | -0.17 | at least 8 |
+| hold-off stretch, largest (%) | 20.3 | 19.4 | 21.5 | 19.2 (6.2 ps in band 0) | 19.1 | at most 25 |
+| natural shift before n0's fall (ps) | -1.08 | -0.69 | +0.30 | +0.42 | -0.30 | |
+| reference kick (ps) | 0.15 | 0.24 | 0.03 | 5.33 | 0.05 | at most 1 |
+| nf against the natural edge in the window (ps) | -6.1 | -10.1 | -9.3 | -14.3 | -7.9 | |
+| won flip: reference against the natural n0 edge (ps) | -119.0 to -127.5 | -199.6, -246.1 | not measured | not measured | not measured | |
+| won tie: next fb edge at the flip (ps) | +0.4, -4.7, -8.9, -25.5 (bands 0, 1, 4, 15) | -23.3, -100.5 (bands 0, 15) | not measured | not measured | not measured | within 3 |
+| natural shift row (ps) | 25.5 | 100.5 | not measured | not measured | not measured | at most 1 |
+| late threshold (ps) | late never rises | late never rises | not measured | not measured | not measured | at least 18 |
+| early threshold, least (ps) | 12.0 | 12.1 | not measured | not measured | not measured | at least 18 |
+| early inside, least (%) | 16.8 | 15.5 | not measured | not measured | not measured | at least 0 |
+| detector offset, worst (ps) | +1.26 | -28.3 (band 15; -16.0 in band 0) | not measured | not measured | not measured | within 18 |
+| detector gain in the ring, per ps of reference (bands) | 0.66 to 0.81 | 0.83, 1.15 | | | | |
+| alpha over ±30 ps, least | 1.011 | 0.909 | not measured | not measured | not measured | at least 0.9 |
+| run time (s) | 422 | 275 | not printed | 206 | 232 | 600 |
+
+On the old ring the reference takes over n0: n0 moves by 0.91 to 1.03 ps per ps of reference timing about the won flip, the window cycle without a reference is 17% to 20% of T longer, and the detector balances within 1.3 ps of the won flip at tt in every band, with trim code 7. What misses has two causes. W falls with the band, since the p1 replica's timing and the buffer in front of the window devices do not scale with the band as the natural edge does, so band 15 has 1.36% at tt and 0.36% at ss_hot, and the `acq` window, opened by `pa` against a pull-up that is not yet cut, reaches only 6.8% to 7.5% in the fast bands. The reference's n0 edge is steeper than the natural one: the senses trip on it 30 to 60 ps ahead of its half-supply point, so `won` falls with n0 28 to 71 ps after its natural edge, `late` can never fire inside W, and `early` fires 12 ps after the won flip; and the first stage answers the steep edge early too, so the next fb edge sits within 9 ps of its place at the won flip in bands 0 to 4 at tt but 25 ps off in band 15 and 23 to 100 ps off at ss_hot (note on the sense slope).
+
+On the faster ring the window opens after the natural edge in every band (W of -0.7% to -12%), because the new stages pull n0 down in 77 to 170 ps from fb while the mux's reference branch and the p1 buffer keep their old sizes, so the reference never advances n0, `won` never rises, and no race figure is measured. At ss_hot in bands 0 and 1 the hold-off holds for only 6 and 64 ps and the kick grows to 5.3 ps, which points at `en`, which follows `ck` by about 320 ps there, reaching the hold-off gate after fb has risen.
+
+### Scratch probes
+
+These ran in scratch copies of the tree with one change to ring_mux each (made by a scratch script that edits the committed schematic, not kept), through scratch benches that call the window bench's functions: `probe` (one band, quiet, held-high and single-edge runs), `qprobe` (the quiet run with extra nodes) and `wprobe` (band 0's windows deck and ten single-edge runs). Each is `signoff sim signoff/ledam.toml PROBE --corner tt -j 1 --out RUNDIR` in its copy. The old ring unless marked.
+
+| Run | Change | Result |
+|---|---|---|
+| p1 | first takeover mux: hold-off over the fb devices from nf's senses, nf with the mux's stacks unstarved, detector edges through three inverters | band 0 at 688 MHz; nf 47 ps after n0; stretch 445 ps; n0d 330 ps after n0 |
+| p2 | no detector copy on fb, a ring_stage copy on nf | 778 MHz; nf still 37 ps after n0 (note on nf's starving) |
+| p3 | nf copies the header and starving | nf -3 ps from n0, -0.02 ps from the natural edge in the window; stretch 337 ps |
+| v4a to v4c, v5a to v5c | window and reference devices 2 or 3 times, p1 timing capacitor 50, 25 or 10 fF | W -1.1% to 6.7%; n0 followed the reference at 0.8 to 0.9 ps per ps (note on the slow p1) |
+| tA, tB | the window bench's first run on the stage copy of nf against the old input copy | nf -0.16 ps against +6.84 ps from the natural edge |
+| h1, h2 | hold-off gate NAND on nf itself, with and without two inverters | stretch 218 and 268 ps |
+| w1 to w5 | the window bench on v5a-like cells while its race was rebuilt | many-window races drifted out of the takeover (note on the race) |
+| m2a, m3a, m3b | reference devices as the fb devices with their own tail; p1 buffered or not | W -5.5% to 2.6%; next fb edge 26 to 28 ps early at the tie |
+| m4a to m4c | hold-off under the fb devices; cut as a third gate input | with the cut the hold-off never switched; without it the stretch held and the step fell to 12 to 16 ps (notes on the hold-off) |
+| m5a, m6a to m6c, m7a, m7b, m10, m11 | AOI hold-off gate with refg, p1 buffers of several skews, a separate acq branch, no resets | step +0.5 to +3 ps at the tie with balanced buffers, but W of -0.1% to 1.2%; skewed buffers slowed the ring and moved the next edges by 40 to 160 ps (note on the buffer's fall) |
+| m8a | window replica 1.6 times wider | ring slower, W 0.89% |
+| m9a, m9b | strong reference branch, AOI, hold-off under fb, with p1 direct or buffered | with the buffer W 4.6% and alpha 0.9 to 1.0 about the tie; senses read the steep edge 45 ps early (note on the sense slope); taken into the bench runs w6 and w7 |
+| mg1 | faster ring: reference and window devices doubled, acq reference 12 µm, p1 timing capacitor removed | band 3: W -1.36%, the best of the faster ring, not taken |
+
+## The window from the replica itself, on the faster ring
+
+On the faster ring the p1s buffer and the `ce` gate in front of `refg` were fixed delays that the faster stages no longer covered, so the window opened after the natural edge. The mux now drives its window devices from `p1` directly, `refg` is NOR(NAND(`ref`, `en`), `n1`), and `acq` enables a third pull-up leg on the `p1` replica instead of a second window device (notes on the window's buffer delay, the swallowed edge, the reference kick and the sampler clock).
+
+### Scratch variants
+
+Each variant is a copy of the netlists with one change or a few, made by a scratch script that edits the netlist text (not kept), and run by scratch scripts that call the bench's own functions with the corner's signoff header: `probe VARIANT CORNER` (the windows deck, with internal node timing) or `full VARIANT CORNER` (the whole bench's `main`). W and W with `acq` are least and largest over the bench's bands unless one band is named.
+
+| Variant | Change | Result |
+|---|---|---|
+| a1 | window devices and nf's copy on `p1`, p1s buffer and the 25 fF `p1` capacitor removed | tt: W -0.41% (band 0) to 3.96%, `acq` 3.04% in band 0, stretch 25.02% in band 0 |
+| a2 | as a1, nf's window copy gated on | the hold-off never engaged, since nf's reset device held nf low while `n1` was high |
+| a4 | as a1, nf's window copy held on and its reset held off | tt: W 0.26% (band 0) to 4.50%, `refg` rose 157 ps after `n1` fell in band 0 |
+| a5 | as a4, `refg` from `ref` and `en` only | tt: W 5.42% in band 0, `acq` 11.45%; in band 15 the `acq` window swallowed an `fb` edge |
+| a6, a7 | as a5, `pa` and its devices removed, `acq` as a replica leg of 3 and 6 µm | tt: W 4.53% to 5.92%, `acq` 8.77% (a6) and 10.45% (a7) in band 0; band 0 at 1340 MHz |
+| a7 | the same at ss_hot and ff_cold | W 4.69% to 6.72% and 4.88% to 5.65%, so the window was moved later |
+| a8, a9, b1, b2 | a7 with a `p1` MIM of 2.2, 3.0, 1.4 and 1.7 µm | ss_hot: W 2.71% to 3.75%, 0.32% to 3.05%, 4.26% to 5.05%, 3.76% to 4.40% |
+| b2 | the same at ff_cold, and the whole bench at tt | ff_cold W 4.20% to 4.44%; tt W 3.84% to 4.11%, `acq` 9.51%, kick 42.9 ps, `won` high at every coarse lead in band 0 |
+| c1, c2 | b2 with `cut` gating `refg` in a NAND3, and c1 with nf's window copy held off | kick 9.6 and 1.6 ps, W 1.43% and 0.93% in band 0, nf +9.2 and +17.8 ps from `n0` |
+| d1, d2 | b2 with the sampler clock at 1.5 µm, the replica's fast fall at 3 and 6 µm and nf1's MIM at 5.4 µm | nf +0.9 and -2.4 ps from `n0`, kick 2.9 and 5.1 ps, W 3.21% to 3.78% and 2.56% to 3.51% |
+| d3 | d1 with `refg` as NOR(NAND(`ref`, `en`), `n1`), `n1`'s pfet next to `refg` | kick 7.9 ps, a phase step and a slow frequency drift after each reference edge; the whole race ran |
+| d4 | d3 with `n1`'s pfet at the rail and a 1 µm nfet holding the node between the pfets low | kick 0.47 ps, W 3.11% to 3.83%, `acq` 7.36% in band 0 |
+| d5 | d4 with the NOR's pfets at 16 µm and the replica leg at 8 µm | tt: W 3.28% to 3.85%, `acq` 9.10% to 13.70%; ss_hot: W 3.46% to 3.85%, `acq` 10.08% to 14.81%; taken into the cells |
+| e1, e2 | d4 with the samplers and the detector's edges sensed on `n1` and on nf1, nf's copy of the first stage, and e2 also clocking the samplers on `en` alone | nf1 ran 44 ps ahead of `n1` in band 3, since its MIM stands for less load than `n1` carries, and `won` flipped with the next `fb` edge -5.8, +34.6 and +91.3 ps from its place in bands 0, 3 and 15 at tt; not taken |
+
+The e variants tested whether racing the edges after the first stage, whose shape no longer depends on which branch pulled `n0`, puts the `won` flip at the tie. It does not by itself: the ring's next edge also depends on how low `n0` went, and nf1's load would need its own trim.
+
+### Bench runs
+
+Each column is `signoff sim signoff/ledam.toml window --corner CORNER -j 1 --out RUNDIR` on the cells of this section. Run tc-w1 (tt, commit 4e54e7d) was stopped by its 10-minute limit in the fine race while the machine was loaded, and tc-w2 (tt, commit 70270da, the detector window of four inverters and a fine race of ten points) ran to its figures in 484 s.
+
+| Figure | tt (tc-w2) | Limit |
+|---|---|---|
+| band 0 and band 15 at vmid (MHz) | 1260, 345 | |
+| target bands (N = 6, 7, 8) | 6, 5, 3 | |
+| W, least and largest (%) | 3.18 (band 3), 3.84 (band 15) | 2 to 6 |
+| W with acq, least (%) | 8.36 (band 0) | at least 8 |
+| hold-off stretch, largest (%) | 23.30 (band 3) | at most 25 |
+| natural shift before n0's fall (ps) | +0.35 | |
+| reference kick (ps) | 0.873 | at most 1 |
+| nf against the natural edge in the window (ps) | -2.31 | |
+| won flip: reference against the natural n0 edge (ps) | -67.7, -66.2, -53.6, -53.4, -63.8 (bands 0, 3, 5, 6, 15) | |
+| n0 against its natural edge at the won flip (ps) | +27.6, +46.7, +65.3, +71.2, +104.0 | |
+| won tie: next fb edge at the flip (ps) | -5.86, +7.96, +13.25, +11.36, -25.25 | within 3 |
+| late threshold | late never rises | at least 18 |
+| early threshold (ps) | 37.0, 37.0, none, 25.5, none | at least 18 |
+| detector offset from the won flip (ps) | -23.74, -16.36, -0.45, +4.22, +18.66 | within the late threshold |
+| detector gain per ps of reference | 0.56 to 0.67 | |
+| alpha over ±30 ps, least | 0.833 | at least 0.9 |
+
+The window rows are met at tt. At the `won` flip `n0` already falls 28 to 104 ps after its natural edge at half supply, while the ring's next edge lies within 25 ps of its place. The reference's steep edge is answered early by the senses and by the first stage alike, but not by the same amount, so `won` misses the tie by up to 25 ps and `late`, which needs `n0` ahead of nf's early sense, never fires inside W. Thirty ps after the flip the hold-off is ending, so the share falls to 0.83.
 
 ## Results with the late mutex
 
