@@ -19,7 +19,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # Port groups
-set async_inputs [get_ports {rst_n won late parked state3 state2 state1 state0}]
+set async_inputs [get_ports {rst_n won late early parked state3 state2 state1 state0}]
 set bus_inputs [get_ports {bus_sel bus_we bus_addr[*] bus_wdata[*]}]
 set bus_outputs [get_ports {bus_rdata[*] bus_err}]
 set div_outputs [get_ports {pump_up pump_dn}]

@@ -11,34 +11,43 @@ module ledam_pumper (
   output logic       pump_dn
 );
 
-  logic       req_sync, active;
+  logic       req_sync, pending, active, last;
   logic [4:0] left;
 
   ledam_sync u_req (.clk(div), .rst_n(div_rst_n), .d(req), .q(req_sync));
 
   // Pump one window per div cycle
-  // The outputs change on div's rise, while the counter is far from its window state.
+  // The outputs change on div's rise, while the counter is far from its window state. A new
+  // request and the empty count are each held in a register, so that no compare sits in
+  // front of the branch at 333 MHz.
   always_ff @(posedge div or negedge div_rst_n)
     if (!div_rst_n) begin
       ack     <= 1'b0;
+      pending <= 1'b0;
       active  <= 1'b0;
       left    <= '0;
+      last    <= 1'b0;
       pump_up <= 1'b0;
       pump_dn <= 1'b0;
-    end else if (!active) begin
-      if (req_sync != ack) begin
-        active <= 1'b1;
-        left   <= windows;
-      end
-    end else if (left != 0) begin
-      pump_up <= up;
-      pump_dn <= ~up;
-      left    <= left - 5'd1;
     end else begin
-      pump_up <= 1'b0;
-      pump_dn <= 1'b0;
-      active  <= 1'b0;
-      ack     <= req_sync;
+      pending <= !active && !pending && req_sync != ack;
+      if (!active) begin
+        if (pending) begin
+          active <= 1'b1;
+          left   <= windows;
+          last   <= windows == 5'd0;
+        end
+      end else if (!last) begin
+        pump_up <= up;
+        pump_dn <= ~up;
+        left    <= left - 5'd1;
+        last    <= left == 5'd1;
+      end else begin
+        pump_up <= 1'b0;
+        pump_dn <= 1'b0;
+        active  <= 1'b0;
+        ack     <= req_sync;
+      end
     end
 
 endmodule

@@ -89,7 +89,8 @@ module ledam_seq (
   logic [23:0] gain_error;
   logic [15:0] won_history, late_history, early_history;
   logic        trim_moved, trim_down, trim_check;
-  logic [4:0]  trim_wins;
+  logic [4:0]  trim_wins, won_wins;
+  logic        late_twice, early_twice;
 
   // Ratio constants
   // FREQ aims at 0.3% slow. Errors over 3% take a full window, smaller ones trickle windows
@@ -138,15 +139,27 @@ module ledam_seq (
   end
 
   // Relative pump current of a gain code, in units of I_unit / 29
-  function automatic logic [11:0] pump_current(input logic [4:0] code);
-    logic [6:0] scale;
+  function automatic logic [6:0] pump_scale(input logic [4:0] code);
     case (code[4:3])
-      2'd0: scale = 7'd29;
-      2'd1: scale = 7'd43;
-      2'd2: scale = 7'd64;
-      default: scale = 7'd95;
+      2'd0: return 7'd29;
+      2'd1: return 7'd43;
+      2'd2: return 7'd64;
+      default: return 7'd95;
     endcase
-    return scale * (12'd17 + code[2:0]);
+  endfunction
+
+  function automatic logic [11:0] pump_current(input logic [4:0] code);
+    return pump_scale(code) * (12'd17 + code[2:0]);
+  endfunction
+
+  // Distance of two counts
+  // Both differences are formed side by side and the borrow picks one, which keeps the
+  // compare out of the adders' path.
+  function automatic logic [11:0] distance(input logic [11:0] a, input logic [11:0] b);
+    logic [12:0] up, down;
+    up   = {1'b0, a} - {1'b0, b};
+    down = {1'b0, b} - {1'b0, a};
+    return up[12] ? down[11:0] : up[11:0];
   endfunction
 
   function automatic logic [4:0] ones(input logic [15:0] bits);
@@ -177,16 +190,7 @@ module ledam_seq (
   logic [16:0] trickle_product;
   logic [4:0]  trickle_windows, full_windows;
   always_comb begin
-    freq_fast       = measured > freq_centre;
-    freq_error      = freq_fast ? measured - freq_centre : freq_centre - measured;
-    band_end        = (band == 4'd0 && !freq_fast) || (band == 4'd15 && freq_fast);
-    trickle_product = freq_error * trickle_scale + 17'd16;
-    if (trickle_product[16:5] > 12'd31)
-      trickle_windows = 5'd31;
-    else if (trickle_product[16:5] == 12'd0)
-      trickle_windows = 5'd1;
-    else
-      trickle_windows = trickle_product[9:5];
+    band_end     = (band == 4'd0 && !freq_fast) || (band == 4'd15 && freq_fast);
     full_windows = 5'd1;
     for (int k = 1; k < 6; k++)
       if (freq_error > coarse * 12'(2 * k))
@@ -196,36 +200,130 @@ module ledam_seq (
   // After a trickle step, size the next from what that step moved the count
   // A trickle window moves the ring by 0.09% to 0.17% over the corners, so steps sized for 0.1%
   // alone can swing past the target for ever at the fast corner.
-  logic [11:0] freq_moved;
-  logic [16:0] learned;
+  logic [11:0] freq_moved, learned_divisor, learned_half;
+  logic [16:0] learned_product, learned_dividend;
+  logic [5:0]  learned;
   logic [4:0]  trickle_sized;
-  always_comb begin
-    freq_moved = (measured > freq_before) ? measured - freq_before : freq_before - measured;
-    learned    = ({5'd0, freq_error} * freq_windows + {6'd0, freq_moved[11:1]})
-                 / {5'd0, (freq_moved == 0) ? 12'd1 : freq_moved};
+  logic        learn_start;
+  always_comb
     if (!freq_trickled)
       trickle_sized = trickle_windows;
     else if (freq_moved == 0)
       trickle_sized = (freq_windows > 5'd15) ? 5'd31 : {freq_windows[3:0], 1'b0};
-    else if (learned > 17'd31)
+    else if (learned[5])
       trickle_sized = 5'd31;
-    else if (learned == 17'd0)
+    else if (learned == 6'd0)
       trickle_sized = 5'd1;
     else
       trickle_sized = learned[4:0];
+
+  // Register the error, the products and then the step sizes on the way from measured
+  // FREQ judges a count FREQ_WAIT cycles after taking it, and the division of the learned
+  // step starts once all three stages hold the new count.
+  localparam logic [8:0] FREQ_WAIT = 9'd10;
+
+  always_ff @(posedge refck or negedge rst_n)
+    if (!rst_n) begin
+      freq_fast        <= 1'b0;
+      freq_error       <= '0;
+      freq_moved       <= '0;
+      trickle_product  <= '0;
+      learned_product  <= '0;
+      learned_half     <= '0;
+      learned_divisor  <= 12'd1;
+      trickle_windows  <= 5'd1;
+      learned_dividend <= '0;
+    end else begin
+      freq_fast        <= measured > freq_centre;
+      freq_error       <= distance(measured, freq_centre);
+      freq_moved       <= distance(measured, freq_before);
+      trickle_product  <= freq_error * trickle_scale + 17'd16;
+      learned_product  <= {5'd0, freq_error} * freq_windows;
+      learned_half     <= {1'b0, freq_moved[11:1]};
+      learned_divisor  <= (freq_moved == 0) ? 12'd1 : freq_moved;
+      if (trickle_product[16:5] > 12'd31)
+        trickle_windows <= 5'd31;
+      else if (trickle_product[16:5] == 12'd0)
+        trickle_windows <= 5'd1;
+      else
+        trickle_windows <= trickle_product[9:5];
+      learned_dividend <= learned_product + {5'd0, learned_half};
+    end
+
+  // Rounded windows = error x last windows / counts moved, saturated at 31
+  assign learn_start = stage == FREQ && step == 4'd3 && timer == FREQ_WAIT - 9'd3;
+
+  ledam_divider #(.DIVIDEND_WIDTH(17), .DIVISOR_WIDTH(12), .QUOTIENT_WIDTH(6)) u_learn (
+    .clk(refck), .rst_n(rst_n), .start(learn_start), .dividend(learned_dividend),
+    .divisor(learned_divisor), .quotient(learned)
+  );
+
+  // Gain search pipeline
+  // Span, goal and the short-span test follow measured, gain_low and gain_from, which hold
+  // still through the search. Each code's scaled span, product and miss are registered in
+  // turn. The miss is then compared both with the last code's miss and with the best so far,
+  // a cycle ahead of the search, which takes whichever applies.
+  logic [11:0] gain_span;
+  logic        gain_short;
+  logic [23:0] gain_goal, gain_product, gain_miss, gain_miss_last;
+  logic [24:0] gain_over, gain_under;
+  logic [18:0] gain_scaled;
+  logic [4:0]  gain_factor;
+  logic [4:0]  gain_scaled_code, gain_product_code, gain_miss_code, gain_probe;
+  logic        gain_below_last, gain_below_best, gain_far;
+  logic        gain_took, gain_best_far;
+  logic [2:0]  gain_fill;
+
+  always_comb begin
+    gain_over  = {1'b0, gain_product} - {1'b0, gain_goal};
+    gain_under = {1'b0, gain_goal} - {1'b0, gain_product};
   end
 
-  logic [23:0] gain_left, gain_right, gain_miss;
-  always_comb begin
-    gain_left  = pump_current(gain_code) * (measured - gain_low);
-    gain_right = pump_current(gain_from) * GAIN_TARGET[11:0];
-    gain_miss  = (gain_left > gain_right) ? gain_left - gain_right : gain_right - gain_left;
-  end
+  always_ff @(posedge refck or negedge rst_n)
+    if (!rst_n) begin
+      gain_span         <= '0;
+      gain_short        <= 1'b1;
+      gain_goal         <= '0;
+      gain_scaled       <= '0;
+      gain_factor       <= '0;
+      gain_scaled_code  <= '0;
+      gain_product      <= '0;
+      gain_product_code <= '0;
+      gain_miss         <= '0;
+      gain_miss_code    <= '0;
+      gain_miss_last    <= '0;
+      gain_probe        <= '0;
+      gain_below_last   <= 1'b0;
+      gain_below_best   <= 1'b0;
+      gain_far          <= 1'b0;
+    end else begin
+      gain_span         <= measured - gain_low;
+      gain_short        <= measured <= gain_low || measured - gain_low < 12'd8;
+      gain_goal         <= pump_current(gain_from) * GAIN_TARGET[11:0];
+      gain_scaled       <= gain_span * pump_scale(gain_code);
+      gain_factor       <= 5'd17 + gain_code[2:0];
+      gain_scaled_code  <= gain_code;
+      gain_product      <= gain_scaled * gain_factor;
+      gain_product_code <= gain_scaled_code;
+      gain_miss         <= gain_over[24] ? gain_under[23:0] : gain_over[23:0];
+      gain_miss_code    <= gain_product_code;
+      gain_miss_last    <= gain_miss;
+      gain_probe        <= gain_miss_code;
+      gain_below_last   <= gain_miss < gain_miss_last;
+      gain_below_best   <= gain_miss < gain_error;
+      gain_far          <= gain_miss > {4'd0, gain_goal[23:4]};
+    end
 
   // A locked count is judged three cycles after it ends, so a count that spans a lost
   // reference is dropped before the loss reaches this domain.
-  wire   count_off  = guard == 2'd1
-                      && (measured > target128 + 12'd1 || measured + 12'd1 < target128);
+  logic count_far;
+  always_ff @(posedge refck or negedge rst_n)
+    if (!rst_n)
+      count_far <= 1'b0;
+    else
+      count_far <= measured > target128 + 12'd1 || measured + 12'd1 < target128;
+
+  wire   count_off  = guard == 2'd1 && count_far;
 
   assign cal_busy   = !(stage == IDLE || stage == LOCKED || stage == FAIL);
   wire   pump_idle  = (pump_req == pump_ack);
@@ -235,7 +333,7 @@ module ledam_seq (
   wire   settled    = (late_history == '0 || late_history == '1)
                       && (early_history == '0 || early_history == '1);
   wire   off_side   = late_history != '0 || early_history != '0;
-  wire   [4:0] wins = ones(won_history);
+  wire   [4:0] wins = won_wins;
   wire   [4:0] trim_miss      = (wins > 5'd8) ? wins - 5'd8 : 5'd8 - wins;
   wire   [4:0] trim_miss_prev = (trim_wins > 5'd8) ? trim_wins - 5'd8 : 5'd8 - trim_wins;
 
@@ -301,9 +399,15 @@ module ledam_seq (
       gain_from    <= '0;
       gain_best    <= '0;
       gain_error   <= '0;
+      gain_fill    <= '0;
+      gain_took    <= 1'b0;
+      gain_best_far <= 1'b0;
       won_history  <= '0;
       late_history <= '0;
       early_history <= '0;
+      won_wins     <= '0;
+      late_twice   <= 1'b0;
+      early_twice  <= 1'b0;
       trim_moved   <= 1'b0;
       trim_down    <= 1'b0;
       trim_check   <= 1'b0;
@@ -311,9 +415,13 @@ module ledam_seq (
     end else if (!soft_rst_n) begin
       // Hold every code while reset waits for the gate to park
     end else begin
+      // Count each history as it is shifted, so the counts match the histories
       won_history   <= {won_history[14:0], won};
       late_history  <= {late_history[14:0], late};
       early_history <= {early_history[14:0], early};
+      won_wins      <= ones({won_history[14:0], won});
+      late_twice    <= ones({late_history[14:0], late}) >= 5'd2;
+      early_twice   <= ones({early_history[14:0], early}) >= 5'd2;
       if (timer != 0)
         timer <= timer - 9'd1;
       if (guard != 0)
@@ -488,7 +596,7 @@ module ledam_seq (
               4'd2:
                 if (timer == 0) begin
                   measured <= elapsed;
-                  timer    <= 9'd3;
+                  timer    <= FREQ_WAIT;
                   step     <= 4'd3;
                 end
               4'd3:
@@ -584,26 +692,35 @@ module ledam_seq (
                 end
               4'd7:
                 if (timer == 0) begin
-                  if (measured <= gain_low || measured - gain_low < 12'd8) begin
+                  if (gain_short) begin
                     cal_fail <= 1'b1;
                     after    <= TO_FAIL;
                     stage    <= PARK;
                     timer    <= 9'd6;
-                  end else
-                    step <= 4'd8;
+                  end else begin
+                    gain_fill <= '0;
+                    gain_took <= 1'b0;
+                    step      <= 4'd8;
+                  end
                 end
-              // Search every code, one a cycle
+              // Search every code, one a cycle, once the pipeline holds the first
+              // The best so far is the last code's miss when that code was taken.
               4'd8: begin
-                if (gain_miss < gain_error) begin
-                  gain_error <= gain_miss;
-                  gain_best  <= gain_code;
-                end
+                if (gain_fill == 3'd4) begin
+                  gain_took <= gain_took ? gain_below_last : gain_below_best;
+                  if (gain_took ? gain_below_last : gain_below_best) begin
+                    gain_error    <= gain_miss_last;
+                    gain_best     <= gain_probe;
+                    gain_best_far <= gain_far;
+                  end
+                  if (gain_probe == 5'd31)
+                    step <= 4'd9;
+                end else
+                  gain_fill <= gain_fill + 3'd1;
                 gain_code <= gain_code + 5'd1;
-                if (gain_code == 5'd31)
-                  step <= 4'd9;
               end
               4'd9: begin
-                if (gain_error > {4'd0, gain_right[23:4]}) begin
+                if (gain_best_far) begin
                   cal_fail <= 1'b1;
                   after    <= TO_FAIL;
                   stage    <= PARK;
@@ -750,6 +867,8 @@ module ledam_seq (
                 freq_passes   <= '0;
                 late_history  <= '0;
                 early_history <= '0;
+                late_twice    <= 1'b0;
+                early_twice   <= 1'b0;
                 timer         <= 9'd4;
                 step          <= 4'd1;
               end
@@ -761,7 +880,7 @@ module ledam_seq (
                   step   <= 4'd2;
                 end
               4'd2:
-                if (ones(late_history) >= 5'd2 || ones(early_history) >= 5'd2 || count_off) begin
+                if (late_twice || early_twice || count_off) begin
                   after  <= TO_FREQ;
                   stage  <= PARK;
                   locked <= 1'b0;
