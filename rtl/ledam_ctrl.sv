@@ -99,7 +99,7 @@ module ledam_ctrl (
   // Divided-clock domain
   logic [7:0]  rise_gray, fall_gray;
   logic        ref_lost_div, lost_ack;
-  logic        pump_req, pump_dir_up, pump_ack, pump_up_div, pump_dn_div;
+  logic        pump_req, pump_dir_up, pump_ack, pump_up_div, pump_dn_div, pumping_div;
   logic [4:0]  pump_windows;
   logic        cnt_rst_n_q;
 
@@ -114,7 +114,7 @@ module ledam_ctrl (
 
   ledam_pumper u_pumper (
     .div(div), .div_rst_n(div_rst_n), .req(pump_req), .up(pump_dir_up), .windows(pump_windows),
-    .ack(pump_ack), .pump_up(pump_up_div), .pump_dn(pump_dn_div)
+    .ack(pump_ack), .pump_up(pump_up_div), .pump_dn(pump_dn_div), .pumping(pumping_div)
   );
 
   // Divided-clock results into the reference domain
@@ -205,7 +205,7 @@ module ledam_ctrl (
   assign cnt_rst_n = cnt_rst_n_q;
   assign inj_en    = inj_en_q & ~ref_lost_div;
   assign acq       = acq_q;
-  assign cp_en     = (cp_en_q | pump_up_div | pump_dn_div) & ~ref_lost_div;
+  assign cp_en     = (cp_en_q | pumping_div) & ~ref_lost_div;
   assign preset    = preset_q;
   assign trickle   = trickle_q;
   assign pump_up   = pump_up_div & ~ref_lost_div;

@@ -8,7 +8,8 @@ module ledam_pumper (
   input  logic [4:0] windows,
   output logic       ack,
   output logic       pump_up,
-  output logic       pump_dn
+  output logic       pump_dn,
+  output logic       pumping
 );
 
   logic       req_sync, pending, active, last;
@@ -19,7 +20,7 @@ module ledam_pumper (
   // Pump one window per div cycle
   // The outputs change on div's rise, while the counter is far from its window state. A new
   // request and the empty count are each held in a register, so that no compare sits in
-  // front of the branch at 333 MHz.
+  // front of the branch at 333 MHz. A request is pending only while the pumper is idle.
   always_ff @(posedge div or negedge div_rst_n)
     if (!div_rst_n) begin
       ack     <= 1'b0;
@@ -29,22 +30,23 @@ module ledam_pumper (
       last    <= 1'b0;
       pump_up <= 1'b0;
       pump_dn <= 1'b0;
+      pumping <= 1'b0;
     end else begin
       pending <= !active && !pending && req_sync != ack;
-      if (!active) begin
-        if (pending) begin
-          active <= 1'b1;
-          left   <= windows;
-          last   <= windows == 5'd0;
-        end
-      end else if (!last) begin
+      if (pending) begin
+        active <= 1'b1;
+        left   <= windows;
+        last   <= windows == 5'd0;
+      end else if (active && !last) begin
         pump_up <= up;
         pump_dn <= ~up;
+        pumping <= 1'b1;
         left    <= left - 5'd1;
         last    <= left == 5'd1;
-      end else begin
+      end else if (active) begin
         pump_up <= 1'b0;
         pump_dn <= 1'b0;
+        pumping <= 1'b0;
         active  <= 1'b0;
         ack     <= req_sync;
       end

@@ -86,7 +86,6 @@ module ledam_seq (
   logic [11:0] best_count;
   logic [11:0] gain_low;
   logic [4:0]  gain_code, gain_from, gain_best;
-  logic [23:0] gain_error;
   logic [15:0] won_history, late_history, early_history;
   logic        trim_moved, trim_down, trim_check;
   logic [4:0]  trim_wins, won_wins;
@@ -138,6 +137,27 @@ module ledam_seq (
       elapsed = elapsed + modulus;
   end
 
+  // End of an exact PHASE window, (mark + 16 N) mod 256 N
+  // The target settles two cycles after the mark, long before the window ends, so PHASE
+  // decides on an equality in place of the subtraction above.
+  logic [12:0] phase_back, phase_wrapped;
+  logic [11:0] phase_ahead;
+  logic [10:0] phase_target;
+  always_ff @(posedge refck or negedge rst_n)
+    if (!rst_n) begin
+      phase_back    <= '0;
+      phase_ahead   <= '0;
+      phase_wrapped <= '0;
+      phase_target  <= '0;
+    end else begin
+      phase_back    <= {5'd0, n, 4'd0} - {1'b0, modulus};
+      phase_ahead   <= {1'b0, mark} + {4'd0, n, 4'd0};
+      phase_wrapped <= {2'b0, mark} + phase_back;
+      phase_target  <= phase_wrapped[12] ? phase_ahead[10:0] : phase_wrapped[10:0];
+    end
+
+  wire phase_exact = total == phase_target;
+
   // Relative pump current of a gain code, in units of I_unit / 29
   function automatic logic [6:0] pump_scale(input logic [4:0] code);
     case (code[4:3])
@@ -188,6 +208,7 @@ module ledam_seq (
   logic [11:0] freq_error;
   logic        freq_fast, band_end;
   logic [16:0] trickle_product;
+  logic [5:0]  trickle_gain, trickle_round;
   logic [4:0]  trickle_windows, full_windows;
   always_comb begin
     band_end     = (band == 4'd0 && !freq_fast) || (band == 4'd15 && freq_fast);
@@ -202,6 +223,8 @@ module ledam_seq (
   // alone can swing past the target for ever at the fast corner.
   logic [11:0] freq_moved, learned_divisor, learned_half;
   logic [16:0] learned_product, learned_dividend;
+  logic [11:0] learned_low;
+  logic [5:0]  learned_high;
   logic [5:0]  learned;
   logic [4:0]  trickle_sized;
   logic        learn_start;
@@ -218,40 +241,49 @@ module ledam_seq (
       trickle_sized = learned[4:0];
 
   // Register the error, the products and then the step sizes on the way from measured
-  // FREQ judges a count FREQ_WAIT cycles after taking it, and the division of the learned
-  // step starts once all three stages hold the new count.
-  localparam logic [8:0] FREQ_WAIT = 9'd10;
+  // FREQ judges a count FREQ_WAIT cycles after taking it. The learned step's dividend is
+  // added in two halves, and its division starts once all four stages hold the new count.
+  localparam logic [8:0] FREQ_WAIT = 9'd11;
 
   always_ff @(posedge refck or negedge rst_n)
     if (!rst_n) begin
       freq_fast        <= 1'b0;
       freq_error       <= '0;
       freq_moved       <= '0;
+      trickle_gain     <= '0;
       trickle_product  <= '0;
       learned_product  <= '0;
       learned_half     <= '0;
       learned_divisor  <= 12'd1;
       trickle_windows  <= 5'd1;
+      learned_low      <= '0;
+      learned_high     <= '0;
       learned_dividend <= '0;
     end else begin
       freq_fast        <= measured > freq_centre;
       freq_error       <= distance(measured, freq_centre);
       freq_moved       <= distance(measured, freq_before);
-      trickle_product  <= freq_error * trickle_scale + 17'd16;
+      trickle_gain     <= trickle_scale;
+      trickle_product  <= freq_error * trickle_gain;
       learned_product  <= {5'd0, freq_error} * freq_windows;
       learned_half     <= {1'b0, freq_moved[11:1]};
       learned_divisor  <= (freq_moved == 0) ? 12'd1 : freq_moved;
-      if (trickle_product[16:5] > 12'd31)
+      // Round to whole windows, (product + 16) / 32, within 1 to 31
+      if (trickle_product >= 17'd1008)
         trickle_windows <= 5'd31;
-      else if (trickle_product[16:5] == 12'd0)
+      else if (trickle_product < 17'd16)
         trickle_windows <= 5'd1;
       else
-        trickle_windows <= trickle_product[9:5];
-      learned_dividend <= learned_product + {5'd0, learned_half};
+        trickle_windows <= trickle_round[5:1];
+      learned_low      <= {1'b0, learned_product[10:0]} + {1'b0, learned_half[10:0]};
+      learned_high     <= learned_product[16:11];
+      learned_dividend <= {learned_high + {5'd0, learned_low[11]}, learned_low[10:0]};
     end
 
+  assign trickle_round = trickle_product[9:4] + 6'd1;
+
   // Rounded windows = error x last windows / counts moved, saturated at 31
-  assign learn_start = stage == FREQ && step == 4'd3 && timer == FREQ_WAIT - 9'd3;
+  assign learn_start = stage == FREQ && step == 4'd3 && timer == FREQ_WAIT - 9'd4;
 
   ledam_divider #(.DIVIDEND_WIDTH(17), .DIVISOR_WIDTH(12), .QUOTIENT_WIDTH(6)) u_learn (
     .clk(refck), .rst_n(rst_n), .start(learn_start), .dividend(learned_dividend),
@@ -260,24 +292,25 @@ module ledam_seq (
 
   // Gain search pipeline
   // Span, goal and the short-span test follow measured, gain_low and gain_from, which hold
-  // still through the search. Each code's scaled span, product and miss are registered in
-  // turn. The miss is then compared both with the last code's miss and with the best so far,
-  // a cycle ahead of the search, which takes whichever applies.
+  // still through the search. A code's scaled span and product take a cycle each, its miss
+  // two cycles in 12-bit halves and a third to pick the sign, and the compares with the last
+  // code's miss and with goal / 16 two more in halves. The code rides along in gain_tag.
+  localparam int GAIN_DEPTH = 7;
+
   logic [11:0] gain_span;
   logic        gain_short;
-  logic [23:0] gain_goal, gain_product, gain_miss, gain_miss_last;
-  logic [24:0] gain_over, gain_under;
+  logic [23:0] gain_goal, gain_limit, gain_product, gain_miss, gain_miss_last;
   logic [18:0] gain_scaled;
   logic [4:0]  gain_factor;
-  logic [4:0]  gain_scaled_code, gain_product_code, gain_miss_code, gain_probe;
-  logic        gain_below_last, gain_below_best, gain_far;
-  logic        gain_took, gain_best_far;
+  logic [12:0] gain_over_low, gain_under_low, gain_over_high, gain_under_high;
+  logic [11:0] gain_product_high, gain_over_kept, gain_under_kept;
+  logic        gain_high_less, gain_high_equal, gain_low_less;
+  logic        gain_high_more, gain_high_same, gain_low_more;
+  logic        gain_below, gain_far, gain_best_far;
   logic [2:0]  gain_fill;
+  logic [GAIN_DEPTH-1:0][4:0] gain_tag;
 
-  always_comb begin
-    gain_over  = {1'b0, gain_product} - {1'b0, gain_goal};
-    gain_under = {1'b0, gain_goal} - {1'b0, gain_product};
-  end
+  assign gain_limit = {4'd0, gain_goal[23:4]};
 
   always_ff @(posedge refck or negedge rst_n)
     if (!rst_n) begin
@@ -286,32 +319,59 @@ module ledam_seq (
       gain_goal         <= '0;
       gain_scaled       <= '0;
       gain_factor       <= '0;
-      gain_scaled_code  <= '0;
       gain_product      <= '0;
-      gain_product_code <= '0;
+      gain_over_low     <= '0;
+      gain_under_low    <= '0;
+      gain_product_high <= '0;
+      gain_over_high    <= '0;
+      gain_under_high   <= '0;
+      gain_over_kept    <= '0;
+      gain_under_kept   <= '0;
       gain_miss         <= '0;
-      gain_miss_code    <= '0;
       gain_miss_last    <= '0;
-      gain_probe        <= '0;
-      gain_below_last   <= 1'b0;
-      gain_below_best   <= 1'b0;
+      gain_high_less    <= 1'b0;
+      gain_high_equal   <= 1'b0;
+      gain_low_less     <= 1'b0;
+      gain_high_more    <= 1'b0;
+      gain_high_same    <= 1'b0;
+      gain_low_more     <= 1'b0;
+      gain_below        <= 1'b0;
       gain_far          <= 1'b0;
+      gain_tag          <= '0;
     end else begin
       gain_span         <= measured - gain_low;
       gain_short        <= measured <= gain_low || measured - gain_low < 12'd8;
       gain_goal         <= pump_current(gain_from) * GAIN_TARGET[11:0];
+      gain_tag          <= {gain_tag[GAIN_DEPTH-2:0], gain_code};
+
+      // Product of the span and the code's pump current
       gain_scaled       <= gain_span * pump_scale(gain_code);
       gain_factor       <= 5'd17 + gain_code[2:0];
-      gain_scaled_code  <= gain_code;
       gain_product      <= gain_scaled * gain_factor;
-      gain_product_code <= gain_scaled_code;
-      gain_miss         <= gain_over[24] ? gain_under[23:0] : gain_over[23:0];
-      gain_miss_code    <= gain_product_code;
+
+      // Miss, both signs of the difference, low half first
+      gain_over_low     <= {1'b0, gain_product[11:0]} - {1'b0, gain_goal[11:0]};
+      gain_under_low    <= {1'b0, gain_goal[11:0]} - {1'b0, gain_product[11:0]};
+      gain_product_high <= gain_product[23:12];
+      gain_over_high    <= {1'b0, gain_product_high} - {1'b0, gain_goal[23:12]}
+                           - {12'd0, gain_over_low[12]};
+      gain_under_high   <= {1'b0, gain_goal[23:12]} - {1'b0, gain_product_high}
+                           - {12'd0, gain_under_low[12]};
+      gain_over_kept    <= gain_over_low[11:0];
+      gain_under_kept   <= gain_under_low[11:0];
+      gain_miss         <= gain_over_high[12] ? {gain_under_high[11:0], gain_under_kept}
+                                              : {gain_over_high[11:0], gain_over_kept};
+
+      // Compare with the last code's miss and with goal / 16
       gain_miss_last    <= gain_miss;
-      gain_probe        <= gain_miss_code;
-      gain_below_last   <= gain_miss < gain_miss_last;
-      gain_below_best   <= gain_miss < gain_error;
-      gain_far          <= gain_miss > {4'd0, gain_goal[23:4]};
+      gain_high_less    <= gain_miss[23:12] < gain_miss_last[23:12];
+      gain_high_equal   <= gain_miss[23:12] == gain_miss_last[23:12];
+      gain_low_less     <= gain_miss[11:0] < gain_miss_last[11:0];
+      gain_high_more    <= gain_miss[23:12] > gain_limit[23:12];
+      gain_high_same    <= gain_miss[23:12] == gain_limit[23:12];
+      gain_low_more     <= gain_miss[11:0] > gain_limit[11:0];
+      gain_below        <= gain_high_less || (gain_high_equal && gain_low_less);
+      gain_far          <= gain_high_more || (gain_high_same && gain_low_more);
     end
 
   // A locked count is judged three cycles after it ends, so a count that spans a lost
@@ -398,9 +458,7 @@ module ledam_seq (
       gain_code    <= '0;
       gain_from    <= '0;
       gain_best    <= '0;
-      gain_error   <= '0;
       gain_fill    <= '0;
-      gain_took    <= 1'b0;
       gain_best_far <= 1'b0;
       won_history  <= '0;
       late_history <= '0;
@@ -686,7 +744,6 @@ module ledam_seq (
                   measured   <= elapsed;
                   gain_code  <= '0;
                   gain_best  <= '0;
-                  gain_error <= '1;
                   timer      <= 9'd3;
                   step       <= 4'd7;
                 end
@@ -699,21 +756,20 @@ module ledam_seq (
                     timer    <= 9'd6;
                   end else begin
                     gain_fill <= '0;
-                    gain_took <= 1'b0;
                     step      <= 4'd8;
                   end
                 end
               // Search every code, one a cycle, once the pipeline holds the first
-              // The best so far is the last code's miss when that code was taken.
+              // The pump current rises with the code, so the misses fall to the best code and
+              // rise after it, and a code is the best so far exactly when its miss is below
+              // the last code's. A tie keeps the lower code.
               4'd8: begin
-                if (gain_fill == 3'd4) begin
-                  gain_took <= gain_took ? gain_below_last : gain_below_best;
-                  if (gain_took ? gain_below_last : gain_below_best) begin
-                    gain_error    <= gain_miss_last;
-                    gain_best     <= gain_probe;
+                if (gain_fill == 3'(GAIN_DEPTH)) begin
+                  if (gain_tag[GAIN_DEPTH-1] == 5'd0 || gain_below) begin
+                    gain_best     <= gain_tag[GAIN_DEPTH-1];
                     gain_best_far <= gain_far;
                   end
-                  if (gain_probe == 5'd31)
+                  if (gain_tag[GAIN_DEPTH-1] == 5'd31)
                     step <= 4'd9;
                 end else
                   gain_fill <= gain_fill + 3'd1;
@@ -785,7 +841,7 @@ module ledam_seq (
                       stage  <= FREQ;
                       step   <= '0;
                     end
-                  end else if (timer <= 9'd224 && settled && elapsed == {4'd0, n, 4'd0}) begin
+                  end else if (timer <= 9'd224 && settled && phase_exact) begin
                     acq  <= 1'b0;
                     step <= '0;
                     if (trim_valid)
