@@ -23,6 +23,11 @@ export SLOW_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Repair setup to a margin, not just to zero slack
+# Without it the repair stops at the first positive slack and leaves the slow corner within
+# 0.2 ns on the output gates and the div counters.
+export SETUP_SLACK_MARGIN = 0.5
+
 # Timing repair after the tree, with port delays at the tree's mean arrival
 # SDC_FILE is no longer set at that step, so the SDC goes under a name of its own.
 export SKIP_CTS_REPAIR_TIMING = 1
