@@ -15,7 +15,6 @@ module ledam_refloss (
   logic       toggle;
   logic       toggle_sync, toggle_last, ack_sync, alive;
   logic [4:0] silent;
-  logic       silent_end;
 
   // Flip the toggle every 4 reference cycles
   always_ff @(posedge refck or negedge ref_rst_n)
@@ -34,32 +33,26 @@ module ledam_refloss (
   // Time out after QUIET div cycles with no change of the toggle
   // The count starts at the first change, because the reference domain leaves reset two
   // refck cycles and flips four cycles later, which at 333 MHz is more than QUIET div cycles.
-  // silent_end marks a full count in a register of its own, ahead of the branch.
   always_ff @(posedge div or negedge div_rst_n)
     if (!div_rst_n) begin
       toggle_last <= 1'b0;
       alive       <= 1'b0;
       silent      <= '0;
-      silent_end  <= 1'b0;
       ref_lost    <= 1'b0;
     end else begin
       toggle_last <= toggle_sync;
       if (ack_sync) begin
-        silent     <= '0;
-        silent_end <= 1'b0;
-        ref_lost   <= 1'b0;
+        silent   <= '0;
+        ref_lost <= 1'b0;
       end else if (toggle_sync != toggle_last) begin
-        alive      <= 1'b1;
-        silent     <= '0;
-        silent_end <= 1'b0;
+        alive  <= 1'b1;
+        silent <= '0;
       end else if (!alive) begin
-        silent     <= '0;
-        silent_end <= 1'b0;
-      end else if (silent_end) begin
+        silent <= '0;
+      end else if (silent == QUIET - 1) begin
         ref_lost <= 1'b1;
       end else begin
-        silent     <= silent + 5'd1;
-        silent_end <= silent == QUIET - 2;
+        silent <= silent + 5'd1;
       end
     end
 
