@@ -207,8 +207,8 @@ module ledam_seq (
   // every 6% beyond the first, which undershoots even where a window moves twice as far.
   logic [11:0] freq_error;
   logic        freq_fast, band_end;
-  logic [16:0] trickle_product;
-  logic [5:0]  trickle_gain, trickle_round;
+  logic [11:0] trickle_product;
+  logic [5:0]  trickle_gain, trickle_round, trickle_error;
   logic [4:0]  trickle_windows, full_windows;
   always_comb begin
     band_end     = (band == 4'd0 && !freq_fast) || (band == 4'd15 && freq_fast);
@@ -264,14 +264,14 @@ module ledam_seq (
       freq_error       <= distance(measured, freq_centre);
       freq_moved       <= distance(measured, freq_before);
       trickle_gain     <= trickle_scale;
-      trickle_product  <= freq_error * trickle_gain;
+      trickle_product  <= trickle_error * trickle_gain;
       learned_product  <= {5'd0, freq_error} * freq_windows;
       learned_half     <= {1'b0, freq_moved[11:1]};
       learned_divisor  <= (freq_moved == 0) ? 12'd1 : freq_moved;
       // Round to whole windows, (product + 16) / 32, within 1 to 31
-      if (trickle_product >= 17'd1008)
+      if (trickle_product >= 12'd1008)
         trickle_windows <= 5'd31;
-      else if (trickle_product < 17'd16)
+      else if (trickle_product < 12'd16)
         trickle_windows <= 5'd1;
       else
         trickle_windows <= trickle_round[5:1];
@@ -280,6 +280,8 @@ module ledam_seq (
       learned_dividend <= {learned_high + {5'd0, learned_low[11]}, learned_low[10:0]};
     end
 
+  // Any error of 63 or more gives 31 windows at every ratio, so a 6-bit error serves.
+  assign trickle_error = (freq_error > 12'd63) ? 6'd63 : freq_error[5:0];
   assign trickle_round = trickle_product[9:4] + 6'd1;
 
   // Rounded windows = error x last windows / counts moved, saturated at 31
