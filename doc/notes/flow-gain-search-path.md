@@ -12,10 +12,12 @@ In `ledam_pumper` the test `left != 0` of the 5-bit window count selects the nex
 
 ## Fix
 
-The RTL of this tree is unchanged, so setup_slack stays open. A change of three parts closes it, tried on a scratch copy (flow runs fl-synD, fl-synE, fl-B, fl-C and fl-D):
+A change of three parts closed it on a scratch copy of the controller before the reference takeover (flow runs fl-synD, fl-synE, fl-B, fl-C and fl-D):
 
-1. Gain search. At the end of GAIN step 7 the span `measured - gain_low` and the goal `pump_current(gain_from) * GAIN_TARGET` are stored in registers, since neither changes during the search. Every cycle a register takes `pump_current(gain_code)` with its code, and a second register takes that current times the span with the same code, so the product reaches the compare two cycles after its code was set. Step 8 compares only once a 2-bit fill count has reached 2, keeps the code that came with the product, and goes to step 9 after comparing the product of code 31, so the search takes 34 cycles in place of 32. Step 9 compares `gain_error` with the stored goal.
-2. FREQ. `freq_fast` and `freq_error` are registered from `measured`, and `trickle_windows` is registered from them. Step 3 reads them at least three cycles after `measured` was taken, so the two cycles of delay change nothing.
+1. Gain search. At the end of GAIN step 7 the span `measured - gain_low` and the goal `pump_current(gain_from) * GAIN_TARGET` are stored in registers, since neither changes during the search. Every cycle a register takes `pump_current(gain_code)` with its code, and a second register takes that current times the span with the same code, so the product reaches the compare two cycles after its code was set.
+2. FREQ. `freq_fast` and `freq_error` are registered from `measured`, and `trickle_windows` is registered from them. Step 3 reads them at least three cycles after `measured` was taken.
 3. Pump windows. `ledam_pumper` keeps a flag `last`, set to `windows == 0` when a request is taken and to `left == 1` at each window, and branches on it in place of `left != 0`.
 
 With the first two parts the refck domain met with 0.14 ns and `ack` still missed by 0.11 ns (fl-B). With all three, setup was 0.0623 ns at the slow corner and 1.5621 ns at the fast one, hold 0.1158 ns at the fast corner, with no routing violation (fl-C), and with the cell padding of the committed flow setup was 0.0529 ns and hold 0.1134 ns (fl-D). The logic bench passed on that RTL with 546 checks and no failure, and the reset test gave no unknown output.
+
+The controller of the takeover added a divider on a refck path, since FREQ sizes each trickle step from what the last one moved the count. The three parts were carried over to it, the division was made iterative (six cycles, one quotient bit each), and FREQ judges a count 11 cycles after taking it. That RTL still missed by 0.459 ns in a 24-bit compare of the gain search (run rt-A), which the note on compares mapped as ripple chains describes with the changes that followed.
