@@ -63,11 +63,9 @@ module ledam_count (
     endcase
   endfunction
 
-  logic [3:0]  n, rise_at, fall_at, pos, since_rise, since_fall;
-  logic        use_rise;
-  logic [7:0]  edges;
-  logic [3:0]  edge_at;
-  logic [11:0] span, joined;
+  logic [3:0] n, rise_at, fall_at, pos, since_rise, since_fall;
+  logic       use_rise, past_edge;
+  logic [7:0] edges, cycles;
 
   // Count constants of the ratio: div rises entering rise_at and falls entering fall_at
   always_comb begin
@@ -79,24 +77,27 @@ module ledam_count (
   end
 
   // Join the state with the div count that changed longer ago
+  // A state at or past the chosen edge belongs to the cycle before it, so the count drops
+  // by one, and the 8-bit wrap of that drop keeps the total within 0 .. 256 N - 1.
   always_comb begin
     pos        = position(ratio, state_sync);
     since_rise = (pos >= rise_at) ? pos - rise_at : pos + n - rise_at;
     since_fall = (pos >= fall_at) ? pos - fall_at : pos + n - fall_at;
     use_rise   = since_rise >= since_fall;
     edges      = use_rise ? gray_to_binary(rise_sync) : gray_to_binary(fall_sync);
-    edge_at    = use_rise ? rise_at : fall_at;
-    span       = {4'd0, edges} * {8'd0, n};
-    joined     = span + {8'd0, pos} - ((pos >= edge_at) ? {8'd0, n} : 12'd0);
+    past_edge  = pos >= (use_rise ? rise_at : fall_at);
+    cycles     = edges - {7'd0, past_edge};
   end
 
-  // Wrap into 0 .. 256 N - 1
+  // Cycles times N plus the position, with the ratio's shifts in place of a multiply
   always_ff @(posedge refck or negedge rst_n)
     if (!rst_n)
       total <= '0;
-    else if (joined[11])
-      total <= joined[10:0] + {n, 8'd0};
     else
-      total <= joined[10:0];
+      case (ratio)
+        2'd0:    total <= {1'b0, cycles, 2'b0} + {2'b0, cycles, 1'b0} + {7'd0, pos};
+        2'd1:    total <= {cycles, 3'b0} - {3'b0, cycles} + {7'd0, pos};
+        default: total <= {cycles, pos[2:0]};
+      endcase
 
 endmodule

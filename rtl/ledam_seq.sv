@@ -130,11 +130,18 @@ module ledam_seq (
   end
 
   // Count since the mark, modulo the counters' span
+  // The high part is formed for both borrows of the low byte and wrapped by N beside the
+  // byte's subtraction, so that the borrow only selects.
+  logic [8:0]  elapsed_low;
+  logic [3:0]  high_plain, high_borrowed, wrapped_plain, wrapped_borrowed;
   logic [11:0] elapsed;
   always_comb begin
-    elapsed = {1'b0, total} - {1'b0, mark};
-    if (elapsed[11])
-      elapsed = elapsed + modulus;
+    elapsed_low      = {1'b0, total[7:0]} - {1'b0, mark[7:0]};
+    high_plain       = {1'b0, total[10:8]} - {1'b0, mark[10:8]};
+    high_borrowed    = {1'b0, total[10:8]} + {1'b1, ~mark[10:8]};
+    wrapped_plain    = high_plain[3] ? high_plain + n : high_plain;
+    wrapped_borrowed = high_borrowed[3] ? high_borrowed + n : high_borrowed;
+    elapsed          = {elapsed_low[8] ? wrapped_borrowed : wrapped_plain, elapsed_low[7:0]};
   end
 
   // End of an exact PHASE window, (mark + 16 N) mod 256 N
@@ -202,6 +209,26 @@ module ledam_seq (
       return PHASE;
   endfunction
 
+  // Carry-save adder: three rows in, carry and sum rows out
+  function automatic logic [1:0][23:0] compress(input logic [23:0] a, b, c);
+    return {(a & b | a & c | b & c) << 1, a ^ b ^ c};
+  endfunction
+
+  // Six rows to two in three carry-save levels
+  function automatic logic [1:0][23:0] reduce_six(input logic [5:0][23:0] rows);
+    logic [1:0][23:0] first, second, third;
+    first  = compress(rows[0], rows[1], rows[2]);
+    second = compress(rows[3], rows[4], rows[5]);
+    third  = compress(first[0], first[1], second[0]);
+    return compress(third[0], third[1], second[1]);
+  endfunction
+
+  // First chunk from the top that differs decides the compare
+  function automatic logic decided(input logic [3:0] decides, input logic [3:0] equal);
+    return decides[3] || equal[3] && (decides[2] || equal[2]
+           && (decides[1] || equal[1] && decides[0]));
+  endfunction
+
   // FREQ step from the count error
   // A full window moves the ring by about 3% (g / N), so a large error takes one window for
   // every 6% beyond the first, which undershoots even where a window moves twice as far.
@@ -209,6 +236,8 @@ module ledam_seq (
   logic        freq_fast, band_end;
   logic [11:0] trickle_product;
   logic [5:0]  trickle_gain, trickle_round, trickle_error;
+  logic [5:0][23:0] trickle_terms, learned_terms;
+  logic [1:0][23:0] trickle_rows, learned_rows;
   logic [4:0]  trickle_windows, full_windows;
   always_comb begin
     band_end     = (band == 4'd0 && !freq_fast) || (band == 4'd15 && freq_fast);
@@ -221,10 +250,10 @@ module ledam_seq (
   // After a trickle step, size the next from what that step moved the count
   // A trickle window moves the ring by 0.09% to 0.17% over the corners, so steps sized for 0.1%
   // alone can swing past the target for ever at the fast corner.
-  logic [11:0] freq_moved, learned_divisor, learned_half;
-  logic [16:0] learned_product, learned_dividend;
+  logic [11:0] freq_moved, learned_divisor;
+  logic [16:0] learned_dividend;
   logic [11:0] learned_low;
-  logic [5:0]  learned_high;
+  logic [1:0][5:0] learned_high;
   logic [5:0]  learned;
   logic [4:0]  trickle_sized;
   logic        learn_start;
@@ -241,9 +270,18 @@ module ledam_seq (
       trickle_sized = learned[4:0];
 
   // Register the error, the products and then the step sizes on the way from measured
-  // FREQ judges a count FREQ_WAIT cycles after taking it. The learned step's dividend is
-  // added in two halves, and its division starts once all four stages hold the new count.
+  // FREQ judges a count FREQ_WAIT cycles after taking it. Each product is kept as two
+  // carry-save rows for a cycle, the learned step's dividend is then added in two parts, and
+  // its division starts once the dividend holds the new count.
   localparam logic [8:0] FREQ_WAIT = 9'd11;
+
+  always_comb begin
+    for (int i = 0; i < 6; i++) begin
+      trickle_terms[i] = trickle_error[i] ? 24'(trickle_gain) << i : '0;
+      learned_terms[i] = (i < 5 && freq_windows[i]) ? 24'(freq_error) << i : '0;
+    end
+    learned_terms[5] = 24'(freq_moved[11:1]);
+  end
 
   always_ff @(posedge refck or negedge rst_n)
     if (!rst_n) begin
@@ -251,11 +289,12 @@ module ledam_seq (
       freq_error       <= '0;
       freq_moved       <= '0;
       trickle_gain     <= '0;
+      trickle_error    <= '0;
+      trickle_rows     <= '0;
       trickle_product  <= '0;
-      learned_product  <= '0;
-      learned_half     <= '0;
-      learned_divisor  <= 12'd1;
       trickle_windows  <= 5'd1;
+      learned_rows     <= '0;
+      learned_divisor  <= 12'd1;
       learned_low      <= '0;
       learned_high     <= '0;
       learned_dividend <= '0;
@@ -263,11 +302,12 @@ module ledam_seq (
       freq_fast        <= measured > freq_centre;
       freq_error       <= distance(measured, freq_centre);
       freq_moved       <= distance(measured, freq_before);
+
+      // Trickle windows from the error, 6 bits since any error of 63 or more gives 31
       trickle_gain     <= trickle_scale;
-      trickle_product  <= trickle_error * trickle_gain;
-      learned_product  <= {5'd0, freq_error} * freq_windows;
-      learned_half     <= {1'b0, freq_moved[11:1]};
-      learned_divisor  <= (freq_moved == 0) ? 12'd1 : freq_moved;
+      trickle_error    <= (freq_error[11:6] != '0) ? 6'd63 : freq_error[5:0];
+      trickle_rows     <= reduce_six(trickle_terms);
+      trickle_product  <= trickle_rows[0][11:0] + trickle_rows[1][11:0];
       // Round to whole windows, (product + 16) / 32, within 1 to 31
       if (trickle_product >= 12'd1008)
         trickle_windows <= 5'd31;
@@ -275,13 +315,16 @@ module ledam_seq (
         trickle_windows <= 5'd1;
       else
         trickle_windows <= trickle_round[5:1];
-      learned_low      <= {1'b0, learned_product[10:0]} + {1'b0, learned_half[10:0]};
-      learned_high     <= learned_product[16:11];
-      learned_dividend <= {learned_high + {5'd0, learned_low[11]}, learned_low[10:0]};
+
+      // Dividend of the learned step, error x last windows + half the counts moved
+      learned_rows     <= reduce_six(learned_terms);
+      learned_divisor  <= (freq_moved == 0) ? 12'd1 : freq_moved;
+      learned_low      <= {1'b0, learned_rows[0][10:0]} + {1'b0, learned_rows[1][10:0]};
+      learned_high     <= {learned_rows[1][16:11], learned_rows[0][16:11]};
+      learned_dividend <= {learned_high[0] + learned_high[1] + {5'd0, learned_low[11]},
+                           learned_low[10:0]};
     end
 
-  // Any error of 63 or more gives 31 windows at every ratio, so a 6-bit error serves.
-  assign trickle_error = (freq_error > 12'd63) ? 6'd63 : freq_error[5:0];
   assign trickle_round = trickle_product[9:4] + 6'd1;
 
   // Rounded windows = error x last windows / counts moved, saturated at 31
@@ -294,67 +337,82 @@ module ledam_seq (
 
   // Gain search pipeline
   // Span, goal and the short-span test follow measured, gain_low and gain_from, which hold
-  // still through the search. A code's scaled span and product take a cycle each, its miss
-  // two cycles in 12-bit halves and a third to pick the sign, and the compares with the last
-  // code's miss and with goal / 16 two more in halves. The code rides along in gain_tag.
-  localparam int GAIN_DEPTH = 7;
+  // still through the search. A code's pump current takes a cycle, and its product with the
+  // span two cycles of carry-save rows and two more in 12-bit halves. The miss takes two
+  // cycles in halves and a third to pick the sign, and the compares with the last code's
+  // miss and with goal / 16 two more in 6-bit chunks. The code rides along in gain_tag.
+  localparam int GAIN_DEPTH = 9;
 
-  logic [11:0] gain_span;
+  logic [12:0] gain_span;
   logic        gain_short;
-  logic [23:0] gain_goal, gain_limit, gain_product, gain_miss, gain_miss_last;
-  logic [18:0] gain_scaled;
-  logic [4:0]  gain_factor;
+  logic [11:0] gain_current;
+  logic [11:0][23:0] gain_rows;
+  logic [3:0][23:0]  gain_wide;
+  logic [1:0][23:0]  gain_third, gain_pair;
+  logic [1:0][11:0]  gain_pair_high;
+  logic [12:0] gain_product_low;
+  logic [11:0] gain_product_high;
+  logic [23:0] gain_goal, gain_limit, gain_miss, gain_miss_last;
   logic [12:0] gain_over_low, gain_under_low, gain_over_high, gain_under_high;
-  logic [11:0] gain_product_high, gain_over_kept, gain_under_kept;
-  logic        gain_high_less, gain_high_equal, gain_low_less;
-  logic        gain_high_more, gain_high_same, gain_low_more;
+  logic [11:0] gain_over_kept, gain_under_kept;
+  logic [3:0]  gain_less, gain_tie, gain_more, gain_level;
   logic        gain_below, gain_far, gain_best_far;
-  logic [2:0]  gain_fill;
+  logic [3:0]  gain_fill;
   logic [GAIN_DEPTH-1:0][4:0] gain_tag;
 
   assign gain_limit = {4'd0, gain_goal[23:4]};
+
+  // Partial products of span and current, reduced to four rows, then to two a cycle later
+  always_comb begin
+    for (int i = 0; i < 12; i++)
+      gain_rows[i] = gain_current[i] ? 24'(gain_span[11:0]) << i : '0;
+    gain_third = compress(gain_wide[0], gain_wide[1], gain_wide[2]);
+  end
 
   always_ff @(posedge refck or negedge rst_n)
     if (!rst_n) begin
       gain_span         <= '0;
       gain_short        <= 1'b1;
       gain_goal         <= '0;
-      gain_scaled       <= '0;
-      gain_factor       <= '0;
-      gain_product      <= '0;
+      gain_current      <= '0;
+      gain_wide         <= '0;
+      gain_pair         <= '0;
+      gain_product_low  <= '0;
+      gain_pair_high    <= '0;
+      gain_product_high <= '0;
       gain_over_low     <= '0;
       gain_under_low    <= '0;
-      gain_product_high <= '0;
       gain_over_high    <= '0;
       gain_under_high   <= '0;
       gain_over_kept    <= '0;
       gain_under_kept   <= '0;
       gain_miss         <= '0;
       gain_miss_last    <= '0;
-      gain_high_less    <= 1'b0;
-      gain_high_equal   <= 1'b0;
-      gain_low_less     <= 1'b0;
-      gain_high_more    <= 1'b0;
-      gain_high_same    <= 1'b0;
-      gain_low_more     <= 1'b0;
+      gain_less         <= '0;
+      gain_tie          <= '0;
+      gain_more         <= '0;
+      gain_level        <= '0;
       gain_below        <= 1'b0;
       gain_far          <= 1'b0;
       gain_tag          <= '0;
     end else begin
-      gain_span         <= measured - gain_low;
-      gain_short        <= measured <= gain_low || measured - gain_low < 12'd8;
+      gain_span         <= {1'b0, measured} - {1'b0, gain_low};
+      gain_short        <= gain_span[12] || gain_span[11:3] == '0;
       gain_goal         <= pump_current(gain_from) * GAIN_TARGET[11:0];
       gain_tag          <= {gain_tag[GAIN_DEPTH-2:0], gain_code};
 
       // Product of the span and the code's pump current
-      gain_scaled       <= gain_span * pump_scale(gain_code);
-      gain_factor       <= 5'd17 + gain_code[2:0];
-      gain_product      <= gain_scaled * gain_factor;
+      gain_current      <= pump_current(gain_code);
+      gain_wide         <= {reduce_six(gain_rows[11:6]), reduce_six(gain_rows[5:0])};
+      gain_pair         <= compress(gain_third[0], gain_third[1], gain_wide[3]);
+      gain_product_low  <= {1'b0, gain_pair[0][11:0]} + {1'b0, gain_pair[1][11:0]};
+      gain_pair_high    <= {gain_pair[1][23:12], gain_pair[0][23:12]};
+      gain_product_high <= gain_pair_high[0] + gain_pair_high[1]
+                           + {11'd0, gain_product_low[12]};
 
       // Miss, both signs of the difference, low half first
-      gain_over_low     <= {1'b0, gain_product[11:0]} - {1'b0, gain_goal[11:0]};
-      gain_under_low    <= {1'b0, gain_goal[11:0]} - {1'b0, gain_product[11:0]};
-      gain_product_high <= gain_product[23:12];
+      gain_over_low     <= {1'b0, gain_product_low[11:0]} - {1'b0, gain_goal[11:0]};
+      gain_under_low    <= {1'b0, gain_goal[11:0]} - {1'b0, gain_product_low[11:0]};
       gain_over_high    <= {1'b0, gain_product_high} - {1'b0, gain_goal[23:12]}
                            - {12'd0, gain_over_low[12]};
       gain_under_high   <= {1'b0, gain_goal[23:12]} - {1'b0, gain_product_high}
@@ -366,14 +424,14 @@ module ledam_seq (
 
       // Compare with the last code's miss and with goal / 16
       gain_miss_last    <= gain_miss;
-      gain_high_less    <= gain_miss[23:12] < gain_miss_last[23:12];
-      gain_high_equal   <= gain_miss[23:12] == gain_miss_last[23:12];
-      gain_low_less     <= gain_miss[11:0] < gain_miss_last[11:0];
-      gain_high_more    <= gain_miss[23:12] > gain_limit[23:12];
-      gain_high_same    <= gain_miss[23:12] == gain_limit[23:12];
-      gain_low_more     <= gain_miss[11:0] > gain_limit[11:0];
-      gain_below        <= gain_high_less || (gain_high_equal && gain_low_less);
-      gain_far          <= gain_high_more || (gain_high_same && gain_low_more);
+      for (int i = 0; i < 4; i++) begin
+        gain_less[i]  <= gain_miss[6*i +: 6] < gain_miss_last[6*i +: 6];
+        gain_tie[i]   <= gain_miss[6*i +: 6] == gain_miss_last[6*i +: 6];
+        gain_more[i]  <= gain_miss[6*i +: 6] > gain_limit[6*i +: 6];
+        gain_level[i] <= gain_miss[6*i +: 6] == gain_limit[6*i +: 6];
+      end
+      gain_below        <= decided(gain_less, gain_tie);
+      gain_far          <= decided(gain_more, gain_level);
     end
 
   // A locked count is judged three cycles after it ends, so a count that spans a lost
@@ -766,7 +824,7 @@ module ledam_seq (
               // rise after it, and a code is the best so far exactly when its miss is below
               // the last code's. A tie keeps the lower code.
               4'd8: begin
-                if (gain_fill == 3'(GAIN_DEPTH)) begin
+                if (gain_fill == 4'(GAIN_DEPTH)) begin
                   if (gain_tag[GAIN_DEPTH-1] == 5'd0 || gain_below) begin
                     gain_best     <= gain_tag[GAIN_DEPTH-1];
                     gain_best_far <= gain_far;
@@ -774,7 +832,7 @@ module ledam_seq (
                   if (gain_tag[GAIN_DEPTH-1] == 5'd31)
                     step <= 4'd9;
                 end else
-                  gain_fill <= gain_fill + 3'd1;
+                  gain_fill <= gain_fill + 4'd1;
                 gain_code <= gain_code + 5'd1;
               end
               4'd9: begin
