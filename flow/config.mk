@@ -25,9 +25,8 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # Repair setup to a margin, not just to zero slack
 # Without it the repair stops at the first positive slack and leaves the slow corner within
-# 0.2 ns on the output gates and the div counters. Detailed routing then takes another 0.1
-# to 0.15 ns from the div paths that the repair has brought to the margin.
-export SETUP_SLACK_MARGIN = 0.8
+# 0.2 ns on the output gates and the div counters.
+export SETUP_SLACK_MARGIN = 0.5
 
 # Timing repair after the tree, with port delays at the tree's mean arrival
 # SDC_FILE is no longer set at that step, so the SDC goes under a name of its own.
