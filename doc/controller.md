@@ -145,11 +145,13 @@ The flow bench (`make flow`, or `signoff sim signoff/ledam.toml flow`) takes rtl
 
 | Figure | Value | Run |
 |---|---|---|
-| setup slack, slow / fast | -9.810 / 1.536 ns | fl-E |
-| hold slack, slow / fast | 0.252 / 0.083 ns | fl-E |
-| routing violations | 0 (no antenna violation) | fl-E |
-| cell area, tap cells included | 57277 µm² in a core of 102180 µm² | fl-E |
-| cells, without tap and fill cells | 6778 | fl-E |
-| flow time | 1471 s on one core | fl-E |
+| setup slack, slow / fast | 0.373 / 1.717 ns | ru-B |
+| hold slack, slow / fast | 0.248 / 0.087 ns | ru-B |
+| routing violations | 0 (no antenna violation) | ru-B |
+| cell area, tap cells included | 66611 µm² in a core of 144180 µm² | ru-B |
+| cells, without tap and fill cells | 6289 | ru-B |
+| flow time | 622 s on two cores | ru-B |
 
-Setup fails at the slow corner, because the gain search multiplies, subtracts and compares in one refck cycle, and the FREQ step's trickle count does the same with a smaller multiply. The note on the gain search's path describes an RTL change that pipelines both and simplifies the pump-window count. On a scratch copy with that change the flow met setup with 0.053 ns at the slow corner and hold with 0.113 ns at the fast corner, with no routing violation, in 49483 µm² and 5441 cells (run fl-D), and the logic bench still passed.
+No refck cycle holds more than one carry chain, and none of those is longer than 13 bits. The gain search takes a code's pump current from a table, reduces the twelve partial products of the span and that current to two carry-save rows over two cycles, adds the rows in 12-bit halves, forms the miss in halves and compares it in 6-bit chunks, nine stages in all. FREQ keeps its trickle count and the learned step's dividend as carry-save rows for a cycle before adding them, and divides one quotient bit a cycle. In the div domain `ledam_pumper` counts the forced windows in a 5-bit LFSR, so each step is one XOR.
+
+The least setup slack lies in the div domain, 0.37 ns into the falling-edge Gray count of `ledam_divcount`, whose flip-flop (`dfrtn`) comes in one weak size only. The worst refck path has 0.68 ns.

@@ -18,4 +18,4 @@ No cycle now holds a carry chain of more than 13 bits, and no compare sits in fr
 - The trickle step comes from a 6-bit error, since any error of 63 or more gives 31 windows, and its rounding needs no adder.
 - In the div domain the 8-bit counters take the high nibble's carry from a register, `ledam_pumper` takes a pending request and the end of its count from registers, and `cp_en` takes one `pumping` flag in place of the two pump outputs.
 
-flow/config.mk sets SETUP_SLACK_MARGIN to 0.5 ns, so that the repair keeps upsizing paths that already pass. With these changes but the 17-bit divider step and the 12 by 6 trickle multiply, setup was met with 0.233 ns at the slow corner (run rt-B), and the last two changes above follow from that run.
+flow/config.mk sets SETUP_SLACK_MARGIN to 0.5 ns, so that the repair keeps upsizing paths that already pass. With these changes but the 17-bit divider step and the 12 by 6 trickle multiply, setup was met with 0.233 ns at the slow corner (run rt-B), and the last two changes above follow from that run. With all of them, run rt-C missed by 0.006 ns in the gain search's second multiply, which the note on that multiply takes up.

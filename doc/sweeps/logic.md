@@ -74,3 +74,33 @@ The controller was changed for the takeover mux: an `early` input beside `won` a
 | 24 | `signoff sim signoff/ledam.toml reset -j 1 --out /work/dev/runs/md-resetC` | as 22 | `unknown_outputs = 0`, reset_known met |
 
 In run 16 every lock came 10.7 to 17.4 µs after the enable write, g after GAIN lay at 0.206 to 0.220, the static error after TRIM within 1 ps of the `won` flip (trim 7 in the lock cases, 4 and 11 in the offset cases past the thresholds), and the narrowest output pulse of any case was 45.7% of the period. In run 23 the locks came 10.7 to 17.4 µs after the enable write. Note that a balance within a few ps of the `late` or `early` threshold holds PHASE until its time-out, as run 13 showed. The window bench's detector_offset row, which keeps the preset's balance inside the late threshold, is what prevents that.
+
+## Controller pipelined for timing
+
+The RTL was changed so that the routed controller meets setup at the slow Liberty corner (flow sweeps). Each change keeps what the controller does, apart from the cycles that a pipeline adds: the gain search takes 9 stages in place of 7 after commit ed0ef1b, and FREQ judges a count 11 cycles after taking it from commit a599bb7 on, in place of 3. Runs 25 to 34 are `signoff sim signoff/ledam.toml logic` or `reset` with `-j 1 --out /work/dev/runs/RUN` in the worktree.
+
+| # | Run | RTL | Result |
+|---|---|---|---|
+| 25 | rt-logic0 to rt-logic6 | working states while commits a599bb7 to 3871df5 were made | every run `failures = 0`, 616 or 617 checks in 44 cases |
+| 26 | rt-reset1 to rt-reset7 (no rt-reset4) | as 25 | every run `unknown_outputs = 0` |
+| 27 | rt-fault | the planted fault on a scratch copy with the RTL of 15a6996, `python3 benches/logic/run.py` | `failures = 68` in 17 cases |
+| 28 | ru-logic1 | commit ed0ef1b | `failures = 0`, `checks = 616`, `cases = 44` |
+| 29 | ru-reset1 | ed0ef1b | `unknown_outputs = 0` |
+| 30 | ru-logic2, ru-reset2 | a5fc86a | `failures = 0` with 616 checks, `unknown_outputs = 0` |
+| 31 | ru-logic3, ru-reset3 | 3c63244, later reverted | `failures = 0` with 616 checks, `unknown_outputs = 0` |
+| 32 | ru-logic4 | final, the RTL of a5fc86a | `failures = 0`, `checks = 616`, `cases = 44`, `failed_cases = 0`, logic_bench met, 28.4 s |
+| 33 | ru-reset4 | final | `unknown_outputs = 0` (43 output bits unknown while every input is X, none in reset or after release), reset_known met |
+| 34 | ru-fault | final, the planted fault applied to a `git archive` of the worktree and run with `SIGNOFF_DIR=/work/dev/runs/ru-fault/out .venv/bin/python benches/logic/run.py` | `failures = 68` in 17 cases, `checks = 605` |
+
+In run 32 every case that locks did so 11.0 to 17.4 µs after the enable write, against 10.7 to 17.4 µs in run 23. Band, trim, gain code and g after lock (0.207 to 0.218) are the same in every case as in rt-logic6, the last run on commit 3871df5, and the lock times differ from that run by up to 1.1 µs either way.
+
+Scratch checks beside the bench, none of them kept in the tree:
+
+| Check | Result |
+|---|---|
+| the elapsed count by carry select against the subtraction and wrap it replaces, a yosys SAT proof over every total, mark and N | equal for every input |
+| `ledam_count` against its form in 3871df5, `equiv_make`, `equiv_simple -seq 2` and `equiv_induct` in yosys | 84 of 84 signals proven, the 11 bits of `total` among them |
+| the gain search against a brute-force search of the 32 codes, 2914 searches over spans of 8 to 4047 and start codes of 0 to 31, `ledam_seq` alone in Icarus | no difference in the best code or in the far flag. With the pipeline depth set one short, 416 searches differ |
+| every logic case with a block in `ledam_seq` that recomputes FREQ's error, trickle count and step size, PHASE's exact count and the gain search's best code in single-cycle form at each use | no mismatch in 44 cases, every check passed |
+| `ledam_pumper` against its form in 3871df5, 3000 random requests of 0 to 31 windows as the sequencer makes them | the same outputs on every div edge; a `last` compare planted one count off gives 6419 differences |
+| `ledam_divcount` of 3c63244 against its form in a5fc86a, 21000 edges with 20 resets | the same Gray counts on every edge |
