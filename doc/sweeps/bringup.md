@@ -14,6 +14,20 @@ Command `LEDAM_WORKERS=2 signoff sim signoff/ledam.toml bringup --corner tt -j 1
 
 The whole bench took 6.9 minutes, of which about 5 went to the block measurements. In each run the code wrote TRIM, then CTRL, polled STATUS until locked with busy clear, waited for the first locked COUNT and held lock over 50 more reads. TRIM walked one code down from the preset in every run. At N = 8 BAND kept band 0, whose 789.9 MHz at vmid lies below 800 MHz, and FREQ reached the target above vmid, which the controller's fine-range rule allows.
 
+### Run on the pipelined controller
+
+Command `signoff sim signoff/ledam.toml bringup --corner tt -j 1 --out /work/dev/runs/ru-bringup` (two workers, the bench's default), after `make netlists` and `make cosim`, on the controller of commit a5fc86a, whose refck calculations are pipelined for the flow (Ledam controller, Layout), and on the ring, counter and model of main at commit d82250c. A first call into the same folder stopped at once because the cell netlists had not been built. That folder was renamed ru-bringup-nonetlists.
+
+The bench fitted the model at tt (band 0 at 1257.9 MHz and band 15 at 343.2 MHz at vmid, band 3 at 860.1 MHz) and ran the bring-up code once at each ratio with the fitted trim preset 11.
+
+| N | Outcome | Lock after reset release | Band | Gain | Trim | COUNT | Simulation wall time |
+|---|---|---|---|---|---|---|---|
+| 6 | locked | 20.58 µs | 7 | 18 | 11 | 768 (768 expected) | 73 s |
+| 7 | locked | 15.82 µs | 5 | 17 | 11 | 896 (896 expected) | 70 s |
+| 8 | locked | 17.74 µs | 4 | 19 | 11 | 1024 (1024 expected) | 61 s |
+
+The whole bench took 8.7 minutes. The bring-up code therefore still locks the model at every ratio. At N = 6 the lock came 20.58 µs after reset release, of which the code's TRIM write and polls before the enable took about 0.5 µs, and lock_time allows the model bench 20 µs from reset release. FREQ took 4.66 µs before GAIN and 6.14 µs after it. The pipeline makes each FREQ step wait 11 cycles for its step size in place of 3 (0.08 µs), and the gain search two cycles longer. At about 150 cycles a step FREQ's 10.8 µs hold about seven steps, so the pipeline adds about 0.6 µs at N = 6. No run of the earlier controller on this model was made to confirm it.
+
 ## Runs on the behavioural loop
 
 ### Runs
