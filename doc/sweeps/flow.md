@@ -41,7 +41,7 @@ The bench prints these figures and stops with status 1 and no figure on a failed
 
 Each run below is `NUM_CORES=1 signoff sim signoff/ledam.toml flow -j 1 --out /work/dev/runs/RUN` unless its row says otherwise. Runs on a scratch copy of the tree with a changed RTL ran the same bench as `NUM_CORES=1 SIGNOFF_DIR=/work/dev/runs/RUN python3 -m ledam.flowbench` in that copy. Runs that stop at the floorplan ran `TMPDIR=/tmp NUM_CORES=1 make -f $FLOW_HOME/Makefile DESIGN_CONFIG=TREE/flow/config.mk VARIABLE=VALUE floorplan` in the run folder, followed by `report_checks -path_delay max -group_path_count 1 -format end` at each corner on 2_1_floorplan.odb with placement parasitics (a scratch OpenROAD script, not kept). fl-try1 ran the same `make` to `finish`.
 
-Runs rt-A to rt-C and ru-A to ru-D ran `NUM_CORES=2 signoff sim signoff/ledam.toml flow -j 1 --out /work/dev/runs/RUN` (rt-A with `NUM_CORES=1`) in a `git archive` of the commit named in the row, with the worktree's .venv linked into it. The run folder's command.log.cmd names that copy, and so do the source paths in its synthesised netlist. The floorplan runs ru-synA to ru-synD ran the same `make` with `NUM_CORES=2` and DESIGN_CONFIG of the worktree, on the RTL named in the row, and a scratch OpenROAD script listed each endpoint's slack at the slow corner on 2_1_floorplan.odb without parasitics, after the floorplan's own repair to the setup margin. Runs rt-synA to rt-synG, rt-synAbc3000, rt-synAbc6000 and rt-synWrap stopped at the floorplan on working states of the RTL between commits 2a5c374 and 3871df5 that were not kept. Their summaries stay in the run folders, and the note on compares mapped as ripple chains cites those that decided a change.
+Runs rt-A to rt-C and ru-A to ru-D ran `NUM_CORES=2 signoff sim signoff/ledam.toml flow -j 1 --out /work/dev/runs/RUN` (rt-A with `NUM_CORES=1`) in a copy of the commit named in the row (/work/dev/runs/rt-trees/COMMIT or ru-trees/COMMIT, the latter made with `git archive`), with the worktree's .venv linked into it. The run folder's command.log.cmd and the source paths in its synthesised netlist name that copy, whose rtl/, flow/ and ledam/flowbench.py equal the commit's. The floorplan runs ru-synA to ru-synD ran the same `make` with `NUM_CORES=2` and DESIGN_CONFIG of the worktree, on the RTL named in the row, and a scratch OpenROAD script listed each endpoint's slack at the slow corner on 2_1_floorplan.odb without parasitics, after the floorplan's own repair to the setup margin. Runs rt-synA to rt-synG, rt-synAbc3000, rt-synAbc6000 and rt-synWrap stopped at the floorplan on working states of the RTL between commits 2a5c374 and 3871df5 that were not kept. Their summaries stay in the run folders, and the note on compares mapped as ripple chains cites those that decided a change.
 
 ## Results
 
@@ -57,7 +57,7 @@ Run ru-B, the committed bench on the RTL of this tree (commit a5fc86a, the same 
 | `cells` | 6289 | | |
 | `wall_time_s` | 622 s with two cores | | |
 
-The least setup slack lies in the div domain: 0.37 ns into bit 5 of the falling-edge Gray count of `ledam_divcount`, whose flip-flop (`dfrtn`) comes in one weak size only, then 0.44 ns into the start state of `ledam_pumper`'s window count, which crosses from refck within the 3.0 ns bound, and into its `last` flag. The worst refck path has 0.68 ns, the high half of the gain search's product. The note on the gain search's second multiply gives the RTL changes since fl-E and run rt-C.
+The least setup slack lies in the div domain. Bit 5 of the falling-edge Gray count of `ledam_divcount` has 0.37 ns, since its flip-flop (`dfrtn`) comes in one weak size only. The start state of `ledam_pumper`'s window count, which crosses from refck within the 3.0 ns bound, and its `last` flag have 0.44 ns. The worst refck path, into the high half of the gain search's product, has 0.68 ns. The note on the gain search's second multiply gives the RTL changes made after run rt-C.
 
 ## Runs
 
