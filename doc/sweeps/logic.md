@@ -2,35 +2,34 @@
 
 ## Benches
 
-The logic bench runs the 40 cases of benches/logic/ledam_tb.sv, each in its own `vvp` run of one Icarus image, around the behavioural plant in benches/logic/ledam_plant.sv. benches/logic/run.py compiles and runs them and prints one line a case, every failed check, `failed case NAME` for each case with a failure, and the figures `checks`, `cases`, `failed_cases` and `failures`. A missing `iverilog` or `vvp`, a compile error, a non-zero exit, output on stderr, a case without its result line or any line of no known form stops it with status 1 and no figure. Every case ends within 400 µs of simulated time, or it counts as a failure. The reset test, benches/reset/ledam_reset_tb.sv run by benches/reset/run.py, prints `unknown_outputs`. Both are command benches with `no_corners` in signoff/ledam.toml, and the controller guide (Ledam controller, Benches) lists the cases and their checks.
+The logic bench runs the 44 cases of benches/logic/ledam_tb.sv, each in its own `vvp` run of one Icarus image, around the behavioural plant in benches/logic/ledam_plant.sv. benches/logic/run.py compiles and runs them and prints one line a case, every failed check, `failed case NAME` for each case with a failure, and the figures `checks`, `cases`, `failed_cases` and `failures`. A missing `iverilog` or `vvp`, a compile error, a non-zero exit, output on stderr, a case without its result line or any line of no known form stops it with status 1 and no figure. Every case ends within 400 µs of simulated time, or it counts as a failure. The reset test, benches/reset/ledam_reset_tb.sv run by benches/reset/run.py, prints `unknown_outputs`. Both are command benches with `no_corners` in signoff/ledam.toml, and the controller guide (Ledam controller, Benches) lists the cases and their checks.
 
     signoff sim signoff/ledam.toml logic -j 1 --out RUNDIR
     signoff sim signoff/ledam.toml reset -j 1 --out RUNDIR
 
 ## Results
 
-Final RTL and bench (commit that adds this page), `signoff sim` as above.
+Final RTL and bench, runs ru-logic4 and ru-reset4 (`signoff sim` as above, on the RTL of commit a5fc86a).
 
 | Figure | Value | Row |
 |---|---|---|
 | `failures` | 0 | logic_bench, at most 0: met |
-| `checks` | 546 | |
-| `cases`, `failed_cases` | 40, 0 | |
-| `unknown_outputs` | 0 (43 of 44 output bits while every input is X, 0 in reset once driven and after release) | reset_known, at most 0: met |
-| lock from the enable write, every lock from reset in the bench | 10.2 to 19.0 µs | |
-| g after GAIN, lock cases | 0.205 to 0.215 | |
-| static lag after TRIM, lock cases | 4.8 to 8.6 ps (trim 9 or 10) | |
-| narrowest output pulse over every case | 45.3% of the period | |
-| wall time, logic | 20.9 s (13.2 s on an idle machine) | 10 minutes allowed |
-| wall time, reset | 0.9 s | 5 minutes allowed |
+| `checks` | 616 | |
+| `cases`, `failed_cases` | 44, 0 | |
+| `unknown_outputs` | 0 (43 output bits unknown while every input is X, none in reset once driven or after release) | reset_known, at most 0: met |
+| lock from the enable write, every case that locks | 11.0 to 17.4 µs | |
+| g after GAIN, every case that locks | 0.207 to 0.218 | |
+| static error after TRIM from the `won` flip, lock cases | -0.80 to +0.54 ps | |
+| narrowest output pulse over every case | 45.7% of the period | |
+| wall time, logic | 28.4 s | 10 minutes allowed |
 
 The lock times lie close to the specification's 20 µs. The time goes to the 1 µs bias wait, six 32-cycle band counts, two to four 128-cycle counts in each of the two FREQ passes, the two GAIN counts and three to five TRIM codes of 48 cycles each. The plan's budget of 11.7 µs assumes shorter FREQ and TRIM stages.
 
-`yosys` with `read_slang` and `synth -top ledam_ctrl` (scratch script, not kept) reads the RTL with no warning and maps it to 5040 generic cells with 470 flip-flops and no latch. Most of the logic is the gain search's multipliers.
+`yosys` with `read_slang` and `synth -top ledam_ctrl` (scratch command, not kept) reads the final RTL with no warning and maps it to 6582 generic cells with 1109 flip-flops and no latch. The first controller of this page mapped to 5040 cells with 470 flip-flops.
 
 ## Planted fault
 
-tests/faults/ref_loss_timeout.patch narrows the reference-loss time-out counter by one bit, so it wraps before it reaches its limit. Applied by hand to a scratch copy of the worktree and run with benches/logic/run.py, it gave `failures = 70` in 17 cases: every reflost case but reflost_bias, both stuck-reference cases and every div case. The `[[fault]]` entry has not been judged by signoff. `signoff run signoff/ledam.toml --only faults` was started once and stopped after about 3 minutes, because it first runs every row of the configuration on the clean copy, the transistor benches included, with 8 jobs.
+tests/faults/ref_loss_timeout.patch narrows the reference-loss time-out counter by one bit, so it wraps before it reaches its limit. Applied by hand to a scratch copy of the worktree and run with benches/logic/run.py, it gave `failures = 70` in 17 cases: every reflost case but reflost_bias, both stuck-reference cases and every div case. On the final RTL it gives `failures = 68` in the same 17 cases (run 34). The `[[fault]]` entry has not been judged by signoff. `signoff run signoff/ledam.toml --only faults` was started once and stopped after about 3 minutes, because it first runs every row of the configuration on the clean copy, the transistor benches included, with 8 jobs.
 
 ## Runs
 
