@@ -152,6 +152,6 @@ The flow bench (`make flow`, or `signoff sim signoff/ledam.toml flow`) takes rtl
 | cells, without tap and fill cells | 6289 | ru-B |
 | flow time | 622 s on two cores | ru-B |
 
-No refck cycle holds more than one carry chain, and none of those is longer than 13 bits. The gain search takes a code's pump current from a table, reduces the twelve partial products of the span and that current to two carry-save rows over two cycles, adds the rows in 12-bit halves, forms the miss in halves and compares it in 6-bit chunks, nine stages in all. FREQ keeps its trickle count and the learned step's dividend as carry-save rows for a cycle before adding them, and divides one quotient bit a cycle. In the div domain `ledam_pumper` counts the forced windows in a 5-bit LFSR, so each step is one XOR.
+The long calculations of the refck domain are spread over several cycles. The gain search takes a code's pump current from a table, reduces the twelve partial products of the span and that current to two carry-save rows over two cycles, adds the rows in 12-bit halves, forms the miss in halves and compares it in 6-bit chunks, nine stages in all. FREQ keeps its trickle count and the learned step's dividend as carry-save rows for a cycle before adding them, and divides one quotient bit a cycle. In the div domain `ledam_pumper` counts the forced windows in a 5-bit LFSR, so each step is one XOR.
 
 The least setup slack lies in the div domain, 0.37 ns into the falling-edge Gray count of `ledam_divcount`, whose flip-flop (`dfrtn`) comes in one weak size only. The worst refck path has 0.68 ns.

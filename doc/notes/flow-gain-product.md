@@ -12,14 +12,14 @@ Because ABC maps every cone for the delay of the longest one and then recovers a
 
 ## Fix
 
-No refck cycle now holds a multiply's carry chain, and no carry chain is longer than 13 bits:
+The multiplies of the gain search and of FREQ are now spread over several cycles, and the other long cones are shortened:
 
 - The gain search multiplies the span by the code's pump current, a 12-bit constant of the code that takes a register of its own. Its twelve partial products are reduced by carry-save adders to four rows in one cycle and to two in the next, and the two rows are added in 12-bit halves over two more cycles. The search pipeline grows from 7 to 9 stages, so the search takes two cycles more.
 - The compares of a code's miss with the last one and with goal / 16 are made in 6-bit chunks and joined in the next cycle.
 - The trickle count and the learned step's dividend are each kept as two carry-save rows for a cycle before they are added, and the 6-bit error of the trickle count takes its own register. FREQ still reads both at the same cycle.
 - The short-span test of GAIN reads the registered span and its borrow.
-- `ledam_count` joins the state and the div count as (count - 1) x N + position, with the ratio's shifts and the 8-bit wrap of the count, in place of a general multiply, a subtraction and a wrap by 256 N.
+- `ledam_count` joins the state and the div count as count x N + position, with the count taken one lower for a state past the chosen edge. The ratio's shifts replace a general multiply, and the 8-bit wrap of the lowered count replaces a subtraction and a wrap by 256 N.
 - The count since the mark forms its high nibble for both borrows of the low byte, already wrapped by N, so that the borrow only selects.
-- In the div domain `ledam_pumper` registers the request of no window and counts the windows in a 5-bit LFSR (run ru-A had left the binary count's decrement with 0.289 ns).
+- In the div domain `ledam_pumper` registers whether a request asks for no window, and counts the windows in a 5-bit LFSR, since run ru-A left its binary count's decrement with 0.289 ns.
 
-Run ru-A, with all but the last change, met setup with 0.289 ns at the slow corner, and the worst refck path had 0.87 ns. Run ru-B, with all of them, met it with 0.373 ns, the least in the div domain's falling-edge Gray count, and 0.68 ns on the worst refck path. A setup margin of 0.8 ns in place of 0.5 ns gave 0.200 ns in the same counter (run ru-C) and was dropped.
+Run ru-A, with all but the LFSR, met setup with 0.289 ns at the slow corner, and the worst refck path had 0.87 ns. Run ru-B, with all of them, met it with 0.373 ns, the least in the div domain's falling-edge Gray count, and 0.68 ns on the worst refck path. A setup margin of 0.8 ns in place of 0.5 ns gave 0.200 ns in the same counter (run ru-C) and was dropped.

@@ -6,7 +6,7 @@ Flow run ru-D (commit 3c63244, each div counter one count ahead of its Gray outp
 
 ## Cause
 
-The short joins the output `trickle` and VDD on met3, at x = 381.9 µm and y = 146.7 to 147.0 µm. The pin placer put `trickle` on met3 at the right edge of the die (y = 147.07 to 147.37 µm), next to a supply shape on the same layer, and the router could not leave the pin without touching it. Only the placement of the pins and cells differs from run ru-B, whose RTL differs in `ledam_divcount` alone, so the short depends on where the pin happens to land.
+The short joins the output `trickle` and VDD on met3, at x = 381.9 µm and y = 146.7 to 147.0 µm. The pin placer put `trickle` on met3 at the right edge of the die (y = 147.07 to 147.37 µm), next to a supply shape on the same layer, and the router found no way out of the pin that kept clear of it. Only the placement of the pins and cells differs from run ru-B, whose RTL differs in `ledam_divcount` alone, so the short depends on where the pin happens to land.
 
 ## Fix
 
