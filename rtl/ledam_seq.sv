@@ -86,10 +86,10 @@ module ledam_seq (
   logic [11:0] best_count;
   logic [11:0] gain_low;
   logic [4:0]  gain_code, gain_from, gain_best;
-  logic [23:0] gain_error;
   logic [15:0] won_history, late_history, early_history;
   logic        trim_moved, trim_down, trim_check;
-  logic [4:0]  trim_wins;
+  logic [4:0]  trim_wins, won_wins;
+  logic        late_twice, early_twice;
 
   // Ratio constants
   // FREQ aims at 0.3% slow. Errors over 3% take a full window, smaller ones trickle windows
@@ -130,23 +130,63 @@ module ledam_seq (
   end
 
   // Count since the mark, modulo the counters' span
+  // The high part is formed for both borrows of the low byte and wrapped by N beside the
+  // byte's subtraction, so that the borrow only selects.
+  logic [8:0]  elapsed_low;
+  logic [3:0]  high_plain, high_borrowed, wrapped_plain, wrapped_borrowed;
   logic [11:0] elapsed;
   always_comb begin
-    elapsed = {1'b0, total} - {1'b0, mark};
-    if (elapsed[11])
-      elapsed = elapsed + modulus;
+    elapsed_low      = {1'b0, total[7:0]} - {1'b0, mark[7:0]};
+    high_plain       = {1'b0, total[10:8]} - {1'b0, mark[10:8]};
+    high_borrowed    = {1'b0, total[10:8]} + {1'b1, ~mark[10:8]};
+    wrapped_plain    = high_plain[3] ? high_plain + n : high_plain;
+    wrapped_borrowed = high_borrowed[3] ? high_borrowed + n : high_borrowed;
+    elapsed          = {elapsed_low[8] ? wrapped_borrowed : wrapped_plain, elapsed_low[7:0]};
   end
 
+  // End of an exact PHASE window, (mark + 16 N) mod 256 N
+  // The target settles two cycles after the mark, long before the window ends, so PHASE
+  // decides on an equality in place of the subtraction above.
+  logic [12:0] phase_back, phase_wrapped;
+  logic [11:0] phase_ahead;
+  logic [10:0] phase_target;
+  always_ff @(posedge refck or negedge rst_n)
+    if (!rst_n) begin
+      phase_back    <= '0;
+      phase_ahead   <= '0;
+      phase_wrapped <= '0;
+      phase_target  <= '0;
+    end else begin
+      phase_back    <= {5'd0, n, 4'd0} - {1'b0, modulus};
+      phase_ahead   <= {1'b0, mark} + {4'd0, n, 4'd0};
+      phase_wrapped <= {2'b0, mark} + phase_back;
+      phase_target  <= phase_wrapped[12] ? phase_ahead[10:0] : phase_wrapped[10:0];
+    end
+
+  wire phase_exact = total == phase_target;
+
   // Relative pump current of a gain code, in units of I_unit / 29
-  function automatic logic [11:0] pump_current(input logic [4:0] code);
-    logic [6:0] scale;
+  function automatic logic [6:0] pump_scale(input logic [4:0] code);
     case (code[4:3])
-      2'd0: scale = 7'd29;
-      2'd1: scale = 7'd43;
-      2'd2: scale = 7'd64;
-      default: scale = 7'd95;
+      2'd0: return 7'd29;
+      2'd1: return 7'd43;
+      2'd2: return 7'd64;
+      default: return 7'd95;
     endcase
-    return scale * (12'd17 + code[2:0]);
+  endfunction
+
+  function automatic logic [11:0] pump_current(input logic [4:0] code);
+    return pump_scale(code) * (12'd17 + code[2:0]);
+  endfunction
+
+  // Distance of two counts
+  // Both differences are formed side by side and the borrow picks one, which keeps the
+  // compare out of the adders' path.
+  function automatic logic [11:0] distance(input logic [11:0] a, input logic [11:0] b);
+    logic [12:0] up, down;
+    up   = {1'b0, a} - {1'b0, b};
+    down = {1'b0, b} - {1'b0, a};
+    return up[12] ? down[11:0] : up[11:0];
   endfunction
 
   function automatic logic [4:0] ones(input logic [15:0] bits);
@@ -169,24 +209,38 @@ module ledam_seq (
       return PHASE;
   endfunction
 
+  // Carry-save adder: three rows in, carry and sum rows out
+  function automatic logic [1:0][23:0] compress(input logic [23:0] a, b, c);
+    return {(a & b | a & c | b & c) << 1, a ^ b ^ c};
+  endfunction
+
+  // Six rows to two in three carry-save levels
+  function automatic logic [1:0][23:0] reduce_six(input logic [5:0][23:0] rows);
+    logic [1:0][23:0] first, second, third;
+    first  = compress(rows[0], rows[1], rows[2]);
+    second = compress(rows[3], rows[4], rows[5]);
+    third  = compress(first[0], first[1], second[0]);
+    return compress(third[0], third[1], second[1]);
+  endfunction
+
+  // First chunk from the top that differs decides the compare
+  function automatic logic decided(input logic [3:0] decides, input logic [3:0] equal);
+    return decides[3] || equal[3] && (decides[2] || equal[2]
+           && (decides[1] || equal[1] && decides[0]));
+  endfunction
+
   // FREQ step from the count error
   // A full window moves the ring by about 3% (g / N), so a large error takes one window for
   // every 6% beyond the first, which undershoots even where a window moves twice as far.
   logic [11:0] freq_error;
   logic        freq_fast, band_end;
-  logic [16:0] trickle_product;
+  logic [11:0] trickle_product;
+  logic [5:0]  trickle_gain, trickle_round, trickle_error;
+  logic [5:0][23:0] trickle_terms, learned_terms;
+  logic [1:0][23:0] trickle_rows, learned_rows;
   logic [4:0]  trickle_windows, full_windows;
   always_comb begin
-    freq_fast       = measured > freq_centre;
-    freq_error      = freq_fast ? measured - freq_centre : freq_centre - measured;
-    band_end        = (band == 4'd0 && !freq_fast) || (band == 4'd15 && freq_fast);
-    trickle_product = freq_error * trickle_scale + 17'd16;
-    if (trickle_product[16:5] > 12'd31)
-      trickle_windows = 5'd31;
-    else if (trickle_product[16:5] == 12'd0)
-      trickle_windows = 5'd1;
-    else
-      trickle_windows = trickle_product[9:5];
+    band_end     = (band == 4'd0 && !freq_fast) || (band == 4'd15 && freq_fast);
     full_windows = 5'd1;
     for (int k = 1; k < 6; k++)
       if (freq_error > coarse * 12'(2 * k))
@@ -196,36 +250,200 @@ module ledam_seq (
   // After a trickle step, size the next from what that step moved the count
   // A trickle window moves the ring by 0.09% to 0.17% over the corners, so steps sized for 0.1%
   // alone can swing past the target for ever at the fast corner.
-  logic [11:0] freq_moved;
-  logic [16:0] learned;
+  logic [11:0] freq_moved, learned_divisor;
+  logic [16:0] learned_dividend;
+  logic [11:0] learned_low;
+  logic [1:0][5:0] learned_high;
+  logic [5:0]  learned;
   logic [4:0]  trickle_sized;
-  always_comb begin
-    freq_moved = (measured > freq_before) ? measured - freq_before : freq_before - measured;
-    learned    = ({5'd0, freq_error} * freq_windows + {6'd0, freq_moved[11:1]})
-                 / {5'd0, (freq_moved == 0) ? 12'd1 : freq_moved};
+  logic        learn_start;
+  always_comb
     if (!freq_trickled)
       trickle_sized = trickle_windows;
     else if (freq_moved == 0)
       trickle_sized = (freq_windows > 5'd15) ? 5'd31 : {freq_windows[3:0], 1'b0};
-    else if (learned > 17'd31)
+    else if (learned[5])
       trickle_sized = 5'd31;
-    else if (learned == 17'd0)
+    else if (learned == 6'd0)
       trickle_sized = 5'd1;
     else
       trickle_sized = learned[4:0];
+
+  // Register the error, the products and then the step sizes on the way from measured
+  // FREQ judges a count FREQ_WAIT cycles after taking it. Each product is kept as two
+  // carry-save rows for a cycle, the learned step's dividend is then added in two parts, and
+  // its division starts once the dividend holds the new count.
+  localparam logic [8:0] FREQ_WAIT = 9'd11;
+
+  always_comb begin
+    for (int i = 0; i < 6; i++) begin
+      trickle_terms[i] = trickle_error[i] ? 24'(trickle_gain) << i : '0;
+      learned_terms[i] = (i < 5 && freq_windows[i]) ? 24'(freq_error) << i : '0;
+    end
+    learned_terms[5] = 24'(freq_moved[11:1]);
   end
 
-  logic [23:0] gain_left, gain_right, gain_miss;
+  always_ff @(posedge refck or negedge rst_n)
+    if (!rst_n) begin
+      freq_fast        <= 1'b0;
+      freq_error       <= '0;
+      freq_moved       <= '0;
+      trickle_gain     <= '0;
+      trickle_error    <= '0;
+      trickle_rows     <= '0;
+      trickle_product  <= '0;
+      trickle_windows  <= 5'd1;
+      learned_rows     <= '0;
+      learned_divisor  <= 12'd1;
+      learned_low      <= '0;
+      learned_high     <= '0;
+      learned_dividend <= '0;
+    end else begin
+      freq_fast        <= measured > freq_centre;
+      freq_error       <= distance(measured, freq_centre);
+      freq_moved       <= distance(measured, freq_before);
+
+      // Trickle windows from the error, 6 bits since any error of 63 or more gives 31
+      trickle_gain     <= trickle_scale;
+      trickle_error    <= (freq_error[11:6] != '0) ? 6'd63 : freq_error[5:0];
+      trickle_rows     <= reduce_six(trickle_terms);
+      trickle_product  <= trickle_rows[0][11:0] + trickle_rows[1][11:0];
+      // Round to whole windows, (product + 16) / 32, within 1 to 31
+      if (trickle_product >= 12'd1008)
+        trickle_windows <= 5'd31;
+      else if (trickle_product < 12'd16)
+        trickle_windows <= 5'd1;
+      else
+        trickle_windows <= trickle_round[5:1];
+
+      // Dividend of the learned step, error x last windows + half the counts moved
+      learned_rows     <= reduce_six(learned_terms);
+      learned_divisor  <= (freq_moved == 0) ? 12'd1 : freq_moved;
+      learned_low      <= {1'b0, learned_rows[0][10:0]} + {1'b0, learned_rows[1][10:0]};
+      learned_high     <= {learned_rows[1][16:11], learned_rows[0][16:11]};
+      learned_dividend <= {learned_high[0] + learned_high[1] + {5'd0, learned_low[11]},
+                           learned_low[10:0]};
+    end
+
+  assign trickle_round = trickle_product[9:4] + 6'd1;
+
+  // Rounded windows = error x last windows / counts moved, saturated at 31
+  assign learn_start = stage == FREQ && step == 4'd3 && timer == FREQ_WAIT - 9'd4;
+
+  ledam_divider #(.DIVIDEND_WIDTH(17), .DIVISOR_WIDTH(12), .QUOTIENT_WIDTH(6)) u_learn (
+    .clk(refck), .rst_n(rst_n), .start(learn_start), .dividend(learned_dividend),
+    .divisor(learned_divisor), .quotient(learned)
+  );
+
+  // Gain search pipeline
+  // Span, goal and the short-span test follow measured, gain_low and gain_from, which hold
+  // still through the search. A code's pump current takes a cycle, and its product with the
+  // span two cycles of carry-save rows and two more in 12-bit halves. The miss takes two
+  // cycles in halves and a third to pick the sign, and the compares with the last code's
+  // miss and with goal / 16 two more in 6-bit chunks. The code rides along in gain_tag.
+  localparam int GAIN_DEPTH = 9;
+
+  logic [12:0] gain_span;
+  logic        gain_short;
+  logic [11:0] gain_current;
+  logic [11:0][23:0] gain_rows;
+  logic [3:0][23:0]  gain_wide;
+  logic [1:0][23:0]  gain_third, gain_pair;
+  logic [1:0][11:0]  gain_pair_high;
+  logic [12:0] gain_product_low;
+  logic [11:0] gain_product_high;
+  logic [23:0] gain_goal, gain_limit, gain_miss, gain_miss_last;
+  logic [12:0] gain_over_low, gain_under_low, gain_over_high, gain_under_high;
+  logic [11:0] gain_over_kept, gain_under_kept;
+  logic [3:0]  gain_less, gain_tie, gain_more, gain_level;
+  logic        gain_below, gain_far, gain_best_far;
+  logic [3:0]  gain_fill;
+  logic [GAIN_DEPTH-1:0][4:0] gain_tag;
+
+  assign gain_limit = {4'd0, gain_goal[23:4]};
+
+  // Partial products of span and current, reduced to four rows, then to two a cycle later
   always_comb begin
-    gain_left  = pump_current(gain_code) * (measured - gain_low);
-    gain_right = pump_current(gain_from) * GAIN_TARGET[11:0];
-    gain_miss  = (gain_left > gain_right) ? gain_left - gain_right : gain_right - gain_left;
+    for (int i = 0; i < 12; i++)
+      gain_rows[i] = gain_current[i] ? 24'(gain_span[11:0]) << i : '0;
+    gain_third = compress(gain_wide[0], gain_wide[1], gain_wide[2]);
   end
+
+  always_ff @(posedge refck or negedge rst_n)
+    if (!rst_n) begin
+      gain_span         <= '0;
+      gain_short        <= 1'b1;
+      gain_goal         <= '0;
+      gain_current      <= '0;
+      gain_wide         <= '0;
+      gain_pair         <= '0;
+      gain_product_low  <= '0;
+      gain_pair_high    <= '0;
+      gain_product_high <= '0;
+      gain_over_low     <= '0;
+      gain_under_low    <= '0;
+      gain_over_high    <= '0;
+      gain_under_high   <= '0;
+      gain_over_kept    <= '0;
+      gain_under_kept   <= '0;
+      gain_miss         <= '0;
+      gain_miss_last    <= '0;
+      gain_less         <= '0;
+      gain_tie          <= '0;
+      gain_more         <= '0;
+      gain_level        <= '0;
+      gain_below        <= 1'b0;
+      gain_far          <= 1'b0;
+      gain_tag          <= '0;
+    end else begin
+      gain_span         <= {1'b0, measured} - {1'b0, gain_low};
+      gain_short        <= gain_span[12] || gain_span[11:3] == '0;
+      gain_goal         <= pump_current(gain_from) * GAIN_TARGET[11:0];
+      gain_tag          <= {gain_tag[GAIN_DEPTH-2:0], gain_code};
+
+      // Product of the span and the code's pump current
+      gain_current      <= pump_current(gain_code);
+      gain_wide         <= {reduce_six(gain_rows[11:6]), reduce_six(gain_rows[5:0])};
+      gain_pair         <= compress(gain_third[0], gain_third[1], gain_wide[3]);
+      gain_product_low  <= {1'b0, gain_pair[0][11:0]} + {1'b0, gain_pair[1][11:0]};
+      gain_pair_high    <= {gain_pair[1][23:12], gain_pair[0][23:12]};
+      gain_product_high <= gain_pair_high[0] + gain_pair_high[1]
+                           + {11'd0, gain_product_low[12]};
+
+      // Miss, both signs of the difference, low half first
+      gain_over_low     <= {1'b0, gain_product_low[11:0]} - {1'b0, gain_goal[11:0]};
+      gain_under_low    <= {1'b0, gain_goal[11:0]} - {1'b0, gain_product_low[11:0]};
+      gain_over_high    <= {1'b0, gain_product_high} - {1'b0, gain_goal[23:12]}
+                           - {12'd0, gain_over_low[12]};
+      gain_under_high   <= {1'b0, gain_goal[23:12]} - {1'b0, gain_product_high}
+                           - {12'd0, gain_under_low[12]};
+      gain_over_kept    <= gain_over_low[11:0];
+      gain_under_kept   <= gain_under_low[11:0];
+      gain_miss         <= gain_over_high[12] ? {gain_under_high[11:0], gain_under_kept}
+                                              : {gain_over_high[11:0], gain_over_kept};
+
+      // Compare with the last code's miss and with goal / 16
+      gain_miss_last    <= gain_miss;
+      for (int i = 0; i < 4; i++) begin
+        gain_less[i]  <= gain_miss[6*i +: 6] < gain_miss_last[6*i +: 6];
+        gain_tie[i]   <= gain_miss[6*i +: 6] == gain_miss_last[6*i +: 6];
+        gain_more[i]  <= gain_miss[6*i +: 6] > gain_limit[6*i +: 6];
+        gain_level[i] <= gain_miss[6*i +: 6] == gain_limit[6*i +: 6];
+      end
+      gain_below        <= decided(gain_less, gain_tie);
+      gain_far          <= decided(gain_more, gain_level);
+    end
 
   // A locked count is judged three cycles after it ends, so a count that spans a lost
   // reference is dropped before the loss reaches this domain.
-  wire   count_off  = guard == 2'd1
-                      && (measured > target128 + 12'd1 || measured + 12'd1 < target128);
+  logic count_far;
+  always_ff @(posedge refck or negedge rst_n)
+    if (!rst_n)
+      count_far <= 1'b0;
+    else
+      count_far <= measured > target128 + 12'd1 || measured + 12'd1 < target128;
+
+  wire   count_off  = guard == 2'd1 && count_far;
 
   assign cal_busy   = !(stage == IDLE || stage == LOCKED || stage == FAIL);
   wire   pump_idle  = (pump_req == pump_ack);
@@ -235,7 +453,7 @@ module ledam_seq (
   wire   settled    = (late_history == '0 || late_history == '1)
                       && (early_history == '0 || early_history == '1);
   wire   off_side   = late_history != '0 || early_history != '0;
-  wire   [4:0] wins = ones(won_history);
+  wire   [4:0] wins = won_wins;
   wire   [4:0] trim_miss      = (wins > 5'd8) ? wins - 5'd8 : 5'd8 - wins;
   wire   [4:0] trim_miss_prev = (trim_wins > 5'd8) ? trim_wins - 5'd8 : 5'd8 - trim_wins;
 
@@ -300,10 +518,14 @@ module ledam_seq (
       gain_code    <= '0;
       gain_from    <= '0;
       gain_best    <= '0;
-      gain_error   <= '0;
+      gain_fill    <= '0;
+      gain_best_far <= 1'b0;
       won_history  <= '0;
       late_history <= '0;
       early_history <= '0;
+      won_wins     <= '0;
+      late_twice   <= 1'b0;
+      early_twice  <= 1'b0;
       trim_moved   <= 1'b0;
       trim_down    <= 1'b0;
       trim_check   <= 1'b0;
@@ -311,9 +533,13 @@ module ledam_seq (
     end else if (!soft_rst_n) begin
       // Hold every code while reset waits for the gate to park
     end else begin
+      // Count each history as it is shifted, so the counts match the histories
       won_history   <= {won_history[14:0], won};
       late_history  <= {late_history[14:0], late};
       early_history <= {early_history[14:0], early};
+      won_wins      <= ones({won_history[14:0], won});
+      late_twice    <= ones({late_history[14:0], late}) >= 5'd2;
+      early_twice   <= ones({early_history[14:0], early}) >= 5'd2;
       if (timer != 0)
         timer <= timer - 9'd1;
       if (guard != 0)
@@ -488,7 +714,7 @@ module ledam_seq (
               4'd2:
                 if (timer == 0) begin
                   measured <= elapsed;
-                  timer    <= 9'd3;
+                  timer    <= FREQ_WAIT;
                   step     <= 4'd3;
                 end
               4'd3:
@@ -578,32 +804,39 @@ module ledam_seq (
                   measured   <= elapsed;
                   gain_code  <= '0;
                   gain_best  <= '0;
-                  gain_error <= '1;
                   timer      <= 9'd3;
                   step       <= 4'd7;
                 end
               4'd7:
                 if (timer == 0) begin
-                  if (measured <= gain_low || measured - gain_low < 12'd8) begin
+                  if (gain_short) begin
                     cal_fail <= 1'b1;
                     after    <= TO_FAIL;
                     stage    <= PARK;
                     timer    <= 9'd6;
-                  end else
-                    step <= 4'd8;
+                  end else begin
+                    gain_fill <= '0;
+                    step      <= 4'd8;
+                  end
                 end
-              // Search every code, one a cycle
+              // Search every code, one a cycle, once the pipeline holds the first
+              // The pump current rises with the code, so the misses fall to the best code and
+              // rise after it, and a code is the best so far exactly when its miss is below
+              // the last code's. A tie keeps the lower code.
               4'd8: begin
-                if (gain_miss < gain_error) begin
-                  gain_error <= gain_miss;
-                  gain_best  <= gain_code;
-                end
+                if (gain_fill == 4'(GAIN_DEPTH)) begin
+                  if (gain_tag[GAIN_DEPTH-1] == 5'd0 || gain_below) begin
+                    gain_best     <= gain_tag[GAIN_DEPTH-1];
+                    gain_best_far <= gain_far;
+                  end
+                  if (gain_tag[GAIN_DEPTH-1] == 5'd31)
+                    step <= 4'd9;
+                end else
+                  gain_fill <= gain_fill + 4'd1;
                 gain_code <= gain_code + 5'd1;
-                if (gain_code == 5'd31)
-                  step <= 4'd9;
               end
               4'd9: begin
-                if (gain_error > {4'd0, gain_right[23:4]}) begin
+                if (gain_best_far) begin
                   cal_fail <= 1'b1;
                   after    <= TO_FAIL;
                   stage    <= PARK;
@@ -668,7 +901,7 @@ module ledam_seq (
                       stage  <= FREQ;
                       step   <= '0;
                     end
-                  end else if (timer <= 9'd224 && settled && elapsed == {4'd0, n, 4'd0}) begin
+                  end else if (timer <= 9'd224 && settled && phase_exact) begin
                     acq  <= 1'b0;
                     step <= '0;
                     if (trim_valid)
@@ -750,6 +983,8 @@ module ledam_seq (
                 freq_passes   <= '0;
                 late_history  <= '0;
                 early_history <= '0;
+                late_twice    <= 1'b0;
+                early_twice   <= 1'b0;
                 timer         <= 9'd4;
                 step          <= 4'd1;
               end
@@ -761,7 +996,7 @@ module ledam_seq (
                   step   <= 4'd2;
                 end
               4'd2:
-                if (ones(late_history) >= 5'd2 || ones(early_history) >= 5'd2 || count_off) begin
+                if (late_twice || early_twice || count_off) begin
                   after  <= TO_FREQ;
                   stage  <= PARK;
                   locked <= 1'b0;

@@ -2,35 +2,34 @@
 
 ## Benches
 
-The logic bench runs the 40 cases of benches/logic/ledam_tb.sv, each in its own `vvp` run of one Icarus image, around the behavioural plant in benches/logic/ledam_plant.sv. benches/logic/run.py compiles and runs them and prints one line a case, every failed check, `failed case NAME` for each case with a failure, and the figures `checks`, `cases`, `failed_cases` and `failures`. A missing `iverilog` or `vvp`, a compile error, a non-zero exit, output on stderr, a case without its result line or any line of no known form stops it with status 1 and no figure. Every case ends within 400 µs of simulated time, or it counts as a failure. The reset test, benches/reset/ledam_reset_tb.sv run by benches/reset/run.py, prints `unknown_outputs`. Both are command benches with `no_corners` in signoff/ledam.toml, and the controller guide (Ledam controller, Benches) lists the cases and their checks.
+The logic bench runs the 44 cases of benches/logic/ledam_tb.sv, each in its own `vvp` run of one Icarus image, around the behavioural plant in benches/logic/ledam_plant.sv. benches/logic/run.py compiles and runs them and prints one line a case, every failed check, `failed case NAME` for each case with a failure, and the figures `checks`, `cases`, `failed_cases` and `failures`. A missing `iverilog` or `vvp`, a compile error, a non-zero exit, output on stderr, a case without its result line or any line of no known form stops it with status 1 and no figure. Every case ends within 400 µs of simulated time, or it counts as a failure. The reset test, benches/reset/ledam_reset_tb.sv run by benches/reset/run.py, prints `unknown_outputs`. Both are command benches with `no_corners` in signoff/ledam.toml, and the controller guide (Ledam controller, Benches) lists the cases and their checks.
 
     signoff sim signoff/ledam.toml logic -j 1 --out RUNDIR
     signoff sim signoff/ledam.toml reset -j 1 --out RUNDIR
 
 ## Results
 
-Final RTL and bench (commit that adds this page), `signoff sim` as above.
+Final RTL and bench, runs ru-logic4 and ru-reset4 (`signoff sim` as above, on the RTL of commit a5fc86a).
 
 | Figure | Value | Row |
 |---|---|---|
 | `failures` | 0 | logic_bench, at most 0: met |
-| `checks` | 546 | |
-| `cases`, `failed_cases` | 40, 0 | |
-| `unknown_outputs` | 0 (43 of 44 output bits while every input is X, 0 in reset once driven and after release) | reset_known, at most 0: met |
-| lock from the enable write, every lock from reset in the bench | 10.2 to 19.0 µs | |
-| g after GAIN, lock cases | 0.205 to 0.215 | |
-| static lag after TRIM, lock cases | 4.8 to 8.6 ps (trim 9 or 10) | |
-| narrowest output pulse over every case | 45.3% of the period | |
-| wall time, logic | 20.9 s (13.2 s on an idle machine) | 10 minutes allowed |
-| wall time, reset | 0.9 s | 5 minutes allowed |
+| `checks` | 616 | |
+| `cases`, `failed_cases` | 44, 0 | |
+| `unknown_outputs` | 0 (43 output bits unknown while every input is X, none in reset once driven or after release) | reset_known, at most 0: met |
+| lock from the enable write, every case that locks | 11.0 to 17.4 µs | |
+| g after GAIN, every case that locks | 0.207 to 0.218 | |
+| static error after TRIM from the `won` flip, lock cases | -0.80 to +0.54 ps | |
+| narrowest output pulse over every case | 45.7% of the period | |
+| wall time, logic | 28.4 s | 10 minutes allowed |
 
 The lock times lie close to the specification's 20 µs. The time goes to the 1 µs bias wait, six 32-cycle band counts, two to four 128-cycle counts in each of the two FREQ passes, the two GAIN counts and three to five TRIM codes of 48 cycles each. The plan's budget of 11.7 µs assumes shorter FREQ and TRIM stages.
 
-`yosys` with `read_slang` and `synth -top ledam_ctrl` (scratch script, not kept) reads the RTL with no warning and maps it to 5040 generic cells with 470 flip-flops and no latch. Most of the logic is the gain search's multipliers.
+`yosys` with `read_slang` and `synth -top ledam_ctrl` (scratch command, not kept) reads the final RTL with no warning and maps it to 6582 generic cells with 1109 flip-flops and no latch. The first controller of this page mapped to 5040 cells with 470 flip-flops.
 
 ## Planted fault
 
-tests/faults/ref_loss_timeout.patch narrows the reference-loss time-out counter by one bit, so it wraps before it reaches its limit. Applied by hand to a scratch copy of the worktree and run with benches/logic/run.py, it gave `failures = 70` in 17 cases: every reflost case but reflost_bias, both stuck-reference cases and every div case. The `[[fault]]` entry has not been judged by signoff. `signoff run signoff/ledam.toml --only faults` was started once and stopped after about 3 minutes, because it first runs every row of the configuration on the clean copy, the transistor benches included, with 8 jobs.
+tests/faults/ref_loss_timeout.patch narrows the reference-loss time-out counter by one bit, so it wraps before it reaches its limit. Applied by hand to a scratch copy of the worktree and run with benches/logic/run.py, it gave `failures = 70` in 17 cases: every reflost case but reflost_bias, both stuck-reference cases and every div case. On the final RTL it gives `failures = 68` in the same 17 cases (run 34). The `[[fault]]` entry has not been judged by signoff. `signoff run signoff/ledam.toml --only faults` was started once and stopped after about 3 minutes, because it first runs every row of the configuration on the clean copy, the transistor benches included, with 8 jobs.
 
 ## Runs
 
@@ -74,3 +73,33 @@ The controller was changed for the takeover mux: an `early` input beside `won` a
 | 24 | `signoff sim signoff/ledam.toml reset -j 1 --out /work/dev/runs/md-resetC` | as 22 | `unknown_outputs = 0`, reset_known met |
 
 In run 16 every lock came 10.7 to 17.4 µs after the enable write, g after GAIN lay at 0.206 to 0.220, the static error after TRIM within 1 ps of the `won` flip (trim 7 in the lock cases, 4 and 11 in the offset cases past the thresholds), and the narrowest output pulse of any case was 45.7% of the period. In run 23 the locks came 10.7 to 17.4 µs after the enable write. Note that a balance within a few ps of the `late` or `early` threshold holds PHASE until its time-out, as run 13 showed. The window bench's detector_offset row, which keeps the preset's balance inside the late threshold, is what prevents that.
+
+## Controller pipelined for timing
+
+The RTL was changed so that the routed controller meets setup at the slow Liberty corner (flow sweeps). Each change keeps what the controller does, apart from the cycles that a pipeline adds: the gain search takes 9 stages in place of 7 after commit ed0ef1b, and FREQ judges a count 11 cycles after taking it from commit a599bb7 on, in place of 3. Runs 25 to 34 are `signoff sim signoff/ledam.toml logic` or `reset` with `-j 1 --out /work/dev/runs/RUN` in the worktree.
+
+| # | Run | RTL | Result |
+|---|---|---|---|
+| 25 | rt-logic0 to rt-logic6 | working states while commits a599bb7 to 3871df5 were made | every run `failures = 0`, 616 or 617 checks in 44 cases |
+| 26 | rt-reset1 to rt-reset7 (no rt-reset4) | as 25 | every run `unknown_outputs = 0` |
+| 27 | rt-fault | the planted fault on a scratch copy with the RTL of 15a6996, `python3 benches/logic/run.py` | `failures = 68` in 17 cases |
+| 28 | ru-logic1 | commit ed0ef1b | `failures = 0`, `checks = 616`, `cases = 44` |
+| 29 | ru-reset1 | ed0ef1b | `unknown_outputs = 0` |
+| 30 | ru-logic2, ru-reset2 | a5fc86a | `failures = 0` with 616 checks, `unknown_outputs = 0` |
+| 31 | ru-logic3, ru-reset3 | 3c63244, later reverted | `failures = 0` with 616 checks, `unknown_outputs = 0` |
+| 32 | ru-logic4 | final, the RTL of a5fc86a | `failures = 0`, `checks = 616`, `cases = 44`, `failed_cases = 0`, logic_bench met, 28.4 s |
+| 33 | ru-reset4 | final | `unknown_outputs = 0` (43 output bits unknown while every input is X, none in reset or after release), reset_known met |
+| 34 | ru-fault | final, the planted fault applied to a `git archive` of the worktree and run with `SIGNOFF_DIR=/work/dev/runs/ru-fault/out .venv/bin/python benches/logic/run.py` | `failures = 68` in 17 cases, `checks = 605` |
+
+In run 32 every case that locks did so 11.0 to 17.4 µs after the enable write, against 10.7 to 17.4 µs in run 23. Band, trim, gain code and g after lock (0.207 to 0.218) are the same in every case as in rt-logic6, the last run on commit 3871df5, and the lock times differ from that run by up to 1.1 µs either way.
+
+Scratch checks beside the bench, none of them kept in the tree:
+
+| Check | Result |
+|---|---|
+| the elapsed count by carry select against the subtraction and wrap it replaces, a yosys SAT proof over every total, mark and N | equal for every input |
+| `ledam_count` against its form in 3871df5, `equiv_make`, `equiv_simple -seq 2` and `equiv_induct` in yosys | 84 of 84 signals proven, the 11 bits of `total` among them |
+| the gain search against a brute-force search of the 32 codes, 2914 searches over spans of 8 to 4047 and start codes of 0 to 31, `ledam_seq` alone in Icarus | no difference in the best code or in the far flag. With the pipeline depth set one short, 416 searches differ |
+| every logic case with a block in `ledam_seq` that recomputes FREQ's error, trickle count and step size, PHASE's exact count and the gain search's best code in single-cycle form at each use | no mismatch in 44 cases, every check passed |
+| `ledam_pumper` against its form in 3871df5, 3000 random requests of 0 to 31 windows as the sequencer makes them | the same outputs on every div edge; a `last` compare planted one count off gives 6419 differences |
+| `ledam_divcount` of 3c63244 against its form in a5fc86a, 21000 edges with 20 resets | the same Gray counts on every edge |
