@@ -127,9 +127,9 @@ proc strips {device parity} {
     return $xs
 }
 
-# Join the gate contacts above and below the channel along the left side of the ring, and run
-# the joint on to a via at height reach. Fingers shorter than 0.26 um have their contacts
-# alternately above and below, so both rows are always joined.
+# Join the gate contacts on the side facing height reach and run them along the left side of
+# the ring to a via there. Fingers shorter than 0.26 um have their contacts alternately above and
+# below, so both rows are joined for them.
 proc gate {device reach} {
     dict with device {
         set half [expr {max(0.145, ($l - 0.04) / 2.0)}]
@@ -137,7 +137,8 @@ proc gate {device reach} {
         set left [expr {$x - $hw}]
         set low $reach
         set high $reach
-        foreach side {1 -1} {
+        set sides [expr {$alternate ? {1 -1} : ($reach > $y ? 1 : -1)}]
+        foreach side $sides {
             set edge [expr {$y + $side * ($w / 2.0 + $gap + 0.085)}]
             set right $left
             for {set j 0} {$j < $nf} {incr j} {
@@ -152,6 +153,14 @@ proc gate {device reach} {
         }
         rect metal1 [expr {$left - 0.115}] [expr {min($low, $reach - 0.16)}] [expr {$left + 0.115}] [expr {max($high, $reach + 0.16)}]
         via1 $left $reach
+
+        # Cover the unused contacts on the far side, long enough for the metal1 minimum area
+        if {!$alternate} {
+            set edge [expr {$y - ($reach > $y ? 1 : -1) * ($w / 2.0 + $gap + 0.085)}]
+            set first [expr {$x - ($nf - 1) / 2.0 * $pitch - $half}]
+            set last [expr {max($x + ($nf - 1) / 2.0 * $pitch + $half, $first + 0.37)}]
+            rect metal1 $first [expr {$edge - 0.115}] $last [expr {$edge + 0.115}]
+        }
     }
 }
 

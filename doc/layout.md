@@ -51,17 +51,17 @@ The node wiring below is every extracted capacitance on the node, to ground and 
 
 | Node | Drawn (fF) | of which inside the bank | Estimate (fF) |
 |---|---|---|---|
-| n0 | 40.5 | 27.6 | 10 (Cwn0 6) |
-| n1 | 51.2 | 27.6 | 12 (Cwn1 8) |
-| fb | 42.3 | 27.6 | 14 (Cwfb 10) |
-| nf | 40.2 | 27.6 | 10 (Cwnf 6) |
+| n0 | 39.2 | 27.6 | 10 (Cwn0 6) |
+| n1 | 49.8 | 27.6 | 12 (Cwn1 8) |
+| fb | 42.2 | 27.6 | 14 (Cwfb 10) |
+| nf | 38.9 | 27.6 | 10 (Cwnf 6) |
 | nf1 | 38.9 | 27.6 | 4 |
 
-Inside each bank, 24.4 fF of the 27.6 fF lies between the top plate and the bottom plates. Magic extracts about 1.2 fF beside each 23 fF MIM unit, so this part grows with the bank, not with the routing. A stage adds 11.0 fF on its input and 10.7 fF on its output. n0 and nf differ by 0.3 fF.
+Inside each bank, 24.4 fF of the 27.6 fF lies between the top plate and the bottom plates. Magic extracts about 1.2 fF beside each 23 fF MIM unit, so this part grows with the bank, not with the routing. A stage adds 9.7 fF on its input and 10.6 fF on its output. n0 and nf differ by 0.3 fF.
 
 The mux, the replica and the buffers are not drawn yet, so n0 and nf lack the mux side of their wiring, fb lacks its end at the mux, and n1 lacks its taps.
 
-With the drawn stage and bank in place of their schematics, and everything else still the schematic's with its estimates, the fastest band at ss_hot falls from 983.6 to 824.3 MHz at vmid and from 1241.8 to 1059.2 MHz at 1.25 V, and the slowest band from 241.4 to 224.8 MHz at vmid. The layout runs record the decks. The mux side is still to come, so you should expect the fastest band at vmid to end below 800 MHz at ss_hot, while drawn_range_high, which takes the top of vctrl, keeps a wide margin.
+With the first draw of the stage (1.3 fF more on its input) and the bank in place of their schematics, and everything else still the schematic's with its estimates, the fastest band at ss_hot falls from 983.6 to 824.3 MHz at vmid and from 1241.8 to 1059.2 MHz at 1.25 V, and the slowest band from 241.4 to 224.8 MHz at vmid. The layout runs record the decks. The mux side is still to come, so you should expect the fastest band at vmid to end below 800 MHz at ss_hot, while drawn_range_high, which takes the top of vctrl, keeps a wide margin.
 
 ## Sign-off
 

@@ -31,17 +31,19 @@ From `make layout`, the flat capacitance extraction of the partial ring (build/l
 
 | Node | Drawn (fF) | To ground (fF) | Stage input and output (fF) | Bank (fF) | Top level (fF) | Schematic estimate (fF) |
 |---|---|---|---|---|---|---|
-| n0 | 40.49 | 7.54 | 11.04 | 27.57 | 1.9 | 6 + 4 |
-| n1 | 51.16 | 8.78 | 11.04 + 10.67 | 27.57 | 1.9 | 8 + 4 |
-| fb | 42.29 | 6.98 | 10.67 | 27.57 | 4.0 | 10 + 4 |
-| nf | 40.19 | 7.38 | 11.04 | 27.57 | 1.6 | 6 + 4 |
-| nf1 | 38.91 | 4.83 | 10.67 | 27.57 | 0.7 | 4 |
+| n0 | 39.17 | 7.07 | 9.73 | 27.57 | 1.9 | 6 + 4 |
+| n1 | 49.79 | 8.34 | 9.73 + 10.63 | 27.57 | 1.9 | 8 + 4 |
+| fb | 42.24 | 7.02 | 10.63 | 27.57 | 4.0 | 10 + 4 |
+| nf | 38.87 | 6.92 | 9.73 | 27.57 | 1.6 | 6 + 4 |
+| nf1 | 38.87 | 4.86 | 10.63 | 27.57 | 0.7 | 4 |
 
-Within the stage, vp carries 12.71 fF (8.17 fF of it to vdd) and vn 7.57 fF, against the schematic's 2 fF each. Within the bank, the node has 13.59, 6.43, 2.83 and 1.50 fF to the bottom plates of bits 3 to 0 and 3.19 fF to vss. A single MIM unit extracted alone gives 1.19 fF between its plates beside the device, so most of the bank's share scales with the number of units.
+The first draw joined every device's gate contacts on both sides of its channel and gave 11.04 fF on a stage input (40.49 fF on n0). Devices longer than 0.26 µm now take their gate only from the side facing the gate line, with the far contacts covered but not joined, which saves 1.31 fF on each input.
+
+Within the stage, vp carries 12.63 fF (8.28 fF of it to vdd) and vn 7.46 fF, against the schematic's 2 fF each. Within the bank, the node has 13.59, 6.43, 2.83 and 1.50 fF to the bottom plates of bits 3 to 0 and 3.19 fF to vss. A single MIM unit extracted alone gives 1.19 fF between its plates beside the device, so most of the bank's share scales with the number of units.
 
 ## Speed with the drawn stage and bank
 
-A scratch run compares the schematic ring with the same ring whose `ring_stage` and `band_bank` are replaced by their capacitance extractions (build/layout/ring_stage_c.spice and band_bank_c.spice). Everything else, the mux, the replica, the buffers and the top-level wire estimates, is still the schematic's. The decks are plain ngspice at ss_hot (ss, 1.71 V, 125 °C, res and cap high) with the ring bench's supplies, bias and loads, band 0 and band 15 at vmid (0.803 V) and at 1.25 V, the frequency taken over 12 periods of fb after 8. Run folder /work/dev/runs/ly-p1-speed (`ngspice -b schematic.sp`, `drawn.sp`, and `schematic_slow.sp`, `drawn_slow.sp` with 110 ns runs for band 15).
+A scratch run compares the schematic ring with the same ring whose `ring_stage` and `band_bank` are replaced by their capacitance extractions of the first draw (build/layout/ring_stage_c.spice and band_bank_c.spice). Everything else, the mux, the replica, the buffers and the top-level wire estimates, is still the schematic's. The decks are plain ngspice at ss_hot (ss, 1.71 V, 125 °C, res and cap high) with the ring bench's supplies, bias and loads, band 0 and band 15 at vmid (0.803 V) and at 1.25 V, the frequency taken over 12 periods of fb after 8. Run folder /work/dev/runs/ly-p1-speed (`ngspice -b schematic.sp`, `drawn.sp`, and `schematic_slow.sp`, `drawn_slow.sp` with 110 ns runs for band 15).
 
 | Band, vctrl | Schematic (MHz) | Drawn stage and bank (MHz) | Change |
 |---|---|---|---|
