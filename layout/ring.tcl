@@ -215,18 +215,18 @@ proc ring_stage {} {
     pad_to_rail [lindex $r1 0] 3 [expr {$top - 3.0}] $top
     pad_to_rail [lindex $r2 0] 3 2.25 0
 
-    # p row straps
-    strap $plevel_inner [concat [lindex $r1 1] [strips $m1 0]]
-    strap $plevel_inner [concat [strips $m5 0] [lindex $r3 0]]
+    # p row straps, the output on the channel side
+    strap $plevel_rail [concat [lindex $r1 1] [strips $m1 0]]
+    strap $plevel_rail [concat [strips $m5 0] [lindex $r3 0]]
     strap $plevel_inner [concat [lindex $r3 1] [strips $m4 1] [strips $m3 1]]
-    strap $plevel_rail [concat [strips $m1 1] [strips $m5 1]]
+    strap $plevel_inner [concat [strips $m1 1] [strips $m5 1]]
     strap $plevel_rail [concat [strips $m4 0] [strips $m3 0]]
 
     # n row straps
-    strap $nlevel_inner [concat [lindex $r2 1] [strips $m2 0]]
-    strap $nlevel_inner [concat [strips $m6 0] [lindex $r4 0]]
+    strap $nlevel_rail [concat [lindex $r2 1] [strips $m2 0]]
+    strap $nlevel_rail [concat [strips $m6 0] [lindex $r4 0]]
     strap $nlevel_inner [concat [lindex $r4 1] [strips $m8 1] [strips $m7 1]]
-    strap $nlevel_rail [concat [strips $m2 1] [strips $m6 1]]
+    strap $nlevel_inner [concat [strips $m2 1] [strips $m6 1]]
     strap $nlevel_rail [concat [strips $m8 0] [strips $m7 0]]
 
     # Name the tuning halves' rails for the wiring report
@@ -267,11 +267,11 @@ proc ring_stage {} {
     set p_out [concat [strips $m1 1] [strips $m5 1]]
     set n_out [concat [strips $m2 1] [strips $m6 1]]
     set xout [expr {max([tcl::mathfunc::max {*}$p_out], [tcl::mathfunc::max {*}$n_out]) + 0.6}]
-    foreach y [list $plevel_rail $nlevel_rail] xs [list $p_out $n_out] {
+    foreach y [list $plevel_inner $nlevel_inner] xs [list $p_out $n_out] {
         rect metal2 [tcl::mathfunc::max {*}$xs] [expr {$y - 0.16}] $xout [expr {$y + 0.16}]
         via2 $xout $y
     }
-    rect metal3 [expr {$xout - 0.17}] $nlevel_rail [expr {$xout + 0.17}] $plevel_rail
+    rect metal3 [expr {$xout - 0.17}] $nlevel_inner [expr {$xout + 0.17}] $plevel_inner
 
     # Ports
     set y [dict get $channel in]
@@ -291,8 +291,8 @@ proc band_bank {} {
     load band_bank -silent
     set band_lines [dict create band3 5.8 band2 6.4 band1 7.0 band0 7.6]
     set rows {10.0 14.2 18.4 22.6}
-    set columns {4.0 9.1 15.5 21.9}
-    set width 26.7
+    set columns {4.0 8.1 12.9 17.7}
+    set width 21.0
 
     # Capacitor units: bit 3 in the first two columns, bit 2 in the third, bits 1 and 0 in the last.
     # A MIM must stay 1.34 um from another net's metal3, hence the wider pitch between bits and the
@@ -308,6 +308,12 @@ proc band_bank {} {
             set y [lindex $rows $row]
             place sky130_fd_pr__cap_mim_m3_1 xc$k $x $y {w 3.24 l 3.24}
             dict lappend units $bit [list $x $y]
+
+            # Remove the unit's own bottom plate contact, since the plates join on metal3
+            setbox [expr {$x + 1.03}] [expr {$y - 1.83}] [expr {$x + 2.56}] [expr {$y + 1.83}]
+            erase via3
+            erase metal4
+            erase metal3
             incr k
         }
     }
@@ -317,7 +323,7 @@ proc band_bank {} {
         set xs [lmap unit $xy {lindex $unit 0}]
         set ys [lmap unit $xy {lindex $unit 1}]
         rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 2.55}] [expr {[tcl::mathfunc::min {*}$ys] - 1.82}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 2.55}] [expr {[tcl::mathfunc::max {*}$ys] + 1.82}]
+            [expr {[tcl::mathfunc::max {*}$xs] + 1.03}] [expr {[tcl::mathfunc::max {*}$ys] + 1.82}]
     }
 
     # Top plates joined on metal4 above the array, far enough up that a riser landing on the bar
@@ -331,10 +337,10 @@ proc band_bank {} {
     # Switches under their bits, drains at their riser
     set c3 [lindex $columns 3]
     set switches [list \
-        [list 3 [mos xm4 nfet_01v8 [expr {[lindex $columns 0] + 2.55}] [expr {1.375 + 0.785}] 2.75 0.15 2 bottom]] \
+        [list 3 [mos xm4 nfet_01v8 [expr {[lindex $columns 0] + 2.05}] [expr {1.375 + 0.785}] 2.75 0.15 2 bottom]] \
         [list 2 [mos xm3 nfet_01v8 [expr {[lindex $columns 2] - 0.22}] [expr {1.375 + 0.785}] 2.75 0.15 1 bottom]] \
-        [list 1 [mos xm2 nfet_01v8 [expr {$c3 + 0.4}] [expr {0.69 + 0.785}] 1.38 0.15 1 bottom]] \
-        [list 0 [mos xm1 nfet_01v8 [expr {$c3 + 2.98}] [expr {0.345 + 0.785}] 0.69 0.15 1 bottom]]]
+        [list 1 [mos xm2 nfet_01v8 [expr {$c3 - 0.2}] [expr {0.69 + 0.785}] 1.38 0.15 1 bottom]] \
+        [list 0 [mos xm1 nfet_01v8 [expr {$c3 + 2.23}] [expr {0.345 + 0.785}] 0.69 0.15 1 bottom]]]
 
     # Sources down to the rail, drains up to metal3 and on into their plates
     rect metal1 0 -0.4 $width 0.115
@@ -354,7 +360,7 @@ proc band_bank {} {
         rect metal3 [expr {$x - 0.17}] 5.0 [expr {$x + 0.17}] $plate
         gate $device [dict get $band_lines band$bit]
     }
-    rect metal3 [expr {$c3 + 2.5}] [expr {[lindex $rows 3] - 1.0}] [expr {$c3 + 3.37}] [expr {[lindex $rows 3] + 1.0}]
+    rect metal3 [expr {$c3 + 0.9}] [expr {[lindex $rows 3] - 1.0}] [expr {$c3 + 2.62}] [expr {[lindex $rows 3] + 1.0}]
 
     # Band lines and ports
     label_port node metal4 0.2 $bar 0.7 [expr {$bar + 0.5}]
@@ -432,7 +438,9 @@ proc ring {} {
     riser $n1 -1.5 [expr {$top2 - $in_y}] via3 via2
 
     # nf1: output of nf's stage down to its bank
-    riser [expr {-$half - $out}] 1.5 -1.5 via2 via3
+    set nf1 [expr {-$half - $out}]
+    rect metal3 [expr {$nf1 - 0.17}] -1.5 [expr {$nf1 + 0.17}] 3.2
+    via3 $nf1 -1.5
 
     # fb: stage 2 output up to its bank, and back to the mux on metal4 at the height of n0
     set fb [expr {$x2 + $out}]
@@ -500,7 +508,7 @@ proc ring {} {
     label_port n0 metal2 $half [expr {$in_y - 0.16}] [expr {$half + 0.3}] [expr {$in_y + 0.16}]
     label_port nf metal2 [expr {-$half - 0.3}] [expr {$in_y - 0.16}] -$half [expr {$in_y + 0.16}]
     label_port n1 metal3 [expr {$n1 - 0.17}] 4.0 [expr {$n1 + 0.17}] 4.3
-    label_port nf1 metal3 [expr {-$half - $out - 0.17}] 0.0 [expr {-$half - $out + 0.17}] 0.3
+    label_port nf1 metal3 [expr {$nf1 - 0.17}] 0.0 [expr {$nf1 + 0.17}] 0.3
     label_port fb metal4 [expr {$half - 1.0}] [expr {$fb_y - 0.2}] [expr {$half - 0.5}] [expr {$fb_y + 0.2}]
     foreach name {vbn vctrl vbp} {
         set y [dict get $channel $name]

@@ -18,7 +18,7 @@ The banks of n0, n1, nf and nf1 abut in a row under the stages, with the banks o
 
 `ring_stage` is 41.0 x 17.2 µm. The pfets are in the top row under the vdd rail, the nfets in the bottom row over the vss rail, each row in the order main-half resistor, main-half device, tuning-half device, tuning-half resistor and the two starving devices. The poly resistors lie along the row, so that the strap of each row runs straight through resistor, device and resistor. The gate lines (in, vpc, vbp, vctrl, vbn) run in a channel between the rows, and the output joins the two rows on metal3 just right of the last drain. Every device has its own guard ring, and the nwells of each pfet pair are bridged.
 
-`band_bank` is 26.7 x 26.65 µm. The MIM units are in four columns (bit 3 in two, bit 2 in one, bits 1 and 0 in the last), the top plates are joined on metal4 into a bar along the top edge, and each bit's bottom plates are merged on metal3 and run down to their switch under the array. The band lines and vss run through the cell from edge to edge, so banks abut either way round.
+`band_bank` is 21.0 x 26.65 µm. The MIM units are in four columns (bit 3 in two, bit 2 in one, bits 1 and 0 in the last), the top plates are joined on metal4 into a bar along the top edge, and each bit's bottom plates are merged on metal3 and run down to their switch under the array. The script erases each unit's own bottom-plate contact (its via3 column and the metal3 beside it), since the plates join on metal3, which takes a third off the bottom plates' area. The band lines and vss run through the cell from edge to edge, so banks abut either way round.
 
 Device fingers, which the PCells draw and LVS merges, are listed below where they differ from the schematic's single finger.
 
@@ -44,24 +44,24 @@ Netgen uses layout/lvs_setup.tcl, the kit's setup with the schematic's ideal cap
 | Cell | Size (µm) | Magic DRC | Netgen LVS | Sign-off DRC |
 |---|---|---|---|---|
 | `ring_stage` | 41.0 x 17.2 | 0 errors | match | not run alone |
-| `band_bank` | 26.7 x 26.65 | 0 errors | match | not run alone |
+| `band_bank` | 21.0 x 26.65 | 0 errors | match | not run alone |
 | `ring`, without the mux and its neighbours | 121.3 x 89.4 (10843 µm²) | 0 errors | not compared | pass |
 
 The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the partial ring. The estimate is the schematic's wire load on the node plus the bank's 4 fF.
 
 | Node | Drawn (fF) | of which inside the bank | Estimate (fF) |
 |---|---|---|---|
-| n0 | 39.2 | 27.6 | 10 (Cwn0 6) |
-| n1 | 49.8 | 27.6 | 12 (Cwn1 8) |
-| fb | 42.2 | 27.6 | 14 (Cwfb 10) |
-| nf | 38.9 | 27.6 | 10 (Cwnf 6) |
-| nf1 | 38.9 | 27.6 | 4 |
+| n0 | 34.1 | 22.5 | 10 (Cwn0 6) |
+| n1 | 44.5 | 22.5 | 12 (Cwn1 8) |
+| fb | 37.0 | 22.5 | 14 (Cwfb 10) |
+| nf | 33.8 | 22.5 | 10 (Cwnf 6) |
+| nf1 | 33.4 | 22.5 | 4 |
 
-Inside each bank, 24.4 fF of the 27.6 fF lies between the top plate and the bottom plates. Magic extracts about 1.2 fF beside each 23 fF MIM unit, so this part grows with the bank, not with the routing. A stage adds 9.7 fF on its input and 10.6 fF on its output. n0 and nf differ by 0.3 fF.
+Inside each bank, 19.1 fF of the 22.5 fF lies between the top plate and the bottom plates, and 3.3 fF goes to vss. The bottom plates carry another 10.2 fF to ground, which loads the node in series with the MIMs when a bit is off, where the schematic has only the switches' junctions. A stage adds 9.7 fF on its input and 10.2 fF on its output. n0 and nf differ by 0.3 fF.
 
 The mux, the replica and the buffers are not drawn yet, so n0 and nf lack the mux side of their wiring, fb lacks its end at the mux, and n1 lacks its taps.
 
-With the first draw of the stage (1.3 fF more on its input) and the bank in place of their schematics, and everything else still the schematic's with its estimates, the fastest band at ss_hot falls from 983.6 to 824.3 MHz at vmid and from 1241.8 to 1059.2 MHz at 1.25 V, and the slowest band from 241.4 to 224.8 MHz at vmid. The layout runs record the decks. The mux side is still to come, so you should expect the fastest band at vmid to end below 800 MHz at ss_hot, while drawn_range_high, which takes the top of vctrl, keeps a wide margin.
+With the drawn stage and bank in place of their schematics, and everything else still the schematic's with its estimates, the fastest band at ss_hot falls from 983.6 to 844.9 MHz at vmid and from 1241.8 to 1083.2 MHz at 1.25 V, and the slowest band from 241.4 to 227.4 MHz at vmid. The layout runs record the decks. The mux side is still to come, so you should expect the fastest band at vmid to end below 800 MHz at ss_hot, while drawn_range_high, which takes the top of vctrl, keeps a wide margin.
 
 ## Sign-off
 

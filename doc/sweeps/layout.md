@@ -13,6 +13,8 @@ The ring is drawn by layout/ring.tcl and checked by layout/check.tcl and Netgen,
 | `band_bank`, columns 5.6 µm apart | as above | 9 capm.11 errors between bits (note on MIM spacing), LVS matched | 23.0 µm wide |
 | `band_bank`, columns 6.4 µm apart, 1.4 µm margins, bar 3.15 µm above the last row | as above | DRC 0 errors, LVS matched | 26.7 x 26.65 µm |
 | `band_bank`, bottom plates joined by a metal3 spine at a row pitch of 4.84 µm instead of merged | as above | node wiring 26.8 fF against 27.6 fF, 2.6 µm taller; not kept | |
+| `ring_stage`, output straps moved to the channel side, so the metal3 joint is 9.65 µm long instead of 12.65 | as above | DRC 0 errors, LVS matched, output wiring 10.63 to 10.17 fF | 41.0 x 17.2 µm |
+| `band_bank`, each unit's own bottom-plate contact erased, columns of one bit 4.1 µm apart and of different bits 4.8 µm | as above | DRC 0 errors, LVS matched, node wiring 27.57 to 22.48 fF, bottom plates to ground 12.4 to 10.2 fF | 21.0 x 26.65 µm |
 
 ## Partial ring
 
@@ -24,6 +26,7 @@ The top cell `ring` holds stage 1, stage 2, nf's stage copy, the banks of n0, n1
 | margins, stage 2's rail beside stage 1's | `make layout` | 7 errors: nwell.2a between XMG2 and stage 2, capm.11 between the top row and a riser's via3 on the bar |
 | margins, rails offset, nwell strip | `make layout` | DRC 0 errors, 121.3 x 89.4 µm |
 | sign-off DRC and LVS | `signoff run signoff/ring.toml --only drc,lvs -v` (log ly-p1-drc-lvs.log) | drc pass (KLayout deck and Magic), ring.area_um2 = 10843; lvs fails on 39 ideal capacitors in the schematic (note on ideal wire loads) |
+| sign-off DRC of the current draw | `signoff run signoff/ring.toml --only drc` (log ly-p1-drc2.log) | drc pass |
 
 ## Node wiring
 
@@ -31,25 +34,25 @@ From `make layout`, the flat capacitance extraction of the partial ring (build/l
 
 | Node | Drawn (fF) | To ground (fF) | Stage input and output (fF) | Bank (fF) | Top level (fF) | Schematic estimate (fF) |
 |---|---|---|---|---|---|---|
-| n0 | 39.17 | 7.07 | 9.73 | 27.57 | 1.9 | 6 + 4 |
-| n1 | 49.79 | 8.34 | 9.73 + 10.63 | 27.57 | 1.9 | 8 + 4 |
-| fb | 42.24 | 7.02 | 10.63 | 27.57 | 4.0 | 10 + 4 |
-| nf | 38.87 | 6.92 | 9.73 | 27.57 | 1.6 | 6 + 4 |
-| nf1 | 38.87 | 4.86 | 10.63 | 27.57 | 0.7 | 4 |
+| n0 | 34.12 | 7.01 | 9.69 | 22.48 | 1.9 | 6 + 4 |
+| n1 | 44.52 | 8.13 | 9.69 + 10.17 | 22.48 | 2.2 | 8 + 4 |
+| fb | 36.97 | 6.69 | 10.17 | 22.48 | 4.3 | 10 + 4 |
+| nf | 33.81 | 6.85 | 9.69 | 22.48 | 1.6 | 6 + 4 |
+| nf1 | 33.36 | 4.56 | 10.17 | 22.48 | 0.7 | 4 |
 
 The first draw joined every device's gate contacts on both sides of its channel and gave 11.04 fF on a stage input (40.49 fF on n0). Devices longer than 0.26 µm now take their gate only from the side facing the gate line, with the far contacts covered but not joined, which saves 1.31 fF on each input.
 
-Within the stage, vp carries 12.63 fF (8.28 fF of it to vdd) and vn 7.46 fF, against the schematic's 2 fF each. Within the bank, the node has 13.59, 6.43, 2.83 and 1.50 fF to the bottom plates of bits 3 to 0 and 3.19 fF to vss. A single MIM unit extracted alone gives 1.19 fF between its plates beside the device, so most of the bank's share scales with the number of units.
+Within the stage, vp carries 12.62 fF (8.28 fF of it to vdd) and vn 7.46 fF, against the schematic's 2 fF each. Within the bank, the node has 10.49, 4.98, 2.35 and 1.25 fF to the bottom plates of bits 3 to 0 and 3.30 fF to vss, and the bottom plates have 4.27, 2.41, 1.35 and 2.18 fF to ground. A single MIM unit extracted alone gives 1.19 fF between its plates beside the device.
 
 ## Speed with the drawn stage and bank
 
-A scratch run compares the schematic ring with the same ring whose `ring_stage` and `band_bank` are replaced by their capacitance extractions of the first draw (build/layout/ring_stage_c.spice and band_bank_c.spice). Everything else, the mux, the replica, the buffers and the top-level wire estimates, is still the schematic's. The decks are plain ngspice at ss_hot (ss, 1.71 V, 125 °C, res and cap high) with the ring bench's supplies, bias and loads, band 0 and band 15 at vmid (0.803 V) and at 1.25 V, the frequency taken over 12 periods of fb after 8. Run folder /work/dev/runs/ly-p1-speed (`ngspice -b schematic.sp`, `drawn.sp`, and `schematic_slow.sp`, `drawn_slow.sp` with 110 ns runs for band 15).
+A scratch run compares the schematic ring with the same ring whose `ring_stage` and `band_bank` are replaced by their capacitance extractions (build/layout/ring_stage_c.spice and band_bank_c.spice). Everything else, the mux, the replica, the buffers and the top-level wire estimates, is still the schematic's. The decks are plain ngspice at ss_hot (ss, 1.71 V, 125 °C, res and cap high) with the ring bench's supplies, bias and loads, band 0 and band 15 at vmid (0.803 V) and at 1.25 V, the frequency taken over 12 periods of fb after 8. Run folder /work/dev/runs/ly-p1-speed (`ngspice -b schematic.sp`, `drawn.sp`, and `schematic_slow.sp`, `drawn_slow.sp` with 110 ns runs for band 15).
 
-| Band, vctrl | Schematic (MHz) | Drawn stage and bank (MHz) | Change |
-|---|---|---|---|
-| 0, vmid | 983.6 | 824.3 | -16.2% |
-| 0, 1.25 V | 1241.8 | 1059.2 | -14.7% |
-| 15, vmid | 241.4 | 224.8 | -6.9% |
-| 15, 1.25 V | 342.4 | 318.4 | -7.0% |
+| Band, vctrl | Schematic (MHz) | First draw (MHz) | Change | Current draw (MHz) | Change |
+|---|---|---|---|---|---|
+| 0, vmid | 983.6 | 824.3 | -16.2% | 844.9 | -14.1% |
+| 0, 1.25 V | 1241.8 | 1059.2 | -14.7% | 1083.2 | -12.8% |
+| 15, vmid | 241.4 | 224.8 | -6.9% | 227.4 | -5.8% |
+| 15, 1.25 V | 342.4 | 318.4 | -7.0% | 321.9 | -6.0% |
 
-The fastest band at vmid keeps 3% above 800 MHz before the mux, its replica and the top-level wiring are drawn, so the drawn ring is expected to fall below 800 MHz at vmid at ss_hot. The locked row drawn_range_high takes the highest frequency of the bank, band 0 at the top of vctrl, which has 32% in hand here.
+The first draw is the stage with both gate rows joined and the output straps on the rail side, and the bank 26.7 µm wide with the units' own contacts (run ly-p1-speed). The current draw is run ly-p1-speed2, the same decks on the extractions of this commit. The fastest band at vmid keeps 5.6% above 800 MHz before the mux, its replica and the top-level wiring are drawn, so the drawn ring is expected to fall below 800 MHz at vmid at ss_hot. The locked row drawn_range_high takes the highest frequency of the bank, band 0 at the top of vctrl, which has 35% in hand here.
