@@ -1,6 +1,6 @@
 # Ledam blocks and their timing
 
-Ledam is built from nine analog blocks, instantiated by the top level `ledam` in spice/ledam.spice. Leaf cells are xschem schematics in cells/, netlisted by `make netlists` into build/xschem/. The ring, which joins `ring_mux`, two `ring_stage` cells and the `band_bank` cells, is hand-written SPICE in spice/ring.spice. Every block runs from `vdd` (1.71 to 1.89 V) and `vss`, and every digital signal swings rail to rail.
+Ledam is built from eight analog blocks, instantiated by the top level `ledam` in spice/ledam.spice. Leaf cells are xschem schematics in cells/, netlisted by `make netlists` into build/xschem/. The ring, which joins `ring_mux`, two `ring_stage` cells and the `band_bank` cells, is hand-written SPICE in spice/ring.spice. Every block runs from `vdd` (1.71 to 1.89 V) and `vss`, and every digital signal swings rail to rail.
 
 Buses are split into single nodes with the most significant bit first (`band3 band2 band1 band0`), so that a SPICE instance lists them in port order.
 
@@ -9,10 +9,9 @@ Buses are split into single nodes with the most significant bit first (`band3 ba
 | Block | Ports, in order |
 |---|---|
 | `refbuf` | ref_in ref refck vdd vss |
-| `ring` | ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late vdd vss |
+| `ring` | ref sel en acq vctrl band3 band2 band1 band0 ring_en vbn vbp ck fb p1 p2 won late early n0d nfd vdd vss |
 | `selcnt` | ck p1 p2 ratio1 ratio0 cnt_rst_n inj_en acq en sel win div state3 state2 state1 state0 vdd vss |
-| `pdin` | ref fb refd fbd vdd vss |
-| `pd` | ref fb win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss |
+| `pd` | ref n0d nfd win trim3 trim2 trim1 trim0 pump_up pump_dn cp_en up upb dn dnb vdd vss |
 | `cp` | up upb dn dnb cp_gain4 cp_gain3 cp_gain2 cp_gain1 cp_gain0 trickle preset vmid ibias vctrl vdd vss |
 | `loopcap` | vctrl vss |
 | `bias` | bias_en ibias vbn vbp vmid vdd vss |
@@ -20,11 +19,17 @@ Buses are split into single nodes with the most significant bit first (`band3 ba
 
 ## Ring
 
-The ring has three inverting stages. The injection mux drives `n0`, the first `ring_stage` drives `n1`, and the second drives `fb`, which closes the loop at the mux. `n0` falls when `fb` rises, or earlier when `ref` rises while the window is open, and no flip-flop stands between the reference and the race.
+The ring has three inverting stages. The injection mux drives `n0`, the first `ring_stage` drives `n1`, and the second drives `fb`, which closes the loop at the mux. `n0` falls when the `fb` branch pulls it down or, in the window cycle, when the reference branch does, and no flip-flop stands between the reference and `n0`.
 
 With stage delay d and period T = 6d, the edges of one period, counted from a rising `n0`, are: `n1` falls at d, `fb` rises at 2d (the raced edge), `n0` falls at 3d, `n1` rises at 4d, `fb` falls at 5d. `ck` is `n1` through two inverters, so it rises a little after `n1`, a sixth of a period ahead of `fb`'s fall. `p2` is `n1` through two inverters too.
 
-The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before `fb` or the reference pulls it down. The window replica, a stage of 0.3 times the ring's width on `n1` with the ring's bias and a bank scaled with it, drives `p1`, the gate of the window device that sits between `n0` and the reference device, in every cycle. The reference device takes `refg`, which is `ref` and `en` while `n1` is low (or while the `acq` window is open), so the reference can pull `n0` only in the window cycle, and `n0` sees the same load and the same charge sharing in every cycle. With `acq` high a second window device, driven by `pa` from `n1`'s fall, opens about a sixth of a period earlier in the window cycle. The earliest edge the reference can give leads the natural one by W, 2% to 6% of T with `acq` low and at least 8% with `acq` high.
+The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before a branch pulls it down. The two pull-down branches are stacks of the same kind. In the `fb` branch the `fb` device sits next to `n0`, the hold-off device under it and the damping resistor (and, in the tuning half, the `vctrl` tail) under that. In the reference branch the window device sits next to `n0`, the reference device under it and its own damping resistor under that.
+
+**Takeover.** In the window cycle the hold-off device is off from nf's rise until nf falls, so the reference branch alone pulls `n0` down when the reference comes between the window's opening and the hold-off's end. Once the reference gate `refg` has risen, the hold-off stays off until the window cycle ends, so the `fb` branch never joins the reference on `n0`'s tail. A window cycle without a reference edge ends when the hold-off does, 17% to 20% of T later than the others at tt. The hold-off's gate is the inverse of `en` and (nf or `refg`). It switches while `fb` is low, when the `fb` device keeps the hold-off's node away from `n0`.
+
+**Window.** The window replica, a stage of 0.3 times the ring's width on `n1` with the ring's bias and a bank scaled with it, drives `p1` in every cycle, and `p1` drives the window devices directly. Its own bank makes its delay follow the band, and a 1.7 µm MIM on `p1` places the opening so that W is 3.2% to 3.8% of T at tt in every band that the window bench sweeps. The reference device takes `refg`, NOR(NAND(`ref`, `en`), `n1`), so the reference can pull `n0` only in the window cycle and only while `n1` is low, and `n0` sees the same load and the same charge sharing in every cycle. The NOR's `n1` pfet sits at the rail, with a small nfet holding the node under it low while `n1` is high, so a reference edge after the window couples nothing into `n1`. With `acq` high, NAND(`en`, `acq`) enables a third pull-up leg on the replica, so `p1` rises earlier in the window cycle by a share of a stage delay, and the wide window scales with the band like the narrow one. The earliest edge the reference can give leads the natural one by W.
+
+**nf and the samplers.** nf is the mux's copy of `n0` driven by `fb` alone: the same pull-up with its header and starving, the same `fb` devices and hold-off devices (held on through a copy of the hold-off gate on `n0`), the same window devices and their nodes (nf's held on, as `n0`'s are whenever `n0` falls), and in the ring the same band bank and a copy of the first stage, loaded by a band bank and a capacitor. Three NAND mutexes race `n0` against nf in the window cycle, each through sense inverters of equal load on both nodes, and master-slave latches clocked by NAND(`p1`, `en`) hold their verdicts until the next window. The clock gate is 1.5 µm wide so that it swings fully in band 0, where `n0` and nf stop short of the rails.
 
 Each `ring_stage` has a main half straight to the rails (nfet_01v8_lvt 6/0.3 µm, pfet_01v8 9.6/0.15 µm) and a tuning half 1.5 times as wide, starved by vctrl and vpc beside a fixed share from `vbn` and `vbp`, with a damping resistor in each source. The pfets are standard Vt at minimum length, which gives more current per fF of gate than lvt and spreads less over the corners. The bank is binary in units of 23 fF, so the slowest band runs at about a third of the fastest, and vctrl moves the frequency by about -21% to -27% and +23% to +26% about `vmid` in every band. The table gives the ring bench's figures at the bias block's `vmid` (0.803 V at ss_hot, 0.845 V at tt, 0.887 V at ff_cold).
 
@@ -37,18 +42,22 @@ Each `ring_stage` has a main half straight to the rails (nfet_01v8_lvt 6/0.3 µm
 | K_rel within 0.1 V of vmid (/V) | 1.23 to 1.74 | 1.09 to 1.64 | 1.29 to 1.78 |
 | ring power in the band nearest 800 MHz (mW) | 3.13 | 2.49 | 4.24 |
 
-The fastest band keeps about 8% at ss_hot above the 920 MHz that leaves 15% for the drawn ring's wiring. The taps on `n1` cost about 11% of that band's speed and `pdin`'s copy of the mux's fb devices on `fb` about 12%.
+The fastest band keeps about 8% at ss_hot above the 920 MHz that leaves 15% for the drawn ring's wiring. The takeover mux of this table loaded `n1` with the `acq` NOR and `ce` and `fb` with nf's copy of the mux; the figures of the mux with the window from `p1` itself are in the ring sweeps.
 
 | Signal | Rule |
 |---|---|
 | `ring_en` | low stops the ring with `n0` low, `n1` high, `fb` low and `ck` high. Its rising edge starts the ring, `n0` rising first |
-| `en` | high for the window cycle; gates the reference (`refg`) and the `won` clock inside the mux; must change while `n1` is high, which the counter does when it follows `ck` |
+| `en` | high for the window cycle; gates the reference (`refg`), the hold-off and the samplers' clock inside the mux; must change while `n1` is high, which the counter does when it follows `ck` |
 | `acq` | static; high widens the window of the cycles that `en` selects |
 | `sel` | not used inside the ring |
-| `p1` | window device gate, the replica output, high in every cycle from a little before `fb` rises until `n1` rises |
-| `won` | high when `n0` fell before nf, the mux's copy driven by `fb` alone, in the last window, so the reference advanced `n0`; held until the next window |
-| `late` | high when `n0` fell ahead of nf's crossing of a level about 0.12 V above half supply, in the last window, so the reference advanced `n0` by more than a threshold that follows nf's ramp (1.8% to 2.2% of T in the 800 MHz band, 22 to 31 ps over 600 to 800 MHz and the corners); held until the next window |
+| `p1` | the window replica's output, high in every cycle from a little before `fb` rises until `n1` rises |
+| `won` | high when `n0` fell before nf in the last window (its half-supply sense against nf's), held until the next window |
+| `late` | high when `n0` fell ahead of nf's crossing of a level about 0.12 V above half supply, in the last window, so the reference led by more than a threshold on nf's ramp; held until the next window |
+| `early` | high when nf fell ahead of `n0`'s crossing of the same high level, so the reference came later than the tie by more than the mirror threshold, or not at all; held until the next window |
+| `n0d`, `nfd` | `n0` and nf through three inverters each, rising as they fall: the detector's edges |
 | `vbn`, `vbp` | gate voltages of the bias mirrors that set the ring's fixed share of current |
+
+The window bench measures the takeover, the samplers and the detector at bands 0 and 15 and at the target bands of N = 6, 7 and 8 (see the window sweeps for the figures). Because the reference's `n0` edge is steeper than the natural one, the senses and the first stage both answer it earlier than its half-supply point says, so the bench places every flip on the reference's timing and takes the tie at the ring's next `fb` edge.
 
 ## Counter and windows
 
@@ -57,20 +66,18 @@ The fastest band keeps about 8% at ss_hot above the 920 MHz that leaves 15% for 
 | Output | Rule |
 |---|---|
 | `win` | high for the one `ck` period that holds every Nth rising edge of `fb`. It arms the detector |
-| `en` | `win` and `inj_en`, from a flop of its own that samples the state before the last and `inj_en` at each rising edge of `ck`. It follows `ck` by 57 to 92 ps, so it changes while `n1` is high and settles 87 to 104 ps before `n1` falls in band 0. It gates the reference (`refg`) and the `acq` window in the ring |
+| `en` | `win` and `inj_en`, from a flop of its own that samples the state before the last and `inj_en` at each rising edge of `ck`. It follows `ck` by 57 to 92 ps, so it changes while `n1` is high and settles 87 to 104 ps before `n1` falls in band 0. It gates the reference (`refg`) and the replica's `acq` leg in the ring |
 | `sel` | `en` and not `p2`, one NOR gate from `p2`: the wide window. It opens 44 to 56 ps after `p2` falls and closes 40 to 69 ps after `p2` rises. The ring does not use it |
 | `div` | `ck` divided by N, for the controller's counts and its reference-loss detector |
 | `state3..0` | the counter state in Gray code, so that a sample taken at any time is off by at most one state |
 
-`p1` and `acq` are not connected inside `selcnt`. The ring makes its narrow window from its `p1` replica, and its `acq` window from `n1`'s fall, enabled by `en` and `acq`.
+`p1` and `acq` are not connected inside `selcnt`. The ring makes both windows from its `p1` replica, the wide one by enabling a third pull-up leg of the replica with `en` and `acq`.
 
-With `acq` high the window opens on `n1`'s fall, about a sixth of a period before the natural edge. This gives the loop a wide capture range while the output is parked, and the controller returns to the narrow lead before the gate opens. The `acq` window closes 3 to 18 ps before the mux's own `n1` inverter ends the narrow one, so a reference that is still high does not hold `n0` low into the next cycle. W with `acq` is 10.35% to 18.80% of T in band 15 and the target bands at every corner, 8.04% in band 0 at ff_cold, and 7.21% and 7.25% in band 0 at tt and ss_hot, short of the 8% of the window_acq row.
+With `acq` high the window opens 8% to 14% of T ahead of the natural edge. This gives the loop a wide capture range while the output is parked, and the controller returns to the narrow lead before the gate opens.
 
 ## Detector and pump
 
-`pd` takes `fb` and `ref` through `pdin`, two equal chains of two inverters (0.75/1.5 µm, then 3/6 µm), in the top as `xpd refd fbd ...`. The ring's `fb` then carries the same load in every cycle: the first inverter and a fixed copy of the mux's four fb devices wired as an inverter, which is the load the window replica and the nf trim were set for. Without the buffers the replicas' load on `fb` changed with `win` and moved the ring's edges by 126 ps a reference cycle (see the note on the detector load that changed with the window). The `ref` chain drives a dummy of the replicas' fb gates, so both chains carry equal loads and their delays cancel in the detector.
-
-`pd` compares `ref` and `fb` through two copies of the mux stage, so that its balance sits where the mux's two branches would pull `n0` down together. The reference copy holds its `fb` input low and opens its window devices on `en_r`, which an arming latch gives only to a reference that has been low since the last window, so a reference stuck high gives no UP and a ring later than `win`'s lead still gets UP. The feedback copy holds its reference input low. Each copy drives a matched buffer into a precharge flop, and the flops are cleared by their own reset once both have set, so the gain is 1.03 at tt and ff_cold and 0.84 to 1.00 at ss_hot. The 4-bit trim is a bank of MOS-gate units on the feedback buffer, about 2.4 ps a code at tt (2.0 to 3.3 ps over the corners), which sets the lag of the natural edge behind the `n0` tie from -19.6 ps at code 0 to +22.0 ps at code 15 at tt. `pump_up` and `pump_dn` force pumping for the whole window, and `cp_en` low stops all pumping.
+`pd` is a phase-frequency detector on the mux's own edges: `n0d` sets the up flop and `nfd` the down flop, so its zero is the tie of `n0` with nf, the place where `won` flips, in every band and corner. It loads neither `fb` nor `ref` beyond one gate. An arming latch, set while `ref` is low and cleared by a short pulse after the detector's window ends, decides which edge clocks the up flop: `n0d` when armed, `nfd` otherwise, through equal gates on both sides. A reference that has not been low since the last window therefore gives no UP (about 15 ps of DN, from the slower inputs of the unarmed path), and a ring later than `win`'s lead, whose reference came before the window opened, still gets UP from the early `n0` edge. Each edge passes a matched buffer whose bank node carries MOS-gate units: the trim bank on the nf side (1, 2, 4 and 8 units for `trim0..3`, a high bit taking its units out) and a fixed copy held at code 7 on the `n0` side, so code 7 balances with `n0` and nf together and each code moves the balance by 1.7 to 2.2 ps of `n0`'s lead over the corners (pd_gain). The flops are cleared by their own delayed reset once both have set, so the net pulse is the lead times 1.03 to 1.04, and are held clear while winx is low. winx is `win` held high about 650 ps longer at tt, since the edges reach the flops about 500 ps after `n0` falls. `pump_up` and `pump_dn` force pumping for the whole `win`, and `cp_en` low stops all pumping.
 
 `up` high sources current into `vctrl` and `dn` high sinks it. The pump times each side from `up` or `dn` alone, through local make-before-break gates, so the skew of `upb` and `dnb`, which it only loads, does not reach the charge (see the note on the pump's switch timing). The pump current is I_unit m (17 + `cp_gain[2:0]`), where `cp_gain4` and `cp_gain3` choose m of 1, 43/29, 64/29 or 95/29. I_unit is 0.425 µA at tt (0.374 µA at ss_hot, 0.487 µA at ff_cold), so the codes span 7.2 to 33 µA at tt in steps of 4.3% to 5.9%, and the gain calibration can set g = 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain from 1.0 to 1.35. A linear law cannot span that with steps under 6%. With `trickle` high the pump uses one unit alone, on its own small steering switches while the big ones rest, so that a forced window moves the frequency by 0.2% at most. `preset` ties `vctrl` to `vmid`.
 
