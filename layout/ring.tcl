@@ -442,6 +442,19 @@ proc ring {} {
     rect metal3 [expr {$nf1 - 0.17}] -1.5 [expr {$nf1 + 0.17}] 3.2
     via3 $nf1 -1.5
 
+    # XCnf1 left of the nf1 bank: top plate on the bar's metal4, bottom plate up to stagef's vss
+    set x [expr {-2 * $bank_width - 5.0}]
+    place sky130_fd_pr__cap_mim_m3_1 xcnf1 $x -6.0 {w 5.4 l 5.4}
+    set top [expr {$x - 0.73}]
+    rect metal4 [expr {$top - 0.25}] -1.75 [expr {0.2 - 2 * $bank_width}] -1.25
+    rect metal4 [expr {$top - 0.25}] -4.0 [expr {$top + 0.25}] -1.25
+    set bottom [expr {-$half - $width + 0.7}]
+    rect metal3 [expr {$bottom - 0.17}] -4.17 [expr {$x - 3.0}] -3.83
+    rect metal3 [expr {$bottom - 0.17}] -4.17 [expr {$bottom + 0.17}] -0.15
+    via2 $bottom -0.15
+    rect metal2 [expr {$bottom - 0.185}] -0.335 [expr {$bottom + 0.8}] 0.035
+    via1 [expr {$bottom + 0.6}] -0.15
+
     # fb: stage 2 output up to its bank, and back to the mux on metal4 at the height of n0
     set fb [expr {$x2 + $out}]
     set fb_y 12.0

@@ -12,7 +12,7 @@ The picture shows the ring as drawn so far. It was made with
 
 The mux, the `p1` replica, the cut and `acq` gates and the `ck` and `p2` buffers go in a 30 µm wide column on the axis of the ring (x = -15 to 15 µm). Stage 1 sits right of that column with its input towards the mux, and nf's stage copy is its mirror image on the left, so n0 and nf see the same wiring. Stage 2 sits upside down on top of stage 1, sharing its vdd rail, and is moved right so that its input line runs over stage 1's output.
 
-The banks of n0, n1, nf and nf1 abut in a row under the stages, with the banks of n0 and nf mirrored about the axis. The bank of fb sits upside down above stage 2, so that n1 and fb reach their banks alike: each stage's output runs on metal3 straight into the metal4 bar of its bank. fb runs back to the mux on metal4 at the height of n0. The bias lines run through the stages and across the mux column on metal2, and metal3 risers join the lines of stage 2. The band lines run through the bank row and up the right side to the fb bank. The fine-control pair XMG1 and XMG2 sits right of stage 1 on the vpc and vctrl lines.
+The banks of n0, n1, nf and nf1 abut in a row under the stages, with the banks of n0 and nf mirrored about the axis. The bank of fb sits upside down above stage 2, so that n1 and fb reach their banks alike: each stage's output runs on metal3 straight into the metal4 bar of its bank. fb runs back to the mux on metal4 at the height of n0. The bias lines run through the stages and across the mux column on metal2, and metal3 risers join the lines of stage 2. The band lines run through the bank row and up the right side to the fb bank. The fine-control pair XMG1 and XMG2 sits right of stage 1 on the vpc and vctrl lines. XCnf1, the 5.4 µm MIM on nf1, sits left of the nf1 bank with its top plate on the bank's bar and its bottom plate taken up to the vss rail of nf's stage.
 
 ## Cells
 
@@ -55,16 +55,16 @@ The node wiring below is every extracted capacitance on the node, to ground and 
 | n1 | 44.5 | 22.5 | 12 (Cwn1 8) |
 | fb | 37.0 | 22.5 | 14 (Cwfb 10) |
 | nf | 33.8 | 22.5 | 10 (Cwnf 6) |
-| nf1 | 33.4 | 22.5 | 4 |
+| nf1 | 37.5 (with XCnf1) | 22.5 | 4 |
 
 Inside each bank, 19.1 fF of the 22.5 fF lies between the top plate and the bottom plates, and 3.3 fF goes to vss. The bottom plates carry another 10.2 fF to ground, which loads the node in series with the MIMs when a bit is off, where the schematic has only the switches' junctions. A stage adds 9.7 fF on its input and 10.2 fF on its output. n0 and nf differ by 0.3 fF.
 
 The mux, the replica and the buffers are not drawn yet, so n0 and nf lack the mux side of their wiring, fb lacks its end at the mux, and n1 lacks its taps.
 
-With the drawn stage and bank in place of their schematics, and everything else still the schematic's with its estimates, the fastest band at ss_hot falls from 983.6 to 844.9 MHz at vmid and from 1241.8 to 1083.2 MHz at 1.25 V, and the slowest band from 241.4 to 227.4 MHz at vmid. The layout runs record the decks. The mux side is still to come, so you should expect the fastest band at vmid to end below 800 MHz at ss_hot, while drawn_range_high, which takes the top of vctrl, keeps a wide margin.
+With the drawn stage and bank in place of their schematics, and everything else still the schematic's with its estimates, the fastest band at vmid on the takeover ring falls by 14.4% at tt, 14.5% at ss_hot (991.0 to 846.9 MHz) and 13.5% at ff_cold, and the slowest band by 5.9% to 6.6%. The layout runs record the decks and every figure. The mux side is still to come, so you should expect the fastest band at vmid to end near or below 800 MHz at ss_hot, while drawn_range_high, which takes the top of vctrl (1054.3 MHz at ss_hot here), keeps a wide margin.
 
 ## Sign-off
 
 signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its schematic (spice/ring.spice with the netlists of `ring_mux`, `ring_stage` and `band_bank`), and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its one row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner.
 
-The configuration cannot pass yet. Its LVS stops on the 39 ideal capacitors (the estimated wire loads `Cw*`) in spice/ring.spice and in the netlists of `ring_mux`, `ring_stage` and `band_bank`, and the mux is not drawn. The open items are listed in signoff/pending.
+The configuration cannot pass yet. Its LVS stops on the 49 ideal capacitors (the estimated wire loads `Cw*`) in spice/ring.spice and in the netlists of `ring_mux`, `ring_stage` and `band_bank`, and the mux is not drawn. The open items are listed in signoff/pending.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-Netgen reported the `ring_stage` netlists as different, with two capacitors (Cw1 and Cw2) only in the schematic and the pins shuffled to match. `signoff run signoff/ring.toml --only drc,lvs` stopped its LVS on the same kind of element: "the schematic holds ideal elements, which can't be drawn", 39 of them (run ly-p1-drc-lvs).
+Netgen reported the `ring_stage` netlists as different, with two capacitors (Cw1 and Cw2) only in the schematic and the pins shuffled to match. `signoff run signoff/ring.toml --only drc,lvs` stopped its LVS on the same kind of element: "the schematic holds ideal elements, which can't be drawn", 39 of them (run ly-p1-drc-lvs), and 49 on the takeover mux (run ly-p2-drc-lvs).
 
 ## Cause
 

@@ -27,6 +27,8 @@ The top cell `ring` holds stage 1, stage 2, nf's stage copy, the banks of n0, n1
 | margins, rails offset, nwell strip | `make layout` | DRC 0 errors, 121.3 x 89.4 µm |
 | sign-off DRC and LVS | `signoff run signoff/ring.toml --only drc,lvs -v` (log ly-p1-drc-lvs.log) | drc pass (KLayout deck and Magic), ring.area_um2 = 10843; lvs fails on 39 ideal capacitors in the schematic (note on ideal wire loads) |
 | sign-off DRC of the current draw | `signoff run signoff/ring.toml --only drc` (log ly-p1-drc2.log) | drc pass |
+| sign-off DRC and LVS after the takeover merge, with XCnf1 | `signoff run signoff/ring.toml --only drc,lvs` (log ly-p2-drc-lvs.log) | drc pass; lvs open on 49 ideal capacitors in the schematic |
+| XCnf1 (MIM 5.4 x 5.4 µm on nf1, from the takeover's ring) left of the nf1 bank | `make layout` | first at a via of nf's stage on the vss rail (3 errors: via1 partly over a subcell's via), then moved clear of the stage's taps: DRC 0 errors; nf1 wiring 33.36 to 37.47 fF |
 
 ## Node wiring
 
@@ -38,7 +40,7 @@ From `make layout`, the flat capacitance extraction of the partial ring (build/l
 | n1 | 44.52 | 8.13 | 9.69 + 10.17 | 22.48 | 2.2 | 8 + 4 |
 | fb | 36.97 | 6.69 | 10.17 | 22.48 | 4.3 | 10 + 4 |
 | nf | 33.81 | 6.85 | 9.69 | 22.48 | 1.6 | 6 + 4 |
-| nf1 | 33.36 | 4.56 | 10.17 | 22.48 | 0.7 | 4 |
+| nf1 | 33.36, 37.47 with XCnf1 | 4.56 | 10.17 | 22.48 | 0.7 | 4 |
 
 The first draw joined every device's gate contacts on both sides of its channel and gave 11.04 fF on a stage input (40.49 fF on n0). Devices longer than 0.26 µm now take their gate only from the side facing the gate line, with the far contacts covered but not joined, which saves 1.31 fF on each input.
 
@@ -56,3 +58,24 @@ A scratch run compares the schematic ring with the same ring whose `ring_stage` 
 | 15, 1.25 V | 342.4 | 318.4 | -7.0% | 321.9 | -6.0% |
 
 The first draw is the stage with both gate rows joined and the output straps on the rail side, and the bank 26.7 µm wide with the units' own contacts (run ly-p1-speed). The current draw is run ly-p1-speed2, the same decks on the extractions of this commit. The fastest band at vmid keeps 5.6% above 800 MHz before the mux, its replica and the top-level wiring are drawn, so the drawn ring is expected to fall below 800 MHz at vmid at ss_hot. The locked row drawn_range_high takes the highest frequency of the bank, band 0 at the top of vctrl, which has 35% in hand here.
+
+## Speed on the takeover ring
+
+After the takeover mux landed, the same comparison ran at the three corners on the ring of main (the takeover mux, nf's stage copy with XCnf1, the window replica driving the window devices). Each deck holds the ring bench's supplies, bias and loads, band 0 and band 15 at vmid and at 1.25 V, with the frequency over 12 periods of fb after 8 (60 ns runs for band 0, 110 ns for band 15). The drawn variant replaces `ring_stage` and `band_bank` by their capacitance extractions from `make layout` at commit 283ecb9; the mux, the replica, the buffers and the top-level wire estimates stay the schematic's. Run folder /work/dev/runs/ly-p2-hybrid (`ngspice -b schematic_CORNER.sp` and `drawn_CORNER.sp`, one at a time).
+
+| Corner | Band, vctrl | Schematic (MHz) | Drawn stage and bank (MHz) | Change |
+|---|---|---|---|---|
+| tt | 0, vmid (0.845 V) | 1257.0 | 1076.5 | -14.4% |
+| tt | 0, 1.25 V | 1547.4 | 1350.5 | -12.7% |
+| tt | 15, vmid | 343.6 | 320.9 | -6.6% |
+| tt | 15, 1.25 V | 473.7 | 442.8 | -6.5% |
+| ss_hot | 0, vmid (0.803 V) | 991.0 | 846.9 | -14.5% |
+| ss_hot | 0, 1.25 V | 1209.8 | 1054.3 | -12.9% |
+| ss_hot | 15, vmid | 240.3 | 226.1 | -5.9% |
+| ss_hot | 15, 1.25 V | 337.4 | 316.9 | -6.1% |
+| ff_cold | 0, vmid (0.887 V) | 1665.6 | 1441.1 | -13.5% |
+| ff_cold | 0, 1.25 V | 2006.7 | 1766.1 | -12.0% |
+| ff_cold | 15, vmid | 518.7 | 485.8 | -6.3% |
+| ff_cold | 15, 1.25 V | 684.6 | 643.9 | -5.9% |
+
+The drawn stage and bank alone take 13.5% to 14.5% from the fastest band at vmid, nearly all of the 15% that the plan leaves for extraction, and the mux side is not drawn yet. At ss_hot the fastest band keeps 5.9% above 800 MHz at vmid and 31.8% at 1.25 V, where drawn_range_high is judged.
