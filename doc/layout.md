@@ -61,7 +61,7 @@ Inside each bank, 19.1 fF of the 22.5 fF lies between the top plate and the bott
 
 The mux, the replica and the buffers are not drawn yet, so n0 and nf lack the mux side of their wiring, fb lacks its end at the mux, and n1 lacks its taps.
 
-With the drawn stage and bank in place of their schematics, and everything else still the schematic's with its estimates, the fastest band at vmid on the takeover ring falls by 14.4% at tt, 14.5% at ss_hot (991.0 to 846.9 MHz) and 13.5% at ff_cold, and the slowest band by 5.9% to 6.6%. The layout runs record the decks and every figure. The mux side is still to come, so you should expect the fastest band at vmid to end near or below 800 MHz at ss_hot, while drawn_range_high, which takes the top of vctrl (1054.3 MHz at ss_hot here), keeps a wide margin.
+With the drawn stage and bank in place of their schematics, and everything else still the schematic's with its estimates, the fastest band at vmid on the takeover ring falls by 14.4% at tt, 14.5% at ss_hot (991.0 to 846.9 MHz) and 13.5% at ff_cold, and the slowest band by 5.9% to 6.6%. The layout runs record the decks and every figure, and a run with the mux-side wire estimates raised to the stage's density (15 fF on n0 and nf, 20 fF on fb) gives 805.1 MHz at vmid at ss_hot. The mux side is still to come, so you should expect the fastest band at vmid to end near or below 800 MHz at ss_hot, while drawn_range_high, which takes the top of vctrl (1054.3 MHz at ss_hot here), keeps a wide margin.
 
 ## Sign-off
 

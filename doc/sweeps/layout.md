@@ -79,3 +79,5 @@ After the takeover mux landed, the same comparison ran at the three corners on t
 | ff_cold | 15, 1.25 V | 684.6 | 643.9 | -5.9% |
 
 The drawn stage and bank alone take 13.5% to 14.5% from the fastest band at vmid, nearly all of the 15% that the plan leaves for extraction, and the mux side is not drawn yet. At ss_hot the fastest band keeps 5.9% above 800 MHz at vmid and 31.8% at 1.25 V, where drawn_range_high is judged.
+
+A further run at ss_hot raises the schematic's mux-side wire estimates to what the drawn stage suggests, since the mux is not drawn yet: Cwn0 and Cwnf from 6 to 15 fF and Cwfb from 10 to 20 fF, in a copy of spice/ring.spice in the run folder, with the drawn stage and bank as above (run /work/dev/runs/ly-p2-muxload, `ngspice -b drawn_ss_hot.sp`). The fastest band then gives 805.1 MHz at vmid and 1008.8 MHz at 1.25 V, so a mux drawn as densely as the stage would leave the fastest band at vmid 0.6% above 800 MHz at ss_hot. Keeping 5% there would take about 4.5% more speed in band 0 from the ring itself (stage drive, or less fixed load in the fastest band), beyond what the layout of the stage and bank has already given back.
