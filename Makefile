@@ -119,7 +119,7 @@ $(COSIM_LIB): $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/Vlng__ALL.a $(COSIM_DIR
 
 # Ring layout: draw in Magic, check each cell with Magic's rules and Netgen, measure node wiring
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_LVS := ring_stage band_bank
+LAYOUT_LVS := ring_stage band_bank ring_mux
 RING_NODES := n0 n1 fb nf nf1
 
 layout: $(addprefix build/xschem/,$(addsuffix .spice,$(LAYOUT_LVS))) $(VENV)

@@ -372,6 +372,298 @@ proc band_bank {} {
     set ::bank [dict create width $width bar [expr {$bar + 0.25}] lines $band_lines]
 }
 
+# Place a MOS PCell of one finger, gate contact on top only, with its guard ring's lower left
+# corner at (x, y). Returns the right edge of its well.
+proc tier_mos {name type w l x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 1 topc 1 botc 0 \
+        viagl 100 viagr 0 viagt 0 viagb 0
+    select cell $name
+    lassign [box values] x1 y1
+    shift [expr {$x - 0.265 - $x1 / 200.0}] [expr {$y - 0.265 - $y1 / 200.0}]
+    select cell $name
+    set edge [expr {[lindex [box values] 2] / 200.0}]
+    select clear
+    flatten -doinplace $name
+    return $edge
+}
+
+# Poly resistor standing upright with its lower left corner at (x, y)
+proc tier_resistor {name w l x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_generic_po $name w $w l $l guard 0
+    select cell $name
+    lassign [box values] x1 y1
+    shift [expr {$x - $x1 / 200.0}] [expr {$y - $y1 / 200.0}]
+    select clear
+    flatten -doinplace $name
+}
+
+# Number of parallel parts of at most 6 um for a wide device, each on the 5 nm grid
+proc tier_parts {w} {
+    set k [expr {int(ceil($w / 6.0 - 1e-9))}]
+    while {abs(round(double($w) / $k * 200) - double($w) / $k * 200) > 1e-6} { incr k }
+    return $k
+}
+
+# Draw a cell as rows of single devices. Under each row a channel of metal2 tracks takes the
+# sources, drains and bodies on metal1 drops, and over it a second channel takes the gates and
+# the resistors' upper ends. A net on several tracks, or a port, gets its own metal3 riser.
+proc tiers {cell rows ports} {
+    load $cell -silent
+    set pitch 0.7
+
+    # Work out each row's parts and drops across x
+    set layout {}
+    set channels {}
+    set right 0.0
+    foreach row $rows {
+        lassign $row well devices
+        set x 0.5
+        set parts {}
+        set low {}
+        set high {}
+        set height 0.0
+        foreach device $devices {
+            if {[lindex $device 1] eq "res"} {
+                lassign $device name type w l a b
+                lappend parts [list res $name $w $l $x]
+                lappend low [list $a [expr {$x + 0.5}] 1.07]
+                lappend high [list $b [expr {$x + 0.5}] [expr {$l + 4.3 - 1.07}]]
+                set height [expr {max($height, $l + 4.6)}]
+                set x [expr {$x + $w + 0.8}]
+                continue
+            }
+            lassign $device name type w l d g s b
+            set k [tier_parts $w]
+            set w [format %g [expr {round(double($w) / $k * 200) / 200.0}]]
+            set p [expr {$l + 0.29}]
+            set gap [expr {[string match p* $type] ? 0.235 : 0.19}]
+            for {set i 0} {$i < $k} {incr i} {
+                lappend parts [list mos ${name}_$i $type $w $l $x]
+                lappend low [list $b $x 0.2]
+                lappend low [list $s [expr {$x + 0.57}] [expr {0.475 + $w / 2.0}]]
+                lappend low [list $d [expr {$x + 0.57 + $p}] [expr {0.475 + $w / 2.0}]]
+                lappend high [list $g [expr {$x + 0.57 + $p / 2.0}] [expr {0.475 + $w + $gap + 0.085}]]
+                set x [expr {$x + 1.31 + $p + 0.8}]
+            }
+            set height [expr {max($height, $w + 1.6)}]
+        }
+        set right [expr {max($right, $x)}]
+        lappend layout [list $well $parts $height]
+        lappend channels $low $high
+    }
+
+    # One riser column a net, as near the middle of its drops as a free column allows
+    set count [dict create]
+    set spread [dict create]
+    foreach channel $channels {
+        foreach net [lsort -unique [lmap drop $channel {lindex $drop 0}]] {
+            dict incr count $net
+        }
+        foreach drop $channel { dict lappend spread [lindex $drop 0] [lindex $drop 1] }
+    }
+    set risers [dict create]
+    set taken {}
+    set nets [lsort -command {apply {{a b} {expr {[llength [dict get $::tier_spread $b]] - [llength [dict get $::tier_spread $a]]}}}} \
+        [dict keys [set ::tier_spread $spread]]]
+    foreach net $nets {
+        if {[dict get $count $net] < 2 && $net ni $ports} continue
+        set xs [lsort -real [dict get $spread $net]]
+        set want [expr {round(([lindex $xs [expr {[llength $xs] / 2}]] - 0.5) / 0.8)}]
+        for {set step 0} {1} {incr step} {
+            foreach column [list [expr {$want + $step}] [expr {$want - $step}]] {
+                if {$column >= 0 && $column ni $taken} break
+            }
+            if {$column >= 0 && $column ni $taken} break
+        }
+        lappend taken $column
+        dict set risers $net [expr {0.5 + $column * 0.8}]
+    }
+
+    # Tracks: spans that do not overlap share a track
+    set assigned {}
+    foreach channel $channels {
+        set spans {}
+        foreach net [lsort -unique [lmap drop $channel {lindex $drop 0}]] {
+            set xs [lmap drop $channel {expr {[lindex $drop 0] eq $net ? [lindex $drop 1] : [continue]}}]
+            if {[dict exists $risers $net]} { lappend xs [dict get $risers $net] }
+            lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set ends {}
+        set tracks {}
+        foreach span [lsort -real -index 1 $spans] {
+            lassign $span net x1 x2
+            set track 0
+            while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 0.8} { incr track }
+            if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track $x2 }
+            lappend tracks [list $net $x1 $x2 $track]
+        }
+        lappend assigned [list [llength $ends] $tracks]
+    }
+
+    # Draw each row: channel under it, devices, channel over it
+    set base 0.0
+    set edges {}
+    set levels [dict create]
+    foreach row $layout {low high} $channels {lo hi} $assigned {
+        lassign $row well parts height
+        set y0 [expr {$base + 0.5}]
+        set oy [expr {$y0 + [lindex $lo 0] * $pitch + 0.5}]
+        set y1 [expr {$oy + $height + 0.6}]
+        set base [expr {$y1 + [lindex $hi 0] * $pitch + 0.2}]
+        set edge 0.0
+        foreach part $parts {
+            if {[lindex $part 0] eq "res"} {
+                lassign $part kind name w l x
+                tier_resistor $name $w $l $x $oy
+            } else {
+                lassign $part kind name type w l x
+                set edge [tier_mos $name $type $w $l $x $oy]
+            }
+        }
+        if {$well eq "p"} {
+            rect nwell 0.235 [expr {$oy - 0.265}] $edge [expr {$oy + $height}]
+        }
+        foreach drops [list $low $high] channel [list $lo $hi] start [list $y0 $y1] {
+            foreach track [lindex $channel 1] {
+                lassign $track net x1 x2 index
+                set y [expr {$start + $index * $pitch}]
+                foreach drop $drops {
+                    lassign $drop dnet x dy
+                    if {$dnet ne $net} continue
+                    set dy [expr {$oy + $dy}]
+                    rect metal1 [expr {$x - 0.115}] [expr {min($y, $dy)}] [expr {$x + 0.115}] [expr {max($y, $dy)}]
+                    via1 $x $y
+                }
+                rect metal2 [expr {$x1 - 0.13}] [expr {$y - 0.16}] [expr {$x2 + 0.13}] [expr {$y + 0.16}]
+                if {[dict exists $risers $net]} {
+                    via2 [dict get $risers $net] $y
+                    dict lappend levels $net $y
+                }
+            }
+        }
+    }
+
+    # Risers and port labels
+    dict for {net x} $risers {
+        set ys [dict get $levels $net]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + 0.6)}]
+        rect metal3 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}]
+        if {$net in $ports} {
+            label_port $net metal3 [expr {$x - 0.17}] [expr {$y2 - 0.3}] [expr {$x + 0.17}] [expr {$y2 + 0.17}]
+        }
+    }
+    foreach net $ports {
+        if {![dict exists $risers $net]} { error "$cell has no net $net" }
+    }
+    set ::tier_risers($cell) [dict create risers $risers levels $levels width $right height $base]
+}
+
+# Takeover mux rows, each as its well and its devices from left to right: name, kind, W, L and
+# the nets (drain, gate, source, body for a MOS, the two ends for a resistor). The first four rows
+# hold nf's half mirrored left of n0's half, so that both halves see the same wiring.
+proc mux_rows {} {
+    return {
+        {n {
+            {xr7 res 1 3.9 vss sfn} {xm163 nfet_01v8_lvt 6 0.15 hf2 hgf sft vss}
+            {xm162 nfet_01v8_lvt 3 0.15 hf1 hgf sfn vss} {xm169 nfet_01v8 1 0.15 nf enb vss vss}
+            {xm168 nfet_01v8 0.84 0.15 xfr vss vss vss} {xm41 nfet_01v8_lvt 9 0.15 xfr vss vss vss}
+            {xm39 nfet_01v8_lvt 9 0.15 nf vdd xfr vss} {xm36 nfet_01v8_lvt 3 0.3 nf fb hf2 vss}
+            {xm35 nfet_01v8_lvt 1.5 0.3 nf fb hf1 vss} {xm4 nfet_01v8_lvt 1.5 0.3 n0 fb h1 vss}
+            {xm12 nfet_01v8_lvt 3 0.3 n0 fb h2 vss} {xm5 nfet_01v8_lvt 3 0.15 n0 p1 xr vss}
+            {xm13 nfet_01v8_lvt 6 0.15 n0 p1 xrt vss} {xm7 nfet_01v8_lvt 3 0.15 xr refg srm vss}
+            {xm15 nfet_01v8_lvt 6 0.15 xrt refg srs vss} {xm119 nfet_01v8 0.42 0.15 xr rst vss vss}
+            {xm120 nfet_01v8 0.42 0.15 xrt rst vss vss} {xm18 nfet_01v8 1 0.15 n0 enb vss vss}
+            {xm160 nfet_01v8_lvt 3 0.15 h1 hg smn vss} {xm161 nfet_01v8_lvt 6 0.15 h2 hg stn vss}
+            {xr2 res 1 3.9 vss smn} {xr9 res 1 3.9 vss srm} {xr10 res 1 3.9 vss srs}}}
+        {n {
+            {xm182 nfet_01v8 2 0.15 hx en vss vss} {xm181 nfet_01v8 1 0.15 hg refg hx vss}
+            {xm180 nfet_01v8 1 0.15 hg nf hx vss} {xm147 nfet_01v8 0.42 0.15 nfh nf vss vss}
+            {xm44 nfet_01v8 0.6 0.15 nfb nf vss vss} {xr12 res 1 3.9 stpf vptf}
+            {xr11 res 1 3.9 smpf vqf} {xr8 res 1 3.9 vft sft} {xm38 nfet_01v8 1.5 1 vft vbn vss vss}
+            {xm37 nfet_01v8 9 0.5 vft vctrl vss vss} {xm16 nfet_01v8 9 0.5 vnt vctrl vss vss}
+            {xm17 nfet_01v8 1.5 1 vnt vbn vss vss} {xr4 res 1 3.9 vnt stn} {xr1 res 1 3.9 smp vq}
+            {xr3 res 1 3.9 stp vpt} {xm137 nfet_01v8 0.6 0.15 n0s n0 vss vss}
+            {xm170 nfet_01v8 0.42 0.15 n0h n0 vss vss} {xm184 nfet_01v8 1 0.15 hgf n0 hy vss}
+            {xm185 nfet_01v8 1 0.15 hgf vss hy vss} {xm215 nfet_01v8 2 0.15 hy vss vss vss}}}
+        {p {
+            {xm214 pfet_01v8 4 0.15 hp refg vdd vdd} {xm213 pfet_01v8 4 0.15 hg nf hp vdd}
+            {xm183 pfet_01v8 4 0.15 hg en vdd vdd} {xm148 pfet_01v8_lvt 1.6 0.35 nfh nf vdd vdd}
+            {xm45 pfet_01v8 1.5 0.15 nfb nf vdd vdd} {xm164 pfet_01v8 8 0.15 xmf cut smpf vdd}
+            {xm165 pfet_01v8 4 0.15 nf fb xmf vdd} {xm166 pfet_01v8 8 0.15 xtf cut stpf vdd}
+            {xm167 pfet_01v8 8 0.15 nf fb xtf vdd} {xm11 pfet_01v8 8 0.15 n0 fb xt vdd}
+            {xm10 pfet_01v8 8 0.15 xt cut stp vdd} {xm3 pfet_01v8 4 0.15 n0 fb xm vdd}
+            {xm2 pfet_01v8 8 0.15 xm cut smp vdd} {xm138 pfet_01v8 1.5 0.15 n0s n0 vdd vdd}
+            {xm171 pfet_01v8_lvt 1.6 0.35 n0h n0 vdd vdd} {xm216 pfet_01v8 4 0.15 hgf vss vdd vdd}
+            {xm217 pfet_01v8 4 0.15 hgf n0 hq vdd} {xm218 pfet_01v8 4 0.15 hq vss vdd vdd}}}
+        {p {
+            {xm212 pfet_01v8 4 1 vptf vbp vqf vdd} {xm211 pfet_01v8_lvt 42 0.5 vptf vpc vqf vdd}
+            {xm210 pfet_01v8 28 0.15 vqf enb vdd vdd} {xm1 pfet_01v8 28 0.15 vq enb vdd vdd}
+            {xm8 pfet_01v8_lvt 42 0.5 vpt vpc vq vdd} {xm9 pfet_01v8 4 1 vpt vbp vq vdd}}}
+        {n {
+            {xm19 nfet_01v8 2 0.15 enb ring_en vss vss} {xm46 nfet_01v8 0.84 0.15 a n0s ax vss}
+            {xm47 nfet_01v8 0.84 0.15 ax b vss vss} {xm50 nfet_01v8 0.84 0.15 b nfb bx vss}
+            {xm51 nfet_01v8 0.84 0.15 bx a vss vss} {xm56 nfet_01v8 1.5 0.15 ckw p1 x56 vss}
+            {xm58 nfet_01v8 0.84 0.15 ckwb ckw vss vss} {xm64 nfet_01v8 0.42 0.15 wm ckwb b vss}
+            {xm66 nfet_01v8 0.42 0.15 wmb wm vss vss} {xm68 nfet_01v8 0.42 0.15 wmf wmb vss vss}
+            {xm70 nfet_01v8 0.42 0.15 wm ckw wmf vss} {xm72 nfet_01v8 0.42 0.15 ws ckw wmb vss}
+            {xm74 nfet_01v8 0.42 0.15 won ws vss vss} {xm76 nfet_01v8 0.42 0.15 wsf won vss vss}
+            {xm78 nfet_01v8 0.42 0.15 ws ckwb wsf vss} {xm80 nfet_01v8 0.42 0.15 lm ckwb b2 vss}
+            {xm82 nfet_01v8 0.42 0.15 lmb lm vss vss} {xm84 nfet_01v8 0.42 0.15 lmf lmb vss vss}
+            {xm86 nfet_01v8 0.42 0.15 lm ckw lmf vss} {xm88 nfet_01v8 0.42 0.15 ls ckw lmb vss}
+            {xm90 nfet_01v8 0.42 0.15 late ls vss vss} {xm92 nfet_01v8 0.42 0.15 lsf late vss vss}
+            {xm94 nfet_01v8 0.42 0.15 ls ckwb lsf vss} {xm127 nfet_01v8 1.5 0.15 x56 en vss vss}
+            {xm129 nfet_01v8 6 0.15 erb ref xg2 vss} {xm130 nfet_01v8 6 0.15 xg2 en vss vss}
+            {xm149 nfet_01v8 0.84 0.15 a2 n0s ax2 vss}}}
+        {p {
+            {xm20 pfet_01v8 4 0.15 enb ring_en vdd vdd} {xm48 pfet_01v8 0.84 0.15 a n0s vdd vdd}
+            {xm49 pfet_01v8 0.84 0.15 a b vdd vdd} {xm52 pfet_01v8 0.84 0.15 b nfb vdd vdd}
+            {xm53 pfet_01v8 0.84 0.15 b a vdd vdd} {xm57 pfet_01v8 1.5 0.15 ckw p1 vdd vdd}
+            {xm59 pfet_01v8 1.68 0.15 ckwb ckw vdd vdd} {xm65 pfet_01v8 0.84 0.15 wm ckw b vdd}
+            {xm67 pfet_01v8 0.84 0.15 wmb wm vdd vdd} {xm69 pfet_01v8 0.42 0.15 wmf wmb vdd vdd}
+            {xm71 pfet_01v8 0.42 0.15 wm ckwb wmf vdd} {xm73 pfet_01v8 0.84 0.15 ws ckwb wmb vdd}
+            {xm75 pfet_01v8 0.84 0.15 won ws vdd vdd} {xm77 pfet_01v8 0.42 0.15 wsf won vdd vdd}
+            {xm79 pfet_01v8 0.42 0.15 ws ckw wsf vdd} {xm81 pfet_01v8 0.84 0.15 lm ckw b2 vdd}
+            {xm83 pfet_01v8 0.84 0.15 lmb lm vdd vdd} {xm85 pfet_01v8 0.42 0.15 lmf lmb vdd vdd}
+            {xm87 pfet_01v8 0.42 0.15 lm ckwb lmf vdd} {xm89 pfet_01v8 0.84 0.15 ls ckwb lmb vdd}
+            {xm91 pfet_01v8 0.84 0.15 late ls vdd vdd} {xm93 pfet_01v8 0.42 0.15 lsf late vdd vdd}
+            {xm95 pfet_01v8 0.42 0.15 ls ckw lsf vdd} {xm128 pfet_01v8 1.5 0.15 ckw en vdd vdd}
+            {xm131 pfet_01v8 2.5 0.15 erb ref vdd vdd} {xm132 pfet_01v8 2.5 0.15 erb en vdd vdd}
+            {xm151 pfet_01v8 0.84 0.15 a2 n0s vdd vdd}}}
+        {n {
+            {xm150 nfet_01v8 0.84 0.15 ax2 b2 vss vss} {xm153 nfet_01v8 0.84 0.15 b2 nfh bx2 vss}
+            {xm154 nfet_01v8 0.84 0.15 bx2 a2 vss vss} {xm172 nfet_01v8 0.6 0.15 n0q n0s vss vss}
+            {xm174 nfet_01v8 0.6 0.15 nfq nfb vss vss} {xm176 nfet_01v8 2 0.15 n0d n0q vss vss}
+            {xm178 nfet_01v8 2 0.15 nfd nfq vss vss} {xm186 nfet_01v8 0.84 0.15 a3 nfb ax3 vss}
+            {xm187 nfet_01v8 0.84 0.15 ax3 b3 vss vss} {xm190 nfet_01v8 0.84 0.15 b3 n0h bx3 vss}
+            {xm191 nfet_01v8 0.84 0.15 bx3 a3 vss vss} {xm194 nfet_01v8 0.42 0.15 em ckwb b3 vss}
+            {xm196 nfet_01v8 0.42 0.15 emb em vss vss} {xm198 nfet_01v8 0.42 0.15 emf emb vss vss}
+            {xm200 nfet_01v8 0.42 0.15 em ckw emf vss} {xm202 nfet_01v8 0.42 0.15 es ckw emb vss}
+            {xm204 nfet_01v8 0.42 0.15 early es vss vss}
+            {xm206 nfet_01v8 0.42 0.15 esf early vss vss} {xm208 nfet_01v8 0.42 0.15 es ckwb esf vss}
+            {xm133 nfet_01v8 2 0.15 refg erb vss vss} {xm134 nfet_01v8 3 0.15 refg rst vss vss}
+            {xm240 nfet_01v8 1 0.15 ry rst vss vss}}}
+        {p {
+            {xm152 pfet_01v8 0.84 0.15 a2 b2 vdd vdd} {xm155 pfet_01v8 0.84 0.15 b2 nfh vdd vdd}
+            {xm156 pfet_01v8 0.84 0.15 b2 a2 vdd vdd} {xm173 pfet_01v8 1.2 0.15 n0q n0s vdd vdd}
+            {xm175 pfet_01v8 1.2 0.15 nfq nfb vdd vdd} {xm177 pfet_01v8 4 0.15 n0d n0q vdd vdd}
+            {xm179 pfet_01v8 4 0.15 nfd nfq vdd vdd} {xm188 pfet_01v8 0.84 0.15 a3 nfb vdd vdd}
+            {xm189 pfet_01v8 0.84 0.15 a3 b3 vdd vdd} {xm192 pfet_01v8 0.84 0.15 b3 n0h vdd vdd}
+            {xm193 pfet_01v8 0.84 0.15 b3 a3 vdd vdd} {xm195 pfet_01v8 0.84 0.15 em ckw b3 vdd}
+            {xm197 pfet_01v8 0.84 0.15 emb em vdd vdd} {xm199 pfet_01v8 0.42 0.15 emf emb vdd vdd}
+            {xm201 pfet_01v8 0.42 0.15 em ckwb emf vdd} {xm203 pfet_01v8 0.84 0.15 es ckwb emb vdd}
+            {xm205 pfet_01v8 0.84 0.15 early es vdd vdd}
+            {xm207 pfet_01v8 0.42 0.15 esf early vdd vdd} {xm209 pfet_01v8 0.42 0.15 es ckw esf vdd}
+            {xm136 pfet_01v8 16 0.15 ry rst vdd vdd} {xm135 pfet_01v8 16 0.15 refg erb ry vdd}}}
+    }
+}
+
+proc ring_mux {} {
+    tiers ring_mux [mux_rows] {ref en p1 cut rst fb ring_en vctrl vpc vbn vbp n0 nf won late early n0d nfd vdd vss}
+}
+
 # Place a drawn cell with its own origin at (x, y), orientation 0, v (upside down), h (sideways)
 # or 180
 proc put {cell name x y {orient 0}} {
@@ -537,8 +829,9 @@ proc ring {} {
 # Draw the cells and write them
 ring_stage
 band_bank
+ring_mux
 ring
-foreach cell {ring_stage band_bank ring} {
+foreach cell {ring_stage band_bank ring_mux ring} {
     load $cell
     save $cell
     gds write $cell.gds
