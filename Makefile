@@ -119,23 +119,27 @@ $(COSIM_LIB): $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/Vlng__ALL.a $(COSIM_DIR
 
 # Ring layout: draw in Magic, check each cell with Magic's rules and Netgen, measure node wiring
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_LVS := ring_stage band_bank ring_mux
-RING_NODES := n0 n1 fb nf nf1
+LAYOUT_LEAVES := ring_stage band_bank ring_mux
+RING_NODES := xmux/n0 n1 fb xmux/nf nf1 p1 xmux/cut
 
-layout: $(addprefix build/xschem/,$(addsuffix .spice,$(LAYOUT_LVS))) $(VENV)
+layout: $(addprefix build/xschem/,$(addsuffix .spice,$(LAYOUT_LEAVES))) spice/ring.spice $(VENV)
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/ring.tcl > draw.log 2>&1 || { tail -20 draw.log; exit 1; }
 	@grep '^layout:' build/layout/draw.log
 	cd build/layout && $(MAGIC) ../../layout/check.tcl > check.log 2>&1; status=$$?; \
 	  grep '^check:' check.log; exit $$status
-	@for cell in $(LAYOUT_LVS); do \
-	  netgen -batch lvs "build/layout/$$cell.spice $$cell" "build/xschem/$$cell.spice $$cell" \
+	@for cell in $(LAYOUT_LEAVES); do cp build/xschem/$$cell.spice build/layout/$${cell}_schematic.spice; done
+	cat $(addprefix build/xschem/,$(addsuffix .spice,$(LAYOUT_LEAVES))) spice/ring.spice > build/layout/ring_schematic.spice
+	@for cell in $(LAYOUT_LEAVES) ring; do \
+	  netgen -batch lvs "build/layout/$$cell.spice $$cell" "build/layout/$${cell}_schematic.spice $$cell" \
 	    layout/lvs_setup.tcl build/layout/$$cell.lvs > build/layout/$$cell.netgen.log 2>&1; \
-	  if grep -q 'Circuits match uniquely' build/layout/$$cell.lvs; then echo "lvs: $$cell matches"; \
+	  if grep '^Final result' build/layout/$$cell.lvs | tail -1 | grep -q 'Circuits match uniquely' && \
+	    ! grep -q 'Property errors were found' build/layout/$$cell.lvs; then echo "lvs: $$cell matches"; \
 	  else echo "lvs: $$cell does not match, see build/layout/$$cell.lvs"; exit 1; fi; \
 	done
 	$(PYTHON) layout/wire_caps.py build/layout/ring_stage_c.spice in out vp vn
 	$(PYTHON) layout/wire_caps.py build/layout/band_bank_c.spice node
+	$(PYTHON) layout/wire_caps.py build/layout/ring_mux_c.spice n0 nf fb
 	$(PYTHON) layout/wire_caps.py build/layout/ring_c.spice $(RING_NODES)
 
 clean:

@@ -2,7 +2,7 @@
 
 # Check each drawn cell with Magic's full rules, then extract it for LVS and for its wiring
 set errors 0
-foreach cell {ring_stage band_bank ring_mux ring} {
+foreach cell {ring_stage band_bank ring_mux ring_taps ring} {
     load $cell
     select top cell
     lassign [box values] x1 y1 x2 y2

@@ -6,7 +6,8 @@ proc um {value} {
 }
 
 proc setbox {x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %di [expr {round($v * 200)}]}]
+    set box [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    box values {*}[lmap v $box {format %di [expr {round($v * 200)}]}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -408,18 +409,21 @@ proc tier_parts {w} {
 
 # Draw a cell as rows of single devices. Under each row a channel of metal2 tracks takes the
 # sources, drains and bodies on metal1 drops, and over it a second channel takes the gates and
-# the resistors' upper ends. A net on several tracks, or a port, gets its own metal3 riser.
-proc tiers {cell rows ports} {
+# the resistors' upper ends. A net on several tracks, or a port, gets its own metal3 riser. The
+# options can fix a net's riser at an x (fixed) and carry it to the cell's bottom or top (reach).
+proc tiers {cell rows ports {options {}}} {
     load $cell -silent
     set pitch 0.7
+    set fixed [expr {[dict exists $options fixed] ? [dict get $options fixed] : {}}]
+    set reach [expr {[dict exists $options reach] ? [dict get $options reach] : {}}]
 
     # Work out each row's parts and drops across x
     set layout {}
     set channels {}
     set right 0.0
     foreach row $rows {
-        lassign $row well devices
-        set x 0.5
+        lassign $row well devices start
+        set x [expr {$start eq "" ? 0.5 : $start}]
         set parts {}
         set low {}
         set high {}
@@ -465,10 +469,14 @@ proc tiers {cell rows ports} {
     }
     set risers [dict create]
     set taken {}
+    dict for {net x} $fixed {
+        dict set risers $net $x
+        lappend taken [expr {round(($x - 0.5) / 0.8)}]
+    }
     set nets [lsort -command {apply {{a b} {expr {[llength [dict get $::tier_spread $b]] - [llength [dict get $::tier_spread $a]]}}}} \
         [dict keys [set ::tier_spread $spread]]]
     foreach net $nets {
-        if {[dict get $count $net] < 2 && $net ni $ports} continue
+        if {[dict exists $risers $net] || ([dict get $count $net] < 2 && $net ni $ports)} continue
         set xs [lsort -real [dict get $spread $net]]
         set want [expr {round(([lindex $xs [expr {[llength $xs] / 2}]] - 0.5) / 0.8)}]
         for {set step 0} {1} {incr step} {
@@ -546,26 +554,41 @@ proc tiers {cell rows ports} {
     }
 
     # Risers and port labels
+    set spans [dict create]
     dict for {net x} $risers {
-        set ys [dict get $levels $net]
+        set ys [expr {[dict exists $levels $net] ? [dict get $levels $net] : {}}]
+        set ends [expr {[dict exists $reach $net] ? [dict get $reach $net] : {}}]
+        if {"bottom" in $ends} { lappend ys 0.0 }
+        if {"top" in $ends} { lappend ys $base }
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + 0.6)}]
         rect metal3 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}]
         if {$net in $ports} {
             label_port $net metal3 [expr {$x - 0.17}] [expr {$y2 - 0.3}] [expr {$x + 0.17}] [expr {$y2 + 0.17}]
         }
+        dict set spans $net [list $y1 $y2]
     }
     foreach net $ports {
         if {![dict exists $risers $net]} { error "$cell has no net $net" }
     }
-    set ::tier_risers($cell) [dict create risers $risers levels $levels width $right height $base]
+    set ::tiers($cell) [dict create risers $risers spans $spans width $right height $base]
 }
 
-# Takeover mux rows, each as its well and its devices from left to right: name, kind, W, L and
-# the nets (drain, gate, source, body for a MOS, the two ends for a resistor). The first four rows
-# hold nf's half mirrored left of n0's half, so that both halves see the same wiring.
+# Takeover mux rows, each as its well, its devices from left to right and where it starts. A
+# device is its name, kind, W, L and nets (drain, gate, source, body for a MOS, the two ends for
+# a resistor). The first four rows hold nf's half mirrored left of n0's half about the axis.
 proc mux_rows {} {
     return {
+        {n {
+            {xm182 nfet_01v8 2 0.15 hx en vss vss} {xm181 nfet_01v8 1 0.15 hg refg hx vss}
+            {xm180 nfet_01v8 1 0.15 hg nf hx vss} {xm147 nfet_01v8 0.42 0.15 nfh nf vss vss}
+            {xm44 nfet_01v8 0.6 0.15 nfb nf vss vss} {xr12 res 1 3.9 stpf vptf}
+            {xr11 res 1 3.9 smpf vqf} {xr8 res 1 3.9 vft sft} {xm38 nfet_01v8 1.5 1 vft vbn vss vss}
+            {xm37 nfet_01v8 9 0.5 vft vctrl vss vss} {xm16 nfet_01v8 9 0.5 vnt vctrl vss vss}
+            {xm17 nfet_01v8 1.5 1 vnt vbn vss vss} {xr4 res 1 3.9 vnt stn} {xr1 res 1 3.9 smp vq}
+            {xr3 res 1 3.9 stp vpt} {xm137 nfet_01v8 0.6 0.15 n0s n0 vss vss}
+            {xm170 nfet_01v8 0.42 0.15 n0h n0 vss vss} {xm184 nfet_01v8 1 0.15 hgf n0 hy vss}
+            {xm185 nfet_01v8 1 0.15 hgf vss hy vss} {xm215 nfet_01v8 2 0.15 hy vss vss vss}} 10.35}
         {n {
             {xr7 res 1 3.9 vss sfn} {xm163 nfet_01v8_lvt 6 0.15 hf2 hgf sft vss}
             {xm162 nfet_01v8_lvt 3 0.15 hf1 hgf sfn vss} {xm169 nfet_01v8 1 0.15 nf enb vss vss}
@@ -577,17 +600,7 @@ proc mux_rows {} {
             {xm15 nfet_01v8_lvt 6 0.15 xrt refg srs vss} {xm119 nfet_01v8 0.42 0.15 xr rst vss vss}
             {xm120 nfet_01v8 0.42 0.15 xrt rst vss vss} {xm18 nfet_01v8 1 0.15 n0 enb vss vss}
             {xm160 nfet_01v8_lvt 3 0.15 h1 hg smn vss} {xm161 nfet_01v8_lvt 6 0.15 h2 hg stn vss}
-            {xr2 res 1 3.9 vss smn} {xr9 res 1 3.9 vss srm} {xr10 res 1 3.9 vss srs}}}
-        {n {
-            {xm182 nfet_01v8 2 0.15 hx en vss vss} {xm181 nfet_01v8 1 0.15 hg refg hx vss}
-            {xm180 nfet_01v8 1 0.15 hg nf hx vss} {xm147 nfet_01v8 0.42 0.15 nfh nf vss vss}
-            {xm44 nfet_01v8 0.6 0.15 nfb nf vss vss} {xr12 res 1 3.9 stpf vptf}
-            {xr11 res 1 3.9 smpf vqf} {xr8 res 1 3.9 vft sft} {xm38 nfet_01v8 1.5 1 vft vbn vss vss}
-            {xm37 nfet_01v8 9 0.5 vft vctrl vss vss} {xm16 nfet_01v8 9 0.5 vnt vctrl vss vss}
-            {xm17 nfet_01v8 1.5 1 vnt vbn vss vss} {xr4 res 1 3.9 vnt stn} {xr1 res 1 3.9 smp vq}
-            {xr3 res 1 3.9 stp vpt} {xm137 nfet_01v8 0.6 0.15 n0s n0 vss vss}
-            {xm170 nfet_01v8 0.42 0.15 n0h n0 vss vss} {xm184 nfet_01v8 1 0.15 hgf n0 hy vss}
-            {xm185 nfet_01v8 1 0.15 hgf vss hy vss} {xm215 nfet_01v8 2 0.15 hy vss vss vss}}}
+            {xr2 res 1 3.9 vss smn} {xr9 res 1 3.9 vss srm} {xr10 res 1 3.9 vss srs}} 10.1}
         {p {
             {xm214 pfet_01v8 4 0.15 hp refg vdd vdd} {xm213 pfet_01v8 4 0.15 hg nf hp vdd}
             {xm183 pfet_01v8 4 0.15 hg en vdd vdd} {xm148 pfet_01v8_lvt 1.6 0.35 nfh nf vdd vdd}
@@ -597,11 +610,11 @@ proc mux_rows {} {
             {xm10 pfet_01v8 8 0.15 xt cut stp vdd} {xm3 pfet_01v8 4 0.15 n0 fb xm vdd}
             {xm2 pfet_01v8 8 0.15 xm cut smp vdd} {xm138 pfet_01v8 1.5 0.15 n0s n0 vdd vdd}
             {xm171 pfet_01v8_lvt 1.6 0.35 n0h n0 vdd vdd} {xm216 pfet_01v8 4 0.15 hgf vss vdd vdd}
-            {xm217 pfet_01v8 4 0.15 hgf n0 hq vdd} {xm218 pfet_01v8 4 0.15 hq vss vdd vdd}}}
+            {xm217 pfet_01v8 4 0.15 hgf n0 hq vdd} {xm218 pfet_01v8 4 0.15 hq vss vdd vdd}} 6.9}
         {p {
             {xm212 pfet_01v8 4 1 vptf vbp vqf vdd} {xm211 pfet_01v8_lvt 42 0.5 vptf vpc vqf vdd}
             {xm210 pfet_01v8 28 0.15 vqf enb vdd vdd} {xm1 pfet_01v8 28 0.15 vq enb vdd vdd}
-            {xm8 pfet_01v8_lvt 42 0.5 vpt vpc vq vdd} {xm9 pfet_01v8 4 1 vpt vbp vq vdd}}}
+            {xm8 pfet_01v8_lvt 42 0.5 vpt vpc vq vdd} {xm9 pfet_01v8 4 1 vpt vbp vq vdd}} 1.25}
         {n {
             {xm19 nfet_01v8 2 0.15 enb ring_en vss vss} {xm46 nfet_01v8 0.84 0.15 a n0s ax vss}
             {xm47 nfet_01v8 0.84 0.15 ax b vss vss} {xm50 nfet_01v8 0.84 0.15 b nfb bx vss}
@@ -660,8 +673,35 @@ proc mux_rows {} {
     }
 }
 
-proc ring_mux {} {
-    tiers ring_mux [mux_rows] {ref en p1 cut rst fb ring_en vctrl vpc vbn vbp n0 nf won late early n0d nfd vdd vss}
+proc mux_axis {} {
+    return 37.7
+}
+
+# Replica, cut and acq gates, ck and p2 buffers and the replica bank's switches
+proc taps_rows {} {
+    return {
+        {n {
+            {xme3 nfet_01v8 2 0.15 enab en ea vss} {xme4 nfet_01v8 2 0.15 ea acq vss vss}
+            {xmc1 nfet_01v8 3 0.15 cut n1 vss vss} {xrr1 res 0.9 3.9 rsp vdd}
+            {xmr2 nfet_01v8_lvt 1.8 0.3 p1 n1 rsn vss} {xrr2 res 0.9 3.9 rsn vss}
+            {xrr3 res 0.675 3.9 rtp rvp} {xmr6 nfet_01v8_lvt 2.7 0.3 p1 n1 rtn vss}
+            {xrr4 res 0.675 3.9 rtn rvn} {xmr7 nfet_01v8 8.1 0.5 rvn vctrl vss vss}
+            {xmr8 nfet_01v8 1.35 1 rvn vbn vss vss} {xmr9 nfet_01v8_lvt 3 0.15 p1 n1 vss vss}
+            {xmpb0 nfet_01v8 0.42 0.15 pb0 band0 vss vss}
+            {xmpb1 nfet_01v8 0.59 0.15 pb1 band1 vss vss}
+            {xmpb2 nfet_01v8 1.18 0.15 pb2 band2 vss vss}
+            {xmpb3 nfet_01v8 2.36 0.15 pb3 band3 vss vss} {xmk1 nfet_01v8 1 0.15 ckb n1 vss vss}
+            {xmk3 nfet_01v8 4 0.15 ck ckb vss vss} {xmp1 nfet_01v8 0.5 0.15 p2b n1 vss vss}
+            {xmp3 nfet_01v8 1.5 0.15 p2 p2b vss vss}}}
+        {p {
+            {xme5 pfet_01v8 2 0.15 enab en vdd vdd} {xme6 pfet_01v8 1 0.15 enab acq vdd vdd}
+            {xmc2 pfet_01v8 14 0.15 cut n1 vdd vdd} {xmr1 pfet_01v8 2.88 0.15 p1 n1 rsp vdd}
+            {xmr3 pfet_01v8_lvt 16.2 0.5 rvp vpc vdd vdd} {xmr4 pfet_01v8 2.7 1 rvp vbp vdd vdd}
+            {xmr5 pfet_01v8 4.32 0.15 p1 n1 rtp vdd} {xmra1 pfet_01v8 8 0.15 p1 n1 rap vdd}
+            {xmra2 pfet_01v8 16 0.15 rap enab vdd vdd} {xmk2 pfet_01v8 2.4 0.15 ckb n1 vdd vdd}
+            {xmk4 pfet_01v8 10 0.15 ck ckb vdd vdd} {xmp2 pfet_01v8 1 0.15 p2b n1 vdd vdd}
+            {xmp4 pfet_01v8 3 0.15 p2 p2b vdd vdd}}}
+    }
 }
 
 # Place a drawn cell with its own origin at (x, y), orientation 0, v (upside down), h (sideways)
@@ -693,41 +733,168 @@ proc grid {v} {
     return [expr {round($v * 200) / 200.0}]
 }
 
-# Ring: stage 1 and 2 right of the mux, nf's stage copy mirrored left of it, banks below and above
+# Takeover mux: n0's and nf's risers mirrored about the axis over their banks, fb on the axis
+proc ring_mux {} {
+    set axis [mux_axis]
+    set shared {p1 cut rst en vctrl vbn vbp vpc vdd vss}
+    set reach [dict create n0 bottom nf bottom fb bottom]
+    foreach net $shared { dict set reach $net {bottom top} }
+    tiers ring_mux [mux_rows] {ref en p1 cut rst fb ring_en vctrl vpc vbn vbp n0 nf won late early n0d nfd vdd vss} \
+        [dict create reach $reach fixed [dict create n0 [expr {$axis + 10.0}] nf [expr {$axis - 10.0}] \
+            fb [expr {$axis + 0.4}] rst [expr {$axis + 12.4}]]]
+}
+
+# Replica bank units in one row above the taps: bit 3 to bit 0, then XCp1 over the vss riser.
+# Returns {bit lower_left_x size} for each unit. A MIM must stay 1.34 um from metal3 of another
+# net, hence the gaps between bits and around the p1 riser.
+proc replica_units {p1 vss} {
+    set units {}
+    set x 1.0
+    foreach {bit count} {3 8 2 4 1 2 0 1} {
+        set span [expr {($count - 1) * 3.0 + 2.5}]
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach keep [list $p1 $vss] {
+                if {$x < $keep + 1.9 && $x + $span > $keep - 1.9} {
+                    set x [expr {$keep + 1.9}]
+                    set moved 1
+                }
+            }
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            lappend units [list $bit [expr {$x + $i * 3.0}] 2.12]
+        }
+        set x [expr {$x + $span + 1.6}]
+    }
+    lappend units [list vss [expr {$vss - 1.0}] 1.7]
+    return $units
+}
+
+# Replica, cut and acq gates, ck and p2 buffers and the replica bank's switches, with the nets
+# they share with the mux on the mux's riser columns
+proc ring_taps {units} {
+    set mux [dict get $::tiers(ring_mux) risers]
+    set fixed [dict create n1 [dict get $mux rst]]
+    set reach [dict create n1 bottom p1 {bottom top} vss {bottom top}]
+    foreach net {p1 cut en vctrl vbn vbp vpc vdd vss} {
+        dict set fixed $net [dict get $mux $net]
+        if {![dict exists $reach $net]} { dict set reach $net bottom }
+    }
+    foreach bit {0 1 2 3} {
+        set xs [lmap unit $units {expr {[lindex $unit 0] eq $bit ? [lindex $unit 1] : [continue]}}]
+        set column [expr {0.5 + 0.8 * ceil(([lindex $xs 0] - 0.2) / 0.8)}]
+        while {$column in [dict values $fixed]} { set column [expr {$column + 0.8}] }
+        dict set fixed pb$bit $column
+        dict set reach pb$bit top
+        dict set reach band$bit top
+    }
+    tiers ring_taps [taps_rows] {n1 p1 cut en acq ck p2 vctrl vbn vbp vpc band0 band1 band2 band3 \
+        pb0 pb1 pb2 pb3 vdd vss} [dict create fixed $fixed reach $reach]
+}
+
+# MIM unit of the replica bank with its lower left corner at (x, y), its own bottom plate contact
+# removed since the plates of a bit join on metal3
+proc replica_unit {name x y size} {
+    # The kit's PCell stops at 2 um, so a smaller unit is drawn from its layers
+    if {$size < 2.0} {
+        rect metal3 $x $y [expr {$x + $size + 0.4}] [expr {$y + $size + 0.4}]
+        rect mimcap [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $size + 0.2}] [expr {$y + $size + 0.2}]
+        rect mimcapcontact [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + $size}] [expr {$y + $size}]
+        rect metal4 [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $size + 0.005}] [expr {$y + $size + 0.005}]
+        return
+    }
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+    select cell $name
+    lassign [box values] x1 y1
+    shift [expr {$x - $x1 / 200.0}] [expr {$y - $y1 / 200.0}]
+    select clear
+    flatten -doinplace $name
+    setbox [expr {$x + $size + 0.38}] [expr {$y - 0.1}] [expr {$x + $size + 2.0}] [expr {$y + $size + 0.5}]
+    erase via3
+    erase metal4
+    erase metal3
+}
+
+# Metal4 line at height y from x1 to x2
+proc line4 {y x1 x2 {half 0.2}} {
+    rect metal4 [expr {min($x1, $x2) - 0.19}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.19}] [expr {$y + $half}]
+}
+
+# Stack of via1 to via3 at (x, y)
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.35}] [expr {$x + 0.19}] [expr {$y + 0.35}]
+}
+
+# Ring: the mux on the axis with the taps and the replica bank above it, stage 1 right of the mux
+# with stage 2 on top, nf's stage copy mirrored left of it, banks below and the fb bank above
 proc ring {} {
-    load ring -silent
     set width [dict get $::stage width]
     set out [dict get $::stage out]
     set channel [dict get $::stage channel]
     set bank_width [dict get $::bank width]
     set bar [dict get $::bank bar]
+    set axis [mux_axis]
+    set mux [dict get $::tiers(ring_mux) risers]
+    set mux_spans [dict get $::tiers(ring_mux) spans]
+    set mux_top [dict get $::tiers(ring_mux) height]
 
-    # Mux, replica and buffers go between x = -15 and 15
-    set half 15.0
+    # Replica bank plan and taps first, since the taps' columns follow the bank
+    set units [replica_units [dict get $mux p1] [dict get $mux vss]]
+    ring_taps $units
+    set taps [dict get $::tiers(ring_taps) risers]
+    set taps_spans [dict get $::tiers(ring_taps) spans]
+    set taps_top [expr {$mux_top + [dict get $::tiers(ring_taps) height]}]
+
+    load ring -silent
+    set half 42.0
+    set dx [expr {$half - 15.0}]
     set top2 33.6
     set x2 [grid [expr {$half + $out - [dict get $::stage in_right] / 2.0}]]
+    put ring_mux xmux -$axis 0
+    put ring_taps xtaps -$axis $mux_top
     put ring_stage xstage1 $half 0
     put ring_stage xstagef -$half 0 h
     put ring_stage xstage2 $x2 $top2 v
 
-    # Banks: n0, n1, nf and nf1 in a row under the stages, fb above stage 2
+    # Banks: n0 and nf under the mux, n1 and nf1 under the stages, fb above stage 2
     set low [expr {-1.5 - $bar}]
     set high [expr {$top2 + 1.5 + $bar}]
+    set outer [expr {$bank_width + $dx}]
     put band_bank xbank_n0 0 $low
-    put band_bank xbank_n1 $bank_width $low
+    put band_bank xbank_n1 $outer $low
     put band_bank xbank_nf 0 $low h
-    put band_bank xbank_nf1 -$bank_width $low h
-    put band_bank xbank_fb $bank_width $high v
+    put band_bank xbank_nf1 -$outer $low h
+    put band_bank xbank_fb $outer $high v
     load ring
+    set edge [expr {$outer + $bank_width}]
 
-    # n0 and nf: stage inputs down to their banks
+    # Riser columns of the mux and the taps in ring coordinates
+    foreach {name cell} [list mux $mux taps $taps] {
+        dict for {net x} $cell { dict set column_$name $net [expr {$x - $axis}] }
+    }
+
+    # n0 and nf: stage inputs down to their banks, mux risers down onto the bank bars
     set in_y [dict get $channel in]
-    riser [expr {$half + 0.5}] $in_y -1.5 via2 via3
-    riser [expr {-$half - 0.5}] $in_y -1.5 via2 via3
+    foreach side {1 -1} net {n0 nf} {
+        riser [expr {$side * ($half + 0.5)}] $in_y -1.5 via2 via3
+        set x [dict get $column_mux $net]
+        rect metal3 [expr {$x - 0.17}] -1.5 [expr {$x + 0.17}] 0.2
+        via3 $x -1.5
+        line4 -1.5 $x [expr {$side * ($half + 0.5)}] 0.25
+    }
 
-    # n1: stage 1 output down to its bank and up to stage 2's input
+    # n1: stage 1 output down to its bank, up to stage 2's input, and across to the mux and taps
     set n1 [expr {$half + $out}]
+    set n1_y [expr {$top2 - $in_y - 1.2}]
     riser $n1 -1.5 [expr {$top2 - $in_y}] via3 via2
+    via3 $n1 $n1_y
+    via3 [dict get $column_mux rst] $n1_y
+    line4 $n1_y [dict get $column_mux rst] $n1
 
     # nf1: output of nf's stage down to its bank
     set nf1 [expr {-$half - $out}]
@@ -735,10 +902,10 @@ proc ring {} {
     via3 $nf1 -1.5
 
     # XCnf1 left of the nf1 bank: top plate on the bar's metal4, bottom plate up to stagef's vss
-    set x [expr {-2 * $bank_width - 5.0}]
+    set x [expr {-$edge - 5.0}]
     place sky130_fd_pr__cap_mim_m3_1 xcnf1 $x -6.0 {w 5.4 l 5.4}
     set top [expr {$x - 0.73}]
-    rect metal4 [expr {$top - 0.25}] -1.75 [expr {0.2 - 2 * $bank_width}] -1.25
+    rect metal4 [expr {$top - 0.25}] -1.75 [expr {0.2 - $edge}] -1.25
     rect metal4 [expr {$top - 0.25}] -4.0 [expr {$top + 0.25}] -1.25
     set bottom [expr {-$half - $width + 0.7}]
     rect metal3 [expr {$bottom - 0.17}] -4.17 [expr {$x - 3.0}] -3.83
@@ -751,17 +918,42 @@ proc ring {} {
     set fb [expr {$x2 + $out}]
     set fb_y 12.0
     riser $fb $fb_y [expr {$top2 + 1.5}] via3 via3
-    rect metal4 [expr {$half - 1.0}] [expr {$fb_y - 0.2}] $fb [expr {$fb_y + 0.2}]
+    via3 [dict get $column_mux fb] $fb_y
+    line4 $fb_y [dict get $column_mux fb] $fb
 
-    # Bias lines across the mux and up to stage 2
+    # Bias lines: each stage's metal2 line jogs on metal3 in the gap beside the mux to a metal4
+    # line across the mux, which takes the mux's riser
     foreach {name offset} {vbn 0 vctrl 0.8 vbp 1.6 vpc 2.4} {
         set y [dict get $channel $name]
-        rect metal2 -$half [expr {$y - 0.16}] $half [expr {$y + 0.16}]
+        set level [expr {3.0 + $offset}]
+        set jog [expr {$half - 1.3 - $offset}]
+        foreach side {1 -1} {
+            rect metal2 [expr {$side > 0 ? $jog : -$half}] [expr {$y - 0.16}] \
+                [expr {$side > 0 ? $half : -$jog}] [expr {$y + 0.16}]
+            riser [expr {$side * $jog}] $y $level via2 via3
+        }
+        line4 $level -$jog $jog
+        via3 [dict get $column_mux $name] $level
         riser [expr {$half + $width - 6.0 + $offset}] $y [expr {$top2 - $y}] via2 via2
     }
 
-    # Band lines from the bank row up to the fb bank
-    set edge [expr {2 * $bank_width}]
+    # Supplies: stage rails to metal4 lines across the mux, which take the mux's risers
+    foreach net {vss vdd} y {-0.15 16.54} {
+        foreach side {1 -1} {
+            set x [expr {$side * ($half - 0.5)}]
+            rect metal1 [expr {min($x, $side * $half) - 0.2}] [expr {$y - 0.25}] \
+                [expr {max($x, $side * $half) + 0.2}] [expr {$y + 0.25}]
+            stack $x $y
+        }
+        line4 $y [expr {0.5 - $half}] [expr {$half - 0.5}]
+        set x [dict get $column_mux $net]
+        if {$y < 0} { rect metal3 [expr {$x - 0.17}] [expr {$y - 0.19}] [expr {$x + 0.17}] 0.2 }
+        via3 $x $y
+    }
+
+    # Band lines: across the gaps of the bank row, up the right side to the fb bank and on to
+    # the taps' switches above the mux
+    set levels {}
     foreach {name offset} {band3 0 band2 0.8 band1 1.6 band0 2.4} {
         set y [dict get [dict get $::bank lines] $name]
         set x [expr {$edge + 4.8 + $offset}]
@@ -769,15 +961,55 @@ proc ring {} {
             rect metal2 $edge [expr {$level - 0.16}] [expr {$x + 0.2}] [expr {$level + 0.16}]
         }
         riser $x [expr {$low + $y}] [expr {$high - $y}] via2 via2
+        foreach side {1 -1} {
+            rect metal2 [expr {$side * $bank_width}] [expr {$low + $y - 0.16}] [expr {$side * $outer}] [expr {$low + $y + 0.16}]
+        }
+        set level [expr {$taps_top + 1.0 + $offset}]
+        set column [dict get $column_taps $name]
+        via3 $x [expr {$high - $y - 1.0}]
+        rect metal4 [expr {$x - 0.2}] [expr {$high - $y - 1.0}] [expr {$x + 0.2}] $level
+        line4 $level $column $x
+        rect metal3 [expr {$column - 0.17}] [expr {$taps_top - 0.2}] [expr {$column + 0.17}] $level
+        via3 $column $level
+        lappend levels $level
     }
+
+    # Bank row rails across the gaps
+    foreach side {1 -1} {
+        rect metal1 [expr {$side * $bank_width}] [expr {$low - 0.4}] [expr {$side * $outer}] [expr {$low + 0.115}]
+    }
+
+    # Replica bank above the band lines: bottom plates of each bit down to its switch, top
+    # plates on a metal4 bar that takes the p1 riser
+    set row [expr {[tcl::mathfunc::max {*}$levels] + 2.0}]
+    set bar_y [expr {$row + 2.12 + 1.6}]
+    set k 0
+    set left {}
+    foreach unit $units {
+        lassign $unit bit x size
+        set x [expr {$x - $axis}]
+        replica_unit xcpb$k $x $row $size
+        rect metal4 [expr {$x + 0.9}] [expr {$row + 0.5}] [expr {$x + 1.4}] [expr {$bar_y + 0.25}]
+        dict lappend left $bit $x
+        incr k
+    }
+    dict for {bit xs} $left {
+        set net [expr {$bit eq "vss" ? "vss" : "pb$bit"}]
+        set size [expr {$bit eq "vss" ? 1.7 : 2.12}]
+        rect metal3 [tcl::mathfunc::min {*}$xs] $row [expr {[tcl::mathfunc::max {*}$xs] + $size + 0.38}] [expr {$row + $size + 0.4}]
+        set column [dict get $column_taps $net]
+        rect metal3 [expr {$column - 0.17}] [expr {$taps_top - 0.2}] [expr {$column + 0.17}] [expr {$row + 0.5}]
+    }
+    set xs [lmap unit $units {lindex $unit 1}]
+    set p1 [dict get $column_taps p1]
+    line4 $bar_y [expr {min($p1, [tcl::mathfunc::min {*}$xs] - $axis)}] [expr {max($p1, [tcl::mathfunc::max {*}$xs] - $axis + 2.12)}] 0.25
+    rect metal3 [expr {$p1 - 0.17}] [expr {$taps_top - 0.2}] [expr {$p1 + 0.17}] $bar_y
+    via3 $p1 $bar_y
 
     # Join the nwells of stages 1 and 2 along their common vdd rail
     rect nwell $x2 15.8 [expr {$half + $width + 4.1}] [expr {$top2 - 15.8}]
 
-    # Supplies: rails across the mux, bank rails to the stage rails
-    foreach y {-0.4 16.285} {
-        rect metal1 -$half $y $half [expr {$y + 0.515}]
-    }
+    # Bank rails to the stage rails
     rect metal1 $edge [expr {$low - 0.4}] [expr {$edge + 0.8}] [expr {$low + 0.115}]
     rect metal1 [expr {$edge + 0.2}] [expr {$low - 0.4}] [expr {$edge + 0.8}] 0.115
     rect metal1 $edge [expr {$high - 0.115}] [expr {$edge + 0.8}] [expr {$high + 0.4}]
@@ -809,11 +1041,11 @@ proc ring {} {
     via1 $source 16.5
     rect metal2 [expr {$drain - 0.13}] [dict get $mg1 y] [expr {$drain + 0.13}] [dict get $mg2 y]
 
-    # Ports
-    label_port n0 metal2 $half [expr {$in_y - 0.16}] [expr {$half + 0.3}] [expr {$in_y + 0.16}]
-    label_port nf metal2 [expr {-$half - 0.3}] [expr {$in_y - 0.16}] -$half [expr {$in_y + 0.16}]
-    label_port n1 metal3 [expr {$n1 - 0.17}] 4.0 [expr {$n1 + 0.17}] 4.3
-    label_port nf1 metal3 [expr {$nf1 - 0.17}] 0.0 [expr {$nf1 + 0.17}] 0.3
+    # Ports on the stage lines and rails
+    label_net n0 metal2 [expr {$half + 0.15}] $in_y
+    label_net nf metal2 [expr {-$half - 0.15}] $in_y
+    label_net n1 metal3 $n1 4.15
+    label_net nf1 metal3 $nf1 0.15
     label_port fb metal4 [expr {$half - 1.0}] [expr {$fb_y - 0.2}] [expr {$half - 0.5}] [expr {$fb_y + 0.2}]
     foreach name {vbn vctrl vbp} {
         set y [dict get $channel $name]
@@ -822,8 +1054,20 @@ proc ring {} {
     dict for {name y} [dict get $::bank lines] {
         label_port $name metal2 -$edge [expr {$low + $y - 0.16}] [expr {0.3 - $edge}] [expr {$low + $y + 0.16}]
     }
-    label_port vdd metal1 -$half 16.285 [expr {0.3 - $half}] 16.8
-    label_port vss metal1 -$half -0.4 [expr {0.3 - $half}] 0.115
+    label_port vdd metal1 -$half 16.29 [expr {0.3 - $half}] 16.79
+
+    # sel has no connection inside the ring, so its pin stands alone below the bank row
+    label_port sel metal2 -$edge [expr {$low - 2.16}] [expr {0.3 - $edge}] [expr {$low - 1.84}]
+    label_port vss metal1 -$half -0.4 [expr {0.3 - $half}] 0.1
+
+    # Ports on the risers of the mux and the taps, at their upper ends
+    foreach {name nets offset} [list mux {ref en ring_en won late early n0d nfd p1} 0.0 taps {acq ck p2} $mux_top] {
+        foreach net $nets {
+            set x [dict get [set column_$name] $net]
+            set y [expr {$offset + [lindex [dict get [set ${name}_spans] $net] 1]}]
+            label_port $net metal3 [expr {$x - 0.17}] [expr {$y - 0.3}] [expr {$x + 0.17}] $y
+        }
+    }
 }
 
 # Draw the cells and write them
@@ -831,7 +1075,7 @@ ring_stage
 band_bank
 ring_mux
 ring
-foreach cell {ring_stage band_bank ring_mux ring} {
+foreach cell {ring_stage band_bank ring_mux ring_taps ring} {
     load $cell
     save $cell
     gds write $cell.gds
