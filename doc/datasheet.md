@@ -1,0 +1,67 @@
+# Ledam datasheet
+
+Ledam is a multiplying delay-locked loop on SKY130 that clocks a stacked-memory PHY. It multiplies a 100 MHz reference by 6, 7 or 8 and drives 600, 700 or 800 MHz into 200 fF. A three-stage ring with a 4-bit band bank runs at N times the reference, and in every reference period the reference edge takes over the ring's edge at its first stage, so ring noise cannot build up for more than N cycles. A charge pump trims the ring so that its own edge would have come at the reference edge. Each delay stage has a kit poly resistor in series with each source (source damping). An on-chip controller calibrates the band, frequency, pump gain and detector trim by itself, watches lock and the reference, and opens a glitch-free output gate only while the loop is locked, so `out` never carries a pulse shorter than 40% of the period at start-up, at a ratio change or on reference loss.
+
+The IP is delivered as the analog macro `ledam` (spice/ledam.spice and the leaf cells) and the controller `ledam_ctrl` (rtl/), wired together by the analog controls listed in Ledam blocks and their timing. The ring with its mux and bank is being drawn (doc/layout.md); every other block is a schematic with estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `ref_in` | in | 100 MHz reference, CMOS levels; squared by `refbuf` with hysteresis |
+| `out` | out | 600, 700 or 800 MHz clock into up to 200 fF; held low while the gate is parked |
+| `rst_n` | in | asynchronous reset, low active; parks `out` at once |
+| `bus_clk` | in | 50 MHz register bus clock; the bus works without the reference |
+| `bus_sel`, `bus_we`, `bus_addr[2:0]`, `bus_wdata[15:0]` | in | register access, one register a `bus_clk` cycle |
+| `bus_rdata[15:0]`, `bus_err` | out | read data and refusal flag, valid the cycle after the access |
+| `vdd`, `vss` | supply | 1.8 V ± 5% |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Temperature | -40 to 125 °C |
+| Reference | 100 MHz |
+| Ratio N | 6, 7 or 8 (CTRL.ratio 0, 1, 2) |
+| Output frequency | 600, 700 or 800 MHz |
+| Output load | 200 fF |
+| Corners simulated | tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C) |
+
+## Registers
+
+| Address | Register | Bits | Access |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 oe, 3:2 ratio (0, 1, 2 give N = 6, 7, 8), 4 manual, 5 restart (reads 0) | read, write |
+| 1 | STATUS | 0 locked, 1 ref_lost, 2 cal_fail, 3 trim_fail, 4 busy, 5 bad_write (cleared by the read) | read |
+| 2 | BAND | 3:0 band in use; a write sets the band that manual forces | read, write |
+| 3 | TRIM | 3:0 the preset before start, the trim result after | read, write |
+| 4 | GAIN | 4:0 cp_gain in use | read |
+| 5 | COUNT | 11:0 last 128-cycle count while locked, 128 N in lock | read |
+
+Refused writes, reset values and the calibration sequence are described in Ledam controller. The register writes that start the loop and what to do about each status bit are in Bringing up Ledam.
+
+## Results
+
+Each row of the specification and each of the project's own rows is listed with its limit and its figure at each corner. The source says where a figure comes from: transistors (schematic simulation of the transistor blocks with estimated wire loads, or the extracted layout once drawn), the loop model fitted to those blocks at the corner, or an estimate from simulated sensitivities and device noise. Rows not met are printed as such, and each stands in signoff/pending with its reason.
+
+<!-- results: written by ledam.datasheet, do not edit by hand -->
+<!-- end of results -->
+
+## Plots
+
+The ring's tuning curves at tt, 16 bands against `vctrl`:
+
+![Tuning curves at tt](tuning-tt.png)
+
+The transistor loop's lock transient at tt, from a phase error of about 90 ps (run tc-L2, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt`). The loop captures without a slip and settles within 15 reference cycles, 26.6 ps from the tie:
+
+![Lock transient at tt](lock-transistor.png)
+
+Phase noise by source at tt, an estimate from the noise bench (doc/noise.md):
+
+![Phase noise by source at tt](noise-tt.png)
+
+The drawn ring so far, stages and band banks (doc/layout.md):
+
+![Ring layout](ring-layout.png)
