@@ -52,7 +52,9 @@ The shares are parts of the variance. The ring's free phase noise falls about 28
 
 The plot shows run ny-noise-tt2 and was made with
 
-    .venv/bin/python -m ledam.plots noise /work/dev/runs/ny-noise-tt2/spec/noise/tt --out doc/noise-tt.png
+    .venv/bin/python -m ledam.plots noise RUNDIR/spec/noise/tt --out doc/noise-tt.png
+
+where RUNDIR is the `--out` folder of that run.
 
 The dashed lines are the free ring with and without damping. The pump sets the output's noise up to about 1.8 MHz, and the ring with its per-cycle reset sets it from there to 50 MHz, although the ring carries most of the integrated jitter, since its noise spreads over the wider band.
 
