@@ -325,7 +325,7 @@ Runs S15, S17 and S19 show that nf's drift against n0 with the band, and `won` s
 
 ## Planted circuit fault
 
-The window bench carries one planted circuit fault, `ref_gate_without_en` in signoff/ledam.toml. Its patch, tests/faults/ref_gate_without_en.patch, ties the `en` input of the `refg` gate's NAND (the gates of M130 and M132 in ring_mux) to vdd, as if the second input of a two-input gate had been left tied off. `refg` then follows `ref` in every cycle in which `n1` is low. Because `p1` opens the window devices in every cycle, a reference that is high outside the window cycle pulls n0 early in each of those cycles and the ring runs ahead. The reference kick measures exactly this case, so the entry names `spec:ref_kick`. signoff applies the patch to a copy of the project, rebuilds the ring_mux netlist (`make -B build/xschem/ring_mux.spice`) and reruns the window bench at each corner of the configuration, since a fault has no key that limits its corners. At about 500 s a corner this adds about 25 minutes of CI time.
+The window bench carries one planted circuit fault, `ref_gate_without_en` in signoff/ledam.toml. Its patch, tests/faults/ref_gate_without_en.patch, ties the `en` input of the `refg` gate's NAND (the gates of M130 and M132 in ring_mux) to vdd, as if the second input of a two-input gate had been left tied off. `refg` then follows `ref` in every cycle in which `n1` is low. Because `p1` opens the window devices in every cycle, a reference that is high outside the window cycle pulls n0 early in each of those cycles and the ring runs ahead. The reference kick measures exactly this case, so the entry names `spec:ref_kick`. signoff applies the patch to a copy of the project, rebuilds the ring_mux netlist (`make -B build/xschem/ring_mux.spice`) and reruns the window bench at each corner of the configuration, since a fault has no key that limits its corners. The fault's bench took 497 s at tt, 380 s at ss_hot and 560 s at ff_cold (runs fc-D1 to fc-D3 below), so it adds about 24 minutes of CI time, with the bench's decks two at a time.
 
 Each candidate was tried once at tt on a copy of the work tree with the change applied and the netlists rebuilt, with `signoff sim signoff/ledam.toml window --corner tt -j 1 --out /work/dev/runs/fc-RUN`. The clean figures are those of run tc-w2.
 
@@ -343,4 +343,16 @@ Each candidate was tried once at tt on a copy of the work tree with the change a
 
 Four rows that are met at tt fail under the fault. The kick run holds the reference high for N/2 cycles after each window, and every one of those cycles is now injected, so the fb edges move by more than a period against the quiet run. In the windows runs the cycles after the reference rises are now injected too. The bench takes the period and the natural fb to n0 delay from the cycles away from the windows, so both read short (band 3 at N = 8 gives 1010.8 ps and 91.8 ps against 1143.9 ps and 149.4 ps clean), and W, W with `acq` and the stretch are measured against a natural edge that is too early. The race runs carry one reference edge in the raced window, and their figures moved by at most 1.1 ps.
 
-The plan's own warning, a hold-off gate that follows `en` alone, was tried as run fc-A1 (M180 and M213 on `en` instead of nf, so hg is the inverse of `en`). Both hold-off devices then stay off for the whole window cycle, and with the reference low nothing pulls n0 down. The ring stops at the first window cycle, and the bench exits with status 1 after the windows deck ("start_0: 6 fb rising edges, the ring did not run"). signoff does not count a failed bench as a caught fault, so this slip was not taken. A window device driven from the wrong node (such as `cut` in place of `p1`) and a hold-off gate tied on were not run. The second would only lower alpha, whose row is already missed.
+The fault was then run at the other two corners in the same way (fc-D2 at ss_hot, fc-D3 at ff_cold). The bench ran to its end at each corner, and the kick failed at each.
+
+| Figure | tt (fc-D1) | ss_hot (fc-D2) | ff_cold (fc-D3) | Limit |
+|---|---|---|---|---|
+| `ref_kick_ps` | 1149.719 | 1314.495 | 1280.544 | at most 1 |
+| `w_narrow_min_pct` | -3.523 | -4.312 | -2.901 | at least 2 |
+| `w_acq_min_pct` | 6.604 | 6.477 | 6.523 | at least 8 |
+| `hold_stretch_pct` | 32.072 | 32.757 | 28.337 | at most 25 |
+| run time (s) | 497 | 380 | 560 | |
+
+The clean bench on this mux has not been run at ss_hot or ff_cold, so at those corners the figures show that the fault fails the rows, not that the rows pass without it.
+
+The plan's own warning, a hold-off gate that follows `en` alone, was tried as run fc-A1 (M180 and M213 on `en` instead of nf, so hg is the inverse of `en`). Both hold-off devices then stay off for the whole window cycle, and with the reference low nothing pulls n0 down. The ring stops at the first window cycle, and the bench exits with status 1 after the windows deck ("start_0: 6 fb rising edges, the ring did not run"). signoff counts a crash as no catch, so this slip was not taken. A window device driven from the wrong node (such as `cut` in place of `p1`) and a hold-off gate tied on were not run. The second would only lower alpha, whose row is already missed.
