@@ -1,70 +1,85 @@
 # Ring layout
 
-The ring is drawn by one Magic Tcl script, layout/ring.tcl, for this block alone. The script places the kit's devices from the PCells of the kit's Magic device generator, flattens each into its cell, and routes with coordinates written in the script. It draws two leaf cells, `ring_stage` and `band_bank`, and the top cell `ring`, which places them.
+The ring is drawn by one Magic Tcl script, layout/ring.tcl, for this block alone. The script places the kit's devices from the PCells of the kit's Magic device generator, flattens each into its cell, and routes with coordinates that the script writes or computes. It draws three leaf cells, `ring_stage`, `band_bank` and `ring_mux`, a cell of the ring's own small devices, `ring_taps`, and the top cell `ring`, which places them.
 
 ![Drawn ring](ring-layout.png)
 
-The picture shows the ring as drawn so far. It was made with
+The picture was made with
 
     $PYTHON_EXE layout/plot.py build/layout/ring.gds doc/ring-layout.png
 
 ## Floorplan
 
-The mux, the `p1` replica, the cut and `acq` gates and the `ck` and `p2` buffers go in a 30 µm wide column on the axis of the ring (x = -15 to 15 µm). Stage 1 sits right of that column with its input towards the mux, and nf's stage copy is its mirror image on the left, so n0 and nf see the same wiring. Stage 2 sits upside down on top of stage 1, sharing its vdd rail, and is moved right so that its input line runs over stage 1's output.
+The takeover mux sits on the axis of the ring, with nf's half left of the axis and n0's half right of it. Stage 1 sits right of the mux with its input towards it, and nf's stage copy is its mirror image on the left, so n0 and nf see the same wiring. Stage 2 sits upside down on top of stage 1, sharing its vdd rail, and is moved right so that its input line runs over stage 1's output.
 
-The banks of n0, n1, nf and nf1 abut in a row under the stages, with the banks of n0 and nf mirrored about the axis. The bank of fb sits upside down above stage 2, so that n1 and fb reach their banks alike: each stage's output runs on metal3 straight into the metal4 bar of its bank. fb runs back to the mux on metal4 at the height of n0. The bias lines run through the stages and across the mux column on metal2, and metal3 risers join the lines of stage 2. The band lines run through the bank row and up the right side to the fb bank. The fine-control pair XMG1 and XMG2 sits right of stage 1 on the vpc and vctrl lines. XCnf1, the 5.4 µm MIM on nf1, sits left of the nf1 bank with its top plate on the bank's bar and its bottom plate taken up to the vss rail of nf's stage.
+The banks of n0 and nf lie under the mux, mirrored about the axis, and the banks of n1 and nf1 lie under the stages. The bank of fb sits upside down above stage 2, so that n1 and fb reach their banks alike. The n0 and nf risers of the mux drop straight onto their bank bars, and a metal4 line at the bars' height takes each on to its stage's input riser. fb runs back from stage 2 on metal4 at y = 12 µm to the mux's fb riser on the axis.
+
+`ring_taps` sits on top of the mux and holds the `p1` replica with its acq leg, the cut inverter, the acq NAND, the `ck` and `p2` buffers and the switches of the replica bank. The replica bank's MIM units lie in one row above it, with their top plates on a metal4 bar that takes the `p1` riser. XCp1 (1.7 µm) is below the kit PCell's 2 µm minimum, so the script draws it from its layers and Netgen reads it as the same device. XCnf1, the 5.4 µm MIM on nf1, sits left of the nf1 bank.
+
+The bias lines of the stages jog on metal3 in the gaps beside the mux and cross it on metal4, where each takes the mux's riser of its net. The supply rails cross the same way at the rail heights. The band lines run through the bank row, up the right side to the fb bank, and on to the replica bank's switches above the mux. The fine-control pair XMG1 and XMG2 sits right of stage 1 on the vpc and vctrl lines.
 
 ## Cells
 
-`ring_stage` is 41.0 x 17.2 µm. The pfets are in the top row under the vdd rail, the nfets in the bottom row over the vss rail, each row in the order main-half resistor, main-half device, tuning-half device, tuning-half resistor and the two starving devices. The poly resistors lie along the row, so that the strap of each row runs straight through resistor, device and resistor. The gate lines (in, vpc, vbp, vctrl, vbn) run in a channel between the rows, and the output joins the two rows on metal3 just right of the last drain. Every device has its own guard ring, and the nwells of each pfet pair are bridged.
+`ring_stage` is 41.0 x 17.2 µm. The pfets are in the top row under the vdd rail, the nfets in the bottom row over the vss rail, each row in the order main-half resistor, main-half device, tuning-half device, tuning-half resistor and the two starving devices. The gate lines run in a channel between the rows, and the output joins the two rows on metal3 just right of the last drain. Every device has its own guard ring, and the nwells of each pfet pair are bridged.
 
-`band_bank` is 21.0 x 26.65 µm. The MIM units are in four columns (bit 3 in two, bit 2 in one, bits 1 and 0 in the last), the top plates are joined on metal4 into a bar along the top edge, and each bit's bottom plates are merged on metal3 and run down to their switch under the array. The script erases each unit's own bottom-plate contact (its via3 column and the metal3 beside it), since the plates join on metal3, which takes a third off the bottom plates' area. The band lines and vss run through the cell from edge to edge, so banks abut either way round.
+`band_bank` is 21.0 x 26.65 µm. The MIM units are in four columns (bit 3 in two, bit 2 in one, bits 1 and 0 in the last), the top plates are joined on metal4 into a bar along the top edge, and each bit's bottom plates are merged on metal3 and run down to their switch under the array. Each unit's own bottom-plate contact is erased, since the plates join on metal3, which takes a third off the bottom plates' area. The band lines and vss run through the cell from edge to edge, so banks abut either way round.
+
+`ring_mux` and `ring_taps` are drawn as rows of single-finger devices, each in its own guard ring and with its gate contact on top. The rows are listed in the script with every device's nets. A row's sources, drains and body taps drop on metal1 into a channel of metal2 tracks under the row, and its gates and the upper ends of its upright poly resistors rise into a channel over it. Nets whose spans do not overlap share a track. A net on more than one track, and every port, gets its own metal3 riser column, which joins its tracks. Devices wider than 6 µm are split into equal parallel parts, which Netgen merges.
+
+The first four rows of `ring_mux` hold the analog part: nf's half mirrored left of the axis and n0's half right of it. The n0 and nf risers are fixed 10 µm either side of the axis and fb's on it, so that n0 and nf differ by 1.2 fF inside the mux. The reference branch and the fb branches are in the same row with the same orientation. The remaining rows hold the mutexes, flops and gates, n and p rows in turn. `ring_taps` takes the mux's riser columns for the nets they share (n1 on the mux's `rst` column), so the risers of both cells meet at their common edge.
 
 Device fingers, which the PCells draw and LVS merges, are listed below where they differ from the schematic's single finger.
 
-| Device | Schematic W/L (µm) | Drawn fingers |
+| Device | Schematic W/L (µm) | Drawn |
 |---|---|---|
-| stage M1, M5 (pfet_01v8) | 9.6/0.15, 14.4/0.15 | 2 and 3 of 4.8 |
-| stage M2, M6 (nfet_01v8_lvt) | 6/0.3, 9/0.3 | 2 and 3 of 3 |
-| stage M3 (pfet_01v8_lvt) | 54/0.5 | 12 of 4.5 |
-| stage M4 (pfet_01v8) | 9/1 | 2 of 4.5 |
-| stage M7 (nfet_01v8) | 27/0.5 | 6 of 4.5 |
-| bank M4 (nfet_01v8) | 5.5/0.15 | 2 of 2.75 |
+| stage M1, M5 (pfet_01v8) | 9.6/0.15, 14.4/0.15 | 2 and 3 fingers of 4.8 |
+| stage M2, M6 (nfet_01v8_lvt) | 6/0.3, 9/0.3 | 2 and 3 fingers of 3 |
+| stage M3 (pfet_01v8_lvt) | 54/0.5 | 12 fingers of 4.5 |
+| stage M4 (pfet_01v8) | 9/1 | 2 fingers of 4.5 |
+| stage M7 (nfet_01v8) | 27/0.5 | 6 fingers of 4.5 |
+| bank M4 (nfet_01v8) | 5.5/0.15 | 2 fingers of 2.75 |
+| mux and taps, W above 6 µm | W/L | the fewest equal parts of at most 6 µm on the 5 nm grid (28 as 5 x 5.6, 42 as 7 x 6, 16 as 4 x 4) |
 
 ## Running
 
     make layout
 
-draws the cells into build/layout/ (never committed), checks each one with Magic's full rules, extracts it, runs Netgen LVS on `ring_stage` and `band_bank` against their netlists in build/xschem/, and prints the wiring of each node. The step fails on any DRC error or LVS mismatch. It takes a few seconds. build/layout/ring.gds is the layout that signoff/ring.toml names.
+draws the cells into build/layout/ (never committed), checks each one with Magic's full rules, extracts it, runs Netgen LVS on `ring_stage`, `band_bank`, `ring_mux` and the whole `ring`, and prints the wiring of the mux and ring nodes. The whole ring is compared against spice/ring.spice with the netlists of its three leaf cells, and Netgen flattens `ring_taps` into it. The step fails on any DRC error, any LVS mismatch and any property error. It takes about 15 s. build/layout/ring.gds is the layout that signoff/ring.toml names.
 
 Netgen uses layout/lvs_setup.tcl, the kit's setup with the schematic's ideal capacitors left out. Those capacitors are the estimated wire loads, which the drawn wiring replaces. The sign-off's own LVS refuses them instead (see below).
 
+The `sel` port of the ring has no connection inside the ring, so its pin is a lone metal2 patch below the bank row.
+
 ## Results
 
-| Cell | Size (µm) | Magic DRC | Netgen LVS | Sign-off DRC |
+| Cell | Size (µm) | Area (µm²) | Magic DRC | Netgen LVS |
 |---|---|---|---|---|
-| `ring_stage` | 41.0 x 17.2 | 0 errors | match | not run alone |
-| `band_bank` | 21.0 x 26.65 | 0 errors | match | not run alone |
-| `ring`, without the mux and its neighbours | 121.3 x 89.4 (10843 µm²) | 0 errors | not compared | pass |
+| `ring_stage` | 41.0 x 17.2 | 706 | 0 errors | match |
+| `band_bank` | 21.0 x 26.65 | 560 | 0 errors | match |
+| `ring_mux` | 73.2 x 131.3 | 9615 | 0 errors | match (164 devices, 94 nets) |
+| `ring_taps` | 71.7 x 36.9 | 2647 | 0 errors | flattened into `ring` |
+| `ring` | 175.3 x 206.6 | 36220 | 0 errors | match |
 
-The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the partial ring. The estimate is the schematic's wire load on the node plus the bank's 4 fF.
+The sign-off's DRC passes on the whole ring (`signoff run signoff/ring.toml --only drc`). Its density and antenna rules are not run.
 
-| Node | Drawn (fF) | of which inside the bank | Estimate (fF) |
+The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice). The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
+
+| Node | Drawn (fF) | of which in the mux (fF) | Estimate (fF) |
 |---|---|---|---|
-| n0 | 34.1 | 22.5 | 10 (Cwn0 6) |
-| n1 | 44.5 | 22.5 | 12 (Cwn1 8) |
-| fb | 37.0 | 22.5 | 14 (Cwfb 10) |
-| nf | 33.8 | 22.5 | 10 (Cwnf 6) |
-| nf1 | 37.5 (with XCnf1) | 22.5 | 4 |
+| n0 | 75.1 | 38.0 | 10 (Cwn0 6) |
+| nf | 73.8 | 36.7 | 10 (Cwnf 6) |
+| fb | 61.6 | 23.1 | 14 (Cwfb 10) |
+| n1 | 113.4 | | 12 (Cwn1 8) |
+| nf1 | 37.4 (with XCnf1) | | 4 |
+| p1 | 76.7 | | 7 (Cwp1 5, Cwpb 2) |
+| cut | 57.6 | | 8 (Cwcut 8) |
 
-Inside each bank, 19.1 fF of the 22.5 fF lies between the top plate and the bottom plates, and 3.3 fF goes to vss. The bottom plates carry another 10.2 fF to ground, which loads the node in series with the MIMs when a bit is off, where the schematic has only the switches' junctions. A stage adds 9.7 fF on its input and 10.2 fF on its output. n0 and nf differ by 0.3 fF.
+Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the `rst` riser, which runs the full height of the mux to reach the taps, and the metal4 line from stage 1's output across to it.
 
-The mux, the replica and the buffers are not drawn yet, so n0 and nf lack the mux side of their wiring, fb lacks its end at the mux, and n1 lacks its taps.
-
-With the drawn stage and bank in place of their schematics, and everything else still the schematic's with its estimates, the fastest band at vmid on the takeover ring falls by 14.4% at tt, 14.5% at ss_hot (991.0 to 846.9 MHz) and 13.5% at ff_cold, and the slowest band by 5.9% to 6.6%. The layout runs record the decks and every figure, and a run with the mux-side wire estimates raised to the stage's density (15 fF on n0 and nf, 20 fF on fb) gives 805.1 MHz at vmid at ss_hot. The mux side is still to come, so you should expect the fastest band at vmid to end near or below 800 MHz at ss_hot, while drawn_range_high, which takes the top of vctrl (1054.3 MHz at ss_hot here), keeps a wide margin.
+The drawn ring runs 31% to 32% slower than the schematic in the fastest band and 11% to 13% slower in the slowest, at tt and ss_hot alike (layout runs, run lz-extracted). At ss_hot the fastest band gives 675.2 MHz at vmid and 831.3 MHz at the top of vctrl, so drawn_range_high (800 MHz at the top of vctrl) holds with 3.9% to spare, while the fastest band at vmid is 15.6% below 800 MHz.
 
 ## Sign-off
 
 signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its schematic (spice/ring.spice with the netlists of `ring_mux`, `ring_stage` and `band_bank`), and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its one row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner.
 
-The configuration cannot pass yet. Its LVS stops on the 49 ideal capacitors (the estimated wire loads `Cw*`) in spice/ring.spice and in the netlists of `ring_mux`, `ring_stage` and `band_bank`, and the mux is not drawn. The open items are listed in signoff/pending.
+The configuration cannot pass yet. Its LVS stops on the 49 ideal capacitors (the estimated wire loads `Cw*`) in spice/ring.spice and in the netlists of `ring_mux`, `ring_stage` and `band_bank`. The open items are listed in signoff/pending.

@@ -81,3 +81,54 @@ After the takeover mux landed, the same comparison ran at the three corners on t
 The drawn stage and bank alone take 13.5% to 14.5% from the fastest band at vmid, nearly all of the 15% that the plan leaves for extraction, and the mux side is not drawn yet. At ss_hot the fastest band keeps 5.9% above 800 MHz at vmid and 31.8% at 1.25 V, where drawn_range_high is judged.
 
 A further run at ss_hot raises the schematic's mux-side wire estimates to what the drawn stage suggests, since the mux is not drawn yet: Cwn0 and Cwnf from 6 to 15 fF and Cwfb from 10 to 20 fF, in a copy of spice/ring.spice in the run folder, with the drawn stage and bank as above (run /work/dev/runs/ly-p2-muxload, `ngspice -b drawn_ss_hot.sp`). The fastest band then gives 805.1 MHz at vmid and 1008.8 MHz at 1.25 V, so a mux drawn as densely as the stage would leave the fastest band at vmid 0.6% above 800 MHz at ss_hot. Keeping 5% there would take about 4.5% more speed in band 0 from the ring itself (stage drive, or less fixed load in the fastest band), beyond what the layout of the stage and bank has already given back.
+
+## Takeover mux
+
+`ring_mux` is drawn in rows of single devices with metal2 channels (see the layout guide). Each step below is `make layout`, or the same scripts run by hand on a scratch copy.
+
+| Step | Result | Size |
+|---|---|---|
+| 12 rows of at most about 46 µm, one track a net, metal3 spines right of the rows | 208 DRC errors (nwell.2a, hvi.5), since the p rows' nwell was not drawn, then 15 at a row end; with the nwell drawn to the last device's well, DRC 0 errors and LVS matched with 8 property errors: wide devices drawn narrower (note on part widths) | 166.4 x 273.6 µm |
+| part widths in floating point | 619 DRC errors in a scratch folder that still held the last draw's cell, which the script loaded and drew over; clean in an empty folder | |
+| part widths in floating point, in an empty folder | DRC 0 errors, LVS matched without property errors; n0 36.9 fF and nf 35.5 fF inside the mux | 166.4 x 273.6 µm |
+| nets that do not overlap share a track, one riser column a net near its drops, upright resistors, rows of about 70 µm | DRC 0 errors, LVS matched | 72.5 x 128.6 µm |
+| the n bias row below the n injection row | n0 36.9 to 35.8 fF, fb 20.5 to 17.5 fF | 72.5 x 128.6 µm |
+| analog rows centred on one axis, n0 and nf risers fixed 10 µm either side of it, fb on it, shared nets carried to the top edge | DRC 0 errors, LVS matched; n0 38.0 fF, nf 36.7 fF, fb 23.1 fF | 73.2 x 131.3 µm |
+
+## Whole ring
+
+| Step | Command | Result |
+|---|---|---|
+| mux on the axis, taps above it, replica bank above the taps, stages 42 µm from the axis | `make layout` | 30 DRC errors: the replica bank's XCp1 drawn at 2 µm by the PCell (note on the MIM minimum), a bit's bottom plate over the p1 riser (note on the replica riser), metal3 minimum area at the supply stacks |
+| XCp1 drawn from its layers, units kept 1.9 µm from the p1 and vss risers, metal3 pads on the stacks | `make layout` | DRC 0 errors; LVS port errors on `sel`, which has no connection in the schematic, and on n0, nf, n1 and nf1, which were labelled as pins |
+| `sel` pin patch, n0, nf, n1 and nf1 labelled as nets | `make layout` | DRC 0 errors, LVS matched (50 devices and 43 nets at the top, with `ring_taps` flattened), 175.3 x 206.6 µm (36220 µm²) |
+| sign-off DRC of the whole ring | `signoff run signoff/ring.toml --only drc` (log /work/dev/runs/lz-drc.log) | drc pass (no violation; density and antenna rules not run) |
+
+From `make layout`, the flat capacitance extraction of the ring (build/layout/ring_c.spice) read by layout/wire_caps.py gives the node wiring below. In the flat extraction n0, nf and cut carry the mux's names (xmux/n0, xmux/nf, xmux/cut).
+
+| Node | Drawn (fF) | To ground (fF) | Schematic estimate (fF) |
+|---|---|---|---|
+| n0 | 75.14 | 21.44 | 6 + 4 |
+| nf | 73.77 | 19.56 | 6 + 4 |
+| fb | 61.62 | 12.69 | 10 + 4 |
+| n1 | 113.43 | 23.01 | 8 + 4 |
+| nf1 | 37.39 | 8.87 | 4 |
+| p1 | 76.70 | 15.03 | 5 + 2 |
+| cut | 57.57 | 11.97 | 8 |
+
+## Speed of the extracted ring
+
+The whole ring is replaced by its flat capacitance extraction from `make layout` (ring_c.spice in the run folder, under the schematic's pin order). The decks are those of run ly-p2-hybrid with the ring's netlists swapped for the extraction: the ring bench's supplies, bias and loads, band 0 and band 15 at vmid and at 1.25 V, the frequency over 12 periods of fb after 8 (60 ns runs for band 0, 110 ns for band 15). The schematic figures are run ly-p2-hybrid, whose netlists are the same as this draw's. Run folder /work/dev/runs/lz-extracted (`ngspice -b extracted_ss_hot.sp` and `extracted_tt.sp`, two at a time).
+
+| Corner | Band, vctrl | Schematic (MHz) | Extracted (MHz) | Change |
+|---|---|---|---|---|
+| ss_hot | 0, vmid (0.803 V) | 991.0 | 675.2 | -31.9% |
+| ss_hot | 0, 1.25 V | 1209.8 | 831.3 | -31.3% |
+| ss_hot | 15, vmid | 240.3 | 212.6 | -11.5% |
+| ss_hot | 15, 1.25 V | 337.4 | 293.8 | -12.9% |
+| tt | 0, vmid (0.845 V) | 1257.0 | 863.1 | -31.3% |
+| tt | 0, 1.25 V | 1547.4 | 1068.6 | -30.9% |
+| tt | 15, vmid | 343.6 | 301.0 | -12.4% |
+| tt | 15, 1.25 V | 473.7 | 410.9 | -13.3% |
+
+The extracted ring loses 31% to 32% in the fastest band and 11% to 13% in the slowest, against 13.5% to 14.5% and 6% with only the stage and bank drawn. The difference is the drawn mux, taps and top-level wiring, which put 61.6 to 113.4 fF on the ring nodes where the schematic estimates 10 to 14 fF. At ss_hot band 0 at the top of vctrl, where drawn_range_high is judged, gives 831.3 MHz, 3.9% above 800 MHz. The fastest band at vmid gives 675.2 MHz at ss_hot, 15.6% below 800 MHz.
