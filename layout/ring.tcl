@@ -410,12 +410,14 @@ proc tier_parts {w} {
 # Draw a cell as rows of single devices. Under each row a channel of metal2 tracks takes the
 # sources, drains and bodies on metal1 drops, and over it a second channel takes the gates and
 # the resistors' upper ends. A net on several tracks, or a port, gets its own metal3 riser. The
-# options can fix a net's riser at an x (fixed) and carry it to the cell's bottom or top (reach).
+# options can fix a net's riser at an x (fixed), carry it to the cell's bottom, its top or a height
+# (reach), and give nets the tracks next to the row (first).
 proc tiers {cell rows ports {options {}}} {
     load $cell -silent
     set pitch 0.7
     set fixed [expr {[dict exists $options fixed] ? [dict get $options fixed] : {}}]
     set reach [expr {[dict exists $options reach] ? [dict get $options reach] : {}}]
+    set first [expr {[dict exists $options first] ? [dict get $options first] : {}}]
 
     # Work out each row's parts and drops across x
     set layout {}
@@ -471,7 +473,11 @@ proc tiers {cell rows ports {options {}}} {
     set taken {}
     dict for {net x} $fixed {
         dict set risers $net $x
-        lappend taken [expr {round(($x - 0.5) / 0.8)}]
+        set column [expr {round(($x - 0.5) / 0.8)}]
+        lappend taken $column
+
+        # Keep the columns beside a fast net's riser free
+        if {$net in $first} { lappend taken [expr {$column - 1}] [expr {$column + 1}] }
     }
     set nets [lsort -command {apply {{a b} {expr {[llength [dict get $::tier_spread $b]] - [llength [dict get $::tier_spread $a]]}}}} \
         [dict keys [set ::tier_spread $spread]]]
@@ -500,7 +506,10 @@ proc tiers {cell rows ports {options {}}} {
         }
         set ends {}
         set tracks {}
-        foreach span [lsort -real -index 1 $spans] {
+        set spans [lsort -real -index 1 $spans]
+        set near [lmap span $spans {expr {[lindex $span 0] in $first ? $span : [continue]}}]
+        set rest [lmap span $spans {expr {[lindex $span 0] in $first ? [continue] : $span}}]
+        foreach span [concat $near $rest] {
             lassign $span net x1 x2
             set track 0
             while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 0.8} { incr track }
@@ -536,6 +545,9 @@ proc tiers {cell rows ports {options {}}} {
         foreach drops [list $low $high] channel [list $lo $hi] start [list $y0 $y1] {
             foreach track [lindex $channel 1] {
                 lassign $track net x1 x2 index
+
+                # Track 0 lies next to the row in both channels
+                if {$start == $y0} { set index [expr {[lindex $channel 0] - 1 - $index}] }
                 set y [expr {$start + $index * $pitch}]
                 foreach drop $drops {
                     lassign $drop dnet x dy
@@ -558,8 +570,9 @@ proc tiers {cell rows ports {options {}}} {
     dict for {net x} $risers {
         set ys [expr {[dict exists $levels $net] ? [dict get $levels $net] : {}}]
         set ends [expr {[dict exists $reach $net] ? [dict get $reach $net] : {}}]
-        if {"bottom" in $ends} { lappend ys 0.0 }
-        if {"top" in $ends} { lappend ys $base }
+        foreach end $ends {
+            lappend ys [expr {$end eq "bottom" ? 0.0 : ($end eq "top" ? $base : $end)}]
+        }
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + 0.6)}]
         rect metal3 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}]
@@ -736,12 +749,29 @@ proc grid {v} {
 # Takeover mux: n0's and nf's risers mirrored about the axis over their banks, fb on the axis
 proc ring_mux {} {
     set axis [mux_axis]
-    set shared {p1 cut rst en vctrl vbn vbp vpc vdd vss}
-    set reach [dict create n0 bottom nf bottom fb bottom]
-    foreach net $shared { dict set reach $net {bottom top} }
+    set reach [dict create n0 bottom nf bottom fb bottom rst [n1_height]]
+    dict for {net y} [shared_levels] {
+        dict set reach $net [expr {$net in {p1 cut en} ? $y : [list bottom $y]}]
+    }
     tiers ring_mux [mux_rows] {ref en p1 cut rst fb ring_en vctrl vpc vbn vbp n0 nf won late early n0d nfd vdd vss} \
-        [dict create reach $reach fixed [dict create n0 [expr {$axis + 10.0}] nf [expr {$axis - 10.0}] \
-            fb [expr {$axis + 0.4}] rst [expr {$axis + 12.4}]]]
+        [dict create reach $reach first {n0 nf fb rst} fixed [dict create n0 [expr {$axis + 10.0}] \
+            nf [expr {$axis - 10.0}] fb [expr {$axis + 0.4}] rst [expr {$axis + 12.4}]]]
+}
+
+# Heights of the metal4 lines that take the nets shared by the mux and the taps across, just
+# above the taps' lower edge
+proc shared_levels {} {
+    set taps_y [expr {33.6 + 1.5 + [dict get $::bank bar] + 5.1}]
+    set levels [dict create]
+    foreach net {p1 cut en vctrl vbn vbp vpc vdd vss} i {0 1 2 3 4 5 6 7 8} {
+        dict set levels $net [expr {$taps_y + 1.2 + 0.8 * $i}]
+    }
+    return $levels
+}
+
+# Height of the metal4 line that takes n1 from stage 1's output to the mux
+proc n1_height {} {
+    return [expr {33.6 - [dict get [dict get $::stage channel] in] - 1.2}]
 }
 
 # Replica bank units in one row above the taps: bit 3 to bit 0, then XCp1 over the vss riser.
@@ -771,15 +801,16 @@ proc replica_units {p1 vss} {
     return $units
 }
 
-# Replica, cut and acq gates, ck and p2 buffers and the replica bank's switches, with the nets
-# they share with the mux on the mux's riser columns
-proc ring_taps {units} {
-    set mux [dict get $::tiers(ring_mux) risers]
-    set fixed [dict create n1 [dict get $mux rst]]
+# Replica, cut and acq gates, ck and p2 buffers and the replica bank's switches. n1 and the band
+# lines come up from below on the given columns, and the nets shared with the mux reach the
+# metal4 lines that cross to it at the given heights.
+proc ring_taps {units n1 bands levels} {
+    set fixed [dict create n1 $n1 p1 [taps_p1] vss [taps_vss]]
     set reach [dict create n1 bottom p1 {bottom top} vss {bottom top}]
-    foreach net {p1 cut en vctrl vbn vbp vpc vdd vss} {
-        dict set fixed $net [dict get $mux $net]
-        if {![dict exists $reach $net]} { dict set reach $net bottom }
+    dict for {net y} $levels { dict lappend reach $net bottom $y }
+    foreach bit {3 2 1 0} column $bands {
+        dict set fixed band$bit $column
+        dict set reach band$bit bottom
     }
     foreach bit {0 1 2 3} {
         set xs [lmap unit $units {expr {[lindex $unit 0] eq $bit ? [lindex $unit 1] : [continue]}}]
@@ -787,10 +818,18 @@ proc ring_taps {units} {
         while {$column in [dict values $fixed]} { set column [expr {$column + 0.8}] }
         dict set fixed pb$bit $column
         dict set reach pb$bit top
-        dict set reach band$bit top
     }
     tiers ring_taps [taps_rows] {n1 p1 cut en acq ck p2 vctrl vbn vbp vpc band0 band1 band2 band3 \
-        pb0 pb1 pb2 pb3 vdd vss} [dict create fixed $fixed reach $reach]
+        pb0 pb1 pb2 pb3 vdd vss} [dict create fixed $fixed reach $reach first {n1}]
+}
+
+# Riser columns of p1 and vss in the taps, which the replica bank's units keep clear of
+proc taps_p1 {} {
+    return 2.1
+}
+
+proc taps_vss {} {
+    return 56.5
 }
 
 # MIM unit of the replica bank with its lower left corner at (x, y), its own bottom plate contact
@@ -830,8 +869,9 @@ proc stack {x y} {
     rect metal3 [expr {$x - 0.19}] [expr {$y - 0.35}] [expr {$x + 0.19}] [expr {$y + 0.35}]
 }
 
-# Ring: the mux on the axis with the taps and the replica bank above it, stage 1 right of the mux
-# with stage 2 on top, nf's stage copy mirrored left of it, banks below and the fb bank above
+# Ring: the mux on the axis, stage 1 right of the mux with stage 2 on top, nf's stage copy
+# mirrored left of it, banks below, the fb bank above stage 2, and the taps and the replica bank
+# above the fb bank
 proc ring {} {
     set width [dict get $::stage width]
     set out [dict get $::stage out]
@@ -843,39 +883,56 @@ proc ring {} {
     set mux_spans [dict get $::tiers(ring_mux) spans]
     set mux_top [dict get $::tiers(ring_mux) height]
 
-    # Replica bank plan and taps first, since the taps' columns follow the bank
-    set units [replica_units [dict get $mux p1] [dict get $mux vss]]
-    ring_taps $units
-    set taps [dict get $::tiers(ring_taps) risers]
-    set taps_spans [dict get $::tiers(ring_taps) spans]
-    set taps_top [expr {$mux_top + [dict get $::tiers(ring_taps) height]}]
-
-    load ring -silent
     set half 42.0
     set dx [expr {$half - 15.0}]
     set top2 33.6
     set x2 [grid [expr {$half + $out - [dict get $::stage in_right] / 2.0}]]
+    set low [expr {-1.5 - $bar}]
+    set high [expr {$top2 + 1.5 + $bar}]
+    set outer [expr {$bank_width + $dx}]
+    set edge [expr {$outer + $bank_width}]
+
+    # Taps above the fb bank, placed so that n1 rises beside the fb bank straight into their n1
+    # column. The band lines come up beside it too, to columns right of their risers.
+    set n1 [expr {$half + $out}]
+    set n1_up [expr {$edge + 2.0}]
+    set step [expr {floor(($n1_up - 0.5 - $axis) / 0.8)}]
+    set taps_x [expr {$n1_up - 0.5 - 0.8 * $step}]
+    set taps_y [expr {$high + 5.1}]
+    set levels [dict map {net y} [shared_levels] {expr {$y - $taps_y}}]
+    set first_band [expr {0.5 + 0.8 * ceil(($edge + 8.2 - $taps_x - 0.5) / 0.8)}]
+    set bands [lmap offset {0 0.8 1.6 2.4} {expr {$first_band + $offset}}]
+    set units [replica_units [taps_p1] [taps_vss]]
+    ring_taps $units [expr {$n1_up - $taps_x}] $bands $levels
+    set taps [dict get $::tiers(ring_taps) risers]
+    set taps_spans [dict get $::tiers(ring_taps) spans]
+    set taps_top [expr {$taps_y + [dict get $::tiers(ring_taps) height]}]
+
+    load ring -silent
     put ring_mux xmux -$axis 0
-    put ring_taps xtaps -$axis $mux_top
+    put ring_taps xtaps $taps_x $taps_y
     put ring_stage xstage1 $half 0
     put ring_stage xstagef -$half 0 h
     put ring_stage xstage2 $x2 $top2 v
 
     # Banks: n0 and nf under the mux, n1 and nf1 under the stages, fb above stage 2
-    set low [expr {-1.5 - $bar}]
-    set high [expr {$top2 + 1.5 + $bar}]
-    set outer [expr {$bank_width + $dx}]
     put band_bank xbank_n0 0 $low
     put band_bank xbank_n1 $outer $low
     put band_bank xbank_nf 0 $low h
     put band_bank xbank_nf1 -$outer $low h
     put band_bank xbank_fb $outer $high v
     load ring
-    set edge [expr {$outer + $bank_width}]
 
     # Riser columns of the mux and the taps in ring coordinates
-    foreach {name cell} [list mux $mux taps $taps] {
-        dict for {net x} $cell { dict set column_$name $net [expr {$x - $axis}] }
+    dict for {net x} $mux { dict set column_mux $net [expr {$x - $axis}] }
+    dict for {net x} $taps { dict set column_taps $net [expr {$x + $taps_x}] }
+
+    # Nets shared by the mux and the taps cross on metal4
+    dict for {net y} $levels {
+        set y [expr {$taps_y + $y}]
+        line4 $y [dict get $column_mux $net] [dict get $column_taps $net]
+        via3 [dict get $column_mux $net] $y
+        via3 [dict get $column_taps $net] $y
     }
 
     # n0 and nf: stage inputs down to their banks, mux risers down onto the bank bars
@@ -888,13 +945,16 @@ proc ring {} {
         line4 -1.5 $x [expr {$side * ($half + 0.5)}] 0.25
     }
 
-    # n1: stage 1 output down to its bank, up to stage 2's input, and across to the mux and taps
-    set n1 [expr {$half + $out}]
-    set n1_y [expr {$top2 - $in_y - 1.2}]
+    # n1: stage 1 output down to its bank, up to stage 2's input, across to the mux and up to
+    # the taps
+    set n1_y [n1_height]
     riser $n1 -1.5 [expr {$top2 - $in_y}] via3 via2
     via3 $n1 $n1_y
     via3 [dict get $column_mux rst] $n1_y
-    line4 $n1_y [dict get $column_mux rst] $n1
+    line4 $n1_y [dict get $column_mux rst] $n1_up
+    rect metal4 [expr {$n1_up - 0.2}] $n1_y [expr {$n1_up + 0.2}] [expr {$taps_y + 0.3}]
+    rect metal3 [expr {$n1_up - 0.17}] $taps_y [expr {$n1_up + 0.17}] [expr {$taps_y + 0.5}]
+    via3 $n1_up [expr {$taps_y + 0.3}]
 
     # nf1: output of nf's stage down to its bank
     set nf1 [expr {-$half - $out}]
@@ -952,9 +1012,9 @@ proc ring {} {
     }
 
     # Band lines: across the gaps of the bank row, up the right side to the fb bank and on to
-    # the taps' switches above the mux
-    set levels {}
-    foreach {name offset} {band3 0 band2 0.8 band1 1.6 band0 2.4} {
+    # the taps' switches above it. Each line crosses to the right at its own height, lower for
+    # the risers further right, so that no crossing meets another line's riser.
+    foreach {name offset} {band3 0 band2 0.8 band1 1.6 band0 2.4} column $bands {
         set y [dict get [dict get $::bank lines] $name]
         set x [expr {$edge + 4.8 + $offset}]
         foreach level [list [expr {$low + $y}] [expr {$high - $y}]] {
@@ -964,14 +1024,13 @@ proc ring {} {
         foreach side {1 -1} {
             rect metal2 [expr {$side * $bank_width}] [expr {$low + $y - 0.16}] [expr {$side * $outer}] [expr {$low + $y + 0.16}]
         }
-        set level [expr {$taps_top + 1.0 + $offset}]
-        set column [dict get $column_taps $name]
+        set level [expr {$high + 3.9 - $offset}]
+        set column [expr {$column + $taps_x}]
         via3 $x [expr {$high - $y - 1.0}]
         rect metal4 [expr {$x - 0.2}] [expr {$high - $y - 1.0}] [expr {$x + 0.2}] $level
-        line4 $level $column $x
-        rect metal3 [expr {$column - 0.17}] [expr {$taps_top - 0.2}] [expr {$column + 0.17}] $level
+        line4 $level $x $column
+        rect metal3 [expr {$column - 0.17}] $level [expr {$column + 0.17}] [expr {$taps_y + 0.2}]
         via3 $column $level
-        lappend levels $level
     }
 
     # Bank row rails across the gaps
@@ -981,13 +1040,13 @@ proc ring {} {
 
     # Replica bank above the band lines: bottom plates of each bit down to its switch, top
     # plates on a metal4 bar that takes the p1 riser
-    set row [expr {[tcl::mathfunc::max {*}$levels] + 2.0}]
+    set row [expr {$taps_top + 2.0}]
     set bar_y [expr {$row + 2.12 + 1.6}]
     set k 0
     set left {}
     foreach unit $units {
         lassign $unit bit x size
-        set x [expr {$x - $axis}]
+        set x [expr {$x + $taps_x}]
         replica_unit xcpb$k $x $row $size
         rect metal4 [expr {$x + 0.9}] [expr {$row + 0.5}] [expr {$x + 1.4}] [expr {$bar_y + 0.25}]
         dict lappend left $bit $x
@@ -1002,7 +1061,7 @@ proc ring {} {
     }
     set xs [lmap unit $units {lindex $unit 1}]
     set p1 [dict get $column_taps p1]
-    line4 $bar_y [expr {min($p1, [tcl::mathfunc::min {*}$xs] - $axis)}] [expr {max($p1, [tcl::mathfunc::max {*}$xs] - $axis + 2.12)}] 0.25
+    line4 $bar_y [expr {min($p1, [tcl::mathfunc::min {*}$xs] + $taps_x)}] [expr {max($p1, [tcl::mathfunc::max {*}$xs] + $taps_x + 2.12)}] 0.25
     rect metal3 [expr {$p1 - 0.17}] [expr {$taps_top - 0.2}] [expr {$p1 + 0.17}] $bar_y
     via3 $p1 $bar_y
 
@@ -1061,7 +1120,7 @@ proc ring {} {
     label_port vss metal1 -$half -0.4 [expr {0.3 - $half}] 0.1
 
     # Ports on the risers of the mux and the taps, at their upper ends
-    foreach {name nets offset} [list mux {ref en ring_en won late early n0d nfd p1} 0.0 taps {acq ck p2} $mux_top] {
+    foreach {name nets offset} [list mux {ref en ring_en won late early n0d nfd p1} 0.0 taps {acq ck p2} $taps_y] {
         foreach net $nets {
             set x [dict get [set column_$name] $net]
             set y [expr {$offset + [lindex [dict get [set ${name}_spans] $net] 1]}]
