@@ -479,9 +479,8 @@ proc tiers {cell rows ports {options {}}} {
         # Keep the columns beside a fast net's riser free
         if {$net in $first} { lappend taken [expr {$column - 1}] [expr {$column + 1}] }
     }
-    set nets [lsort -command {apply {{a b} {expr {[llength [dict get $::tier_spread $b]] - [llength [dict get $::tier_spread $a]]}}}} \
-        [dict keys [set ::tier_spread $spread]]]
-    foreach net $nets {
+    set sizes [lmap net [dict keys $spread] {list $net [llength [dict get $spread $net]]}]
+    foreach net [lmap size [lsort -integer -decreasing -index 1 $sizes] {lindex $size 0}] {
         if {[dict exists $risers $net] || ([dict get $count $net] < 2 && $net ni $ports)} continue
         set xs [lsort -real [dict get $spread $net]]
         set want [expr {round(([lindex $xs [expr {[llength $xs] / 2}]] - 0.5) / 0.8)}]
@@ -761,12 +760,17 @@ proc ring_mux {} {
 # Heights of the metal4 lines that take the nets shared by the mux and the taps across, just
 # above the taps' lower edge
 proc shared_levels {} {
-    set taps_y [expr {33.6 + 1.5 + [dict get $::bank bar] + 5.1}]
+    set taps_y [taps_base]
     set levels [dict create]
     foreach net {p1 cut en vctrl vbn vbp vpc vdd vss} i {0 1 2 3 4 5 6 7 8} {
         dict set levels $net [expr {$taps_y + 1.2 + 0.8 * $i}]
     }
     return $levels
+}
+
+# Height of the taps' lower edge, clear of the band lines that cross above the fb bank
+proc taps_base {} {
+    return [expr {33.6 + 1.5 + [dict get $::bank bar] + 5.1}]
 }
 
 # Height of the metal4 line that takes n1 from stage 1's output to the mux
@@ -881,7 +885,6 @@ proc ring {} {
     set axis [mux_axis]
     set mux [dict get $::tiers(ring_mux) risers]
     set mux_spans [dict get $::tiers(ring_mux) spans]
-    set mux_top [dict get $::tiers(ring_mux) height]
 
     set half 42.0
     set dx [expr {$half - 15.0}]
@@ -898,7 +901,7 @@ proc ring {} {
     set n1_up [expr {$edge + 2.0}]
     set step [expr {floor(($n1_up - 0.5 - $axis) / 0.8)}]
     set taps_x [expr {$n1_up - 0.5 - 0.8 * $step}]
-    set taps_y [expr {$high + 5.1}]
+    set taps_y [taps_base]
     set levels [dict map {net y} [shared_levels] {expr {$y - $taps_y}}]
     set first_band [expr {0.5 + 0.8 * ceil(($edge + 8.2 - $taps_x - 0.5) / 0.8)}]
     set bands [lmap offset {0 0.8 1.6 2.4} {expr {$first_band + $offset}}]

@@ -14,9 +14,9 @@ The takeover mux sits on the axis of the ring, with nf's half left of the axis a
 
 The banks of n0 and nf lie under the mux, mirrored about the axis, and the banks of n1 and nf1 lie under the stages. The bank of fb sits upside down above stage 2, so that n1 and fb reach their banks alike. The n0 and nf risers of the mux drop straight onto their bank bars, and a metal4 line at the bars' height takes each on to its stage's input riser. fb runs back from stage 2 on metal4 at y = 12 µm to the mux's fb riser on the axis.
 
-`ring_taps` sits on top of the mux and holds the `p1` replica with its acq leg, the cut inverter, the acq NAND, the `ck` and `p2` buffers and the switches of the replica bank. The replica bank's MIM units lie in one row above it, with their top plates on a metal4 bar that takes the `p1` riser. XCp1 (1.7 µm) is below the kit PCell's 2 µm minimum, so the script draws it from its layers and Netgen reads it as the same device. XCnf1, the 5.4 µm MIM on nf1, sits left of the nf1 bank.
+`ring_taps` sits above the fb bank and holds the `p1` replica with its acq leg, the cut inverter, the acq NAND, the `ck` and `p2` buffers and the switches of the replica bank. n1 leaves stage 1's output on a metal4 line at y = 23 µm, which takes the mux's `rst` riser, and rises beside the fb bank into the taps' n1 riser. The nets that the mux and the taps share cross on metal4 lines just above the taps' lower edge. The replica bank's MIM units lie in one row above the taps, with their top plates on a metal4 bar that takes the `p1` riser. XCp1 (1.7 µm) is below the kit PCell's 2 µm minimum, so the script draws it from its layers and Netgen reads it as the same device. XCnf1, the 5.4 µm MIM on nf1, sits left of the nf1 bank.
 
-The bias lines of the stages jog on metal3 in the gaps beside the mux and cross it on metal4, where each takes the mux's riser of its net. The supply rails cross the same way at the rail heights. The band lines run through the bank row, up the right side to the fb bank, and on to the replica bank's switches above the mux. The fine-control pair XMG1 and XMG2 sits right of stage 1 on the vpc and vctrl lines.
+The bias lines of the stages jog on metal3 in the gaps beside the mux and cross it on metal4, where each takes the mux's riser of its net. The supply rails cross the same way at the rail heights. The band lines run through the bank row, up the right side to the fb bank, and on to the replica bank's switches in the taps. The fine-control pair XMG1 and XMG2 sits right of stage 1 on the vpc and vctrl lines.
 
 ## Cells
 
@@ -26,7 +26,7 @@ The bias lines of the stages jog on metal3 in the gaps beside the mux and cross 
 
 `ring_mux` and `ring_taps` are drawn as rows of single-finger devices, each in its own guard ring and with its gate contact on top. The rows are listed in the script with every device's nets. A row's sources, drains and body taps drop on metal1 into a channel of metal2 tracks under the row, and its gates and the upper ends of its upright poly resistors rise into a channel over it. Nets whose spans do not overlap share a track. A net on more than one track, and every port, gets its own metal3 riser column, which joins its tracks. Devices wider than 6 µm are split into equal parallel parts, which Netgen merges.
 
-The first four rows of `ring_mux` hold the analog part: nf's half mirrored left of the axis and n0's half right of it. The n0 and nf risers are fixed 10 µm either side of the axis and fb's on it, so that n0 and nf differ by 1.2 fF inside the mux. The reference branch and the fb branches are in the same row with the same orientation. The remaining rows hold the mutexes, flops and gates, n and p rows in turn. `ring_taps` takes the mux's riser columns for the nets they share (n1 on the mux's `rst` column), so the risers of both cells meet at their common edge.
+The first four rows of `ring_mux` hold the analog part: nf's half mirrored left of the axis and n0's half right of it. The n0 and nf risers are fixed 10 µm either side of the axis and fb's on it, and the columns beside them and beside `rst` stay empty. These four nets take the tracks next to their rows. Inside the mux, n0 and nf differ by 0.2 fF. The reference branch and the fb branches are in the same row with the same orientation. The remaining rows hold the mutexes, flops and gates, n and p rows in turn.
 
 Device fingers, which the PCells draw and LVS merges, are listed below where they differ from the schematic's single finger.
 
@@ -56,30 +56,32 @@ The `sel` port of the ring has no connection inside the ring, so its pin is a lo
 |---|---|---|---|---|
 | `ring_stage` | 41.0 x 17.2 | 706 | 0 errors | match |
 | `band_bank` | 21.0 x 26.65 | 560 | 0 errors | match |
-| `ring_mux` | 73.2 x 131.3 | 9615 | 0 errors | match (164 devices, 94 nets) |
-| `ring_taps` | 71.7 x 36.9 | 2647 | 0 errors | flattened into `ring` |
-| `ring` | 175.3 x 206.6 | 36220 | 0 errors | match |
+| `ring_mux` | 73.2 x 134.0 | 9807 | 0 errors | match (164 devices, 94 nets) |
+| `ring_taps` | 60.1 x 32.7 | 1968 | 0 errors | flattened into `ring` |
+| `ring` | 181.9 x 163.4 | 29725 | 0 errors | match (50 devices and 43 nets at the top) |
 
-The sign-off's DRC passes on the whole ring (`signoff run signoff/ring.toml --only drc`). Its density and antenna rules are not run.
+The sign-off's DRC passes on the whole ring (`signoff run signoff/ring.toml --only drc,lvs`, which gives ring.area_um2 = 29725). Its density and antenna rules are not run.
 
 The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice). The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
 
 | Node | Drawn (fF) | of which in the mux (fF) | Estimate (fF) |
 |---|---|---|---|
-| n0 | 75.1 | 38.0 | 10 (Cwn0 6) |
-| nf | 73.8 | 36.7 | 10 (Cwnf 6) |
-| fb | 61.6 | 23.1 | 14 (Cwfb 10) |
-| n1 | 113.4 | | 12 (Cwn1 8) |
+| n0 | 66.7 | 29.6 | 10 (Cwn0 6) |
+| nf | 66.8 | 29.8 | 10 (Cwnf 6) |
+| fb | 55.4 | 16.9 | 14 (Cwfb 10) |
+| n1 | 99.7 | | 12 (Cwn1 8) |
 | nf1 | 37.4 (with XCnf1) | | 4 |
-| p1 | 76.7 | | 7 (Cwp1 5, Cwpb 2) |
-| cut | 57.6 | | 8 (Cwcut 8) |
+| p1 | 71.5 | | 7 (Cwp1 5, Cwpb 2) |
+| cut | 33.8 | | 8 (Cwcut 8) |
 
-Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the `rst` riser, which runs the full height of the mux to reach the taps, and the metal4 line from stage 1's output across to it.
+Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the `rst` riser in the mux, the metal4 line from stage 1's output across to it and up to the taps, and the taps' gates.
 
-The drawn ring runs 31% to 32% slower than the schematic in the fastest band and 11% to 13% slower in the slowest, at tt and ss_hot alike (layout runs, run lz-extracted). At ss_hot the fastest band gives 675.2 MHz at vmid and 831.3 MHz at the top of vctrl, so drawn_range_high (800 MHz at the top of vctrl) holds with 3.9% to spare, while the fastest band at vmid is 15.6% below 800 MHz.
+The drawn ring runs 25% to 26% slower than the schematic in the fastest band and 9% to 11% slower in the slowest, at tt, ss_hot and ff_cold (layout runs, run lz-extracted3). At ss_hot the fastest band gives 729.2 MHz at vmid and 891.6 MHz at the top of vctrl, so drawn_range_high (800 MHz at the top of vctrl) holds with 11.5% to spare there, while the fastest band at vmid is 8.9% below 800 MHz.
 
 ## Sign-off
 
 signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its schematic (spice/ring.spice with the netlists of `ring_mux`, `ring_stage` and `band_bank`), and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its one row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner.
 
 The configuration cannot pass yet. Its LVS stops on the 49 ideal capacitors (the estimated wire loads `Cw*`) in spice/ring.spice and in the netlists of `ring_mux`, `ring_stage` and `band_bank`. The open items are listed in signoff/pending.
+
+The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout` stays clean in DRC and stops on Netgen's mismatch on fb. Its `[[fault]]` entry in signoff/ring.toml waits for the sign-off's LVS to pass on the unpatched ring, since a fault on a check that already fails proves nothing.

@@ -94,6 +94,11 @@ A further run at ss_hot raises the schematic's mux-side wire estimates to what t
 | nets that do not overlap share a track, one riser column a net near its drops, upright resistors, rows of about 70 µm | DRC 0 errors, LVS matched | 72.5 x 128.6 µm |
 | the n bias row below the n injection row | n0 36.9 to 35.8 fF, fb 20.5 to 17.5 fF | 72.5 x 128.6 µm |
 | analog rows centred on one axis, n0 and nf risers fixed 10 µm either side of it, fb on it, shared nets carried to the top edge | DRC 0 errors, LVS matched; n0 38.0 fF, nf 36.7 fF, fb 23.1 fF | 73.2 x 131.3 µm |
+| n0, nf, fb and rst take the tracks next to their rows | n0 38.0 to 30.9 fF, nf 36.7 to 31.1 fF, fb 23.1 to 19.1 fF | |
+| rst's riser stops at the n1 line instead of the top edge (with the taps moved, see below) | unchanged inside the mux | 73.2 x 132.7 µm |
+| the rows of the rst-gated devices first among the logic rows | n1 on the ring 101.96 to 109.25 fF, nf on the ring 68.10 to 70.58 fF; not kept | 73.2 x 136.2 µm |
+| columns beside the n0, nf, fb and rst risers kept free | n0 30.15 fF, nf 29.81 fF, fb 16.99 fF; n1 on the ring 101.96 to 100.46 fF | 73.2 x 134.8 µm |
+| shared risers stop at their crossing lines (see below) | n0 29.60 fF, nf 29.81 fF, fb 16.91 fF | 73.2 x 134.0 µm |
 
 ## Whole ring
 
@@ -103,32 +108,48 @@ A further run at ss_hot raises the schematic's mux-side wire estimates to what t
 | XCp1 drawn from its layers, units kept 1.9 µm from the p1 and vss risers, metal3 pads on the stacks | `make layout` | DRC 0 errors; LVS port errors on `sel`, which has no connection in the schematic, and on n0, nf, n1 and nf1, which were labelled as pins |
 | `sel` pin patch, n0, nf, n1 and nf1 labelled as nets | `make layout` | DRC 0 errors, LVS matched (50 devices and 43 nets at the top, with `ring_taps` flattened), 175.3 x 206.6 µm (36220 µm²) |
 | sign-off DRC of the whole ring | `signoff run signoff/ring.toml --only drc` (log /work/dev/runs/lz-drc.log) | drc pass (no violation; density and antenna rules not run) |
+| taps moved above the fb bank, n1 up beside it, shared nets on metal4 lines above the taps' lower edge | `make layout` | DRC 0 errors; LVS first merged n1 and fb, since the n1 line rose through the fb bank's bar, then, with n1 rising right of the bank, reported property errors on MPB1 and MPB2, since the band lines reached the taps in reverse order; both fixed, LVS matched |
+| shared risers stop at their crossing lines, p1, cut and en no longer carried to the bottom | `make layout` | DRC 0 errors, LVS matched, 181.9 x 163.4 µm (29725 µm²); n1 99.73 fF, p1 81.42 to 71.51 fF, cut 52.49 to 33.76 fF |
+| sign-off DRC and LVS of this draw | `signoff run signoff/ring.toml --only drc,lvs` (log /work/dev/runs/lz-drc-lvs.log) | drc pass, ring.area_um2 = 29725; lvs open on the 49 wire-estimate capacitors |
+| layout fault: tests/faults/fb_via_missing.patch applied to a copy of the tree | `patch -p1 < tests/faults/fb_via_missing.patch; make layout` in the copy | DRC 0 errors; LVS fails on fb (44 nets against 43, the mux's fb split from stage 2's output), so `make layout` stops |
 
-From `make layout`, the flat capacitance extraction of the ring (build/layout/ring_c.spice) read by layout/wire_caps.py gives the node wiring below. In the flat extraction n0, nf and cut carry the mux's names (xmux/n0, xmux/nf, xmux/cut).
+From `make layout`, the flat capacitance extraction of the ring (build/layout/ring_c.spice) read by layout/wire_caps.py gives the node wiring below, for the first whole draw and the current one. In the flat extraction n0, nf and cut carry the mux's names (xmux/n0, xmux/nf, xmux/cut).
 
-| Node | Drawn (fF) | To ground (fF) | Schematic estimate (fF) |
-|---|---|---|---|
-| n0 | 75.14 | 21.44 | 6 + 4 |
-| nf | 73.77 | 19.56 | 6 + 4 |
-| fb | 61.62 | 12.69 | 10 + 4 |
-| n1 | 113.43 | 23.01 | 8 + 4 |
-| nf1 | 37.39 | 8.87 | 4 |
-| p1 | 76.70 | 15.03 | 5 + 2 |
-| cut | 57.57 | 11.97 | 8 |
+| Node | First draw (fF) | Current draw (fF) | To ground, current (fF) | Schematic estimate (fF) |
+|---|---|---|---|---|
+| n0 | 75.14 | 66.70 | 20.29 | 6 + 4 |
+| nf | 73.77 | 66.78 | 19.79 | 6 + 4 |
+| fb | 61.62 | 55.35 | 11.04 | 10 + 4 |
+| n1 | 113.43 | 99.73 | 26.32 | 8 + 4 |
+| nf1 | 37.39 | 37.39 | 8.87 | 4 |
+| p1 | 76.70 | 71.51 | 10.37 | 5 + 2 |
+| cut | 57.57 | 33.76 | 7.60 | 8 |
 
 ## Speed of the extracted ring
 
-The whole ring is replaced by its flat capacitance extraction from `make layout` (ring_c.spice in the run folder, under the schematic's pin order). The decks are those of run ly-p2-hybrid with the ring's netlists swapped for the extraction: the ring bench's supplies, bias and loads, band 0 and band 15 at vmid and at 1.25 V, the frequency over 12 periods of fb after 8 (60 ns runs for band 0, 110 ns for band 15). The schematic figures are run ly-p2-hybrid, whose netlists are the same as this draw's. Run folder /work/dev/runs/lz-extracted (`ngspice -b extracted_ss_hot.sp` and `extracted_tt.sp`, two at a time).
+The whole ring is replaced by its flat capacitance extraction from `make layout` (ring_c.spice in each run folder, wrapped under the schematic's pin order as ring_extracted.spice). The decks are those of run ly-p2-hybrid with the ring's netlists swapped for the extraction: the ring bench's supplies, bias and loads, band 0 and band 15 at vmid and at 1.25 V, the frequency over 12 periods of fb after 8 (60 ns runs for band 0, 110 ns for band 15). The schematic figures are run ly-p2-hybrid, whose netlists are the same as this draw's.
 
-| Corner | Band, vctrl | Schematic (MHz) | Extracted (MHz) | Change |
-|---|---|---|---|---|
-| ss_hot | 0, vmid (0.803 V) | 991.0 | 675.2 | -31.9% |
-| ss_hot | 0, 1.25 V | 1209.8 | 831.3 | -31.3% |
-| ss_hot | 15, vmid | 240.3 | 212.6 | -11.5% |
-| ss_hot | 15, 1.25 V | 337.4 | 293.8 | -12.9% |
-| tt | 0, vmid (0.845 V) | 1257.0 | 863.1 | -31.3% |
-| tt | 0, 1.25 V | 1547.4 | 1068.6 | -30.9% |
-| tt | 15, vmid | 343.6 | 301.0 | -12.4% |
-| tt | 15, 1.25 V | 473.7 | 410.9 | -13.3% |
+| Run | Draw | Command |
+|---|---|---|
+| /work/dev/runs/lz-extracted | first whole draw (n0 75.1 fF, n1 113.4 fF) | `ngspice -b extracted_ss_hot.sp` and `extracted_tt.sp`, two at a time |
+| /work/dev/runs/lz-extracted2 | tracks next to the rows, taps above the fb bank, free columns beside the fast risers (n0 67.2 fF, n1 100.5 fF) | `ngspice -b extracted_ss_hot.sp`; tt stopped to keep to one process, then left for the next draw |
+| /work/dev/runs/lz-extracted3 | current draw (n0 66.7 fF, n1 99.7 fF) | `./run.sh` (`ngspice -b extracted_CORNER.sp` for ss_hot, tt and ff_cold, one at a time) |
 
-The extracted ring loses 31% to 32% in the fastest band and 11% to 13% in the slowest, against 13.5% to 14.5% and 6% with only the stage and bank drawn. The difference is the drawn mux, taps and top-level wiring, which put 61.6 to 113.4 fF on the ring nodes where the schematic estimates 10 to 14 fF. At ss_hot band 0 at the top of vctrl, where drawn_range_high is judged, gives 831.3 MHz, 3.9% above 800 MHz. The fastest band at vmid gives 675.2 MHz at ss_hot, 15.6% below 800 MHz.
+| Corner | Band, vctrl | Schematic (MHz) | First draw (MHz) | Current draw (MHz) | Change |
+|---|---|---|---|---|---|
+| ss_hot | 0, vmid (0.803 V) | 991.0 | 675.2 | 729.2 | -26.4% |
+| ss_hot | 0, 1.25 V | 1209.8 | 831.3 | 891.6 | -26.3% |
+| ss_hot | 15, vmid | 240.3 | 212.6 | 218.5 | -9.1% |
+| ss_hot | 15, 1.25 V | 337.4 | 293.8 | 301.3 | -10.7% |
+| tt | 0, vmid (0.845 V) | 1257.0 | 863.1 | 933.0 | -25.8% |
+| tt | 0, 1.25 V | 1547.4 | 1068.6 | 1147.0 | -25.9% |
+| tt | 15, vmid | 343.6 | 301.0 | 309.7 | -9.9% |
+| tt | 15, 1.25 V | 473.7 | 410.9 | 421.7 | -11.0% |
+| ff_cold | 0, vmid (0.887 V) | 1665.6 | | 1252.5 | -24.8% |
+| ff_cold | 0, 1.25 V | 2006.7 | | 1506.8 | -24.9% |
+| ff_cold | 15, vmid | 518.7 | | 467.3 | -9.9% |
+| ff_cold | 15, 1.25 V | 684.6 | | 612.4 | -10.5% |
+
+Run lz-extracted2 gave 712.5, 871.1, 216.8 and 299.1 MHz at ss_hot in the same order.
+
+The current draw loses 25% to 26% in the fastest band and 9% to 11% in the slowest, against 13.5% to 14.5% and 6% with only the stage and bank drawn. The difference is the drawn mux, taps and top-level wiring, which put 55 to 100 fF on the ring nodes where the schematic estimates 10 to 14 fF. At ss_hot band 0 at the top of vctrl, where drawn_range_high is judged, gives 891.6 MHz, 11.5% above 800 MHz. The fastest band at vmid gives 729.2 MHz at ss_hot, 8.9% below 800 MHz.
