@@ -520,7 +520,6 @@ proc tiers {cell rows ports {options {}}} {
 
     # Draw each row: channel under it, devices, channel over it
     set base 0.0
-    set edges {}
     set levels [dict create]
     foreach row $layout {low high} $channels {lo hi} $assigned {
         lassign $row well parts height
@@ -977,7 +976,7 @@ proc ring {} {
     rect metal2 [expr {$bottom - 0.185}] -0.335 [expr {$bottom + 0.8}] 0.035
     via1 [expr {$bottom + 0.6}] -0.15
 
-    # fb: stage 2 output up to its bank, and back to the mux on metal4 at the height of n0
+    # fb: stage 2 output up to its bank, and back over stage 1 to the mux on metal4
     set fb [expr {$x2 + $out}]
     set fb_y 12.0
     riser $fb $fb_y [expr {$top2 + 1.5}] via3 via3
@@ -1041,8 +1040,8 @@ proc ring {} {
         rect metal1 [expr {$side * $bank_width}] [expr {$low - 0.4}] [expr {$side * $outer}] [expr {$low + 0.115}]
     }
 
-    # Replica bank above the band lines: bottom plates of each bit down to its switch, top
-    # plates on a metal4 bar that takes the p1 riser
+    # Replica bank above the taps: bottom plates of each bit down to its switch, top plates on a
+    # metal4 bar that takes the p1 riser
     set row [expr {$taps_top + 2.0}]
     set bar_y [expr {$row + 2.12 + 1.6}]
     set k 0
