@@ -26,12 +26,18 @@ def nearest_band(params, frequency):
     return min(range(16), key=lambda band: abs(params.frequency(band, params.vmid) - frequency))
 
 
+def won_skew(params):
+    """Reference time against the natural edge at which won flips."""
+    share = min(params.alpha, 0.999)
+    return (-params.won_tie - (1 - share) * params.holdoff) / share - params.ref_delay
+
+
 def trim_preset(params):
-    """Code whose detector balance lies nearest the tie, where the reference's n0 edge meets
-    the natural one, so that the loop starts trimmed as the window bench would preset it."""
+    """Code whose detector balance lies nearest the won flip, so that the loop starts trimmed
+    as the window bench would preset it."""
     codes = np.arange(16)
     balances = params.balance0 + params.balance_step * codes
-    return int(codes[np.argmin(np.abs(balances + params.ref_delay))])
+    return int(codes[np.argmin(np.abs(balances - won_skew(params)))])
 
 
 def measure(bench):
@@ -117,6 +123,7 @@ def report_fit(params, band_miss):
         "fit_ref_delay_ps": params.ref_delay * 1e12,
         "fit_holdoff_ps": params.holdoff * 1e12,
         "fit_won_tie_ps": params.won_tie * 1e12,
+        "fit_won_skew_ps": won_skew(params) * 1e12,
         "fit_late_ps": params.late_advance * 1e12,
         "fit_early_ps": params.early_delay * 1e12,
         "fit_pd_gain": params.gain_pd,

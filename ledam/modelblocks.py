@@ -230,19 +230,23 @@ def crossing(xs, ys, name):
     return float(xs[k] - ys[k] / slope), float(slope)
 
 
-def share(skews, advances, lead):
-    """Share alpha and reference delay from the skews whose advance lies between 0.5 ps and
-    80% of the window's lead."""
+def share(skews, advances, lead, holdoff, centre=0.0, count=4):
+    """Share alpha and reference delay d of the takeover, n0 = alpha (skew + d) + (1 - alpha)
+    holdoff against the natural edge, from the `count` skews whose advance lies nearest
+    `centre` and inside the window (below half of W, before 80% of the hold-off)."""
     skews, advances = np.asarray(skews, dtype=float), np.asarray(advances, dtype=float)
-    inside = (advances > 0.5e-12) & (advances < 0.8 * lead)
-    if np.count_nonzero(inside) < 2:
-        raise SimulationError(f"race: {np.count_nonzero(inside)} skews advance n0 by 0.5 ps to "
-                              f"80% of W, need 2 for the share")
-    slope, intercept = np.polyfit(skews[inside], advances[inside], 1)
-    if not slope < 0:
-        raise SimulationError(f"race: the advance does not fall as the reference comes later "
-                              f"(slope {slope:+.3f})")
-    return float(-slope), float(intercept / slope)
+    # Without a hold-off a late reference leaves n0 alone, so only advancing skews count
+    last = -0.8 * holdoff if holdoff > 0 else 0.5e-12
+    inside = np.flatnonzero((advances < 0.5 * lead) & (advances > last))
+    if len(inside) < 2:
+        raise SimulationError(f"race: {len(inside)} skews set n0 inside the window, need 2 for "
+                              f"the share")
+    nearest = inside[np.argsort(np.abs(advances[inside] - centre))[:count]]
+    slope, intercept = np.polyfit(skews[nearest], -advances[nearest], 1)
+    if not 0 < slope <= 1.2:
+        raise SimulationError(f"race: n0 follows the reference with a slope of {slope:+.3f}")
+    alpha = float(min(slope, 0.999))
+    return alpha, float((intercept - (1 - alpha) * holdoff) / alpha)
 
 
 def flip(rows, key):
@@ -275,12 +279,10 @@ def takeover(result):
     skews = [row["skew"] for row in rows]
     advances = [row["advance"] for row in rows]
 
-    # Share and reference delay from a line through the advancing side below the window's
-    # edge, advance = alpha (-skew - delay)
-    alpha, delay = share(skews, advances, advances[0])
+    # Window and hold-off
     stretch = result["quiet"]["n0"] - result["natural"]
     frequency = 1 / result["period"]
-    figures = {"alpha": alpha, "ref_delay": delay, "lead_narrow": advances[0] * frequency,
+    figures = {"lead_narrow": advances[0] * frequency,
                "lead_acq": (result["natural"] - result["acq"]["n0"]) * frequency,
                "holdoff": stretch if stretch > HOLD_FLOOR else 0.0}
 
@@ -289,6 +291,11 @@ def takeover(result):
     figures["late_advance"] = flip(rows, "late")
     early = rise_flip(rows, "early")
     figures["early_delay"] = None if early is None else -early
+
+    # Share and reference delay around the won flip, where the loop settles
+    centre = 0.0 if figures["won_tie"] is None else figures["won_tie"]
+    figures["alpha"], figures["ref_delay"] = share(skews, advances, advances[0],
+                                                   figures["holdoff"], centre)
 
     # Detector: balance against the natural edge, its gain, and the trim step
     nets = [row["net"] for row in rows]

@@ -70,9 +70,9 @@ class Scenario:
 
 
 SCENARIOS = (
-    Scenario("n6", 6, "24:ratio=8;58:end", [("loss", 44.0, 2.0)], 58.0),
+    Scenario("n6", 6, "24:ratio=8;66:end", [("loss", 50.0, 2.0)], 66.0),
     Scenario("n7", 7, "24:reset;45:end", [("dying", 43.0)], 45.0),
-    Scenario("n8", 8, "34:ratio=6;56:end", [("drift", 24.0, 8.0, 0.05), ("stuck", 54.0)], 56.0),
+    Scenario("n8", 8, "34:ratio=6;66:end", [("drift", 24.0, 8.0, 0.05), ("stuck", 64.0)], 66.0),
 )
 
 

@@ -41,8 +41,9 @@ module ledam_ring(vctrl, band3, band2, band1, band0, trim3, trim2, trim1, trim0,
   parameter real stop_angle = 0.35;
   parameter real start_tau = 1e-9;
   // Takeover: window lead W as a share of the period (acq low and high), reference to n0
-  // delay, share, hold-off, reference edge time. The window closes for a reference whose n0
-  // edge would come after the hold-off's end.
+  // delay d, share alpha, hold-off H, reference edge time. A reference at s against the
+  // natural edge puts n0 at alpha (s + d) + (1 - alpha) H, from W early up to the hold-off's
+  // end, and the window closes for a later one.
   parameter real lead_narrow = 0.035;
   parameter real lead_acq = 0.11;
   parameter real ref_delay = 30e-12;
@@ -62,7 +63,7 @@ module ledam_ring(vctrl, band3, band2, band1, band0, trim3, trim2, trim1, trim0,
   real band, code, period, v, ln_ratio, f, w, c, s, r, turn, cn, rn, opening, closing, d_open,
        d_close, sn, theta_n, jn, hn, en_in, acq_in, ring,
        g, gd, pull, target, k, lead_angle, open_at, zone, hold, rate, stop, dstop, pd_at, lw,
-       t_lead;
+       t_lead, share, rest;
 
   // Angle of (c, s) after the given angle, in (-pi, pi]
   analog function real after;
@@ -134,8 +135,9 @@ module ledam_ring(vctrl, band3, band2, band1, band0, trim3, trim2, trim1, trim0,
     ring = V(on);
 
     // Gated reference: the reference while the window is open in an enabled cycle
+    share = min(alpha, 0.999);
     t_lead = (lead_narrow + acq_in * (lead_acq - lead_narrow)) / f;
-    open_at = -w * (t_lead + ref_delay);
+    open_at = -w * ((t_lead + (1 - share) * holdoff) / share + ref_delay);
     lw = w * ref_edge;
     rn = min(1.0, max(0.0, V(refn)));
     d_open = after(cn, sn, open_at);
@@ -152,10 +154,14 @@ module ledam_ring(vctrl, band3, band2, band1, band0, trim3, trim2, trim1, trim0,
     gd = en_in * (max(0.0, V(refd)) / ref_edge * min(opening, closing)
                   + rn * ((abs(d_open) < lw / 2 && opening < closing) ? w * ring / lw : 0.0));
 
-    // Takeover pull toward the angle that puts n0's edge ref_delay after the gate's crossing
-    k = -ln(1 - min(alpha, 0.999));
-    target = w * ((g - 0.5) * ref_edge - ref_delay);
-    pull = k * gd * (sin(target) * c - cos(target) * s);
+    // Takeover pull toward the angle that puts n0's edge ref_delay after the gate's crossing,
+    // moved by the hold-off still to come, so that 1 - alpha of the ring's own edge remains
+    // The pull is linear in the wrapped angle, not a sine, since the gap inside the hold-off
+    // reaches a radian.
+    k = -ln(1 - share);
+    rest = max(0.0, holdoff - V(held) / w);
+    target = w * ((g - 0.5) * ref_edge - ref_delay - (1 - share) / share * rest);
+    pull = -k * gd * after(c, s, target);
 
     // Hold-off: without a reference, n0 waits holdoff after the natural edge
     zone = min(ramp(after(cn, sn, -w * holdoff), lw / 2), 1 - ramp(theta_n, lw / 2));

@@ -113,11 +113,24 @@ def test_crossing_refuses_a_rising_line_or_two_crossings():
 def test_share_from_the_advancing_side_alone():
     skews = np.array([-250, -45, -30, -18, -9, 0, 10, 30]) * 1e-12
     advances = np.clip(0.2 * (-skews - 12e-12), 0, 40e-12)
-    alpha, delay = modelblocks.share(skews, advances, 40e-12)
+    alpha, delay = modelblocks.share(skews, advances, 40e-12, 0.0)
     assert alpha == pytest.approx(0.2)
     assert delay == pytest.approx(12e-12)
     with pytest.raises(SimulationError):
-        modelblocks.share(skews, np.zeros(len(skews)), 40e-12)
+        modelblocks.share(skews, np.zeros(len(skews)), 40e-12, 0.0)
+
+
+def test_share_of_the_takeover_with_a_hold_off():
+    # n0 = 0.85 (skew + 80 ps) + 0.15 x 280 ps, clipped to W early and the hold-off's end
+    skews = np.array([-400, -200, -120, -90, -60, -30, 0, 40, 300]) * 1e-12
+    n0 = np.clip(0.85 * (skews + 80e-12) + 0.15 * 280e-12, -40e-12, 280e-12)
+    alpha, delay = modelblocks.share(skews, -n0, 40e-12, 280e-12, centre=-60e-12)
+    assert alpha == pytest.approx(0.85)
+    assert delay == pytest.approx(80e-12)
+    _, short = modelblocks.share(skews, -n0, 40e-12, 140e-12, centre=-60e-12)
+    assert short == pytest.approx(80e-12 + 0.15 * 140e-12 / 0.85)
+    with pytest.raises(SimulationError):
+        modelblocks.share(skews, n0, 40e-12, 280e-12)
 
 
 def test_sampler_flips_fall_and_rise_once():

@@ -1,6 +1,6 @@
 # Ledam loop model
 
-The loop model is the whole Ledam loop in ngspice, fitted at a corner to the transistor blocks and run under the controller RTL and the bring-up code. The ring is an OpenVAF phase integrator (model/ledam_ring.va), everything that switches is XSPICE logic, and the pump is a measured current into the measured loop capacitance (model/ledam_model.spice). It replaces the behavioural blocks of model/behav, which stay in the tree only for mixed decks of `ledam.loopdeck`.
+The loop model is the whole Ledam loop in ngspice, fitted at a corner to the transistor blocks and run under the controller RTL and the bring-up code. The ring is an OpenVAF phase integrator (model/ledam_ring.va), everything that switches is XSPICE logic, and the pump is a measured current into the measured loop capacitance (model/ledam_model.spice). It replaces the behavioural blocks of model/behav, which stay in the tree only for mixed decks of `ledam.loopdeck`. No bench uses them, and their ring still has the old mux's ports (no `early`, `n0d` or `nfd`).
 
 You run it at one corner with
 
@@ -21,7 +21,11 @@ The ring's phase is the angle of a two-state oscillator that turns once in eight
 
 ## Takeover and samplers
 
-In the window cycle (`en` high) the reference is gated by a window that opens W (a share of the period) before the natural edge and closes for a reference whose n0 edge would come after the hold-off's end. While the gated reference rises, the angle is pulled toward the angle that puts n0's edge the measured reference delay after the gate's crossing, with a rate that leaves 1 − alpha of the initial error at the end of the edge. A reference already high when the window opens injects at the opening, so the earliest edge leads the natural one by W. Without a reference the angle stands still for the hold-off just before the natural edge, so the window cycle is longer by the hold-off.
+In the window cycle (`en` high) the reference is gated by a window that opens W (a share of the period) before the natural edge and closes at the hold-off's end. Without a reference the angle stands still for the hold-off H just before the natural edge, so n0 falls H late. A reference edge at s against the natural edge puts n0 at
+
+    alpha (s + d) + (1 - alpha) H
+
+where alpha is the measured share and d the reference's delay to n0. The reference branch alone sets the edge with the share alpha, and the ring's own edge, which the hold-off has moved to H, keeps the rest. While the gated reference rises, the angle is pulled toward the angle that puts n0 d after the gate's crossing, less the hold-off still to come, at a rate that leaves 1 − alpha of the gap at the end of the edge. The pull is linear in the angle, since inside the hold-off the gap reaches a radian. The window opens where this line gives W early, so a reference already high at the opening gives the earliest edge, and it closes where the line reaches H.
 
 The module keeps the pull and the hold of each window cycle, and their difference is n0's advance over the natural edge (`lead`, in ps). Comparators on the advance give `won` (above the measured tie), `late` (above the late threshold) and `early` (a delay beyond the early threshold). XSPICE flops sample them when `en` falls and hold them until the next window.
 
@@ -50,7 +54,7 @@ The run uses the Gear rule, because the trapezoidal rule rings on the module's d
 | pump currents, vmid | the bias and pump at DC, every gain code |
 | loop capacitance | small-signal capacitance of `vctrl` in the whole top |
 
-The trim preset is the code whose balance lies nearest the tie, as the window bench's detector_offset would preset it. Alpha and the reference delay come from a line through the skews whose advance lies between 0.5 ps and 80% of W. A hold-off under 1 ps is taken as none. A ring without an `early` sampler gets `late`'s threshold for it, a `late` that never fires gets W, and a `won` that never falls gets its flip at the tie; the bench prints a line for each.
+The hold-off is the stretch of the window cycle in the run without a reference, and a hold-off under 1 ps is taken as none. Alpha and d come from a line through the four skews nearest the `won` flip whose n0 lies between half of W early and 80% of the hold-off late, since the loop settles at that flip. The trim preset is the code whose balance lies nearest the reference time of the `won` flip, as the window bench would preset it. A ring without an `early` sampler gets `late`'s threshold for it, a `late` that never fires gets W, and a `won` that never falls gets its flip at the tie; the bench prints a line for each.
 
 ## Runs under the controller
 
@@ -58,9 +62,9 @@ Each run starts from reset release with the bring-up code (TRIM preset, then CTR
 
 | Run | N | Then |
 |---|---|---|
-| n6 | 6 | ratio write to 8 at 24 µs, reference stopped from 44 to 46 µs |
+| n6 | 6 | ratio write to 8 at 24 µs, reference stopped from 50 to 52 µs |
 | n7 | 7 | reset while locked at 24 µs and the bring-up again, a dying reference from 43 µs (each edge 20 ps later than the last, for 10 edges, then none) |
-| n8 | 8 | the ring's frequency drifting up by 5% from 24 to 32 µs, ratio write to 6 at 34 µs, reference stuck high from 54 µs |
+| n8 | 8 | the ring's frequency drifting up by 5% from 24 to 32 µs, ratio write to 6 at 34 µs, reference stuck high from 64 µs |
 
 | Figure | Definition |
 |---|---|

@@ -2,7 +2,38 @@
 
 This page records the runs of the loop model fitted at the corner (Ledam loop model), first, and below them the runs of the earlier behavioural model, whose cases (`python -m ledam.model`) were removed with it.
 
-## Model bench runs
+## Model bench runs on the takeover mux
+
+Every run is `LEDAM_WORKERS=W signoff sim signoff/ledam.toml model --corner CORNER -j 1 --out /work/dev/runs/RUN` on the blocks of main with the takeover mux and the ring rebuilt for speed, where W is 2 for mt-tt1 to mt-tt3 and 1 for the runs made two at a time. The wall time of a one-worker run is about twice that of a two-worker one.
+
+### Fit per corner
+
+The takeover figures are read in the 800 MHz band at the vctrl that gives 800 MHz there. Alpha and d are the line n0 = alpha (s + d) + (1 - alpha) H through the four skews nearest the `won` flip (Ledam loop model, Fit at a corner).
+
+| Figure | tt (mt-tt3) | ss_hot (mt-ss_hot) | ff_cold (mt-ff_cold) |
+|---|---|---|---|
+FITROWS
+
+W at tt agrees with the window bench's 3.2% to 3.8% (8.36% with `acq`), and alpha with its 0.83 to 0.84 around the `won` flip (run tc-w2). The `late` sampler never rose in the race at tt, as in the window bench, so its threshold is taken as W.
+
+### Figures
+
+| Run | Corner | bandwidth_mhz (N = 6, 7, 8) | lock_time_us | min_pulse_pct | Wall time |
+|---|---|---|---|---|---|
+FIGROWS
+
+RESULTTEXT
+
+### Runs while building
+
+| Run | Change | Result |
+|---|---|---|
+| mt-tt0 | first try | stopped before measuring, since build/bringup/ledam_cosim.so had not been built in the worktree (`make cosim`) |
+| mt-tt1 | the bench as it stood in main | alpha 0.448 and d 119.0 ps from the old mux's fit, trim preset 15, and all three ratios ended in `trim_fail` (N = 6 at 15.86 µs), so no row printed a figure; 8.0 min (see the model notes) |
+| mt-tt2 | share fit and ring module with the hold-off, trim preset at the `won` flip | alpha 0.865, d 77.6 ps, preset 8, every ratio locked (17.50, 17.80 and 21.24 µs), but the bench stopped because the N = 8 run did not end: the relock after the ratio write to 6 at 34 µs was still in TRIM at 53.6 µs when the reference stuck high at 54 µs. The relock after a ratio write takes about 20 µs on this ring, so N = 6's reference loss moved from 44 to 50 µs and N = 8's stuck reference from 54 to 64 µs, and both runs end at 66 µs |
+| mt-tt3 | the later events | the tt figures above |
+
+## Model bench runs on the old mux
 
 Every run is `LEDAM_WORKERS=2 signoff sim signoff/ledam.toml model --corner CORNER -j 1 --out /work/dev/runs/RUN` on the blocks of main, whose mux has no hold-off and no `early` sampler and whose detector has no band bank. The figures that come from the takeover mux (alpha, the reference delay, the hold-off, the `early` threshold, the detector's gain and balance) therefore stand on the old mux in every run below, and the `early` threshold is taken as `late`'s.
 
