@@ -7,7 +7,7 @@ ngspice devices are silent in a transient, so Ledam's random jitter is an estima
 The noise bench (`signoff sim signoff/ledam.toml noise --corner CORNER`, ledam/noisebench.py) runs at 800 MHz, N = 8, on the ring with its bias, its ck buffer and the output gate and buffer into 200 fF, with stand-ins for the counter, the detector's input buffer and the controller flops as in the ring bench. Controls and `vctrl` are ideal sources, so that no bench resistor adds noise.
 
 1. The band and `vctrl` that hold 800 MHz are searched as the loop bench does: bands 0 and 15 at `vmid`, the nearest band with its neighbours, then secant steps on `vctrl` to within 0.3%.
-2. An unkicked transient (trap, 200 steps a cycle) is run, and a second one with 48 kicks of ±2 fC, 16 on each of n0, n1 and fb at phases spread over the cycle, two periods apart. Each kick's sensitivity is the change of the kicked run's edges against the unkicked ones, from the edges before it to those from 1.1 to 2 periods after it, when the swing has recovered. The signs alternate, so the ring's phase stays near the unkicked one. The same runs carry 48 more kicks, 8 on each node from ckb to out around the edge that makes out's rising edge, whose sensitivity is the move of that one out edge.
+2. An unkicked transient (trap, 200 steps a cycle) is run, and a second one with 48 kicks of ±2 fC, 16 on each of n0, n1 and fb at phases spread over the cycle, two periods apart. Each kick's sensitivity is the change of the kicked run's edges against the unkicked ones, from the edges before it to those from 1.1 to 2 periods after it, when the swing has recovered. The signs alternate, so the ring's phase stays near the unkicked one. A kick that lands on a node's own crossing can pull it back across mid-supply for a few ps, so edges are paired only after every pair of opposite crossings less than 25 ps apart is taken out. The same runs carry 48 more kicks, 8 on each node from ckb to out around the edge that makes out's rising edge, whose sensitivity is the move of that one out edge.
 3. At the time of every kick, every kicked node is held at its unkicked level by a source whose current a controlled source reads, and `.noise` (default solver, not KLU) gives each device's contribution to that node from 10 kHz to 1 GHz. Flicker is read from 10 kHz to 1 MHz, white noise at 1 MHz and again at 1 GHz, about the ring's first harmonic.
 4. The reference buffer gets the same treatment, 32 kicks on its rising ref edge, driven from 50 ohm with 150 ps edges. The pump's noise current into `vctrl` is read with both switches on and with both off, at the code that GAIN would set for g = 0.20.
 5. The same steps run on a copy of the ring whose 18 source damping resistors are shorted, retuned to 800 MHz, for the damping gain.
