@@ -53,13 +53,13 @@ The runs ny-duty-tt, ny-duty-ss_hot and ny-duty-ff_cold were made on the ring re
 | ff_cold | 7 | 9, 0.8701 V | 51.72, 51.22, 52.94 | 51.80 |
 | ff_cold | 8 | 7, 0.8607 V | 51.54, 51.01, 52.59 | 51.57 |
 
-The duty row is met at every corner, with 0.50% to spare at ss_hot (N = 8) and 0.80% at ff_cold (N = 6). The duty cycle falls by 0.3% to 0.4% from N = 6 to N = 8 at every corner, and out lies 0.25% to 0.50% below ck at tt and ss_hot and within 0.09% of it at ff_cold.
+The duty row is met at every corner, with 0.50% to spare at ss_hot (N = 8) and 0.80% at ff_cold (N = 6). The duty cycle falls by 0.6% to 0.7% from N = 6 to N = 8 at every corner, and out lies 0.25% to 0.50% below ck at tt and ss_hot and within 0.09% of it at ff_cold.
 
 fb does not settle against the reference within the run. At every corner and ratio it runs 73 to 115 ps ahead of the reference at the second window and 210 to 303 ps ahead at the last, still moving by 4 to 5 ps a cycle. Read one reference cycle at a time (N = 6 and 8), out's mean duty falls by 0.2% to 0.3% over the eight cycles, most of it in the first four, and the last four still differ by up to 0.18% at ff_cold. The reference takeover will change the mux and this behaviour, so the bench is kept as it is until then.
 
 ### Re-centring
 
-No corner misses, so the sizes are unchanged. To size the lever for later, the ck recorded in each run was replayed into the output gate and buffer alone (scratch script ny-scratch/gate_replay.py, which writes a PWL source from the run's ck and runs outgate into 200 fF with the run's own header and cells). The replay reads out's duty 0.07% to 0.38% lower than the runs themselves, so only its differences were used.
+No corner misses, so the sizes are unchanged. To size the lever for later, the ck recorded in each run was replayed into the output gate and buffer alone (scratch script ny-scratch/gate_replay.py, which writes a PWL source from the run's ck and runs outgate into 200 fF with the run's own header and cells). The replay reads out's duty 0.08% to 0.38% lower than the runs themselves, so only its differences were used.
 
 | Change | ss_hot N = 8 | tt N = 8 | ff_cold N = 6 |
 |---|---|---|---|
@@ -68,4 +68,4 @@ No corner misses, so the sizes are unchanged. To size the lever for later, the c
 | XMNB1 1.5 to 1.2 µm | +1.60% | +1.09% | +0.57% |
 | XMPB1 4.4 to 6.6 µm | +1.85% | +1.54% | +0.90% |
 
-The first buffer inverter's threshold moves ss_hot about twice as far as ff_cold, because nb's edges are slowest there. Balancing the margins of the two extremes would take about +0.2% at ss_hot and +0.1% at ff_cold, XMPB1 near 4.6 µm, which gains 0.2% at ss_hot. That is kept for the mux of the takeover, which will move the ring's own duty cycle.
+The first buffer inverter's threshold moves ss_hot two to three times as far as ff_cold, because nb's edges are slowest there. Balancing the margins of the two extremes would take about +0.2% at ss_hot and +0.1% at ff_cold, XMPB1 near 4.6 µm, which gains 0.2% at ss_hot. That is kept for the mux of the takeover, which will move the ring's own duty cycle.
