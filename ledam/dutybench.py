@@ -29,9 +29,12 @@ END_PERIODS = 6
 TOLERANCE = 0.01
 TRIALS = 5
 # Reference cycles of free running allowed for the period to settle, and the least change of the
-# period from one cycle to the next that counts as settled
-FITS = 8
-SETTLED = 1e-4
+# period from one cycle to the next that counts as settled. On the takeover ring vpc settles
+# with a time constant of 35 ns at tt and 60 ns at ss_hot after a vctrl step, so the period
+# still moves by 0.03% a cycle 18 cycles after it at ss_hot. The reference is then matched to
+# the period that the last three fits approach.
+FITS = 24
+SETTLED = 3e-4
 # Relative gain for the first vctrl step, inside the 1.09 to 1.78 /V of every corner (ring sweeps)
 GAIN_GUESS = 1.5
 VCTRL_RANGE = (0.45, 1.25)
@@ -64,13 +67,34 @@ def next_vctrl(points, target, gain=GAIN_GUESS):
     return v2 + (target - f2) * (v2 - v1) / (f2 - f1)
 
 
-def fitted_period(edges, since, count, skip=0):
+def fitted_period(edges, since, count, skip=0, natural=False):
     """Period fitted through `count` periods of rising edges after a time and `skip` edges, or
-    None if too few."""
+    None if too few.
+
+    With `natural`, the longest of the periods is left out and the rest averaged. With injection
+    enabled and no reference, the takeover mux holds n0 off in the window cycle, which comes out
+    about a quarter of a period long and would skew a straight fit by where it falls.
+    """
     after = edges[edges > since][skip:]
     if len(after) < count + 1:
         return None
+    if natural:
+        periods = np.sort(np.diff(after[:count + 1]))
+        return float(np.mean(periods[:-1]))
     return float(np.polyfit(np.arange(count + 1), after[:count + 1], 1)[0])
+
+
+def settled_period(periods):
+    """Period that successive fits approach, taking their changes to shrink geometrically, or
+    the last fit where the last three do not show that."""
+    if len(periods) < 3:
+        return periods[-1]
+    first, second, last = periods[-3:]
+    before, after = second - first, last - second
+    if before == 0 or not 0 < after / before < 0.95:
+        return last
+    ratio = after / before
+    return last + after * ratio / (1 - ratio)
 
 
 def next_window(edges, n, period, after):
@@ -145,13 +169,13 @@ class Circuit:
         edges = crossings(data["time"], data["v(fb)"], self.vdd / 2, "rise")
         return edges[edges > clockdeck.T_START], data
 
-    def run_fit(self, name, since, count, frequency, vectors=FREE_VECTORS, skip=0):
+    def run_fit(self, name, since, count, frequency, vectors=FREE_VECTORS, skip=0, natural=False):
         """Run on until `count` fb periods after `since` and `skip` edges are in, and fit their
         period."""
         self.resume(since + (skip + count + 1.5) / frequency)
         for _ in range(EXTENSIONS):
             edges, data = self.fb_edges(name, vectors)
-            period = fitted_period(edges, since, count, skip)
+            period = fitted_period(edges, since, count, skip, natural)
             if period is not None:
                 return period, edges, data
             missing = skip + count + 1 - len(edges[edges > since])
@@ -207,7 +231,7 @@ def measure_ratio(circuit, n, band, vctrl, ref_delay):
     # Step vctrl until the free ring is within the tolerance
     points = []
     for trial in range(TRIALS):
-        period, edges, _ = circuit.run_fit(f"free_{n}.txt", since, n, target)
+        period, edges, _ = circuit.run_fit(f"free_{n}.txt", since, n, target, natural=True)
         points.append((vctrl, 1 / period))
         print(f"  N = {n}, band {band}: vctrl {vctrl:.4f} V, {1e-6 / period:.2f} MHz", flush=True)
         if abs(1 / period / target - 1) < TOLERANCE:
@@ -223,17 +247,20 @@ def measure_ratio(circuit, n, band, vctrl, ref_delay):
                               f"in {TRIALS} steps")
 
     # Run on until the period settles
+    fits = [period]
     for fit in range(FITS):
         since = edges[edges > since][n - 1]
-        settled, edges, _ = circuit.run_fit(f"free_{n}.txt", since, n, target)
-        change = settled / period - 1
-        period = settled
+        settled, edges, _ = circuit.run_fit(f"free_{n}.txt", since, n, target, natural=True)
+        change = settled / fits[-1] - 1
+        fits.append(settled)
         if abs(change) < SETTLED:
             break
     else:
         raise SimulationError(f"band {band}: the ring's period still moves by {change:+.4%} "
                               f"a reference cycle after {FITS} cycles")
-    print(f"  N = {n}: period {period * 1e12:.2f} ps, {change:+.4%} over the last reference cycle", flush=True)
+    period = settled_period(fits)
+    print(f"  N = {n}: period {period * 1e12:.2f} ps, {change:+.4%} over the last reference cycle, "
+          f"{period / fits[-1] - 1:+.4%} still to come", flush=True)
 
     # Start the reference on the next window
     ref_period = n * period

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from ledam.dutybench import band_frequencies, fitted_period, next_vctrl, next_window, predicted_band, worst
+from ledam.dutybench import (band_frequencies, fitted_period, next_vctrl, next_window, predicted_band,
+                              settled_period, worst)
 from ledam.measure import crossings, duty_pct
 from ledam.spiceio import SimulationError
 
@@ -101,3 +102,32 @@ def test_band_frequencies_span_the_ends():
     frequencies = band_frequencies(1200e6, 300e6)
     assert frequencies[0] == pytest.approx(1200e6) and frequencies[15] == pytest.approx(300e6)
     assert np.all(np.diff(frequencies) < 0)
+
+
+def test_natural_period_leaves_out_the_held_window_cycle():
+    print("eight periods of 1.25 ns, one of them held off by 0.32 ns, at each place in the cycle")
+    for place in range(8):
+        periods = np.full(8, 1.25e-9)
+        periods[place] += 0.32e-9
+        edges = 5e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+        assert fitted_period(edges, 4e-9, 8, natural=True) == pytest.approx(1.25e-9, rel=1e-9)
+    assert fitted_period(edges, 4e-9, 8) > 1.27e-9
+
+
+def test_natural_period_refuses_too_few_edges():
+    edges = 5e-9 + np.arange(6) * 1.25e-9
+    assert fitted_period(edges, 4e-9, 8, natural=True) is None
+
+
+def test_settled_period_extrapolates_a_geometric_approach():
+    print("fits approaching 1282 ps with 0.84 of the change left each cycle, rising and falling")
+    for sign in (1, -1):
+        fits = [1282e-12 - sign * 10e-12 * 0.84 ** k for k in range(6)]
+        assert settled_period(fits) == pytest.approx(1282e-12, rel=1e-9)
+        assert abs(settled_period(fits) - 1282e-12) < abs(fits[-1] - 1282e-12) / 100
+
+
+def test_settled_period_keeps_the_last_fit_without_a_trend():
+    assert settled_period([1.25e-9, 1.26e-9]) == 1.26e-9
+    assert settled_period([1.25e-9, 1.26e-9, 1.25e-9]) == 1.25e-9
+    assert settled_period([1.25e-9, 1.25e-9, 1.25e-9]) == 1.25e-9
