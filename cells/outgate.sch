@@ -415,12 +415,12 @@ C {devices/lab_pin.sym} 20 3750 0 1 {name=l262 lab=vss}
 C {devices/lab_pin.sym} 20 3720 0 1 {name=l263 lab=vss}
 C {devices/lab_pin.sym} -20 3720 0 0 {name=l264 lab=en}
 T {ck beside the output} 70 3675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 3400 0 0 {name=MPB1 W=4.4 L=0.15 nf=1 mult=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 nrd=0.06591 nrs=0.06591 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 660 3400 0 0 {name=MPB1 W=7 L=0.15 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 3430 0 1 {name=l265 lab=b1}
 C {devices/lab_pin.sym} 680 3370 0 1 {name=l266 lab=vdd}
 C {devices/lab_pin.sym} 680 3400 0 1 {name=l267 lab=vdd}
 C {devices/lab_pin.sym} 640 3400 0 0 {name=l268 lab=nb}
-T {taper 3, p for equal delays} 730 3355 0 0 0.2 0.2 {}
+T {wide p: a high threshold on nb lengthens out to re-centre its duty} 730 3355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 3560 0 0 {name=MNB1 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 3530 0 1 {name=l269 lab=b1}
 C {devices/lab_pin.sym} 680 3590 0 1 {name=l270 lab=vss}

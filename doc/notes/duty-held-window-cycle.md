@@ -10,4 +10,4 @@ The search runs with `inj_en` high and the reference held low. The takeover mux 
 
 ## Fix
 
-The search and the settling test now take the mean of the reference cycle's periods with the longest one left out, which is the ring's natural period that the loop matches to the reference. The settling test allows 16 reference cycles and stops once the period moves by less than 0.02% a cycle.
+The search and the settling test now take the mean of the reference cycle's periods with the longest one left out, which is the ring's natural period that the loop matches to the reference. At ss_hot the natural period settles with a time constant of about 60 ns, and it still moved by 0.023% a cycle 16 cycles after the last step (run ny-duty-rc1-ss_hot). The settling test therefore allows 24 reference cycles and stops once the period moves by less than 0.03% a cycle, and the reference is matched to the period that the last three fits approach, taking their changes to shrink geometrically. At ss_hot that adds 0.14% to the last fit at N = 8 (run ny-duty-rc2-ss_hot).

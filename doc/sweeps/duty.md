@@ -117,6 +117,72 @@ On this machine, with six to eight other simulations running, a time point cost 
 
 ### Mismatch run
 
-`signoff sim signoff/ledam.toml duty --corner tt --samples 30 -j 2 --out /work/dev/runs/dm-mc1` was started on the one-session bench. The nominal corner took 208 s and sample 1 took 212 s, each on one core beside six to eight other simulations, so the whole run needs about 110 CPU-minutes and about 55 minutes on two cores. Its spread is not recorded here yet, and duty_mismatch stays pending.
+Three mismatch runs were made at tt on the faster ring before the reference takeover, and none ran all 30 samples.
+
+| Run | Bench | Samples finished | Why it stopped |
+|---|---|---|---|
+| dm-mc1 | one-session, `-j 2` | nominal, 1 to 3 | the run stopped at about 05:57, with samples 4 and 5 unfinished |
+| ny-duty-mm | old bench, `LEDAM_WORKERS=2`, `-j 1` | nominal, 1 to 6 | stopped by hand once the one-session bench had landed |
+| ny-duty-mm2 | one-session, `-j 2` | nominal, 1 to 17 | stopped by hand once the reference takeover had landed |
+
+Each was started as `signoff sim signoff/ledam.toml duty --corner tt -j J --out /work/dev/runs/RUN`, which runs the nominal corner and the row's 30 samples. The one-session bench took 173 to 228 s a sample in ny-duty-mm2, two at a time beside six to eight other simulations, and the old bench 225 to 283 s with two workers. Where both benches ran a sample (1, 2 and 3), they agree within 0.09% at every ratio.
+
+| Figure, samples 1 to 17 of ny-duty-mm2 | N = 6 | N = 7 | N = 8 | `duty_pct` |
+|---|---|---|---|---|
+| least (%) | 48.37 | 47.91 | 47.70 | 47.70 |
+| greatest (%) | 51.03 | 50.78 | 50.51 | 51.03 |
+| mean (%) | 50.16 | 49.76 | 49.54 | 49.88 |
+| standard deviation (%) | 0.68 | 0.72 | 0.73 | 0.98 |
+
+No sample of the 17 left 47 to 53%. The lowest, sample 17, reached 47.70% at N = 8, 0.70% inside the limit. A standard deviation of 0.7% at each ratio is more than the 0.33% that the plan's mismatch share of ±1% at 3 sigma allows, so 30 samples can reach the limit. The spread is half that of the ring before the rebuild for speed (1.25%, nz-duty-dev1), and the centre lies at 49.5% to 50.2%.
 
 The nominal runs at ss_hot and ff_cold have not been made on the one-session bench. The figures in the Faster ring section come from the old bench.
+
+## Ring with the reference takeover
+
+The takeover mux holds n0 off in the window cycle until the reference or the hold-off's end sets its edge, so with `inj_en` high and no reference the window cycle runs about a quarter of a period long. The one-session bench first stopped on that at tt and ss_hot (see the note on the held window cycle), so the period search now leaves that cycle out, and the settling test waits up to 24 reference cycles and matches the reference to the period that the fits approach.
+
+| Run | Corner | Bench and sizes | N = 6, 7, 8 (%) | `duty_pct` | Wall time |
+|---|---|---|---|---|---|
+| ny-duty-tk-tt | tt | one-session bench as merged | stopped: `vctrl` search did not converge | | 80 s |
+| ny-duty-tk-ss_hot | ss_hot | as above | stopped: period still moving after 8 cycles | | 63 s |
+| ny-duty-tk2-tt | tt | held cycle left out | stopped: period still moving after 8 cycles | | 82 s |
+| ny-duty-tk3-tt | tt | 16 cycles, 0.02% a cycle | 49.14, 48.84, 48.53 | 48.53 | 234 s |
+| ny-duty-tk3-ss_hot | ss_hot | as above | 46.74, 46.37, 46.15 | **46.15** | 225 s |
+| ny-duty-tk3-ff_cold | ff_cold | as above | 50.94, 50.59, 50.44 | 50.94 | 609 s |
+| ny-duty-rc1-ss_hot | ss_hot | XMPB1 7 µm | stopped: period still moving by 0.023% after 16 cycles | | 91 s |
+| ny-duty-rc2-ss_hot | ss_hot | XMPB1 7 µm, final bench | 48.63, 48.53, 48.50 | 48.50 | 225 s |
+| ny-duty-rc2-tt | tt | as above | 50.74, 50.61, 50.54 | 50.74 | 246 s |
+| ny-duty-rc2-ff_cold | ff_cold | as above | 52.14, 52.20, 52.16 | 52.20 | 440 s |
+
+Each run is `signoff sim signoff/ledam.toml duty --corner CORNER -j 1 --samples 0 --out /work/dev/runs/RUN`, one ngspice process a run beside six to eight other simulations. ny-duty-tk3-ff_cold was held for about 25 s while a replay ran.
+
+The takeover lowered out's duty cycle by 1.1% to 1.2% at tt, 1.4% at ss_hot and 1.1% to 1.3% at ff_cold against the ring before it, and ss_hot missed the duty row at N = 8. ck moved by about the same amounts, so the change lies in the ring and not in the gate.
+
+### Re-centring on the takeover ring
+
+The replay of each run's ck into the output gate and buffer (as in Re-centring above) gave these changes of out's duty at the worst ratio of each extreme:
+
+| XMPB1 | ss_hot N = 8 | tt N = 8 | ff_cold N = 6 |
+|---|---|---|---|
+| 6.6 µm | +1.79% | +1.52% | +0.92% |
+| 7.0 µm | +2.02% | | +1.04% |
+| 7.7 µm | +2.37% | +2.00% | +1.23% |
+
+XMNB1 at 1.0 µm gave +3.11% at ss_hot and +2.14% at tt. For equal margins at ss_hot and ff_cold the two changes must add up to about 2.9%, which XMPB1 at 7.0 µm gives by the replay (predicted 48.17% at ss_hot, 51.98% at ff_cold). This is the one sizing tried on the circuit (try 1).
+
+| Corner | N | Band, `vctrl` | out mean, narrowest, widest (%) | ck mean (%) |
+|---|---|---|---|---|
+| tt | 6 | 6, 0.8204 V | 50.74, 49.50, 53.64 | 49.38 |
+| tt | 7 | 4, 0.7888 V | 50.61, 49.51, 54.02 | 49.09 |
+| tt | 8 | 3, 0.7857 V | 50.54, 49.48, 54.41 | 48.81 |
+| ss_hot | 6 | 3, 0.7284 V | 48.63, 47.00, 52.85 | 47.18 |
+| ss_hot | 7 | 2, 0.7445 V | 48.53, 47.15, 52.93 | 46.82 |
+| ss_hot | 8 | 1, 0.6959 V | 48.50, 47.18, 53.48 | 46.63 |
+| ff_cold | 6 | 12, 0.8887 V | 52.14, 51.17, 54.30 | 50.90 |
+| ff_cold | 7 | 9, 0.8744 V | 52.20, 51.32, 54.69 | 50.64 |
+| ff_cold | 8 | 7, 0.8573 V | 52.16, 51.35, 55.07 | 50.45 |
+
+The duty row is met at every corner, with 1.50% to spare at ss_hot and 0.80% at ff_cold, against a miss of 0.85% before. out now lies 1.2% to 1.9% above ck, so the gate and buffer use more than the plan's ±0.75% share on purpose, to make up for the ring. The widest pulse is the window cycle's, up to 55.1% at ff_cold, and the narrowest is 47.0% at ss_hot. At N = 8 the settled ring ran 1.5% (tt) and 2.7% (ss_hot) below 800 MHz, since the search stops within 1% on a fit taken before vpc settles, and the reference follows the settled ring.
+
+The ring bench does not contain outgate, so its rows are unchanged by this sizing and it was not rerun. The gate bench was rerun at the three corners (gate sweeps).

@@ -122,3 +122,19 @@ Case u was added, in which every storage node of the two flops and the latch (m,
 
 To show that the case can fail, the deck that signoff wrote at tt was run with plain ngspice (build/scratch/neg_gate, `SPICE_USERINIT_DIR=. ngspice -b run.sp`) on a netlist whose ten clearing devices had `vdd` in place of `rn`. Cases f and u then passed 2 out pulses each after the ring started, `startup_pulses` was 2, `gate_errors` 13 and `min_pulse_pct` 0.
 
+
+## First buffer pfet widened for the ring's duty cycle
+
+On the ring with the reference takeover, out's duty cycle missed the duty row at ss_hot (46.15%, duty sweeps), because the ring's own duty fell by about 1.3%. XMPB1, the pfet of the first buffer inverter, went from 4.4 to 7 µm, which raises that inverter's threshold on nb and lengthens out's high time, more at ss_hot, where nb's edges are slowest, than at ff_cold. The gate bench was rerun at the three corners as `signoff sim signoff/ledam.toml gate --corner CORNER -j 1 --out /work/dev/runs/ny-gate-rc2-CORNER`.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `min_pulse_pct` (gate_pulse, at least 40) | 47.93 | 47.74 | 48.17 |
+| `narrow_800_pct`, `narrow_600_pct`, `narrow_start_pct` | 47.93, 48.50, 48.10 | 47.74, 48.27, 47.82 | 48.17, 48.57, 48.19 |
+| `duty_shift_800_pct`, `duty_shift_600_pct` | +1.96, +1.47 | +2.21, +1.67 | +1.79, +1.35 |
+| `rise_800_ps`, `fall_800_ps` | 75.9, 68.1 | 90.7, 91.4 | 63.7, 53.2 |
+| `power_800_mw` | 1.04 | 0.95 | 1.13 |
+| `gate_errors` | 0 | 0 | 0 |
+| wall time | 89 s | 80 s | 80 s |
+
+gate_pulse stays met with no error. The duty shift is now well outside the ±0.75% that the plan gives the gate and buffer. That is on purpose, because the buffer makes up for the ring and the duty row is judged at out (duty sweeps, ring with the reference takeover). The narrowest pulse fell from about 49.8% to 47.7% to 48.2%, as the shift suggests for the low pulse next to a longer high time.
