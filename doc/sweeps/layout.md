@@ -13,6 +13,8 @@ The ring is drawn by layout/ring.tcl and checked by layout/check.tcl and Netgen,
 | `band_bank`, columns 5.6 µm apart | as above | 9 capm.11 errors between bits (note on MIM spacing), LVS matched | 23.0 µm wide |
 | `band_bank`, columns 6.4 µm apart, 1.4 µm margins, bar 3.15 µm above the last row | as above | DRC 0 errors, LVS matched | 26.7 x 26.65 µm |
 | `band_bank`, bottom plates joined by a metal3 spine at a row pitch of 4.84 µm instead of merged | as above | node wiring 26.8 fF against 27.6 fF, 2.6 µm taller; not kept | |
+| `ring_stage`, output straps moved to the channel side, so the metal3 joint is 9.65 µm long instead of 12.65 | as above | DRC 0 errors, LVS matched, output wiring 10.63 to 10.17 fF | 41.0 x 17.2 µm |
+| `band_bank`, each unit's own bottom-plate contact erased, columns of one bit 4.1 µm apart and of different bits 4.8 µm | as above | DRC 0 errors, LVS matched, node wiring 27.57 to 22.48 fF, bottom plates to ground 12.4 to 10.2 fF | 21.0 x 26.65 µm |
 
 ## Partial ring
 
@@ -24,6 +26,9 @@ The top cell `ring` holds stage 1, stage 2, nf's stage copy, the banks of n0, n1
 | margins, stage 2's rail beside stage 1's | `make layout` | 7 errors: nwell.2a between XMG2 and stage 2, capm.11 between the top row and a riser's via3 on the bar |
 | margins, rails offset, nwell strip | `make layout` | DRC 0 errors, 121.3 x 89.4 µm |
 | sign-off DRC and LVS | `signoff run signoff/ring.toml --only drc,lvs -v` (log ly-p1-drc-lvs.log) | drc pass (KLayout deck and Magic), ring.area_um2 = 10843; lvs fails on 39 ideal capacitors in the schematic (note on ideal wire loads) |
+| sign-off DRC of the current draw | `signoff run signoff/ring.toml --only drc` (log ly-p1-drc2.log) | drc pass |
+| sign-off DRC and LVS after the takeover merge, with XCnf1 | `signoff run signoff/ring.toml --only drc,lvs` (log ly-p2-drc-lvs.log) | drc pass; lvs open on 49 ideal capacitors in the schematic |
+| XCnf1 (MIM 5.4 x 5.4 µm on nf1, from the takeover's ring) left of the nf1 bank | `make layout` | first at a via of nf's stage on the vss rail (3 errors: via1 partly over a subcell's via), then moved clear of the stage's taps: DRC 0 errors; nf1 wiring 33.36 to 37.47 fF |
 
 ## Node wiring
 
@@ -31,23 +36,120 @@ From `make layout`, the flat capacitance extraction of the partial ring (build/l
 
 | Node | Drawn (fF) | To ground (fF) | Stage input and output (fF) | Bank (fF) | Top level (fF) | Schematic estimate (fF) |
 |---|---|---|---|---|---|---|
-| n0 | 40.49 | 7.54 | 11.04 | 27.57 | 1.9 | 6 + 4 |
-| n1 | 51.16 | 8.78 | 11.04 + 10.67 | 27.57 | 1.9 | 8 + 4 |
-| fb | 42.29 | 6.98 | 10.67 | 27.57 | 4.0 | 10 + 4 |
-| nf | 40.19 | 7.38 | 11.04 | 27.57 | 1.6 | 6 + 4 |
-| nf1 | 38.91 | 4.83 | 10.67 | 27.57 | 0.7 | 4 |
+| n0 | 34.12 | 7.01 | 9.69 | 22.48 | 1.9 | 6 + 4 |
+| n1 | 44.52 | 8.13 | 9.69 + 10.17 | 22.48 | 2.2 | 8 + 4 |
+| fb | 36.97 | 6.69 | 10.17 | 22.48 | 4.3 | 10 + 4 |
+| nf | 33.81 | 6.85 | 9.69 | 22.48 | 1.6 | 6 + 4 |
+| nf1 | 33.36, 37.47 with XCnf1 | 4.56 | 10.17 | 22.48 | 0.7 | 4 |
 
-Within the stage, vp carries 12.71 fF (8.17 fF of it to vdd) and vn 7.57 fF, against the schematic's 2 fF each. Within the bank, the node has 13.59, 6.43, 2.83 and 1.50 fF to the bottom plates of bits 3 to 0 and 3.19 fF to vss. A single MIM unit extracted alone gives 1.19 fF between its plates beside the device, so most of the bank's share scales with the number of units.
+The first draw joined every device's gate contacts on both sides of its channel and gave 11.04 fF on a stage input (40.49 fF on n0). Devices longer than 0.26 µm now take their gate only from the side facing the gate line, with the far contacts covered but not joined, which saves 1.31 fF on each input.
+
+Within the stage, vp carries 12.62 fF (8.28 fF of it to vdd) and vn 7.46 fF, against the schematic's 2 fF each. Within the bank, the node has 10.49, 4.98, 2.35 and 1.25 fF to the bottom plates of bits 3 to 0 and 3.30 fF to vss, and the bottom plates have 4.27, 2.41, 1.35 and 2.18 fF to ground. A single MIM unit extracted alone gives 1.19 fF between its plates beside the device.
 
 ## Speed with the drawn stage and bank
 
 A scratch run compares the schematic ring with the same ring whose `ring_stage` and `band_bank` are replaced by their capacitance extractions (build/layout/ring_stage_c.spice and band_bank_c.spice). Everything else, the mux, the replica, the buffers and the top-level wire estimates, is still the schematic's. The decks are plain ngspice at ss_hot (ss, 1.71 V, 125 °C, res and cap high) with the ring bench's supplies, bias and loads, band 0 and band 15 at vmid (0.803 V) and at 1.25 V, the frequency taken over 12 periods of fb after 8. Run folder /work/dev/runs/ly-p1-speed (`ngspice -b schematic.sp`, `drawn.sp`, and `schematic_slow.sp`, `drawn_slow.sp` with 110 ns runs for band 15).
 
-| Band, vctrl | Schematic (MHz) | Drawn stage and bank (MHz) | Change |
-|---|---|---|---|
-| 0, vmid | 983.6 | 824.3 | -16.2% |
-| 0, 1.25 V | 1241.8 | 1059.2 | -14.7% |
-| 15, vmid | 241.4 | 224.8 | -6.9% |
-| 15, 1.25 V | 342.4 | 318.4 | -7.0% |
+| Band, vctrl | Schematic (MHz) | First draw (MHz) | Change | Current draw (MHz) | Change |
+|---|---|---|---|---|---|
+| 0, vmid | 983.6 | 824.3 | -16.2% | 844.9 | -14.1% |
+| 0, 1.25 V | 1241.8 | 1059.2 | -14.7% | 1083.2 | -12.8% |
+| 15, vmid | 241.4 | 224.8 | -6.9% | 227.4 | -5.8% |
+| 15, 1.25 V | 342.4 | 318.4 | -7.0% | 321.9 | -6.0% |
 
-The fastest band at vmid keeps 3% above 800 MHz before the mux, its replica and the top-level wiring are drawn, so the drawn ring is expected to fall below 800 MHz at vmid at ss_hot. The locked row drawn_range_high takes the highest frequency of the bank, band 0 at the top of vctrl, which has 32% in hand here.
+The first draw is the stage with both gate rows joined and the output straps on the rail side, and the bank 26.7 µm wide with the units' own contacts (run ly-p1-speed). The current draw is run ly-p1-speed2, the same decks on the extractions of this commit. The fastest band at vmid keeps 5.6% above 800 MHz before the mux, its replica and the top-level wiring are drawn, so the drawn ring is expected to fall below 800 MHz at vmid at ss_hot. The locked row drawn_range_high takes the highest frequency of the bank, band 0 at the top of vctrl, which has 35% in hand here.
+
+## Speed on the takeover ring
+
+After the takeover mux landed, the same comparison ran at the three corners on the ring of main (the takeover mux, nf's stage copy with XCnf1, the window replica driving the window devices). Each deck holds the ring bench's supplies, bias and loads, band 0 and band 15 at vmid and at 1.25 V, with the frequency over 12 periods of fb after 8 (60 ns runs for band 0, 110 ns for band 15). The drawn variant replaces `ring_stage` and `band_bank` by their capacitance extractions from `make layout` at commit 283ecb9; the mux, the replica, the buffers and the top-level wire estimates stay the schematic's. Run folder /work/dev/runs/ly-p2-hybrid (`ngspice -b schematic_CORNER.sp` and `drawn_CORNER.sp`, one at a time).
+
+| Corner | Band, vctrl | Schematic (MHz) | Drawn stage and bank (MHz) | Change |
+|---|---|---|---|---|
+| tt | 0, vmid (0.845 V) | 1257.0 | 1076.5 | -14.4% |
+| tt | 0, 1.25 V | 1547.4 | 1350.5 | -12.7% |
+| tt | 15, vmid | 343.6 | 320.9 | -6.6% |
+| tt | 15, 1.25 V | 473.7 | 442.8 | -6.5% |
+| ss_hot | 0, vmid (0.803 V) | 991.0 | 846.9 | -14.5% |
+| ss_hot | 0, 1.25 V | 1209.8 | 1054.3 | -12.9% |
+| ss_hot | 15, vmid | 240.3 | 226.1 | -5.9% |
+| ss_hot | 15, 1.25 V | 337.4 | 316.9 | -6.1% |
+| ff_cold | 0, vmid (0.887 V) | 1665.6 | 1441.1 | -13.5% |
+| ff_cold | 0, 1.25 V | 2006.7 | 1766.1 | -12.0% |
+| ff_cold | 15, vmid | 518.7 | 485.8 | -6.3% |
+| ff_cold | 15, 1.25 V | 684.6 | 643.9 | -5.9% |
+
+The drawn stage and bank alone take 13.5% to 14.5% from the fastest band at vmid, nearly all of the 15% that the plan leaves for extraction, and the mux side is not drawn yet. At ss_hot the fastest band keeps 5.9% above 800 MHz at vmid and 31.8% at 1.25 V, where drawn_range_high is judged.
+
+A further run at ss_hot raises the schematic's mux-side wire estimates to what the drawn stage suggests, since the mux is not drawn yet: Cwn0 and Cwnf from 6 to 15 fF and Cwfb from 10 to 20 fF, in a copy of spice/ring.spice in the run folder, with the drawn stage and bank as above (run /work/dev/runs/ly-p2-muxload, `ngspice -b drawn_ss_hot.sp`). The fastest band then gives 805.1 MHz at vmid and 1008.8 MHz at 1.25 V, so a mux drawn as densely as the stage would leave the fastest band at vmid 0.6% above 800 MHz at ss_hot. Keeping 5% there would take about 4.5% more speed in band 0 from the ring itself (stage drive, or less fixed load in the fastest band), beyond what the layout of the stage and bank has already given back.
+
+## Takeover mux
+
+`ring_mux` is drawn in rows of single devices with metal2 channels (see the layout guide). Each step below is `make layout`, or the same scripts run by hand on a scratch copy.
+
+| Step | Result | Size |
+|---|---|---|
+| 12 rows of at most about 46 µm, one track a net, metal3 spines right of the rows | 208 DRC errors (nwell.2a, hvi.5), since the p rows' nwell was not drawn, then 15 at a row end; with the nwell drawn to the last device's well, DRC 0 errors and LVS matched with 8 property errors: wide devices drawn narrower (note on part widths) | 166.4 x 273.6 µm |
+| part widths in floating point | 619 DRC errors in a scratch folder that still held the last draw's cell, which the script loaded and drew over; clean in an empty folder | |
+| part widths in floating point, in an empty folder | DRC 0 errors, LVS matched without property errors; n0 36.9 fF and nf 35.5 fF inside the mux | 166.4 x 273.6 µm |
+| nets that do not overlap share a track, one riser column a net near its drops, upright resistors, rows of about 70 µm | DRC 0 errors, LVS matched | 72.5 x 128.6 µm |
+| the n bias row below the n injection row | n0 36.9 to 35.8 fF, fb 20.5 to 17.5 fF | 72.5 x 128.6 µm |
+| analog rows centred on one axis, n0 and nf risers fixed 10 µm either side of it, fb on it, shared nets carried to the top edge | DRC 0 errors, LVS matched; n0 38.0 fF, nf 36.7 fF, fb 23.1 fF | 73.2 x 131.3 µm |
+| n0, nf, fb and rst take the tracks next to their rows | n0 38.0 to 30.9 fF, nf 36.7 to 31.1 fF, fb 23.1 to 19.1 fF | |
+| rst's riser stops at the n1 line instead of the top edge (with the taps moved, see below) | unchanged inside the mux | 73.2 x 132.7 µm |
+| the rows of the rst-gated devices first among the logic rows | n1 on the ring 101.96 to 109.25 fF, nf on the ring 68.10 to 70.58 fF; not kept | 73.2 x 136.2 µm |
+| columns beside the n0, nf, fb and rst risers kept free | n0 30.15 fF, nf 29.81 fF, fb 16.99 fF; n1 on the ring 101.96 to 100.46 fF | 73.2 x 134.8 µm |
+| shared risers stop at their crossing lines (see below) | n0 29.60 fF, nf 29.81 fF, fb 16.91 fF | 73.2 x 134.0 µm |
+
+## Whole ring
+
+| Step | Command | Result |
+|---|---|---|
+| mux on the axis, taps above it, replica bank above the taps, stages 42 µm from the axis | `make layout` | 30 DRC errors: the replica bank's XCp1 drawn at 2 µm by the PCell (note on the MIM minimum), a bit's bottom plate over the p1 riser (note on the replica riser), metal3 minimum area at the supply stacks |
+| XCp1 drawn from its layers, units kept 1.9 µm from the p1 and vss risers, metal3 pads on the stacks | `make layout` | DRC 0 errors; LVS port errors on `sel`, which has no connection in the schematic, and on n0, nf, n1 and nf1, which were labelled as pins |
+| `sel` pin patch, n0, nf, n1 and nf1 labelled as nets | `make layout` | DRC 0 errors, LVS matched (50 devices and 43 nets at the top, with `ring_taps` flattened), 175.3 x 206.6 µm (36220 µm²) |
+| sign-off DRC of the whole ring | `signoff run signoff/ring.toml --only drc` (log /work/dev/runs/lz-drc.log) | drc pass (no violation; density and antenna rules not run) |
+| taps moved above the fb bank, n1 up beside it, shared nets on metal4 lines above the taps' lower edge | `make layout` | DRC 0 errors; LVS first merged n1 and fb, since the n1 line rose through the fb bank's bar, then, with n1 rising right of the bank, reported property errors on MPB1 and MPB2, since the band lines reached the taps in reverse order; both fixed, LVS matched |
+| shared risers stop at their crossing lines, p1, cut and en no longer carried to the bottom | `make layout` | DRC 0 errors, LVS matched, 181.9 x 163.4 µm (29725 µm²); n1 99.73 fF, p1 81.42 to 71.51 fF, cut 52.49 to 33.76 fF |
+| sign-off DRC and LVS of this draw | `signoff run signoff/ring.toml --only drc,lvs` (log /work/dev/runs/lz-drc-lvs.log) | drc pass, ring.area_um2 = 29725; lvs open on the 49 wire-estimate capacitors |
+| layout fault: tests/faults/fb_via_missing.patch applied to a copy of the tree | `patch -p1 < tests/faults/fb_via_missing.patch; make layout` in the copy | DRC 0 errors; LVS fails on fb (44 nets against 43, the mux's fb split from stage 2's output), so `make layout` stops |
+
+From `make layout`, the flat capacitance extraction of the ring (build/layout/ring_c.spice) read by layout/wire_caps.py gives the node wiring below, for the first whole draw and the current one. In the flat extraction n0, nf and cut carry the mux's names (xmux/n0, xmux/nf, xmux/cut).
+
+| Node | First draw (fF) | Current draw (fF) | To ground, current (fF) | Schematic estimate (fF) |
+|---|---|---|---|---|
+| n0 | 75.14 | 66.70 | 20.29 | 6 + 4 |
+| nf | 73.77 | 66.78 | 19.79 | 6 + 4 |
+| fb | 61.62 | 55.35 | 11.04 | 10 + 4 |
+| n1 | 113.43 | 99.73 | 26.32 | 8 + 4 |
+| nf1 | 37.39 | 37.39 | 8.87 | 4 |
+| p1 | 76.70 | 71.51 | 10.37 | 5 + 2 |
+| cut | 57.57 | 33.76 | 7.60 | 8 |
+
+## Speed of the extracted ring
+
+The whole ring is replaced by its flat capacitance extraction from `make layout` (ring_c.spice in each run folder, wrapped under the schematic's pin order as ring_extracted.spice). The decks are those of run ly-p2-hybrid with the ring's netlists swapped for the extraction: the ring bench's supplies, bias and loads, band 0 and band 15 at vmid and at 1.25 V, the frequency over 12 periods of fb after 8 (60 ns runs for band 0, 110 ns for band 15). The schematic figures are run ly-p2-hybrid, whose netlists are the same as this draw's.
+
+| Run | Draw | Command |
+|---|---|---|
+| /work/dev/runs/lz-extracted | first whole draw (n0 75.1 fF, n1 113.4 fF) | `ngspice -b extracted_ss_hot.sp` and `extracted_tt.sp`, two at a time |
+| /work/dev/runs/lz-extracted2 | tracks next to the rows, taps above the fb bank, free columns beside the fast risers (n0 67.2 fF, n1 100.5 fF) | `ngspice -b extracted_ss_hot.sp`; tt stopped to keep to one process, then left for the next draw |
+| /work/dev/runs/lz-extracted3 | current draw (n0 66.7 fF, n1 99.7 fF) | `./run.sh` (`ngspice -b extracted_CORNER.sp` for ss_hot, tt and ff_cold, one at a time) |
+
+| Corner | Band, vctrl | Schematic (MHz) | First draw (MHz) | Current draw (MHz) | Change |
+|---|---|---|---|---|---|
+| ss_hot | 0, vmid (0.803 V) | 991.0 | 675.2 | 729.2 | -26.4% |
+| ss_hot | 0, 1.25 V | 1209.8 | 831.3 | 891.6 | -26.3% |
+| ss_hot | 15, vmid | 240.3 | 212.6 | 218.5 | -9.1% |
+| ss_hot | 15, 1.25 V | 337.4 | 293.8 | 301.3 | -10.7% |
+| tt | 0, vmid (0.845 V) | 1257.0 | 863.1 | 933.0 | -25.8% |
+| tt | 0, 1.25 V | 1547.4 | 1068.6 | 1147.0 | -25.9% |
+| tt | 15, vmid | 343.6 | 301.0 | 309.7 | -9.9% |
+| tt | 15, 1.25 V | 473.7 | 410.9 | 421.7 | -11.0% |
+| ff_cold | 0, vmid (0.887 V) | 1665.6 | | 1252.5 | -24.8% |
+| ff_cold | 0, 1.25 V | 2006.7 | | 1506.8 | -24.9% |
+| ff_cold | 15, vmid | 518.7 | | 467.3 | -9.9% |
+| ff_cold | 15, 1.25 V | 684.6 | | 612.4 | -10.5% |
+
+Run lz-extracted2 gave 712.5, 871.1, 216.8 and 299.1 MHz at ss_hot in the same order.
+
+The current draw loses 25% to 26% in the fastest band and 9% to 11% in the slowest, against 13.5% to 14.5% and 6% with only the stage and bank drawn. The difference is the drawn mux, taps and top-level wiring, which put 55 to 100 fF on the ring nodes where the schematic estimates 10 to 14 fF. At ss_hot band 0 at the top of vctrl, where drawn_range_high is judged, gives 891.6 MHz, 11.5% above 800 MHz. The fastest band at vmid gives 729.2 MHz at ss_hot, 8.9% below 800 MHz.
