@@ -14,7 +14,10 @@ from ledam.loopdeck import BLOCKS, REF_EDGE, REF_PERIOD, ROOT, VECTORS, loop_dec
 from ledam.measure import crossings, lock_error_ps, spur_dbc, static_errors, supply_power_mw
 from ledam.spiceio import SimulationError, read_wrdata, run_ngspice
 
-N = 8
+# The ratio is 8 in sign-off; LEDAM_LOOP_RATIO runs 6 or 7 by hand
+N = int(os.environ.get("LEDAM_LOOP_RATIO", "8"))
+if N not in (6, 7, 8):
+    raise SystemExit(f"loop bench: LEDAM_LOOP_RATIO {N} is not 6, 7 or 8")
 PHASE_ERROR_PS = 40.0
 # Trim code of the injection runs (the detector's centre, where its fixed bank equals the trim
 # bank), and the step a code moves the detector's balance (the pd_gain bench at tt, 1.9 ps; the

@@ -164,3 +164,20 @@ def test_behavioural_deck_keeps_the_default_solver():
     from ledam.loopdeck import loop_deck
     deck = loop_deck(8, 0.0, 3e-9)
     assert ".option method=trap\n" in deck and "klu" not in deck
+
+
+def test_ratio_from_environment():
+    import os
+    import subprocess
+    import sys
+
+    # Run each import in its own interpreter, since the ratio is read at import
+    def ratio(value):
+        env = dict(os.environ, LEDAM_LOOP_RATIO=value)
+        return subprocess.run([sys.executable, "-c", "import ledam.loopbench as l; print(l.N)"],
+                              env=env, capture_output=True, text=True)
+
+    assert ratio("6").stdout.strip() == "6"
+    assert ratio("7").stdout.strip() == "7"
+    refused = ratio("5")
+    assert refused.returncode != 0 and "not 6, 7 or 8" in refused.stderr
