@@ -260,7 +260,7 @@ The loop closed at tt with the reference racing the ``fb`` branch into ``n0``. T
      - The fastest band reaches 800 MHz at ss_hot only near the top of ``vctrl``, where the fine gain falls to a third, and the taps on ``n1`` and ``fb`` hold the ring back.
      - Misses rows (lock_corners, spur)
      - Worked on with the ring's taps. The takeover adds the hold-off devices and nf's ``fb`` pull-up devices to the ring's load, and removes the detector's copy of the mux's ``fb`` devices and the reference replica nr.
-     - Ring testbench; the loop testbench at ss_hot.
+     - Ring testbench row ring_vmid_fast (992.9 MHz at ss_hot with the window from the replica, run tc-r1); the loop testbench at ss_hot, which now finds band 2 at 0.836 V (run tc-L3).
    * - R25
      - The detector's replicas carried no band bank, so its zero moved with the band: 61.6 ps of advance at ff_cold in band 6 and 70 ps at tt in band 4, beyond the trim.
      - Misses rows (lock_corners, spur)
@@ -284,7 +284,7 @@ The loop closed at tt with the reference racing the ``fb`` branch into ``n0``. T
    * - R29
      - ``acq`` stayed high through TRIM, and its window device conducts at the natural edge, so the tie TRIM found would move when ``acq`` fell.
      - Misses a row (spur)
-     - ``acq`` drops when PHASE ends (the controller's part). The window testbench races with ``acq`` low, and the ``acq`` window has a reference device of its own.
+     - ``acq`` drops when PHASE ends (the controller's part). The window testbench races with ``acq`` low. ``acq`` now only enables a third pull-up leg of the ``p1`` replica, so in the narrow window no extra device conducts at the natural edge.
      - Window testbench row won_tie with ``acq`` low; the logic testbench.
    * - R30
      - A hold-off that followed ``en`` would switch as ``ck`` rises, inside ``n0``'s rising edge at the start of the window cycle.

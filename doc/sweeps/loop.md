@@ -316,3 +316,5 @@ These runs are on the mux whose window devices take `p1` from the replica direct
 In tc-L1 the detector balanced 70 ps of reference timing after the `won` flip, which the trim cannot reach. A rerun of one injection run with the detector's nodes probed showed its flops firing twice: once on the window cycle's edges and again on the next cycle's, because winx, `win` held open by six inverters of 0.5 µm length, stayed high for 1.14 ns after `win` fell, and the flops re-arm once their own reset has cleared them. In the cycle after a window nf has not yet recovered from the window cycle, so the second pair carried a large UP pulse (+80 ps in that run). With four inverters the detector balances within 0.7 ps of the `won` flip at the centre code (tc-L2).
 
 The loop then captures without a slip and settles in 15 reference cycles, but 26.6 ps from the tie: the ring runs 3.3 ps a period fast and each window cycle is 26.6 ps long. This is the disagreement of run L1 on the old ring, and its cause is where `won` flips, not the loop. The bench presets the trim at the `won` flip, as TRIM does, but `won` (like the detector) compares `n0` with nf at their senses, and the reference's `n0` edge is steeper than the natural one, so at the `won` flip the ring's next `fb` edge is already 18 to 23 ps late in the target bands (window bench, won_tie). The static error is that figure seen through the closed loop. lock_typical and spur miss at tt, while power (5.46 mW) is met. The detector's gain per ps of the next edge's move is 0.634 at the balance (0.70 per ps of reference timing), against 1.03 on its own bench, for the same reason, so detector_gain misses.
+
+Run tc-L3 at ss_hot (same cells as tc-L2) chose band 2 at vctrl 0.8361 V (K_rel 1.280 /V, C_loop 1.419 pF), so the faster ring now reaches 800 MHz there. The detector balanced at +109.4 ps of reference timing after fb and `won` fell at +79.6 ps, 30 ps apart, so the trim search went to code 15 and still predicted a balance 4 ps from the flip, with a gain of 0.603 per ps of advance. For g = 0.215 the pump would then need 39.56 µA, beyond its 29.08 µA at code 31, and the bench stopped before its lock run ("cp_gain ... outside 0 to 31"). lock_corners and spur are not measured at ss_hot. The pump's range was designed for a detector gain near 1, which the detector_gain row asks for.

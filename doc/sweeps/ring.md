@@ -344,3 +344,20 @@ These runs used a scratch script (build/rs/quick.py, not kept) that runs the rin
 | `ring_mux` samplers | nf falls -9 ps (ss_hot) to +135 ps (ff_cold) from n0, so `won` and `late` do not flip in the race |
 | `cp`, model | K_rel at vmid ± 0.1 V is 1.09 to 1.78 /V over the corners |
 | `outgate`, `duty` | ck's duty at vmid is 47.7% to 52.3% over the bands and corners |
+
+## With the window from the replica itself
+
+The takeover mux first cost the faster ring its margin: the ring bench gave 910.8 MHz in band 0 at vmid at ss_hot (run tb-ring0-ss), against 920. The window rebuild took off `n1` the `acq` NOR's 16 µm pfet and 2 µm nfet and the mux's `ce` inverter (5 µm), and added a 10 µm NOR pfet and a 1 µm clamp for `refg`, the replica's `acq` leg of 8 µm and a 3 µm fast-fall device (window sweeps, the window from the replica itself). Each run is `signoff sim signoff/ledam.toml ring --corner CORNER -j 1 --out RUNDIR`.
+
+| Figure | ss_hot (tc-r1) | Limit |
+|---|---|---|
+| fastest band at vmid (MHz) | 992.9 | at least 920 |
+| slowest band at vmid (MHz) | 240.9 | at most 540 |
+| range, low and high (MHz) | 178.6, 1210 | |
+| band overlap, largest step (%) | 75.02, 16.26 | |
+| fine range about vmid, down and up (%) | 21.2, 21.83 | |
+| K_rel within 0.1 V of vmid (/V) | 0.943 to 1.617 | |
+| ck duty at vmid (%) | 45.17 to 49.04 | |
+| ring power (mW) | 2.618 | |
+
+The fastest band is back within 7 MHz of the old mux in main (998.7 MHz). `ck`'s duty moved down by about 3.7% at ss_hot, since `n1`'s load changed while the `ck` buffer kept its sizes.
