@@ -315,23 +315,23 @@ These runs are on the mux whose window devices take `p1` from the replica direct
 
 In tc-L1 the detector balanced 70 ps of reference timing after the `won` flip, which the trim cannot reach. A rerun of one injection run with the detector's nodes probed showed its flops firing twice: once on the window cycle's edges and again on the next cycle's, because winx, `win` held open by six inverters of 0.5 µm length, stayed high for 1.14 ns after `win` fell, and the flops re-arm once their own reset has cleared them. In the cycle after a window nf has not yet recovered from the window cycle, so the second pair carried a large UP pulse (+80 ps in that run). With four inverters the detector balances within 0.7 ps of the `won` flip at the centre code (tc-L2).
 
-The loop then captures without a slip and settles in 15 reference cycles, but 26.6 ps from the tie: the ring runs 3.3 ps a period fast and each window cycle is 26.6 ps long. This is the disagreement of run L1 on the old ring, and its cause is where `won` flips, not the loop. The bench presets the trim at the `won` flip, as TRIM does, but `won` (like the detector) compares `n0` with nf at their senses, and the reference's `n0` edge is steeper than the natural one, so at the `won` flip the ring's next `fb` edge is already 18 to 23 ps late in the target bands (window bench, won_tie). The static error is that figure seen through the closed loop. lock_typical and spur miss at tt, while power (5.46 mW) is met. The detector's gain per ps of the next edge's move is 0.634 at the balance (0.70 per ps of reference timing), against 1.03 on its own bench, for the same reason, so detector_gain misses.
+The loop then captures without a slip and settles in 15 reference cycles, but 26.6 ps from the tie: the ring runs 3.3 ps a period fast and each window cycle is 26.6 ps long. This is the disagreement of run L1 on the old ring, and its cause is where `won` flips, not the loop. The bench presets the trim at the `won` flip, as TRIM does, but `won` (like the detector) compares `n0` with nf at their senses, and the reference's `n0` edge is steeper than the natural one, so the `won` flip is not the tie: at the flip the ring's next `fb` edge lies 8 to 13 ps late in the target bands at tt after one window from rest (window run tc-w2), and in the closed loop the balance leaves every window cycle 26.6 ps long. Why the closed loop's figure is about twice the single window's was not worked out. lock_typical and spur miss at tt, while power (5.46 mW) is met. The detector's gain per ps of the next edge's move is 0.634 at the balance (0.70 per ps of reference timing), against 1.03 on its own bench, for the same reason, so detector_gain misses.
 
-Run tc-L3 at ss_hot (same cells as tc-L2) chose band 2 at vctrl 0.8361 V (K_rel 1.280 /V, C_loop 1.419 pF), so the faster ring now reaches 800 MHz there. The detector balanced at +109.4 ps of reference timing after fb and `won` fell at +79.6 ps, 30 ps apart, so the trim search went to code 15 and still predicted a balance 4 ps from the flip, with a gain of 0.603 per ps of advance. For g = 0.215 the pump would then need 39.56 µA, beyond its 29.08 µA at code 31, and the bench stopped before its lock run ("cp_gain ... outside 0 to 31"). lock_corners and spur are not measured at ss_hot. The pump's range was designed for a detector gain near 1, which the detector_gain row asks for.
+Run tc-L3 at ss_hot (same cells as tc-L2) chose band 2 at vctrl 0.8361 V (K_rel 1.280 /V, C_loop 1.419 pF), so the faster ring now reaches 800 MHz there. The detector balanced at +109.4 ps of reference timing after fb and `won` fell at +79.6 ps, 30 ps apart, so the trim search went to code 15, where the predicted balance still lay 3.9 ps of reference timing from the flip, with a gain of 0.603 per ps of advance. For g = 0.215 the pump would then need 39.56 µA, beyond its 29.08 µA at code 31, and the bench stopped before its lock run ("cp_gain ... outside 0 to 31"). lock_corners and spur are not measured at ss_hot. The pump's range was designed for a detector gain near 1, which the detector_gain row asks for.
 
 Run tc-L4 at ff_cold (same cells) chose band 7 at vctrl 0.8571 V (K_rel 1.879 /V, C_loop 1.228 pF). The detector alone balanced 4.8 ps of reference timing after the `won` flip, the pump moved that to 4.2 ps before it, and the bench preset trim 6 (predicted 0.9 ps before the flip), cp_gain 20 and g 0.216. The loop captured without a slip, settled in 12 reference cycles to -9.0 ps and printed lock_error_ps 9.08, spur_dbc -42.18 and power_mw 6.51, with `won` high in all 16 windows, gain 0.630 per ps of advance and alpha 0.924. lock_corners and spur are met at ff_cold and detector_gain misses, as at tt. The lock run took 564 s and the bench 1090 s.
 
 Runs at N = 6 and 7 are not part of sign-off. They use the same bench with the ratio set by hand, `LEDAM_LOOP_RATIO=6 signoff sim signoff/ledam.toml loop --corner tt -j 1 --out RUNDIR`.
 
-| Figure | N = 6, tt (tc-L5) |
-|---|---|
-| band, vctrl, K_rel, C_loop | 7, 0.8619 V, 1.701 /V, 1.323 pF |
-| won flip, detector balance alone (reference after fb) | +175.0 ps, +160.1 ps |
-| trim preset, gain, alpha | 2, 0.663, 0.915 |
-| cp_gain, g | 25, 0.211 |
-| static error, last 10 cycles | -27.0 to -27.8 ps, still settling by 0.1 ps a cycle |
-| lock_error_ps, spur_dbc, power_mw | 28.27, -35.81, 4.89 |
-| won, late, early in the last 16 windows | 16, 0, 0 |
-| wall time (s) | 702 |
+| Figure | N = 6, tt (tc-L5) | N = 7, tt (tc-L6) |
+|---|---|---|
+| band, vctrl, K_rel, C_loop | 7, 0.8619 V, 1.701 /V, 1.323 pF | 5, 0.8456 V, 1.682 /V, 1.321 pF |
+| won flip, detector balance alone (advance of the next edge) | 374.8 ps, 388.5 ps | 339.6 ps, 345.0 ps |
+| trim preset, gain, alpha | 2, 0.663, 0.915 | 4, 0.663, 0.937 |
+| cp_gain, g | 25, 0.211 | 25, 0.210 |
+| static error, last 10 cycles | -27.0 to -27.8 ps, still settling by 0.1 ps a cycle | -32.9 to -33.6 ps, still settling by 0.1 ps a cycle |
+| lock_error_ps, spur_dbc, power_mw | 28.27, -35.81, 4.89 | 33.73, -32.45, 5.10 |
+| won, late, early in the last 16 windows | 16, 0, 0 | 16, 0, 0 |
+| wall time (s) | 702 | 768 |
 
-At N = 6 the loop locks as at N = 8, with the same static error from the `won` flip's distance to the tie.
+At N = 6 and 7 the loop locks as at N = 8, with a static error of the same origin, the `won` flip's distance from the tie.

@@ -349,15 +349,15 @@ These runs used a scratch script (build/rs/quick.py, not kept) that runs the rin
 
 The takeover mux first cost the faster ring its margin: the ring bench gave 910.8 MHz in band 0 at vmid at ss_hot (run tb-ring0-ss), against 920. The window rebuild took off `n1` the `acq` NOR's 16 µm pfet and 2 µm nfet and the mux's `ce` inverter (5 µm), and added a 10 µm NOR pfet and a 1 µm clamp for `refg`, the replica's `acq` leg of 8 µm and a 3 µm fast-fall device (window sweeps, the window from the replica itself). Each run is `signoff sim signoff/ledam.toml ring --corner CORNER -j 1 --out RUNDIR`.
 
-| Figure | ss_hot (tc-r1) | Limit |
-|---|---|---|
-| fastest band at vmid (MHz) | 992.9 | at least 920 |
-| slowest band at vmid (MHz) | 240.9 | at most 540 |
-| range, low and high (MHz) | 178.6, 1210 | |
-| band overlap, largest step (%) | 75.02, 16.26 | |
-| fine range about vmid, down and up (%) | 21.2, 21.83 | |
-| K_rel within 0.1 V of vmid (/V) | 0.943 to 1.617 | |
-| ck duty at vmid (%) | 45.17 to 49.04 | |
-| ring power (mW) | 2.618 | |
+| Figure | tt (tc-r2) | ss_hot (tc-r1) | ff_cold (tc-r3) | Limit |
+|---|---|---|---|---|
+| fastest band at vmid (MHz) | 1257 | 992.9 | 1664 | at least 920 |
+| slowest band at vmid (MHz) | 343.7 | 240.9 | 518.5 | at most 540 |
+| range, low and high (MHz) | 247.8, 1547 | 178.6, 1210 | 355.2, 2008 | |
+| band overlap, largest step (%) | 82.86, 14.35 | 75.02, 16.26 | 88.28, 12.09 | |
+| fine range about vmid, down and up (%) | 23.2, 23.06 | 21.2, 21.83 | 26.3, 20.67 | |
+| K_rel within 0.1 V of vmid (/V) | 1.097 to 1.717 | 0.943 to 1.617 | 1.152 to 1.741 | |
+| ck duty at vmid (%) | 47.36 to 51.24 | 45.17 to 49.04 | 48.99 to 52.88 | |
+| ring power (mW) | 3.298 | 2.618 | 4.483 | |
 
-The fastest band is back within 7 MHz of the old mux in main (998.7 MHz). `ck`'s duty moved down by about 3.7% at ss_hot, since `n1`'s load changed while the `ck` buffer kept its sizes.
+Every ring row is met at the three corners. The fastest band at ss_hot is back within 7 MHz of the old mux in main (998.7 MHz), and the slowest band at ff_cold keeps 21.5 MHz below its limit. `ck`'s duty moved down by about 3.7% at ss_hot, since `n1`'s load changed while the `ck` buffer kept its sizes, and K_rel at ss_hot now starts at 0.94 /V, just above the 0.9 /V for which the pump's code range was designed.
