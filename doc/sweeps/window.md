@@ -100,33 +100,37 @@ Each variant is a copy of the netlists with one change or a few, made by a scrat
 | d4 | d3 with `n1`'s pfet at the rail and a 1 µm nfet holding the node between the pfets low | kick 0.47 ps, W 3.11% to 3.83%, `acq` 7.36% in band 0 |
 | d5 | d4 with the NOR's pfets at 16 µm and the replica leg at 8 µm | tt: W 3.28% to 3.85%, `acq` 9.10% to 13.70%; ss_hot: W 3.46% to 3.85%, `acq` 10.08% to 14.81%; taken into the cells |
 | e1, e2 | d4 with the samplers and the detector's edges sensed on `n1` and on nf1, nf's copy of the first stage, and e2 also clocking the samplers on `en` alone | nf1 ran 44 ps ahead of `n1` in band 3, since its MIM stands for less load than `n1` carries, and `won` flipped with the next `fb` edge -5.8, +34.6 and +91.3 ps from its place in bands 0, 3 and 15 at tt; not taken |
+| f1, f2 | d5 with the reference branch copied from the `fb` branch (window devices 1.5 and 3 µm at 0.3 µm over reference devices as the hold-off devices, the second over a `vctrl` tail), no `p1` MIM; f2 also with a replica of 0.6 and a bank of 1.96 µm | tt: W -5.6% to -3.0% (f1) and -0.5% to 2.8% (f2), with `acq` 3.8% and 4.2% in band 0; band 0 fell from 1257 to 1200 MHz; not taken |
 
-The e variants tested whether racing the edges after the first stage, whose shape no longer depends on which branch pulled `n0`, puts the `won` flip at the tie. It does not by itself: the ring's next edge also depends on how low `n0` went, and nf1's load would need its own trim.
+The e variants tested whether racing the edges after the first stage, whose shape no longer depends on which branch pulled `n0`, puts the `won` flip at the tie. It does not by itself: the ring's next edge also depends on how low `n0` went, and nf1's load would need its own trim. The f variants tested whether matched branches give the reference's `n0` edge the natural edge's slope. They need the replica to lead `fb` by W, about half a stage delay, which a 0.6 replica did not reach and which costs the fastest band speed, so they were left after two variants.
 
 ### Bench runs
 
-Each column is `signoff sim signoff/ledam.toml window --corner CORNER -j 1 --out RUNDIR` on the cells of this section. Run tc-w1 (tt, commit 4e54e7d) was stopped by its 10-minute limit in the fine race while the machine was loaded, and tc-w2 (tt, commit 70270da, the detector window of four inverters and a fine race of ten points) ran to its figures in 484 s.
+Each column is `signoff sim signoff/ledam.toml window --corner CORNER -j 1 --out RUNDIR` on the cells of this section. Run tc-w1 (tt, commit 4e54e7d) and run tc-w4 (ff_cold, eight fine race points) were stopped by the 10-minute limit in the fine race while the machine was loaded, and run tc-w5 (ff_cold, eight fine points) left alpha unmeasured in band 0, whose flip lay 39 ps from the coarse centre. The columns below use ten fine points and the detector window of four inverters: tc-w2 (tt) and tc-w3 (ss_hot) on commit 70270da, tc-w6 (ff_cold) on the limit of 15 minutes.
 
-| Figure | tt (tc-w2) | Limit |
-|---|---|---|
-| band 0 and band 15 at vmid (MHz) | 1260, 345 | |
-| target bands (N = 6, 7, 8) | 6, 5, 3 | |
-| W, least and largest (%) | 3.18 (band 3), 3.84 (band 15) | 2 to 6 |
-| W with acq, least (%) | 8.36 (band 0) | at least 8 |
-| hold-off stretch, largest (%) | 23.30 (band 3) | at most 25 |
-| natural shift before n0's fall (ps) | +0.35 | |
-| reference kick (ps) | 0.873 | at most 1 |
-| nf against the natural edge in the window (ps) | -2.31 | |
-| won flip: reference against the natural n0 edge (ps) | -67.7, -66.2, -53.6, -53.4, -63.8 (bands 0, 3, 5, 6, 15) | |
-| n0 against its natural edge at the won flip (ps) | +27.6, +46.7, +65.3, +71.2, +104.0 | |
-| won tie: next fb edge at the flip (ps) | -5.86, +7.96, +13.25, +11.36, -25.25 | within 3 |
-| late threshold | late never rises | at least 18 |
-| early threshold (ps) | 37.0, 37.0, none, 25.5, none | at least 18 |
-| detector offset from the won flip (ps) | -23.74, -16.36, -0.45, +4.22, +18.66 | within the late threshold |
-| detector gain per ps of reference | 0.56 to 0.67 | |
-| alpha over ±30 ps, least | 0.833 | at least 0.9 |
+| Figure | tt (tc-w2) | ss_hot (tc-w3) | ff_cold (tc-w6) | Limit |
+|---|---|---|---|---|
+| band 0 and band 15 at vmid (MHz) | 1260, 345 | 1036, 260 | 1575, 478 | |
+| target bands (N = 6, 7, 8) | 6, 5, 3 | 4, 2, 2 | 11, 8, 6 | |
+| W, least and largest (%) | 3.18, 3.84 | 3.17, 3.76 | 3.44, 4.14 | 2 to 6 |
+| W with acq, least (%) | 8.36 | 9.40 | 8.09 | at least 8 |
+| hold-off stretch, largest (%) | 23.30 | 23.08 | 20.33 | at most 25 |
+| natural shift before n0's fall (ps) | +0.35 | +0.98 | -0.36 | |
+| reference kick (ps) | 0.873 | 0.630 | 0.554 | at most 1 |
+| nf against the natural edge in the window (ps) | -2.31 | +7.31 | -4.60 | |
+| raced bands | 0, 3, 5, 6, 15 | 0, 2, 4, 15 | 0, 6, 8, 11, 15 | |
+| won flip: reference against the natural n0 edge (ps) | -67.7, -66.2, -53.6, -53.4, -63.8 | -89.4, -109.2, -111.0, -179.8 | -46.0, -31.8, -33.4, -32.0, -33.4 | |
+| n0 against its natural edge at the won flip (ps) | +27.6, +46.7, +65.3, +71.2, +104.0 | +36.8, +42.0, +57.0, +88.1 | +22.5, +55.6, +60.8, +70.8, +82.0 | |
+| won tie: next fb edge at the flip (ps) | -5.86, +7.96, +13.25, +11.36, -25.25 | +11.15, +20.01, +28.54, -27.58 | -2.78, +9.87, +1.04, -5.72, -15.75 | within 3 |
+| late threshold | late never rises | late never rises | late never rises | at least 18 |
+| early threshold (ps) | 37.0, 37.0, none, 25.5, none | 34.8, 46.0, 46.0, 71.1 | 34.7, 34.0, 34.0, 34.0, 46.0 | at least 18 |
+| early inside, least (%) | not printed | 12.76 | 10.68 | at least 0 |
+| detector offset from the won flip (ps) | -23.74, -16.36, -0.45, +4.22, +18.66 | -26.57, -24.95, -9.44, +26.40 | -13.40, +4.71, +5.92, +11.18, +14.88 | within the late threshold |
+| detector gain per ps of reference | 0.56 to 0.67 | 0.66 to 0.70 | 0.63 to 0.67 | |
+| alpha over ±30 ps, least | 0.833 | 0.767 | 0.829 | at least 0.9 |
+| run time (s) | 484 | 480 | 558 | |
 
-The window rows are met at tt. At the `won` flip `n0` already falls 28 to 104 ps after its natural edge at half supply, while the ring's next edge lies within 25 ps of its place. The reference's steep edge is answered early by the senses and by the first stage alike, but not by the same amount, so `won` misses the tie by up to 25 ps and `late`, which needs `n0` ahead of nf's early sense, never fires inside W. Thirty ps after the flip the hold-off is ending, so the share falls to 0.83.
+W, W with `acq`, the hold-off stretch and the kick are met at the three corners. At the `won` flip `n0` already falls 22 to 104 ps after its natural edge at half supply, while the ring's next edge lies within 28 ps of its place. The reference's steep edge is answered early by the senses and by the first stage alike, but not by the same amount, so `won` misses the tie by up to 28 ps and `late`, which needs `n0` ahead of nf's early sense, never fires inside W. The detector's net pulse, read over two periods after the window here and to the end of the run in the loop bench, balances up to 27 ps from the flip. Thirty ps after the flip the hold-off is ending, so the share falls to 0.77 to 0.83.
 
 ## Results with the late mutex
 
