@@ -77,7 +77,7 @@ With `acq` high the window opens 8% to 14% of T ahead of the natural edge. This 
 
 ## Detector and pump
 
-`pd` is a phase-frequency detector on the mux's own edges: `n0d` sets the up flop and `nfd` the down flop, so its zero is the tie of `n0` with nf, the place where `won` flips, in every band and corner. It loads neither `fb` nor `ref` beyond one gate. An arming latch, set while `ref` is low and cleared by a short pulse after the detector's window ends, decides which edge clocks the up flop: `n0d` when armed, `nfd` otherwise, through equal gates on both sides. A reference that has not been low since the last window therefore gives no UP (about 15 ps of DN, from the slower inputs of the unarmed path), and a ring later than `win`'s lead, whose reference came before the window opened, still gets UP from the early `n0` edge. Each edge passes a matched buffer whose bank node carries MOS-gate units: the trim bank on the nf side (1, 2, 4 and 8 units for `trim0..3`, a high bit taking its units out) and a fixed copy held at code 7 on the `n0` side, so code 7 balances with `n0` and nf together and each code moves the balance by 1.7 to 2.2 ps of `n0`'s lead over the corners (pd_gain). The flops are cleared by their own delayed reset once both have set, so the net pulse is the lead times 1.03 to 1.04, and are held clear while winx is low. winx is `win` held high about 650 ps longer at tt, since the edges reach the flops about 500 ps after `n0` falls. `pump_up` and `pump_dn` force pumping for the whole `win`, and `cp_en` low stops all pumping.
+`pd` is a phase-frequency detector on the mux's own edges: `n0d` sets the up flop and `nfd` the down flop, so its zero is the tie of `n0` with nf, the place where `won` flips, in every band and corner. It loads neither `fb` nor `ref` beyond one gate. An arming latch, set while `ref` is low and cleared by a short pulse after the detector's window ends, decides which edge clocks the up flop: `n0d` when armed, `nfd` otherwise, through equal gates on both sides. A reference that has not been low since the last window therefore gives no UP (about 15 ps of DN, from the slower inputs of the unarmed path), and a ring later than `win`'s lead, whose reference came before the window opened, still gets UP from the early `n0` edge. Each edge passes a matched buffer whose bank node carries MOS-gate units: the trim bank on the nf side (1, 2, 4 and 8 units for `trim0..3`, a high bit taking its units out) and a fixed copy held at code 7 on the `n0` side, so code 7 balances with `n0` and nf together and each code moves the balance by 1.7 to 2.2 ps of `n0`'s lead over the corners (pd_gain). The flops are cleared by their own delayed reset once both have set, so the net pulse is the lead times 1.03 to 1.04, and are held clear while winx is low. winx is `win` held high about 800 ps longer at tt, since the edges reach the flops about 450 ps after `n0` falls. It must end before the next cycle's edges reach the flops, because the flops re-arm once their reset has cleared them. `pump_up` and `pump_dn` force pumping for the whole `win`, and `cp_en` low stops all pumping.
 
 `up` high sources current into `vctrl` and `dn` high sinks it. The pump times each side from `up` or `dn` alone, through local make-before-break gates, so the skew of `upb` and `dnb`, which it only loads, does not reach the charge (see the note on the pump's switch timing). The pump current is I_unit m (17 + `cp_gain[2:0]`), where `cp_gain4` and `cp_gain3` choose m of 1, 43/29, 64/29 or 95/29. I_unit is 0.425 µA at tt (0.374 µA at ss_hot, 0.487 µA at ff_cold), so the codes span 7.2 to 33 µA at tt in steps of 4.3% to 5.9%, and the gain calibration can set g = 0.215 within 3% for K_rel from 0.9 to 1.9 /V and a detector gain from 1.0 to 1.35. A linear law cannot span that with steps under 6%. With `trickle` high the pump uses one unit alone, on its own small steering switches while the big ones rest, so that a forced window moves the frequency by 0.2% at most. `preset` ties `vctrl` to `vmid`.
 
