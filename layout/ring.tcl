@@ -1013,6 +1013,13 @@ proc ring {} {
         via3 $x $y
     }
 
+    # Stage 2's vss rail, which meets the rest of vss only through the substrate otherwise, on
+    # metal4 to the mux's vss riser
+    set y [expr {$top2 + 0.14}]
+    stack [expr {$x2 + 0.6}] $y
+    line4 $y [dict get $column_mux vss] [expr {$x2 + 0.6}]
+    via3 [dict get $column_mux vss] $y
+
     # Band lines: across the gaps of the bank row, up the right side to the fb bank and on to
     # the taps' switches above it. Each line crosses to the right at its own height, lower for
     # the risers further right, so that no crossing meets another line's riser.

@@ -16,7 +16,7 @@ The banks of n0 and nf lie under the mux, mirrored about the axis, and the banks
 
 `ring_taps` sits above the fb bank and holds the `p1` replica with its acq leg, the cut inverter, the acq NAND, the `ck` and `p2` buffers and the switches of the replica bank. n1 leaves stage 1's output on a metal4 line at y = 23 µm, which takes the mux's `rst` riser, and rises beside the fb bank into the taps' n1 riser. The nets that the mux and the taps share cross on metal4 lines just above the taps' lower edge. The replica bank's MIM units lie in one row above the taps, with their top plates on a metal4 bar that takes the `p1` riser. XCp1 (1.7 µm) is below the kit PCell's 2 µm minimum, so the script draws it from its layers and Netgen reads it as the same device. XCnf1, the 5.4 µm MIM on nf1, sits left of the nf1 bank.
 
-The bias lines of the stages jog on metal3 in the gaps beside the mux and cross it on metal4, where each takes the mux's riser of its net. The supply rails cross the same way at the rail heights. The band lines run through the bank row, up the right side to the fb bank, and on to the replica bank's switches in the taps. The fine-control pair XMG1 and XMG2 sits right of stage 1 on the vpc and vctrl lines.
+The bias lines of the stages jog on metal3 in the gaps beside the mux and cross it on metal4, where each takes the mux's riser of its net. The supply rails cross the same way at the rail heights, and stage 2's vss rail, which the fb bank's rail joins, has its own metal4 line to the mux's vss riser. The band lines run through the bank row, up the right side to the fb bank, and on to the replica bank's switches in the taps. The fine-control pair XMG1 and XMG2 sits right of stage 1 on the vpc and vctrl lines.
 
 ## Cells
 
@@ -82,6 +82,6 @@ The drawn ring runs 25% to 26% slower than the schematic in the fastest band and
 
 signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its schematic (spice/ring.spice with the netlists of `ring_mux`, `ring_stage` and `band_bank`), and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its one row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner.
 
-The configuration cannot pass yet. Its LVS stops on the 49 ideal capacitors (the estimated wire loads `Cw*`) in spice/ring.spice and in the netlists of `ring_mux`, `ring_stage` and `band_bank`. The open items are listed in signoff/pending.
+The configuration cannot pass yet. Its LVS stops on the 49 ideal capacitors (the estimated wire loads `Cw*`) in spice/ring.spice and in the netlists of `ring_mux`, `ring_stage` and `band_bank`. In a scratch copy of the tree with those lines deleted, its LVS and extraction pass on this layout. The open items are listed in signoff/pending.
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout` stays clean in DRC and stops on Netgen's mismatch on fb. Its `[[fault]]` entry in signoff/ring.toml waits for the sign-off's LVS to pass on the unpatched ring, since a fault on a check that already fails proves nothing.

@@ -111,6 +111,8 @@ A further run at ss_hot raises the schematic's mux-side wire estimates to what t
 | taps moved above the fb bank, n1 up beside it, shared nets on metal4 lines above the taps' lower edge | `make layout` | DRC 0 errors; LVS first merged n1 and fb, since the n1 line rose through the fb bank's bar, then, with n1 rising right of the bank, reported property errors on MPB1 and MPB2, since the band lines reached the taps in reverse order; both fixed, LVS matched |
 | shared risers stop at their crossing lines, p1, cut and en no longer carried to the bottom | `make layout` | DRC 0 errors, LVS matched, 181.9 x 163.4 µm (29725 µm²); n1 99.73 fF, p1 81.42 to 71.51 fF, cut 52.49 to 33.76 fF |
 | sign-off DRC and LVS of this draw | `signoff run signoff/ring.toml --only drc,lvs` (log /work/dev/runs/lz-drc-lvs.log) | drc pass, ring.area_um2 = 29725; lvs open on the 49 wire-estimate capacitors |
+| sign-off LVS and extraction in a scratch copy of the tree whose spice/ring.spice and build/xschem netlists have their `Cw*` lines deleted | `signoff run signoff/ring.toml --only lvs,pex` in /tmp (the project's files unchanged) | Netgen matched, but lvs failed: a device of stage 2 at (78.395, 30.565) reached vss only through the substrate, since stage 2's vss rail and the fb bank's had no metal path to the rest of vss |
+| stage 2's vss rail joined on metal4 to the mux's vss riser | `make layout`, then the same scratch run | DRC 0 errors, Netgen matched; in the scratch copy lvs and pex pass (ring.wiring_fF = 2302) |
 | layout fault: tests/faults/fb_via_missing.patch applied to a copy of the tree | `patch -p1 < tests/faults/fb_via_missing.patch; make layout` in the copy | DRC 0 errors; LVS fails on fb (44 nets against 43, the mux's fb split from stage 2's output), so `make layout` stops |
 
 From `make layout`, the flat capacitance extraction of the ring (build/layout/ring_c.spice) read by layout/wire_caps.py gives the node wiring below, for the first whole draw and the current one. In the flat extraction n0, nf and cut carry the mux's names (xmux/n0, xmux/nf, xmux/cut).
