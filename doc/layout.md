@@ -66,17 +66,17 @@ The node wiring below is every extracted capacitance on the node, to ground and 
 
 | Node | Drawn (fF) | of which in the mux (fF) | Estimate (fF) |
 |---|---|---|---|
-| n0 | 66.7 | 29.6 | 10 (Cwn0 6) |
+| n0 | 66.8 | 29.6 | 10 (Cwn0 6) |
 | nf | 66.8 | 29.8 | 10 (Cwnf 6) |
-| fb | 55.4 | 16.9 | 14 (Cwfb 10) |
-| n1 | 99.7 | | 12 (Cwn1 8) |
+| fb | 55.6 | 16.9 | 14 (Cwfb 10) |
+| n1 | 99.9 | | 12 (Cwn1 8) |
 | nf1 | 37.4 (with XCnf1) | | 4 |
 | p1 | 71.5 | | 7 (Cwp1 5, Cwpb 2) |
 | cut | 33.8 | | 8 (Cwcut 8) |
 
 Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the `rst` riser in the mux, the metal4 line from stage 1's output across to it and up to the taps, and the taps' gates.
 
-The drawn ring runs 25% to 26% slower than the schematic in the fastest band and 9% to 11% slower in the slowest, at tt, ss_hot and ff_cold (layout runs, run lz-extracted3). At ss_hot the fastest band gives 729.2 MHz at vmid and 891.6 MHz at the top of vctrl, so drawn_range_high (800 MHz at the top of vctrl) holds with 11.5% to spare there, while the fastest band at vmid is 8.9% below 800 MHz.
+The drawn ring runs 25% to 26% slower than the schematic in the fastest band and 9% to 11% slower in the slowest, at tt, ss_hot and ff_cold (layout runs, run lz-extracted3, on the draw before stage 2's vss tie, which adds at most 0.3 fF to a ring node). At ss_hot the fastest band gives 729.2 MHz at vmid and 891.6 MHz at the top of vctrl, so drawn_range_high (800 MHz at the top of vctrl) holds with 11.5% to spare there, while the fastest band at vmid is 8.9% below 800 MHz.
 
 ## Sign-off
 

@@ -113,19 +113,20 @@ A further run at ss_hot raises the schematic's mux-side wire estimates to what t
 | sign-off DRC and LVS of this draw | `signoff run signoff/ring.toml --only drc,lvs` (log /work/dev/runs/lz-drc-lvs.log) | drc pass, ring.area_um2 = 29725; lvs open on the 49 wire-estimate capacitors |
 | sign-off LVS and extraction in a scratch copy of the tree whose spice/ring.spice and build/xschem netlists have their `Cw*` lines deleted | `signoff run signoff/ring.toml --only lvs,pex` in /tmp (the project's files unchanged) | Netgen matched, but lvs failed: a device of stage 2 at (78.395, 30.565) reached vss only through the substrate, since stage 2's vss rail and the fb bank's had no metal path to the rest of vss |
 | stage 2's vss rail joined on metal4 to the mux's vss riser | `make layout`, then the same scratch run | DRC 0 errors, Netgen matched; in the scratch copy lvs and pex pass (ring.wiring_fF = 2302) |
+| sign-off DRC of the current draw | `signoff run signoff/ring.toml --only drc` (log /work/dev/runs/lz-drc2.log) | drc pass |
 | layout fault: tests/faults/fb_via_missing.patch applied to a copy of the tree | `patch -p1 < tests/faults/fb_via_missing.patch; make layout` in the copy | DRC 0 errors; LVS fails on fb (44 nets against 43, the mux's fb split from stage 2's output), so `make layout` stops |
 
 From `make layout`, the flat capacitance extraction of the ring (build/layout/ring_c.spice) read by layout/wire_caps.py gives the node wiring below, for the first whole draw and the current one. In the flat extraction n0, nf and cut carry the mux's names (xmux/n0, xmux/nf, xmux/cut).
 
-| Node | First draw (fF) | Current draw (fF) | To ground, current (fF) | Schematic estimate (fF) |
-|---|---|---|---|---|
-| n0 | 75.14 | 66.70 | 20.29 | 6 + 4 |
-| nf | 73.77 | 66.78 | 19.79 | 6 + 4 |
-| fb | 61.62 | 55.35 | 11.04 | 10 + 4 |
-| n1 | 113.43 | 99.73 | 26.32 | 8 + 4 |
-| nf1 | 37.39 | 37.39 | 8.87 | 4 |
-| p1 | 76.70 | 71.51 | 10.37 | 5 + 2 |
-| cut | 57.57 | 33.76 | 7.60 | 8 |
+| Node | First draw (fF) | Before the vss tie (fF) | Current draw (fF) | To ground, current (fF) | Schematic estimate (fF) |
+|---|---|---|---|---|---|
+| n0 | 75.14 | 66.70 | 66.80 | 20.39 | 6 + 4 |
+| nf | 73.77 | 66.78 | 66.78 | 19.79 | 6 + 4 |
+| fb | 61.62 | 55.35 | 55.63 | 11.33 | 10 + 4 |
+| n1 | 113.43 | 99.73 | 99.94 | 26.53 | 8 + 4 |
+| nf1 | 37.39 | 37.39 | 37.39 | 8.87 | 4 |
+| p1 | 76.70 | 71.51 | 71.54 | 10.41 | 5 + 2 |
+| cut | 57.57 | 33.76 | 33.76 | 7.60 | 8 |
 
 ## Speed of the extracted ring
 
@@ -135,9 +136,9 @@ The whole ring is replaced by its flat capacitance extraction from `make layout`
 |---|---|---|
 | /work/dev/runs/lz-extracted | first whole draw (n0 75.1 fF, n1 113.4 fF) | `ngspice -b extracted_ss_hot.sp` and `extracted_tt.sp`, two at a time |
 | /work/dev/runs/lz-extracted2 | tracks next to the rows, taps above the fb bank, free columns beside the fast risers (n0 67.2 fF, n1 100.5 fF) | `ngspice -b extracted_ss_hot.sp`; tt stopped to keep to one process, then left for the next draw |
-| /work/dev/runs/lz-extracted3 | current draw (n0 66.7 fF, n1 99.7 fF) | `./run.sh` (`ngspice -b extracted_CORNER.sp` for ss_hot, tt and ff_cold, one at a time) |
+| /work/dev/runs/lz-extracted3 | the draw before stage 2's vss tie (n0 66.7 fF, n1 99.7 fF) | `./run.sh` (`ngspice -b extracted_CORNER.sp` for ss_hot, tt and ff_cold, one at a time) |
 
-| Corner | Band, vctrl | Schematic (MHz) | First draw (MHz) | Current draw (MHz) | Change |
+| Corner | Band, vctrl | Schematic (MHz) | First draw (MHz) | Before the vss tie (MHz) | Change |
 |---|---|---|---|---|---|
 | ss_hot | 0, vmid (0.803 V) | 991.0 | 675.2 | 729.2 | -26.4% |
 | ss_hot | 0, 1.25 V | 1209.8 | 831.3 | 891.6 | -26.3% |
@@ -154,4 +155,4 @@ The whole ring is replaced by its flat capacitance extraction from `make layout`
 
 Run lz-extracted2 gave 712.5, 871.1, 216.8 and 299.1 MHz at ss_hot in the same order.
 
-The current draw loses 25% to 26% in the fastest band and 9% to 11% in the slowest, against 13.5% to 14.5% and 6% with only the stage and bank drawn. The difference is the drawn mux, taps and top-level wiring, which put 55 to 100 fF on the ring nodes where the schematic estimates 10 to 14 fF. At ss_hot band 0 at the top of vctrl, where drawn_range_high is judged, gives 891.6 MHz, 11.5% above 800 MHz. The fastest band at vmid gives 729.2 MHz at ss_hot, 8.9% below 800 MHz.
+The draw before the vss tie loses 25% to 26% in the fastest band and 9% to 11% in the slowest, against 13.5% to 14.5% and 6% with only the stage and bank drawn. The difference is the drawn mux, taps and top-level wiring, which put 55 to 100 fF on the ring nodes where the schematic estimates 10 to 14 fF. At ss_hot band 0 at the top of vctrl, where drawn_range_high is judged, gives 891.6 MHz, 11.5% above 800 MHz. The fastest band at vmid gives 729.2 MHz at ss_hot, 8.9% below 800 MHz.
