@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists venv test check loop ring gate logic reset signoff model damping-sweep bringup cosim clean layout
+.PHONY: all netlists venv test check loop ring gate logic reset signoff model damping-sweep bringup cosim clean layout layout-check
 
 all: netlists
 
@@ -122,7 +122,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUT_LEAVES := ring_stage band_bank ring_mux
 RING_NODES := xmux/n0 n1 fb xmux/nf nf1 p1 xmux/cut
 
-layout: $(addprefix build/xschem/,$(addsuffix .spice,$(LAYOUT_LEAVES))) spice/ring.spice $(VENV)
+layout-check: $(addprefix build/xschem/,$(addsuffix .spice,$(LAYOUT_LEAVES))) spice/ring.spice
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/ring.tcl > draw.log 2>&1 || { tail -20 draw.log; exit 1; }
 	@grep '^layout:' build/layout/draw.log
@@ -137,6 +137,20 @@ layout: $(addprefix build/xschem/,$(addsuffix .spice,$(LAYOUT_LEAVES))) spice/ri
 	    ! grep -q 'Property errors were found' build/layout/$$cell.lvs; then echo "lvs: $$cell matches"; \
 	  else echo "lvs: $$cell does not match, see build/layout/$$cell.lvs"; exit 1; fi; \
 	done
+
+# Schematic of the drawn ring for the sign-off's lvs, without the wire-load estimates (Cw*),
+# which stand in for wiring only while a block is simulated from its schematic
+LVS_NETLISTS := $(addprefix build/lvs/,$(addsuffix .spice,$(LAYOUT_LEAVES) ring))
+
+build/lvs/ring.spice: spice/ring.spice
+	@mkdir -p $(@D)
+	grep -v '^Cw' $< > $@
+
+build/lvs/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	grep -v '^Cw' $< > $@
+
+layout: layout-check $(LVS_NETLISTS) $(VENV)
 	$(PYTHON) layout/wire_caps.py build/layout/ring_stage_c.spice in out vp vn
 	$(PYTHON) layout/wire_caps.py build/layout/band_bank_c.spice node
 	$(PYTHON) layout/wire_caps.py build/layout/ring_mux_c.spice n0 nf fb
