@@ -63,6 +63,8 @@ The tie lies inside the trim span on both sides at every corner, the step is 1.7
 | f1 | pd_func, tt | final | results |
 | f2, f3 | pd_func, ss_hot and ff_cold | final, 21 ns runs | both stopped on "timestep too small" at 20.98 ns in a source's last corner; the runs now end at 20.5 ns |
 | f2b, f3b | pd_func, ss_hot and ff_cold | 20.5 ns runs | results |
+| tc-pg-tt | pd_gain, tt | winx from four 0.5 µm inverters | as g3: balance -16.2 ps at code 0 and -2.7 ps at code 7, step 1.94 ps (1.90 to 2.00), gain 1.037 to 1.039 |
+| tc-pf-tt, tc-pf-ss_hot, tc-pf-ff_cold | pd_func, three corners | winx from four 0.5 µm inverters | every case as in f1, f2b and f3b to 0.1 ps (reference stuck high -14.9, -15.7 and -14.8 ps; ring late past the window +65.5, +67.4 and +63.5 ps; ring early by 150 ps -147.9, -147.8 and -149.1 ps), power 109, 101 and 118 µW |
 
 The lag bench, which put the replica detector beside a fragment of the mux, is removed: the detector no longer copies the mux, and the window bench now measures its balance against the won flip on the whole ring at bands 0 and 15 and the target bands.
 
