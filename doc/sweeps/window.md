@@ -80,6 +80,8 @@ These ran in scratch copies of the tree with one change to ring_mux each (made b
 
 On the faster ring the p1s buffer and the `ce` gate in front of `refg` were fixed delays that the faster stages no longer covered, so the window opened after the natural edge. The mux now drives its window devices from `p1` directly, `refg` is NOR(NAND(`ref`, `en`), `n1`), and `acq` enables a third pull-up leg on the `p1` replica instead of a second window device (notes on the window's buffer delay, the swallowed edge, the reference kick and the sampler clock).
 
+Before the change, run tb-w1 (`signoff sim signoff/ledam.toml window --corner tt -j 1 --out RUNDIR` on commit 8a1364c) gave W of -13.0% to -1.4% and W with `acq` of 1.5% at tt, with a hold-off stretch of 21.9%, and the ring bench at ss_hot (run tb-ring0-ss) gave 910.8 MHz in band 0 at vmid.
+
 ### Scratch variants
 
 Each variant is a copy of the netlists with one change or a few, made by a scratch script that edits the netlist text (not kept), and run by scratch scripts that call the bench's own functions with the corner's signoff header: `probe VARIANT CORNER` (the windows deck, with internal node timing) or `full VARIANT CORNER` (the whole bench's `main`). W and W with `acq` are least and largest over the bench's bands unless one band is named.
