@@ -12,20 +12,20 @@ The takeover figures are read in the 800 MHz band at the vctrl that gives 800 MH
 
 | Figure | tt (mt-tt3) | ss_hot (mt-ss_hot) | ff_cold (mt-ff_cold) |
 |---|---|---|---|
-| band 0 / band 15 at vmid (MHz) | 1252.9 / 340.7 | 991.3 / 239.6 | not run |
-| 800 MHz band, race vctrl (V), K_rel at vmid (/V) | 3, 0.798, 1.60 | 1, 0.718, 1.21 | not run |
-| duty cycle at `out` | 47.61% | 45.22% | not run |
-| W, W with `acq` (share of T) | 3.34%, 11.16% | 3.01%, 11.17% | not run |
-| alpha, reference to n0 delay d (ps) | 0.865, 77.6 | 0.841, 101.9 | not run |
-| hold-off H (ps) | 276.6 | 267.8 | not run |
-| `won` flip (ps of advance, ps of reference skew) | -63.6, -47.3 | -63.5, -77.1 | not run |
-| `late` threshold (W), `early` threshold (ps) | 41.8, 90.1 | 37.8, 89.3 | not run |
-| detector gain per ps of skew, balance at code 0 (ps), step (ps a code) | 0.671, -23.2, -2.88 | 0.687, -35.9, -3.17 | not run |
-| detector reset (ps) | 397 | 536 | not run |
-| C_loop (pF), I_cp codes 0 and 31 (µA), up/down mismatch | 1.320, 7.20, 33.07, 0.03% | 1.413, 6.33, 29.09, 0.04% | not run |
-| trim preset | 8 | 13 | not run |
+| band 0 / band 15 at vmid (MHz) | 1252.9 / 340.7 | 991.3 / 239.6 | 1653.8 / 512.4 |
+| 800 MHz band, race vctrl (V), K_rel at vmid (/V) | 3, 0.798, 1.60 | 1, 0.718, 1.21 | 7, 0.864, 1.84 |
+| duty cycle at `out` | 47.61% | 45.22% | 49.53% |
+| W, W with `acq` (share of T) | 3.34%, 11.16% | 3.01%, 11.17% | 3.69%, 11.60% |
+| alpha, reference to n0 delay d (ps) | 0.865, 77.6 | 0.841, 101.9 | 0.837, 53.4 |
+| hold-off H (ps) | 276.6 | 267.8 | 249.5 |
+| `won` flip (ps of advance, ps of reference skew) | -63.6, -47.3 | -63.5, -77.1 | -44.9, -48.3 |
+| `late` threshold (W), `early` threshold (ps) | 41.8, 90.1 | 37.8, 89.3 | 46.2, 101.9 |
+| detector gain per ps of skew, balance at code 0 (ps), step (ps a code) | 0.671, -23.2, -2.88 | 0.687, -35.9, -3.17 | 0.648, -22.4, -2.64 |
+| detector reset (ps) | 397 | 536 | 306 |
+| C_loop (pF), I_cp codes 0 and 31 (µA), up/down mismatch | 1.320, 7.20, 33.07, 0.03% | 1.413, 6.33, 29.09, 0.04% | 1.232, 8.26, 37.95, 0.03% |
+| trim preset | 8 | 13 | 10 |
 
-W at tt agrees with the window bench's 3.2% to 3.8% (8.36% with `acq`), and alpha with its 0.83 to 0.84 around the `won` flip (run tc-w2). The `late` sampler never rose in the race at tt, as in the window bench, so its threshold is taken as W.
+W at tt agrees with the window bench's 3.2% to 3.8% (8.36% with `acq`), and alpha with its 0.83 to 0.84 around the `won` flip (run tc-w2). The `late` sampler never rose in the race at any of the three corners, as in the window bench at tt, so its threshold is taken as W.
 
 ### Figures
 
@@ -33,13 +33,13 @@ W at tt agrees with the window bench's 3.2% to 3.8% (8.36% with `acq`), and alph
 |---|---|---|---|---|---|
 | mt-tt3 | tt | 1.76, 2.07, 1.79 (missed) | 21.24 (missed) | 45.65 (met) | 12.5 min |
 | mt-ss_hot | ss_hot | not measured | not measured | not measured | 11.9 min, one worker |
-| mt-ff_cold | ff_cold | not finished in this round | not finished | not finished | stopped |
+| mt-ff_cold | ff_cold | 3.28, 5.00, 2.47 (missed) | 20.78 (missed) | 43.84 (met) | 19.5 min, one worker |
 
 In mt-tt3 the three ratios locked at 17.50, 17.80 and 21.24 µs from reset release, and again after the ratio write 6 to 8 (44.18 µs), the reference's return (62.94 µs), the reset (38.84 µs) and the ratio write 8 to 6 (54.76 µs). TRIM moved from the preset 8 to code 9 in every run. N = 8 is the slowest because FREQ runs twice for about 6 µs each (3.86 to 10.16 µs, then after GAIN moved the code from 11 to 17, 13.50 to 19.50 µs), so lock_time misses 20 µs by 1.24 µs. After the 30 ps phase step n0's advance decays by about 0.89 a cycle (for example -2.8, -3.1, -2.7, -2.4, -2.1 ps at N = 8), which gives 1.76 to 2.07 MHz. The loop gain per cycle is thus about 0.11 in place of the 0.17 to 0.27 that 3 to 5 MHz needs, which matches a GAIN code chosen for a detector gain of 1 while the detector gives 0.67 per ps of skew (review finding R28). The narrowest pulse, 45.65%, is at 64.01 µs in the N = 8 run, where the reference sticks high, against a fitted duty cycle of 47.61%.
 
 In mt-ss_hot no ratio locked. N = 6 went through BAND (band 5), FREQ and GAIN (code 28), and TRIM then walked from the preset 13 to 14 and 15 and ended in `trim_fail` at 21.88 µs. In the race the span's last code puts the balance only 6.3 ps past the `won` flip. N = 7 and 8 ended in `cal_fail` in GAIN at 11.8 and 12.0 µs, with the code still at 11. Against tt, the tuning gain at vmid is 1.21 /V in place of 1.60, the loop capacitance is 7% larger and the pump 12% weaker. The cause of both failures was not traced in this round.
 
-The ff_cold run (mt-ff_cold) was started with one worker beside the fault run and had not finished when this round closed, so ff_cold has no figures yet.
+In mt-ff_cold every ratio locked, at 19.24, 20.78 and 18.10 µs from reset release, and again after every event (37.64, 59.58, 41.90 and 51.98 µs). N = 7 misses 20 µs by 0.78 µs. The settling after the phase step gives 3.28, 5.00 and 2.47 MHz, so N = 8 falls below 3 MHz, and no pulse fell below 43.84% (N = 6 at 22.03 µs) against a fitted duty cycle of 49.53%.
 
 ### Planted circuit fault
 
