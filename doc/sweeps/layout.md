@@ -156,3 +156,7 @@ The whole ring is replaced by its flat capacitance extraction from `make layout`
 Run lz-extracted2 gave 712.5, 871.1, 216.8 and 299.1 MHz at ss_hot in the same order.
 
 The draw before the vss tie loses 25% to 26% in the fastest band and 9% to 11% in the slowest, against 13.5% to 14.5% and 6% with only the stage and bank drawn. The difference is the drawn mux, taps and top-level wiring, which put 55 to 100 fF on the ring nodes where the schematic estimates 10 to 14 fF. At ss_hot band 0 at the top of vctrl, where drawn_range_high is judged, gives 891.6 MHz, 11.5% above 800 MHz. The fastest band at vmid gives 729.2 MHz at ss_hot, 8.9% below 800 MHz.
+
+## First whole sign-off run of the drawn ring
+
+`signoff run signoff/ring.toml` (run co-ring-signoff, on the draw of commit 8d808ee with the lvs schematic written without the wire-load estimates by `make layout`) passed drc, lvs and pex. The ring bench on the sign-off's extraction gave f_max_mhz 1139 at tt and 1497 at ff_cold (drawn_range_high met), and f_vmid_fast_mhz 924.1 and 1239. At ss_hot the bench's post stopped: band 0 at vctrl 0.45 V gave 11 rising edges of fb, two short of the 13 the post needs, because the runs are sized for the schematic's speed. The spec stage took 864 s.

@@ -335,3 +335,7 @@ Runs at N = 6 and 7 are not part of sign-off. They use the same bench with the r
 | wall time (s) | 702 | 768 |
 
 At N = 6 and 7 the loop locks as at N = 8, with a static error of the same origin, the `won` flip's distance from the tie.
+
+## The old mux on the faster ring
+
+Run co-loop-tt, `signoff sim signoff/ledam.toml loop --corner tt -j 1 --out RUNDIR` on main at d82250c (the ring rebuilt for speed, the mux before the takeover and the counter's early `en`), chose band 4 at vctrl 0.8667 V (K_rel 1.630 /V, C_loop 1.2177 pF, pump 7.20 to 33.07 µA). The detector alone balanced at 57.9 ps of advance with a gain of 0.951 and alpha 0.393, and trim 7 predicted 26.3 ps of advance with a gain of 0.372. The bench stopped at the gain preset, because cp_gain for 43.16 µA is code 38.3, beyond the pump's 31. lock_typical, spur and power were not measured. The takeover mux replaced this mux (runs tc-L2 on).
