@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners pair slow devices with heat, a low supply and high passives (ss_hot), and fast devices with cold, a high supply and low passives (ff_cold). The crossings take the pairings apart. Each block's shortest bench was run once at the four crossings below, outside CI, on the schematics with their estimated wire loads. The window and detector benches have not been run there yet.
+The sign-off corners pair slow devices with heat, a low supply and high passives (ss_hot), and fast devices with cold, a high supply and low passives (ff_cold). The crossings take the pairings apart. Each block's shortest bench was run once at the four crossings below, outside CI, on the schematics with their estimated wire loads. The window and detector benches were run there on the ring with the reference takeover.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -110,10 +110,51 @@ The ring bench's runs are sized so that every band holds at least 14 periods at 
 
 ring_long.toml includes benches/crossings/crossings.toml and adds the bench `ring_long`, the ring bench's deck with that one line changed and the same post.
 
-### Window and detector (window, pd)
+### Window (window)
 
-Not run. The reference takeover changes ring_mux, the detector and the ring's ports, and the window and detector benches change with it, so their crossings wait for it to land.
+These runs are on the ring with the reference takeover. The tt column is the window bench's own run tc-w2 (window sweeps), for comparison.
+
+| Figure | Aim | tt (tc-w2) | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|
+| `w_narrow_min_pct`, `w_narrow_max_pct` | 2 to 6 | 3.18, 3.84 | **-0.10**, 0.96 | 6.45, **6.66** | 4.44, 4.94 | 2.35, 3.10 |
+| `w_acq_min_pct` | at least 8 | 8.36 | **5.94** | 11.91 | 9.57 | **7.93** |
+| `hold_stretch_pct` | at most 25 | 23.30 | 19.69 | 22.45 | 24.36 | 20.03 |
+| `ref_kick_ps` | at most 1 | 0.87 | 0.08 | 0.32 | 0.15 | 0.38 |
+| `won_tie_ps` | within 3 | **-25.25** | **-115.78** | **39.51** | **30.92** | **-31.51** |
+| `natural_shift_ps` | at most 1 | | **115.78** | **39.51** | **30.92** | **31.51** |
+| `nf_offset_ps` | | | -26.63 | 16.29 | 6.08 | -4.98 |
+| `early_lag_ps`, `early_margin_pct` | at least 18, at least 0 | | not measured | **11.0**, 18.10 | 22.0, 8.94 | not measured |
+| `late_advance_ps` | | | not measured | not measured | not measured | not measured |
+| `detector_offset_ps` | within 18 | **-23.74** | not measured | **23.69** | **30.84** | 17.14 |
+| `alpha_min` | at least 0.9 | **0.833** | **0.529** | **0.825** | **0.802** | **0.791** |
+| run, wall time | | | ny-x-window2-ss_cold, 406 s | ny-x-window-ff_hot, 406 s | ny-x-window-ss_hot_rc_low, 422 s | ny-x-window-ff_cold_rc_high, 492 s |
+
+won_tie, injection_share and detector_offset already miss at tt and stay open there, so their misses at the crossings add little. The crossings add three misses of their own.
+
+- At ss_cold the narrow window closes: the earliest injected edge lies 0.10% of T behind the natural edge, so a reference can only delay n0, and `acq` widens it to only 5.94%. late never flips in the race in any band, early flips only in band 2 and the detector's balance is not found in band 1, so those figures are not measured there, and alpha falls to 0.529.
+- At ff_hot the narrow window reaches 6.66% against 6%, and early comes 11 ps after the tie against 18.
+- At ff_cold_rc_high `acq` gives 7.93% against 8%.
+
+The first ss_cold run, ny-x-window-ss_cold, was held stopped for several minutes while the duty runs had the cores, and was then ended and run again as ny-x-window2-ss_cold. The window bench always runs two simulations at once.
+
+### Detector (pd_func)
+
+pd_func judges the detector alone at code 7, so these runs are its crossings. The columns at the sign-off corners are in the pd sweeps.
+
+| Figure | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|
+| forced pulse (ps), other output | 1451, 0.00001 | 1334, 0.55 | 1350, 0.03 | 1362, 0.0001 |
+| up and upb skew (ps) | -9.4 | -12.6 | -11.1 | -7.5 |
+| disabled pulses, UP and DN (ps) | **not measured** | 0.55, 0.55 | 0.03, 0.03 | 0.0001, 0.0001 |
+| reference low: UP, DN, net (ps) | not printed | 382, 379, +2.8 | 531, 526, +4.8 | 303, 302, +1.3 |
+| reference stuck high: net (ps) | not printed | -13.1 | -15.9 | -14.6 |
+| ring late past the window: net (ps) | not printed | +66.0 | +67.5 | +63.5 |
+| ring early by 150 ps: net (ps) | not printed | -148.5 | -147.6 | -149.1 |
+| `win`, `ref`, `n0d`, `nfd` load (fF), power (µW) | not printed | 12.8, 3.5, 6.7, 6.6, 110 | 12.4, 3.5, 6.2, 5.9, 102 | 12.3, 3.4, 6.6, 6.4, 117 |
+| run | ny-x-pd_func-ss_cold | ny-x-pd_func-ff_hot | ny-x-pd_func-ss_hot_rc_low | ny-x-pd_func-ff_cold_rc_high |
+
+At ff_hot, ss_hot_rc_low and ff_cold_rc_high the detector gives its forced pulses, a net of +1.3 to +4.8 ps with the edges together and the right sign in the stuck, late and early cases, as at the sign-off corners. At ss_cold the deck printed only its first two cases: with `cp_en` low, UP's integral came out at -1.0e-16 V s (about -0.00006 ps of pulse), and the deck takes any negative integral for a failed measure. The detector itself gave no pulse there, so the failure is the deck's test, which must allow a rounding error about zero before ss_cold can be judged.
 
 ## Run times
 
-The ring bench took 331 to 453 s a crossing (480 s for the longer ss_cold runs). The other runs took 6 to 7 s a crossing for refbuf, 3 to 8 s for bias and bias_temp, 20 to 38 s for cp_current, 190 to 200 s for cp_window, 79 to 86 s for selcnt and 70 to 102 s for gate, one at a time beside other simulations.
+The ring bench took 331 to 453 s a crossing (480 s for the longer ss_cold runs), the window bench 406 to 492 s and pd_func 73 to 76 s. The other runs took 6 to 7 s a crossing for refbuf, 3 to 8 s for bias and bias_temp, 20 to 38 s for cp_current, 190 to 200 s for cp_window, 79 to 86 s for selcnt and 70 to 102 s for gate, one at a time beside other simulations.

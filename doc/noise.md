@@ -30,7 +30,7 @@ Three figures are taken, not measured: alpha = 0.9, the least that the window be
 
 ## Results
 
-The figures below come from runs ny-noise-tt2, ny-noise-ss_hot and ny-noise-ff_cold on the ring rebuilt for speed (noise sweeps).
+The figures below come from runs ny-noise-tt2, ny-noise-ss_hot and ny-noise-ff_cold on the ring rebuilt for speed (noise sweeps). The bench has not yet been run on the ring with the reference takeover.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
