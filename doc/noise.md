@@ -30,7 +30,7 @@ Three figures are taken, not measured: alpha = 0.9, the least that the window be
 
 ## Results
 
-The figures below come from runs ny-noise-tt2, ny-noise-ss_hot and ny-noise-ff_cold on the ring rebuilt for speed (noise sweeps). The bench has not yet been run on the ring with the reference takeover.
+The figures below come from runs ny-noise-tt2, ny-noise-ss_hot and ny-noise-ff_cold on the ring rebuilt for speed (noise sweeps). On the ring with the reference takeover the bench has been run at tt alone, where it gives 2.06 ps (ring 88.3%, pump 10.8%) and a damping gain of 0.24 dB (run ny-noise-tk-tt).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

@@ -25,6 +25,7 @@ These runs used scratch decks under /work/dev/runs/nz-scratch and the kit's tt l
 | ny-noise-tt2 | tt | faster ring | 282 s with two workers |
 | ny-noise-ss_hot | ss_hot | faster ring | 258 s with two workers |
 | ny-noise-ff_cold | ff_cold | faster ring | 387 s with two workers |
+| ny-noise-tk-tt | tt | ring with the reference takeover | 567 s with one worker, beside about ten other simulations |
 
 ### nz-noiseA, tt, ring before the rebuild for speed
 
@@ -69,3 +70,18 @@ Runs ny-noise-tt2, ny-noise-ss_hot and ny-noise-ff_cold, on the ring rebuilt for
 | wall time | 282 s | 258 s | 387 s |
 
 XMG1 and XMG2, the vpc generator, set 94% to 99% of the free ring's flicker at 100 kHz and 87% to 90% of its white diffusion at every corner, in both copies. The mux's xm4 and xm16 and the first stage's xm2 come next, each under 2.1%.
+
+### Ring with the reference takeover, tt
+
+Run ny-noise-tk-tt, with `LEDAM_WORKERS=1`. ss_hot and ff_cold have not been run on this ring.
+
+| Figure | tt |
+|---|---|
+| `jitter_ps` | 2.064 |
+| ring, pump, reference | 1.939 ps (88.3%), 0.678 ps (10.8%), 0.155 ps (0.6%) |
+| ck buffer, gate and output buffer, bias, reference buffer | 0.088 ps (0.2%), 0.072 ps (0.1%), 0.064 ps (0.1%) |
+| band, `vctrl`, K_rel, C_loop, cp_gain, g | 4, 0.8705 V, 1.478 /V, 1.274 pF, 18, 0.205 |
+| free ring at 100 kHz | -53.7 dBc/Hz |
+| `damping_gain_db`, stages and mux alone | 0.24 dB, 0.69 dB (Rs shorted: band 5, 0.8653 V) |
+
+XMG1 and XMG2 still set 98.6% of the flicker at 100 kHz.
