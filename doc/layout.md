@@ -82,6 +82,6 @@ The drawn ring runs 25% to 26% slower than the schematic in the fastest band and
 
 signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its schematic (spice/ring.spice with the netlists of `ring_mux`, `ring_stage` and `band_bank`), and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its one row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner.
 
-The configuration cannot pass yet. Its LVS stops on the 49 ideal capacitors (the estimated wire loads `Cw*`) in spice/ring.spice and in the netlists of `ring_mux`, `ring_stage` and `band_bank`. In a scratch copy of the tree with those lines deleted, its LVS and extraction pass on this layout. The open items are listed in signoff/pending.
+The configuration cannot pass yet. Its LVS stops on the 49 ideal capacitors (the estimated wire loads `Cw*`) in spice/ring.spice and in the netlists of `ring_mux`, `ring_stage` and `band_bank`. In a scratch copy of the tree with those lines deleted, its LVS and extraction pass on this layout, and its ring bench gives f_max_mhz = 1139 at tt and 1497 at ff_cold. At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there, while the waveforms show 886.0 MHz in band 0 at 1.25 V (layout runs, run lz-spec-preview). The open items are listed in signoff/pending.
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout` stays clean in DRC and stops on Netgen's mismatch on fb. Its `[[fault]]` entry in signoff/ring.toml waits for the sign-off's LVS to pass on the unpatched ring, since a fault on a check that already fails proves nothing.

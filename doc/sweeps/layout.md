@@ -156,3 +156,16 @@ The whole ring is replaced by its flat capacitance extraction from `make layout`
 Run lz-extracted2 gave 712.5, 871.1, 216.8 and 299.1 MHz at ss_hot in the same order.
 
 The draw before the vss tie loses 25% to 26% in the fastest band and 9% to 11% in the slowest, against 13.5% to 14.5% and 6% with only the stage and bank drawn. The difference is the drawn mux, taps and top-level wiring, which put 55 to 100 fF on the ring nodes where the schematic estimates 10 to 14 fF. At ss_hot band 0 at the top of vctrl, where drawn_range_high is judged, gives 891.6 MHz, 11.5% above 800 MHz. The fastest band at vmid gives 729.2 MHz at ss_hot, 8.9% below 800 MHz.
+
+## Sign-off ring bench on the extraction
+
+The sign-off's own ring bench ran on this draw in a scratch copy of the tree whose spice/ring.spice and build/xschem netlists have their `Cw*` lines deleted, so that its LVS and extraction pass (`signoff run signoff/ring.toml --only lvs,pex,spec -j 1 --out /work/dev/runs/lz-spec-preview`, log /work/dev/runs/lz-spec-preview.log, 37 minutes). lvs and pex pass there.
+
+| Corner | f_max_mhz | f_vmid_fast_mhz | f_vmid_slow_mhz |
+|---|---|---|---|
+| tt | 1139 | 924.1 | 308.3 |
+| ss_hot | not given | not given | not given |
+| ff_cold | 1497 | 1239 | 465 |
+
+At ss_hot the bench's post stops on band 0 at 0.45 V with "11 rising edges of fb, the ring did not oscillate". The ring does oscillate there. The bench sizes its runs to hold 14 periods of the schematic ring at ss_hot, and the extracted ring is about 26% slower, so band 0's runs hold 10 to 11 rising edges against the 13 that the post needs. Read from the same waveforms over their last six periods, band 0 gives 564.5 MHz at 0.45 V, 723.8 MHz at vmid and 886.0 MHz at 1.25 V, and band 15 gives 218.0 MHz at vmid and 300.4 MHz at 1.25 V. The tt and ff_cold figures agree with run lz-extracted3 within 1%.
+
