@@ -114,6 +114,7 @@ A further run at ss_hot raises the schematic's mux-side wire estimates to what t
 | sign-off LVS and extraction in a scratch copy of the tree whose spice/ring.spice and build/xschem netlists have their `Cw*` lines deleted | `signoff run signoff/ring.toml --only lvs,pex` in /tmp (the project's files unchanged) | Netgen matched, but lvs failed: a device of stage 2 at (78.395, 30.565) reached vss only through the substrate, since stage 2's vss rail and the fb bank's had no metal path to the rest of vss |
 | stage 2's vss rail joined on metal4 to the mux's vss riser | `make layout`, then the same scratch run | DRC 0 errors, Netgen matched; in the scratch copy lvs and pex pass (ring.wiring_fF = 2302) |
 | sign-off DRC of the current draw | `signoff run signoff/ring.toml --only drc` (log /work/dev/runs/lz-drc2.log) | drc pass |
+| sign-off DRC, LVS and extraction after merging the LVS schematic without the wire estimates (build/lvs) | `signoff run signoff/ring.toml --only drc,lvs,pex` (log /work/dev/runs/lz-drc-lvs-pex.log) | drc, lvs and pex pass, ring.area_um2 = 29725 |
 | layout fault: tests/faults/fb_via_missing.patch applied to a copy of the tree | `patch -p1 < tests/faults/fb_via_missing.patch; make layout` in the copy | DRC 0 errors; LVS fails on fb (44 nets against 43, the mux's fb split from stage 2's output), so `make layout` stops |
 
 From `make layout`, the flat capacitance extraction of the ring (build/layout/ring_c.spice) read by layout/wire_caps.py gives the node wiring below, for the first whole draw and the current one. In the flat extraction n0, nf and cut carry the mux's names (xmux/n0, xmux/nf, xmux/cut).
@@ -169,3 +170,8 @@ The sign-off's own ring bench ran on this draw in a scratch copy of the tree who
 
 At ss_hot the bench's post stops on band 0 at 0.45 V with "11 rising edges of fb, the ring did not oscillate". The ring does oscillate there. The bench sizes its runs to hold 14 periods of the schematic ring at ss_hot, and the extracted ring is about 26% slower, so band 0's runs hold 10 to 11 rising edges against the 13 that the post needs. Read from the same waveforms over their last six periods, band 0 gives 564.5 MHz at 0.45 V, 723.8 MHz at vmid and 886.0 MHz at 1.25 V, and band 15 gives 218.0 MHz at vmid and 300.4 MHz at 1.25 V. The tt and ff_cold figures agree with run lz-extracted3 within 1%.
 
+## First whole sign-off run of the drawn ring
+
+Commit 8d808ee is the draw before stage 2's vss tie.
+
+`signoff run signoff/ring.toml` (run co-ring-signoff, on the draw of commit 8d808ee with the lvs schematic written without the wire-load estimates by `make layout`) passed drc, lvs and pex. The ring bench on the sign-off's extraction gave f_max_mhz 1139 at tt and 1497 at ff_cold (drawn_range_high met), and f_vmid_fast_mhz 924.1 and 1239. At ss_hot the bench's post stopped: band 0 at vctrl 0.45 V gave 11 rising edges of fb, two short of the 13 the post needs, because the runs are sized for the schematic's speed. The spec stage took 864 s.
