@@ -44,9 +44,9 @@ Device fingers, which the PCells draw and LVS merges, are listed below where the
 
     make layout
 
-draws the cells into build/layout/ (never committed), checks each one with Magic's full rules, extracts it, runs Netgen LVS on `ring_stage`, `band_bank`, `ring_mux` and the whole `ring`, and prints the wiring of the mux and ring nodes. The whole ring is compared against spice/ring.spice with the netlists of its three leaf cells, and Netgen flattens `ring_taps` into it. The step fails on any DRC error, any LVS mismatch and any property error. It takes about 15 s. build/layout/ring.gds is the layout that signoff/ring.toml names.
+draws the cells into build/layout/ (never committed), checks each one with Magic's full rules, extracts it, runs Netgen LVS on `ring_stage`, `band_bank`, `ring_mux` and the whole `ring`, writes the sign-off's LVS schematic into build/lvs/, and prints the wiring of the mux and ring nodes. The whole ring is compared against spice/ring.spice with the netlists of its three leaf cells, and Netgen flattens `ring_taps` into it. `make layout-check` runs the same steps up to the LVS comparisons. Either fails on any DRC error, any LVS mismatch and any property error. It takes about 15 s. build/layout/ring.gds is the layout that signoff/ring.toml names.
 
-Netgen uses layout/lvs_setup.tcl, the kit's setup with the schematic's ideal capacitors left out. Those capacitors are the estimated wire loads, which the drawn wiring replaces. The sign-off's own LVS refuses them instead (see below).
+The schematics carry the estimated wire loads as ideal capacitors (`Cw*`), which the drawn wiring replaces. Netgen in `make layout` ignores them through layout/lvs_setup.tcl, the kit's setup with the schematic's ideal capacitors left out. For the sign-off, `make layout` writes the netlists without those lines into build/lvs/.
 
 The `sel` port of the ring has no connection inside the ring, so its pin is a lone metal2 patch below the bank row.
 
@@ -60,7 +60,7 @@ The `sel` port of the ring has no connection inside the ring, so its pin is a lo
 | `ring_taps` | 60.1 x 32.7 | 1968 | 0 errors | flattened into `ring` |
 | `ring` | 181.9 x 163.4 | 29725 | 0 errors | match (50 devices and 43 nets at the top) |
 
-The sign-off's DRC passes on the whole ring (`signoff run signoff/ring.toml --only drc,lvs`, which gives ring.area_um2 = 29725). Its density and antenna rules are not run.
+The sign-off's DRC, LVS and extraction pass on the whole ring (ring.area_um2 = 29725). Its density and antenna rules are not run.
 
 The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice). The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
 
@@ -80,8 +80,8 @@ The drawn ring runs 25% to 26% slower than the schematic in the fastest band and
 
 ## Sign-off
 
-signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its schematic (spice/ring.spice with the netlists of `ring_mux`, `ring_stage` and `band_bank`), and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its one row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner.
+signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its LVS schematic from build/lvs/, and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its one row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner.
 
-The configuration cannot pass yet. Its LVS stops on the 49 ideal capacitors (the estimated wire loads `Cw*`) in spice/ring.spice and in the netlists of `ring_mux`, `ring_stage` and `band_bank`. In a scratch copy of the tree with those lines deleted, its LVS and extraction pass on this layout. The open items are listed in signoff/pending.
+The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1139 at tt and 1497 at ff_cold. At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there, while the waveforms show 886.0 MHz in band 0 at 1.25 V (layout runs, run lz-spec-preview). The open items are listed in signoff/pending.
 
-The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout` stays clean in DRC and stops on Netgen's mismatch on fb. Its `[[fault]]` entry in signoff/ring.toml waits for the sign-off's LVS to pass on the unpatched ring, since a fault on a check that already fails proves nothing.
+The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout-check` stays clean in DRC and stops on Netgen's mismatch on fb, which the fault `fb_via_missing` of signoff/ledam.toml checks.
