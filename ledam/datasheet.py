@@ -74,8 +74,9 @@ def figure(points):
     if not points:
         return ""
     numbers = [value for value, _ in points]
-    netlists = {netlist for _, netlist in points}
-    mark = "" if netlists <= {"schematic", ""} else " (" + ", ".join(sorted(netlists)) + ")"
+    # Mark figures of an extracted layout; schematic and configured netlists are the default
+    netlists = {netlist for _, netlist in points if "extract" in netlist}
+    mark = " (" + ", ".join(sorted(netlists)) + ")" if netlists else ""
     if len(numbers) == 1:
         return f"{numbers[0]:.4g}{mark}"
     return f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} runs){mark}"
