@@ -2,7 +2,7 @@
 
 Ledam is a multiplying delay-locked loop on SKY130 that clocks a stacked-memory PHY. It multiplies a 100 MHz reference by 6, 7 or 8 and drives 600, 700 or 800 MHz into 200 fF. A three-stage ring with a 4-bit band bank runs at N times the reference, and in every reference period the reference edge takes over the ring's edge at its first stage, so ring noise cannot build up for more than N cycles. A charge pump trims the ring so that its own edge would have come at the reference edge. Each delay stage has a kit poly resistor in series with each source (source damping). An on-chip controller calibrates the band, frequency, pump gain and detector trim by itself, watches lock and the reference, and opens a glitch-free output gate only while the loop is locked, so `out` never carries a pulse shorter than 40% of the period at start-up, at a ratio change or on reference loss.
 
-The IP is delivered as the analog macro `ledam` (spice/ledam.spice and the leaf cells) and the controller `ledam_ctrl` (rtl/), wired together by the analog controls listed in Ledam blocks and their timing. The ring with its mux and bank is being drawn (doc/layout.md); every other block is a schematic with estimated wire loads.
+The IP is delivered as the analog macro `ledam` (spice/ledam.spice and the leaf cells) and the controller `ledam_ctrl` (rtl/), wired together by the analog controls listed in Ledam blocks and their timing. The ring with its mux and bank is drawn (Ring layout) and passes its own sign-off's drc, lvs and pex, but the loop's figures below are still taken on its schematic with estimated wire loads, as are every other block's.
 
 ## Pins
 
@@ -91,7 +91,7 @@ Every figure in this table comes from the run ci-final, a whole signoff run in a
 
 ## Plots
 
-The ring's tuning curves at tt, 16 bands against `vctrl`:
+The ring's tuning curves at tt, 16 bands against `vctrl` (ring bench of the run ci-final, plotted with `SIGNOFF_CORNER=tt .venv/bin/python -m ledam.ring_post --dir RUNDIR/spec/ring/tt --vdd 1.8 --plot doc/tuning-tt.png`, where RUNDIR is the run's folder, build/signoff/ledam by default). The dashed line marks `vmid`:
 
 ![Tuning curves at tt](tuning-tt.png)
 
@@ -103,6 +103,6 @@ Phase noise by source at tt, an estimate from the noise bench (doc/noise.md):
 
 ![Phase noise by source at tt](noise-tt.png)
 
-The drawn ring so far, stages and band banks (doc/layout.md):
+The drawn ring, 181.9 x 163.4 µm, with the takeover mux, stages, band banks, replica and buffers (Ring layout):
 
 ![Ring layout](ring-layout.png)
