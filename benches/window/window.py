@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from ledam import measure, spiceio, window  # noqa: E402
+from ledam.clockdeck import device as kit  # noqa: E402
 
 CELLS = ("ring_stage", "band_bank", "ring_mux", "selcnt", "refbuf", "pd")
 VMID = 0.85
@@ -50,13 +51,6 @@ class Corner:
             self.name, self.vdd = "tt", 1.8
             self.header = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27"]
         self.netlist = spiceio.leaf_netlists(CELLS, ROOT)
-
-
-def kit(name, drain, gate, source, body, model, width, length):
-    area = round(0.29 * width, 4)
-    perimeter = round(2 * (width + 0.29), 4)
-    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} L={length:g} W={width:g} nf=1 "
-            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} sa=0 sb=0 sd=0 mult=1 m=1")
 
 
 def inverter(name, out, node, wn, wp, length=0.15):
