@@ -18,7 +18,7 @@ After reset the part is idle: bias, ring and pump off, `vctrl` preset to `vmid`,
 | 2 | write TRIM | the trim preset of your part (the trim bench's code, see below) | TRIM starts its walk from here |
 | 3 | read STATUS until busy is 0 | | the preset must reach the reference domain first |
 | 4 | write CTRL | enable (bit 0), oe (bit 1), ratio code N - 6 in bits 3:2 | starts the sequencer |
-| 5 | read STATUS until locked is 1 and busy is 0 | | the model locked 14.1 to 17.8 µs after reset release at tt (bring-up runs below) |
+| 5 | read STATUS until locked is 1 and busy is 0 | | the model of the current mux locked N = 8 in 21.24 µs at tt (model run mt-tt3), over the 20 µs that the specification allows, so the lock-time row is unmet |
 | 6 | read COUNT until it is not 0 | 128 N | the first 128-cycle count in LOCKED confirms the ratio |
 
 The output gate opens four reference cycles after LOCKED is reached when oe is set, and only while `ck` is low, so the first pulse at `out` is a whole one. Write oe as 0 to calibrate and lock with the output held low, and set it later; the gate then opens on the next low phase of `ck`.
@@ -133,4 +133,4 @@ The build follows ngspice's `vlnggen` script but links the bring-up objects into
 
 ### Results
 
-`make bringup` at tt (run md-bringupA, on the blocks of main with the old mux) locked the model at every ratio: N = 6 in 17.80 µs from reset release (band 4, gain 9, trim 13, COUNT 768), N = 7 in 14.74 µs (band 2, gain 10, trim 13, COUNT 896) and N = 8 in 14.12 µs (band 0, gain 10, trim 13, COUNT 1024). The printed reports are in Bring-up runs, with the earlier runs on the behavioural loop, which ended in `trim_fail`.
+The bring-up code has not yet been run on the model of the current mux. `make bringup` at tt on the model of the old mux (run md-bringupA) locked the model at every ratio: N = 6 in 17.80 µs from reset release (band 4, gain 9, trim 13, COUNT 768), N = 7 in 14.74 µs (band 2, gain 10, trim 13, COUNT 896) and N = 8 in 14.12 µs (band 0, gain 10, trim 13, COUNT 1024). The printed reports are in Bring-up runs, with the earlier runs on the behavioural loop, which ended in `trim_fail`.
