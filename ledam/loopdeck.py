@@ -46,7 +46,7 @@ def _swap_set(transistor):
     return swapped
 
 
-def control(name, level, vdd, t_high=None, t_low=None):
+def control(name, level, vdd, t_high=None, t_low=None, resistance="1k"):
     """A bench source through 1 kohm, held at level and switched once at t_high or t_low."""
     source = f"v{name} {name}_src 0"
     low, high = 0.0, vdd
@@ -56,7 +56,7 @@ def control(name, level, vdd, t_high=None, t_low=None):
         wave = f"pwl(0 {high} {t_low:.6e} {high} {t_low + CONTROL_EDGE:.6e} {low})"
     else:
         wave = f"{high if level else low}"
-    return [f"{source} {wave}", f"r{name} {name}_src {name} 1k"]
+    return [f"{source} {wave}", f"r{name} {name}_src {name} {resistance}"]
 
 
 def loop_deck(n, phase_error_ps, t_start, transistor=(), *, netlists=(), header=None,

@@ -175,3 +175,16 @@ At ss_hot the bench's post stops on band 0 at 0.45 V with "11 rising edges of fb
 Commit 8d808ee is the draw before stage 2's vss tie.
 
 `signoff run signoff/ring.toml` (run co-ring-signoff, on the draw of commit 8d808ee with the lvs schematic written without the wire-load estimates by `make layout`) passed drc, lvs and pex. The ring bench on the sign-off's extraction gave f_max_mhz 1139 at tt and 1497 at ff_cold (drawn_range_high met), and f_vmid_fast_mhz 924.1 and 1239. At ss_hot the bench's post stopped: band 0 at vctrl 0.45 V gave 11 rising edges of fb, two short of the 13 the post needs, because the runs are sized for the schematic's speed. The spec stage took 864 s.
+
+## Detector senses and loop on the extracted ring
+
+The sense bench runs the whole `ledam` top level with the sign-off's extraction of the ring and the other blocks' schematics, the ring free (inj_en and cp_en low, counter running, gate open into 200 fF) and vctrl from an ideal source. It chooses each ratio's band by the controller's band rule from runs at vmid, sets vctrl within 0.3% of 600, 700 and 800 MHz by secant steps, and counts the falls of n0d and nfd in each of 24 fb periods after 10 ns. Every run was made with `signoff sim signoff/ring.toml sense --corner CORNER` on the draw of main at commit 35c8eaa, two ngspice processes at a time.
+
+| Corner | Run | Bands (N = 6, 7, 8) | vctrl (V) | n0d falls per fb period | nfd falls per fb period | Time |
+|---|---|---|---|---|---|---|
+| tt | xa-sense-tt | 4, 3, 1 | 0.8281, 0.8627, 0.8103 | 0, 0, 0 | 1, 1, 0 | 293 s |
+| ss_hot | xa-sense-ss_hot | 2, 0, 0 | 0.8380, 0.7750, 0.9224 | 0, 0, 0 | 1, 0, 0 | 291 s |
+
+At tt, n0d never falls at any ratio and nfd stays between 1.69 and 1.83 V at 800 MHz. The first sense inverters' outputs swing 0.89 to 1.62 V (n0s) and 0.64 to 1.75 V (nfb) at 800 MHz from n0 and nf swinging 0.14 to 1.44 V and 0.25 to 1.34 V, so the second inverters never pull n0q and nfq up. At ss_hot n0d is dead at every ratio too, and nfd stays between 1.64 and 1.73 V at 700 and 800 MHz. detector_edges_min reads 0 and detector_edges_max 1 at both corners.
+
+At tt the band rule gives band 1 at N = 8 (834.7 MHz at vmid, 0.845 V, against 744.6 MHz in band 2), so the bench runs band 1 at 0.810 V.
