@@ -1,5 +1,6 @@
 """Top level on the drawn ring."""
 
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +17,6 @@ LOAD = 200e-15
 CONTROL_OHMS = 500
 FIRST_REF = 2e-9
 ENABLE_DELAY = 0.5e-9
-WORKERS = 2
 
 # Free-run step, settling and counted fb periods
 FREE_STEPS = 50
@@ -125,8 +125,8 @@ def simulate(folder, text):
 
 
 def run_all(jobs):
-    """Run (folder, deck) pairs two at a time."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    """Run (folder, deck) pairs, two at a time unless LEDAM_WORKERS says otherwise."""
+    with ThreadPoolExecutor(max_workers=clockdeck.workers()) as pool:
         return list(pool.map(lambda job: simulate(*job), jobs))
 
 
@@ -304,9 +304,17 @@ def loop_main():
     print(f"loop_drawn bench at {corner.corner}, vdd {corner.vdd} V, N = {n}", flush=True)
 
     # Preset band and vctrl as FREQ leaves them
+    # LEDAM_LOOP_BAND forces the band by hand, as the controller's manual mode does.
+    forced = os.environ.get("LEDAM_LOOP_BAND")
     print("measuring the bands at vmid", flush=True)
-    band = free.band(target)
-    print(f"  vmid {free.vmid:.4f} V; band {band}", flush=True)
+    if forced:
+        if not forced.isdigit() or int(forced) > 15:
+            raise SimulationError(f"LEDAM_LOOP_BAND must be a band from 0 to 15, not {forced!r}")
+        band = int(forced)
+        free.measure_bands([band], 250e6)
+    else:
+        band = free.band(target)
+    print(f"  vmid {free.vmid:.4f} V; band {band}{' (forced)' if forced else ''}", flush=True)
     print("setting vctrl for the target", flush=True)
     preset = sense_runs(free, {n: band})[n]
     vctrl = preset["vctrl"]
@@ -331,8 +339,8 @@ def loop_main():
 
 
 def loop_figures(data, n, vdd):
-    """Output edges per reference cycle over the last 300 ns, vctrl at the end and, where every
-    cycle holds N edges, the static error."""
+    """Output edges per reference cycle over the last 300 ns, vctrl at the end and the static
+    error over the last 10 reference cycles."""
     t = data["time"]
     out = crossings(t, data["v(out)"], vdd / 2, "rise")
     refs = crossings(t, data["v(xdut.ref)"], vdd / 2, "rise")
@@ -349,10 +357,9 @@ def loop_figures(data, n, vdd):
     figures = {"edges_min": int(counts.min()), "edges_max": int(counts.max()),
                "vctrl_end_v": float(data["v(xdut.vctrl)"][-1]),
                "vctrl_drift_mv": 1e3 * float(np.ptp(data["v(xdut.vctrl)"][t > tail]))}
-    if np.all(counts == n):
-        figures["lock_error_ps"] = lock_error_ps(out, refs, n)
-    else:
-        print("no lock: the static error is not measured", flush=True)
+
+    # Charge a wrong edge count as a whole output period per edge
+    figures["lock_error_ps"] = lock_error_ps(out, refs, n)
     return figures
 
 

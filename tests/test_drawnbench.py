@@ -133,4 +133,4 @@ def test_loop_figures_locked():
 def test_loop_figures_runaway():
     figures = loop_figures(loop_data(560e6), 8, 1.8)
     assert figures["edges_min"] in (5, 6) and figures["edges_max"] in (5, 6)
-    assert "lock_error_ps" not in figures
+    assert figures["lock_error_ps"] > 200

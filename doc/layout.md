@@ -84,12 +84,13 @@ signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ri
 
 The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1139 at tt and 1497 at ff_cold. At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there, while the waveforms show 886.0 MHz in band 0 at 1.25 V (layout runs, run lz-spec-preview). The open items are listed in signoff/pending.
 
-The `sense` bench of signoff/ring.toml runs the whole `ledam` top level on the extracted ring, with the schematics of the other blocks (ledam/drawnbench.py). The reference is 100 MHz from 50 Ω with 100 ps edges, every control input is driven through 500 Ω, and `out` drives 200 fF. It chooses its band by the controller's band rule from free runs at vmid.
+Two more benches of signoff/ring.toml run the whole `ledam` top level on the extracted ring, with the schematics of the other blocks (ledam/drawnbench.py). The reference is 100 MHz from 50 Ω with 100 ps edges, every control input is driven through 500 Ω, and `out` drives 200 fF. Each bench chooses its band by the controller's band rule from free runs at vmid.
 
 | Bench | Setting | Rows |
 |---|---|---|
 | `sense` | ring free (inj_en and cp_en low, counter running, gate open), vctrl from a source within 0.3% of 600, 700 and 800 MHz, falls of n0d and nfd counted in each of 24 fb periods | detector_edges_min at least 1, detector_edges_max at most 1 |
+| `loop_drawn` | N = 8 from the state that FREQ leaves (trim 8, cp_gain 11, vctrl within 0.3% of 800 MHz), ring_en, cnt_rst_n, inj_en and cp_en together 0.5 ns after a reference edge, acq high for 300 ns, gate_en from 340 ns, 1 µs in all, rising out edges counted in each reference cycle of the last 300 ns | loop_edges_min at least 8, loop_edges_max at most 8, loop_lock_error at most 20 ps over the last 10 reference cycles |
 
-A corner takes about 5 minutes on two cores. On this draw n0d never falls at tt (run xa-sense-tt), and the rows that miss are listed in signoff/pending.
+A corner of `sense` takes about 5 minutes on two cores, and one of `loop_drawn` about 15 minutes, of which the closed loop takes 11 on one core. To run the loop in another band, set `LEDAM_LOOP_BAND` (0 to 15), as the controller's manual mode forces it. On this draw n0d never falls at tt (run xa-sense-tt), and the rows that miss are listed in signoff/pending.
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout-check` stays clean in DRC and stops on Netgen's mismatch on fb, which the fault `fb_via_missing` of signoff/ledam.toml checks.

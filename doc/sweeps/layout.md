@@ -184,7 +184,20 @@ The sense bench runs the whole `ledam` top level with the sign-off's extraction 
 |---|---|---|---|---|---|---|
 | tt | xa-sense-tt | 4, 3, 1 | 0.8281, 0.8627, 0.8103 | 0, 0, 0 | 1, 1, 0 | 293 s |
 | ss_hot | xa-sense-ss_hot | 2, 0, 0 | 0.8380, 0.7750, 0.9224 | 0, 0, 0 | 1, 0, 0 | 291 s |
+| ff_cold | xa-sense-ff_cold | 9, 7, 5 | 0.8676, 0.8792, 0.8806 | 1, 1, 1 | 1, 1, 1 | 534 s, one process |
 
-At tt, n0d never falls at any ratio and nfd stays between 1.69 and 1.83 V at 800 MHz. The first sense inverters' outputs swing 0.89 to 1.62 V (n0s) and 0.64 to 1.75 V (nfb) at 800 MHz from n0 and nf swinging 0.14 to 1.44 V and 0.25 to 1.34 V, so the second inverters never pull n0q and nfq up. At ss_hot n0d is dead at every ratio too, and nfd stays between 1.64 and 1.73 V at 700 and 800 MHz. detector_edges_min reads 0 and detector_edges_max 1 at both corners.
+At tt, n0d never falls at any ratio and nfd stays between 1.69 and 1.83 V at 800 MHz. The first sense inverters' outputs swing 0.89 to 1.62 V (n0s) and 0.64 to 1.75 V (nfb) at 800 MHz from n0 and nf swinging 0.14 to 1.44 V and 0.25 to 1.34 V, so the second inverters never pull n0q and nfq up. At ss_hot n0d is dead at every ratio too, and nfd stays between 1.64 and 1.73 V at 700 and 800 MHz. detector_edges_min reads 0 and detector_edges_max 1 at both corners. At ff_cold both nodes switch rail to rail in every fb period, with n0s swinging 0.63 to 1.64 V at 800 MHz, and both rows are met.
 
 At tt the band rule gives band 1 at N = 8 (834.7 MHz at vmid, 0.845 V, against 744.6 MHz in band 2), so the bench runs band 1 at 0.810 V.
+
+The loop_drawn bench closes the loop at N = 8 on the same top level. It chooses the band by the band rule, sets vctrl within 0.3% of 800 MHz with the ring free, and then runs 1 µs from that vctrl with trim 8 and cp_gain 11, with ring_en, cnt_rst_n, inj_en and cp_en rising 0.5 ns after a reference edge, acq high for 300 ns and gate_en from 340 ns. Every run was made with `signoff sim signoff/ring.toml loop_drawn --corner CORNER -j 1 --out /work/dev/runs/RUN` on the same draw.
+
+| Corner | Run | Band | vctrl start, end (V) | Out edges per reference cycle, last 300 ns | Static error (ps) | n0d falls, last 300 ns | Time |
+|---|---|---|---|---|---|---|---|
+| tt | xa-loop-tt | 1 | 0.8103, 0.8216 | 8 to 8 | 191.2 | 0 | 802 s |
+| ss_hot | xa-loop-ss_hot | 0 | 0.9224, 0.9336 | 8 to 8 | 131.8 | 0 | 806 s, one process |
+| tt, band 2 forced (`LEDAM_LOOP_BAND=2`) | xa-loop-tt-band2 | 2 | 0.9036, 0.4258 | 5 to 6 | 4398 | 67 | 773 s, one process |
+
+In the band that the rule gives, the loop keeps 8 edges in every reference cycle at tt and ss_hot, but injection alone holds it there. vctrl moves by 11 mV in the first 100 ns and then stays within 0.5 mV, n0d never falls, and the output sits 191.2 ps (tt) and 131.8 ps (ss_hot) from the reference against the 20 ps of the lock rows. At tt, band 1 gives 834.7 MHz at vmid and band 2 744.6 MHz, so the rule keeps band 1. With band 2 forced, vctrl falls from 0.904 V to 0.426 V and the output ends with 5 or 6 edges a reference cycle, which is the runaway at tt. At that speed n0d switches again.
+
+A check with acq high, the controller's level during BAND and FREQ, gave the same band frequencies at tt (834.7 and 744.6 MHz in bands 1 and 2 at vmid, run xa-acq, `ngspice -b run.sp` in acq_band1 and acq_band2), so the band runs keep acq low.
