@@ -27,6 +27,9 @@ MIDDLE_BAND = 7
 TOLERANCE = 3e-3
 VLOW, VHIGH = 0.4, 1.3
 
+# Relative tuning gain (1/V) of the first vctrl step, before the secant steps
+K_FIRST = 1.2
+
 # Closed loop as the controller leaves it after FREQ
 LOOP_TIME = 1e-6
 ACQ_TIME = 300e-9
@@ -203,14 +206,14 @@ class Free:
         return guess + 1 if above - target > target - below else guess
 
 
-def sense_runs(free, targets):
+def tune(free, targets):
     """vctrl search at each ratio's band, two ratios at a time, ending on runs within 0.3%."""
     t_stop = free.t_start + SETTLE + (COUNTED + 3) * REF_PERIOD / min(targets) * 1.05
     state = {}
     for n, band in targets.items():
         target = n / REF_PERIOD
         f_vmid = free.bands[band]
-        guess = free.vmid + (target - f_vmid) / (f_vmid * 1.2)
+        guess = free.vmid + (target - f_vmid) / (f_vmid * K_FIRST)
         state[n] = {"band": band, "target": target, "points": [(free.vmid, f_vmid)], "vctrl": guess,
                     "done": None}
     for step in range(6):
@@ -223,7 +226,7 @@ def sense_runs(free, targets):
             if not VLOW <= vctrl <= VHIGH:
                 raise SimulationError(f"N = {n}: band {state[n]['band']} needs vctrl {vctrl:.3f} V, "
                                       f"outside {VLOW} to {VHIGH} V")
-            jobs.append((f"sense_n{n}_{step}", n, state[n]["band"], vctrl))
+            jobs.append((f"tune_n{n}_{step}", n, state[n]["band"], vctrl))
         for result in free.runs(jobs, t_stop, SETTLE, COUNTED):
             entry = state[result["n"]]
             entry["points"].append((result["vctrl"], result["frequency"]))
@@ -269,7 +272,7 @@ def sense_main():
 
     # Set vctrl for each target and count the detector's edges
     print("setting vctrl for each target and counting n0d and nfd falls per fb fall", flush=True)
-    results = sense_runs(free, targets)
+    results = tune(free, targets)
     figures = {}
     worst = []
     for n, result in sorted(results.items()):
@@ -316,7 +319,7 @@ def loop_main():
         band = free.band(target)
     print(f"  vmid {free.vmid:.4f} V; band {band}{' (forced)' if forced else ''}", flush=True)
     print("setting vctrl for the target", flush=True)
-    preset = sense_runs(free, {n: band})[n]
+    preset = tune(free, {n: band})[n]
     vctrl = preset["vctrl"]
     for node in ("n0d", "nfd"):
         counts = per_fb(preset, f"v(xdut.{node})", corner.vdd)

@@ -134,3 +134,20 @@ def test_loop_figures_runaway():
     figures = loop_figures(loop_data(560e6), 8, 1.8)
     assert figures["edges_min"] in (5, 6) and figures["edges_max"] in (5, 6)
     assert figures["lock_error_ps"] > 200
+
+
+def test_tune_reaches_each_target():
+    free = table_free(TT_BANDS + [0.0] * 8)
+    free.vmid = 0.845
+    for band in (1, 3, 4):
+        free.bands[band] = TT_BANDS[band]
+
+    def runs(jobs, t_stop, settle, periods):
+        return [{"name": name, "n": n, "band": band, "vctrl": vctrl,
+                 "frequency": TT_BANDS[band] * (1 + 1.1 * (vctrl - 0.845) + 0.3 * (vctrl - 0.845) ** 2)}
+                for name, n, band, vctrl in jobs]
+
+    free.runs = runs
+    results = drawnbench.tune(free, {6: 4, 7: 3, 8: 1})
+    for n, result in results.items():
+        assert result["frequency"] == pytest.approx(n * 1e8, rel=drawnbench.TOLERANCE)
