@@ -361,6 +361,12 @@ def loop_figures(data, n, vdd):
                "vctrl_end_v": float(data["v(xdut.vctrl)"][-1]),
                "vctrl_drift_mv": 1e3 * float(np.ptp(data["v(xdut.vctrl)"][t > tail]))}
 
+    # Count the detector's input edges over the same cycles
+    for node in ("n0d", "nfd"):
+        edges = falls(data, f"v(xdut.{node})", vdd)
+        inside = (edges > refs[0]) & (edges <= refs[-1])
+        figures[f"{node}_per_cycle"] = float(np.sum(inside)) / (len(refs) - 1)
+
     # Charge a wrong edge count as a whole output period per edge
     figures["lock_error_ps"] = lock_error_ps(out, refs, n)
     return figures

@@ -120,7 +120,8 @@ def test_per_fb_counts():
 def loop_data(out_frequency, stop=600e-9):
     t = np.arange(0, stop, 5e-12)
     return {"time": t, "v(out)": square(t, out_frequency, 0.1), "v(xdut.ref)": square(t, 100e6),
-            "v(xdut.vctrl)": np.linspace(0.9, 0.88, len(t))}
+            "v(xdut.vctrl)": np.linspace(0.9, 0.88, len(t)), "v(xdut.n0d)": np.full_like(t, 1.8),
+            "v(xdut.nfd)": square(t, out_frequency, 0.3)}
 
 
 def test_loop_figures_locked():
@@ -128,6 +129,8 @@ def test_loop_figures_locked():
     assert figures["edges_min"] == figures["edges_max"] == 8
     assert figures["vctrl_end_v"] == pytest.approx(0.88)
     assert figures["lock_error_ps"] < 1
+    assert figures["n0d_per_cycle"] == 0
+    assert figures["nfd_per_cycle"] == pytest.approx(8, abs=0.1)
 
 
 def test_loop_figures_runaway():

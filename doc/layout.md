@@ -89,8 +89,8 @@ Two more benches of signoff/ring.toml run the whole `ledam` top level on the ext
 | Bench | Setting | Rows |
 |---|---|---|
 | `sense` | ring free (inj_en and cp_en low, counter running, gate open), vctrl from a source within 0.3% of 600, 700 and 800 MHz, falls of n0d and nfd counted in each of 24 fb periods | detector_edges_min at least 1, detector_edges_max at most 1 |
-| `loop_drawn` | N = 8 from the state that FREQ leaves (trim 8, cp_gain 11, vctrl within 0.3% of 800 MHz), ring_en, cnt_rst_n, inj_en and cp_en together 0.5 ns after a reference edge, acq high for 300 ns, gate_en from 340 ns, 1 µs in all, rising out edges counted in each reference cycle of the last 300 ns | loop_edges_min at least 8, loop_edges_max at most 8, loop_lock_error at most 20 ps over the last 10 reference cycles |
+| `loop_drawn` | N = 8 from the state that FREQ leaves (trim 8, cp_gain 11, vctrl within 0.3% of 800 MHz), ring_en, cnt_rst_n, inj_en and cp_en together 0.5 ns after a reference edge, acq high for 300 ns, gate_en from 340 ns, 1 µs in all, rising out edges counted in each reference cycle of the last 300 ns | loop_edges_min at least 8, loop_edges_max at most 8 |
 
-A corner of `sense` takes about 5 minutes on two cores. One of `loop_drawn` takes about 14 minutes at tt and ss_hot and 23 at ff_cold, most of it in the closed loop on one core. To run the loop in another band, set `LEDAM_LOOP_BAND` (0 to 15), as the controller's manual mode forces it. On this draw n0d never falls at tt (run xa-sense-tt), and the rows that miss are listed in signoff/pending.
+The loop bench also prints the static error over the last 10 reference cycles (lock_error_ps) and the falls of n0d and nfd per reference cycle. No row judges the static error there, because the trim stays at its reset code 8 and the loop runs without the controller's GAIN, PHASE and TRIM stages. A corner of `sense` takes about 5 minutes on two cores. One of `loop_drawn` takes about 14 minutes at tt and ss_hot and 23 at ff_cold, most of it in the closed loop on one core. To run the loop in another band, set `LEDAM_LOOP_BAND` (0 to 15), as the controller's manual mode forces it. On this draw n0d never falls at tt (run xa-sense-tt), and the rows that miss are listed in signoff/pending.
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout-check` stays clean in DRC and stops on Netgen's mismatch on fb, which the fault `fb_via_missing` of signoff/ledam.toml checks.

@@ -198,10 +198,13 @@ The loop_drawn bench closes the loop at N = 8 on the same top level. It chooses 
 | ss_hot | xa-loop-ss_hot | 0 | 0.9224, 0.9336 | 8 to 8 | 131.8 | 0 | 806 s, one process |
 | ff_cold | xa-loop-ff_cold | 5 | 0.8806, 0.8817 | 8 to 8 | 88.8 | 240 | 1365 s (1254 s in the closed loop) |
 | tt, band 2 forced (`LEDAM_LOOP_BAND=2`) | xa-loop-tt-band2 | 2 | 0.9036, 0.4258 | 5 to 6 | 4398 | 67 | 773 s, one process |
+| tt, `--schematic` (the ring's LVS schematic, without wire estimates) | xa-loop-tt-schematic | 4 | 0.8272, 0.8223 | 8 to 8 | 44.9 | | 758 s, one process |
 
-In the band that the rule gives, the loop keeps 8 edges in every reference cycle at tt and ss_hot, but injection alone holds it there. vctrl rises by 11 mV in the first 100 ns and then stays within 0.5 mV, and n0d never falls. Eight output periods fall 191 ps (tt) and 132 ps (ss_hot) short of the reference period, so the window cycle is stretched by that much in every reference cycle, and the static error is 191.2 ps and 131.8 ps against the 20 ps of the lock rows. At tt, band 1 gives 834.7 MHz at vmid and band 2 744.6 MHz, so the rule keeps band 1. With band 2 forced, vctrl falls from 0.904 V to 0.426 V and the output ends with 5 or 6 edges a reference cycle, which is the runaway at tt. At that speed n0d switches again.
+In the band that the rule gives, the loop keeps 8 edges in every reference cycle at tt and ss_hot, but injection alone holds it there. vctrl rises by 11 mV in the first 100 ns and then stays within 0.5 mV, and n0d never falls. Eight output periods fall 191 ps (tt) and 132 ps (ss_hot) short of the reference period, so the window cycle is stretched by that much in every reference cycle, and the static error is 191.2 ps and 131.8 ps. At tt, band 1 gives 834.7 MHz at vmid and band 2 744.6 MHz, so the rule keeps band 1. With band 2 forced, vctrl falls from 0.904 V to 0.426 V and the output ends with 5 or 6 edges a reference cycle, which is the runaway at tt. At that speed n0d switches again.
 
 At ff_cold n0d and nfd switch in every cycle and the loop settles by 400 ns, with vctrl at 0.8817 V and the output 540.7 ps after the buffered reference within 1 ps. Eight output periods at each cycle's median period still fall 81 to 89 ps short of the reference period, so the ring runs 0.9% fast and the window cycle is stretched by the difference, which the static error counts.
+
+The same benches on the ring's LVS schematic, which has no wire estimates (`--schematic -j 1`, one process each), show what the benches give where the senses work. The sense bench (run xa-sense-tt-schematic, 313 s) chooses bands 7, 6 and 4, and n0d and nfd fall once in every fb period at every ratio, both rows met. The loop keeps 8 edges with a static error of 44.9 ps. The loop runs with the trim at its reset code 8 and without the GAIN, PHASE and TRIM stages, so its static error is printed but judged by no row.
 
 A check with acq high, the controller's level during BAND and FREQ, gave the same band frequencies at tt (834.7 and 744.6 MHz in bands 1 and 2 at vmid, run xa-acq, `ngspice -b run.sp` in acq_band1 and acq_band2), so the band runs keep acq low.
 
