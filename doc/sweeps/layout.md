@@ -204,6 +204,8 @@ In the band that the rule gives, the loop keeps 8 edges in every reference cycle
 
 At ff_cold n0d and nfd switch in every cycle and the loop settles by 400 ns, with vctrl at 0.8817 V and the output 540.7 ps after the buffered reference within 1 ps. Eight output periods at each cycle's median period still fall 81 to 89 ps short of the reference period, so the ring runs 0.9% fast and the window cycle is stretched by the difference, which the static error counts.
 
+The benches as committed repeat these figures at tt (run xa-sense-tt2, 507 s on one process, and run xa-loop-tt2, 1157 s beside it). In the loop's last 300 ns n0d falls 0 times and nfd 2 times per reference cycle.
+
 The same benches on the ring's LVS schematic, which has no wire estimates (`--schematic -j 1`, one process each), show what the benches give where the senses work. The sense bench (run xa-sense-tt-schematic, 313 s) chooses bands 7, 6 and 4, and n0d and nfd fall once in every fb period at every ratio, both rows met. The loop keeps 8 edges with a static error of 44.9 ps. The loop runs with the trim at its reset code 8 and without the GAIN, PHASE and TRIM stages, so its static error is printed but judged by no row.
 
 A check with acq high, the controller's level during BAND and FREQ, gave the same band frequencies at tt (834.7 and 744.6 MHz in bands 1 and 2 at vmid, run xa-acq, `ngspice -b run.sp` in acq_band1 and acq_band2), so the band runs keep acq low.
