@@ -175,3 +175,39 @@ At ss_hot the bench's post stops on band 0 at 0.45 V with "11 rising edges of fb
 Commit 8d808ee is the draw before stage 2's vss tie.
 
 `signoff run signoff/ring.toml` (run co-ring-signoff, on the draw of commit 8d808ee with the lvs schematic written without the wire-load estimates by `make layout`) passed drc, lvs and pex. The ring bench on the sign-off's extraction gave f_max_mhz 1139 at tt and 1497 at ff_cold (drawn_range_high met), and f_vmid_fast_mhz 924.1 and 1239. At ss_hot the bench's post stopped: band 0 at vctrl 0.45 V gave 11 rising edges of fb, two short of the 13 the post needs, because the runs are sized for the schematic's speed. The spec stage took 864 s.
+
+## Detector senses and loop on the extracted ring
+
+The sense bench runs the whole `ledam` top level with the sign-off's extraction of the ring and the other blocks' schematics, the ring free (inj_en and cp_en low, counter running, gate open into 200 fF) and vctrl from an ideal source. It chooses each ratio's band by the controller's band rule from runs at vmid, sets vctrl within 0.3% of 600, 700 and 800 MHz by secant steps, and counts the falls of n0d and nfd in each of 24 fb periods after 10 ns. Every run was made with `signoff sim signoff/ring.toml sense --corner CORNER` on the draw of main at commit 35c8eaa, two ngspice processes at a time.
+
+| Corner | Run | Bands (N = 6, 7, 8) | vctrl (V) | n0d falls per fb period | nfd falls per fb period | Time |
+|---|---|---|---|---|---|---|
+| tt | xa-sense-tt | 4, 3, 1 | 0.8281, 0.8627, 0.8103 | 0, 0, 0 | 1, 1, 0 | 293 s |
+| ss_hot | xa-sense-ss_hot | 2, 0, 0 | 0.8380, 0.7750, 0.9224 | 0, 0, 0 | 1, 0, 0 | 291 s |
+| ff_cold | xa-sense-ff_cold | 9, 7, 5 | 0.8676, 0.8792, 0.8806 | 1, 1, 1 | 1, 1, 1 | 534 s, one process |
+
+At tt, n0d never falls at any ratio and nfd stays between 1.69 and 1.83 V at 800 MHz. The first sense inverters' outputs swing 0.89 to 1.62 V (n0s) and 0.64 to 1.75 V (nfb) at 800 MHz from n0 and nf swinging 0.14 to 1.44 V and 0.25 to 1.34 V, so the second inverters never pull n0q and nfq up. At ss_hot n0d is dead at every ratio too, and nfd stays between 1.64 and 1.73 V at 700 and 800 MHz. detector_edges_min reads 0 and detector_edges_max 1 at both corners. At ff_cold both nodes switch rail to rail in every fb period, with n0s swinging 0.63 to 1.64 V at 800 MHz, and both rows are met.
+
+At tt the band rule gives band 1 at N = 8 (834.7 MHz at vmid, 0.845 V, against 744.6 MHz in band 2), so the bench runs band 1 at 0.810 V.
+
+The loop_drawn bench closes the loop at N = 8 on the same top level. It chooses the band by the band rule, sets vctrl within 0.3% of 800 MHz with the ring free, and then runs 1 µs from that vctrl with trim 8 and cp_gain 11, with ring_en, cnt_rst_n, inj_en and cp_en rising 0.5 ns after a reference edge, acq high for 300 ns and gate_en from 340 ns. Every run was made with `signoff sim signoff/ring.toml loop_drawn --corner CORNER -j 1 --out /work/dev/runs/RUN` on the same draw.
+
+| Corner | Run | Band | vctrl start, end (V) | Out edges per reference cycle, last 300 ns | Static error (ps) | n0d falls, last 300 ns | Time |
+|---|---|---|---|---|---|---|---|
+| tt | xa-loop-tt | 1 | 0.8103, 0.8216 | 8 to 8 | 191.2 | 0 | 802 s |
+| ss_hot | xa-loop-ss_hot | 0 | 0.9224, 0.9336 | 8 to 8 | 131.8 | 0 | 806 s, one process |
+| ff_cold | xa-loop-ff_cold | 5 | 0.8806, 0.8817 | 8 to 8 | 88.8 | 240 | 1365 s (1254 s in the closed loop) |
+| tt, band 2 forced (`LEDAM_LOOP_BAND=2`) | xa-loop-tt-band2 | 2 | 0.9036, 0.4258 | 5 to 6 | 4398 | 67 | 773 s, one process |
+| tt, `--schematic` (the ring's LVS schematic, without wire estimates) | xa-loop-tt-schematic | 4 | 0.8272, 0.8223 | 8 to 8 | 44.9 | | 758 s, one process |
+
+In the band that the rule gives, the loop keeps 8 edges in every reference cycle at tt and ss_hot, but injection alone holds it there. vctrl rises by 11 mV in the first 100 ns and then stays within 0.5 mV, and n0d never falls. Eight output periods fall 191 ps (tt) and 132 ps (ss_hot) short of the reference period, so the window cycle is stretched by that much in every reference cycle, and the static error is 191.2 ps and 131.8 ps. At tt, band 1 gives 834.7 MHz at vmid and band 2 744.6 MHz, so the rule keeps band 1. With band 2 forced, vctrl falls from 0.904 V to 0.426 V and the output ends with 5 or 6 edges a reference cycle, which is the runaway at tt. At that speed n0d switches again.
+
+At ff_cold n0d and nfd switch in every cycle and the loop settles by 400 ns, with vctrl at 0.8817 V and the output 540.7 ps after the buffered reference within 1 ps. Eight output periods at each cycle's median period still fall 81 to 89 ps short of the reference period, so the ring runs 0.9% fast and the window cycle is stretched by the difference, which the static error counts.
+
+The benches as committed repeat these figures at tt (run xa-sense-tt2, 507 s on one process, and run xa-loop-tt2, 1157 s beside it). In the loop's last 300 ns n0d falls 0 times and nfd 2 times per reference cycle.
+
+The same benches on the ring's LVS schematic, which has no wire estimates (`--schematic -j 1`, one process each), show what the benches give where the senses work. The sense bench (run xa-sense-tt-schematic, 313 s) chooses bands 7, 6 and 4, and n0d and nfd fall once in every fb period at every ratio, both rows met. The loop keeps 8 edges with a static error of 44.9 ps. The loop runs with the trim at its reset code 8 and without the GAIN, PHASE and TRIM stages, so its static error is printed but judged by no row.
+
+A check with acq high, the controller's level during BAND and FREQ, gave the same band frequencies at tt (834.7 and 744.6 MHz in bands 1 and 2 at vmid, run xa-acq, `ngspice -b run.sp` in acq_band1 and acq_band2), so the band runs keep acq low.
+
+The ring bench was run again at tt with the other blocks' schematics in the configuration's [spice] include (`signoff sim signoff/ring.toml ring --corner tt -j 1 --out /work/dev/runs/xa-ring-tt`). It gives f_max_mhz 1139, f_vmid_fast_mhz 924.1 and f_vmid_slow_mhz 308.3, as in run lz-spec-preview.
