@@ -514,6 +514,16 @@ proc tiers {cell rows ports {options {}}} {
             while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 0.8} { incr track }
             if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track $x2 }
             lappend tracks [list $net $x1 $x2 $track]
+
+            # Keep the track beside a fast net's free along its span
+            if {$net in $first} {
+                set spare [expr {$track + 1}]
+                if {$spare == [llength $ends]} {
+                    lappend ends $x2
+                } else {
+                    lset ends $spare [expr {max([lindex $ends $spare], $x2)}]
+                }
+            }
         }
         lappend assigned [list [llength $ends] $tracks]
     }
@@ -692,26 +702,26 @@ proc mux_axis {} {
 proc taps_rows {} {
     return {
         {n {
+            {xmc1 nfet_01v8 3 0.15 cut n1 vss vss} {xmr9 nfet_01v8_lvt 3 0.15 p1 n1 vss vss}
+            {xmr2 nfet_01v8_lvt 1.8 0.3 p1 n1 rsn vss} {xmr6 nfet_01v8_lvt 2.7 0.3 p1 n1 rtn vss}
+            {xmk1 nfet_01v8 1 0.15 ckb n1 vss vss} {xmp1 nfet_01v8 0.5 0.15 p2b n1 vss vss}
+            {xmk3 nfet_01v8 4 0.15 ck ckb vss vss} {xmp3 nfet_01v8 1.5 0.15 p2 p2b vss vss}
+            {xrr2 res 0.9 3.9 rsn vss} {xrr4 res 0.675 3.9 rtn rvn}
+            {xmr7 nfet_01v8 8.1 0.5 rvn vctrl vss vss} {xmr8 nfet_01v8 1.35 1 rvn vbn vss vss}
+            {xrr1 res 0.9 3.9 rsp vdd} {xrr3 res 0.675 3.9 rtp rvp}
             {xme3 nfet_01v8 2 0.15 enab en ea vss} {xme4 nfet_01v8 2 0.15 ea acq vss vss}
-            {xmc1 nfet_01v8 3 0.15 cut n1 vss vss} {xrr1 res 0.9 3.9 rsp vdd}
-            {xmr2 nfet_01v8_lvt 1.8 0.3 p1 n1 rsn vss} {xrr2 res 0.9 3.9 rsn vss}
-            {xrr3 res 0.675 3.9 rtp rvp} {xmr6 nfet_01v8_lvt 2.7 0.3 p1 n1 rtn vss}
-            {xrr4 res 0.675 3.9 rtn rvn} {xmr7 nfet_01v8 8.1 0.5 rvn vctrl vss vss}
-            {xmr8 nfet_01v8 1.35 1 rvn vbn vss vss} {xmr9 nfet_01v8_lvt 3 0.15 p1 n1 vss vss}
             {xmpb0 nfet_01v8 0.42 0.15 pb0 band0 vss vss}
             {xmpb1 nfet_01v8 0.59 0.15 pb1 band1 vss vss}
             {xmpb2 nfet_01v8 1.18 0.15 pb2 band2 vss vss}
-            {xmpb3 nfet_01v8 2.36 0.15 pb3 band3 vss vss} {xmk1 nfet_01v8 1 0.15 ckb n1 vss vss}
-            {xmk3 nfet_01v8 4 0.15 ck ckb vss vss} {xmp1 nfet_01v8 0.5 0.15 p2b n1 vss vss}
-            {xmp3 nfet_01v8 1.5 0.15 p2 p2b vss vss}}}
+            {xmpb3 nfet_01v8 2.36 0.15 pb3 band3 vss vss}}}
         {p {
-            {xme5 pfet_01v8 2 0.15 enab en vdd vdd} {xme6 pfet_01v8 1 0.15 enab acq vdd vdd}
             {xmc2 pfet_01v8 14 0.15 cut n1 vdd vdd} {xmr1 pfet_01v8 2.88 0.15 p1 n1 rsp vdd}
-            {xmr3 pfet_01v8_lvt 16.2 0.5 rvp vpc vdd vdd} {xmr4 pfet_01v8 2.7 1 rvp vbp vdd vdd}
             {xmr5 pfet_01v8 4.32 0.15 p1 n1 rtp vdd} {xmra1 pfet_01v8 8 0.15 p1 n1 rap vdd}
-            {xmra2 pfet_01v8 16 0.15 rap enab vdd vdd} {xmk2 pfet_01v8 2.4 0.15 ckb n1 vdd vdd}
-            {xmk4 pfet_01v8 10 0.15 ck ckb vdd vdd} {xmp2 pfet_01v8 1 0.15 p2b n1 vdd vdd}
-            {xmp4 pfet_01v8 3 0.15 p2 p2b vdd vdd}}}
+            {xmk2 pfet_01v8 2.4 0.15 ckb n1 vdd vdd} {xmp2 pfet_01v8 1 0.15 p2b n1 vdd vdd}
+            {xmra2 pfet_01v8 16 0.15 rap enab vdd vdd} {xmk4 pfet_01v8 10 0.15 ck ckb vdd vdd}
+            {xmp4 pfet_01v8 3 0.15 p2 p2b vdd vdd} {xmr4 pfet_01v8 2.7 1 rvp vbp vdd vdd}
+            {xmr3 pfet_01v8_lvt 16.2 0.5 rvp vpc vdd vdd}
+            {xme5 pfet_01v8 2 0.15 enab en vdd vdd} {xme6 pfet_01v8 1 0.15 enab acq vdd vdd}}}
     }
 }
 
@@ -894,10 +904,11 @@ proc ring {} {
     set outer [expr {$bank_width + $dx}]
     set edge [expr {$outer + $bank_width}]
 
-    # Taps above the fb bank, placed so that n1 rises beside the fb bank straight into their n1
-    # column. The band lines come up beside it too, to columns right of their risers.
+    # Taps above the fb bank, placed so that n1 rises on metal3 between the mux and the fb bank
+    # straight into their n1 column. The band lines come up right of the fb bank, to columns
+    # right of their risers.
     set n1 [expr {$half + $out}]
-    set n1_up [expr {$edge + 2.0}]
+    set n1_up [expr {$outer - 2.0}]
     set step [expr {floor(($n1_up - 0.5 - $axis) / 0.8)}]
     set taps_x [expr {$n1_up - 0.5 - 0.8 * $step}]
     set taps_y [taps_base]
@@ -953,10 +964,9 @@ proc ring {} {
     riser $n1 -1.5 [expr {$top2 - $in_y}] via3 via2
     via3 $n1 $n1_y
     via3 [dict get $column_mux rst] $n1_y
-    line4 $n1_y [dict get $column_mux rst] $n1_up
-    rect metal4 [expr {$n1_up - 0.2}] $n1_y [expr {$n1_up + 0.2}] [expr {$taps_y + 0.3}]
-    rect metal3 [expr {$n1_up - 0.17}] $taps_y [expr {$n1_up + 0.17}] [expr {$taps_y + 0.5}]
-    via3 $n1_up [expr {$taps_y + 0.3}]
+    line4 $n1_y [dict get $column_mux rst] $n1
+    via3 $n1_up $n1_y
+    rect metal3 [expr {$n1_up - 0.17}] $n1_y [expr {$n1_up + 0.17}] [expr {$taps_y + 0.5}]
 
     # nf1: output of nf's stage down to its bank
     set nf1 [expr {-$half - $out}]
