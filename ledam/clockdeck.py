@@ -50,7 +50,15 @@ class Corner:
             self.vdd = float(environ["SIGNOFF_VDD"])
         except ValueError:
             raise SimulationError(f"{bench}: SIGNOFF_VDD is not a number") from None
-        self.netlists = [self.netlist, RING]
+
+        # Take the ring from the netlist where signoff passes the drawn ring's extraction
+        self.netlists = [self.netlist] if defines(self.netlist, "ring") else [self.netlist, RING]
+
+
+def defines(path, name):
+    """Whether a netlist holds a subcircuit of this name."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s", re.MULTILINE | re.IGNORECASE)
+    return bool(pattern.search(Path(path).read_text()))
 
 
 def device(name, drain, gate, source, body, model, width, length):

@@ -119,10 +119,10 @@ def worst(values, centre=50.0):
 class Circuit:
     """Ring, clock path, counter and reference buffer in one ngspice session."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, name="duty"):
         self.corner = corner
         self.vdd = corner.vdd
-        self.bench = clockdeck.Bench(corner, "duty", 800e6, ratio=8)
+        self.bench = clockdeck.Bench(corner, name, 800e6, ratio=8)
         deck = self.bench.deck("ring, output gate, counter and reference buffer", 0, 0.85)
         self.session = Session(self.bench.folder, deck)
 

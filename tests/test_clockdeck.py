@@ -25,3 +25,18 @@ def test_damping_resistors_shorted_and_nothing_else():
     assert count == 2
     assert "VXR1 smp vdd 0" in shorted and "VXR2 vss smn 0" in shorted
     assert "XM1 out in smp vdd" in shorted and "res_high_po_0p35" in shorted
+
+
+def test_drawn_ring_taken_from_the_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt",
+               "SIGNOFF_VDD": "1.8"}
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ring_mux a b\n.ends\n")
+    corner = clockdeck.Corner(dict(environ, SIGNOFF_NETLIST=str(cells)))
+    assert corner.netlists == [cells, clockdeck.RING]
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text("* ring, extracted\n.SUBCKT ring ref sel vdd vss\n.ends\n")
+    corner = clockdeck.Corner(dict(environ, SIGNOFF_NETLIST=str(drawn)))
+    assert corner.netlists == [drawn]

@@ -155,6 +155,29 @@ pd_func judges the detector alone at code 7, so these runs are its crossings. Th
 
 At ff_hot, ss_hot_rc_low and ff_cold_rc_high the detector gives its forced pulses, a net of +1.3 to +4.8 ps with the edges together and the right sign in the stuck, late and early cases, as at the sign-off corners. At ss_cold the deck printed only its first two cases: with `cp_en` low, UP's integral came out at -1.0e-16 V s (about -0.00006 ps of pulse), and the deck takes any negative integral for a failed measure. The detector itself gave no pulse there, so the failure is the deck's test, which must allow a rounding error about zero before ss_cold can be judged.
 
+## Drawn ring
+
+The crossings above were run on the schematics. benches/crossings/ring-crossings.toml does the same for signoff/ring.toml, whose benches run on the extraction of the drawn ring. It adds every crossing of supply (1.71 and 1.89 V) and temperature (-40 and 125 °C) with tt, ss and ff devices that is not a sign-off corner, with the passives that the sign-off corners pair with each device corner (high with ss, low with ff, typical with tt).
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high |
+| ss_hv_cold | ss | 1.89 V | -40 °C | high |
+| ss_hv_hot | ss | 1.89 V | 125 °C | high |
+| ff_hot | ff | 1.71 V | 125 °C | low |
+| ff_lv_cold | ff | 1.71 V | -40 °C | low |
+| ff_hv_hot | ff | 1.89 V | 125 °C | low |
+| tt_lv_cold | tt | 1.71 V | -40 °C | typical |
+| tt_lv_hot | tt | 1.71 V | 125 °C | typical |
+| tt_hv_cold | tt | 1.89 V | -40 °C | typical |
+| tt_hv_hot | tt | 1.89 V | 125 °C | typical |
+
+You run one bench at one crossing with
+
+    signoff sim benches/crossings/ring-crossings.toml BENCH --corner CROSSING -j 1 --out RUNDIR
+
+Only ss_cold has been run, the slowest crossing of the ring. There band 0 gives 602.8 MHz at `vmid`, and BAND's count for N = 8 is 192.9, 0.754 of target32 against the 0.8125 that BAND keeps, so the band search ends in cal_fail (layout runs, run xb-band-ss_cold).
+
 ## Run times
 
 The ring bench took 331 to 453 s a crossing (480 s for the longer ss_cold runs), the window bench 406 to 492 s and pd_func 73 to 76 s. The other runs took 6 to 7 s a crossing for refbuf, 3 to 8 s for bias and bias_temp, 20 to 38 s for cp_current, 190 to 200 s for cp_window, 79 to 86 s for selcnt and 70 to 102 s for gate, one at a time beside other simulations.

@@ -80,7 +80,18 @@ The drawn ring runs 25% to 26% slower than the schematic in the fastest band and
 
 ## Sign-off
 
-signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its LVS schematic from build/lvs/, and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its one row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner.
+signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its LVS schematic from build/lvs/, and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its locked row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner. The configuration's own rows judge the band search (band bench) on the extraction.
+
+The band bench checks the band search on the extraction. It runs the ring with the real bias, counter, reference buffer and output gate, takes the free frequency of band 0 and band 15 at `vmid`, and prints BAND's count over 32 reference cycles (32 f / 100 MHz) as a share of target32 = 32 N. BAND keeps an end band while the count lies within 3/16 of target32, so `band_fast_reach` (band 0, N = 8) must be at least 0.8125 and `band_slow_reach` (band 15, N = 6) at most 1.1875.
+
+| Corner | Band 0 at `vmid` (MHz) | `band_fast_reach` | Band 15 at `vmid` (MHz) | `band_slow_reach` |
+|---|---|---|---|---|
+| tt | 927.1 | 1.159 | 308.1 | 0.513 |
+| ss_hot | 725.3 | 0.907 | 218.2 | 0.364 |
+| ff_cold | 1243.8 | 1.555 | 463.9 | 0.773 |
+| ss_cold (crossing) | 602.8 | **0.754** | 168.0 | 0.280 |
+
+The figures are from the layout runs xb-band-signoff and xb-band-ss_cold. At ss_cold band 0 counts 192.9 against the 208 that BAND needs, so the band search ends in cal_fail and no clock comes out. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
 
 The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1139 at tt and 1497 at ff_cold. At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there, while the waveforms show 886.0 MHz in band 0 at 1.25 V (layout runs, run lz-spec-preview). The open items are listed in signoff/pending.
 

@@ -175,3 +175,22 @@ At ss_hot the bench's post stops on band 0 at 0.45 V with "11 rising edges of fb
 Commit 8d808ee is the draw before stage 2's vss tie.
 
 `signoff run signoff/ring.toml` (run co-ring-signoff, on the draw of commit 8d808ee with the lvs schematic written without the wire-load estimates by `make layout`) passed drc, lvs and pex. The ring bench on the sign-off's extraction gave f_max_mhz 1139 at tt and 1497 at ff_cold (drawn_range_high met), and f_vmid_fast_mhz 924.1 and 1239. At ss_hot the bench's post stopped: band 0 at vctrl 0.45 V gave 11 rising edges of fb, two short of the 13 the post needs, because the runs are sized for the schematic's speed. The spec stage took 864 s.
+
+## Band search and duty cycle on the extraction
+
+The band bench of signoff/ring.toml (ledam/bandbench.py) runs on the sign-off's extraction of the drawn ring, with the real bias, counter, reference buffer and output gate into 200 fF. It takes each end band's free frequency at `vmid` over 16 periods of fb after 60 ns and gives BAND's count over 32 reference cycles as 32 f / 100 MHz. The sign-off corners were run with
+
+    signoff sim signoff/ring.toml band --corner tt,ss_hot,ff_cold -j 1 --out /work/dev/runs/xb-band-signoff
+
+and ss_cold with
+
+    signoff sim benches/crossings/ring-crossings.toml band --corner ss_cold -j 1 --out /work/dev/runs/xb-band-ss_cold
+
+| Corner | `vmid` (V) | Band 0 (MHz) | Count, N = 8 | `band_fast_reach` | Band 15 (MHz) | Count, N = 6 | `band_slow_reach` | Time (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.8450 | 927.1 | 296.7 | 1.159 | 308.1 | 98.6 | 0.513 | 167 |
+| ss_hot | 0.8026 | 725.3 | 232.1 | 0.907 | 218.2 | 69.8 | 0.364 | 162 |
+| ff_cold | 0.8875 | 1243.8 | 398.0 | 1.555 | 463.9 | 148.4 | 0.773 | 277 |
+| ss_cold | 0.8025 | 602.8 | 192.9 | **0.754** | 168.0 | 53.8 | 0.280 | 119 |
+
+BAND keeps band 0 for N = 8 down to a count of 208 (0.8125 of 256). At ss_cold the count of 192.9 falls 63.1 short against the 48 allowed, so BAND raises cal_fail there. The other corners pass both ends. The times were taken beside four to six other simulations on the machine.
