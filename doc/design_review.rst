@@ -296,3 +296,8 @@ The loop closed at tt with the reference racing the ``fb`` branch into ``n0``. T
      - Misses a row after layout
      - BAND judges against the fine range (the controller's part).
      - Logic testbench case (not in this change).
+   * - R32
+     - Band 0 of the drawn ring gave 604 MHz at ss_cold, under BAND's 650 MHz.
+     - Blocks the clock
+     - The taps and ``n1``'s riser were redrawn (617 MHz). The mux's ``n0`` wiring keeps it short.
+     - Band bench row band_fast_reach at ss_cold, open.

@@ -176,7 +176,7 @@ You run one bench at one crossing with
 
     signoff sim benches/crossings/ring-crossings.toml BENCH --corner CROSSING -j 1 --out RUNDIR
 
-Only ss_cold has been run, the slowest crossing of the ring. There band 0 gives 602.8 MHz at `vmid`, and BAND's count for N = 8 is 192.9, 0.754 of target32 against the 0.8125 that BAND keeps, so the band search ends in cal_fail (layout runs, run xb-band-ss_cold).
+The band bench has been run at ss_cold only, the slowest crossing of the ring. There band 0 gives 617.2 MHz at `vmid`, and BAND's count for N = 8 is 197.5, 0.771 of target32 against the 0.8125 that BAND keeps, so the band search ends in cal_fail (layout runs, run sp-band-ss_cold). The twelve crossings of supply and temperature with tt, ss and ff devices were run on a scratch free-ring deck for band 0, band 15 and the duty cycle at 800 MHz (layout runs, crossings on the draw of sp-l3).
 
 ## Run times
 

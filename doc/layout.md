@@ -14,7 +14,7 @@ The takeover mux sits on the axis of the ring, with nf's half left of the axis a
 
 The banks of n0 and nf lie under the mux, mirrored about the axis, and the banks of n1 and nf1 lie under the stages. The bank of fb sits upside down above stage 2, so that n1 and fb reach their banks alike. The n0 and nf risers of the mux drop straight onto their bank bars, and a metal4 line at the bars' height takes each on to its stage's input riser. fb runs back from stage 2 on metal4 at y = 12 µm to the mux's fb riser on the axis.
 
-`ring_taps` sits above the fb bank and holds the `p1` replica with its acq leg, the cut inverter, the acq NAND, the `ck` and `p2` buffers and the switches of the replica bank. n1 leaves stage 1's output on a metal4 line at y = 23 µm, which takes the mux's `rst` riser, and rises beside the fb bank into the taps' n1 riser. The nets that the mux and the taps share cross on metal4 lines just above the taps' lower edge. The replica bank's MIM units lie in one row above the taps, with their top plates on a metal4 bar that takes the `p1` riser. XCp1 (1.7 µm) is below the kit PCell's 2 µm minimum, so the script draws it from its layers and Netgen reads it as the same device. XCnf1, the 5.4 µm MIM on nf1, sits left of the nf1 bank.
+`ring_taps` sits above the fb bank and holds the `p1` replica with its acq leg, the cut inverter, the acq NAND, the `ck` and `p2` buffers and the switches of the replica bank. n1 leaves stage 1's output on a metal4 line at y = 23 µm, which takes the mux's `rst` riser, and rises on metal3 between the mux and the fb bank into the taps' n1 riser. The devices that n1 drives in the taps (the cut inverter, the replica's input devices and the first inverters of the `ck` and `p2` buffers) are placed next to that riser at the left end of the taps, which also keeps cut short on its way to the mux. The nets that the mux and the taps share cross on metal4 lines just above the taps' lower edge. The replica bank's MIM units lie in one row above the taps, with their top plates on a metal4 bar that takes the `p1` riser. XCp1 (1.7 µm) is below the kit PCell's 2 µm minimum, so the script draws it from its layers and Netgen reads it as the same device. XCnf1, the 5.4 µm MIM on nf1, sits left of the nf1 bank.
 
 The bias lines of the stages jog on metal3 in the gaps beside the mux and cross it on metal4, where each takes the mux's riser of its net. The supply rails cross the same way at the rail heights, and stage 2's vss rail, which the fb bank's rail joins, has its own metal4 line to the mux's vss riser. The band lines run through the bank row, up the right side to the fb bank, and on to the replica bank's switches in the taps. The fine-control pair XMG1 and XMG2 sits right of stage 1 on the vpc and vctrl lines.
 
@@ -24,7 +24,7 @@ The bias lines of the stages jog on metal3 in the gaps beside the mux and cross 
 
 `band_bank` is 21.0 x 26.65 µm. The MIM units are in four columns (bit 3 in two, bit 2 in one, bits 1 and 0 in the last), the top plates are joined on metal4 into a bar along the top edge, and each bit's bottom plates are merged on metal3 and run down to their switch under the array. Each unit's own bottom-plate contact is erased, since the plates join on metal3, which takes a third off the bottom plates' area. The band lines and vss run through the cell from edge to edge, so banks abut either way round.
 
-`ring_mux` and `ring_taps` are drawn as rows of single-finger devices, each in its own guard ring and with its gate contact on top. The rows are listed in the script with every device's nets. A row's sources, drains and body taps drop on metal1 into a channel of metal2 tracks under the row, and its gates and the upper ends of its upright poly resistors rise into a channel over it. Nets whose spans do not overlap share a track. A net on more than one track, and every port, gets its own metal3 riser column, which joins its tracks. Devices wider than 6 µm are split into equal parallel parts, which Netgen merges.
+`ring_mux` and `ring_taps` are drawn as rows of single-finger devices, each in its own guard ring and with its gate contact on top. The rows are listed in the script with every device's nets. A row's sources, drains and body taps drop on metal1 into a channel of metal2 tracks under the row, and its gates and the upper ends of its upright poly resistors rise into a channel over it. Nets whose spans do not overlap share a track. The track beside a fast net's track (n0, nf, fb and `rst` in the mux, n1 in the taps) is kept free along its span. A net on more than one track, and every port, gets its own metal3 riser column, which joins its tracks. Devices wider than 6 µm are split into equal parallel parts, which Netgen merges.
 
 The first four rows of `ring_mux` hold the analog part: nf's half mirrored left of the axis and n0's half right of it. The n0 and nf risers are fixed 10 µm either side of the axis and fb's on it, and the columns beside them and beside `rst` stay empty. These four nets take the tracks next to their rows. Inside the mux, n0 and nf differ by 0.2 fF. The reference branch and the fb branches are in the same row with the same orientation. The remaining rows hold the mutexes, flops and gates, n and p rows in turn.
 
@@ -56,27 +56,29 @@ The `sel` port of the ring has no connection inside the ring, so its pin is a lo
 |---|---|---|---|---|
 | `ring_stage` | 41.0 x 17.2 | 706 | 0 errors | match |
 | `band_bank` | 21.0 x 26.65 | 560 | 0 errors | match |
-| `ring_mux` | 73.2 x 134.0 | 9807 | 0 errors | match (164 devices, 94 nets) |
-| `ring_taps` | 60.1 x 32.7 | 1968 | 0 errors | flattened into `ring` |
-| `ring` | 181.9 x 163.4 | 29725 | 0 errors | match (50 devices and 43 nets at the top) |
+| `ring_mux` | 73.2 x 138.9 | 10166 | 0 errors | match (164 devices, 94 nets) |
+| `ring_taps` | 60.1 x 36.9 | 2220 | 0 errors | flattened into `ring` |
+| `ring` | 181.7 x 168.3 | 30582 | 0 errors | match (50 devices and 43 nets at the top) |
 
-The sign-off's DRC, LVS and extraction pass on the whole ring (ring.area_um2 = 29725). Its density and antenna rules are not run.
+The sign-off's DRC, LVS and extraction pass on the whole ring (ring.area_um2 = 30582). Its density and antenna rules are not run.
 
 The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice). The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
 
 | Node | Drawn (fF) | of which in the mux (fF) | Estimate (fF) |
 |---|---|---|---|
-| n0 | 66.8 | 29.6 | 10 (Cwn0 6) |
-| nf | 66.8 | 29.8 | 10 (Cwnf 6) |
-| fb | 55.6 | 16.9 | 14 (Cwfb 10) |
-| n1 | 99.9 | | 12 (Cwn1 8) |
+| n0 | 65.8 | 28.6 | 10 (Cwn0 6) |
+| nf | 65.7 | 28.7 | 10 (Cwnf 6) |
+| fb | 54.9 | 16.4 | 14 (Cwfb 10) |
+| n1 | 88.1 | 21.0 (`rst`) | 12 (Cwn1 8) |
 | nf1 | 37.4 (with XCnf1) | | 4 |
-| p1 | 71.5 | | 7 (Cwp1 5, Cwpb 2) |
-| cut | 33.8 | | 8 (Cwcut 8) |
+| p1 | 63.2 | | 7 (Cwp1 5, Cwpb 2) |
+| cut | 35.4 | | 8 (Cwcut 8) |
 
-Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the `rst` riser in the mux, the metal4 line from stage 1's output across to it and up to the taps, and the taps' gates.
+Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the taps' wiring (17.2 fF) and the lines from stage 1's output to the mux and the taps.
 
-The drawn ring runs 25% to 26% slower than the schematic in the fastest band and 9% to 11% slower in the slowest, at tt, ss_hot and ff_cold (layout runs, run lz-extracted3, on the draw before stage 2's vss tie, which adds at most 0.3 fF to a ring node). At ss_hot the fastest band gives 729.2 MHz at vmid and 891.6 MHz at the top of vctrl, so drawn_range_high (800 MHz at the top of vctrl) holds with 11.5% to spare there, while the fastest band at vmid is 8.9% below 800 MHz.
+In the fastest band the bank's switches are off, so the bottom plates follow the node through the MIM and the node's 19.1 fF to them costs almost nothing. Their 10.2 fF to ground, which the schematic's bank does not have, acts in full. n0, which the mux drives, costs twice as much speed per femtofarad as n1 or fb (layout runs, where band 0 loses its speed).
+
+At `vmid` the drawn ring's fastest band runs 24.3% slower than the schematic at tt (951.4 against 1257.0 MHz), 24.9% at ss_hot (744.2 against 991.0 MHz), 23.4% at ff_cold (1276.4 against 1665.6 MHz) and 28.7% at ss_cold (617.2 against 865.9 MHz), where the plan allows 15%. The slowest band runs 8.3% to 9.5% slower (311.4, 220.4 and 469.3 MHz against 343.6, 240.3 and 518.7 MHz). The drawn figures are from the band bench (layout runs, runs sp-band-signoff and sp-band-ss_cold) and the schematic ones from the runs ly-p2-hybrid and ny-x-ringlong-ss_cold. At ss_hot the fastest band gives 913.9 MHz at the top of `vctrl` (run sp-top), so drawn_range_high holds there with 14.2% to spare, while at `vmid` it lies 7.0% below 800 MHz.
 
 ## Sign-off
 
@@ -86,13 +88,13 @@ The band bench checks the band search on the extraction. It runs the ring with t
 
 | Corner | Band 0 at `vmid` (MHz) | `band_fast_reach` | Band 15 at `vmid` (MHz) | `band_slow_reach` |
 |---|---|---|---|---|
-| tt | 927.1 | 1.159 | 308.1 | 0.513 |
-| ss_hot | 725.3 | 0.907 | 218.2 | 0.364 |
-| ff_cold | 1243.8 | 1.555 | 463.9 | 0.773 |
-| ss_cold (crossing) | 602.8 | **0.754** | 168.0 | 0.280 |
+| tt | 951.4 | 1.189 | 311.4 | 0.519 |
+| ss_hot | 744.2 | 0.930 | 220.4 | 0.367 |
+| ff_cold | 1276.4 | 1.596 | 469.3 | 0.782 |
+| ss_cold (crossing) | 617.2 | **0.771** | 169.4 | 0.282 |
 
-The figures are from the layout runs xb-band-signoff and xb-band-ss_cold. At ss_cold band 0 counts 192.9 against the 208 that BAND needs, so the band search ends in cal_fail and no clock comes out. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
+The figures are from the layout runs sp-band-signoff and sp-band-ss_cold. At ss_cold band 0 counts 197.5 against the 208 that BAND needs, so the band search ends in cal_fail and no clock comes out. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
 
-The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1139 at tt and 1497 at ff_cold. At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there, while the waveforms show 886.0 MHz in band 0 at 1.25 V (layout runs, run lz-spec-preview). The open items are listed in signoff/pending.
+The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1166 at tt, with bands 12.35% apart and overlapping by 81.6% (layout runs, run sp-ring-tt). At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there, while the waveforms show 886.0 MHz in band 0 at 1.25 V (layout runs, run lz-spec-preview). The open items are listed in signoff/pending.
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout-check` stays clean in DRC and stops on Netgen's mismatch on fb, which the fault `fb_via_missing` of signoff/ledam.toml checks.

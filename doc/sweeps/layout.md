@@ -194,3 +194,74 @@ and ss_cold with
 | ss_cold | 0.8025 | 602.8 | 192.9 | **0.754** | 168.0 | 53.8 | 0.280 | 119 |
 
 BAND keeps band 0 for N = 8 down to a count of 208 (0.8125 of 256). At ss_cold the count of 192.9 falls 63.1 short against the 48 allowed, so BAND raises cal_fail there. The other corners pass both ends. The times were taken beside four to six other simulations on the machine.
+
+## Speed of band 0 at ss_cold
+
+These runs use a scratch script outside the project (/work/dev/runs/sp-tools/speed.py, `speed.py CORNER FOLDER --ring ring_c.spice`). It builds the free-ring deck of ledam/clockdeck.py (bias, ring, ck stand-ins, output gate into 200 fF) around the flat extraction of `make layout`, wrapped under the schematic's pins, with a corner header from the kit's continuous models. Band 0 is read at `vmid` over 16 periods of fb after 30 ns at 50 steps a period, `vctrl` is then stepped until band 0 lies within 0.2% of 800 MHz, and the duty cycle of `out` is read over 10 periods at 100 steps a period. On the draw before this change the script reads 54.15% where the whole top level read 53.63%, so its duty figures compare draws with each other and are not the duty row's figure.
+
+| Run | Draw | Band 0 at `vmid` (MHz) | Count, N = 8 | Duty at 800 MHz (%) | `n1`, `ck` duty (%) |
+|---|---|---|---|---|---|
+| sp-base | before this change | 604.2 | 193.3 | 54.15 | 51.30, 51.47 |
+| sp-l1 | n1-gated taps devices together round the n1 column right of the fb bank | 611.1 | 195.5 | 54.38 | 51.48, 51.69 |
+| sp-l3 | n1 riser between the mux and the fb bank, n1-gated and cut devices beside it, free tracks beside fast nets (kept) | 618.5 | 197.9 | 53.68 | 51.06, 51.01 |
+
+The draw of sp-l1 moved the cut inverter away from the mux, which lengthened cut (33.8 to 40.0 fF) and raised the duty cycle, so it was not kept. Two routes of fb were tried on the draw of sp-l3 and not kept: a metal4 line at y = 6.2 µm (fb 54.9 to 58.1 fF) and a line from the fb bank's bar across the mux (55.5 fF). With a free track beside each fast net's track (mux 134.0 to 138.9 µm high), n0 falls by 1.0 fF and fb by 0.5 fF.
+
+### Where band 0 loses its speed
+
+Each variant edits the capacitors of the flat extraction of the named draw (run folder, `ring_*.spice`).
+
+| Run | Change to the extraction | Band 0 at `vmid` (MHz) |
+|---|---|---|
+| sp-base | 20 fF added on n0, n1, fb | 566.3, 586.6, 586.7 |
+| sp-base | every capacitor on n0, n1, fb halved | 665.0, 648.2, 625.1 |
+| sp-base | every capacitor on n0, n1 and fb removed | 914.4 |
+| sp-l3 | couplings between the ring nodes and their banks' bottom plates removed | 619.8 |
+| sp-l3 | bottom plates' capacitance to ground removed | 659.9 |
+
+`n0`, which the mux drives, costs twice as much per femtofarad as `n1` or `fb`. In band 0 the switches are off and the bottom plates follow the node through the MIM, so the node's coupling to them costs almost nothing, while their 10.2 fF to ground acts in full.
+
+### Fine-control bias, not taken
+
+XMG1 and XMG2 set how hard vpc starves the p side. Narrowing XMG2 (or widening XMG1) speeds every band. The schematic runs are in sp-xmg (`speed.py ff_cold FOLDER --ring schematic --band 15 --no-duty`).
+
+| Run | Change | Band 0 at `vmid`, ss_cold (MHz) | Duty at 800 MHz (%) | Band 15 at `vmid`, ff_cold, schematic (MHz) |
+|---|---|---|---|---|
+| sp-l3 | XMG2 0.84 to 0.6 µm | 637.3 | 53.32 | 535.7 (518.1 as drawn) |
+| sp-l2 | XMG2 0.5 µm | 641.8 | 53.82 | |
+| sp-l2 | XMG2 0.42 µm | 651.1 | 53.73 | |
+| sp-l2 | XMG2 0.42 µm, XMG1 0.84 µm | 688.8 | 53.56 | |
+
+The draw of sp-l2 is that of sp-l1 with the free tracks, and was not run without the change. Only XMG2 at 0.6 µm keeps ring_vmid_slow (540 MHz at ff_cold) on the schematic, and it leaves band 0 short of 208 counts. vpc's generator sets most of the ring's flicker noise, so the change would also need the noise, window and duty benches at every corner, and it was not taken.
+
+### Crossings on the draw of sp-l3
+
+`speed.py CORNER FOLDER --ring ring_c.spice --auto-band` in run sp-x3, two at a time. The band is the one nearest 800 MHz at `vmid` with 1/f taken linear in the code between bands 0 and 15, as the duty bench chooses it. Passives are high with ss devices, nominal with tt and low with ff.
+
+| Devices | Supply (V) | Temperature (°C) | Band 0 at `vmid` (MHz) | Band 15 at `vmid` (MHz) | Band | Duty at 800 MHz (%) |
+|---|---|---|---|---|---|---|
+| ss | 1.71 | -40 | 618.5 | 169.4 | 0 | **53.68** |
+| ss | 1.71 | 125 | 747.3 | 220.3 | 0 | 48.33 |
+| ss | 1.89 | -40 | 877.0 | 248.6 | 1 | 51.53 |
+| ss | 1.89 | 125 | 929.1 | 284.6 | 1 | 47.41 |
+| tt | 1.71 | -40 | 767.3 | 237.4 | 0 | 51.87 |
+| tt | 1.71 | 125 | 892.1 | 297.9 | 1 | 47.72 |
+| tt | 1.89 | -40 | 1058.2 | 342.0 | 2 | 51.09 |
+| tt | 1.89 | 125 | 1086.3 | 375.0 | 3 | 47.91 |
+| ff | 1.71 | -40 | 960.1 | 338.1 | 2 | 51.68 |
+| ff | 1.71 | 125 | 1061.0 | 400.4 | 3 | 48.58 |
+| ff | 1.89 | -40 | 1283.9 | 472.0 | 5 | 51.27 |
+| ff | 1.89 | 125 | 1264.4 | 490.4 | 6 | 49.31 |
+
+The duty cycle falls with temperature at every supply, by 3.3 to 6.3 points from -40 to 125 °C.
+
+### Sign-off runs on the draw of sp-l3
+
+| Run | Command | Result |
+|---|---|---|
+| sp-l3c | `make layout` | DRC 0 errors in every cell, LVS matched for the cells and the whole ring, ring 181.66 x 168.34 µm (30582 µm²), mux 73.21 x 138.85 µm, taps 60.11 x 36.94 µm |
+| sp-drc-lvs-pex | `signoff run signoff/ring.toml --only drc,lvs,pex` (log /work/dev/runs/sp-drc-lvs-pex.log) | drc, lvs and pex pass, ring.area_um2 = 30582 |
+| sp-band-ss_cold | `signoff sim benches/crossings/ring-crossings.toml band --corner ss_cold -j 1 --out /work/dev/runs/sp-band-ss_cold` | band 0 617.17 MHz, count 197.49, band_fast_reach 0.771 (missed); band 15 169.4 MHz, band_slow_reach 0.282 |
+| sp-band-signoff | `signoff sim signoff/ring.toml band --corner tt,ss_hot,ff_cold -j 1 --out /work/dev/runs/sp-band-signoff` | band_fast_reach 1.189, 0.930, 1.596; band_slow_reach 0.519, 0.367, 0.782 (band 0 at 951.43, 744.18 and 1276.4 MHz, band 15 at 311.39, 220.38 and 469.3 MHz) |
+| sp-ring-tt | `signoff sim signoff/ring.toml ring --corner tt --out /work/dev/runs/sp-ring-tt` | f_max_mhz 1166 (drawn_range_high met), f_min_mhz 228.3, f_vmid_fast_mhz 947.8, overlap 81.6%, band step 12.35%, ck duty 47.67% to 51.59% |
+| sp-top | `speed.py ss_hot ss_hot --ring ring_c.spice --vctrl 1.25` | band 0 at 1.25 V gives 913.9 MHz at ss_hot |
