@@ -46,7 +46,7 @@ Device fingers, which the PCells draw and LVS merges, are listed below where the
 
 draws the cells into build/layout/ (never committed), checks each one with Magic's full rules, extracts it, runs Netgen LVS on `ring_stage`, `band_bank`, `ring_mux` and the whole `ring`, writes the sign-off's LVS schematic into build/lvs/, and prints the wiring of the mux and ring nodes. The whole ring is compared against spice/ring.spice with the netlists of its three leaf cells, and Netgen flattens `ring_taps` into it. `make layout-check` runs the same steps up to the LVS comparisons. Either fails on any DRC error, any LVS mismatch and any property error. It takes about 15 s. build/layout/ring.gds is the layout that signoff/ring.toml names.
 
-The schematics carry the estimated wire loads as ideal capacitors (`Cw*`), which the drawn wiring replaces. Netgen in `make layout` ignores them through layout/lvs_setup.tcl, the kit's setup with the schematic's ideal capacitors left out. For the sign-off, `make layout` writes the netlists without those lines into build/lvs/.
+The schematics carry the estimated wire loads as ideal capacitors (`Cw*`), which the drawn wiring replaces. They stay at the plan's estimates, because with the drawn loads the schematic's fastest band would fall to about the drawn ring's 744.2 MHz at `vmid` at ss_hot, far below the 920 MHz of ring_vmid_fast. Netgen in `make layout` ignores them through layout/lvs_setup.tcl, the kit's setup with the schematic's ideal capacitors left out. For the sign-off, `make layout` writes the netlists without those lines into build/lvs/.
 
 The `sel` port of the ring has no connection inside the ring, so its pin is a lone metal2 patch below the bank row.
 
@@ -78,7 +78,7 @@ Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 
 
 In the fastest band the bank's switches are off, so the bottom plates follow the node through the MIM and the node's 19.1 fF to them costs almost nothing. Their 10.2 fF to ground, which the schematic's bank does not have, acts in full. n0, which the mux drives, costs twice as much speed per femtofarad as n1 or fb (layout runs, where band 0 loses its speed).
 
-At `vmid` the drawn ring's fastest band runs 24.3% slower than the schematic at tt (951.4 against 1257.0 MHz), 24.9% at ss_hot (744.2 against 991.0 MHz), 23.4% at ff_cold (1276.4 against 1665.6 MHz) and 28.7% at ss_cold (617.2 against 865.9 MHz), where the plan allows 15%. The slowest band runs 8.3% to 9.5% slower (311.4, 220.4 and 469.3 MHz against 343.6, 240.3 and 518.7 MHz). The drawn figures are from the band bench (layout runs, runs sp-band-signoff and sp-band-ss_cold) and the schematic ones from the runs ly-p2-hybrid and ny-x-ringlong-ss_cold. At ss_hot the fastest band gives 913.9 MHz at the top of `vctrl` (run sp-top), so drawn_range_high holds there with 14.2% to spare, while at `vmid` it lies 7.0% below 800 MHz.
+At `vmid` the drawn ring's fastest band runs 24.3% slower than the schematic at tt (951.4 against 1257.0 MHz), 24.9% at ss_hot (744.2 against 991.0 MHz), 23.4% at ff_cold (1276.4 against 1665.6 MHz) and 28.7% at ss_cold (617.2 against 865.9 MHz), where the plan allows 15%. The slowest band runs 8.3% to 9.5% slower (311.4, 220.4 and 469.3 MHz against 343.6, 240.3 and 518.7 MHz). The drawn figures are from the band bench (layout runs, runs sp-band-signoff and sp-band-ss_cold) and the schematic ones from the runs ly-p2-hybrid and ny-x-ringlong-ss_cold. At ss_hot the fastest band gives 913.9 MHz at the top of `vctrl` on a scratch deck (run sp-top), 14.2% above 800 MHz, while at `vmid` it lies 7.0% below.
 
 ## Sign-off
 
@@ -95,6 +95,6 @@ The band bench checks the band search on the extraction. It runs the ring with t
 
 The figures are from the layout runs sp-band-signoff and sp-band-ss_cold. At ss_cold band 0 counts 197.5 against the 208 that BAND needs, so the band search ends in cal_fail and no clock comes out. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
 
-The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1166 at tt, with bands 12.35% apart and overlapping by 81.6% (layout runs, run sp-ring-tt). At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there, while the waveforms show 886.0 MHz in band 0 at 1.25 V (layout runs, run lz-spec-preview). The open items are listed in signoff/pending.
+The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there. The open items are listed in signoff/pending.
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout-check` stays clean in DRC and stops on Netgen's mismatch on fb, which the fault `fb_via_missing` of signoff/ledam.toml checks.

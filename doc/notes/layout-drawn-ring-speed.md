@@ -10,6 +10,6 @@ The drawn wiring loads the ring nodes far beyond the schematic's estimates, and 
 
 ## Fix
 
-The devices of the taps that `n1` drives sit next to an `n1` riser, which now rises on metal3 between the mux and the fb bank, and the track beside each fast net's track in the mux and the taps is kept free. `n1` fell from 99.9 to 88.1 fF and `n0` from 66.8 to 65.8 fF. Band 0 at `vmid` rose to 618.5 MHz at ss_cold and the duty cycle at 800 MHz fell to 53.68% on the same deck (run sp-l3), and the band bench reads 617.2 MHz there (run sp-band-ss_cold).
+The devices of the taps that `n1` drives sit next to an `n1` riser, which now rises on metal3 between the mux and the fb bank, and the track beside each fast net's track in the mux and the taps is kept free. `n1` fell from 99.9 to 88.1 fF and `n0` from 66.8 to 65.8 fF. Band 0 at `vmid` rose to 618.5 MHz at ss_cold and the duty cycle at 800 MHz fell to 53.68% on the same deck (run sp-l3). The band bench reads 617.2 MHz there (run sp-band-ss_cold), and the free duty bench 53.001% at 800 MHz against 53.46% before (runs sp-duty-ss_cold, xb-duty2-ss_cold).
 
 This is not enough for BAND at ss_cold. Most of what remains on `n0` is inside the mux (28.6 fF) and at the stage's input (9.7 fF). A stronger p-side fine control (XMG2 narrowed from 0.84 to 0.6 µm) added 3% in band 0 but also 3.4% to the slowest band at ff_cold on the schematic (535.7 MHz against the 540 MHz of ring_vmid_slow), and it changes the vpc generator that sets most of the ring's flicker noise, so it was not taken. Both misses stay on the pending list.

@@ -205,7 +205,14 @@ These runs use a scratch script outside the project (/work/dev/runs/sp-tools/spe
 | sp-l1 | n1-gated taps devices together round the n1 column right of the fb bank | 611.1 | 195.5 | 54.38 | 51.48, 51.69 |
 | sp-l3 | n1 riser between the mux and the fb bank, n1-gated and cut devices beside it, free tracks beside fast nets (kept) | 618.5 | 197.9 | 53.68 | 51.06, 51.01 |
 
-The draw of sp-l1 moved the cut inverter away from the mux, which lengthened cut (33.8 to 40.0 fF) and raised the duty cycle, so it was not kept. Two routes of fb were tried on the draw of sp-l3 and not kept: a metal4 line at y = 6.2 µm (fb 54.9 to 58.1 fF) and a line from the fb bank's bar across the mux (55.5 fF). With a free track beside each fast net's track (mux 134.0 to 138.9 µm high), n0 falls by 1.0 fF and fb by 0.5 fF.
+The draw of sp-l1 moved the cut inverter away from the mux, which lengthened cut (33.8 to 40.0 fF) and raised the duty cycle, so it was not kept. With a free track beside each fast net's track (mux 134.0 to 138.9 µm high), n0 falls by 1.0 fF and fb by 0.5 fF. The draws below, each on that of sp-l3, were not kept.
+
+| Run | Change | Wiring | Result |
+|---|---|---|---|
+| sp-l4 | fb's metal4 line at y = 6.2 µm instead of 12 µm | fb 54.9 to 58.1 fF | |
+| sp-l5 | fb from the fb bank's bar across the mux on metal4 | fb 54.9 to 55.5 fF | |
+| sp-l6 | the stage's input line 0.3 µm further from vpc | n0 65.8 to 65.5 fF, n1 88.1 to 87.8 fF | duty at 800 MHz 53.074% against 53.001% in the duty bench at ss_cold (runs sp-duty6-ss_cold, sp-duty-ss_cold) |
+| sp-l7 | two free columns either side of each fast net's riser | mux 138.9 to 144.5 µm high, n0 +0.2 fF, fb -0.2 fF, nf -1.0 fF | n0 and nf 0.9 fF apart |
 
 ### Where band 0 loses its speed
 
@@ -264,4 +271,17 @@ The duty cycle falls with temperature at every supply, by 3.3 to 6.3 points from
 | sp-band-ss_cold | `signoff sim benches/crossings/ring-crossings.toml band --corner ss_cold -j 1 --out /work/dev/runs/sp-band-ss_cold` | band 0 617.17 MHz, count 197.49, band_fast_reach 0.771 (missed); band 15 169.4 MHz, band_slow_reach 0.282 |
 | sp-band-signoff | `signoff sim signoff/ring.toml band --corner tt,ss_hot,ff_cold -j 1 --out /work/dev/runs/sp-band-signoff` | band_fast_reach 1.189, 0.930, 1.596; band_slow_reach 0.519, 0.367, 0.782 (band 0 at 951.43, 744.18 and 1276.4 MHz, band 15 at 311.39, 220.38 and 469.3 MHz) |
 | sp-ring-tt | `signoff sim signoff/ring.toml ring --corner tt --out /work/dev/runs/sp-ring-tt` | f_max_mhz 1166 (drawn_range_high met), f_min_mhz 228.3, f_vmid_fast_mhz 947.8, overlap 81.6%, band step 12.35%, ck duty 47.67% to 51.59% |
+| sp-ring-ff_cold | `signoff sim signoff/ring.toml ring --corner ff_cold --out /work/dev/runs/sp-ring-ff_cold` | f_max_mhz 1531 (drawn_range_high met), f_min_mhz 326.9, f_vmid_fast_mhz 1271, overlap 86.65%, band step 10.56%, ck duty 49.34% to 53.86% |
 | sp-top | `speed.py ss_hot ss_hot --ring ring_c.spice --vctrl 1.25` | band 0 at 1.25 V gives 913.9 MHz at ss_hot |
+
+### Duty bench on the draw of sp-l3
+
+The free duty bench (ledam/freeduty.py), which is not yet in this tree, was run on a scratch copy of the tree in /tmp with its bench added to signoff/ring.toml, so that the figures come from the sign-off's extraction of this draw. It runs the ring free with the real bias, counter, reference buffer and output gate into 200 fF, chooses the band that BAND keeps for 600, 700 and 800 MHz, and sets `vctrl` within 0.3% of each target. Each run is `signoff sim CONFIG duty --corner CORNER -j 1 --out /work/dev/runs/RUN`, with benches/crossings/ring-crossings.toml for the crossings.
+
+| Run | Corner | 600 MHz (%) | 700 MHz (%) | 800 MHz (%) | Bands |
+|---|---|---|---|---|---|
+| sp-duty-ss_cold | ss_cold | 51.079 | 51.560 | **53.001** | 0, 0, 0 |
+| sp-duty-ss_hv_hot | ss, 1.89 V, 125 °C | 47.608 | 47.999 | 47.605 | 4, 3, 1 |
+| sp-duty-tt | tt | 49.635 | 49.558 | 49.848 | 5, 3, 2 |
+
+On the draw before this change the same bench gave 53.46% at 800 MHz at ss_cold (run xb-duty2-ss_cold), so the change takes 0.46 points off, and the row still misses by 0.001 points there.
