@@ -110,9 +110,15 @@ compose points values 0.45 $&below $&vmid_v $&above 1.25
 compose shorten values 1 0.93 0.82 0.72 0.62
 
 * Run each band at each vctrl point, ring free with ref and sel low
-* A run holds at least 14 periods of its band at ss_hot, where the ring is slowest, and 50 steps
-* of a period at 1.25 V at ff_cold; the faster vctrl points get shorter runs. ring_post reads the
-* files listed in tune_index.txt and stops on a run with fewer than 13 periods.
+* A run holds at least 14 periods of the schematic ring's band at ss_hot, and 50 steps of a period
+* at 1.25 V at ff_cold; the faster vctrl points get shorter runs. ring_post reads the files listed
+* in tune_index.txt and stops on a run with fewer than 13 rising edges of fb.
+* A slower ring, such as the drawn one, is sized by count instead: a run that ends with fewer than
+* 14 rising edges is run again, longer by the edges missing, and every later run keeps that stretch.
+* A run cannot be resumed here, since ngspice refuses a stop before the time of the last paused run.
+let edges_needed = 14
+let vhalf = vdd_v/2
+let stretch = 1
 let code = 0
 while code < 16
   let tband = tbase*(1 + 3.2*code/15)
@@ -132,9 +138,33 @@ while code < 16
   let k = 0
   while k < 5
     let vnow = points[k]
-    let tstop = tband*shorten[k]
+    let tstop = tband*shorten[k]*stretch
+    let again = 0
     alter vvc dc = $&vnow
     tran $&tmax $&tstop 0 $&tmax
+
+    * Count the rising edges of fb and run again longer where they are too few
+    * The loop's own vectors are set in const, since each run's plot is destroyed.
+    while again < 3
+      let high = v(fb) gt vhalf
+      let last = length(high) - 1
+      let before = last - 1
+      let rising = (high[1,$&last] - high[0,$&before]) gt 0.5
+      let count = mean(rising)*length(rising)
+      if count >= edges_needed | count < 2
+        break
+      end
+      set counttext = $&count
+      set lastplot = $curplot
+      setplot const
+      destroy $lastplot
+      let longer = (edges_needed + 1)/$counttext
+      let stretch = stretch*longer
+      let tstop = tstop*longer
+      let again = again + 1
+      echo band $&code point $&k has $counttext rising edges of fb and runs again for $&tstop s
+      tran $&tmax $&tstop 0 $&tmax
+    end
     set codetext = $&code
     set pointtext = $&k
     set fname = tune_{$codetext}_{$pointtext}.txt

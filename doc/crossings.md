@@ -176,7 +176,24 @@ You run one bench at one crossing with
 
     signoff sim benches/crossings/ring-crossings.toml BENCH --corner CROSSING -j 1 --out RUNDIR
 
-Only ss_cold has been run, the slowest crossing of the ring. There band 0 gives 602.8 MHz at `vmid`, and BAND's count for N = 8 is 192.9, 0.754 of target32 against the 0.8125 that BAND keeps, so the band search ends in cal_fail (layout runs, run xb-band-ss_cold).
+The band bench was run at every crossing (layout runs, runs xb-band-ss_cold and xb-band-crossings, 150 to 235 s a crossing).
+
+| Crossing | `vmid` (V) | Band 0 (MHz) | `band_fast_reach` | Band 15 (MHz) | `band_slow_reach` |
+|---|---|---|---|---|---|
+| ss_cold | 0.8025 | 602.8 | **0.754** | 168.0 | 0.280 |
+| ss_hv_cold | 0.8884 | 852.7 | 1.066 | 246.6 | 0.411 |
+| ss_hv_hot | 0.8881 | 902.8 | 1.129 | 281.9 | 0.470 |
+| ff_hot | 0.8018 | 1027.9 | 1.285 | 393.3 | 0.656 |
+| ff_lv_cold | 0.8017 | 928.9 | 1.161 | 332.1 | 0.554 |
+| ff_hv_hot | 0.8872 | 1227.0 | 1.534 | 482.1 | 0.803 |
+| tt_lv_cold | 0.8022 | 744.0 | 0.930 | 234.3 | 0.391 |
+| tt_lv_hot | 0.8023 | 864.4 | 1.081 | 293.7 | 0.489 |
+| tt_hv_cold | 0.8881 | 1026.8 | 1.283 | 337.4 | 0.562 |
+| tt_hv_hot | 0.8877 | 1054.3 | 1.318 | 369.8 | 0.616 |
+
+Only ss_cold misses. There BAND's count of band 0 for N = 8 is 192.9 against the 208 it needs, so the band search ends in cal_fail. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 744.0 MHz at tt_lv_cold against 1026.8 MHz at tt_hv_cold.
+
+The duty bench at ss_cold puts all three targets in band 0, with `vctrl` at 0.800, 0.895 and 0.998 V, and gives 50.97%, 51.80% and **53.46%** at 600, 700 and 800 MHz (run xb-duty3-ss_cold). The duty cycle at 800 MHz misses the 53% limit.
 
 ## Run times
 

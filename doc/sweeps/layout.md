@@ -194,3 +194,43 @@ and ss_cold with
 | ss_cold | 0.8025 | 602.8 | 192.9 | **0.754** | 168.0 | 53.8 | 0.280 | 119 |
 
 BAND keeps band 0 for N = 8 down to a count of 208 (0.8125 of 256). At ss_cold the count of 192.9 falls 63.1 short against the 48 allowed, so BAND raises cal_fail there. The other corners pass both ends. The times were taken beside four to six other simulations on the machine.
+
+## Ring bench sized by count
+
+benches/ring/ring.sp now runs a band again, longer, when a run ends with fewer than 14 rising edges of fb, and keeps the stretch for every later run (note on the drawn ring's run length). The ledam configuration's ring bench was run at tt before and after the change, and the drawn ring's bench at ss_hot after it.
+
+| Run | Command | Result | Time |
+|---|---|---|---|
+| xb-ring-ledam-tt-before | `signoff sim signoff/ledam.toml ring --corner tt -j 1 --out /work/dev/runs/xb-ring-ledam-tt-before` | f_min_mhz 247.8, f_max_mhz 1547, f_vmid_fast_mhz 1257, f_vmid_slow_mhz 343.7, overlap_pct 82.86, band_step_pct 14.35 | 415 s |
+| xb-ring-ledam-tt-after | the same, with the changed deck | every figure the same and the waveform files byte for byte the same, no run repeated | 519 s, beside more simulations |
+| xb-ring-drawn-ss_hot | `signoff sim signoff/ring.toml ring --corner ss_hot -j 1 --out /work/dev/runs/xb-ring-drawn-ss_hot` | band 0 at 0.45 V had 11 rising edges and ran again 1.36 times as long, and the later runs kept that stretch; f_max_mhz 886 (drawn_range_high met), f_vmid_fast_mhz 723.5, f_vmid_slow_mhz 218.3, f_min_mhz 164.6, overlap_pct 78.7, band_step_pct 13.59 | 912 s |
+
+At ss_hot the drawn ring also gives fine_down_pct 22.09, fine_up_pct 22.45, K_rel at `vmid` of 0.964 to 1.486 /V, ck duty 45.37% to 49.31% and 2.658 mW.
+
+## Free-running duty cycle on the extraction
+
+The duty bench of signoff/ring.toml (ledam/freeduty.py) runs the same circuit with injection off and the reference held low. For each target it measures bands at `vmid` until BAND's choice is clear, sets `vctrl` within 0.3% of the target, and takes the mean duty cycle at out over 8 periods. Every `vctrl` trial starts the ring from its operating point and waits 60 ns. The sign-off corners were run with
+
+    signoff sim signoff/ring.toml duty --corner tt,ss_hot,ff_cold -j 1 --out /work/dev/runs/xb-duty3-signoff
+
+and ss_cold with
+
+    signoff sim benches/crossings/ring-crossings.toml duty --corner ss_cold -j 1 --out /work/dev/runs/xb-duty3-ss_cold
+
+| Corner | 600 MHz: band, `vctrl` (V), duty (%) | 700 MHz | 800 MHz | Time (s) |
+|---|---|---|---|---|
+| tt | 4, 0.827, 49.60 | 3, 0.858, 49.42 | 1, 0.808, 49.36 | 566 |
+| ss_hot | 2, 0.835, 47.66 | 0, 0.771, 47.59 | 0, 0.916, 49.21 | 541 |
+| ff_cold | 10, 0.903, 51.48 | 7, 0.876, 51.29 | 5, 0.876, 51.36 | 1125 |
+| ss_cold | 0, 0.800, 50.97 | 0, 0.895, 51.80 | 0, 0.998, **53.46** | 456 |
+
+The duty cycle grows with `vctrl` in a band. At ss_cold band 0 must run at 800 MHz with `vctrl` near 1.0 V, well above `vmid` (0.8025 V), and the duty cycle there misses the 53% limit. The single pulses lie within about 0.1 points of the mean at 50 steps a period.
+
+Earlier versions of the bench gave the runs below, which are not used.
+
+| Run | Version | Result |
+|---|---|---|
+| xb-duty-ss_cold | search within 1% of the target, single pulses judged | 53.76% widest pulse at 807 MHz |
+| xb-duty2-ss_cold | search within 0.3%, mean judged, band nearest each target from the ends' frequencies alone | 50.97%, 51.80% and 53.46% at 600, 700 and 800 MHz, all in band 0 as now |
+| (folder not kept) | the same, at tt | stopped in the `vctrl` search, since the secant took band 1's predicted frequency at `vmid` as a measured point and turned round |
+| xb-duty-signoff-predicted | bands from the ends' frequencies alone, predicted point kept out of the secant | tt 49.35% to 49.59%; at ss_hot 600 MHz fell in band 1 at 0.729 V (46.73%), where BAND keeps band 2; ff_cold stopped |
