@@ -82,7 +82,7 @@ At `vmid` the drawn ring's fastest band runs 24.3% slower than the schematic at 
 
 ## Sign-off
 
-signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its LVS schematic from build/lvs/, and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its locked row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner. The configuration's own rows judge the band search (band bench) on the extraction.
+signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its LVS schematic from build/lvs/, and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its locked row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner. The configuration's own rows judge the band search (band bench) and the duty cycle (duty bench) on the extraction.
 
 The band bench checks the band search on the extraction. It runs the ring with the real bias, counter, reference buffer and output gate, takes the free frequency of band 0 and band 15 at `vmid`, and prints BAND's count over 32 reference cycles (32 f / 100 MHz) as a share of target32 = 32 N. BAND keeps an end band while the count lies within 3/16 of target32, so `band_fast_reach` (band 0, N = 8) must be at least 0.8125 and `band_slow_reach` (band 15, N = 6) at most 1.1875.
 
@@ -95,6 +95,17 @@ The band bench checks the band search on the extraction. It runs the ring with t
 
 The figures are from the layout runs sp-band-signoff and sp-band-ss_cold. At ss_cold band 0 counts 197.5 against the 208 that BAND needs, so the band search ends in cal_fail and no clock comes out. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
 
-The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there. The open items are listed in signoff/pending.
+The duty bench runs the same circuit with the ring free and `vctrl` from a source. For 600, 700 and 800 MHz it finds the band that BAND keeps, from the bands' frequencies at `vmid`, sets `vctrl` within 0.3% of the target, and takes the mean duty cycle at out into 200 fF with the gate open. `duty_drawn_min` and `duty_drawn_max` must lie within 47% to 53%.
+
+| Corner | `duty_drawn_min` (%) | `duty_drawn_max` (%) |
+|---|---|---|
+| tt | 49.56 | 49.85 |
+| ss_hot | 47.31 | 48.54 |
+| ff_cold | not given | not given |
+| ss_cold (crossing) | 51.08 | **53.001** |
+
+The figures are from the layout runs sp-duty-tt, sp-duty-ss_hot and sp-duty-ss_cold. At ff_cold the bench ran past its 20 minutes beside other simulations and gave no figure (run sp-duty-ff_cold), and a scratch free-ring deck gives 51.27% at 800 MHz there (run sp-x3). The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.975 V.
+
+The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). At ss_hot the bench ran past its 20 minutes beside other simulations on this draw (run sp-ring-ss_hot), while it gave 886 MHz on the draw before (run xb-ring-drawn-ss_hot) and a scratch deck gives 913.9 MHz on this one (run sp-top). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout-check` stays clean in DRC and stops on Netgen's mismatch on fb, which the fault `fb_via_missing` of signoff/ledam.toml checks.
