@@ -155,6 +155,46 @@ pd_func judges the detector alone at code 7, so these runs are its crossings. Th
 
 At ff_hot, ss_hot_rc_low and ff_cold_rc_high the detector gives its forced pulses, a net of +1.3 to +4.8 ps with the edges together and the right sign in the stuck, late and early cases, as at the sign-off corners. At ss_cold the deck printed only its first two cases: with `cp_en` low, UP's integral came out at -1.0e-16 V s (about -0.00006 ps of pulse), and the deck takes any negative integral for a failed measure. The detector itself gave no pulse there, so the failure is the deck's test, which must allow a rounding error about zero before ss_cold can be judged.
 
+## Drawn ring
+
+The crossings above were run on the schematics. benches/crossings/ring-crossings.toml does the same for signoff/ring.toml, whose benches run on the extraction of the drawn ring. It adds every crossing of supply (1.71 and 1.89 V) and temperature (-40 and 125 °C) with tt, ss and ff devices that is not a sign-off corner, with the passives that the sign-off corners pair with each device corner (high with ss, low with ff, typical with tt).
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high |
+| ss_hv_cold | ss | 1.89 V | -40 °C | high |
+| ss_hv_hot | ss | 1.89 V | 125 °C | high |
+| ff_hot | ff | 1.71 V | 125 °C | low |
+| ff_lv_cold | ff | 1.71 V | -40 °C | low |
+| ff_hv_hot | ff | 1.89 V | 125 °C | low |
+| tt_lv_cold | tt | 1.71 V | -40 °C | typical |
+| tt_lv_hot | tt | 1.71 V | 125 °C | typical |
+| tt_hv_cold | tt | 1.89 V | -40 °C | typical |
+| tt_hv_hot | tt | 1.89 V | 125 °C | typical |
+
+You run one bench at one crossing with
+
+    signoff sim benches/crossings/ring-crossings.toml BENCH --corner CROSSING -j 1 --out RUNDIR
+
+The band bench was run at every crossing on the draw before the ring's n1 route and taps were redrawn (layout runs, runs xb-band-ss_cold and xb-band-crossings, 150 to 235 s a crossing). On the present draw band 0 is 2% to 3% faster, and at ss_cold it gives 617.2 MHz, 0.771 of target32 (run sp-band-ss_cold).
+
+| Crossing | `vmid` (V) | Band 0 (MHz) | `band_fast_reach` | Band 15 (MHz) | `band_slow_reach` |
+|---|---|---|---|---|---|
+| ss_cold | 0.8025 | 602.8 | **0.754** | 168.0 | 0.280 |
+| ss_hv_cold | 0.8884 | 852.7 | 1.066 | 246.6 | 0.411 |
+| ss_hv_hot | 0.8881 | 902.8 | 1.129 | 281.9 | 0.470 |
+| ff_hot | 0.8018 | 1027.9 | 1.285 | 393.3 | 0.656 |
+| ff_lv_cold | 0.8017 | 928.9 | 1.161 | 332.1 | 0.554 |
+| ff_hv_hot | 0.8872 | 1227.0 | 1.534 | 482.1 | 0.803 |
+| tt_lv_cold | 0.8022 | 744.0 | 0.930 | 234.3 | 0.391 |
+| tt_lv_hot | 0.8023 | 864.4 | 1.081 | 293.7 | 0.489 |
+| tt_hv_cold | 0.8881 | 1026.8 | 1.283 | 337.4 | 0.562 |
+| tt_hv_hot | 0.8877 | 1054.3 | 1.318 | 369.8 | 0.616 |
+
+Only ss_cold misses. There BAND's count of band 0 for N = 8 is 197.5 against the 208 it needs, so the band search ends in cal_fail. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 744.0 MHz at tt_lv_cold against 1026.8 MHz at tt_hv_cold.
+
+The duty bench at ss_cold puts all three targets in band 0, with `vctrl` at 0.786, 0.881 and 0.975 V, and gives 51.08%, 51.56% and **53.001%** at 600, 700 and 800 MHz (run sp-duty-ss_cold, 53.46% at 800 MHz before the redraw). The duty cycle at 800 MHz misses the 53% limit by 0.001 points. At ss, 1.89 V and 125 °C it gives 47.61% to 48.00% (run sp-duty-ss_hv_hot).
+
 ## Run times
 
 The ring bench took 331 to 453 s a crossing (480 s for the longer ss_cold runs), the window bench 406 to 492 s and pd_func 73 to 76 s. The other runs took 6 to 7 s a crossing for refbuf, 3 to 8 s for bias and bias_temp, 20 to 38 s for cp_current, 190 to 200 s for cp_window, 79 to 86 s for selcnt and 70 to 102 s for gate, one at a time beside other simulations.

@@ -211,3 +211,156 @@ The same benches on the ring's LVS schematic, which has no wire estimates (`--sc
 A check with acq high, the controller's level during BAND and FREQ, gave the same band frequencies at tt (834.7 and 744.6 MHz in bands 1 and 2 at vmid, run xa-acq, `ngspice -b run.sp` in acq_band1 and acq_band2), so the band runs keep acq low.
 
 The ring bench was run again at tt with the other blocks' schematics in the configuration's [spice] include (`signoff sim signoff/ring.toml ring --corner tt -j 1 --out /work/dev/runs/xa-ring-tt`). It gives f_max_mhz 1139, f_vmid_fast_mhz 924.1 and f_vmid_slow_mhz 308.3, as in run lz-spec-preview.
+
+## Band search and duty cycle on the extraction
+
+The band bench of signoff/ring.toml (ledam/bandbench.py) runs on the sign-off's extraction of the drawn ring, with the real bias, counter, reference buffer and output gate into 200 fF. It takes each end band's free frequency at `vmid` over 16 periods of fb after 60 ns and gives BAND's count over 32 reference cycles as 32 f / 100 MHz. The sign-off corners were run with
+
+    signoff sim signoff/ring.toml band --corner tt,ss_hot,ff_cold -j 1 --out /work/dev/runs/xb-band-signoff
+
+and ss_cold with
+
+    signoff sim benches/crossings/ring-crossings.toml band --corner ss_cold -j 1 --out /work/dev/runs/xb-band-ss_cold
+
+| Corner | `vmid` (V) | Band 0 (MHz) | Count, N = 8 | `band_fast_reach` | Band 15 (MHz) | Count, N = 6 | `band_slow_reach` | Time (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.8450 | 927.1 | 296.7 | 1.159 | 308.1 | 98.6 | 0.513 | 167 |
+| ss_hot | 0.8026 | 725.3 | 232.1 | 0.907 | 218.2 | 69.8 | 0.364 | 162 |
+| ff_cold | 0.8875 | 1243.8 | 398.0 | 1.555 | 463.9 | 148.4 | 0.773 | 277 |
+| ss_cold | 0.8025 | 602.8 | 192.9 | **0.754** | 168.0 | 53.8 | 0.280 | 119 |
+
+BAND keeps band 0 for N = 8 down to a count of 208 (0.8125 of 256). At ss_cold the count of 192.9 falls 63.1 short against the 48 allowed, so BAND raises cal_fail there. The other corners pass both ends. The times were taken beside four to six other simulations on the machine.
+
+## Ring bench sized by count
+
+benches/ring/ring.sp now runs a band again, longer, when a run ends with fewer than 14 rising edges of fb, and keeps the stretch for every later run (note on the drawn ring's run length). The ledam configuration's ring bench was run at tt before and after the change, and the drawn ring's bench at ss_hot after it.
+
+| Run | Command | Result | Time |
+|---|---|---|---|
+| xb-ring-ledam-tt-before | `signoff sim signoff/ledam.toml ring --corner tt -j 1 --out /work/dev/runs/xb-ring-ledam-tt-before` | f_min_mhz 247.8, f_max_mhz 1547, f_vmid_fast_mhz 1257, f_vmid_slow_mhz 343.7, overlap_pct 82.86, band_step_pct 14.35 | 415 s |
+| xb-ring-ledam-tt-after | the same, with the changed deck | every figure the same and the waveform files byte for byte the same, no run repeated | 519 s, beside more simulations |
+| xb-ring-drawn-ss_hot | `signoff sim signoff/ring.toml ring --corner ss_hot -j 1 --out /work/dev/runs/xb-ring-drawn-ss_hot` | band 0 at 0.45 V had 11 rising edges and ran again 1.36 times as long, and the later runs kept that stretch; f_max_mhz 886 (drawn_range_high met), f_vmid_fast_mhz 723.5, f_vmid_slow_mhz 218.3, f_min_mhz 164.6, overlap_pct 78.7, band_step_pct 13.59 | 912 s |
+
+At ss_hot the drawn ring also gives fine_down_pct 22.09, fine_up_pct 22.45, K_rel at `vmid` of 0.964 to 1.486 /V, ck duty 45.37% to 49.31% and 2.658 mW.
+
+## Free-running duty cycle on the extraction
+
+The duty bench of signoff/ring.toml (ledam/freeduty.py) runs the same circuit with injection off and the reference held low. For each target it measures bands at `vmid` until BAND's choice is clear, sets `vctrl` within 0.3% of the target, and takes the mean duty cycle at out over 8 periods. Every `vctrl` trial starts the ring from its operating point and waits 60 ns. The sign-off corners were run with
+
+    signoff sim signoff/ring.toml duty --corner tt,ss_hot,ff_cold -j 1 --out /work/dev/runs/xb-duty3-signoff
+
+and ss_cold with
+
+    signoff sim benches/crossings/ring-crossings.toml duty --corner ss_cold -j 1 --out /work/dev/runs/xb-duty3-ss_cold
+
+| Corner | 600 MHz: band, `vctrl` (V), duty (%) | 700 MHz | 800 MHz | Time (s) |
+|---|---|---|---|---|
+| tt | 4, 0.827, 49.60 | 3, 0.858, 49.42 | 1, 0.808, 49.36 | 566 |
+| ss_hot | 2, 0.835, 47.66 | 0, 0.771, 47.59 | 0, 0.916, 49.21 | 541 |
+| ff_cold | 10, 0.903, 51.48 | 7, 0.876, 51.29 | 5, 0.876, 51.36 | 1125 |
+| ss_cold | 0, 0.800, 50.97 | 0, 0.895, 51.80 | 0, 0.998, **53.46** | 456 |
+
+The duty cycle grows with `vctrl` in a band. At ss_cold band 0 must run at 800 MHz with `vctrl` near 1.0 V, well above `vmid` (0.8025 V), and the duty cycle there misses the 53% limit. The single pulses lie within about 0.1 points of the mean at 50 steps a period.
+
+Earlier versions of the bench gave the runs below, which are not used.
+
+| Run | Version | Result |
+|---|---|---|
+| xb-duty-ss_cold | search within 1% of the target, single pulses judged | 53.76% widest pulse at 807 MHz |
+| xb-duty2-ss_cold | search within 0.3%, mean judged, band nearest each target from the ends' frequencies alone | 50.97%, 51.80% and 53.46% at 600, 700 and 800 MHz, all in band 0 as now |
+| (folder not kept) | the same, at tt | stopped in the `vctrl` search, since the secant took band 1's predicted frequency at `vmid` as a measured point and turned round |
+| xb-duty-signoff-predicted | bands from the ends' frequencies alone, predicted point kept out of the secant | tt 49.35% to 49.59%; at ss_hot 600 MHz fell in band 1 at 0.729 V (46.73%), where BAND keeps band 2; ff_cold stopped |
+
+## Speed of band 0 at ss_cold
+
+These runs use a scratch script outside the project (/work/dev/runs/sp-tools/speed.py, `speed.py CORNER FOLDER --ring ring_c.spice`). It builds the free-ring deck of ledam/clockdeck.py (bias, ring, ck stand-ins, output gate into 200 fF) around the flat extraction of `make layout`, wrapped under the schematic's pins, with a corner header from the kit's continuous models. Band 0 is read at `vmid` over 16 periods of fb after 30 ns at 50 steps a period, `vctrl` is then stepped until band 0 lies within 0.2% of 800 MHz, and the duty cycle of `out` is read over 10 periods at 100 steps a period. On the draw before this change the script reads 54.15% where the whole top level read 53.63%, so its duty figures compare draws with each other and are not the duty row's figure.
+
+| Run | Draw | Band 0 at `vmid` (MHz) | Count, N = 8 | Duty at 800 MHz (%) | `n1`, `ck` duty (%) |
+|---|---|---|---|---|---|
+| sp-base | before this change | 604.2 | 193.3 | 54.15 | 51.30, 51.47 |
+| sp-l1 | n1-gated taps devices together round the n1 column right of the fb bank | 611.1 | 195.5 | 54.38 | 51.48, 51.69 |
+| sp-l3 | n1 riser between the mux and the fb bank, n1-gated and cut devices beside it, free tracks beside fast nets (kept) | 618.5 | 197.9 | 53.68 | 51.06, 51.01 |
+
+The draw of sp-l1 moved the cut inverter away from the mux, which lengthened cut (33.8 to 40.0 fF) and raised the duty cycle, so it was not kept. With a free track beside each fast net's track (mux 134.0 to 138.9 µm high), n0 falls by 1.0 fF and fb by 0.5 fF. The draws below, each on that of sp-l3, were not kept.
+
+| Run | Change | Wiring | Result |
+|---|---|---|---|
+| sp-l4 | fb's metal4 line at y = 6.2 µm instead of 12 µm | fb 54.9 to 58.1 fF | |
+| sp-l5 | fb from the fb bank's bar across the mux on metal4 | fb 54.9 to 55.5 fF | |
+| sp-l6 | the stage's input line 0.3 µm further from vpc | n0 65.8 to 65.5 fF, n1 88.1 to 87.8 fF | duty at 800 MHz 53.074% against 53.001% in the duty bench at ss_cold (runs sp-duty6-ss_cold, sp-duty-ss_cold) |
+| sp-l7 | two free columns either side of each fast net's riser | mux 138.9 to 144.5 µm high, n0 +0.2 fF, fb -0.2 fF, nf -1.0 fF | n0 and nf 0.9 fF apart |
+
+### Where band 0 loses its speed
+
+Each variant edits the capacitors of the flat extraction of the named draw (run folder, `ring_*.spice`).
+
+| Run | Change to the extraction | Band 0 at `vmid` (MHz) |
+|---|---|---|
+| sp-base | 20 fF added on n0, n1, fb | 566.3, 586.6, 586.7 |
+| sp-base | every capacitor on n0, n1, fb halved | 665.0, 648.2, 625.1 |
+| sp-base | every capacitor on n0, n1 and fb removed | 914.4 |
+| sp-l3 | couplings between the ring nodes and their banks' bottom plates removed | 619.8 |
+| sp-l3 | bottom plates' capacitance to ground removed | 659.9 |
+
+`n0`, which the mux drives, costs twice as much per femtofarad as `n1` or `fb`. In band 0 the switches are off and the bottom plates follow the node through the MIM, so the node's coupling to them costs almost nothing, while their 10.2 fF to ground acts in full.
+
+### Fine-control bias, not taken
+
+XMG1 and XMG2 set how hard vpc starves the p side. Narrowing XMG2 (or widening XMG1) speeds every band. The schematic runs are in sp-xmg (`speed.py ff_cold FOLDER --ring schematic --band 15 --no-duty`).
+
+| Run | Change | Band 0 at `vmid`, ss_cold (MHz) | Duty at 800 MHz (%) | Band 15 at `vmid`, ff_cold, schematic (MHz) |
+|---|---|---|---|---|
+| sp-l3 | XMG2 0.84 to 0.6 µm | 637.3 | 53.32 | 535.7 (518.1 as drawn) |
+| sp-l2 | XMG2 0.5 µm | 641.8 | 53.82 | |
+| sp-l2 | XMG2 0.42 µm | 651.1 | 53.73 | |
+| sp-l2 | XMG2 0.42 µm, XMG1 0.84 µm | 688.8 | 53.56 | |
+
+The draw of sp-l2 is that of sp-l1 with the free tracks, and was not run without the change. Only XMG2 at 0.6 µm keeps ring_vmid_slow (540 MHz at ff_cold) on the schematic, and it leaves band 0 short of 208 counts. vpc's generator sets most of the ring's flicker noise, so the change would also need the noise, window and duty benches at every corner, and it was not taken.
+
+### Crossings on the draw of sp-l3
+
+`speed.py CORNER FOLDER --ring ring_c.spice --auto-band` in run sp-x3, two at a time. The band is the one nearest 800 MHz at `vmid` with 1/f taken linear in the code between bands 0 and 15, as the duty bench chooses it. Passives are high with ss devices, nominal with tt and low with ff.
+
+| Devices | Supply (V) | Temperature (°C) | Band 0 at `vmid` (MHz) | Band 15 at `vmid` (MHz) | Band | Duty at 800 MHz (%) |
+|---|---|---|---|---|---|---|
+| ss | 1.71 | -40 | 618.5 | 169.4 | 0 | **53.68** |
+| ss | 1.71 | 125 | 747.3 | 220.3 | 0 | 48.33 |
+| ss | 1.89 | -40 | 877.0 | 248.6 | 1 | 51.53 |
+| ss | 1.89 | 125 | 929.1 | 284.6 | 1 | 47.41 |
+| tt | 1.71 | -40 | 767.3 | 237.4 | 0 | 51.87 |
+| tt | 1.71 | 125 | 892.1 | 297.9 | 1 | 47.72 |
+| tt | 1.89 | -40 | 1058.2 | 342.0 | 2 | 51.09 |
+| tt | 1.89 | 125 | 1086.3 | 375.0 | 3 | 47.91 |
+| ff | 1.71 | -40 | 960.1 | 338.1 | 2 | 51.68 |
+| ff | 1.71 | 125 | 1061.0 | 400.4 | 3 | 48.58 |
+| ff | 1.89 | -40 | 1283.9 | 472.0 | 5 | 51.27 |
+| ff | 1.89 | 125 | 1264.4 | 490.4 | 6 | 49.31 |
+
+The duty cycle falls with temperature at every supply, by 3.3 to 6.3 points from -40 to 125 °C.
+
+### Sign-off runs on the draw of sp-l3
+
+| Run | Command | Result |
+|---|---|---|
+| sp-l3c | `make layout` | DRC 0 errors in every cell, LVS matched for the cells and the whole ring, ring 181.66 x 168.34 µm (30582 µm²), mux 73.21 x 138.85 µm, taps 60.11 x 36.94 µm |
+| sp-drc-lvs-pex | `signoff run signoff/ring.toml --only drc,lvs,pex` (log /work/dev/runs/sp-drc-lvs-pex.log) | drc, lvs and pex pass, ring.area_um2 = 30582 |
+| sp-band-ss_cold | `signoff sim benches/crossings/ring-crossings.toml band --corner ss_cold -j 1 --out /work/dev/runs/sp-band-ss_cold` | band 0 617.17 MHz, count 197.49, band_fast_reach 0.771 (missed); band 15 169.4 MHz, band_slow_reach 0.282 |
+| sp-band-signoff | `signoff sim signoff/ring.toml band --corner tt,ss_hot,ff_cold -j 1 --out /work/dev/runs/sp-band-signoff` | band_fast_reach 1.189, 0.930, 1.596; band_slow_reach 0.519, 0.367, 0.782 (band 0 at 951.43, 744.18 and 1276.4 MHz, band 15 at 311.39, 220.38 and 469.3 MHz) |
+| sp-ring-tt | `signoff sim signoff/ring.toml ring --corner tt --out /work/dev/runs/sp-ring-tt` | f_max_mhz 1166 (drawn_range_high met), f_min_mhz 228.3, f_vmid_fast_mhz 947.8, overlap 81.6%, band step 12.35%, ck duty 47.67% to 51.59% |
+| sp-ring-ff_cold | `signoff sim signoff/ring.toml ring --corner ff_cold --out /work/dev/runs/sp-ring-ff_cold` | f_max_mhz 1531 (drawn_range_high met), f_min_mhz 326.9, f_vmid_fast_mhz 1271, overlap 86.65%, band step 10.56%, ck duty 49.34% to 53.86% |
+| sp-ring-ss_hot | `signoff sim signoff/ring.toml ring --corner ss_hot -j 1 --out /work/dev/runs/sp-ring-ss_hot`, with the ring bench sized by count | stopped at 20 minutes in band 12, beside six to eight other simulations; no figure |
+| sp-top | `speed.py ss_hot ss_hot --ring ring_c.spice --vctrl 1.25` | band 0 at 1.25 V gives 913.9 MHz at ss_hot |
+
+### Duty bench on the draw of sp-l3
+
+The duty bench (ledam/freeduty.py, the same file as now) was run on a scratch copy of the tree in /tmp, with its bench added to signoff/ring.toml before the bench came into this tree, so that the figures come from the sign-off's extraction of this draw. Each run is `signoff sim CONFIG duty --corner CORNER -j 1 --out /work/dev/runs/RUN`, with benches/crossings/ring-crossings.toml for the crossings.
+
+| Run | Corner | 600 MHz (%) | 700 MHz (%) | 800 MHz (%) | Bands |
+|---|---|---|---|---|---|
+| sp-duty-ss_cold | ss_cold | 51.079 | 51.560 | **53.001** | 0, 0, 0 |
+| sp-duty-ss_hv_hot | ss, 1.89 V, 125 °C | 47.608 | 47.999 | 47.605 | 4, 3, 1 |
+| sp-duty-tt | tt | 49.635 | 49.558 | 49.848 | 5, 3, 2 |
+| sp-duty-ss_hot | ss_hot | 47.314 | 47.742 | 48.535 | 2, 1, 0 |
+| sp-duty-ff_cold | ff_cold | | | | stopped at 20 minutes after 800 and 700 MHz (bands 5 and 7, `vctrl` 0.864 and 0.865 V) |
+
+On the draw before this change the same bench gave 53.46% at 800 MHz at ss_cold (run xb-duty3-ss_cold), so the change takes 0.46 points off, and the row still misses by 0.001 points there. At ss_hot the least duty cycle falls from 47.59% to 47.31%, since 600 MHz now lies lower in band 2 (`vctrl` 0.814 V against 0.835 V).
