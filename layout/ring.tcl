@@ -593,11 +593,11 @@ proc mux_rows {} {
         {n {
             {xm182 nfet_01v8 2 0.15 hx en vss vss} {xm181 nfet_01v8 1 0.15 hg refg hx vss}
             {xm180 nfet_01v8 1 0.15 hg nf hx vss} {xm147 nfet_01v8 0.42 0.15 nfh nf vss vss}
-            {xm44 nfet_01v8 0.6 0.15 nfb nf vss vss} {xr12 res 1 3.9 stpf vptf}
+            {xm44 nfet_01v8 1.8 0.15 nfb nf vss vss} {xr12 res 1 3.9 stpf vptf}
             {xr11 res 1 3.9 smpf vqf} {xr8 res 1 3.9 vft sft} {xm38 nfet_01v8 1.5 1 vft vbn vss vss}
             {xm37 nfet_01v8 9 0.5 vft vctrl vss vss} {xm16 nfet_01v8 9 0.5 vnt vctrl vss vss}
             {xm17 nfet_01v8 1.5 1 vnt vbn vss vss} {xr4 res 1 3.9 vnt stn} {xr1 res 1 3.9 smp vq}
-            {xr3 res 1 3.9 stp vpt} {xm137 nfet_01v8 0.6 0.15 n0s n0 vss vss}
+            {xr3 res 1 3.9 stp vpt} {xm137 nfet_01v8 1.8 0.15 n0s n0 vss vss}
             {xm170 nfet_01v8 0.42 0.15 n0h n0 vss vss} {xm184 nfet_01v8 1 0.15 hgf n0 hy vss}
             {xm185 nfet_01v8 1 0.15 hgf vss hy vss} {xm215 nfet_01v8 2 0.15 hy vss vss vss}} 10.35}
         {n {
@@ -615,11 +615,11 @@ proc mux_rows {} {
         {p {
             {xm214 pfet_01v8 4 0.15 hp refg vdd vdd} {xm213 pfet_01v8 4 0.15 hg nf hp vdd}
             {xm183 pfet_01v8 4 0.15 hg en vdd vdd} {xm148 pfet_01v8_lvt 1.6 0.35 nfh nf vdd vdd}
-            {xm45 pfet_01v8 1.5 0.15 nfb nf vdd vdd} {xm164 pfet_01v8 8 0.15 xmf cut smpf vdd}
+            {xm45 pfet_01v8 4.5 0.15 nfb nf vdd vdd} {xm164 pfet_01v8 8 0.15 xmf cut smpf vdd}
             {xm165 pfet_01v8 4 0.15 nf fb xmf vdd} {xm166 pfet_01v8 8 0.15 xtf cut stpf vdd}
             {xm167 pfet_01v8 8 0.15 nf fb xtf vdd} {xm11 pfet_01v8 8 0.15 n0 fb xt vdd}
             {xm10 pfet_01v8 8 0.15 xt cut stp vdd} {xm3 pfet_01v8 4 0.15 n0 fb xm vdd}
-            {xm2 pfet_01v8 8 0.15 xm cut smp vdd} {xm138 pfet_01v8 1.5 0.15 n0s n0 vdd vdd}
+            {xm2 pfet_01v8 8 0.15 xm cut smp vdd} {xm138 pfet_01v8 4.5 0.15 n0s n0 vdd vdd}
             {xm171 pfet_01v8_lvt 1.6 0.35 n0h n0 vdd vdd} {xm216 pfet_01v8 4 0.15 hgf vss vdd vdd}
             {xm217 pfet_01v8 4 0.15 hgf n0 hq vdd} {xm218 pfet_01v8 4 0.15 hq vss vdd vdd}} 6.9}
         {p {
@@ -627,59 +627,57 @@ proc mux_rows {} {
             {xm210 pfet_01v8 28 0.15 vqf enb vdd vdd} {xm1 pfet_01v8 28 0.15 vq enb vdd vdd}
             {xm8 pfet_01v8_lvt 42 0.5 vpt vpc vq vdd} {xm9 pfet_01v8 4 1 vpt vbp vq vdd}} 1.25}
         {n {
-            {xm19 nfet_01v8 2 0.15 enb ring_en vss vss} {xm46 nfet_01v8 0.84 0.15 a n0s ax vss}
-            {xm47 nfet_01v8 0.84 0.15 ax b vss vss} {xm50 nfet_01v8 0.84 0.15 b nfb bx vss}
-            {xm51 nfet_01v8 0.84 0.15 bx a vss vss} {xm56 nfet_01v8 1.5 0.15 ckw p1 x56 vss}
-            {xm58 nfet_01v8 0.84 0.15 ckwb ckw vss vss} {xm64 nfet_01v8 0.42 0.15 wm ckwb b vss}
-            {xm66 nfet_01v8 0.42 0.15 wmb wm vss vss} {xm68 nfet_01v8 0.42 0.15 wmf wmb vss vss}
-            {xm70 nfet_01v8 0.42 0.15 wm ckw wmf vss} {xm72 nfet_01v8 0.42 0.15 ws ckw wmb vss}
-            {xm74 nfet_01v8 0.42 0.15 won ws vss vss} {xm76 nfet_01v8 0.42 0.15 wsf won vss vss}
-            {xm78 nfet_01v8 0.42 0.15 ws ckwb wsf vss} {xm80 nfet_01v8 0.42 0.15 lm ckwb b2 vss}
-            {xm82 nfet_01v8 0.42 0.15 lmb lm vss vss} {xm84 nfet_01v8 0.42 0.15 lmf lmb vss vss}
-            {xm86 nfet_01v8 0.42 0.15 lm ckw lmf vss} {xm88 nfet_01v8 0.42 0.15 ls ckw lmb vss}
-            {xm90 nfet_01v8 0.42 0.15 late ls vss vss} {xm92 nfet_01v8 0.42 0.15 lsf late vss vss}
-            {xm94 nfet_01v8 0.42 0.15 ls ckwb lsf vss} {xm127 nfet_01v8 1.5 0.15 x56 en vss vss}
-            {xm129 nfet_01v8 6 0.15 erb ref xg2 vss} {xm130 nfet_01v8 6 0.15 xg2 en vss vss}
-            {xm149 nfet_01v8 0.84 0.15 a2 n0s ax2 vss}}}
+            {xm19 nfet_01v8 2 0.15 enb ring_en vss vss} {xm56 nfet_01v8 1.5 0.15 ckw p1 x56 vss}
+            {xm58 nfet_01v8 0.84 0.15 ckwb ckw vss vss} {xm127 nfet_01v8 1.5 0.15 x56 en vss vss}
+            {xm64 nfet_01v8 0.42 0.15 wm ckwb b vss} {xm66 nfet_01v8 0.42 0.15 wmb wm vss vss}
+            {xm68 nfet_01v8 0.42 0.15 wmf wmb vss vss} {xm70 nfet_01v8 0.42 0.15 wm ckw wmf vss}
+            {xm72 nfet_01v8 0.42 0.15 ws ckw wmb vss} {xm74 nfet_01v8 0.42 0.15 won ws vss vss}
+            {xm76 nfet_01v8 0.42 0.15 wsf won vss vss} {xm78 nfet_01v8 0.42 0.15 ws ckwb wsf vss}
+            {xm50 nfet_01v8 0.84 0.15 b nfb bx vss} {xm51 nfet_01v8 0.84 0.15 bx a vss vss}
+            {xm47 nfet_01v8 0.84 0.15 ax b vss vss} {xm46 nfet_01v8 0.84 0.15 a n0s ax vss}
+            {xm80 nfet_01v8 0.42 0.15 lm ckwb b2 vss} {xm82 nfet_01v8 0.42 0.15 lmb lm vss vss}
+            {xm84 nfet_01v8 0.42 0.15 lmf lmb vss vss} {xm86 nfet_01v8 0.42 0.15 lm ckw lmf vss}
+            {xm88 nfet_01v8 0.42 0.15 ls ckw lmb vss} {xm90 nfet_01v8 0.42 0.15 late ls vss vss}
+            {xm92 nfet_01v8 0.42 0.15 lsf late vss vss} {xm94 nfet_01v8 0.42 0.15 ls ckwb lsf vss}
+            {xm129 nfet_01v8 6 0.15 erb ref xg2 vss} {xm130 nfet_01v8 6 0.15 xg2 en vss vss}}}
         {p {
-            {xm20 pfet_01v8 4 0.15 enb ring_en vdd vdd} {xm48 pfet_01v8 0.84 0.15 a n0s vdd vdd}
-            {xm49 pfet_01v8 0.84 0.15 a b vdd vdd} {xm52 pfet_01v8 0.84 0.15 b nfb vdd vdd}
-            {xm53 pfet_01v8 0.84 0.15 b a vdd vdd} {xm57 pfet_01v8 1.5 0.15 ckw p1 vdd vdd}
-            {xm59 pfet_01v8 1.68 0.15 ckwb ckw vdd vdd} {xm65 pfet_01v8 0.84 0.15 wm ckw b vdd}
-            {xm67 pfet_01v8 0.84 0.15 wmb wm vdd vdd} {xm69 pfet_01v8 0.42 0.15 wmf wmb vdd vdd}
-            {xm71 pfet_01v8 0.42 0.15 wm ckwb wmf vdd} {xm73 pfet_01v8 0.84 0.15 ws ckwb wmb vdd}
-            {xm75 pfet_01v8 0.84 0.15 won ws vdd vdd} {xm77 pfet_01v8 0.42 0.15 wsf won vdd vdd}
-            {xm79 pfet_01v8 0.42 0.15 ws ckw wsf vdd} {xm81 pfet_01v8 0.84 0.15 lm ckw b2 vdd}
-            {xm83 pfet_01v8 0.84 0.15 lmb lm vdd vdd} {xm85 pfet_01v8 0.42 0.15 lmf lmb vdd vdd}
-            {xm87 pfet_01v8 0.42 0.15 lm ckwb lmf vdd} {xm89 pfet_01v8 0.84 0.15 ls ckwb lmb vdd}
-            {xm91 pfet_01v8 0.84 0.15 late ls vdd vdd} {xm93 pfet_01v8 0.42 0.15 lsf late vdd vdd}
-            {xm95 pfet_01v8 0.42 0.15 ls ckw lsf vdd} {xm128 pfet_01v8 1.5 0.15 ckw en vdd vdd}
-            {xm131 pfet_01v8 2.5 0.15 erb ref vdd vdd} {xm132 pfet_01v8 2.5 0.15 erb en vdd vdd}
-            {xm151 pfet_01v8 0.84 0.15 a2 n0s vdd vdd}}}
+            {xm20 pfet_01v8 4 0.15 enb ring_en vdd vdd} {xm57 pfet_01v8 1.5 0.15 ckw p1 vdd vdd}
+            {xm59 pfet_01v8 1.68 0.15 ckwb ckw vdd vdd} {xm128 pfet_01v8 1.5 0.15 ckw en vdd vdd}
+            {xm65 pfet_01v8 0.84 0.15 wm ckw b vdd} {xm67 pfet_01v8 0.84 0.15 wmb wm vdd vdd}
+            {xm69 pfet_01v8 0.42 0.15 wmf wmb vdd vdd} {xm71 pfet_01v8 0.42 0.15 wm ckwb wmf vdd}
+            {xm73 pfet_01v8 0.84 0.15 ws ckwb wmb vdd} {xm75 pfet_01v8 0.84 0.15 won ws vdd vdd}
+            {xm77 pfet_01v8 0.42 0.15 wsf won vdd vdd} {xm79 pfet_01v8 0.42 0.15 ws ckw wsf vdd}
+            {xm52 pfet_01v8 0.84 0.15 b nfb vdd vdd} {xm53 pfet_01v8 0.84 0.15 b a vdd vdd}
+            {xm49 pfet_01v8 0.84 0.15 a b vdd vdd} {xm48 pfet_01v8 0.84 0.15 a n0s vdd vdd}
+            {xm81 pfet_01v8 0.84 0.15 lm ckw b2 vdd} {xm83 pfet_01v8 0.84 0.15 lmb lm vdd vdd}
+            {xm85 pfet_01v8 0.42 0.15 lmf lmb vdd vdd} {xm87 pfet_01v8 0.42 0.15 lm ckwb lmf vdd}
+            {xm89 pfet_01v8 0.84 0.15 ls ckwb lmb vdd} {xm91 pfet_01v8 0.84 0.15 late ls vdd vdd}
+            {xm93 pfet_01v8 0.42 0.15 lsf late vdd vdd} {xm95 pfet_01v8 0.42 0.15 ls ckw lsf vdd}
+            {xm131 pfet_01v8 2.5 0.15 erb ref vdd vdd} {xm132 pfet_01v8 2.5 0.15 erb en vdd vdd}}}
         {n {
-            {xm150 nfet_01v8 0.84 0.15 ax2 b2 vss vss} {xm153 nfet_01v8 0.84 0.15 b2 nfh bx2 vss}
-            {xm154 nfet_01v8 0.84 0.15 bx2 a2 vss vss} {xm172 nfet_01v8 0.6 0.15 n0q n0s vss vss}
-            {xm174 nfet_01v8 0.6 0.15 nfq nfb vss vss} {xm176 nfet_01v8 2 0.15 n0d n0q vss vss}
-            {xm178 nfet_01v8 2 0.15 nfd nfq vss vss} {xm186 nfet_01v8 0.84 0.15 a3 nfb ax3 vss}
-            {xm187 nfet_01v8 0.84 0.15 ax3 b3 vss vss} {xm190 nfet_01v8 0.84 0.15 b3 n0h bx3 vss}
-            {xm191 nfet_01v8 0.84 0.15 bx3 a3 vss vss} {xm194 nfet_01v8 0.42 0.15 em ckwb b3 vss}
-            {xm196 nfet_01v8 0.42 0.15 emb em vss vss} {xm198 nfet_01v8 0.42 0.15 emf emb vss vss}
-            {xm200 nfet_01v8 0.42 0.15 em ckw emf vss} {xm202 nfet_01v8 0.42 0.15 es ckw emb vss}
-            {xm204 nfet_01v8 0.42 0.15 early es vss vss}
+            {xm194 nfet_01v8 0.42 0.15 em ckwb b3 vss} {xm196 nfet_01v8 0.42 0.15 emb em vss vss}
+            {xm198 nfet_01v8 0.42 0.15 emf emb vss vss} {xm200 nfet_01v8 0.42 0.15 em ckw emf vss}
+            {xm202 nfet_01v8 0.42 0.15 es ckw emb vss} {xm204 nfet_01v8 0.42 0.15 early es vss vss}
             {xm206 nfet_01v8 0.42 0.15 esf early vss vss} {xm208 nfet_01v8 0.42 0.15 es ckwb esf vss}
+            {xm153 nfet_01v8 0.84 0.15 b2 nfh bx2 vss} {xm154 nfet_01v8 0.84 0.15 bx2 a2 vss vss}
+            {xm187 nfet_01v8 0.84 0.15 ax3 b3 vss vss} {xm186 nfet_01v8 0.84 0.15 a3 nfb ax3 vss}
+            {xm178 nfet_01v8 2 0.15 nfd nfq vss vss} {xm174 nfet_01v8 0.6 0.15 nfq nfb vss vss}
+            {xm172 nfet_01v8 0.6 0.15 n0q n0s vss vss} {xm176 nfet_01v8 2 0.15 n0d n0q vss vss}
+            {xm149 nfet_01v8 0.84 0.15 a2 n0s ax2 vss} {xm150 nfet_01v8 0.84 0.15 ax2 b2 vss vss}
+            {xm191 nfet_01v8 0.84 0.15 bx3 a3 vss vss} {xm190 nfet_01v8 0.84 0.15 b3 n0h bx3 vss}
             {xm133 nfet_01v8 2 0.15 refg erb vss vss} {xm134 nfet_01v8 3 0.15 refg rst vss vss}
             {xm240 nfet_01v8 1 0.15 ry rst vss vss}}}
         {p {
-            {xm152 pfet_01v8 0.84 0.15 a2 b2 vdd vdd} {xm155 pfet_01v8 0.84 0.15 b2 nfh vdd vdd}
-            {xm156 pfet_01v8 0.84 0.15 b2 a2 vdd vdd} {xm173 pfet_01v8 1.2 0.15 n0q n0s vdd vdd}
-            {xm175 pfet_01v8 1.2 0.15 nfq nfb vdd vdd} {xm177 pfet_01v8 4 0.15 n0d n0q vdd vdd}
-            {xm179 pfet_01v8 4 0.15 nfd nfq vdd vdd} {xm188 pfet_01v8 0.84 0.15 a3 nfb vdd vdd}
-            {xm189 pfet_01v8 0.84 0.15 a3 b3 vdd vdd} {xm192 pfet_01v8 0.84 0.15 b3 n0h vdd vdd}
-            {xm193 pfet_01v8 0.84 0.15 b3 a3 vdd vdd} {xm195 pfet_01v8 0.84 0.15 em ckw b3 vdd}
-            {xm197 pfet_01v8 0.84 0.15 emb em vdd vdd} {xm199 pfet_01v8 0.42 0.15 emf emb vdd vdd}
-            {xm201 pfet_01v8 0.42 0.15 em ckwb emf vdd} {xm203 pfet_01v8 0.84 0.15 es ckwb emb vdd}
-            {xm205 pfet_01v8 0.84 0.15 early es vdd vdd}
+            {xm195 pfet_01v8 0.84 0.15 em ckw b3 vdd} {xm197 pfet_01v8 0.84 0.15 emb em vdd vdd}
+            {xm199 pfet_01v8 0.42 0.15 emf emb vdd vdd} {xm201 pfet_01v8 0.42 0.15 em ckwb emf vdd}
+            {xm203 pfet_01v8 0.84 0.15 es ckwb emb vdd} {xm205 pfet_01v8 0.84 0.15 early es vdd vdd}
             {xm207 pfet_01v8 0.42 0.15 esf early vdd vdd} {xm209 pfet_01v8 0.42 0.15 es ckw esf vdd}
+            {xm155 pfet_01v8 0.84 0.15 b2 nfh vdd vdd} {xm156 pfet_01v8 0.84 0.15 b2 a2 vdd vdd}
+            {xm189 pfet_01v8 0.84 0.15 a3 b3 vdd vdd} {xm188 pfet_01v8 0.84 0.15 a3 nfb vdd vdd}
+            {xm179 pfet_01v8 4 0.15 nfd nfq vdd vdd} {xm175 pfet_01v8 1.2 0.15 nfq nfb vdd vdd}
+            {xm173 pfet_01v8 1.2 0.15 n0q n0s vdd vdd} {xm177 pfet_01v8 4 0.15 n0d n0q vdd vdd}
+            {xm151 pfet_01v8 0.84 0.15 a2 n0s vdd vdd} {xm152 pfet_01v8 0.84 0.15 a2 b2 vdd vdd}
+            {xm193 pfet_01v8 0.84 0.15 b3 a3 vdd vdd} {xm192 pfet_01v8 0.84 0.15 b3 n0h vdd vdd}
             {xm136 pfet_01v8 16 0.15 ry rst vdd vdd} {xm135 pfet_01v8 16 0.15 refg erb ry vdd}}}
     }
 }

@@ -26,7 +26,7 @@ The bias lines of the stages jog on metal3 in the gaps beside the mux and cross 
 
 `ring_mux` and `ring_taps` are drawn as rows of single-finger devices, each in its own guard ring and with its gate contact on top. The rows are listed in the script with every device's nets. A row's sources, drains and body taps drop on metal1 into a channel of metal2 tracks under the row, and its gates and the upper ends of its upright poly resistors rise into a channel over it. Nets whose spans do not overlap share a track. A net on more than one track, and every port, gets its own metal3 riser column, which joins its tracks. Devices wider than 6 µm are split into equal parallel parts, which Netgen merges.
 
-The first four rows of `ring_mux` hold the analog part: nf's half mirrored left of the axis and n0's half right of it. The n0 and nf risers are fixed 10 µm either side of the axis and fb's on it, and the columns beside them and beside `rst` stay empty. These four nets take the tracks next to their rows. Inside the mux, n0 and nf differ by 0.2 fF. The reference branch and the fb branches are in the same row with the same orientation. The remaining rows hold the mutexes, flops and gates, n and p rows in turn.
+The first four rows of `ring_mux` hold the analog part: nf's half mirrored left of the axis and n0's half right of it. The n0 and nf risers are fixed 10 µm either side of the axis and fb's on it, and the columns beside them and beside `rst` stay empty. These four nets take the tracks next to their rows. Inside the mux, n0 and nf differ by 0.6 fF. The reference branch and the fb branches are in the same row with the same orientation. The remaining rows hold the mutexes, flops and gates, n and p rows in turn. In these rows every device whose gate takes a sense net (n0s, nfb) sits next to the axis, nf's side left of it and n0's side in mirror order right of it, together with the detector's buffers, so that the two sides of each sense path carry nearly the same wiring (table below).
 
 Device fingers, which the PCells draw and LVS merges, are listed below where they differ from the schematic's single finger.
 
@@ -56,9 +56,9 @@ The `sel` port of the ring has no connection inside the ring, so its pin is a lo
 |---|---|---|---|---|
 | `ring_stage` | 41.0 x 17.2 | 706 | 0 errors | match |
 | `band_bank` | 21.0 x 26.65 | 560 | 0 errors | match |
-| `ring_mux` | 73.2 x 134.0 | 9807 | 0 errors | match (164 devices, 94 nets) |
+| `ring_mux` | 73.2 x 130.3 | 9536 | 0 errors | match (164 devices, 94 nets) |
 | `ring_taps` | 60.1 x 32.7 | 1968 | 0 errors | flattened into `ring` |
-| `ring` | 181.9 x 163.4 | 29725 | 0 errors | match (50 devices and 43 nets at the top) |
+| `ring` | 181.9 x 159.8 | 29052 | 0 errors | match (50 devices and 43 nets at the top) |
 
 The sign-off's DRC, LVS and extraction pass on the whole ring (ring.area_um2 = 29725). Its density and antenna rules are not run.
 
@@ -66,17 +66,28 @@ The node wiring below is every extracted capacitance on the node, to ground and 
 
 | Node | Drawn (fF) | of which in the mux (fF) | Estimate (fF) |
 |---|---|---|---|
-| n0 | 66.8 | 29.6 | 10 (Cwn0 6) |
-| nf | 66.8 | 29.8 | 10 (Cwnf 6) |
-| fb | 55.6 | 16.9 | 14 (Cwfb 10) |
-| n1 | 99.9 | | 12 (Cwn1 8) |
+| n0 | 67.2 | 30.0 | 10 (Cwn0 6) |
+| nf | 66.4 | 29.3 | 10 (Cwnf 6) |
+| fb | 56.7 | 17.9 | 14 (Cwfb 10) |
+| n1 | 99.7 | | 12 (Cwn1 8) |
 | nf1 | 37.4 (with XCnf1) | | 4 |
 | p1 | 71.5 | | 7 (Cwp1 5, Cwpb 2) |
-| cut | 33.8 | | 8 (Cwcut 8) |
+| cut | 34.3 | | 8 (Cwcut 8) |
 
 Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the `rst` riser in the mux, the metal4 line from stage 1's output across to it and up to the taps, and the taps' gates.
 
+The sense nets lie inside the mux. Their wiring, from the mux's own extraction (build/layout/ring_mux_c.spice), is given below against the schematic's estimate. The sense inverters on n0 and nf are 1.8/4.5 µm, wide enough to swing n0s and nfb rail to rail from n0's and nf's reduced swing at every corner.
+
+| Nets | n0 side (fF) | nf side (fF) | Estimate (fF) |
+|---|---|---|---|
+| n0s and nfb (won, late and early arbiters, detector buffer) | 34.8 | 34.4 | 35 (Cw14, Cw40) |
+| n0q and nfq | 9.1 | 8.2 | none |
+| `n0d` and `nfd` (inside the mux) | 10.7 | 9.7 | 10 (Cw26, Cw27, with the route to the detector) |
+| n0h and nfh (late and early arbiters) | 23.9 | 20.5 | 0.5 (Cw20, Cw25) |
+
 The drawn ring runs 25% to 26% slower than the schematic in the fastest band and 9% to 11% slower in the slowest, at tt, ss_hot and ff_cold (layout runs, run lz-extracted3, on the draw before stage 2's vss tie, which adds at most 0.3 fF to a ring node). At ss_hot the fastest band gives 729.2 MHz at vmid and 891.6 MHz at the top of vctrl, so drawn_range_high (800 MHz at the top of vctrl) holds with 11.5% to spare there, while the fastest band at vmid is 8.9% below 800 MHz.
+
+The wider sense inverters of the current draw slow the drawn ring by 1.2% in band 2 at tt, from 803.4 to 793.9 MHz in the whole top level (layout sweeps, sense paths).
 
 ## Sign-off
 

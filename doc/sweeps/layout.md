@@ -175,3 +175,23 @@ At ss_hot the bench's post stops on band 0 at 0.45 V with "11 rising edges of fb
 Commit 8d808ee is the draw before stage 2's vss tie.
 
 `signoff run signoff/ring.toml` (run co-ring-signoff, on the draw of commit 8d808ee with the lvs schematic written without the wire-load estimates by `make layout`) passed drc, lvs and pex. The ring bench on the sign-off's extraction gave f_max_mhz 1139 at tt and 1497 at ff_cold (drawn_range_high met), and f_vmid_fast_mhz 924.1 and 1239. At ss_hot the bench's post stopped: band 0 at vctrl 0.45 V gave 11 rising edges of fb, two short of the 13 the post needs, because the runs are sized for the schematic's speed. The spec stage took 864 s.
+
+## Sense paths
+
+The detector's edges `n0d` and `nfd` and the arbiters come from the mux's sense inverters on n0 and nf (note on the drawn sense wiring). Each run below is a scratch deck of the whole `ledam` top level (spice/ledam.spice with every block from build/xschem) whose `ring` is the flat extraction from `make layout`, wrapped under the schematic's pin order. The ring runs free: the reference is held low, `inj_en` and `cp_en` are low, vctrl is held by a source, the gate is open into 200 fF, and every control is driven through 500 ohm. A run lasts 25 or 30 ns with a step of 1/100 of the N = 8 output period, and the swings and falls are read after 15 ns. The decks are written by /work/dev/runs/se-lib/sedeck.py (`python3 sedeck.py NAME --corner C --band B --vctrl V --ring EXTRACTION`), one ngspice at a time, each in /work/dev/runs/se-NAME.
+
+| Run | Extraction | Corner, band, vctrl | fb (MHz) | `n0d` (V) | `nfd` (V) |
+|---|---|---|---|---|---|
+| se-free-tt-b2, se-orig-free-tt-b2 | before the change (n0s 63.2 fF, nfb 30.0 fF) | tt, 2, 0.901 V | 803.4 | 1.80 to 1.81, no fall | 1.00 to 1.82, no fall |
+| se-free-sscold-b0-orig | before the change | ss_cold, 0, 1.0 V | 800.4 | 1.71, no fall | 1.69 to 1.73, no fall |
+| se-free-tt-big3 | before the change, the four sense devices three times as wide | tt, 2, 0.901 V | 798.2 | -0.02 to 1.85, every cycle | -0.01 to 1.85, every cycle |
+| se-free-sscold-b0-big3 | as above | ss_cold, 0, 1.0 V | 792.5 | -0.05 to 1.79, every cycle | -0.03 to 1.77, every cycle |
+| se-free-sscold-b0-big2 | before the change, sense devices twice as wide | ss_cold, 0, 1.0 V | 796.6 | 1.68 to 1.73, no fall | 1.50 to 1.79, no fall |
+| se-free-tt-buf1_2 | before the change, two inverters (1/2.5 and 2/5 µm) between each sense and its long net | tt, 2, 0.901 V | 805.2 | -0.03 to 1.86, every cycle | -0.02 to 1.85, every cycle |
+| se-fix1-free-tt-b2 | senses 1.8/4.5 µm, consumers first grouped at the axis (n0s 34.0 fF, nfb 38.4 fF, nfh 37.4 fF) | tt, 2, 0.901 V | 795.2 | -0.02 to 1.85, every cycle | -0.01 to 1.84, every cycle |
+| se-fix1-free-sscold-b0 | as above | ss_cold, 0, 1.0 V | 789.5 | -0.04 to 1.77, every cycle | -0.03 to 1.76, every cycle |
+| se-B-free-sscold-b0, se-B-free-ffcold-b0 | buffered senses (not kept, see below) | ss_cold, 0, 1.0 V and ff_cold, 0, 0.9 V | 794.8, 1264.6 | every cycle | every cycle |
+
+The first grouping of the consumers put the late arbiter's nfh input right of the axis and made nfh 37.4 fF, so the late and early arbiters were placed across the axis too. The kept draw has n0s 34.8 fF and nfb 34.4 fF (n0h 23.9 fF, nfh 20.5 fF).
+
+A buffered sense was also drawn: 1.2/3 µm senses on a local net, then inverters of 0.84/2.1 and 2.4/6 µm driving n0s and nfb, with the buffers beside the senses in the analog rows. The local nets came out at 15.4 and 13.7 fF, since each sense's nfet and pfet lie in different rows, n0 and nf grew by 1.5 and 0.3 fF, and fb by 2.2 fF. On the schematic with those loads, the window bench at tt (run se-after2) stopped in the race, since `won` did not fall at any reference timing of its coarse race in band 0. The buffers add two gate delays to the arbiter's inputs ahead of the latch that `ckw` clocks, which is the likely cause, but the run was not probed further. That draw was dropped.

@@ -1,0 +1,15 @@
+# ring: the drawn sense nets held n0d and nfd still
+
+## What failed
+
+On the drawn ring, in the whole top level at tt with the ring free (band 2, vctrl 0.901 V, 803.4 MHz), `n0d` stayed at 1.80 V and `nfd` swung from 1.00 to 1.82 V without crossing half supply (run se-free-tt-b2). The detector's up flop was never clocked, so every window gave DN alone and the closed loop ran away from 797 MHz towards 560 MHz. At ss_cold (band 0, vctrl 1.0 V) neither edge switched (run se-free-sscold-b0-orig).
+
+## Cause
+
+The sense inverters on `n0` and nf (0.6/1.5 µm) drove the drawn n0s and nfb, 63.2 fF and 30.0 fF of wiring where the schematic had 1 fF and none. The devices that take n0s were spread over the whole width of the logic rows, with the late arbiter's n0s input at the far right end. From `n0`'s reduced swing (0.12 to 1.44 V at tt) a 0.6 µm nfet cannot pull that load through half supply within half a ring period, and the unequal loads would have skewed the samplers even where the edges survived.
+
+## Fix
+
+The four sense devices are three times as wide (1.8/4.5 µm), and the logic rows now place every device whose gate takes n0s or nfb next to the axis, nf's devices left of it and n0's in mirror order right of it. n0s and nfb carry 34.8 and 34.4 fF, the schematic carries 35 fF on each, and `n0d` and `nfd` switch rail to rail in every cycle at every corner and crossing checked (layout sweeps, sense paths). The wider senses add gate load to `n0` and nf and slow the drawn ring by 1.2% in band 2 at tt.
+
+In scratch copies of the old extraction, three times the sense width brought both edges back at tt and ss_cold (runs se-free-tt-big3, se-free-sscold-b0-big3), twice the width did not at ss_cold (run se-free-sscold-b0-big2), and two local inverters ahead of the long net also worked at tt (run se-free-tt-buf1_2). The inverters were not taken, because they add two gate delays that the late and early arbiters' other inputs, `n0h` and nfh, do not have.
