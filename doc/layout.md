@@ -60,7 +60,7 @@ The `sel` port of the ring has no connection inside the ring, so its pin is a lo
 | `ring_taps` | 60.1 x 32.7 | 1968 | 0 errors | flattened into `ring` |
 | `ring` | 181.9 x 159.8 | 29052 | 0 errors | match (50 devices and 43 nets at the top) |
 
-The sign-off's DRC, LVS and extraction pass on the whole ring (ring.area_um2 = 29725). Its density and antenna rules are not run.
+The sign-off's DRC, LVS and extraction pass on the whole ring (ring.area_um2 = 29052, run se-signoff). Its density and antenna rules are not run.
 
 The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice). The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
 
@@ -93,7 +93,7 @@ The wider sense inverters of the current draw slow the drawn ring by 1.2% in ban
 
 signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its LVS schematic from build/lvs/, and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its one row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner.
 
-The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1139 at tt and 1497 at ff_cold. At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there, while the waveforms show 886.0 MHz in band 0 at 1.25 V (layout runs, run lz-spec-preview). The open items are listed in signoff/pending.
+The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On the draw before the sense change its ring bench gave f_max_mhz = 1139 at tt and 1497 at ff_cold, and it has not been run on this draw. At ss_hot the bench's runs are too short for the extracted ring (10 to 11 periods of band 0 against the 13 that its post needs), so the post gives no figure there, while the waveforms show 886.0 MHz in band 0 at 1.25 V (layout runs, run lz-spec-preview). The open items are listed in signoff/pending.
 
 The `sense` bench of signoff/ring.toml runs the whole `ledam` top level on the extracted ring, with the schematics of the other blocks (ledam/drawnbench.py). The reference is 100 MHz from 50 Ω with 100 ps edges, every control input is driven through 500 Ω, and `out` drives 200 fF. It chooses its band by the controller's band rule from free runs at vmid.
 

@@ -208,3 +208,59 @@ The detector's edges `n0d` and `nfd` and the arbiters come from the mux's sense 
 The first grouping of the consumers put the late arbiter's nfh input right of the axis and made nfh 37.4 fF, so the late and early arbiters were placed across the axis too. The kept draw has n0s 34.8 fF and nfb 34.4 fF (n0h 23.9 fF, nfh 20.5 fF).
 
 A buffered sense was also drawn: 1.2/3 µm senses on a local net, then inverters of 0.84/2.1 and 2.4/6 µm driving n0s and nfb, with the buffers beside the senses in the analog rows. The local nets came out at 15.4 and 13.7 fF, since each sense's nfet and pfet lie in different rows, n0 and nf grew by 1.5 and 0.3 fF, and fb by 2.2 fF. On the schematic with those loads, the window bench at tt (run se-after2) stopped in the race, since `won` did not fall at any reference timing of its coarse race in band 0. The buffers add two gate delays to the arbiter's inputs ahead of the latch that `ckw` clocks, which is the likely cause, but the run was not probed further. That draw was dropped.
+
+### Free drawn ring over corners
+
+The kept draw (senses 1.8/4.5 µm, loads mirrored at the axis) ran free at each corner in bands 0 to 7 at vctrl 0.9 V and in band 0 at 1.25 V (`./matrix2.sh EXTRACTION mA CORNER` in /work/dev/runs/se-lib, runs se-mA-CORNER-bB-vV, 25 ns each). At tt band 7 was not run. The last column counts the falls of `n0d` and `nfd` against fb's rising edges over the same 10 ns, allowing for the one edge that the window's end can split.
+
+| Corner | Runs | fb (MHz) | `n0d` low / high, worst (V) | `nfd` low / high, worst (V) | Edges |
+|---|---|---|---|---|---|
+| tt | 8 | 561.0 to 1134.1 | -0.02 / 1.85 | -0.01 / 1.83 | every cycle |
+| ss_hot | 9 | 405.7 to 882.4 | -0.01 / 1.75 | -0.01 / 1.74 | every cycle |
+| ff_cold | 9 | 719.7 to 1489.7 | -0.01 / 1.94 | -0.01 / 1.92 | every cycle |
+| ss_cold | 9 | 335.3 to 878.7 | -0.03 / 1.77 | -0.03 / 1.76 | every cycle |
+| ff_hot | 9 | 660.6 to 1201.2 | -0.01 / 1.75 | -0.01 / 1.74 | every cycle |
+| ss_hot_rc_low | 9 | 481.1 to 910.4 | -0.01 / 1.75 | -0.01 / 1.74 | every cycle |
+| ff_cold_rc_high | 9 | 598.5 to 1434.8 | -0.01 / 1.93 | -0.01 / 1.92 | every cycle |
+
+The bands run at ff_cold and ff_hot stop at 719.7 and 660.6 MHz, above the 600 MHz of N = 6, where the senses have more time than in any run here.
+
+The sign-off's DRC, LVS and extraction pass on the kept draw (`signoff run signoff/ring.toml --only drc,lvs,pex -j 1`, log /work/dev/runs/se-signoff/drc-lvs-pex.log), with ring.area_um2 = 29052.
+
+### Closed loop on the drawn ring
+
+The filed case on the kept draw: tt, N = 8, band 2, trim 8, cp_gain 11, vctrl started at 0.901 V, the reference from 50 ohm with 100 ps edges, `ring_en`, `cnt_rst_n`, `inj_en` and `cp_en` rising 0.5 ns after a reference edge, `acq` high for 300 ns, `gate_en` high from 340 ns, 1 µs in all (`python3 sedeck.py A-loop-tt-n8 --mode loop --stop 1e-6 ...`, run se-A-loop-tt-n8, 1472 s). Output edges are counted per reference cycle on `out`, and the static error is that of the loop bench (ledam.measure) over the cycles after the gate opens.
+
+| Figure | Value |
+|---|---|
+| rising edges of `out` per reference cycle, 360 ns to 1 µs | 8 in every cycle (64 cycles) |
+| vctrl at 100, 300, 500 and 1000 ns | 0.9126, 0.9094, 0.9075, 0.9070 V |
+| static error per cycle, first and last | -85.3 ps, -71.7 ps (settled from 800 ns) |
+| lock_error_ps over the last 10 cycles | 71.72 |
+| fb's rise against the reference's rise at `ref` | -88.4 ps in each of the last 10 cycles |
+
+Before the change the same case ran away, with vctrl falling from 0.91 to 0.44 V and 5 to 6 edges per reference cycle (the filed case). The loop now holds N edges, but 71.7 ps from the tie with the trim at its preset, since the detector's balance on the schematic moved with the senses (see the window bench below).
+
+### Schematic benches before and after
+
+Both ran with `signoff sim signoff/ledam.toml BENCH --corner tt`, before the change (run se-base, default workers) and after it (runs se-after1 for the window and se-after3 for the ring, `-j 1` with LEDAM_WORKERS=1).
+
+| Row | Before | After |
+|---|---|---|
+| window_narrow_min | 3.18% | 3.177% |
+| window_narrow_max | 3.844% | 3.834% |
+| window_acq | 8.357% | 8.313% |
+| won_tie | -25.25 ps | +88.96 ps |
+| ref_kick | 0.873 ps | 0.86 ps |
+| natural_shift | 25.254 ps | 88.961 ps |
+| injection_share | 0.833 | 0.849 |
+| hold_stretch | 23.303% | 23.314% |
+| detector_offset | -23.74 ps | +17.61 ps |
+| late_threshold, late_inside, early_threshold, early_inside | not measured | not measured |
+| ring f_max_mhz | 1547 | 1525 |
+| ring_vmid_fast | 1257 MHz | 1239 MHz |
+| ring_vmid_slow | 343.7 MHz | 342.2 MHz |
+| ring f_min_mhz | 247.8 | 246.6 |
+| ring power_mw | 3.298 | 3.47 |
+
+won_tie and natural_shift, both missed before, are now 3.5 times as far out. `won` now flips only where `n0` leads its natural edge by 57 to 183 ps, against 28 to 104 ps before (race lines of the two window logs). The likely cause is the sense load: with 35 fF on each sense, its output is set by the load more than by its input's slope, so the reference's steep `n0` edge gains less on nf's slow edge than it did with the light sense. This was not probed further. The detector's balance moved with it and now meets detector_offset at tt.
