@@ -299,5 +299,5 @@ The loop closed at tt with the reference racing the ``fb`` branch into ``n0``. T
    * - R32
      - The drawn mux's 0.6/1.5 µm senses stalled on 63 and 30 fF of wiring, so ``n0d`` never fell and the loop ran away.
      - Blocks lock
-     - 1.8/4.5 µm senses, their loads mirrored at the axis.
-     - Free drawn-ring runs at seven corners.
+     - 1.8/4.5 µm senses, loads mirrored at the axis.
+     - Drawn-ring rows detector_edges_min and detector_edges_max.

@@ -101,6 +101,6 @@ The `sense` bench of signoff/ring.toml runs the whole `ledam` top level on the e
 |---|---|---|
 | `sense` | ring free (inj_en and cp_en low, counter running, gate open), vctrl from a source within 0.3% of 600, 700 and 800 MHz, falls of n0d and nfd counted in each of 24 fb periods | detector_edges_min at least 1, detector_edges_max at most 1 |
 
-A corner takes about 5 minutes on two cores. On this draw n0d never falls at tt (run xa-sense-tt), and the rows that miss are listed in signoff/pending.
+A corner takes about 5 minutes on two cores. On this draw both rows are met at tt, ss_hot and ff_cold, with one fall of n0d and of nfd in every fb period at each ratio (layout sweeps, runs se-sense-tt, se-sense-ss_hot and se-sense-ff_cold).
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout-check` stays clean in DRC and stops on Netgen's mismatch on fb, which the fault `fb_via_missing` of signoff/ledam.toml checks.

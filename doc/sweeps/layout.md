@@ -227,6 +227,14 @@ The bands run at ff_cold and ff_hot stop at 719.7 and 660.6 MHz, above the 600 M
 
 The sign-off's DRC, LVS and extraction pass on the kept draw (`signoff run signoff/ring.toml --only drc,lvs,pex -j 1`, log /work/dev/runs/se-signoff/drc-lvs-pex.log), with ring.area_um2 = 29052.
 
+The sense bench of signoff/ring.toml (`signoff sim signoff/ring.toml sense --corner C -j 2`, runs se-sense-tt, se-sense-ss_hot and se-sense-ff_cold) ran on the kept draw at the three sign-off corners. It gives one fall of `n0d` and of `nfd` in every fb period at N = 6, 7 and 8, so detector_edges_min and detector_edges_max are met at each.
+
+| Corner | Bands (N = 6, 7, 8) | vctrl (V) | `n0d` and `nfd` falls per fb period |
+|---|---|---|---|
+| tt | 4, 3, 1 | 0.8373, 0.8708, 0.8194 | 1 in every period |
+| ss_hot | 2, 0, 0 | 0.8470, 0.7830, 0.9380 | 1 in every period |
+| ff_cold | 9, 7, 5 | 0.8727, 0.8853, 0.8854 | 1 in every period |
+
 ### Closed loop on the drawn ring
 
 The filed case on the kept draw: tt, N = 8, band 2, trim 8, cp_gain 11, vctrl started at 0.901 V, the reference from 50 ohm with 100 ps edges, `ring_en`, `cnt_rst_n`, `inj_en` and `cp_en` rising 0.5 ns after a reference edge, `acq` high for 300 ns, `gate_en` high from 340 ns, 1 µs in all (`python3 sedeck.py A-loop-tt-n8 --mode loop --stop 1e-6 ...`, run se-A-loop-tt-n8, 1472 s). Output edges are counted per reference cycle on `out`, and the static error is that of the loop bench (ledam.measure) over the cycles after the gate opens.
