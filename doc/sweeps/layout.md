@@ -271,4 +271,14 @@ Both ran with `signoff sim signoff/ledam.toml BENCH --corner tt`, before the cha
 | ring f_min_mhz | 247.8 | 246.6 |
 | ring power_mw | 3.298 | 3.47 |
 
-won_tie and natural_shift, both missed before, are now 3.5 times as far out. `won` now flips only where `n0` leads its natural edge by 57 to 183 ps, against 28 to 104 ps before (race lines of the two window logs). The likely cause is the sense load: with 35 fF on each sense, its output is set by the load more than by its input's slope, so the reference's steep `n0` edge gains less on nf's slow edge than it did with the light sense. This was not probed further. The detector's balance moved with it and now meets detector_offset at tt.
+won_tie and natural_shift, both missed before, are now 3.5 times as far out. At the `won` flip `n0` now falls 57 to 183 ps after its natural edge, against 28 to 104 ps before (race lines of the two window logs). The likely cause is the heavier load on each sense, which changes how much earlier a sense answers the reference's steep `n0` edge than nf's slow one (note on the sense slope). This was not probed further. The detector's balance moved with it and now meets detector_offset at tt.
+
+The window bench at ss_hot and ff_cold on the kept draw (`signoff sim signoff/ledam.toml window --corner C -j 1` with LEDAM_WORKERS=1, the two corners side by side, runs se-after4/window-ss_hot and se-after4/window-ff_cold) stopped at its 15-minute limit in the race, so won_tie, the late and early rows, injection_share and detector_offset have no figure there. The figures it printed before the race are below, against runs tc-w3 and tc-w6 of the window sweeps.
+
+| Figure | ss_hot before (tc-w3) | ss_hot after | ff_cold before (tc-w6) | ff_cold after | Limit |
+|---|---|---|---|---|---|
+| W, least and largest (%) | 3.17, 3.76 | 2.97, 3.77 | 3.44, 4.14 | 3.40, 4.12 | 2 to 6 |
+| W with acq, least (%) | 9.40 | 9.40 | 8.09 | 8.02 | at least 8 |
+| hold-off stretch, largest (%) | 23.08 | 23.09 | 20.33 | 20.33 | at most 25 |
+| reference kick (ps) | 0.630 | 0.525 | 0.554 | 0.519 | at most 1 |
+| nf against the natural edge in the window (ps) | +7.31 | +5.67 | -4.60 | -4.23 | |
