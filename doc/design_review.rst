@@ -301,3 +301,8 @@ The loop closed at tt with the reference racing the ``fb`` branch into ``n0``. T
      - Blocks the clock
      - The taps and ``n1``'s riser were redrawn (617 MHz). The mux's ``n0`` wiring keeps it short.
      - Band bench row band_fast_reach at ss_cold, open.
+   * - R33
+     - The drawn mux's 0.6/1.5 µm senses stalled on 63 and 30 fF of wiring, so ``n0d`` never fell and the loop ran away.
+     - Blocks lock
+     - 1.8/4.5 µm senses, loads mirrored at the axis.
+     - Drawn-ring rows detector_edges_min and detector_edges_max.

@@ -26,7 +26,7 @@ The bias lines of the stages jog on metal3 in the gaps beside the mux and cross 
 
 `ring_mux` and `ring_taps` are drawn as rows of single-finger devices, each in its own guard ring and with its gate contact on top. The rows are listed in the script with every device's nets. A row's sources, drains and body taps drop on metal1 into a channel of metal2 tracks under the row, and its gates and the upper ends of its upright poly resistors rise into a channel over it. Nets whose spans do not overlap share a track. The track beside a fast net's track (n0, nf, fb and `rst` in the mux, n1 in the taps) is kept free along its span. A net on more than one track, and every port, gets its own metal3 riser column, which joins its tracks. Devices wider than 6 µm are split into equal parallel parts, which Netgen merges.
 
-The first four rows of `ring_mux` hold the analog part: nf's half mirrored left of the axis and n0's half right of it. The n0 and nf risers are fixed 10 µm either side of the axis and fb's on it, and the columns beside them and beside `rst` stay empty. These four nets take the tracks next to their rows. Inside the mux, n0 and nf differ by 0.2 fF. The reference branch and the fb branches are in the same row with the same orientation. The remaining rows hold the mutexes, flops and gates, n and p rows in turn.
+The first four rows of `ring_mux` hold the analog part: nf's half mirrored left of the axis and n0's half right of it. The n0 and nf risers are fixed 10 µm either side of the axis and fb's on it, and the columns beside them and beside `rst` stay empty. These four nets take the tracks next to their rows. Inside the mux, n0 and nf differ by 0.6 fF. The reference branch and the fb branches are in the same row with the same orientation. The remaining rows hold the mutexes, flops and gates, n and p rows in turn. In these rows every device whose gate takes a sense net (n0s, nfb) sits next to the axis, nf's side left of it and n0's side in mirror order right of it, together with the detector's buffers, so that the two sides of each sense path carry nearly the same wiring (table below).
 
 Device fingers, which the PCells draw and LVS merges, are listed below where they differ from the schematic's single finger.
 
@@ -79,6 +79,17 @@ Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 
 In the fastest band the bank's switches are off, so the bottom plates follow the node through the MIM and the node's 19.1 fF to them costs almost nothing. Their 10.2 fF to ground, which the schematic's bank does not have, acts in full. n0, which the mux drives, costs twice as much speed per femtofarad as n1 or fb (layout runs, where band 0 loses its speed).
 
 At `vmid` the drawn ring's fastest band runs 24.3% slower than the schematic at tt (951.4 against 1257.0 MHz), 24.9% at ss_hot (744.2 against 991.0 MHz), 23.4% at ff_cold (1276.4 against 1665.6 MHz) and 28.7% at ss_cold (617.2 against 865.9 MHz), where the plan allows 15%. The slowest band runs 8.3% to 9.5% slower (311.4, 220.4 and 469.3 MHz against 343.6, 240.3 and 518.7 MHz). The drawn figures are from the band bench (layout runs, runs sp-band-signoff and sp-band-ss_cold) and the schematic ones from the runs ly-p2-hybrid and ny-x-ringlong-ss_cold. At ss_hot the fastest band gives 913.9 MHz at the top of `vctrl` on a scratch deck (run sp-top), 14.2% above 800 MHz, while at `vmid` it lies 7.0% below.
+
+The sense nets lie inside the mux. Their wiring, from the mux's own extraction (build/layout/ring_mux_c.spice), is given below against the schematic's estimate. The sense inverters on n0 and nf are 1.8/4.5 µm, wide enough to swing n0s and nfb rail to rail from n0's and nf's reduced swing at every corner.
+
+| Nets | n0 side (fF) | nf side (fF) | Estimate (fF) |
+|---|---|---|---|
+| n0s and nfb (won, late and early arbiters, detector buffer) | 34.8 | 34.4 | 35 (Cw14, Cw40) |
+| n0q and nfq | 9.1 | 8.2 | none |
+| `n0d` and `nfd` (inside the mux) | 10.7 | 9.7 | 10 (Cw26, Cw27, with the route to the detector) |
+| n0h and nfh (late and early arbiters) | 23.9 | 20.5 | 0.5 (Cw20, Cw25) |
+
+The wider sense inverters of the current draw slow the drawn ring by 1.2% in band 2 at tt, from 803.4 to 793.9 MHz in the whole top level (layout sweeps, sense paths).
 
 ## Sign-off
 
