@@ -282,3 +282,13 @@ The window bench at ss_hot and ff_cold on the kept draw (`signoff sim signoff/le
 | hold-off stretch, largest (%) | 23.08 | 23.09 | 20.33 | 20.33 | at most 25 |
 | reference kick (ps) | 0.630 | 0.525 | 0.554 | 0.519 | at most 1 |
 | nf against the natural edge in the window (ps) | +7.31 | +5.67 | -4.60 | -4.23 | |
+
+The loop bench at ff_cold on the kept draw (`signoff sim signoff/ledam.toml loop --corner ff_cold -j 2`, run se-after5/loop-ff_cold) no longer meets lock_corners or spur there. The trim runs to its end, code 0, because `won` now falls 174.5 ps after fb, and the loop settles 65.25 ps from the tie. The same bench at tt was stopped unfinished to keep to the time box.
+
+| Row at ff_cold | Before (run tc-L4) | After (run se-after5) | Limit |
+|---|---|---|---|
+| lock_corners (ps) | 9.08 | 65.25 | at most 20 |
+| spur (dBc) | -42.18 | -25.62 | at most -35 |
+| detector_gain | 0.630 | 0.825 | 0.96 to 1.04 |
+| power (mW) | 6.51 | 6.76 | at most 12 |
+
