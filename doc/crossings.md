@@ -193,7 +193,22 @@ The band bench was run at every crossing (layout runs, runs xb-band-ss_cold and 
 
 Only ss_cold misses. There BAND's count of band 0 for N = 8 is 192.9 against the 208 it needs, so the band search ends in cal_fail. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 744.0 MHz at tt_lv_cold against 1026.8 MHz at tt_hv_cold.
 
-The duty bench at ss_cold puts all three targets in band 0, with `vctrl` at 0.800, 0.895 and 0.998 V, and gives 50.97%, 51.80% and **53.46%** at 600, 700 and 800 MHz (run xb-duty3-ss_cold). The duty cycle at 800 MHz misses the 53% limit.
+The duty bench gives the mean duty cycle at out below, with the band and `vctrl` (V) that each target takes (runs xb-duty3-ss_cold, xb-duty-crossings-a and xb-duty-crossings-b, 456 to 974 s a crossing).
+
+| Crossing | 600 MHz | 700 MHz | 800 MHz |
+|---|---|---|---|
+| ss_cold | 50.97% (0, 0.800) | 51.80% (0, 0.895) | **53.46%** (0, 0.998) |
+| ss_hv_cold | 50.62% (3, 0.897) | 51.13% (2, 0.928) | 51.00% (1, 0.930) |
+| ss_hv_hot | 47.97% (4, 0.898) | 48.08% (3, 0.934) | 47.69% (1, 0.853) |
+| ff_hot | 48.80% (7, 0.799) | 49.22% (5, 0.818) | 49.39% (3, 0.797) |
+| ff_lv_cold | 51.60% (5, 0.810) | 51.43% (3, 0.802) | 51.77% (2, 0.833) |
+| ff_hv_hot | 49.52% (10, 0.875) | 50.14% (8, 0.919) | 50.40% (6, 0.921) |
+| tt_lv_cold | 51.27% (2, 0.817) | 51.23% (1, 0.835) | 51.57% (0, 0.849) |
+| tt_lv_hot | 48.14% (4, 0.822) | 48.22% (2, 0.795) | 48.40% (1, 0.814) |
+| tt_hv_cold | 51.08% (5, 0.865) | 51.23% (4, 0.912) | 50.97% (2, 0.870) |
+| tt_hv_hot | 48.36% (7, 0.909) | 48.66% (5, 0.920) | 48.44% (3, 0.874) |
+
+Only ss_cold misses, at 800 MHz, where band 0 must run with `vctrl` 0.2 V above `vmid`. At the other crossings each target lies within 0.05 V of `vmid` in the band that BAND keeps, and the duty cycle stays within 47.69% to 51.77%.
 
 ## Run times
 

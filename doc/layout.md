@@ -80,9 +80,9 @@ The drawn ring runs 25% to 26% slower than the schematic in the fastest band and
 
 ## Sign-off
 
-signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its LVS schematic from build/lvs/, and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the bias block's netlist included. Its locked row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner. The configuration's own rows judge the band search (band bench) and the duty cycle (duty bench) on the extraction.
+signoff/ring.toml judges the drawn ring alone. It includes the locked signoff/ring.limits.toml, lists `ring` with build/layout/ring.gds and its LVS schematic from build/lvs/, and runs the ring bench of the ledam configuration (benches/ring/ring.sp with ledam/ring_post.py) on the extracted ring, with the schematics of the blocks round it (bias, counter, reference buffer and output gate). Its locked row, drawn_range_high, needs `f_max_mhz` of at least 800 MHz at every corner. The configuration's own rows judge the band search (band bench) and the duty cycle (duty bench) on the extraction.
 
-The band bench checks the band search on the extraction. It runs the ring with the real bias, counter, reference buffer and output gate, takes the free frequency of band 0 and band 15 at `vmid`, and prints BAND's count over 32 reference cycles (32 f / 100 MHz) as a share of target32 = 32 N. BAND keeps an end band while the count lies within 3/16 of target32, so `band_fast_reach` (band 0, N = 8) must be at least 0.8125 and `band_slow_reach` (band 15, N = 6) at most 1.1875.
+The band bench runs the ring with the real bias, counter, reference buffer and output gate, takes the free frequency of band 0 and band 15 at `vmid`, and prints BAND's count over 32 reference cycles (32 f / 100 MHz) as a share of target32 = 32 N. BAND keeps an end band while the count lies within 3/16 of target32, so `band_fast_reach` (band 0, N = 8) must be at least 0.8125 and `band_slow_reach` (band 15, N = 6) at most 1.1875.
 
 | Corner | Band 0 at `vmid` (MHz) | `band_fast_reach` | Band 15 at `vmid` (MHz) | `band_slow_reach` |
 |---|---|---|---|---|

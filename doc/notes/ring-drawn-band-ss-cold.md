@@ -2,7 +2,7 @@
 
 ## What failed
 
-At ss devices, 1.71 V and -40 °C with high passives (ss_cold), band 0 of the extracted ring gives 602.8 MHz at `vmid`. BAND's count for N = 8 is then 192.9 against target32 = 256, short by 63.1 where fine_reach allows 48, so BAND raises cal_fail and no clock comes out (layout runs, run xb-band-ss_cold). The ring itself reaches 800 MHz in band 0 with `vctrl` near 1.0 V, and there the duty cycle at out is 53.46% against 53% at most (run xb-duty3-ss_cold). The sign-off corners pass both, with band 0 at 0.907 of target32 at ss_hot and the duty cycle within 47.59% to 51.48%, and the other nine crossings pass the band rule.
+At ss devices, 1.71 V and -40 °C with high passives (ss_cold), band 0 of the extracted ring gives 602.8 MHz at `vmid`. BAND's count for N = 8 is then 192.9 against target32 = 256, short by 63.1 where fine_reach allows 48, so BAND raises cal_fail and no clock comes out (layout runs, run xb-band-ss_cold). The ring itself reaches 800 MHz in band 0 with `vctrl` near 1.0 V, and there the duty cycle at out is 53.46% against 53% at most (run xb-duty3-ss_cold). The sign-off corners pass both, with band 0 at 0.907 of target32 at ss_hot and the duty cycle within 47.59% to 51.48%, and the other nine crossings pass both.
 
 ## Cause
 

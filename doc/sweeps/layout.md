@@ -234,3 +234,13 @@ Earlier versions of the bench gave the runs below, which are not used.
 | xb-duty2-ss_cold | search within 0.3%, mean judged, band nearest each target from the ends' frequencies alone | 50.97%, 51.80% and 53.46% at 600, 700 and 800 MHz, all in band 0 as now |
 | (folder not kept) | the same, at tt | stopped in the `vctrl` search, since the secant took band 1's predicted frequency at `vmid` as a measured point and turned round |
 | xb-duty-signoff-predicted | bands from the ends' frequencies alone, predicted point kept out of the secant | tt 49.35% to 49.59%; at ss_hot 600 MHz fell in band 1 at 0.729 V (46.73%), where BAND keeps band 2; ff_cold stopped |
+
+## Crossings of the drawn ring
+
+The band and duty benches ran at the other nine crossings of benches/crossings/ring-crossings.toml, one crossing at a time on each of two cores. The figures are in the crossings guide (Drawn ring).
+
+| Run | Command | Result |
+|---|---|---|
+| xb-band-crossings | `signoff sim benches/crossings/ring-crossings.toml band --corner ss_hv_cold,ss_hv_hot,ff_hot,ff_lv_cold,ff_hv_hot,tt_lv_cold,tt_lv_hot,tt_hv_cold,tt_hv_hot -j 1 --out /work/dev/runs/xb-band-crossings` | both rows met at every crossing, band_fast_reach 0.930 at tt_lv_cold the least, 152 to 234 s a crossing |
+| xb-duty-crossings-a | `signoff sim benches/crossings/ring-crossings.toml duty --corner ss_hv_hot,ff_hot,ss_hv_cold,ff_lv_cold,ff_hv_hot -j 1 --out /work/dev/runs/xb-duty-crossings-a` | duty rows met at every crossing, 47.69% to 51.77%, 472 to 948 s a crossing |
+| xb-duty-crossings-b | `signoff sim benches/crossings/ring-crossings.toml duty --corner tt_lv_cold,tt_lv_hot,tt_hv_cold,tt_hv_hot -j 1 --out /work/dev/runs/xb-duty-crossings-b` | duty rows met at every crossing, 48.14% to 51.57%, 494 to 974 s a crossing |
