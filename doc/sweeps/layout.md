@@ -468,3 +468,13 @@ The loop bench at ff_cold on the kept draw (`signoff sim signoff/ledam.toml loop
 | detector_gain | 0.630 | 0.825 | 0.96 to 1.04 |
 | power (mW) | 6.51 | 6.76 | at most 12 |
 
+
+## Crossings of the drawn ring
+
+The band and duty benches ran at the other nine crossings of benches/crossings/ring-crossings.toml, one crossing at a time on each of two cores. The figures are in the crossings guide (Drawn ring).
+
+| Run | Command | Result |
+|---|---|---|
+| xb-band-crossings | `signoff sim benches/crossings/ring-crossings.toml band --corner ss_hv_cold,ss_hv_hot,ff_hot,ff_lv_cold,ff_hv_hot,tt_lv_cold,tt_lv_hot,tt_hv_cold,tt_hv_hot -j 1 --out /work/dev/runs/xb-band-crossings` | both rows met at every crossing, band_fast_reach 0.930 at tt_lv_cold the least, 152 to 234 s a crossing |
+| xb-duty-crossings-a | `signoff sim benches/crossings/ring-crossings.toml duty --corner ss_hv_hot,ff_hot,ss_hv_cold,ff_lv_cold,ff_hv_hot -j 1 --out /work/dev/runs/xb-duty-crossings-a` | duty rows met at every crossing, 47.69% to 51.77%, 472 to 948 s a crossing |
+| xb-duty-crossings-b | `signoff sim benches/crossings/ring-crossings.toml duty --corner tt_lv_cold,tt_lv_hot,tt_hv_cold,tt_hv_hot -j 1 --out /work/dev/runs/xb-duty-crossings-b` | duty rows met at every crossing, 48.14% to 51.57%, 494 to 974 s a crossing |
