@@ -24,7 +24,7 @@ Ledam is a multiplying delay-locked loop (MDLL) for SKY130 that clocks a stacked
                            +------+
 ```
 
-The blocks, their ports and their timing are described in Ledam blocks and their timing. The controller `ledam_ctrl` is synthesisable SystemVerilog in rtl/, described in Ledam controller. The loop model (Ledam loop model) is fitted at each corner to the transistor blocks and runs under the controller RTL and the C bring-up code of sw/ through d_cosim. The ring's layout is drawn in Magic Tcl (layout/ring.tcl, Ring layout); it is not yet back in the loop.
+The blocks, their ports and their timing are described in Ledam blocks and their timing. The controller `ledam_ctrl` is synthesisable SystemVerilog in rtl/, described in Ledam controller. The loop model (Ledam loop model) is fitted at each corner to the transistor blocks and runs under the controller RTL and the C bring-up code of sw/ through d_cosim. The ring's layout is drawn in Magic Tcl (layout/ring.tcl, Ring layout). Its own configuration, signoff/ring.toml, runs the drawn ring's extraction alone and in the whole top level (detector edges, a closed loop at N = 8, the band search's counts and the duty cycle), while the loop, window, model and noise benches of signoff/ledam.toml still run the schematic ring.
 
 ## Results
 

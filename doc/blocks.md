@@ -31,20 +31,20 @@ The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0`
 
 **nf and the samplers.** nf is the mux's copy of `n0` driven by `fb` alone: the same pull-up with its header and starving, the same `fb` devices and hold-off devices (held on through a copy of the hold-off gate on `n0`), the same window devices and their nodes (nf's held on, as `n0`'s are whenever `n0` falls), and in the ring the same band bank and a copy of the first stage, loaded by a band bank and a capacitor. Three NAND mutexes race `n0` against nf in the window cycle, each through sense inverters of equal load on both nodes, and master-slave latches clocked by NAND(`p1`, `en`) hold their verdicts until the next window. The clock gate is 1.5 µm wide so that it swings fully in band 0, where `n0` and nf stop short of the rails.
 
-Each `ring_stage` has a main half straight to the rails (nfet_01v8_lvt 6/0.3 µm, pfet_01v8 9.6/0.15 µm) and a tuning half 1.5 times as wide, starved by vctrl and vpc beside a fixed share from `vbn` and `vbp`, with a damping resistor in each source. The pfets are standard Vt at minimum length, which gives more current per fF of gate than lvt and spreads less over the corners. The bank is binary in units of 23 fF, so the slowest band runs at about a third of the fastest, and vctrl moves the frequency by about -21% to -27% and +23% to +26% about `vmid` in every band. The table gives the ring's figures at the bias block's `vmid` (0.803 V at ss_hot, 0.845 V at tt, 0.887 V at ff_cold). The schematic rows are the schematic ring with its estimated wire loads of 10 to 14 fF a node, from the ring bench of the whole run ci-final for the bands at `vmid` and of the ring sweeps (run rs-c6, before the window came from `p1`) for the rest. The drawn ring that ships is slower, because its wiring puts 55 to 100 fF on a ring node (Ring layout): its rows come from its flat extraction (run lz-extracted3). If you force a band by hand (CTRL manual, BAND), choose it from the drawn ring's rows.
+Each `ring_stage` has a main half straight to the rails (nfet_01v8_lvt 6/0.3 µm, pfet_01v8 9.6/0.15 µm) and a tuning half 1.5 times as wide, starved by vctrl and vpc beside a fixed share from `vbn` and `vbp`, with a damping resistor in each source. The pfets are standard Vt at minimum length, which gives more current per fF of gate than lvt and spreads less over the corners. The bank is binary in units of 23 fF, so the slowest band runs at about a third of the fastest, and vctrl moves the frequency by about -21% to -27% and +23% to +26% about `vmid` in every band. The table gives the ring's figures at the bias block's `vmid` (0.803 V at ss_hot, 0.845 V at tt, 0.887 V at ff_cold). The schematic rows are the schematic ring with its estimated wire loads of 10 to 14 fF a node, from the ring bench of the whole run ci-final for the bands at `vmid` and of the ring sweeps (run rs-c6, before the window came from `p1`) for the rest. The drawn ring that ships is slower, because its wiring puts 56 to 88 fF on a ring node (Ring layout): its rows come from the band bench on its extraction (runs co-m-band-tt, co-m-band-ss_hot, co-m-band-ff_cold). If you force a band by hand (CTRL manual, BAND), choose it from the drawn ring's rows.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | fastest band at vmid, schematic (MHz) | 1257 | 992.9 | 1664 |
-| fastest band at vmid, drawn (MHz) | 933.0 | 729.2 | 1253 |
+| fastest band at vmid, drawn (MHz) | 941.6 | 737.2 | 1263 |
 | slowest band at vmid, schematic (MHz) | 343.7 | 240.9 | 518.5 |
-| slowest band at vmid, drawn (MHz) | 309.7 | 218.5 | 467.3 |
+| slowest band at vmid, drawn (MHz) | 309.1 | 218.8 | 465.8 |
 | largest band step (%) | 14.5 | 16.4 | 12.4 |
 | fine range about vmid, down and up (%) | 23.6, 26.2 | 21.1, 25.7 | 27.0, 23.3 |
 | K_rel within 0.1 V of vmid (/V) | 1.23 to 1.74 | 1.09 to 1.64 | 1.29 to 1.78 |
 | ring power in the band nearest 800 MHz (mW) | 3.13 | 2.49 | 4.24 |
 
-The schematic's fastest band keeps 7.9% at ss_hot above the 920 MHz that leaves 15% for the drawn ring's wiring, but the drawn ring loses 25% to 26% in that band and 9% to 11% in the slowest. The takeover mux of this table loaded `n1` with the `acq` NOR and `ce` and `fb` with nf's copy of the mux; the figures of the mux with the window from `p1` itself are in the ring sweeps.
+The schematic's fastest band keeps 7.9% at ss_hot above the 920 MHz that leaves 15% for the drawn ring's wiring, but the drawn ring loses 24% to 26% in that band and 9% to 10% in the slowest. The takeover mux of this table loaded `n1` with the `acq` NOR and `ce` and `fb` with nf's copy of the mux; the figures of the mux with the window from `p1` itself are in the ring sweeps.
 
 | Signal | Rule |
 |---|---|

@@ -56,31 +56,33 @@ The `sel` port of the ring has no connection inside the ring, so its pin is a lo
 |---|---|---|---|---|
 | `ring_stage` | 41.0 x 17.2 | 706 | 0 errors | match |
 | `band_bank` | 21.0 x 26.65 | 560 | 0 errors | match |
-| `ring_mux` | 73.2 x 138.9 | 10166 | 0 errors | match (164 devices, 94 nets) |
+| `ring_mux` | 73.2 x 135.9 | 9946 | 0 errors | match (164 devices, 94 nets) |
 | `ring_taps` | 60.1 x 36.9 | 2220 | 0 errors | flattened into `ring` |
-| `ring` | 181.7 x 168.3 | 30582 | 0 errors | match (50 devices and 43 nets at the top) |
+| `ring` | 181.7 x 165.3 | 30037 | 0 errors | match (50 devices and 43 nets at the top) |
 
-The sign-off's DRC, LVS and extraction pass on the whole ring (ring.area_um2 = 30582). Its density and antenna rules are not run.
+The sizes are from `make layout` on this draw (layout runs, run co-stage-layout). Its density and antenna rules are not run.
 
-The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice). The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
+The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice, run co-stage-layout). The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
 
 | Node | Drawn (fF) | of which in the mux (fF) | Estimate (fF) |
 |---|---|---|---|
-| n0 | 65.8 | 28.6 | 10 (Cwn0 6) |
-| nf | 65.7 | 28.7 | 10 (Cwnf 6) |
-| fb | 54.9 | 16.4 | 14 (Cwfb 10) |
-| n1 | 88.1 | 21.0 (`rst`) | 12 (Cwn1 8) |
+| n0 | 66.3 | 29.1 | 10 (Cwn0 6) |
+| nf | 65.2 | 28.2 | 10 (Cwnf 6) |
+| fb | 56.0 | 17.5 | 14 (Cwfb 10) |
+| n1 | 87.6 | 21.0 (`rst`) | 12 (Cwn1 8) |
 | nf1 | 37.4 (with XCnf1) | | 4 |
-| p1 | 63.2 | | 7 (Cwp1 5, Cwpb 2) |
-| cut | 35.4 | | 8 (Cwcut 8) |
+| p1 | 63.3 | | 7 (Cwp1 5, Cwpb 2) |
+| cut | 35.7 | | 8 (Cwcut 8) |
 
 Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the taps' wiring (17.2 fF) and the lines from stage 1's output to the mux and the taps.
 
 In the fastest band the bank's switches are off, so the bottom plates follow the node through the MIM and the node's 19.1 fF to them costs almost nothing. Their 10.2 fF to ground, which the schematic's bank does not have, acts in full. n0, which the mux drives, costs twice as much speed per femtofarad as n1 or fb (layout runs, where band 0 loses its speed).
 
-At `vmid` the drawn ring's fastest band runs 24.3% slower than the schematic at tt (951.4 against 1257.0 MHz), 24.9% at ss_hot (744.2 against 991.0 MHz), 23.4% at ff_cold (1276.4 against 1665.6 MHz) and 28.7% at ss_cold (617.2 against 865.9 MHz), where the plan allows 15%. The slowest band runs 8.3% to 9.5% slower (311.4, 220.4 and 469.3 MHz against 343.6, 240.3 and 518.7 MHz). The drawn figures are from the band bench (layout runs, runs sp-band-signoff and sp-band-ss_cold) and the schematic ones from the runs ly-p2-hybrid and ny-x-ringlong-ss_cold. At ss_hot the fastest band gives 913.9 MHz at the top of `vctrl` on a scratch deck (run sp-top), 14.2% above 800 MHz, while at `vmid` it lies 7.0% below.
+Before the senses were widened, the drawn ring's fastest band at `vmid` ran 24.3% slower than the schematic at tt (951.4 against 1257.0 MHz), 24.9% at ss_hot (744.2 against 991.0 MHz), 23.4% at ff_cold (1276.4 against 1665.6 MHz) and 28.7% at ss_cold (617.2 against 865.9 MHz), where the plan allows 15%. The slowest band runs 8.3% to 9.5% slower (311.4, 220.4 and 469.3 MHz against 343.6, 240.3 and 518.7 MHz). The drawn figures are from the band bench (layout runs, runs sp-band-signoff and sp-band-ss_cold) and the schematic ones from the runs ly-p2-hybrid and ny-x-ringlong-ss_cold. At ss_hot the fastest band gives 913.9 MHz at the top of `vctrl` on a scratch deck (run sp-top), 14.2% above 800 MHz, while at `vmid` it lies 7.0% below.
 
-The sense nets lie inside the mux. Their wiring, from the mux's own extraction (build/layout/ring_mux_c.spice), is given below against the schematic's estimate. The sense inverters on n0 and nf are 1.8/4.5 µm, wide enough to swing n0s and nfb rail to rail from n0's and nf's reduced swing at every corner.
+With the senses widened, band 0 at `vmid` gives 941.6, 737.2 and 1263.4 MHz at tt, ss_hot and ff_cold (`band_fast_reach` 1.177, 0.922 and 1.579, runs co-m-band-tt, co-m-band-ss_hot and co-m-band-ff_cold) and 607.4 MHz at ss_cold (0.759, run co-m-band-ss_cold), 1.0% to 1.6% below the draw with the narrow senses.
+
+The sense nets lie inside the mux. Their wiring, from the mux's own extraction (build/layout/ring_mux_c.spice) on the draw before the taps were redrawn (layout sweeps, sense paths), is given below against the schematic's estimate. The sense inverters on n0 and nf are 1.8/4.5 µm, wide enough to swing n0s and nfb rail to rail from n0's and nf's reduced swing at every corner.
 
 | Nets | n0 side (fF) | nf side (fF) | Estimate (fF) |
 |---|---|---|---|
@@ -117,7 +119,7 @@ The duty bench runs the same circuit with the ring free and `vctrl` from a sourc
 
 The figures are from the layout runs sp-duty-tt, sp-duty-ss_hot and sp-duty-ss_cold. At ff_cold the bench ran past its 20 minutes beside other simulations and gave no figure (run sp-duty-ff_cold), and a scratch free-ring deck gives 51.27% at 800 MHz there (run sp-x3). The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.975 V.
 
-The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its ring bench gives f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). At ss_hot the bench ran past its 20 minutes beside other simulations on this draw (run sp-ring-ss_hot), while it gave 886 MHz on the draw before (run xb-ring-drawn-ss_hot) and a scratch deck gives 913.9 MHz on this one (run sp-top). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
+The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On the draw before the senses were widened, its ring bench gave f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). At ss_hot the bench ran past its 20 minutes beside other simulations on this draw (run sp-ring-ss_hot), while it gave 886 MHz on the draw before (run xb-ring-drawn-ss_hot) and a scratch deck gives 913.9 MHz on this one (run sp-top). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
 
 Two more benches of signoff/ring.toml run the whole `ledam` top level on the extracted ring, with the schematics of the other blocks (ledam/drawnbench.py). The reference is 100 MHz from 50 Ω with 100 ps edges, every control input is driven through 500 Ω, and `out` drives 200 fF. Each bench chooses its band by the controller's band rule from free runs at vmid.
 
@@ -126,6 +128,6 @@ Two more benches of signoff/ring.toml run the whole `ledam` top level on the ext
 | `sense` | ring free (inj_en and cp_en low, counter running, gate open), vctrl from a source within 0.3% of 600, 700 and 800 MHz, falls of n0d and nfd counted in each of 24 fb periods | detector_edges_min at least 1, detector_edges_max at most 1 |
 | `loop_drawn` | N = 8 from the state that FREQ leaves (trim 8, cp_gain 11, vctrl within 0.3% of 800 MHz), ring_en, cnt_rst_n, inj_en and cp_en together 0.5 ns after a reference edge, acq high for 300 ns, gate_en from 340 ns, 1 µs in all, rising out edges counted in each reference cycle of the last 300 ns | loop_edges_min at least 8, loop_edges_max at most 8 |
 
-The loop bench also prints the static error over the last 10 reference cycles (lock_error_ps) and the falls of n0d and nfd per reference cycle. No row judges the static error there, because the trim stays at its reset code 8 and the loop runs without the controller's GAIN, PHASE and TRIM stages. A corner of `sense` takes about 5 minutes on two cores. One of `loop_drawn` takes about 14 minutes at tt and ss_hot and 23 at ff_cold, most of it in the closed loop on one core. To run the loop in another band, set `LEDAM_LOOP_BAND` (0 to 15), as the controller's manual mode forces it. On this draw n0d never falls at tt (run xa-sense-tt), and the rows that miss are listed in signoff/pending.
+The loop bench also prints the static error over the last 10 reference cycles (lock_error_ps) and the falls of n0d and nfd per reference cycle. No row judges the static error there, because the trim stays at its reset code 8 and the loop runs without the controller's GAIN, PHASE and TRIM stages. A corner of `sense` takes about 5 minutes on two cores. One of `loop_drawn` takes about 14 minutes at tt and ss_hot and 23 at ff_cold, most of it in the closed loop on one core. To run the loop in another band, set `LEDAM_LOOP_BAND` (0 to 15), as the controller's manual mode forces it. With the 0.6/1.5 µm senses n0d never fell at tt (run xa-sense-tt). On this draw n0d and nfd fall once in every fb period at N = 6, 7 and 8 at tt, ss_hot and ff_cold (runs co-m-sense-tt, co-m-sense-ss_hot, co-m-sense-ff_cold), and at tt the closed loop holds 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns in band 1, with vctrl ending at 0.8027 V and a static error of 97.2 ps at trim 8 (run co-m-loop-tt).
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout-check` stays clean in DRC and stops on Netgen's mismatch on fb, which the fault `fb_via_missing` of signoff/ledam.toml checks.

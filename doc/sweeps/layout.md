@@ -478,3 +478,18 @@ The band and duty benches ran at the other nine crossings of benches/crossings/r
 | xb-band-crossings | `signoff sim benches/crossings/ring-crossings.toml band --corner ss_hv_cold,ss_hv_hot,ff_hot,ff_lv_cold,ff_hv_hot,tt_lv_cold,tt_lv_hot,tt_hv_cold,tt_hv_hot -j 1 --out /work/dev/runs/xb-band-crossings` | both rows met at every crossing, band_fast_reach 0.930 at tt_lv_cold the least, 152 to 234 s a crossing |
 | xb-duty-crossings-a | `signoff sim benches/crossings/ring-crossings.toml duty --corner ss_hv_hot,ff_hot,ss_hv_cold,ff_lv_cold,ff_hv_hot -j 1 --out /work/dev/runs/xb-duty-crossings-a` | duty rows met at every crossing, 47.69% to 51.77%, 472 to 948 s a crossing |
 | xb-duty-crossings-b | `signoff sim benches/crossings/ring-crossings.toml duty --corner tt_lv_cold,tt_lv_hot,tt_hv_cold,tt_hv_hot -j 1 --out /work/dev/runs/xb-duty-crossings-b` | duty rows met at every crossing, 48.14% to 51.57%, 494 to 974 s a crossing |
+
+## The draw with the taps redrawn and the senses widened
+
+The taps and `n1` route of the speed work and the 1.8/4.5 µm senses were drawn together and checked on one tree. `make layout` (run co-stage-layout) is clean in Magic DRC and Netgen LVS, with ring_mux 73.21 x 135.85 µm and the ring 181.66 x 165.34 µm (30037 µm²), and n0 66.27 fF, nf 65.24 fF, fb 56.00 fF, n1 87.64 fF, p1 63.34 fF and cut 35.72 fF on the flat extraction. Each run below is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs/RUN`, with CONFIG signoff/ring.toml, benches/crossings/ring-crossings.toml for ss_cold, or signoff/ledam.toml for the schematic benches.
+
+| Run | Bench, corner | Figures |
+|---|---|---|
+| co-m-sense-tt, co-m-sense-ss_hot, co-m-sense-ff_cold | sense, tt, ss_hot, ff_cold | one fall of n0d and of nfd in every fb period at N = 6, 7 and 8 at each corner; detector_edges_min and detector_edges_max met |
+| co-m-loop-tt | loop_drawn, tt | band 1, vctrl 0.7998 V at 799.2 MHz free, 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns, vctrl 0.8027 V at the end (17.8 mV of drift), lock_error_ps 97.2 at trim 8; 809 s |
+| co-m-band-ss_cold | band, ss_cold | band 0 at vmid (0.8025 V) 607.36 MHz, count 194.4 against 208, band_fast_reach 0.759 (missed); band 15 168.06 MHz, band_slow_reach 0.280; 185 s |
+| co-m-duty-ss_cold | duty, ss_cold | 51.16% to 53.42% (duty_drawn_max missed at 800 MHz) |
+| co-m-window-ss_hot | window (schematic), ss_hot | W 2.966 to 3.77%, with acq 9.403%, hold stretch 23.09%, reference kick 0.525 ps (met); won_tie and natural_shift 129.88 ps, detector_offset 26.27 ps, alpha 0.777, early and late never rise in the race; about 10 minutes beside four other simulations |
+| co-m-loop-sch-tt | loop (schematic), tt | band 4, trim 7 preset and 3 at the end, cp_gain 24, lock_error_ps 91.15, spur -22.69 dBc, detector gain 0.799, alpha 0.982, power 5.68 mW; 951 s |
+
+With the senses widened the drawn ring's band 0 at ss_cold lies 1.6% below the draw with the narrow senses (617.2 MHz, run sp-band-ss_cold), and the duty cycle at 800 MHz there rises from 53.001% to 53.42%.
