@@ -119,7 +119,7 @@ The duty bench runs the same circuit with the ring free and `vctrl` from a sourc
 
 The figures are from the layout runs sp-duty-tt, sp-duty-ss_hot and sp-duty-ss_cold. At ff_cold the bench ran past its 20 minutes beside other simulations and gave no figure (run sp-duty-ff_cold), and a scratch free-ring deck gives 51.27% at 800 MHz there (run sp-x3). The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.975 V.
 
-The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On the draw before the senses were widened, its ring bench gave f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). At ss_hot the bench ran past its 20 minutes beside other simulations on this draw (run sp-ring-ss_hot), while it gave 886 MHz on the draw before (run xb-ring-drawn-ss_hot) and a scratch deck gives 913.9 MHz on this one (run sp-top). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
+The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On this draw the ring bench gives f_max_mhz = 897.5 at ss_hot, with bands 13.89% apart and overlapping by 78.65% (run co-m-ring-ss_hot). On the draw before the senses were widened, it gave f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
 
 Two more benches of signoff/ring.toml run the whole `ledam` top level on the extracted ring, with the schematics of the other blocks (ledam/drawnbench.py). The reference is 100 MHz from 50 Ω with 100 ps edges, every control input is driven through 500 Ω, and `out` drives 200 fF. Each bench chooses its band by the controller's band rule from free runs at vmid.
 

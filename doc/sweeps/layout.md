@@ -487,6 +487,8 @@ The taps and `n1` route of the speed work and the 1.8/4.5 µm senses were drawn 
 |---|---|---|
 | co-m-sense-tt, co-m-sense-ss_hot, co-m-sense-ff_cold | sense, tt, ss_hot, ff_cold | one fall of n0d and of nfd in every fb period at N = 6, 7 and 8 at each corner; detector_edges_min and detector_edges_max met |
 | co-m-loop-tt | loop_drawn, tt | band 1, vctrl 0.7998 V at 799.2 MHz free, 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns, vctrl 0.8027 V at the end (17.8 mV of drift), lock_error_ps 97.2 at trim 8; 809 s |
+| co-m-ring-ss_hot | ring, ss_hot | f_min 165 MHz, f_max 897.5 MHz (drawn_range_high met), band 0 at vmid 734.1 MHz, band 15 at vmid 218.6 MHz, overlap 78.65%, band step 13.89%, fine range 22.35% down and 22.27% up; about 16 minutes beside four other simulations |
+| co-m-band-tt, co-m-band-ss_hot, co-m-band-ff_cold | band, tt, ss_hot, ff_cold | band 0 at vmid 941.6, 737.24, 1263.4 MHz (band_fast_reach 1.177, 0.922, 1.579), band 15 309.11, 218.82, 465.75 MHz (band_slow_reach 0.515, 0.365, 0.776); 128 to 217 s |
 | co-m-band-ss_cold | band, ss_cold | band 0 at vmid (0.8025 V) 607.36 MHz, count 194.4 against 208, band_fast_reach 0.759 (missed); band 15 168.06 MHz, band_slow_reach 0.280; 185 s |
 | co-m-duty-ss_cold | duty, ss_cold | 51.16% to 53.42% (duty_drawn_max missed at 800 MHz) |
 | co-m-window-ss_hot | window (schematic), ss_hot | W 2.966 to 3.77%, with acq 9.403%, hold stretch 23.09%, reference kick 0.525 ps (met); won_tie and natural_shift 129.88 ps, detector_offset 26.27 ps, alpha 0.777, early and late never rise in the race; about 10 minutes beside four other simulations |
