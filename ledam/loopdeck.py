@@ -47,7 +47,7 @@ def _swap_set(transistor):
 
 
 def control(name, level, vdd, t_high=None, t_low=None, resistance="1k"):
-    """A bench source through 1 kohm, held at level and switched once at t_high or t_low."""
+    """A bench source through its resistance (1 kohm unless given), held at level and switched once at t_high or t_low."""
     source = f"v{name} {name}_src 0"
     low, high = 0.0, vdd
     if t_high is not None:
