@@ -31,17 +31,21 @@ C {devices/lab_pin.sym} 350 -30 0 0 {name=l9 lab=b1}
 C {devices/lab_pin.sym} 310 0 0 0 {name=l10 lab=band1}
 C {devices/lab_pin.sym} 350 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 350 0 0 0 {name=l12 lab=vss}
-T {scaled with its bit} 360 36 0 0 0.16 0.16 {}
+T {scaled with its bit, drawn as 2 x 0.69
+round one drain to halve the junction
+on the floating plate} 360 36 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -120 0 0 {name=C3 model=cap_mim_m3_1 W=3.24 L=3.24 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -150 0 0 {name=l13 lab=node}
 C {devices/lab_pin.sym} 700 -90 0 0 {name=l14 lab=b2}
 T {4 unit(s), 92 fF} 715 -84 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M3 W=2.75 L=0.15 nf=1 mult=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 nrd=0.1055 nrs=0.1055 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M3 W=2.76 L=0.15 nf=1 mult=1 ad=0.8004 as=0.8004 pd=6.1 ps=6.1 nrd=0.1051 nrs=0.1051 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l15 lab=b2}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l16 lab=band2}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l18 lab=vss}
-T {scaled with its bit} 710 36 0 0 0.16 0.16 {}
+T {scaled with its bit, drawn as 2 x 1.38
+round one drain to halve the junction
+on the floating plate} 710 36 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -120 0 0 {name=C4 model=cap_mim_m3_1 W=3.24 L=3.24 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -150 0 0 {name=l19 lab=node}
 C {devices/lab_pin.sym} 1050 -90 0 0 {name=l20 lab=b3}

@@ -299,7 +299,7 @@ The loop closed at tt with the reference racing the ``fb`` branch into ``n0``. T
    * - R32
      - Band 0 of the drawn ring gave 604 MHz at ss_cold, under BAND's 650 MHz.
      - Blocks the clock
-     - The taps and ``n1``'s riser were redrawn (617 MHz). The mux's ``n0`` wiring keeps it short.
+     - Taps, ``n1``'s riser and bank drains redrawn (610 MHz). The mux's ``n0`` wiring keeps it short.
      - Band bench row band_fast_reach at ss_cold, open.
    * - R33
      - The drawn mux's 0.6/1.5 µm senses stalled on 63 and 30 fF of wiring, so ``n0d`` never fell and the loop ran away.

@@ -295,18 +295,19 @@ proc band_bank {} {
     set columns {4.0 8.1 12.9 17.7}
     set width 21.0
 
-    # Capacitor units: bit 3 in the first two columns, bit 2 in the third, bits 1 and 0 in the last.
+    # Capacitor units: bit 3 in the first two columns, bit 2 in the third, bits 0 and 1 in the last.
     # A MIM must stay 1.34 um from another net's metal3, hence the wider pitch between bits and the
     # margins, which let banks abut either way round.
+    set last {10.0 14.9 19.1}
     set units [dict create 3 {} 2 {} 1 {} 0 {}]
     set k 0
     foreach column {0 1 2 3} {
         foreach row {0 1 2 3} {
-            set bit [lindex {3 3 2 {1 1 {} 0}} $column]
+            set bit [lindex {3 3 2 {0 1 1 {}}} $column]
             if {$column == 3} { set bit [lindex $bit $row] }
             if {$bit eq ""} continue
             set x [lindex $columns $column]
-            set y [lindex $rows $row]
+            set y [lindex [expr {$column == 3 ? $last : $rows}] $row]
             place sky130_fd_pr__cap_mim_m3_1 xc$k $x $y {w 3.24 l 3.24}
             dict lappend units $bit [list $x $y]
 
@@ -335,13 +336,16 @@ proc band_bank {} {
     }
     rect metal4 0.2 $bar [expr {$width - 0.2}] [expr {$bar + 0.5}]
 
-    # Switches under their bits, drains at their riser
+    # Switches under their bits. Bits 2 and 1 are split into two fingers round one drain, which
+    # halves the drain junction that loads a floating plate in band 0. Bit 0 sits over its switch,
+    # and bit 1's riser passes it on the right.
     set c3 [lindex $columns 3]
+    set riser1 [expr {$c3 + 2.45}]
     set switches [list \
         [list 3 [mos xm4 nfet_01v8 [expr {[lindex $columns 0] + 2.05}] [expr {1.375 + 0.785}] 2.75 0.15 2 bottom]] \
-        [list 2 [mos xm3 nfet_01v8 [expr {[lindex $columns 2] - 0.22}] [expr {1.375 + 0.785}] 2.75 0.15 1 bottom]] \
-        [list 1 [mos xm2 nfet_01v8 [expr {$c3 - 0.2}] [expr {0.69 + 0.785}] 1.38 0.15 1 bottom]] \
-        [list 0 [mos xm1 nfet_01v8 [expr {$c3 + 2.23}] [expr {0.345 + 0.785}] 0.69 0.15 1 bottom]]]
+        [list 2 [mos xm3 nfet_01v8 [lindex $columns 2] [expr {0.6875 + 0.785}] 1.375 0.15 2 bottom]] \
+        [list 1 [mos xm2 nfet_01v8 [expr {$c3 + 1.75}] [expr {0.345 + 0.785}] 0.69 0.15 2 bottom]] \
+        [list 0 [mos xm1 nfet_01v8 [expr {$c3 - 0.9}] [expr {0.345 + 0.785}] 0.69 0.15 1 bottom]]]
 
     # Sources down to the rail, drains up to metal3 and on into their plates
     rect metal1 0 -0.4 $width 0.115
@@ -356,12 +360,16 @@ proc band_bank {} {
         set x [strips $device 1]
         via1 $x $y
         rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] 5.0
+        if {$bit == 1} {
+            rect metal2 $x 4.84 $riser1 5.16
+            set x $riser1
+        }
         via2 $x 5.0
-        set plate [expr {$bit == 0 ? [lindex $rows 3] : [lindex $rows 0] - 1.0}]
+        set plate [expr {$bit == 1 ? [lindex $last 1] : [lindex $rows 0] - 1.0}]
         rect metal3 [expr {$x - 0.17}] 5.0 [expr {$x + 0.17}] $plate
         gate $device [dict get $band_lines band$bit]
     }
-    rect metal3 [expr {$c3 + 0.9}] [expr {[lindex $rows 3] - 1.0}] [expr {$c3 + 2.62}] [expr {[lindex $rows 3] + 1.0}]
+    rect metal3 [expr {$c3 + 0.9}] [expr {[lindex $last 1] - 1.0}] [expr {$c3 + 2.62}] [expr {[lindex $last 1] + 1.0}]
 
     # Band lines and ports
     label_port node metal4 0.2 $bar 0.7 [expr {$bar + 0.5}]
@@ -715,7 +723,7 @@ proc taps_rows {} {
         {p {
             {xmc2 pfet_01v8 14 0.15 cut n1 vdd vdd} {xmr1 pfet_01v8 2.88 0.15 p1 n1 rsp vdd}
             {xmr5 pfet_01v8 4.32 0.15 p1 n1 rtp vdd} {xmra1 pfet_01v8 8 0.15 p1 n1 rap vdd}
-            {xmk2 pfet_01v8 2.4 0.15 ckb n1 vdd vdd} {xmp2 pfet_01v8 1 0.15 p2b n1 vdd vdd}
+            {xmk2 pfet_01v8_lvt 2.2 0.35 ckb n1 vdd vdd} {xmp2 pfet_01v8 1 0.15 p2b n1 vdd vdd}
             {xmra2 pfet_01v8 16 0.15 rap enab vdd vdd} {xmk4 pfet_01v8 10 0.15 ck ckb vdd vdd}
             {xmp4 pfet_01v8 3 0.15 p2 p2b vdd vdd} {xmr4 pfet_01v8 2.7 1 rvp vbp vdd vdd}
             {xmr3 pfet_01v8_lvt 16.2 0.5 rvp vpc vdd vdd}

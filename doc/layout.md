@@ -22,7 +22,7 @@ The bias lines of the stages jog on metal3 in the gaps beside the mux and cross 
 
 `ring_stage` is 41.0 x 17.2 µm. The pfets are in the top row under the vdd rail, the nfets in the bottom row over the vss rail, each row in the order main-half resistor, main-half device, tuning-half device, tuning-half resistor and the two starving devices. The gate lines run in a channel between the rows, and the output joins the two rows on metal3 just right of the last drain. Every device has its own guard ring, and the nwells of each pfet pair are bridged.
 
-`band_bank` is 21.0 x 26.65 µm. The MIM units are in four columns (bit 3 in two, bit 2 in one, bits 1 and 0 in the last), the top plates are joined on metal4 into a bar along the top edge, and each bit's bottom plates are merged on metal3 and run down to their switch under the array. Each unit's own bottom-plate contact is erased, since the plates join on metal3, which takes a third off the bottom plates' area. The band lines and vss run through the cell from edge to edge, so banks abut either way round.
+`band_bank` is 21.0 x 26.65 µm. The MIM units are in four columns (bit 3 in two, bit 2 in one, bits 0 and 1 in the last), the top plates are joined on metal4 into a bar along the top edge, and each bit's bottom plates are merged on metal3 and run down to their switch under the array. Each unit's own bottom-plate contact is erased, since the plates join on metal3, which takes a third off the bottom plates' area. Bit 0 sits at the foot of the last column over its switch, and bit 1's riser passes it on the right, which keeps the risers short. The switches of bits 2 and 1 are two fingers round one drain, which halves the drain junction on their plates. The band lines and vss run through the cell from edge to edge, so banks abut either way round.
 
 `ring_mux` and `ring_taps` are drawn as rows of single-finger devices, each in its own guard ring and with its gate contact on top. The rows are listed in the script with every device's nets. A row's sources, drains and body taps drop on metal1 into a channel of metal2 tracks under the row, and its gates and the upper ends of its upright poly resistors rise into a channel over it. Nets whose spans do not overlap share a track. The track beside a fast net's track (n0, nf, fb and `rst` in the mux, n1 in the taps) is kept free along its span. A net on more than one track, and every port, gets its own metal3 riser column, which joins its tracks. Devices wider than 6 µm are split into equal parallel parts, which Netgen merges.
 
@@ -38,6 +38,8 @@ Device fingers, which the PCells draw and LVS merges, are listed below where the
 | stage M4 (pfet_01v8) | 9/1 | 2 fingers of 4.5 |
 | stage M7 (nfet_01v8) | 27/0.5 | 6 fingers of 4.5 |
 | bank M4 (nfet_01v8) | 5.5/0.15 | 2 fingers of 2.75 |
+| bank M3 (nfet_01v8) | 2.76/0.15 | 2 fingers of 1.38 |
+| bank M2 (nfet_01v8) | 1.38/0.15 | 2 fingers of 0.69 |
 | mux and taps, W above 6 µm | W/L | the fewest equal parts of at most 6 µm on the 5 nm grid (28 as 5 x 5.6, 42 as 7 x 6, 16 as 4 x 4) |
 
 ## Running
@@ -57,30 +59,28 @@ The `sel` port of the ring has no connection inside the ring, so its pin is a lo
 | `ring_stage` | 41.0 x 17.2 | 706 | 0 errors | match |
 | `band_bank` | 21.0 x 26.65 | 560 | 0 errors | match |
 | `ring_mux` | 73.2 x 135.9 | 9946 | 0 errors | match (164 devices, 94 nets) |
-| `ring_taps` | 60.1 x 36.9 | 2220 | 0 errors | flattened into `ring` |
-| `ring` | 181.7 x 165.3 | 30037 | 0 errors | match (50 devices and 43 nets at the top) |
+| `ring_taps` | 60.3 x 36.9 | 2228 | 0 errors | flattened into `ring` |
+| `ring` | 181.9 x 165.3 | 30070 | 0 errors | match (50 devices and 43 nets at the top) |
 
-The sizes are from `make layout` on this draw (layout runs, run co-stage-layout). Its density and antenna rules are not run.
+The sizes are from `make layout` on this draw (layout runs, run bk-layout). Its density and antenna rules are not run.
 
-The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice, run co-stage-layout). The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
+The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice, run bk-layout). The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
 
 | Node | Drawn (fF) | of which in the mux (fF) | Estimate (fF) |
 |---|---|---|---|
 | n0 | 66.3 | 29.1 | 10 (Cwn0 6) |
 | nf | 65.2 | 28.2 | 10 (Cwnf 6) |
 | fb | 56.0 | 17.5 | 14 (Cwfb 10) |
-| n1 | 87.6 | 21.0 (`rst`) | 12 (Cwn1 8) |
+| n1 | 87.7 | 21.0 (`rst`) | 12 (Cwn1 8) |
 | nf1 | 37.4 (with XCnf1) | | 4 |
 | p1 | 63.3 | | 7 (Cwp1 5, Cwpb 2) |
 | cut | 35.7 | | 8 (Cwcut 8) |
 
 Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the taps' wiring (17.2 fF) and the lines from stage 1's output to the mux and the taps.
 
-In the fastest band the bank's switches are off, so the bottom plates follow the node through the MIM and the node's 19.1 fF to them costs almost nothing. Their 10.2 fF to ground, which the schematic's bank does not have, acts in full. n0, which the mux drives, costs twice as much speed per femtofarad as n1 or fb (layout runs, where band 0 loses its speed).
+In the fastest band the bank's switches are off, so the bottom plates follow the node through the MIM and the node's 19.1 fF to them costs almost nothing. Their 9.5 fF to ground and 2.4 fF to the band lines, which the schematic's bank does not have, act in full, and so do the switches' drain junctions on the plates (1.8 µm² of drain a bank). n0, which the mux drives, costs twice as much speed per femtofarad as n1 or fb (layout runs, where band 0 loses its speed).
 
-Before the senses were widened, the drawn ring's fastest band at `vmid` ran 24.3% slower than the schematic at tt (951.4 against 1257.0 MHz), 24.9% at ss_hot (744.2 against 991.0 MHz), 23.4% at ff_cold (1276.4 against 1665.6 MHz) and 28.7% at ss_cold (617.2 against 865.9 MHz), where the plan allows 15%. The slowest band runs 8.3% to 9.5% slower (311.4, 220.4 and 469.3 MHz against 343.6, 240.3 and 518.7 MHz). The drawn figures are from the band bench (layout runs, runs sp-band-signoff and sp-band-ss_cold) and the schematic ones from the runs ly-p2-hybrid and ny-x-ringlong-ss_cold. At ss_hot the fastest band gives 913.9 MHz at the top of `vctrl` on a scratch deck (run sp-top), 14.2% above 800 MHz, while at `vmid` it lies 7.0% below.
-
-With the senses widened, band 0 at `vmid` gives 941.6, 737.2 and 1263.4 MHz at tt, ss_hot and ff_cold (`band_fast_reach` 1.177, 0.922 and 1.579, runs co-m-band-tt, co-m-band-ss_hot and co-m-band-ff_cold) and 607.4 MHz at ss_cold (0.759, run co-m-band-ss_cold), 1.0% to 1.6% below the draw with the narrow senses.
+The drawn ring's fastest band at `vmid` runs 24.9% slower than the schematic at tt (944.4 against 1257.0 MHz), 25.3% at ss_hot (740.3 against 991.0 MHz), 24.0% at ff_cold (1265.5 against 1665.6 MHz) and 29.6% at ss_cold (609.9 against 865.9 MHz), where the plan allows 15%. The slowest band runs 8.9% to 10.4% slower (308.8, 218.9 and 465.0 MHz against 343.6, 240.3 and 518.7 MHz). The drawn figures are from the band bench (layout runs, runs bk-band3-signoff and bk-band3-ss_cold) and the schematic ones from the runs ly-p2-hybrid and ny-x-ringlong-ss_cold. On the draw before the senses were widened, the fastest band gave 913.9 MHz at ss_hot at the top of `vctrl` on a scratch deck (run sp-top), 14.2% above 800 MHz.
 
 The sense nets lie inside the mux. Their wiring, from the mux's own extraction (build/layout/ring_mux_c.spice) on the draw before the taps were redrawn (layout sweeps, sense paths), is given below against the schematic's estimate. The sense inverters on n0 and nf are 1.8/4.5 µm, wide enough to swing n0s and nfb rail to rail from n0's and nf's reduced swing at every corner.
 
@@ -101,23 +101,23 @@ The band bench runs the ring with the real bias, counter, reference buffer and o
 
 | Corner | Band 0 at `vmid` (MHz) | `band_fast_reach` | Band 15 at `vmid` (MHz) | `band_slow_reach` |
 |---|---|---|---|---|
-| tt | 951.4 | 1.189 | 311.4 | 0.519 |
-| ss_hot | 744.2 | 0.930 | 220.4 | 0.367 |
-| ff_cold | 1276.4 | 1.596 | 469.3 | 0.782 |
-| ss_cold (crossing) | 617.2 | **0.771** | 169.4 | 0.282 |
+| tt | 944.4 | 1.180 | 308.8 | 0.515 |
+| ss_hot | 740.3 | 0.925 | 218.9 | 0.365 |
+| ff_cold | 1265.5 | 1.582 | 465.0 | 0.775 |
+| ss_cold (crossing) | 609.9 | **0.762** | 168.0 | 0.280 |
 
-The figures are from the layout runs sp-band-signoff and sp-band-ss_cold. At ss_cold band 0 counts 197.5 against the 208 that BAND needs, so the band search ends in cal_fail and no clock comes out. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
+The figures are from the layout runs bk-band3-signoff and bk-band3-ss_cold. At ss_cold band 0 counts 195.2 against the 208 that BAND needs, so the band search ends in cal_fail and no clock comes out. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
 
 The duty bench runs the same circuit with the ring free and `vctrl` from a source. For 600, 700 and 800 MHz it finds the band that BAND keeps, from the bands' frequencies at `vmid`, sets `vctrl` within 0.3% of the target, and takes the mean duty cycle at out into 200 fF with the gate open. `duty_drawn_min` and `duty_drawn_max` must lie within 47% to 53%.
 
 | Corner | `duty_drawn_min` (%) | `duty_drawn_max` (%) |
 |---|---|---|
-| tt | 49.56 | 49.85 |
-| ss_hot | 47.31 | 48.54 |
+| tt | 48.62 | 49.54 |
+| ss_hot | 48.25 | 50.71 |
 | ff_cold | not given | not given |
-| ss_cold (crossing) | 51.08 | **53.001** |
+| ss_cold (crossing) | 49.24 | 52.00 |
 
-The figures are from the layout runs sp-duty-tt, sp-duty-ss_hot and sp-duty-ss_cold. At ff_cold the bench ran past its 20 minutes beside other simulations and gave no figure (run sp-duty-ff_cold), and a scratch free-ring deck gives 51.27% at 800 MHz there (run sp-x3). The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.975 V.
+The figures are from the layout runs bk-duty3-tt, bk-duty3-ss_hot and bk-duty3-ss_cold. At ff_cold the bench ran past its 20 minutes beside other simulations on an earlier draw and gave no figure (run sp-duty-ff_cold), and a scratch free-ring deck gave 51.27% at 800 MHz there (run sp-x3). The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.984 V. The lvt pull-up of the `ck` buffer's first inverter keeps the cold corners off the upper limit and the hot ones off the lower (note on band 0 at ss_cold).
 
 The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On this draw the ring bench gives f_max_mhz = 897.5 at ss_hot, with bands 13.89% apart and overlapping by 78.65% (run co-m-ring-ss_hot). On the draw before the senses were widened, it gave f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
 

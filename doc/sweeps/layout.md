@@ -495,3 +495,63 @@ The taps and `n1` route of the speed work and the 1.8/4.5 µm senses were drawn 
 | co-m-loop-sch-tt | loop (schematic), tt | band 4, trim 7 preset and 3 at the end, cp_gain 24, lock_error_ps 91.15, spur -22.69 dBc, detector gain 0.799, alpha 0.982, power 5.68 mW; 951 s |
 
 With the senses widened the drawn ring's band 0 at ss_cold lies 1.6% below the draw with the narrow senses (617.2 MHz, run sp-band-ss_cold), and the duty cycle at 800 MHz there rises from 53.001% to 53.42%.
+
+## Bank plates, stage scaling and the ck threshold
+
+These runs use a copy of the scratch script of "Speed of band 0 at ss_cold" pointed at this tree (/work/dev/runs/bk-tools/speed.py, same options), on the flat extraction of each draw in its run folder (`ring_c.spice`). Edited extractions come from /work/dev/runs/bk-tools/scale.py, which scales the stages' devices, the banks' units and switches, and the bottom plates' capacitance to vss and the band lines. On the draw of co-stage-layout the script reads 608.5 MHz and 54.08% where the benches read 607.4 MHz and 53.42% (run bk-base), so its duty figures compare draws with each other only. The plate figures are for the n0 bank in the flat extraction.
+
+| Run | Draw | Plates to vss, to band lines (fF) | Band 0 at `vmid`, ss_cold (MHz) | Duty at 800 MHz (%) | `ck` duty (%) |
+|---|---|---|---|---|---|
+| bk-base | co-stage-layout | 10.25, 2.32 | 608.5 | 54.08 | 51.42 |
+| bk-l1 | bit 0 at the foot of the last column over its switch, bit 1 above it with its riser on the right | 9.87, 2.30 | 609.8 | 54.06 | 51.40 |
+| bk-l2 | and the switches of bits 2 and 1 in two fingers round one drain (plate-side drain 2.31 to 1.79 µm², 17.5 to 13.6 µm of edge) | 9.52, 2.43 | 613.6 | 53.99 | 51.33 |
+| bk-l3 | and XMK2 as pfet_01v8_lvt 2.2/0.35 µm (kept, run bk-layout) | 9.52, 2.43 | 611.3 | 52.72 | 49.93 |
+
+| Run | Change to the extraction | Band 0 at `vmid`, ss_cold (MHz) |
+|---|---|---|
+| bk-p75 | bk-base with the plates' capacitance to vss and the band lines cut by a quarter | 620.2 |
+| bk-nojn | bk-l1 with the switches' junctions on the plate side removed | 621.7 |
+
+The switches' drain junctions cost band 0 about 2%, as much as a quarter of the plates' capacitance to vss and the band lines. Each bit's plate is dominated by its edge (41 aF/µm against 12.4 aF/µm² on metal3), so slots in the merged plates would add capacitance, and the 1.34 µm between a MIM and another net's metal3 keeps the bits apart.
+
+### Stages and bank units scaled together, not taken
+
+Band 15 at `vmid` at ff_cold on the schematic comes from `speed.py ff_cold FOLDER --ring schematic --xschem XSCHEM --band 15 --no-duty`, with XSCHEM a copy of build/xschem scaled by /work/dev/runs/bk-tools/scale_sch.py, and band 0 at ss_hot the same way with `--band 0`.
+
+| Runs | Change | Band 0 at `vmid`, ss_cold, drawn (MHz) | Duty at 800 MHz (%) | Band 15 at `vmid`, ff_cold, schematic (MHz) | Band 0 at `vmid`, ss_hot, schematic (MHz) |
+|---|---|---|---|---|---|
+| bk-base, bk-sch-base, bk-sch-base-sshot | none | 608.5 | 54.08 | 515.7 | 976.9 |
+| bk-k125s, bk-sch-k125s | stage devices 1.25 times | 646.1 | 54.96 | 580.4 | |
+| bk-k125, bk-sch-k125, bk-sch-k125-sshot | stage devices and bank units and switches 1.25 times, plates' capacitance 1.25 times | 628.0 | 55.23 | 494.1 | 1003.9 |
+| bk-k125p100 | the same with the plates' capacitance as drawn now | 638.7 | 55.07 | | |
+| bk-k150 | stage devices, units and plates 1.5 times | 638.1 | | | |
+
+The stages alone break ring_vmid_slow. Scaled with the bank, band 0 gains 3.2% to 5.0% and stays short of 650 MHz even at 1.5 times, since the mux is not scaled and drives a larger bank and stage input on n0. The duty cycle at 800 MHz rises by about 1 point, because n1 then follows the mux's short high time on n0 (36% to 38%) more closely. The ring's supply current and the stages' and banks' area would grow with the scale.
+
+### Threshold of the ck buffer
+
+With ss_cold at 800 MHz in band 0 and ss_hot at 600 MHz in band 2 (`--band 2 --target 600e6`, where the duty bench sets 600 MHz at ss_hot), the out duty cycle spans 6.8 points on the draw of bk-l2. An lvt pull-up in the first inverter of the ck buffer lifts its threshold on n1 in the cold far more than in the heat. Each run replaces XMK2 in the extraction of bk-l2, except bk-l3, which is the drawn change.
+
+| Runs | XMK2 (W/L µm) | ss_cold, 800 MHz: `ck`, out (%) | ss_hot, 600 MHz: `ck`, out (%) | Band 0 at `vmid`, ss_cold (MHz) |
+|---|---|---|---|---|
+| bk-l2, bk-l2-sshot | pfet_01v8 2.4/0.15 | 51.33, 53.99 | 45.99, 47.21 | 613.6 |
+| bk-ck1, bk-ck1-sshot | pfet_01v8_lvt 2.4/0.35 | 48.97, 51.71 | 45.64, 47.01 | 610.8 |
+| bk-ck-w2.0, bk-ck-w2.0-sshot | pfet_01v8_lvt 2.0/0.35 | 51.04, 53.90 | 47.71, 49.16 | 611.8 |
+| bk-ck-w1.8, bk-ck-w1.8-sshot | pfet_01v8_lvt 1.8/0.35 | 52.38, 55.33 | 48.99, 50.50 | 612.3 |
+| bk-ck2, bk-ck2-sshot | pfet_01v8_lvt 1.2/0.35 | 59.23, 62.68 | 55.13, 56.97 | 613.7 |
+| bk-l3, bk-l3-sshot | pfet_01v8_lvt 2.2/0.35 (kept) | 49.93, 52.72 | 46.61, 48.02 | 611.3 |
+
+The lvt pull-up narrows the spread to 4.7 points, and its width sets where the spread lies. Its larger gate costs band 0 0.4% on n1.
+
+### Benches on the new draws
+
+Each run is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs/RUN`, with CONFIG benches/crossings/ring-crossings.toml for the crossings, signoff/ring.toml for the sign-off corners and signoff/ledam.toml for the schematic benches. The runs on the draw of bk-l2 have the bank change alone.
+
+| Run | Draw | Bench, corner | Figures |
+|---|---|---|---|
+| bk-band-ss_cold | bk-l2 | band, ss_cold | band 0 at `vmid` 612.21 MHz, count 195.91, band_fast_reach 0.765 (missed); band 15 168.19 MHz, band_slow_reach 0.280; 171 s |
+| bk-duty-ss_cold | bk-l2 | duty, ss_cold | 51.19%, 51.90% and **53.34%** at 600, 700 and 800 MHz, all in band 0 (duty_drawn_max missed) |
+| bk-band-signoff | bk-l2 | band, tt, ss_hot, ff_cold | band 0 at `vmid` 948.21, 743.02 and 1271 MHz (band_fast_reach 1.185, 0.929, 1.589), band 15 309.47, 219.33 and 466.13 MHz (band_slow_reach 0.516, 0.366, 0.777) |
+| bk-duty-tt | bk-l2 | duty, tt | 49.74%, 49.75% and 50.02% in bands 5, 3 and 2 |
+| bk-band3-ss_cold | bk-l3 | band, ss_cold | band 0 at `vmid` 609.93 MHz, count 195.18, band_fast_reach 0.762 (missed); band 15 167.95 MHz, band_slow_reach 0.280; 202 s |
+| bk-duty3-ss_cold | bk-l3 | duty, ss_cold | 49.24%, 50.16% and 52.00% at 600, 700 and 800 MHz, all in band 0, `vctrl` 0.984 V at 800 MHz (met); 455 s |
