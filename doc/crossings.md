@@ -176,7 +176,7 @@ You run one bench at one crossing with
 
     signoff sim benches/crossings/ring-crossings.toml BENCH --corner CROSSING -j 1 --out RUNDIR
 
-The band bench was run at every crossing on the draw before the ring's n1 route and taps were redrawn (layout runs, runs xb-band-ss_cold and xb-band-crossings, 150 to 235 s a crossing). On the present draw band 0 is 2% to 3% faster, and at ss_cold it gives 617.2 MHz, 0.771 of target32 (run sp-band-ss_cold).
+The band bench was run at every crossing on the draw before the ring's n1 route and taps were redrawn (layout runs, runs xb-band-ss_cold and xb-band-crossings, 150 to 235 s a crossing). On the present draw band 0 gives 609.9 MHz at ss_cold, 0.762 of target32 (run bk-band3-ss_cold).
 
 | Crossing | `vmid` (V) | Band 0 (MHz) | `band_fast_reach` | Band 15 (MHz) | `band_slow_reach` |
 |---|---|---|---|---|---|
@@ -191,7 +191,7 @@ The band bench was run at every crossing on the draw before the ring's n1 route 
 | tt_hv_cold | 0.8881 | 1026.8 | 1.283 | 337.4 | 0.562 |
 | tt_hv_hot | 0.8877 | 1054.3 | 1.318 | 369.8 | 0.616 |
 
-Only ss_cold misses. There BAND's count of band 0 for N = 8 is 197.5 against the 208 it needs, so the band search ends in cal_fail. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 744.0 MHz at tt_lv_cold against 1026.8 MHz at tt_hv_cold.
+Only ss_cold misses. There BAND's count of band 0 for N = 8 is 195.2 on the present draw against the 208 it needs, so the band search ends in cal_fail. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 744.0 MHz at tt_lv_cold against 1026.8 MHz at tt_hv_cold.
 
 On the draw before the taps were redrawn and the senses widened, the duty bench gives the mean duty cycle at out below, with the band and `vctrl` (V) that each target takes (runs xb-duty3-ss_cold, xb-duty-crossings-a and xb-duty-crossings-b, 456 to 974 s a crossing).
 

@@ -114,10 +114,10 @@ The duty bench runs the same circuit with the ring free and `vctrl` from a sourc
 |---|---|---|
 | tt | 48.62 | 49.54 |
 | ss_hot | 48.25 | 50.71 |
-| ff_cold | not given | not given |
+| ff_cold | 49.56 | 49.64 |
 | ss_cold (crossing) | 49.24 | 52.00 |
 
-The figures are from the layout runs bk-duty3-tt, bk-duty3-ss_hot and bk-duty3-ss_cold. At ff_cold the bench ran past its 20 minutes beside other simulations on an earlier draw and gave no figure (run sp-duty-ff_cold), and a scratch free-ring deck gave 51.27% at 800 MHz there (run sp-x3). The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.984 V. The lvt pull-up of the `ck` buffer's first inverter keeps the cold corners off the upper limit and the hot ones off the lower (note on band 0 at ss_cold).
+The figures are from the layout runs bk-duty3-tt, bk-duty3-ss_hot, bk-duty3-ff_cold and bk-duty3-ss_cold. The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.984 V. The lvt pull-up of the `ck` buffer's first inverter keeps the cold corners off the upper limit and the hot ones off the lower (note on band 0 at ss_cold).
 
 The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On this draw the ring bench gives f_max_mhz = 897.5 at ss_hot, with bands 13.89% apart and overlapping by 78.65% (run co-m-ring-ss_hot). On the draw before the senses were widened, it gave f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
 

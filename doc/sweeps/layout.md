@@ -555,3 +555,13 @@ Each run is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs/RUN`,
 | bk-duty-tt | bk-l2 | duty, tt | 49.74%, 49.75% and 50.02% in bands 5, 3 and 2 |
 | bk-band3-ss_cold | bk-l3 | band, ss_cold | band 0 at `vmid` 609.93 MHz, count 195.18, band_fast_reach 0.762 (missed); band 15 167.95 MHz, band_slow_reach 0.280; 202 s |
 | bk-duty3-ss_cold | bk-l3 | duty, ss_cold | 49.24%, 50.16% and 52.00% at 600, 700 and 800 MHz, all in band 0, `vctrl` 0.984 V at 800 MHz (met); 455 s |
+| bk-band3-signoff | bk-l3 | band, tt, ss_hot, ff_cold | band 0 at `vmid` 944.35, 740.25 and 1265.5 MHz (band_fast_reach 1.180, 0.925, 1.582), band 15 308.82, 218.9 and 464.98 MHz (band_slow_reach 0.515, 0.365, 0.775); 154 to 228 s a corner |
+| bk-duty3-tt | bk-l3 | duty, tt | 48.62%, 49.01% and 49.54% in bands 4, 3 and 2 (met); 563 s |
+| bk-duty3-ss_hot | bk-l3 | duty, ss_hot | 48.25%, 49.39% and 50.71% in bands 2, 1 and 0 (met); 378 s |
+| bk-duty3-ss_hv_hot | bk-l3 | duty, ss, 1.89 V, 125 °C | 48.93%, 49.59% and 49.62% in bands 4, 3 and 1 (met); 554 s |
+| bk-duty3-ff_cold | bk-l3 | duty, ff_cold | 49.60%, 49.56% and 49.64% in bands 10, 7 and 5 (met); 1090 s |
+| bk-sch-duty-tt, bk-sch-duty-ss_hot, bk-sch-duty-ff_cold | bk-l3 (schematic) | duty, tt, ss_hot, ff_cold | duty 49.45%, 48.90% and 50.20% at the nominal corners (met), out duty 49.45% to 49.48%, 48.90% to 49.33% and 49.92% to 50.20% at N = 6, 7 and 8; the 30 samples of duty_mismatch were stopped after 2 to 6 samples, at about 4.5 minutes a sample, and give no figure |
+| bk-sch-ring-ff_cold | bk-l3 (schematic) | ring, ff_cold | ring_vmid_slow 514.9 MHz, ring_vmid_fast 1630 MHz, f_min 352.4 MHz, f_max 1969 MHz, overlap 88.49%, band step 11.91%, 4.685 mW (all met) |
+| bk-sch-ring-tt | bk-l3 (schematic) | ring, tt | ring_vmid_slow 341.4 MHz, ring_vmid_fast 1232 MHz, f_min 246.1 MHz, f_max 1518 MHz, overlap 83.17%, band step 14.16%, 3.468 mW (all met) |
+
+`signoff run signoff/ring.toml --only drc,lvs,pex` passes drc, lvs and pex on the draw of bk-l3, with ring.area_um2 = 30070 (log /work/dev/runs/bk-drc-lvs-pex.log).
