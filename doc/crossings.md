@@ -210,7 +210,7 @@ On the draw before the taps were redrawn and the senses widened, the duty bench 
 
 Only ss_cold misses, at 800 MHz, where band 0 must run with `vctrl` 0.2 V above `vmid`. At the other crossings each target lies within 0.05 V of `vmid` in the band that BAND keeps, and the duty cycle stays within 47.69% to 51.77%.
 
-On the current draw, with the taps redrawn and the senses at 1.8/4.5 µm, the duty bench gives 51.16% to **53.42%** at ss_cold, 53.42% at 800 MHz (run co-m-duty-ss_cold). The taps redraw alone had brought it to 53.001% (run sp-duty-ss_cold), and the wider senses load `n0` and nf by about 1.6% of band 0's speed. At ss, 1.89 V and 125 °C the taps redraw gave 47.61% to 48.00% (run sp-duty-ss_hv_hot).
+On the present draw the first pull-up of the `ck` buffer is an lvt pfet, whose threshold on n1 lies higher in the cold than in the heat. The duty bench gives 49.24% to 52.00% at ss_cold, 52.00% at 800 MHz in band 0 (run bk-duty3-ss_cold), 48.93% to 49.62% at ss_hv_hot (run bk-duty3-ss_hv_hot) and 48.58% to 49.68% at tt_lv_hot (run bk-duty3-tt_lv_hot). The other crossings were not run again on this draw. On a free-ring deck the change lowers the duty cycle at ss_cold by 1.3 points and raises it at ss_hot by 0.8 (layout sweeps, Threshold of the ck buffer).
 
 ## Run times
 

@@ -561,7 +561,10 @@ Each run is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs/RUN`,
 | bk-duty3-ss_hv_hot | bk-l3 | duty, ss, 1.89 V, 125 °C | 48.93%, 49.59% and 49.62% in bands 4, 3 and 1 (met); 554 s |
 | bk-duty3-ff_cold | bk-l3 | duty, ff_cold | 49.60%, 49.56% and 49.64% in bands 10, 7 and 5 (met); 1090 s |
 | bk-sch-duty-tt, bk-sch-duty-ss_hot, bk-sch-duty-ff_cold | bk-l3 (schematic) | duty, tt, ss_hot, ff_cold | duty 49.45%, 48.90% and 50.20% at the nominal corners (met), out duty 49.45% to 49.48%, 48.90% to 49.33% and 49.92% to 50.20% at N = 6, 7 and 8; the 30 samples of duty_mismatch were stopped after 2 to 6 samples, at about 4.5 minutes a sample, and give no figure |
+| bk-duty3-tt_lv_hot | bk-l3 | duty, tt, 1.71 V, 125 °C | 48.58%, 48.83% and 49.68% in bands 4, 2 and 1 (met); 429 s |
+| bk-band3-tt_lv_cold | bk-l3 | band, tt, 1.71 V, -40 °C | band 0 at `vmid` 753.36 MHz, band_fast_reach 0.942, band 15 234.31 MHz, band_slow_reach 0.391 (met); 148 s |
 | bk-sch-ring-ff_cold | bk-l3 (schematic) | ring, ff_cold | ring_vmid_slow 514.9 MHz, ring_vmid_fast 1630 MHz, f_min 352.4 MHz, f_max 1969 MHz, overlap 88.49%, band step 11.91%, 4.685 mW (all met) |
 | bk-sch-ring-tt | bk-l3 (schematic) | ring, tt | ring_vmid_slow 341.4 MHz, ring_vmid_fast 1232 MHz, f_min 246.1 MHz, f_max 1518 MHz, overlap 83.17%, band step 14.16%, 3.468 mW (all met) |
+| bk-sch-ring-ss_hot | bk-l3 (schematic) | ring, ss_hot | ring_vmid_fast 974.5 MHz, ring_vmid_slow 239.5 MHz, f_min 177.5 MHz, f_max 1189 MHz, overlap 75.5%, band step 16.04%, 2.772 mW (all met) |
 
 `signoff run signoff/ring.toml --only drc,lvs,pex` passes drc, lvs and pex on the draw of bk-l3, with ring.area_um2 = 30070 (log /work/dev/runs/bk-drc-lvs-pex.log).
