@@ -343,7 +343,7 @@ proc band_bank {} {
     set riser1 [expr {$c3 + 2.45}]
     set switches [list \
         [list 3 [mos xm4 nfet_01v8 [expr {[lindex $columns 0] + 2.05}] [expr {1.375 + 0.785}] 2.75 0.15 2 bottom]] \
-        [list 2 [mos xm3 nfet_01v8 [lindex $columns 2] [expr {0.6875 + 0.785}] 1.375 0.15 2 bottom]] \
+        [list 2 [mos xm3 nfet_01v8 [lindex $columns 2] [expr {0.69 + 0.785}] 1.38 0.15 2 bottom]] \
         [list 1 [mos xm2 nfet_01v8 [expr {$c3 + 1.75}] [expr {0.345 + 0.785}] 0.69 0.15 2 bottom]] \
         [list 0 [mos xm1 nfet_01v8 [expr {$c3 - 0.9}] [expr {0.345 + 0.785}] 0.69 0.15 1 bottom]]]
 

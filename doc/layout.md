@@ -119,7 +119,7 @@ The duty bench runs the same circuit with the ring free and `vctrl` from a sourc
 
 The figures are from the layout runs bk-duty3-tt, bk-duty3-ss_hot, bk-duty3-ff_cold and bk-duty3-ss_cold. The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.984 V. The lvt pull-up of the `ck` buffer's first inverter keeps the cold corners off the upper limit and the hot ones off the lower (note on band 0 at ss_cold).
 
-The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On this draw the ring bench gives f_max_mhz = 897.5 at ss_hot, with bands 13.89% apart and overlapping by 78.65% (run co-m-ring-ss_hot). On the draw before the senses were widened, it gave f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
+The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On this draw the ring bench gives f_max_mhz = 900.8 at ss_hot, with bands 14.0% apart and overlapping by 78.91% (run bk-ring3-ss_hot). On the draw before the senses were widened, it gave f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
 
 Two more benches of signoff/ring.toml run the whole `ledam` top level on the extracted ring, with the schematics of the other blocks (ledam/drawnbench.py). The reference is 100 MHz from 50 Ω with 100 ps edges, every control input is driven through 500 Ω, and `out` drives 200 fF. Each bench chooses its band by the controller's band rule from free runs at vmid.
 
@@ -128,6 +128,6 @@ Two more benches of signoff/ring.toml run the whole `ledam` top level on the ext
 | `sense` | ring free (inj_en and cp_en low, counter running, gate open), vctrl from a source within 0.3% of 600, 700 and 800 MHz, falls of n0d and nfd counted in each of 24 fb periods | detector_edges_min at least 1, detector_edges_max at most 1 |
 | `loop_drawn` | N = 8 from the state that FREQ leaves (trim 8, cp_gain 11, vctrl within 0.3% of 800 MHz), ring_en, cnt_rst_n, inj_en and cp_en together 0.5 ns after a reference edge, acq high for 300 ns, gate_en from 340 ns, 1 µs in all, rising out edges counted in each reference cycle of the last 300 ns | loop_edges_min at least 8, loop_edges_max at most 8 |
 
-The loop bench also prints the static error over the last 10 reference cycles (lock_error_ps) and the falls of n0d and nfd per reference cycle. No row judges the static error there, because the trim stays at its reset code 8 and the loop runs without the controller's GAIN, PHASE and TRIM stages. A corner of `sense` takes about 5 minutes on two cores. One of `loop_drawn` takes about 14 minutes at tt and ss_hot and 23 at ff_cold, most of it in the closed loop on one core. To run the loop in another band, set `LEDAM_LOOP_BAND` (0 to 15), as the controller's manual mode forces it. With the 0.6/1.5 µm senses n0d never fell at tt (run xa-sense-tt). On this draw n0d and nfd fall once in every fb period at N = 6, 7 and 8 at tt, ss_hot and ff_cold (runs co-m-sense-tt, co-m-sense-ss_hot, co-m-sense-ff_cold), and at tt the closed loop holds 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns in band 1, with vctrl ending at 0.8027 V and a static error of 97.2 ps at trim 8 (run co-m-loop-tt).
+The loop bench also prints the static error over the last 10 reference cycles (lock_error_ps) and the falls of n0d and nfd per reference cycle. No row judges the static error there, because the trim stays at its reset code 8 and the loop runs without the controller's GAIN, PHASE and TRIM stages. A corner of `sense` takes about 5 minutes on two cores. One of `loop_drawn` takes about 14 minutes at tt and ss_hot and 23 at ff_cold, most of it in the closed loop on one core. To run the loop in another band, set `LEDAM_LOOP_BAND` (0 to 15), as the controller's manual mode forces it. With the 0.6/1.5 µm senses n0d never fell at tt (run xa-sense-tt). With the 1.8/4.5 µm senses n0d and nfd fall once in every fb period at N = 6, 7 and 8 at tt, ss_hot and ff_cold (runs co-m-sense-tt, co-m-sense-ss_hot, co-m-sense-ff_cold, before the bank and `ck` buffer change), and at tt on this draw (run bk-sense3-tt). On this draw at tt the closed loop holds 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns in band 2, with vctrl ending at 0.8843 V and a static error of 76.3 ps at trim 8 (run bk-loop3-tt).
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout-check` stays clean in DRC and stops on Netgen's mismatch on fb, which the fault `fb_via_missing` of signoff/ledam.toml checks.

@@ -566,5 +566,8 @@ Each run is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs/RUN`,
 | bk-sch-ring-ff_cold | bk-l3 (schematic) | ring, ff_cold | ring_vmid_slow 514.9 MHz, ring_vmid_fast 1630 MHz, f_min 352.4 MHz, f_max 1969 MHz, overlap 88.49%, band step 11.91%, 4.685 mW (all met) |
 | bk-sch-ring-tt | bk-l3 (schematic) | ring, tt | ring_vmid_slow 341.4 MHz, ring_vmid_fast 1232 MHz, f_min 246.1 MHz, f_max 1518 MHz, overlap 83.17%, band step 14.16%, 3.468 mW (all met) |
 | bk-sch-ring-ss_hot | bk-l3 (schematic) | ring, ss_hot | ring_vmid_fast 974.5 MHz, ring_vmid_slow 239.5 MHz, f_min 177.5 MHz, f_max 1189 MHz, overlap 75.5%, band step 16.04%, 2.772 mW (all met) |
+| bk-ring3-ss_hot | bk-l3 | ring, ss_hot | f_max 900.8 MHz (drawn_range_high met), f_min 164.9 MHz, band 0 at `vmid` 737.2 MHz, band 15 at `vmid` 218.7 MHz, overlap 78.91%, band step 14.0%, fine range 22.35% down and 22.2% up |
+| bk-loop3-tt | bk-l3 | loop_drawn, tt | band 2, `vctrl` 0.8841 V at 800.33 MHz free, 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns (met), `vctrl` 0.8843 V at the end (18.6 mV of drift), lock_error_ps 76.3 at trim 8; 849 s |
+| bk-sense3-tt | bk-l3 | sense, tt (`-j 2`) | one fall of n0d and of nfd in every fb period at N = 6, 7 and 8 in bands 4, 3 and 2 (met) |
 
-`signoff run signoff/ring.toml --only drc,lvs,pex` passes drc, lvs and pex on the draw of bk-l3, with ring.area_um2 = 30070 (log /work/dev/runs/bk-drc-lvs-pex.log).
+`signoff run signoff/ring.toml --only drc,lvs,pex` passes drc, lvs and pex on the draw of bk-l3, with ring.area_um2 = 30070 (log /work/dev/runs/bk-drc-lvs-pex.log), and again on the final draw (log /work/dev/runs/bk-drc-lvs-pex-final.log). The script then gives bit 2's switch the 1.38 µm fingers that the PCell draws for 1.375 µm, and `make layout` is again clean with the same cell sizes and node wiring (run bk-layout, make-final.log).
