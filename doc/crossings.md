@@ -176,41 +176,39 @@ You run one bench at one crossing with
 
     signoff sim benches/crossings/ring-crossings.toml BENCH --corner CROSSING -j 1 --out RUNDIR
 
-The band bench was run at every crossing on the draw before the ring's n1 route and taps were redrawn (layout runs, runs xb-band-ss_cold and xb-band-crossings, 150 to 235 s a crossing). On the present draw band 0 gives 609.9 MHz at ss_cold, 0.762 of target32 (run bk-band3-ss_cold).
+The band bench gives the figures below on the present draw (runs bk-band3-ss_cold, bk-band3-tt_lv_cold and co-bk-band-CROSSING for the other eight, 150 to 224 s a crossing).
 
 | Crossing | `vmid` (V) | Band 0 (MHz) | `band_fast_reach` | Band 15 (MHz) | `band_slow_reach` |
 |---|---|---|---|---|---|
-| ss_cold | 0.8025 | 602.8 | **0.754** | 168.0 | 0.280 |
-| ss_hv_cold | 0.8884 | 852.7 | 1.066 | 246.6 | 0.411 |
-| ss_hv_hot | 0.8881 | 902.8 | 1.129 | 281.9 | 0.470 |
-| ff_hot | 0.8018 | 1027.9 | 1.285 | 393.3 | 0.656 |
-| ff_lv_cold | 0.8017 | 928.9 | 1.161 | 332.1 | 0.554 |
-| ff_hv_hot | 0.8872 | 1227.0 | 1.534 | 482.1 | 0.803 |
-| tt_lv_cold | 0.8022 | 744.0 | 0.930 | 234.3 | 0.391 |
-| tt_lv_hot | 0.8023 | 864.4 | 1.081 | 293.7 | 0.489 |
-| tt_hv_cold | 0.8881 | 1026.8 | 1.283 | 337.4 | 0.562 |
-| tt_hv_hot | 0.8877 | 1054.3 | 1.318 | 369.8 | 0.616 |
+| ss_cold | 0.8025 | 609.9 | **0.762** | 167.9 | 0.280 |
+| ss_hv_cold | 0.8884 | 866.5 | 1.083 | 246.9 | 0.412 |
+| ss_hv_hot | 0.8881 | 921.9 | 1.152 | 283.0 | 0.472 |
+| ff_hot | 0.8018 | 1048.3 | 1.310 | 394.4 | 0.657 |
+| ff_lv_cold | 0.8016 | 941.6 | 1.177 | 332.2 | 0.554 |
+| ff_hv_hot | 0.8872 | 1250.6 | 1.563 | 483.6 | 0.806 |
+| tt_lv_cold | 0.8022 | 753.4 | 0.942 | 234.3 | 0.391 |
+| tt_lv_hot | 0.8023 | 882.2 | 1.103 | 294.6 | 0.491 |
+| tt_hv_cold | 0.8881 | 1044.0 | 1.305 | 338.0 | 0.563 |
+| tt_hv_hot | 0.8877 | 1075.8 | 1.345 | 371.1 | 0.619 |
 
-Only ss_cold misses. There BAND's count of band 0 for N = 8 is 195.2 on the present draw against the 208 it needs, so the band search ends in cal_fail. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 744.0 MHz at tt_lv_cold against 1026.8 MHz at tt_hv_cold.
+Only ss_cold misses. There BAND's count of band 0 for N = 8 is 195.2 against the 208 it needs, so the band search ends in cal_fail. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 753.4 MHz at tt_lv_cold against 1044.0 MHz at tt_hv_cold.
 
-On the draw before the taps were redrawn and the senses widened, the duty bench gives the mean duty cycle at out below, with the band and `vctrl` (V) that each target takes (runs xb-duty3-ss_cold, xb-duty-crossings-a and xb-duty-crossings-b, 456 to 974 s a crossing).
+The duty bench gives the mean duty cycle at out below, with the band and `vctrl` (V) that each target takes (runs bk-duty3-ss_cold, bk-duty3-ss_hv_hot, bk-duty3-tt_lv_hot and co-bk-duty-CROSSING for the other seven, 409 to 622 s a crossing). The first pull-up of the `ck` buffer is an lvt pfet, whose threshold on n1 lies higher in the cold than in the heat, so the cold and hot crossings come closer together (layout sweeps, Threshold of the ck buffer).
 
 | Crossing | 600 MHz | 700 MHz | 800 MHz |
 |---|---|---|---|
-| ss_cold | 50.97% (0, 0.800) | 51.80% (0, 0.895) | **53.46%** (0, 0.998) |
-| ss_hv_cold | 50.62% (3, 0.897) | 51.13% (2, 0.928) | 51.00% (1, 0.930) |
-| ss_hv_hot | 47.97% (4, 0.898) | 48.08% (3, 0.934) | 47.69% (1, 0.853) |
-| ff_hot | 48.80% (7, 0.799) | 49.22% (5, 0.818) | 49.39% (3, 0.797) |
-| ff_lv_cold | 51.60% (5, 0.810) | 51.43% (3, 0.802) | 51.77% (2, 0.833) |
-| ff_hv_hot | 49.52% (10, 0.875) | 50.14% (8, 0.919) | 50.40% (6, 0.921) |
-| tt_lv_cold | 51.27% (2, 0.817) | 51.23% (1, 0.835) | 51.57% (0, 0.849) |
-| tt_lv_hot | 48.14% (4, 0.822) | 48.22% (2, 0.795) | 48.40% (1, 0.814) |
-| tt_hv_cold | 51.08% (5, 0.865) | 51.23% (4, 0.912) | 50.97% (2, 0.870) |
-| tt_hv_hot | 48.36% (7, 0.909) | 48.66% (5, 0.920) | 48.44% (3, 0.874) |
+| ss_cold | 49.24% (0, 0.793) | 50.16% (0, 0.886) | 52.00% (0, 0.984) |
+| ss_hv_cold | 49.81% (3, 0.888) | 50.08% (2, 0.914) | 50.45% (1, 0.923) |
+| ss_hv_hot | 48.93% (4, 0.884) | 49.59% (3, 0.907) | 49.62% (1, 0.838) |
+| ff_hot | 49.35% (7, 0.793) | 49.87% (5, 0.808) | 50.29% (3, 0.780) |
+| ff_lv_cold | 49.26% (5, 0.809) | 49.14% (3, 0.796) | 49.25% (2, 0.824) |
+| ff_hv_hot | 50.17% (10, 0.866) | 50.83% (8, 0.909) | 51.34% (6, 0.905) |
+| tt_lv_cold | 49.00% (2, 0.810) | 49.33% (1, 0.831) | 49.50% (0, 0.840) |
+| tt_lv_hot | 48.58% (4, 0.809) | 48.83% (2, 0.770) | 49.68% (1, 0.801) |
+| tt_hv_cold | 49.69% (6, 0.908) | 49.73% (4, 0.906) | 50.02% (3, 0.921) |
+| tt_hv_hot | 49.38% (7, 0.898) | 49.91% (5, 0.910) | 50.00% (3, 0.853) |
 
-Only ss_cold misses, at 800 MHz, where band 0 must run with `vctrl` 0.2 V above `vmid`. At the other crossings each target lies within 0.05 V of `vmid` in the band that BAND keeps, and the duty cycle stays within 47.69% to 51.77%.
-
-On the present draw the first pull-up of the `ck` buffer is an lvt pfet, whose threshold on n1 lies higher in the cold than in the heat. The duty bench gives 49.24% to 52.00% at ss_cold, 52.00% at 800 MHz in band 0 (run bk-duty3-ss_cold), 48.93% to 49.62% at ss_hv_hot (run bk-duty3-ss_hv_hot) and 48.58% to 49.68% at tt_lv_hot (run bk-duty3-tt_lv_hot). The other crossings were not run again on this draw. On a free-ring deck the change lowers the duty cycle at ss_cold by 1.3 points and raises it at ss_hot by 0.8 (layout sweeps, Threshold of the ck buffer).
+Every crossing lies within 47% to 53%. The highest figure is at ss_cold at 800 MHz, where band 0 must run with `vctrl` 0.18 V above `vmid`. At the other crossings each target lies within 0.07 V of `vmid` in the band that BAND keeps. The duty cycle at ss_cold above is that of a free ring held in band 0, which BAND does not keep there (see the band table).
 
 ## Run times
 

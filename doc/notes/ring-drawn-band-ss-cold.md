@@ -12,6 +12,6 @@ The drawn wiring puts 55 to 100 fF on the ring nodes where the schematic estimat
 
 The band and duty benches of signoff/ring.toml judge BAND's counts and the free-running duty cycle on the extraction, and benches/crossings/ring-crossings.toml runs them at the crossings.
 
-The first pull-up of the ck buffer (XMK2) is now an lvt pfet of 2.2/0.35 µm in place of a standard one of 2.4/0.15 µm. Its threshold on n1 lies higher in the cold than in the heat, which narrows the spread of the out duty cycle between ss_cold at 800 MHz and ss_hot at 600 MHz from 6.8 to 4.7 points on a free-ring deck, and its width centres the spread. The duty bench of the drawn ring now gives 49.24% to 52.00% at ss_cold, 48.25% to 50.71% at ss_hot, 48.62% to 49.54% at tt and 49.56% to 49.64% at ff_cold (runs bk-duty3-ss_cold, bk-duty3-ss_hot, bk-duty3-tt and bk-duty3-ff_cold). On the schematic ring the duty row reads 49.45%, 48.90% and 50.20% at tt, ss_hot and ff_cold (runs bk-sch-duty-tt, bk-sch-duty-ss_hot and bk-sch-duty-ff_cold), and duty_mismatch was not run again.
+The first pull-up of the ck buffer (XMK2) is now an lvt pfet of 2.2/0.35 µm in place of a standard one of 2.4/0.15 µm. Its threshold on n1 lies higher in the cold than in the heat, which narrows the spread of the out duty cycle between ss_cold at 800 MHz and ss_hot at 600 MHz from 6.8 to 4.7 points on a free-ring deck, and its width centres the spread. The duty bench of the drawn ring now gives 49.24% to 52.00% at ss_cold, 48.25% to 50.71% at ss_hot, 48.62% to 49.54% at tt and 49.56% to 49.64% at ff_cold (runs bk-duty3-ss_cold, bk-duty3-ss_hot, bk-duty3-tt and bk-duty3-ff_cold), and 48.58% to 51.34% at the other nine crossings (Corner crossings). On the schematic ring the duty row reads 49.45%, 48.90% and 50.20% at tt, ss_hot and ff_cold (runs bk-sch-duty-tt, bk-sch-duty-ss_hot and bk-sch-duty-ff_cold), and duty_mismatch was not run again.
 
 Band 0 gives 609.9 MHz at ss_cold (band_fast_reach 0.762, run bk-band3-ss_cold) after the bank's plates and switch drains were cut (note on the drawn ring's speed), so BAND still raises cal_fail there. That miss stays on the pending list with the crossings.

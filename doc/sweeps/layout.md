@@ -469,6 +469,49 @@ The loop bench at ff_cold on the kept draw (`signoff sim signoff/ledam.toml loop
 | power (mW) | 6.51 | 6.76 | at most 12 |
 
 
+### won's own sense pair, not kept
+
+In this draw (branch wt-won, commit d441519) `won` read n0 and nf through its own 0.6/1.5 µm inverters (M241 to M244), placed in the first logic rows on either side of its latch, and the 1.8/4.5 µm senses drove only the detector's buffers and the late and early arbiters. `make layout` was clean in Magic DRC and Netgen LVS on that draw (run wn-A-layout, which holds the log, both extractions and the script that sums the sense nets). The mux grows from 73.21 x 135.85 to 73.21 x 142.86 µm and the ring to 181.67 x 172.35 µm (31309 µm²). The wiring below is every extracted capacitance on the net in the mux's own extraction, before the change (run wn-base-layout, the draw of co-stage-layout) and after it.
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| n0, nf | 29.05, 28.23 | 38.36, 38.49 |
+| n0w, nfw | | 7.43, 7.53 |
+| n0s, nfb | 35.72, 35.46 | 31.21, 32.64 |
+| n0q, nfq | 9.40, 8.49 | 9.24, 10.37 |
+| n0h, nfh | 24.15, 21.27 | 25.64, 24.44 |
+| p1 (in the mux) | 27.48 | 28.72 |
+| n0, nf, p1, n1 in the flat ring | 66.27, 65.24, 63.34, 87.64 | 75.99, 75.57, 64.52, 88.77 |
+
+The n0 and nf risers reached the won senses in the logic rows, which costs 9.3 fF on each. Left to the placer, n0w's riser fell beside p1's (2.8 fF between them) and nfw's beside the latch node b (3.6 fF), and nf's longer riser ran beside nfb's (5.4 fF). Fixing n0w and nfw alone moved p1, n0q and nfq far from their devices (p1 35.4 fF, n0q 19.8 fF), so that draw fixed the columns of n0w, nfw, n0s, nfb, n0q, nfq, p1, vctrl and vbn.
+
+Each run below is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs/RUN`, with signoff/ledam.toml for the schematic and signoff/ring.toml for the drawn ring. The B, C, D and F runs are scratch copies of the tree, on the schematic with the same wire loads unless said. B, C and D change the sizes of the won senses (0.42/0.15 µm nfet and 1.6/0.35 µm low-threshold pfet as in the nfh sense for B1, 0.42/1.5 µm for B2, 0.84/1.5 µm for C, 0.9/2.25 µm for D).
+
+| Run | Bench, corner | Figures |
+|---|---|---|
+| wn-A-window-tt | window, tt | won_tie and natural_shift 53.88 ps (won falls 6.5 to 33.8 ps before the natural n0 edge, next fb edge +10.90 to +53.88 ps), detector_offset -28.81 ps, alpha 0.851, W 3.182% to 3.827%, with acq 8.29%, hold stretch 23.33%, reference kick 0.858 ps; early rises 83.0 and 71.0 ps after the flip in bands 0 and 3 only, late never; 474 s |
+| wn-A-window-ss_hot | window, ss_hot | won_tie and natural_shift 79.39 ps, alpha 0.808, W 2.983% to 3.774%, with acq 9.405%, hold stretch 23.10%, reference kick 0.508 ps; the detector gives no balance in band 1, so detector_offset has no figure; early rises 95.1 ps after the flip in band 0 only; 449 s |
+| wn-A-window-ff_cold | window, ff_cold | won_tie and natural_shift 34.14 ps, detector_offset -15.43 ps (met), alpha 0.851, W 3.383% to 4.113%, with acq 7.993% (missed, 8.023% in the whole run ci-final2), hold stretch 20.33%, reference kick 0.521 ps; early rises 55.4 and 60.0 ps after the flip in bands 0 and 6 only; 567 s |
+| wn-A-loop-tt | loop, tt | band 3, won falls 139.8 ps after fb and the detector with the pump balances at 170.2 ps, so the trim runs to its end (15) and is predicted to balance at 151.1 ps; cp_gain 21, lock_error_ps 82.76, spur -23.64 dBc, detector gain 0.815, alpha 0.990, power 5.39 mW; 836 s |
+| wn-A-loop-ff_cold | loop, ff_cold | band 7, won falls 139.4 ps after fb and the detector with the pump balances at 149.0 ps, trim 11, cp_gain 15, lock_error_ps 44.52, spur -29.00 dBc, detector gain 0.824, alpha 0.955, power 6.80 mW; 860 s |
+| wn-A-sense-tt | sense (drawn), tt | bands 4, 2 and 1 at N = 6, 7 and 8, one fall of n0d and of nfd in every fb period; detector_edges_min and detector_edges_max met |
+| wn-A-sense-ss_hot | sense (drawn), ss_hot | bands 2, 0 and 0 at N = 6, 7 and 8 (vctrl 0.8578, 0.7963, 0.9630 V), one fall of n0d and of nfd in every fb period; met |
+| wn-A-sense-ff_cold | sense (drawn), ff_cold | bands 9, 7 and 5 at N = 6, 7 and 8 (vctrl 0.8771, 0.8893, 0.8922 V), one fall of n0d and of nfd in every fb period; met |
+| wn-A-loop_drawn-tt | loop_drawn (drawn), tt | band 1, vctrl 0.8308 V at 801.1 MHz free, 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns, vctrl 0.8327 V at the end (16.5 mV of drift), lock_error_ps 110.82 at trim 8; 832 s |
+| wn-A-loop_drawn-ss_hot | loop_drawn (drawn), ss_hot | band 0, vctrl 0.9630 V at 799.5 MHz free, 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns, vctrl 0.9724 V at the end (17.1 mV of drift), lock_error_ps 113.11 at trim 8; 782 s |
+| wn-A-loop_drawn-ff_cold | loop_drawn (drawn), ff_cold | band 5, vctrl 0.8922 V at 802.2 MHz free, 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns, vctrl 0.8907 V at the end (19.9 mV of drift), lock_error_ps 78.88 at trim 8; 963 s |
+| wn-A-band-tt | band (drawn), tt | band 0 at vmid 903.5 MHz (band_fast_reach 1.129), band 15 305.1 MHz (0.508); 156 s |
+| wn-A-band-ss_cold | band (drawn, benches/crossings/ring-crossings.toml), ss_cold | band 0 at vmid 578.1 MHz, count 185 against 208, band_fast_reach 0.723 (missed); band 15 165.9 MHz (0.276); 192 s |
+| wn-B1-window-tt, wn-B2-window-tt | window, tt | race not measured: `won` stays low at every reference timing of the coarse race in band 0, although n0 crosses 0.75 V 48 ps before nf in the earliest run; 317 and 285 s |
+| wn-C-window-tt | window, tt | won_tie 64.70 ps, detector_offset -17.85 ps, alpha 0.837; 505 s |
+| wn-D-window-tt | window, tt | won_tie 41.79 ps (next fb edge -5.72 to +41.79 ps), detector_offset -53.72 ps, alpha 0.852; 567 s |
+| wn-D-loop-tt, wn-D-loop-ff_cold | loop, tt and ff_cold | won falls 139.8 and 139.4 ps after fb as with the 0.6/1.5 µm pair, trim 15 and 11, lock_error_ps 83.38 and 44.98, spur -23.57 and -28.91 dBc, detector gain 0.819 and 0.830; `won` rises in windows 2 to 9 and then no more |
+| wn-F-window-tt | window, tt, the detector's first inverters (M172 to M175) on n0w and nfw, with 11 fF on each | race not measured: `won` stays low at every reference timing of the coarse race in band 0; 334 s |
+
+Against won on the widened senses (runs se-after1, co-m-window-ss_hot, co-m-loop-sch-tt and se-after5), the won tie moves from +88.96 to +53.88 ps at tt and from +129.88 to +79.39 ps at ss_hot, the loop's static error from 91.15 to 82.76 ps at tt and from 65.25 to 44.52 ps at ff_cold, and the spur from -22.69 to -23.64 dBc at tt and from -25.62 to -29.00 dBc at ff_cold. At ff_cold the window bench's tie is +34.14 ps, against 55.66 ps in the whole run ci-final2, and W with acq falls to 7.993%, just under its 8%. None is back to its figure before the senses were widened (-25.25 and +28.54 ps, 26.65 and 9.08 ps, -33.38 and -42.18 dBc). The detector still reads the wide senses, so at tt its balance lies 30.4 ps after the won flip, beyond the trim's reach, and detector_offset at tt goes from +17.61 ps (met) to -28.81 ps. The extra 9.3 fF on n0 in the mux takes band 0 at vmid 4.0% lower at tt (903.5 against 941.6 MHz, run co-m-band-tt) and 4.8% lower at ss_cold (578.1 against 607.4 MHz, run co-m-band-ss_cold). A lower trip point of the won senses (C) moves the tie further out, and a higher one (B1, B2) stops `won` altogether. A wider pair (D) brings the window bench's tie in to 41.79 ps but moves the detector's balance further from the flip, and in the loop bench `won` falls at the same injection timing as with the 0.6/1.5 µm pair, so the static error and spur stay where they are. Of the pairs tried, the 0.6/1.5 µm one was the best. D was also drawn (run wn-D-layout), clean, with n0w and nfw at 7.77 and 7.80 fF and the mux the same size. A weaker nfet in the pair (B2), or the detector's inverters on n0w and nfw (F), leaves `won` low in every race, which was not probed further.
+
+The draw was not kept. It leaves won_tie, lock_typical, lock_corners and spur far from their figures before the widening, turns detector_offset at tt and window_acq at ff_cold from met to missed, and its 9.3 fF on n0 takes band_fast_reach at ss_cold from 0.759 to 0.723, where BAND already finds no band for 800 MHz. The ring stays on the widened senses, with `won` set by n0s against nfb.
+
 ## Crossings of the drawn ring
 
 The band and duty benches ran at the other nine crossings of benches/crossings/ring-crossings.toml, one crossing at a time on each of two cores. The figures are in the crossings guide (Drawn ring).
@@ -569,5 +612,10 @@ Each run is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs/RUN`,
 | bk-ring3-ss_hot | bk-l3 | ring, ss_hot | f_max 900.8 MHz (drawn_range_high met), f_min 164.9 MHz, band 0 at `vmid` 737.2 MHz, band 15 at `vmid` 218.7 MHz, overlap 78.91%, band step 14.0%, fine range 22.35% down and 22.2% up |
 | bk-loop3-tt | bk-l3 | loop_drawn, tt | band 2, `vctrl` 0.8841 V at 800.33 MHz free, 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns (met), `vctrl` 0.8843 V at the end (18.6 mV of drift), lock_error_ps 76.3 at trim 8; 849 s |
 | bk-sense3-tt | bk-l3 | sense, tt (`-j 2`) | one fall of n0d and of nfd in every fb period at N = 6, 7 and 8 in bands 4, 3 and 2 (met) |
+| co-bk-duty-CROSSING | bk-l3 | duty at ss_hv_cold, ff_hot, ff_lv_cold, ff_hv_hot, tt_lv_cold, tt_hv_cold, tt_hv_hot | 48.998% to 51.345% (met at each, Corner crossings); 409 to 622 s |
+| co-bk-band-CROSSING | bk-l3 | band at ss_hv_cold, ss_hv_hot, ff_hot, ff_lv_cold, ff_hv_hot, tt_lv_hot, tt_hv_cold, tt_hv_hot | band_fast_reach 1.083 to 1.563, band_slow_reach 0.412 to 0.806 (met at each, Corner crossings); 150 to 224 s |
+| co-st-window-tt | bk-l3 (schematic) | window, tt | won_tie 86.12 ps, detector_offset 15.84 ps (met), alpha 0.848, W 3.182% to 3.838%, with acq 8.319%, hold stretch 23.26%, reference kick 0.767 ps |
+| co-st-loop-tt | bk-l3 (schematic) | loop, tt | lock_error_ps 91.56, spur -22.65 dBc, detector gain 0.798, power 5.70 mW |
+| co-st-noise-tt, co-st-gate-tt | bk-l3 (schematic) | noise, gate, tt | jitter 2.003 ps, damping gain 0.558 dB, gate_pulse 47.93% |
 
 `signoff run signoff/ring.toml --only drc,lvs,pex` passes drc, lvs and pex on the draw of bk-l3, with ring.area_um2 = 30070 (log /work/dev/runs/bk-drc-lvs-pex.log), and again on the final draw (log /work/dev/runs/bk-drc-lvs-pex-final.log). The script then gives bit 2's switch the 1.38 µm fingers that the PCell draws for 1.375 µm, and `make layout` is again clean with the same cell sizes and node wiring (run bk-layout, make-final.log).
