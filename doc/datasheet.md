@@ -48,45 +48,45 @@ Each row of the specification and each of the project's own rows is listed with 
 <!-- results: written by ledam.datasheet, do not edit by hand -->
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 246.6 | 177.9 | 353.3 | transistors | met on the schematic |
-| range_high | ≥ 800 | MHz | 1525 | 1194 | 1978 | transistors | met on the schematic |
-| band_overlap | ≥ 10 | % | 83.13 | 75.44 | 88.45 | transistors | met on the schematic |
+| range_low | ≤ 600 | MHz | 246.1 | 177.5 | 352.4 | transistors | met on the schematic |
+| range_high | ≥ 800 | MHz | 1518 | 1189 | 1969 | transistors | met on the schematic |
+| band_overlap | ≥ 10 | % | 83.17 | 75.5 | 88.49 | transistors | met on the schematic |
 | bandwidth | ≥ 3 and ≤ 5 | MHz |  |  |  | model | not measured |
 | lock_time | ≤ 20 | us |  |  |  | model | not measured |
-| lock_typical | ≤ 20 | ps | 91.15 |  |  | transistors | missed on the schematic |
+| lock_typical | ≤ 20 | ps | 91.56 |  |  | transistors | missed on the schematic |
 | lock_corners | ≤ 20 | ps |  |  |  | transistors | missed on the schematic |
 | model_agreement | ≤ 20 | % |  |  |  | model against transistors | not measured |
-| jitter | ≤ 8 | ps | 2.032 | 2.353 | 2.048 | model estimate from ISF and .noise | met on the schematic |
+| jitter | ≤ 8 | ps | 2.003 | 2.325 | 2.041 | model estimate from ISF and .noise | met on the schematic |
 | spur | ≤ -35 | dBc |  |  |  | transistor loop | not measured |
-| duty | ≥ 47 and ≤ 53 | % | 50.72 | 48.61 | 52.32 | ring and buffer, transistors | met on the schematic |
-| duty_mismatch | ≥ 47 and ≤ 53 | % | 49.57 to 52.47 (30 runs) |  |  | ring and buffer, transistors | met on the schematic |
+| duty | ≥ 47 and ≤ 53 | % | 49.45 | 48.9 | 50.2 | ring and buffer, transistors | met on the schematic |
+| duty_mismatch | ≥ 47 and ≤ 53 | % | 48.55 to 51.05 (30 runs) |  |  | ring and buffer, transistors | met on the schematic |
 | gate_pulse | ≥ 40 | % | 47.93 | 47.74 | 48.17 | transistors | met on the schematic |
 | sequence_pulse | ≥ 40 | % |  |  |  | model with the controller | not measured |
-| power | ≤ 12 | mW | 5.683 |  |  | transistors | met on the schematic |
-| damping_gain | ≥ 3 | dB | 0.3029 | -0.3369 | -0.9766 | estimate | missed on the schematic (stretch) |
+| power | ≤ 12 | mW | 5.699 |  |  | transistors | met on the schematic |
+| damping_gain | ≥ 3 | dB | 0.5582 | -0.1257 | -0.9836 | estimate | missed on the schematic (stretch) |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | met |
 | reset_known | ≤ 0 |  | 0 |  |  | Icarus | met |
 | setup_slack | ≥ 0 | ns | 0.3734 |  |  |  | met |
 | hold_slack | ≥ 0 | ns | 0.0865 |  |  |  | met |
 | route_clean | ≤ 0 |  | 0 |  |  |  | met |
-| ring_vmid_fast | ≥ 920 | MHz | 1239 | 979.6 | 1639 | transistors | met on the schematic |
-| ring_vmid_slow | ≤ 540 | MHz | 342.2 | 240 | 516.3 | transistors | met on the schematic |
-| window_narrow_min | ≥ 2 | % | 3.177 | 2.966 | 3.404 | transistors | met on the schematic |
-| window_narrow_max | ≤ 6 | % | 3.834 | 3.77 | 4.119 | transistors | met on the schematic |
-| window_acq | ≥ 8 | % | 8.313 | 9.403 | 8.023 | transistors | met on the schematic |
-| won_tie | ≥ -3 and ≤ 3 | ps | 88.96 | 129.9 | 55.66 | transistors | missed on the schematic |
-| ref_kick | ≤ 1 | ps | 0.86 | 0.525 | 0.519 | transistors | met on the schematic |
-| natural_shift | ≤ 1 | ps | 88.96 | 129.9 | 55.66 | transistors | missed on the schematic |
+| ring_vmid_fast | ≥ 920 | MHz | 1232 | 974.5 | 1630 | transistors | met on the schematic |
+| ring_vmid_slow | ≤ 540 | MHz | 341.4 | 239.5 | 514.9 | transistors | met on the schematic |
+| window_narrow_min | ≥ 2 | % | 3.182 | 2.978 | 3.409 | transistors | met on the schematic |
+| window_narrow_max | ≤ 6 | % | 3.838 | 3.783 | 4.12 | transistors | met on the schematic |
+| window_acq | ≥ 8 | % | 8.319 | 9.384 | 8.031 | transistors | met on the schematic |
+| won_tie | ≥ -3 and ≤ 3 | ps | 86.12 | 131.5 | 54.74 | transistors | missed on the schematic |
+| ref_kick | ≤ 1 | ps | 0.767 | 0.565 | 0.554 | transistors | met on the schematic |
+| natural_shift | ≤ 1 | ps | 86.12 | 131.5 | 54.74 | transistors | missed on the schematic |
 | late_threshold | ≥ 18 | ps |  |  |  | transistors | not measured |
 | late_inside | ≥ 0 | % |  |  |  | transistors | not measured |
 | early_threshold | ≥ 18 | ps |  |  |  | transistors | not measured |
 | early_inside | ≥ 0 | % |  |  |  | transistors | not measured |
-| injection_share | ≥ 0.9 |  | 0.849 | 0.777 | 0.834 | transistors | missed on the schematic |
-| hold_stretch | ≤ 25 | % | 23.31 | 23.09 | 20.33 | transistors | met on the schematic |
-| detector_offset | ≥ -18 and ≤ 18 | ps | 17.61 | 26.27 | 14.52 | transistors | missed on the schematic |
+| injection_share | ≥ 0.9 |  | 0.848 | 0.775 | 0.833 | transistors | missed on the schematic |
+| hold_stretch | ≤ 25 | % | 23.26 | 23.06 | 20.27 | transistors | met on the schematic |
+| detector_offset | ≥ -18 and ≤ 18 | ps | 15.84 | 26.69 | 14.92 | transistors | missed on the schematic |
 | detector_gain | ≥ 0.96 and ≤ 1.04 |  |  |  |  | transistors | not measured |
 
-Every figure in this table comes from the run ci-final2, a whole signoff run in a clean clone of commit 06d9b4d through .ci/run with an empty HOME.
+Every figure in this table comes from the run ci-final3, a whole signoff run in a clean clone of commit f866f14 through .ci/run with an empty HOME.
 <!-- end of results -->
 
 ## Plots
@@ -95,7 +95,7 @@ The ring's tuning curves at tt, 16 bands against `vctrl` (ring bench of the run 
 
 ![Tuning curves at tt](tuning-tt.png)
 
-The transistor loop's lock transient at tt, from a phase error of about 90 ps (run tc-L2, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt`). The loop captures without a slip and settles within 15 reference cycles, 26.6 ps from the tie:
+The transistor loop's lock transient at tt, from a phase error of about 94 ps (run ci-final3, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt`). The loop captures without a slip and settles within 15 reference cycles, but 90.6 ps from the tie, because the trim is preset at the `won` flip, which the wide senses move (lock_typical is missed):
 
 ![Lock transient at tt](lock-transistor.png)
 
@@ -103,6 +103,6 @@ Phase noise by source at tt, an estimate from the noise bench (doc/noise.md):
 
 ![Phase noise by source at tt](noise-tt.png)
 
-The drawn ring, 181.7 x 165.3 µm, with the takeover mux, stages, band banks, replica and buffers (Ring layout):
+The drawn ring, 181.9 x 165.3 µm, with the takeover mux, stages, band banks, replica and buffers (Ring layout):
 
 ![Ring layout](ring-layout.png)
