@@ -299,8 +299,8 @@ The loop closed at tt with the reference racing the ``fb`` branch into ``n0``. T
    * - R32
      - Band 0 of the drawn ring gave 604 MHz at ss_cold, under BAND's 650 MHz.
      - Blocks the clock
-     - Taps, ``n1``'s riser and bank drains redrawn (610 MHz). The mux's ``n0`` wiring keeps it short.
-     - Band bench row band_fast_reach at ss_cold, open.
+     - Mux drive stacks, ``refg`` driver and hold-off gates 1.5 times as wide, bank unit 25 fF: 654.7 MHz.
+     - Band bench row band_fast_reach at ss_cold (Corner crossings).
    * - R33
      - The drawn mux's 0.6/1.5 µm senses stalled on 63 and 30 fF of wiring, so ``n0d`` never fell and the loop ran away.
      - Blocks lock

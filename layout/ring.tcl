@@ -291,14 +291,14 @@ proc ring_stage {} {
 proc band_bank {} {
     load band_bank -silent
     set band_lines [dict create band3 5.8 band2 6.4 band1 7.0 band0 7.6]
-    set rows {10.0 14.2 18.4 22.6}
-    set columns {4.0 8.1 12.9 17.7}
-    set width 21.0
+    set rows {10.0 14.36 18.72 23.08}
+    set columns {4.08 8.34 13.3 18.26}
+    set width 21.6
 
     # Capacitor units: bit 3 in the first two columns, bit 2 in the third, bits 0 and 1 in the last.
     # A MIM must stay 1.34 um from another net's metal3, hence the wider pitch between bits and the
     # margins, which let banks abut either way round.
-    set last {10.0 14.9 19.1}
+    set last {10.0 15.06 19.42}
     set units [dict create 3 {} 2 {} 1 {} 0 {}]
     set k 0
     foreach column {0 1 2 3} {
@@ -308,11 +308,11 @@ proc band_bank {} {
             if {$bit eq ""} continue
             set x [lindex $columns $column]
             set y [lindex [expr {$column == 3 ? $last : $rows}] $row]
-            place sky130_fd_pr__cap_mim_m3_1 xc$k $x $y {w 3.24 l 3.24}
+            place sky130_fd_pr__cap_mim_m3_1 xc$k $x $y {w 3.4 l 3.4}
             dict lappend units $bit [list $x $y]
 
             # Remove the unit's own bottom plate contact, since the plates join on metal3
-            setbox [expr {$x + 1.03}] [expr {$y - 1.83}] [expr {$x + 2.56}] [expr {$y + 1.83}]
+            setbox [expr {$x + 1.11}] [expr {$y - 1.91}] [expr {$x + 2.63}] [expr {$y + 1.91}]
             erase via3
             erase metal4
             erase metal3
@@ -324,13 +324,13 @@ proc band_bank {} {
     dict for {bit xy} $units {
         set xs [lmap unit $xy {lindex $unit 0}]
         set ys [lmap unit $xy {lindex $unit 1}]
-        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 2.55}] [expr {[tcl::mathfunc::min {*}$ys] - 1.82}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 1.03}] [expr {[tcl::mathfunc::max {*}$ys] + 1.82}]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 2.63}] [expr {[tcl::mathfunc::min {*}$ys] - 1.9}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 1.11}] [expr {[tcl::mathfunc::max {*}$ys] + 1.9}]
     }
 
     # Top plates joined on metal4 above the array, far enough up that a riser landing on the bar
     # keeps its metal3 1.34 um from the MIMs
-    set bar [expr {[lindex $rows end] + 3.15}]
+    set bar [expr {[lindex $rows end] + 3.23}]
     foreach x $columns {
         rect metal4 [expr {$x - 0.98}] [expr {[lindex $rows 0] - 1.42}] [expr {$x - 0.48}] [expr {$bar + 0.5}]
     }
@@ -340,12 +340,12 @@ proc band_bank {} {
     # halves the drain junction that loads a floating plate in band 0. Bit 0 sits over its switch,
     # and bit 1's riser passes it on the right.
     set c3 [lindex $columns 3]
-    set riser1 [expr {$c3 + 2.45}]
+    set riser1 [expr {$c3 + 2.53}]
     set switches [list \
-        [list 3 [mos xm4 nfet_01v8 [expr {[lindex $columns 0] + 2.05}] [expr {1.375 + 0.785}] 2.75 0.15 2 bottom]] \
-        [list 2 [mos xm3 nfet_01v8 [lindex $columns 2] [expr {0.69 + 0.785}] 1.38 0.15 2 bottom]] \
-        [list 1 [mos xm2 nfet_01v8 [expr {$c3 + 1.75}] [expr {0.345 + 0.785}] 0.69 0.15 2 bottom]] \
-        [list 0 [mos xm1 nfet_01v8 [expr {$c3 - 0.9}] [expr {0.345 + 0.785}] 0.69 0.15 1 bottom]]]
+        [list 3 [mos xm4 nfet_01v8 [expr {[lindex $columns 0] + 2.05}] [expr {1.515 + 0.785}] 3.03 0.15 2 bottom]] \
+        [list 2 [mos xm3 nfet_01v8 [lindex $columns 2] [expr {0.76 + 0.785}] 1.52 0.15 2 bottom]] \
+        [list 1 [mos xm2 nfet_01v8 [expr {$c3 + 1.75}] [expr {0.38 + 0.785}] 0.76 0.15 2 bottom]] \
+        [list 0 [mos xm1 nfet_01v8 [expr {$c3 - 0.9}] [expr {0.38 + 0.785}] 0.76 0.15 1 bottom]]]
 
     # Sources down to the rail, drains up to metal3 and on into their plates
     rect metal1 0 -0.4 $width 0.115
@@ -408,9 +408,9 @@ proc tier_resistor {name w l x y} {
     flatten -doinplace $name
 }
 
-# Number of parallel parts of at most 6 um for a wide device, each on the 5 nm grid
-proc tier_parts {w} {
-    set k [expr {int(ceil($w / 6.0 - 1e-9))}]
+# Number of parallel parts of at most widest (6 um unless given) for a wide device, each on the 5 nm grid
+proc tier_parts {w {widest 6.0}} {
+    set k [expr {int(ceil($w / $widest - 1e-9))}]
     while {abs(round(double($w) / $k * 200) - double($w) / $k * 200) > 1e-6} { incr k }
     return $k
 }
@@ -432,7 +432,7 @@ proc tiers {cell rows ports {options {}}} {
     set channels {}
     set right 0.0
     foreach row $rows {
-        lassign $row well devices start
+        lassign $row well devices start widest
         set x [expr {$start eq "" ? 0.5 : $start}]
         set parts {}
         set low {}
@@ -449,7 +449,7 @@ proc tiers {cell rows ports {options {}}} {
                 continue
             }
             lassign $device name type w l d g s b
-            set k [tier_parts $w]
+            set k [tier_parts $w [expr {$widest eq "" ? 6.0 : $widest}]]
             set w [format %g [expr {round(double($w) / $k * 200) / 200.0}]]
             set p [expr {$l + 0.29}]
             set gap [expr {[string match p* $type] ? 0.235 : 0.19}]
@@ -603,47 +603,48 @@ proc tiers {cell rows ports {options {}}} {
     set ::tiers($cell) [dict create risers $risers spans $spans width $right height $base]
 }
 
-# Takeover mux rows, each as its well, its devices from left to right and where it starts. A
-# device is its name, kind, W, L and nets (drain, gate, source, body for a MOS, the two ends for
-# a resistor). The first four rows hold nf's half mirrored left of n0's half about the axis.
+# Takeover mux rows, each as its well, its devices from left to right, where it starts and, for
+# the rows of the wide drive stacks, the widest part (6 um where not given), which keeps the mux
+# narrow. A device is its name, kind, W, L and nets (drain, gate, source, body for a MOS, the two
+# ends for a resistor). The first four rows hold nf's half mirrored left of n0's half about the axis.
 proc mux_rows {} {
     return {
         {n {
-            {xm182 nfet_01v8 2 0.15 hx en vss vss} {xm181 nfet_01v8 1 0.15 hg refg hx vss}
+            {xm182 nfet_01v8 3 0.15 hx en vss vss} {xm181 nfet_01v8 1.5 0.15 hg refg hx vss}
             {xm180 nfet_01v8 1 0.15 hg nf hx vss} {xm147 nfet_01v8 0.42 0.15 nfh nf vss vss}
-            {xm44 nfet_01v8 1.8 0.15 nfb nf vss vss} {xr12 res 1 3.9 stpf vptf}
-            {xr11 res 1 3.9 smpf vqf} {xr8 res 1 3.9 vft sft} {xm38 nfet_01v8 1.5 1 vft vbn vss vss}
-            {xm37 nfet_01v8 9 0.5 vft vctrl vss vss} {xm16 nfet_01v8 9 0.5 vnt vctrl vss vss}
-            {xm17 nfet_01v8 1.5 1 vnt vbn vss vss} {xr4 res 1 3.9 vnt stn} {xr1 res 1 3.9 smp vq}
-            {xr3 res 1 3.9 stp vpt} {xm137 nfet_01v8 1.8 0.15 n0s n0 vss vss}
+            {xm44 nfet_01v8 1.8 0.15 nfb nf vss vss} {xr12 res 1.5 3.9 stpf vptf}
+            {xr11 res 1.5 3.9 smpf vqf} {xr8 res 1.5 3.9 vft sft} {xm38 nfet_01v8 2.25 1 vft vbn vss vss}
+            {xm37 nfet_01v8 13.5 0.5 vft vctrl vss vss} {xm16 nfet_01v8 13.5 0.5 vnt vctrl vss vss}
+            {xm17 nfet_01v8 2.25 1 vnt vbn vss vss} {xr4 res 1.5 3.9 vnt stn} {xr1 res 1.5 3.9 smp vq}
+            {xr3 res 1.5 3.9 stp vpt} {xm137 nfet_01v8 1.8 0.15 n0s n0 vss vss}
             {xm170 nfet_01v8 0.42 0.15 n0h n0 vss vss} {xm184 nfet_01v8 1 0.15 hgf n0 hy vss}
-            {xm185 nfet_01v8 1 0.15 hgf vss hy vss} {xm215 nfet_01v8 2 0.15 hy vss vss vss}} 10.35}
+            {xm185 nfet_01v8 1.5 0.15 hgf vss hy vss} {xm215 nfet_01v8 3 0.15 hy vss vss vss}} 10.35 6.75}
         {n {
-            {xr7 res 1 3.9 vss sfn} {xm163 nfet_01v8_lvt 6 0.15 hf2 hgf sft vss}
-            {xm162 nfet_01v8_lvt 3 0.15 hf1 hgf sfn vss} {xm169 nfet_01v8 1 0.15 nf enb vss vss}
-            {xm168 nfet_01v8 0.84 0.15 xfr vss vss vss} {xm41 nfet_01v8_lvt 9 0.15 xfr vss vss vss}
-            {xm39 nfet_01v8_lvt 9 0.15 nf vdd xfr vss} {xm36 nfet_01v8_lvt 3 0.3 nf fb hf2 vss}
-            {xm35 nfet_01v8_lvt 1.5 0.3 nf fb hf1 vss} {xm4 nfet_01v8_lvt 1.5 0.3 n0 fb h1 vss}
-            {xm12 nfet_01v8_lvt 3 0.3 n0 fb h2 vss} {xm5 nfet_01v8_lvt 3 0.15 n0 p1 xr vss}
-            {xm13 nfet_01v8_lvt 6 0.15 n0 p1 xrt vss} {xm7 nfet_01v8_lvt 3 0.15 xr refg srm vss}
-            {xm15 nfet_01v8_lvt 6 0.15 xrt refg srs vss} {xm119 nfet_01v8 0.42 0.15 xr rst vss vss}
-            {xm120 nfet_01v8 0.42 0.15 xrt rst vss vss} {xm18 nfet_01v8 1 0.15 n0 enb vss vss}
-            {xm160 nfet_01v8_lvt 3 0.15 h1 hg smn vss} {xm161 nfet_01v8_lvt 6 0.15 h2 hg stn vss}
-            {xr2 res 1 3.9 vss smn} {xr9 res 1 3.9 vss srm} {xr10 res 1 3.9 vss srs}} 10.1}
+            {xr7 res 1.5 3.9 vss sfn} {xm163 nfet_01v8_lvt 9 0.15 hf2 hgf sft vss}
+            {xm162 nfet_01v8_lvt 4.5 0.15 hf1 hgf sfn vss} {xm169 nfet_01v8 1.5 0.15 nf enb vss vss}
+            {xm168 nfet_01v8 1.26 0.15 xfr vss vss vss} {xm41 nfet_01v8_lvt 13.5 0.15 xfr vss vss vss}
+            {xm39 nfet_01v8_lvt 13.5 0.15 nf vdd xfr vss} {xm36 nfet_01v8_lvt 4.5 0.3 nf fb hf2 vss}
+            {xm35 nfet_01v8_lvt 2.25 0.3 nf fb hf1 vss} {xm4 nfet_01v8_lvt 2.25 0.3 n0 fb h1 vss}
+            {xm12 nfet_01v8_lvt 4.5 0.3 n0 fb h2 vss} {xm5 nfet_01v8_lvt 4.5 0.15 n0 p1 xr vss}
+            {xm13 nfet_01v8_lvt 9 0.15 n0 p1 xrt vss} {xm7 nfet_01v8_lvt 4.5 0.15 xr refg srm vss}
+            {xm15 nfet_01v8_lvt 9 0.15 xrt refg srs vss} {xm119 nfet_01v8 0.63 0.15 xr rst vss vss}
+            {xm120 nfet_01v8 0.63 0.15 xrt rst vss vss} {xm18 nfet_01v8 1.5 0.15 n0 enb vss vss}
+            {xm160 nfet_01v8_lvt 4.5 0.15 h1 hg smn vss} {xm161 nfet_01v8_lvt 9 0.15 h2 hg stn vss}
+            {xr2 res 1.5 3.9 vss smn} {xr9 res 1.5 3.9 vss srm} {xr10 res 1.5 3.9 vss srs}} 10.1 9}
         {p {
-            {xm214 pfet_01v8 4 0.15 hp refg vdd vdd} {xm213 pfet_01v8 4 0.15 hg nf hp vdd}
-            {xm183 pfet_01v8 4 0.15 hg en vdd vdd} {xm148 pfet_01v8_lvt 1.6 0.35 nfh nf vdd vdd}
-            {xm45 pfet_01v8 4.5 0.15 nfb nf vdd vdd} {xm164 pfet_01v8 8 0.15 xmf cut smpf vdd}
-            {xm165 pfet_01v8 4 0.15 nf fb xmf vdd} {xm166 pfet_01v8 8 0.15 xtf cut stpf vdd}
-            {xm167 pfet_01v8 8 0.15 nf fb xtf vdd} {xm11 pfet_01v8 8 0.15 n0 fb xt vdd}
-            {xm10 pfet_01v8 8 0.15 xt cut stp vdd} {xm3 pfet_01v8 4 0.15 n0 fb xm vdd}
-            {xm2 pfet_01v8 8 0.15 xm cut smp vdd} {xm138 pfet_01v8 4.5 0.15 n0s n0 vdd vdd}
-            {xm171 pfet_01v8_lvt 1.6 0.35 n0h n0 vdd vdd} {xm216 pfet_01v8 4 0.15 hgf vss vdd vdd}
-            {xm217 pfet_01v8 4 0.15 hgf n0 hq vdd} {xm218 pfet_01v8 4 0.15 hq vss vdd vdd}} 6.9}
+            {xm214 pfet_01v8 6 0.15 hp refg vdd vdd} {xm213 pfet_01v8 4 0.15 hg nf hp vdd}
+            {xm183 pfet_01v8 6 0.15 hg en vdd vdd} {xm148 pfet_01v8_lvt 1.6 0.35 nfh nf vdd vdd}
+            {xm45 pfet_01v8 4.5 0.15 nfb nf vdd vdd} {xm164 pfet_01v8 12 0.15 xmf cut smpf vdd}
+            {xm165 pfet_01v8 6 0.15 nf fb xmf vdd} {xm166 pfet_01v8 12 0.15 xtf cut stpf vdd}
+            {xm167 pfet_01v8 12 0.15 nf fb xtf vdd} {xm11 pfet_01v8 12 0.15 n0 fb xt vdd}
+            {xm10 pfet_01v8 12 0.15 xt cut stp vdd} {xm3 pfet_01v8 6 0.15 n0 fb xm vdd}
+            {xm2 pfet_01v8 12 0.15 xm cut smp vdd} {xm138 pfet_01v8 4.5 0.15 n0s n0 vdd vdd}
+            {xm171 pfet_01v8_lvt 1.6 0.35 n0h n0 vdd vdd} {xm216 pfet_01v8 6 0.15 hgf vss vdd vdd}
+            {xm217 pfet_01v8 4 0.15 hgf n0 hq vdd} {xm218 pfet_01v8 6 0.15 hq vss vdd vdd}} 6.9}
         {p {
-            {xm212 pfet_01v8 4 1 vptf vbp vqf vdd} {xm211 pfet_01v8_lvt 42 0.5 vptf vpc vqf vdd}
-            {xm210 pfet_01v8 28 0.15 vqf enb vdd vdd} {xm1 pfet_01v8 28 0.15 vq enb vdd vdd}
-            {xm8 pfet_01v8_lvt 42 0.5 vpt vpc vq vdd} {xm9 pfet_01v8 4 1 vpt vbp vq vdd}} 1.25}
+            {xm212 pfet_01v8 6 1 vptf vbp vqf vdd} {xm211 pfet_01v8_lvt 63 0.5 vptf vpc vqf vdd}
+            {xm210 pfet_01v8 42 0.15 vqf enb vdd vdd} {xm1 pfet_01v8 42 0.15 vq enb vdd vdd}
+            {xm8 pfet_01v8_lvt 63 0.5 vpt vpc vq vdd} {xm9 pfet_01v8 6 1 vpt vbp vq vdd}} 1.25 10.5}
         {n {
             {xm19 nfet_01v8 2 0.15 enb ring_en vss vss} {xm56 nfet_01v8 1.5 0.15 ckw p1 x56 vss}
             {xm58 nfet_01v8 0.84 0.15 ckwb ckw vss vss} {xm127 nfet_01v8 1.5 0.15 x56 en vss vss}
@@ -680,11 +681,11 @@ proc mux_rows {} {
             {xm153 nfet_01v8 0.84 0.15 b2 nfh bx2 vss} {xm154 nfet_01v8 0.84 0.15 bx2 a2 vss vss}
             {xm187 nfet_01v8 0.84 0.15 ax3 b3 vss vss} {xm186 nfet_01v8 0.84 0.15 a3 nfb ax3 vss}
             {xm178 nfet_01v8 2 0.15 nfd nfq vss vss} {xm174 nfet_01v8 0.6 0.15 nfq nfb vss vss}
-            {xm172 nfet_01v8 0.6 0.15 n0q n0s vss vss} {xm176 nfet_01v8 2 0.15 n0d n0q vss vss}
+            {xm172 nfet_01v8 0.625 0.15 n0q n0s vss vss} {xm176 nfet_01v8 2 0.15 n0d n0q vss vss}
             {xm149 nfet_01v8 0.84 0.15 a2 n0s ax2 vss} {xm150 nfet_01v8 0.84 0.15 ax2 b2 vss vss}
             {xm191 nfet_01v8 0.84 0.15 bx3 a3 vss vss} {xm190 nfet_01v8 0.84 0.15 b3 n0h bx3 vss}
-            {xm133 nfet_01v8 2 0.15 refg erb vss vss} {xm134 nfet_01v8 3 0.15 refg rst vss vss}
-            {xm240 nfet_01v8 1 0.15 ry rst vss vss}}}
+            {xm133 nfet_01v8 3 0.15 refg erb vss vss} {xm134 nfet_01v8 4.5 0.15 refg rst vss vss}
+            {xm240 nfet_01v8 1.5 0.15 ry rst vss vss}}}
         {p {
             {xm195 pfet_01v8 0.84 0.15 em ckw b3 vdd} {xm197 pfet_01v8 0.84 0.15 emb em vdd vdd}
             {xm199 pfet_01v8 0.42 0.15 emf emb vdd vdd} {xm201 pfet_01v8 0.42 0.15 em ckwb emf vdd}
@@ -693,10 +694,10 @@ proc mux_rows {} {
             {xm155 pfet_01v8 0.84 0.15 b2 nfh vdd vdd} {xm156 pfet_01v8 0.84 0.15 b2 a2 vdd vdd}
             {xm189 pfet_01v8 0.84 0.15 a3 b3 vdd vdd} {xm188 pfet_01v8 0.84 0.15 a3 nfb vdd vdd}
             {xm179 pfet_01v8 4 0.15 nfd nfq vdd vdd} {xm175 pfet_01v8 1.2 0.15 nfq nfb vdd vdd}
-            {xm173 pfet_01v8 1.2 0.15 n0q n0s vdd vdd} {xm177 pfet_01v8 4 0.15 n0d n0q vdd vdd}
+            {xm173 pfet_01v8 1.25 0.15 n0q n0s vdd vdd} {xm177 pfet_01v8 4 0.15 n0d n0q vdd vdd}
             {xm151 pfet_01v8 0.84 0.15 a2 n0s vdd vdd} {xm152 pfet_01v8 0.84 0.15 a2 b2 vdd vdd}
             {xm193 pfet_01v8 0.84 0.15 b3 a3 vdd vdd} {xm192 pfet_01v8 0.84 0.15 b3 n0h vdd vdd}
-            {xm136 pfet_01v8 16 0.15 ry rst vdd vdd} {xm135 pfet_01v8 16 0.15 refg erb ry vdd}}}
+            {xm136 pfet_01v8 24 0.15 ry rst vdd vdd} {xm135 pfet_01v8 24 0.15 refg erb ry vdd}}}
     }
 }
 
@@ -919,7 +920,7 @@ proc ring {} {
     set taps_x [expr {$n1_up - 0.5 - 0.8 * $step}]
     set taps_y [taps_base]
     set levels [dict map {net y} [shared_levels] {expr {$y - $taps_y}}]
-    set first_band [expr {0.5 + 0.8 * ceil(($edge + 8.2 - $taps_x - 0.5) / 0.8)}]
+    set first_band [expr {0.5 + 0.8 * ceil(($edge + 7.0 - $taps_x - 0.5) / 0.8)}]
     set bands [lmap offset {0 0.8 1.6 2.4} {expr {$first_band + $offset}}]
     set units [replica_units [taps_p1] [taps_vss]]
     ring_taps $units [expr {$n1_up - $taps_x}] $bands $levels
@@ -1036,12 +1037,12 @@ proc ring {} {
     line4 $y [dict get $column_mux vss] [expr {$x2 + 0.6}]
     via3 [dict get $column_mux vss] $y
 
-    # Band lines: across the gaps of the bank row, up the right side to the fb bank and on to
-    # the taps' switches above it. Each line crosses to the right at its own height, lower for
-    # the risers further right, so that no crossing meets another line's riser.
+    # Band lines: across the gaps of the bank row, up the right side 3.6 um clear of the bank row
+    # to the fb bank and on to the taps' switches above it. Each line crosses to the right at its
+    # own height, lower for the risers further right, so that no crossing meets another line's riser.
     foreach {name offset} {band3 0 band2 0.8 band1 1.6 band0 2.4} column $bands {
         set y [dict get [dict get $::bank lines] $name]
-        set x [expr {$edge + 4.8 + $offset}]
+        set x [expr {$edge + 3.6 + $offset}]
         foreach level [list [expr {$low + $y}] [expr {$high - $y}]] {
             rect metal2 $edge [expr {$level - 0.16}] [expr {$x + 0.2}] [expr {$level + 0.16}]
         }

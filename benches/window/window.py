@@ -118,8 +118,10 @@ class Run:
 
     def __init__(self, name, band, ratio, tstop, period, ref=((0, 0), (1, 0)), acq=((0, 0), (1, 0)),
                  inject=True, steps=STEPS_PER_PERIOD):
-        self.name, self.band, self.ratio, self.tstop = name, band, ratio, tstop
+        self.name, self.band, self.ratio = name, band, ratio
         self.ref, self.acq, self.inject, self.step = ref, acq, inject, step_ps(period, steps)
+        # Stop on a whole number of steps: a last step cut short can end in "Timestep too small"
+        self.stop_ps = -(-round(tstop * 1e12, 3) // self.step) * self.step
 
     def lines(self, vdd):
         r1, r0 = RATIOS[self.ratio]
@@ -127,7 +129,7 @@ class Run:
         out += [f"alter vr1 dc = {r1 * vdd}", f"alter vr0 dc = {r0 * vdd}",
                 f"alter @vrs[pwl] = {pwl(self.ref)}", f"alter @vacq[pwl] = {pwl(self.acq)}",
                 f"alter vinj dc = {vdd if self.inject else 0}",
-                f"tran {self.step}p {self.tstop:.4e} 0 {self.step}p",
+                f"tran {self.step}p {self.stop_ps:.0f}p 0 {self.step}p",
                 f"wrdata {self.name}.txt {' '.join(PROBES)}",
                 "destroy all"]
         return out

@@ -23,7 +23,7 @@ The ring has three inverting stages. The injection mux drives `n0`, the first `r
 
 With stage delay d and period T = 6d, the edges of one period, counted from a rising `n0`, are: `n1` falls at d, `fb` rises at 2d (the raced edge), `n0` falls at 3d, `n1` rises at 4d, `fb` falls at 5d. `ck` is `n1` through two inverters, so it rises a little after `n1`, a sixth of a period ahead of `fb`'s fall. `p2` is `n1` through two inverters too.
 
-The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before a branch pulls it down. The two pull-down branches are stacks of the same kind. In the `fb` branch the `fb` device sits next to `n0`, the hold-off device under it and the damping resistor (and, in the tuning half, the `vctrl` tail) under that. In the reference branch the window device sits next to `n0`, the reference device under it and its own damping resistor under that.
+The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0` floats high for about a sixth of a period before a branch pulls it down. The two pull-down branches are stacks of the same kind. In the `fb` branch the `fb` device sits next to `n0`, the hold-off device under it and the damping resistor (and, in the tuning half, the `vctrl` tail) under that. In the reference branch the window device sits next to `n0`, the reference device under it and its own damping resistor under that. Every device and resistor from `n0` and nf to the rails is wide for the drawn `n0` (74 fF with its bank), so that band 0 reaches BAND's 650 MHz at `vmid` at ss, 1.71 V, -40 °C, and the `refg` driver and the hold-off gates are wide in proportion, so that the reference keeps its share of `n0`'s edge.
 
 **Takeover.** In the window cycle the hold-off device is off from nf's rise until nf falls, so the reference branch alone pulls `n0` down when the reference comes between the window's opening and the hold-off's end. Once the reference gate `refg` has risen, the hold-off stays off until the window cycle ends, so the `fb` branch never joins the reference on `n0`'s tail. A window cycle without a reference edge ends when the hold-off does, 17% to 20% of T later than the others at tt. The hold-off's gate is the inverse of `en` and (nf or `refg`). It switches while `fb` is low, when the `fb` device keeps the hold-off's node away from `n0`.
 
@@ -31,7 +31,7 @@ The mux's pull-up is cut in every cycle from `n1`'s fall to `n1`'s rise, so `n0`
 
 **nf and the samplers.** nf is the mux's copy of `n0` driven by `fb` alone: the same pull-up with its header and starving, the same `fb` devices and hold-off devices (held on through a copy of the hold-off gate on `n0`), the same window devices and their nodes (nf's held on, as `n0`'s are whenever `n0` falls), and in the ring the same band bank and a copy of the first stage, loaded by a band bank and a capacitor. Three NAND mutexes race `n0` against nf in the window cycle, each through sense inverters of equal load on both nodes, and master-slave latches clocked by NAND(`p1`, `en`) hold their verdicts until the next window. The clock gate is 1.5 µm wide so that it swings fully in band 0, where `n0` and nf stop short of the rails.
 
-Each `ring_stage` has a main half straight to the rails (nfet_01v8_lvt 6/0.3 µm, pfet_01v8 9.6/0.15 µm) and a tuning half 1.5 times as wide, starved by vctrl and vpc beside a fixed share from `vbn` and `vbp`, with a damping resistor in each source. The pfets are standard Vt at minimum length, which gives more current per fF of gate than lvt and spreads less over the corners. The bank is binary in units of 23 fF, so the slowest band runs at about a third of the fastest, and vctrl moves the frequency by about -21% to -27% and +23% to +26% about `vmid` in every band. The table gives the ring's figures at the bias block's `vmid` (0.803 V at ss_hot, 0.845 V at tt, 0.887 V at ff_cold). The schematic rows are the schematic ring with its estimated wire loads of 10 to 14 fF a node, from the ring bench of the whole run ci-final for the bands at `vmid` and of the ring sweeps (run rs-c6, before the window came from `p1`) for the rest. The drawn ring that ships is slower, because its wiring puts 56 to 88 fF on a ring node (Ring layout): its rows come from the band bench on its extraction (runs co-m-band-tt, co-m-band-ss_hot, co-m-band-ff_cold). If you force a band by hand (CTRL manual, BAND), choose it from the drawn ring's rows.
+Each `ring_stage` has a main half straight to the rails (nfet_01v8_lvt 6/0.3 µm, pfet_01v8 9.6/0.15 µm) and a tuning half 1.5 times as wide, starved by vctrl and vpc beside a fixed share from `vbn` and `vbp`, with a damping resistor in each source. The pfets are standard Vt at minimum length, which gives more current per fF of gate than lvt and spreads less over the corners. The bank is binary in units of 25 fF (3.4 µm MIM), so the slowest band runs at about a third of the fastest, and vctrl moves the frequency by about -21% to -27% and +23% to +26% about `vmid` in every band. The table gives the ring's figures at the bias block's `vmid` (0.803 V at ss_hot, 0.845 V at tt, 0.887 V at ff_cold). The schematic rows are the schematic ring with its estimated wire loads of 10 to 14 fF a node, from the ring bench of the whole run ci-final for the bands at `vmid` and of the ring sweeps (run rs-c6, before the window came from `p1`) for the rest. The drawn ring that ships is slower, because its wiring puts 56 to 88 fF on a ring node (Ring layout): its rows come from the band bench on its extraction (runs co-m-band-tt, co-m-band-ss_hot, co-m-band-ff_cold). If you force a band by hand (CTRL manual, BAND), choose it from the drawn ring's rows. The table is from the draw before the mux's drive stacks were widened and the bank's unit grew from 23 to 25 fF; the present draw's band 0 and band 15 at every crossing are in Corner crossings.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

@@ -176,39 +176,39 @@ You run one bench at one crossing with
 
     signoff sim benches/crossings/ring-crossings.toml BENCH --corner CROSSING -j 1 --out RUNDIR
 
-The band bench gives the figures below on the present draw (runs bk-band3-ss_cold, bk-band3-tt_lv_cold and co-bk-band-CROSSING for the other eight, 150 to 224 s a crossing).
+The band bench gives the figures below on the present draw (runs lk2-band-ss_cold and wk-band-CROSSING for the other nine, 134 to 216 s a crossing, beside up to seven other simulations).
 
 | Crossing | `vmid` (V) | Band 0 (MHz) | `band_fast_reach` | Band 15 (MHz) | `band_slow_reach` |
 |---|---|---|---|---|---|
-| ss_cold | 0.8025 | 609.9 | **0.762** | 167.9 | 0.280 |
-| ss_hv_cold | 0.8884 | 866.5 | 1.083 | 246.9 | 0.412 |
-| ss_hv_hot | 0.8881 | 921.9 | 1.152 | 283.0 | 0.472 |
-| ff_hot | 0.8018 | 1048.3 | 1.310 | 394.4 | 0.657 |
-| ff_lv_cold | 0.8016 | 941.6 | 1.177 | 332.2 | 0.554 |
-| ff_hv_hot | 0.8872 | 1250.6 | 1.563 | 483.6 | 0.806 |
-| tt_lv_cold | 0.8022 | 753.4 | 0.942 | 234.3 | 0.391 |
-| tt_lv_hot | 0.8023 | 882.2 | 1.103 | 294.6 | 0.491 |
-| tt_hv_cold | 0.8881 | 1044.0 | 1.305 | 338.0 | 0.563 |
-| tt_hv_hot | 0.8877 | 1075.8 | 1.345 | 371.1 | 0.619 |
+| ss_cold | 0.8025 | 654.7 | 0.818 | 184.0 | 0.307 |
+| ss_hv_cold | 0.8884 | 910.0 | 1.137 | 265.0 | 0.442 |
+| ss_hv_hot | 0.8881 | 936.0 | 1.170 | 291.7 | 0.486 |
+| ff_hot | 0.8018 | 1052.0 | 1.315 | 400.3 | 0.667 |
+| ff_lv_cold | 0.8016 | 979.1 | 1.224 | 351.2 | 0.585 |
+| ff_hv_hot | 0.8872 | 1257.6 | 1.572 | 491.2 | 0.819 |
+| tt_lv_cold | 0.8022 | 796.1 | 0.995 | 252.5 | 0.421 |
+| tt_lv_hot | 0.8023 | 891.5 | 1.114 | 301.9 | 0.503 |
+| tt_hv_cold | 0.8881 | 1083.9 | 1.355 | 357.1 | 0.595 |
+| tt_hv_hot | 0.8877 | 1086.9 | 1.359 | 379.7 | 0.633 |
 
-Only ss_cold misses. There BAND's count of band 0 for N = 8 is 195.2 against the 208 it needs, so the band search ends in cal_fail. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 753.4 MHz at tt_lv_cold against 1044.0 MHz at tt_hv_cold.
+Every crossing meets both rows. ss_cold has the least margin: BAND's count of band 0 for N = 8 is 209.5 against the 208 it needs. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 796.1 MHz at tt_lv_cold against 1083.9 MHz at tt_hv_cold. The mux's wide drive stacks and the 25 fF bank unit set band 0 at ss_cold (layout sweeps, Mux drive, hold-off gate and bank unit).
 
-The duty bench gives the mean duty cycle at out below, with the band and `vctrl` (V) that each target takes (runs bk-duty3-ss_cold, bk-duty3-ss_hv_hot, bk-duty3-tt_lv_hot and co-bk-duty-CROSSING for the other seven, 409 to 622 s a crossing). The first pull-up of the `ck` buffer is an lvt pfet, whose threshold on n1 lies higher in the cold than in the heat, so the cold and hot crossings come closer together (layout sweeps, Threshold of the ck buffer).
+The duty bench gives the mean duty cycle at out below, with the band and `vctrl` (V) that each target takes (runs wk-duty-CROSSING, 438 to 855 s a crossing, beside up to seven other simulations). The first pull-up of the `ck` buffer is an lvt pfet, whose threshold on n1 lies higher in the cold than in the heat, so the cold and hot crossings come closer together (layout sweeps, Threshold of the ck buffer).
 
 | Crossing | 600 MHz | 700 MHz | 800 MHz |
 |---|---|---|---|
-| ss_cold | 49.24% (0, 0.793) | 50.16% (0, 0.886) | 52.00% (0, 0.984) |
-| ss_hv_cold | 49.81% (3, 0.888) | 50.08% (2, 0.914) | 50.45% (1, 0.923) |
-| ss_hv_hot | 48.93% (4, 0.884) | 49.59% (3, 0.907) | 49.62% (1, 0.838) |
-| ff_hot | 49.35% (7, 0.793) | 49.87% (5, 0.808) | 50.29% (3, 0.780) |
-| ff_lv_cold | 49.26% (5, 0.809) | 49.14% (3, 0.796) | 49.25% (2, 0.824) |
-| ff_hv_hot | 50.17% (10, 0.866) | 50.83% (8, 0.909) | 51.34% (6, 0.905) |
-| tt_lv_cold | 49.00% (2, 0.810) | 49.33% (1, 0.831) | 49.50% (0, 0.840) |
-| tt_lv_hot | 48.58% (4, 0.809) | 48.83% (2, 0.770) | 49.68% (1, 0.801) |
-| tt_hv_cold | 49.69% (6, 0.908) | 49.73% (4, 0.906) | 50.02% (3, 0.921) |
-| tt_hv_hot | 49.38% (7, 0.898) | 49.91% (5, 0.910) | 50.00% (3, 0.853) |
+| ss_cold | 47.98% (1, 0.834) | 48.37% (0, 0.846) | 49.46% (0, 0.928) |
+| ss_hv_cold | 48.35% (3, 0.857) | 48.62% (2, 0.881) | 48.97% (1, 0.888) |
+| ss_hv_hot | 48.68% (4, 0.869) | 49.31% (3, 0.893) | 50.28% (2, 0.932) |
+| ff_hot | 49.08% (7, 0.789) | 49.64% (5, 0.805) | 50.19% (3, 0.781) |
+| ff_lv_cold | 48.00% (5, 0.783) | 47.95% (4, 0.827) | 48.02% (2, 0.799) |
+| ff_hv_hot | 50.05% (11, 0.902) | 50.33% (8, 0.897) | 50.88% (6, 0.893) |
+| tt_lv_cold | 47.85% (3, 0.830) | 47.72% (1, 0.797) | 47.86% (0, 0.805) |
+| tt_lv_hot | 48.39% (4, 0.800) | 49.14% (3, 0.837) | 49.68% (1, 0.796) |
+| tt_hv_cold | 48.20% (6, 0.879) | 48.31% (4, 0.875) | 48.54% (3, 0.893) |
+| tt_hv_hot | 48.95% (7, 0.886) | 49.49% (5, 0.894) | 49.86% (3, 0.851) |
 
-Every crossing lies within 47% to 53%. The highest figure is at ss_cold at 800 MHz, where band 0 must run with `vctrl` 0.18 V above `vmid`. At the other crossings each target lies within 0.07 V of `vmid` in the band that BAND keeps. The duty cycle at ss_cold above is that of a free ring held in band 0, which BAND does not keep there (see the band table).
+Every crossing lies within 47% to 53%, from 47.72% at tt_lv_cold to 50.88% at ff_hv_hot. The low-supply cold crossings have the least margin below, 0.7 to 1 point. At ss_cold 800 MHz takes band 0 with `vctrl` 0.126 V above `vmid`; elsewhere each target lies within 0.05 V of `vmid`.
 
 ## Run times
 

@@ -103,6 +103,6 @@ Phase noise by source at tt, an estimate from the noise bench (doc/noise.md):
 
 ![Phase noise by source at tt](noise-tt.png)
 
-The drawn ring, 181.9 x 165.3 µm, with the takeover mux, stages, band banks, replica and buffers (Ring layout):
+The drawn ring, 181.7 x 176.8 µm, with the takeover mux, stages, band banks, replica and buffers (Ring layout):
 
 ![Ring layout](ring-layout.png)

@@ -22,7 +22,7 @@ The bias lines of the stages jog on metal3 in the gaps beside the mux and cross 
 
 `ring_stage` is 41.0 x 17.2 µm. The pfets are in the top row under the vdd rail, the nfets in the bottom row over the vss rail, each row in the order main-half resistor, main-half device, tuning-half device, tuning-half resistor and the two starving devices. The gate lines run in a channel between the rows, and the output joins the two rows on metal3 just right of the last drain. Every device has its own guard ring, and the nwells of each pfet pair are bridged.
 
-`band_bank` is 21.0 x 26.65 µm. The MIM units are in four columns (bit 3 in two, bit 2 in one, bits 0 and 1 in the last), the top plates are joined on metal4 into a bar along the top edge, and each bit's bottom plates are merged on metal3 and run down to their switch under the array. Each unit's own bottom-plate contact is erased, since the plates join on metal3, which takes a third off the bottom plates' area. Bit 0 sits at the foot of the last column over its switch, and bit 1's riser passes it on the right, which keeps the risers short. The switches of bits 2 and 1 are two fingers round one drain, which halves the drain junction on their plates. The band lines and vss run through the cell from edge to edge, so banks abut either way round.
+`band_bank` is 21.6 x 27.21 µm, with MIM units of 3.4 µm. The MIM units are in four columns (bit 3 in two, bit 2 in one, bits 0 and 1 in the last), the top plates are joined on metal4 into a bar along the top edge, and each bit's bottom plates are merged on metal3 and run down to their switch under the array. Each unit's own bottom-plate contact is erased, since the plates join on metal3, which takes a third off the bottom plates' area. Bit 0 sits at the foot of the last column over its switch, and bit 1's riser passes it on the right, which keeps the risers short. The switches of bits 2 and 1 are two fingers round one drain, which halves the drain junction on their plates. The band lines and vss run through the cell from edge to edge, so banks abut either way round.
 
 `ring_mux` and `ring_taps` are drawn as rows of single-finger devices, each in its own guard ring and with its gate contact on top. The rows are listed in the script with every device's nets. A row's sources, drains and body taps drop on metal1 into a channel of metal2 tracks under the row, and its gates and the upper ends of its upright poly resistors rise into a channel over it. Nets whose spans do not overlap share a track. The track beside a fast net's track (n0, nf, fb and `rst` in the mux, n1 in the taps) is kept free along its span. A net on more than one track, and every port, gets its own metal3 riser column, which joins its tracks. Devices wider than 6 µm are split into equal parallel parts, which Netgen merges.
 
@@ -37,10 +37,10 @@ Device fingers, which the PCells draw and LVS merges, are listed below where the
 | stage M3 (pfet_01v8_lvt) | 54/0.5 | 12 fingers of 4.5 |
 | stage M4 (pfet_01v8) | 9/1 | 2 fingers of 4.5 |
 | stage M7 (nfet_01v8) | 27/0.5 | 6 fingers of 4.5 |
-| bank M4 (nfet_01v8) | 5.5/0.15 | 2 fingers of 2.75 |
-| bank M3 (nfet_01v8) | 2.76/0.15 | 2 fingers of 1.38 |
-| bank M2 (nfet_01v8) | 1.38/0.15 | 2 fingers of 0.69 |
-| mux and taps, W above 6 µm | W/L | the fewest equal parts of at most 6 µm on the 5 nm grid (28 as 5 x 5.6, 42 as 7 x 6, 16 as 4 x 4) |
+| bank M4 (nfet_01v8) | 6.06/0.15 | 2 fingers of 3.03 |
+| bank M3 (nfet_01v8) | 3.04/0.15 | 2 fingers of 1.52 |
+| bank M2 (nfet_01v8) | 1.52/0.15 | 2 fingers of 0.76 |
+| mux and taps, W above 6 µm | W/L | the fewest equal parts of at most 6 µm on the 5 nm grid (16 as 4 x 4, 24 as 4 x 6), or in the mux's rows of wide drive stacks at most 6.75, 9 and 10.5 µm (13.5 as 2 x 6.75, 42 as 4 x 10.5, 63 as 6 x 10.5) |
 
 ## Running
 
@@ -57,30 +57,30 @@ The `sel` port of the ring has no connection inside the ring, so its pin is a lo
 | Cell | Size (µm) | Area (µm²) | Magic DRC | Netgen LVS |
 |---|---|---|---|---|
 | `ring_stage` | 41.0 x 17.2 | 706 | 0 errors | match |
-| `band_bank` | 21.0 x 26.65 | 560 | 0 errors | match |
-| `ring_mux` | 73.2 x 135.9 | 9946 | 0 errors | match (164 devices, 94 nets) |
+| `band_bank` | 21.6 x 27.21 | 588 | 0 errors | match |
+| `ring_mux` | 72.4 x 146.8 | 10627 | 0 errors | match |
 | `ring_taps` | 60.3 x 36.9 | 2228 | 0 errors | flattened into `ring` |
-| `ring` | 181.9 x 165.3 | 30070 | 0 errors | match (50 devices and 43 nets at the top) |
+| `ring` | 181.7 x 176.8 | 32119 | 0 errors | match |
 
-The sizes are from `make layout` on this draw (layout runs, run bk-layout). Its density and antenna rules are not run.
+The sizes are from `make layout` on this draw (layout runs, run wk-layout). Its density and antenna rules are not run.
 
-The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice, run bk-layout). The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
+The node wiring below is every extracted capacitance on the node, to ground and to other nets, from the flat extraction of the ring (build/layout/ring_c.spice, run wk-layout); the mux's own share is from its cell's extraction. The estimate is the schematic's wire load on the node plus the bank's 4 fF where the node has a bank.
 
 | Node | Drawn (fF) | of which in the mux (fF) | Estimate (fF) |
 |---|---|---|---|
-| n0 | 66.3 | 29.1 | 10 (Cwn0 6) |
-| nf | 65.2 | 28.2 | 10 (Cwnf 6) |
-| fb | 56.0 | 17.5 | 14 (Cwfb 10) |
-| n1 | 87.7 | 21.0 (`rst`) | 12 (Cwn1 8) |
-| nf1 | 37.4 (with XCnf1) | | 4 |
-| p1 | 63.3 | | 7 (Cwp1 5, Cwpb 2) |
-| cut | 35.7 | | 8 (Cwcut 8) |
+| n0 | 74.0 | 34.6 | 10 (Cwn0 6) |
+| nf | 71.7 | 32.7 | 10 (Cwnf 6) |
+| fb | 58.9 | 18.1 | 14 (Cwfb 10) |
+| n1 | 91.1 | 21.0 (`rst`, on the draw of run bk-layout, not read again) | 12 (Cwn1 8) |
+| nf1 | 39.1 (with XCnf1) | | 4 |
+| p1 | 62.1 | | 7 (Cwp1 5, Cwpb 2) |
+| cut | 35.6 | | 8 (Cwcut 8) |
 
-Each bank adds 22.5 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the taps' wiring (17.2 fF) and the lines from stage 1's output to the mux and the taps.
+Each bank adds 24.2 fF to its node, and each stage 9.7 fF on its input and 10.2 fF on its output. The rest of n1 is the taps' wiring (17.2 fF on the draw of run bk-layout) and the lines from stage 1's output to the mux and the taps.
 
-In the fastest band the bank's switches are off, so the bottom plates follow the node through the MIM and the node's 19.1 fF to them costs almost nothing. Their 9.5 fF to ground and 2.4 fF to the band lines, which the schematic's bank does not have, act in full, and so do the switches' drain junctions on the plates (1.8 µm² of drain a bank). n0, which the mux drives, costs twice as much speed per femtofarad as n1 or fb (layout runs, where band 0 loses its speed).
+In the fastest band the bank's switches are off, so the bottom plates follow the node through the MIM and the node's 19.1 fF to them (on the 3.24 µm unit of run bk-layout) costs almost nothing. Their 9.5 fF to ground and 2.4 fF to the band lines, which the schematic's bank does not have, act in full, and so do the switches' drain junctions on the plates (1.8 µm² of drain a bank). n0, which the mux drives, costs twice as much speed per femtofarad as n1 or fb (layout runs, where band 0 loses its speed).
 
-The drawn ring's fastest band at `vmid` runs 24.9% slower than the schematic at tt (944.4 against 1257.0 MHz), 25.3% at ss_hot (740.3 against 991.0 MHz), 24.0% at ff_cold (1265.5 against 1665.6 MHz) and 29.6% at ss_cold (609.9 against 865.9 MHz), where the plan allows 15%. The slowest band runs 8.9% to 10.4% slower (308.8, 218.9 and 465.0 MHz against 343.6, 240.3 and 518.7 MHz). The drawn figures are from the band bench (layout runs, runs bk-band3-signoff and bk-band3-ss_cold) and the schematic ones from the runs ly-p2-hybrid and ny-x-ringlong-ss_cold. On the draw before the senses were widened, the fastest band gave 913.9 MHz at ss_hot at the top of `vctrl` on a scratch deck (run sp-top), 14.2% above 800 MHz.
+On the draw before the mux's drive stacks were widened, the drawn ring's fastest band at `vmid` ran 24.9% slower than the schematic at tt (944.4 against 1257.0 MHz), 25.3% at ss_hot (740.3 against 991.0 MHz), 24.0% at ff_cold (1265.5 against 1665.6 MHz) and 29.6% at ss_cold (609.9 against 865.9 MHz), where the plan allows 15%. The slowest band ran 8.9% to 10.4% slower (308.8, 218.9 and 465.0 MHz against 343.6, 240.3 and 518.7 MHz). The drawn figures are from the band bench (layout runs, runs bk-band3-signoff and bk-band3-ss_cold) and the schematic ones from the runs ly-p2-hybrid and ny-x-ringlong-ss_cold. On the draw before the senses were widened, the fastest band gave 913.9 MHz at ss_hot at the top of `vctrl` on a scratch deck (run sp-top), 14.2% above 800 MHz. On the present draw, with the stacks 1.5 times as wide and the 3.4 µm bank unit, band 0 gives 654.7 MHz at `vmid` at ss_cold (run lk2-band-ss_cold) and 796.1 to 1257.6 MHz at the other crossings (Corner crossings).
 
 The sense nets lie inside the mux. Their wiring, from the mux's own extraction (build/layout/ring_mux_c.spice) on the draw before the taps were redrawn (layout sweeps, sense paths), is given below against the schematic's estimate. The sense inverters on n0 and nf are 1.8/4.5 µm, wide enough to swing n0s and nfb rail to rail from n0's and nf's reduced swing at every corner.
 

@@ -10,4 +10,4 @@ At ss_hot a 0.42 um switch has about 3.2 kohm, so the 28 fF of the least bit cha
 
 ## Fix
 
-The switches are 0.69, 1.38, 2.75 and 5.5 um for capacitors of 3.24 um squares, about 1.6 times the old sizes, which brings the time constant to about 53 ps at ss_hot and 28 ps at tt. The steps then fall steadily down the bank. The wider switches add drain capacitance to every node in band 0, which cost about 2% of the fastest band's frequency against the old switches.
+The switches were made 0.69, 1.38, 2.75 and 5.5 um for capacitors of 3.24 um squares, about 1.6 times the old sizes, which brought the time constant to about 53 ps at ss_hot and 28 ps at tt. With the 3.4 um unit of the wider mux they are 0.76, 1.52, 3.04 and 6.06 um, 1.1 times those, for the same time constant. The steps then fall steadily down the bank. The wider switches add drain capacitance to every node in band 0, which cost about 2% of the fastest band's frequency against the old switches.

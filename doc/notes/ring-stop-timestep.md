@@ -11,3 +11,7 @@ The abort came at the last point of the run, after every measure had its value. 
 ## Fix
 
 The stop run and the free-ring run use a 2 ps step. Altering the PWL of ring_en from the control block was dropped as well; the run has its own ring_en source.
+
+## The window bench
+
+The window bench hit the same abort at ss_hot with the mux's drive stacks 1.5 times as wide: one run of its windows deck stopped with "Timestep too small" at 19.787 ns, trouble with node `vpf#branch`, and the bench exited with status 1 (layout sweeps, mux drive, first run of vA-window-ss_hot). Each run of the window bench now stops on a whole number of its time steps, and the same deck then ran to its figures (second run of vA-window-ss_hot).

@@ -619,3 +619,76 @@ Each run is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs/RUN`,
 | co-st-noise-tt, co-st-gate-tt | bk-l3 (schematic) | noise, gate, tt | jitter 2.003 ps, damping gain 0.558 dB, gate_pulse 47.93% |
 
 `signoff run signoff/ring.toml --only drc,lvs,pex` passes drc, lvs and pex on the draw of bk-l3, with ring.area_um2 = 30070 (log /work/dev/runs/bk-drc-lvs-pex.log), and again on the final draw (log /work/dev/runs/bk-drc-lvs-pex-final.log). The script then gives bit 2's switch the 1.38 µm fingers that the PCell draws for 1.375 µm, and `make layout` is again clean with the same cell sizes and node wiring (run bk-layout, make-final.log).
+
+## Mux drive, hold-off gate and bank unit
+
+The levers above speed or slow every band alike, so none lifts band 0 of the drawn ring at ss_cold to BAND's 650 MHz without taking band 15 at ff_cold on the schematic over ring_vmid_slow's 540 MHz. Two levers move the ends apart: the mux's drive stacks (every device and resistor from n0 and nf to the rails, 47 in all: M1, R1, M2, M3, M4, M5, M7, R9, R2, M119, M120, M8, M9, R3, M10 to M13, M15, R10, R4, M16 to M18, M35, R7, M36, R8, M37 to M39, M41, M160 to M163, M210, R11, M164 to M167, M211, M212, R12, M168, M169), which speed band 0 most, where n0's own load is smallest against the bank, and the bank's unit, which slows band 15 most.
+
+### Runs of the session before, folders not kept
+
+The earlier session's runs were made on a work tree that is no longer on this machine, so only their figures remain, as its closing record gives them. Its draw had the stacks 1.5 times as wide, the MIM unit 3.4 µm in place of 3.24 µm with the switches 1.1 times as wide, and the same layout as below for those parts (ring 181.66 x 173.31 µm).
+
+| Run | Bench, corner | Figures |
+|---|---|---|
+| mx-band-ss_cold | band (drawn), ss_cold | band 0 at `vmid` 666.59 MHz, count 213.31, band_fast_reach 0.833 (met) |
+| mx-duty-ss_cold, mx-rduty-ss_hot | duty (drawn), ss_cold and ss_hot | 47.99% to 49.61% and 48.29% to 50.29% |
+| mx-ring-ff_cold, mx-ring-ss_hot | ring (schematic) | ring_vmid_slow 535.7 MHz at ff_cold, ring_vmid_fast 1008 MHz at ss_hot |
+| mx-window-ss_hot | window (schematic), ss_hot | injection_share 0.444 against 0.775, detector_offset 30.27 ps against 26.69 ps |
+| mx-window2-tt | window (schematic), tt | injection_share 0.712 against 0.848, won_tie 41.35 ps against 86.12 ps |
+
+The stacks alone cost injection_share more than a tenth, so that draw was not kept.
+
+### Schematic window runs
+
+Each run is `signoff sim signoff/ledam.toml window --corner C -j 1 --out /work/dev/runs/vX-window-C` on a copy of the tree with cells/ring_mux.sch scaled by the scratch script /work/dev/tools/scale_mux.py (W times the factor, on the 5 nm grid, with the junction areas recomputed). The sets: stack as above; refg, the `refg` driver (M133 to M136, M240); hold, the hold-off gates that drive hg and hgf (M180 to M185, M213 to M218); holdx, the same gates without their inputs on nf and n0 (M180, M184, M213 and M217 kept); n0q and nfq, the detector's first buffer on n0s (M172, M173) or on nfb (M174, M175). The other rows of the bench (window_narrow_min, window_narrow_max, ref_kick, hold_stretch) were met in every run. The baseline is the whole run ci-final3.
+
+| Run | Change | injection_share tt, ss_hot | detector_offset tt, ss_hot (ps) | won_tie tt, ss_hot (ps) | window_acq tt (%) |
+|---|---|---|---|---|---|
+| ci-final3 | none | 0.848, 0.775 | 15.84, 26.69 | 86.12, 131.5 | 8.319 |
+| vA | stack 1.5 | 0.669, 0.357 | 20.42, 27.73 | 47.87, 73.07 | 9.533 |
+| vB | stack and refg 1.5 | 0.764, 0.677 | 19.16, 29.43 | 43.84, 73.49 | 9.903 |
+| vC | stack, refg and hold 1.5 | 0.875, 0.810 | 22.10, 33.26 | 45.58, 73.82 | 9.499 |
+| vD | stack 1.3 | 0.770, 0.702 | 18.22, 27.85 | 60.13, 88.53 | 9.109 |
+| vE | stack, refg and hold 1.3 | 0.883, 0.826 | 21.22, 32.25 | 52.98, 91.04 | 9.057 |
+| vF | stack and refg 1.3 | 0.796, 0.753 | 18.84, 29.28 | 56.22, 86.50 | 9.361 |
+| vG1 | vF, nfq 1.33 | 0.796, not run | 42.96 | 56.31 | 9.360 |
+| vG2 | vF, n0q 1.33 | 0.812, not run | -27.36 | 56.43 | 9.364 |
+| vK1 | vC, n0q 1.04 | 0.875, 0.809 | 18.28, 28.90 | 45.57, 73.84 | 9.498 |
+| vK2 | stack, refg and holdx 1.5, n0q 1.04 (kept) | 0.774, 0.727 | 17.55, 27.62 | 44.47, 69.54 | 9.737 |
+
+The first run of vA at ss_hot stopped with "Timestep too small" at the end of one of its decks (note on the stop test's time step); the figures are from the second run, after the bench's runs were made to stop on a whole number of steps. At ff_cold, vD gave injection_share 0.810, detector_offset 10.29 ps, won_tie 27.63 ps and window_acq 9.06%, vF 0.826, 11.74 ps, 25.70 ps and 9.372%, and vK1 0.879, 7.33 ps, -23.81 ps and 9.577%, against 0.833, 14.92 ps, 54.74 ps and 8.031% in ci-final3. vH1 and vH2 (stacks and refg 1.4 with nfq or n0q 1.33) and vJ1 and vJ2 (vC with nfq or n0q 1.6) were stopped before their figures, once vG1 and vG2 had shown that a third on either buffer moves the detector's balance by 24 to 46 ps.
+
+The wider stacks bring the reference's n0 edge closer to the ring's own, so won_tie falls by 30 to 60 ps at each corner. They also let the fb branch join the reference sooner after the won flip, which lowers injection_share, unless the refg driver and the hold-off gates grow with the devices they drive. A wider hold-off gate on n0 costs band 0 its extra speed, and every variant moves the detector's balance 1 to 7 ps later against the won flip at tt. A 4% wider first buffer on n0s moves it back by about 4 ps.
+
+### Drawn band 0 at ss_cold
+
+Each run is `signoff sim benches/crossings/ring-crossings.toml band --corner ss_cold -j 1 --out /work/dev/runs/RUN` on a tree drawn by `make layout` with the same scaling in layout/ring.tcl (/work/dev/tools/edit_layout.py, the wide rows of the mux with parts of at most 4.5, 6 and 7 µm times the factor) and the bank redrawn at the 3.4 µm unit (/work/dev/tools/edit_bank.py). Every draw is clean in Magic DRC and Netgen LVS.
+
+| Run | Draw | Ring (µm) | Band 0 at `vmid` (MHz) | Count | band_fast_reach |
+|---|---|---|---|---|---|
+| lf-band-ss_cold | stack and refg 1.3 | 181.66 x 172.00 | 639.88 | 204.76 | 0.800 (missed) |
+| lh-band-ss_cold | stack and refg 1.4 | 181.66 x 174.41 | 647.67 | 207.25 | 0.810 (missed) |
+| wc-band-ss_cold | stack, refg and hold 1.5 | 181.66 x 176.81 | 650.58 | 208.18 | 0.813 (met) |
+| lk2-band-ss_cold | stack, refg and holdx 1.5, n0q 1.04 (kept) | 181.66 x 176.81 | 654.71 | 209.51 | 0.818 (met) |
+
+On the schematic the draw of vC gives ring_vmid_slow 528.9 MHz at ff_cold (run wc-ring-ff_cold, `signoff sim signoff/ledam.toml ring --corner ff_cold`), with ring_vmid_fast 1638 MHz, overlap 88.54% and band step 11.62% there.
+
+### The kept draw
+
+vK2 is kept: the stacks, the `refg` driver and the hold-off gates but their inputs 1.5 times as wide, the detector's first buffer on n0s 4% wider than on nfb, the MIM unit 3.4 µm and the bank's switches 0.76, 1.52, 3.04 and 6.06 µm. Its injection_share is 8.7% lower at tt and 6.2% lower at ss_hot than in ci-final3, and its detector_offset 3.5% higher at ss_hot, all within a tenth; detector_offset stays met at tt. vK1 has the better injection_share but leaves detector_offset at tt just outside 18 ps and band 0 at ss_cold 0.6 MHz above BAND's limit. `make layout` on the kept draw (run wk-layout) gives ring_mux 72.42 x 146.75 µm, band_bank 21.60 x 27.21 µm and the ring 181.66 x 176.81 µm (32119 µm²), clean in Magic DRC and Netgen LVS, with n0 74.02 fF, nf 71.73 fF, fb 58.92 fF and n1 91.14 fF on the flat extraction.
+
+Each run below is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs/RUN` on the kept draw, with CONFIG benches/crossings/ring-crossings.toml for the crossings, signoff/ring.toml for the sign-off corners and signoff/ledam.toml for the schematic.
+
+| Run | Bench, corner | Figures |
+|---|---|---|
+| wk-layout | `make layout` | ring 181.66 x 176.81 µm (32119 µm²), ring_mux 72.42 x 146.75 µm, band_bank 21.60 x 27.21 µm, DRC 0 and LVS match in every cell; n0 74.02 fF, nf 71.73 fF, fb 58.92 fF, n1 91.14 fF, p1 62.09 fF, cut 35.61 fF |
+| lk2-band-ss_cold | band, ss_cold (same draw, its own tree) | band 0 at `vmid` 654.71 MHz, count 209.51, band_fast_reach 0.818 (met); band 15 183.97 MHz, band_slow_reach 0.307; 216 s |
+| wk-band-CROSSING | band at the nine other crossings | band_fast_reach 0.995 to 1.572, band_slow_reach 0.421 to 0.819 (met at each, Corner crossings); 134 to 213 s |
+| wk-duty-CROSSING | duty at the ten crossings | 47.72% (tt_lv_cold) to 50.88% (ff_hv_hot), met at each (Corner crossings); 438 to 855 s |
+| wk-duty-ss_hot | duty (signoff/ring.toml), ss_hot | 48.26%, 49.21% and 50.32% in bands 2, 1 and 0 (met) |
+| wk-sense-tt | sense (signoff/ring.toml), tt | one fall of n0d and of nfd in every fb period at N = 6, 7 and 8 in bands 5, 3 and 2 (met) |
+| wk-loop_drawn-tt | loop_drawn (signoff/ring.toml), tt | band 2, 800.94 MHz free, 8 out edges and 8 falls of n0d and nfd in every reference cycle (met), `vctrl` drift 18.3 mV, lock_error_ps 52.8 (76.3 on the draw of bk-l3, run bk-loop3-tt); 1030 s |
+| wk-window-ff_cold | window (schematic), ff_cold | injection_share 0.821, detector_offset 12.15 ps, won_tie -28.45 ps, window_acq 9.906%, W 4.481% to 5.712% (against 0.833, 14.92 ps, 54.74 ps, 8.031% in ci-final3) |
+| wk-ring-ff_cold | ring (schematic), ff_cold | ring_vmid_slow 530.2 MHz, ring_vmid_fast 1653 MHz, f_min 369.4 MHz, f_max 2031 MHz, overlap 88.47%, band step 11.68%, ring power 5.304 mW (4.685 mW on the draw of bk-l3, run bk-sch-ring-ff_cold), all met |
+
+The wider mux draws more current: the ring's power at ff_cold rises by 13%.
