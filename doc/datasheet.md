@@ -48,54 +48,54 @@ Each row of the specification and each of the project's own rows is listed with 
 <!-- results: written by ledam.datasheet, do not edit by hand -->
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 246.1 | 177.5 | 352.4 | transistors | met on the schematic |
-| range_high | ≥ 800 | MHz | 1518 | 1189 | 1969 | transistors | met on the schematic |
-| band_overlap | ≥ 10 | % | 83.17 | 75.5 | 88.49 | transistors | met on the schematic |
+| range_low | ≤ 600 | MHz | 258.4 | 185.6 | 369.4 | transistors | met on the schematic |
+| range_high | ≥ 800 | MHz | 1565 | 1217 | 2031 | transistors | met on the schematic |
+| band_overlap | ≥ 10 | % | 83.07 | 75.08 | 88.47 | transistors | met on the schematic |
 | bandwidth | ≥ 3 and ≤ 5 | MHz |  |  |  | model | not measured |
 | lock_time | ≤ 20 | us |  |  |  | model | not measured |
-| lock_typical | ≤ 20 | ps | 91.56 |  |  | transistors | missed on the schematic |
+| lock_typical | ≤ 20 | ps | 57.46 |  |  | transistors | missed on the schematic |
 | lock_corners | ≤ 20 | ps |  |  |  | transistors | missed on the schematic |
 | model_agreement | ≤ 20 | % |  |  |  | model against transistors | not measured |
-| jitter | ≤ 8 | ps | 2.003 | 2.325 | 2.041 | model estimate from ISF and .noise | met on the schematic |
+| jitter | ≤ 8 | ps | 1.998 | 2.338 | 1.634 | model estimate from ISF and .noise | met on the schematic |
 | spur | ≤ -35 | dBc |  |  |  | transistor loop | not measured |
-| duty | ≥ 47 and ≤ 53 | % | 49.45 | 48.9 | 50.2 | ring and buffer, transistors | met on the schematic |
-| duty_mismatch | ≥ 47 and ≤ 53 | % | 48.55 to 51.05 (30 runs) |  |  | ring and buffer, transistors | met on the schematic |
+| duty | ≥ 47 and ≤ 53 | % | 47.77 | 48.11 | 47.9 | ring and buffer, transistors | met on the schematic |
+| duty_mismatch | ≥ 47 and ≤ 53 | % | 46.98 to 49.17 (30 runs) |  |  | ring and buffer, transistors | missed on the schematic |
 | gate_pulse | ≥ 40 | % | 47.93 | 47.74 | 48.17 | transistors | met on the schematic |
 | sequence_pulse | ≥ 40 | % |  |  |  | model with the controller | not measured |
-| power | ≤ 12 | mW | 5.699 |  |  | transistors | met on the schematic |
-| damping_gain | ≥ 3 | dB | 0.5582 | -0.1257 | -0.9836 | estimate | missed on the schematic (stretch) |
+| power | ≤ 12 | mW | 6.107 |  |  | transistors | met on the schematic |
+| damping_gain | ≥ 3 | dB | -0.007978 | -0.7441 | 0.6039 | estimate | missed on the schematic (stretch) |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | met |
 | reset_known | ≤ 0 |  | 0 |  |  | Icarus | met |
 | setup_slack | ≥ 0 | ns | 0.3734 |  |  |  | met |
 | hold_slack | ≥ 0 | ns | 0.0865 |  |  |  | met |
 | route_clean | ≤ 0 |  | 0 |  |  |  | met |
-| ring_vmid_fast | ≥ 920 | MHz | 1232 | 974.5 | 1630 | transistors | met on the schematic |
-| ring_vmid_slow | ≤ 540 | MHz | 341.4 | 239.5 | 514.9 | transistors | met on the schematic |
-| window_narrow_min | ≥ 2 | % | 3.182 | 2.978 | 3.409 | transistors | met on the schematic |
-| window_narrow_max | ≤ 6 | % | 3.838 | 3.783 | 4.12 | transistors | met on the schematic |
-| window_acq | ≥ 8 | % | 8.319 | 9.384 | 8.031 | transistors | met on the schematic |
-| won_tie | ≥ -3 and ≤ 3 | ps | 86.12 | 131.5 | 54.74 | transistors | missed on the schematic |
-| ref_kick | ≤ 1 | ps | 0.767 | 0.565 | 0.554 | transistors | met on the schematic |
-| natural_shift | ≤ 1 | ps | 86.12 | 131.5 | 54.74 | transistors | missed on the schematic |
+| ring_vmid_fast | ≥ 920 | MHz | 1249 | 981.4 | 1653 | transistors | met on the schematic |
+| ring_vmid_slow | ≤ 540 | MHz | 353.3 | 246.9 | 530.2 | transistors | met on the schematic |
+| window_narrow_min | ≥ 2 | % | 4.117 | 3.857 | 4.481 | transistors | met on the schematic |
+| window_narrow_max | ≤ 6 | % | 5.036 | 4.481 | 5.712 | transistors | met on the schematic |
+| window_acq | ≥ 8 | % | 9.807 | 10.31 | 9.906 | transistors | met on the schematic |
+| won_tie | ≥ -3 and ≤ 3 | ps | 45.59 | 76.06 | -28.45 | transistors | missed on the schematic |
+| ref_kick | ≤ 1 | ps | 0.804 | 0.287 | 0.228 | transistors | met on the schematic |
+| natural_shift | ≤ 1 | ps | 45.59 | 76.06 | 28.45 | transistors | missed on the schematic |
 | late_threshold | ≥ 18 | ps |  |  |  | transistors | not measured |
 | late_inside | ≥ 0 | % |  |  |  | transistors | not measured |
 | early_threshold | ≥ 18 | ps |  |  |  | transistors | not measured |
 | early_inside | ≥ 0 | % |  |  |  | transistors | not measured |
-| injection_share | ≥ 0.9 |  | 0.848 | 0.775 | 0.833 | transistors | missed on the schematic |
-| hold_stretch | ≤ 25 | % | 23.26 | 23.06 | 20.27 | transistors | met on the schematic |
-| detector_offset | ≥ -18 and ≤ 18 | ps | 15.84 | 26.69 | 14.92 | transistors | missed on the schematic |
+| injection_share | ≥ 0.9 |  | 0.801 | 0.741 | 0.821 | transistors | missed on the schematic |
+| hold_stretch | ≤ 25 | % | 22.96 | 22.75 | 20.24 | transistors | met on the schematic |
+| detector_offset | ≥ -18 and ≤ 18 | ps | 10.9 | 25.87 | 12.15 | transistors | missed on the schematic |
 | detector_gain | ≥ 0.96 and ≤ 1.04 |  |  |  |  | transistors | not measured |
 
-Every figure in this table comes from the run ci-final3, a whole signoff run in a clean clone of commit f866f14 through .ci/run with an empty HOME.
+Every figure in this table comes from the run co-ci-final2, a whole signoff run in a clean clone of commit 30886f3 through .ci/run with an empty HOME.
 <!-- end of results -->
 
 ## Plots
 
-The ring's tuning curves at tt, 16 bands against `vctrl` (ring bench of the run ci-final, plotted with `SIGNOFF_CORNER=tt .venv/bin/python -m ledam.ring_post --dir RUNDIR/spec/ring/tt --vdd 1.8 --plot doc/tuning-tt.png`, where RUNDIR is the run's folder, build/signoff/ledam by default). The dashed line marks `vmid`:
+The ring's tuning curves at tt, 16 bands against `vctrl` (ring bench of the run co-ci-final2, plotted with `SIGNOFF_CORNER=tt .venv/bin/python -m ledam.ring_post --dir RUNDIR/spec/ring/tt --vdd 1.8 --plot doc/tuning-tt.png`, where RUNDIR is the run's folder, build/signoff/ledam by default). The dashed line marks `vmid`:
 
 ![Tuning curves at tt](tuning-tt.png)
 
-The transistor loop's lock transient at tt, from a phase error of about 94 ps (run ci-final3, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt`). The loop captures without a slip and settles within 15 reference cycles, but 90.6 ps from the tie, because the trim is preset at the `won` flip, which the wide senses move (lock_typical is missed):
+The transistor loop's lock transient at tt, from a phase error of about 125 ps (run co-ci-final2, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt`). The loop captures without a slip and settles within 15 reference cycles, but 56.3 ps from the tie, because the trim is preset at the `won` flip, which the wide senses move (lock_typical is missed):
 
 ![Lock transient at tt](lock-transistor.png)
 

@@ -17,3 +17,5 @@ The first pull-up of the ck buffer (XMK2) is now an lvt pfet of 2.2/0.35 µm in 
 The first attempts (the taps and n1's route redrawn, the bank's plates and switch drains cut, the stages scaled with the bank) left band 0 at 609.9 MHz at ss_cold (band_fast_reach 0.762, run bk-band3-ss_cold), because each speeds or slows every band alike and band 15 at ff_cold bounds them all (layout sweeps, Speed of band 0 at ss_cold; Bank plates, stage scaling and the ck threshold).
 
 The mux's drive stacks, from n0 and nf to the rails, are now 1.5 times as wide, and so are the `refg` driver and the hold-off gates but for their inputs on nf and n0. The detector's first buffer on n0s is 4% wider than its copy on nfb. The bank's MIM unit is 3.4 µm (25 fF) with switches of 0.76, 1.52, 3.04 and 6.06 µm. The stacks lift band 0 against n0's drawn load, and the larger unit keeps band 15 at ff_cold under 540 MHz. Band 0 then gives 654.7 MHz at ss_cold (band_fast_reach 0.818, run lk2-band-ss_cold), every other crossing meets both band rows, and the duty cycle lies within 47.72% to 50.88% at all ten crossings (runs wk-band-* and wk-duty-*, Corner crossings). A first draw with the stacks alone cut injection_share by more than a tenth and was not kept; the wider `refg` driver and hold-off gates keep it within a tenth, and the n0s buffer keeps detector_offset met at tt (layout sweeps, Mux drive, hold-off gate and bank unit).
+
+The wider mux lowers the schematic ring's out duty cycle by 0.8 to 2.3 points (47.77%, 48.11% and 47.90% at tt, ss_hot and ff_cold), so duty_mismatch misses by 0.02 points in one sample of 30 at tt (46.98%, whole run co-ci-final2). It is listed as missed; a narrower first pull-up of the ck buffer lifted one sample by 0.7 points (run ck-duty-tt) and was not run further.

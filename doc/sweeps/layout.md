@@ -640,7 +640,7 @@ The stacks alone cost injection_share more than a tenth, so that draw was not ke
 
 ### Schematic window runs
 
-Each run is `signoff sim signoff/ledam.toml window --corner C -j 1 --out /work/dev/runs/vX-window-C` on a copy of the tree with cells/ring_mux.sch scaled by the scratch script /work/dev/tools/scale_mux.py (W times the factor, on the 5 nm grid, with the junction areas recomputed). The sets: stack as above; refg, the `refg` driver (M133 to M136, M240); hold, the hold-off gates that drive hg and hgf (M180 to M185, M213 to M218); holdx, the same gates without their inputs on nf and n0 (M180, M184, M213 and M217 kept); n0q and nfq, the detector's first buffer on n0s (M172, M173) or on nfb (M174, M175). The other rows of the bench (window_narrow_min, window_narrow_max, ref_kick, hold_stretch) were met in every run. The baseline is the whole run ci-final3.
+Each run is `signoff sim signoff/ledam.toml window --corner C -j 1 --out /work/dev/runs/vX-window-C` on a copy of the tree with cells/ring_mux.sch scaled by the scratch script /work/dev/tools/scale_mux.py (W times the factor, on the 5 nm grid, with the junction areas recomputed). The sets: stack as above; refg, the `refg` driver (M133 to M136, M240); hold, the hold-off gates that drive hg and hgf (M180 to M185, M213 to M218); holdx, the same gates without their inputs on nf and n0 (M180, M184, M213 and M217 kept); n0q and nfq, the detector's first buffer on n0s (M172, M173) or on nfb (M174, M175). The other rows of the bench (window_narrow_min, window_narrow_max, ref_kick, hold_stretch) were met in every run. The copies kept the bank's 23 fF unit. The baseline is the whole run ci-final3.
 
 | Run | Change | injection_share tt, ss_hot | detector_offset tt, ss_hot (ps) | won_tie tt, ss_hot (ps) | window_acq tt (%) |
 |---|---|---|---|---|---|
@@ -675,7 +675,7 @@ On the schematic the draw of vC gives ring_vmid_slow 528.9 MHz at ff_cold (run w
 
 ### The kept draw
 
-vK2 is kept: the stacks, the `refg` driver and the hold-off gates but their inputs 1.5 times as wide, the detector's first buffer on n0s 4% wider than on nfb, the MIM unit 3.4 µm and the bank's switches 0.76, 1.52, 3.04 and 6.06 µm. Its injection_share is 8.7% lower at tt and 6.2% lower at ss_hot than in ci-final3, and its detector_offset 3.5% higher at ss_hot, all within a tenth; detector_offset stays met at tt. vK1 has the better injection_share but leaves detector_offset at tt just outside 18 ps and band 0 at ss_cold 0.6 MHz above BAND's limit. `make layout` on the kept draw (run wk-layout) gives ring_mux 72.42 x 146.75 µm, band_bank 21.60 x 27.21 µm and the ring 181.66 x 176.81 µm (32119 µm²), clean in Magic DRC and Netgen LVS, with n0 74.02 fF, nf 71.73 fF, fb 58.92 fF and n1 91.14 fF on the flat extraction.
+vK2 is kept: the stacks, the `refg` driver and the hold-off gates but their inputs 1.5 times as wide, the detector's first buffer on n0s 4% wider than on nfb, the MIM unit 3.4 µm and the bank's switches 0.76, 1.52, 3.04 and 6.06 µm. With the 25 fF unit as well, the whole run co-ci-final2 gives injection_share 0.801, 0.741 and 0.821 at tt, ss_hot and ff_cold (5.5%, 4.4% and 1.4% below ci-final3, within a tenth), detector_offset 10.90, 25.87 and 12.15 ps (met at tt, and nearer 18 ps at every corner than in ci-final3), won_tie 45.59, 76.06 and -28.45 ps and window_acq 9.807%, 10.307% and 9.906%. vK1 has the better injection_share but leaves detector_offset at tt just outside 18 ps and band 0 at ss_cold 0.6 MHz above BAND's limit. `make layout` on the kept draw (run wk-layout) gives ring_mux 72.42 x 146.75 µm, band_bank 21.60 x 27.21 µm and the ring 181.66 x 176.81 µm (32119 µm²), clean in Magic DRC and Netgen LVS, with n0 74.02 fF, nf 71.73 fF, fb 58.92 fF and n1 91.14 fF on the flat extraction.
 
 Each run below is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs/RUN` on the kept draw, with CONFIG benches/crossings/ring-crossings.toml for the crossings, signoff/ring.toml for the sign-off corners and signoff/ledam.toml for the schematic.
 
@@ -692,3 +692,7 @@ Each run below is `signoff sim CONFIG BENCH --corner C -j 1 --out /work/dev/runs
 | wk-ring-ff_cold | ring (schematic), ff_cold | ring_vmid_slow 530.2 MHz, ring_vmid_fast 1653 MHz, f_min 369.4 MHz, f_max 2031 MHz, overlap 88.47%, band step 11.68%, ring power 5.304 mW (4.685 mW on the draw of bk-l3, run bk-sch-ring-ff_cold), all met |
 
 The wider mux draws more current: the ring's power at ff_cold rises by 13%.
+
+### Whole runs on the kept draw
+
+`/work/dev/ci-final.sh` clones the repository into /tmp/ci-final and runs .ci/run there with an empty HOME. Run co-ci-final (commit 5ade5ab) was stopped after the ledam configuration's spec stage, once that stage had shown a new miss, and co-ci-final2 (commit 30886f3, with that miss listed) gave the same figures: duty_mismatch gave 46.98% at tt in sample 7 of 30 (46.98% to 49.17%, against 48.55% to 51.05% before). The schematic ring's out duty cycle fell to 47.77%, 48.11% and 47.90% at tt, ss_hot and ff_cold (49.45%, 48.90% and 50.20% before, runs bk-sch-duty-*), so the wider mux lowers it by 0.8 to 2.3 points; the drawn ring's stays within 47.72% to 50.88% at the crossings. The same stage gave ring_vmid_fast 981.4 MHz at ss_hot and ring_vmid_slow 530.2 MHz at ff_cold, ring power 3.914, 3.074 and 5.304 mW at tt, ss_hot and ff_cold, and lock_typical 57.46 ps at tt. duty_mismatch is listed as missed. One step towards a mend was run: with XMK2 at 2.0/0.35 µm in spice/ring.spice (a copy of the tree), `nice -n 19 signoff sim signoff/ledam.toml duty --corner tt -j 1 --out /work/dev/runs/ck-duty-tt` gave 47.96% in sample 3 against 47.25% in the whole run, and was stopped after that sample, beside the whole run co-ci-final2; it was not run over the other samples, corners or crossings.
