@@ -408,8 +408,8 @@ proc tier_resistor {name w l x y} {
     flatten -doinplace $name
 }
 
-# Number of parallel parts of at most widest (6 um unless given) for a wide device, each on the 5 nm grid
-proc tier_parts {w {widest 6.0}} {
+# Number of parallel parts of at most widest for a wide device, each on the 5 nm grid
+proc tier_parts {w widest} {
     set k [expr {int(ceil($w / $widest - 1e-9))}]
     while {abs(round(double($w) / $k * 200) - double($w) / $k * 200) > 1e-6} { incr k }
     return $k
@@ -433,6 +433,7 @@ proc tiers {cell rows ports {options {}}} {
     set right 0.0
     foreach row $rows {
         lassign $row well devices start widest
+        if {$widest eq ""} { set widest 6.0 }
         set x [expr {$start eq "" ? 0.5 : $start}]
         set parts {}
         set low {}
@@ -449,7 +450,7 @@ proc tiers {cell rows ports {options {}}} {
                 continue
             }
             lassign $device name type w l d g s b
-            set k [tier_parts $w [expr {$widest eq "" ? 6.0 : $widest}]]
+            set k [tier_parts $w $widest]
             set w [format %g [expr {round(double($w) / $k * 200) / 200.0}]]
             set p [expr {$l + 0.29}]
             set gap [expr {[string match p* $type] ? 0.235 : 0.19}]
