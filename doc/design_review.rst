@@ -59,7 +59,7 @@ First review
      - The duty-cycle shares summed to ±3.5%, past the 47% to 53% row.
      - Misses a row
      - Ring ±0.75%, gate and buffer ±0.75%, mismatch ±1%.
-     - Not built yet (duty testbench, rows duty and duty_mismatch).
+     - Duty bench, rows duty and duty_mismatch (schematic ring), and the drawn ring's duty bench at the sign-off corners and crossings.
    * - 10
      - The time of continuous integration came to 35 minutes against its 30-minute aim.
      - Degrades margin
@@ -149,7 +149,7 @@ The first transistor blocks were read and their benches run, with the ring and l
      - The duty cycle of ``ck`` at ss_hot is 51.9% to 54.1% over the bands, past 53% before the gate and mismatch add theirs.
      - Misses a row
      - Judge the duty cycle at the locked operating points and re-centre ring and ``ck`` buffer by sizing at each corner.
-     - Not built yet (duty testbench, rows duty and duty_mismatch).
+     - Duty bench, rows duty and duty_mismatch (schematic ring), and the drawn ring's duty bench at the sign-off corners and crossings.
    * - R6
      - The schematic's fastest band reaches only 880 MHz at ss_hot, and extraction costs a SKY130 ring 20% to 55% of its speed.
      - Misses a row after layout

@@ -725,7 +725,7 @@ proc taps_rows {} {
         {p {
             {xmc2 pfet_01v8 14 0.15 cut n1 vdd vdd} {xmr1 pfet_01v8 2.88 0.15 p1 n1 rsp vdd}
             {xmr5 pfet_01v8 4.32 0.15 p1 n1 rtp vdd} {xmra1 pfet_01v8 8 0.15 p1 n1 rap vdd}
-            {xmk2 pfet_01v8_lvt 2.2 0.35 ckb n1 vdd vdd} {xmp2 pfet_01v8 1 0.15 p2b n1 vdd vdd}
+            {xmk2 pfet_01v8_lvt 2.0 0.35 ckb n1 vdd vdd} {xmp2 pfet_01v8 1 0.15 p2b n1 vdd vdd}
             {xmra2 pfet_01v8 16 0.15 rap enab vdd vdd} {xmk4 pfet_01v8 10 0.15 ck ckb vdd vdd}
             {xmp4 pfet_01v8 3 0.15 p2 p2b vdd vdd} {xmr4 pfet_01v8 2.7 1 rvp vbp vdd vdd}
             {xmr3 pfet_01v8_lvt 16.2 0.5 rvp vpc vdd vdd}

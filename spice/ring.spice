@@ -100,11 +100,12 @@ XMPB3 pb3 band3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.36 nf=1 ad=0.6844 as=
 * flops with the least delay behind n1 that its load on n1 allows
 * The first pull-up is lvt, whose threshold on n1 lies higher in the cold than in the heat. That
 * narrows the out duty cycle's spread from ss, 1.71 V, -40 degC at 800 MHz to ss_hot at 600 MHz
-* by about 2 points, and the width centres it.
+* by about 2 points. Its width sets where the spread lies: 2.0 um leaves about as much margin
+* below 47% (schematic ring under mismatch at tt) as above 53% (drawn ring at ff, 1.89 V, 125 degC).
 XMK1 ckb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMK2 ckb n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-+ nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 mult=1 m=1
+XMK2 ckb n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMK3 ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 XMK4 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -176,7 +176,7 @@ You run one bench at one crossing with
 
     signoff sim benches/crossings/ring-crossings.toml BENCH --corner CROSSING -j 1 --out RUNDIR
 
-The band bench gives the figures below on the present draw (runs lk2-band-ss_cold and wk-band-CROSSING for the other nine, 134 to 216 s a crossing, beside up to seven other simulations).
+The band bench gives the figures below (runs lk2-band-ss_cold and wk-band-CROSSING for the other nine, 134 to 216 s a crossing, beside up to seven other simulations). They were run with the ck buffer's first pull-up at 2.2 µm; at its present 2.0 µm band 0 gives 655.21 MHz at ss_cold, count 209.67, band_fast_reach 0.819 (run xn-band-ss_cold), and the other crossings were not run again.
 
 | Crossing | `vmid` (V) | Band 0 (MHz) | `band_fast_reach` | Band 15 (MHz) | `band_slow_reach` |
 |---|---|---|---|---|---|
@@ -191,24 +191,24 @@ The band bench gives the figures below on the present draw (runs lk2-band-ss_col
 | tt_hv_cold | 0.8881 | 1083.9 | 1.355 | 357.1 | 0.595 |
 | tt_hv_hot | 0.8877 | 1086.9 | 1.359 | 379.7 | 0.633 |
 
-Every crossing meets both rows. ss_cold has the least margin: BAND's count of band 0 for N = 8 is 209.5 against the 208 it needs. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 796.1 MHz at tt_lv_cold against 1083.9 MHz at tt_hv_cold. The mux's wide drive stacks and the 25 fF bank unit set band 0 at ss_cold (layout sweeps, Mux drive, hold-off gate and bank unit).
+Every crossing meets both rows. ss_cold has the least margin: BAND's count of band 0 for N = 8 is 209.7 against the 208 it needs. The low supply at -40 °C is the slow pairing of the drawn ring, because `vmid` follows the supply and the thresholds are highest in the cold: band 0 gives 796.1 MHz at tt_lv_cold against 1083.9 MHz at tt_hv_cold. The mux's wide drive stacks and the 25 fF bank unit set band 0 at ss_cold (layout sweeps, Mux drive, hold-off gate and bank unit).
 
-The duty bench gives the mean duty cycle at out below, with the band and `vctrl` (V) that each target takes (runs wk-duty-CROSSING, 438 to 855 s a crossing, beside up to seven other simulations). The first pull-up of the `ck` buffer is an lvt pfet, whose threshold on n1 lies higher in the cold than in the heat, so the cold and hot crossings come closer together (layout sweeps, Threshold of the ck buffer).
+The duty bench gives the mean duty cycle at out below, with the band and `vctrl` (V) that each target takes (runs xn-duty-CROSSING, 449 to 727 s a crossing, beside up to eleven other simulations). The first pull-up of the `ck` buffer is an lvt pfet, whose threshold on n1 lies higher in the cold than in the heat, so the cold and hot crossings come closer together (layout sweeps, Threshold of the ck buffer).
 
 | Crossing | 600 MHz | 700 MHz | 800 MHz |
 |---|---|---|---|
-| ss_cold | 47.98% (1, 0.834) | 48.37% (0, 0.846) | 49.46% (0, 0.928) |
-| ss_hv_cold | 48.35% (3, 0.857) | 48.62% (2, 0.881) | 48.97% (1, 0.888) |
-| ss_hv_hot | 48.68% (4, 0.869) | 49.31% (3, 0.893) | 50.28% (2, 0.932) |
-| ff_hot | 49.08% (7, 0.789) | 49.64% (5, 0.805) | 50.19% (3, 0.781) |
-| ff_lv_cold | 48.00% (5, 0.783) | 47.95% (4, 0.827) | 48.02% (2, 0.799) |
-| ff_hv_hot | 50.05% (11, 0.902) | 50.33% (8, 0.897) | 50.88% (6, 0.893) |
-| tt_lv_cold | 47.85% (3, 0.830) | 47.72% (1, 0.797) | 47.86% (0, 0.805) |
-| tt_lv_hot | 48.39% (4, 0.800) | 49.14% (3, 0.837) | 49.68% (1, 0.796) |
-| tt_hv_cold | 48.20% (6, 0.879) | 48.31% (4, 0.875) | 48.54% (3, 0.893) |
-| tt_hv_hot | 48.95% (7, 0.886) | 49.49% (5, 0.894) | 49.86% (3, 0.851) |
+| ss_cold | 48.92% (1, 0.834) | 49.41% (0, 0.846) | 50.65% (0, 0.928) |
+| ss_hv_cold | 49.24% (3, 0.856) | 49.62% (2, 0.880) | 50.11% (1, 0.888) |
+| ss_hv_hot | 49.76% (4, 0.868) | 50.50% (3, 0.893) | 51.58% (2, 0.932) |
+| ff_hot | 50.13% (7, 0.788) | 50.66% (5, 0.805) | 51.39% (3, 0.780) |
+| ff_lv_cold | 48.62% (5, 0.783) | 48.80% (4, 0.826) | 48.84% (2, 0.799) |
+| ff_hv_hot | 50.82% (11, 0.901) | 51.41% (8, 0.894) | 52.02% (6, 0.893) |
+| tt_lv_cold | 48.59% (3, 0.829) | 48.63% (1, 0.796) | 49.14% (0, 0.805) |
+| tt_lv_hot | 49.43% (4, 0.800) | 50.28% (3, 0.837) | 51.03% (1, 0.795) |
+| tt_hv_cold | 48.90% (6, 0.879) | 49.17% (4, 0.875) | 49.47% (3, 0.892) |
+| tt_hv_hot | 50.00% (7, 0.886) | 50.57% (5, 0.893) | 51.05% (3, 0.850) |
 
-Every crossing lies within 47% to 53%, from 47.72% at tt_lv_cold to 50.88% at ff_hv_hot. The low-supply cold crossings have the least margin below, 0.7 to 1 point. At ss_cold 800 MHz takes band 0 with `vctrl` 0.126 V above `vmid`; elsewhere each target lies within 0.05 V of `vmid`.
+Every crossing lies within 47% to 53%, from 48.59% at tt_lv_cold to 52.02% at ff_hv_hot. The hot crossings at high supply have the least margin above, 1.0 point at ff_hv_hot, and the low-supply cold ones the least below, 1.6 points. The width of that first pull-up (2.0 µm) sets where the spread lies, with the schematic ring under mismatch at tt, 47.76% at its lowest, as the bound below (layout sweeps, Width of the ck buffer's first pull-up). At ss_cold 800 MHz takes band 0 with `vctrl` 0.126 V above `vmid`; elsewhere each target lies within 0.05 V of `vmid`.
 
 ## Run times
 

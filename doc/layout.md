@@ -101,23 +101,23 @@ The band bench runs the ring with the real bias, counter, reference buffer and o
 
 | Corner | Band 0 at `vmid` (MHz) | `band_fast_reach` | Band 15 at `vmid` (MHz) | `band_slow_reach` |
 |---|---|---|---|---|
-| tt | 944.4 | 1.180 | 308.8 | 0.515 |
-| ss_hot | 740.3 | 0.925 | 218.9 | 0.365 |
-| ff_cold | 1265.5 | 1.582 | 465.0 | 0.775 |
-| ss_cold (crossing) | 609.9 | **0.762** | 168.0 | 0.280 |
+| tt | 968.3 | 1.210 | 321.9 | 0.537 |
+| ss_hot | 754.0 | 0.942 | 226.7 | 0.378 |
+| ff_cold | 1298.0 | 1.623 | 483.5 | 0.806 |
+| ss_cold (crossing) | 655.2 | 0.819 | 184.0 | 0.307 |
 
-The figures are from the layout runs bk-band3-signoff and bk-band3-ss_cold. At ss_cold band 0 counts 195.2 against the 208 that BAND needs, so the band search ends in cal_fail and no clock comes out. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
+The sign-off corners are from the whole run co-ci-final2 (commit 30886f3, with the ck buffer's first pull-up at 2.2 µm), ss_cold from the layout run xn-band-ss_cold on the present draw. At ss_cold band 0 counts 209.7 against the 208 that BAND needs, the least margin of any corner or crossing. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
 
 The duty bench runs the same circuit with the ring free and `vctrl` from a source. For 600, 700 and 800 MHz it finds the band that BAND keeps, from the bands' frequencies at `vmid`, sets `vctrl` within 0.3% of the target, and takes the mean duty cycle at out into 200 fF with the gate open. `duty_drawn_min` and `duty_drawn_max` must lie within 47% to 53%.
 
 | Corner | `duty_drawn_min` (%) | `duty_drawn_max` (%) |
 |---|---|---|
-| tt | 48.62 | 49.54 |
-| ss_hot | 48.25 | 50.71 |
-| ff_cold | 49.56 | 49.64 |
-| ss_cold (crossing) | 49.24 | 52.00 |
+| tt | 48.99 | 49.76 |
+| ss_hot | 49.43 | 51.78 |
+| ff_cold | 48.98 | 49.27 |
+| ss_cold (crossing) | 48.92 | 50.65 |
 
-The figures are from the layout runs bk-duty3-tt, bk-duty3-ss_hot, bk-duty3-ff_cold and bk-duty3-ss_cold. The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.984 V. The lvt pull-up of the `ck` buffer's first inverter keeps the cold corners off the upper limit and the hot ones off the lower (note on band 0 at ss_cold).
+The figures are from the layout runs xn-rduty-tt, xn-rduty-ss_hot, xn-rduty-ff_cold and xn-duty-ss_cold. The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.928 V. The lvt pull-up of the `ck` buffer's first inverter keeps the cold corners off the upper limit and the hot ones off the lower, and its width, 2.0 µm, leaves about a point of margin at each end over the crossings and the schematic ring's mismatch (note on band 0 at ss_cold).
 
 The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On this draw the ring bench gives f_max_mhz = 900.8 at ss_hot, with bands 14.0% apart and overlapping by 78.91% (run bk-ring3-ss_hot). On the draw before the senses were widened, it gave f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
 

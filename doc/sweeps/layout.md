@@ -696,3 +696,20 @@ The wider mux draws more current: the ring's power at ff_cold rises by 13%.
 ### Whole runs on the kept draw
 
 `/work/dev/ci-final.sh` clones the repository into /tmp/ci-final and runs .ci/run there with an empty HOME. Run co-ci-final (commit 5ade5ab) was stopped after the ledam configuration's spec stage, once that stage had shown a new miss, and co-ci-final2 (commit 30886f3, with that miss listed) gave the same figures: duty_mismatch gave 46.98% at tt in sample 7 of 30 (46.98% to 49.17%, against 48.55% to 51.05% before). The schematic ring's out duty cycle fell to 47.77%, 48.11% and 47.90% at tt, ss_hot and ff_cold (49.45%, 48.90% and 50.20% before, runs bk-sch-duty-*), so the wider mux lowers it by 0.8 to 2.3 points; the drawn ring's stays within 47.72% to 50.88% at the crossings. The same stage gave ring_vmid_fast 981.4 MHz at ss_hot and ring_vmid_slow 530.2 MHz at ff_cold, ring power 3.914, 3.074 and 5.304 mW at tt, ss_hot and ff_cold, and lock_typical 57.46 ps at tt. duty_mismatch is listed as missed. One step towards a mend was run: with XMK2 at 2.0/0.35 µm in spice/ring.spice (a copy of the tree), `nice -n 19 signoff sim signoff/ledam.toml duty --corner tt -j 1 --out /work/dev/runs/ck-duty-tt` gave 47.96% in sample 3 against 47.25% in the whole run, and was stopped after that sample, beside the whole run co-ci-final2; it was not run over the other samples, corners or crossings.
+
+### Width of the ck buffer's first pull-up
+
+The wider mux left duty_mismatch at 46.98% in one sample of 30 (whole run co-ci-final2). A narrower first pull-up of the ck buffer (XMK2) raises the out duty cycle. Each variant was drawn in its own tree (`make layout`, then `make netlists`), and each run is `signoff sim CONFIG duty --corner C -j 1 --out /work/dev/runs/RUN` with CONFIG benches/crossings/ring-crossings.toml (xm-duty-CROSSING, xn-duty-CROSSING), signoff/ring.toml (xm-rduty-C, xn-rduty-C) or signoff/ledam.toml with `--samples 0` (xm-sduty-C, xn-sduty-C); the mismatch runs are `signoff sim signoff/ledam.toml duty --corner tt -j 3` (xm-duty-mc-tt) and `-j 4` (xn-duty-mc-tt), 30 samples with the configuration's fixed seed; the band runs are `signoff sim benches/crossings/ring-crossings.toml band --corner ss_cold -j 1`. Up to twelve simulations ran at once.
+
+| Variant | Draw | duty_mismatch, tt (30 samples) | Schematic duty tt, ss_hot, ff_cold | Drawn, ten crossings | Drawn, tt / ss_hot / ff_cold | band_fast_reach, ss_cold |
+|---|---|---|---|---|---|---|
+| 2.2/0.35 µm (before) | DRC 0, LVS match (wk-layout) | 46.98 to 49.17% (missed, co-ci-final2) | 47.77, 48.11, 47.90% (co-ci-final2) | 47.72 to 50.88% (wk-duty-*) | 48.69 max at tt, 48.26 to 50.32% at ss_hot (co-ci-final2, wk-duty-ss_hot) | 0.818 (lk2-band-ss_cold) |
+| 1.9/0.35 µm | DRC 0, LVS match, same size (xm-layout) | 48.23 to 51.02% (xm-duty-mc-tt) | 49.14, 50.91, 48.94% | 48.97% (ff_lv_cold) to 52.55% (ff_hv_hot) | 49.42 to 50.38, 50.06 to 52.62, 49.23 to 49.80% | 0.819, 655.46 MHz (xm-band-ss_cold) |
+| 2.0/0.35 µm (kept) | DRC 0, LVS match, same size (xn-layout) | 47.76 to 50.42% (xn-duty-mc-tt) | 48.58, 49.22, 48.51% | 48.59% (tt_lv_cold) to 52.02% (ff_hv_hot) | 48.99 to 49.76, 49.43 to 51.78, 48.98 to 49.27% | 0.819, 655.21 MHz, count 209.67 (xn-band-ss_cold) |
+
+Both widths meet every duty row. 1.9 µm leaves 1.2 points below 53% at the bottom end but 0.38 points at ss_hot and 0.45 at ff_hv_hot; 2.0 µm leaves 0.76 points above 47% under mismatch and 0.98 points below 53% at ff_hv_hot, so it is kept. The duty cycle moves most in the heat (ss_hot at 800 MHz by 1.46 points from 2.2 to 2.0 µm) and least in the cold (tt_lv_cold by 0.87). The per-crossing figures of the kept draw are in the crossings guide (Drawn ring); the mismatch runs took 236 to 342 s a sample at 1.9 µm.
+
+### Sense bench's time
+
+A whole run of the project's CI on the commit before this change stopped the sense bench at ff_cold after its 12 minutes. `signoff sim signoff/ring.toml sense --corner ff_cold -j 1 --out /work/dev/runs/s30-sense-ff_cold` on commit a20ab94, beside seven other simulations, took 636 s: seven bands at `vmid` (25 to 50 s each) and nine tuning runs (54 to 99 s each) before the count, and met both rows (one fall of n0d and of nfd in every fb period). The bench's time-out is now 30 minutes.
+
