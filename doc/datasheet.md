@@ -48,54 +48,54 @@ Each row of the specification and each of the project's own rows is listed with 
 <!-- results: written by ledam.datasheet, do not edit by hand -->
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | ≤ 600 | MHz | 258.4 | 185.6 | 369.4 | transistors | met on the schematic |
-| range_high | ≥ 800 | MHz | 1565 | 1217 | 2031 | transistors | met on the schematic |
-| band_overlap | ≥ 10 | % | 83.07 | 75.08 | 88.47 | transistors | met on the schematic |
+| range_low | ≤ 600 | MHz | 258.5 | 185.6 | 369.5 | transistors | met on the schematic |
+| range_high | ≥ 800 | MHz | 1567 | 1218 | 2033 | transistors | met on the schematic |
+| band_overlap | ≥ 10 | % | 83.06 | 75.09 | 88.46 | transistors | met on the schematic |
 | bandwidth | ≥ 3 and ≤ 5 | MHz |  |  |  | model | not measured |
 | lock_time | ≤ 20 | us |  |  |  | model | not measured |
-| lock_typical | ≤ 20 | ps | 57.46 |  |  | transistors | missed on the schematic |
+| lock_typical | ≤ 20 | ps | 57.7 |  |  | transistors | missed on the schematic |
 | lock_corners | ≤ 20 | ps |  |  |  | transistors | missed on the schematic |
 | model_agreement | ≤ 20 | % |  |  |  | model against transistors | not measured |
-| jitter | ≤ 8 | ps | 1.998 | 2.338 | 1.634 | model estimate from ISF and .noise | met on the schematic |
+| jitter | ≤ 8 | ps | 2.001 | 2.344 | 1.636 | model estimate from ISF and .noise | met on the schematic |
 | spur | ≤ -35 | dBc |  |  |  | transistor loop | not measured |
-| duty | ≥ 47 and ≤ 53 | % | 47.77 | 48.11 | 47.9 | ring and buffer, transistors | met on the schematic |
-| duty_mismatch | ≥ 47 and ≤ 53 | % | 46.98 to 49.17 (30 runs) |  |  | ring and buffer, transistors | missed on the schematic |
+| duty | ≥ 47 and ≤ 53 | % | 48.58 | 49.22 | 48.51 | ring and buffer, transistors | met on the schematic |
+| duty_mismatch | ≥ 47 and ≤ 53 | % | 47.76 to 50.42 (30 runs) |  |  | ring and buffer, transistors | met on the schematic |
 | gate_pulse | ≥ 40 | % | 47.93 | 47.74 | 48.17 | transistors | met on the schematic |
 | sequence_pulse | ≥ 40 | % |  |  |  | model with the controller | not measured |
-| power | ≤ 12 | mW | 6.107 |  |  | transistors | met on the schematic |
-| damping_gain | ≥ 3 | dB | -0.007978 | -0.7441 | 0.6039 | estimate | missed on the schematic (stretch) |
+| power | ≤ 12 | mW | 6.104 |  |  | transistors | met on the schematic |
+| damping_gain | ≥ 3 | dB | -0.03585 | -0.7753 | 0.5786 | estimate | missed on the schematic (stretch) |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | met |
 | reset_known | ≤ 0 |  | 0 |  |  | Icarus | met |
 | setup_slack | ≥ 0 | ns | 0.3734 |  |  |  | met |
 | hold_slack | ≥ 0 | ns | 0.0865 |  |  |  | met |
 | route_clean | ≤ 0 |  | 0 |  |  |  | met |
-| ring_vmid_fast | ≥ 920 | MHz | 1249 | 981.4 | 1653 | transistors | met on the schematic |
-| ring_vmid_slow | ≤ 540 | MHz | 353.3 | 246.9 | 530.2 | transistors | met on the schematic |
-| window_narrow_min | ≥ 2 | % | 4.117 | 3.857 | 4.481 | transistors | met on the schematic |
-| window_narrow_max | ≤ 6 | % | 5.036 | 4.481 | 5.712 | transistors | met on the schematic |
-| window_acq | ≥ 8 | % | 9.807 | 10.31 | 9.906 | transistors | met on the schematic |
-| won_tie | ≥ -3 and ≤ 3 | ps | 45.59 | 76.06 | -28.45 | transistors | missed on the schematic |
-| ref_kick | ≤ 1 | ps | 0.804 | 0.287 | 0.228 | transistors | met on the schematic |
-| natural_shift | ≤ 1 | ps | 45.59 | 76.06 | 28.45 | transistors | missed on the schematic |
+| ring_vmid_fast | ≥ 920 | MHz | 1251 | 982.4 | 1654 | transistors | met on the schematic |
+| ring_vmid_slow | ≤ 540 | MHz | 353.4 | 247 | 530.4 | transistors | met on the schematic |
+| window_narrow_min | ≥ 2 | % | 4.115 | 3.858 | 4.481 | transistors | met on the schematic |
+| window_narrow_max | ≤ 6 | % | 5.035 | 4.486 | 5.717 | transistors | met on the schematic |
+| window_acq | ≥ 8 | % | 9.812 | 10.32 | 9.907 | transistors | met on the schematic |
+| won_tie | ≥ -3 and ≤ 3 | ps | 46.8 | 76.29 | -29.13 | transistors | missed on the schematic |
+| ref_kick | ≤ 1 | ps | 0.797 | 0.28 | 0.215 | transistors | met on the schematic |
+| natural_shift | ≤ 1 | ps | 46.8 | 76.29 | 29.12 | transistors | missed on the schematic |
 | late_threshold | ≥ 18 | ps |  |  |  | transistors | not measured |
 | late_inside | ≥ 0 | % |  |  |  | transistors | not measured |
 | early_threshold | ≥ 18 | ps |  |  |  | transistors | not measured |
 | early_inside | ≥ 0 | % |  |  |  | transistors | not measured |
-| injection_share | ≥ 0.9 |  | 0.801 | 0.741 | 0.821 | transistors | missed on the schematic |
-| hold_stretch | ≤ 25 | % | 22.96 | 22.75 | 20.24 | transistors | met on the schematic |
-| detector_offset | ≥ -18 and ≤ 18 | ps | 10.9 | 25.87 | 12.15 | transistors | missed on the schematic |
+| injection_share | ≥ 0.9 |  | 0.801 | 0.742 | 0.821 | transistors | missed on the schematic |
+| hold_stretch | ≤ 25 | % | 22.96 | 22.75 | 20.25 | transistors | met on the schematic |
+| detector_offset | ≥ -18 and ≤ 18 | ps | 11.14 | 26.15 | 12.09 | transistors | missed on the schematic |
 | detector_gain | ≥ 0.96 and ≤ 1.04 |  |  |  |  | transistors | not measured |
 
-Every figure in this table comes from the run co-ci-final2, a whole signoff run in a clean clone of commit 30886f3 through .ci/run with an empty HOME.
+Every figure in this table comes from the run co-ci-final3, a whole signoff run in a clean clone of commit 15bb115 through .ci/run with an empty HOME.
 <!-- end of results -->
 
 ## Plots
 
-The ring's tuning curves at tt, 16 bands against `vctrl` (ring bench of the run co-ci-final2, plotted with `SIGNOFF_CORNER=tt .venv/bin/python -m ledam.ring_post --dir RUNDIR/spec/ring/tt --vdd 1.8 --plot doc/tuning-tt.png`, where RUNDIR is the run's folder, build/signoff/ledam by default). The dashed line marks `vmid`:
+The ring's tuning curves at tt, 16 bands against `vctrl` (ring bench of the run co-ci-final3, plotted with `SIGNOFF_CORNER=tt .venv/bin/python -m ledam.ring_post --dir RUNDIR/spec/ring/tt --vdd 1.8 --plot doc/tuning-tt.png`, where RUNDIR is the run's folder, build/signoff/ledam by default). The dashed line marks `vmid`:
 
 ![Tuning curves at tt](tuning-tt.png)
 
-The transistor loop's lock transient at tt, from a phase error of about 125 ps (run co-ci-final2, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt`). The loop captures without a slip and settles within 15 reference cycles, but 56.3 ps from the tie, because the trim is preset at the `won` flip, which the wide senses move (lock_typical is missed):
+The transistor loop's lock transient at tt, from a phase error of about 125 ps (run co-ci-final3, plotted with `.venv/bin/python benches/loop/lock_plot.py RUNDIR/spec/loop/tt/lock/loop.txt`). The loop captures without a slip and comes within a few ps of its final error in about 20 reference cycles, 56.6 ps from the tie, because the trim is preset at the `won` flip, which the wide senses move (lock_typical is missed):
 
 ![Lock transient at tt](lock-transistor.png)
 

@@ -101,12 +101,12 @@ The band bench runs the ring with the real bias, counter, reference buffer and o
 
 | Corner | Band 0 at `vmid` (MHz) | `band_fast_reach` | Band 15 at `vmid` (MHz) | `band_slow_reach` |
 |---|---|---|---|---|
-| tt | 968.3 | 1.210 | 321.9 | 0.537 |
-| ss_hot | 754.0 | 0.942 | 226.7 | 0.378 |
-| ff_cold | 1298.0 | 1.623 | 483.5 | 0.806 |
+| tt | 969.1 | 1.211 | 322.0 | 0.537 |
+| ss_hot | 754.6 | 0.943 | 226.8 | 0.378 |
+| ff_cold | 1299.1 | 1.624 | 483.7 | 0.806 |
 | ss_cold (crossing) | 655.2 | 0.819 | 184.0 | 0.307 |
 
-The sign-off corners are from the whole run co-ci-final2 (commit 30886f3, with the ck buffer's first pull-up at 2.2 µm), ss_cold from the layout run xn-band-ss_cold on the present draw. At ss_cold band 0 counts 209.7 against the 208 that BAND needs, the least margin of any corner or crossing. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
+The sign-off corners are from the whole run co-ci-final3 (commit 15bb115), ss_cold from the layout run xn-band-ss_cold on the same draw. At ss_cold band 0 counts 209.7 against the 208 that BAND needs, the least margin of any corner or crossing. The crossings of the drawn ring are in benches/crossings/ring-crossings.toml (Corner crossings, Drawn ring).
 
 The duty bench runs the same circuit with the ring free and `vctrl` from a source. For 600, 700 and 800 MHz it finds the band that BAND keeps, from the bands' frequencies at `vmid`, sets `vctrl` within 0.3% of the target, and takes the mean duty cycle at out into 200 fF with the gate open. `duty_drawn_min` and `duty_drawn_max` must lie within 47% to 53%.
 
@@ -117,9 +117,9 @@ The duty bench runs the same circuit with the ring free and `vctrl` from a sourc
 | ff_cold | 48.98 | 49.27 |
 | ss_cold (crossing) | 48.92 | 50.65 |
 
-The figures are from the layout runs xn-rduty-tt, xn-rduty-ss_hot, xn-rduty-ff_cold and xn-duty-ss_cold. The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.928 V. The lvt pull-up of the `ck` buffer's first inverter keeps the cold corners off the upper limit and the hot ones off the lower, and its width, 2.0 µm, leaves about a point of margin at each end over the crossings and the schematic ring's mismatch (note on band 0 at ss_cold).
+The figures are from the layout runs xn-rduty-tt, xn-rduty-ss_hot, xn-rduty-ff_cold and xn-duty-ss_cold; the whole run co-ci-final3 gave the same at the sign-off corners. The duty cycle grows with `vctrl` within a band, and at ss_cold 800 MHz needs band 0 at 0.928 V. The lvt pull-up of the `ck` buffer's first inverter keeps the cold corners off the upper limit and the hot ones off the lower, and its width, 2.0 µm, leaves about a point of margin at each end over the crossings and the schematic ring's mismatch (note on band 0 at ss_cold).
 
-The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On this draw the ring bench gives f_max_mhz = 900.8 at ss_hot, with bands 14.0% apart and overlapping by 78.91% (run bk-ring3-ss_hot). On the draw before the senses were widened, it gave f_max_mhz = 1166 at tt and 1531 at ff_cold, with bands 12.35% and 10.56% apart and overlapping by 81.6% and 86.65% (layout runs, runs sp-ring-tt and sp-ring-ff_cold). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
+The sign-off's DRC, LVS and extraction pass on this draw (`signoff run signoff/ring.toml --only drc,lvs,pex`). On this draw the ring bench gives f_max_mhz = 1209, 936.3 and 1588 at tt, ss_hot and ff_cold, with bands 11.35%, 13.24% and 9.80% apart at their widest step and overlapping by at least 81.09%, 78.46% and 86.82%, and the ring with its buffers draws 4.405, 3.368 and 6.1 mW (whole run co-ci-final3). The bench's runs are sized for the schematic ring, and a run that ends with fewer than 14 rising edges of fb is run again longer, which the drawn ring needs at ss_hot. The open items are listed in signoff/pending.
 
 Two more benches of signoff/ring.toml run the whole `ledam` top level on the extracted ring, with the schematics of the other blocks (ledam/drawnbench.py). The reference is 100 MHz from 50 Ω with 100 ps edges, every control input is driven through 500 Ω, and `out` drives 200 fF. Each bench chooses its band by the controller's band rule from free runs at vmid.
 
@@ -128,6 +128,6 @@ Two more benches of signoff/ring.toml run the whole `ledam` top level on the ext
 | `sense` | ring free (inj_en and cp_en low, counter running, gate open), vctrl from a source within 0.3% of 600, 700 and 800 MHz, falls of n0d and nfd counted in each of 24 fb periods | detector_edges_min at least 1, detector_edges_max at most 1 |
 | `loop_drawn` | N = 8 from the state that FREQ leaves (trim 8, cp_gain 11, vctrl within 0.3% of 800 MHz), ring_en, cnt_rst_n, inj_en and cp_en together 0.5 ns after a reference edge, acq high for 300 ns, gate_en from 340 ns, 1 µs in all, rising out edges counted in each reference cycle of the last 300 ns | loop_edges_min at least 8, loop_edges_max at most 8 |
 
-The loop bench also prints the static error over the last 10 reference cycles (lock_error_ps) and the falls of n0d and nfd per reference cycle. No row judges the static error there, because the trim stays at its reset code 8 and the loop runs without the controller's GAIN, PHASE and TRIM stages. A corner of `sense` takes about 5 minutes on two cores. One of `loop_drawn` takes about 14 minutes at tt and ss_hot and 23 at ff_cold, most of it in the closed loop on one core. To run the loop in another band, set `LEDAM_LOOP_BAND` (0 to 15), as the controller's manual mode forces it. With the 0.6/1.5 µm senses n0d never fell at tt (run xa-sense-tt). With the 1.8/4.5 µm senses n0d and nfd fall once in every fb period at N = 6, 7 and 8 at tt, ss_hot and ff_cold (runs co-m-sense-tt, co-m-sense-ss_hot, co-m-sense-ff_cold, before the bank and `ck` buffer change), and at tt on this draw (run bk-sense3-tt). On this draw at tt the closed loop holds 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns in band 2, with vctrl ending at 0.8843 V and a static error of 76.3 ps at trim 8 (run bk-loop3-tt).
+The loop bench also prints the static error over the last 10 reference cycles (lock_error_ps) and the falls of n0d and nfd per reference cycle. No row judges the static error there, because the trim stays at its reset code 8 and the loop runs without the controller's GAIN, PHASE and TRIM stages. A corner of `sense` takes about 5 minutes at tt and ss_hot and 11 at ff_cold on one core beside seven other simulations (run s30-sense-ff_cold). One of `loop_drawn` takes about 14 minutes at tt and ss_hot and 23 at ff_cold, most of it in the closed loop on one core. To run the loop in another band, set `LEDAM_LOOP_BAND` (0 to 15), as the controller's manual mode forces it. With the 0.6/1.5 µm senses n0d never fell at tt (run xa-sense-tt). With the 1.8/4.5 µm senses n0d and nfd fall once in every fb period at N = 6, 7 and 8 at tt, ss_hot and ff_cold (runs co-m-sense-tt, co-m-sense-ss_hot, co-m-sense-ff_cold, before the bank and `ck` buffer change), and at tt on this draw (run bk-sense3-tt). On this draw at tt the closed loop holds 8 out edges and 8 falls of n0d and nfd in every reference cycle of the last 300 ns in band 2, with vctrl ending at 0.8843 V and a static error of 76.3 ps at trim 8 (run bk-loop3-tt).
 
 The planted layout fault, tests/faults/fb_via_missing.patch, leaves out the via3 that joins the fb line to the mux's fb riser. On a patched copy of the tree, `make layout-check` stays clean in DRC and stops on Netgen's mismatch on fb, which the fault `fb_via_missing` of signoff/ledam.toml checks.

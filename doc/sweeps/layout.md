@@ -713,3 +713,7 @@ Both widths meet every duty row. 1.9 µm leaves 1.2 points below 53% at the bott
 
 A whole run of the project's CI on the commit before this change stopped the sense bench at ff_cold after its 12 minutes. `signoff sim signoff/ring.toml sense --corner ff_cold -j 1 --out /work/dev/runs/s30-sense-ff_cold` on commit a20ab94, beside seven other simulations, took 636 s: seven bands at `vmid` (25 to 50 s each) and nine tuning runs (54 to 99 s each) before the count, and met both rows (one fall of n0d and of nfd in every fb period). The bench's time-out is now 30 minutes.
 
+
+### Whole run on the kept width
+
+`/work/dev/ci-final.sh` on commit 15bb115 (run co-ci-final3) exited 0 after 5823 s. The ledam configuration gave SIGNOFF OPEN with every failing row on signoff/pending (20 of 36 spec items passed, duty_mismatch among them at 47.76% to 50.42% over 30 samples and duty at 48.58%, 49.22% and 48.51%), and the ring configuration SIGNOFF PASS: drc, lvs and pex, and all 10 spec items, with band_fast_reach 1.211, 0.943 and 1.624, duty_drawn 48.99% to 51.78%, f_max_mhz 1209, 936.3 and 1588, the sense and loop_drawn rows met at tt, ss_hot and ff_cold (loop_drawn's lock_error_ps 45.9, 77.9 and 26.3, which no row judges).
